@@ -1,0 +1,85 @@
+* rx_cg and rx_ctle in AC, both boosts, from the line to the rx_lvl inputs
+.include $HEADER
+.include $NETLIST
+
+Vdd vdd 0 {vdd}
+Vddfe vddfe 0 {vdd}
+Vboost boost 0 0
+Vcal cal 0 0
+Iref vdd iref 50u
+Xbias iref ib_cg ib_ctle ib_lvl ib_pi vdd 0 rx_bias
+Nload2 ib_lvl ib_lvl 0 0 nmos_lvt l=20n nfin=40
+Nload3 ib_pi ib_pi 0 0 nmos_lvt l=20n nfin=10
+
+* line: 50 ohm driver per side, AC coupled, 1 V differential EMF
+Vlinep emfp 0 dc 0 ac 0.5
+Vlinen emfn 0 dc 0 ac -0.5
+Rsrcp emfp lp 50
+Rsrcn emfn ln 50
+Ccoupp lp inp 10n
+Ccoupn ln inn 10n
+Cpadp inp 0 {150f*cfac}
+Cpadn inn 0 {150f*cfac}
+
+Xcg inp inn cgp cgn ib_cg vddfe 0 rx_cg
+Xctle cgp cgn outp outn boost cal ib_ctle vddfe 0 rx_ctle
+
+* four rx_lvl gates and 1 fF of wire per side
+Cwcgp cgp 0 {1f*wire}
+Cwcgn cgn 0 {1f*wire}
+Clvlp outp 0 {2f+1f*wire}
+Clvln outn 0 {2f+1f*wire}
+
+.control
+save all @n.xctle.ntailp[vdssat] @n.xctle.ntailn[vdssat] @n.xctle.ninp[vdssat] @n.xctle.ninn[vdssat]
+op
+let mtail = min(v(xctle.srcp) - @n.xctle.ntailp[vdssat], v(xctle.srcn) - @n.xctle.ntailn[vdssat])
+let mpair = min(v(outn) - v(xctle.srcp) - @n.xctle.ninp[vdssat], v(outp) - v(xctle.srcn) - @n.xctle.ninn[vdssat])
+echo "ctle_tail_margin_v = $&mtail"
+echo "ctle_pair_margin_v = $&mpair"
+let ife_ma = -i(vddfe)*1e3
+let vcg_cm = (v(cgp)+v(cgn))/2
+let vout_cm = (v(outp)+v(outn))/2
+echo "ife_ma = $&ife_ma"
+echo "cg_out_cm_v = $&vcg_cm"
+echo "ctle_out_cm_v = $&vout_cm"
+
+* Gain is referred to the matched line, half of the EMF. DC is read at 10 MHz, far
+* above the corner of the coupling caps.
+ac lin 3 10meg 8g
+let gain = mag(v(outp)-v(outn))/0.5
+let gdc = gain[0]
+let g8 = gain[2]
+let dc_low = 20*log10(gdc)
+let peak_low = 20*log10(g8/gdc)
+echo "dc_gain_db_low = $&dc_low"
+echo "peak_low_db = $&peak_low"
+
+op
+let vhigh = v(vdd)
+alter vboost dc = $&vhigh
+op
+ac lin 3 10meg 8g
+let gain = mag(v(outp)-v(outn))/0.5
+let gdc = gain[0]
+let g8 = gain[2]
+let dc_high = 20*log10(gdc)
+let peak_high = 20*log10(g8/gdc)
+echo "dc_gain_db_high = $&dc_high"
+echo "peak_high_db = $&peak_high"
+
+ac dec 20 100meg 40g
+let gh = vdb(outp,outn) - 20*log10(0.5)
+let gmax = vecmax(gh)
+echo "max_gain_db_high = $&gmax"
+
+* cal shorts the inputs: what is left of the line at 10 MHz
+alter vboost dc = 0
+op
+let vhigh = v(vdd)
+alter vcal dc = $&vhigh
+ac lin 1 10meg 10meg
+let cal_res = 20*log10(mag(v(outp)-v(outn))/0.5)
+echo "cal_gain_db = $&cal_res"
+.endc
+.end

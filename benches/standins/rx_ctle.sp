@@ -1,0 +1,17 @@
+* rx_ctle stand-in: one zero and two poles, 0 dB at DC
+.subckt rx_ctle inp inn outp outn boost cal ib vsup vss
+Rib ib vss 10k
+Bctle_in x vss V = (v(cal) > 0.35 ? 0 : v(inp) - v(inn))
+* zero near 2.5 GHz with boost, out of band without
+R1 x y 1k
+C1 x y 64f
+R2 y vss 500
+Bctle_y z vss V = (v(boost) > 0.35 ? 3*v(y) : v(x))
+Rp1 z p1 100
+Cp1 p1 vss 80f
+Bctle_out o vss V = v(p1)
+Rp2 o p2 100
+Cp2 p2 vss 80f
+Bctle_p outp vss V = 0.55 + 0.5*v(p2)
+Bctle_n outn vss V = 0.55 - 0.5*v(p2)
+.ends

@@ -1,0 +1,1 @@
+"""annex-quad measurement code and, later, the statistical model."""

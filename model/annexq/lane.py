@@ -1,0 +1,553 @@
+"""The transistor lane: 127 Gray-coded PRBS7 symbols through pads, channel and rx_slice.
+
+Three short runs come first. The front end (driver, channel, rx_cg, rx_ctle and
+the four rx_lvl lines) carries the pattern, and its pulse response gives the
+Mueller-Muller lock phase, the levels and the line codes. The clock path gives
+the sampling edge at a few interpolator codes, and one sampler gives its
+aperture. The whole slice then runs with those codes and its 2 GHz words are
+compared with the symbols sent.
+"""
+
+import argparse
+import os
+import resource
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from annexq import eye, lock, prbs, pwl, spice, waves
+from annexq.align import find_alignment
+
+UI = 62.5e-12
+EDGE = 15e-12
+CLOCK_HZ = 8e9
+LSB_TARGET = 4e-3
+
+# symbols before the compared window (clock start, channel fill, demux fill) and after it
+LEAD_SYMBOLS = 48
+DRAIN_SYMBOLS = 40
+FRONT_SYMBOLS = 180
+
+# bench clocks into rx_pi: sine through 50 ohm a side
+CLOCK_CM = 0.5
+CLOCK_AMPLITUDE = 0.15
+CLOCK_OHMS = 50
+
+LINES = ("t2", "t1", "t0", "e")
+PHASES = ("ck0", "ck90", "ck180", "ck270")
+SAMPLERS = [(line, phase) for line in ("t2", "t1", "t0") for phase in range(4)] + [("e", 0), ("e", 2)]
+
+
+class LaneError(RuntimeError):
+    pass
+
+
+@dataclass
+class Setup:
+    corner: str
+    vdd: float
+    workdir: Path
+    header: Path
+    netlist: Path
+    channel: str
+    standins: list = field(default_factory=list)
+
+
+@dataclass
+class Codes:
+    pi: int = 0
+    lines: dict = field(default_factory=lambda: {line: 0 for line in LINES})
+    boost: int = 1
+    trims: dict = field(default_factory=dict)
+
+
+def gray(code):
+    return code ^ (code >> 1)
+
+
+def sign_magnitude(code, bits=6):
+    limit = (1 << bits) - 1
+    magnitude = min(abs(int(code)), limit)
+    return (1 if code > 0 else 0, magnitude)
+
+
+def logic(value, vdd):
+    return f"{vdd if value else 0}"
+
+
+# deck pieces
+
+def bench_head(setup, title, whole=False):
+    lines = [f"* annex-quad lane: {title}", f".include {setup.header}", f".include {setup.netlist}",
+             ".include $ROOT/benches/channels/driver.sp",
+             f".include $ROOT/benches/channels/{setup.channel}.sp"]
+    if whole:
+        lines.append(".include $ROOT/circuits/rx_slice.sp")
+    if setup.standins:
+        # the stand-ins' event-driven nodes leave analog nets with no DC path
+        lines.append(".option rshunt=1e9")
+    return lines
+
+
+def supplies(vdd, node="vdd"):
+    return [f"Vdd {node} 0 {vdd}", "Vss vss 0 0", f"Iref {node} iref 50u"]
+
+
+def line_in(pwl_path):
+    """Driver, channel and the receiver's pads, ending at nodes inp and inn."""
+    t, v = pwl.read_pwl(pwl_path)
+    # start from the mean level, so the coupling capacitors charge to the line's mean
+    t = np.concatenate([[0.0, EDGE], t[1:]])
+    v = np.concatenate([[0.0, v[0]], v[1:]])
+    points = [f"+ {time:.6e} {value:.6g}" for time, value in zip(t, v)]
+    return ["Vsym sym 0 pwl(", *points, "+ )",
+            "Vtx vtx 0 {vdd}",
+            "Xtx txp txn sym vtx 0 tx_driver",
+            "Xch txp txn inp inn ch_{channel}",
+            "Cpadp inp 0 {150f*cfac}",
+            "Cpadn inn 0 {150f*cfac}"]
+
+
+def bench_clocks():
+    """Quadrature 8 GHz sines through their source resistance; I at zero phase."""
+    out = []
+    for name, delay in (("i", 0.0), ("q", 0.25 / CLOCK_HZ)):
+        for side, sign in (("p", 1), ("n", -1)):
+            out.append(f"Vck{name}{side} sck{name}{side} 0 sin({CLOCK_CM} {sign * CLOCK_AMPLITUDE} "
+                       f"{CLOCK_HZ:g} {delay:g} 0 0)")
+            out.append(f"Rck{name}{side} sck{name}{side} ck{name}{side} {CLOCK_OHMS}")
+    return out
+
+
+def code_sources(codes, vdd):
+    out = []
+    g = gray(codes.pi)
+    for bit in range(6):
+        out.append(f"Vg{bit} g{bit} 0 {logic((g >> bit) & 1, vdd)}")
+    for line in LINES:
+        sign, magnitude = sign_magnitude(codes.lines[line])
+        name = "e" if line == "e" else line
+        out.append(f"V{name}d6 {name}d6 0 {logic(sign, vdd)}")
+        for bit in range(6):
+            out.append(f"V{name}d{bit} {name}d{bit} 0 {logic((magnitude >> bit) & 1, vdd)}")
+    for line, phase in SAMPLERS:
+        sign, magnitude = sign_magnitude(codes.trims.get((line, phase), 0), bits=3)
+        stem = f"{line}p{phase}t"
+        out.append(f"V{stem}3 {stem}3 0 {logic(sign, vdd)}")
+        for bit in range(3):
+            out.append(f"V{stem}{bit} {stem}{bit} 0 {logic((magnitude >> bit) & 1, vdd)}")
+    out.append(f"Vboost boost 0 {logic(codes.boost, vdd)}")
+    out.append("Vcal cal 0 0")
+    return out
+
+
+def slice_instance():
+    ports = ["inp", "inn", "ckip", "ckin", "ckqp", "ckqn", "iref", "boost", "cal"]
+    ports += [f"g{bit}" for bit in range(5, -1, -1)]
+    for line in LINES:
+        ports += [f"{line}d{bit}" for bit in range(6, -1, -1)]
+    for line, phase in SAMPLERS:
+        ports += [f"{line}p{phase}t{bit}" for bit in range(3, -1, -1)]
+    # a late port token equal to a parameter name (vdd) is taken for the parameter by ngspice 45
+    ports += [f"q{index}" for index in range(20)] + ["ck2g", "vdd_rx", "vss"]
+    rows, row = [], "Xslice"
+    for port in ports:
+        if len(row) > 90:
+            rows.append(row)
+            row = "+"
+        row += " " + port
+    rows.append(row + " rx_slice")
+    return rows
+
+
+def output_loads():
+    # the logic's flip-flops: 1 fF and an inverter-sized gate each
+    return [f"Cq{index} q{index} 0 {{1f*wire}}" for index in range(20)] + ["Cck2g ck2g 0 {2f*wire}"]
+
+
+def control(tran_stop, step, saves, wrfile, extra=()):
+    vectors = " ".join(saves)
+    return [".control", "set wr_singlescale", "set wr_vecnames", "option noinit",
+            f"tran {step:g} {tran_stop:g} 0 {step:g}",
+            f"wrdata {wrfile} {vectors}", *extra, ".endc", ".end"]
+
+
+# runs
+
+class Lane:
+    def __init__(self, setup):
+        self.setup = setup
+        self.pattern = prbs.lane_pattern()
+        self.cpu = 0.0
+
+    def _run(self, name, lines):
+        started = resource.getrusage(resource.RUSAGE_CHILDREN)
+        text = "\n".join(lines).replace("{channel}", self.setup.channel) + "\n"
+        spice.run(text, self.setup.workdir / name, name, self.setup.header, self.setup.netlist)
+        ended = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu += (ended.ru_utime - started.ru_utime) + (ended.ru_stime - started.ru_stime)
+        return self.setup.workdir / name
+
+    def symbols(self, count):
+        reps = int(np.ceil(count / len(self.pattern)))
+        return np.tile(self.pattern, reps)[:count]
+
+    # front end and its pulse response
+
+    def front_end(self, boost):
+        vdd = self.setup.vdd
+        folder = self.setup.workdir / f"front{boost}"
+        folder.mkdir(parents=True, exist_ok=True)
+        sent = self.symbols(FRONT_SYMBOLS)
+        end = pwl.write_pwl(folder / "symbols.pwl", sent, UI, EDGE)
+        # T1 and T0 sit at +-32 codes so the run also measures the DAC step
+        codes = Codes(lines={"t2": 0, "t1": 32, "t0": -32, "e": 0}, boost=boost)
+        deck = bench_head(self.setup, "front end") + supplies(vdd) + line_in(folder / "symbols.pwl")
+        deck += code_sources(codes, vdd)
+        deck += ["Xbias iref ibcg ibctle iblvl ibpi vdd vss rx_bias",
+                 "Xcg inp inn cgp cgn ibcg vdd vss rx_cg",
+                 "Xctle cgp cgn ctp ctn boost cal ibctle vdd vss rx_ctle",
+                 "Rpi ibpi vss 10k"]
+        for line in LINES:
+            bits = " ".join(f"{line}d{bit}" for bit in range(6, -1, -1))
+            deck.append(f"Xlvl_{line} ctp ctn {line}p {line}n {bits} iblvl vdd vss rx_lvl")
+        # samplers with their clocks held load the lines as in the slice
+        for index, (line, phase) in enumerate(SAMPLERS):
+            trims = " ".join(f"{line}p{phase}t{bit}" for bit in range(3, -1, -1))
+            deck.append(f"Xs{index} {line}p {line}n vss sq{index} sqb{index} {trims} vdd vss rx_sampler")
+        for node in ("cgp", "cgn", "ctp", "ctn", "ibcg", "ibctle", "iblvl", "ibpi") + tuple(
+                f"{line}{side}" for line in LINES for side in "pn"):
+            deck.append(f"Cw_{node} {node} 0 {{1f*wire}}")
+        saves = [f"v({line}p)-v({line}n)" for line in LINES]
+        deck += control(end, 0.5e-12, saves, "lines.txt")
+        self._run(folder.name, deck)
+        t, columns = waves.read_wrdata(folder / "lines.txt", saves)
+        lines = {line: columns[key] for line, key in zip(LINES, saves)}
+        return t, lines, sent
+
+    def pulse_response(self, t, v, sent, first=-4, last=16, steps=32):
+        """Least-squares pulse response from a PRBS run: p(tau + j UI) for j in [first, last]."""
+        taps = np.arange(first, last + 1)
+        usable = np.arange(-first + 24, len(sent) - last - 1)
+        grid_t, grid_v = [], []
+        for step in range(steps):
+            tau = step * UI / steps
+            instants = usable * UI + tau
+            y = waves.sample(t, v, instants)
+            matrix = np.column_stack([sent[usable - tap] for tap in taps] + [np.ones(usable.size)])
+            solution, *_ = np.linalg.lstsq(matrix, y, rcond=None)
+            for tap, value in zip(taps, solution[:-1]):
+                grid_t.append(tau + tap * UI)
+                grid_v.append(value)
+        order = np.argsort(grid_t)
+        return np.asarray(grid_t)[order], np.asarray(grid_v)[order]
+
+    def choose_codes(self, t, lines, sent):
+        pulse_t, pulse_v = self.pulse_response(t, lines["t2"], sent)
+        locked = lock.mm_lock(pulse_t, pulse_v, UI)
+        usable = settled(t, sent, locked.tau)
+        instants = usable * UI + locked.tau
+        y = waves.sample(t, lines["t2"], instants)
+        levels = {level: float(np.mean(y[sent[usable] == level])) for level in (-3, -1, 1, 3)}
+        shift = waves.sample(t, lines["t0"], instants) - waves.sample(t, lines["t1"], instants)
+        lsb = float(np.mean(shift)) / 64
+        if not 0.25 * LSB_TARGET < lsb < 4 * LSB_TARGET:
+            raise LaneError(f"line DAC step measured as {lsb * 1e3:.2f} mV, far from {LSB_TARGET * 1e3:g} mV")
+        thresholds = {"t2": (levels[3] + levels[1]) / 2, "t1": (levels[1] + levels[-1]) / 2,
+                      "t0": (levels[-1] + levels[-3]) / 2, "e": levels[3]}
+        codes = {line: int(np.clip(np.round(value / lsb), -63, 63)) for line, value in thresholds.items()}
+        return locked, levels, lsb, codes
+
+    # clock path
+
+    def clock_edges(self, code, stop=1.6e-9):
+        vdd = self.setup.vdd
+        name = f"clock{code}"
+        deck = bench_head(self.setup, "clock path") + supplies(vdd) + bench_clocks()
+        deck += code_sources(Codes(pi=code), vdd)
+        deck += ["Xbias iref ibcg ibctle iblvl ibpi vdd vss rx_bias",
+                 "Xpi ckip ckin ckqp ckqn pip pin g5 g4 g3 g2 g1 g0 ibpi vdd vss rx_pi",
+                 "Xc2c pip pin ckp ckn vdd vss rx_c2c",
+                 "Xdiv ckp ckn ck0 ck90 ck180 ck270 ck2g ck2gb vdd vss rx_div",
+                 "Vlcm lcm 0 0.25"]
+        phase_of = {0: "ck0", 1: "ck90", 2: "ck180", 3: "ck270"}
+        for index, (line, phase) in enumerate(SAMPLERS):
+            trims = " ".join(f"{line}p{phase}t{bit}" for bit in range(3, -1, -1))
+            deck.append(f"Xs{index} lcm lcm {phase_of[phase]} sq{index} sqb{index} {trims} vdd vss rx_sampler")
+        for node, count in (("ck0", 5), ("ck90", 4), ("ck180", 5), ("ck270", 4), ("ck2g", 2)):
+            deck.append(f"Cw_{node} {node} 0 {{{count}f*wire}}")
+        for node in ("pip", "pin", "ckp", "ckn", "ibpi", "ibcg", "ibctle", "iblvl"):
+            deck.append(f"Cw_{node} {node} 0 {{1f*wire}}")
+        deck += control(stop, 0.5e-12, ["v(ck0)"], "ck0.txt")
+        folder = self._run(name, deck)
+        t, columns = waves.read_wrdata(folder / "ck0.txt", ["v(ck0)"])
+        edges = rising(t, columns["v(ck0)"], vdd / 2)
+        edges = edges[edges > stop / 2]
+        if edges.size < 2:
+            raise LaneError(f"clock path at code {code}: ck0 does not toggle")
+        return edges
+
+    def aperture(self):
+        """Delay from the clock's mid-rail crossing to the instant the sampler decides on."""
+        vdd = self.setup.vdd
+        period = 250e-12
+        clock_rise = 100e-12
+
+        def decides_high(step_at):
+            name = f"aperture{int(round(step_at * 1e15))}"
+            deck = bench_head(self.setup, "sampler aperture") + supplies(vdd)
+            deck += [f"Vclk sclk 0 pulse(0 {vdd} {clock_rise - 7.5e-12:g} 15p 15p {period / 2 - 15e-12:g} {period:g})",
+                     "Rclk sclk clk 100",
+                     f"Vinp inp 0 pwl(0 0.24 {step_at - 2e-12:g} 0.24 {step_at + 2e-12:g} 0.26)",
+                     f"Vinn inn 0 pwl(0 0.26 {step_at - 2e-12:g} 0.26 {step_at + 2e-12:g} 0.24)",
+                     "Vt3 t3 0 0", "Vt2 t2 0 0", "Vt1 t1 0 0", "Vt0 t0 0 0",
+                     "Xs inp inn clk qp qn t3 t2 t1 t0 vdd vss rx_sampler",
+                     "Cqp qp 0 1f", "Cqn qn 0 1f"]
+            deck += control(clock_rise + 150e-12, 0.5e-12, ["v(qp)", "v(qn)"], "q.txt")
+            folder = self._run(name, deck)
+            t, columns = waves.read_wrdata(folder / "q.txt", ["v(qp)", "v(qn)"])
+            return columns["v(qp)"][-1] > columns["v(qn)"][-1]
+
+        early, late = clock_rise - 30e-12, clock_rise + 40e-12
+        if not decides_high(early) or decides_high(late):
+            raise LaneError("sampler aperture search does not bracket the decision")
+        for _ in range(7):
+            middle = (early + late) / 2
+            if decides_high(middle):
+                early = middle
+            else:
+                late = middle
+        return (early + late) / 2 - clock_rise
+
+    def choose_pi(self, target):
+        """PI code whose ck0 edge, plus the aperture, lands on target modulo one UI."""
+        probes = {}
+        for code in (0, 16, 32, 48):
+            probes[code] = self.clock_edges(code)[-1] % (2 * UI)
+        # ck0 moves later with the code; 64 codes span 2 UI
+        known = sorted(probes)
+        phase = np.unwrap([probes[code] / (2 * UI) * 2 * np.pi for code in known]) / (2 * np.pi) * 2 * UI
+        slope = (phase[-1] - phase[0]) / (known[-1] - known[0])
+        codes = np.arange(64)
+        estimate = np.interp(codes, known + [64], list(phase) + [phase[0] + 2 * UI])
+        error = (estimate - target + UI / 2) % UI - UI / 2
+        best = int(np.argmin(np.abs(error)))
+        measured = self.clock_edges(best)[-1]
+        residual = ((measured - target) + UI / 2) % UI - UI / 2
+        if abs(residual) > 3 * abs(slope) and slope != 0:
+            best = int((best - round(residual / slope)) % 64)
+            measured = self.clock_edges(best)[-1]
+        return best, probes, measured
+
+    # the whole slice
+
+    def whole(self, codes):
+        vdd = self.setup.vdd
+        folder = self.setup.workdir / "lane"
+        folder.mkdir(parents=True, exist_ok=True)
+        count = LEAD_SYMBOLS + len(self.pattern) + DRAIN_SYMBOLS
+        sent = self.symbols(count)
+        end = pwl.write_pwl(folder / "symbols.pwl", sent, UI, EDGE)
+        deck = bench_head(self.setup, "whole slice", whole=True) + supplies(vdd, "vdd_rx") + line_in(folder / "symbols.pwl")
+        deck += bench_clocks() + code_sources(codes, vdd) + slice_instance() + output_loads()
+        saves = ["v(ck2g)"] + [f"v(q{index})" for index in range(20)]
+        saves += [f"v(xslice.{node})" for node in PHASES]
+        saves += [f"v(xslice.l{line}p)-v(xslice.l{line}n)" for line in ("2", "1", "0")]
+        saves += ["i(vdd)"]
+        deck += control(end, 0.5e-12, saves, "lane.txt")
+        self._run("lane", deck)
+        t, columns = waves.read_wrdata(folder / "lane.txt", saves)
+        return t, columns, saves, sent
+
+
+def crossings(t, v, level):
+    above = v > level
+    index = np.flatnonzero(above[:-1] != above[1:])
+    frac = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + frac * (t[index + 1] - t[index])
+
+
+def settled(t, sent, tau):
+    """Symbols past the first 40 whose lock instant lies inside the run."""
+    last = min(len(sent), int((t[-1] - tau) / UI))
+    return np.arange(40, last)
+
+
+def rising(t, v, level):
+    above = v > level
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    frac = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + frac * (t[index + 1] - t[index])
+
+
+def words_at(t, columns, names, vdd):
+    """The 20 outputs, read half a word away from the instants where they change."""
+    edges = rising(t, columns[names[0]], vdd / 2)
+    if edges.size < 4:
+        raise LaneError("ck2g does not toggle in the lane run")
+    period = float(np.median(np.diff(edges)))
+    changes = np.concatenate([crossings(t, columns[names[1 + index]], vdd / 2) for index in range(20)])
+    changes = changes[changes > edges[1]]
+    if changes.size == 0:
+        raise LaneError("no demux output changes in the lane run")
+    # circular mean of the change instants against the ck2g edges
+    angle = np.angle(np.mean(np.exp(2j * np.pi * (changes - edges[0]) / period)))
+    read = edges[0] + (angle / (2 * np.pi) + 0.5) * period
+    instants = read + period * np.arange(0, int((t[-1] - read) / period))
+    instants = instants[(instants > t[0]) & (instants < t[-1])]
+    bits = np.column_stack([waves.sample(t, columns[names[1 + index]], instants) > vdd / 2
+                            for index in range(20)]).astype(np.uint8)
+    return instants, bits
+
+
+def lane_eye(t, columns, sent, tau, aperture):
+    """Sub-eyes of the three threshold lines at the deck's own sampling instants."""
+    vdd_mid = None
+    edges = []
+    for phase in PHASES:
+        wave = columns[f"v(xslice.{phase})"]
+        vdd_mid = (wave.max() + wave.min()) / 2
+        edges.append(rising(t, wave, vdd_mid))
+    instants = np.sort(np.concatenate(edges)) + aperture
+    index = np.round((instants - tau) / UI).astype(int)
+    keep = (index >= LEAD_SYMBOLS) & (index < LEAD_SYMBOLS + prbs.PERIOD)
+    instants, index = instants[keep], index[keep]
+    levels = sent[index]
+    eyes = {}
+    for name, line, floor in (("t2", "2", 3), ("t1", "1", 1), ("t0", "0", -1)):
+        wave = columns[f"v(xslice.l{line}p)-v(xslice.l{line}n)"]
+        eyes[name] = eye.line_eye(t, wave, instants, levels >= floor, UI)
+    return eyes, instants.size
+
+
+def setup_from_env(args):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if header and netlist:
+        if args.standin:
+            raise LaneError("stand-ins never enter a signoff bench")
+        workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
+        corner = os.environ.get("SIGNOFF_CORNER", "?")
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        return Setup(corner, vdd, workdir, Path(header), Path(netlist), args.channel)
+    corner = args.corner
+    workdir = spice.ROOT / "build" / "lane" / f"{corner}-{args.channel}"
+    workdir.mkdir(parents=True, exist_ok=True)
+    overrides = {}
+    for item in args.set:
+        key, value = item.split("=", 1)
+        overrides[key] = float(value)
+    header = workdir / "header.spice"
+    header.write_text(spice.header_text(corner, overrides))
+    netlist = workdir / "cells.spice"
+    standins = [name for name in (args.standin or "").split(",") if name]
+    parts = []
+    for name in sorted(set(spice.cell_names()) | set(standins)):
+        source = spice.ROOT / "benches" / "standins" / f"{name}.sp" if name in standins else spice.CIRCUITS / f"{name}.sp"
+        parts.append(f"* {name}\n" + source.read_text())
+    netlist.write_text("\n".join(parts))
+    vdd = spice.corners()[corner]["vdd"]
+    return Setup(corner, vdd, workdir, header, netlist, args.channel, standins)
+
+
+def front_end_eye(t, lines, sent, locked):
+    """Smallest sub-eye of the code-0 line at the lock phase, from the front-end run."""
+    usable = settled(t, sent, locked.tau)
+    instants = usable * UI + locked.tau
+    y = waves.sample(t, lines["t2"], instants)
+    levels = sent[usable]
+    return min(eye.subeye_height(y - threshold, levels >= floor)
+               for threshold, floor in ((0.0, 1),
+                                        ((y[levels == 3].mean() + y[levels == 1].mean()) / 2, 3),
+                                        ((y[levels == -1].mean() + y[levels == -3].mean()) / 2, -1)))
+
+
+def run(setup, report):
+    lane = Lane(setup)
+    started = time.process_time()
+
+    best = None
+    for boost in (0, 1):
+        t, lines, sent = lane.front_end(boost)
+        locked, levels, lsb, line_codes = lane.choose_codes(t, lines, sent)
+        opening = front_end_eye(t, lines, sent, locked)
+        report(f"front_opening_boost{boost}_mv", opening * 1e3)
+        if best is None or opening > best[0]:
+            best = (opening, boost, locked, levels, lsb, line_codes)
+    opening, boost, locked, levels, lsb, line_codes = best
+    report("boost", boost)
+    report("lock_tau_ps", locked.tau * 1e12)
+    report("dac_lsb_mv", lsb * 1e3)
+    for level, value in levels.items():
+        report(f"level_{'p' if level > 0 else 'm'}{abs(level)}_mv", value * 1e3)
+    for line, code in line_codes.items():
+        report(f"code_{line}", code)
+
+    aperture = lane.aperture()
+    report("aperture_ps", aperture * 1e12)
+    pi_code, probes, measured = lane.choose_pi(locked.tau - aperture)
+    report("pi_code", pi_code)
+
+    codes = Codes(pi=pi_code, lines=line_codes, boost=boost)
+    t, columns, names, sent = lane.whole(codes)
+    vdd = setup.vdd
+
+    middles, bits = words_at(t, columns, names, vdd)
+    data = bits[:, :16]
+    last = len(data) - 1
+    window = data[last - 16:last]
+    if window.shape[0] < 16:
+        raise LaneError(f"only {len(data)} words came out of the demux")
+    alignment = find_alignment(window, lane.pattern)
+    if alignment.inverted:
+        report("inverted", 1)
+
+    eyes, samples = lane_eye(t, columns, sent, locked.tau, aperture)
+    worst = eye.smallest_subeye(eyes)
+    for name, found in eyes.items():
+        report(f"height_{name}_mv", found.height * 1e3)
+        report(f"width_{name}_ui", found.width_ui)
+
+    start, stop = LEAD_SYMBOLS * UI, (LEAD_SYMBOLS + prbs.PERIOD) * UI
+    inside = (t >= start) & (t <= stop)
+    duration = t[inside][-1] - t[inside][0]
+    current = -np.trapezoid(columns["i(vdd)"][inside], t[inside]) / duration
+    energy = eye.energy_pj(current, vdd, duration, duration / (UI / 2))
+
+    report("errors", alignment.errors)
+    report("bits", alignment.bits)
+    report("eye_height_mv", worst.height * 1e3)
+    report("eye_width_ui", worst.width_ui)
+    report("eye_samples", samples)
+    report("supply_ma", current * 1e3)
+    report("energy_pj", energy)
+    cpu = lane.cpu + time.process_time() - started
+    report("cpu_s", cpu)
+    return alignment.errors
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--channel", default="long", choices=("long", "short"))
+    parser.add_argument("--corner", default="tt", help="outside signoff only")
+    parser.add_argument("--set", action="append", default=[], metavar="PARAM=VALUE")
+    parser.add_argument("--standin", help="comma-separated blocks to replace by behavioural stand-ins (debug only)")
+    args = parser.parse_args(argv)
+
+    def report(name, value):
+        print(f"{name} = {value:.6g}", flush=True)
+
+    try:
+        setup = setup_from_env(args)
+        run(setup, report)
+    except (LaneError, spice.SpiceError, ValueError, FileNotFoundError) as error:
+        print(f"lane failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

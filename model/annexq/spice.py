@@ -1,0 +1,146 @@
+"""Run ngspice decks at the corners of the locked limits, outside signoff."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "lane.limits.toml"
+CIRCUITS = ROOT / "circuits"
+
+# rx_slice is wiring above the leaf cells, so benches include it themselves
+NOT_CELLS = {"rx_slice"}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FATAL = re.compile(
+    r"(?i)(^error|fatal|aborted|timestep too small|"
+    r"no such vector|no such command|unknown subckt|could not find|simulation interrupted)",
+    re.M,
+)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        data = tomllib.load(handle)
+    return {entry["name"]: entry for entry in data["corner"]}
+
+
+def header_text(name, overrides=None):
+    """The same lines that signoff writes into $SIGNOFF_HEADER."""
+    entry = corners()[name]
+    params = dict(entry.get("params", {}))
+    params.update(overrides or {})
+    model = pdk_root() / "asap7" / "models" / "ngspice" / f"7nm_{entry['process'].upper()}.pm"
+    lines = [f"* {name}", f".include {model}", ".option seed=1 num_threads=1",
+             f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def cell_names():
+    return sorted(path.stem for path in CIRCUITS.glob("*.sp") if path.stem not in NOT_CELLS)
+
+
+def cells_text(names=None):
+    parts = []
+    for name in cell_names() if names is None else names:
+        parts.append(f"* {name}\n" + (CIRCUITS / f"{name}.sp").read_text())
+    return "\n".join(parts)
+
+
+def spiceinit_text():
+    osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    return f"set num_threads=1\nosdi {osdi}\n"
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+def run(deck_text, workdir, name="deck", header=None, netlist=None, timeout=None):
+    """Write and run one deck in workdir. Returns (figures, log text).
+
+    header and netlist are the paths that the deck's .include lines name. When
+    they are missing, they are written into workdir from the tt corner and the
+    whole circuits folder.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(spiceinit_text())
+    text = deck_text.replace("$ROOT", str(ROOT))
+    if header is not None:
+        text = text.replace("$HEADER", str(header))
+    if netlist is not None:
+        text = text.replace("$NETLIST", str(netlist))
+    deck = workdir / f"{name}.sp"
+    deck.write_text(text)
+    log = workdir / f"{name}.log"
+    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
+                          text=True, timeout=timeout)
+    output = proc.stdout + proc.stderr
+    log.write_text(output)
+    # ngspice can exit 0 after an abort, so the log is read too
+    bad = FATAL.search(output)
+    if proc.returncode != 0 or bad:
+        reason = bad.group(0) if bad else f"exit code {proc.returncode}"
+        raise SpiceError(f"ngspice failed on {deck} ({reason}); see {log}")
+    return figures(output), output
+
+
+def run_file(path, corner="tt", overrides=None, outdir=None):
+    path = Path(path)
+    outdir = Path(outdir or ROOT / "build" / "dev" / path.stem / corner)
+    outdir.mkdir(parents=True, exist_ok=True)
+    header = outdir / "header.spice"
+    netlist = outdir / "cells.spice"
+    header.write_text(header_text(corner, overrides))
+    text = path.read_text()
+    # only the cells that the deck names, so a block being edited elsewhere can't break it
+    used = [name for name in cell_names() if re.search(rf"\b{name}\b", text)]
+    netlist.write_text(cells_text(used))
+    return run(text, outdir, path.stem, header, netlist)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run a deck at a corner of the locked limits.")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--set", action="append", default=[], metavar="PARAM=VALUE",
+                        help="override a corner parameter, such as wire=2")
+    args = parser.parse_args(argv)
+    overrides = {}
+    for item in args.set:
+        key, value = item.split("=", 1)
+        overrides[key] = float(value)
+    try:
+        found, output = run_file(args.deck, args.corner, overrides)
+    except SpiceError as error:
+        print(error, file=sys.stderr)
+        return 1
+    for key, value in found.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
