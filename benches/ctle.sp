@@ -1,6 +1,4 @@
 * rx_cg and rx_ctle in AC, both boosts, from the line to the rx_lvl inputs
-.include $HEADER
-.include $NETLIST
 
 Vdd vdd 0 {vdd}
 Vddfe vddfe 0 {vdd}

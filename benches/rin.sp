@@ -1,6 +1,4 @@
 * rx_cg input resistance at the bias point and at the four PAM4 level currents
-.include $HEADER
-.include $NETLIST
 
 Vdd vdd 0 {vdd}
 Vddcg vddcg 0 {vdd}
@@ -24,6 +22,8 @@ Coutp outp 0 20f
 Coutn outn 0 20f
 
 .control
+* headroom is taken at sp and sn behind the series resistors, where the tails and the
+* common-gate sources sit
 save all @n.xcg.ntailp[vdssat] @n.xcg.ntailn[vdssat] @n.xcg.ncgp[vdssat] @n.xcg.ncgn[vdssat]
 op
 let icg_ma = -i(vddcg)*1e3
@@ -39,8 +39,8 @@ set vdiff0 = $&vdiff0
 alter ilinep dc = 0
 alter ilinen dc = 0
 op
-let mtail = min(v(inp) - @n.xcg.ntailp[vdssat], v(inn) - @n.xcg.ntailn[vdssat])
-let mcg = min(v(outp) - v(inp) - @n.xcg.ncgp[vdssat], v(outn) - v(inn) - @n.xcg.ncgn[vdssat])
+let mtail = min(v(xcg.sp) - @n.xcg.ntailp[vdssat], v(xcg.sn) - @n.xcg.ntailn[vdssat])
+let mcg = min(v(outp) - v(xcg.sp) - @n.xcg.ncgp[vdssat], v(outn) - v(xcg.sn) - @n.xcg.ncgn[vdssat])
 echo "tail_margin_bias_v = $&mtail"
 echo "cg_margin_bias_v = $&mcg"
 alter iacp acmag = 1
@@ -62,8 +62,8 @@ alter ilinen dc = 0.00225
 op
 let vdm = (v(outp)-v(outn))*1e3 - $vdiff0
 echo "vdiff_m3_mv = $&vdm"
-let mtail = min(v(inp) - @n.xcg.ntailp[vdssat], v(inn) - @n.xcg.ntailn[vdssat])
-let mcg = min(v(outp) - v(inp) - @n.xcg.ncgp[vdssat], v(outn) - v(inn) - @n.xcg.ncgn[vdssat])
+let mtail = min(v(xcg.sp) - @n.xcg.ntailp[vdssat], v(xcg.sn) - @n.xcg.ntailn[vdssat])
+let mcg = min(v(outp) - v(xcg.sp) - @n.xcg.ncgp[vdssat], v(outn) - v(xcg.sn) - @n.xcg.ncgn[vdssat])
 echo "tail_margin_m3_v = $&mtail"
 echo "cg_margin_m3_v = $&mcg"
 alter iacp acmag = 1
@@ -83,8 +83,8 @@ alter ilinen dc = 0.00075
 op
 let vdm = (v(outp)-v(outn))*1e3 - $vdiff0
 echo "vdiff_m1_mv = $&vdm"
-let mtail = min(v(inp) - @n.xcg.ntailp[vdssat], v(inn) - @n.xcg.ntailn[vdssat])
-let mcg = min(v(outp) - v(inp) - @n.xcg.ncgp[vdssat], v(outn) - v(inn) - @n.xcg.ncgn[vdssat])
+let mtail = min(v(xcg.sp) - @n.xcg.ntailp[vdssat], v(xcg.sn) - @n.xcg.ntailn[vdssat])
+let mcg = min(v(outp) - v(xcg.sp) - @n.xcg.ncgp[vdssat], v(outn) - v(xcg.sn) - @n.xcg.ncgn[vdssat])
 echo "tail_margin_m1_v = $&mtail"
 echo "cg_margin_m1_v = $&mcg"
 alter iacp acmag = 1
@@ -104,8 +104,8 @@ alter ilinen dc = -0.00075
 op
 let vdm = (v(outp)-v(outn))*1e3 - $vdiff0
 echo "vdiff_p1_mv = $&vdm"
-let mtail = min(v(inp) - @n.xcg.ntailp[vdssat], v(inn) - @n.xcg.ntailn[vdssat])
-let mcg = min(v(outp) - v(inp) - @n.xcg.ncgp[vdssat], v(outn) - v(inn) - @n.xcg.ncgn[vdssat])
+let mtail = min(v(xcg.sp) - @n.xcg.ntailp[vdssat], v(xcg.sn) - @n.xcg.ntailn[vdssat])
+let mcg = min(v(outp) - v(xcg.sp) - @n.xcg.ncgp[vdssat], v(outn) - v(xcg.sn) - @n.xcg.ncgn[vdssat])
 echo "tail_margin_p1_v = $&mtail"
 echo "cg_margin_p1_v = $&mcg"
 alter iacp acmag = 1
@@ -125,8 +125,8 @@ alter ilinen dc = -0.00225
 op
 let vdm = (v(outp)-v(outn))*1e3 - $vdiff0
 echo "vdiff_p3_mv = $&vdm"
-let mtail = min(v(inp) - @n.xcg.ntailp[vdssat], v(inn) - @n.xcg.ntailn[vdssat])
-let mcg = min(v(outp) - v(inp) - @n.xcg.ncgp[vdssat], v(outn) - v(inn) - @n.xcg.ncgn[vdssat])
+let mtail = min(v(xcg.sp) - @n.xcg.ntailp[vdssat], v(xcg.sn) - @n.xcg.ntailn[vdssat])
+let mcg = min(v(outp) - v(xcg.sp) - @n.xcg.ncgp[vdssat], v(outn) - v(xcg.sn) - @n.xcg.ncgn[vdssat])
 echo "tail_margin_p3_v = $&mtail"
 echo "cg_margin_p3_v = $&mcg"
 alter iacp acmag = 1

@@ -5,21 +5,33 @@
 Nbias ib ib vss vss nmos_lvt l=20n nfin=10  $ 25 uA at 2.5 uA/fin, gm/ID ~19, Vgs ~0.3 V
 Cib ib vss {500f*cfac}
 
-* gate bias
-* A 1:120 replica of one side. Nhold pulls vg down until the replica input sits at
-* its own Vgs (about 0.25 V). At ss vg runs up close to vdd and the input settles lower.
-Nrtail vr ib vss vss nmos_lvt l=20n nfin=12  $ 30 uA, the density of the tails
-Nrcg vdd vg vr vss nmos_slvt l=20n nfin=2  $ 15 uA/fin, the density of Ncgp and Ncgn
-Nhold vg vr vss vss nmos_lvt l=20n nfin=10  $ 0.7..3.4 uA/fin, Vgs 0.22..0.30 V over the corners
-Rtop vdd vg {3.2k*rfac}
-Cvg vg vss {1p*cfac}
-Cvr vr vss {0.15f*wire}
+* gate boost
+* Each side regulates its own source. Naux senses it and drives the gate of the common-gate
+* device, so the source sits at Naux's Vgs (0.20 to 0.23 V over the corners) and its impedance
+* drops to about 1/(5 gm). Rin is then mostly Rs, which spreads with rfac only, where the peak gm
+* of the common-gate device alone spreads 1.9x between ss and ff.
+Rauxp vdd vgp {5k*rfac}
+Rauxn vdd vgn {5k*rfac}
+Nauxp vgp sp vss vss nmos_slvt l=20n nfin=20  $ 43 uA at 2.1 uA/fin, gm ~0.9 mS, loop gain ~4.6 on Raux
+Nauxn vgn sn vss vss nmos_slvt l=20n nfin=20  $ 43 uA at 2.1 uA/fin, gm ~0.9 mS, loop gain ~4.6 on Raux
+Cvgp vgp vss {0.15f*wire}
+Cvgn vgn vss {0.15f*wire}
+
+* series termination
+* Cbp bypasses Rs above about 4 GHz, where the boost loop runs out of gain. Without it the input
+* climbs toward Rs + 1/gm at 8 GHz and the CTLE's high-boost peaking at ss falls to 3.5 dB.
+Rsp inp sp {43*rfac}
+Rsn inn sn {43*rfac}
+Cbpp inp sp {1p*cfac}
+Cbpn inn sn {1p*cfac}
 
 * signal path
-Ncgp outp vg inp vss nmos_slvt l=20n nfin=240  $ 14.6 uA/fin near the gm peak, gm/ID ~6.4, gm ~22 mS
-Ncgn outn vg inn vss nmos_slvt l=20n nfin=240  $ 14.6 uA/fin near the gm peak, gm/ID ~6.4, gm ~22 mS
-Ntailp inp ib vss vss nmos_lvt l=20n nfin=1400  $ 3.5 mA at 2.5 uA/fin, gm/ID ~19, vdsat ~0.1 V
-Ntailn inn ib vss vss nmos_lvt l=20n nfin=1400  $ 3.5 mA at 2.5 uA/fin, gm/ID ~19, vdsat ~0.1 V
+Ncgp outp vgp sp vss nmos_slvt l=20n nfin=800  $ 3.4 mA at 4.2 uA/fin, gm ~52 mS, vdsat ~0.11 V; more fins load the output and the loop
+Ncgn outn vgn sn vss nmos_slvt l=20n nfin=800  $ 3.4 mA at 4.2 uA/fin, gm ~52 mS, vdsat ~0.11 V; more fins load the output and the loop
+Ntailp sp ib vss vss nmos_lvt l=20n nfin=1400  $ 3.4 mA at 2.4 uA/fin, 140x Nbias, vdsat ~0.1 V
+Ntailn sn ib vss vss nmos_lvt l=20n nfin=1400  $ 3.4 mA at 2.4 uA/fin, 140x Nbias, vdsat ~0.1 V
 Rloadp vdd outp {50*rfac}
 Rloadn vdd outn {50*rfac}
+Csp sp vss {0.15f*wire}
+Csn sn vss {0.15f*wire}
 .ends rx_cg

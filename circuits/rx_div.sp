@@ -55,9 +55,14 @@ Xbufd2 db ck270 vdd vss rx_div_inv nfin=12
 Xm q2bar tapa m2 vdd vss rx_div_latch
 Xs m2 tapc q2 vdd vss rx_div_latch
 Xfb2 q2 q2bar vdd vss rx_div_inv nfin=2
+
+* ck2gb comes from a twin slave on the inverted master, so both outputs switch on the same edge
+Xm2bar m2 m2bar vdd vss rx_div_inv nfin=2
+Xsb m2bar tapc q2b vdd vss rx_div_latch
 Xbufg1 q2 gb vdd vss rx_div_inv nfin=3
 Xbufg2 gb ck2g vdd vss rx_div_inv nfin=8
-Xbufgb q2 ck2gb vdd vss rx_div_inv nfin=8
+Xbufgb1 q2b gbb vdd vss rx_div_inv nfin=3
+Xbufgb2 gbb ck2gb vdd vss rx_div_inv nfin=8
 
 * local wires
 Ca a vss {0.15f*wire}
@@ -77,4 +82,7 @@ Cm2 m2 vss {0.15f*wire}
 Cq2 q2 vss {0.15f*wire}
 Cq2bar q2bar vss {0.15f*wire}
 Cgb gb vss {0.15f*wire}
+Cm2bar m2bar vss {0.15f*wire}
+Cq2b q2b vss {0.15f*wire}
+Cgbb gbb vss {0.15f*wire}
 .ends rx_div

@@ -40,7 +40,7 @@ Cyb yb vss {0.15f*wire}
 
 * transmission gate, on when en is high
 .subckt rx_pi_tg a y en enb vdd vss
-Nn a en y vss nmos_lvt l=20n nfin=8  $ about 150 ohm against 7 fF of pair gates
+Nn a en y vss nmos_lvt l=20n nfin=8  $ wide, so its on-resistance is small against the 50 ohm source and the pair gates
 Np a enb y vdd pmos_lvt l=20n nfin=8
 .ends rx_pi_tg
 
@@ -55,14 +55,14 @@ Nzq gq selb vss vss nmos_lvt l=20n nfin=2
 * I pair, degenerated for a linear range near the input amplitude
 Ni1 outn isp si1 vss nmos_lvt l=20n nfin={fins}  $ 5 uA a fin, as the tails
 Ni2 outp isn si2 vss nmos_lvt l=20n nfin={fins}
-Ri si1 si2 {5.6k*8/fins*rfac}
+Ri si1 si2 {4.3k*8/fins*rfac}
 Nti1 si1 gi vss vss nmos_lvt l=20n nfin={fins}  $ 5 uA a fin from the 25 uA diode of 5 fins
 Nti2 si2 gi vss vss nmos_lvt l=20n nfin={fins}
 
 * Q pair
 Nq1 outn qsp sq1 vss nmos_lvt l=20n nfin={fins}  $ as the I pair
 Nq2 outp qsn sq2 vss nmos_lvt l=20n nfin={fins}
-Rq sq1 sq2 {5.6k*8/fins*rfac}
+Rq sq1 sq2 {4.3k*8/fins*rfac}
 Ntq1 sq1 gq vss vss nmos_lvt l=20n nfin={fins}  $ as the I tails
 Ntq2 sq2 gq vss vss nmos_lvt l=20n nfin={fins}
 

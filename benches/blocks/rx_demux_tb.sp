@@ -8,6 +8,7 @@ rx_demux and rx_gray block bench
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
+Vload vload 0 {vdd}
 
 * 4 GHz phases and the 2 GHz clock, 100 ohm and 15 ps edges
 Vck0 ck0_src 0 pulse(0 {vdd} 192.5p {tedge} {tedge} 110p 250p)
@@ -56,66 +57,66 @@ Cerr2 err2 0 1f
 Xdemux msb0 lsb0 msb1 lsb1 msb2 lsb2 msb3 lsb3 err0 err2 ck0 ck90 ck180 ck270 ck2g
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 vdd vss rx_demux
 
-* logic input load on every output, 1 fF and a small inverter
+* logic input load on every output, 1 fF and a small inverter on its own supply
 Cq0 q0 0 1f
-Nlp0 qin0 q0 vdd vdd pmos_lvt l=20n nfin=2
+Nlp0 qin0 q0 vload vload pmos_lvt l=20n nfin=2
 Nln0 qin0 q0 vss vss nmos_lvt l=20n nfin=2
 Cq1 q1 0 1f
-Nlp1 qin1 q1 vdd vdd pmos_lvt l=20n nfin=2
+Nlp1 qin1 q1 vload vload pmos_lvt l=20n nfin=2
 Nln1 qin1 q1 vss vss nmos_lvt l=20n nfin=2
 Cq2 q2 0 1f
-Nlp2 qin2 q2 vdd vdd pmos_lvt l=20n nfin=2
+Nlp2 qin2 q2 vload vload pmos_lvt l=20n nfin=2
 Nln2 qin2 q2 vss vss nmos_lvt l=20n nfin=2
 Cq3 q3 0 1f
-Nlp3 qin3 q3 vdd vdd pmos_lvt l=20n nfin=2
+Nlp3 qin3 q3 vload vload pmos_lvt l=20n nfin=2
 Nln3 qin3 q3 vss vss nmos_lvt l=20n nfin=2
 Cq4 q4 0 1f
-Nlp4 qin4 q4 vdd vdd pmos_lvt l=20n nfin=2
+Nlp4 qin4 q4 vload vload pmos_lvt l=20n nfin=2
 Nln4 qin4 q4 vss vss nmos_lvt l=20n nfin=2
 Cq5 q5 0 1f
-Nlp5 qin5 q5 vdd vdd pmos_lvt l=20n nfin=2
+Nlp5 qin5 q5 vload vload pmos_lvt l=20n nfin=2
 Nln5 qin5 q5 vss vss nmos_lvt l=20n nfin=2
 Cq6 q6 0 1f
-Nlp6 qin6 q6 vdd vdd pmos_lvt l=20n nfin=2
+Nlp6 qin6 q6 vload vload pmos_lvt l=20n nfin=2
 Nln6 qin6 q6 vss vss nmos_lvt l=20n nfin=2
 Cq7 q7 0 1f
-Nlp7 qin7 q7 vdd vdd pmos_lvt l=20n nfin=2
+Nlp7 qin7 q7 vload vload pmos_lvt l=20n nfin=2
 Nln7 qin7 q7 vss vss nmos_lvt l=20n nfin=2
 Cq8 q8 0 1f
-Nlp8 qin8 q8 vdd vdd pmos_lvt l=20n nfin=2
+Nlp8 qin8 q8 vload vload pmos_lvt l=20n nfin=2
 Nln8 qin8 q8 vss vss nmos_lvt l=20n nfin=2
 Cq9 q9 0 1f
-Nlp9 qin9 q9 vdd vdd pmos_lvt l=20n nfin=2
+Nlp9 qin9 q9 vload vload pmos_lvt l=20n nfin=2
 Nln9 qin9 q9 vss vss nmos_lvt l=20n nfin=2
 Cq10 q10 0 1f
-Nlp10 qin10 q10 vdd vdd pmos_lvt l=20n nfin=2
+Nlp10 qin10 q10 vload vload pmos_lvt l=20n nfin=2
 Nln10 qin10 q10 vss vss nmos_lvt l=20n nfin=2
 Cq11 q11 0 1f
-Nlp11 qin11 q11 vdd vdd pmos_lvt l=20n nfin=2
+Nlp11 qin11 q11 vload vload pmos_lvt l=20n nfin=2
 Nln11 qin11 q11 vss vss nmos_lvt l=20n nfin=2
 Cq12 q12 0 1f
-Nlp12 qin12 q12 vdd vdd pmos_lvt l=20n nfin=2
+Nlp12 qin12 q12 vload vload pmos_lvt l=20n nfin=2
 Nln12 qin12 q12 vss vss nmos_lvt l=20n nfin=2
 Cq13 q13 0 1f
-Nlp13 qin13 q13 vdd vdd pmos_lvt l=20n nfin=2
+Nlp13 qin13 q13 vload vload pmos_lvt l=20n nfin=2
 Nln13 qin13 q13 vss vss nmos_lvt l=20n nfin=2
 Cq14 q14 0 1f
-Nlp14 qin14 q14 vdd vdd pmos_lvt l=20n nfin=2
+Nlp14 qin14 q14 vload vload pmos_lvt l=20n nfin=2
 Nln14 qin14 q14 vss vss nmos_lvt l=20n nfin=2
 Cq15 q15 0 1f
-Nlp15 qin15 q15 vdd vdd pmos_lvt l=20n nfin=2
+Nlp15 qin15 q15 vload vload pmos_lvt l=20n nfin=2
 Nln15 qin15 q15 vss vss nmos_lvt l=20n nfin=2
 Cq16 q16 0 1f
-Nlp16 qin16 q16 vdd vdd pmos_lvt l=20n nfin=2
+Nlp16 qin16 q16 vload vload pmos_lvt l=20n nfin=2
 Nln16 qin16 q16 vss vss nmos_lvt l=20n nfin=2
 Cq17 q17 0 1f
-Nlp17 qin17 q17 vdd vdd pmos_lvt l=20n nfin=2
+Nlp17 qin17 q17 vload vload pmos_lvt l=20n nfin=2
 Nln17 qin17 q17 vss vss nmos_lvt l=20n nfin=2
 Cq18 q18 0 1f
-Nlp18 qin18 q18 vdd vdd pmos_lvt l=20n nfin=2
+Nlp18 qin18 q18 vload vload pmos_lvt l=20n nfin=2
 Nln18 qin18 q18 vss vss nmos_lvt l=20n nfin=2
 Cq19 q19 0 1f
-Nlp19 qin19 q19 vdd vdd pmos_lvt l=20n nfin=2
+Nlp19 qin19 q19 vload vload pmos_lvt l=20n nfin=2
 Nln19 qin19 q19 vss vss nmos_lvt l=20n nfin=2
 
 * rx_gray through all eight thermometer codes, 200 ps each
@@ -214,6 +215,10 @@ while offset < 3
   let offset = offset + 1
 end
 let demux_errors = best_errors
+
+* supply current of rx_demux and rx_gray over eight ck2g periods
+meas tran idd_avg avg i(vdd) from=2n to=6n
+let demux_idd_ua = -idd_avg/1u
 let demux_offset = best_offset
 let demux_checked = best_checked
 
@@ -996,6 +1001,7 @@ echo "gray_delay_m_ps = $&gray_delay_m_ps"
 echo "demux_errors = $&demux_errors"
 echo "demux_checked = $&demux_checked"
 echo "demux_offset = $&demux_offset"
+echo "demux_idd_ua = $&demux_idd_ua"
 let setup_in_p0_ps = setup_in_p0/1p
 let hold_in_p0_ps = hold_in_p0/1p
 echo "setup_in_p0_ps = $&setup_in_p0_ps"

@@ -11,12 +11,14 @@ Iib 0 ib 25u
 
 * input through the CTLE's output resistance
 Vcm cm 0 {vcm}
-Vdif dif 0 0 ac 1
+Vdif dif step 0 ac 1
+Vstep step 0 pwl(0 0 100p 0 115p 0.1)
 Ep ap cm dif 0 0.5
 En an cm dif 0 -0.5
 Rsp ap inp 120
 Rsn an inn 120
 
+* code, d6 is the sign
 Vd6 d6 0 0
 Vd5 d5 0 0
 Vd4 d4 0 0
@@ -51,6 +53,8 @@ echo "gain = $&gain"
 echo "compression_200mv = $&compress"
 
 * threshold, line common mode and current for a few codes
+* ngspice scripts have no subroutines, so the code decoding below is repeated in each loop.
+* Thresholds are input-referred (differential at the source side of the 120 ohm resistors).
 foreach code 0 1 -1 2 -2 31 -31 32 -32 62 -62 63 -63
   let c = $code
   let m = abs(c)
@@ -115,6 +119,7 @@ foreach code 0 1 -1 2 -2 31 -31 32 -32 62 -62 63 -63
 end
 
 * every code in a window just above the last threshold, for DNL and INL
+* against the line through the two end codes
 let step = ($th1 - $th0)/126
 set stepv = "$&step"
 let lsbline = step*$gains*1000
@@ -244,6 +249,24 @@ repeat 2
   echo "f3db_ghz_c$tag = $&fg"
   echo "cin_ff_c$tag = $&cin"
 end
+alter vdif dc = 0
+
+* step response at code 0, -50 mV to +50 mV with a 15 ps edge
+alter vdif dc = -0.05
+alter vd6 = 0
+alter vd5 = 0
+alter vd4 = 0
+alter vd3 = 0
+alter vd2 = 0
+alter vd1 = 0
+alter vd0 = 0
+tran 0.25p 400p
+let line = v(outp)-v(outn)
+meas tran lfin find line at=400p
+let l98 = lfin - 0.02*(lfin*2)
+meas tran t98 when line=l98 rise=1
+let settle = (t98 - 107.5p)*1e12
+echo "settle_2pct_ps = $&settle"
 alter vdif dc = 0
 .endc
 .end

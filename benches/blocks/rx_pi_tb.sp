@@ -3,7 +3,7 @@ rx_pi testbench: quadrature 8 GHz sines in, output crossing against the code
 .include $NETLIST
 
 * Each input side is a sine through 50 ohm. Q lags I by 90 degrees.
-.param cm=0.5 amp=0.15 rsrc=50
+.param cm=0.55 amp=0.15 rsrc=50
 
 Vsup vdd 0 {vdd}
 Vgnd vss 0 0
@@ -42,7 +42,7 @@ Cln outn 0 2f
 
 .control
 set noaskquit
-let step = 1
+let step = 4
 let per = 125e-12
 let k = 0
 let prev = 0
@@ -56,7 +56,7 @@ let swmin = 1e9
 let swmax = 0
 let idd = 0
 let cm = 0
-while k lt 17
+while k lt 64
   let b0 = floor(k/1) - 2*floor(k/2)
   let b1 = floor(k/2) - 2*floor(k/4)
   let b2 = floor(k/4) - 2*floor(k/8)

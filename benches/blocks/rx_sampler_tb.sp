@@ -76,13 +76,21 @@ let vlo = 0.1*vdd
 * clk-to-q over the step pattern
 let tstop = t0 + 8*tper
 tran 0.25p $&tstop 0 0.5p
-wrdata $ROOT/build/dev/rx_sampler_wave.txt v(clk) v(inp) v(inn) v(qp) v(qn) v(xdut.xp) v(xdut.xn) v(xdut.op) v(xdut.on) v(xdut.clkb)
 let worst20 = 0
 let worst5 = 0
 let valid5 = 0
+let failed = 0
 let k = 1
 while k < 8
   let tstart = t0 + (k-0.5)*tper
+  * a failed measure keeps an old value, so every one is cleared and checked
+  let tclk = -1
+  let tqp = -1
+  let tqn = -1
+  let tqphi = -1
+  let tqplo = -1
+  let tqnhi = -1
+  let tqnlo = -1
   meas tran tclk when v(clk)=$&vh rise=1 td=$&tstart
   meas tran tqp when v(qp)=$&vh cross=1 td=$&tstart
   meas tran tqn when v(qn)=$&vh cross=1 td=$&tstart
@@ -90,6 +98,9 @@ while k < 8
   meas tran tqplo when v(qp)=$&vlo cross=1 td=$&tstart
   meas tran tqnhi when v(qn)=$&vhi cross=1 td=$&tstart
   meas tran tqnlo when v(qn)=$&vlo cross=1 td=$&tstart
+  if tclk < tstart | tqp < tstart | tqn < tstart | tqphi < tstart | tqplo < tstart | tqnhi < tstart | tqnlo < tstart
+    let failed = failed + 1
+  end
   let d50 = tqp - tclk
   if tqn - tclk > d50
     let d50 = tqn - tclk
@@ -124,6 +135,7 @@ end
 let ps20 = worst20*1e12
 let ps5 = worst5*1e12
 let psvalid5 = valid5*1e12
+echo "failed_measures = $&failed"
 echo "clk_to_q_20mv_ps = $&ps20"
 echo "clk_to_q_5mv_ps = $&ps5"
 echo "valid_5mv_ps = $&psvalid5"
@@ -140,7 +152,8 @@ let cclk_ff = -qclk/vdd*1e15
 echo "supply_ua = $&idd_ua"
 echo "clock_cin_ff = $&cclk_ff"
 
-* trip point by bisection for trim codes 0, +1, -1, +7, -7, after either decision
+* trip point by bisection for trim codes 0, +1, -1, +7, -7, after qp = 0,
+* and for code 0 after qp = 1 as well
 * Loop variables live in the const plot, since every tran opens a plot of its own.
 setplot const
 destroy all
@@ -170,12 +183,16 @@ while j < 5
   alter vc0 dc = b0
   let tpre = vector(2)
   let p = 0
-  while p < 2
+  let pend = 1
+  if code = 0
+    let pend = 2
+  end
+  while p < pend
     alter vpreset dc = 0.1*p - 0.05
-    let lo = -0.1
-    let hi = 0.1
+    let lo = -0.08
+    let hi = 0.08
     let n = 0
-    while n < 12
+    while n < 10
       let mid = (lo + hi)/2
       alter vdiff dc = mid
       tran 0.25p $&tsense 0 0.5p
@@ -193,11 +210,14 @@ while j < 5
     let tpre[p] = (lo + hi)/2
     let p = p + 1
   end
-  let trips[j] = (tpre[0] + tpre[1])/2
-  let hyst[j] = tpre[1] - tpre[0]
+  if pend = 2
+    let trips[j] = (tpre[0] + tpre[1])/2
+    let hyst[j] = tpre[1] - tpre[0]
+  else
+    let trips[j] = tpre[0]
+  end
   let tmv = trips[j]*1e3
-  let hmv = hyst[j]*1e3
-  echo "trip code $&code = $&tmv mV, after qp=1 minus after qp=0 $&hmv mV"
+  echo "trip code $&code = $&tmv mV"
   let j = j + 1
 end
 let hyst_mv = hyst[0]*1e3

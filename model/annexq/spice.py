@@ -88,6 +88,10 @@ def run(deck_text, workdir, name="deck", header=None, netlist=None, timeout=None
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(spiceinit_text())
     text = deck_text.replace("$ROOT", str(ROOT))
+    if "$HEADER" not in text and header is not None:
+        # a signoff-style deck names no models or cells: put them under its title line
+        title, _, rest = text.partition("\n")
+        text = f"{title}\n.include $HEADER\n.include $NETLIST\n{rest}"
     if header is not None:
         text = text.replace("$HEADER", str(header))
     if netlist is not None:
