@@ -2,12 +2,12 @@
 
 * TSPC latch, transparent while ck is high, q follows d
 .subckt rx_div_latch d ck q vdd vss
-Npd x d vdd vdd pmos_lvt l=20n nfin=4  $ precharges x within a half period
-Nck x ck m vss nmos_lvt l=20n nfin=6  $ stacked pair, wider to match the pmos
-Nnd m d vss vss nmos_lvt l=20n nfin=6  $ stacked pair
-Npq q x vdd vdd pmos_lvt l=20n nfin=6  $ rising edge through one device
-Nckq q ck n vss nmos_lvt l=20n nfin=4  $ stacked pair, sized so q falls as fast as it rises
-Nnq n x vss vss nmos_lvt l=20n nfin=4  $ stacked pair
+Npd x d vdd vdd pmos_lvt l=20n nfin=4  $ raises x while ck is low, a half period to do it
+Nck x ck m vss nmos_lvt l=20n nfin=6  $ stacked discharge of x sets the rising delay of q
+Nnd m d vss vss nmos_lvt l=20n nfin=6  $ same as Nck
+Npq q x vdd vdd pmos_lvt l=20n nfin=6  $ drives about 1 fF of next latch, tap and buffer
+Nckq q ck n vss nmos_lvt l=20n nfin=4  $ q falls in one step but rises in two, so kept weak for 50 % duty
+Nnq n x vss vss nmos_lvt l=20n nfin=4  $ same as Nckq
 Cx x vss {0.15f*wire}
 Cm m vss {0.15f*wire}
 Cn n vss {0.15f*wire}
@@ -25,7 +25,9 @@ Cckp ckp vss {1f*wire}
 Cckn ckn vss {1f*wire}
 
 * divide-by-two loop
-* Only A and B form the loop, with one inversion, so every start state toggles.
+* Only A and B form the loop, with one inversion, so every start state toggles. A four-latch
+* ring would have start states that never toggle, and there is no reset.
+* ck0 = a, ck90 = b, ck180 = c = not a, ck270 = d = not b
 Xa bbar ckp a vdd vss rx_div_latch
 Xb a ckn b vdd vss rx_div_latch
 Xfb b bbar vdd vss rx_div_inv nfin=2

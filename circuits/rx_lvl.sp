@@ -10,14 +10,14 @@ Nvrefb vref_s ib vss vss nmos_lvt l=20n nfin=4  $ stacked pair, DIBL of one fin 
 Npvref pvref pvref vdd vdd pmos_lvt l=20n nfin=2  $ 2.3 uA/fin
 Npvsrc vgate pvref vdd vdd pmos_lvt l=20n nfin=2  $ 4.5 uA into the Vgs device
 Nvgs vgate vrr vss vss nmos_slvt l=20n nfin=4  $ its Vgs across Rref sets the DAC current
-Nvfb vfb vgate vrr vss nmos_slvt l=20n nfin=8  $ follower closing the loop, 3 uA/fin
-Rref vrr vss {7800*rfac}
+Nvfb vfb vgate vrr vss nmos_slvt l=20n nfin=4  $ follower closing the loop, 3 uA/fin
+Rref vrr vss {16500*rfac}
 * dominant pole of the Vgs/R loop
 Cvgate vgate vss {20f*cfac}
-Npfb vfb vfb vdd vdd pmos_lvt l=20n nfin=8  $ 3 uA/fin
-Npbn bn vfb vdd vdd pmos_lvt l=20n nfin=8  $ copies the Vgs/R current
-Nbn bn bn bn_s vss nmos_lvt l=20n nfin=22  $ 25 uA at tt, 1.14 uA a fin is the DAC's half LSB
-Nbnb bn_s bn vss vss nmos_lvt l=20n nfin=22  $ stacked pair, DIBL of one fin would load the line
+Npfb vfb vfb vdd vdd pmos_lvt l=20n nfin=4  $ 3 uA/fin
+Npbn bn vfb vdd vdd pmos_lvt l=20n nfin=4  $ copies the Vgs/R current, 12 uA at tt
+Nbn bn bn bn_s vss nmos_lvt l=20n nfin=11  $ 12 uA at tt, 1.1 uA a fin is the DAC's half LSB
+Nbnb bn_s bn vss vss nmos_lvt l=20n nfin=11  $ stacked pair, DIBL of one fin would load the line
 Npref pbias bn pref_s vss nmos_lvt l=20n nfin=21  $ 24 uA into the pull-up reference
 Nprefb pref_s bn vss vss nmos_lvt l=20n nfin=21  $ stacked pair, DIBL of one fin would load the line
 Npdio pbias pbias vdd vdd pmos_lvt l=20n nfin=7  $ 3.4 uA/fin, same density as the pull-ups

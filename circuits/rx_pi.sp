@@ -145,7 +145,8 @@ Xqn qn qsn g5b g5i vdd vss rx_pi_tg
 Xqpx qn qsp g5i g5b vdd vss rx_pi_tg
 Xqnx qp qsn g5i g5b vdd vss rx_pi_tg
 
-* unit cells
+* Unit cells. Their fins follow tan(theta)/(1 + tan(theta)), so the phase advances evenly instead of
+* along atan(n/(16 - n)), and mirror about the middle because n counts down in quadrants 1 and 3.
 Xc0 isp isn qsp qsn outp outn t0 t0b ib vdd vss rx_pi_cell fins=11
 Xc1 isp isn qsp qsn outp outn t1 t1b ib vdd vss rx_pi_cell fins=10
 Xc2 isp isn qsp qsn outp outn t2 t2b ib vdd vss rx_pi_cell fins=9

@@ -46,8 +46,10 @@ Xholdn qn onb op qp vdd vss rx_sampler_hold
 * which is when the decision forms. A raised control turns one on and slows its side.
 * Every bit keeps the same total on xp and xn: its full weight goes to one side when the
 * bit is set (xn for t3 = 1, which raises the trip point), and half of it to each side
-* when it is clear. The steps stay even because the load on the pair never changes.
-* Varactor bulk goes to its control, since a bulk at vdd leaves the DC matrix singular.
+* when it is clear. The load on the pair never changes, so code 0 stays centred and the
+* steps stay close to even.
+* Varactor bulk goes to its control to ease the operating point. Their internal nodes still
+* float at DC, and the operating point can fail at ff, so benches may need uic.
 Xsgn t3b t3 vdd vss rx_sampler_inv
 Xclr2 ctlh2 t2 vdd vss rx_sampler_inv
 Xclr1 ctlh1 t1 vdd vss rx_sampler_inv

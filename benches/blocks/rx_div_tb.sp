@@ -25,6 +25,10 @@ Cl2gb ck2gb 0 {c2g}
 
 * start state of the four latches and of the 2 GHz stage
 .ic v(xdiv.a)={s0*vdd} v(xdiv.b)={s1*vdd} v(xdiv.c)={s2*vdd} v(xdiv.d)={s3*vdd} v(xdiv.q2)={s4*vdd}
+* With both clocks low every latch is opaque, and the operating point only converges
+* when each latch's inner node is forced to match its output too.
+.ic v(xdiv.xa.x)={(1-s0)*vdd} v(xdiv.xb.x)={(1-s1)*vdd} v(xdiv.xc.x)={(1-s2)*vdd} v(xdiv.xd.x)={(1-s3)*vdd}
+.ic v(xdiv.xs.x)={(1-s4)*vdd} v(xdiv.q2b)={(1-s4)*vdd} v(xdiv.xsb.x)={s4*vdd}
 
 .control
 set noaskquit

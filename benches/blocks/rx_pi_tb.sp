@@ -31,7 +31,7 @@ Eg2 g2 0 c2 0 {vdd}
 Eg1 g1 0 c1 0 {vdd}
 Eg0 g0 0 c0 0 {vdd}
 
-* rx_bias sinks its 25 uA through this port
+* rx_bias drives 25 uA into this port
 Iib vdd ib 25u
 
 Xpi ip in qp qn outp outn g5 g4 g3 g2 g1 g0 ib vdd vss rx_pi
@@ -42,6 +42,8 @@ Cln outn 0 2f
 
 .control
 set noaskquit
+
+* Every 4th code takes about 5 minutes at one corner. step = 1 covers all 64 codes.
 let step = 4
 let per = 125e-12
 let k = 0
@@ -56,6 +58,8 @@ let swmin = 1e9
 let swmax = 0
 let idd = 0
 let cm = 0
+
+* Gray code of k onto the code sources
 while k lt 64
   let b0 = floor(k/1) - 2*floor(k/2)
   let b1 = floor(k/2) - 2*floor(k/4)
@@ -76,6 +80,8 @@ while k lt 64
   alter vc4 dc = $&x4
   alter vc5 dc = $&x5
   tran 0.5p 375p
+
+  * rising crossing of the output against that of the I input, after two periods
   let vd = v(outp) - v(outn)
   let vi = v(ip) - v(in)
   meas tran tref when vi=0 rise=1 td=200p
@@ -85,6 +91,8 @@ while k lt 64
   meas tran ivdd avg i(vsup) from=125p to=375p
   let ph = 360*((tout - tref)/per - floor((tout - tref)/per))
   let sw = pmax - pmin
+
+  * unwrap, steps and deviation from 5.625 degrees a code
   if k = 0
     let ph0 = ph
     let unw = ph
@@ -118,6 +126,8 @@ while k lt 64
     let swmax = sw
   end
   let kk = k
+
+  * destroy all also clears the measures, so a failed one stops the run here
   echo "phase_deg_$&kk = $&unw"
   destroy all
   let k = k + step
@@ -127,6 +137,7 @@ let d = ph0 + 360 - unw
 if d lt stepmin
   let stepmin = d
 end
+* INL against the straight line with the best offset
 let inl = (devmax - devmin)/2
 let mono = stepmin gt 0
 let swmv = 1000*swmin

@@ -195,7 +195,9 @@ while j < 5
     while n < 10
       let mid = (lo + hi)/2
       alter vdiff dc = mid
-      tran 0.25p $&tsense 0 0.5p
+      * The operating point fails now and then at ff (the varactors' internal nodes float),
+      * so the trial starts from zero and settles before the preset edge.
+      tran 0.25p $&tsense 0 0.5p uic
       let dq = v(xtrip.op)[length(v(rqp))-1] - v(xtrip.on)[length(v(rqn))-1]
       if dq > 0
         setplot const

@@ -10,9 +10,11 @@ compared with the symbols sent.
 
 import argparse
 import os
+import shutil
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -29,12 +31,22 @@ LSB_TARGET = 4e-3
 # symbols before the compared window (clock start, channel fill, demux fill) and after it
 LEAD_SYMBOLS = 48
 DRAIN_SYMBOLS = 40
-FRONT_SYMBOLS = 180
+FRONT_SYMBOLS = 160
 
 # bench clocks into rx_pi: sine through 50 ohm a side
-CLOCK_CM = 0.5
+CLOCK_CM = 0.55
 CLOCK_AMPLITUDE = 0.15
 CLOCK_OHMS = 50
+
+STEP = 1e-12
+# gate loads standing in for blocks left out of the front-end run
+LVL_INPUT_F = 0.35e-15
+SAMPLER_INPUT_F = 0.3e-15
+SAMPLER_CLOCK_F = 0.6e-15
+DEMUX_CLOCK_F = 1e-15
+# four rx_lvl share one ib_lvl, as in the slice, so the table runs in groups of four
+PROBES = (0, 16, 32, 48)
+TABLE_CODES = ((-63, -40, -20, -8), (0, 8, 20, 40), (63, 30, -30, 4))
 
 LINES = ("t2", "t1", "t0", "e")
 PHASES = ("ck0", "ck90", "ck180", "ck270")
@@ -86,9 +98,8 @@ def bench_head(setup, title, whole=False):
              f".include $ROOT/benches/channels/{setup.channel}.sp"]
     if whole:
         lines.append(".include $ROOT/circuits/rx_slice.sp")
-    if setup.standins:
-        # the stand-ins' event-driven nodes leave analog nets with no DC path
-        lines.append(".option rshunt=1e9")
+    # TSPC storage nodes and the stand-ins' event-driven nets have no DC path at the operating point
+    lines.append(".option rshunt=1e9")
     return lines
 
 
@@ -181,14 +192,10 @@ class Lane:
     def __init__(self, setup):
         self.setup = setup
         self.pattern = prbs.lane_pattern()
-        self.cpu = 0.0
 
     def _run(self, name, lines):
-        started = resource.getrusage(resource.RUSAGE_CHILDREN)
         text = "\n".join(lines).replace("{channel}", self.setup.channel) + "\n"
         spice.run(text, self.setup.workdir / name, name, self.setup.header, self.setup.netlist)
-        ended = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu += (ended.ru_utime - started.ru_utime) + (ended.ru_stime - started.ru_stime)
         return self.setup.workdir / name
 
     def symbols(self, count):
@@ -198,35 +205,62 @@ class Lane:
     # front end and its pulse response
 
     def front_end(self, boost):
+        """rx_cg, rx_ctle and one rx_lvl line at code 0 carrying the pattern."""
         vdd = self.setup.vdd
         folder = self.setup.workdir / f"front{boost}"
         folder.mkdir(parents=True, exist_ok=True)
         sent = self.symbols(FRONT_SYMBOLS)
         end = pwl.write_pwl(folder / "symbols.pwl", sent, UI, EDGE)
-        # T1 and T0 sit at +-32 codes so the run also measures the DAC step
-        codes = Codes(lines={"t2": 0, "t1": 32, "t0": -32, "e": 0}, boost=boost)
+        codes = Codes(lines={"t2": 0, "t1": 0, "t0": 0, "e": 0}, boost=boost)
         deck = bench_head(self.setup, "front end") + supplies(vdd) + line_in(folder / "symbols.pwl")
-        deck += code_sources(codes, vdd)
+        deck += [line for line in code_sources(codes, vdd) if line.startswith(("Vt2d", "Vboost", "Vcal"))]
         deck += ["Xbias iref ibcg ibctle iblvl ibpi vdd vss rx_bias",
                  "Xcg inp inn cgp cgn ibcg vdd vss rx_cg",
                  "Xctle cgp cgn ctp ctn boost cal ibctle vdd vss rx_ctle",
+                 "Xlvl ctp ctn t2p t2n t2d6 t2d5 t2d4 t2d3 t2d2 t2d1 t2d0 iblvl vdd vss rx_lvl",
+                 # the other three rx_lvl take a quarter of ib_lvl each and load rx_ctle by their gates
+                 "Nlvlib iblvl iblvl vss vss nmos_lvt l=20n nfin=6",
+                 f"Clvlp ctp 0 {3 * LVL_INPUT_F:g}", f"Clvln ctn 0 {3 * LVL_INPUT_F:g}",
+                 # four sampler inputs on the line
+                 f"Csp t2p 0 {4 * SAMPLER_INPUT_F:g}", f"Csn t2n 0 {4 * SAMPLER_INPUT_F:g}",
                  "Rpi ibpi vss 10k"]
-        for line in LINES:
-            bits = " ".join(f"{line}d{bit}" for bit in range(6, -1, -1))
-            deck.append(f"Xlvl_{line} ctp ctn {line}p {line}n {bits} iblvl vdd vss rx_lvl")
-        # samplers with their clocks held load the lines as in the slice
-        for index, (line, phase) in enumerate(SAMPLERS):
-            trims = " ".join(f"{line}p{phase}t{bit}" for bit in range(3, -1, -1))
-            deck.append(f"Xs{index} {line}p {line}n vss sq{index} sqb{index} {trims} vdd vss rx_sampler")
-        for node in ("cgp", "cgn", "ctp", "ctn", "ibcg", "ibctle", "iblvl", "ibpi") + tuple(
-                f"{line}{side}" for line in LINES for side in "pn"):
+        for node in ("cgp", "cgn", "ctp", "ctn", "ibcg", "ibctle", "iblvl", "ibpi", "t2p", "t2n"):
             deck.append(f"Cw_{node} {node} 0 {{1f*wire}}")
-        saves = [f"v({line}p)-v({line}n)" for line in LINES]
-        deck += control(end, 0.5e-12, saves, "lines.txt")
+        saves = ["v(ctp)-v(ctn)", "v(t2p)-v(t2n)", "v(ctp)+v(ctn)"]
+        deck += control(end, STEP, saves, "front.txt")
         self._run(folder.name, deck)
-        t, columns = waves.read_wrdata(folder / "lines.txt", saves)
-        lines = {line: columns[key] for line, key in zip(LINES, saves)}
-        return t, lines, sent
+        t, columns = waves.read_wrdata(folder / "front.txt", saves)
+        return t, columns[saves[0]], columns[saves[1]], columns[saves[2]] / 2, sent
+
+    def line_table(self, common_mode):
+        """Input threshold of rx_lvl against its code, from DC sweeps of four instances on one rx_bias."""
+        vdd = self.setup.vdd
+        codes, thresholds = [], []
+        for group, chosen in enumerate(TABLE_CODES):
+            deck = bench_head(self.setup, "rx_lvl thresholds") + supplies(vdd)
+            deck += ["Xbias iref ibcg ibctle iblvl ibpi vdd vss rx_bias",
+                     "Rcg ibcg vss 10k", "Rctle ibctle vss 10k", "Rpi ibpi vss 10k",
+                     f"Vcm cm 0 {common_mode:.4f}", "Vdiff dp cm 0", "Edn dn cm dp cm -1"]
+            for index, code in enumerate(chosen):
+                sign, magnitude = sign_magnitude(code)
+                bits = [sign] + [(magnitude >> bit) & 1 for bit in range(5, -1, -1)]
+                names = [f"c{index}b{position}" for position in range(7)]
+                deck += [f"V{name} {name} 0 {logic(bit, vdd)}" for name, bit in zip(names, bits)]
+                deck.append(f"Xl{index} dp dn o{index}p o{index}n {' '.join(names)} iblvl vdd vss rx_lvl")
+            saves = [f"v(o{index}p)-v(o{index}n)" for index in range(len(chosen))]
+            deck += [".control", "set wr_singlescale", "set wr_vecnames",
+                     "dc Vdiff -0.175 0.175 0.5m", f"wrdata table.txt {' '.join(saves)}", ".endc", ".end"]
+            folder = self._run(f"table{group}", deck)
+            sweep, columns = waves.read_wrdata(folder / "table.txt", saves)
+            for code, key in zip(chosen, saves):
+                cross = crossings(sweep, columns[key], 0.0)
+                if cross.size != 1:
+                    raise LaneError(f"rx_lvl at code {code} crosses zero {cross.size} times in the DC sweep")
+                # the sweep moves each input by half the differential
+                codes.append(code)
+                thresholds.append(2 * cross[0])
+        order = np.argsort(codes)
+        return np.asarray(codes)[order], np.asarray(thresholds)[order]
 
     def pulse_response(self, t, v, sent, first=-4, last=16, steps=32):
         """Least-squares pulse response from a PRBS run: p(tau + j UI) for j in [first, last]."""
@@ -245,25 +279,27 @@ class Lane:
         order = np.argsort(grid_t)
         return np.asarray(grid_t)[order], np.asarray(grid_v)[order]
 
-    def choose_codes(self, t, lines, sent):
-        pulse_t, pulse_v = self.pulse_response(t, lines["t2"], sent)
+    def choose_codes(self, t, ctle, line, sent, table):
+        """Lock phase at the line, and each line's code from the CTLE levels at that phase."""
+        pulse_t, pulse_v = self.pulse_response(t, line, sent)
         locked = lock.mm_lock(pulse_t, pulse_v, UI)
+        delay = lag(t, ctle, line)
         usable = settled(t, sent, locked.tau)
-        instants = usable * UI + locked.tau
-        y = waves.sample(t, lines["t2"], instants)
+        instants = usable * UI + locked.tau - delay
+        y = waves.sample(t, ctle, instants)
         levels = {level: float(np.mean(y[sent[usable] == level])) for level in (-3, -1, 1, 3)}
-        shift = waves.sample(t, lines["t0"], instants) - waves.sample(t, lines["t1"], instants)
-        lsb = float(np.mean(shift)) / 64
-        if not 0.25 * LSB_TARGET < lsb < 4 * LSB_TARGET:
-            raise LaneError(f"line DAC step measured as {lsb * 1e3:.2f} mV, far from {LSB_TARGET * 1e3:g} mV")
         thresholds = {"t2": (levels[3] + levels[1]) / 2, "t1": (levels[1] + levels[-1]) / 2,
                       "t0": (levels[-1] + levels[-3]) / 2, "e": levels[3]}
-        codes = {line: int(np.clip(np.round(value / lsb), -63, 63)) for line, value in thresholds.items()}
-        return locked, levels, lsb, codes
+        table_codes, table_thresholds = table
+        if np.any(np.diff(table_thresholds) <= 0):
+            raise LaneError("rx_lvl thresholds do not rise with the code")
+        codes = {name: int(np.clip(np.round(np.interp(value, table_thresholds, table_codes)), -63, 63))
+                 for name, value in thresholds.items()}
+        return locked, delay, levels, codes
 
     # clock path
 
-    def clock_edges(self, code, stop=1.6e-9):
+    def clock_edges(self, code, stop=1.2e-9):
         vdd = self.setup.vdd
         name = f"clock{code}"
         deck = bench_head(self.setup, "clock path") + supplies(vdd) + bench_clocks()
@@ -273,15 +309,17 @@ class Lane:
                  "Xc2c pip pin ckp ckn vdd vss rx_c2c",
                  "Xdiv ckp ckn ck0 ck90 ck180 ck270 ck2g ck2gb vdd vss rx_div",
                  "Vlcm lcm 0 0.25"]
-        phase_of = {0: "ck0", 1: "ck90", 2: "ck180", 3: "ck270"}
-        for index, (line, phase) in enumerate(SAMPLERS):
-            trims = " ".join(f"{line}p{phase}t{bit}" for bit in range(3, -1, -1))
-            deck.append(f"Xs{index} lcm lcm {phase_of[phase]} sq{index} sqb{index} {trims} vdd vss rx_sampler")
+        # one sampler a phase, and the clock inputs of the rest and of rx_demux as their capacitance
+        for phase, node in enumerate(PHASES):
+            deck.append(f"Xs{phase} lcm lcm {node} sq{phase} sqb{phase} vss vss vss vss vdd vss rx_sampler")
+            others = sum(1 for _, used in SAMPLERS if used == phase) - 1
+            deck.append(f"Cck{phase} {node} 0 {others * SAMPLER_CLOCK_F + DEMUX_CLOCK_F:g}")
+        deck.append(f"Cck2g ck2g 0 {DEMUX_CLOCK_F:g}")
         for node, count in (("ck0", 5), ("ck90", 4), ("ck180", 5), ("ck270", 4), ("ck2g", 2)):
             deck.append(f"Cw_{node} {node} 0 {{{count}f*wire}}")
         for node in ("pip", "pin", "ckp", "ckn", "ibpi", "ibcg", "ibctle", "iblvl"):
             deck.append(f"Cw_{node} {node} 0 {{1f*wire}}")
-        deck += control(stop, 0.5e-12, ["v(ck0)"], "ck0.txt")
+        deck += control(stop, STEP, ["v(ck0)"], "ck0.txt")
         folder = self._run(name, deck)
         t, columns = waves.read_wrdata(folder / "ck0.txt", ["v(ck0)"])
         edges = rising(t, columns["v(ck0)"], vdd / 2)
@@ -324,9 +362,10 @@ class Lane:
 
     def choose_pi(self, target):
         """PI code whose ck0 edge, plus the aperture, lands on target modulo one UI."""
-        probes = {}
-        for code in (0, 16, 32, 48):
-            probes[code] = self.clock_edges(code)[-1] % (2 * UI)
+        # the four probes are independent runs, each in its own folder
+        with ThreadPoolExecutor(max_workers=4) as pool:
+            found = dict(zip(PROBES, pool.map(self.clock_edges, PROBES)))
+        probes = {code: edges[-1] % (2 * UI) for code, edges in found.items()}
         # ck0 moves later with the code; 64 codes span 2 UI
         known = sorted(probes)
         phase = np.unwrap([probes[code] / (2 * UI) * 2 * np.pi for code in known]) / (2 * np.pi) * 2 * UI
@@ -357,10 +396,24 @@ class Lane:
         saves += [f"v(xslice.{node})" for node in PHASES]
         saves += [f"v(xslice.l{line}p)-v(xslice.l{line}n)" for line in ("2", "1", "0")]
         saves += ["i(vdd)"]
-        deck += control(end, 0.5e-12, saves, "lane.txt")
+        deck += control(end, STEP, saves, "lane.txt")
         self._run("lane", deck)
         t, columns = waves.read_wrdata(folder / "lane.txt", saves)
         return t, columns, saves, sent
+
+
+def children_cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def lag(t, early, late, most=40e-12):
+    """Delay of one waveform behind another, by cross-correlation on a 0.25 ps grid."""
+    grid = np.arange(t[0] + most, t[-1] - most, 0.25e-12)
+    reference = np.interp(grid, t, early) - np.mean(early)
+    shifts = np.arange(0.0, most, 0.25e-12)
+    scores = [np.dot(reference, np.interp(grid + shift, t, late) - np.mean(late)) for shift in shifts]
+    return float(shifts[int(np.argmax(scores))])
 
 
 def crossings(t, v, level):
@@ -435,7 +488,8 @@ def setup_from_env(args):
         return Setup(corner, vdd, workdir, Path(header), Path(netlist), args.channel)
     corner = args.corner
     workdir = spice.ROOT / "build" / "lane" / f"{corner}-{args.channel}"
-    workdir.mkdir(parents=True, exist_ok=True)
+    shutil.rmtree(workdir, ignore_errors=True)
+    workdir.mkdir(parents=True)
     overrides = {}
     for item in args.set:
         key, value = item.split("=", 1)
@@ -453,11 +507,11 @@ def setup_from_env(args):
     return Setup(corner, vdd, workdir, header, netlist, args.channel, standins)
 
 
-def front_end_eye(t, lines, sent, locked):
+def front_end_eye(t, line, sent, locked):
     """Smallest sub-eye of the code-0 line at the lock phase, from the front-end run."""
     usable = settled(t, sent, locked.tau)
     instants = usable * UI + locked.tau
-    y = waves.sample(t, lines["t2"], instants)
+    y = waves.sample(t, line, instants)
     levels = sent[usable]
     return min(eye.subeye_height(y - threshold, levels >= floor)
                for threshold, floor in ((0.0, 1),
@@ -467,20 +521,24 @@ def front_end_eye(t, lines, sent, locked):
 
 def run(setup, report):
     lane = Lane(setup)
-    started = time.process_time()
+    started = time.process_time() + children_cpu()
 
     best = None
     for boost in (0, 1):
-        t, lines, sent = lane.front_end(boost)
-        locked, levels, lsb, line_codes = lane.choose_codes(t, lines, sent)
-        opening = front_end_eye(t, lines, sent, locked)
+        t, ctle, line, common, sent = lane.front_end(boost)
+        pulse_t, pulse_v = lane.pulse_response(t, line, sent)
+        locked = lock.mm_lock(pulse_t, pulse_v, UI)
+        opening = front_end_eye(t, line, sent, locked)
         report(f"front_opening_boost{boost}_mv", opening * 1e3)
         if best is None or opening > best[0]:
-            best = (opening, boost, locked, levels, lsb, line_codes)
-    opening, boost, locked, levels, lsb, line_codes = best
+            best = (opening, boost, t, ctle, line, common, sent)
+    opening, boost, t, ctle, line, common, sent = best
+    table = lane.line_table(float(np.mean(common)))
+    locked, delay, levels, line_codes = lane.choose_codes(t, ctle, line, sent, table)
     report("boost", boost)
     report("lock_tau_ps", locked.tau * 1e12)
-    report("dac_lsb_mv", lsb * 1e3)
+    report("lvl_delay_ps", delay * 1e12)
+    report("dac_step_mv", float(np.polyfit(table[0], table[1], 1)[0]) * 1e3)
     for level, value in levels.items():
         report(f"level_{'p' if level > 0 else 'm'}{abs(level)}_mv", value * 1e3)
     for line, code in line_codes.items():
@@ -524,7 +582,7 @@ def run(setup, report):
     report("eye_samples", samples)
     report("supply_ma", current * 1e3)
     report("energy_pj", energy)
-    cpu = lane.cpu + time.process_time() - started
+    cpu = time.process_time() + children_cpu() - started
     report("cpu_s", cpu)
     return alignment.errors
 

@@ -1,0 +1,102 @@
+# Design notes
+
+Each failure met while building the first lane, with its cause and the fix. Figures are
+from the schematic in ngspice, on the bench named in each note.
+
+## Closing the lane on stand-ins, then swapping blocks
+
+The lane bench was first closed with every block replaced by a behavioural stand-in
+(`benches/standins/`, `make lane-standin`). The blocks were then swapped for their
+transistors and the lane was run again at tt on the long channel after each swap
+(`python3 -m annexq.lane --corner tt --standin ...`, 256 bits compared each time).
+
+| Step | Transistor blocks | Errors | Smallest sub-eye | CPU |
+|---|---|---|---|---|
+| 1 | none (all stand-ins) | 0 of 256 | 89 mV, 0.63 UI | 46 s |
+| 2 | rx_bias, rx_cg (first cut), rx_ctle | 0 of 256 | 56 mV, 0.57 UI | 119 s |
+| 3 | as 2 with the regulated rx_cg, plus rx_c2c and rx_div | 0 of 256 | 33 mV, 0.41 UI | 260 s |
+
+## Bench and tool failures
+
+- **Stand-in lane stalled at the operating point.** The XSPICE flip-flops of the demux
+  stand-in wrote their unused outputs to one shared node, so the event-driven solver never
+  settled. Each flip-flop got its own output node.
+- **The line started with an offset of a whole level.** The driver is AC-coupled with
+  10 nF, and the operating point charged the capacitors to the first symbol, so every level
+  sat 3 units high for the whole run. The PWL now starts at the mean level and ramps into
+  the first symbol with a normal edge.
+- **ngspice took late port names for parameters.** On a subcircuit or instance line
+  longer than about 330 characters, ngspice 45 replaces a later token equal to a `.param`
+  name (here `vdd`, from the corner header) by the parameter, and every supply pin behind
+  it floated at node `{vdd}`. rx_slice names its supply ports `vdd_rx` and `vss_rx`, and the
+  lane deck feeds it from a net named `vdd_rx`. The B-sources of the stand-ins had the same
+  trouble with `v(vdd)` and use a port named `vsup`.
+- **Race in the stand-in demux.** Its ck2g flip-flops and the ck0 flip-flops feeding them
+  switched on the same instant, so half the words were a cycle apart. The stand-in's
+  output stage clocks on the falling edge of ck2g. The transistor demux solves the same race
+  with a latch (below).
+- **TSPC storage nodes have no DC path**, so the operating point failed with the demux in
+  the deck. Every bench deck sets `.option rshunt=1e9`.
+
+## rx_cg
+
+- **First cut missed the rin row at ff and ss.** A plain common gate has a gm spread of
+  about 1.9 between ss and ff, which alone equals the 35 to 65 ohm window. At ff 8 of 10
+  values were 32 to 34 ohm, and at ss the side left with 1.25 mA read 66 ohm.
+- **A plain series resistor widened the spread**, since lower current density raised gm's
+  corner spread to about 2.3 and the resistor moves the same way. The stage became a
+  regulated common gate, so the series resistor's own spread (43 ohm times rfac) sets Rin:
+  46.7 to 49.4 ohm at tt, 57.6 to 62.2 at ss and 37.0 to 39.2 at ff (`benches/rin.sp`).
+- **The regulated stage lost high-frequency gain**, and high-boost peaking at ss fell to
+  2.4 dB, because the input rises towards Rs + 1/gm above the loop bandwidth. A 1 pF
+  capacitor across each series resistor bypasses it above about 4 GHz, giving 7.1 dB at ss.
+- **Headroom at ss is short on the outer level.** With no bleed, 5.6 mA through 60 ohm
+  leaves about 0.33 V for the common-gate device and the tail. At ss on an outer level the
+  common-gate device misses the 0.1 V rule by 113 mV and the tail by 28 mV, which is more
+  than the 50 mV the plan allows. It is recorded here and not fixed: a bleed would move
+  the failure to the outer level's compression, and a lower bias raises Rin on the light
+  side to 65 ohm.
+- **The ib pin was left unconnected** in the first netlist, so the tails were off. The pin
+  is now the diode's gate and drain.
+
+## rx_ctle
+
+- **High boost reached 5.9 dB at ss.** A 200-fin boost switch had 33 ohm of on-resistance,
+  comparable to the degeneration capacitor's reactance at 8 GHz. The capacitors grew to
+  1.1 pF a side and the switch to 400 fins.
+- **The cal switch was too weak** at 80 fins, leaving -8.4 dB of the line at the output.
+  At 240 fins the line is 15 dB down at ss.
+
+## rx_bias
+
+- **Outputs 7 % high at ff**, since each PMOS output sat at 0.45 V of Vds against 0.28 V on
+  the diode. Every leg is now two stacked PMOS, within about 3 % over corners.
+
+## rx_lvl
+
+- **Gain fell to 0.76 at ss**, because single-fin mirror cells near 1 uA are dominated by
+  DIBL and load the line. Stacked pairs in every mirror raise it to 0.84.
+- **Bandwidth was 11 GHz at ss**, from the switches' and pull-up's drain capacitance on the
+  line. The line switches of bits 3 to 5 were halved and the pull-up cascoded: 12.6 GHz.
+- **The line sat at 0.21 V at ss**, at the edge of saturation for the DAC cells. The
+  pull-ups carry about 20 uA more than the mean DAC current, which lifts the line to 0.26 V.
+- **The LSB followed rfac**, 3.29 mV at ff, since the DAC mirrored the bias current into a
+  resistor. A Vgs/R reference inside the block holds 3.8 to 4.04 mV over corners.
+- **Range at ss is 239 mV**, short of 252 mV, because the low-side follower runs out of
+  headroom at large codes. Not fixed in this cut.
+
+## rx_demux and rx_gray
+
+- **ck0 and ck2g raced.** ck2g lags ck0 by about one clock-to-output delay, so a ck0
+  flip-flop feeding the ck2g flip-flops could hand over either word. The ck0 stage is a
+  latch that closes on the rising edge of ck0, and the earlier word is held on the falling
+  edge of ck2g.
+- **Phase 0 retimed on ck270 was too tight** for the ck0 step that follows, so phase 0 goes
+  through ck180 and then ck0.
+
+## Channels
+
+- **ngspice `.param` expressions have no `pi`**, so each section defines its own.
+- **A least-squares fit of the skin and dielectric branches** gave uneven weights with some
+  at zero. The weights now follow the square root of each corner frequency (skin) and the
+  frequency (dielectric), with corners 4 times apart.
