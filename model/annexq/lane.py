@@ -28,9 +28,10 @@ EDGE = 15e-12
 CLOCK_HZ = 8e9
 LSB_TARGET = 4e-3
 
-# symbols before the compared window (clock start, channel fill, demux fill) and after it
-LEAD_SYMBOLS = 48
-DRAIN_SYMBOLS = 40
+# symbols before the eye window (channel fill) and after it (demux latency): the compared
+# words are the last whole ones, so the lane needs only enough symbols to fill the demux first
+LEAD_SYMBOLS = 16
+DRAIN_SYMBOLS = 33
 FRONT_SYMBOLS = 160
 
 # bench clocks into rx_pi: sine through 50 ohm a side
@@ -38,7 +39,7 @@ CLOCK_CM = 0.55
 CLOCK_AMPLITUDE = 0.15
 CLOCK_OHMS = 50
 
-STEP = 1e-12
+STEP = 2e-12
 # gate loads standing in for blocks left out of the front-end run
 LVL_INPUT_F = 0.35e-15
 SAMPLER_INPUT_F = 0.3e-15
@@ -93,7 +94,7 @@ def logic(value, vdd):
 # deck pieces
 
 def bench_head(setup, title, whole=False):
-    lines = [f"* annex-quad lane: {title}", f".include {setup.header}", f".include {setup.netlist}",
+    lines = [f"* annex-quad lane: {title}", ".include $HEADER", ".include $NETLIST",
              ".include $ROOT/benches/channels/driver.sp",
              f".include $ROOT/benches/channels/{setup.channel}.sp"]
     if whole:
@@ -172,6 +173,26 @@ def slice_instance():
         row += " " + port
     rows.append(row + " rx_slice")
     return rows
+
+
+def start_state(vdd, prefix=""):
+    """Bistable nodes held for the operating point: each sampler's latch reset, the divider in one state."""
+    held = {}
+    if prefix:
+        for symbol in "hml":
+            for phase in range(4):
+                held[f"{symbol}{phase}"], held[f"{symbol}{phase}b"] = 0.0, vdd
+        for phase in (0, 2):
+            held[f"err{phase}"], held[f"err{phase}b"] = 0.0, vdd
+        # ck0 and ck270 start high, so their samplers start in evaluation with a decided low
+        for line, phase in SAMPLERS:
+            if phase in (0, 3):
+                held[f"xs_{line}_{phase}.op"], held[f"xs_{line}_{phase}.on"] = 0.0, vdd
+    held.update({"xc2c.p2": 0.0, "xc2c.n2": vdd, "ckp": 0.0, "ckn": vdd,
+                 "xdiv.a": vdd, "xdiv.b": 0.0, "xdiv.c": 0.0, "xdiv.d": vdd, "xdiv.q2": 0.0,
+                 "xdiv.xa.x": 0.0, "xdiv.xb.x": vdd, "xdiv.xc.x": vdd, "xdiv.xd.x": 0.0})
+    # without uic, ngspice solves the operating point with these nodes clamped, then lets go
+    return [f".ic v({prefix}{node})={value:g}" for node, value in held.items()]
 
 
 def output_loads():
@@ -319,6 +340,7 @@ class Lane:
             deck.append(f"Cw_{node} {node} 0 {{{count}f*wire}}")
         for node in ("pip", "pin", "ckp", "ckn", "ibpi", "ibcg", "ibctle", "iblvl"):
             deck.append(f"Cw_{node} {node} 0 {{1f*wire}}")
+        deck += start_state(vdd)
         deck += control(stop, STEP, ["v(ck0)"], "ck0.txt")
         folder = self._run(name, deck)
         t, columns = waves.read_wrdata(folder / "ck0.txt", ["v(ck0)"])
@@ -392,6 +414,7 @@ class Lane:
         end = pwl.write_pwl(folder / "symbols.pwl", sent, UI, EDGE)
         deck = bench_head(self.setup, "whole slice", whole=True) + supplies(vdd, "vdd_rx") + line_in(folder / "symbols.pwl")
         deck += bench_clocks() + code_sources(codes, vdd) + slice_instance() + output_loads()
+        deck += start_state(vdd, "xslice.")
         saves = ["v(ck2g)"] + [f"v(q{index})" for index in range(20)]
         saves += [f"v(xslice.{node})" for node in PHASES]
         saves += [f"v(xslice.l{line}p)-v(xslice.l{line}n)" for line in ("2", "1", "0")]
@@ -458,12 +481,10 @@ def words_at(t, columns, names, vdd):
 
 def lane_eye(t, columns, sent, tau, aperture):
     """Sub-eyes of the three threshold lines at the deck's own sampling instants."""
-    vdd_mid = None
     edges = []
     for phase in PHASES:
         wave = columns[f"v(xslice.{phase})"]
-        vdd_mid = (wave.max() + wave.min()) / 2
-        edges.append(rising(t, wave, vdd_mid))
+        edges.append(rising(t, wave, (wave.max() + wave.min()) / 2))
     instants = np.sort(np.concatenate(edges)) + aperture
     index = np.round((instants - tau) / UI).astype(int)
     keep = (index >= LEAD_SYMBOLS) & (index < LEAD_SYMBOLS + prbs.PERIOD)
@@ -473,7 +494,7 @@ def lane_eye(t, columns, sent, tau, aperture):
     for name, line, floor in (("t2", "2", 3), ("t1", "1", 1), ("t0", "0", -1)):
         wave = columns[f"v(xslice.l{line}p)-v(xslice.l{line}n)"]
         eyes[name] = eye.line_eye(t, wave, instants, levels >= floor, UI)
-    return eyes, instants.size
+    return eyes, instants
 
 
 def setup_from_env(args):
@@ -519,13 +540,14 @@ def front_end_eye(t, line, sent, locked):
                                         ((y[levels == -1].mean() + y[levels == -3].mean()) / 2, -1)))
 
 
-def run(setup, report):
+def run(setup, report, plot=None):
     lane = Lane(setup)
     started = time.process_time() + children_cpu()
 
     best = None
-    for boost in (0, 1):
-        t, ctle, line, common, sent = lane.front_end(boost)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        fronts = list(pool.map(lane.front_end, (0, 1)))
+    for boost, (t, ctle, line, common, sent) in enumerate(fronts):
         pulse_t, pulse_v = lane.pulse_response(t, line, sent)
         locked = lock.mm_lock(pulse_t, pulse_v, UI)
         opening = front_end_eye(t, line, sent, locked)
@@ -563,7 +585,12 @@ def run(setup, report):
     if alignment.inverted:
         report("inverted", 1)
 
-    eyes, samples = lane_eye(t, columns, sent, locked.tau, aperture)
+    eyes, instants = lane_eye(t, columns, sent, locked.tau, aperture)
+    if plot:
+        from annexq.plots import lane_eyes
+        lines = {f"T{line}": columns[f"v(xslice.l{line}p)-v(xslice.l{line}n)"] for line in "210"}
+        lane_eyes(t, lines, instants, UI, plot,
+                  f"Lane at {setup.corner}, {setup.channel} channel, schematic: lines at the sampling instants")
     worst = eye.smallest_subeye(eyes)
     for name, found in eyes.items():
         report(f"height_{name}_mv", found.height * 1e3)
@@ -579,7 +606,7 @@ def run(setup, report):
     report("bits", alignment.bits)
     report("eye_height_mv", worst.height * 1e3)
     report("eye_width_ui", worst.width_ui)
-    report("eye_samples", samples)
+    report("eye_samples", instants.size)
     report("supply_ma", current * 1e3)
     report("energy_pj", energy)
     cpu = time.process_time() + children_cpu() - started
@@ -593,6 +620,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", help="outside signoff only")
     parser.add_argument("--set", action="append", default=[], metavar="PARAM=VALUE")
     parser.add_argument("--standin", help="comma-separated blocks to replace by behavioural stand-ins (debug only)")
+    parser.add_argument("--plot", help="write a PNG of the lines' eyes here")
     args = parser.parse_args(argv)
 
     def report(name, value):
@@ -600,7 +628,7 @@ def main(argv=None):
 
     try:
         setup = setup_from_env(args)
-        run(setup, report)
+        run(setup, report, args.plot)
     except (LaneError, spice.SpiceError, ValueError, FileNotFoundError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         return 1

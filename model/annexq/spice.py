@@ -99,10 +99,11 @@ def run(deck_text, workdir, name="deck", header=None, netlist=None, timeout=None
     deck = workdir / f"{name}.sp"
     deck.write_text(text)
     log = workdir / f"{name}.log"
-    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
-                          text=True, timeout=timeout)
-    output = proc.stdout + proc.stderr
-    log.write_text(output)
+    # the log is written as ngspice goes, so a long run can be watched
+    with open(log, "w") as handle:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
+                              stderr=subprocess.STDOUT, timeout=timeout)
+    output = log.read_text()
     # ngspice can exit 0 after an abort, so the log is read too
     bad = FATAL.search(output)
     if proc.returncode != 0 or bad:

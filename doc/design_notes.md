@@ -36,7 +36,21 @@ transistors and the lane was run again at tt on the long channel after each swap
   output stage clocks on the falling edge of ck2g. The transistor demux solves the same race
   with a latch (below).
 - **TSPC storage nodes have no DC path**, so the operating point failed with the demux in
-  the deck. Every bench deck sets `.option rshunt=1e9`.
+  the deck. Every lane deck sets `.option rshunt=1e9`.
+- **The whole slice had no operating point.** With every block in transistors, gmin
+  stepping, source stepping and the transient operating point all failed after 8 minutes.
+  Fourteen SR latches sat at their metastable point (both outputs near 0.34 V), the divider
+  and rx_c2c's cross-coupled stages had no preferred state, and every such node dragged the
+  Gray decoders and the demux to mid-rail with it. `.nodeset` on those nodes was not enough,
+  and neither was KLU. Holding them with `.ic` (without `uic`, so ngspice solves the
+  operating point with them clamped and then lets go) converges by dynamic gmin stepping in
+  about 95 s: every sampler latch reset, the divider in one state and rx_c2c's middle
+  stage set. The sampler's trim varactors still give singular-matrix warnings on their
+  internal nodes on the way.
+- **The lane cost 20 minutes before its main run.** The front-end runs carried all four
+  rx_lvl (about 230 devices each) and fourteen samplers. They now carry one rx_lvl and the
+  measured gate capacitance of the rest, the line codes come from DC sweeps of rx_lvl, and
+  the clock probes carry one sampler a phase and run in parallel.
 
 ## rx_cg
 
