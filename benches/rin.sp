@@ -104,6 +104,7 @@ alter ilinen dc = -0.00075
 op
 let vdm = (v(outp)-v(outn))*1e3 - $vdiff0
 echo "vdiff_p1_mv = $&vdm"
+set vp1 = $&vdm
 let mtail = min(v(xcg.sp) - @n.xcg.ntailp[vdssat], v(xcg.sn) - @n.xcg.ntailn[vdssat])
 let mcg = min(v(outp) - v(xcg.sp) - @n.xcg.ncgp[vdssat], v(outn) - v(xcg.sn) - @n.xcg.ncgn[vdssat])
 echo "tail_margin_p1_v = $&mtail"
@@ -125,6 +126,9 @@ alter ilinen dc = -0.00225
 op
 let vdm = (v(outp)-v(outn))*1e3 - $vdiff0
 echo "vdiff_p3_mv = $&vdm"
+* outer over inner level, 3 when the stage is linear
+let ratio = vdm / $vp1
+echo "cg_level_ratio = $&ratio"
 let mtail = min(v(xcg.sp) - @n.xcg.ntailp[vdssat], v(xcg.sn) - @n.xcg.ntailn[vdssat])
 let mcg = min(v(outp) - v(xcg.sp) - @n.xcg.ncgp[vdssat], v(outn) - v(xcg.sn) - @n.xcg.ncgn[vdssat])
 echo "tail_margin_p3_v = $&mtail"

@@ -100,8 +100,9 @@ stands on ``signoff/pending``.
      - A ring of four TSPC latches in which every input cycle swaps two nodes powers up
        dead in half its states (q1 to q4 equal to 1010), and rx_div has no reset port.
      - The divide-by-two loop is closed around two latches and the other two follow.
-     - rx_div is built that way. ``benches/blocks/rx_div_tb.sp`` starts it from every state
-       of its latches and prints ``dead_states``.
+     - rx_div is built that way. ``benches/blocks/rx_div_tb.sp`` starts it from each of 32
+       states of its latches and ck2g's stage and prints ``dead_states``, held to 0 at every
+       corner by the project's row div_dead_states.
    * - CR4
      - high
      - A PMOS bleed carrying more than 1.75 mA of rx_cg's 3.5 mA leaves the load with
@@ -109,4 +110,5 @@ stands on ``signoff/pending``.
        level is compressed.
      - No bleed. The load resistor carries the whole tail current.
      - rx_cg has no bleed. ``benches/rin.sp`` prints the differential output at all four
-       levels (``vdiff_m3_mv`` to ``vdiff_p3_mv``) at every corner.
+       levels at every corner, and the project's row cg_level_ratio holds the outer level
+       at 2.85 to 3.15 times the inner one (2.99 to 3.00 today).

@@ -1,6 +1,4 @@
 rx_div testbench: 8 GHz clock in, four 4 GHz phases and ck2g out
-.include $HEADER
-.include $NETLIST
 
 * Each phase drives four StrongARM clocks (1.5 fF each with wire) and rx_demux, 8 fF in all.
 * ck2g and ck2gb see 5 fF of flip-flops plus 1 fF of wire.
