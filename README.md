@@ -32,7 +32,23 @@ Every figure here is from the schematic in ngspice on the ASAP7 models, from the
 beside it. Nothing is drawn, so no figure comes from an extracted layout, and none comes
 from the model, which does not exist yet.
 
-RESULTS_TABLE
+| Figure | Result | Limit | Corner | From | Run |
+|---|---|---|---|---|---|
+| Bit errors, long channel, 40 mm, 8 dB at 8 GHz | 0 of 256 | 0 | tt | schematic | `make lane` (lane bench) |
+| Smallest sub-eye height at the sampler inputs | 46 mV (T2 line) | at least 20 mV at ss | tt | schematic | `make lane` |
+| Smallest sub-eye width at the sampler inputs | 0.34 UI (T2 line) | at least 0.30 UI at ss | tt | schematic | `make lane` |
+| Energy per bit | 0.28 pJ (12.7 mA) | stretch, at most 0.6 pJ | tt | schematic | `make lane` |
+| Input resistance per side, bias point and four levels | 37.0 to 62.2 ohm | 35 to 65 ohm | tt, ss, ff | schematic | `benches/rin.sp` |
+| CTLE peaking at 8 GHz, high boost | 7.08 dB | at least 6 dB | ss | schematic | `benches/ctle.sp` |
+| CTLE peaking at 8 GHz, low boost | −0.51 dB | at most 1.5 dB | ss | schematic | `benches/ctle.sp` |
+| rx_cg outer over inner level | 2.99 to 3.00 | 2.85 to 3.15 (own row) | tt, ss, ff | schematic | `benches/rin.sp` |
+| rx_div start states that never toggle | 0 of 32 | 0 (own row) | tt, ss, ff | schematic | `benches/blocks/rx_div_tb.sp` |
+| Lane at ss and ff | see `signoff/pending` | | ss, ff | schematic | `signoff run` |
+
+The lane's tt figures come from one run of `python3 -m annexq.lane --corner tt` (38 CPU
+minutes). The lane found boost on, a lock phase 344 ps after each symbol leaves the driver,
+line codes of +35, −1, −35 and +50 (T2, T1, T0, E), and interpolator code 42.
+`doc/eye_tt.png` shows its three threshold lines about their sampling instants.
 
 The lane compares 128 symbols (256 bits, every symbol of the 127-symbol pattern at least once)
 after its lead-in. Such a short run proves no low error rate, and ngspice's devices are

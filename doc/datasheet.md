@@ -15,7 +15,19 @@ neither exists yet.
 
 ## Lane
 
-LANE_TABLE
+| Figure | tt | Run |
+|---|---|---|
+| Bit errors | 0 of 256 | `python3 -m annexq.lane --corner tt` |
+| Sub-eye height at the sampler inputs, T2 / T1 / T0 (mV) | 46.3 / 68.5 / 47.6 | same run |
+| Sub-eye width at the sampler inputs, T2 / T1 / T0 (UI) | 0.34 / 0.38 / 0.38 | same run |
+| Supply current of the slice (mA) | 12.7 | same run |
+| Energy per bit (pJ) | 0.28 | same run |
+| Codes found: boost, T2, T1, T0, E, interpolator | 1, +35, −1, −35, +50, 42 | same run |
+| Sampler aperture after the clock's mid-rail crossing (ps) | 12.4 | same run |
+| CPU time (s) | 2305 | same run |
+
+The slow and fast corners run in `signoff run` (CI), and where they miss a row they stand
+on `signoff/pending` with their figures.
 
 The lane carries the 127-symbol Gray-coded PRBS7 pattern from the bench driver through the
 pads and the 40 mm channel into `rx_slice`, and compares 16 words of the demux (128

@@ -15,6 +15,15 @@ transistors and the lane was run again at tt on the long channel after each swap
 | 1 | none (all stand-ins) | 0 of 256 | 89 mV, 0.63 UI | 46 s |
 | 2 | rx_bias, rx_cg (first cut), rx_ctle | 0 of 256 | 56 mV, 0.57 UI | 119 s |
 | 3 | as 2 with the regulated rx_cg, plus rx_c2c and rx_div | 0 of 256 | 33 mV, 0.41 UI | 260 s |
+| 4 | every block | 0 of 256 | 46 mV, 0.34 UI | 2305 s |
+
+The swaps were not all one at a time. rx_bias, rx_cg and rx_ctle went in together, and so did
+rx_c2c and rx_div. A run with rx_lvl alone swapped in was stopped after 20 minutes, still in
+its front-end runs, which is what led to the cheaper front end below. rx_lvl, rx_sampler,
+rx_gray, rx_demux and rx_pi then went in together, once each had passed its own block bench.
+Step 3 swapped rx_c2c alone first, which failed on a time step too small at 4 ns where the
+stand-in demux's event-driven inputs met the transistor divider's edges. Step 2's eye is
+larger than step 3's partly because the first-cut rx_cg was replaced in between.
 
 ## Bench and tool failures
 
