@@ -21,8 +21,8 @@ The swaps were not all one at a time. rx_bias, rx_cg and rx_ctle went in togethe
 rx_c2c and rx_div. A run with rx_lvl alone swapped in was stopped after 20 minutes, still in
 its front-end runs, which is what led to the cheaper front end below. rx_lvl, rx_sampler,
 rx_gray, rx_demux and rx_pi then went in together, once each had passed its own block bench.
-Step 3 swapped rx_c2c alone first, which failed on a time step too small at 4 ns where the
-stand-in demux's event-driven inputs met the transistor divider's edges. Step 2's eye is
+Step 3 first swapped rx_div alone, which failed on a time step too small at 4 ns where the
+stand-in clock converter and the event-driven stand-ins met the transistor divider. Step 2's eye is
 larger than step 3's partly because the first-cut rx_cg was replaced in between.
 
 ## Bench and tool failures
