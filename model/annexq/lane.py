@@ -1,11 +1,12 @@
 """The transistor lane: 127 Gray-coded PRBS7 symbols through pads, channel and rx_slice.
 
-Three short runs come first. The front end (driver, channel, rx_cg, rx_ctle and
-the four rx_lvl lines) carries the pattern, and its pulse response gives the
-Mueller-Muller lock phase, the levels and the line codes. The clock path gives
-the sampling edge at a few interpolator codes, and one sampler gives its
-aperture. The whole slice then runs with those codes and its 2 GHz words are
-compared with the symbols sent.
+Short runs come first. The front end (driver, channel, rx_cg, rx_ctle and one
+rx_lvl line) carries the pattern at each boost, and the line's pulse response
+gives the Mueller-Muller lock phase and the levels. DC sweeps of rx_lvl turn the
+levels into line codes. The clock path gives the sampling edge at a few
+interpolator codes, and one sampler gives its aperture. The whole slice then
+runs with those codes, and its last 16 words at 2 GHz are compared with the
+symbols sent.
 """
 
 import argparse
@@ -26,7 +27,6 @@ from annexq.align import find_alignment
 UI = 62.5e-12
 EDGE = 15e-12
 CLOCK_HZ = 8e9
-LSB_TARGET = 4e-3
 
 # symbols before the eye window (channel fill) and after it (demux latency): the compared
 # words are the last whole ones, so the lane needs only enough symbols to fill the demux first
