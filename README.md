@@ -43,10 +43,17 @@ from the model, which does not exist yet.
 | CTLE peaking at 8 GHz, low boost | −0.51 dB | at most 1.5 dB | ss | schematic | `benches/ctle.sp` |
 | rx_cg outer over inner level | 2.99 to 3.00 | 2.85 to 3.15 (own row) | tt, ss, ff | schematic | `benches/rin.sp` |
 | rx_div start states that never toggle | 0 of 32 | 0 (own row) | tt, ss, ff | schematic | `benches/blocks/rx_div_tb.sp` |
-| Lane at ss and ff | see `signoff/pending` | | ss, ff | schematic | `signoff run` |
+| Bit errors, long channel | 13 of 256 | 0 | ss | schematic | `signoff run`, lane bench |
+| Smallest sub-eye height and width | 5.0 mV, 0.12 UI | 20 mV, 0.30 UI | ss | schematic | `signoff run`, lane bench |
+| Bit errors, long channel | 0 of 256 | 0 | ff | schematic | `signoff run`, lane bench |
+| Smallest sub-eye height and width | 66 mV, 0.54 UI | | ff | schematic | `signoff run`, lane bench |
 
 The lane's tt figures come from one run of `python3 -m annexq.lane --corner tt` (38 CPU
-minutes). The lane found boost on, a lock phase 344 ps after each symbol leaves the driver,
+minutes), and `signoff run` gave the same figures at tt within 0.1 mV. The slow corner does not
+carry the pattern yet: its front end leaves a sub-eye of about 4 mV at the lock phase, and
+the rows that it misses stand on `signoff/pending`. CI takes about 40 minutes, above the
+30 minutes it aims at, because each corner's lane costs 30 to 40 CPU minutes and the three
+corners run side by side. The lane found boost on, a lock phase 344 ps after each symbol leaves the driver,
 line codes of +35, −1, −35 and +50 (T2, T1, T0, E), and interpolator code 42.
 `doc/eye_tt.png` shows its three threshold lines about their sampling instants.
 

@@ -15,19 +15,22 @@ neither exists yet.
 
 ## Lane
 
-| Figure | tt | Run |
-|---|---|---|
-| Bit errors | 0 of 256 | `python3 -m annexq.lane --corner tt` |
-| Sub-eye height at the sampler inputs, T2 / T1 / T0 (mV) | 46.3 / 68.5 / 47.6 | same run |
-| Sub-eye width at the sampler inputs, T2 / T1 / T0 (UI) | 0.34 / 0.38 / 0.38 | same run |
-| Supply current of the slice (mA) | 12.7 | same run |
-| Energy per bit (pJ) | 0.28 | same run |
-| Codes found: boost, T2, T1, T0, E, interpolator | 1, +35, −1, −35, +50, 42 | same run |
-| Sampler aperture after the clock's mid-rail crossing (ps) | 12.4 | same run |
-| CPU time (s) | 2305 | same run |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Bit errors | 0 of 256 | 13 of 256 | 0 of 256 |
+| Sub-eye height at the sampler inputs, T2 / T1 / T0 (mV) | 46.3 / 68.5 / 47.6 | 5.0 (T2) / 12.4 / 16.2 | 66.0 / 79.8 / 67.3 |
+| Sub-eye width at the sampler inputs, T2 / T1 / T0 (UI) | 0.34 / 0.38 / 0.38 | 0.12 (smallest) / 0.19 / 0.16 | 0.54 / 0.56 / 0.56 |
+| Supply current of the slice (mA) | 12.7 | 11.8 | 14.1 |
+| Energy per bit (pJ) | 0.28 | 0.25 | 0.32 |
+| Sampler aperture after the clock's mid-rail crossing (ps) | 12.4 | 14.6 | 9.6 |
+| Interpolator code found | 42 | 38 | 44 |
+| CPU time of the corner (s) | 1955 | 2371 | 1806 |
 
-The slow and fast corners run in `signoff run` (CI), and where they miss a row they stand
-on `signoff/pending` with their figures.
+The tt column is from `python3 -m annexq.lane --corner tt` and from the lane bench of
+`signoff run`, which agree within 0.1 mV. The ss and ff columns are from the lane bench of
+`signoff run`.
+
+The slow corner misses its rows, and they stand on `signoff/pending` with these figures.
 
 The lane carries the 127-symbol Gray-coded PRBS7 pattern from the bench driver through the
 pads and the 40 mm channel into `rx_slice`, and compares 16 words of the demux (128
