@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the
-specification and the plan. They worked concrete cases through it and reported the faults
-they could show. A second review of the plan later added four cases (CR1 to CR4). The
+The architecture was reviewed before any circuit was drawn, by reviewers who had only the
+specification and the architecture. They worked concrete cases through it and reported the
+faults they could show. A second review of the architecture later added four cases (CR1 to
+CR4). The
 table keeps each case, how bad it was, what changed, and the test or run that covers it now.
 Where that test belongs to a part that is not built yet, the row says so, and the part
 stands on ``signoff/pending``.

@@ -76,7 +76,7 @@ larger than step 3's partly because the first-cut rx_cg was replaced in between.
 - **Headroom at ss is short on the outer level.** With no bleed, 5.6 mA through 60 ohm
   leaves about 0.33 V for the common-gate device and the tail. At ss on an outer level the
   common-gate device misses the 0.1 V rule by 113 mV and the tail by 28 mV, which is more
-  than the 50 mV the plan allows. It is recorded here and not fixed: a bleed would move
+  than the 50 mV that the architecture allows (annex-quad architecture, Blocks). It is recorded here and not fixed: a bleed would move
   the failure to the outer level's compression, and a lower bias raises Rin on the light
   side to 65 ohm.
 - **The ib pin was left unconnected** in the first netlist, so the tails were off. The pin
