@@ -141,10 +141,9 @@ def code_sources(codes, vdd):
         out.append(f"Vg{bit} g{bit} 0 {logic((g >> bit) & 1, vdd)}")
     for line in LINES:
         sign, magnitude = sign_magnitude(codes.lines[line])
-        name = "e" if line == "e" else line
-        out.append(f"V{name}d6 {name}d6 0 {logic(sign, vdd)}")
+        out.append(f"V{line}d6 {line}d6 0 {logic(sign, vdd)}")
         for bit in range(6):
-            out.append(f"V{name}d{bit} {name}d{bit} 0 {logic((magnitude >> bit) & 1, vdd)}")
+            out.append(f"V{line}d{bit} {line}d{bit} 0 {logic((magnitude >> bit) & 1, vdd)}")
     for line, phase in SAMPLERS:
         sign, magnitude = sign_magnitude(codes.trims.get((line, phase), 0), bits=3)
         stem = f"{line}p{phase}t"
@@ -196,7 +195,7 @@ def start_state(vdd, prefix=""):
 
 
 def output_loads():
-    # the logic's flip-flops: 1 fF and an inverter-sized gate each
+    # the logic's inputs, as wire capacitance only
     return [f"Cq{index} q{index} 0 {{1f*wire}}" for index in range(20)] + ["Cck2g ck2g 0 {2f*wire}"]
 
 
@@ -441,7 +440,10 @@ def lag(t, early, late, most=40e-12):
 
 def crossings(t, v, level):
     above = v > level
-    index = np.flatnonzero(above[:-1] != above[1:])
+    return _interpolated(t, v, level, np.flatnonzero(above[:-1] != above[1:]))
+
+
+def _interpolated(t, v, level, index):
     frac = (level - v[index]) / (v[index + 1] - v[index])
     return t[index] + frac * (t[index + 1] - t[index])
 
@@ -454,9 +456,7 @@ def settled(t, sent, tau):
 
 def rising(t, v, level):
     above = v > level
-    index = np.flatnonzero(~above[:-1] & above[1:])
-    frac = (level - v[index]) / (v[index + 1] - v[index])
-    return t[index] + frac * (t[index + 1] - t[index])
+    return _interpolated(t, v, level, np.flatnonzero(~above[:-1] & above[1:]))
 
 
 def words_at(t, columns, names, vdd):

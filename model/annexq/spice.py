@@ -80,9 +80,9 @@ def figures(text):
 def run(deck_text, workdir, name="deck", header=None, netlist=None, timeout=None):
     """Write and run one deck in workdir. Returns (figures, log text).
 
-    header and netlist are the paths that the deck's .include lines name. When
-    they are missing, they are written into workdir from the tt corner and the
-    whole circuits folder.
+    header and netlist are the paths put in for $HEADER and $NETLIST. A deck
+    that names neither gets both included under its title line, as signoff
+    does for its own decks.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
