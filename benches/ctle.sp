@@ -29,11 +29,9 @@ Clvlp outp 0 {2f+1f*wire}
 Clvln outn 0 {2f+1f*wire}
 
 .control
-save all @n.xctle.ntailp[vdssat] @n.xctle.ntailn[vdssat] @n.xctle.ninp[vdssat] @n.xctle.ninn[vdssat]
+save all @n.xctle.ninp[vdssat] @n.xctle.ninn[vdssat]
 op
-let mtail = min(v(xctle.srcp) - @n.xctle.ntailp[vdssat], v(xctle.srcn) - @n.xctle.ntailn[vdssat])
 let mpair = min(v(outn) - v(xctle.srcp) - @n.xctle.ninp[vdssat], v(outp) - v(xctle.srcn) - @n.xctle.ninn[vdssat])
-echo "ctle_tail_margin_v = $&mtail"
 echo "ctle_pair_margin_v = $&mpair"
 let ife_ma = -i(vddfe)*1e3
 let vcg_cm = (v(cgp)+v(cgn))/2

@@ -18,12 +18,21 @@ Cvgp vgp vss {0.15f*wire}
 Cvgn vgn vss {0.15f*wire}
 
 * series termination
-* Cbp bypasses Rs above about 4 GHz, where the boost loop runs out of gain. Without it the input
-* climbs toward Rs + 1/gm at 8 GHz and the CTLE's high-boost peaking at ss falls to 3.5 dB.
+* The bypass across Rs takes over above about 4 GHz, where the boost loop runs out of gain.
+* Without it the input climbs toward Rs + 1/gm at 8 GHz and the CTLE's high-boost peaking at
+* ss falls to 3.5 dB. It is two NMOS gates in series, held at vdd through 100k, because their
+* capacitance falls at ss as Rs rises, so the bypass zero holds where a plain capacitor moved
+* it by rfac x cfac (design review, RV1).
 Rsp inp sp {43*rfac}
 Rsn inn sn {43*rfac}
-Cbpp inp sp {1p*cfac}
-Cbpn inn sn {1p*cfac}
+Nbpap inp gbpp inp vss nmos_slvt l=20n nfin=32000  $ 2 pF at Vgs 0.45 V, half of the series pair
+Nbpbp sp gbpp sp vss nmos_slvt l=20n nfin=32000  $ 2 pF, the other half
+Nbpan inn gbpn inn vss nmos_slvt l=20n nfin=32000  $ 2 pF at Vgs 0.45 V, half of the series pair
+Nbpbn sn gbpn sn vss nmos_slvt l=20n nfin=32000  $ 2 pF, the other half
+Rgbpp vdd gbpp {100k*rfac}
+Rgbpn vdd gbpn {100k*rfac}
+Cgbpp gbpp vss {0.15f*wire}
+Cgbpn gbpn vss {0.15f*wire}
 
 * signal path
 Ncgp outp vgp sp vss nmos_slvt l=20n nfin=800  $ 3.4 mA at 4.2 uA/fin, gm ~52 mS, vdsat ~0.11 V; more fins load the output and the loop

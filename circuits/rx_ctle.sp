@@ -1,37 +1,58 @@
 * rx_ctle: source-degenerated CML equalizer, 0 dB at DC, switched peaking
 .subckt rx_ctle inp inn outp outn boost cal ib vdd vss
 
-* tail bias
-Nbias ib ib vss vss nmos_lvt l=20n nfin=5  $ 25 uA at 5 uA/fin, gm/ID ~13
+* replica bias
+* ib runs through a 1:40 copy of one pair side and its source resistor, so the gates sit where
+* the pair carries 40 ib, whatever the common mode of rx_cg.
+Nrep ib ib reps vss nmos_slvt l=20n nfin=13  $ 25 uA, 1/40 of a pair side
+Rrep reps vss {4200*rfac}  $ 40 x Rsrc
 Cib ib vss {200f*cfac}
+Creps reps vss {0.15f*wire}
+
+* input coupling
+* rx_cg's output sits at 0.47 to 0.60 V over the corners, 100 to 200 mV above the gate bias
+* that leaves the pair in saturation on the outer levels (design review, RV2). The corner of
+* 0.8 MHz is far below the 126 MHz repeat of the PRBS7 pattern.
+Ccp inp gp {2p*cfac}
+Ccn inn gn {2p*cfac}
+Rbp ib gp {100k*rfac}
+Rbn ib gn {100k*rfac}
+Cgp gp vss {0.15f*wire}
+Cgn gn vss {0.15f*wire}
 
 * input short for offset calibration
-* The PMOS does most of the work, since the inputs sit near 0.5 V.
-Ncaln inp cal inn vss nmos_slvt l=20n nfin=240  $ weak at a 0.5 V common mode, carries more at ff
-Ncalp inp calb inn vdd pmos_slvt l=20n nfin=480  $ Vsg ~0.47 V, leaves -15 dB of the line at ss
+* Behind the coupling caps the short works against 4 kohm at 20 MHz, so small switches do.
+Ncaln gp cal gn vss nmos_slvt l=20n nfin=40  $ Vgs ~0.3 V with the gates near 0.4 V
+Ncalp gp calb gn vdd pmos_slvt l=20n nfin=40  $ Vsg ~0.4 V
 Ninvn calb cal vss vss nmos_lvt l=20n nfin=4  $ static inverter for the PMOS switch
 Ninvp calb cal vdd vdd pmos_lvt l=20n nfin=6  $ static inverter
 Ccalb calb vss {0.15f*wire}
 
-* pair, loads and tails
-Ninp outn inp srcp vss nmos_slvt l=20n nfin=520  $ 1 mA at 1.9 uA/fin, gm/ID ~18 at ss, gm x drop ~3
-Ninn outp inn srcn vss nmos_slvt l=20n nfin=520  $ 1 mA at 1.9 uA/fin, gm/ID ~18 at ss, gm x drop ~3
+* pair and loads
+* Each source goes to vss through its own resistor instead of a tail device. On the outer
+* levels the low side's source falls by the whole degeneration drop, which a tail device
+* could not take at ss.
+Ninp outn gp srcp vss nmos_slvt l=20n nfin=520  $ 1 mA at 1.9 uA/fin, gm/ID ~18 at ss
+Ninn outp gn srcn vss nmos_slvt l=20n nfin=520  $ 1 mA at 1.9 uA/fin, gm/ID ~18 at ss
 Rloadp vdd outp {150*rfac}
 Rloadn vdd outn {150*rfac}
-Ntailp srcp ib vss vss nmos_lvt l=20n nfin=200  $ 1 mA at 5 uA/fin, gm/ID ~13, vdsat ~0.13 V
-Ntailn srcn ib vss vss nmos_lvt l=20n nfin=200  $ 1 mA at 5 uA/fin, gm/ID ~13, vdsat ~0.13 V
+Rsrcp srcp vss {105*rfac}
+Rsrcn srcn vss {105*rfac}
 Csrcp srcp vss {0.15f*wire}
 Csrcn srcn vss {0.15f*wire}
 
-* degeneration
-* Rdeg sets 0 dB at DC. boost switches the peaking cap in between the sources. The
-* switch sits between two caps tied to vss through 100k, so it sees the full supply as Vgs.
-Rdeg srcp srcn {210*rfac}
-Cdegp srcp capp {1.1p*cfac}
-Cdegn srcn capn {1.1p*cfac}
-Nboost capp boost capn vss nmos_slvt l=20n nfin=400  $ Vgs = vdd, ~17 ohm on at ss, half the reactance of the series cap at 8 GHz
-Rcapp capp vss {100k*rfac}
-Rcapn capn vss {100k*rfac}
+* peaking
+* The caps are NMOS gates held at vdd through 100k. Their gate capacitance falls to 0.85 at ss
+* and rises to 1.22 at ff while Rsrc follows rfac, so the zero 1/(2 pi Rsrc Cdeg) holds within
+* a few percent where a plain capacitor would move it by rfac x cfac (design review, RV1).
+Ndegp srcp capp srcp vss nmos_slvt l=20n nfin=11600  $ about 0.75 pF at Vgs 0.55 V
+Ndegn srcn capn srcn vss nmos_slvt l=20n nfin=11600  $ about 0.75 pF at Vgs 0.55 V
+Nboost capp boostb capn vdd pmos_slvt l=20n nfin=500  $ Vsg = vdd, well below the caps' reactance at 8 GHz
+Rcapp capp vdd {100k*rfac}
+Rcapn capn vdd {100k*rfac}
+Ninvbn boostb boost vss vss nmos_lvt l=20n nfin=4  $ static inverter for the boost switch
+Ninvbp boostb boost vdd vdd pmos_lvt l=20n nfin=6  $ static inverter
+Cboostb boostb vss {0.15f*wire}
 Ccapp capp vss {0.15f*wire}
 Ccapn capn vss {0.15f*wire}
 .ends rx_ctle
