@@ -4,7 +4,7 @@
 * replica bias
 * ib runs through a 1:40 copy of one pair side and its source resistor, so the gates sit where
 * the pair carries 40 ib, whatever the common mode of rx_cg.
-Nrep ib ib reps vss nmos_slvt l=20n nfin=13  $ 25 uA, 1/40 of a pair side
+Nrep ib ib reps vss nmos_slvt l=20n nfin=20  $ 25 uA, 1/39 of a pair side
 Rrep reps vss {4200*rfac}  $ 40 x Rsrc
 Cib ib vss {200f*cfac}
 Creps reps vss {0.15f*wire}
@@ -32,8 +32,8 @@ Ccalb calb vss {0.15f*wire}
 * Each source goes to vss through its own resistor instead of a tail device. On the outer
 * levels the low side's source falls by the whole degeneration drop, which a tail device
 * could not take at ss.
-Ninp outn gp srcp vss nmos_slvt l=20n nfin=520  $ 1 mA at 1.9 uA/fin, gm/ID ~18 at ss
-Ninn outp gn srcn vss nmos_slvt l=20n nfin=520  $ 1 mA at 1.9 uA/fin, gm/ID ~18 at ss
+Ninp outn gp srcp vss nmos_slvt l=20n nfin=780  $ 1 mA at 1.3 uA/fin; more fins raise gm/ID, which adds peaking and straightens the outer level
+Ninn outp gn srcn vss nmos_slvt l=20n nfin=780  $ 1 mA at 1.3 uA/fin; more fins raise gm/ID, which adds peaking and straightens the outer level
 Rloadp vdd outp {150*rfac}
 Rloadn vdd outn {150*rfac}
 Rsrcp srcp vss {105*rfac}
@@ -45,9 +45,9 @@ Csrcn srcn vss {0.15f*wire}
 * The caps are NMOS gates held at vdd through 100k. Their gate capacitance falls to 0.85 at ss
 * and rises to 1.22 at ff while Rsrc follows rfac, so the zero 1/(2 pi Rsrc Cdeg) holds within
 * a few percent where a plain capacitor would move it by rfac x cfac (design review, RV1).
-Ndegp srcp capp srcp vss nmos_slvt l=20n nfin=11600  $ about 0.75 pF at Vgs 0.55 V
-Ndegn srcn capn srcn vss nmos_slvt l=20n nfin=11600  $ about 0.75 pF at Vgs 0.55 V
-Nboost capp boostb capn vdd pmos_slvt l=20n nfin=500  $ Vsg = vdd, well below the caps' reactance at 8 GHz
+Ndegp srcp capp srcp vss nmos_slvt l=20n nfin=9300  $ about 0.6 pF at Vgs 0.55 V; 0.75 pF overboosts the 3 to 5 GHz band at ss
+Ndegn srcn capn srcn vss nmos_slvt l=20n nfin=9300  $ about 0.6 pF at Vgs 0.55 V; 0.75 pF overboosts the 3 to 5 GHz band at ss
+Nboost capp boostb capn vdd pmos_slvt l=20n nfin=2400  $ Vsg = vdd; its drain caps sit at the differential midpoint, so its size costs nothing
 Rcapp capp vdd {100k*rfac}
 Rcapn capn vdd {100k*rfac}
 Ninvbn boostb boost vss vss nmos_lvt l=20n nfin=4  $ static inverter for the boost switch
