@@ -85,8 +85,9 @@ def open_width(heights, centre, steps):
     high = centre
     while high < steps - 1 and heights[high + 1] > 0:
         high += 1
-    left = float(low) if low == 0 else low - heights[low] / (heights[low] - heights[low - 1])
-    right = float(high) if high == steps - 1 else high + heights[high] / (heights[high] - heights[high + 1])
+    # a region open to the end of the scan stops at half a UI
+    left = 0.0 if low == 0 else low - heights[low] / (heights[low] - heights[low - 1])
+    right = float(steps) if high == steps - 1 else high + heights[high] / (heights[high] - heights[high + 1])
     return (right - left) / steps
 
 
