@@ -5,6 +5,10 @@ Vddfe vddfe 0 {vdd}
 Vboost boost 0 0
 Vcal cal 0 0
 Iref vdd iref 50u
+
+* corner parameters as the deck ran them
+Vrfac rfac_run 0 {rfac}
+Vcfac cfac_run 0 {cfac}
 Xbias iref ib_cg ib_ctle ib_lvl ib_pi vdd 0 rx_bias
 Nload2 ib_lvl ib_lvl 0 0 nmos_lvt l=20n nfin=40
 Nload3 ib_pi ib_pi 0 0 nmos_lvt l=20n nfin=10
@@ -31,6 +35,10 @@ Clvln outn 0 {2f+1f*wire}
 .control
 save all @n.xctle.ninp[vdssat] @n.xctle.ninn[vdssat]
 op
+let rfac_run = v(rfac_run)
+let cfac_run = v(cfac_run)
+echo "rfac = $&rfac_run"
+echo "cfac = $&cfac_run"
 let mpair = min(v(outn) - v(xctle.srcp) - @n.xctle.ninp[vdssat], v(outp) - v(xctle.srcn) - @n.xctle.ninn[vdssat])
 echo "ctle_pair_margin_v = $&mpair"
 let ife_ma = -i(vddfe)*1e3

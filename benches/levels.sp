@@ -5,6 +5,10 @@ Vddfe vddfe 0 {vdd}
 Vboost boost 0 0
 Vcal cal 0 0
 Iref vdd iref 50u
+
+* corner parameters as the deck ran them
+Vrfac rfac_run 0 {rfac}
+Vcfac cfac_run 0 {cfac}
 Xbias iref ib_cg ib_ctle ib_lvl ib_pi vdd 0 rx_bias
 Nload3 ib_pi ib_pi 0 0 nmos_lvt l=20n nfin=10
 
@@ -35,7 +39,7 @@ Clinep linep 0 {1.2f+1f*wire}
 Clinen linen 0 {1.2f+1f*wire}
 
 .control
-save v(ctp) v(ctn) v(linep) v(linen) v(xctle.srcp) v(xctle.srcn) i(vlvlib) v(xcg.sp) v(xcg.sn) v(cgp) v(cgn)
+save v(rfac_run) v(cfac_run) v(ctp) v(ctn) v(linep) v(linen) v(xctle.srcp) v(xctle.srcn) i(vlvlib) v(xcg.sp) v(xcg.sn) v(cgp) v(cgn)
 + @n.xctle.ninp[vdssat] @n.xctle.ninn[vdssat] @n.xcg.ntailp[vdssat] @n.xcg.ntailn[vdssat] @n.xcg.ncgp[vdssat] @n.xcg.ncgn[vdssat]
 tran 1p 8n
 let ct = (v(ctp)-v(ctn))*1e3
@@ -48,6 +52,8 @@ let mcg = v(cgp) - v(xcg.sp) - @n.xcg.ncgp[vdssat]
 let mcgn = v(cgn) - v(xcg.sn) - @n.xcg.ncgn[vdssat]
 let ilvl = i(vlvlib)*1e6
 meas tran lvl_bias_ua find ilvl at=0.4n
+meas tran rfac find v(rfac_run) at=0.4n
+meas tran cfac find v(cfac_run) at=0.4n
 meas tran ct_p3 find ct at=1.9n
 meas tran line_p3 find line at=1.9n
 meas tran pa_p3 find mpair at=1.9n

@@ -3,6 +3,10 @@
 Vdd vdd 0 {vdd}
 Vddcg vddcg 0 {vdd}
 Iref vdd iref 50u
+
+* corner parameters as the deck ran them
+Vrfac rfac_run 0 {rfac}
+Vcfac cfac_run 0 {cfac}
 Xbias iref ib_cg ib_ctle ib_lvl ib_pi vdd 0 rx_bias
 Nload1 ib_ctle ib_ctle 0 0 nmos_lvt l=20n nfin=10
 Nload2 ib_lvl ib_lvl 0 0 nmos_lvt l=20n nfin=40
@@ -26,6 +30,10 @@ Coutn outn 0 20f
 * common-gate sources sit
 save all @n.xcg.ntailp[vdssat] @n.xcg.ntailn[vdssat] @n.xcg.ncgp[vdssat] @n.xcg.ncgn[vdssat]
 op
+let rfac_run = v(rfac_run)
+let cfac_run = v(cfac_run)
+echo "rfac = $&rfac_run"
+echo "cfac = $&cfac_run"
 let icg_ma = -i(vddcg)*1e3
 let vin_cm = (v(inp)+v(inn))/2
 let vout_cm = (v(outp)+v(outn))/2

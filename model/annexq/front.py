@@ -130,9 +130,9 @@ def front_run(bench, boost):
     return t, columns, saves, sent
 
 
-def measure(t, line, sent):
+def measure(bench, t, line, sent):
     """Lock phase of the line's pulse response, its levels there and the smallest sub-eye."""
-    pulse_t, pulse_v = lane.Lane.pulse_response(None, t, line, sent)
+    pulse_t, pulse_v = bench.pulse_response(t, line, sent)
     locked = lock.mm_lock(pulse_t, pulse_v, UI)
     usable = lane.settled(t, sent, locked.tau)
     # the width scan reaches half a UI either side
@@ -150,7 +150,7 @@ def run(setup, report, boosts=(0, 1)):
     for boost in boosts:
         t, columns, saves, sent = front_run(bench, boost)
         line = columns["v(t2p)-v(t2n)"]
-        locked, levels, by_height, by_width = measure(t, line, sent)
+        locked, levels, by_height, by_width = measure(bench, t, line, sent)
         # ngspice's branch current runs from iblvl into the one rx_lvl
         bias = float(np.mean(columns["i(vlvlib)"]))
         report(f"height_boost{boost}_mv", by_height.height * 1e3)

@@ -69,26 +69,95 @@ larger than step 3's partly because the first-cut rx_cg was replaced in between.
 - **A plain series resistor widened the spread**, since lower current density raised gm's
   corner spread to about 2.3 and the resistor moves the same way. The stage became a
   regulated common gate, so the series resistor's own spread (43 ohm times rfac) sets Rin:
-  46.7 to 49.4 ohm at tt, 57.6 to 62.2 at ss and 37.0 to 39.2 at ff (`benches/rin.sp`).
+  46.7 to 49.4 ohm at tt, 57.7 to 62.2 at ss and 36.9 to 39.1 at ff (rin bench, schematic).
 - **The regulated stage lost high-frequency gain**, and high-boost peaking at ss fell to
   2.4 dB, because the input rises towards Rs + 1/gm above the loop bandwidth. A 1 pF
   capacitor across each series resistor bypasses it above about 4 GHz, giving 7.1 dB at ss.
-- **Headroom at ss is short on the outer level.** With no bleed, 5.6 mA through 60 ohm
-  leaves about 0.33 V for the common-gate device and the tail. At ss on an outer level the
-  common-gate device misses the 0.1 V rule by 113 mV and the tail by 28 mV, which is more
-  than the 50 mV that the architecture allows (annex-quad architecture, Blocks). It is recorded here and not fixed: a bleed would move
-  the failure to the outer level's compression, and a lower bias raises Rin on the light
-  side to 65 ohm.
+- **The bypass zero moved with rfac x cfac** (Design review, RV1). With a plain 1 pF
+  capacitor it fell from 3.7 GHz at tt to 2.6 GHz at ss, which put a 1.7 dB hump at 3 to
+  4 GHz into the chain. The bypass is now two NMOS gates in series, each about 2 pF, held at
+  vdd through 100 kohm. Their capacitance per fin is 0.85 times the tt value at ss and 1.22
+  times at ff (`benches/sweeps/mos_cap.sp`), against Rs at 1.2 and 0.8, so the zero holds
+  within a few percent. Rin is unchanged (rin bench, schematic).
+- **Headroom at ss is short on the outer level, and it is not fixed.** With no bleed, 5.65 mA
+  through 60 ohm leaves 0.33 V at the heavy side's output. At ss on an outer level the
+  common-gate device keeps -12.9 mV beyond the edge of saturation and the tail 72.0 mV
+  (rin bench at ss, `cg_margin_p3_v` and `tail_margin_p3_v`, schematic), so they miss the
+  0.1 V rule of the annex-quad architecture (Blocks) by 113 mV and 28 mV. Both more than the
+  50 mV allowed, so this is a design failure. Meeting both needs the output to stay above
+  about 0.47 V at 5.65 mA, which is a load of at most 35 ohm at ss (29 ohm drawn) and a gain
+  of 0.58 (-4.7 dB). rx_ctle would have to give that back with 1.7 times its load drop, and
+  its pair has only 26 mV to spare on the outer level at ss. A common-gate device of 1600
+  fins instead of 800 gained 17 mV of margin and cut high-boost peaking at ss to 4.7 dB
+  (ctle bench). A bleed would move the failure to the outer level's compression, and a lower
+  bias raises Rin on the light side to 65 ohm.
 - **The ib pin was left unconnected** in the first netlist, so the tails were off. The pin
   is now the diode's gate and drain.
 
 ## rx_ctle
 
+The stage is an NMOS pair whose sources go to vss through 105 ohm each, with 150 ohm loads,
+so its DC gain is near 0 dB. High boost switches a capacitor between the two sources. The
+inputs are AC coupled from rx_cg by 2 pF a side, and the gates are biased from a 1:39
+replica of one pair side and its source resistor, which carries the 25 uA of ib. The
+replica sets the pair's current to 1 mA a side whatever rx_cg's output common mode.
+
 - **High boost reached 5.9 dB at ss.** A 200-fin boost switch had 33 ohm of on-resistance,
   comparable to the degeneration capacitor's reactance at 8 GHz. The capacitors grew to
   1.1 pF a side and the switch to 400 fins.
+- **The peaking zero moved with rfac x cfac** (Design review, RV1). The zero
+  1/(pi Rdeg Cdeg) fell from 1.38 GHz at tt to 0.96 GHz at ss, and the long channel kept a
+  mid-band hump. The peaking capacitors are now NMOS gates held at vdd through 100 kohm,
+  whose capacitance per fin moves by 0.85 at ss and 1.22 at ff against the source
+  resistors' 1.2 and 0.8 (`benches/sweeps/mos_cap.sp`). No port changes. The switch became
+  a PMOS driven from an inverter on boost, since the capacitor nodes sit at vdd.
+- **The pair left saturation on the outer levels at ss** (Design review, RV2). Its Vds was
+  rx_cg's load drop plus Vgs less its own load drop, and on an outer level the low side's
+  source also falls by the whole degeneration drop, which a tail device cannot take at
+  0.665 V. The levels bench (schematic) read -65 mV of pair margin on the outer level at
+  ss, and 2.61 for outer over inner at the output. Two changes gave the pair about 90 mV.
+  The inputs are AC coupled and biased from the replica, so rx_cg's output common mode
+  (0.47 to 0.60 V over the corners) no longer sets the gates. The tails became source
+  resistors, so no tail device has to stay in saturation. The coupling corner is 0.8 MHz,
+  far below the 126 MHz repeat of the PRBS7 pattern. It also blocks rx_cg's offset.
+- **The pair grew from 520 to 780 fins** to raise gm/ID. At ss this gave 0.26 dB more
+  high-boost peaking and moved outer over inner from 2.85 to 2.87 (ctle and levels benches).
+- **The peaking capacitor was sized on the front-end opening**, since 1.1 pF over-equalized
+  the 3 to 5 GHz band at ss (h2 of -7 mV on a 59 mV cursor). The front bench at ss, high
+  boost, with a 500-fin switch (schematic):
+
+| Peaking cap (fins a side) | Opening at ss | Width at ss | Peaking, high boost, ss |
+|---|---|---|---|
+| 11600 (0.75 pF) | 48.2 mV | 0.36 UI | 6.38 dB |
+| 10400 | 51.0 mV | 0.38 UI | 6.14 dB |
+| 9300 (0.6 pF) | 53.4 mV | 0.40 UI | 5.87 dB |
+
+  The switch then grew to 2400 fins, which brought high boost at ss back to 6.2 dB with 9300
+  fins, and 6.5 dB with the wider pair. Off, the larger switch's drain capacitance adds
+  about 0.8 dB of low-boost peaking at ss.
 - **The cal switch was too weak** at 80 fins, leaving -8.4 dB of the line at the output.
-  At 240 fins the line is 15 dB down at ss.
+  Behind the coupling capacitors 40 fins of each type leave -36 dB at ss (ctle bench).
+
+Results on the schematic, from `signoff sim signoff/lane.toml rin ctle levels front`:
+
+| Figure | Bench | tt | ss | ff |
+|---|---|---|---|---|
+| Rin per side | rin | 46.7 to 49.4 ohm | 57.7 to 62.2 ohm | 36.9 to 39.1 ohm |
+| High-boost peaking at 8 GHz | ctle | 8.81 dB | 6.49 dB | 9.55 dB |
+| Low-boost peaking at 8 GHz | ctle | 1.19 dB | 0.20 dB | 1.96 dB |
+| Outer over inner, rx_cg output | rin | 2.998 | 2.993 | 2.999 |
+| Outer over inner, rx_ctle output | levels | 2.912 | 2.873 | 2.943 |
+| Outer over inner, line | levels | 2.871 | 2.716 | 2.935 |
+| Pair margin on the outer level | levels | 151 mV | 26 mV | 274 mV |
+| Smallest sub-eye, high boost | front | 61.7 mV, 0.39 UI | 62.3 mV, 0.42 UI | 55.6 mV, 0.29 UI |
+| Smallest sub-eye, low boost | front | -13.3 mV | -40.6 mV | 9.4 mV, 0.30 UI |
+| rx_lvl bias current | front | 24.97 uA | 24.56 uA | 26.14 uA |
+
+The front bench opens each sub-eye about the threshold that training places (RA1) at the
+Mueller-Muller lock phase, on the long channel through one rx_lvl at code 0. At ss the line
+compresses the outer level by a further 5 % in rx_lvl, whose input sits at 0.49 V.
+
+CROSSED_CORNERS
 
 ## rx_bias
 
