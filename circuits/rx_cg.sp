@@ -22,7 +22,7 @@ Cvgn vgn vss {0.15f*wire}
 * Without it the input climbs toward Rs + 1/gm at 8 GHz and the CTLE's high-boost peaking at
 * ss falls to 3.5 dB. It is two NMOS gates in series, held at vdd through 100k, because their
 * capacitance falls at ss as Rs rises, so the bypass zero holds where a plain capacitor moved
-* it by rfac x cfac (design review, RV1).
+* it by rfac x cfac (Design review, RV1).
 Rsp inp sp {43*rfac}
 Rsn inn sn {43*rfac}
 Nbpap inp gbpp inp vss nmos_slvt l=20n nfin=32000  $ 2 pF at Vgs 0.45 V, half of the series pair

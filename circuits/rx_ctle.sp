@@ -2,8 +2,8 @@
 .subckt rx_ctle inp inn outp outn boost cal ib vdd vss
 
 * replica bias
-* ib runs through a 1:40 copy of one pair side and its source resistor, so the gates sit where
-* the pair carries 40 ib, whatever the common mode of rx_cg.
+* ib runs through a scaled copy of one pair side and its source resistor, so the gates sit
+* where the pair carries about 1 mA, whatever the common mode of rx_cg.
 Nrep ib ib reps vss nmos_slvt l=20n nfin=20  $ 25 uA, 1/39 of a pair side
 Rrep reps vss {4200*rfac}  $ 40 x Rsrc
 Cib ib vss {200f*cfac}
@@ -11,7 +11,7 @@ Creps reps vss {0.15f*wire}
 
 * input coupling
 * rx_cg's output sits at 0.47 to 0.60 V over the corners, 100 to 200 mV above the gate bias
-* that leaves the pair in saturation on the outer levels (design review, RV2). The corner of
+* that leaves the pair in saturation on the outer levels (Design review, RV2). The corner of
 * 0.8 MHz is far below the 126 MHz repeat of the PRBS7 pattern.
 Ccp inp gp {2p*cfac}
 Ccn inn gn {2p*cfac}
@@ -42,12 +42,12 @@ Csrcp srcp vss {0.15f*wire}
 Csrcn srcn vss {0.15f*wire}
 
 * peaking
-* The caps are NMOS gates held at vdd through 100k. Their gate capacitance falls to 0.85 at ss
-* and rises to 1.22 at ff while Rsrc follows rfac, so the zero 1/(2 pi Rsrc Cdeg) holds within
-* a few percent where a plain capacitor would move it by rfac x cfac (design review, RV1).
+* The caps are NMOS gates held at vdd through 100k. Their gate capacitance falls to 0.83 at ss
+* and rises to 1.24 at ff while Rsrc follows rfac, so the zero 1/(2 pi Rsrc Cdeg) holds within
+* a few percent where a plain capacitor would move it by rfac x cfac (Design review, RV1).
 Ndegp srcp capp srcp vss nmos_slvt l=20n nfin=9300  $ about 0.6 pF at Vgs 0.55 V; 0.75 pF overboosts the 3 to 5 GHz band at ss
 Ndegn srcn capn srcn vss nmos_slvt l=20n nfin=9300  $ about 0.6 pF at Vgs 0.55 V; 0.75 pF overboosts the 3 to 5 GHz band at ss
-Nboost capp boostb capn vdd pmos_slvt l=20n nfin=2400  $ Vsg = vdd; its drain caps sit at the differential midpoint, so its size costs nothing
+Nboost capp boostb capn vdd pmos_slvt l=20n nfin=2400  $ Vsg = vdd; when on, its drain caps sit at the differential midpoint
 Rcapp capp vdd {100k*rfac}
 Rcapn capn vdd {100k*rfac}
 Ninvbn boostb boost vss vss nmos_lvt l=20n nfin=4  $ static inverter for the boost switch

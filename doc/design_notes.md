@@ -76,7 +76,7 @@ larger than step 3's partly because the first-cut rx_cg was replaced in between.
 - **The bypass zero moved with rfac x cfac** (Design review, RV1). With a plain 1 pF
   capacitor it fell from 3.7 GHz at tt to 2.6 GHz at ss, which put a 1.7 dB hump at 3 to
   4 GHz into the chain. The bypass is now two NMOS gates in series, each about 2 pF, held at
-  vdd through 100 kohm. Their capacitance per fin is 0.85 times the tt value at ss and 1.22
+  vdd through 100 kohm. Their capacitance per fin is 0.83 times the tt value at ss and 1.24
   times at ff (`benches/sweeps/mos_cap.sp`), against Rs at 1.2 and 0.8, so the zero holds
   within a few percent. Rin is unchanged (rin bench, schematic).
 - **Headroom at ss is short on the outer level, and it is not fixed.** With no bleed, 5.65 mA
@@ -108,7 +108,7 @@ replica sets the pair's current to 1 mA a side whatever rx_cg's output common mo
 - **The peaking zero moved with rfac x cfac** (Design review, RV1). The zero
   1/(pi Rdeg Cdeg) fell from 1.38 GHz at tt to 0.96 GHz at ss, and the long channel kept a
   mid-band hump. The peaking capacitors are now NMOS gates held at vdd through 100 kohm,
-  whose capacitance per fin moves by 0.85 at ss and 1.22 at ff against the source
+  whose capacitance per fin moves by 0.83 at ss and 1.24 at ff against the source
   resistors' 1.2 and 0.8 (`benches/sweeps/mos_cap.sp`). No port changes. The switch became
   a PMOS driven from an inverter on boost, since the capacitor nodes sit at vdd.
 - **The pair left saturation on the outer levels at ss** (Design review, RV2). Its Vds was
@@ -135,6 +135,10 @@ replica sets the pair's current to 1 mA a side whatever rx_cg's output common mo
   The switch then grew to 2400 fins, which brought high boost at ss back to 6.2 dB with 9300
   fins, and 6.5 dB with the wider pair. Off, the larger switch's drain capacitance adds
   about 0.8 dB of low-boost peaking at ss.
+- **Low-boost peaking at ff rose from 1.10 dB to 1.96 dB** (ctle bench at ff, schematic,
+  against the first lane's netlists). Almost all of it came with the MOS bypass in rx_cg,
+  whose zero now stays near 3.7 GHz at ff where the plain capacitor moved it to 5.8 GHz. The
+  row is set at ss, where low boost reads 0.20 dB.
 - **The cal switch was too weak** at 80 fins, leaving -8.4 dB of the line at the output.
   Behind the coupling capacitors 40 fins of each type leave -36 dB at ss (ctle bench).
 
@@ -157,7 +161,25 @@ The front bench opens each sub-eye about the threshold that training places (RA1
 Mueller-Muller lock phase, on the long channel through one rx_lvl at code 0. At ss the line
 compresses the outer level by a further 5 % in rx_lvl, whose input sits at 0.49 V.
 
-CROSSED_CORNERS
+The crossed corners were run with `--at` on the same benches (schematic). Every deck prints
+the rfac and cfac it ran at.
+
+| Corner | Rin per side | Peaking high, low | CTLE ratio | Line ratio | Opening at the boost kept |
+|---|---|---|---|---|---|
+| ss at 0 C | 56.5 to 60.9 ohm | 8.01, -0.05 dB | 2.886 | 2.686 | 66.2 mV, 0.42 UI, high |
+| ff at 105 C and 0.665 V | 38.3 to 41.5 ohm | 7.54, 1.91 dB | 2.937 | 2.917 | 58.9 mV, 0.51 UI, high |
+| ss with R and C at 0.8 | 40.9 to 45.4 ohm | 4.71, 0.29 dB | 2.934 | 2.867 | 43.0 mV, 0.48 UI, high |
+| ff with R and C at 1.2 | 54.0 to 55.7 ohm | 12.26, 2.23 dB | 2.916 | 2.884 | 11.8 mV, 0.26 UI, low |
+
+Two of them miss. At ss with R and C at 0.8, high boost peaks only 4.7 dB, because the
+source resistors fall while the MOS capacitors stay at their ss value, so the zero rises by
+1.25. The opening there is still 43 mV and 0.48 UI. At ff with R and C at 1.2 the zero falls
+to about 0.68 of its tt value on devices that are fast anyway, high boost peaks 12.3 dB and
+closes the eye (-14.7 mV), and low boost opens only 11.8 mV and 0.26 UI. The MOS capacitors
+follow the devices, not the resistors, so they cannot hold the zero against an R spread that
+is independent of the device corner. A boost of more than two settings, chosen in training,
+would cover it. rx_cg's common-gate margin on the outer level at ss at 0 C is -10.1 mV, as at
+ss.
 
 ## rx_bias
 
