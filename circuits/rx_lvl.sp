@@ -35,8 +35,16 @@ Nsinkn srcn bn sinkn_s vss nmos_lvt l=20n nfin=60  $ 68 uA more follower current
 Nsinknb sinkn_s bn vss vss nmos_lvt l=20n nfin=60  $ stacked pair, DIBL of one fin would load the line
 
 * the DAC current that reaches the line side drops across R
-Rp srcp outp {1940*rfac}
-Rn srcn outn {1940*rfac}
+* R is 8 % above the 4 mV LSB so that the full scale at ss stays past 252 mV.
+Rp srcp outp {2100*rfac}
+Rn srcn outn {2100*rfac}
+
+* line pole
+* R and the line's 4 fF made a pole that moved with rfac, 1.4 dB down at 8 GHz at ss. Cf carries
+* the signal past R above a few GHz, and since R Cf and R (Cf + Cline) both scale with rfac the
+* response stays flat over the spread. Bottom plate on the follower side.
+Cfp srcp outp {50f*cfac}
+Cfn srcn outn {50f*cfac}
 
 * pull-ups
 * They carry a little more than the average DAC current on the line side (72 uA), so the

@@ -1,6 +1,4 @@
 rx_lvl testbench: threshold against code, line common mode, current and bandwidth
-.include $HEADER
-.include $NETLIST
 
 * CTLE output common mode, 0.55 V at tt and 0.50 V at ss, followed on vdd
 .param vcm={0.55+1.43*(vdd-0.70)}
@@ -126,6 +124,15 @@ let lsbline = step*$gains*1000
 let lsbin = step*1000
 echo "lsb_input_mv = $&lsbin"
 echo "lsb_line_mv = $&lsbline"
+
+* full scale at the line, the smaller of the two end thresholds times the gain at code 0
+let fsp = $th1*$gains*1000
+let fsm = -$th0*$gains*1000
+let fs = fsp
+if fsm < fsp
+  let fs = fsm
+end
+echo "range_line_mv = $&fs"
 set dmax = 0
 set dmin = 0
 set imax = 0
@@ -239,6 +246,10 @@ repeat 2
   meas ac g0 find lg at=1e8
   let g3 = g0 - 3
   meas ac f3db when lg=g3
+  meas ac g8 find lg at=8e9
+  meas ac gmax max lg
+  let r8 = g8 - g0
+  let peak = gmax - g0
   let fg = f3db/1e9
   let iin = (v(ap)-v(inp))/120
   let yim = imag(iin/v(inp))
@@ -247,6 +258,8 @@ repeat 2
   let gdc = 10^(g0/20)
   echo "ac_gain_c$tag = $&gdc"
   echo "f3db_ghz_c$tag = $&fg"
+  echo "ac_8g_db_c$tag = $&r8"
+  echo "ac_peak_db_c$tag = $&peak"
   echo "cin_ff_c$tag = $&cin"
 end
 alter vdif dc = 0

@@ -105,8 +105,38 @@ larger than step 3's partly because the first-cut rx_cg was replaced in between.
   pull-ups carry about 20 uA more than the mean DAC current, which lifts the line to 0.26 V.
 - **The LSB followed rfac**, 3.29 mV at ff, since the DAC mirrored the bias current into a
   resistor. A Vgs/R reference inside the block holds 3.8 to 4.04 mV over corners.
-- **Range at ss is 239 mV**, short of 252 mV, because the low-side follower runs out of
-  headroom at large codes. Not fixed in this cut.
+- **The line pole moved with rfac** (Design review, RV1). Each series resistor and the
+  line's 4 fF made a pole at 12.6 GHz at ss, 1.45 dB down at 8 GHz there and 0.78 dB at ff.
+  A 50 fF capacitor (times cfac) now sits across each resistor. Its zero and the new pole are
+  both set by R, so they move together with rfac, and above a few GHz the signal reaches the
+  line through the capacitor. At ss the response rises 0.2 dB between 1 and 4 GHz, since the
+  line's DC load costs about 4 % of gain that the capacitor bypasses.
+- **Range at ss was 239 mV** against the 252 mV that the annex-quad architecture asks of
+  rx_lvl (Design review, RV4 and RA3). The end thresholds were not cut short by headroom, since
+  the low-side follower's compression at code 63 raises them, but the LSB at the line was
+  3.79 mV at ss. The series resistors went from 1940 to 2100 ohm, which raises the LSB by 8 %
+  at every corner and leaves the DAC currents as they were.
+
+The figures below come from `signoff sim signoff/lane.toml lvl --corner C`
+(`benches/blocks/rx_lvl_tb.sp`, schematic). Range is the smaller end threshold times the
+gain at code 0, so it is the full scale seen at the line. The response at 8 GHz is taken
+at code 0 against its value at 100 MHz.
+
+| Corner | DC gain | LSB at the line | Range at the line | 8 GHz | Largest peak | -3 dB |
+|---|---|---|---|---|---|---|
+| tt | 0.871 | 4.37 mV | 275 mV | -0.25 dB | 0 dB | 37 GHz |
+| ss | 0.831 | 4.12 mV | 259 mV | -0.08 dB | 0.21 dB | 31 GHz |
+| ff | 0.868 | 4.35 mV | 274 mV | -0.32 dB | 0 dB | 45 GHz |
+
+Before these changes the same bench read 239 mV and 3.79 mV at ss, and 12.6 GHz. At code 63
+on its threshold the small-signal gain at ss is 0.70 (0.84 at ff), because the low-side
+follower's sink leaves saturation, so the E sampler sees a slower edge near the top of the
+range.
+
+The top level at the line reaches about 210 mV at ff on the short channel in high boost,
+and the rule of the range asks for it plus 4 sigma of what the E code carries plus 4 codes.
+At ff that leaves 274 - 210 - 17 = 47 mV for 4 sigma, so the E code may carry up to 12 mV
+sigma. Taking the same top level at ss, 259 - 210 - 16 = 33 mV is left, or 8 mV sigma.
 
 ## rx_demux and rx_gray
 
