@@ -1,4 +1,4 @@
-.subckt rx_lvl inp inn outp outn d6 d5 d4 d3 d2 d1 d0 ib vdd vss
+.subckt rx_lvl inp inn outp outn d6 d5 d4 d3 d2 d1 d0 ck ib vdd vss
 
 * bias
 * The DAC current is remade as Vgs/R from the 25 uA at ib, so that the LSB (current times R)
@@ -54,32 +54,46 @@ Ncasp outp pcas upp vdd pmos_lvt l=20n nfin=10  $ cascode, few fins to keep the 
 Nupn upn pbias vdd vdd pmos_lvt l=20n nfin=27  $ 27:7 of the reference, about 90 uA
 Ncasn outn pcas upn vdd pmos_lvt l=20n nfin=10  $ cascode, few fins to keep the line's capacitance down
 
-* sign and steering logic
-Xsign d6 d6b vdd vss rx_lvl_inv
-Xnandx0 d0 d6 xb0 vdd vss rx_lvl_nand2
-Xinvx0 xb0 x0 vdd vss rx_lvl_inv
-Xnandy0 d0 d6b yb0 vdd vss rx_lvl_nand2
-Xinvy0 yb0 y0 vdd vss rx_lvl_inv
-Xnandx1 d1 d6 xb1 vdd vss rx_lvl_nand2
-Xinvx1 xb1 x1 vdd vss rx_lvl_inv
-Xnandy1 d1 d6b yb1 vdd vss rx_lvl_nand2
-Xinvy1 yb1 y1 vdd vss rx_lvl_inv
-Xnandx2 d2 d6 xb2 vdd vss rx_lvl_nand2
-Xinvx2 xb2 x2 vdd vss rx_lvl_inv
-Xnandy2 d2 d6b yb2 vdd vss rx_lvl_nand2
-Xinvy2 yb2 y2 vdd vss rx_lvl_inv
-Xnandx3 d3 d6 xb3 vdd vss rx_lvl_nand2
-Xinvx3 xb3 x3 vdd vss rx_lvl_inv
-Xnandy3 d3 d6b yb3 vdd vss rx_lvl_nand2
-Xinvy3 yb3 y3 vdd vss rx_lvl_inv
-Xnandx4 d4 d6 xb4 vdd vss rx_lvl_nand2
-Xinvx4 xb4 x4 vdd vss rx_lvl_inv
-Xnandy4 d4 d6b yb4 vdd vss rx_lvl_nand2
-Xinvy4 yb4 y4 vdd vss rx_lvl_inv
-Xnandx5 d5 d6 xb5 vdd vss rx_lvl_nand2
-Xinvx5 xb5 x5 vdd vss rx_lvl_inv
-Xnandy5 d5 d6b yb5 vdd vss rx_lvl_nand2
-Xinvy5 yb5 y5 vdd vss rx_lvl_inv
+* code latches
+* The code changes just after a rising edge of ck and the latches open on the falling edge,
+* so every bit reaches the cells at once however skewed it arrived. Parked low, ck leaves
+* them transparent for DC sweeps.
+Xckb ck ckb vdd vss rx_lvl_inv
+Xckl ckb ckl vdd vss rx_lvl_inv
+Xlatch6 d6 sb ckl ckb vdd vss rx_lvl_latch
+Xlatch5 d5 db5 ckl ckb vdd vss rx_lvl_latch
+Xlatch4 d4 db4 ckl ckb vdd vss rx_lvl_latch
+Xlatch3 d3 db3 ckl ckb vdd vss rx_lvl_latch
+Xlatch2 d2 db2 ckl ckb vdd vss rx_lvl_latch
+Xlatch1 d1 db1 ckl ckb vdd vss rx_lvl_latch
+Xlatch0 d0 db0 ckl ckb vdd vss rx_lvl_latch
+
+* sign and steering
+Xsign sb s vdd vss rx_lvl_inv
+Xnorx0 db0 sb x0 vdd vss rx_lvl_nor2
+Xinvx0 x0 xb0 vdd vss rx_lvl_inv
+Xnory0 db0 s y0 vdd vss rx_lvl_nor2
+Xinvy0 y0 yb0 vdd vss rx_lvl_inv
+Xnorx1 db1 sb x1 vdd vss rx_lvl_nor2
+Xinvx1 x1 xb1 vdd vss rx_lvl_inv
+Xnory1 db1 s y1 vdd vss rx_lvl_nor2
+Xinvy1 y1 yb1 vdd vss rx_lvl_inv
+Xnorx2 db2 sb x2 vdd vss rx_lvl_nor2
+Xinvx2 x2 xb2 vdd vss rx_lvl_inv
+Xnory2 db2 s y2 vdd vss rx_lvl_nor2
+Xinvy2 y2 yb2 vdd vss rx_lvl_inv
+Xnorx3 db3 sb x3 vdd vss rx_lvl_nor2
+Xinvx3 x3 xb3 vdd vss rx_lvl_inv
+Xnory3 db3 s y3 vdd vss rx_lvl_nor2
+Xinvy3 y3 yb3 vdd vss rx_lvl_inv
+Xnorx4 db4 sb x4 vdd vss rx_lvl_nor2
+Xinvx4 x4 xb4 vdd vss rx_lvl_inv
+Xnory4 db4 s y4 vdd vss rx_lvl_nor2
+Xinvy4 y4 yb4 vdd vss rx_lvl_inv
+Xnorx5 db5 sb x5 vdd vss rx_lvl_nor2
+Xinvx5 x5 xb5 vdd vss rx_lvl_inv
+Xnory5 db5 s y5 vdd vss rx_lvl_nor2
+Xinvy5 y5 yb5 vdd vss rx_lvl_inv
 
 * current cells
 * Each bit has two cells a side, A and B, of 2^k half LSBs. A cell either feeds its own
@@ -197,7 +211,16 @@ Cwsrcp srcp vss {0.15f*wire}
 Cwsrcn srcn vss {0.15f*wire}
 Cwupp upp vss {0.15f*wire}
 Cwupn upn vss {0.15f*wire}
-Cwd6b d6b vss {0.15f*wire}
+Cwckb ckb vss {0.15f*wire}
+Cwckl ckl vss {0.15f*wire}
+Cwsb sb vss {0.15f*wire}
+Cws s vss {0.15f*wire}
+Cwdb0 db0 vss {0.15f*wire}
+Cwdb1 db1 vss {0.15f*wire}
+Cwdb2 db2 vss {0.15f*wire}
+Cwdb3 db3 vss {0.15f*wire}
+Cwdb4 db4 vss {0.15f*wire}
+Cwdb5 db5 vss {0.15f*wire}
 Cwxb0 xb0 vss {0.15f*wire}
 Cwx0 x0 vss {0.15f*wire}
 Cwyb0 yb0 vss {0.15f*wire}
@@ -279,16 +302,26 @@ Cwcellan5_s cellan5_s vss {0.15f*wire}
 Cwcellbn5_s cellbn5_s vss {0.15f*wire}
 .ends
 
-* static gates for the code, which only changes in calibration
+* gates for the code
 .subckt rx_lvl_inv a y vdd vss
-Np y a vdd vdd pmos_lvt l=20n nfin=2  $ static, small
-Nn y a vss vss nmos_lvt l=20n nfin=2  $ static, small
+Np y a vdd vdd pmos_lvt l=20n nfin=2  $ drives at most 4 fins of switch
+Nn y a vss vss nmos_lvt l=20n nfin=2  $ drives at most 4 fins of switch
 .ends
 
-.subckt rx_lvl_nand2 a b y vdd vss
-Npa y a vdd vdd pmos_lvt l=20n nfin=2  $ static, small
-Npb y b vdd vdd pmos_lvt l=20n nfin=2  $ static, small
-Nna y a mid vss nmos_lvt l=20n nfin=2  $ static, small
-Nnb mid b vss vss nmos_lvt l=20n nfin=2  $ static, small
+.subckt rx_lvl_nor2 a b y vdd vss
+Npa mid a vdd vdd pmos_lvt l=20n nfin=2  $ series pair, same size as the inverters
+Npb y b mid vdd pmos_lvt l=20n nfin=2  $ series pair, same size as the inverters
+Nna y a vss vss nmos_lvt l=20n nfin=2  $ small
+Nnb y b vss vss nmos_lvt l=20n nfin=2  $ small
 Cwmid mid vss {0.15f*wire}
+.ends
+
+* clocked inverter, transparent while ck is low
+.subckt rx_lvl_latch d q ck ckb vdd vss
+Npd pd d vdd vdd pmos_lvt l=20n nfin=1  $ drives one gate
+Npc q ck pd vdd pmos_lvt l=20n nfin=1  $ clock next to the output
+Nnc q ckb nd vss nmos_lvt l=20n nfin=1  $ clock next to the output
+Nnd nd d vss vss nmos_lvt l=20n nfin=1  $ drives one gate
+Cwpd pd vss {0.15f*wire}
+Cwnd nd vss {0.15f*wire}
 .ends

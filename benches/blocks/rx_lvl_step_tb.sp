@@ -34,7 +34,7 @@ Rsn1 an inn1 120
 Rsp2 ap inp2 120
 Rsn2 an inn2 120
 
-* code bits from the logic, skewed 10 ps apart, bit 5 last
+* code bits from the logic after the rising edge at 1 ns (and 2 ns), skewed 10 ps apart, bit 5 last
 Vsgn sgn 0 {vdd}
 Rsgn sgn d6 500
 Cwd6 d6 0 {1f*wire}
@@ -60,8 +60,13 @@ Cwd5 d5 0 {1f*wire}
 * held at 31
 Vhold hold 0 {vdd}
 
-X1 inp1 inn1 o1p o1n d6 d5 d4 d3 d2 d1 d0 ib1 vdd vss rx_lvl
-X2 inp2 inn2 o2p o2n hold 0 hold hold hold hold hold ib2 vdd vss rx_lvl
+* ck2g from the divider, rising at 0, 0.5, 1 ns ..
+Vck ckgen 0 pulse(0 {vdd} 0 20p 20p 230p 500p)
+Rck ckgen ck 200
+Cwck ck 0 {2f*wire}
+
+X1 inp1 inn1 o1p o1n d6 d5 d4 d3 d2 d1 d0 ck ib1 vdd vss rx_lvl
+X2 inp2 inn2 o2p o2n hold 0 hold hold hold hold hold ck ib2 vdd vss rx_lvl
 
 * four sampler inputs and the wire to them
 Clp1 o1p 0 {0.8f+1f*wire}

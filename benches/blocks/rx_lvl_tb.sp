@@ -25,7 +25,8 @@ Vd2 d2 0 0
 Vd1 d1 0 0
 Vd0 d0 0 0
 
-X1 inp inn outp outn d6 d5 d4 d3 d2 d1 d0 ib vdd vss rx_lvl
+* ck parked low leaves the code latches transparent
+X1 inp inn outp outn d6 d5 d4 d3 d2 d1 d0 0 ib vdd vss rx_lvl
 
 * four sampler inputs and the wire to them
 Clp outp 0 {0.8f+1f*wire}

@@ -138,6 +138,36 @@ and the rule of the range asks for it plus 4 sigma of what the E code carries pl
 At ff that leaves 274 - 210 - 17 = 47 mV for 4 sigma, so the E code may carry up to 12 mV
 sigma. Taking the same top level at ss, 259 - 210 - 16 = 33 mV is left, or 8 mV sigma.
 
+- **A carry step passed through far codes with data running** (Design review, RV12). The code
+  pins drove the steering gates directly, so with the bits arriving 10 ps apart a 31 to 32
+  step moved the line 23.9 mV from its old value at tt, about six codes. Each bit now passes a
+  clocked-inverter latch that opens on the falling edge of ck (ck2g), so every bit reaches
+  the steering gates within a few picoseconds of the others. The code must therefore change
+  within 200 ps after a rising edge of ck2g, which holds when the logic launches it on that
+  edge. With ck parked low the latches are transparent, which is how the DC benches run.
+- **The step is still not clean.** The line now moves 7.5 to 8.0 mV, against 6 mV for the
+  row lvl_step_excursion_mv (one LSB plus half an LSB of settling, so that the line never
+  reaches a code two steps from either end). The rest comes from the steering gates: x falls
+  before its complement xb rises, so for a few picoseconds the cells of bits 0 to 4 feed
+  neither side and both follower sources jump by about 20 mV. The p line follows x and the n
+  line follows xb, one gate apart, so the jump is not common mode. We tried latching both
+  polarities of each bit with separate fast-rising gates for x and xb (291 devices, 11.6 mV at
+  tt before any sizing), skewed gate sizes, hold capacitors on the cells and a 100 fF line
+  capacitor, and none helped. Balanced complementary drivers remain the next step.
+
+The step figures come from `signoff sim signoff/lane.toml lvl_step --corner C`
+(`benches/blocks/rx_lvl_step_tb.sp`, schematic). Two instances see the same PAM4 data at
+16 GBd, one steps 31 to 32 and back and the other holds 31, and the figure is the largest
+distance of their difference from its value before each step.
+
+| Corner | Before the latches | With the latches | Step at 31/32 |
+|---|---|---|---|
+| tt | 23.9 mV | 7.5 mV | 3.7 mV |
+| ss | not run | 7.6 mV | 3.1 mV |
+| ff | not run | 8.0 mV | 3.8 mV |
+
+The block had 199 transistors and now has 231 (seven latches of 4 and a clock buffer of 4).
+
 ## rx_demux and rx_gray
 
 - **ck0 and ck2g raced.** ck2g lags ck0 by about one clock-to-output delay, so a ck0
