@@ -3,20 +3,26 @@
 PYTHON ?= python3
 RUN = PYTHONPATH=model $(PYTHON)
 CORNER ?= tt
-STANDINS = rx_bias,rx_cg,rx_ctle,rx_lvl,rx_sampler,rx_gray,rx_demux,rx_pi,rx_c2c,rx_div
+BLOCK_BENCHES = c2c_block demux_block div lvl_block pi_block sampler_block
+
+# signoff sim writes a command bench's output to its log and prints the figures at the end,
+# so the log is followed while the bench runs
+SIM = sim() { rm -f build/signoff/lane.sim.$$1/spec/$$1/$(CORNER)/command.log; signoff sim signoff/lane.toml $$1 --corner $(CORNER) & pid=$$!; \
+	tail -F -n +1 --pid=$$pid build/signoff/lane.sim.$$1/spec/$$1/$(CORNER)/command.log 2>/dev/null; \
+	wait $$pid; }; sim
 
 .PHONY: lane lane-short lane-standin test pytest signoff sweeps channels blocks clean
 
 # the transistor lane on the long channel
 lane:
-	$(RUN) -m annexq.lane --corner $(CORNER) --channel long
+	@$(SIM) lane
 
 lane-short:
-	$(RUN) -m annexq.lane --corner $(CORNER) --channel short
+	@$(SIM) lane_short
 
 # every block replaced by its behavioural stand-in, for debugging the bench
 lane-standin:
-	$(RUN) -m annexq.lane --corner $(CORNER) --standin $(STANDINS)
+	@$(SIM) lane_standin
 
 # what CI runs
 test: pytest signoff
@@ -31,11 +37,10 @@ sweeps:
 	$(RUN) -m annexq.sweeps
 
 channels:
-	$(RUN) -m annexq.spice benches/channels/loss.sp --corner tt
 	$(RUN) -m annexq.channel --plot doc/channel_loss.png
 
 blocks:
-	for deck in benches/blocks/*_tb.sp; do $(RUN) -m annexq.spice $$deck --corner $(CORNER) || exit 1; done
+	for bench in $(BLOCK_BENCHES); do signoff sim signoff/lane.toml $$bench --corner $(CORNER) || exit 1; done
 
 clean:
 	rm -rf build

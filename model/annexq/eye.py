@@ -15,6 +15,11 @@ class Eye:
     right_ui: float
     offsets_ui: np.ndarray
     heights: np.ndarray
+    # about the threshold only: margins of the two classes at the instants, and the
+    # threshold's distance above the centre of the sub-eye
+    above: float = float("nan")
+    below: float = float("nan")
+    offset: float = float("nan")
 
 
 @dataclass
@@ -27,15 +32,36 @@ class Worst:
 
 def subeye_height(values, above):
     """Lowest value above the threshold less the highest one below it."""
+    values, above = _classes(values, above, "subeye_height")
+    return float(values[above].min() - values[~above].max())
+
+
+def _classes(values, above, where):
     values = np.asarray(values, dtype=float)
     above = np.asarray(above)
     if above.dtype != bool:
-        raise ValueError(f"subeye_height: above must be a bool array, got {above.dtype}")
+        raise ValueError(f"{where}: above must be a bool array, got {above.dtype}")
     if values.shape != above.shape:
-        raise ValueError(f"subeye_height: values {values.shape} and above {above.shape} differ in shape")
+        raise ValueError(f"{where}: values {values.shape} and above {above.shape} differ in shape")
     if above.all() or not above.any():
-        raise ValueError("subeye_height: need symbols on both sides of the threshold")
-    return float(values[above].min() - values[~above].max())
+        raise ValueError(f"{where}: need symbols on both sides of the threshold")
+    return values, above
+
+
+def threshold_margins(values, above):
+    """Lowest upper value above zero, and highest lower value below zero.
+
+    Zero is the sampler's threshold, so a negative margin means a symbol
+    decided wrongly.
+    """
+    values, above = _classes(values, above, "threshold_margins")
+    return float(values[above].min()), float(-values[~above].max())
+
+
+def threshold_height(values, above):
+    """Opening centred on the threshold: twice the smaller of the two margins."""
+    upper, lower = threshold_margins(values, above)
+    return 2 * min(upper, lower)
 
 
 def _edge(heights, inside, outside):
@@ -43,24 +69,18 @@ def _edge(heights, inside, outside):
     return inside + (outside - inside) * heights[inside] / (heights[inside] - heights[outside])
 
 
-def line_eye(t, v, instants, above, ui, steps=64):
-    """Height at the instants and width of the open region around them.
-
-    The offset steps over [-ui/2, ui/2) by ui/steps. The width is the open
-    region that holds offset 0, with its edges interpolated between grid
-    points. A region open up to the end of the scan stops there.
-    """
+def _scan(t, v, instants, above, ui, steps, height_of, where):
     if steps < 4 or steps % 2:
-        raise ValueError(f"line_eye: steps must be even and at least 4, got {steps}")
+        raise ValueError(f"{where}: steps must be even and at least 4, got {steps}")
     if ui <= 0:
-        raise ValueError(f"line_eye: ui must be positive, got {ui}")
+        raise ValueError(f"{where}: ui must be positive, got {ui}")
     instants = np.asarray(instants, dtype=float)
     above = np.asarray(above).astype(bool)
     if instants.shape != above.shape:
-        raise ValueError(f"line_eye: instants {instants.shape} and above {above.shape} differ in shape")
+        raise ValueError(f"{where}: instants {instants.shape} and above {above.shape} differ in shape")
 
     offsets_ui = np.arange(steps) / steps - 0.5
-    heights = np.array([subeye_height(sample(t, v, instants + offset * ui), above) for offset in offsets_ui])
+    heights = np.array([height_of(sample(t, v, instants + offset * ui), above) for offset in offsets_ui])
     centre = steps // 2
     height = heights[centre]
     step = 1.0 / steps
@@ -79,6 +99,29 @@ def line_eye(t, v, instants, above, ui, steps=64):
     right = 0.5 if high == steps - 1 else offsets_ui[0] + step * _edge(heights, high, high + 1)
 
     return Eye(height, right - left, left, right, offsets_ui, heights)
+
+
+def line_eye(t, v, instants, above, ui, steps=64):
+    """Height at the instants and width of the open region around them.
+
+    The offset steps over [-ui/2, ui/2) by ui/steps. The width is the open
+    region that holds offset 0, with its edges interpolated between grid
+    points. A region open up to the end of the scan stops there. The height is
+    the lowest upper value less the highest lower one, wherever zero lies.
+    """
+    return _scan(t, v, instants, above, ui, steps, subeye_height, "line_eye")
+
+
+def threshold_eye(t, v, instants, above, ui, steps=64):
+    """As line_eye, but the opening is measured about the line's zero.
+
+    The height at each offset is twice the smaller margin, so the sub-eye
+    closes where the sampler, deciding at zero, first gets a symbol wrong.
+    """
+    found = _scan(t, v, instants, above, ui, steps, threshold_height, "threshold_eye")
+    found.above, found.below = threshold_margins(sample(t, v, np.asarray(instants, dtype=float)), np.asarray(above).astype(bool))
+    found.offset = (found.below - found.above) / 2
+    return found
 
 
 def smallest_subeye(eyes):

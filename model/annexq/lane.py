@@ -6,16 +6,17 @@ gives the Mueller-Muller lock phase and the levels. DC sweeps of rx_lvl turn the
 levels into line codes. The clock path gives the sampling edge at a few
 interpolator codes, and one sampler gives its aperture. The whole slice then
 runs with those codes, and its last 16 words at 2 GHz are compared with the
-symbols sent.
+symbols sent. Every deck takes the corner header that signoff writes.
 """
 
 import argparse
 import os
-import shutil
+import re
 import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -50,6 +51,8 @@ PROBES = (0, 16, 32, 48)
 TABLE_CODES = ((-63, -40, -20, -8), (0, 8, 20, 40), (63, 30, -30, 4))
 
 LINES = ("t2", "t1", "t0", "e")
+# a threshold line's sampler reads high for symbols at or above its floor
+FLOORS = {"t2": 3, "t1": 1, "t0": -1}
 PHASES = ("ck0", "ck90", "ck180", "ck270")
 SAMPLERS = [(line, phase) for line in ("t2", "t1", "t0") for phase in range(4)] + [("e", 0), ("e", 2)]
 
@@ -194,6 +197,16 @@ def start_state(vdd, prefix=""):
     return [f".ic v({prefix}{node})={value:g}" for node, value in held.items()]
 
 
+def lvl_bias_loads(node="iblvl"):
+    """Bias inputs of the three rx_lvl left out: each is rx_lvl's own stacked diode, as in the slice."""
+    out = []
+    for copy in range(3):
+        out.append(f"Nlvlib{copy} {node} {node} lvlib{copy}_s vss nmos_lvt l=20n nfin=22")
+        out.append(f"Nlvlib{copy}b lvlib{copy}_s {node} vss vss nmos_lvt l=20n nfin=22")
+        out.append(f"Cw_lvlib{copy}_s lvlib{copy}_s 0 {{0.15f*wire}}")
+    return out
+
+
 def output_loads():
     # the logic's inputs, as wire capacitance only
     return [f"Cq{index} q{index} 0 {{1f*wire}}" for index in range(20)] + ["Cck2g ck2g 0 {2f*wire}"]
@@ -212,10 +225,12 @@ class Lane:
     def __init__(self, setup):
         self.setup = setup
         self.pattern = prbs.lane_pattern()
+        self.logs = {}
 
     def _run(self, name, lines):
         text = "\n".join(lines).replace("{channel}", self.setup.channel) + "\n"
-        spice.run(text, self.setup.workdir / name, name, self.setup.header, self.setup.netlist)
+        _, log = spice.run(text, self.setup.workdir / name, name, self.setup.header, self.setup.netlist)
+        self.logs[name] = log
         return self.setup.workdir / name
 
     def symbols(self, count):
@@ -225,7 +240,11 @@ class Lane:
     # front end and its pulse response
 
     def front_end(self, boost):
-        """rx_cg, rx_ctle and one rx_lvl line at code 0 carrying the pattern."""
+        """rx_cg, rx_ctle and one rx_lvl line at code 0 carrying the pattern.
+
+        Returns time, the CTLE output, the line, the CTLE's common mode, the
+        symbols sent and the bias current into the one rx_lvl.
+        """
         vdd = self.setup.vdd
         folder = self.setup.workdir / f"front{boost}"
         folder.mkdir(parents=True, exist_ok=True)
@@ -237,20 +256,22 @@ class Lane:
         deck += ["Xbias iref ibcg ibctle iblvl ibpi vdd vss rx_bias",
                  "Xcg inp inn cgp cgn ibcg vdd vss rx_cg",
                  "Xctle cgp cgn ctp ctn boost cal ibctle vdd vss rx_ctle",
-                 "Xlvl ctp ctn t2p t2n t2d6 t2d5 t2d4 t2d3 t2d2 t2d1 t2d0 iblvl vdd vss rx_lvl",
-                 # the other three rx_lvl take a quarter of ib_lvl each and load rx_ctle by their gates
-                 "Nlvlib iblvl iblvl vss vss nmos_lvt l=20n nfin=6",
+                 "Vlvlib iblvl iblvl1 0",
+                 "Xlvl ctp ctn t2p t2n t2d6 t2d5 t2d4 t2d3 t2d2 t2d1 t2d0 iblvl1 vdd vss rx_lvl",
+                 # the other three rx_lvl take their share of ib_lvl and load rx_ctle by their gates
+                 *lvl_bias_loads(),
                  f"Clvlp ctp 0 {3 * LVL_INPUT_F:g}", f"Clvln ctn 0 {3 * LVL_INPUT_F:g}",
                  # four sampler inputs on the line
                  f"Csp t2p 0 {4 * SAMPLER_INPUT_F:g}", f"Csn t2n 0 {4 * SAMPLER_INPUT_F:g}",
                  "Rpi ibpi vss 10k"]
         for node in ("cgp", "cgn", "ctp", "ctn", "ibcg", "ibctle", "iblvl", "ibpi", "t2p", "t2n"):
             deck.append(f"Cw_{node} {node} 0 {{1f*wire}}")
-        saves = ["v(ctp)-v(ctn)", "v(t2p)-v(t2n)", "v(ctp)+v(ctn)"]
+        saves = ["v(ctp)-v(ctn)", "v(t2p)-v(t2n)", "v(ctp)+v(ctn)", "i(vlvlib)"]
         deck += control(end, STEP, saves, "front.txt")
         self._run(folder.name, deck)
         t, columns = waves.read_wrdata(folder / "front.txt", saves)
-        return t, columns[saves[0]], columns[saves[1]], columns[saves[2]] / 2, sent
+        bias = float(np.mean(columns["i(vlvlib)"]))
+        return t, columns[saves[0]], columns[saves[1]], columns[saves[2]] / 2, sent, bias
 
     def line_table(self, common_mode):
         """Input threshold of rx_lvl against its code, from DC sweeps of four instances on one rx_bias."""
@@ -273,12 +294,8 @@ class Lane:
             folder = self._run(f"table{group}", deck)
             sweep, columns = waves.read_wrdata(folder / "table.txt", saves)
             for code, key in zip(chosen, saves):
-                cross = crossings(sweep, columns[key], 0.0)
-                if cross.size != 1:
-                    raise LaneError(f"rx_lvl at code {code} crosses zero {cross.size} times in the DC sweep")
-                # the sweep moves each input by half the differential
                 codes.append(code)
-                thresholds.append(2 * cross[0])
+                thresholds.append(table_threshold(sweep, columns[key], code))
         order = np.argsort(codes)
         return np.asarray(codes)[order], np.asarray(thresholds)[order]
 
@@ -308,13 +325,7 @@ class Lane:
         instants = usable * UI + locked.tau - delay
         y = waves.sample(t, ctle, instants)
         levels = {level: float(np.mean(y[sent[usable] == level])) for level in (-3, -1, 1, 3)}
-        thresholds = {"t2": (levels[3] + levels[1]) / 2, "t1": (levels[1] + levels[-1]) / 2,
-                      "t0": (levels[-1] + levels[-3]) / 2, "e": levels[3]}
-        table_codes, table_thresholds = table
-        if np.any(np.diff(table_thresholds) <= 0):
-            raise LaneError("rx_lvl thresholds do not rise with the code")
-        codes = {name: int(np.clip(np.round(np.interp(value, table_thresholds, table_codes)), -63, 63))
-                 for name, value in thresholds.items()}
+        codes = table_codes(line_targets(levels), *table)
         return locked, delay, levels, codes
 
     # clock path
@@ -349,66 +360,104 @@ class Lane:
             raise LaneError(f"clock path at code {code}: ck0 does not toggle")
         return edges
 
-    def aperture(self):
-        """Delay from the clock's mid-rail crossing to the instant the sampler decides on."""
+    def aperture(self, common_mode=0.55):
+        """Delay from the clock's mid-rail crossing to the instant the sampler decides on.
+
+        The sampler sits on an rx_lvl line at code 0 with the three other
+        samplers' inputs as load, so the line's edge and source resistance are
+        the slice's. The input steps through 15 ps edges, and the decision
+        instant is where the line crosses zero in the run whose step the
+        sampler just resolves.
+        """
         vdd = self.setup.vdd
         period = 250e-12
         clock_rise = 100e-12
+        swing = 0.04
 
         def decides_high(step_at):
             name = f"aperture{int(round(step_at * 1e15))}"
-            deck = bench_head(self.setup, "sampler aperture") + supplies(vdd)
-            deck += [f"Vclk sclk 0 pulse(0 {vdd} {clock_rise - 7.5e-12:g} 15p 15p {period / 2 - 15e-12:g} {period:g})",
+            deck = bench_head(self.setup, "sampler aperture through rx_lvl") + supplies(vdd)
+            deck += ["Xbias iref ibcg ibctle iblvl ibpi vdd vss rx_bias",
+                     "Rcg ibcg vss 10k", "Rctle ibctle vss 10k", "Rpi ibpi vss 10k",
+                     *lvl_bias_loads(),
+                     f"Vclk sclk 0 pulse(0 {vdd} {clock_rise - 7.5e-12:g} 15p 15p {period / 2 - 15e-12:g} {period:g})",
                      "Rclk sclk clk 100",
-                     f"Vinp inp 0 pwl(0 0.24 {step_at - 2e-12:g} 0.24 {step_at + 2e-12:g} 0.26)",
-                     f"Vinn inn 0 pwl(0 0.26 {step_at - 2e-12:g} 0.26 {step_at + 2e-12:g} 0.24)",
+                     f"Vcm cm 0 {common_mode:.4f}",
+                     f"Vdiff sdp cm pwl(0 {-swing / 2:g} {step_at - 7.5e-12:g} {-swing / 2:g} {step_at + 7.5e-12:g} {swing / 2:g})",
+                     "Edn sdn cm sdp cm -1",
+                     # the CTLE's output resistance
+                     "Rinp sdp inp 120", "Rinn sdn inn 120",
+                     "Vd6 d6 0 0", "Vd5 d5 0 0", "Vd4 d4 0 0", "Vd3 d3 0 0", "Vd2 d2 0 0", "Vd1 d1 0 0", "Vd0 d0 0 0",
+                     "Xlvl inp inn linep linen d6 d5 d4 d3 d2 d1 d0 iblvl vdd vss rx_lvl",
+                     f"Clinep linep 0 {3 * SAMPLER_INPUT_F:g}", f"Clinen linen 0 {3 * SAMPLER_INPUT_F:g}",
+                     "Cw_linep linep 0 {1f*wire}", "Cw_linen linen 0 {1f*wire}",
                      "Vt3 t3 0 0", "Vt2 t2 0 0", "Vt1 t1 0 0", "Vt0 t0 0 0",
-                     "Xs inp inn clk qp qn t3 t2 t1 t0 vdd vss rx_sampler",
+                     "Xs linep linen clk qp qn t3 t2 t1 t0 vdd vss rx_sampler",
                      "Cqp qp 0 1f", "Cqn qn 0 1f"]
-            deck += control(clock_rise + 150e-12, 0.5e-12, ["v(qp)", "v(qn)"], "q.txt")
+            saves = ["v(qp)", "v(qn)", "v(clk)", "v(linep)-v(linen)"]
+            deck += control(clock_rise + 150e-12, 0.5e-12, saves, "q.txt")
             folder = self._run(name, deck)
-            t, columns = waves.read_wrdata(folder / "q.txt", ["v(qp)", "v(qn)"])
-            return columns["v(qp)"][-1] > columns["v(qn)"][-1]
+            t, columns = waves.read_wrdata(folder / "q.txt", saves)
+            return columns["v(qp)"][-1] > columns["v(qn)"][-1], t, columns
 
-        early, late = clock_rise - 30e-12, clock_rise + 40e-12
-        if not decides_high(early) or decides_high(late):
+        early, late = clock_rise - 60e-12, clock_rise + 30e-12
+        if not decides_high(early)[0] or decides_high(late)[0]:
             raise LaneError("sampler aperture search does not bracket the decision")
-        for _ in range(7):
+        for _ in range(8):
             middle = (early + late) / 2
-            if decides_high(middle):
+            if decides_high(middle)[0]:
                 early = middle
             else:
                 late = middle
-        return (early + late) / 2 - clock_rise
+        _, t, columns = decides_high((early + late) / 2)
+        return aperture_from(t, columns["v(clk)"], columns["v(linep)-v(linen)"], vdd)
 
-    def choose_pi(self, target):
-        """PI code whose ck0 edge, plus the aperture, lands on target modulo one UI."""
+    def choose_pi(self, target, refinements=3):
+        """PI code whose ck0 edge, plus the aperture, lands on target modulo one UI.
+
+        Four probes give a first estimate. The chosen code's edge is then
+        measured and the code stepped until the edge is within half a code of
+        the target, for at most `refinements` more runs. An edge still over one
+        code away is an error.
+        """
         # the four probes are independent runs, each in its own folder
         with ThreadPoolExecutor(max_workers=4) as pool:
             found = dict(zip(PROBES, pool.map(self.clock_edges, PROBES)))
         probes = {code: edges[-1] % (2 * UI) for code, edges in found.items()}
-        # ck0 moves later with the code; 64 codes span 2 UI
+        # 64 codes span 2 UI
         known = sorted(probes)
         phase = np.unwrap([probes[code] / (2 * UI) * 2 * np.pi for code in known]) / (2 * np.pi) * 2 * UI
         slope = (phase[-1] - phase[0]) / (known[-1] - known[0])
+        if slope == 0:
+            raise LaneError("ck0 does not move with the PI code")
         codes = np.arange(64)
         estimate = np.interp(codes, known + [64], list(phase) + [phase[0] + 2 * UI])
-        error = (estimate - target + UI / 2) % UI - UI / 2
-        best = int(np.argmin(np.abs(error)))
-        measured = self.clock_edges(best)[-1]
-        residual = ((measured - target) + UI / 2) % UI - UI / 2
-        if abs(residual) > 3 * abs(slope) and slope != 0:
-            best = int((best - round(residual / slope)) % 64)
-            measured = self.clock_edges(best)[-1]
-        return best, probes, measured
+        best = int(np.argmin(np.abs(wrap(estimate - target))))
+        tried = {best: self.clock_edges(best)[-1]}
+        for _ in range(refinements):
+            residual = wrap(tried[best] - target)
+            if abs(residual) <= abs(slope) / 2:
+                break
+            step = int(round(residual / slope)) or int(np.sign(residual / slope))
+            following = (best - step) % 64
+            if following in tried:
+                break
+            tried[following] = self.clock_edges(following)[-1]
+            best = min(tried, key=lambda code: abs(wrap(tried[code] - target)))
+        residual = wrap(tried[best] - target)
+        if abs(residual) > abs(slope):
+            raise LaneError(f"PI code {best} leaves ck0 {residual * 1e12:.2f} ps from the target, "
+                            f"over one code ({abs(slope) * 1e12:.2f} ps)")
+        return best, probes, tried[best]
 
     # the whole slice
 
-    def whole(self, codes):
+    def whole(self, codes, symbols=None, options=(), step=None):
+        """The whole slice with these codes. Trials of the solver shorten it and add .option lines."""
         vdd = self.setup.vdd
         folder = self.setup.workdir / "lane"
         folder.mkdir(parents=True, exist_ok=True)
-        count = LEAD_SYMBOLS + len(self.pattern) + DRAIN_SYMBOLS
+        count = LEAD_SYMBOLS + len(self.pattern) + DRAIN_SYMBOLS if symbols is None else symbols
         sent = self.symbols(count)
         end = pwl.write_pwl(folder / "symbols.pwl", sent, UI, EDGE)
         deck = bench_head(self.setup, "whole slice", whole=True) + supplies(vdd, "vdd_rx") + line_in(folder / "symbols.pwl")
@@ -418,7 +467,8 @@ class Lane:
         saves += [f"v(xslice.{node})" for node in PHASES]
         saves += [f"v(xslice.l{line}p)-v(xslice.l{line}n)" for line in ("2", "1", "0")]
         saves += ["i(vdd)"]
-        deck += control(end, STEP, saves, "lane.txt")
+        deck += list(options)
+        deck += control(end, STEP if step is None else step, saves, "lane.txt", extra=["rusage all"])
         self._run("lane", deck)
         t, columns = waves.read_wrdata(folder / "lane.txt", saves)
         return t, columns, saves, sent
@@ -479,53 +529,148 @@ def words_at(t, columns, names, vdd):
     return instants, bits
 
 
-def lane_eye(t, columns, sent, tau, aperture):
-    """Sub-eyes of the three threshold lines at the deck's own sampling instants."""
-    edges = []
+def wrap(delay):
+    """A delay folded into [-UI/2, UI/2)."""
+    return (np.asarray(delay) + UI / 2) % UI - UI / 2
+
+
+def table_threshold(sweep, output, code=None):
+    """rx_lvl's input threshold from a DC sweep of Vdiff, where its output crosses zero."""
+    cross = crossings(sweep, output, 0.0)
+    if cross.size != 1:
+        raise LaneError(f"rx_lvl at code {code} crosses zero {cross.size} times in the DC sweep")
+    # the sweep moves each input by Vdiff, so the differential input is twice it
+    return 2 * float(cross[0])
+
+
+def line_targets(levels):
+    """Each line's threshold from the four mean levels: midpoints, and the top level for E."""
+    return {"t2": (levels[3] + levels[1]) / 2, "t1": (levels[1] + levels[-1]) / 2,
+            "t0": (levels[-1] + levels[-3]) / 2, "e": levels[3]}
+
+
+def table_codes(targets, codes, thresholds):
+    """Nearest code to each target threshold, through the rx_lvl table."""
+    codes = np.asarray(codes, dtype=float)
+    thresholds = np.asarray(thresholds, dtype=float)
+    if codes.shape != thresholds.shape or codes.size < 2:
+        raise LaneError("rx_lvl table needs matching codes and thresholds, two or more")
+    if np.any(np.diff(codes) <= 0) or np.any(np.diff(thresholds) <= 0):
+        raise LaneError("rx_lvl thresholds do not rise with the code")
+    return {name: int(np.clip(np.round(np.interp(value, thresholds, codes)), -63, 63))
+            for name, value in targets.items()}
+
+
+def choose_boost(openings):
+    """Boost with the larger front-end opening; openings maps each boost to its opening."""
+    if not openings:
+        raise LaneError("no front-end opening to choose a boost from")
+    return max(openings, key=lambda boost: openings[boost])
+
+
+def aperture_from(t, clock, line, vdd):
+    """Line's zero crossing less the clock's first mid-rail rise, in the run that just resolves the step."""
+    clock_rise = rising(t, clock, vdd / 2)
+    crossing = crossings(t, line, 0.0)
+    if clock_rise.size == 0 or crossing.size != 1:
+        raise LaneError(f"aperture run: {clock_rise.size} clock rises and {crossing.size} line crossings")
+    return float(crossing[0] - clock_rise[0])
+
+
+def sampling_instants(edges, aperture):
+    """Instants a sampler decides on: its clock's rising edges plus the aperture."""
+    return np.asarray(edges, dtype=float) + aperture
+
+
+def supply_energy(t, current, vdd, start, stop):
+    """Mean current drawn between start and stop, and energy per bit at two bits a symbol."""
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise LaneError("the supply current has no samples in the compared window")
+    duration = t[inside][-1] - t[inside][0]
+    # ngspice gives a supply's current as negative
+    drawn = -np.trapezoid(current[inside], t[inside]) / duration
+    return drawn, eye.energy_pj(drawn, vdd, duration, 2 * duration / UI)
+
+
+def lane_eye(t, columns, sent, tau, aperture, count=prbs.PERIOD):
+    """Sub-eyes of the three threshold lines about their zero, for each sampler phase.
+
+    Returns eyes keyed by (line, phase), each phase's instants, and each
+    phase's mean distance from the lock phase.
+    """
+    eyes, instants, offsets = {}, {}, {}
     for phase in PHASES:
-        wave = columns[f"v(xslice.{phase})"]
-        edges.append(rising(t, wave, (wave.max() + wave.min()) / 2))
-    instants = np.sort(np.concatenate(edges)) + aperture
-    index = np.round((instants - tau) / UI).astype(int)
-    keep = (index >= LEAD_SYMBOLS) & (index < LEAD_SYMBOLS + prbs.PERIOD)
-    instants, index = instants[keep], index[keep]
-    levels = sent[index]
-    eyes = {}
-    for name, line, floor in (("t2", "2", 3), ("t1", "1", 1), ("t0", "0", -1)):
-        wave = columns[f"v(xslice.l{line}p)-v(xslice.l{line}n)"]
-        eyes[name] = eye.line_eye(t, wave, instants, levels >= floor, UI)
-    return eyes, instants
+        clock = columns[f"v(xslice.{phase})"]
+        edges = rising(t, clock, (clock.max() + clock.min()) / 2)
+        found = sampling_instants(edges, aperture)
+        index = np.round((found - tau) / UI).astype(int)
+        keep = (index >= LEAD_SYMBOLS) & (index < LEAD_SYMBOLS + count)
+        if np.count_nonzero(keep) < 4:
+            raise LaneError(f"{phase} has {np.count_nonzero(keep)} sampling instants in the compared window")
+        instants[phase], index = found[keep], index[keep]
+        offsets[phase] = float(np.mean(wrap(instants[phase] - tau)))
+        levels = sent[index]
+        for line, floor in FLOORS.items():
+            wave = columns[f"v(xslice.l{line[1]}p)-v(xslice.l{line[1]}n)"]
+            eyes[line, phase] = eye.threshold_eye(t, wave, instants[phase], levels >= floor, UI)
+    return eyes, instants, offsets
+
+
+SOLVER_TIMES = {"Total analysis time (seconds)": "analysis", "Transient analysis time": "transient",
+                "Transient load time": "load", "Transient factor time": "factor",
+                "Transient solve time": "solve", "Transient timepoints": "timepoints",
+                "Rejected timepoints": "rejected_points"}
+
+
+def solver_times(log):
+    """CPU seconds and time points from ngspice's `rusage all`; the operating point is the rest of the analysis."""
+    found = {}
+    for label, key in SOLVER_TIMES.items():
+        match = re.search(rf"^{re.escape(label)}\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
+        if not match:
+            raise LaneError(f"ngspice log has no '{label}' (rusage all missing?)")
+        found[key] = float(match.group(1))
+    found["operating_point"] = found["analysis"] - found["transient"]
+    return found
+
+
+def standin_netlist(text, standins, folder):
+    """signoff's cell netlist with the named blocks' subcircuits swapped for their stand-ins."""
+    kept, skipping = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            skipping = words[1] in standins
+        if not skipping:
+            kept.append(line)
+        if words and words[0].lower() == ".ends":
+            skipping = False
+    for name in standins:
+        source = folder / f"{name}.sp"
+        if not source.is_file():
+            raise LaneError(f"no stand-in for {name} in {folder}")
+        kept.append(f"* {name} stand-in\n" + source.read_text())
+    return "\n".join(kept) + "\n"
 
 
 def setup_from_env(args):
+    """Corner, header and cells from signoff: `signoff sim signoff/lane.toml lane --corner tt`."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    if header and netlist:
-        if args.standin:
-            raise LaneError("stand-ins never enter a signoff bench")
-        workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
-        corner = os.environ.get("SIGNOFF_CORNER", "?")
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        return Setup(corner, vdd, workdir, Path(header), Path(netlist), args.channel)
-    corner = args.corner
-    workdir = spice.ROOT / "build" / "lane" / f"{corner}-{args.channel}"
-    shutil.rmtree(workdir, ignore_errors=True)
-    workdir.mkdir(parents=True)
-    overrides = {}
-    for item in args.set:
-        key, value = item.split("=", 1)
-        overrides[key] = float(value)
-    header = workdir / "header.spice"
-    header.write_text(spice.header_text(corner, overrides))
-    netlist = workdir / "cells.spice"
+    if not (header and netlist):
+        raise LaneError("no $SIGNOFF_HEADER: run the lane through signoff sim, for example "
+                        "`signoff sim signoff/lane.toml lane --corner tt`")
+    workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    vdd = float(os.environ["SIGNOFF_VDD"])
     standins = [name for name in (args.standin or "").split(",") if name]
-    parts = []
-    for name in sorted(set(spice.cell_names()) | set(standins)):
-        source = spice.ROOT / "benches" / "standins" / f"{name}.sp" if name in standins else spice.CIRCUITS / f"{name}.sp"
-        parts.append(f"* {name}\n" + source.read_text())
-    netlist.write_text("\n".join(parts))
-    vdd = spice.corners()[corner]["vdd"]
-    return Setup(corner, vdd, workdir, header, netlist, args.channel, standins)
+    if standins:
+        # a stand-in lane judges nothing, since its bench has no rows
+        text = standin_netlist(Path(netlist).read_text(), standins, spice.ROOT / "benches" / "standins")
+        netlist = workdir / "standin_cells.spice"
+        Path(netlist).write_text(text)
+    return Setup(corner, vdd, workdir, Path(header), Path(netlist), args.channel, standins)
 
 
 def front_end_eye(t, line, sent, locked):
@@ -540,87 +685,136 @@ def front_end_eye(t, line, sent, locked):
                                         ((y[levels == -1].mean() + y[levels == -3].mean()) / 2, -1)))
 
 
+@contextmanager
+def step(name, report):
+    """Print a step's name as it starts and its CPU seconds, ngspice's included, as it ends."""
+    print(f"step {name}", flush=True)
+    began = time.process_time() + children_cpu()
+    yield
+    report(f"cpu_{name}_s", time.process_time() + children_cpu() - began)
+
+
+def report_eyes(eyes, offsets, report):
+    """Each line's margins about its threshold at each phase, and each phase's distance from the lock phase."""
+    for (line, phase), found in eyes.items():
+        report(f"margin_{line}_{phase}_above_mv", found.above * 1e3)
+        report(f"margin_{line}_{phase}_below_mv", found.below * 1e3)
+        report(f"threshold_offset_{line}_{phase}_mv", found.offset * 1e3)
+        report(f"height_{line}_{phase}_mv", found.height * 1e3)
+        report(f"width_{line}_{phase}_ui", found.width_ui)
+    for line in FLOORS:
+        report(f"height_{line}_mv", min(eyes[line, phase].height for phase in PHASES) * 1e3)
+        report(f"width_{line}_ui", min(eyes[line, phase].width_ui for phase in PHASES))
+    for phase, offset in offsets.items():
+        report(f"phase_offset_{phase}_ps", offset * 1e12)
+    report("phase_offset_ps", max(abs(offset) for offset in offsets.values()) * 1e12)
+
+
 def run(setup, report, plot=None):
     lane = Lane(setup)
     started = time.process_time() + children_cpu()
 
-    best = None
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        fronts = list(pool.map(lane.front_end, (0, 1)))
-    for boost, (t, ctle, line, common, sent) in enumerate(fronts):
-        pulse_t, pulse_v = lane.pulse_response(t, line, sent)
-        locked = lock.mm_lock(pulse_t, pulse_v, UI)
-        opening = front_end_eye(t, line, sent, locked)
-        report(f"front_opening_boost{boost}_mv", opening * 1e3)
-        if best is None or opening > best[0]:
-            best = (opening, boost, t, ctle, line, common, sent)
-    opening, boost, t, ctle, line, common, sent = best
-    table = lane.line_table(float(np.mean(common)))
-    locked, delay, levels, line_codes = lane.choose_codes(t, ctle, line, sent, table)
-    report("boost", boost)
-    report("lock_tau_ps", locked.tau * 1e12)
-    report("lvl_delay_ps", delay * 1e12)
-    report("dac_step_mv", float(np.polyfit(table[0], table[1], 1)[0]) * 1e3)
-    for level, value in levels.items():
-        report(f"level_{'p' if level > 0 else 'm'}{abs(level)}_mv", value * 1e3)
-    for line, code in line_codes.items():
-        report(f"code_{line}", code)
+    with step("front_end", report):
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            fronts = dict(zip((0, 1), pool.map(lane.front_end, (0, 1))))
+        openings, locks = {}, {}
+        for boost, (t, ctle, line, common, sent, bias) in fronts.items():
+            pulse_t, pulse_v = lane.pulse_response(t, line, sent)
+            locks[boost] = lock.mm_lock(pulse_t, pulse_v, UI)
+            openings[boost] = front_end_eye(t, line, sent, locks[boost])
+            report(f"front_opening_boost{boost}_mv", openings[boost] * 1e3)
+        boost = choose_boost(openings)
+        t, ctle, line, common, sent, bias = fronts[boost]
+        report("boost", boost)
+        report("lvl_bias_ua", bias * 1e6)
 
-    aperture = lane.aperture()
-    report("aperture_ps", aperture * 1e12)
-    pi_code, probes, measured = lane.choose_pi(locked.tau - aperture)
-    report("pi_code", pi_code)
+    with step("line_table", report):
+        table = lane.line_table(float(np.mean(common)))
+        locked, delay, levels, line_codes = lane.choose_codes(t, ctle, line, sent, table)
+        report("lock_tau_ps", locked.tau * 1e12)
+        report("lvl_delay_ps", delay * 1e12)
+        report("dac_step_mv", float(np.polyfit(table[0], table[1], 1)[0]) * 1e3)
+        for level, value in levels.items():
+            report(f"level_{'p' if level > 0 else 'm'}{abs(level)}_mv", value * 1e3)
+        for name, code in line_codes.items():
+            report(f"code_{name}", code)
 
-    codes = Codes(pi=pi_code, lines=line_codes, boost=boost)
-    t, columns, names, sent = lane.whole(codes)
-    vdd = setup.vdd
+    with step("aperture", report):
+        aperture = lane.aperture(float(np.mean(common)))
+        report("aperture_ps", aperture * 1e12)
 
-    middles, bits = words_at(t, columns, names, vdd)
-    data = bits[:, :16]
-    last = len(data) - 1
-    window = data[last - 16:last]
-    if window.shape[0] < 16:
-        raise LaneError(f"only {len(data)} words came out of the demux")
-    alignment = find_alignment(window, lane.pattern)
-    if alignment.inverted:
-        report("inverted", 1)
+    with step("choose_pi", report):
+        pi_code, probes, measured = lane.choose_pi(locked.tau - aperture)
+        report("pi_code", pi_code)
+        report("pi_residual_ps", float(wrap(measured - (locked.tau - aperture))) * 1e12)
 
-    eyes, instants = lane_eye(t, columns, sent, locked.tau, aperture)
-    if plot:
-        from annexq.plots import lane_eyes
-        lines = {f"T{line}": columns[f"v(xslice.l{line}p)-v(xslice.l{line}n)"] for line in "210"}
-        lane_eyes(t, lines, instants, UI, plot,
-                  f"Lane at {setup.corner}, {setup.channel} channel, schematic: lines at the sampling instants")
-    worst = eye.smallest_subeye(eyes)
-    for name, found in eyes.items():
-        report(f"height_{name}_mv", found.height * 1e3)
-        report(f"width_{name}_ui", found.width_ui)
+    with step("whole", report):
+        codes = Codes(pi=pi_code, lines=line_codes, boost=boost)
+        t, columns, names, sent = lane.whole(codes)
+        for key, value in solver_times(lane.logs["lane"]).items():
+            report(f"whole_{key}" + ("" if key.endswith("points") else "_s"), value)
 
-    start, stop = LEAD_SYMBOLS * UI, (LEAD_SYMBOLS + prbs.PERIOD) * UI
-    inside = (t >= start) & (t <= stop)
-    duration = t[inside][-1] - t[inside][0]
-    current = -np.trapezoid(columns["i(vdd)"][inside], t[inside]) / duration
-    energy = eye.energy_pj(current, vdd, duration, duration / (UI / 2))
+    with step("measure", report):
+        vdd = setup.vdd
+        middles, bits = words_at(t, columns, names, vdd)
+        data = bits[:, :16]
+        last = len(data) - 1
+        window = data[last - 16:last]
+        if window.shape[0] < 16:
+            raise LaneError(f"only {len(data)} words came out of the demux")
+        alignment = find_alignment(window, lane.pattern)
+        if alignment.inverted:
+            report("inverted", 1)
+
+        eyes, instants, offsets = lane_eye(t, columns, sent, locked.tau, aperture)
+        if plot:
+            from annexq.plots import lane_eyes
+            lines = {f"T{line}": columns[f"v(xslice.l{line}p)-v(xslice.l{line}n)"] for line in "210"}
+            lane_eyes(t, lines, np.sort(np.concatenate(list(instants.values()))), UI, plot,
+                      f"Lane at {setup.corner}, {setup.channel} channel, schematic: lines at the sampling instants")
+        report_eyes(eyes, offsets, report)
+        worst = eye.smallest_subeye(eyes)
+        current, energy = supply_energy(t, columns["i(vdd)"], vdd, LEAD_SYMBOLS * UI,
+                                        (LEAD_SYMBOLS + prbs.PERIOD) * UI)
 
     report("errors", alignment.errors)
     report("bits", alignment.bits)
     report("eye_height_mv", worst.height * 1e3)
     report("eye_width_ui", worst.width_ui)
-    report("eye_samples", instants.size)
+    report("eye_samples", sum(found.size for found in instants.values()))
     report("supply_ma", current * 1e3)
     report("energy_pj", energy)
-    cpu = time.process_time() + children_cpu() - started
-    report("cpu_s", cpu)
+    report("cpu_s", time.process_time() + children_cpu() - started)
     return alignment.errors
+
+
+def trial(setup, report, args):
+    """A shortened whole slice at fixed codes, to compare solver settings on the sub-eyes and CPU."""
+    pi, boost, *lines = (int(value) for value in args.codes.split(","))
+    codes = Codes(pi=pi, lines=dict(zip(LINES, lines)), boost=boost)
+    lane = Lane(setup)
+    began = time.process_time() + children_cpu()
+    t, columns, names, sent = lane.whole(codes, LEAD_SYMBOLS + args.symbols, args.option,
+                                         args.step * 1e-12 if args.step else None)
+    report("cpu_s", time.process_time() + children_cpu() - began)
+    for key, value in solver_times(lane.logs["lane"]).items():
+        report(f"whole_{key}" + ("" if key.endswith("points") else "_s"), value)
+    eyes, _, offsets = lane_eye(t, columns, sent, args.tau * 1e-12, args.aperture * 1e-12, args.symbols - 1)
+    report_eyes(eyes, offsets, report)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--channel", default="long", choices=("long", "short"))
-    parser.add_argument("--corner", default="tt", help="outside signoff only")
-    parser.add_argument("--set", action="append", default=[], metavar="PARAM=VALUE")
     parser.add_argument("--standin", help="comma-separated blocks to replace by behavioural stand-ins (debug only)")
     parser.add_argument("--plot", help="write a PNG of the lines' eyes here")
+    trials = parser.add_argument_group("solver trials on a shortened whole slice")
+    trials.add_argument("--codes", metavar="PI,BOOST,T2,T1,T0,E", help="run only the whole slice with these codes")
+    trials.add_argument("--symbols", type=int, default=24, help="symbols measured after the lead-in")
+    trials.add_argument("--option", action="append", default=[], metavar="LINE", help="a line such as '.option klu'")
+    trials.add_argument("--step", type=float, help="time step in ps (default 2)")
+    trials.add_argument("--tau", type=float, default=344.0, help="lock phase in ps")
+    trials.add_argument("--aperture", type=float, default=0.0, help="aperture in ps")
     args = parser.parse_args(argv)
 
     def report(name, value):
@@ -628,7 +822,10 @@ def main(argv=None):
 
     try:
         setup = setup_from_env(args)
-        run(setup, report, args.plot)
+        if args.codes:
+            trial(setup, report, args)
+        else:
+            run(setup, report, args.plot)
     except (LaneError, spice.SpiceError, ValueError, FileNotFoundError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         return 1

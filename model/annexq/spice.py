@@ -1,15 +1,13 @@
-"""Run ngspice decks at the corners of the locked limits, outside signoff."""
+"""Run ngspice decks on the corner header and cells that signoff writes."""
 
 import argparse
 import os
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-LIMITS = ROOT / "signoff" / "lane.limits.toml"
 CIRCUITS = ROOT / "circuits"
 
 # rx_slice is wiring above the leaf cells, so benches include it themselves
@@ -34,22 +32,15 @@ def pdk_root():
     return Path(root)
 
 
-def corners():
-    with open(LIMITS, "rb") as handle:
-        data = tomllib.load(handle)
-    return {entry["name"]: entry for entry in data["corner"]}
-
-
-def header_text(name, overrides=None):
-    """The same lines that signoff writes into $SIGNOFF_HEADER."""
-    entry = corners()[name]
-    params = dict(entry.get("params", {}))
-    params.update(overrides or {})
-    model = pdk_root() / "asap7" / "models" / "ngspice" / f"7nm_{entry['process'].upper()}.pm"
-    lines = [f"* {name}", f".include {model}", ".option seed=1 num_threads=1",
-             f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
-    lines += [f".param {key}={value}" for key, value in params.items()]
-    return "\n".join(lines) + "\n"
+def signoff_header(corner=None):
+    """The corner header that signoff wrote for this run, from $SIGNOFF_HEADER."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header:
+        raise SpiceError("no $SIGNOFF_HEADER: run this through `signoff sim signoff/lane.toml BENCH --corner C`")
+    running = os.environ.get("SIGNOFF_CORNER")
+    if corner is not None and running != corner:
+        raise SpiceError(f"asked for corner {corner}, but signoff runs this at {running}")
+    return Path(header)
 
 
 def cell_names():
@@ -112,13 +103,13 @@ def run(deck_text, workdir, name="deck", header=None, netlist=None, timeout=None
     return figures(output), output
 
 
-def run_file(path, corner="tt", overrides=None, outdir=None):
+def run_file(path, corner=None, outdir=None):
+    """Run a deck file on signoff's header for this run and the cells that the deck names."""
     path = Path(path)
-    outdir = Path(outdir or ROOT / "build" / "dev" / path.stem / corner)
+    header = signoff_header(corner)
+    outdir = Path(outdir or Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "dev")) / path.stem)
     outdir.mkdir(parents=True, exist_ok=True)
-    header = outdir / "header.spice"
     netlist = outdir / "cells.spice"
-    header.write_text(header_text(corner, overrides))
     text = path.read_text()
     # only the cells that the deck names, so a block being edited elsewhere can't break it
     used = [name for name in cell_names() if re.search(rf"\b{name}\b", text)]
@@ -127,18 +118,11 @@ def run_file(path, corner="tt", overrides=None, outdir=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Run a deck at a corner of the locked limits.")
+    parser = argparse.ArgumentParser(description="Run a deck on the header that signoff writes (inside a command bench).")
     parser.add_argument("deck")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--set", action="append", default=[], metavar="PARAM=VALUE",
-                        help="override a corner parameter, such as wire=2")
     args = parser.parse_args(argv)
-    overrides = {}
-    for item in args.set:
-        key, value = item.split("=", 1)
-        overrides[key] = float(value)
     try:
-        found, output = run_file(args.deck, args.corner, overrides)
+        found, output = run_file(args.deck)
     except SpiceError as error:
         print(error, file=sys.stderr)
         return 1
