@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from annexq.eye import Eye, energy_pj, line_eye, smallest_subeye, subeye_height
+from annexq.eye import Eye, energy_pj, line_eye, smallest_subeye, subeye_height, threshold_eye, threshold_margins
 from annexq.prbs import lane_pattern, thermometer
 from annexq.pwl import read_pwl, write_pwl
 
@@ -119,3 +119,34 @@ def test_energy_per_bit():
         energy_pj(-18.1e-3, 0.70, 127 * UI, 254)
     with pytest.raises(ValueError, match="bits"):
         energy_pj(18.1e-3, 0.70, 127 * UI, 0)
+
+
+@pytest.mark.parametrize("shift", [0.02, -0.035])
+def test_threshold_moved_both_ways_on_two_tap(tmp_path, shift):
+    # the T1 line with its zero moved up by `shift`: the full sub-eye stays 2a - 6b,
+    # but the sampler's opening about its zero loses 2 |shift|
+    main, post = 0.1, 0.012
+    lines, instants, masks = lane_lines(tmp_path, main, post)
+    t, v = lines["T1"]
+    moved = threshold_eye(t, v - shift, instants, masks["T1"], UI)
+    full = line_eye(t, v - shift, instants, masks["T1"], UI)
+    half = main - 3 * post
+    assert full.height == pytest.approx(2 * half, abs=1e-9)
+    assert (moved.above, moved.below) == (pytest.approx(half - shift, abs=1e-9), pytest.approx(half + shift, abs=1e-9))
+    assert moved.offset == pytest.approx(shift, abs=1e-9)
+    assert moved.height == pytest.approx(2 * (half - abs(shift)), abs=1e-9)
+    assert moved.width_ui < full.width_ui
+    centred = threshold_eye(t, v, instants, masks["T1"], UI)
+    assert centred.height == pytest.approx(full.height, abs=1e-9)
+    assert centred.width_ui == pytest.approx(full.width_ui, abs=1e-9)
+
+
+def test_threshold_past_a_level_closes_the_eye(tmp_path):
+    lines, instants, masks = lane_lines(tmp_path, 0.1, 0.012)
+    t, v = lines["T2"]
+    # zero moved above the lowest +3 sample
+    found = threshold_eye(t, v - 0.07, instants, masks["T2"], UI)
+    assert found.above == pytest.approx(0.064 - 0.07, abs=1e-9)
+    assert found.height < 0 and found.width_ui == 0.0
+    with pytest.raises(ValueError, match="both sides"):
+        threshold_margins(np.array([0.1, 0.2]), np.array([True, True]))

@@ -15,7 +15,6 @@ import re
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -420,9 +419,7 @@ class Lane:
         the target, for at most `refinements` more runs. An edge still over one
         code away is an error.
         """
-        # the four probes are independent runs, each in its own folder
-        with ThreadPoolExecutor(max_workers=4) as pool:
-            found = dict(zip(PROBES, pool.map(self.clock_edges, PROBES)))
+        found = {code: self.clock_edges(code) for code in PROBES}
         probes = {code: edges[-1] % (2 * UI) for code, edges in found.items()}
         # 64 codes span 2 UI
         known = sorted(probes)
@@ -715,8 +712,7 @@ def run(setup, report, plot=None):
     started = time.process_time() + children_cpu()
 
     with step("front_end", report):
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            fronts = dict(zip((0, 1), pool.map(lane.front_end, (0, 1))))
+        fronts = {boost: lane.front_end(boost) for boost in (0, 1)}
         openings, locks = {}, {}
         for boost, (t, ctle, line, common, sent, bias) in fronts.items():
             pulse_t, pulse_v = lane.pulse_response(t, line, sent)
