@@ -11,7 +11,7 @@ SIM = sim() { rm -f build/signoff/lane.sim.$$1/spec/$$1/$(CORNER)/command.log; s
 	tail -F -n +1 --pid=$$pid build/signoff/lane.sim.$$1/spec/$$1/$(CORNER)/command.log 2>/dev/null; \
 	wait $$pid; }; sim
 
-.PHONY: lane lane-short lane-standin test pytest signoff sweeps channels blocks clean
+.PHONY: lane lane-short lane-standin lane-trial test pytest signoff sweeps channels blocks clean
 
 # the transistor lane on the long channel
 lane:
@@ -23,6 +23,11 @@ lane-short:
 # every block replaced by its behavioural stand-in, for debugging the bench
 lane-standin:
 	@$(SIM) lane_standin
+
+# the whole slice alone at fixed codes, to compare solver settings, for example
+# make lane-trial TRIAL="--codes 42,1,35,-1,-35,50 --tau 344 --aperture 9 --symbols 24 --option klu"
+lane-trial:
+	@export LANE_TRIAL='$(TRIAL)'; $(SIM) lane_trial
 
 # what CI runs
 test: pytest signoff

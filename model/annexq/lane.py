@@ -4,9 +4,11 @@ Short runs come first. The front end (driver, channel, rx_cg, rx_ctle and one
 rx_lvl line) carries the pattern at each boost, and the line's pulse response
 gives the Mueller-Muller lock phase and the levels. DC sweeps of rx_lvl turn the
 levels into line codes. The clock path gives the sampling edge at a few
-interpolator codes, and one sampler gives its aperture. The whole slice then
-runs with those codes, and its last 16 words at 2 GHz are compared with the
-symbols sent. Every deck takes the corner header that signoff writes.
+interpolator codes, and one sampler on an rx_lvl line gives its aperture. The
+whole slice then runs with those codes, and its last 16 words at 2 GHz are
+compared with the symbols sent. Each sub-eye is measured about its line's zero,
+where the sampler decides, at each of the four sampling phases. Every deck takes
+the corner header that signoff writes.
 """
 
 import argparse
@@ -787,16 +789,22 @@ def run(setup, report, plot=None):
 def trial(setup, report, args):
     """A shortened whole slice at fixed codes, to compare solver settings on the sub-eyes and CPU."""
     pi, boost, *lines = (int(value) for value in args.codes.split(","))
+    if len(lines) != len(LINES):
+        raise LaneError(f"--codes needs PI,BOOST and {len(LINES)} line codes, got {args.codes}")
     codes = Codes(pi=pi, lines=dict(zip(LINES, lines)), boost=boost)
+    options = [f".option {option}" for option in args.option]
     lane = Lane(setup)
-    began = time.process_time() + children_cpu()
-    t, columns, names, sent = lane.whole(codes, LEAD_SYMBOLS + args.symbols, args.option,
-                                         args.step * 1e-12 if args.step else None)
-    report("cpu_s", time.process_time() + children_cpu() - began)
-    for key, value in solver_times(lane.logs["lane"]).items():
-        report(f"whole_{key}" + ("" if key.endswith("points") else "_s"), value)
-    eyes, _, offsets = lane_eye(t, columns, sent, args.tau * 1e-12, args.aperture * 1e-12, args.symbols - 1)
+    with step("whole", report):
+        # eight more symbols keep the last sampling instants inside the run
+        t, columns, names, sent = lane.whole(codes, LEAD_SYMBOLS + args.symbols + 8, options,
+                                             args.step * 1e-12 if args.step else None)
+        for key, value in solver_times(lane.logs["lane"]).items():
+            report(f"whole_{key}" + ("" if key.endswith("points") else "_s"), value)
+    eyes, _, offsets = lane_eye(t, columns, sent, args.tau * 1e-12, args.aperture * 1e-12, args.symbols)
     report_eyes(eyes, offsets, report)
+    worst = eye.smallest_subeye(eyes)
+    report("eye_height_mv", worst.height * 1e3)
+    report("eye_width_ui", worst.width_ui)
 
 
 def main(argv=None):
@@ -806,8 +814,9 @@ def main(argv=None):
     parser.add_argument("--plot", help="write a PNG of the lines' eyes here")
     trials = parser.add_argument_group("solver trials on a shortened whole slice")
     trials.add_argument("--codes", metavar="PI,BOOST,T2,T1,T0,E", help="run only the whole slice with these codes")
-    trials.add_argument("--symbols", type=int, default=24, help="symbols measured after the lead-in")
-    trials.add_argument("--option", action="append", default=[], metavar="LINE", help="a line such as '.option klu'")
+    trials.add_argument("--symbols", type=int, default=prbs.PERIOD, help="symbols measured after the lead-in")
+    trials.add_argument("--option", action="append", default=[], metavar="KEY[=VALUE]",
+                        help="an ngspice option for the whole slice, such as klu or method=gear")
     trials.add_argument("--step", type=float, help="time step in ps (default 2)")
     trials.add_argument("--tau", type=float, default=344.0, help="lock phase in ps")
     trials.add_argument("--aperture", type=float, default=0.0, help="aperture in ps")
