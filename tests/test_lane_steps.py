@@ -222,3 +222,44 @@ def test_standin_replaces_only_the_named_subcircuits(tmp_path):
     assert "Na " not in out and "Ra x y 1" in out and "Nb p q" in out
     with pytest.raises(lane.LaneError, match="no stand-in for rx_c"):
         lane.standin_netlist(text, ["rx_c"], tmp_path)
+
+
+# interpolator code
+
+class FakeClock(lane.Lane):
+    """ck0 edges from a phase-against-code curve instead of a clock-path run."""
+
+    def __init__(self, phase):
+        self.phase = phase
+        self.runs = []
+
+    def clock_edges(self, code, stop=1.2e-9):
+        self.runs.append(code)
+        return self.phase(code) + 2 * UI * np.arange(5, 9)
+
+
+def bowed(code):
+    # 2 UI over 64 codes, bowed by up to 6 ps between the probe codes
+    return 30e-12 + code * 2 * UI / 64 + 6e-12 * np.sin(np.pi * (code % 16) / 16)
+
+
+@pytest.mark.parametrize("target", [57e-12, 12e-12, 40e-12])
+def test_pi_code_is_refined_to_the_nearest_code(target):
+    # the probes alone miss by up to 3 codes here; the refinement must reach half a code,
+    # or the nearest of all 64 codes where none is that close
+    fake = FakeClock(bowed)
+    code, probes, measured = fake.choose_pi(target)
+    nearest = min(abs(lane.wrap(bowed(other) - target)) for other in range(64))
+    assert abs(lane.wrap(measured - target)) <= max(UI / 64, nearest) + 1e-15
+    assert measured == pytest.approx(bowed(code) + 2 * UI * 8)
+    assert sorted(probes) == list(lane.PROBES) and len(fake.runs) <= len(lane.PROBES) + 4
+
+
+def test_pi_code_over_one_code_away_fails():
+    # a gap of 5 codes' worth of phase between codes 20 and 21 leaves nothing near the target
+    def gapped(code):
+        return 30e-12 + code * 2 * UI / 64 + (10e-12 if code > 20 else 0.0)
+
+    target = lane.wrap(gapped(20) + 5e-12 - 30e-12) + 30e-12
+    with pytest.raises(lane.LaneError, match="over one code"):
+        FakeClock(gapped).choose_pi(target)

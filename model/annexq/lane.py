@@ -227,6 +227,7 @@ class Lane:
         self.setup = setup
         self.pattern = prbs.lane_pattern()
         self.logs = {}
+        self.lvl_bias = {}
 
     def _run(self, name, lines):
         text = "\n".join(lines).replace("{channel}", self.setup.channel) + "\n"
@@ -243,8 +244,8 @@ class Lane:
     def front_end(self, boost):
         """rx_cg, rx_ctle and one rx_lvl line at code 0 carrying the pattern.
 
-        Returns time, the CTLE output, the line, the CTLE's common mode, the
-        symbols sent and the bias current into the one rx_lvl.
+        Returns time, the CTLE output, the line, the CTLE's common mode and the
+        symbols sent. The bias current into the one rx_lvl goes in lvl_bias.
         """
         vdd = self.setup.vdd
         folder = self.setup.workdir / f"front{boost}"
@@ -271,8 +272,8 @@ class Lane:
         deck += control(end, STEP, saves, "front.txt")
         self._run(folder.name, deck)
         t, columns = waves.read_wrdata(folder / "front.txt", saves)
-        bias = float(np.mean(columns["i(vlvlib)"]))
-        return t, columns[saves[0]], columns[saves[1]], columns[saves[2]] / 2, sent, bias
+        self.lvl_bias[boost] = float(np.mean(columns["i(vlvlib)"]))
+        return t, columns[saves[0]], columns[saves[1]], columns[saves[2]] / 2, sent
 
     def line_table(self, common_mode):
         """Input threshold of rx_lvl against its code, from DC sweeps of four instances on one rx_bias."""
@@ -716,15 +717,15 @@ def run(setup, report, plot=None):
     with step("front_end", report):
         fronts = {boost: lane.front_end(boost) for boost in (0, 1)}
         openings, locks = {}, {}
-        for boost, (t, ctle, line, common, sent, bias) in fronts.items():
+        for boost, (t, ctle, line, common, sent) in fronts.items():
             pulse_t, pulse_v = lane.pulse_response(t, line, sent)
             locks[boost] = lock.mm_lock(pulse_t, pulse_v, UI)
             openings[boost] = front_end_eye(t, line, sent, locks[boost])
             report(f"front_opening_boost{boost}_mv", openings[boost] * 1e3)
         boost = choose_boost(openings)
-        t, ctle, line, common, sent, bias = fronts[boost]
+        t, ctle, line, common, sent = fronts[boost]
         report("boost", boost)
-        report("lvl_bias_ua", bias * 1e6)
+        report("lvl_bias_ua", lane.lvl_bias[boost] * 1e6)
 
     with step("line_table", report):
         table = lane.line_table(float(np.mean(common)))

@@ -56,7 +56,8 @@ def cells_text(names=None):
 
 def spiceinit_text():
     osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
-    return f"set num_threads=1\nosdi {osdi}\n"
+    # norefvalue keeps the transient progress lines out of the log
+    return f"set num_threads=1\nset norefvalue\nosdi {osdi}\n"
 
 
 def figures(text):
