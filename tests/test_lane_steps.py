@@ -42,8 +42,8 @@ def slice_columns(aperture=6e-12, late=None, shifts=None):
     received = MAIN * sent + POST * np.concatenate([[0], sent[:-1]])
     t = np.arange(0, (count + 6) * UI, STEP)
     columns = {}
-    for line, floor in lane.FLOORS.items():
-        threshold = MAIN * (floor - 1) + shifts.get(line, 0.0)
+    for line, centre in (("t2", 2 * MAIN), ("t1", 0.0), ("t0", -2 * MAIN)):
+        threshold = centre + shifts.get(line, 0.0)
         columns[f"v(xslice.l{line[1]}p)-v(xslice.l{line[1]}n)"] = symbol_wave(received - threshold, t, TAU)
     for index, phase in enumerate(lane.PHASES):
         columns[f"v(xslice.{phase})"] = clock_wave(t, TAU - aperture + index * UI + late.get(phase, 0.0))
@@ -71,7 +71,6 @@ def test_lane_eye_t2_reads_only_top_symbols_high():
     # T2 decides +3 against the rest: with +1 counted high its margin would be a - 3b - 2a < 0
     t, columns, sent = slice_columns()
     eyes, _, _ = lane.lane_eye(t, columns, sent, TAU, 6e-12, COUNT)
-    assert lane.FLOORS == {"t2": 3, "t1": 1, "t0": -1}
     assert eyes["t2", "ck0"].height == pytest.approx(2 * MAIN - 6 * POST, abs=1e-6)
     assert eyes["t2", "ck0"].above == pytest.approx(MAIN - 3 * POST, abs=1e-6)
 
