@@ -41,8 +41,10 @@ signoff:
 sweeps:
 	$(RUN) -m annexq.sweeps
 
+# the channel loss deck and its plot, at tt
+channels: CORNER = tt
 channels:
-	$(RUN) -m annexq.channel --plot doc/channel_loss.png
+	@$(SIM) channels
 
 blocks:
 	for bench in $(BLOCK_BENCHES); do signoff sim signoff/lane.toml $$bench --corner $(CORNER) || exit 1; done
