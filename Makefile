@@ -3,20 +3,31 @@
 PYTHON ?= python3
 RUN = PYTHONPATH=model $(PYTHON)
 CORNER ?= tt
-STANDINS = rx_bias,rx_cg,rx_ctle,rx_lvl,rx_sampler,rx_gray,rx_demux,rx_pi,rx_c2c,rx_div
+BLOCK_BENCHES = c2c_block demux_block div lvl_block pi_block sampler_block
 
-.PHONY: lane lane-short lane-standin test pytest signoff sweeps channels blocks clean
+# signoff sim writes a command bench's output to its log and prints the figures at the end,
+# so the log is followed while the bench runs
+SIM = sim() { rm -f build/signoff/lane.sim.$$1/spec/$$1/$(CORNER)/command.log; signoff sim signoff/lane.toml $$1 --corner $(CORNER) & pid=$$!; \
+	tail -F -n +1 --pid=$$pid build/signoff/lane.sim.$$1/spec/$$1/$(CORNER)/command.log 2>/dev/null; \
+	wait $$pid; }; sim
+
+.PHONY: lane lane-short lane-standin lane-trial test pytest signoff sweeps channels blocks clean
 
 # the transistor lane on the long channel
 lane:
-	$(RUN) -m annexq.lane --corner $(CORNER) --channel long
+	@$(SIM) lane
 
 lane-short:
-	$(RUN) -m annexq.lane --corner $(CORNER) --channel short
+	@$(SIM) lane_short
 
 # every block replaced by its behavioural stand-in, for debugging the bench
 lane-standin:
-	$(RUN) -m annexq.lane --corner $(CORNER) --standin $(STANDINS)
+	@$(SIM) lane_standin
+
+# the whole slice alone at fixed codes, to compare solver settings, for example
+# make lane-trial TRIAL="--codes 42,1,35,-1,-35,50 --tau 344 --aperture 9 --symbols 24 --option klu"
+lane-trial:
+	@export LANE_TRIAL='$(TRIAL)'; $(SIM) lane_trial
 
 # what CI runs
 test: pytest signoff
@@ -30,12 +41,13 @@ signoff:
 sweeps:
 	$(RUN) -m annexq.sweeps
 
+# the channel loss deck and its plot, at tt
+channels: CORNER = tt
 channels:
-	$(RUN) -m annexq.spice benches/channels/loss.sp --corner tt
-	$(RUN) -m annexq.channel --plot doc/channel_loss.png
+	@$(SIM) channels
 
 blocks:
-	for deck in benches/blocks/*_tb.sp; do $(RUN) -m annexq.spice $$deck --corner $(CORNER) || exit 1; done
+	for bench in $(BLOCK_BENCHES); do signoff sim signoff/lane.toml $$bench --corner $(CORNER) || exit 1; done
 
 clean:
 	rm -rf build
