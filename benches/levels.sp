@@ -32,7 +32,7 @@ Cpadn inn 0 {150f*cfac}
 
 Xcg inp inn cgp cgn ib_cg vddfe 0 rx_cg
 Xctle cgp cgn ctp ctn boost cal ib_ctle vddfe 0 rx_ctle
-Xlvl ctp ctn linep linen 0 0 0 0 0 0 0 iblvl_one vdd 0 rx_lvl
+Xlvl ctp ctn linep linen 0 0 0 0 0 0 0 0 iblvl_one vdd 0 rx_lvl
 Clvlp ctp 0 {1.05f+1f*wire}
 Clvln ctn 0 {1.05f+1f*wire}
 Clinep linep 0 {1.2f+1f*wire}

@@ -16,10 +16,10 @@ Xbias iref ibcg ibctle iblvl ibpi vdd_rx vss_rx rx_bias
 * front end
 Xcg inp inn cgp cgn ibcg vdd_rx vss_rx rx_cg
 Xctle cgp cgn ctp ctn boost cal ibctle vdd_rx vss_rx rx_ctle
-Xlvl_t2 ctp ctn l2p l2n t2d6 t2d5 t2d4 t2d3 t2d2 t2d1 t2d0 iblvl vdd_rx vss_rx rx_lvl
-Xlvl_t1 ctp ctn l1p l1n t1d6 t1d5 t1d4 t1d3 t1d2 t1d1 t1d0 iblvl vdd_rx vss_rx rx_lvl
-Xlvl_t0 ctp ctn l0p l0n t0d6 t0d5 t0d4 t0d3 t0d2 t0d1 t0d0 iblvl vdd_rx vss_rx rx_lvl
-Xlvl_e ctp ctn lep len ed6 ed5 ed4 ed3 ed2 ed1 ed0 iblvl vdd_rx vss_rx rx_lvl
+Xlvl_t2 ctp ctn l2p l2n t2d6 t2d5 t2d4 t2d3 t2d2 t2d1 t2d0 ck2g iblvl vdd_rx vss_rx rx_lvl
+Xlvl_t1 ctp ctn l1p l1n t1d6 t1d5 t1d4 t1d3 t1d2 t1d1 t1d0 ck2g iblvl vdd_rx vss_rx rx_lvl
+Xlvl_t0 ctp ctn l0p l0n t0d6 t0d5 t0d4 t0d3 t0d2 t0d1 t0d0 ck2g iblvl vdd_rx vss_rx rx_lvl
+Xlvl_e ctp ctn lep len ed6 ed5 ed4 ed3 ed2 ed1 ed0 ck2g iblvl vdd_rx vss_rx rx_lvl
 
 * samplers, one a phase on each threshold line, two on the error line
 Xs_t2_0 l2p l2n ck0 h0 h0b t2p0t3 t2p0t2 t2p0t1 t2p0t0 vdd_rx vss_rx rx_sampler
@@ -36,6 +36,11 @@ Xs_t0_2 l0p l0n ck180 l2 l2b t0p2t3 t0p2t2 t0p2t1 t0p2t0 vdd_rx vss_rx rx_sample
 Xs_t0_3 l0p l0n ck270 l3 l3b t0p3t3 t0p3t2 t0p3t1 t0p3t0 vdd_rx vss_rx rx_sampler
 Xs_e_0 lep len ck0 err0 err0b ep0t3 ep0t2 ep0t1 ep0t0 vdd_rx vss_rx rx_sampler
 Xs_e_2 lep len ck180 err2 err2b ep2t3 ep2t2 ep2t1 ep2t0 vdd_rx vss_rx rx_sampler
+
+* dummy error samplers, so that ck90 and ck270 carry the load of ck0 and ck180 and the
+* four phases stay evenly spaced; their decisions go nowhere
+Xs_e_1 lep len ck90 err1 err1b vss_rx vss_rx vss_rx vss_rx vdd_rx vss_rx rx_sampler
+Xs_e_3 lep len ck270 err3 err3b vss_rx vss_rx vss_rx vss_rx vdd_rx vss_rx rx_sampler
 
 * thermometer to Gray, one a phase
 Xgray_0 h0 m0 l0 msb0 lsb0 vdd_rx vss_rx rx_gray
@@ -97,6 +102,10 @@ Cw_err0 err0 vss_rx {1f*wire}
 Cw_err2 err2 vss_rx {1f*wire}
 Cw_err0b err0b vss_rx {1f*wire}
 Cw_err2b err2b vss_rx {1f*wire}
+Cw_err1 err1 vss_rx {1f*wire}
+Cw_err3 err3 vss_rx {1f*wire}
+Cw_err1b err1b vss_rx {1f*wire}
+Cw_err3b err3b vss_rx {1f*wire}
 Cw_msb0 msb0 vss_rx {1f*wire}
 Cw_lsb0 lsb0 vss_rx {1f*wire}
 Cw_msb1 msb1 vss_rx {1f*wire}
@@ -131,8 +140,8 @@ Cw_ckp ckp vss_rx {1f*wire}
 Cw_ckn ckn vss_rx {1f*wire}
 Cw_ck2gb ck2gb vss_rx {1f*wire}
 Cw_ck0 ck0 vss_rx {5f*wire}  $ 5 branches
-Cw_ck90 ck90 vss_rx {4f*wire}  $ 4 branches
+Cw_ck90 ck90 vss_rx {5f*wire}  $ 5 branches
 Cw_ck180 ck180 vss_rx {5f*wire}  $ 5 branches
-Cw_ck270 ck270 vss_rx {4f*wire}  $ 4 branches
-Cw_ck2g ck2g vss_rx {2f*wire}  $ 2 branches
+Cw_ck270 ck270 vss_rx {5f*wire}  $ 5 branches
+Cw_ck2g ck2g vss_rx {6f*wire}  $ 6 branches: rx_demux, the logic and four rx_lvl
 .ends rx_slice

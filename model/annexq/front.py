@@ -104,7 +104,7 @@ def front_deck(bench, boost, folder):
              "Xcg inp inn cgp cgn ibcg vdd vss rx_cg",
              "Xctle cgp cgn ctp ctn boost cal ibctle vdd vss rx_ctle",
              "Vlvlib iblvl iblvl_one 0",
-             "Xlvl ctp ctn t2p t2n t2d6 t2d5 t2d4 t2d3 t2d2 t2d1 t2d0 iblvl_one vdd vss rx_lvl",
+             "Xlvl ctp ctn t2p t2n t2d6 t2d5 t2d4 t2d3 t2d2 t2d1 t2d0 vss iblvl_one vdd vss rx_lvl",
              f"Clvlp ctp 0 {3 * lane.LVL_INPUT_F:g}", f"Clvln ctn 0 {3 * lane.LVL_INPUT_F:g}",
              f"Csp t2p 0 {4 * lane.SAMPLER_INPUT_F:g}", f"Csn t2n 0 {4 * lane.SAMPLER_INPUT_F:g}",
              "Rpi ibpi vss 10k",

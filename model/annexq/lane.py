@@ -56,6 +56,10 @@ LINES = ("t2", "t1", "t0", "e")
 FLOORS = {"t2": 3, "t1": 1, "t0": -1}
 PHASES = ("ck0", "ck90", "ck180", "ck270")
 SAMPLERS = [(line, phase) for line in ("t2", "t1", "t0") for phase in range(4)] + [("e", 0), ("e", 2)]
+# dummy error samplers on ck90 and ck270, with their trims at zero, so every phase carries five
+DUMMIES = [("e", 1), ("e", 3)]
+# the clock inverter of rx_lvl's code latches, two fins a side
+LVL_CLOCK_F = 0.3e-15
 
 
 class LaneError(RuntimeError):
@@ -185,10 +189,10 @@ def start_state(vdd, prefix=""):
         for symbol in "hml":
             for phase in range(4):
                 held[f"{symbol}{phase}"], held[f"{symbol}{phase}b"] = 0.0, vdd
-        for phase in (0, 2):
+        for phase in range(4):
             held[f"err{phase}"], held[f"err{phase}b"] = 0.0, vdd
         # ck0 and ck270 start high, so their samplers start in evaluation with a decided low
-        for line, phase in SAMPLERS:
+        for line, phase in SAMPLERS + DUMMIES:
             if phase in (0, 3):
                 held[f"xs_{line}_{phase}.op"], held[f"xs_{line}_{phase}.on"] = 0.0, vdd
     held.update({"xc2c.p2": 0.0, "xc2c.n2": vdd, "ckp": 0.0, "ckn": vdd,
@@ -259,7 +263,7 @@ class Lane:
                  "Xcg inp inn cgp cgn ibcg vdd vss rx_cg",
                  "Xctle cgp cgn ctp ctn boost cal ibctle vdd vss rx_ctle",
                  "Vlvlib iblvl iblvl1 0",
-                 "Xlvl ctp ctn t2p t2n t2d6 t2d5 t2d4 t2d3 t2d2 t2d1 t2d0 iblvl1 vdd vss rx_lvl",
+                 "Xlvl ctp ctn t2p t2n t2d6 t2d5 t2d4 t2d3 t2d2 t2d1 t2d0 vss iblvl1 vdd vss rx_lvl",
                  # the other three rx_lvl take their share of ib_lvl and load rx_ctle by their gates
                  *lvl_bias_loads(),
                  f"Clvlp ctp 0 {3 * LVL_INPUT_F:g}", f"Clvln ctn 0 {3 * LVL_INPUT_F:g}",
@@ -289,7 +293,7 @@ class Lane:
                 bits = [sign] + [(magnitude >> bit) & 1 for bit in range(5, -1, -1)]
                 names = [f"c{index}b{position}" for position in range(7)]
                 deck += [f"V{name} {name} 0 {logic(bit, vdd)}" for name, bit in zip(names, bits)]
-                deck.append(f"Xl{index} dp dn o{index}p o{index}n {' '.join(names)} iblvl vdd vss rx_lvl")
+                deck.append(f"Xl{index} dp dn o{index}p o{index}n {' '.join(names)} vss iblvl vdd vss rx_lvl")
             saves = [f"v(o{index}p)-v(o{index}n)" for index in range(len(chosen))]
             deck += [".control", "set wr_singlescale", "set wr_vecnames",
                      "dc Vdiff -0.175 0.175 0.5m", f"wrdata table.txt {' '.join(saves)}", ".endc", ".end"]
@@ -345,10 +349,10 @@ class Lane:
         # one sampler a phase, and the clock inputs of the rest and of rx_demux as their capacitance
         for phase, node in enumerate(PHASES):
             deck.append(f"Xs{phase} lcm lcm {node} sq{phase} sqb{phase} vss vss vss vss vdd vss rx_sampler")
-            others = sum(1 for _, used in SAMPLERS if used == phase) - 1
+            others = sum(1 for _, used in SAMPLERS + DUMMIES if used == phase) - 1
             deck.append(f"Cck{phase} {node} 0 {others * SAMPLER_CLOCK_F + DEMUX_CLOCK_F:g}")
-        deck.append(f"Cck2g ck2g 0 {DEMUX_CLOCK_F:g}")
-        for node, count in (("ck0", 5), ("ck90", 4), ("ck180", 5), ("ck270", 4), ("ck2g", 2)):
+        deck.append(f"Cck2g ck2g 0 {DEMUX_CLOCK_F + 4 * LVL_CLOCK_F:g}")
+        for node, count in (("ck0", 5), ("ck90", 5), ("ck180", 5), ("ck270", 5), ("ck2g", 6)):
             deck.append(f"Cw_{node} {node} 0 {{{count}f*wire}}")
         for node in ("pip", "pin", "ckp", "ckn", "ibpi", "ibcg", "ibctle", "iblvl"):
             deck.append(f"Cw_{node} {node} 0 {{1f*wire}}")
@@ -390,7 +394,7 @@ class Lane:
                      # the CTLE's output resistance
                      "Rinp sdp inp 120", "Rinn sdn inn 120",
                      "Vd6 d6 0 0", "Vd5 d5 0 0", "Vd4 d4 0 0", "Vd3 d3 0 0", "Vd2 d2 0 0", "Vd1 d1 0 0", "Vd0 d0 0 0",
-                     "Xlvl inp inn linep linen d6 d5 d4 d3 d2 d1 d0 iblvl vdd vss rx_lvl",
+                     "Xlvl inp inn linep linen d6 d5 d4 d3 d2 d1 d0 vss iblvl vdd vss rx_lvl",
                      f"Clinep linep 0 {3 * SAMPLER_INPUT_F:g}", f"Clinen linen 0 {3 * SAMPLER_INPUT_F:g}",
                      "Cw_linep linep 0 {1f*wire}", "Cw_linen linen 0 {1f*wire}",
                      "Vt3 t3 0 0", "Vt2 t2 0 0", "Vt1 t1 0 0", "Vt0 t0 0 0",
