@@ -1,0 +1,177 @@
+// Boost choice. At each setting the loops run for a while, then the top sub-eye is read by
+// stepping E down from dLev, one code a window, and counting windows in which no +3 symbol
+// falls below E and no +1 symbol rises above it. In a window rx_mmpd and rx_dlev hold while the
+// integral register keeps turning the phase, and E returns to dLev between windows so that the
+// loop relocks. The setting with the most clean windows is kept, the lower one on a tie.
+module rx_boost #(
+    parameter int SETTINGS     = 2,
+    parameter int SETTLE_WORDS = 2048,
+    parameter int WINDOW_WORDS = 32,
+    parameter int RELOCK_WORDS = 32,
+    parameter int MAX_STEPS    = 63,
+    localparam int BITS        = SETTINGS > 2 ? $clog2(SETTINGS) : 1
+) (
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic              start,
+    input  logic [31:0]       msb,
+    input  logic [31:0]       lsb,
+    input  logic [15:0]       err,
+    input  logic              word_scan,
+    input  logic              word_blank,
+    input  logic signed [7:0] dlev,
+    input  logic signed [7:0] mid,
+    input  logic signed [7:0] top_minimum,
+    output logic [BITS-1:0]   boost,
+    output logic              scan,
+    output logic signed [7:0] scan_level,
+    output logic              done,
+    output logic              top_low,
+    output logic [6:0]        opening
+);
+
+    typedef enum logic [2:0] {IDLE, SETTLE, WINDOW, RELOCK, CHOOSE, FINISHED} stage_t;
+
+    stage_t             stage;
+    logic [BITS-1:0]    setting;
+    logic [15:0]        timer;
+    logic [6:0]         step;
+    logic [6:0]         clean;
+    logic signed [7:0]  base;
+    logic               top_crossed;
+    logic               inner_crossed;
+    logic [6:0]         best;
+    logic [BITS-1:0]    best_setting;
+    logic               all_low;
+    logic               top_seen;
+    logic               inner_seen;
+    logic               last_step;
+    logic               top_now;
+    logic               inner_now;
+
+    always_comb begin
+        top_seen   = 1'b0;
+        inner_seen = 1'b0;
+        for (int i = 0; i < 16; i++) begin
+            if (msb[2 * i] && !lsb[2 * i] && !err[i])
+                top_seen = 1'b1;
+            if (msb[2 * i] && lsb[2 * i] && err[i])
+                inner_seen = 1'b1;
+        end
+        top_now   = word_scan && !word_blank && top_seen;
+        inner_now = word_scan && !word_blank && inner_seen;
+        last_step = inner_crossed || inner_now || 32'(step) >= MAX_STEPS
+                 || 9'(base) - 9'(step) <= 9'(mid) + 9'sd1;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            stage         <= IDLE;
+            setting       <= '0;
+            timer         <= '0;
+            step          <= 7'd1;
+            clean         <= '0;
+            base          <= '0;
+            top_crossed   <= 1'b0;
+            inner_crossed <= 1'b0;
+            best          <= '0;
+            best_setting  <= '0;
+            all_low       <= 1'b1;
+            boost         <= '0;
+            scan          <= 1'b0;
+            scan_level    <= '0;
+            top_low       <= 1'b0;
+            opening       <= '0;
+        end else begin
+            timer <= timer + 16'd1;
+            case (stage)
+                IDLE, FINISHED: begin
+                    if (start) begin
+                        stage   <= SETTLE;
+                        setting <= '0;
+                        boost   <= '0;
+                        timer   <= '0;
+                        best    <= '0;
+                        best_setting <= '0;
+                        all_low <= 1'b1;
+                    end
+                end
+
+                // loops settle at this setting
+                SETTLE: begin
+                    if (32'(timer) >= SETTLE_WORDS - 1) begin
+                        base       <= dlev;
+                        if (dlev >= top_minimum)
+                            all_low <= 1'b0;
+                        step       <= 7'd1;
+                        clean      <= '0;
+                        scan       <= 1'b1;
+                        scan_level <= dlev - 8'sd1;
+                        stage      <= WINDOW;
+                        timer      <= '0;
+                        top_crossed   <= 1'b0;
+                        inner_crossed <= 1'b0;
+                    end
+                end
+
+                // one threshold step
+                WINDOW: begin
+                    if (top_now)
+                        top_crossed <= 1'b1;
+                    if (inner_now)
+                        inner_crossed <= 1'b1;
+                    if (32'(timer) >= WINDOW_WORDS - 1) begin
+                        scan  <= 1'b0;
+                        timer <= '0;
+                        if (!top_crossed && !inner_crossed && !top_now && !inner_now)
+                            clean <= clean + 7'd1;
+                        if (last_step)
+                            stage <= CHOOSE;
+                        else
+                            stage <= RELOCK;
+                    end
+                end
+
+                // E back at dLev
+                RELOCK: begin
+                    if (32'(timer) >= RELOCK_WORDS - 1) begin
+                        step          <= step + 7'd1;
+                        scan          <= 1'b1;
+                        scan_level    <= base - 8'(step) - 8'sd1;
+                        top_crossed   <= 1'b0;
+                        inner_crossed <= 1'b0;
+                        timer         <= '0;
+                        stage         <= WINDOW;
+                    end
+                end
+
+                CHOOSE: begin
+                    if (clean > best || setting == '0) begin
+                        best         <= clean;
+                        best_setting <= setting;
+                    end
+                    timer <= '0;
+                    if (32'(setting) == SETTINGS - 1) begin
+                        stage <= FINISHED;
+                    end else begin
+                        setting <= setting + 1'b1;
+                        boost   <= setting + 1'b1;
+                        stage   <= SETTLE;
+                    end
+                end
+
+                default: stage <= IDLE;
+            endcase
+
+            // the setting with the widest opening
+            if (stage == CHOOSE && 32'(setting) == SETTINGS - 1) begin
+                boost   <= (clean > best) ? setting : best_setting;
+                opening <= (clean > best) ? clean : best;
+                top_low <= all_low;
+            end
+        end
+    end
+
+    assign done = stage == FINISHED;
+
+endmodule

@@ -1,0 +1,240 @@
+// Sign-sign LMS of the top level (dLev) and the bottom level (dLow) on the error line, and the
+// threshold codes that follow from them. E dwells at dLev and at dLow in turn and jumps between
+// them in one step; the word of the jump is tagged blank, so it casts no vote and no update. Each
+// threshold line goes to its own offset plus mid, mid + third or mid - third, one code a word.
+// The codes leave from registers, so every line changes on one edge of clk500.
+module rx_dlev #(
+    parameter int DWELL_WORDS   = 64,
+    parameter int INITIAL_LEVEL = 32,
+    parameter int TOP_MARGIN    = 4
+) (
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic [31:0]       msb,
+    input  logic [31:0]       lsb,
+    input  logic [15:0]       err,
+    input  logic              adapt,
+    input  logic              cal,
+    input  logic signed [7:0] cal_t2,
+    input  logic signed [7:0] cal_t1,
+    input  logic signed [7:0] cal_t0,
+    input  logic signed [7:0] cal_e,
+    input  logic signed [7:0] off_t2,
+    input  logic signed [7:0] off_t1,
+    input  logic signed [7:0] off_t0,
+    input  logic signed [7:0] off_e,
+    input  logic              scan,
+    input  logic signed [7:0] scan_level,
+    input  logic              cg_trim_enable,
+    output logic signed [7:0] code_t2,
+    output logic signed [7:0] code_t1,
+    output logic signed [7:0] code_t0,
+    output logic signed [7:0] code_e,
+    output logic signed [7:0] dlev,
+    output logic signed [7:0] dlow,
+    output logic signed [7:0] mid,
+    output logic              word_low,
+    output logic              word_scan,
+    output logic              word_blank,
+    output logic [6:0]        dac_t2,
+    output logic [6:0]        dac_t1,
+    output logic [6:0]        dac_t0,
+    output logic [6:0]        dac_e,
+    output logic [6:0]        dac_cg,
+    output logic signed [7:0] cg_trim,
+    output logic              top_high
+);
+
+    localparam int FRACTION = 4;
+    localparam logic signed [11:0] LEVEL_LIMIT = 12'sd1008;
+
+    logic signed [11:0] dlev_fine;
+    logic signed [11:0] dlow_fine;
+    logic               at_low;
+    logic [7:0]         dwell;
+    logic               tag_low;
+    logic               tag_scan;
+    logic               tag_low_word;
+    logic               tag_scan_word;
+    logic               previous_low;
+    logic               previous_scan;
+    logic signed [6:0]  balance;
+    logic               learn;
+    logic               turn;
+    logic signed [7:0]  target_t2;
+    logic signed [7:0]  target_t1;
+    logic signed [7:0]  target_t0;
+    logic signed [7:0]  target_e;
+    logic [8:0]         spread;
+    logic signed [7:0]  third;
+    logic signed [7:0]  next_t2;
+    logic signed [7:0]  next_t1;
+    logic signed [7:0]  next_t0;
+    logic signed [7:0]  next_e;
+    logic signed [7:0]  next_cg;
+
+    function automatic logic signed [7:0] saturate(input logic signed [9:0] value);
+        if (value > 10'sd63)
+            saturate = 8'sd63;
+        else if (value < -10'sd63)
+            saturate = -8'sd63;
+        else
+            saturate = 8'(value);
+    endfunction
+
+    // DAC port: d6 sign, d5..d0 magnitude
+    function automatic logic [6:0] sign_magnitude(input logic signed [7:0] code);
+        sign_magnitude = code < 0 ? {1'b1, 6'(-code)} : {1'b0, 6'(code)};
+    endfunction
+
+    function automatic logic signed [7:0] toward(input logic signed [7:0] code,
+                                                 input logic signed [7:0] target);
+        if (target > code)
+            toward = code + 8'sd1;
+        else if (target < code)
+            toward = code - 8'sd1;
+        else
+            toward = code;
+    endfunction
+
+    // integer levels, rounded half up
+    assign dlev = 8'((dlev_fine + 12'sd8) >>> FRACTION);
+    assign dlow = 8'((dlow_fine + 12'sd8) >>> FRACTION);
+
+    // mid and third, rounded half up; the division works on a positive number
+    assign mid    = 8'((9'(dlev) + 9'(dlow) + 9'sd1) >>> 1);
+    assign spread = 9'(10'(dlev) - 10'(dlow) + 10'sd193);
+    assign third  = 8'(spread / 9'd3) - 8'sd64;
+
+    assign target_t1 = saturate(10'(off_t1) + 10'(mid));
+    assign target_t2 = saturate(10'(off_t2) + 10'(mid) + 10'(third));
+    assign target_t0 = saturate(10'(off_t0) + 10'(mid) - 10'(third));
+    assign target_e  = scan   ? saturate(10'(off_e) + 10'(scan_level))
+                     : at_low ? saturate(10'(off_e) + 10'(dlow))
+                     :          saturate(10'(off_e) + 10'(dlev));
+
+    assign top_high = (10'(off_e) + 10'(dlev)) >= 10'sd63 - 10'(TOP_MARGIN);
+
+    // word tags
+    // The E code changes on the edge that moves tag_low and tag_scan. The word taken on the next
+    // clk500 edge holds samples from both sides of the change, so it is blank, and the words after
+    // it are wholly at the new threshold.
+    assign word_low   = previous_low;
+    assign word_scan  = previous_scan;
+    assign word_blank = (word_low != tag_low_word) || (word_scan != tag_scan_word);
+
+    always_comb begin
+        balance = '0;
+        for (int i = 0; i < 16; i++) begin
+            logic outer;
+            outer = word_low ? (!msb[2 * i] && !lsb[2 * i]) : (msb[2 * i] && !lsb[2 * i]);
+            if (outer)
+                balance = err[i] ? balance + 7'sd1 : balance - 7'sd1;
+        end
+        learn = adapt && !cal && !scan && !word_scan && !word_blank;
+        turn  = adapt && !cal && !scan && (32'(dwell) == DWELL_WORDS - 1);
+
+        // rx_cg's trim steps once a round trip against the common offset
+        next_cg = cg_trim;
+        if (turn && at_low && cg_trim_enable) begin
+            if (mid > 0 && cg_trim > -8'sd63)
+                next_cg = cg_trim - 8'sd1;
+            else if (mid < 0 && cg_trim < 8'sd63)
+                next_cg = cg_trim + 8'sd1;
+        end
+    end
+
+    // schedule of E
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            at_low        <= 1'b0;
+            dwell         <= '0;
+            tag_low       <= 1'b0;
+            tag_scan      <= 1'b0;
+            tag_low_word  <= 1'b0;
+            tag_scan_word <= 1'b0;
+            previous_low  <= 1'b0;
+            previous_scan <= 1'b0;
+            cg_trim       <= '0;
+            dac_cg        <= '0;
+        end else begin
+            if (!adapt || cal || scan) begin
+                at_low <= 1'b0;
+                dwell  <= '0;
+            end else if (turn) begin
+                at_low <= !at_low;
+                dwell  <= '0;
+            end else begin
+                dwell <= dwell + 8'd1;
+            end
+
+            cg_trim <= next_cg;
+            dac_cg  <= sign_magnitude(next_cg);
+
+            tag_low       <= at_low && !cal;
+            tag_scan      <= scan && !cal;
+            tag_low_word  <= tag_low;
+            tag_scan_word <= tag_scan;
+            previous_low  <= tag_low_word;
+            previous_scan <= tag_scan_word;
+        end
+    end
+
+    // levels
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            dlev_fine <= 12'(INITIAL_LEVEL) <<< FRACTION;
+            dlow_fine <= -(12'(INITIAL_LEVEL) <<< FRACTION);
+        end else if (learn && balance != 0) begin
+            if (!word_low) begin
+                if (balance > 0 && dlev_fine < LEVEL_LIMIT)
+                    dlev_fine <= dlev_fine + 12'sd1;
+                else if (balance < 0 && dlev_fine > -LEVEL_LIMIT)
+                    dlev_fine <= dlev_fine - 12'sd1;
+            end else begin
+                if (balance > 0 && dlow_fine < LEVEL_LIMIT)
+                    dlow_fine <= dlow_fine + 12'sd1;
+                else if (balance < 0 && dlow_fine > -LEVEL_LIMIT)
+                    dlow_fine <= dlow_fine - 12'sd1;
+            end
+        end
+    end
+
+    // codes, one register each at the DAC
+    always_comb begin
+        if (cal) begin
+            next_t2 = cal_t2;
+            next_t1 = cal_t1;
+            next_t0 = cal_t0;
+            next_e  = cal_e;
+        end else begin
+            next_t2 = adapt ? toward(code_t2, target_t2) : code_t2;
+            next_t1 = adapt ? toward(code_t1, target_t1) : code_t1;
+            next_t0 = adapt ? toward(code_t0, target_t0) : code_t0;
+            next_e  = target_e;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            code_t2 <= '0;
+            code_t1 <= '0;
+            code_t0 <= '0;
+            code_e  <= '0;
+            dac_t2  <= '0;
+            dac_t1  <= '0;
+            dac_t0  <= '0;
+            dac_e   <= '0;
+        end else begin
+            code_t2 <= next_t2;
+            code_t1 <= next_t1;
+            code_t0 <= next_t0;
+            code_e  <= next_e;
+            dac_t2  <= sign_magnitude(next_t2);
+            dac_t1  <= sign_magnitude(next_t1);
+            dac_t0  <= sign_magnitude(next_t0);
+            dac_e   <= sign_magnitude(next_e);
+        end
+    end
+
+endmodule

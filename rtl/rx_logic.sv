@@ -1,0 +1,144 @@
+// Receiver logic: rx_demux's beats in on ck2g, PI code, line codes, trims and boost out, and
+// everything past rx_deser on clk500. Reset is asserted asynchronously and released on ck2g.
+module rx_logic #(
+    parameter int BOOST_SETTINGS     = 2,
+    parameter int BOOST_SETTLE_WORDS = 2048,
+    parameter int DWELL_WORDS        = 64,
+    parameter int TRIM_TIMEOUT       = 16384,
+    parameter int BOOST_TIMEOUT      = 32768,
+    parameter int LOCK_TIMEOUT       = 8192,
+    localparam int BOOST_BITS        = BOOST_SETTINGS > 2 ? $clog2(BOOST_SETTINGS) : 1
+) (
+    input  logic                  ck2g,
+    input  logic                  rst_n,
+    input  logic [19:0]           beat,
+    output logic                  clk500,
+    input  logic [3:0]            address,
+    input  logic [15:0]           write_data,
+    input  logic                  write,
+    output logic [15:0]           read_data,
+    output logic [5:0]            pi_gray,
+    output logic [6:0]            line_t2,
+    output logic [6:0]            line_t1,
+    output logic [6:0]            line_t0,
+    output logic [6:0]            line_e,
+    output logic [55:0]           trim,
+    output logic [BOOST_BITS-1:0] boost,
+    output logic                  cal,
+    output logic [6:0]            cg_trim,
+    output logic                  ready,
+    output logic                  beyond_reach,
+    output logic                  top_high,
+    output logic [31:0]           pattern_msb,
+    output logic [31:0]           pattern_lsb
+);
+
+    logic              reset_meta;
+    logic              reset_n;
+
+    logic [31:0]       msb;
+    logic [31:0]       lsb;
+    logic [15:0]       err;
+
+    logic              trim_start;
+    logic              trim_active;
+    logic              trim_done;
+    logic              trim_range_error;
+    logic signed [7:0] cal_t2, cal_t1, cal_t0, cal_e;
+    logic signed [7:0] off_t2, off_t1, off_t0, off_e;
+
+    logic signed [7:0] code_t2, code_t1, code_t0, code_e;
+    logic signed [7:0] dlev, dlow, mid;
+    logic              word_low, word_scan, word_blank;
+    logic signed [7:0] cg_code;
+
+    logic              vote_enable;
+    logic signed [1:0] vote;
+    logic signed [15:0] integral;
+    logic [21:0]       accumulator;
+
+    logic              boost_start, boost_done, boost_top_low;
+    logic              scan;
+    logic signed [7:0] scan_level;
+    logic [6:0]        opening;
+
+    logic              adapt, locked, run;
+    logic [2:0]        state;
+
+    logic              prbs_check, prbs_clear, cg_trim_enable;
+    logic signed [7:0] top_minimum;
+    logic [15:0]       prbs_errors;
+    logic [15:0]       status;
+
+    // reset release on ck2g
+    always_ff @(posedge ck2g or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_meta <= 1'b0;
+            reset_n    <= 1'b0;
+        end else begin
+            reset_meta <= 1'b1;
+            reset_n    <= reset_meta;
+        end
+    end
+
+    rx_deser deser (
+        .ck2g, .rst_n(reset_n), .beat, .clk500, .msb, .lsb, .err
+    );
+
+    rx_offcal offcal (
+        .clk(clk500), .rst_n(reset_n), .start(trim_start), .msb, .lsb, .err,
+        .active(trim_active), .done(trim_done), .range_error(trim_range_error),
+        .cal_t2, .cal_t1, .cal_t0, .cal_e, .off_t2, .off_t1, .off_t0, .off_e, .trim
+    );
+
+    rx_dlev #(.DWELL_WORDS(DWELL_WORDS)) dlev_adapt (
+        .clk(clk500), .rst_n(reset_n), .msb, .lsb, .err, .adapt, .cal,
+        .cal_t2, .cal_t1, .cal_t0, .cal_e, .off_t2, .off_t1, .off_t0, .off_e,
+        .scan, .scan_level, .cg_trim_enable,
+        .code_t2, .code_t1, .code_t0, .code_e,
+        .dac_t2(line_t2), .dac_t1(line_t1), .dac_t0(line_t0), .dac_e(line_e), .dac_cg(cg_trim),
+        .dlev, .dlow, .mid, .word_low, .word_scan, .word_blank,
+        .cg_trim(cg_code), .top_high
+    );
+
+    // no votes in calibration, in a scan window, across a jump of E or with E near full scale
+    assign vote_enable = adapt && !cal && !scan && !word_scan && !word_blank && !top_high;
+
+    rx_mmpd mmpd (
+        .clk(clk500), .rst_n(reset_n), .msb, .lsb, .err, .enable(vote_enable), .at_low(word_low),
+        .vote
+    );
+
+    rx_loop loop (
+        .clk(clk500), .rst_n(reset_n), .vote, .pi_gray, .integral, .accumulator
+    );
+
+    rx_boost #(.SETTINGS(BOOST_SETTINGS), .SETTLE_WORDS(BOOST_SETTLE_WORDS)) boost_choice (
+        .clk(clk500), .rst_n(reset_n), .start(boost_start), .msb, .lsb, .err, .word_scan,
+        .word_blank, .dlev, .mid, .top_minimum, .boost, .scan, .scan_level, .done(boost_done),
+        .top_low(boost_top_low), .opening
+    );
+
+    rx_seq #(
+        .TRIM_TIMEOUT(TRIM_TIMEOUT), .BOOST_TIMEOUT(BOOST_TIMEOUT), .LOCK_TIMEOUT(LOCK_TIMEOUT)
+    ) seq (
+        .clk(clk500), .rst_n(reset_n), .run, .trim_done, .trim_range_error, .boost_done,
+        .boost_top_low, .vote, .cal, .trim_start, .boost_start, .adapt, .locked, .ready,
+        .beyond_reach, .state
+    );
+
+    rx_prbs prbs (
+        .clk(clk500), .rst_n(reset_n), .check(prbs_check), .clear(prbs_clear), .msb, .lsb,
+        .pattern_msb, .pattern_lsb, .errors(prbs_errors)
+    );
+
+    assign status = {5'd0, 3'(boost), state, trim_active, locked, top_high, beyond_reach, ready};
+
+    rx_regs regs (
+        .clk(clk500), .rst_n(reset_n), .address, .write_data, .write, .read_data, .run,
+        .prbs_check, .prbs_clear, .cg_trim_enable, .top_minimum, .status, .accumulator, .integral,
+        .dlev, .dlow, .code_t2, .code_t1, .code_t0, .code_e, .off_t2, .off_t1, .off_t0, .off_e,
+        .prbs_errors, .opening, .cg_trim(cg_code), .trim
+    );
+
+endmodule

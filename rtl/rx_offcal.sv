@@ -1,0 +1,279 @@
+// Foreground offset trim, run with the CTLE inputs shorted (cal = 1). For each line we first use
+// the DAC as a ruler: its code is bisected to find each sampler's trip, the lowest code at which
+// the sampler reads mostly zeros, and the median of the line's trips becomes its offset. Each
+// sampler is then trimmed with its line at that offset, to the trim whose decisions split most
+// evenly; where two trims split equally, the one whose trip lies nearest the offset is kept.
+module rx_offcal #(
+    parameter int SETTLE_WORDS = 4,
+    parameter int COUNT_WORDS  = 4
+) (
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic              start,
+    input  logic [31:0]       msb,
+    input  logic [31:0]       lsb,
+    input  logic [15:0]       err,
+    output logic              active,
+    output logic              done,
+    output logic              range_error,
+    output logic signed [7:0] cal_t2,
+    output logic signed [7:0] cal_t1,
+    output logic signed [7:0] cal_t0,
+    output logic signed [7:0] cal_e,
+    output logic signed [7:0] off_t2,
+    output logic signed [7:0] off_t1,
+    output logic signed [7:0] off_t0,
+    output logic signed [7:0] off_e,
+    output logic [55:0]       trim
+);
+
+    localparam int DECISIONS = 8 * COUNT_WORDS;
+    localparam int LAST_WORD = SETTLE_WORDS + COUNT_WORDS - 1;
+
+    typedef enum logic [2:0] {IDLE, TRIP, SWEEP, TIE_FIRST, TIE_LAST, FINISHED} stage_t;
+
+    stage_t             stage;
+    logic [1:0]         line;
+    logic [1:0]         sampler;
+    logic [2:0]         position;
+    logic [6:0]         ruler;
+    logic signed [4:0]  trial;
+    logic [6:0]         best_score;
+    logic signed [4:0]  first_best;
+    logic signed [4:0]  last_best;
+    logic signed [7:0]  trip_first;
+    logic [3:0]         timer;
+    logic [6:0]         ones;
+    logic signed [7:0]  trips [4];
+    logic signed [7:0]  offsets [4];
+    logic [3:0]         trims [14];
+
+    logic [6:0]         candidate;
+    logic signed [7:0]  probe_code;
+    logic signed [4:0]  probe_trim;
+    logic [3:0]         index;
+    logic [7:0]         decisions;
+    logic [3:0]         word_ones;
+    logic [6:0]         total_ones;
+    logic               measured;
+    logic               last_sampler;
+    logic [6:0]         score;
+    logic signed [7:0]  ruler_trip;
+    logic signed [7:0]  median;
+    logic signed [4:0]  sweep_first;
+    logic signed [4:0]  sweep_last;
+    logic               chosen;
+    logic signed [4:0]  choice;
+
+    function automatic logic [3:0] sign_magnitude(input logic signed [4:0] value);
+        sign_magnitude = value < 0 ? {1'b1, 3'(-value)} : {1'b0, 3'(value)};
+    endfunction
+
+    function automatic logic signed [7:0] smaller(input logic signed [7:0] a, input logic signed [7:0] b);
+        smaller = a < b ? a : b;
+    endfunction
+
+    function automatic logic signed [7:0] larger(input logic signed [7:0] a, input logic signed [7:0] b);
+        larger = a > b ? a : b;
+    endfunction
+
+    function automatic logic [9:0] distance(input logic signed [7:0] trip, input logic signed [7:0] offset);
+        logic signed [9:0] twice;
+        twice = 10'(trip) * 10'sd2 - 10'sd1 - 10'(offset) * 10'sd2;
+        distance = twice < 0 ? 10'(-twice) : 10'(twice);
+    endfunction
+
+    // probe of the current step
+    always_comb begin
+        candidate  = ruler | (7'd1 << position);
+        probe_code = stage == SWEEP ? offsets[line] : 8'(candidate) - 8'sd64;
+        case (stage)
+            SWEEP:     probe_trim = trial;
+            TIE_FIRST: probe_trim = first_best;
+            TIE_LAST:  probe_trim = last_best;
+            default:   probe_trim = '0;
+        endcase
+        index        = 4'(line) * 4'd4 + 4'(sampler);
+        last_sampler = line == 2'd3 ? sampler == 2'd1 : sampler == 2'd3;
+    end
+
+    // decisions of the sampler under test
+    // T2's and T0's samplers are seen through the Gray lsb, so the other outer line is parked at
+    // full scale while they are measured.
+    always_comb begin
+        for (int m = 0; m < 8; m++) begin
+            case (line)
+                2'd0:    decisions[m] = !lsb[4 * m + 32'(sampler)];
+                2'd1:    decisions[m] = msb[4 * m + 32'(sampler)];
+                2'd2:    decisions[m] = lsb[4 * m + 32'(sampler)];
+                default: decisions[m] = err[2 * m + 32'(sampler[0])];
+            endcase
+        end
+        word_ones = '0;
+        for (int m = 0; m < 8; m++)
+            word_ones = word_ones + 4'(decisions[m]);
+        total_ones = ones + 7'(word_ones);
+        measured   = 32'(timer) == LAST_WORD;
+        score      = total_ones * 7'd2 > 7'(DECISIONS) ? total_ones * 7'd2 - 7'(DECISIONS)
+                                                       : 7'(DECISIONS) - total_ones * 7'd2;
+        ruler_trip = total_ones * 7'd2 > 7'(DECISIONS) ? 8'(candidate) - 8'sd63 : 8'(ruler) - 8'sd63;
+    end
+
+    // trim choice
+    always_comb begin
+        sweep_first = score < best_score ? trial : first_best;
+        sweep_last  = score <= best_score ? trial : last_best;
+        chosen = 1'b0;
+        choice = sweep_first;
+        if (measured && stage == SWEEP && trial == 5'sd7 && sweep_first == sweep_last) begin
+            chosen = 1'b1;
+        end else if (measured && stage == TIE_LAST && position == 0) begin
+            chosen = 1'b1;
+            choice = distance(ruler_trip, offsets[line]) < distance(trip_first, offsets[line])
+                   ? last_best : first_best;
+        end
+    end
+
+    // median of the line's trips, rounded half up
+    always_comb begin
+        logic signed [7:0] second;
+        logic signed [7:0] third;
+        second = larger(smaller(trips[0], trips[1]), smaller(trips[2], trips[3]));
+        third  = smaller(larger(trips[0], trips[1]), larger(trips[2], trips[3]));
+        if (line == 2'd3)
+            median = 8'((9'(trips[0]) + 9'(trips[1]) + 9'sd1) >>> 1);
+        else
+            median = 8'((9'(second) + 9'(third) + 9'sd1) >>> 1);
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            stage       <= IDLE;
+            line        <= '0;
+            sampler     <= '0;
+            position    <= 3'd6;
+            ruler       <= '0;
+            trial       <= -5'sd7;
+            best_score  <= '1;
+            first_best  <= '0;
+            last_best   <= '0;
+            trip_first  <= '0;
+            timer       <= '0;
+            ones        <= '0;
+            range_error <= 1'b0;
+            for (int i = 0; i < 4; i++) begin
+                trips[i]   <= '0;
+                offsets[i] <= '0;
+            end
+            for (int i = 0; i < 14; i++)
+                trims[i] <= '0;
+        end else if (stage == IDLE || stage == FINISHED) begin
+            if (start) begin
+                stage       <= TRIP;
+                line        <= '0;
+                sampler     <= '0;
+                position    <= 3'd6;
+                ruler       <= '0;
+                timer       <= '0;
+                ones        <= '0;
+                range_error <= 1'b0;
+                for (int i = 0; i < 14; i++)
+                    trims[i] <= '0;
+            end
+        end else if (!measured) begin
+            timer <= timer + 4'd1;
+            if (32'(timer) >= SETTLE_WORDS)
+                ones <= total_ones;
+        end else begin
+            timer <= '0;
+            ones  <= '0;
+
+            // ruler bisection, for the line offset and for the tie-break
+            if (stage != SWEEP && position != 0) begin
+                position <= position - 3'd1;
+                if (total_ones * 7'd2 > 7'(DECISIONS))
+                    ruler <= candidate;
+            end else if (stage != SWEEP) begin
+                position <= 3'd6;
+                ruler    <= '0;
+            end
+
+            // trim sweep
+            if (stage == SWEEP) begin
+                best_score <= score < best_score ? score : best_score;
+                first_best <= sweep_first;
+                last_best  <= sweep_last;
+                trial      <= trial + 5'sd1;
+            end
+
+            case (stage)
+                TRIP: if (position == 0) begin
+                    trips[sampler] <= ruler_trip;
+                    if (ruler_trip == -8'sd63 || ruler_trip == 8'sd64)
+                        range_error <= 1'b1;
+                    if (last_sampler) begin
+                        offsets[line] <= median;
+                        sampler    <= '0;
+                        stage      <= SWEEP;
+                        trial      <= -5'sd7;
+                        best_score <= '1;
+                    end else begin
+                        sampler <= sampler + 2'd1;
+                    end
+                end
+                SWEEP:     if (trial == 5'sd7 && sweep_first != sweep_last) stage <= TIE_FIRST;
+                TIE_FIRST: if (position == 0) begin
+                    trip_first <= ruler_trip;
+                    stage      <= TIE_LAST;
+                end
+                default: ;
+            endcase
+
+            // next sampler once its trim is chosen
+            if (chosen) begin
+                trims[index] <= sign_magnitude(choice);
+                if (choice == 5'sd7 || choice == -5'sd7)
+                    range_error <= 1'b1;
+                if (!last_sampler) begin
+                    sampler    <= sampler + 2'd1;
+                    stage      <= SWEEP;
+                    trial      <= -5'sd7;
+                    best_score <= '1;
+                end else if (line == 2'd3) begin
+                    stage <= FINISHED;
+                end else begin
+                    line    <= line + 2'd1;
+                    sampler <= '0;
+                    stage   <= TRIP;
+                end
+            end
+        end
+    end
+
+    // codes and trims out, registered
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cal_t2 <= 8'sd63;
+            cal_t1 <= '0;
+            cal_t0 <= -8'sd63;
+            cal_e  <= '0;
+            trim   <= '0;
+        end else begin
+            cal_t2 <= line == 2'd0 ? probe_code : 8'sd63;
+            cal_t1 <= line == 2'd1 ? probe_code : 8'sd0;
+            cal_t0 <= line == 2'd2 ? probe_code : -8'sd63;
+            cal_e  <= line == 2'd3 ? probe_code : 8'sd0;
+            for (int i = 0; i < 14; i++)
+                trim[4 * i +: 4] <= (stage != IDLE && stage != FINISHED && 4'(i) == index
+                                     && stage != TRIP) ? sign_magnitude(probe_trim) : trims[i];
+        end
+    end
+
+    assign active = stage != IDLE && stage != FINISHED;
+    assign done   = stage == FINISHED;
+    assign off_t2 = offsets[0];
+    assign off_t1 = offsets[1];
+    assign off_t0 = offsets[2];
+    assign off_e  = offsets[3];
+
+endmodule
