@@ -53,6 +53,9 @@ module rx_offcal #(
     logic signed [4:0]  probe_trim;
     logic [3:0]         index;
     logic [7:0]         decisions;
+    logic [31:0]        phase_msb;
+    logic [31:0]        phase_lsb;
+    logic [15:0]        phase_err;
     logic [3:0]         word_ones;
     logic [6:0]         total_ones;
     logic               measured;
@@ -100,13 +103,17 @@ module rx_offcal #(
     // decisions of the sampler under test
     // T2's and T0's samplers are seen through the Gray lsb, so the other outer line is parked at
     // full scale while they are measured.
+    assign phase_msb = msb >> sampler;
+    assign phase_lsb = lsb >> sampler;
+    assign phase_err = err >> sampler[0];
+
     always_comb begin
         for (int m = 0; m < 8; m++) begin
             case (line)
-                2'd0:    decisions[m] = !lsb[4 * m + 32'(sampler)];
-                2'd1:    decisions[m] = msb[4 * m + 32'(sampler)];
-                2'd2:    decisions[m] = lsb[4 * m + 32'(sampler)];
-                default: decisions[m] = err[2 * m + 32'(sampler[0])];
+                2'd0:    decisions[m] = !phase_lsb[4 * m];
+                2'd1:    decisions[m] = phase_msb[4 * m];
+                2'd2:    decisions[m] = phase_lsb[4 * m];
+                default: decisions[m] = phase_err[2 * m];
             endcase
         end
         word_ones = '0;

@@ -23,13 +23,20 @@ module rx_prbs (
     logic [16:0] sum;
 
     // generator
-    always_comb begin
-        state_next = state;
-        for (int n = 0; n < 64; n++) begin
-            generated[n] = state_next[6] ^ state_next[5];
-            state_next   = {state_next[5:0], generated[n]};
-        end
-    end
+    // The state holds the last seven bits with the newest in bit 0.
+    function automatic logic [63:0] advance(input logic [6:0] seed);
+        logic [70:0] bits;
+        for (int k = 0; k < 7; k++)
+            bits[k] = seed[6 - k];
+        for (int n = 0; n < 64; n++)
+            bits[n + 7] = bits[n + 1] ^ bits[n];
+        advance = bits[70:7];
+    endfunction
+
+    assign generated = advance(state);
+    always_comb
+        for (int k = 0; k < 7; k++)
+            state_next[k] = generated[63 - k];
 
     // checker
     always_comb begin

@@ -1,0 +1,49 @@
+// rx_loop driven by a vote file (+votes=PATH, one vote a line); prints the state after each edge.
+`timescale 1ps / 1ps
+
+module loop_tb;
+
+    logic              clk = 1'b0;
+    logic              rst_n = 1'b0;
+    logic signed [1:0] vote = '0;
+    logic [5:0]        pi_gray;
+    logic signed [15:0] integral;
+    logic [21:0]       accumulator;
+
+    rx_loop #(.INITIAL_CODE(17)) dut (.*);
+
+    always #1000 clk = !clk;
+
+    string path;
+    int    file;
+    int    value;
+    int    count = 0;
+
+    initial begin
+        if (!$value$plusargs("votes=%s", path))
+            $fatal(1, "no +votes=PATH");
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "cannot open %s", path);
+
+        repeat (2) @(posedge clk);
+        @(negedge clk) rst_n = 1'b1;
+        $display("reset %0d %0d %0d", integral, accumulator, pi_gray);
+
+        while ($fscanf(file, "%d\n", value) == 1) begin
+            if (value < -1 || value > 1)
+                $fatal(1, "vote %0d on line %0d", value, count + 1);
+            vote = 2'(value);
+            @(posedge clk);
+            #1;
+            $display("state %0d %0d %0d", integral, accumulator, pi_gray);
+            count++;
+            @(negedge clk);
+        end
+        if (!$feof(file))
+            $fatal(1, "unreadable vote after line %0d", count);
+        $display("votes %0d", count);
+        $finish;
+    end
+
+endmodule
