@@ -1,10 +1,11 @@
 // Foreground offset trim, run with the CTLE inputs shorted (cal = 1). For each line we first use
 // the DAC as a ruler: its code is bisected to find each sampler's trip, the lowest code at which
 // the sampler reads mostly zeros, and the median of the line's trips becomes its offset. Each
-// sampler is then trimmed with its line at that offset, to the trim whose decisions split most
-// evenly; where two trims split equally, the one whose trip lies nearest the offset is kept.
+// sampler is then trimmed with its line at that offset. Of the two trims either side of the point
+// where its decisions flip majority, the one that splits them more evenly is kept, and on a tie
+// the one whose trip lies nearest the offset.
 module rx_offcal #(
-    parameter int SETTLE_WORDS = 4,
+    parameter int SETTLE_WORDS = 6,
     parameter int COUNT_WORDS  = 4
 ) (
     input  logic              clk,
@@ -38,9 +39,14 @@ module rx_offcal #(
     logic [2:0]         position;
     logic [6:0]         ruler;
     logic signed [4:0]  trial;
-    logic [6:0]         best_score;
-    logic signed [4:0]  first_best;
-    logic signed [4:0]  last_best;
+    logic               majority_before;
+    logic [6:0]         score_before;
+    logic [6:0]         score_first;
+    logic               pair_found;
+    logic signed [4:0]  low_trial;
+    logic signed [4:0]  high_trial;
+    logic [6:0]         low_score;
+    logic [6:0]         high_score;
     logic signed [7:0]  trip_first;
     logic [3:0]         timer;
     logic [6:0]         ones;
@@ -63,8 +69,14 @@ module rx_offcal #(
     logic [6:0]         score;
     logic signed [7:0]  ruler_trip;
     logic signed [7:0]  median;
-    logic signed [4:0]  sweep_first;
-    logic signed [4:0]  sweep_last;
+    logic               majority;
+    logic               better;
+    logic               found_final;
+    logic signed [4:0]  low_final;
+    logic signed [4:0]  high_final;
+    logic [6:0]         low_score_final;
+    logic [6:0]         high_score_final;
+    logic               tie;
     logic               chosen;
     logic signed [4:0]  choice;
 
@@ -92,8 +104,8 @@ module rx_offcal #(
         probe_code = stage == SWEEP ? offsets[line] : 8'(candidate) - 8'sd64;
         case (stage)
             SWEEP:     probe_trim = trial;
-            TIE_FIRST: probe_trim = first_best;
-            TIE_LAST:  probe_trim = last_best;
+            TIE_FIRST: probe_trim = low_trial;
+            TIE_LAST:  probe_trim = high_trial;
             default:   probe_trim = '0;
         endcase
         index        = 4'(line) * 4'd4 + 4'(sampler);
@@ -127,17 +139,36 @@ module rx_offcal #(
     end
 
     // trim choice
+    // Away from its trip a sampler reads all ones or all zeros at every trim, and those trims
+    // score alike, so only the pair either side of the flip is compared.
     always_comb begin
-        sweep_first = score < best_score ? trial : first_best;
-        sweep_last  = score <= best_score ? trial : last_best;
+        majority = total_ones * 7'd2 >= 7'(DECISIONS);
+        better   = trial != -5'sd7 && majority != majority_before
+                && (!pair_found || (score_before < score ? score_before : score)
+                                   < (low_score < high_score ? low_score : high_score));
+        found_final      = pair_found || better;
+        low_final        = better ? trial - 5'sd1 : low_trial;
+        high_final       = better ? trial : high_trial;
+        low_score_final  = better ? score_before : low_score;
+        high_score_final = better ? score : high_score;
+
         chosen = 1'b0;
-        choice = sweep_first;
-        if (measured && stage == SWEEP && trial == 5'sd7 && sweep_first == sweep_last) begin
-            chosen = 1'b1;
+        tie    = 1'b0;
+        choice = low_final;
+        if (measured && stage == SWEEP && trial == 5'sd7) begin
+            if (!found_final) begin
+                chosen = 1'b1;
+                choice = score_first <= score ? -5'sd7 : 5'sd7;
+            end else if (low_score_final != high_score_final) begin
+                chosen = 1'b1;
+                choice = low_score_final < high_score_final ? low_final : high_final;
+            end else begin
+                tie = 1'b1;
+            end
         end else if (measured && stage == TIE_LAST && position == 0) begin
             chosen = 1'b1;
             choice = distance(ruler_trip, offsets[line]) < distance(trip_first, offsets[line])
-                   ? last_best : first_best;
+                   ? high_trial : low_trial;
         end
     end
 
@@ -161,9 +192,14 @@ module rx_offcal #(
             position    <= 3'd6;
             ruler       <= '0;
             trial       <= -5'sd7;
-            best_score  <= '1;
-            first_best  <= '0;
-            last_best   <= '0;
+            majority_before <= 1'b0;
+            score_before    <= '0;
+            score_first     <= '0;
+            pair_found      <= 1'b0;
+            low_trial       <= '0;
+            high_trial      <= '0;
+            low_score       <= '0;
+            high_score      <= '0;
             trip_first  <= '0;
             timer       <= '0;
             ones        <= '0;
@@ -207,10 +243,20 @@ module rx_offcal #(
 
             // trim sweep
             if (stage == SWEEP) begin
-                best_score <= score < best_score ? score : best_score;
-                first_best <= sweep_first;
-                last_best  <= sweep_last;
-                trial      <= trial + 5'sd1;
+                majority_before <= majority;
+                score_before    <= score;
+                trial           <= trial + 5'sd1;
+                if (trial == -5'sd7) begin
+                    score_first <= score;
+                    pair_found  <= 1'b0;
+                end
+                if (better) begin
+                    pair_found <= 1'b1;
+                    low_trial  <= low_final;
+                    high_trial <= high_final;
+                    low_score  <= low_score_final;
+                    high_score <= high_score_final;
+                end
             end
 
             case (stage)
@@ -223,12 +269,11 @@ module rx_offcal #(
                         sampler    <= '0;
                         stage      <= SWEEP;
                         trial      <= -5'sd7;
-                        best_score <= '1;
                     end else begin
                         sampler <= sampler + 2'd1;
                     end
                 end
-                SWEEP:     if (trial == 5'sd7 && sweep_first != sweep_last) stage <= TIE_FIRST;
+                SWEEP:     if (tie) stage <= TIE_FIRST;
                 TIE_FIRST: if (position == 0) begin
                     trip_first <= ruler_trip;
                     stage      <= TIE_LAST;
@@ -245,7 +290,6 @@ module rx_offcal #(
                     sampler    <= sampler + 2'd1;
                     stage      <= SWEEP;
                     trial      <= -5'sd7;
-                    best_score <= '1;
                 end else if (line == 2'd3) begin
                     stage <= FINISHED;
                 end else begin

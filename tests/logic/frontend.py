@@ -1,0 +1,120 @@
+"""Stand-in for the analog slice around rx_logic: pulse, lines, samplers, rx_demux's beats."""
+
+import numpy as np
+
+from annexq.prbs import prbs7, symbols_from_bits
+
+CODES_A_UI = 32
+LSB_MV = 4.0
+TRIM_STEP_MV = 7.5
+CG_STEP_MV = 2.0
+PRE_WIDTH = 0.55
+POST_WIDTH = (1.0, 0.8)        # boost 0 and 1, in UI
+LINES = ("T2", "T1", "T0", "E")
+
+
+def signed(value, bits):
+    """Sign-magnitude port (top bit the sign) to an integer."""
+    magnitude = value & ((1 << (bits - 1)) - 1)
+    return -magnitude if value >> (bits - 1) else magnitude
+
+
+def binary_from_gray(value):
+    code = 0
+    while value:
+        code ^= value
+        value >>= 1
+    return code
+
+
+def pulse(t, boost):
+    width = np.where(t < 0, PRE_WIDTH, POST_WIDTH[boost])
+    return np.exp(-(t / width) ** 2)
+
+
+def lock_phase(boost):
+    """Phase (UI from the peak) where the pre- and post-cursor balance."""
+    return (POST_WIDTH[boost] - PRE_WIDTH) / (POST_WIDTH[boost] + PRE_WIDTH)
+
+
+class FrontEnd:
+    def __init__(self, seed=1, amplitude_mv=55.0, ppm=0.0, line_offsets_mv=None,
+                 sampler_offsets_mv=None, sampler_sigma_mv=8.0, cg_offset_mv=0.0, noise_mv=1.5,
+                 jitter_ui_pp=0.0, jitter_words=0):
+        self.rng = np.random.default_rng(seed)
+        self.amplitude = amplitude_mv
+        self.ppm = ppm
+        self.line_offsets = {line: 0.0 for line in LINES}
+        self.line_offsets.update(line_offsets_mv or {})
+        if sampler_offsets_mv is None:
+            sampler_offsets_mv = self.rng.normal(0.0, sampler_sigma_mv, 14)
+        self.sampler_offsets = np.asarray(sampler_offsets_mv, dtype=float)
+        self.cg_offset = cg_offset_mv
+        self.noise = noise_mv
+        self.jitter_ui_pp = jitter_ui_pp
+        self.jitter_words = jitter_words
+        self.levels = symbols_from_bits(prbs7(254 * 8))[:127]
+        self.sample = 0
+        self.unwrapped = 0
+        self.previous_code = 0
+        self.main_phase = 0.0
+
+    def level_mv(self, boost, cg_trim):
+        """Main cursor of one level step at the lock phase, and the common offset."""
+        return self.amplitude * pulse(np.array([lock_phase(boost)]), boost)[0], \
+            self.cg_offset + CG_STEP_MV * cg_trim
+
+    def phase(self, count):
+        """Sampling phase against the data, in UI, of the next count samples."""
+        n = self.sample + np.arange(count)
+        theta = self.unwrapped / CODES_A_UI - self.ppm * 1e-6 * n
+        if self.jitter_ui_pp:
+            theta = theta - self.jitter_ui_pp / 2 * np.sin(2 * np.pi * n / (32 * self.jitter_words))
+        return n, theta
+
+    def word(self, pi_code, codes, trims, boost, cal, cg_trim):
+        """Four beats of rx_demux for one word, with the outputs that rx_logic presents now."""
+        step = (pi_code - self.previous_code + 32) % 64 - 32
+        self.unwrapped += step
+        self.previous_code = pi_code
+
+        trims = np.asarray(trims)
+        n, theta = self.phase(32)
+        if cal:
+            y = np.zeros(32)
+            self.main_phase = 0.0
+        else:
+            centre = np.round(n + theta).astype(int)
+            y = np.zeros(32)
+            for j in range(-2, 3):
+                m = centre + j
+                y += self.levels[m % 127] * pulse(n + theta - m, boost)
+            y = self.amplitude * y + self.cg_offset + CG_STEP_MV * cg_trim
+            self.main_phase = float(np.mean(n + theta - centre))
+        y = y + self.rng.normal(0.0, self.noise, 32)
+        self.sample += 32
+
+        # samplers: 0..3 T2, 4..7 T1, 8..11 T0 by phase, 12 and 13 E on phases 0 and 2
+        phase = np.arange(32) % 4
+        decide = {}
+        for index, line in enumerate(("T2", "T1", "T0")):
+            sampler = 4 * index + phase
+            threshold = LSB_MV * codes[line] + self.line_offsets[line]
+            decide[line] = y - threshold - self.sampler_offsets[sampler] + TRIM_STEP_MV * trims[sampler] > 0
+        even = np.arange(0, 32, 2)
+        sampler = np.where(phase[even] == 0, 12, 13)
+        threshold = LSB_MV * codes["E"] + self.line_offsets["E"]
+        error = y[even] - threshold - self.sampler_offsets[sampler] + TRIM_STEP_MV * trims[sampler] > 0
+
+        msb = decide["T1"]
+        lsb = decide["T0"] & ~decide["T2"]
+        beats = []
+        for b in range(4):
+            value = 0
+            for j in range(8):
+                value |= int(msb[8 * b + j]) << (2 * j)
+                value |= int(lsb[8 * b + j]) << (2 * j + 1)
+            for i in range(4):
+                value |= int(error[4 * b + i]) << (16 + i)
+            beats.append(value)
+        return beats

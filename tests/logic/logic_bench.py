@@ -1,0 +1,280 @@
+"""cocotb cases of rx_logic closed around the stand-in front end; every check is written to
+$LOGIC_CHECKS and counted by run_bench.py."""
+
+import json
+import os
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge
+
+from annexq.loop import filter_step, word_vote
+from frontend import CODES_A_UI, LSB_MV, TRIM_STEP_MV, FrontEnd, binary_from_gray, pulse, signed
+
+BOOST_STAGES = {"window": 2, "relock": 3}
+LEVELS = {(0, 0): -3, (0, 1): -1, (1, 1): 1, (1, 0): 3}
+LINE_SAMPLERS = {"T2": range(0, 4), "T1": range(4, 8), "T0": range(8, 12), "E": range(12, 14)}
+
+
+def record(case, name, passed, detail):
+    with open(os.environ["LOGIC_CHECKS"], "a") as checks:
+        checks.write(json.dumps({"case": case, "check": name, "passed": bool(passed),
+                                 "detail": detail}) + "\n")
+    cocotb.log.info("%s %s: %s (%s)", case, name, "pass" if passed else "FAIL", detail)
+
+
+def unsigned(handle):
+    return int(handle.value)
+
+
+def signed_value(handle):
+    return handle.value.to_signed()
+
+
+class Bench:
+    def __init__(self, dut, frontend):
+        self.dut = dut
+        self.frontend = frontend
+        self.trace = []
+        self.writes = []
+        self.read_address = None
+        self.read_value = None
+
+    async def start(self):
+        dut = self.dut
+        cocotb.start_soon(Clock(dut.ck2g, 500, unit="ps").start())
+        dut.rst_n.value = 0
+        dut.beat.value = 0
+        dut.address.value = 0
+        dut.write_data.value = 0
+        dut.write.value = 0
+        for _ in range(16):
+            await FallingEdge(dut.ck2g)
+        dut.rst_n.value = 1
+        for _ in range(8):
+            await FallingEdge(dut.ck2g)
+
+    def sample(self):
+        dut = self.dut
+        trims = unsigned(dut.trim)
+        state = {
+            "pi": binary_from_gray(unsigned(dut.pi_gray)),
+            "T2": signed(unsigned(dut.line_t2), 7), "T1": signed(unsigned(dut.line_t1), 7),
+            "T0": signed(unsigned(dut.line_t0), 7), "E": signed(unsigned(dut.line_e), 7),
+            "trims": [signed((trims >> (4 * i)) & 15, 4) for i in range(14)],
+            "boost": unsigned(dut.boost), "cal": unsigned(dut.cal),
+            "cg_trim": signed(unsigned(dut.cg_trim), 7),
+            "ready": unsigned(dut.ready), "beyond_reach": unsigned(dut.beyond_reach),
+            "top_high": unsigned(dut.top_high),
+            "msb": unsigned(dut.msb), "lsb": unsigned(dut.lsb), "err": unsigned(dut.err),
+            "enable": unsigned(dut.vote_enable), "at_low": unsigned(dut.word_low),
+            "vote": signed_value(dut.vote), "integral": signed_value(dut.integral),
+            "accumulator": unsigned(dut.accumulator), "dlev": signed_value(dut.dlev),
+            "off_e": signed_value(dut.off_e), "stage": unsigned(dut.boost_choice.stage),
+        }
+        return state
+
+    async def words(self, count, stop=None):
+        dut = self.dut
+        for _ in range(count):
+            await FallingEdge(dut.ck2g)
+            state = self.sample()
+            if self.read_address is not None:
+                self.read_value = unsigned(dut.read_data)
+                self.read_address = None
+            if self.writes:
+                address, data = self.writes.pop(0)
+                dut.address.value, dut.write_data.value, dut.write.value = address, data, 1
+            else:
+                dut.write.value = 0
+            beats = self.frontend.word(state["pi"], state, state["trims"], state["boost"],
+                                       state["cal"], state["cg_trim"])
+            state["unwrapped"] = self.frontend.unwrapped
+            state["drift"] = self.frontend.ppm * 1e-6 * self.frontend.sample * CODES_A_UI
+            state["main_phase"] = self.frontend.main_phase
+            self.trace.append(state)
+            dut.beat.value = beats[0]
+            for beat in beats[1:]:
+                await FallingEdge(dut.ck2g)
+                dut.beat.value = beat
+            if stop is not None and stop(state):
+                return True
+        return False
+
+    async def read(self, address):
+        self.dut.address.value = address
+        await self.words(2)
+        self.read_address = address
+        await self.words(1)
+        return self.read_value
+
+
+# checks shared by the cases
+
+def check_pi_steps(case, trace):
+    codes = np.array([state["pi"] for state in trace])
+    steps = np.abs((np.diff(codes) + 32) % 64 - 32)
+    record(case, "pi_step_at_most_1", steps.max() <= 1, f"largest PI step {steps.max()} codes")
+
+
+def check_line_steps(case, trace):
+    worst = 0
+    for line in ("T2", "T1", "T0"):
+        codes = np.array([state[line] for state in trace])
+        running = np.array([state["cal"] == 0 for state in trace])
+        both = running[1:] & running[:-1]
+        if both.any():
+            worst = max(worst, int(np.abs(np.diff(codes))[both].max()))
+    record(case, "line_step_at_most_1", worst <= 1, f"largest line step outside calibration {worst} codes")
+
+
+def check_copies(case, trace):
+    """rx_mmpd against word_vote and rx_loop against filter_step, word by word."""
+    levels = [[LEVELS[((state["msb"] >> k) & 1, (state["lsb"] >> k) & 1)] for k in range(32)]
+              for state in trace]
+    vote_misses = loop_misses = 0
+    for n in range(1, len(trace) - 1):
+        word = trace[n]
+        above = [(word["err"] >> i) & 1 for i in range(16)]
+        expected = word_vote(levels[n], above, levels[n - 1][-1], bool(word["at_low"])) if word["enable"] else 0
+        if trace[n + 1]["vote"] != expected:
+            vote_misses += 1
+        if (trace[n + 1]["integral"], trace[n + 1]["accumulator"]) != filter_step(
+                word["integral"], word["accumulator"], word["vote"]):
+            loop_misses += 1
+    record(case, "mmpd_matches_copy", vote_misses == 0, f"{vote_misses} of {len(trace) - 2} votes differ")
+    record(case, "loop_matches_copy", loop_misses == 0, f"{loop_misses} of {len(trace) - 2} updates differ")
+
+
+def phase_error(trace):
+    return np.array([state["unwrapped"] - state["drift"] for state in trace])
+
+
+def check_boost_scan(case, trace):
+    stages = np.array([state["stage"] for state in trace])
+    boosts = np.array([state["boost"] for state in trace])
+    error = phase_error(trace)
+    worst, scans = 0.0, 0
+    for setting in sorted(set(boosts)):
+        scanning = np.flatnonzero(np.isin(stages, list(BOOST_STAGES.values())) & (boosts == setting))
+        if scanning.size == 0:
+            continue
+        first, last = scanning[0], scanning[-1]
+        before = error[max(first - 256, 0):first]
+        worst = max(worst, float(np.abs(error[first:last + 1] - before.mean()).max()))
+        scans += 1
+    record(case, "boost_scan_within_2", scans >= 2 and worst <= 2,
+           f"{scans} scans, PI within {worst:.2f} codes of the lock before the scan")
+
+
+async def lock_case(dut, case, ppm):
+    frontend = FrontEnd(seed=11, ppm=ppm)
+    bench = Bench(dut, frontend)
+    await bench.start()
+    done = await bench.words(40000, stop=lambda s: s["ready"] or s["beyond_reach"])
+    state = bench.trace[-1]
+    record(case, "ready", done and state["ready"] and not state["beyond_reach"],
+           f"ready {state['ready']}, beyond_reach {state['beyond_reach']} after {len(bench.trace)} words")
+
+    start = len(bench.trace)
+    await bench.words(2000)
+    locked = phase_error(bench.trace[start:])
+    span = locked.max() - locked.min()
+    record(case, "locked_peak_to_peak_at_most_4", span <= 4, f"{span:.2f} codes over 2000 words")
+
+    bench.writes.append((0, 0b0111))
+    await bench.words(300)
+    errors = await bench.read(10)
+    record(case, "prbs_errors_zero", errors == 0, f"{errors} PRBS errors in 300 words")
+
+    check_pi_steps(case, bench.trace)
+    check_line_steps(case, bench.trace)
+    check_boost_scan(case, bench.trace)
+    check_copies(case, bench.trace)
+
+
+@cocotb.test()
+async def lock_plus_200ppm(dut):
+    await lock_case(dut, "lock_plus_200ppm", 200.0)
+
+
+@cocotb.test()
+async def lock_minus_200ppm(dut):
+    await lock_case(dut, "lock_minus_200ppm", -200.0)
+
+
+def threshold_errors(frontend, trace):
+    """Mean distance (mV) of each line's placed threshold from where it belongs."""
+    result = {}
+    for line in ("T2", "T1", "T0", "E"):
+        distances = []
+        for state in trace:
+            step = frontend.amplitude * pulse(np.array([state["main_phase"]]), state["boost"])[0]
+            common = frontend.cg_offset + 2.0 * state["cg_trim"]
+            samplers = list(LINE_SAMPLERS[line])
+            residual = np.mean([frontend.sampler_offsets[s] - TRIM_STEP_MV * state["trims"][s]
+                                for s in samplers])
+            code = state["off_e"] + state["dlev"] if line == "E" else state[line]
+            placed = LSB_MV * code + frontend.line_offsets[line] + residual
+            wanted = {"T2": 2 * step, "T1": 0.0, "T0": -2 * step, "E": 3 * step}[line] + common
+            distances.append(placed - wanted)
+        result[line] = float(np.mean(distances))
+    return result
+
+
+async def offset_case(dut, case, frontend, lines):
+    bench = Bench(dut, frontend)
+    await bench.start()
+    done = await bench.words(40000, stop=lambda s: s["ready"] or s["beyond_reach"])
+    record(case, "ready", done and bench.trace[-1]["ready"],
+           f"ready {bench.trace[-1]['ready']} after {len(bench.trace)} words")
+    start = len(bench.trace)
+    await bench.words(1500)
+    errors = threshold_errors(frontend, bench.trace[start + 1000:])
+    for line in lines:
+        record(case, f"{line}_within_one_lsb", abs(errors[line]) <= LSB_MV,
+               f"{line} placed {errors[line]:+.2f} mV from its level")
+    check_line_steps(case, bench.trace)
+    return bench
+
+
+@cocotb.test()
+async def line_offsets(dut):
+    frontend = FrontEnd(seed=12, line_offsets_mv={"T1": 20.0, "T2": -15.0, "E": 15.0})
+    await offset_case(dut, "line_offsets", frontend, ("T2", "T1", "T0", "E"))
+
+
+@cocotb.test()
+async def cg_offset(dut):
+    # 2 sigma of rx_cg's offset at the line
+    frontend = FrontEnd(seed=13, amplitude_mv=50.0, cg_offset_mv=58.0)
+    bench = await offset_case(dut, "cg_offset", frontend, ("T2", "T1", "T0"))
+    trim = bench.trace[-1]["cg_trim"]
+    record("cg_offset", "cg_trim_against_offset", trim < 0, f"rx_cg trim at {trim} codes")
+
+
+@cocotb.test()
+async def beyond_reach(dut):
+    offsets = FrontEnd(seed=14).sampler_offsets
+    offsets[5] = 90.0
+    bench = Bench(dut, FrontEnd(seed=14, sampler_offsets_mv=offsets))
+    await bench.start()
+    await bench.words(40000, stop=lambda s: s["beyond_reach"])
+    state = bench.trace[-1]
+    record("beyond_reach", "beyond_reach_raised", state["beyond_reach"] and not state["ready"],
+           f"beyond_reach {state['beyond_reach']}, ready {state['ready']} after {len(bench.trace)} words")
+
+
+@cocotb.test()
+async def top_high(dut):
+    bench = Bench(dut, FrontEnd(seed=15, amplitude_mv=100.0))
+    await bench.start()
+    await bench.words(12000, stop=lambda s: s["top_high"] and s["cal"] == 0)
+    await bench.words(500)
+    tail = bench.trace[-500:]
+    high = all(state["top_high"] for state in tail)
+    quiet = all(state["vote"] == 0 for state in tail[2:])
+    record("top_high", "top_high_raised", high, f"top_high in {sum(s['top_high'] for s in tail)} of 500 words")
+    record("top_high", "no_votes_while_top_high", quiet,
+           f"{sum(s['vote'] != 0 for s in tail[2:])} votes in 498 words")
