@@ -58,6 +58,7 @@ class FrontEnd:
         self.unwrapped = 0
         self.previous_code = 0
         self.main_phase = 0.0
+        self.phase_codes = 0.0
 
     def level_mv(self, boost, cg_trim):
         """Main cursor of one level step at the lock phase, and the common offset."""
@@ -80,6 +81,7 @@ class FrontEnd:
 
         trims = np.asarray(trims)
         n, theta = self.phase(32)
+        self.phase_codes = CODES_A_UI * float(np.mean(theta))
         if cal:
             y = np.zeros(32)
             self.main_phase = 0.0

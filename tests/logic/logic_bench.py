@@ -10,7 +10,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge
 
 from annexq.loop import filter_step, word_vote
-from frontend import CODES_A_UI, LSB_MV, TRIM_STEP_MV, FrontEnd, binary_from_gray, pulse, signed
+from frontend import LSB_MV, TRIM_STEP_MV, FrontEnd, binary_from_gray, pulse, signed
 
 BOOST_STAGES = {"window": 2, "relock": 3}
 LEVELS = {(0, 0): -3, (0, 1): -1, (1, 1): 1, (1, 0): 3}
@@ -90,8 +90,7 @@ class Bench:
                 dut.write.value = 0
             beats = self.frontend.word(state["pi"], state, state["trims"], state["boost"],
                                        state["cal"], state["cg_trim"])
-            state["unwrapped"] = self.frontend.unwrapped
-            state["drift"] = self.frontend.ppm * 1e-6 * self.frontend.sample * CODES_A_UI
+            state["phase"] = self.frontend.phase_codes
             state["main_phase"] = self.frontend.main_phase
             self.trace.append(state)
             dut.beat.value = beats[0]
@@ -148,24 +147,32 @@ def check_copies(case, trace):
 
 
 def phase_error(trace):
-    return np.array([state["unwrapped"] - state["drift"] for state in trace])
+    """Sampling phase against the data, in PI codes, word by word."""
+    return np.array([state["phase"] for state in trace])
 
 
 def check_boost_scan(case, trace):
+    """Phase through each boost setting's scan against its mean over the 256 words before.
+
+    A setting whose loop was not locked before its scan (a spread of more than 4 codes, as with a
+    closed eye) has no lock to hold, so it is listed but not judged."""
     stages = np.array([state["stage"] for state in trace])
     boosts = np.array([state["boost"] for state in trace])
     error = phase_error(trace)
-    worst, scans = 0.0, 0
+    judged, notes = [], []
     for setting in sorted(set(boosts)):
         scanning = np.flatnonzero(np.isin(stages, list(BOOST_STAGES.values())) & (boosts == setting))
         if scanning.size == 0:
             continue
         first, last = scanning[0], scanning[-1]
         before = error[max(first - 256, 0):first]
-        worst = max(worst, float(np.abs(error[first:last + 1] - before.mean()).max()))
-        scans += 1
-    record(case, "boost_scan_within_2", scans >= 2 and worst <= 2,
-           f"{scans} scans, PI within {worst:.2f} codes of the lock before the scan")
+        moved = float(np.abs(error[first:last + 1] - before.mean()).max())
+        if np.ptp(before) <= 4:
+            judged.append(moved)
+            notes.append(f"boost {setting} within {moved:.2f} codes")
+        else:
+            notes.append(f"boost {setting} not locked before its scan ({np.ptp(before):.1f} codes)")
+    record(case, "boost_scan_within_2", bool(judged) and max(judged) <= 2, ", ".join(notes))
 
 
 async def lock_case(dut, case, ppm):
@@ -188,6 +195,9 @@ async def lock_case(dut, case, ppm):
     errors = await bench.read(10)
     record(case, "prbs_errors_zero", errors == 0, f"{errors} PRBS errors in 300 words")
 
+    chosen = bench.trace[-1]["boost"]
+    record(case, "boost_opens_eye", chosen == 1, f"boost {chosen} chosen; boost 0 leaves the stand-in's eye closed")
+
     check_pi_steps(case, bench.trace)
     check_line_steps(case, bench.trace)
     check_boost_scan(case, bench.trace)
@@ -202,6 +212,26 @@ async def lock_plus_200ppm(dut):
 @cocotb.test()
 async def lock_minus_200ppm(dut):
     await lock_case(dut, "lock_minus_200ppm", -200.0)
+
+
+@cocotb.test()
+async def jitter_1mhz(dut):
+    # 1 UIpp at 1 MHz (500 words) on top of -200 ppm, read across every jump of E
+    frontend = FrontEnd(seed=16, ppm=-200.0, jitter_ui_pp=1.0, jitter_words=500)
+    bench = Bench(dut, frontend)
+    await bench.start()
+    done = await bench.words(40000, stop=lambda s: s["ready"] or s["beyond_reach"])
+    record("jitter_1mhz", "ready", done and bench.trace[-1]["ready"],
+           f"ready {bench.trace[-1]['ready']} after {len(bench.trace)} words")
+    start = len(bench.trace)
+    await bench.words(2000)
+    tail = bench.trace[start:]
+    locked = phase_error(tail)
+    jumps = sum(a["at_low"] != b["at_low"] for a, b in zip(tail[:-1], tail[1:]))
+    span = locked.max() - locked.min()
+    record("jitter_1mhz", "locked_peak_to_peak_at_most_4", span <= 4,
+           f"{span:.2f} codes over 2000 words and {jumps} jumps of E")
+    check_pi_steps("jitter_1mhz", bench.trace)
 
 
 def threshold_errors(frontend, trace):

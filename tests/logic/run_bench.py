@@ -13,8 +13,9 @@ HERE = Path(__file__).resolve().parent
 
 CHECKS = {
     "lock_plus_200ppm": ["ready", "locked_peak_to_peak_at_most_4", "prbs_errors_zero",
-                         "pi_step_at_most_1", "line_step_at_most_1", "boost_scan_within_2",
-                         "mmpd_matches_copy", "loop_matches_copy"],
+                         "boost_opens_eye", "pi_step_at_most_1", "line_step_at_most_1",
+                         "boost_scan_within_2", "mmpd_matches_copy", "loop_matches_copy"],
+    "jitter_1mhz": ["ready", "locked_peak_to_peak_at_most_4", "pi_step_at_most_1"],
     "line_offsets": ["ready", "T2_within_one_lsb", "T1_within_one_lsb", "T0_within_one_lsb",
                      "E_within_one_lsb", "line_step_at_most_1"],
     "cg_offset": ["ready", "T2_within_one_lsb", "T1_within_one_lsb", "T0_within_one_lsb",
