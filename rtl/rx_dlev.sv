@@ -60,6 +60,8 @@ module rx_dlev #(
     logic               previous_scan;
     logic signed [6:0]  balance;
     logic               learn;
+    logic               seen;
+    logic [3:0]         starved;
     logic               turn;
     logic signed [7:0]  target_t2;
     logic signed [7:0]  target_t1;
@@ -125,11 +127,14 @@ module rx_dlev #(
 
     always_comb begin
         balance = '0;
+        seen    = 1'b0;
         for (int i = 0; i < 16; i++) begin
             logic outer;
             outer = word_low ? (!msb[2 * i] && !lsb[2 * i]) : (msb[2 * i] && !lsb[2 * i]);
-            if (outer)
+            if (outer) begin
                 balance = err[i] ? balance + 7'sd1 : balance - 7'sd1;
+                seen    = 1'b1;
+            end
         end
         learn = adapt && !cal && !scan && !word_scan && !word_blank;
         turn  = adapt && !cal && !scan && (32'(dwell) == DWELL_WORDS - 1);
@@ -181,11 +186,24 @@ module rx_dlev #(
     end
 
     // levels
+    // The outer symbols are found with thresholds placed from dLev and dLow themselves, so a level
+    // that starts beyond the signal would see no outer symbol and never move. After 16 words at
+    // one level without an outer symbol, that level steps one code toward the middle.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             dlev_fine <= 12'(INITIAL_LEVEL) <<< FRACTION;
             dlow_fine <= -(12'(INITIAL_LEVEL) <<< FRACTION);
-        end else if (learn && balance != 0) begin
+            starved   <= '0;
+        end else if (learn && !seen) begin
+            starved <= starved + 4'd1;
+            if (starved == 4'd15) begin
+                if (!word_low && dlev_fine > 12'sd16)
+                    dlev_fine <= dlev_fine - 12'sd16;
+                else if (word_low && dlow_fine < -12'sd16)
+                    dlow_fine <= dlow_fine + 12'sd16;
+            end
+        end else if (learn) begin
+            starved <= '0;
             if (!word_low) begin
                 if (balance > 0 && dlev_fine < LEVEL_LIMIT)
                     dlev_fine <= dlev_fine + 12'sd1;
@@ -197,6 +215,8 @@ module rx_dlev #(
                 else if (balance < 0 && dlow_fine > -LEVEL_LIMIT)
                     dlow_fine <= dlow_fine - 12'sd1;
             end
+        end else if (word_blank) begin
+            starved <= '0;
         end
     end
 

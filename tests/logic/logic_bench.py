@@ -33,9 +33,11 @@ def signed_value(handle):
 
 
 class Bench:
-    def __init__(self, dut, frontend):
+    def __init__(self, dut, frontend, detail=False):
         self.dut = dut
         self.frontend = frontend
+        self.detail = detail
+        self.trims = None
         self.trace = []
         self.writes = []
         self.read_address = None
@@ -57,22 +59,27 @@ class Bench:
 
     def sample(self):
         dut = self.dut
-        trims = unsigned(dut.trim)
+        cal = unsigned(dut.cal)
+
+        # the trims change only in calibration
+        if cal or self.trims is None or self.trace[-1]["cal"]:
+            trims = unsigned(dut.trim)
+            self.trims = [signed((trims >> (4 * i)) & 15, 4) for i in range(14)]
         state = {
             "pi": binary_from_gray(unsigned(dut.pi_gray)),
             "T2": signed(unsigned(dut.line_t2), 7), "T1": signed(unsigned(dut.line_t1), 7),
             "T0": signed(unsigned(dut.line_t0), 7), "E": signed(unsigned(dut.line_e), 7),
-            "trims": [signed((trims >> (4 * i)) & 15, 4) for i in range(14)],
-            "boost": unsigned(dut.boost), "cal": unsigned(dut.cal),
+            "trims": self.trims, "boost": unsigned(dut.boost), "cal": cal,
             "cg_trim": signed(unsigned(dut.cg_trim), 7),
             "ready": unsigned(dut.ready), "beyond_reach": unsigned(dut.beyond_reach),
-            "top_high": unsigned(dut.top_high),
-            "msb": unsigned(dut.msb), "lsb": unsigned(dut.lsb), "err": unsigned(dut.err),
-            "enable": unsigned(dut.vote_enable), "at_low": unsigned(dut.word_low),
-            "vote": signed_value(dut.vote), "integral": signed_value(dut.integral),
-            "accumulator": unsigned(dut.accumulator), "dlev": signed_value(dut.dlev),
+            "top_high": unsigned(dut.top_high), "at_low": unsigned(dut.word_low),
+            "vote": signed_value(dut.vote), "dlev": signed_value(dut.dlev),
             "off_e": signed_value(dut.off_e), "stage": unsigned(dut.boost_choice.stage),
         }
+        if self.detail:
+            state.update(msb=unsigned(dut.msb), lsb=unsigned(dut.lsb), err=unsigned(dut.err),
+                         enable=unsigned(dut.vote_enable), integral=signed_value(dut.integral),
+                         accumulator=unsigned(dut.accumulator))
         return state
 
     async def words(self, count, stop=None):
@@ -177,7 +184,7 @@ def check_boost_scan(case, trace):
 
 async def lock_case(dut, case, ppm):
     frontend = FrontEnd(seed=11, ppm=ppm)
-    bench = Bench(dut, frontend)
+    bench = Bench(dut, frontend, detail=True)
     await bench.start()
     done = await bench.words(40000, stop=lambda s: s["ready"] or s["beyond_reach"])
     state = bench.trace[-1]
@@ -293,6 +300,17 @@ async def beyond_reach(dut):
     await bench.words(40000, stop=lambda s: s["beyond_reach"])
     state = bench.trace[-1]
     record("beyond_reach", "beyond_reach_raised", state["beyond_reach"] and not state["ready"],
+           f"beyond_reach {state['beyond_reach']}, ready {state['ready']} after {len(bench.trace)} words")
+
+
+@cocotb.test()
+async def top_low(dut):
+    # a top level of about 6 codes, under the minimum of 8 at either boost
+    bench = Bench(dut, FrontEnd(seed=17, amplitude_mv=8.0))
+    await bench.start()
+    await bench.words(40000, stop=lambda s: s["beyond_reach"] or s["ready"])
+    state = bench.trace[-1]
+    record("top_low", "beyond_reach_raised", state["beyond_reach"] and not state["ready"],
            f"beyond_reach {state['beyond_reach']}, ready {state['ready']} after {len(bench.trace)} words")
 
 

@@ -21,6 +21,7 @@ CHECKS = {
     "cg_offset": ["ready", "T2_within_one_lsb", "T1_within_one_lsb", "T0_within_one_lsb",
                   "line_step_at_most_1", "cg_trim_against_offset"],
     "beyond_reach": ["beyond_reach_raised"],
+    "top_low": ["beyond_reach_raised"],
     "top_high": ["top_high_raised", "no_votes_while_top_high"],
 }
 CHECKS["lock_minus_200ppm"] = CHECKS["lock_plus_200ppm"]
