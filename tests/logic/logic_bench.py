@@ -17,10 +17,10 @@ LEVELS = {(0, 0): -3, (0, 1): -1, (1, 1): 1, (1, 0): 3}
 LINE_SAMPLERS = {"T2": range(0, 4), "T1": range(4, 8), "T0": range(8, 12), "E": range(12, 14)}
 
 
-def record(case, name, passed, detail):
+def record(case, name, passed, detail, value=None):
     with open(os.environ["LOGIC_CHECKS"], "a") as checks:
         checks.write(json.dumps({"case": case, "check": name, "passed": bool(passed),
-                                 "detail": detail}) + "\n")
+                                 "detail": detail, "value": value}) + "\n")
     cocotb.log.info("%s %s: %s (%s)", case, name, "pass" if passed else "FAIL", detail)
 
 
@@ -121,18 +121,22 @@ class Bench:
 def check_pi_steps(case, trace):
     codes = np.array([state["pi"] for state in trace])
     steps = np.abs((np.diff(codes) + 32) % 64 - 32)
-    record(case, "pi_step_at_most_1", steps.max() <= 1, f"largest PI step {steps.max()} codes")
+    record(case, "pi_step_at_most_1", steps.max() <= 1, f"largest PI step {steps.max()} codes",
+           int(steps.max()))
 
 
 def check_line_steps(case, trace):
+    running = np.array([state["cal"] == 0 for state in trace])
+    both = running[1:] & running[:-1]
+    if not both.any():
+        record(case, "line_step_at_most_1", False, "the logic never left calibration")
+        return
     worst = 0
     for line in ("T2", "T1", "T0"):
         codes = np.array([state[line] for state in trace])
-        running = np.array([state["cal"] == 0 for state in trace])
-        both = running[1:] & running[:-1]
-        if both.any():
-            worst = max(worst, int(np.abs(np.diff(codes))[both].max()))
-    record(case, "line_step_at_most_1", worst <= 1, f"largest line step outside calibration {worst} codes")
+        worst = max(worst, int(np.abs(np.diff(codes))[both].max()))
+    record(case, "line_step_at_most_1", worst <= 1, f"largest line step outside calibration {worst} codes",
+           worst)
 
 
 def check_copies(case, trace):
@@ -149,8 +153,10 @@ def check_copies(case, trace):
         if (trace[n + 1]["integral"], trace[n + 1]["accumulator"]) != filter_step(
                 word["integral"], word["accumulator"], word["vote"]):
             loop_misses += 1
-    record(case, "mmpd_matches_copy", vote_misses == 0, f"{vote_misses} of {len(trace) - 2} votes differ")
-    record(case, "loop_matches_copy", loop_misses == 0, f"{loop_misses} of {len(trace) - 2} updates differ")
+    record(case, "mmpd_matches_copy", vote_misses == 0, f"{vote_misses} of {len(trace) - 2} votes differ",
+           vote_misses)
+    record(case, "loop_matches_copy", loop_misses == 0, f"{loop_misses} of {len(trace) - 2} updates differ",
+           loop_misses)
 
 
 def phase_error(trace):

@@ -26,6 +26,13 @@ CHECKS = {
 }
 CHECKS["lock_minus_200ppm"] = CHECKS["lock_plus_200ppm"]
 
+# printed figures: name, the checks whose values they gather, and how
+FIGURES = {
+    "loop_mismatches": (("mmpd_matches_copy", "loop_matches_copy"), sum),
+    "pi_step_max": (("pi_step_at_most_1",), max),
+    "line_step_max": (("line_step_at_most_1",), max),
+}
+
 
 def count_failures(records, expected):
     """Failed checks, plus every expected check that a case never reached."""
@@ -35,6 +42,17 @@ def count_failures(records, expected):
     missing = [(case, check) for case, checks in expected.items() for check in checks
                if (case, check) not in seen]
     return failed, unknown, missing
+
+
+def figures(records, expected):
+    """Each figure over every case that lists its checks; None where a value is missing."""
+    values = {(r["case"], r["check"]): r.get("value") for r in records}
+    result = {}
+    for name, (checks, combine) in FIGURES.items():
+        keys = [(case, check) for case, listed in expected.items() for check in checks if check in listed]
+        gathered = [values.get(key) for key in keys]
+        result[name] = None if not keys or None in gathered else combine(gathered)
+    return result
 
 
 def main():
@@ -66,6 +84,13 @@ def main():
     for case, check in missing:
         print(f"never reached: {case} {check}", file=sys.stderr)
     print(f"failures = {len(failed) + len(unknown) + len(missing)}")
+
+    # a figure with a missing value is not printed, so its row fails
+    for name, value in figures(records, CHECKS).items():
+        if value is None:
+            print(f"no value: {name}", file=sys.stderr)
+        else:
+            print(f"{name} = {value}")
 
 
 if __name__ == "__main__":
