@@ -1,0 +1,179 @@
+"""The loop copy closed around the model's own Mueller-Muller detector, and jitter tolerance."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from annexq import statmodel
+from annexq.statmodel import LEVELS, ModelError
+
+WORD_SECONDS = 2e-9
+WORD_SYMBOLS = 32
+CODES_PER_UI = 32
+# E samplers sit on ck0 and ck180, so each takes 8 of a word's 32 symbols
+E_SAMPLES = 8
+
+
+SLOPES = np.arange(-6, 7)
+
+
+def sample_votes(response, index, dlev):
+    """Distribution of one error sample's term in the word's sum, given a top symbol at the sample.
+
+    The term is sign(y_k - dLev) (d(k-1) - d(k+1)), with the neighbours
+    decided correctly, so it takes the even values -6..6. Returned as
+    probabilities over SLOPES.
+    """
+    taps = list(response.taps)
+    for needed in (-1, 0, 1):
+        if needed not in taps:
+            raise ModelError(f"sample_votes: the response needs tap {needed}")
+    start, pdf = response.rest_pdf(index)
+    values = start + response.step * np.arange(pdf.size)
+    cumulative = np.cumsum(pdf)
+    top = response.levels(index)[-1]
+    post = response.cursors[index, taps.index(1)]
+    pre = response.cursors[index, taps.index(-1)]
+
+    terms = np.zeros(SLOPES.size)
+    for before in LEVELS:
+        for after in LEVELS:
+            slope = before - after
+            mean = top + post * before + pre * after
+            below = float(np.interp(dlev - mean, values, cumulative, left=0.0, right=1.0))
+            terms[slope + 6] += (1 - below) / 16
+            terms[-slope + 6] += below / 16
+    return terms
+
+
+def smooth(values, step_ui, sigma_ui=statmodel.RJ_UI):
+    """A curve on an even offset grid convolved with Gaussian jitter, edges held."""
+    reach = int(np.ceil(5 * sigma_ui / step_ui))
+    kernel = statmodel.gaussian(np.arange(-reach, reach + 1) * step_ui, sigma_ui)
+    padded = np.concatenate([np.full(reach, values[0]), values, np.full(reach, values[-1])])
+    return np.convolve(padded, kernel, mode="valid")
+
+
+def word_vote(terms_by_phase, samples=E_SAMPLES):
+    """P(+1) and P(-1) of a word's vote, the sign of the sum of its error samples' terms.
+
+    terms_by_phase holds, for each E phase, one sample's term distribution
+    given a top symbol. A sample sees a top symbol one time in four and adds
+    nothing otherwise.
+    """
+    total = np.array([1.0])
+    for terms in terms_by_phase:
+        single = np.asarray(terms, dtype=float) / 4
+        single[6] += 0.75
+        for _ in range(samples):
+            total = np.convolve(total, single)
+    middle = total.size // 2
+    return float(total[middle + 1:].sum()), float(total[:middle].sum())
+
+
+@dataclass
+class VoteTable:
+    offsets_ui: np.ndarray
+    plus: np.ndarray
+    minus: np.ndarray
+
+    def lock_ui(self):
+        """Offset where the word's mean vote falls through zero, nearest offset 0."""
+        balance = self.plus - self.minus
+        falls = np.flatnonzero((balance[:-1] > 0) & (balance[1:] <= 0))
+        if falls.size == 0:
+            raise ModelError("the detector's mean vote never falls through zero: no lock")
+        found = [self.offsets_ui[i] + (self.offsets_ui[i + 1] - self.offsets_ui[i])
+                 * balance[i] / (balance[i] - balance[i + 1]) for i in falls]
+        return float(min(found, key=abs))
+
+
+def vote_table(response, phase_offsets_ui):
+    """Word vote probabilities against the clock's offset, for E samplers at their phases' offsets.
+
+    rx_dlev keeps dLev at the top level's median wherever the loop sits, so
+    each offset takes its own median.
+    """
+    offsets = response.offsets_ui
+    step = offsets[1] - offsets[0]
+    terms = np.array([sample_votes(response, index, statmodel.level_median(response, index, 3))
+                      for index in range(offsets.size)])
+    terms = np.column_stack([smooth(terms[:, column], step) for column in range(SLOPES.size)])
+
+    plus = np.zeros(offsets.size)
+    minus = np.zeros(offsets.size)
+    for index, offset in enumerate(offsets):
+        by_phase = [[np.interp(offset + shift, offsets, terms[:, column]) for column in range(SLOPES.size)]
+                    for shift in phase_offsets_ui]
+        plus[index], minus[index] = word_vote(by_phase)
+    return VoteTable(offsets, plus, minus)
+
+
+def data_phase(words, ppm, sj_uipp=0.0, sj_hz=0.0):
+    """Phase of the arriving data in UI at each word: a frequency offset and sinusoidal jitter."""
+    n = np.arange(words)
+    drift = ppm * 1e-6 * WORD_SYMBOLS * n
+    return drift + sj_uipp / 2 * np.sin(2 * np.pi * sj_hz * WORD_SECONDS * n)
+
+
+def run_loop(make_loop, table, phases_ui, seed=1, start_code=0):
+    """Phase error in UI at each word, with the loop closed around the vote table.
+
+    The error is the sampling phase less the data phase, wrapped into one UI,
+    and zero where the table's offsets are zero. A positive vote moves the code
+    up, which samples later.
+    """
+    loop = make_loop(start_code)
+    rng = np.random.default_rng(seed)
+    draws = rng.random(len(phases_ui))
+    offsets = table.offsets_ui
+    first, step = offsets[0], offsets[1] - offsets[0]
+    plus, minus = table.plus, table.minus
+    last = offsets.size - 1
+    errors = np.empty(len(phases_ui))
+    code = start_code
+    for word, (target, draw) in enumerate(zip(phases_ui, draws)):
+        error = (code / CODES_PER_UI - start_code / CODES_PER_UI - target + 0.5) % 1.0 - 0.5
+        errors[word] = error
+        place = min(max(int(round((error - first) / step)), 0), last)
+        if draw < plus[place]:
+            vote = 1
+        elif draw < plus[place] + minus[place]:
+            vote = -1
+        else:
+            vote = 0
+        code = loop.update(vote)
+        if not 0 <= code < 2 * CODES_PER_UI:
+            raise ModelError(f"the loop copy returned PI code {code}, outside 0..63")
+    return errors
+
+
+def worst_rate(rates, offsets_ui, errors_ui, data_offsets_ui):
+    """Largest estimated rate over lines and data phases for a run's phase errors."""
+    centres, spread, mean, _ = statmodel.phase_spread(errors_ui)
+    total = statmodel.total_spread(centres, spread)
+    worst = 0.0
+    for rate in rates.values():
+        smeared = statmodel.jittered(rate, offsets_ui, centres, total)
+        for shift in data_offsets_ui:
+            worst = max(worst, float(np.interp(mean + shift, offsets_ui, smeared, left=0.5, right=0.5)))
+    return worst
+
+
+def tolerance(holds, ceiling, steps):
+    """Largest amplitude in [0, ceiling] for which holds() is true, by bisection.
+
+    Returns 0 if nothing holds and the ceiling if it holds there.
+    """
+    if not holds(0.0):
+        return 0.0
+    if holds(ceiling):
+        return ceiling
+    good, bad = 0.0, ceiling
+    for _ in range(steps):
+        middle = (good + bad) / 2
+        if holds(middle):
+            good = middle
+        else:
+            bad = middle
+    return good

@@ -1,0 +1,428 @@
+"""The model bench: block benches at one corner, then the statistical eye, lock and jitter tolerance.
+
+Every rate printed is an estimate. It assumes 0.01 UI rms random jitter on
+every sample, the phase spread of the loop copy (dither, interpolator
+quantisation and +-200 ppm) with Gaussian tails, the sampler's sensitivity
+as a dead band about each threshold, independent equiprobable symbols, and
+no other noise.
+"""
+
+import argparse
+import os
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from annexq import lane, lock, loopsim, prbs, pwl, spice, statmodel, waves
+from annexq.lane import UI, Lane, LaneError, Setup
+from annexq.statmodel import ModelError
+
+CHANNELS = ("long", "short")
+BOOSTS = (0, 1)
+PPM = (200, -200)
+FULL_SCALE = 63
+TOP_HIGH_CODES = 4
+OFFSETS_UI = np.arange(-77, 78) / 128
+LOCK_WORDS = 100_000
+SETTLE_WORDS = 3_000
+# jitter tolerance: run length, bisection steps and the largest amplitude tried
+JTOL_WORDS = 5_000
+JTOL_STEPS = 7
+JTOL_CEILING_UIPP = {1e6: 5.0, 1e7: 0.5}
+# the sampler must resolve within this time after its clock crosses mid-rail
+RESOLVE_SECONDS = 100e-12
+SENSITIVITY_RANGE = (0.05e-3, 20e-3)
+SENSITIVITY_STEPS = 7
+
+
+# block benches
+
+@dataclass
+class Front:
+    t: np.ndarray
+    ctle: np.ndarray
+    line: np.ndarray
+    common: np.ndarray
+    sent: np.ndarray
+
+
+def read_symbols(path, ui=UI, edge=lane.EDGE):
+    """Symbols of a PWL pattern file, read in the flat middle of each symbol."""
+    t, v = pwl.read_pwl(path)
+    count = int(round(t[-1] / ui))
+    if count < 1:
+        raise ModelError(f"{path}: the pattern is shorter than one symbol")
+    middles = (np.arange(count) + 0.5) * ui + edge / 2
+    values = np.interp(middles, t, v)
+    symbols = np.round(values).astype(int)
+    if not np.allclose(values, symbols, atol=1e-6) or not np.isin(symbols, statmodel.LEVELS).all():
+        raise ModelError(f"{path}: the pattern holds values other than the PAM4 levels -3, -1, 1 and 3")
+    return symbols
+
+
+def check_pattern(symbols, where):
+    """The symbols must be the lane's PRBS7 pattern from its start."""
+    expected = np.tile(prbs.lane_pattern(), len(symbols) // prbs.PERIOD + 1)[:len(symbols)]
+    wrong = np.flatnonzero(np.asarray(symbols) != expected)
+    if wrong.size:
+        raise ModelError(f"{where}: symbol {wrong[0]} is {symbols[wrong[0]]}, the PRBS7 pattern has {expected[wrong[0]]}")
+
+
+def load_front(folder):
+    """A front-end run's waveforms and the symbols its deck carried."""
+    folder = Path(folder)
+    sent = read_symbols(folder / "symbols.pwl")
+    check_pattern(sent, folder / "symbols.pwl")
+    names = ["v(ctp)-v(ctn)", "v(t2p)-v(t2n)", "v(ctp)+v(ctn)"]
+    t, columns = waves.read_wrdata(folder / "front.txt", names)
+    return Front(t, columns[names[0]], columns[names[1]], columns[names[2]] / 2, sent)
+
+
+def clock_phases(bench):
+    """Edges of the four sampling phases at PI code 0: ck0's last edge and each phase's offset from even spacing in UI.
+
+    The code's phase is taken as one step of 1/32 UI a code, so the
+    interpolator's own nonlinearity is left to its own bench.
+    """
+    setup = bench.setup
+    vdd = setup.vdd
+    stop = 1.2e-9
+    deck = lane.bench_head(setup, "clock path, four phases") + lane.supplies(vdd) + lane.bench_clocks()
+    deck += lane.code_sources(lane.Codes(pi=0), vdd)
+    deck += ["Xbias iref ibcg ibctle iblvl ibpi vdd vss rx_bias",
+             "Xpi ckip ckin ckqp ckqn pip pin g5 g4 g3 g2 g1 g0 ibpi vdd vss rx_pi",
+             "Xc2c pip pin ckp ckn vdd vss rx_c2c",
+             "Xdiv ckp ckn ck0 ck90 ck180 ck270 ck2g ck2gb vdd vss rx_div",
+             "Vlcm lcm 0 0.25"]
+    # one sampler a phase, and the clock inputs of the rest and of rx_demux as their capacitance
+    for phase, node in enumerate(lane.PHASES):
+        deck.append(f"Xs{phase} lcm lcm {node} sq{phase} sqb{phase} vss vss vss vss vdd vss rx_sampler")
+        others = sum(1 for _, used in lane.SAMPLERS if used == phase) - 1
+        deck.append(f"Cck{phase} {node} 0 {others * lane.SAMPLER_CLOCK_F + lane.DEMUX_CLOCK_F:g}")
+    deck.append(f"Cck2g ck2g 0 {lane.DEMUX_CLOCK_F:g}")
+    for node, count in (("ck0", 5), ("ck90", 4), ("ck180", 5), ("ck270", 4), ("ck2g", 2)):
+        deck.append(f"Cw_{node} {node} 0 {{{count}f*wire}}")
+    for node in ("pip", "pin", "ckp", "ckn", "ibpi", "ibcg", "ibctle", "iblvl"):
+        deck.append(f"Cw_{node} {node} 0 {{1f*wire}}")
+    deck += lane.start_state(vdd)
+    saves = [f"v({node})" for node in lane.PHASES]
+    deck += lane.control(stop, lane.STEP, saves, "phases.txt")
+    folder = bench._run("phases", deck)
+    t, columns = waves.read_wrdata(folder / "phases.txt", saves)
+    return phase_offsets(t, [columns[name] for name in saves], vdd, stop / 2)
+
+
+def phase_offsets(t, waves_by_phase, vdd, after):
+    """ck0's last rising edge, and each phase's last edge against ck0's plus its quarter of the period."""
+    edges = []
+    for phase, wave in enumerate(waves_by_phase):
+        found = lane.rising(t, wave, vdd / 2)
+        found = found[found > after]
+        if found.size < 2:
+            raise ModelError(f"clock path: {lane.PHASES[phase]} does not toggle")
+        edges.append(found)
+    period = float(np.median(np.diff(edges[0])))
+    if abs(period - 4 * UI) > 0.1 * UI:
+        raise ModelError(f"clock path: ck0 period is {period * 1e12:.1f} ps, not four UI")
+    reference = edges[0][-1]
+    offsets = []
+    for phase, found in enumerate(edges):
+        nearest = found[np.argmin(np.abs(found - (reference + phase * UI)))]
+        lead = (nearest - reference - phase * UI + period / 2) % period - period / 2
+        offsets.append(lead / UI)
+    return reference, np.array(offsets)
+
+
+def sampler_sensitivity(bench):
+    """Smallest input that one sampler resolves to full swing within RESOLVE_SECONDS, by bisection on a log scale."""
+    setup = bench.setup
+    vdd = setup.vdd
+    period = 250e-12
+    first = 100e-12
+    trial = first + period
+
+    def resolves(level):
+        name = f"sense{level * 1e6:.0f}"
+        change = first + period / 2
+        deck = lane.bench_head(setup, "sampler sensitivity") + lane.supplies(vdd)
+        deck += [f"Vclk sclk 0 pulse(0 {vdd} {first - 7.5e-12:g} 15p 15p {period / 2 - 15e-12:g} {period:g})",
+                 "Rclk sclk clk 100",
+                 # the first decision presets the latch low, the second is the trial at +level
+                 f"Vinp sinp 0 pwl(0 0.24 {change:g} 0.24 {change + 5e-12:g} {0.25 + level / 2:g})",
+                 f"Vinn sinn 0 pwl(0 0.26 {change:g} 0.26 {change + 5e-12:g} {0.25 - level / 2:g})",
+                 "Rinp sinp inp 1k", "Rinn sinn inn 1k",
+                 "Vt3 t3 0 0", "Vt2 t2 0 0", "Vt1 t1 0 0", "Vt0 t0 0 0",
+                 "Xs inp inn clk qp qn t3 t2 t1 t0 vdd vss rx_sampler",
+                 "Cqp qp 0 1f", "Cqn qn 0 1f"]
+        deck += lane.control(trial + RESOLVE_SECONDS, 0.5e-12, ["v(qp)", "v(qn)"], "q.txt")
+        folder = bench._run(name, deck)
+        t, columns = waves.read_wrdata(folder / "q.txt", ["v(qp)", "v(qn)"])
+        before = np.interp(first + period / 2, t, columns["v(qp)"] - columns["v(qn)"])
+        if before > -vdd / 2:
+            raise ModelError("sampler sensitivity: the preset decision did not come out low")
+        return columns["v(qp)"][-1] - columns["v(qn)"][-1] > vdd / 2
+
+    low, high = SENSITIVITY_RANGE
+    if not resolves(high):
+        raise ModelError(f"the sampler does not resolve {high * 1e3:g} mV within {RESOLVE_SECONDS * 1e12:g} ps")
+    if resolves(low):
+        return low
+    for _ in range(SENSITIVITY_STEPS):
+        middle = np.sqrt(low * high)
+        if resolves(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+# model
+
+@dataclass
+class Channel:
+    boost: int
+    response: statmodel.Response
+    reference: float
+    transfer: object
+    codes: dict
+    volts: dict
+    table: object
+    lock_ui: float
+    top_opening: float
+
+
+def line_volts(code, table, transfer):
+    """Threshold of a line at a code, in volts of the code-0 line."""
+    codes, thresholds = table
+    return float(transfer(np.interp(code, codes, thresholds)))
+
+
+def code_for(volts, table, transfer):
+    """Nearest code whose threshold lies at the given volts of the code-0 line."""
+    grid = np.arange(-FULL_SCALE, FULL_SCALE + 1)
+    levels = np.array([line_volts(code, table, transfer) for code in grid])
+    if np.any(np.diff(levels) <= 0):
+        raise ModelError("the line's threshold does not rise with the code over the whole range")
+    return int(grid[np.argmin(np.abs(levels - volts))])
+
+
+def place_codes(dlev, dlow):
+    """Line codes as the logic places them from the error line's two levels."""
+    mid = int(np.floor((dlev + dlow) / 2 + 0.5))
+    third = int(np.floor((dlev - dlow) / 3 + 0.5))
+    saturate = lambda code: int(np.clip(code, -FULL_SCALE, FULL_SCALE))
+    return {"t2": saturate(mid + third), "t1": saturate(mid), "t0": saturate(mid - third), "e": saturate(dlev)}
+
+
+def line_transfer(front, reference):
+    """Code-0 line against the CTLE output at the sampling instants, as a cubic."""
+    delay = lane.lag(front.t, front.ctle, front.line)
+    usable = lane.settled(front.t, front.sent, reference)
+    instants = usable * UI + reference
+    line = waves.sample(front.t, front.line, instants)
+    ctle = waves.sample(front.t, front.ctle, instants - delay)
+    return Transfer(np.polyfit(ctle, line, 3), float(ctle.min()), float(ctle.max()))
+
+
+@dataclass
+class Transfer:
+    """A cubic over the span it was fitted on, continued as a straight line beyond it."""
+    coefficients: np.ndarray
+    low: float
+    high: float
+
+    def __post_init__(self):
+        span = np.linspace(self.low, self.high, 64)
+        if np.any(np.diff(np.polyval(self.coefficients, span)) <= 0):
+            raise ModelError("the code-0 line does not rise with the CTLE output")
+
+    def __call__(self, x):
+        slope = np.polyder(self.coefficients)
+        inside = np.clip(x, self.low, self.high)
+        return np.polyval(self.coefficients, inside) + np.polyval(slope, inside) * (np.asarray(x) - inside)
+
+
+def build_channel(front, boost, table, e_offsets_ui, fitter):
+    """Response, codes and the detector's lock for one channel at one boost."""
+    pulse_t, pulse_v = fitter.pulse_response(front.t, front.line, front.sent)
+    reference = lock.mm_lock(pulse_t, pulse_v, UI).tau
+    response = statmodel.fit_response(front.t, front.line, front.sent, reference, UI, OFFSETS_UI)
+    transfer = line_transfer(front, reference)
+
+    votes = loopsim.vote_table(response, e_offsets_ui)
+    lock_ui = votes.lock_ui()
+    index = int(np.argmin(np.abs(OFFSETS_UI - lock_ui)))
+    dlev = code_for(statmodel.level_median(response, index, 3), table, transfer)
+    dlow = code_for(statmodel.level_median(response, index, -3), table, transfer)
+    if abs(dlev) > FULL_SCALE - TOP_HIGH_CODES:
+        # rx_mmpd casts no votes this close to full scale
+        votes = loopsim.VoteTable(OFFSETS_UI, np.zeros(OFFSETS_UI.size), np.zeros(OFFSETS_UI.size))
+    codes = place_codes(dlev, dlow)
+    volts = {name: line_volts(code, table, transfer) for name, code in codes.items()}
+    top = statmodel.opening(response, index, 3)
+    channel = Channel(boost, response, reference, transfer, codes, volts, table, lock_ui, top)
+    return channel, votes
+
+
+def narrowest(widths):
+    """The line with the smallest width, and that width."""
+    line = min(widths, key=widths.get)
+    return line, widths[line]
+
+
+def choose_boost(candidates):
+    """The boost whose top sub-eye opens wider at its lock, as rx_boost chooses."""
+    return max(candidates, key=lambda pair: pair[0].top_opening)
+
+
+def lock_spread(make_loop, votes, seed):
+    """Phase errors of the loop at each frequency offset, after it settles."""
+    runs = {}
+    for ppm in PPM:
+        phases = loopsim.data_phase(SETTLE_WORDS + LOCK_WORDS, ppm)
+        errors = loopsim.run_loop(make_loop, votes, phases, seed=seed)
+        runs[ppm] = errors[SETTLE_WORDS:]
+    return runs
+
+
+def sub_eyes(channel, rates, errors, data_offsets_ui):
+    """Each line's width at the target rate and whether every phase's lock lies inside it."""
+    centres, spread, mean, sigma = statmodel.phase_spread(errors)
+    total = statmodel.total_spread(centres, spread)
+    found = {}
+    for name, rate in rates.items():
+        smeared = statmodel.jittered(rate, OFFSETS_UI, centres, total)
+        openings = [statmodel.open_region(OFFSETS_UI, smeared, mean + shift) for shift in data_offsets_ui]
+        found[name] = (openings[0].width_ui, all(opening.inside for opening in openings))
+    return found, mean, sigma
+
+
+def jitter_tolerance(make_loop, votes, rates, data_offsets_ui, hz, ppm, seed):
+    def holds(amplitude):
+        phases = loopsim.data_phase(SETTLE_WORDS + JTOL_WORDS, ppm, amplitude, hz)
+        errors = loopsim.run_loop(make_loop, votes, phases, seed=seed)[SETTLE_WORDS:]
+        return loopsim.worst_rate(rates, OFFSETS_UI, errors, data_offsets_ui) < statmodel.TARGET
+
+    return loopsim.tolerance(holds, JTOL_CEILING_UIPP[hz], JTOL_STEPS)
+
+
+def run(setup, report, make_loop):
+    started = time.process_time() + lane.children_cpu()
+
+    benches = {}
+    fronts = {}
+    for channel in CHANNELS:
+        folder = setup.workdir / channel
+        folder.mkdir(parents=True, exist_ok=True)
+        benches[channel] = Lane(Setup(setup.corner, setup.vdd, folder, setup.header, setup.netlist, channel))
+        for boost in BOOSTS:
+            t, ctle, line, common, sent = benches[channel].front_end(boost)
+            check_pattern(read_symbols(folder / f"front{boost}" / "symbols.pwl"), f"front end {channel} boost {boost}")
+            fronts[channel, boost] = Front(t, ctle, line, common, sent)
+    common = float(np.mean([np.mean(front.common) for front in fronts.values()]))
+    table = benches["long"].line_table(common)
+    if np.any(np.diff(table[1]) <= 0):
+        raise ModelError("rx_lvl thresholds do not rise with the code")
+    edge0, phase_ui = clock_phases(benches["long"])
+    aperture = benches["long"].aperture()
+    sensitivity = sampler_sensitivity(benches["long"])
+    report("lsb_mv", float(np.polyfit(table[0], table[1], 1)[0]) * 1e3)
+    report("aperture_ps", aperture * 1e12)
+    report("sensitivity_mv", sensitivity * 1e3)
+    for phase, offset in zip(lane.PHASES, phase_ui):
+        report(f"phase_{phase}_ps", offset * UI * 1e12)
+
+    e_offsets = [phase_ui[0], phase_ui[2]]
+    chosen = {}
+    for name in CHANNELS:
+        candidates = [build_channel(fronts[name, boost], boost, table, e_offsets, benches[name]) for boost in BOOSTS]
+        for channel, _ in candidates:
+            report(f"top_opening_{name}_boost{channel.boost}_mv", channel.top_opening * 1e3)
+        channel, votes = choose_boost(candidates)
+        report(f"boost_{name}", channel.boost)
+        report(f"fit_residual_{name}_mv", channel.response.residual * 1e3)
+        for line, code in channel.codes.items():
+            report(f"code_{name}_{line}", code)
+            report(f"full_scale_{name}_{line}_pct", 100 * abs(code) / FULL_SCALE)
+        top_high = abs(channel.codes["e"]) > FULL_SCALE - TOP_HIGH_CODES
+        report(f"top_high_{name}", int(top_high))
+
+        rates = statmodel.line_error_rate(channel.response, {line: channel.volts[line] for line in statmodel.SUBEYES},
+                                          sensitivity)
+        runs = lock_spread(make_loop, votes, seed=1)
+        widths_by_case, inside, means = {}, True, []
+        for ppm, errors in runs.items():
+            found, mean, sigma = sub_eyes(channel, rates, errors, phase_ui)
+            means.append(mean)
+            sign = "p" if ppm > 0 else "m"
+            report(f"lock_spread_{name}_{sign}200ppm_ui", sigma)
+            for line, (line_width, line_inside) in found.items():
+                report(f"width_{name}_{line}_{sign}200ppm_ui", line_width)
+                widths_by_case[f"{line} at {ppm:+d} ppm"] = line_width
+                inside = inside and line_inside
+        worst, width = narrowest(widths_by_case)
+        print(f"{name} channel: narrowest sub-eye {worst}", flush=True)
+        lock_ui = float(np.mean(means))
+        lock_time = channel.reference + lock_ui * UI
+        # any of the four phases may take any symbol, so the code only has to match modulo one UI
+        code = int(np.round(((lock_time - aperture - edge0) % UI) / (UI / loopsim.CODES_PER_UI))) % 64
+        report(f"lock_{name}_ps", lock_time * 1e12)
+        report(f"lock_offset_{name}_ui", lock_ui)
+        report(f"pi_code_{name}", code)
+        chosen[name] = (channel, votes, rates)
+        report(f"width_{name}_ui", width)
+        report(f"lock_inside_{name}", int(inside))
+
+    for hz, label in ((1e6, "1mhz"), (1e7, "10mhz")):
+        found = {}
+        for name in CHANNELS:
+            channel, votes, rates = chosen[name]
+            for ppm in PPM:
+                amplitude = jitter_tolerance(make_loop, votes, rates, phase_ui, hz, ppm, seed=2)
+                report(f"jtol_{label}_{name}_{'p' if ppm > 0 else 'm'}200ppm_uipp", amplitude)
+                found[f"{name} channel at {ppm:+d} ppm"] = amplitude
+        worst, amplitude = narrowest(found)
+        print(f"jitter tolerance at {label}: worst case {worst}, ceiling {JTOL_CEILING_UIPP[hz]:g} UIpp", flush=True)
+        report(f"jtol_{label}_uipp", amplitude)
+
+    report("cpu_s", time.process_time() + lane.children_cpu() - started)
+
+
+def setup_from_env():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise ModelError("the model bench runs under signoff: SIGNOFF_HEADER and SIGNOFF_NETLIST are not set")
+    workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    return Setup(corner, vdd, workdir, Path(header), Path(netlist), "long")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.parse_args(argv)
+
+    def report(name, value):
+        print(f"{name} = {value:.6g}", flush=True)
+
+    try:
+        from annexq.loop import Loop, VOTE_RULE
+        rule = VOTE_RULE.lower()
+        if "sign" not in rule or "sum" not in rule:
+            raise ModelError(f"the loop copy combines votes as {VOTE_RULE!r}; the model's word vote is the sign of the sum")
+        print("Rates are estimates: 0.01 UI rms random jitter, the loop copy's phase spread at +-200 ppm with "
+              "Gaussian tails, the sampler's sensitivity as a dead band, no other noise.", flush=True)
+        setup = setup_from_env()
+        run(setup, report, lambda code: Loop(code=code))
+    except (ModelError, LaneError, spice.SpiceError, ValueError, FileNotFoundError, ImportError) as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

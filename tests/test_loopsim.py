@@ -1,0 +1,114 @@
+import numpy as np
+import pytest
+
+from annexq import loopsim
+from annexq.statmodel import ModelError, Response
+
+from fakeloop import Loop
+
+OFFSETS = np.arange(-64, 65) / 128
+TAPS = np.arange(-3, 6)
+
+
+def pulse_response(pre=0.0, post=0.0, main=0.05):
+    """Gaussian main cursor with bumps one UI before and after it, sampled as cursors at each offset."""
+    def bump(x):
+        return np.exp(-0.5 * (x / 0.4) ** 2)
+
+    def pulse(x):
+        return main * bump(x) + pre * bump(x + 1) + post * bump(x - 1)
+
+    cursors = np.array([[pulse(offset + tap) for tap in TAPS] for offset in OFFSETS])
+    zeros = np.zeros(OFFSETS.size)
+    return Response(OFFSETS, TAPS, cursors, zeros, zeros, zeros, np.zeros((OFFSETS.size, 1)))
+
+
+def lock_of(response):
+    return loopsim.vote_table(response, [0.0, 0.0]).lock_ui()
+
+
+def test_balanced_pulse_locks_at_its_peak():
+    assert lock_of(pulse_response()) == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("pre, post, direction", [
+    (0.0, 0.01, +1),
+    (0.01, 0.0, -1),
+    (0.004, 0.012, +1),
+    (0.012, 0.004, -1),
+])
+def test_unequal_cursors_move_the_lock(pre, post, direction):
+    assert direction * lock_of(pulse_response(pre, post)) > 0.02
+
+
+def test_flipped_sign_moves_the_lock_the_other_way():
+    later = lock_of(pulse_response(0.0, 0.01))
+    earlier = lock_of(pulse_response(0.0, -0.01))
+    assert later > 0.02 and earlier < -0.02
+
+
+def test_sample_terms_follow_the_neighbours():
+    # with no ISI beyond the neighbours and dLev below every top sample, the term is d(k-1) - d(k+1)
+    terms = loopsim.sample_votes(pulse_response(), 64, 0.0)
+    assert terms.sum() == pytest.approx(1.0)
+    assert terms[6] == pytest.approx(4 / 16)
+    assert terms[6 + 6] == pytest.approx(1 / 16)
+    assert terms[6 - 6] == pytest.approx(1 / 16)
+    assert terms[6 + 2] == pytest.approx(3 / 16)
+
+
+def test_word_vote_weighs_each_term_by_its_slope():
+    # one sample a phase; a +6 from one phase outweighs a -2 from the other
+    plus, minus = loopsim.word_vote([np.eye(13)[12], np.eye(13)[4]], samples=1)
+    # both top (1/16): +4; first top only (3/16): +6; second only (3/16): -2; neither (9/16): 0
+    assert plus == pytest.approx(1 / 16 + 3 / 16)
+    assert minus == pytest.approx(3 / 16)
+    swapped = loopsim.word_vote([np.eye(13)[4], np.eye(13)[12]], samples=1)
+    assert swapped == pytest.approx((plus, minus))
+
+
+def test_no_lock_without_a_falling_balance():
+    table = loopsim.VoteTable(OFFSETS, np.full(OFFSETS.size, 0.3), np.full(OFFSETS.size, 0.1))
+    with pytest.raises(ModelError, match="no lock"):
+        table.lock_ui()
+
+
+@pytest.mark.parametrize("ppm", [200, -200])
+def test_loop_settles_where_the_votes_balance(ppm):
+    # a detector that votes later below +0.1 UI and earlier above it
+    balance = np.clip(-(OFFSETS - 0.1) * 4, -0.9, 0.9)
+    table = loopsim.VoteTable(OFFSETS, (1 + balance) / 2 * 0.9, (1 - balance) / 2 * 0.9)
+    phases = loopsim.data_phase(20_000, ppm)
+    errors = loopsim.run_loop(lambda code: Loop(code=code), table, phases, seed=3)
+    settled = errors[5_000:]
+    assert np.mean(settled) == pytest.approx(0.1, abs=0.02)
+    assert np.std(settled) < 0.1
+
+
+def test_data_phase_has_its_offset_and_amplitude():
+    phases = loopsim.data_phase(1000, 200)
+    assert phases[500] == pytest.approx(200e-6 * 32 * 500)
+    swing = loopsim.data_phase(1000, 0, 0.4, 1e6)
+    # 1 MHz is 500 words a period
+    assert swing.max() - swing.min() == pytest.approx(0.4, rel=1e-3)
+    assert swing[125] == pytest.approx(0.2, rel=1e-6)
+
+
+def test_tolerance_bisects_to_the_edge():
+    edge = 0.37
+    found = loopsim.tolerance(lambda amplitude: amplitude < edge, 1.0, 8)
+    assert edge - 1 / 256 <= found < edge
+    assert loopsim.tolerance(lambda amplitude: True, 1.0, 8) == 1.0
+    assert loopsim.tolerance(lambda amplitude: False, 1.0, 8) == 0.0
+
+
+def test_worst_rate_takes_the_worst_line_and_phase():
+    offsets = np.linspace(-0.6, 0.6, 241)
+    wide = np.where(np.abs(offsets) < 0.3, 0.0, 0.5)
+    narrow = np.where(np.abs(offsets) < 0.05, 0.0, 0.5)
+    errors = np.zeros(1000)
+    assert loopsim.worst_rate({"t2": wide, "t1": wide}, offsets, errors, [0.0]) < 1e-12
+    for rates in ({"t2": wide, "t1": narrow}, {"t2": narrow, "t1": wide}):
+        assert loopsim.worst_rate(rates, offsets, errors, [0.0]) > 1e-7
+    for phases in ([0.0, 0.25], [0.25, 0.0]):
+        assert loopsim.worst_rate({"t2": wide}, offsets, errors, phases) > 1e-7

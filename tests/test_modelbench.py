@@ -1,0 +1,151 @@
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from annexq import modelbench, prbs, pwl
+from annexq.lane import EDGE, UI
+from annexq.statmodel import ModelError
+
+CASES = Path(__file__).parent / "cases"
+FRONT_NAMES = "time v(ctp)-v(ctn) v(t2p)-v(t2n) v(ctp)+v(ctn)"
+
+
+def write_front(folder, symbols, wave_rows=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    pwl.write_pwl(folder / "symbols.pwl", symbols, UI, EDGE)
+    rows = wave_rows or [f"{index * 1e-12:.6e} 0.1 0.08 0.9" for index in range(5)]
+    (folder / "front.txt").write_text(FRONT_NAMES + "\n" + "\n".join(rows) + "\n")
+
+
+# pattern and waveform files
+
+def test_pattern_file_reads_back_as_the_lane_pattern(tmp_path):
+    symbols = np.tile(prbs.lane_pattern(), 2)[:160]
+    write_front(tmp_path, symbols)
+    front = modelbench.load_front(tmp_path)
+    assert np.array_equal(front.sent, symbols)
+    assert np.allclose(front.common, 0.45)
+
+
+def test_wrong_symbol_in_the_pattern_fails(tmp_path):
+    symbols = np.tile(prbs.lane_pattern(), 2)[:160].copy()
+    symbols[37] = -symbols[37]
+    write_front(tmp_path, symbols)
+    with pytest.raises(ModelError, match="symbol 37"):
+        modelbench.load_front(tmp_path)
+
+
+def test_pattern_off_the_pam4_levels_fails(tmp_path):
+    symbols = np.tile(prbs.lane_pattern(), 2)[:160].astype(float)
+    symbols[5] = 2.0
+    write_front(tmp_path, symbols)
+    with pytest.raises(ModelError, match="PAM4 levels"):
+        modelbench.load_front(tmp_path)
+
+
+def test_garbled_pattern_file_fails():
+    with pytest.raises(ValueError, match="garbled_pattern.pwl:4"):
+        modelbench.read_symbols(CASES / "garbled_pattern.pwl")
+
+
+def test_missing_files_fail(tmp_path):
+    with pytest.raises(FileNotFoundError, match="symbols.pwl"):
+        modelbench.load_front(tmp_path)
+    pwl.write_pwl(tmp_path / "symbols.pwl", prbs.lane_pattern(), UI, EDGE)
+    with pytest.raises(FileNotFoundError, match="front.txt"):
+        modelbench.load_front(tmp_path)
+
+
+def test_garbled_front_end_wave_fails(tmp_path):
+    rows = ["0.0 0.1 0.08 0.9", "1e-12 0.1 0,08 0.9", "2e-12 0.1 0.08 0.9"]
+    write_front(tmp_path, prbs.lane_pattern(), rows)
+    with pytest.raises(ValueError, match="front.txt:3: not a number"):
+        modelbench.load_front(tmp_path)
+
+
+def test_front_end_wave_with_a_missing_column_fails(tmp_path):
+    rows = ["0.0 0.1 0.08 0.9", "1e-12 0.1 0.08"]
+    write_front(tmp_path, prbs.lane_pattern(), rows)
+    with pytest.raises(ValueError, match="expected 4 columns"):
+        modelbench.load_front(tmp_path)
+
+
+# clock phases
+
+def square(t, first_edge, period=4 * UI, vdd=0.7):
+    return np.where(((t - first_edge) % period) < period / 2, vdd, 0.0)
+
+
+@pytest.mark.parametrize("late", [(0.0, 2e-12, -1e-12, 0.5e-12), (0.0, -1e-12, 2e-12, -0.5e-12)])
+def test_phase_offsets_read_each_phase_against_even_spacing(late):
+    t = np.arange(0, 1.2e-9, 0.1e-12)
+    start = 10e-12
+    waves = [square(t, start + phase * UI + late[phase]) for phase in range(4)]
+    edge, offsets = modelbench.phase_offsets(t, waves, 0.7, 0.6e-9)
+    assert (edge - start + 2 * UI) % (4 * UI) - 2 * UI == pytest.approx(0.0, abs=0.2e-12)
+    assert np.allclose(offsets * UI, late, atol=0.2e-12)
+
+
+def test_phase_offsets_fail_on_a_dead_phase():
+    t = np.arange(0, 1.2e-9, 0.1e-12)
+    waves = [square(t, 10e-12 + phase * UI) for phase in range(3)] + [np.zeros_like(t)]
+    with pytest.raises(ModelError, match="ck270 does not toggle"):
+        modelbench.phase_offsets(t, waves, 0.7, 0.6e-9)
+
+
+def test_phase_offsets_fail_on_a_wrong_period():
+    t = np.arange(0, 1.2e-9, 0.1e-12)
+    waves = [square(t, 10e-12 + phase * UI, period=2 * UI) for phase in range(4)]
+    with pytest.raises(ModelError, match="not four UI"):
+        modelbench.phase_offsets(t, waves, 0.7, 0.6e-9)
+
+
+# codes
+
+TABLE = (np.array([-63, 0, 63]), np.array([-0.252, 0.0, 0.252]))
+
+
+def straight(gain):
+    return modelbench.Transfer(np.array([0.0, 0.0, gain, 0.0]), -0.3, 0.3)
+
+
+def test_line_volts_and_codes_invert_each_other():
+    transfer = straight(0.8)
+    # 4 mV a code at the CTLE output, 3.2 mV on the line
+    assert modelbench.line_volts(10, TABLE, transfer) == pytest.approx(0.032)
+    assert modelbench.code_for(0.032, TABLE, transfer) == 10
+    assert modelbench.code_for(-0.0335, TABLE, transfer) == -10
+    assert modelbench.code_for(5.0, TABLE, transfer) == 63
+
+
+def test_transfer_continues_straight_beyond_its_span():
+    transfer = modelbench.Transfer(np.array([-1.0, 0.0, 1.0, 0.0]), -0.2, 0.2)
+    slope = 1 - 3 * 0.04
+    assert transfer(0.3) == pytest.approx(0.2 - 0.008 + slope * 0.1)
+    with pytest.raises(ModelError, match="does not rise"):
+        modelbench.Transfer(np.array([-1.0, 0.0, -1.0, 0.0]), -0.2, 0.2)
+
+
+def test_codes_are_placed_from_dlev_and_dlow():
+    assert modelbench.place_codes(50, -50) == {"t2": 33, "t1": 0, "t0": -33, "e": 50}
+    # an offset of 4 codes moves all three the same way
+    assert modelbench.place_codes(54, -46) == {"t2": 37, "t1": 4, "t0": -29, "e": 54}
+    # unequal levels in both orders
+    assert modelbench.place_codes(50, -44) == {"t2": 34, "t1": 3, "t0": -28, "e": 50}
+    assert modelbench.place_codes(44, -50) == {"t2": 28, "t1": -3, "t0": -34, "e": 44}
+    assert modelbench.place_codes(63, -10)["t2"] == 51
+    assert modelbench.place_codes(70, 60)["e"] == 63
+
+
+@pytest.mark.parametrize("openings, chosen", [((0.02, 0.03), 1), ((0.03, 0.02), 0)])
+def test_boost_with_the_larger_top_opening_is_chosen(openings, chosen):
+    candidates = [(SimpleNamespace(boost=boost, top_opening=value), None) for boost, value in enumerate(openings)]
+    assert modelbench.choose_boost(candidates)[0].boost == chosen
+
+
+@pytest.mark.parametrize("widths, line", [({"t2": 0.2, "t1": 0.3, "t0": 0.25}, "t2"),
+                                          ({"t2": 0.3, "t1": 0.25, "t0": 0.2}, "t0")])
+def test_narrowest_line_is_reported(widths, line):
+    assert modelbench.narrowest(widths) == (line, min(widths.values()))
