@@ -200,3 +200,15 @@ def test_tails_need_a_histogram():
         statmodel.extend_tails(np.arange(4.0), np.zeros(4))
     with pytest.raises(ModelError, match="matching"):
         statmodel.extend_tails(np.arange(4.0), np.ones(3))
+
+
+def test_random_jitter_gives_the_gaussian_rate_inside_the_eye():
+    # closed beyond 0.20025 UI on either side (the ramp between grid points), 0.01 UI rms of jitter
+    offsets = np.arange(-1200, 1201) / 2000
+    rate = np.where(np.abs(offsets) <= 0.2, 0.0, 0.5)
+    centres, spread, mean, sigma = statmodel.phase_spread(np.zeros(100))
+    total = statmodel.total_spread(centres, spread, rj_ui=0.01)
+    smeared = statmodel.jittered(rate, offsets, centres, total)
+    for at in (0.13, -0.13, 0.16):
+        expected = sum(0.5 * statmodel.gaussian_tail(0.20025 - side * at, 0.01) for side in (1, -1))
+        assert np.interp(at, offsets, smeared) == pytest.approx(expected, rel=0.15)

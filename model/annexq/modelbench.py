@@ -352,6 +352,14 @@ def run(setup, report, make_loop):
 
         rates = statmodel.line_error_rate(channel.response, {line: channel.volts[line] for line in statmodel.SUBEYES},
                                           sensitivity)
+        # without jitter, at the logic's thresholds and at each sub-eye's centre
+        levels = channel.response.levels(int(np.argmin(np.abs(OFFSETS_UI - channel.lock_ui))))
+        centres = {"t2": (levels[3] + levels[2]) / 2, "t1": (levels[2] + levels[1]) / 2, "t0": (levels[1] + levels[0]) / 2}
+        centred = statmodel.line_error_rate(channel.response, centres, sensitivity)
+        for line, rate in rates.items():
+            report(f"isi_width_{name}_{line}_ui", statmodel.open_region(OFFSETS_UI, rate).width_ui)
+            report(f"isi_width_centred_{name}_{line}_ui", statmodel.open_region(OFFSETS_UI, centred[line]).width_ui)
+            report(f"threshold_{name}_{line}_mv", (channel.volts[line] - centres[line]) * 1e3)
         runs = lock_spread(make_loop, votes, seed=1)
         widths_by_case, inside, means = {}, True, []
         for ppm, errors in runs.items():

@@ -249,7 +249,7 @@ def extend_tails(centres, counts, floor=1e-16):
     return out / out.sum(), mean, sigma
 
 
-def phase_spread(phases_ui, step_ui=1 / 256, reach_ui=1.0):
+def phase_spread(phases_ui, step_ui=1 / 1024, reach_ui=1.0):
     """Spread of the sampling phase about its mean, on a grid of step_ui, tails extended."""
     phases_ui = np.asarray(phases_ui, dtype=float)
     if phases_ui.size == 0:
