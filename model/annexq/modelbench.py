@@ -288,7 +288,7 @@ def lock_spread(make_loop, votes, seed):
     return runs
 
 
-def sub_eyes(channel, rates, errors, data_offsets_ui):
+def sub_eyes(rates, errors, data_offsets_ui):
     """Each line's width at the target rate and whether every phase's lock lies inside it."""
     centres, spread, mean, sigma = statmodel.phase_spread(errors)
     total = statmodel.total_spread(centres, spread)
@@ -296,7 +296,7 @@ def sub_eyes(channel, rates, errors, data_offsets_ui):
     for name, rate in rates.items():
         smeared = statmodel.jittered(rate, OFFSETS_UI, centres, total)
         openings = [statmodel.open_region(OFFSETS_UI, smeared, mean + shift) for shift in data_offsets_ui]
-        found[name] = (openings[0].width_ui, all(opening.inside for opening in openings))
+        found[name] = (openings[0], all(opening.inside for opening in openings))
     return found, mean, sigma
 
 
@@ -363,13 +363,16 @@ def run(setup, report, make_loop):
         runs = lock_spread(make_loop, votes, seed=1)
         widths_by_case, inside, means = {}, True, []
         for ppm, errors in runs.items():
-            found, mean, sigma = sub_eyes(channel, rates, errors, phase_ui)
+            found, mean, sigma = sub_eyes(rates, errors, phase_ui)
             means.append(mean)
             sign = "p" if ppm > 0 else "m"
             report(f"lock_spread_{name}_{sign}200ppm_ui", sigma)
-            for line, (line_width, line_inside) in found.items():
-                report(f"width_{name}_{line}_{sign}200ppm_ui", line_width)
-                widths_by_case[f"{line} at {ppm:+d} ppm"] = line_width
+            for line, (opening, line_inside) in found.items():
+                report(f"width_{name}_{line}_{sign}200ppm_ui", opening.width_ui)
+                # edges against ck0's mean sampling phase
+                report(f"early_edge_{name}_{line}_{sign}200ppm_ui", opening.left_ui - mean)
+                report(f"late_edge_{name}_{line}_{sign}200ppm_ui", opening.right_ui - mean)
+                widths_by_case[f"{line} at {ppm:+d} ppm"] = opening.width_ui
                 inside = inside and line_inside
         worst, width = narrowest(widths_by_case)
         print(f"{name} channel: narrowest sub-eye {worst}", flush=True)

@@ -3,7 +3,6 @@
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy.special import erfc
 
 LEVELS = np.array([-3, -1, 1, 3])
 TARGET = 1e-12
@@ -324,8 +323,3 @@ def open_region(offsets_ui, rate, at_ui=0.0, target=TARGET):
 def _cross(x, y, level, first, second):
     fraction = (level - y[first]) / (y[second] - y[first])
     return x[first] + fraction * (x[second] - x[first])
-
-
-def gaussian_tail(opening, sigma):
-    """Probability that a Gaussian of sigma exceeds the opening on one side."""
-    return 0.5 * erfc(opening / (sigma * np.sqrt(2)))
