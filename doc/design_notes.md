@@ -123,3 +123,33 @@ larger than step 3's partly because the first-cut rx_cg was replaced in between.
 - **A least-squares fit of the skin and dielectric branches** gave uneven weights with some
   at zero. The weights now follow the square root of each corner frequency (skin) and the
   frequency (dielectric), with corners 4 times apart.
+
+## Model
+
+The model bench (`signoff sim signoff/lane.toml model --corner C`) fits each front-end run
+with a linear pulse response plus compression of the main symbol, builds the sub-eyes from
+independent symbols, and closes the loop copy around its own Mueller-Muller detector. Every
+figure below is an estimate from that bench on the schematic's block benches, with the
+jitter and noise that the bench prints.
+
+- **The fit leaves a residual of 7.9 mV rms on the long channel at tt** (10.1 mV at ss,
+  3.0 mV at ff). It is deterministic (the pattern repeats to 0.3 mV) but is not explained
+  by products of the main symbol with its neighbours or by a longer tail, so it is taken
+  as its own bounded distribution, independent of the ISI. Without it the outer sub-eyes
+  at tt would be about 0.2 UI wide before jitter instead of 0.016 UI. The 160 symbols of
+  a front-end run are too few to fit a table over the three strongest symbols.
+- **The thresholds sit off the outer sub-eyes' centres.** Outer over inner level is 2.5 at
+  the line on the long channel at tt, and the logic places T2 and T0 at a third of
+  dLev - dLow from the middle, as for a linear line. T2 lands 6.6 mV below its sub-eye's
+  centre and T0 6.8 mV above (tt), 7.3 and 8.4 mV at ss. At tt this narrows the outer
+  sub-eyes before jitter from 0.081 to 0.016 UI (T2) and from 0.093 to 0.013 UI (T0).
+- **The loop's dither is random, not a limit cycle.** With the loop copy's 3/8-code
+  proportional step, a word's vote is the sign of about four noisy terms near lock, so the
+  phase random-walks against a weak restoring slope. The locked phase spreads by 0.041 UI
+  rms (1.3 codes) on the long channel at tt and 0.025 UI on the short channel, against
+  the plan's budget of 1.3 codes peak. With the tails continued to 1e-12 this alone
+  takes about 0.28 UI from each sub-eye, so no sub-eye at any corner meets the width row
+  and a smaller proportional step or votes summed over more words is needed.
+- **The Mueller-Muller lock sits late in the short channel's eye.** At tt the short
+  channel's sub-eyes after jitter span -0.18 to -0.01 UI (T1) and -0.11 to -0.05 UI
+  (T2, T0) about the lock, so the lock lies outside every one of them.
