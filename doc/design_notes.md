@@ -135,9 +135,8 @@ jitter and noise that the bench prints.
 - **The fit leaves a residual of 7.9 mV rms on the long channel at tt** (10.1 mV at ss,
   3.0 mV at ff). It is deterministic (the pattern repeats to 0.3 mV) but is not explained
   by products of the main symbol with its neighbours or by a longer tail, so it is taken
-  as its own bounded distribution, independent of the ISI. Without it the outer sub-eyes
-  at tt would be about 0.2 UI wide before jitter instead of 0.016 UI. The 160 symbols of
-  a front-end run are too few to fit a table over the three strongest symbols.
+  as its own bounded distribution, independent of the ISI. The 160 symbols of a front-end
+  run are too few to fit a table over the three strongest symbols.
 - **The thresholds sit off the outer sub-eyes' centres.** Outer over inner level is 2.5 at
   the line on the long channel at tt, and the logic places T2 and T0 at a third of
   dLev - dLow from the middle, as for a linear line. T2 lands 6.6 mV below its sub-eye's
@@ -148,8 +147,8 @@ jitter and noise that the bench prints.
   phase random-walks against a weak restoring slope. The locked phase spreads by 0.041 UI
   rms (1.3 codes) on the long channel at tt and 0.025 UI on the short channel, against
   the plan's budget of 1.3 codes peak. With the tails continued to 1e-12 this alone
-  takes about 0.28 UI from each sub-eye, so no sub-eye at any corner meets the width row
-  and a smaller proportional step or votes summed over more words is needed.
+  takes about 0.29 UI at each edge of a sub-eye, so a smaller proportional step or votes
+  summed over more words is needed before any sub-eye can meet the width row.
 - **The Mueller-Muller lock sits late in the short channel's eye.** At tt the short
   channel's sub-eyes after jitter span -0.18 to -0.01 UI (T1) and -0.11 to -0.05 UI
   (T2, T0) about the lock, so the lock lies outside every one of them.
