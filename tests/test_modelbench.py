@@ -149,3 +149,17 @@ def test_boost_with_the_larger_top_opening_is_chosen(openings, chosen):
                                           ({"t2": 0.3, "t1": 0.25, "t0": 0.2}, "t0")])
 def test_narrowest_line_is_reported(widths, line):
     assert modelbench.narrowest(widths) == (line, min(widths.values()))
+
+
+@pytest.mark.parametrize("centre", [0.1, -0.1])
+def test_sub_eyes_report_a_lock_off_the_eye_either_way(centre):
+    # an eye 0.6 UI wide at zero jitter; random jitter alone takes about 0.07 UI at each edge
+    offsets = modelbench.OFFSETS_UI
+    rate = np.where(np.abs(offsets - centre) < 0.3, 0.0, 0.5)
+    found, mean, _ = modelbench.sub_eyes({"t1": rate}, np.zeros(1000), [0.0])
+    opening, inside = found["t1"]
+    assert opening.width_ui == pytest.approx(0.6 - 2 * 0.0694, abs=0.01)
+    assert inside
+    assert (opening.left_ui + opening.right_ui) / 2 == pytest.approx(centre, abs=0.01)
+    far = modelbench.sub_eyes({"t1": rate}, np.zeros(1000), [0.0, -2.5 * centre])[0]["t1"]
+    assert not far[1]
