@@ -149,6 +149,9 @@ jitter and noise that the bench prints.
   the plan's budget of 1.3 codes peak. With the tails continued to 1e-12 this alone
   takes about 0.29 UI at each edge of a sub-eye, so a smaller proportional step or votes
   summed over more words is needed before any sub-eye can meet the width row.
-- **The Mueller-Muller lock sits late in the short channel's eye.** At tt the short
-  channel's sub-eyes after jitter span -0.18 to -0.01 UI (T1) and -0.11 to -0.05 UI
-  (T2, T0) about the lock, so the lock lies outside every one of them.
+- **The Mueller-Muller lock is not at the sub-eyes' centre.** After jitter, the short
+  channel's sub-eyes span -0.18 to -0.01 UI (T1) and -0.11 to -0.05 UI (T2, T0) about
+  the lock at tt, and -0.17 to -0.02 UI (T2) at ff, so the lock sits late. On the long
+  channel at ff the lock sits early: T2 spans +0.07 to +0.15 UI. Either way the lock lies
+  outside the outer sub-eyes, so lock_inside fails even where the width is met (short
+  channel at ff, 0.143 UI).
