@@ -112,3 +112,27 @@ def test_worst_rate_takes_the_worst_line_and_phase():
         assert loopsim.worst_rate(rates, offsets, errors, [0.0]) > 1e-7
     for phases in ([0.0, 0.25], [0.25, 0.0]):
         assert loopsim.worst_rate({"t2": wide}, offsets, errors, phases) > 1e-7
+
+
+def test_word_vote_matches_the_loop_copys_rule():
+    # the word's terms of neighbouring error samples share a symbol; the model takes them as independent
+    loop = pytest.importorskip("annexq.loop", reason="the loop copy lands with the logic")
+    taps = np.array([-1, 0, 1, 2])
+    cursors = np.array([[0.012, 0.05, 0.02, 0.006]])
+    zeros = np.zeros(1)
+    response = Response(np.zeros(1), taps, cursors, zeros, zeros, zeros, np.zeros((1, 1)))
+    dlev = 0.15 + 0.004
+    terms = loopsim.sample_votes(response, 0, dlev)
+    plus, minus = loopsim.word_vote([terms, terms])
+
+    rng = np.random.default_rng(5)
+    levels = np.array([-3, -1, 1, 3])
+    counts = {1: 0, -1: 0, 0: 0}
+    words = 20_000
+    for _ in range(words):
+        symbols = rng.choice(levels, 35)
+        y = 0.05 * symbols[2:34] + 0.02 * symbols[1:33] + 0.006 * symbols[0:32] + 0.012 * symbols[3:35]
+        above = [int(bit) for bit in y[0::2] > dlev]
+        counts[loop.word_vote([int(level) for level in symbols[2:34]], above, int(symbols[1]))] += 1
+    assert counts[1] / words == pytest.approx(plus, abs=0.015), (counts, plus, minus)
+    assert counts[-1] / words == pytest.approx(minus, abs=0.015)
