@@ -32,6 +32,7 @@ SETTLE_WORDS = 3_000
 JTOL_WORDS = 5_000
 JTOL_STEPS = 7
 JTOL_CEILING_UIPP = {1e6: 5.0, 1e7: 0.5}
+JTOL_ROW_UIPP = {1e6: 1.0, 1e7: 0.1}
 # the sampler must resolve within this time after its clock crosses mid-rail
 RESOLVE_SECONDS = 100e-12
 SENSITIVITY_RANGE = (0.05e-3, 20e-3)
@@ -392,6 +393,12 @@ def run(setup, report, make_loop):
         for name in CHANNELS:
             channel, votes, rates = chosen[name]
             for ppm in PPM:
+                # how closely the loop follows the row's jitter, whatever the eye
+                phases = loopsim.data_phase(SETTLE_WORDS + JTOL_WORDS, ppm, JTOL_ROW_UIPP[hz], hz)
+                errors = loopsim.run_loop(make_loop, votes, phases, seed=2)[SETTLE_WORDS:]
+                sign = "p" if ppm > 0 else "m"
+                report(f"track_{label}_{name}_{sign}200ppm_rms_ui", float(np.std(errors)))
+                report(f"track_{label}_{name}_{sign}200ppm_pp_ui", float(np.ptp(errors)))
                 amplitude = jitter_tolerance(make_loop, votes, rates, phase_ui, hz, ppm, seed=2)
                 report(f"jtol_{label}_{name}_{'p' if ppm > 0 else 'm'}200ppm_uipp", amplitude)
                 found[f"{name} channel at {ppm:+d} ppm"] = amplitude
