@@ -155,3 +155,8 @@ jitter and noise that the bench prints.
   channel at ff the lock sits early: T2 spans +0.07 to +0.15 UI. Either way the lock lies
   outside the outer sub-eyes, so lock_inside fails even where the width is met (short
   channel at ff, 0.143 UI).
+- **The loop follows 1 UIpp at 1 MHz only loosely.** At ss with +200 ppm the loop copy's
+  phase error grows from 0.038 UI rms locked to 0.098 UI rms (0.47 UI peak to peak over
+  5,000 words) on the long channel, and to 0.053 UI rms with 0.1 UIpp at 10 MHz. Near
+  lock few words vote the same way, so the proportional path slews well below its
+  5.9 x 10^6 UI/s, and the jitter rows would fail on tracking alone even with an open eye.
