@@ -274,3 +274,40 @@ The block had 199 transistors and now has 231 (seven latches of 4 and a clock bu
 - **A least-squares fit of the skin and dielectric branches** gave uneven weights with some
   at zero. The weights now follow the square root of each corner frequency (skin) and the
   frequency (dielectric), with corners 4 times apart.
+
+## Model
+
+The model bench (`signoff sim signoff/lane.toml model --corner C`) fits each front-end run
+with a linear pulse response plus compression of the main symbol, builds the sub-eyes from
+independent symbols, and closes the loop copy around its own Mueller-Muller detector. Every
+figure below is an estimate from that bench on the schematic's block benches, with the
+jitter and noise that the bench prints.
+
+- **The fit leaves a residual of 7.9 mV rms on the long channel at tt** (10.1 mV at ss,
+  3.0 mV at ff). It is deterministic (the pattern repeats to 0.3 mV) but is not explained
+  by products of the main symbol with its neighbours or by a longer tail, so it is taken
+  as its own bounded distribution, independent of the ISI. The 160 symbols of a front-end
+  run are too few to fit a table over the three strongest symbols.
+- **The thresholds sit off the outer sub-eyes' centres.** Outer over inner level is 2.5 at
+  the line on the long channel at tt, and the logic places T2 and T0 at a third of
+  dLev - dLow from the middle, as for a linear line. T2 lands 6.6 mV below its sub-eye's
+  centre and T0 6.8 mV above (tt), 7.3 and 8.4 mV at ss. At tt this narrows the outer
+  sub-eyes before jitter from 0.081 to 0.016 UI (T2) and from 0.093 to 0.013 UI (T0).
+- **The loop's dither is random, not a limit cycle.** With the loop copy's 3/8-code
+  proportional step, a word's vote is the sign of about four noisy terms near lock, so the
+  phase random-walks against a weak restoring slope. The locked phase spreads by 0.041 UI
+  rms (1.3 codes) on the long channel at tt and 0.025 UI on the short channel, against
+  the plan's budget of 1.3 codes peak. With the tails continued to 1e-12 this alone
+  takes about 0.29 UI at each edge of a sub-eye, so a smaller proportional step or votes
+  summed over more words is needed before any sub-eye can meet the width row.
+- **The Mueller-Muller lock is not at the sub-eyes' centre.** After jitter, the short
+  channel's sub-eyes span -0.18 to -0.01 UI (T1) and -0.11 to -0.05 UI (T2, T0) about
+  the lock at tt, and -0.17 to -0.02 UI (T2) at ff, so the lock sits late. On the long
+  channel at ff the lock sits early: T2 spans +0.07 to +0.15 UI. Either way the lock lies
+  outside the outer sub-eyes, so lock_inside fails even where the width is met (short
+  channel at ff, 0.143 UI).
+- **The loop follows 1 UIpp at 1 MHz only loosely.** At ss with +200 ppm the loop copy's
+  phase error grows from 0.038 UI rms locked to 0.098 UI rms (0.47 UI peak to peak over
+  5,000 words) on the long channel, and to 0.053 UI rms with 0.1 UIpp at 10 MHz. Near
+  lock few words vote the same way, so the proportional path slews well below its
+  5.9 x 10^6 UI/s, and the jitter rows would fail on tracking alone even with an open eye.
