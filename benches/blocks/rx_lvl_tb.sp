@@ -5,6 +5,10 @@ rx_lvl testbench: threshold against code, line common mode, current and bandwidt
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
+
+* resistor and capacitor factors of the run, printed with the figures
+Vrfac rfac_now 0 {rfac}
+Vcfac cfac_now 0 {cfac}
 Iib 0 ib 25u
 
 * input through the CTLE's output resistance
@@ -37,6 +41,10 @@ op
 let vh = v(vdd)
 set vhs = "$&vh"
 echo "vdd_v = $vhs"
+let rf = v(rfac_now)
+let cf = v(cfac_now)
+echo "rfac = $&rf"
+echo "cfac = $&cf"
 
 * code 0: gain and linearity over +-200 mV
 dc vdif -0.25 0.25 2m

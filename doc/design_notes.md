@@ -168,6 +168,25 @@ distance of their difference from its value before each step.
 
 The block had 199 transistors and now has 231 (seven latches of 4 and a clock buffer of 4).
 
+- **Crossed corners miss the range** at two of four runs. The table comes from the lvl bench
+  at ss with temp = 0, at ff with temp = 105 and vdd = 0.665, at ss with rfac = cfac = 0.8
+  and at ff with rfac = cfac = 1.2 (`--at` on `signoff sim`, schematic). At ff, hot and at
+  low supply, the LSB falls to 3.61 mV because the DAC current is the Vgs of an slvt device
+  over a resistor, and that Vgs is at its lowest there. At ss with R and C at 0.8 the Vgs/R
+  currents rise by a quarter while the resistors' drop falls, so the line sits at 0.227 V,
+  the cells and the pull-up cascodes leave saturation and the line's DC load takes the gain
+  to 0.72, which scales the LSB by the same factor. The line pole holds in all four runs.
+
+| Run | DC gain | LSB at the line | Range at the line | 8 GHz | Largest peak |
+|---|---|---|---|---|---|
+| ss, 0 C | 0.861 | 4.79 mV | 302 mV | -0.13 dB | 0.08 dB |
+| ff, 105 C, 0.665 V | 0.852 | 3.61 mV | 228 mV | -0.39 dB | 0 dB |
+| ss, R and C at 0.8 | 0.719 | 3.55 mV | 224 mV | +0.33 dB | 0.40 dB |
+| ff, R and C at 1.2 | 0.869 | 4.55 mV | 287 mV | -0.05 dB | 0.11 dB |
+
+At ff with R and C at 1.2 the line's common mode rises to 0.38 V at code 0, against 0.23 to
+0.29 V in the other runs, which the samplers' input pair must accept.
+
 ## rx_demux and rx_gray
 
 - **ck0 and ck2g raced.** ck2g lags ck0 by about one clock-to-output delay, so a ck0
