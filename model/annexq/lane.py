@@ -42,6 +42,11 @@ CLOCK_AMPLITUDE = 0.15
 CLOCK_OHMS = 50
 
 STEP = 2e-12
+# The whole slice's operating point fails plain Newton and both gmin stepping methods
+# and only source stepping converges, so it goes there at once. KLU cuts the matrix
+# factoring, a third of the transient's time. Together they took the whole slice at tt
+# from 2427 to 805 CPU seconds with every sub-eye within 0.001 mV.
+WHOLE_OPTIONS = (".option klu", ".option gminsteps=0")
 # gate loads standing in for blocks left out of the front-end run
 LVL_INPUT_F = 0.35e-15
 SAMPLER_INPUT_F = 0.3e-15
@@ -452,8 +457,8 @@ class Lane:
 
     # the whole slice
 
-    def whole(self, codes, symbols=None, options=(), step=None):
-        """The whole slice with these codes. Trials of the solver shorten it and add .option lines."""
+    def whole(self, codes, symbols=None, options=WHOLE_OPTIONS, step=None):
+        """The whole slice with these codes. Trials of the solver shorten it and set their own .option lines."""
         vdd = self.setup.vdd
         folder = self.setup.workdir / "lane"
         folder.mkdir(parents=True, exist_ok=True)
