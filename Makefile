@@ -3,7 +3,7 @@
 PYTHON ?= python3
 RUN = PYTHONPATH=model $(PYTHON)
 CORNER ?= tt
-BLOCK_BENCHES = c2c_block demux_block div lvl_block pi_block sampler_block
+BLOCK_BENCHES = c2c_block demux_block div lvl lvl_step pi_block sampler_block
 
 # signoff sim writes a command bench's output to its log and prints the figures at the end,
 # so the log is followed while the bench runs
@@ -39,7 +39,7 @@ signoff:
 	signoff run signoff/lane.toml
 
 sweeps:
-	$(RUN) -m annexq.sweeps
+	for corner in tt ss ff; do signoff sim signoff/lane.toml sweeps --corner $$corner || exit 1; done
 
 # the channel loss deck and its plot, at tt
 channels: CORNER = tt

@@ -1,6 +1,4 @@
 rx_c2c testbench: 8 GHz CML sine in, CMOS clock pair into rx_div
-.include $HEADER
-.include $NETLIST
 
 * rx_pi's output seen as a sine through 50 ohm, 0.2 V pp a side around vdd - 0.15 V
 .param amp=0.1 freq=8g

@@ -1,6 +1,4 @@
 rx_demux and rx_gray block bench
-.include $HEADER
-.include $NETLIST
 
 * The TSPC stages leave dynamic nodes with no DC path, so the operating point needs a shunt.
 .option rshunt=1e9

@@ -1,6 +1,4 @@
 rx_pi testbench: quadrature 8 GHz sines in, output crossing against the code
-.include $HEADER
-.include $NETLIST
 
 * Each input side is a sine through 50 ohm. Q lags I by 90 degrees.
 .param cm=0.55 amp=0.15 rsrc=50

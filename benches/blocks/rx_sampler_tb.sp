@@ -1,6 +1,4 @@
 rx_sampler testbench: clk-to-q, trip point, trim steps, supply current
-.include $HEADER
-.include $NETLIST
 
 .param tper=250p tedge=20p vcm=0.25 rsrc=1k rclk=100
 .param t0=100p

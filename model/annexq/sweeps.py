@@ -1,6 +1,7 @@
-"""Run the gm/ID sweep decks at tt, ss and ff and write their tables to build/sweeps."""
+"""gm/ID sweep decks at the corner that signoff runs, with their tables written to build/sweeps."""
 
 import argparse
+import os
 import sys
 
 from annexq import spice
@@ -34,7 +35,7 @@ def run_corner(deck, corner):
     workdir.mkdir(parents=True, exist_ok=True)
     header = workdir / "header.spice"
     netlist = workdir / "cells.spice"
-    header.write_text(spice.header_text(corner))
+    header.write_text(spice.signoff_header(corner).read_text())
     netlist.write_text("")
     found, _ = spice.run(deck.read_text(), workdir, deck.stem, header, netlist)
     written = []
@@ -50,9 +51,8 @@ def run_corner(deck, corner):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="gm/ID tables of the kit devices at each corner.")
-    parser.add_argument("--corner", action="append", help="tt, ss or ff (default: all three)")
-    args = parser.parse_args(argv)
-    for corner in args.corner or ["tt", "ss", "ff"]:
+    parser.parse_args(argv)
+    for corner in [os.environ.get("SIGNOFF_CORNER", "")]:
         for deck in sorted(SWEEPS.glob("*.sp")):
             try:
                 found, written = run_corner(deck, corner)
