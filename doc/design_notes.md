@@ -123,3 +123,52 @@ larger than step 3's partly because the first-cut rx_cg was replaced in between.
 - **A least-squares fit of the skin and dielectric branches** gave uneven weights with some
   at zero. The weights now follow the square root of each corner frequency (skin) and the
   frequency (dielectric), with corners 4 times apart.
+
+## Logic
+
+Figures here are from the logic bench (`make -s -C tests/logic`, rx_logic in Icarus around the
+stand-in front end, no corner). Besides its failed checks, the bench prints three figures that
+guard the loop and the DACs: `loop_mismatches` (words of both lock cases on which rx_mmpd's vote
+or rx_loop's next state differs from the model's loop copy fed the same samples and state),
+`pi_step_max` and `line_step_max`. They read 0, 1 and 1 on the design as it stands. A planted
+fault that adds the integral register's old value to the accumulator reaches ready in both lock
+cases, and the copy comparison reads 12971 mismatches.
+
+Eight checks still fail on the stand-in. Each change below was tried in the RTL, with the loop
+copy kept equal, and none was kept because each one broke something that had passed. The loop
+budget (3/8 code, 1/512 code of integral step, 3 words of latency) is therefore unchanged.
+
+**Locked peak-to-peak over 4 codes (Design review, DR5).** The design reads 4.84 codes at
++200 ppm and 4.58 at -200 ppm, with 3 PRBS errors at +200 ppm. The limit cycle budget is 3.6
+codes with quantisation, and noisy votes add a random walk of the proportional path on top.
+
+| Attempt | +200 ppm | -200 ppm | 1 UIpp at 1 MHz | Result |
+|---|---|---|---|---|
+| 1/4 code, integral 1/128 code, no vote where the sum is within ±2 | 3.70 codes, 0 errors | 1455 codes, boost 0 chosen | 1334 codes | lock lost at -200 ppm |
+| 5/16 code, integral 1/256 code, same dead band | 3.61 codes, 0 errors | 4.60 codes | 1473 codes | lock lost under jitter |
+| dead band alone, 3/8 and 1/512 code kept | 4.05 codes, 0 errors | 4.23 codes | 22.2 codes | top_high case fails |
+
+The dead band cuts the dither, but it also takes away loop gain, so the loop follows 1 UIpp at
+1 MHz worse than before. A larger integral step with a smaller proportional step lost lock in
+the -200 ppm and jitter cases. In the third run the top_high case failed (top_high in 461 of
+500 words, 23 votes), since dLev sat at the top_high margin and crossed it.
+
+**Boost scan over 2 codes (DR6).** The design moves 2.84 codes (+200 ppm) and 2.02 codes
+(-200 ppm) through the scan of boost 1. The same three runs gave 2.14 and no lock before the
+scan, 2.07 and 2.53, and 2.10 and no lock before the scan (4.1 codes). The check measures
+against the mean before the scan, so it cannot pass while the locked dither alone spans about 4
+codes.
+
+**Phase under 1 UIpp at 1 MHz with -200 ppm (RA2).** The design tracks to 10.3 codes peak to
+peak. The three runs above gave 1334, 1473 and 22.2 codes. With a 3/8-code step, the loop slews
+0.375 code a word against a need of up to 0.4 code a word (0.2 for the frequency offset and 0.2
+for the jitter), so the integral register has to carry the jitter as well.
+
+**Thresholds after rx_cg's offset (CR1, RA3).** With 58 mV ahead of the trim, T2 lands 4.21 mV
+and T1 4.52 mV from their levels. mid is taken from dLev and dLow, which E measures through its
+own offset register, so whatever E's offset register misses is added to every threshold.
+
+| Attempt | T2 | T1 | T0 | Result |
+|---|---|---|---|---|
+| rx_offcal finds each trip again with the trims in and keeps the mean | +4.14 mV | +5.25 mV | +1.82 mV | the line_offsets case's T2 fails (+4.26 mV) |
+| rx_cg's trim steps on the levels' fractional bits, to within a quarter code | +3.96 mV | +4.72 mV | +2.82 mV | top_high case fails (495 of 500 words, 2 votes) |
