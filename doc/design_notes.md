@@ -132,7 +132,7 @@ guard the loop and the DACs: `loop_mismatches` (words of both lock cases on whic
 or rx_loop's next state differs from the model's loop copy fed the same samples and state),
 `pi_step_max` and `line_step_max`. They read 0, 1 and 1 on the design as it stands. A planted
 fault that adds the integral register's old value to the accumulator reaches ready in both lock
-cases, and the copy comparison reads 12971 mismatches.
+cases, and the copy comparison reads 12917 mismatches.
 
 Eight checks still fail on the stand-in. Each change below was tried in the RTL, with the loop
 copy kept equal, and none was kept because each one broke something that had passed. The loop
