@@ -156,8 +156,8 @@ the -200 ppm and jitter cases. In the third run the top_high case failed (top_hi
 **Boost scan over 2 codes (DR6).** The design moves 2.84 codes (+200 ppm) and 2.02 codes
 (-200 ppm) through the scan of boost 1. The same three runs gave 2.14 and no lock before the
 scan, 2.07 and 2.53, and 2.10 and no lock before the scan (4.1 codes). The check measures
-against the mean before the scan, so it cannot pass while the locked dither alone spans about 4
-codes.
+against the mean over the 256 words before the scan, and with the locked dither alone spanning
+about 4 codes, the phase already strays about 2 codes from that mean.
 
 **Phase under 1 UIpp at 1 MHz with -200 ppm (RA2).** The design tracks to 10.3 codes peak to
 peak. The three runs above gave 1334, 1473 and 22.2 codes. With a 3/8-code step, the loop slews
@@ -166,7 +166,8 @@ for the jitter), so the integral register has to carry the jitter as well.
 
 **Thresholds after rx_cg's offset (CR1, RA3).** With 58 mV ahead of the trim, T2 lands 4.21 mV
 and T1 4.52 mV from their levels. mid is taken from dLev and dLow, which E measures through its
-own offset register, so whatever E's offset register misses is added to every threshold.
+own offset register, so whatever E's offset register misses is added to every threshold. We
+have not yet split the 4.5 mV between E's error and each line's own.
 
 | Attempt | T2 | T1 | T0 | Result |
 |---|---|---|---|---|
