@@ -74,6 +74,8 @@ module rx_dlev #(
     logic signed [7:0]  next_t0;
     logic signed [7:0]  next_e;
     logic signed [7:0]  next_cg;
+    logic signed [9:0]  top_code;
+    logic               top_held;
 
     function automatic logic signed [7:0] saturate(input logic signed [9:0] value);
         if (value > 10'sd63)
@@ -104,7 +106,9 @@ module rx_dlev #(
     assign dlow = 8'((dlow_fine + 12'sd8) >>> FRACTION);
 
     // mid and third, rounded half up; the division works on a positive number
-    assign mid    = 8'((9'(dlev) + 9'(dlow) + 9'sd1) >>> 1);
+    // mid is rounded once from the levels' fractional bits, because rounding dLev and dLow
+    // first could leave it a whole code from the common offset.
+    assign mid    = 8'((13'(dlev_fine) + 13'(dlow_fine) + 13'sd16) >>> (FRACTION + 1));
     assign spread = 9'(10'(dlev) - 10'(dlow) + 10'sd193);
     assign third  = 8'(spread / 9'd3) - 8'sd64;
 
@@ -115,7 +119,11 @@ module rx_dlev #(
                      : at_low ? saturate(10'(off_e) + 10'(dlow))
                      :          saturate(10'(off_e) + 10'(dlev));
 
-    assign top_high = (10'(off_e) + 10'(dlev)) >= 10'sd63 - 10'(TOP_MARGIN);
+    // top_high is raised at the margin and cleared two codes below it, so that a dLev dithering
+    // at the margin does not turn the votes on and off.
+    assign top_code = 10'(off_e) + 10'(dlev);
+    assign top_high = top_code >= 10'sd63 - 10'(TOP_MARGIN)
+                   || (top_held && top_code >= 10'sd61 - 10'(TOP_MARGIN));
 
     // word tags
     // The E code changes on the edge that moves tag_low and tag_scan. The word taken on the next
@@ -162,7 +170,9 @@ module rx_dlev #(
             previous_scan <= 1'b0;
             cg_trim       <= '0;
             dac_cg        <= '0;
+            top_held      <= 1'b0;
         end else begin
+            top_held      <= top_high;
             if (!adapt || cal || scan) begin
                 at_low <= 1'b0;
                 dwell  <= '0;
