@@ -130,17 +130,40 @@ Figures here are from the logic bench (`make -s -C tests/logic`, rx_logic in Ica
 stand-in front end, no corner). Besides its failed checks, the bench prints three figures that
 guard the loop and the DACs: `loop_mismatches` (words of both lock cases on which rx_mmpd's vote
 or rx_loop's next state differs from the model's loop copy fed the same samples and state),
-`pi_step_max` and `line_step_max`. They read 0, 1 and 1 on the design as it stands. A planted
-fault that adds the integral register's old value to the accumulator reaches ready in both lock
-cases, and the copy comparison reads 12917 mismatches.
+`pi_step_max` and `line_step_max`. They read 0, 1 and 1. A planted fault that adds the integral
+register's old value to the accumulator still reaches ready in both lock cases, and the copy
+comparison reads 12746 mismatches.
 
-Eight checks still fail on the stand-in. Each change below was tried in the RTL, with the loop
-copy kept equal, and none was kept because each one broke something that had passed. The loop
-budget (3/8 code, 1/512 code of integral step, 3 words of latency) is therefore unchanged.
+Two changes to rx_dlev were kept, and five checks still fail on the stand-in, against eight
+before (`signoff sim signoff/lane.toml logic --corner tt`). mid is now rounded once from the
+levels' fractional bits, mid = round((dLev_fine + dLow_fine) / 32) with 4 fractional bits,
+instead of from the rounded
+dLev and dLow as in annex-quad architecture, Logic. third still comes from the integer levels.
+top_high is raised 4 codes from full scale as before, but cleared only 6 codes from it. The loop
+itself, and so its copy and the loop budget (3/8 code, 1/512 code of integral step, 3 words of
+latency), is unchanged.
 
-**Locked peak-to-peak over 4 codes (Design review, DR5).** The design reads 4.84 codes at
-+200 ppm and 4.58 at -200 ppm, with 3 PRBS errors at +200 ppm. The limit cycle budget is 3.6
-codes with quantisation, and noisy votes add a random walk of the proportional path on top.
+**Thresholds after rx_cg's offset (CR1, RA3).** With 58 mV ahead of the trim, T2 landed 4.21 mV
+and T1 4.52 mV from their levels. mid is taken from dLev and dLow, which E measures through its
+own offset register. rx_cg's trim stopped at -31 codes, which leaves -4 mV (one code) of common
+offset, and the mid made from the rounded dLev and dLow did not see it.
+
+| Attempt | T2 | T1 | T0 | Result |
+|---|---|---|---|---|
+| rx_offcal finds each trip again with the trims in and keeps the mean | +4.14 mV | +5.25 mV | +1.82 mV | the line_offsets case's T2 fails (+4.26 mV), not kept |
+| rx_cg's trim steps on the levels' fractional bits, to within a quarter code | +3.96 mV | +4.72 mV | +2.82 mV | top_high case fails (495 of 500 words, 2 votes), not kept |
+| mid rounded once from the fractional bits | +2.56 mV | +3.25 mV | +1.27 mV | top_high case fails (497 of 500 words, 1 vote) |
+| as above, with top_high cleared 2 codes below its margin | +2.56 mV | +3.25 mV | +1.27 mV | kept |
+
+In the top_high case dLev sits at the margin, so a trim or a level that moves by one code turned
+top_high, and with it the votes, on and off. The hysteresis keeps the votes off throughout.
+
+**Locked peak-to-peak over 4 codes (Design review, DR5).** The design read 4.84 codes at
++200 ppm and 4.58 at -200 ppm, with 3 PRBS errors at +200 ppm, and now reads 5.27 and 4.92
+codes with no PRBS error. The loop is unchanged, so that move comes with the rx_dlev changes
+above. The limit cycle budget is 3.6 codes with quantisation, and noisy
+votes add a random walk of the proportional path on top. Each attempt below kept the loop copy
+equal to rx_loop and rx_mmpd, and none was kept because each broke a case that had passed.
 
 | Attempt | +200 ppm | -200 ppm | 1 UIpp at 1 MHz | Result |
 |---|---|---|---|---|
@@ -150,26 +173,17 @@ codes with quantisation, and noisy votes add a random walk of the proportional p
 
 The dead band cuts the dither, but it also takes away loop gain, so the loop follows 1 UIpp at
 1 MHz worse than before. A larger integral step with a smaller proportional step lost lock in
-the -200 ppm and jitter cases. In the third run the top_high case failed (top_high in 461 of
-500 words, 23 votes), since dLev sat at the top_high margin and crossed it.
+the -200 ppm and jitter cases.
 
-**Boost scan over 2 codes (DR6).** The design moves 2.84 codes (+200 ppm) and 2.02 codes
-(-200 ppm) through the scan of boost 1. The same three runs gave 2.14 and no lock before the
-scan, 2.07 and 2.53, and 2.10 and no lock before the scan (4.1 codes). The check measures
-against the mean over the 256 words before the scan, and with the locked dither alone spanning
-about 4 codes, the phase already strays about 2 codes from that mean.
+**Boost scan over 2 codes (DR6).** The design moved 2.84 codes (+200 ppm) and 2.02 codes
+(-200 ppm) through the scan of boost 1, and now moves 2.22 and 3.90 codes. The three loop runs above gave
+2.14 and no lock before the scan, 2.07 and 2.53, and 2.10 and no lock before the scan (4.1
+codes). The check measures against the mean over the 256 words before the scan, and with the
+locked dither alone spanning about 4 codes, the phase already strays about 2 codes from that
+mean.
 
-**Phase under 1 UIpp at 1 MHz with -200 ppm (RA2).** The design tracks to 10.3 codes peak to
-peak. The three runs above gave 1334, 1473 and 22.2 codes. With a 3/8-code step, the loop slews
-0.375 code a word against a need of up to 0.4 code a word (0.2 for the frequency offset and 0.2
-for the jitter), so the integral register has to carry the jitter as well.
-
-**Thresholds after rx_cg's offset (CR1, RA3).** With 58 mV ahead of the trim, T2 lands 4.21 mV
-and T1 4.52 mV from their levels. mid is taken from dLev and dLow, which E measures through its
-own offset register, so whatever E's offset register misses is added to every threshold. We
-have not yet split the 4.5 mV between E's error and each line's own.
-
-| Attempt | T2 | T1 | T0 | Result |
-|---|---|---|---|---|
-| rx_offcal finds each trip again with the trims in and keeps the mean | +4.14 mV | +5.25 mV | +1.82 mV | the line_offsets case's T2 fails (+4.26 mV) |
-| rx_cg's trim steps on the levels' fractional bits, to within a quarter code | +3.96 mV | +4.72 mV | +2.82 mV | top_high case fails (495 of 500 words, 2 votes) |
+**Phase under 1 UIpp at 1 MHz with -200 ppm (RA2).** The design tracked to 10.3 codes peak to
+peak and now to 8.75 codes. The three loop runs above gave 1334, 1473 and 22.2 codes. With a
+3/8-code step, the loop slews 0.375 code a word against a need of up to 0.4 code a word (0.2
+for the frequency offset and 0.2 for the jitter), so the integral register has to carry the
+jitter as well.
