@@ -48,8 +48,11 @@ Xholdn qn onb op qp vdd vss rx_sampler_hold
 * bit is set (xn for t3 = 1, which raises the trip point), and half of it to each side
 * when it is clear. The load on the pair never changes, so code 0 stays centred and the
 * steps stay close to even.
-* Varactor bulk goes to its control to ease the operating point. Their internal nodes still
-* float at DC, and the operating point can fail at ff, so benches may need uic.
+* The varactors are rvt, whose shorter on-window gives a smaller step than lvt, and a fixed
+* pair of 4 fins dilutes the rest, so one step is 7.5 mV at tt. The step follows the input
+* pair's overdrive, about 7.2 mV at ss and 9.4 mV at ff.
+* Varactor bulk goes to its control. Like every gate here, their internal nodes have no DC
+* path from the zero initial guess, so the operating point needs gmin stepping.
 Xsgn t3b t3 vdd vss rx_sampler_inv
 Xclr2 ctlh2 t2 vdd vss rx_sampler_inv
 Xclr1 ctlh1 t1 vdd vss rx_sampler_inv
@@ -66,18 +69,20 @@ Xdrvp0 ctlp0 selp0 vdd vss rx_sampler_inv
 Xdrvn2 ctln2 seln2 vdd vss rx_sampler_inv
 Xdrvn1 ctln1 seln1 vdd vss rx_sampler_inv
 Xdrvn0 ctln0 seln0 vdd vss rx_sampler_inv
-Nvarp2 ctlp2 xp ctlp2 ctlp2 pmos_lvt l=20n nfin=16  $ weight 4, xp side
-Nvarp1 ctlp1 xp ctlp1 ctlp1 pmos_lvt l=20n nfin=8  $ weight 2, xp side
-Nvarp0 ctlp0 xp ctlp0 ctlp0 pmos_lvt l=20n nfin=4  $ weight 1, xp side
-Nvarn2 ctln2 xn ctln2 ctln2 pmos_lvt l=20n nfin=16  $ weight 4, xn side
-Nvarn1 ctln1 xn ctln1 ctln1 pmos_lvt l=20n nfin=8  $ weight 2, xn side
-Nvarn0 ctln0 xn ctln0 ctln0 pmos_lvt l=20n nfin=4  $ weight 1, xn side
-Nvarhp2 ctlh2 xp ctlh2 ctlh2 pmos_lvt l=20n nfin=8  $ half of weight 4 while t2 is clear
-Nvarhp1 ctlh1 xp ctlh1 ctlh1 pmos_lvt l=20n nfin=4  $ half of weight 2 while t1 is clear
-Nvarhp0 ctlh0 xp ctlh0 ctlh0 pmos_lvt l=20n nfin=2  $ half of weight 1 while t0 is clear
-Nvarhn2 ctlh2 xn ctlh2 ctlh2 pmos_lvt l=20n nfin=8  $ half of weight 4 while t2 is clear
-Nvarhn1 ctlh1 xn ctlh1 ctlh1 pmos_lvt l=20n nfin=4  $ half of weight 2 while t1 is clear
-Nvarhn0 ctlh0 xn ctlh0 ctlh0 pmos_lvt l=20n nfin=2  $ half of weight 1 while t0 is clear
+Nvarp2 ctlp2 xp ctlp2 ctlp2 pmos_rvt l=20n nfin=16  $ weight 4, xp side
+Nvarp1 ctlp1 xp ctlp1 ctlp1 pmos_rvt l=20n nfin=8  $ weight 2, xp side
+Nvarp0 ctlp0 xp ctlp0 ctlp0 pmos_rvt l=20n nfin=4  $ weight 1, xp side
+Nvarn2 ctln2 xn ctln2 ctln2 pmos_rvt l=20n nfin=16  $ weight 4, xn side
+Nvarn1 ctln1 xn ctln1 ctln1 pmos_rvt l=20n nfin=8  $ weight 2, xn side
+Nvarn0 ctln0 xn ctln0 ctln0 pmos_rvt l=20n nfin=4  $ weight 1, xn side
+Nvarhp2 ctlh2 xp ctlh2 ctlh2 pmos_rvt l=20n nfin=8  $ half of weight 4 while t2 is clear
+Nvarhp1 ctlh1 xp ctlh1 ctlh1 pmos_rvt l=20n nfin=4  $ half of weight 2 while t1 is clear
+Nvarhp0 ctlh0 xp ctlh0 ctlh0 pmos_rvt l=20n nfin=2  $ half of weight 1 while t0 is clear
+Nvarhn2 ctlh2 xn ctlh2 ctlh2 pmos_rvt l=20n nfin=8  $ half of weight 4 while t2 is clear
+Nvarhn1 ctlh1 xn ctlh1 ctlh1 pmos_rvt l=20n nfin=4  $ half of weight 2 while t1 is clear
+Nvarhn0 ctlh0 xn ctlh0 ctlh0 pmos_rvt l=20n nfin=2  $ half of weight 1 while t0 is clear
+Nfixp vdd xp vdd vdd pmos_rvt l=20n nfin=4  $ fixed share of the integrating load, sets the step with the weights
+Nfixn vdd xn vdd vdd pmos_rvt l=20n nfin=4  $ matches Nfixp
 Ct3b t3b vss {0.15f*wire}
 Cselp2 selp2 vss {0.15f*wire}
 Cselp1 selp1 vss {0.15f*wire}

@@ -1,6 +1,4 @@
 rx_sampler testbench: clk-to-q, trip point, trim steps, supply current
-.include $HEADER
-.include $NETLIST
 
 .param tper=250p tedge=20p vcm=0.25 rsrc=1k rclk=100
 .param t0=100p
@@ -8,12 +6,13 @@ rx_sampler testbench: clk-to-q, trip point, trim steps, supply current
 .csparam t0={t0}
 .csparam vdd={vdd}
 
-* timing sampler, own supply so its current can be read
+* one sampler on its own supply, so its current can be read
 Vddt vddt 0 {vdd}
 Vclk clks 0 pulse(0 {vdd} {t0-tedge/2} {tedge} {tedge} {tper/2-tedge} {tper})
 Rclk clks clk {rclk}
 Vcm cm 0 {vcm}
-* differential step pattern, changed in the middle of each reset phase
+
+* differential step pattern for the delay, changed in the middle of each reset phase
 Vstep dstep 0 pwl(0 -20m
 + {t0+0.5*tper} -20m {t0+0.5*tper+5p} 20m
 + {t0+1.5*tper} 20m {t0+1.5*tper+5p} -20m
@@ -22,33 +21,21 @@ Vstep dstep 0 pwl(0 -20m
 + {t0+4.5*tper} -5m {t0+4.5*tper+5p} 5m
 + {t0+5.5*tper} 5m {t0+5.5*tper+5p} -5m
 + {t0+6.5*tper} -5m {t0+6.5*tper+5p} 5m)
-Einp inps cm dstep 0 0.5
-Einn inns cm dstep 0 -0.5
-Rinp inps inp {rsrc}
-Rinn inns inn {rsrc}
-Xdut inp inn clk qp qn 0 0 0 0 vddt 0 rx_sampler
 
-* next stage: one gate of four fins plus 1 fF of wire on each output
-Nlpp qpb qp vddt vddt pmos_lvt l=20n nfin=2
-Nlpn qpb qp 0 0 nmos_lvt l=20n nfin=2
-Nlnp qnb qn vddt vddt pmos_lvt l=20n nfin=2
-Nlnn qnb qn 0 0 nmos_lvt l=20n nfin=2
-Cqp qp 0 1f
-Cqn qn 0 1f
-
-* trip sampler, static input and trim code set from the control block
-Vddr vddr 0 {vdd}
-Vclkr clkrs 0 pulse(0 {vdd} {t0-tedge/2} {tedge} {tedge} {tper/2-tedge} {tper})
-Rclkr clkrs clkr {rclk}
-* The first edge presets the SR latch with a large input, the second edge is the trial.
+* static input for the trip, after a first edge that presets the SR latch with a large input
 Vdiff dstat 0 dc 0
 Vpreset dpre 0 dc 0.05
 Vwindow win 0 pwl(0 1 {t0+0.5*tper} 1 {t0+0.5*tper+5p} 0)
-Etrip dtrip 0 vol='V(dstat) + V(dpre)*V(win)'
-Erinp rinps cm dtrip 0 0.5
-Erinn rinns cm dtrip 0 -0.5
-Rrinp rinps rinp {rsrc}
-Rrinn rinns rinn {rsrc}
+
+* vmode = 1 takes the step pattern, 0 the static trip input
+Vmode mode 0 dc 1
+Ein din 0 vol='V(mode)*V(dstep) + (1-V(mode))*(V(dstat) + V(dpre)*V(win))'
+Einp inps cm din 0 0.5
+Einn inns cm din 0 -0.5
+Rinp inps inp {rsrc}
+Rinn inns inn {rsrc}
+
+* trim code set from the control block
 Vc3 c3 0 dc 0
 Vc2 c2 0 dc 0
 Vc1 c1 0 dc 0
@@ -57,13 +44,15 @@ Et3 rt3 0 c3 0 {vdd}
 Et2 rt2 0 c2 0 {vdd}
 Et1 rt1 0 c1 0 {vdd}
 Et0 rt0 0 c0 0 {vdd}
-Xtrip rinp rinn clkr rqp rqn rt3 rt2 rt1 rt0 vddr 0 rx_sampler
-Nrpp rqpb rqp vddr vddr pmos_lvt l=20n nfin=2
-Nrpn rqpb rqp 0 0 nmos_lvt l=20n nfin=2
-Nrnp rqnb rqn vddr vddr pmos_lvt l=20n nfin=2
-Nrnn rqnb rqn 0 0 nmos_lvt l=20n nfin=2
-Crqp rqp 0 1f
-Crqn rqn 0 1f
+Xdut inp inn clk qp qn rt3 rt2 rt1 rt0 vddt 0 rx_sampler
+
+* next stage: one gate of four fins plus 1 fF of wire on each output
+Nlpp qpb qp vddt vddt pmos_lvt l=20n nfin=2
+Nlpn qpb qp 0 0 nmos_lvt l=20n nfin=2
+Nlnp qnb qn vddt vddt pmos_lvt l=20n nfin=2
+Nlnn qnb qn 0 0 nmos_lvt l=20n nfin=2
+Cqp qp 0 1f
+Cqn qn 0 1f
 
 .options method=gear maxord=2 reltol=1e-4
 
@@ -157,6 +146,7 @@ echo "clock_cin_ff = $&cclk_ff"
 * Loop variables live in the const plot, since every tran opens a plot of its own.
 setplot const
 destroy all
+alter vmode dc = 0
 let codes = vector(5)
 let codes[0] = 0
 let codes[1] = 1
@@ -198,7 +188,7 @@ while j < 5
       * The operating point fails now and then at ff (the varactors' internal nodes float),
       * so the trial starts from zero and settles before the preset edge.
       tran 0.25p $&tsense 0 0.5p uic
-      let dq = v(xtrip.op)[length(v(rqp))-1] - v(xtrip.on)[length(v(rqn))-1]
+      let dq = v(xdut.op)[length(v(qp))-1] - v(xdut.on)[length(v(qn))-1]
       if dq > 0
         setplot const
         let hi = mid
