@@ -32,12 +32,12 @@ SAMPLERS = 4
 LEVEL_CODE = 32
 # outer PAM4 level at rx_cg's input: 2.25 mA into one side and out of the other
 OUTER_A = 2.25e-3
-# one trial a clock cycle: the settings change 75 ps after an edge, the line settles for
-# 125 ps before the next, and the decisions are read 60 ps after it
-PERIOD_S = 200e-12
+# one trial a clock cycle: the settings change 65 ps after an edge, the line settles for
+# 95 ps before the next, and the decisions are read 65 ps after it
+PERIOD_S = 160e-12
 FIRST_EDGE_S = 100e-12
 EDGE_S = 20e-12
-READ_AFTER_S = 60e-12
+READ_AFTER_S = 55e-12
 SETTLE_READ_S = 5e-12
 STEP_S = 1e-12
 MAX_STEP_S = 2e-12
@@ -45,11 +45,17 @@ MAX_TRIALS = 200
 
 CELLS = ("rx_bias", "rx_cg", "rx_ctle", "rx_lvl", "rx_sampler")
 FINAL = re.compile(r"^@@(\d+)@@\r?$", re.M)
-TROUBLE = re.compile(r"(?i)^(error|.*timestep too small|.*no such vector|"
-                     r".*unknown subckt|.*could not find)", re.M)
+TROUBLE = re.compile(r"(?i)^(error|.*no such vector|.*unknown subckt|.*could not find)", re.M)
+STEP_TROUBLE = re.compile(r"(?i)^.*timestep too small.*$", re.M)
+# fresh transients allowed in one seed after a time step collapses
+RESTARTS = 8
 
 
 class BenchError(RuntimeError):
+    pass
+
+
+class StepError(BenchError):
     pass
 
 
@@ -222,6 +228,9 @@ class Session:
                 output = output[:found[0].start()]
                 break
         self.log.write(output)
+        collapse = STEP_TROUBLE.search(output)
+        if collapse:
+            raise StepError(f"ngspice: {collapse.group(0).strip()}")
         trouble = TROUBLE.search(output)
         if trouble:
             raise BenchError(f"ngspice: {trouble.group(0).strip()} after {text!r}")
@@ -257,7 +266,7 @@ class Line:
 
     def __init__(self, session, vdd):
         self.session, self.vdd = session, vdd
-        self.trials = 0
+        self.trials, self.cycle, self.restarts = 0, 0, 0
         self.cal, self.current = None, None
         self.code, self.trims = None, [None] * SAMPLERS
         self.session.command("save v(lp) v(ln) v(cgp) v(cgn) "
@@ -294,17 +303,32 @@ class Line:
 
     def trial(self):
         """Each sampler's decision (1 if the line is above its threshold) and the line voltage before the edge."""
-        edge = FIRST_EDGE_S + self.trials * PERIOD_S
+        while True:
+            try:
+                return self._cycle()
+            except StepError as error:
+                # The varactors' internal nodes make the matrix nearly singular now and then, and
+                # the time step collapses. A fresh transient from the operating point repeats the trial.
+                self.restarts += 1
+                if self.restarts > RESTARTS:
+                    raise BenchError(f"{error} ({self.restarts} times in one seed)") from None
+                self.session.command("destroy all")
+                self.cycle = 0
+
+    def _cycle(self):
+        edge = FIRST_EDGE_S + self.cycle * PERIOD_S
         read = edge + EDGE_S / 2 + READ_AFTER_S
-        if self.trials == 0:
-            run = f"stop when time = {read:g}\ntran {STEP_S:g} {MAX_TRIALS * PERIOD_S:g} 0 {MAX_STEP_S:g}"
+        if self.cycle == 0:
+            run = f"delete all\nstop when time = {read:g}\ntran {STEP_S:g} {MAX_TRIALS * PERIOD_S:g} 0 {MAX_STEP_S:g}"
         else:
             run = f"delete all\nstop when time = {read:g}\nresume"
+        self.cycle += 1
         self.trials += 1
         if self.trials >= MAX_TRIALS:
             raise BenchError(f"more than {MAX_TRIALS} trials in one seed")
+        self.session.command(run)
         names = ["vline", "cgline"] + [f"dq{index}" for index in range(SAMPLERS)]
-        commands = [run, "let line = v(lp)-v(ln)", "let cgdiff = v(cgp)-v(cgn)",
+        commands = ["let line = v(lp)-v(ln)", "let cgdiff = v(cgp)-v(cgn)",
                     f"meas tran vline find line at={edge - SETTLE_READ_S:g}",
                     f"meas tran cgline find cgdiff at={edge - SETTLE_READ_S:g}"]
         for index in range(SAMPLERS):
@@ -354,9 +378,8 @@ def check_trips(decide, centre, samplers, reach=4):
                     low[index] = code
                 else:
                     high[index] = code
-    if any(trip in (centre - reach - 1 + 1, centre + reach + 1) for trip in high):
-        if any(trip == centre + reach + 1 or trip == centre - reach for trip in high):
-            raise BenchError(f"a trimmed trip lies outside {reach} codes of the trained code: {high}")
+    if any(trip in (centre - reach, centre + reach + 1) for trip in high):
+        raise BenchError(f"a trimmed trip lies {reach} codes or more from the trained code {centre}: {high}")
     return high
 
 
@@ -406,14 +429,18 @@ def calibrate(line):
         raise BenchError(f"the trained code {target} lies too near the end of the DAC range")
     gain = (top - bottom) / (2 * OUTER_A)
 
-    # the intended threshold: the input that lifts the line by LEVEL_CODE codes
-    _, resting = line.read(target, trims, 0, 0.0, cycles=2)
-    current = LEVEL_CODE * lsb / gain
+    # The intended threshold at the trained code is the line's own zero at offset plus mid,
+    # moved by what the DAC really does between the two codes, so the DAC's own error from
+    # its mismatch (printed as dac_error) stays out of the sampler's figure.
+    _, centred = line.read(offset + middle, trims, 0, 0.0, cycles=2)
+    _, resting = line.read(target, trims, 0, 0.0)
+    dac_error = centred - resting - LEVEL_CODE * lsb
+    current = (centred - resting) / gain
     for _ in range(2):
         _, lifted = line.read(target, trims, 0, current)
-        current += (resting + LEVEL_CODE * lsb - lifted) / gain
+        current += (centred - lifted) / gain
     _, lifted = line.read(target, trims, 0, current)
-    residual = lifted - resting - LEVEL_CODE * lsb
+    residual = lifted - centred
 
     checked = check_trips(lambda code: line.read(code, trims, 0, current)[0], target, SAMPLERS)
 
@@ -421,7 +448,9 @@ def calibrate(line):
     trimmed_errors = [residual - (trip - 0.5 - target) * lsb for trip in checked]
     return {"trips": trips, "offset": offset, "trims": trims, "levels": levels, "mid": middle,
             "lsb": lsb, "cg_at_line": cg_at_line, "cg_out": cg_out, "checked": checked,
-            "raw_errors": raw_errors, "trimmed_errors": trimmed_errors, "trials": line.trials}
+            "raw_errors": raw_errors, "trimmed_errors": trimmed_errors, "trials": line.trials,
+            "restarts": line.restarts, "dac_error": dac_error,
+            "training": shorted - centred}
 
 
 def round_half_up(value):
@@ -446,8 +475,8 @@ def seed_row(seed, result):
     trimmed = " ".join(f"{error * 1e3:+5.1f}" for error in result["trimmed_errors"])
     return (f"seed {seed:2d}  lsb {result['lsb'] * 1e3:.2f} mV  trips {trips}  offset {result['offset']:+d}  "
             f"trims {trims}  mid {result['mid']:+d}  rx_cg {result['cg_out'] * 1e3:+6.1f} mV out, "
-            f"{result['cg_at_line'] * 1e3:+6.1f} mV at the line  raw {raw}  trimmed {trimmed} mV  "
-            f"trials {result['trials']}")
+            f"{result['cg_at_line'] * 1e3:+6.1f} mV at the line  dac {result['dac_error'] * 1e3:+5.1f} mV  training {result['training'] * 1e3:+5.1f} mV  raw {raw}  trimmed {trimmed} mV  "
+            f"trials {result['trials']}  restarts {result['restarts']}")
 
 
 def setup(args):
