@@ -42,6 +42,9 @@ SETTLE_READ_S = 5e-12
 STEP_S = 1e-12
 MAX_STEP_S = 2e-12
 MAX_TRIALS = 200
+# window and resolution of the check at the trained code, in volts at the line
+CHECK_SPAN_V = 18e-3
+CHECK_RESOLUTION_V = 0.5e-3
 
 CELLS = ("rx_bias", "rx_cg", "rx_ctle", "rx_lvl", "rx_sampler")
 FINAL = re.compile(r"^@@(\d+)@@\r?$", re.M)
@@ -228,6 +231,7 @@ class Session:
                 output = output[:found[0].start()]
                 break
         self.log.write(output)
+        self.log.flush()
         collapse = STEP_TROUBLE.search(output)
         if collapse:
             raise StepError(f"ngspice: {collapse.group(0).strip()}")
@@ -318,10 +322,12 @@ class Line:
     def _cycle(self):
         edge = FIRST_EDGE_S + self.cycle * PERIOD_S
         read = edge + EDGE_S / 2 + READ_AFTER_S
+        # ngspice asks before a delete with no breakpoint set, so the first run has none
+        clear = "delete all\n" if self.trials else ""
         if self.cycle == 0:
-            run = f"delete all\nstop when time = {read:g}\ntran {STEP_S:g} {MAX_TRIALS * PERIOD_S:g} 0 {MAX_STEP_S:g}"
+            run = f"{clear}stop when time > {read:g}\ntran {STEP_S:g} {MAX_TRIALS * PERIOD_S:g} 0 {MAX_STEP_S:g}"
         else:
-            run = f"delete all\nstop when time = {read:g}\nresume"
+            run = f"{clear}stop when time > {read:g}\nresume"
         self.cycle += 1
         self.trials += 1
         if self.trials >= MAX_TRIALS:
@@ -349,7 +355,7 @@ class Line:
 
 # the run of one seed
 
-def run_seed(seed, header, elements, vdd, workdir):
+def run_seed(seed, header, elements, vdd, workdir, level=LEVEL_CODE):
     folder = Path(workdir) / f"seed{seed:02d}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spice.spiceinit_text())
@@ -357,33 +363,39 @@ def run_seed(seed, header, elements, vdd, workdir):
     deck.write_text(deck_text(header, elements, seed, vdd))
     session = Session(deck, folder)
     try:
-        return calibrate(Line(session, vdd))
+        return calibrate(Line(session, vdd), level)
     finally:
         session.close()
 
 
-def check_trips(decide, centre, samplers, reach=4):
-    """Lowest code deciding 0 for each sampler within centre +- reach, all samplers narrowed together."""
-    low = [centre - reach - 1] * samplers
-    high = [centre + reach + 1] * samplers
+def check_thresholds(read, low, high, samplers):
+    """Line voltage at which each sampler trips, by bisection of the input current between low and high.
+
+    read(current) gives the decisions and the line voltage. Every trial narrows each sampler
+    whose interval holds the current, until each is known within CHECK_RESOLUTION_V.
+    """
+    below, low_line = read(low)
+    above, high_line = read(high)
+    if any(below) or not all(above):
+        raise BenchError(f"a trimmed sampler trips outside +-{CHECK_SPAN_V * 1e3:g} mV of its intended threshold")
+    lows = [(low, low_line)] * samplers
+    highs = [(high, high_line)] * samplers
     while True:
-        open_ones = [index for index in range(samplers) if high[index] - low[index] > 1]
-        if not open_ones:
-            break
-        code = (low[open_ones[0]] + high[open_ones[0]]) // 2
-        decisions = decide(code)
+        widths = [highs[index][1] - lows[index][1] for index in range(samplers)]
+        widest = int(np.argmax(widths))
+        if widths[widest] <= CHECK_RESOLUTION_V:
+            return [(lows[index][1] + highs[index][1]) / 2 for index in range(samplers)]
+        current = (lows[widest][0] + highs[widest][0]) / 2
+        decisions, line_volts = read(current)
         for index in range(samplers):
-            if low[index] < code < high[index]:
+            if lows[index][0] < current < highs[index][0]:
                 if decisions[index]:
-                    low[index] = code
+                    highs[index] = (current, line_volts)
                 else:
-                    high[index] = code
-    if any(trip in (centre - reach, centre + reach + 1) for trip in high):
-        raise BenchError(f"a trimmed trip lies {reach} codes or more from the trained code {centre}: {high}")
-    return high
+                    lows[index] = (current, line_volts)
 
 
-def calibrate(line):
+def calibrate(line, level=LEVEL_CODE):
     zero = [0] * SAMPLERS
     readings = []
 
@@ -422,9 +434,9 @@ def calibrate(line):
     _, top = line.read(offset, trims, 0, OUTER_A, cycles=2)
     _, bottom = line.read(offset, trims, 0, -OUTER_A, cycles=2)
     levels = [(top - shorted) / lsb, (bottom - shorted) / lsb]
-    high_level, low_level = (round_half_up(level) for level in levels)
+    high_level, low_level = (round_half_up(value) for value in levels)
     middle = (high_level + low_level + 1) // 2
-    target = offset + middle + LEVEL_CODE
+    target = offset + middle + level
     if abs(target) + 5 > offcal.CODE_LIMIT:
         raise BenchError(f"the trained code {target} lies too near the end of the DAC range")
     gain = (top - bottom) / (2 * OUTER_A)
@@ -434,20 +446,16 @@ def calibrate(line):
     # its mismatch (printed as dac_error) stays out of the sampler's figure.
     _, centred = line.read(offset + middle, trims, 0, 0.0, cycles=2)
     _, resting = line.read(target, trims, 0, 0.0)
-    dac_error = centred - resting - LEVEL_CODE * lsb
-    current = (centred - resting) / gain
-    for _ in range(2):
-        _, lifted = line.read(target, trims, 0, current)
-        current += (centred - lifted) / gain
-    _, lifted = line.read(target, trims, 0, current)
-    residual = lifted - centred
-
-    checked = check_trips(lambda code: line.read(code, trims, 0, current)[0], target, SAMPLERS)
+    dac_error = centred - resting - level * lsb
+    guess = (centred - resting) / gain
+    span = CHECK_SPAN_V / gain
+    thresholds = check_thresholds(lambda current: line.read(target, trims, 0, current),
+                                  guess - span, guess + span, SAMPLERS)
 
     raw_errors = [-((trip - 0.5) * lsb + cg_at_line) for trip in trips]
-    trimmed_errors = [residual - (trip - 0.5 - target) * lsb for trip in checked]
+    trimmed_errors = [threshold - centred for threshold in thresholds]
     return {"trips": trips, "offset": offset, "trims": trims, "levels": levels, "mid": middle,
-            "lsb": lsb, "cg_at_line": cg_at_line, "cg_out": cg_out, "checked": checked,
+            "lsb": lsb, "cg_at_line": cg_at_line, "cg_out": cg_out, "thresholds": thresholds,
             "raw_errors": raw_errors, "trimmed_errors": trimmed_errors, "trials": line.trials,
             "restarts": line.restarts, "dac_error": dac_error,
             "training": shorted - centred}
@@ -503,6 +511,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", help="corner of the locked limits, outside signoff")
     parser.add_argument("--set", action="append", default=[], metavar="PARAM=VALUE")
     parser.add_argument("--seeds", type=int, default=SEEDS)
+    parser.add_argument("--level", type=int, default=LEVEL_CODE, help="dLev-like code of the check")
     args = parser.parse_args(argv)
     started = time.process_time()
     header, netlist, vdd, workdir = setup(args)
@@ -510,7 +519,7 @@ def main(argv=None):
     results = []
     try:
         for seed in range(1, args.seeds + 1):
-            result = run_seed(seed, header, elements, vdd, workdir)
+            result = run_seed(seed, header, elements, vdd, workdir, args.level)
             print(seed_row(seed, result), flush=True)
             results.append(result)
     except (BenchError, OSError, subprocess.SubprocessError) as error:
