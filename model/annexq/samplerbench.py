@@ -3,11 +3,11 @@
 Each seed draws delvtrand for every transistor of rx_bias, rx_cg, rx_ctle, one rx_lvl
 and its four samplers, and runs one ngspice session. With cal = 1 the line's code is
 bisected for each sampler's trip, the median goes into the offset register, and the
-trims are searched with the line at the offset plus a dLev-like code. Training is then
-copied with cal = 0: the top and bottom levels give mid, the line moves to its offset
-plus mid plus that code, and each sampler's trip is found on the input current. Errors
-are in mV at the line.
-"""
+trims are searched with the line at that code, since with its inputs shorted the line
+cannot reach a sampler's trip at any code far from it. Training is then copied with
+cal = 0: the top and bottom levels give mid, the line moves to its offset plus mid plus
+a dLev-like code, and each sampler's trip is found on the input current. Errors are in
+mV at the line."""
 
 import argparse
 import os

@@ -108,6 +108,30 @@ larger than step 3's partly because the first-cut rx_cg was replaced in between.
 - **Range at ss is 239 mV**, short of 252 mV, because the low-side follower runs out of
   headroom at large codes. Not fixed in this cut.
 
+## rx_sampler
+
+- **Trim step 9.3 mV at tt against 7.5 mV.** The lvt varactors read 9.3 mV a step about code 0
+  and 7.7 mV a step on average out to code 7 (`benches/blocks/rx_sampler_tb.sp`, schematic,
+  before this change). rvt varactors alone gave 8.4 mV. With rvt varactors and a fixed
+  always-on pair of 4 fins on xp and xn the block bench reads 7.58 mV at tt. The sampler
+  slows by under 1 ps (clock to a valid output at 5 mV: 43.4 ps against 42.6 ps, tt).
+- **The step follows the input pair's overdrive**, so it cannot hold +-10 % over the
+  corners. Trial trips of the same sizes read 7.2 mV at ss and 9.4 mV at ff, and slvt
+  varactors spread more (8.9 to 11.9 mV). A share of ideal C × cfac would cancel the spread
+  at the locked corners only, since cfac runs opposite at the crossed corners, so it was
+  not used. Compression also remains: the average step out to code 7 is 6.5 mV at tt, so
+  the range is +-45 mV, about 3.5 sigma of the 13 mV at a sampler input.
+- **Singular-matrix warnings at the operating point are not the varactors' alone.** With
+  every varactor removed, the operating point from the zero guess still needs gmin stepping
+  and names a NAND output and an inverter's internal drain. Tying the varactor bulk to vdd,
+  or NMOS varactors with the channel on xp, changed nothing. In the sampler bench the
+  varactors' internal nodes (#di and #t of BSIM-CMG) make the matrix nearly singular now
+  and then after a code step and the time step collapses. The bench restarts its transient
+  from the operating point and counts the restarts. It needs the RC edges on its code
+  inputs and a 2 ps step limit, since abrupt codes or a 5 ps limit collapse it more often.
+
+## Sampler bench
+
 ## rx_demux and rx_gray
 
 - **ck0 and ck2g raced.** ck2g lags ck0 by about one clock-to-output delay, so a ck0
