@@ -50,7 +50,7 @@ Xholdn qn onb op qp vdd vss rx_sampler_hold
 * steps stay close to even.
 * The varactors are rvt, whose shorter on-window gives a smaller step than lvt, and a fixed
 * pair of 4 fins dilutes the rest, so one step is 7.5 mV at tt. The step follows the input
-* pair's overdrive, about 7.2 mV at ss and 9.4 mV at ff.
+* pair's overdrive, about 7.2 mV at ss and 9.3 mV at ff.
 * Varactor bulk goes to its control. Like every gate here, their internal nodes have no DC
 * path from the zero initial guess, so the operating point needs gmin stepping.
 Xsgn t3b t3 vdd vss rx_sampler_inv
