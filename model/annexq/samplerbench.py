@@ -62,6 +62,10 @@ class StepError(BenchError):
     pass
 
 
+class OutsideWindow(BenchError):
+    pass
+
+
 # netlist
 
 def read_cells(text):
@@ -344,13 +348,15 @@ class Line:
         self.last_cg = found["cgline"]
         return [found[f"dq{index}"] > 0 for index in range(SAMPLERS)], found["vline"]
 
-    def read(self, code, trims, cal, current, cycles=1):
+    def read(self, code, trims, cal, current, fresh=False):
+        """One trial at these settings; fresh starts a new transient, so the line is read at its operating point."""
         self.set_code(code)
         self.set_trims(trims)
         self.set_input(cal, current)
-        for _ in range(cycles):
-            decisions, vline = self.trial()
-        return decisions, vline
+        if fresh:
+            self.session.command("destroy all")
+            self.cycle = 0
+        return self.trial()
 
 
 # the run of one seed
@@ -377,7 +383,7 @@ def check_thresholds(read, low, high, samplers):
     below, low_line = read(low)
     above, high_line = read(high)
     if any(below) or not all(above):
-        raise BenchError(f"a trimmed sampler trips outside +-{CHECK_SPAN_V * 1e3:g} mV of its intended threshold")
+        raise OutsideWindow("a trimmed sampler trips outside the window of the check")
     lows = [(low, low_line)] * samplers
     highs = [(high, high_line)] * samplers
     while True:
@@ -426,13 +432,14 @@ def calibrate(line, level=LEVEL_CODE):
     _, shorted = line.read(offset, trims, 1, 0.0)
 
     # rx_cg's offset at the line and at its own output
-    _, opened = line.read(offset, trims, 0, 0.0)
+    _, opened = line.read(offset, trims, 0, 0.0, fresh=True)
     cg_out = line.last_cg
     cg_at_line = opened - shorted
 
-    # training: top and bottom levels against the trimmed threshold, then mid
-    _, top = line.read(offset, trims, 0, OUTER_A, cycles=2)
-    _, bottom = line.read(offset, trims, 0, -OUTER_A, cycles=2)
+    # Training sees the levels over long runs, so they are read at the operating point: at ss
+    # the line still moves by 20 mV a quarter of a nanosecond after a step of the outer level.
+    _, top = line.read(offset, trims, 0, OUTER_A, fresh=True)
+    _, bottom = line.read(offset, trims, 0, -OUTER_A, fresh=True)
     levels = [(top - shorted) / lsb, (bottom - shorted) / lsb]
     high_level, low_level = (round_half_up(value) for value in levels)
     middle = (high_level + low_level + 1) // 2
@@ -444,13 +451,20 @@ def calibrate(line, level=LEVEL_CODE):
     # The intended threshold at the trained code is the line's own zero at offset plus mid,
     # moved by what the DAC really does between the two codes, so the DAC's own error from
     # its mismatch (printed as dac_error) stays out of the sampler's figure.
-    _, centred = line.read(offset + middle, trims, 0, 0.0, cycles=2)
-    _, resting = line.read(target, trims, 0, 0.0)
+    _, centred = line.read(offset + middle, trims, 0, 0.0, fresh=True)
+    _, resting = line.read(target, trims, 0, 0.0, fresh=True)
     dac_error = centred - resting - level * lsb
     guess = (centred - resting) / gain
-    span = CHECK_SPAN_V / gain
-    thresholds = check_thresholds(lambda current: line.read(target, trims, 0, current),
-                                  guess - span, guess + span, SAMPLERS)
+    for span in (CHECK_SPAN_V, 3 * CHECK_SPAN_V):
+        try:
+            thresholds = check_thresholds(lambda current: line.read(target, trims, 0, current),
+                                          guess - span / gain, guess + span / gain, SAMPLERS)
+            break
+        except OutsideWindow:
+            continue
+    else:
+        raise BenchError(f"a trimmed sampler trips more than {3 * CHECK_SPAN_V * 1e3:g} mV "
+                         f"from its intended threshold")
 
     raw_errors = [-((trip - 0.5) * lsb + cg_at_line) for trip in trips]
     trimmed_errors = [threshold - centred for threshold in thresholds]
