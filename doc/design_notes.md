@@ -133,6 +133,30 @@ larger than step 3's partly because the first-cut rx_cg was replaced in between.
 
 ## Sampler bench
 
+- **A trim at the dLev code cannot split.** With cal = 1 the line sits at minus the code
+  times the LSB, about 140 mV at 32 codes, far beyond the trim's +-45 mV. The trims are
+  therefore searched at the line's offset code, and the dLev-like code (32) is applied in
+  the check, through rx_cg with cal = 0, against the threshold that training places.
+- **Training leaves rx_cg's offset partly in place.** mid comes from the outer levels, which
+  compress unevenly, so on seed 1 at tt rx_cg puts -11.0 mV on the line while mid removes one
+  code (4.5 mV) and 6.5 mV stays. With the check at code 0 instead of 32 the four trimmed
+  errors on that seed are +10.7, +4.7, +4.7 and +6.5 mV, so the trim itself leaves under
+  4.5 mV and the rest is training's (`python3 -m annexq.samplerbench --corner tt --seeds 1
+  --level 0`, schematic).
+- **Thresholds move with the line's code.** At code 32 with the input that lifts the line
+  back, the same samplers trip another 1 to 7 mV higher than at code 0 (seed 1, tt), which
+  is the case the closed-loop trim at the line's own code was meant to cover.
+- **The DAC's own error from mismatch** reaches about 6 mV over 32 codes (dac_error in the
+  log). It is kept out of the sampler's figure by taking the intended threshold from the
+  DAC's measured move between the two codes.
+- **The levels settle slowly at ss.** A quarter of a nanosecond after a step of the outer
+  level the line at ss still moves by 20 mV, so every static reading starts a fresh
+  transient from the operating point.
+- **The bench costs about 2.5 CPU minutes a seed**, 40 minutes for 16 seeds at a corner,
+  against 5. The line has about 650 BSIM-CMG instances, a time point costs about 30 ms, and
+  a seed needs 45 to 55 trials of one clock cycle each. The trims' and the DAC's static
+  decoding gates are a third of the devices.
+
 ## rx_demux and rx_gray
 
 - **ck0 and ck2g raced.** ck2g lags ck0 by about one clock-to-output delay, so a ck0
