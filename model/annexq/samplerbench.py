@@ -45,6 +45,8 @@ MAX_TRIALS = 200
 # window and resolution of the check at the trained code, in volts at the line
 CHECK_SPAN_V = 18e-3
 CHECK_RESOLUTION_V = 0.5e-3
+# at most 2^7 parts of the window, in case the line readings do not close in
+CHECK_STEPS = 128
 
 CELLS = ("rx_bias", "rx_cg", "rx_ctle", "rx_lvl", "rx_sampler")
 FINAL = re.compile(r"^@@(\d+)@@\r?$", re.M)
@@ -388,9 +390,12 @@ def check_thresholds(read, low, high, samplers):
     highs = [(high, high_line)] * samplers
     while True:
         widths = [highs[index][1] - lows[index][1] for index in range(samplers)]
-        widest = int(np.argmax(widths))
-        if widths[widest] <= CHECK_RESOLUTION_V:
+        steps = [(high - low) / (highs[index][0] - lows[index][0]) for index in range(samplers)]
+        open_ones = [index for index in range(samplers)
+                     if widths[index] > CHECK_RESOLUTION_V and steps[index] < CHECK_STEPS]
+        if not open_ones:
             return [(lows[index][1] + highs[index][1]) / 2 for index in range(samplers)]
+        widest = max(open_ones, key=lambda index: widths[index])
         current = (lows[widest][0] + highs[widest][0]) / 2
         decisions, line_volts = read(current)
         for index in range(samplers):
@@ -457,7 +462,7 @@ def calibrate(line, level=LEVEL_CODE):
     guess = (centred - resting) / gain
     for span in (CHECK_SPAN_V, 3 * CHECK_SPAN_V):
         try:
-            thresholds = check_thresholds(lambda current: line.read(target, trims, 0, current),
+            thresholds = check_thresholds(lambda current: settled_read(line, target, trims, current),
                                           guess - span / gain, guess + span / gain, SAMPLERS)
             break
         except OutsideWindow:
@@ -473,6 +478,12 @@ def calibrate(line, level=LEVEL_CODE):
             "raw_errors": raw_errors, "trimmed_errors": trimmed_errors, "trials": line.trials,
             "restarts": line.restarts, "dac_error": dac_error,
             "training": shorted - centred}
+
+
+def settled_read(line, code, trims, current):
+    """A trial one clock cycle after the input steps, since the front end settles slowly at ss."""
+    line.read(code, trims, 0, current)
+    return line.trial()
 
 
 def round_half_up(value):
