@@ -53,7 +53,7 @@ FINAL = re.compile(r"^@@(\d+)@@\r?$", re.M)
 TROUBLE = re.compile(r"(?i)^(error|.*no such vector|.*unknown subckt|.*could not find)", re.M)
 STEP_TROUBLE = re.compile(r"(?i)^.*timestep too small.*$", re.M)
 # fresh transients allowed in one seed after a time step collapses
-RESTARTS = 8
+RESTARTS = 16
 
 
 class BenchError(RuntimeError):
