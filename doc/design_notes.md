@@ -117,8 +117,10 @@ larger than step 3's partly because the first-cut rx_cg was replaced in between.
   slows by under 1 ps (clock to a valid output at 5 mV: 43.4 ps against 42.6 ps, tt).
 - **The step follows the input pair's overdrive**, so it cannot hold +-10 % over the
   corners. The block bench reads 7.19 mV at ss and 9.30 mV at ff (`signoff sim
-  signoff/lane.toml sampler_block --corner ss`, and ff), so ff is 24 % high. Trial decks
-  with slvt varactors spread more (8.9 to 11.9 mV from ss to ff). A share of ideal C × cfac would cancel the spread
+  signoff/lane.toml sampler_block --corner ss`, and ff), so ff is 24 % high. The crossed
+  corners spread it further: 5.63 mV at ss with temp = 0 and 8.91 mV at ff with temp = 105
+  and vdd = 0.665 (same bench with `--at`). Trial decks with slvt varactors spread more
+  (8.9 to 11.9 mV from ss to ff). A share of ideal C × cfac would cancel the spread
   at the locked corners only, since cfac runs opposite at the crossed corners, so it was
   not used. Compression also remains: the average step out to code 7 is 6.5 mV at tt, so
   the range is +-45 mV, about 3.5 sigma of the 13 mV at a sampler input.
