@@ -135,6 +135,16 @@ larger than step 3's partly because the first-cut rx_cg was replaced in between.
 
 ## Sampler bench
 
+The bench was run on fewer seeds than its 16 (`PYTHONPATH=model python3 -m
+annexq.samplerbench --corner C --seeds N`, schematic, check at code 32). Every run misses the
+8 mV row at tt and ss.
+
+| Corner | Seeds | Before trim | After trim | CPU |
+|---|---|---|---|---|
+| tt | 2 | 35.8 mV | 17.7 mV | 391 s |
+| ss | 2 | 36.6 mV | 22.4 mV | 329 s |
+| ff | 1 (seed 2 stopped on nine collapsed steps) | 36.1 mV | 8.0 mV | not printed |
+
 - **A trim at the dLev code cannot split.** With cal = 1 the line sits at minus the code
   times the LSB, about 140 mV at 32 codes, far beyond the trim's +-45 mV. The trims are
   therefore searched at the line's offset code, and the dLev-like code (32) is applied in
