@@ -278,6 +278,67 @@ The block had 199 transistors and now has 231 (seven latches of 4 and a clock bu
 At ff with R and C at 1.2 the line's common mode rises to 0.38 V at code 0, against 0.23 to
 0.29 V in the other runs, which the samplers' input pair must accept.
 
+## rx_sampler
+
+- **Trim step 9.3 mV at tt against 7.5 mV.** The lvt varactors read 9.3 mV a step about code 0
+  and 7.7 mV a step on average out to code 7 (`benches/blocks/rx_sampler_tb.sp`, schematic,
+  before this change). rvt varactors alone gave 8.4 mV. With rvt varactors and a fixed
+  always-on pair of 4 fins on xp and xn the block bench reads 7.58 mV at tt. The sampler
+  slows by under 1 ps (clock to a valid output at 5 mV: 43.4 ps against 42.6 ps, tt).
+- **The step follows the input pair's overdrive**, so it cannot hold +-10 % over the
+  corners. The block bench reads 7.19 mV at ss and 9.30 mV at ff (`signoff sim
+  signoff/lane.toml sampler_block --corner ss`, and ff), so ff is 24 % high. The crossed
+  corners spread it further: 5.63 mV at ss with temp = 0 and 8.91 mV at ff with temp = 105
+  and vdd = 0.665 (same bench with `--at`). Trial decks with slvt varactors spread more
+  (8.9 to 11.9 mV from ss to ff). A share of ideal C × cfac would cancel the spread
+  at the locked corners only, since cfac runs opposite at the crossed corners, so it was
+  not used. Compression also remains: the average step out to code 7 is 6.5 mV at tt, so
+  the range is +-45 mV, about 3.5 sigma of the 13 mV at a sampler input.
+- **Singular-matrix warnings at the operating point are not the varactors' alone.** With
+  every varactor removed, the operating point from the zero guess still needs gmin stepping
+  and names a NAND output and an inverter's internal drain. Tying the varactor bulk to vdd,
+  or NMOS varactors with the channel on xp, changed nothing. In the sampler bench the
+  varactors' internal nodes (#di and #t of BSIM-CMG) make the matrix nearly singular now
+  and then after a code step and the time step collapses. The bench restarts its transient
+  from the operating point and counts the restarts. It needs the RC edges on its code
+  inputs and a 2 ps step limit, since abrupt codes or a 5 ps limit collapse it more often.
+
+## Sampler bench
+
+The bench was run on fewer seeds than its 16 (`PYTHONPATH=model python3 -m
+annexq.samplerbench --corner C --seeds N`, schematic, check at code 32). Every run misses the
+8 mV row at tt and ss.
+
+| Corner | Seeds | Before trim | After trim | CPU |
+|---|---|---|---|---|
+| tt | 2 | 35.8 mV | 17.7 mV | 391 s |
+| ss | 2 | 36.6 mV | 22.4 mV | 329 s |
+| ff | 1 (seed 2 stopped on nine collapsed steps) | 36.1 mV | 8.0 mV | not printed |
+
+- **A trim at the dLev code cannot split.** With cal = 1 the line sits at minus the code
+  times the LSB, about 140 mV at 32 codes, far beyond the trim's +-45 mV. The trims are
+  therefore searched at the line's offset code, and the dLev-like code (32) is applied in
+  the check, through rx_cg with cal = 0, against the threshold that training places.
+- **Training leaves rx_cg's offset partly in place.** mid comes from the outer levels, which
+  compress unevenly, so on seed 1 at tt rx_cg puts -11.0 mV on the line while mid removes one
+  code (4.5 mV) and 6.5 mV stays. With the check at code 0 instead of 32 the four trimmed
+  errors on that seed are +10.7, +4.7, +4.7 and +6.5 mV, so the trim itself leaves under
+  4.5 mV and the rest is training's (`python3 -m annexq.samplerbench --corner tt --seeds 1
+  --level 0`, schematic).
+- **Thresholds move with the line's code.** At code 32 with the input that lifts the line
+  back, the same samplers trip another 1 to 7 mV higher than at code 0 (seed 1, tt), which
+  is the case the closed-loop trim at the line's own code was meant to cover.
+- **The DAC's own error from mismatch** reaches about 6 mV over 32 codes (dac_error in the
+  log). It is kept out of the sampler's figure by taking the intended threshold from the
+  DAC's measured move between the two codes.
+- **The levels settle slowly at ss.** A quarter of a nanosecond after a step of the outer
+  level the line at ss still moves by 20 mV, so every static reading starts a fresh
+  transient from the operating point.
+- **The bench costs about 2.5 CPU minutes a seed**, 40 minutes for 16 seeds at a corner,
+  against 5. The line has about 650 BSIM-CMG instances, a time point costs about 30 ms, and
+  a seed needs 45 to 55 trials of one clock cycle each. The trims' and the DAC's static
+  decoding gates are a third of the devices.
+
 ## rx_demux and rx_gray
 
 - **ck0 and ck2g raced.** ck2g lags ck0 by about one clock-to-output delay, so a ck0
