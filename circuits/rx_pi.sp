@@ -1,9 +1,16 @@
-* rx_pi: 6-bit CML phase interpolator, Gray code in, 16 unit cells steered between I and Q
+* rx_pi: 6-bit CML phase interpolator, Gray code in, 16 unit cells steered among I, -I, Q and -Q
 
 .subckt rx_pi_inv a y vdd vss
 Np y a vdd vdd pmos_lvt l=20n nfin=2
 Nn y a vss vss nmos_lvt l=20n nfin=2
 .ends rx_pi_inv
+
+* slow inverter of the polarity delay lines
+.subckt rx_pi_slow a y vdd vss
+Np y a vdd vdd pmos_lvt l=20n nfin=1
+Nn y a vss vss nmos_lvt l=20n nfin=1
+Cy y vss {1f*cfac}  $ about 15 ps a stage at tt, for the polarity delay below
+.ends rx_pi_slow
 
 * y = a nand b
 .subckt rx_pi_nand2 a b y vdd vss
@@ -13,6 +20,17 @@ Nna y a x vss nmos_lvt l=20n nfin=2
 Nnb x b vss vss nmos_lvt l=20n nfin=2
 Cx x vss {0.15f*wire}
 .ends rx_pi_nand2
+
+* y = a nor b, yb its complement
+.subckt rx_pi_nor2 a b y yb vdd vss
+Npa m a vdd vdd pmos_lvt l=20n nfin=2
+Npb y b m vdd pmos_lvt l=20n nfin=2
+Nna y a vss vss nmos_lvt l=20n nfin=2
+Nnb y b vss vss nmos_lvt l=20n nfin=2
+Xo y yb vdd vss rx_pi_inv
+Cm m vss {0.15f*wire}
+Cy y vss {0.15f*wire}
+.ends rx_pi_nor2
 
 .subckt rx_pi_xor2 a b y vdd vss
 X1 a b ab vdd vss rx_pi_nand2
@@ -38,40 +56,39 @@ Cx x vss {0.15f*wire}
 Cyb yb vss {0.15f*wire}
 .ends rx_pi_ao21
 
-* transmission gate, on when en is high
-.subckt rx_pi_tg a y en enb vdd vss
-Nn a en y vss nmos_lvt l=20n nfin=8  $ wide, so its on-resistance is small against the 50 ohm source and the pair gates
-Np a enb y vdd pmos_lvt l=20n nfin=8
-.ends rx_pi_tg
+* degenerated pair with its tail
+.subckt rx_pi_pair inp inn outp outn g vss fins=8
+N1 outn inp s1 vss nmos_lvt l=20n nfin={fins}  $ 5 uA a fin, as the tail
+N2 outp inn s2 vss nmos_lvt l=20n nfin={fins}
+R1 s1 s {2.15k*8/fins*rfac}  $ the two halves set the linear range near the input amplitude
+R2 s2 s {2.15k*8/fins*rfac}
+Nt s g vss vss nmos_lvt l=20n nfin={2*fins}  $ 5 uA a fin from the 25 uA diode of 5 fins
+Cs1 s1 vss {0.15f*wire}
+Cs2 s2 vss {0.15f*wire}
+Cs s vss {0.15f*wire}
+.ends rx_pi_pair
 
-* Unit cell. sel = 1 puts the tail on the Q pair. The tail gates are switched between vb and vss,
-* which keeps the switches out of the current path and leaves only tail, pair and load in the stack.
-.subckt rx_pi_cell isp isn qsp qsn outp outn sel selb vb vdd vss fins=8
-Nsi gi selb vb vss nmos_lvt l=20n nfin=2  $ static switch, carries no current
-Nzi gi sel vss vss nmos_lvt l=20n nfin=2
-Nsq gq sel vb vss nmos_lvt l=20n nfin=2
-Nzq gq selb vss vss nmos_lvt l=20n nfin=2
+* Unit cell. sel = 1 puts the tail on the Q side. Each side has a pair of each polarity, and the
+* polarity comes on bias lines that are switched centrally, so the cell's inputs need no switch.
+.subckt rx_pi_cell ip in qp qn outp outn sel selb vip vin vqp vqn vdd vss fins=8
+Xip ip in outp outn gip vss rx_pi_pair fins={fins}
+Xin in ip outp outn gin vss rx_pi_pair fins={fins}
+Xqp qp qn outp outn gqp vss rx_pi_pair fins={fins}
+Xqn qn qp outp outn gqn vss rx_pi_pair fins={fins}
 
-* I pair, degenerated for a linear range near the input amplitude
-Ni1 outn isp si1 vss nmos_lvt l=20n nfin={fins}  $ 5 uA a fin, as the tails
-Ni2 outp isn si2 vss nmos_lvt l=20n nfin={fins}
-Ri si1 si2 {4.3k*8/fins*rfac}
-Nti1 si1 gi vss vss nmos_lvt l=20n nfin={fins}  $ 5 uA a fin from the 25 uA diode of 5 fins
-Nti2 si2 gi vss vss nmos_lvt l=20n nfin={fins}
-
-* Q pair
-Nq1 outn qsp sq1 vss nmos_lvt l=20n nfin={fins}  $ as the I pair
-Nq2 outp qsn sq2 vss nmos_lvt l=20n nfin={fins}
-Rq sq1 sq2 {4.3k*8/fins*rfac}
-Ntq1 sq1 gq vss vss nmos_lvt l=20n nfin={fins}  $ as the I tails
-Ntq2 sq2 gq vss vss nmos_lvt l=20n nfin={fins}
-
-Cgi gi vss {0.15f*wire}
-Cgq gq vss {0.15f*wire}
-Csi1 si1 vss {0.15f*wire}
-Csi2 si2 vss {0.15f*wire}
-Csq1 sq1 vss {0.15f*wire}
-Csq2 sq2 vss {0.15f*wire}
+* tail gates, each passed from its bias line or held at vss; static switches carry no current
+Nsip gip selb vip vss nmos_lvt l=20n nfin=2
+Nzip gip sel vss vss nmos_lvt l=20n nfin=2
+Nsin gin selb vin vss nmos_lvt l=20n nfin=2
+Nzin gin sel vss vss nmos_lvt l=20n nfin=2
+Nsqp gqp sel vqp vss nmos_lvt l=20n nfin=2
+Nzqp gqp selb vss vss nmos_lvt l=20n nfin=2
+Nsqn gqn sel vqn vss nmos_lvt l=20n nfin=2
+Nzqn gqn selb vss vss nmos_lvt l=20n nfin=2
+Cgip gip vss {0.15f*wire}
+Cgin gin vss {0.15f*wire}
+Cgqp gqp vss {0.15f*wire}
+Cgqn gqn vss {0.15f*wire}
 .ends rx_pi_cell
 
 .subckt rx_pi ip in qp qn outp outn g5 g4 g3 g2 g1 g0 ib vdd vss
@@ -94,86 +111,88 @@ Xgi4 g4b g4i vdd vss rx_pi_inv
 Xgb5 g5 g5b vdd vss rx_pi_inv
 Xgi5 g5b g5i vdd vss rx_pi_inv
 
-* Gray decode: b4 picks the direction of the count, m is the 4-bit count inside the quadrant
+* Gray decode: b4 is high in quadrants 1 and 3, where the inner count m runs down
 Xb4 g5i g4i b4 vdd vss rx_pi_xor2
 Xm2 g3i g2i m2 vdd vss rx_pi_xor2
 Xm1 m2 g1i m1 vdd vss rx_pi_xor2
 Xm0 m1 g0i m0 vdd vss rx_pi_xor2
+Xb4b b4 b4b vdd vss rx_pi_inv
 
-* thermometer of m, h_j = (m >= j)
-Xh8 vss vdd g3i h8 h8b vdd vss rx_pi_ao21
-Xh4 h8 vdd m2 h4 h4b vdd vss rx_pi_ao21
-Xh12 vss h8 m2 h12 h12b vdd vss rx_pi_ao21
+* thermometer of m, h_j = (m >= j), where h8 is g3 itself
+Xh4 g3i vdd m2 h4 h4b vdd vss rx_pi_ao21
+Xh12 vss g3i m2 h12 h12b vdd vss rx_pi_ao21
 Xh2 h4 vdd m1 h2 h2b vdd vss rx_pi_ao21
-Xh6 h8 h4 m1 h6 h6b vdd vss rx_pi_ao21
-Xh10 h12 h8 m1 h10 h10b vdd vss rx_pi_ao21
+Xh6 g3i h4 m1 h6 h6b vdd vss rx_pi_ao21
+Xh10 h12 g3i m1 h10 h10b vdd vss rx_pi_ao21
 Xh14 vss h12 m1 h14 h14b vdd vss rx_pi_ao21
 Xh1 h2 vdd m0 h1 h1b vdd vss rx_pi_ao21
 Xh3 h4 h2 m0 h3 h3b vdd vss rx_pi_ao21
 Xh5 h6 h4 m0 h5 h5b vdd vss rx_pi_ao21
-Xh7 h8 h6 m0 h7 h7b vdd vss rx_pi_ao21
-Xh9 h10 h8 m0 h9 h9b vdd vss rx_pi_ao21
+Xh7 g3i h6 m0 h7 h7b vdd vss rx_pi_ao21
+Xh9 h10 g3i m0 h9 h9b vdd vss rx_pi_ao21
 Xh11 h12 h10 m0 h11 h11b vdd vss rx_pi_ao21
 Xh13 h14 h12 m0 h13 h13b vdd vss rx_pi_ao21
 Xh15 vss h14 m0 h15 h15b vdd vss rx_pi_ao21
 
-* cells on Q: n = m in quadrants 0 and 2, n = m + 1 in 1 and 3
-Xt0 h1 b4 vdd t0 t0b vdd vss rx_pi_ao21
-Xt1 h2 b4 h1 t1 t1b vdd vss rx_pi_ao21
-Xt2 h3 b4 h2 t2 t2b vdd vss rx_pi_ao21
-Xt3 h4 b4 h3 t3 t3b vdd vss rx_pi_ao21
-Xt4 h5 b4 h4 t4 t4b vdd vss rx_pi_ao21
-Xt5 h6 b4 h5 t5 t5b vdd vss rx_pi_ao21
-Xt6 h7 b4 h6 t6 t6b vdd vss rx_pi_ao21
-Xt7 h8 b4 h7 t7 t7b vdd vss rx_pi_ao21
-Xt8 h9 b4 h8 t8 t8b vdd vss rx_pi_ao21
-Xt9 h10 b4 h9 t9 t9b vdd vss rx_pi_ao21
-Xt10 h11 b4 h10 t10 t10b vdd vss rx_pi_ao21
-Xt11 h12 b4 h11 t11 t11b vdd vss rx_pi_ao21
-Xt12 h13 b4 h12 t12 t12b vdd vss rx_pi_ao21
-Xt13 h14 b4 h13 t13 t13b vdd vss rx_pi_ao21
-Xt14 h15 b4 h14 t14 t14b vdd vss rx_pi_ao21
-Xt15 vss b4 h15 t15 t15b vdd vss rx_pi_ao21
+* Polarity lines. I is negative while g4 is high, Q while g5 is high. A polarity changes only where
+* cell 16 alone crosses between I and Q, so each line turns off at once and turns on some 70 ps after
+* its bit, well after cell 16 has moved: in either direction the cell leaves the old polarity and
+* waits switched off for the new one, and the edge never passes the new code.
+Xd4a g4i d4a vdd vss rx_pi_slow
+Xd4b d4a d4b vdd vss rx_pi_slow
+Xd4c d4b d4c vdd vss rx_pi_slow
+Xd4d d4c d4d vdd vss rx_pi_slow
+Xpip g4i d4d pip pipb vdd vss rx_pi_nor2
+Xpin g4b d4c pin pinb vdd vss rx_pi_nor2
+Xd5a g5i d5a vdd vss rx_pi_slow
+Xd5b d5a d5b vdd vss rx_pi_slow
+Xd5c d5b d5c vdd vss rx_pi_slow
+Xd5d d5c d5d vdd vss rx_pi_slow
+Xpqp g5i d5d pqp pqpb vdd vss rx_pi_nor2
+Xpqn g5b d5c pqn pqnb vdd vss rx_pi_nor2
 
-* polarity: I is inverted when g4 is high, Q when g5 is high
-Xip ip isp g4b g4i vdd vss rx_pi_tg
-Xin in isn g4b g4i vdd vss rx_pi_tg
-Xipx in isp g4i g4b vdd vss rx_pi_tg
-Xinx ip isn g4i g4b vdd vss rx_pi_tg
-Xqp qp qsp g5b g5i vdd vss rx_pi_tg
-Xqn qn qsn g5b g5i vdd vss rx_pi_tg
-Xqpx qn qsp g5i g5b vdd vss rx_pi_tg
-Xqnx qp qsn g5i g5b vdd vss rx_pi_tg
+* switched bias lines
+Nsvip vip pip ib vss nmos_lvt l=20n nfin=4  $ feeds up to 16 tail gates
+Nzvip vip pipb vss vss nmos_lvt l=20n nfin=4
+Nsvin vin pin ib vss nmos_lvt l=20n nfin=4
+Nzvin vin pinb vss vss nmos_lvt l=20n nfin=4
+Nsvqp vqp pqp ib vss nmos_lvt l=20n nfin=4
+Nzvqp vqp pqpb vss vss nmos_lvt l=20n nfin=4
+Nsvqn vqn pqn ib vss nmos_lvt l=20n nfin=4
+Nzvqn vqn pqnb vss vss nmos_lvt l=20n nfin=4
 
-* Unit cells. Their fins follow tan(theta)/(1 + tan(theta)), so the phase advances evenly instead of
-* along atan(n/(16 - n)), and mirror about the middle because n counts down in quadrants 1 and 3.
-Xc0 isp isn qsp qsn outp outn t0 t0b ib vdd vss rx_pi_cell fins=11
-Xc1 isp isn qsp qsn outp outn t1 t1b ib vdd vss rx_pi_cell fins=10
-Xc2 isp isn qsp qsn outp outn t2 t2b ib vdd vss rx_pi_cell fins=9
-Xc3 isp isn qsp qsn outp outn t3 t3b ib vdd vss rx_pi_cell fins=8
-Xc4 isp isn qsp qsn outp outn t4 t4b ib vdd vss rx_pi_cell fins=7
-Xc5 isp isn qsp qsn outp outn t5 t5b ib vdd vss rx_pi_cell fins=7
-Xc6 isp isn qsp qsn outp outn t6 t6b ib vdd vss rx_pi_cell fins=6
-Xc7 isp isn qsp qsn outp outn t7 t7b ib vdd vss rx_pi_cell fins=6
-Xc8 isp isn qsp qsn outp outn t8 t8b ib vdd vss rx_pi_cell fins=6
-Xc9 isp isn qsp qsn outp outn t9 t9b ib vdd vss rx_pi_cell fins=6
-Xc10 isp isn qsp qsn outp outn t10 t10b ib vdd vss rx_pi_cell fins=7
-Xc11 isp isn qsp qsn outp outn t11 t11b ib vdd vss rx_pi_cell fins=7
-Xc12 isp isn qsp qsn outp outn t12 t12b ib vdd vss rx_pi_cell fins=8
-Xc13 isp isn qsp qsn outp outn t13 t13b ib vdd vss rx_pi_cell fins=9
-Xc14 isp isn qsp qsn outp outn t14 t14b ib vdd vss rx_pi_cell fins=10
-Xc15 isp isn qsp qsn outp outn t15 t15b ib vdd vss rx_pi_cell fins=11
+* Unit cells. Cells 1 to 15 follow the thermometer and cell 16 follows b4, so Q holds m cells in
+* quadrants 0 and 2 and m + 1 in 1 and 3. Cells 1 to 15 move in turn up the code in even quadrants
+* and down it in odd ones, so their fins mirror about cell 8, and cell 16 always moves last. The
+* fins were fitted to an ideal sum of sines for an even phase step (1.2 deg INL by calculation).
+Xc1 ip in qp qn outp outn h1 h1b vip vin vqp vqn vdd vss rx_pi_cell fins=9
+Xc2 ip in qp qn outp outn h2 h2b vip vin vqp vqn vdd vss rx_pi_cell fins=9
+Xc3 ip in qp qn outp outn h3 h3b vip vin vqp vqn vdd vss rx_pi_cell fins=8
+Xc4 ip in qp qn outp outn h4 h4b vip vin vqp vqn vdd vss rx_pi_cell fins=7
+Xc5 ip in qp qn outp outn h5 h5b vip vin vqp vqn vdd vss rx_pi_cell fins=7
+Xc6 ip in qp qn outp outn h6 h6b vip vin vqp vqn vdd vss rx_pi_cell fins=6
+Xc7 ip in qp qn outp outn h7 h7b vip vin vqp vqn vdd vss rx_pi_cell fins=6
+Xc8 ip in qp qn outp outn g3i g3b vip vin vqp vqn vdd vss rx_pi_cell fins=6
+Xc9 ip in qp qn outp outn h9 h9b vip vin vqp vqn vdd vss rx_pi_cell fins=6
+Xc10 ip in qp qn outp outn h10 h10b vip vin vqp vqn vdd vss rx_pi_cell fins=6
+Xc11 ip in qp qn outp outn h11 h11b vip vin vqp vqn vdd vss rx_pi_cell fins=7
+Xc12 ip in qp qn outp outn h12 h12b vip vin vqp vqn vdd vss rx_pi_cell fins=7
+Xc13 ip in qp qn outp outn h13 h13b vip vin vqp vqn vdd vss rx_pi_cell fins=8
+Xc14 ip in qp qn outp outn h14 h14b vip vin vqp vqn vdd vss rx_pi_cell fins=9
+Xc15 ip in qp qn outp outn h15 h15b vip vin vqp vqn vdd vss rx_pi_cell fins=9
+Xc16 ip in qp qn outp outn b4 b4b vip vin vqp vqn vdd vss rx_pi_cell fins=11
 
 * loads
 Rlp outp vdd {290*rfac}
 Rln outn vdd {290*rfac}
 
 * wire
-Cisp isp vss {1f*wire}
-Cisn isn vss {1f*wire}
-Cqsp qsp vss {1f*wire}
-Cqsn qsn vss {1f*wire}
+Cvip vip vss {1f*wire}
+Cvin vin vss {1f*wire}
+Cvqp vqp vss {1f*wire}
+Cvqn vqn vss {1f*wire}
 Cb4 b4 vss {0.15f*wire}
+Cb4b b4b vss {0.15f*wire}
 Cm2 m2 vss {0.15f*wire}
 Cm1 m1 vss {0.15f*wire}
 Cm0 m0 vss {0.15f*wire}
@@ -196,7 +215,6 @@ Ch4 h4 vss {0.15f*wire}
 Ch5 h5 vss {0.15f*wire}
 Ch6 h6 vss {0.15f*wire}
 Ch7 h7 vss {0.15f*wire}
-Ch8 h8 vss {0.15f*wire}
 Ch9 h9 vss {0.15f*wire}
 Ch10 h10 vss {0.15f*wire}
 Ch11 h11 vss {0.15f*wire}
@@ -204,36 +222,30 @@ Ch12 h12 vss {0.15f*wire}
 Ch13 h13 vss {0.15f*wire}
 Ch14 h14 vss {0.15f*wire}
 Ch15 h15 vss {0.15f*wire}
-Ct0 t0 vss {0.15f*wire}
-Ct1 t1 vss {0.15f*wire}
-Ct2 t2 vss {0.15f*wire}
-Ct3 t3 vss {0.15f*wire}
-Ct4 t4 vss {0.15f*wire}
-Ct5 t5 vss {0.15f*wire}
-Ct6 t6 vss {0.15f*wire}
-Ct7 t7 vss {0.15f*wire}
-Ct8 t8 vss {0.15f*wire}
-Ct9 t9 vss {0.15f*wire}
-Ct10 t10 vss {0.15f*wire}
-Ct11 t11 vss {0.15f*wire}
-Ct12 t12 vss {0.15f*wire}
-Ct13 t13 vss {0.15f*wire}
-Ct14 t14 vss {0.15f*wire}
-Ct15 t15 vss {0.15f*wire}
-Ct0b t0b vss {0.15f*wire}
-Ct1b t1b vss {0.15f*wire}
-Ct2b t2b vss {0.15f*wire}
-Ct3b t3b vss {0.15f*wire}
-Ct4b t4b vss {0.15f*wire}
-Ct5b t5b vss {0.15f*wire}
-Ct6b t6b vss {0.15f*wire}
-Ct7b t7b vss {0.15f*wire}
-Ct8b t8b vss {0.15f*wire}
-Ct9b t9b vss {0.15f*wire}
-Ct10b t10b vss {0.15f*wire}
-Ct11b t11b vss {0.15f*wire}
-Ct12b t12b vss {0.15f*wire}
-Ct13b t13b vss {0.15f*wire}
-Ct14b t14b vss {0.15f*wire}
-Ct15b t15b vss {0.15f*wire}
+Ch1b h1b vss {0.15f*wire}
+Ch2b h2b vss {0.15f*wire}
+Ch3b h3b vss {0.15f*wire}
+Ch4b h4b vss {0.15f*wire}
+Ch5b h5b vss {0.15f*wire}
+Ch6b h6b vss {0.15f*wire}
+Ch7b h7b vss {0.15f*wire}
+Ch9b h9b vss {0.15f*wire}
+Ch10b h10b vss {0.15f*wire}
+Ch11b h11b vss {0.15f*wire}
+Ch12b h12b vss {0.15f*wire}
+Ch13b h13b vss {0.15f*wire}
+Ch14b h14b vss {0.15f*wire}
+Ch15b h15b vss {0.15f*wire}
+Cd4a d4a vss {0.15f*wire}
+Cd4b d4b vss {0.15f*wire}
+Cd4c d4c vss {0.15f*wire}
+Cd4d d4d vss {0.15f*wire}
+Cd5a d5a vss {0.15f*wire}
+Cd5b d5b vss {0.15f*wire}
+Cd5c d5c vss {0.15f*wire}
+Cd5d d5d vss {0.15f*wire}
+Cpipb pipb vss {0.15f*wire}
+Cpinb pinb vss {0.15f*wire}
+Cpqpb pqpb vss {0.15f*wire}
+Cpqnb pqnb vss {0.15f*wire}
 .ends rx_pi
