@@ -52,6 +52,16 @@ Xbufc2 cb ck180 vdd vss rx_div_inv nfin=12
 Xbufd1 d db vdd vss rx_div_inv nfin=4
 Xbufd2 db ck270 vdd vss rx_div_inv nfin=12
 
+* Phase loads. rx_demux takes more clock pins on ck0 than on ck180 and ck90, and none on ck270,
+* so the lighter phases carry gate capacitance up to ck0's load; unequal loads cost about 0.8 ps
+* a femtofarad of skew at tt.
+Ndp90 vdd ck90 vdd vdd pmos_lvt l=20n nfin=24
+Ndn90 vss ck90 vss vss nmos_lvt l=20n nfin=24
+Ndp180 vdd ck180 vdd vdd pmos_lvt l=20n nfin=16
+Ndn180 vss ck180 vss vss nmos_lvt l=20n nfin=16
+Ndp270 vdd ck270 vdd vdd pmos_lvt l=20n nfin=42
+Ndn270 vss ck270 vss vss nmos_lvt l=20n nfin=42
+
 * 2 GHz divider on the 4 GHz phases
 * tapa is high while ck0 is low, tapc while ck0 is high, so ck2g moves just after ck0 rises.
 Xm q2bar tapa m2 vdd vss rx_div_latch

@@ -56,6 +56,20 @@ Cx x vss {0.15f*wire}
 Cyb yb vss {0.15f*wire}
 .ends rx_pi_ao21
 
+* y = a and (b or c), yb its complement
+.subckt rx_pi_oa21 a b c y yb vdd vss
+Npa yb a vdd vdd pmos_lvt l=20n nfin=2
+Npb yb b m vdd pmos_lvt l=20n nfin=2
+Npc m c vdd vdd pmos_lvt l=20n nfin=2
+Nna yb a x vss nmos_lvt l=20n nfin=2
+Nnb x b vss vss nmos_lvt l=20n nfin=2
+Nnc x c vss vss nmos_lvt l=20n nfin=2
+Xo yb y vdd vss rx_pi_inv
+Cm m vss {0.15f*wire}
+Cx x vss {0.15f*wire}
+Cyb yb vss {0.15f*wire}
+.ends rx_pi_oa21
+
 * degenerated pair with its tail
 .subckt rx_pi_pair inp inn outp outn g vss fins=8
 N1 outn inp s1 vss nmos_lvt l=20n nfin={fins}  $ 5 uA a fin, as the tail
@@ -111,28 +125,28 @@ Xgi4 g4b g4i vdd vss rx_pi_inv
 Xgb5 g5 g5b vdd vss rx_pi_inv
 Xgi5 g5b g5i vdd vss rx_pi_inv
 
-* Gray decode: b4 is high in quadrants 1 and 3, where the inner count m runs down
+* quadrant: b4 is high in quadrants 1 and 3, where the inner Gray count m runs down
 Xb4 g5i g4i b4 vdd vss rx_pi_xor2
-Xm2 g3i g2i m2 vdd vss rx_pi_xor2
-Xm1 m2 g1i m1 vdd vss rx_pi_xor2
-Xm0 m1 g0i m0 vdd vss rx_pi_xor2
 Xb4b b4 b4b vdd vss rx_pi_inv
 
-* thermometer of m, h_j = (m >= j), where h8 is g3 itself
-Xh4 g3i vdd m2 h4 h4b vdd vss rx_pi_ao21
-Xh12 vss g3i m2 h12 h12b vdd vss rx_pi_ao21
-Xh2 h4 vdd m1 h2 h2b vdd vss rx_pi_ao21
-Xh6 g3i h4 m1 h6 h6b vdd vss rx_pi_ao21
-Xh10 h12 g3i m1 h10 h10b vdd vss rx_pi_ao21
-Xh14 vss h12 m1 h14 h14b vdd vss rx_pi_ao21
-Xh1 h2 vdd m0 h1 h1b vdd vss rx_pi_ao21
-Xh3 h4 h2 m0 h3 h3b vdd vss rx_pi_ao21
-Xh5 h6 h4 m0 h5 h5b vdd vss rx_pi_ao21
-Xh7 g3i h6 m0 h7 h7b vdd vss rx_pi_ao21
-Xh9 h10 g3i m0 h9 h9b vdd vss rx_pi_ao21
-Xh11 h12 h10 m0 h11 h11b vdd vss rx_pi_ao21
-Xh13 h14 h12 m0 h13 h13b vdd vss rx_pi_ao21
-Xh15 vss h14 m0 h15 h15b vdd vss rx_pi_ao21
+* Thermometer h_j = (m >= j) straight from the inner Gray bits. Each h_j is unate in every bit, and
+* each gate below takes a bit in that one sense only, so the single bit that changes in a step moves
+* exactly one h_j and no other node of the tree can pulse. A binary decode through XORs would pulse
+* several cells at 7/8 and slip the divider.
+Xh4 g3i g2i vdd h4 h4b vdd vss rx_pi_ao21
+Xh2 h4 g1i vdd h2 h2b vdd vss rx_pi_ao21
+Xh1 h2 g0i vdd h1 h1b vdd vss rx_pi_ao21
+Xh3 h4 g1i g0b h3 h3b vdd vss rx_pi_ao21
+Xh6 g3i g2i g1b h6 h6b vdd vss rx_pi_ao21
+Xh5 h6 g2i g0i h5 h5b vdd vss rx_pi_ao21
+Xh7 g3i h6 g0b h7 h7b vdd vss rx_pi_ao21
+Xh12 g3i g2b vss h12 h12b vdd vss rx_pi_oa21
+Xh10 g3i g2b g1i h10 h10b vdd vss rx_pi_oa21
+Xh9 h10 g3i g0i h9 h9b vdd vss rx_pi_ao21
+Xh11 h12 h10 g0b h11 h11b vdd vss rx_pi_ao21
+Xh14 h12 g1b vss h14 h14b vdd vss rx_pi_oa21
+Xh13 h12 g0i g1b h13 h13b vdd vss rx_pi_oa21
+Xh15 h14 g0b vss h15 h15b vdd vss rx_pi_oa21
 
 * Polarity lines. I is negative while g4 is high, Q while g5 is high. A polarity changes only where
 * cell 16 alone crosses between I and Q, so each line turns off at once and turns on some 70 ps after
@@ -183,8 +197,8 @@ Xc15 ip in qp qn outp outn h15 h15b vip vin vqp vqn vdd vss rx_pi_cell fins=9
 Xc16 ip in qp qn outp outn b4 b4b vip vin vqp vqn vdd vss rx_pi_cell fins=11
 
 * loads
-Rlp outp vdd {290*rfac}
-Rln outn vdd {290*rfac}
+Rlp outp vdd {315*rfac}  $ 200 mV a side at tt
+Rln outn vdd {315*rfac}
 
 * wire
 Cvip vip vss {1f*wire}
@@ -193,9 +207,6 @@ Cvqp vqp vss {1f*wire}
 Cvqn vqn vss {1f*wire}
 Cb4 b4 vss {0.15f*wire}
 Cb4b b4b vss {0.15f*wire}
-Cm2 m2 vss {0.15f*wire}
-Cm1 m1 vss {0.15f*wire}
-Cm0 m0 vss {0.15f*wire}
 Cg0b g0b vss {0.15f*wire}
 Cg1b g1b vss {0.15f*wire}
 Cg2b g2b vss {0.15f*wire}

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from annexq import spice, waves
+from annexq import spice
 
 CLOCK_HZ = 8e9
 PERIOD = 1 / CLOCK_HZ
@@ -189,8 +189,22 @@ def circular_mean(instants, period):
 def run_codes(codes, workdir, header, netlist, vdd, name="clock"):
     text, windows, stop = deck(list(codes), vdd)
     spice.run(text, workdir, name, header, netlist)
-    t, columns = waves.read_wrdata(workdir / "clock.txt", SAVES)
+    t, columns = read_waves(workdir / "clock.txt")
     return t, columns, windows, stop
+
+
+def read_waves(path):
+    """The saved vectors. ngspice writes a breakpoint's tiny steps with equal printed times, so
+    only the first row of each time is kept."""
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != 1 + len(SAVES) or data.shape[0] < 2:
+        raise ClockPathError(f"{path}: expected {1 + len(SAVES)} columns of data, got {data.shape}")
+    if not np.isfinite(data).all():
+        raise ClockPathError(f"{path}: non-finite values")
+    keep = np.concatenate([[True], np.diff(data[:, 0]) > 0])
+    if np.any(np.diff(data[keep, 0]) <= 0):
+        raise ClockPathError(f"{path}: time runs backwards")
+    return data[keep, 0], {name: data[keep, index + 1] for index, name in enumerate(SAVES)}
 
 
 def code_phases(workdir, header, netlist, vdd, runs=None):
