@@ -21,15 +21,13 @@ Nnb x b vss vss nmos_lvt l=20n nfin=2
 Cx x vss {0.15f*wire}
 .ends rx_pi_nand2
 
-* y = a nor b, yb its complement
-.subckt rx_pi_nor2 a b y yb vdd vss
+* y = a nor b
+.subckt rx_pi_nor2 a b y vdd vss
 Npa m a vdd vdd pmos_lvt l=20n nfin=2
 Npb y b m vdd pmos_lvt l=20n nfin=2
 Nna y a vss vss nmos_lvt l=20n nfin=2
 Nnb y b vss vss nmos_lvt l=20n nfin=2
-Xo y yb vdd vss rx_pi_inv
 Cm m vss {0.15f*wire}
-Cy y vss {0.15f*wire}
 .ends rx_pi_nor2
 
 .subckt rx_pi_xor2 a b y vdd vss
@@ -149,31 +147,33 @@ Xh13 h12 g0i g1b h13 h13b vdd vss rx_pi_oa21
 Xh15 h14 g0b vss h15 h15b vdd vss rx_pi_oa21
 
 * Polarity lines. I is negative while g4 is high, Q while g5 is high. A polarity changes only where
-* cell 16 alone crosses between I and Q, so each line turns off at once and turns on some 70 ps after
-* its bit, well after cell 16 has moved: in either direction the cell leaves the old polarity and
-* waits switched off for the new one, and the edge never passes the new code.
+* cell 16 alone crosses between I and Q, so each line's switch opens at once and closes some 70 ps
+* after its bit, well after cell 16 has moved: in either direction the cell leaves the old polarity
+* and waits switched off for the new one, and the edge never passes the new code.
 Xd4a g4i d4a vdd vss rx_pi_slow
 Xd4b d4a d4b vdd vss rx_pi_slow
 Xd4c d4b d4c vdd vss rx_pi_slow
 Xd4d d4c d4d vdd vss rx_pi_slow
-Xpip g4i d4d pip pipb vdd vss rx_pi_nor2
-Xpin g4b d4c pin pinb vdd vss rx_pi_nor2
+Xpip g4i d4d pip vdd vss rx_pi_nor2
+Xpin g4b d4c pin vdd vss rx_pi_nor2
 Xd5a g5i d5a vdd vss rx_pi_slow
 Xd5b d5a d5b vdd vss rx_pi_slow
 Xd5c d5b d5c vdd vss rx_pi_slow
 Xd5d d5c d5d vdd vss rx_pi_slow
-Xpqp g5i d5d pqp pqpb vdd vss rx_pi_nor2
-Xpqn g5b d5c pqn pqnb vdd vss rx_pi_nor2
+Xpqp g5i d5d pqp vdd vss rx_pi_nor2
+Xpqn g5b d5c pqn vdd vss rx_pi_nor2
 
-* switched bias lines
+* Switched bias lines. Each is pulled down by the late copy of its bit, so the pull-down lets go
+* before the line's switch closes and never shorts the bias diode. A line that has just opened
+* floats for the delay and keeps its level, which is harmless: its cells are about to move.
 Nsvip vip pip ib vss nmos_lvt l=20n nfin=4  $ feeds up to 16 tail gates
-Nzvip vip pipb vss vss nmos_lvt l=20n nfin=4
+Nzvip vip d4d vss vss nmos_lvt l=20n nfin=4
 Nsvin vin pin ib vss nmos_lvt l=20n nfin=4
-Nzvin vin pinb vss vss nmos_lvt l=20n nfin=4
+Nzvin vin d4c vss vss nmos_lvt l=20n nfin=4
 Nsvqp vqp pqp ib vss nmos_lvt l=20n nfin=4
-Nzvqp vqp pqpb vss vss nmos_lvt l=20n nfin=4
+Nzvqp vqp d5d vss vss nmos_lvt l=20n nfin=4
 Nsvqn vqn pqn ib vss nmos_lvt l=20n nfin=4
-Nzvqn vqn pqnb vss vss nmos_lvt l=20n nfin=4
+Nzvqn vqn d5c vss vss nmos_lvt l=20n nfin=4
 
 * Unit cells. Cells 1 to 15 follow the thermometer and cell 16 follows b4, so Q holds m cells in
 * quadrants 0 and 2 and m + 1 in 1 and 3. Cells 1 to 15 move in turn up the code in even quadrants
@@ -205,6 +205,10 @@ Cvip vip vss {1f*wire}
 Cvin vin vss {1f*wire}
 Cvqp vqp vss {1f*wire}
 Cvqn vqn vss {1f*wire}
+Cpqn pqn vss {0.15f*wire}
+Cpqp pqp vss {0.15f*wire}
+Cpin pin vss {0.15f*wire}
+Cpip pip vss {0.15f*wire}
 Cb4 b4 vss {0.15f*wire}
 Cb4b b4b vss {0.15f*wire}
 Cg0b g0b vss {0.15f*wire}
@@ -255,8 +259,4 @@ Cd5a d5a vss {0.15f*wire}
 Cd5b d5b vss {0.15f*wire}
 Cd5c d5c vss {0.15f*wire}
 Cd5d d5d vss {0.15f*wire}
-Cpipb pipb vss {0.15f*wire}
-Cpinb pinb vss {0.15f*wire}
-Cpqpb pqpb vss {0.15f*wire}
-Cpqnb pqnb vss {0.15f*wire}
 .ends rx_pi

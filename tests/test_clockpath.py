@@ -105,3 +105,11 @@ def test_missing_edges_fail():
     windows, stop = clockpath.schedule([0, 1], lead=1e-9)
     with pytest.raises(clockpath.ClockPathError):
         clockpath.settled_phases(t, columns, windows, stop, VDD)
+
+
+def test_a_divider_slip_is_seen_and_a_wrap_is_not():
+    rows = [{"code": code, "pi": np.mod(120e-12 + code * CODE_S, PERIOD),
+             "ck0": np.mod(200e-12 + code * CODE_S, 2 * PERIOD)} for code in range(4)]
+    assert pibench.divider_slip(rows) < 1e-15
+    rows[3]["ck0"] = np.mod(rows[3]["ck0"] + PERIOD, 2 * PERIOD)
+    assert pibench.divider_slip(rows) == pytest.approx(PERIOD)

@@ -4,7 +4,8 @@ rx_c2c testbench: 8 GHz CML sine in, CMOS clock pair into rx_div
 
 * rx_pi's output seen as a sine through 50 ohm, 0.2 V pp a side around vdd - 0.15 V
 .param amp=0.1 freq=8g
-.param cphase=8f c2g=6f
+* phase loads as in the slice: samplers, demux clock pins and wire
+.param c0=11.6f c90=9.4f c180=10.1f c270=7.32f c2g=9.6f c2gb=1f
 
 Vsupc vddc 0 {vdd}
 Vsupd vddd 0 {vdd}
@@ -20,12 +21,12 @@ Xc2c inp inn ckp ckn vddc vss rx_c2c
 Cwp ckp 0 1f
 Cwn ckn 0 1f
 Xdiv ckp ckn ck0 ck90 ck180 ck270 ck2g ck2gb vddd vss rx_div
-Cl0 ck0 0 {cphase}
-Cl90 ck90 0 {cphase}
-Cl180 ck180 0 {cphase}
-Cl270 ck270 0 {cphase}
+Cl0 ck0 0 {c0}
+Cl90 ck90 0 {c90}
+Cl180 ck180 0 {c180}
+Cl270 ck270 0 {c270}
 Cl2g ck2g 0 {c2g}
-Cl2gb ck2gb 0 {c2g}
+Cl2gb ck2gb 0 {c2gb}
 
 * The all-mid operating point of rx_c2c and rx_div together does not converge, so the
 * clock pair starts from one side.

@@ -1,8 +1,9 @@
 rx_div testbench: 8 GHz clock in, four 4 GHz phases and ck2g out
 
-* Each phase drives four StrongARM clocks (1.5 fF each with wire) and rx_demux, 8 fF in all.
-* ck2g and ck2gb see 5 fF of flip-flops plus 1 fF of wire.
-.param cphase=8f c2g=6f
+* Each phase drives four sampler clocks (0.58 fF each, ck90 and ck270 counting the dummy sampler),
+* the demux's clock pins (4.28, 2.08, 2.8 and 0 fF) and five branches of wire, as in the slice.
+* ck2g sees 20 demux flip-flops (7.6 fF) and two branches of wire, ck2gb one branch.
+.param c0=11.6f c90=9.4f c180=10.1f c270=7.32f c2g=9.6f c2gb=1f
 .param s0=0 s1=0 s2=0 s3=0 s4=0
 
 Vsup vdd 0 {vdd}
@@ -14,12 +15,12 @@ Vckn ckn_src 0 pulse(0 {vdd} 62.5p 15p 15p 47.5p 125p)
 Rckp ckp_src ckp 100
 Rckn ckn_src ckn 100
 Xdiv ckp ckn ck0 ck90 ck180 ck270 ck2g ck2gb vdd vss rx_div
-Cl0 ck0 0 {cphase}
-Cl90 ck90 0 {cphase}
-Cl180 ck180 0 {cphase}
-Cl270 ck270 0 {cphase}
+Cl0 ck0 0 {c0}
+Cl90 ck90 0 {c90}
+Cl180 ck180 0 {c180}
+Cl270 ck270 0 {c270}
 Cl2g ck2g 0 {c2g}
-Cl2gb ck2gb 0 {c2g}
+Cl2gb ck2gb 0 {c2gb}
 
 * start state of the four latches and of the 2 GHz stage
 .ic v(xdiv.a)={s0*vdd} v(xdiv.b)={s1*vdd} v(xdiv.c)={s2*vdd} v(xdiv.d)={s3*vdd} v(xdiv.q2)={s4*vdd}

@@ -14,7 +14,7 @@ from annexq.clockpath import CODE_S, CODES, PERIOD, PHASES
 
 # an edge may pass neither end of its step by more than half a code
 STEP_TOLERANCE = 0.5 * CODE_S
-# a divider slip moves every phase by half a 4 GHz period; anything over 10 ps counts
+# a divider slip moves ck0 by half its period against the interpolator; over 10 ps counts
 SLIP_TOLERANCE = 10e-12
 
 
@@ -56,6 +56,15 @@ def phase_spread(row):
     return max(offsets) - min(offsets)
 
 
+def divider_slip(rows):
+    """Largest move of ck0 from window to window beyond what the interpolator moved."""
+    slip = 0.0
+    for before, after in zip(rows, rows[1:]):
+        moved = circular(after["pi"] - before["pi"], PERIOD)
+        slip = max(slip, abs(float(circular(after["ck0"] - before["ck0"] - moved, 2 * PERIOD))))
+    return slip
+
+
 def analyse_run(t, columns, windows, stop, vdd):
     rows = clockpath.settled_phases(t, columns, windows, stop, vdd)
     pi_edges = clockpath.crossings(t, columns["v(pip)"] - columns["v(pin)"], 0.0)
@@ -74,9 +83,7 @@ def analyse_run(t, columns, windows, stop, vdd):
         steps.append((old["code"], new["code"], excursion))
         worst_step = max(worst_step, excursion)
 
-    # the divider keeps its state: ck0 against the interpolator stays put, the phases in order
-    lag = np.array([circular(row["ck0"] - row["pi"], 2 * PERIOD) for row in rows])
-    slip = float(np.max(np.abs(circular(lag - lag[0], 2 * PERIOD))))
+    slip = divider_slip(rows)
     swing = []
     for index, window in enumerate(windows):
         end = windows[index + 1].start if index + 1 < len(windows) else stop
