@@ -107,7 +107,7 @@ Cgqn gqn vss {0.15f*wire}
 
 * bias
 Nbias ib ib vss vss nmos_lvt l=20n nfin=5  $ 25 uA at 5 uA a fin, as the tails
-Cb ib vss {50f*cfac}
+Cb ib vss {300f*cfac}  $ holds vb while a tail gate or a polarity line is charged from it
 
 * code buffers
 Xgb0 g0 g0b vdd vss rx_pi_inv

@@ -113,3 +113,20 @@ def test_a_divider_slip_is_seen_and_a_wrap_is_not():
     assert pibench.divider_slip(rows) < 1e-15
     rows[3]["ck0"] = np.mod(rows[3]["ck0"] + PERIOD, 2 * PERIOD)
     assert pibench.divider_slip(rows) == pytest.approx(PERIOD)
+
+
+def test_inl_over_a_part_of_the_codes():
+    phases = ideal()
+    phases[:31] = np.nan
+    phases[40] = np.mod(phases[40] + 1e-12, PERIOD)
+    rises, steps, inl = pibench.arc_figures(phases)
+    assert rises
+    assert steps.size == 32
+    assert inl == pytest.approx(0.5e-12 / PERIOD * 360, rel=1e-6)
+
+
+def test_codes_measured_apart_are_refused():
+    phases = ideal()
+    phases[[3, 10]] = np.nan
+    with pytest.raises(clockpath.ClockPathError):
+        pibench.arc_figures(phases)

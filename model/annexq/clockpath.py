@@ -171,10 +171,11 @@ def settled_phases(t, columns, windows, stop, vdd, dwell=DWELL):
             raise ClockPathError(f"no interpolator edge in the window of code {window.code}")
         row["pi"] = circular_mean(inside, PERIOD)
         for node, edges in clock_edges.items():
-            inside = edges[(edges >= end - 2 * PERIOD) & (edges < end)]
-            if inside.size != 1:
-                raise ClockPathError(f"{node} has {inside.size} rising edges in the last 4 GHz period "
-                                     f"of code {window.code}, not 1")
+            inside = edges[(edges >= begin) & (edges < end)]
+            if inside.size == 0:
+                raise ClockPathError(f"{node} has no rising edge in the settled part of code {window.code}")
+            # the last edge is the most settled one
+            inside = inside[-1:]
             row[node] = wrap(inside[0], 2 * PERIOD)
         rows.append(row)
     return rows

@@ -92,12 +92,44 @@ def analyse_run(t, columns, windows, stop, vdd):
     return rows, steps, worst_step, slip, float(min(swing))
 
 
-def run(workdir, header, netlist, vdd, report):
+def measured_arc(phases_s):
+    """The measured codes in code order, starting after the unmeasured ones, and whether the arc
+    closes on itself."""
+    present = np.flatnonzero(~np.isnan(phases_s))
+    if present.size == 0:
+        raise clockpath.ClockPathError("no code was measured")
+    if present.size == len(phases_s):
+        return np.arange(len(phases_s)), True
+    missing = np.flatnonzero(np.isnan(phases_s))
+    first = (missing[-1] + 1) % len(phases_s)
+    order = np.mod(first + np.arange(len(phases_s)), len(phases_s))
+    order = order[~np.isnan(phases_s[order])]
+    if np.any(np.mod(np.diff(order), len(phases_s)) != 1):
+        raise clockpath.ClockPathError("the measured codes are not one run of neighbours")
+    return order, False
+
+
+def arc_figures(phases_s, period=PERIOD):
+    """Steps between neighbouring codes and the INL over the measured arc."""
+    order, closed = measured_arc(phases_s)
+    if closed:
+        rises, steps = static_steps_rise(phases_s, period)
+        return rises, steps, inl_deg(phases_s, period)
+    steps = circular(np.diff(phases_s[order]), period)
+    unwrapped = phases_s[order[0]] + np.concatenate([[0.0], np.cumsum(steps)])
+    deviation = unwrapped - np.arange(order.size) * period / len(phases_s)
+    return bool(np.all(steps > 0)), steps, (deviation.max() - deviation.min()) / 2 / period * 360
+
+
+def run(workdir, header, netlist, vdd, report, runs=None):
     started = time.process_time() + children_cpu()
+    chosen = clockpath.static_runs()
+    runs = list(range(len(chosen))) if runs is None else runs
     pi = np.full(CODES, np.nan)
     ck0 = np.full(CODES, np.nan)
     spreads, swings, worst_step, slip = [], [], 0.0, 0.0
-    for number, codes in enumerate(clockpath.static_runs()):
+    for number in runs:
+        codes = chosen[number]
         t, columns, windows, stop = clockpath.run_codes(codes, workdir / f"run{number}", header, netlist, vdd)
         rows, steps, run_step, run_slip, swing = analyse_run(t, columns, windows, stop, vdd)
         for row in rows:
@@ -110,11 +142,12 @@ def run(workdir, header, netlist, vdd, report):
         worst_step = max(worst_step, run_step)
         slip = max(slip, run_slip)
         swings.append(swing)
-    if np.isnan(pi).any() or np.isnan(ck0).any():
+    if len(runs) == len(chosen) and (np.isnan(pi).any() or np.isnan(ck0).any()):
         raise clockpath.ClockPathError("some codes were never measured")
+    report("codes_measured", int(np.sum(~np.isnan(ck0))))
 
-    rises, steps = static_steps_rise(ck0)
-    pi_rises, _ = static_steps_rise(pi)
+    rises, steps, inl = arc_figures(ck0)
+    pi_rises, _, pi_inl = arc_figures(pi)
     # a spread over a quarter period is a divider out of order, not skew
     slipped = slip > SLIP_TOLERANCE or max(spreads) > PERIOD / 4
     monotonic = rises and pi_rises and worst_step <= STEP_TOLERANCE and not slipped
@@ -122,8 +155,8 @@ def run(workdir, header, netlist, vdd, report):
     report("step_max_deg", steps.max() / PERIOD * 360)
     report("step_excursion_ps", worst_step * 1e12)
     report("divider_lag_drift_ps", slip * 1e12)
-    report("pi_inl_deg", inl_deg(pi))
-    report("inl_deg", inl_deg(ck0))
+    report("pi_inl_deg", pi_inl)
+    report("inl_deg", inl)
     report("monotonic", int(monotonic))
     report("swing_mv", min(swings) * 1e3)
     report("phase_spread_ps", max(spreads) * 1e12)
@@ -137,31 +170,49 @@ def children_cpu():
     return used.ru_utime + used.ru_stime
 
 
-def setup(corner):
+def setup(corner, overrides):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if header and netlist:
+        if overrides:
+            raise ValueError("--set is for runs outside signoff; use signoff sim --at")
         return Path(os.environ.get("SIGNOFF_DIR", ".")).resolve(), Path(header), Path(netlist), float(os.environ["SIGNOFF_VDD"])
-    workdir = (spice.ROOT / "build" / "pi" / corner).resolve()
+    name = "-".join([corner] + [f"{key}{value:g}" for key, value in sorted(overrides.items())])
+    workdir = (spice.ROOT / "build" / "pi" / name).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
+    params = {key: value for key, value in overrides.items() if key not in ("temp", "vdd")}
+    lines = spice.header_text(corner, params).splitlines()
+    vdd = overrides.get("vdd", spice.corners()[corner]["vdd"])
+    for index, line in enumerate(lines):
+        if line.startswith(".temp") and "temp" in overrides:
+            lines[index] = f".temp {overrides['temp']:g}"
+        if line.startswith(".param vdd="):
+            lines[index] = f".param vdd={vdd:g}"
     header = workdir / "header.spice"
-    header.write_text(spice.header_text(corner))
+    header.write_text("\n".join(lines) + "\n")
     netlist = workdir / "cells.spice"
     netlist.write_text(spice.cells_text(["rx_bias", "rx_pi", "rx_c2c", "rx_div"]))
-    return workdir, header, netlist, spice.corners()[corner]["vdd"]
+    return workdir, header, netlist, vdd
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt", help="outside signoff only")
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
+                        help="outside signoff only: temp, vdd or a corner parameter such as rfac")
+    parser.add_argument("--runs", help="outside signoff only: comma-separated run numbers, for a short check")
     args = parser.parse_args(argv)
 
     def report(name, value):
         print(f"{name} = {value:.6g}", flush=True)
 
     try:
-        workdir, header, netlist, vdd = setup(args.corner)
-        run(workdir, header, netlist, vdd, report)
+        overrides = {key: float(value) for key, value in (item.split("=", 1) for item in args.set)}
+        runs = [int(number) for number in args.runs.split(",")] if args.runs else None
+        if runs is not None and os.environ.get("SIGNOFF_HEADER"):
+            raise ValueError("--runs is for runs outside signoff")
+        workdir, header, netlist, vdd = setup(args.corner, overrides)
+        run(workdir, header, netlist, vdd, report, runs)
     except (clockpath.ClockPathError, spice.SpiceError, ValueError, FileNotFoundError) as error:
         print(f"pi bench failed: {error}", file=sys.stderr)
         return 1

@@ -117,6 +117,52 @@ larger than step 3's partly because the first-cut rx_cg was replaced in between.
 - **Phase 0 retimed on ck270 was too tight** for the ck0 step that follows, so phase 0 goes
   through ck180 and then ck0.
 
+## rx_pi
+
+- **Input switches of 1.3 to 1.7 kohm at ss.** The polarity of I and Q was chosen by
+  transmission gates at the inputs. At a 0.55 V common mode and 0.665 V supply the NMOS half
+  has about 0.1 V of gate drive, so the PMOS half alone conducts, and with the pair gates
+  behind it the input pole sat near 15 GHz (177 mV a side against 200 mV). The switches are
+  gone: every unit cell now has a degenerated pair for each of I, -I, Q and -Q, the inputs see
+  only the 50 ohm source and the gates, and the polarity is chosen by which tail is biased.
+  The load resistors went from 290 to 315 ohm, which gives 209 mV a side at tt (pi bench).
+- **The edge passed the target at the quadrant boundaries.** The polarity followed its bit
+  through two inverters while the moving cell followed an XOR, an AO21 and its switch, so
+  15 to 16 ran 84.6, 95.4 and then 90 degrees. No fixed order of the two paths can be right in
+  both directions, since 15 to 16 needs the polarity after the cell and 16 to 15 before it.
+  Now only cell 16, driven by the quadrant bit alone, crosses between I and Q at a boundary,
+  and each polarity bias line closes about 70 ps after its bit while cell 16 moves after about
+  30 ps at tt. In either direction cell 16 leaves the old side and stays off until the new
+  line is on, so the phase sits on the new code in between.
+- **A binary decode slipped the divider at 7/8.** The first pi bench run of the new cells
+  kept the XOR chain and the AO21 tree. At 7 to 8 and 23 to 24 the ripple through the XORs
+  pulsed several cells, the interpolator's output gave a runt, and ck0 moved by half its
+  period (pi bench at tt, schematic). The thermometer is now taken straight from the inner
+  Gray bits with AO21 and OA21 gates that each use a bit in one sense only. Every h_j is
+  unate in every bit, so the bit that changes in a step moves exactly one h_j and no node can
+  pulse. This also removed the three XORs and a third of the gates.
+- **The polarity switch briefly shorted the bias diode.** The bias lines' pull-downs were
+  driven by the complement of the switch's gate, one inverter late, so at each boundary the
+  25 uA diode was pulled down for a gate delay, every tail dipped and rx_c2c's self-bias took
+  about a nanosecond to recover (ck0 edges 0.9 ps off on a revisited code, 1.34 ps excursion
+  at 47 to 48, pi bench at tt). The pull-downs now take the late copy of the bit, so they let
+  go before the switch closes.
+- **Cell 16 always moves last** in a quadrant, while cells 1 to 15 move in turn up the code in
+  even quadrants and down it in odd ones. The ideal fins for an even step cannot mirror
+  about cell 8 and also end on cell 16, so the fins are a fit to an ideal sum of sines: 9, 9,
+  8, 7, 7, 6, 6, 6, 6, 6, 7, 7, 8, 9, 9 and 11, 1.2 degrees of INL by calculation.
+
+## rx_div
+
+- **ck0 and ck180 were late (RV14).** rx_demux takes its clock pins mostly from ck0 (4.28 fF
+  of charge at tt), then ck180 (2.8 fF) and ck90 (2.08 fF), and none from ck270, and the error
+  samplers sit on ck0 and ck180. Each femtofarad costs about 0.8 ps at tt, so with a dummy
+  sampler on ck90 and ck270 the phases were still 1.9, 1.2 and 3.4 ps early against ck0
+  (c2c and divider with the slice's loads, tt). Gate capacitance was added on ck90 (24 fins
+  of each type), ck180 (16) and ck270 (42), which brings every phase within 0.05 ps of even
+  spacing at tt. The dummies are real gates and so track the demux's pins over corners,
+  while the pi bench holds the demux's pins as fixed capacitors measured at tt.
+
 ## Channels
 
 - **ngspice `.param` expressions have no `pi`**, so each section defines its own.
