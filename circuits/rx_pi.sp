@@ -21,15 +21,6 @@ Nnb x b vss vss nmos_lvt l=20n nfin=2
 Cx x vss {0.15f*wire}
 .ends rx_pi_nand2
 
-* y = a nor b
-.subckt rx_pi_nor2 a b y vdd vss
-Npa m a vdd vdd pmos_lvt l=20n nfin=2
-Npb y b m vdd pmos_lvt l=20n nfin=2
-Nna y a vss vss nmos_lvt l=20n nfin=2
-Nnb y b vss vss nmos_lvt l=20n nfin=2
-Cm m vss {0.15f*wire}
-.ends rx_pi_nor2
-
 .subckt rx_pi_xor2 a b y vdd vss
 X1 a b ab vdd vss rx_pi_nand2
 X2 a ab p vdd vss rx_pi_nand2
@@ -147,33 +138,37 @@ Xh13 h12 g0i g1b h13 h13b vdd vss rx_pi_oa21
 Xh15 h14 g0b vss h15 h15b vdd vss rx_pi_oa21
 
 * Polarity lines. I is negative while g4 is high, Q while g5 is high. A polarity changes only where
-* cell 16 alone crosses between I and Q, so each line's switch opens at once and closes some 70 ps
-* after its bit, well after cell 16 has moved: in either direction the cell leaves the old polarity
-* and waits switched off for the new one, and the edge never passes the new code.
+* cell 16 alone crosses between I and Q. Where it leaves the side that changes (15 to 16, 47 to 48,
+* 31 to 32, 63 to 0) the new line waits for the late copy of the bit, some 70 ps, so that cell 16
+* has moved first, and the old line floats meanwhile, which keeps cell 16 on until it moves. Where
+* it arrives on that side the other bit selects the fast path and the new line is on before it.
 Xd4a g4i d4a vdd vss rx_pi_slow
 Xd4b d4a d4b vdd vss rx_pi_slow
 Xd4c d4b d4c vdd vss rx_pi_slow
 Xd4d d4c d4d vdd vss rx_pi_slow
-Xpip g4i d4d pip vdd vss rx_pi_nor2
-Xpin g4b d4c pin vdd vss rx_pi_nor2
+Xpin g4i d4d g5i pin pinb vdd vss rx_pi_oa21
+Xpip g4b d4c g5b pip pipb vdd vss rx_pi_oa21
 Xd5a g5i d5a vdd vss rx_pi_slow
 Xd5b d5a d5b vdd vss rx_pi_slow
 Xd5c d5b d5c vdd vss rx_pi_slow
 Xd5d d5c d5d vdd vss rx_pi_slow
-Xpqp g5i d5d pqp vdd vss rx_pi_nor2
-Xpqn g5b d5c pqn vdd vss rx_pi_nor2
+Xpqn g5i d5d g4b pqn pqnb vdd vss rx_pi_oa21
+Xpqp g5b d5c g4i pqp pqpb vdd vss rx_pi_oa21
 
-* Switched bias lines. Each is pulled down by the late copy of its bit, so the pull-down lets go
-* before the line's switch closes and never shorts the bias diode. A line that has just opened
-* floats for the delay and keeps its level, which is harmless: its cells are about to move.
+* Switched bias lines. A pull-down lets go with the bit itself, before the line's switch closes,
+* and takes hold only with the late copy, so the line floats while cell 16 leaves it.
 Nsvip vip pip ib vss nmos_lvt l=20n nfin=4  $ feeds up to 16 tail gates
-Nzvip vip d4d vss vss nmos_lvt l=20n nfin=4
+Nzvip vip g4i zip vss nmos_lvt l=20n nfin=4
+Nzvip2 zip d4d vss vss nmos_lvt l=20n nfin=4
 Nsvin vin pin ib vss nmos_lvt l=20n nfin=4
-Nzvin vin d4c vss vss nmos_lvt l=20n nfin=4
+Nzvin vin g4b zin vss nmos_lvt l=20n nfin=4
+Nzvin2 zin d4c vss vss nmos_lvt l=20n nfin=4
 Nsvqp vqp pqp ib vss nmos_lvt l=20n nfin=4
-Nzvqp vqp d5d vss vss nmos_lvt l=20n nfin=4
+Nzvqp vqp g5i zqp vss nmos_lvt l=20n nfin=4
+Nzvqp2 zqp d5d vss vss nmos_lvt l=20n nfin=4
 Nsvqn vqn pqn ib vss nmos_lvt l=20n nfin=4
-Nzvqn vqn d5c vss vss nmos_lvt l=20n nfin=4
+Nzvqn vqn g5b zqn vss nmos_lvt l=20n nfin=4
+Nzvqn2 zqn d5c vss vss nmos_lvt l=20n nfin=4
 
 * Unit cells. Cells 1 to 15 follow the thermometer and cell 16 follows b4, so Q holds m cells in
 * quadrants 0 and 2 and m + 1 in 1 and 3. Cells 1 to 15 move in turn up the code in even quadrants
@@ -209,6 +204,14 @@ Cpqn pqn vss {0.15f*wire}
 Cpqp pqp vss {0.15f*wire}
 Cpin pin vss {0.15f*wire}
 Cpip pip vss {0.15f*wire}
+Cpipb pipb vss {0.15f*wire}
+Cpinb pinb vss {0.15f*wire}
+Cpqpb pqpb vss {0.15f*wire}
+Cpqnb pqnb vss {0.15f*wire}
+Czip zip vss {0.15f*wire}
+Czin zin vss {0.15f*wire}
+Czqp zqp vss {0.15f*wire}
+Czqn zqn vss {0.15f*wire}
 Cb4 b4 vss {0.15f*wire}
 Cb4b b4b vss {0.15f*wire}
 Cg0b g0b vss {0.15f*wire}

@@ -132,9 +132,11 @@ def run(workdir, header, netlist, vdd, report, runs=None):
         codes = chosen[number]
         t, columns, windows, stop = clockpath.run_codes(codes, workdir / f"run{number}", header, netlist, vdd)
         rows, steps, run_step, run_slip, swing = analyse_run(t, columns, windows, stop, vdd)
+        # each code's static phase comes from its first window, reached by a step up
         for row in rows:
-            pi[row["code"]] = row["pi"]
-            ck0[row["code"]] = np.mod(row["ck0"], PERIOD)
+            if np.isnan(pi[row["code"]]):
+                pi[row["code"]] = row["pi"]
+                ck0[row["code"]] = np.mod(row["ck0"], PERIOD)
             spreads.append(phase_spread(row))
         for before, after, excursion in steps:
             if before in (15, 16, 31, 32, 47, 48, 63, 0) and after in (15, 16, 31, 32, 47, 48, 63, 0):
