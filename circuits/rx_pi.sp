@@ -79,19 +79,32 @@ Xin in ip outp outn gin vss rx_pi_pair fins={fins}
 Xqp qp qn outp outn gqp vss rx_pi_pair fins={fins}
 Xqn qn qp outp outn gqn vss rx_pi_pair fins={fins}
 
-* tail gates, each passed from its bias line or held at vss; static switches carry no current
-Nsip gip selb vip vss nmos_lvt l=20n nfin=2
+* Tail gates, each passed from its bias line or held at vss; the switches carry no current.
+* sel comes an inverter after selb, and seld one more after sel. A switch that closes onto a
+* bias line waits for seld, so its gate's pull-down has always let go first, and each pull-down
+* that closes waits for seld, so the switch has always opened first: no step shorts vb.
+Xd sel seld vdd vss rx_pi_inv
+Nsip gip selb xip vss nmos_lvt l=20n nfin=2
+Nsip2 xip seld vip vss nmos_lvt l=20n nfin=2
 Nzip gip sel vss vss nmos_lvt l=20n nfin=2
-Nsin gin selb vin vss nmos_lvt l=20n nfin=2
+Nsin gin selb xin vss nmos_lvt l=20n nfin=2
+Nsin2 xin seld vin vss nmos_lvt l=20n nfin=2
 Nzin gin sel vss vss nmos_lvt l=20n nfin=2
 Nsqp gqp sel vqp vss nmos_lvt l=20n nfin=2
-Nzqp gqp selb vss vss nmos_lvt l=20n nfin=2
+Nzqp gqp selb zqp vss nmos_lvt l=20n nfin=2
+Nzqp2 zqp seld vss vss nmos_lvt l=20n nfin=2
 Nsqn gqn sel vqn vss nmos_lvt l=20n nfin=2
-Nzqn gqn selb vss vss nmos_lvt l=20n nfin=2
+Nzqn gqn selb zqn vss nmos_lvt l=20n nfin=2
+Nzqn2 zqn seld vss vss nmos_lvt l=20n nfin=2
 Cgip gip vss {0.15f*wire}
 Cgin gin vss {0.15f*wire}
 Cgqp gqp vss {0.15f*wire}
 Cgqn gqn vss {0.15f*wire}
+Cxip xip vss {0.15f*wire}
+Cxin xin vss {0.15f*wire}
+Czqp zqp vss {0.15f*wire}
+Czqn zqn vss {0.15f*wire}
+Cseld seld vss {0.15f*wire}
 .ends rx_pi_cell
 
 .subckt rx_pi ip in qp qn outp outn g5 g4 g3 g2 g1 g0 ib vdd vss
@@ -114,9 +127,11 @@ Xgi4 g4b g4i vdd vss rx_pi_inv
 Xgb5 g5 g5b vdd vss rx_pi_inv
 Xgi5 g5b g5i vdd vss rx_pi_inv
 
-* quadrant: b4 is high in quadrants 1 and 3, where the inner Gray count m runs down
+* quadrant: b4 is high in quadrants 1 and 3, where the inner Gray count m runs down. Cell 16
+* takes b4b and then b4s, in the order that the thermometer's gates give the other cells.
 Xb4 g5i g4i b4 vdd vss rx_pi_xor2
 Xb4b b4 b4b vdd vss rx_pi_inv
+Xb4s b4b b4s vdd vss rx_pi_inv
 
 * Thermometer h_j = (m >= j) straight from the inner Gray bits. Each h_j is unate in every bit, and
 * each gate below takes a bit in that one sense only, so the single bit that changes in a step moves
@@ -189,7 +204,7 @@ Xc12 ip in qp qn outp outn h12 h12b vip vin vqp vqn vdd vss rx_pi_cell fins=7
 Xc13 ip in qp qn outp outn h13 h13b vip vin vqp vqn vdd vss rx_pi_cell fins=8
 Xc14 ip in qp qn outp outn h14 h14b vip vin vqp vqn vdd vss rx_pi_cell fins=9
 Xc15 ip in qp qn outp outn h15 h15b vip vin vqp vqn vdd vss rx_pi_cell fins=9
-Xc16 ip in qp qn outp outn b4 b4b vip vin vqp vqn vdd vss rx_pi_cell fins=11
+Xc16 ip in qp qn outp outn b4s b4b vip vin vqp vqn vdd vss rx_pi_cell fins=11
 
 * loads
 Rlp outp vdd {315*rfac}  $ 200 mV a side at tt
@@ -214,6 +229,7 @@ Czqp zqp vss {0.15f*wire}
 Czqn zqn vss {0.15f*wire}
 Cb4 b4 vss {0.15f*wire}
 Cb4b b4b vss {0.15f*wire}
+Cb4s b4s vss {0.15f*wire}
 Cg0b g0b vss {0.15f*wire}
 Cg1b g1b vss {0.15f*wire}
 Cg2b g2b vss {0.15f*wire}

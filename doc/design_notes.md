@@ -128,12 +128,17 @@ larger than step 3's partly because the first-cut rx_cg was replaced in between.
   The load resistors went from 290 to 315 ohm, which gives 209 mV a side at tt (pi bench).
 - **The edge passed the target at the quadrant boundaries.** The polarity followed its bit
   through two inverters while the moving cell followed an XOR, an AO21 and its switch, so
-  15 to 16 ran 84.6, 95.4 and then 90 degrees. No fixed order of the two paths can be right in
-  both directions, since 15 to 16 needs the polarity after the cell and 16 to 15 before it.
-  Now only cell 16, driven by the quadrant bit alone, crosses between I and Q at a boundary,
-  and each polarity bias line closes about 70 ps after its bit while cell 16 moves after about
-  30 ps at tt. In either direction cell 16 leaves the old side and stays off until the new
-  line is on, so the phase sits on the new code in between.
+  15 to 16 ran 84.6, 95.4 and then 90 degrees. No fixed order of the two paths is right in both
+  directions, since 15 to 16 needs the polarity after the cell and 16 to 15 before it. Now only
+  cell 16, driven by the quadrant bit alone, crosses between I and Q at a boundary, and the
+  polarity lives on four switched bias lines. The first version closed every new line about
+  70 ps after its bit and opened the old one at once, so cell 16 sat switched off in between.
+  That held the phase, but the missing 9 % of current moved the output common mode, and rx_c2c,
+  which slices each side on its own, moved ck0 to ck270 by up to 1.74 ps past the new code and
+  spread the four phases by 3.3 ps on the step back to 15 (pi bench at ss). The other bit, which
+  is steady at these steps, now tells the direction: where cell 16 leaves a side, that side's new
+  line still waits for the late copy and the old line floats, which keeps cell 16 on until it
+  moves; where cell 16 arrives, the new line closes at once, before the cell gets there.
 - **A binary decode slipped the divider at 7/8.** The first pi bench run of the new cells
   kept the XOR chain and the AO21 tree. At 7 to 8 and 23 to 24 the ripple through the XORs
   pulsed several cells, the interpolator's output gave a runt, and ck0 moved by half its
