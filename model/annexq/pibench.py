@@ -132,8 +132,9 @@ def run(workdir, header, netlist, vdd, report, runs=None):
         codes = chosen[number]
         t, columns, windows, stop = clockpath.run_codes(codes, workdir / f"run{number}", header, netlist, vdd)
         rows, steps, run_step, run_slip, swing = analyse_run(t, columns, windows, stop, vdd)
-        # each code's static phase comes from its first window, reached by a step up
-        for row in rows:
+        # Each code's static phase comes from its first window reached by a step up. A run's
+        # first window follows the start-up, while rx_c2c still settles its bias, so it is left out.
+        for row in rows[1:]:
             if np.isnan(pi[row["code"]]):
                 pi[row["code"]] = row["pi"]
                 ck0[row["code"]] = np.mod(row["ck0"], PERIOD)
