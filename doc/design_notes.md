@@ -152,12 +152,14 @@ larger than step 3's partly because the first-cut rx_cg was replaced in between.
   about a nanosecond to recover (ck0 edges 0.9 ps off on a revisited code, 1.34 ps excursion
   at 47 to 48, pi bench at tt). The pull-downs now take the late copy of the bit, so they let
   go before the switch closes.
-- **Every switching event still drew on vb.** A tail gate that turns on, and a polarity line
-  that closes onto vb from 0 V, take their charge from the bias node, about 4 % of what its
-  50 fF held. Every tail dipped with it, the output common mode rose by some 8 mV, and
-  rx_c2c, which slices each side on its own, moved its edges by up to 1.26 ps past the new
-  code at 47 to 48 (pi bench at tt, before the change below). The bias node now holds
-  300 fF.
+- **Every switching event still drew on vb.** A tail gate that turns on takes its charge from
+  the bias node, and a cell's gate switch and pull-down, driven by sel and its complement an
+  inverter apart, overlapped on every move onto the I side and off the Q side, shorting vb to
+  vss for a gate delay. Every tail dipped, the output common mode moved, and rx_c2c put ck0 to
+  ck270 up to 1.12 ps past the new code at 29 to 30 and 61 to 62, where a cell moves from Q to
+  I (pi bench at ss). The bias node now holds 300 fF instead of 50 fF, and each cell makes one
+  more inverter delay (seld) so that a gate switch closes only after its pull-down has let go
+  and a pull-down closes only after its switch has opened.
 - **Cell 16 always moves last** in a quadrant, while cells 1 to 15 move in turn up the code in
   even quadrants and down it in odd ones. The ideal fins for an even step cannot mirror
   about cell 8 and also end on cell 16, so the fins are a fit to an ideal sum of sines: 9, 9,
