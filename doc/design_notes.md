@@ -175,6 +175,10 @@ larger than step 3's partly because the first-cut rx_cg was replaced in between.
   of each type), ck180 (16) and ck270 (42), which brings every phase within 0.05 ps of even
   spacing at tt. The dummies are real gates and so track the demux's pins over corners,
   while the pi bench holds the demux's pins as fixed capacitors measured at tt.
+- **Still over 1 ps at the slow and fast corners.** With those loads the pi bench reads a
+  worst spread of 0.94 ps at tt, 1.17 ps at ss and 1.13 ps at ff over all code windows (means
+  0.20, 0.58 and 0.60 ps). The fixed pin capacitors do not follow the corner while the dummy
+  gates do, so part of this is the bench, but it is not yet shown to be within 1 ps.
 
 ## Channels
 
