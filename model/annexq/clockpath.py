@@ -36,6 +36,8 @@ SAMPLER_CLOCK_F = 0.58e-15
 DEMUX_CLOCK_F = (4.28e-15, 2.08e-15, 2.8e-15, 0.0)
 DEMUX_CK2G_F = 7.6e-15
 BRANCHES = 5
+# ck2g also clocks the code latches of the four rx_lvl, one two-fin inverter each
+LVL_CLOCK_F = 0.3e-15
 
 
 class ClockPathError(RuntimeError):
@@ -101,8 +103,8 @@ def phase_loads():
         pins = SAMPLERS_PER_PHASE * SAMPLER_CLOCK_F + DEMUX_CLOCK_F[phase]
         out.append(f"Cpins_{node} {node} 0 {pins:.4g}")
         out.append(f"Cw_{node} {node} 0 {{{BRANCHES}f*wire}}")
-    out.append(f"Cpins_ck2g ck2g 0 {DEMUX_CK2G_F:.4g}")
-    out.append("Cw_ck2g ck2g 0 {2f*wire}")
+    out.append(f"Cpins_ck2g ck2g 0 {DEMUX_CK2G_F + 4 * LVL_CLOCK_F:.4g}")
+    out.append("Cw_ck2g ck2g 0 {6f*wire}")
     out.append("Cw_ck2gb ck2gb 0 {1f*wire}")
     return out
 

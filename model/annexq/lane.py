@@ -23,7 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
-from annexq import eye, lock, prbs, pwl, spice, waves
+from annexq import clockpath, eye, lock, prbs, pwl, spice, waves
 from annexq.align import find_alignment
 
 UI = 62.5e-12
@@ -50,8 +50,7 @@ WHOLE_OPTIONS = (".option klu", ".option gminsteps=0")
 # gate loads standing in for blocks left out of the front-end run
 LVL_INPUT_F = 0.35e-15
 SAMPLER_INPUT_F = 0.3e-15
-SAMPLER_CLOCK_F = 0.6e-15
-DEMUX_CLOCK_F = 1e-15
+SAMPLER_CLOCK_F = clockpath.SAMPLER_CLOCK_F
 # four rx_lvl share one ib_lvl, as in the slice, so the table runs in groups of four
 PROBES = (0, 16, 32, 48)
 TABLE_CODES = ((-63, -40, -20, -8), (0, 8, 20, 40), (63, 30, -30, 4))
@@ -61,10 +60,8 @@ LINES = ("t2", "t1", "t0", "e")
 FLOORS = {"t2": 3, "t1": 1, "t0": -1}
 PHASES = ("ck0", "ck90", "ck180", "ck270")
 SAMPLERS = [(line, phase) for line in ("t2", "t1", "t0") for phase in range(4)] + [("e", 0), ("e", 2)]
-# dummy error samplers on ck90 and ck270, with their trims at zero, so every phase carries five
+# dummy error samplers on ck90 and ck270, with their trims at zero, so every phase carries four
 DUMMIES = [("e", 1), ("e", 3)]
-# the clock inverter of rx_lvl's code latches, two fins a side
-LVL_CLOCK_F = 0.3e-15
 
 
 class LaneError(RuntimeError):
@@ -341,9 +338,9 @@ class Lane:
 
     # clock path
 
-    def clock_edges(self, code, stop=1.2e-9):
+    def clock_deck(self, code):
+        """rx_pi, rx_c2c and rx_div at one code, each phase loaded as in the slice."""
         vdd = self.setup.vdd
-        name = f"clock{code}"
         deck = bench_head(self.setup, "clock path") + supplies(vdd) + bench_clocks()
         deck += code_sources(Codes(pi=code), vdd)
         deck += ["Xbias iref ibcg ibctle iblvl ibpi vdd vss rx_bias",
@@ -355,15 +352,18 @@ class Lane:
         for phase, node in enumerate(PHASES):
             deck.append(f"Xs{phase} lcm lcm {node} sq{phase} sqb{phase} vss vss vss vss vdd vss rx_sampler")
             others = sum(1 for _, used in SAMPLERS + DUMMIES if used == phase) - 1
-            deck.append(f"Cck{phase} {node} 0 {others * SAMPLER_CLOCK_F + DEMUX_CLOCK_F:g}")
-        deck.append(f"Cck2g ck2g 0 {DEMUX_CLOCK_F + 4 * LVL_CLOCK_F:g}")
+            deck.append(f"Cck{phase} {node} 0 {others * SAMPLER_CLOCK_F + clockpath.DEMUX_CLOCK_F[phase]:g}")
+        deck.append(f"Cck2g ck2g 0 {clockpath.DEMUX_CK2G_F + 4 * clockpath.LVL_CLOCK_F:g}")
         for node, count in (("ck0", 5), ("ck90", 5), ("ck180", 5), ("ck270", 5), ("ck2g", 6)):
             deck.append(f"Cw_{node} {node} 0 {{{count}f*wire}}")
         for node in ("pip", "pin", "ckp", "ckn", "ibpi", "ibcg", "ibctle", "iblvl"):
             deck.append(f"Cw_{node} {node} 0 {{1f*wire}}")
-        deck += start_state(vdd)
-        deck += control(stop, STEP, ["v(ck0)"], "ck0.txt")
-        folder = self._run(name, deck)
+        return deck + start_state(vdd)
+
+    def clock_edges(self, code, stop=1.2e-9):
+        vdd = self.setup.vdd
+        deck = self.clock_deck(code) + control(stop, STEP, ["v(ck0)"], "ck0.txt")
+        folder = self._run(f"clock{code}", deck)
         t, columns = waves.read_wrdata(folder / "ck0.txt", ["v(ck0)"])
         edges = rising(t, columns["v(ck0)"], vdd / 2)
         edges = edges[edges > stop / 2]

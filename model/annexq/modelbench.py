@@ -88,27 +88,9 @@ def clock_phases(bench):
     The code's phase is taken as one step of 1/32 UI a code, so the
     interpolator's own nonlinearity is left to its own bench.
     """
-    setup = bench.setup
-    vdd = setup.vdd
+    vdd = bench.setup.vdd
     stop = 1.2e-9
-    deck = lane.bench_head(setup, "clock path, four phases") + lane.supplies(vdd) + lane.bench_clocks()
-    deck += lane.code_sources(lane.Codes(pi=0), vdd)
-    deck += ["Xbias iref ibcg ibctle iblvl ibpi vdd vss rx_bias",
-             "Xpi ckip ckin ckqp ckqn pip pin g5 g4 g3 g2 g1 g0 ibpi vdd vss rx_pi",
-             "Xc2c pip pin ckp ckn vdd vss rx_c2c",
-             "Xdiv ckp ckn ck0 ck90 ck180 ck270 ck2g ck2gb vdd vss rx_div",
-             "Vlcm lcm 0 0.25"]
-    # one sampler a phase, and the clock inputs of the rest and of rx_demux as their capacitance
-    for phase, node in enumerate(lane.PHASES):
-        deck.append(f"Xs{phase} lcm lcm {node} sq{phase} sqb{phase} vss vss vss vss vdd vss rx_sampler")
-        others = sum(1 for _, used in lane.SAMPLERS if used == phase) - 1
-        deck.append(f"Cck{phase} {node} 0 {others * lane.SAMPLER_CLOCK_F + lane.DEMUX_CLOCK_F:g}")
-    deck.append(f"Cck2g ck2g 0 {lane.DEMUX_CLOCK_F:g}")
-    for node, count in (("ck0", 5), ("ck90", 4), ("ck180", 5), ("ck270", 4), ("ck2g", 2)):
-        deck.append(f"Cw_{node} {node} 0 {{{count}f*wire}}")
-    for node in ("pip", "pin", "ckp", "ckn", "ibpi", "ibcg", "ibctle", "iblvl"):
-        deck.append(f"Cw_{node} {node} 0 {{1f*wire}}")
-    deck += lane.start_state(vdd)
+    deck = bench.clock_deck(0)
     saves = [f"v({node})" for node in lane.PHASES]
     deck += lane.control(stop, lane.STEP, saves, "phases.txt")
     folder = bench._run("phases", deck)
