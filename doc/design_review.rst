@@ -4,9 +4,9 @@ Design review
 The architecture was reviewed before any circuit was drawn, by reviewers who had only the
 specification and the architecture. They worked concrete cases through it and reported the
 faults they could show. A second review of the architecture later added four cases (CR1 to
-CR4). The
-table keeps each case, how bad it was, what changed, and the test or run that covers it now.
-Where that test belongs to a part that is not built yet, the row says so, and the part
+CR4), a review of the first lane added RV1 to RV14, and a review of the revised plan added RA1
+to RA4. Each table keeps the case, how bad it was, what changed, and the test or run that
+covers it now. Where that test belongs to a part that is not built yet, the row says so, and the part
 stands on ``signoff/pending``.
 
 .. list-table::
@@ -25,10 +25,10 @@ stands on ``signoff/pending``.
        loop wanders, and T2 lands 20 to 30 mV low.
      - Line DACs of 7 bits (sign and 6), 4 mV a step at the line, about 252 mV of range.
        rx_ctle has 0 dB at DC.
-     - rx_lvl is built with the 7-bit DAC. Its block bench (``benches/blocks/rx_lvl_tb.sp``)
-       measures 4.04 mV a step and 254 mV of range at tt, and 239 mV at ss. The model
-       bench that prints each line's code against full scale, and the logic case that
-       must raise top_high, come with the model and the logic (not built yet).
+     - rx_lvl is built with the 7-bit DAC. The lvl bench (``benches/blocks/rx_lvl_tb.sp``)
+       measures 4.37 mV a step and 275 mV of range at tt and 259 mV at ss. The model bench
+       prints each line's code against full scale on both channels, and the logic bench's
+       case with a top level beyond the E range raises top_high.
    * - DR2
      - high
      - Offsets were lost between calibration and operation. cal shorted the CTLE
@@ -37,8 +37,9 @@ stands on ``signoff/pending``.
      - cal shorts the CTLE inputs. Each line has its own offset register, and each DAC
        code is offset plus threshold, saturated.
      - rx_ctle shorts its inputs on cal (``benches/ctle.sp`` prints the gain with cal set).
-       The sampler bench with a whole line and a seed of large common offset, and the
-       logic case with offsets on three lines, are not built yet.
+       The logic bench's case with offsets on three lines passes (every threshold within
+       1.5 mV). The sampler bench with a whole line is written but not yet in signoff
+       (listed).
    * - DR3
      - high
      - rx_cg biased at 2 mA a side nearly cuts off on a run of outer symbols, which put
@@ -55,22 +56,25 @@ stands on ``signoff/pending``.
        edge jumps by up to half a UI or a runt reaches the divider.
      - The code is sent Gray-coded and decoded inside rx_pi into a quadrant and
        thermometer weights, so one step switches one unit cell.
-     - rx_pi decodes a Gray code inside. The pi bench with one-code steps while clocking,
-       and the logic assertion on successive codes, are not built yet.
+     - The pi bench steps every quadrant boundary both ways while clocking (row
+       pi_monotonic), and the row logic_pi_step holds successive PI codes of the logic
+       bench to one code.
    * - DR5
      - high
      - A one-code proportional step on votes six words old gives a limit cycle of about
        plus or minus 6.5 codes, and the width budget counted dither on one side only.
      - A proportional step of 3/8 code into a phase accumulator, at most 3 words of
        latency, and the lock spread taken from the loop copy's code histogram.
-     - Model and logic benches, not built yet.
+     - The model bench takes the lock spread from the loop copy, and the logic bench
+       checks the locked peak-to-peak. Both still fail (listed): the dither is a random
+       walk of about 1.1 codes rms, not a bounded limit cycle.
    * - DR6
      - medium
      - Stepping the error threshold to read the eye took away most of the vote's gain,
        so the proportional path random-walked over a 256-word scan step.
      - Scan windows of at most 64 words, holding the proportional path and dLev, with a
        relock between windows.
-     - Logic bench at 200 ppm, not built yet.
+     - The logic bench's boost-scan case at ±200 ppm (failing at 2.2 and 3.9 codes, listed).
    * - DR7
      - medium
      - The CPU budget left out the lane's lead-in, the sampler sweeps and the faults.
@@ -85,17 +89,22 @@ stands on ``signoff/pending``.
        row passes.
      - The error line also measures the bottom level, and T2, T1 and T0 are placed from
        both levels. A mismatch bench that includes rx_cg.
-     - Not built yet (logic and sampler bench); listed on ``signoff/pending``.
+     - rx_dlev measures both levels and places each line from its own offset. rx_ctle is
+       now AC coupled, so rx_cg's offset no longer reaches the lines. The logic bench's
+       2-sigma rx_cg case passes. The sampler bench with rx_cg is not in signoff yet
+       (listed).
    * - CR2
      - high
      - rx_dlev keeps adapting after lock, and T2 follows it through a binary code. A
        toggle between 31 and 32 switches all six magnitude bits, which arrive tens of
        picoseconds apart, so the DAC passes through codes up to 128 mV away while data
        runs.
-     - Gray-coded threshold codes decoded into unit cells, as in rx_pi, and a bench that
-       steps 31 and 32 both ways with data running.
-     - Still open. rx_lvl is binary-weighted today, and the lane holds its codes static.
-       Listed on ``signoff/pending``.
+     - The logic registers each code on one edge, and rx_lvl latches it on the falling
+       edge of ck2g, so every bit reaches the cells at once (the revised plan's choice in
+       place of unit cells). A bench steps 31 and 32 both ways with data running.
+     - The code is latched at the DAC on one edge of ck2g, and the lvl_step bench steps
+       31 → 32 → 31 with data running. The line still moves 7.5 to 8.0 mV against the
+       row lvl_step_excursion_mv of 6 mV (listed).
    * - CR3
      - high
      - A ring of four TSPC latches in which every input cycle swaps two nodes powers up
@@ -113,3 +122,177 @@ stands on ``signoff/pending``.
      - rx_cg has no bleed. ``benches/rin.sp`` prints the differential output at all four
        levels at every corner, and the project's row cg_level_ratio holds the outer level
        at 2.85 to 3.15 times the inner one (2.99 to 3.00 today).
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read as a design review reads it: every block's netlist, the
+lane bench and its measurement code, the pending list and CI, with short block runs at ss
+and mutations of the measurement code. The table keeps each case and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RV1
+     - high
+     - At ss every pole and zero set by R and C moves by 1.44. The CTLE zero fell from
+       1.38 to 0.96 GHz, rx_cg's bypass added a bump at 3 to 4 GHz and rx_lvl's line pole
+       cost 1.4 dB at 8 GHz, so the front end opened about 4 mV at the lock phase at ss.
+     - The CTLE's peaking capacitors and rx_cg's bypass are MOS gate capacitors, which
+       follow the devices rather than cfac, so the zeros move only with the resistors.
+       A capacitor across each of rx_lvl's series resistors cancels the line pole with
+       rfac.
+     - The front bench (``annexq.front``) prints the opening about the thresholds at the
+       lock phase at every corner, held at ss by the rows front_height (40 mV) and
+       front_width (0.40 UI). The lane at ss holds eye_height and eye_width.
+   * - RV2
+     - high
+     - The CTLE pair left saturation on the outer levels at ss (Vds − Vdsat = −49 mV), so
+       the outer level was compressed to 2.62 times the inner one on the line.
+     - rx_ctle is AC coupled and biased from a copy of one pair side, with source
+       resistors for tails, which gives the pair about 90 mV more Vds.
+     - ``benches/levels.sp`` holds each line current for 1.5 ns and prints the level
+       ratio at the CTLE output, held within 2.85 to 3.15 at every corner by the row
+       ctle_level_ratio. It also prints the ratio on the line, which rx_lvl still
+       compresses at ss (listed on ``signoff/pending``).
+   * - RV3
+     - medium
+     - The lane's front-end deck stood in for three rx_lvl bias inputs with one 6-fin
+       diode, so its one rx_lvl took 62 µA instead of 25 µA.
+     - Three copies of rx_lvl's own stacked bias diode.
+     - The lane and the front bench print the bias current, held within 22 to 28 µA by the
+       rows lane_lvl_bias and lvl_bias at every corner.
+   * - RV4
+     - medium
+     - The top level at ss (243.7 mV) was beyond the error DAC's 239 mV.
+     - rx_lvl's series resistors went from 1940 to 2100 ohm (times rfac) and a capacitor
+       holds the pole: 259 mV of range at ss, 275 mV at tt.
+     - The lvl bench prints range and step at every corner. The model bench prints each
+       line's code against full scale on both channels.
+   * - RV5
+     - medium
+     - rx_pi's input switches were 1.3 to 1.7 kohm at ss, and at the quadrant boundaries
+       the polarity switches moved before the moving cell, so the phase overshot by a
+       code.
+     - The transmission gates are gone: each unit cell has a degenerated pair for each of
+       I, −I, Q and −Q, and switched bias lines choose the polarity. Only cell 16 crosses
+       between I and Q, and its new polarity line waits for a delayed copy of the bit, so
+       the cell never takes the wrong polarity.
+     - The pi bench steps all 64 codes and each quadrant boundary both ways while
+       clocking (rows pi_monotonic and pi_inl).
+   * - RV6
+     - medium
+     - The lane cost 30 to 40 CPU minutes a corner, 38 % of its devices decoding codes that
+       never change in a run.
+     - The whole-slice run uses KLU and starts its operating point at source stepping,
+       which left every sub-eye within 0.0003 mV and cut the whole-slice run from 2379 s
+       to 924 s at tt. Removing the static decoders is still to do.
+     - The lane prints the CPU seconds of every step and of the corner (``cpu_s``). The
+       15-minute budget is not met yet (listed).
+   * - RV7
+     - medium
+     - Five one-line mutations of the lane script passed every test.
+     - The eye, energy, boost choice, DAC table and aperture steps are functions with tests
+       on synthetic signals.
+     - ``tests/test_lane_steps.py`` and ``tests/test_eye.py``: each of the five mutations
+       fails at least one named test (mutants applied to a scratch copy, not kept).
+   * - RV8
+     - medium
+     - The sub-eye ignored the sampler's threshold, so a wrong DAC code never moved
+       eye_height or eye_width.
+     - Each sub-eye is measured about the line's zero, per sampler phase, with the
+       threshold's distance from the eye centre printed.
+     - A pytest on the two-tap pulse with the threshold moved by known amounts in both
+       directions.
+   * - RV9
+     - medium
+     - Nothing checked that the lane reads its eye at the lock phase, and the aperture came
+       from ideal PWL steps.
+     - The lane prints each phase's distance from the lock phase and finds the aperture
+       through an rx_lvl line. The PI code is refined to the nearest code.
+     - The row lane_phase_offset holds it within one PI code (1.95 ps) at every corner.
+   * - RV10
+     - medium
+     - The pending list missed parts and gave stale reasons.
+     - Every unbuilt part has a key, and each reason gives its figure and run.
+     - ``signoff/pending``, printed by CI.
+   * - RV11
+     - medium
+     - The project kept its own copy of the corner header, and some figures came from no
+       kept run.
+     - ``make lane``, ``make blocks`` and ``make sweeps`` run through ``signoff sim``, and
+       the header copy is gone.
+     - The Makefile targets; each datasheet figure names its bench.
+   * - RV12
+     - high
+     - With rx_dlev adapting, a 31/32 step of the binary DAC passed through codes up to
+       128 mV away.
+     - The code is latched in rx_lvl on the falling edge of ck2g, so every bit reaches the
+       cells at once.
+     - The lvl_step bench steps 31 → 32 → 31 with data running: 23.9 mV before, 7.5 to
+       8.0 mV after, against the row lvl_step_excursion_mv of 6 mV (listed).
+   * - RV13
+     - high
+     - The short channel at tt made 3 errors while the reported eye was 48.6 mV, because
+       the threshold sat 15 mV off the sub-eye centre.
+     - Codes from the logic trained on the model, with the eye measured about the
+       threshold and per phase.
+     - The lane prints each line's margin above and below its threshold at each phase.
+       The short-channel lane (``make lane-short``) and codes from the logic are still to
+       come (listed).
+   * - RV14
+     - medium
+     - The four sampling phases sat up to 4.6 ps apart, because ck0 and ck180 carried one
+       more sampler.
+     - A dummy error sampler on ck90 and on ck270, so every phase carries four samplers, and
+       gate loads in rx_div that even out rx_demux's unequal clock pins.
+     - The lane prints each phase's offset from the lock phase, and the pi bench prints the
+       spread of the phases loaded as in the slice.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RA1
+     - high
+     - T2 and T0 were built on T1's code and so carried T1's offset, and rounding the
+       midpoint and the third apart moved a code by two.
+     - Each line's target is its own offset plus mid, mid + third or mid − third, with
+       mid and third each rounded once, and a code moves by one a step.
+     - rx_dlev; the logic bench checks every threshold after lock and the row
+       logic_line_step holds every line step to one code.
+   * - RA2
+     - high
+     - The error line shared between dLev and dLow broke the loop's votes while E sat at
+       dLow.
+     - E jumps between the levels in one step, the word of the jump casts no vote, and
+       rx_mmpd votes on −3 symbols while E sits at dLow.
+     - rx_mmpd and rx_dlev; the logic bench's 1 UIpp at 1 MHz case (failing, listed).
+   * - RA3
+     - high
+     - rx_cg's offset, about 37 mV sigma differential, sat ahead of the cal short and in no
+       budget.
+     - rx_ctle is now AC coupled, so rx_cg's offset does not reach the lines. The logic
+       also places the thresholds from both measured levels and drives an rx_cg trim
+       output from their midpoint.
+     - The sampler bench includes rx_cg and prints its offset per seed. The logic bench's
+       2-sigma rx_cg case (failing, listed).
+   * - RA4
+     - medium
+     - The pi bench at one run a code would have cost 75 CPU minutes a corner.
+     - The pi bench steps the Gray code through all 64 codes in a few runs.
+     - The pi bench prints its CPU seconds.
