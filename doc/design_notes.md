@@ -418,6 +418,30 @@ annexq.samplerbench --corner C --seeds N`, schematic, check at code 32). Every r
   at zero. The weights now follow the square root of each corner frequency (skin) and the
   frequency (dielectric), with corners 4 times apart.
 
+## Crossed corners
+
+Each block's shortest bench was run once outside CI at the crossings that the specification's
+ranges allow: ss devices at 0 C, ff devices at 105 C and 0.665 V, and R and C against the
+devices (ss with rfac = cfac = 0.8, ff with 1.2). Every figure is from the schematic, with
+`signoff sim signoff/lane.toml BENCH --corner C --at ...`. The blocks' own sections give the
+detail. What missed stands on `signoff/pending`.
+
+| Block and bench | ss at 0 C | ff at 105 C, 0.665 V | ss, R and C at 0.8 | ff, R and C at 1.2 |
+|---|---|---|---|---|
+| rx_cg, rx_ctle (rin, ctle, levels, front) | met | met | high boost 4.71 dB, misses 6 dB | low boost 2.23 dB and a 11.8 mV, 0.26 UI opening, both miss |
+| rx_lvl (lvl) | met, 302 mV range | range 228 mV, misses 252 mV | range 224 mV and gain 0.72, misses | met, 287 mV |
+| rx_sampler (sampler_block) | trim step 5.63 mV, outside 7.5 mV ±10 % | trim step 8.91 mV, outside | no R or C in the block | no R or C in the block |
+| rx_div (div) | 0 dead states, 0.56 ps | 0 dead states, 0.60 ps | no R or C in the block | no R or C in the block |
+| rx_pi, rx_c2c (pi) | not run | not run | not run | not run |
+| rx_gray, rx_demux (demux_block) | 0 errors of 460, 12.3 ps hold margin | 0 errors of 460, 9.8 ps hold margin | no R or C in the blocks | no R or C in the blocks |
+
+The front end's two misses come from the MOS peaking capacitors, which follow the devices
+while the source resistors follow rfac, so the zero moves by the resistor spread alone when
+the two are crossed. A boost of more than two settings chosen in training would cover both,
+at the cost of a port on rx_ctle and a wider rx_boost. rx_lvl's DAC current is the Vgs of an
+slvt device over a resistor, and that Vgs is lowest at ff, hot and low supply, which shrinks
+the range there.
+
 ## Model
 
 The model bench (`signoff sim signoff/lane.toml model --corner C`) fits each front-end run
