@@ -99,7 +99,7 @@ def front_deck(bench, boost, folder):
     end = pwl.write_pwl(folder / "symbols.pwl", sent, UI, lane.EDGE)
     codes = lane.Codes(lines={name: 0 for name in lane.LINES}, boost=boost)
     deck = lane.bench_head(setup, "front end") + lane.supplies(vdd) + lane.line_in(folder / "symbols.pwl")
-    deck += [line for line in lane.code_sources(codes, vdd) if line.startswith(("Vt2d", "Vboost", "Vcal"))]
+    deck += lane.code_sources(codes, vdd, only=("t2d", "boost", "cal"))
     deck += ["Xbias iref ibcg ibctle iblvl ibpi vdd vss rx_bias",
              "Xcg inp inn cgp cgn ibcg vdd vss rx_cg",
              "Xctle cgp cgn ctp ctn boost cal ibctle vdd vss rx_ctle",
