@@ -10,8 +10,10 @@ StrongARM samplers decide, and a Gray decoder and a TSPC demultiplexer bring the
 on the bench's quadrature 8 GHz clocks, a CML-to-CMOS converter and a TSPC divider.
 
 Every block is a hand-written SPICE subcircuit in `circuits/`, simulated from its schematic
-with estimated wire loads. The logic (Mueller-Muller loop, LMS, calibration and sequencing)
-and the statistical model are not built yet.
+with estimated wire loads. The logic (Mueller-Muller loop, sign-sign LMS of the error
+threshold, offset trim, boost choice, PRBS and sequencer) is synthesisable SystemVerilog in
+`rtl/`, and the statistical model is a Python package in `model/annexq/` with a bit-exact copy
+of the loop.
 
 ## Block diagram
 
@@ -20,54 +22,78 @@ and the statistical model are not built yet.
    │
  rx_cg ── rx_ctle (boost, cal) ──┬── rx_lvl T2 ── 4 × rx_sampler ──┐
                                  ├── rx_lvl T1 ── 4 × rx_sampler ──┼── 4 × rx_gray ──┐
-                                 ├── rx_lvl T0 ── 4 × rx_sampler ──┘                 ├── rx_demux ── q0..q19 @ 2 GHz
-                                 └── rx_lvl E ─── 2 × rx_sampler ────────────────────┘
+                                 ├── rx_lvl T0 ── 4 × rx_sampler ──┘                 ├── rx_demux ── q0..q19 @ 2 GHz ── rx_logic
+                                 └── rx_lvl E ─── 4 × rx_sampler (2 dummies) ────────┘
  bench I/Q 8 GHz ── rx_pi (Gray code) ── rx_c2c ── rx_div ── ck0 ck90 ck180 ck270 @ 4 GHz, ck2g @ 2 GHz
  rx_bias: 50 uA reference into every block's bias
+ rx_logic: PI code, line codes, trims, boost and cal back to the slice
 ```
 
 ## Results
 
-Every figure here is from the schematic in ngspice on the ASAP7 models, from the run named
-beside it. Nothing is drawn, so no figure comes from an extracted layout, and none comes
-from the model, which does not exist yet.
+Every figure below comes from `signoff run signoff/lane.toml` in CI (CI_RUN), unless its run
+says otherwise. Transistor figures come from the schematic in ngspice on the ASAP7 models.
+Model figures come from the statistical model, whose block parameters are measured on the
+schematic at the same corner. Nothing is drawn, so no figure comes from an extracted layout.
+A row that is missed stands on `signoff/pending` with its reason.
 
-| Figure | Result | Limit | Corner | From | Run |
+| Row | Limit | tt | ss | ff | From | Bench |
+|---|---|---|---|---|---|---|
+| Bit errors, long channel (prbs_typical, prbs_corners) | 0 | LANE_TT_ERR | LANE_SS_ERR | LANE_FF_ERR | schematic | lane |
+| Bits compared (prbs_bits) | at least 254 | 256 | 256 | 256 | schematic | lane |
+| Smallest sub-eye height at the sampler inputs (eye_height) | at least 20 mV at ss | LANE_TT_H | LANE_SS_H | LANE_FF_H | schematic | lane |
+| Smallest sub-eye width at the sampler inputs (eye_width) | at least 0.30 UI at ss | LANE_TT_W | LANE_SS_W | LANE_FF_W | schematic | lane |
+| Energy per bit (energy, stretch) | at most 0.6 pJ at tt | LANE_TT_E | LANE_SS_E | LANE_FF_E | schematic | lane |
+| Input resistance per side, bias point and four levels (rin) | 35 to 65 ohm | 46.7 to 49.4 ohm | 57.7 to 62.2 ohm | 36.9 to 39.1 ohm | schematic | rin |
+| CTLE peaking at 8 GHz, high boost (ctle_peak_high) | at least 6 dB at ss | | 6.49 dB | | schematic | ctle |
+| CTLE peaking at 8 GHz, low boost (ctle_peak_low) | at most 1.5 dB at ss | | 0.20 dB | | schematic | ctle |
+| Interpolator monotonic (pi_monotonic) | 1 at ss | | 1 | | schematic | pi |
+| Interpolator INL, degrees of 8 GHz (pi_inl) | at most 16 at ss | | 1.80 | | schematic | pi |
+| Sampler offset after trim (sampler_offset) | at most 8 mV | not in signoff yet | | | | sampler (listed) |
+| Width at an estimated 1e-12, long channel (ber_width_long) | at least 0.10 UI at ss | | 0.0005 UI | | model | model |
+| Width at an estimated 1e-12, short channel (ber_width_short) | at least 0.10 UI at ss | | 0 UI | | model | model |
+| Lock phase inside every sub-eye, long and short (lock_inside_*) | 1 at ss | | 0, 0 | | model | model |
+| Jitter tolerance at 1 and 10 MHz, ±200 ppm (jtol_*) | 1 and 0.1 UIpp at ss | | 0, 0 UIpp | | model | model |
+| Width at 1e-12 with wire loads doubled (wire2_width, stretch) | at least 0.06 UI at ss | | 0.017 UI | | model | model |
+| Model against transistors (agree_height, agree_width) | within 20 % | not compared yet | | | | lane (listed) |
+| Logic bench failures (logic_bench) | 0 | 5 | | | RTL | logic |
+| Outputs unknown after reset (logic_reset) | 0 | 0 | | | RTL | logic |
+| Flow violations and slack (flow_*) | 0, positive | flow not built yet | | | | flow (listed) |
+
+Rows of the project's own, from the design reviews:
+
+| Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Bit errors, long channel, 40 mm, 8 dB at 8 GHz | 0 of 256 | 0 | tt | schematic | `make lane` (lane bench) |
-| Smallest sub-eye height at the sampler inputs | 46 mV (T2 line) | at least 20 mV at ss | tt | schematic | `make lane` |
-| Smallest sub-eye width at the sampler inputs | 0.34 UI (T2 line) | at least 0.30 UI at ss | tt | schematic | `make lane` |
-| Energy per bit | 0.28 pJ (12.7 mA) | stretch, at most 0.6 pJ | tt | schematic | `make lane` |
-| Input resistance per side, bias point and four levels | 37.0 to 62.2 ohm | 35 to 65 ohm | tt, ss, ff | schematic | `benches/rin.sp` |
-| CTLE peaking at 8 GHz, high boost | 7.08 dB | at least 6 dB | ss | schematic | `benches/ctle.sp` |
-| CTLE peaking at 8 GHz, low boost | −0.51 dB | at most 1.5 dB | ss | schematic | `benches/ctle.sp` |
-| rx_cg outer over inner level | 2.99 to 3.00 | 2.85 to 3.15 (own row) | tt, ss, ff | schematic | `benches/rin.sp` |
-| rx_div start states that never toggle | 0 of 32 | 0 (own row) | tt, ss, ff | schematic | `benches/blocks/rx_div_tb.sp` |
-| Bit errors, long channel | 13 of 256 | 0 | ss | schematic | `signoff run`, lane bench |
-| Smallest sub-eye height and width | 5.0 mV, 0.12 UI | 20 mV, 0.30 UI | ss | schematic | `signoff run`, lane bench |
-| Bit errors, long channel | 0 of 256 | 0 | ff | schematic | `signoff run`, lane bench |
-| Smallest sub-eye height and width | 66 mV, 0.54 UI | | ff | schematic | `signoff run`, lane bench |
+| rx_cg outer over inner level (cg_level_ratio) | 2.85 to 3.15 | 2.998 | 2.993 | 2.999 | rin |
+| rx_ctle outer over inner level (ctle_level_ratio) | 2.85 to 3.15 | 2.912 | 2.873 | 2.943 | levels |
+| rx_div dead start states (div_dead_states) | 0 of 32 | 0 | 0 | 0 | div |
+| Front-end sub-eye about its threshold at the lock phase (front_height, front_width) | 40 mV and 0.40 UI at ss | 58.5 mV, 0.34 UI | 69.3 mV, 0.49 UI | 54.3 mV, 0.23 UI | front |
+| rx_lvl bias in the front bench and the lane (lvl_bias, lane_lvl_bias) | 22.5 to 27.5 µA | 25.0 µA | 24.6 µA | 26.1 µA | front, lane |
+| rx_lvl line excursion on a 31/32 code step (lvl_step_excursion_mv) | at most 6 mV | 7.5 mV | 7.6 mV | 8.0 mV | lvl_step |
+| Sampling instants from the lock phase (lane_phase_offset) | at most 1.95 ps | LANE_TT_PO | LANE_SS_PO | LANE_FF_PO | lane |
+| Logic against its Python loop copy (logic_loop_copy) | 0 words | 0 | | | logic |
+| Largest PI and line code steps (logic_pi_step, logic_line_step) | 1 code | 1, 1 | | | logic |
 
-The lane's tt figures come from one run of `python3 -m annexq.lane --corner tt` (38 CPU
-minutes), and `signoff run` gave the same figures at tt within 0.1 mV. The slow corner does not
-carry the pattern yet: its front end leaves a sub-eye of about 4 mV at the lock phase, and
-the rows that it misses stand on `signoff/pending`. CI takes about 40 minutes, above the
-30 minutes it aims at, because each corner's lane costs 30 to 40 CPU minutes and the three
-corners run side by side. The lane found boost on, a lock phase 344 ps after each symbol leaves the driver,
-line codes of +35, −1, −35 and +50 (T2, T1, T0, E), and interpolator code 42.
-`doc/eye_tt.png` shows its three threshold lines about their sampling instants.
+The lane carries the 127-symbol Gray-coded PRBS7 pattern from the bench driver through the
+pads and the 40 mm channel into `rx_slice` and compares 128 symbols (256 bits) of the demux
+outputs with the symbols sent. Such a short run proves no low error rate, and ngspice's
+devices are silent in transient, so the errors column only shows that the lane carries the
+pattern. The lane still finds its own codes: it runs the front end at both boosts and keeps
+the larger opening, places the Mueller-Muller lock phase on the line's pulse response, sets
+each line's code from the levels at that phase through a DC table of rx_lvl, and picks the
+interpolator code whose ck0 edge, plus the sampler's aperture, lands on the lock phase.
+Codes trained by the logic on the model are not used yet, so the rows that compare the model
+with the transistors stay pending. Each sub-eye is measured about its own threshold and per
+sampler phase, and the smallest of the twelve is the one reported.
 
-The lane compares 128 symbols (256 bits, every symbol of the 127-symbol pattern at least once)
-after its lead-in. Such a short run proves no low error rate, and ngspice's devices are
-silent in transient, so the errors column shows only that the lane carries the pattern.
+The model's sub-eyes on the long channel at ss are 0.37 to 0.44 UI wide before jitter, but
+the loop copy's phase spreads by 0.034 UI rms, and with Gaussian tails to 1e-12 that spread
+alone closes them. Every rate from the model is an estimate that assumes 0.01 UI rms random
+jitter, the loop copy's phase spread at ±200 ppm, the sampler's sensitivity as a dead band and
+the front-end fit's residual, and no other noise.
 
-Until the logic and the model exist, the lane bench finds its own codes. It runs the front
-end on the pattern at both boosts and keeps the one with the larger opening, finds the
-Mueller-Muller lock phase (where the first pre- and post-cursor balance) on the line's pulse
-response, sets each line's DAC code from the levels at that phase through a DC table of
-rx_lvl, measures the sampler's aperture, and picks the interpolator code whose ck0 edge lands
-on the lock phase. The sampler trims stay at zero, since the lane has no mismatch. For the
-same reason the rows that compare the model with the transistors stay pending.
+CI took CI_TIME of test time on 8 cores, against an aim of 30 minutes, most of it the three
+lane corners side by side (about 25 CPU minutes each).
 
 ## Running it
 
@@ -78,12 +104,16 @@ The project needs these tools on the machine:
 | ngspice 45 with the OSDI BSIM-CMG model | every simulation |
 | ASAP7 models under `$PDK_ROOT/asap7/models` | devices |
 | `signoff` | the project's sign-off, run by CI |
-| Python 3.11 with the packages in `requirements.txt` | benches, measurement code, tests |
+| Python 3.11 with the packages in `requirements.txt` | benches, measurement code, model, tests, cocotb |
+| Icarus Verilog, Yosys with read_slang, Verilator | the logic's benches, synthesis check and lint |
 
-The main job is the transistor lane at tt on the long channel, which prints the errors, the
-bits compared, the sub-eyes and the energy:
+The main job is the transistor lane at tt on the long channel, which prints each step as it
+starts and its CPU time, then the errors, the bits compared, the sub-eyes and the energy:
 
     make lane
+
+Every make target that simulates runs its bench through `signoff sim signoff/lane.toml BENCH
+--corner C`, so the corner header is always the one that the sign-off writes.
 
 The tests are what CI runs: pytest, then `signoff run signoff/lane.toml`:
 
@@ -101,17 +131,20 @@ Other targets:
 | `make lane CORNER=ss` | the lane at another corner |
 | `make lane-short` | the lane on the short channel |
 | `make lane-standin` | the lane with every block replaced by its behavioural stand-in (debugging only) |
+| `make lane-trial TRIAL="..."` | the whole slice alone at given codes, to compare solver settings |
 | `make sweeps` | gm/ID, current density and capacitance tables of the kit's devices at every corner |
 | `make channels` | the channel loss deck and `doc/channel_loss.png` |
 | `make blocks` | every block bench in `benches/blocks/` at one corner |
+| `make -C tests/logic` | the logic's reset test and cocotb bench (`lint` and `synth` are targets too) |
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one block a file, and `rx_slice.sp`, which wires them with the wire loads between blocks |
-| `benches/` | signoff decks (`rin.sp`, `ctle.sp`), block benches, the channels and the bench driver, the device sweeps, and the stand-ins |
-| `model/annexq/` | the lane bench and the measurement code |
-| `tests/` | pytest; `cases/` holds inputs we wrote |
+| `benches/` | signoff decks (`rin.sp`, `ctle.sp`, `levels.sp`), block benches, the channels and the bench driver, the device sweeps, and the stand-ins |
+| `rtl/` | the logic, one module a file, under `rx_logic` |
+| `model/annexq/` | the lane, front, pi, model and sampler benches, the statistical model, the loop copy and the measurement code |
+| `tests/` | pytest; `logic/` holds the logic's benches, `faults/` the planted faults, `cases/` inputs we wrote |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the datasheet, the design review, design notes and plots |

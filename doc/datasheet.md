@@ -1,11 +1,13 @@
 # annex-quad datasheet
 
 annex-quad is one PAM4 receiver slice at 16 GBd (32 Gb/s, UI 62.5 ps) on the ASAP7 models,
-at 0.70 V ±5 % and 0 to 105 °C. This page collects what the blocks and the lane measure
-today. Every figure is from the schematic in ngspice, with estimated wire loads and ideal
-resistors and capacitors that move ±20 % with the corner. The run that made each figure is
-named beside it. Nothing here comes from the statistical model or from a layout, since
-neither exists yet.
+at 0.70 V ±5 % and 0 to 105 °C, with the logic that trains it. Transistor figures are from
+the schematic in ngspice, with estimated wire loads and ideal resistors and capacitors that
+move ±20 % with the corner. Model figures are from the statistical model, whose parameters
+are measured on the schematic at the same corner. Nothing is drawn, so no figure comes from a
+layout. Every figure names its bench: a bench is run by `signoff run signoff/lane.toml` in CI,
+or alone by `signoff sim signoff/lane.toml BENCH --corner C`, and the figures here are from
+the CI run that the README names unless the row says otherwise.
 
 | Corner | Models | Supply | Temperature | R and C |
 |---|---|---|---|---|
@@ -15,28 +17,65 @@ neither exists yet.
 
 ## Lane
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Bit errors | 0 of 256 | 13 of 256 | 0 of 256 |
-| Sub-eye height at the sampler inputs, T2 / T1 / T0 (mV) | 46.3 / 68.5 / 47.6 | 5.0 (T2) / 12.4 / 16.2 | 66.0 / 79.8 / 67.3 |
-| Sub-eye width at the sampler inputs, T2 / T1 / T0 (UI) | 0.34 / 0.38 / 0.38 | 0.12 (smallest) / 0.19 / 0.16 | 0.54 / 0.56 / 0.56 |
-| Supply current of the slice (mA) | 12.7 | 11.8 | 14.1 |
-| Energy per bit (pJ) | 0.28 | 0.25 | 0.32 |
-| Sampler aperture after the clock's mid-rail crossing (ps) | 12.4 | 14.6 | 9.6 |
-| Interpolator code found | 42 | 38 | 44 |
-| CPU time of the corner (s) | 1955 | 2371 | 1806 |
-
-The tt column is from `python3 -m annexq.lane --corner tt` and from the lane bench of
-`signoff run`, which agree within 0.1 mV. The ss and ff columns are from the lane bench of
-`signoff run`.
-
-The slow corner misses its rows, and they stand on `signoff/pending` with these figures.
-
 The lane carries the 127-symbol Gray-coded PRBS7 pattern from the bench driver through the
-pads and the 40 mm channel into `rx_slice`, and compares 16 words of the demux (128
-symbols, 256 bits) with the symbols sent. Its codes come from the lane script's own search
-on the front end's pulse response at the corner, as the README explains. `doc/eye_tt.png`
-shows the three threshold lines folded about the sampling instants of the tt run.
+pads and the 40 mm channel into `rx_slice`, and compares 16 words of the demux (128 symbols,
+256 bits) with the symbols sent. Its codes come from the lane script's own search on the
+front end's pulse response at the corner, as the README explains. Each sub-eye is measured
+about its own threshold (the line's zero) at each sampler phase.
+
+| Figure (lane bench, schematic) | tt | ss | ff |
+|---|---|---|---|
+| Bit errors | LANE_TT_ERR | LANE_SS_ERR | LANE_FF_ERR |
+| Smallest sub-eye height and width at the sampler inputs | LANE_TT_H, LANE_TT_W | LANE_SS_H, LANE_SS_W | LANE_FF_H, LANE_FF_W |
+| Sub-eye height, T2 / T1 / T0 (mV) | LANE_TT_HL | LANE_SS_HL | LANE_FF_HL |
+| Sampling instants from the lock phase, ck0 / ck90 / ck180 / ck270 (ps) | LANE_TT_POL | LANE_SS_POL | LANE_FF_POL |
+| Supply current of the slice (mA) | LANE_TT_I | LANE_SS_I | LANE_FF_I |
+| Energy per bit (pJ) | LANE_TT_E | LANE_SS_E | LANE_FF_E |
+| Boost, and line codes T2 / T1 / T0 / E | LANE_TT_CODES | LANE_SS_CODES | LANE_FF_CODES |
+| Interpolator code found | LANE_TT_PI | LANE_SS_PI | LANE_FF_PI |
+| Sampler aperture after the clock's mid-rail crossing, through rx_lvl (ps) | LANE_TT_AP | LANE_SS_AP | LANE_FF_AP |
+| CPU time of the whole slice and of the corner (s) | LANE_TT_CPU | LANE_SS_CPU | LANE_FF_CPU |
+
+The four sampling phases now sit within 0.1 ps of each other at tt, since every phase carries
+four samplers and rx_div evens out rx_demux's clock pins. At ss and ff the lane's clock-path
+probes place the edge about 2 ps later than the whole slice does, so all four phases land early
+by that much (row lane_phase_offset, listed).
+
+## Short channel
+
+`make lane-short` (bench lane_short, `signoff sim` at tt, before the code pins were driven
+through a source resistance) carries the pattern through the 12 mm channel with 0 errors in
+256 bits. Training by the lane script chose low boost, so the short channel is not
+over-equalised. The smallest sub-eye is 85.6 mV and 0.47 UI, the sampling instants sit within
+1.06 ps of the lock phase, and the energy is 0.279 pJ a bit. The line codes are +29, 0, −29
+and +43 (T2, T1, T0, E), which is 46 % and 68 % of full scale, so the error DAC keeps 20 codes
+of margin above the top level. SHORT_SS
+
+## Model
+
+The model bench runs the front end on both channels at both boosts, rx_lvl's DC table, the
+clock path and the sampler through the corner's header, fits a pulse response with a
+compression term for the main symbol, and builds each sub-eye's error rate against phase. The
+lock phase's spread comes from a run of the loop copy closed around the model's own phase
+detector at ±200 ppm. Every rate is an estimate that assumes 0.01 UI rms random jitter, the
+loop copy's phase spread with Gaussian tails, the sampler's sensitivity as a dead band, and the
+fit's residual as its own distribution, and no other noise.
+
+| Figure (model bench at ss, model) | Long channel | Short channel |
+|---|---|---|
+| Boost chosen | high | low |
+| Sub-eye widths before jitter, T2 / T1 / T0 (UI) | 0.37 / 0.44 / 0.37 | 0.18 / 0.27 / 0.18 |
+| Lock phase's spread from the loop copy (UI rms) | 0.034 | 0.029 |
+| Smallest width at an estimated 1e-12 (UI) | 0.0005 | 0 |
+| Lock phase inside every sub-eye | no | no |
+| E code against full scale | 71 % | 75 % |
+| Jitter tolerance at 1 and 10 MHz with ±200 ppm (UIpp) | 0, 0 | 0, 0 |
+| Smallest width at 1e-12 with wire loads doubled (UI) | 0.017 | |
+
+The sub-eyes are open before jitter, but the loop's dither is a random walk of about one code
+rms rather than the bounded limit cycle of the plan, and with its tails carried to 1e-12 it
+takes the whole width. The jitter rows fail for the same reason, since no jitter at all
+already leaves the estimated rate above 1e-12.
 
 ## Channels
 
@@ -56,74 +95,156 @@ time within 2 ps). `doc/channel_loss.png` plots both losses.
 
 A regulated common gate on each side. A 43 ohm resistor (times rfac) in series with each
 input sets most of Rin, because the regulation loop divides the common-gate device's own
-1/gm by about 5. A 1 pF capacitor bypasses the resistor above about 4 GHz. Each side carries
-3.4 mA with no bleed, so the load resistor carries the whole current.
+1/gm by about 5. Two NMOS gate capacitors in series bypass the resistor above about 4 GHz, and
+they follow the devices rather than cfac. Each side carries 3.4 mA with no bleed.
 
-| Figure | tt | ss | ff | Run |
-|---|---|---|---|---|
-| Rin per side, bias point and four levels (ohm) | 46.7 to 49.4 | 57.6 to 62.2 | 37.0 to 39.2 | `benches/rin.sp` |
-| Supply current (mA) | 6.81 | 6.60 | 7.21 | `benches/rin.sp` |
-| Input common mode (V) | 0.223 | 0.203 | 0.232 | `benches/rin.sp` |
-| Output common mode (V) | 0.532 | 0.469 | 0.593 | `benches/rin.sp` |
-| Differential output at the outer level (mV) | 223 | 265 | 179 | `benches/rin.sp` |
-| Common-gate margin beyond saturation, outer level (V) | 0.077 | −0.013 | 0.164 | `benches/rin.sp` |
+| Figure (rin bench, schematic) | tt | ss | ff |
+|---|---|---|---|
+| Rin per side, bias point and four levels (ohm) | 46.7 to 49.4 | 57.7 to 62.2 | 36.9 to 39.1 |
+| Supply current (mA) | 6.81 | 6.60 | 7.21 |
+| Outer over inner level at the output | 2.998 | 2.993 | 2.999 |
+| Common-gate margin beyond saturation, outer level (V) | 0.077 | −0.013 | 0.164 |
+| Tail margin beyond saturation, outer level (V) | 0.119 | 0.072 | 0.140 |
+
+At ss the outer level leaves the common-gate device 13 mV inside the edge of saturation,
+against the architecture's 0.1 V rule (listed).
 
 ### rx_ctle
 
-One degenerated CML stage with 0 dB at DC. boost switches 1.1 pF a side into the
-degeneration, and cal shorts the inputs.
+An NMOS pair with 105 ohm source resistors and 150 ohm loads, AC coupled from rx_cg by 2 pF
+a side and biased from a replica of one pair side. High boost switches two NMOS gate
+capacitors of about 0.6 pF between the sources, and cal shorts the inputs behind the coupling
+capacitors.
 
-| Figure | tt | ss | ff | Run |
+| Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Peaking at 8 GHz, high boost (dB) | 8.93 | 7.08 | 8.15 | `benches/ctle.sp` |
-| Peaking at 8 GHz, low boost (dB) | 1.03 | −0.51 | 1.10 | `benches/ctle.sp` |
+| Peaking at 8 GHz, high boost (dB) | | 6.49 | | ctle |
+| Peaking at 8 GHz, low boost (dB) | | 0.20 | | ctle |
+| Outer over inner level at the output | 2.912 | 2.873 | 2.943 | levels |
+| Outer over inner level on the line, through rx_lvl | 2.871 | 2.715 | 2.935 | levels |
+| Smallest sub-eye about its threshold at the lock phase, long channel, through one rx_lvl | 58.5 mV, 0.34 UI | 69.3 mV, 0.49 UI | 54.3 mV, 0.23 UI | front |
 
 ### rx_lvl
 
-Two source followers, each behind a resistor to its line, with a 7-bit sign-magnitude
-current DAC whose unit comes from a Vgs/R reference inside the block.
+Two source followers, each behind a 2.1 kohm resistor (times rfac) bypassed by 50 fF to its
+line, with a 7-bit sign-magnitude current DAC whose unit comes from a Vgs/R reference inside
+the block. The code is latched on the falling edge of ck2g, so every bit of a step reaches the
+cells at once. The logic must change the code within 200 ps after a rising edge of ck2g.
 
-| Figure | tt | ss | ff | Run |
+| Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Step at the line (mV) | 4.04 | 3.79 | 4.04 | `benches/blocks/rx_lvl_tb.sp` |
-| Range at the line (mV) | ±254 | ±239 | ±254 | `benches/blocks/rx_lvl_tb.sp` |
-| DNL (LSB) | +0.07 / −0.12 | +0.13 / −0.18 | +0.04 / −0.10 | `benches/blocks/rx_lvl_tb.sp` |
-| Bandwidth at code 0 (GHz) | 14.9 | 12.6 | 18.0 | `benches/blocks/rx_lvl_tb.sp` |
-| Supply current at code 0 (µA) | 475 | 373 | 602 | `benches/blocks/rx_lvl_tb.sp` |
+| DC gain | 0.871 | 0.831 | 0.868 | lvl (design run) |
+| Step at the line (mV) | 4.37 | 4.12 | 4.35 | lvl (design run) |
+| Range at the line (mV) | ±275 | ±259 | ±274 | lvl (design run) |
+| Response at 8 GHz against 100 MHz (dB) | −0.25 | −0.08 | −0.32 | lvl (design run) |
+| Line excursion on a 31/32 code step with data running (mV) | 7.5 | 7.6 | 8.0 | lvl_step |
+
+The lvl figures come from `signoff sim signoff/lane.toml lvl` at each corner while the block
+was designed, and no row reads them in CI.
 
 ### rx_sampler
 
-PMOS-input StrongARM with a one-stage SR latch, deciding on the rising edge of its clock.
-The trim loads the integrating nodes with PMOS varactors.
+PMOS-input StrongARM with a one-stage SR latch, deciding on the rising edge of its clock. The
+trim loads the integrating nodes with PMOS varactors.
 
-| Figure | tt | ss | ff | Run |
-|---|---|---|---|---|
-| Clock to output, 20 mV (ps) | 34.6 | 45.4 | 27.4 | `benches/blocks/rx_sampler_tb.sp` |
-| 5 mV to a valid level (ps) | 42.6 | 56.8 | 33.7 | `benches/blocks/rx_sampler_tb.sp` |
-| Trim step at ±1 (mV) | 9.3 | 8.6 | 11.4 | `benches/blocks/rx_sampler_tb.sp` |
-| Trim range at ±7 (mV) | ±53.6 | ±48.1 | ±65.0 | `benches/blocks/rx_sampler_tb.sp` |
-| Supply current at 4 GHz (µA) | 26.8 | 24.4 | 31.1 | `benches/blocks/rx_sampler_tb.sp` |
+| Figure (sampler_block bench, design run, schematic) | tt | ss | ff |
+|---|---|---|---|
+| Trim step at ±1 (mV) | 7.58 | 7.19 | 9.30 |
+| Clock to a valid output, 5 mV (ps) | 43.4 | 57.9 | 34.3 |
+
+The offset after trim with mismatch is not measured in signoff yet (listed).
 
 ### rx_pi, rx_c2c and rx_div
 
-| Figure | tt | ss | ff | Run |
+rx_pi has 16 unit cells, each with a degenerated pair for each of I, −I, Q and −Q, and
+switched bias lines choose the polarity, so no switch sits in the clock's path. The Gray code
+is decoded into a thermometer without XOR gates, and only cell 16 crosses between I and Q.
+
+| Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| rx_pi INL (degrees of 8 GHz) | 1.20 (64 codes) | 0.88 (every 4th) | 1.94 (every 4th) | `benches/blocks/rx_pi_tb.sp` |
-| rx_pi supply current (mA) | 1.23 | 1.20 | 1.25 | `benches/blocks/rx_pi_tb.sp` |
-| rx_c2c duty-cycle error (ps) | 0.67 | 1.24 | 0.36 | `benches/blocks/rx_c2c_tb.sp` |
-| rx_div worst phase error over 32 start states (ps) | 0.39 | 0.54 | 0.31 | `benches/blocks/rx_div_tb.sp` |
-| rx_div start states that never toggle | 0 | 0 | 0 | `benches/blocks/rx_div_tb.sp` |
+| Monotonic over 64 codes and every quadrant step both ways | 1 | 1 | 1 | pi (ss in CI, tt and ff design runs) |
+| INL at ck0 (degrees of 8 GHz) | 2.03 | 1.80 | 2.94 | pi (ss in CI, tt and ff design runs) |
+| rx_pi swing (mV a side) | 210 | 181 | 212 | pi (ss in CI, tt and ff design runs) |
+| Spread of the four phases from even spacing (ps) | 0.94 | 1.17 | 1.13 | pi (ss in CI, tt and ff design runs) |
+| rx_div start states that never toggle | 0 | 0 | 0 | div |
+| rx_div worst phase error over 32 start states (ps) | 0.10 | 0.57 | 0.58 | div |
 
 ### rx_gray and rx_demux
 
-| Figure | tt | ss | ff | Run |
-|---|---|---|---|---|
-| Output errors over 460 samples | 0 | 0 | 0 | `benches/blocks/rx_demux_tb.sp` |
-| Tightest hold margin, ck0 latch (ps) | 18 | 21 | 14 | `benches/blocks/rx_demux_tb.sp` and a cell deck not kept |
+| Figure (demux_block bench, design run, schematic) | tt | ss | ff |
+|---|---|---|---|
+| Output errors over 460 samples | 0 | 0 | 0 |
+| Tightest hold margin, ck0 to ck2g hand-over (ps) | 10.3 | 12.6 | 8.7 |
+
+## Logic
+
+The logic is synthesisable SystemVerilog in `rtl/`, one module a file, under the top
+`rx_logic`. It runs on ck2g (2 GHz) and on clk500, the registered divide-by-four of ck2g in
+rx_deser. Yosys (`make -C tests/logic synth`, run by CI) maps it to about 7,000 generic cells
+with no latch. It has not been through the OpenROAD flow yet.
+
+### Ports of rx_logic
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| ck2g | in | 1 | 2 GHz clock from rx_div |
+| rst_n | in | 1 | reset, asserted asynchronously and released on ck2g |
+| beat | in | 20 | rx_demux outputs q0..q19: 8 symbols as Gray msb and lsb, and 4 error bits on symbols 0, 2, 4 and 6 |
+| clk500 | out | 1 | word clock, ck2g divided by four |
+| address, write_data, write | in | 4, 16, 1 | register bus, on clk500 |
+| read_data | out | 16 | register read data, registered |
+| pi_gray | out | 6 | rx_pi code g5..g0, Gray-coded, one code at most an update |
+| line_t2, line_t1, line_t0, line_e | out | 7 each | rx_lvl codes d6..d0 (d6 the sign), registered on one edge |
+| trim | out | 56 | 4-bit sampler trims (t3 the sign): samplers 0 to 3 are T2 by phase, 4 to 7 T1, 8 to 11 T0, 12 E on ck0, 13 E on ck180 |
+| boost | out | 1 | rx_ctle boost |
+| cal | out | 1 | rx_ctle input short during offset trim |
+| cg_trim | out | 7 | sign and magnitude of the rx_cg offset trim, from the midpoint of dLev and dLow |
+| ready, beyond_reach, top_high | out | 1 each | status |
+| pattern_msb, pattern_lsb | out | 32 each | PRBS7 pattern of the generator, for a transmitter under test |
+
+### Registers of rx_regs
+
+| Address | Access | Contents |
+|---|---|---|
+| 0 | read and write | bit 0 run (1 after reset), bit 1 PRBS check, bit 2 rx_cg trim enable (1 after reset), bit 3 clear the PRBS error count (write only) |
+| 1 | read and write | top_minimum, the least top level in codes that rx_boost accepts (8 after reset) |
+| 2 | read | status: bit 0 ready, 1 beyond_reach, 2 top_high, 3 locked, 4 trim active, 5 to 7 sequencer state, 8 to 10 boost |
+| 3 | read | phase accumulator, bits 21 to 6 |
+| 4 | read | integral register |
+| 5 | read | dLow (high byte) and dLev (low byte) |
+| 6 | read | T1 code (high byte) and T2 code (low byte) |
+| 7 | read | E code (high byte) and T0 code (low byte) |
+| 8 | read | offset registers of T1 and T2 |
+| 9 | read | offset registers of E and T0 |
+| 10 | read | PRBS error count |
+| 11 | read | rx_cg trim (high byte) and the top sub-eye opening found by rx_boost (low 7 bits) |
+| 12 to 15 | read | sampler trims, 16 bits a register, sampler 0 in the lowest bits |
+
+### Training sequence
+
+After reset rx_seq shorts the CTLE inputs (cal) and rx_offcal bisects each line's DAC code to
+find every sampler's trip. The median of a line's four trips goes into its offset register,
+and each sampler is then trimmed at that code to the trim whose decisions split most evenly.
+rx_boost then runs the loops at each boost and keeps the one with the larger top sub-eye, read
+by stepping the error threshold in windows of 32 words. Last, the loop locks and ready is
+asserted. Each step has a time-out in words, and a step that times out, a trim at the end of
+its range, or a top level below top_minimum at both boosts asserts beyond_reach.
+
+| Step | Time-out (words of 2 ns) |
+|---|---|
+| offset trim | 16384 |
+| boost choice | 32768 |
+| lock | 8192 |
+
+The loop adds a proportional step of 3/8 code and an integral register (steps of 1/512 code,
+limited to ±0.5 code a word) into a phase accumulator with 16 fractional bits, and sends its
+top 6 bits Gray-coded to rx_pi, three words after the samples that voted. The Python copy in
+`model/annexq/loop.py` is bit-exact with rx_loop and rx_mmpd, which the logic bench checks
+on every word of its lock cases (row logic_loop_copy).
 
 ## Not measured yet
 
-The sampler offset with mismatch, the interpolator with codes stepping while it clocks, the
-statistical model's eye at 1e-12 and jitter tolerance, the margins with every wire load
-doubled, and everything of the logic are not measured, because their benches or parts are
-not built. Each stands on `signoff/pending`.
+The sampler offset with mismatch in signoff, the lane with codes trained by the logic on the
+model, the comparison of the model's eye with the lane's, the margins with every wire load
+doubled on the transistors, and the logic's flow are not measured, because their benches or
+parts are not built or not yet in signoff. Each stands on `signoff/pending`.

@@ -61,6 +61,36 @@ larger than step 3's partly because the first-cut rx_cg was replaced in between.
   measured gate capacitance of the rest, the line codes come from DC sweeps of rx_lvl, and
   the clock probes carry one sampler a phase and run in parallel.
 
+## Lane
+
+- **The first lane's eye hid a closed sub-eye.** Measured about each line's threshold and per
+  sampler phase (Design review, RV8), the first lane at tt with rx_lvl biased as in the slice
+  (RV3) read 0.12 mV on T2 at ck270, whose threshold sat 16.5 mV above the sub-eye's centre,
+  and made 1 error in 256 bits (lane bench at tt, schematic, on the first lane's front end).
+  The old measure had reported 46 mV. The phases sat +1.5, −1.7, +0.1 and −3.2 ps from the
+  lock phase, so the codes placed from mean levels were wrong at ck90 and ck270.
+- **The new front end, the dummy samplers and rx_div's phase loads closed it.** With the
+  front end that holds its zeros over the R and C spread and every phase loaded alike, the
+  lane carries the pattern with 0 errors at tt, ss and ff, and the four phases sit within
+  0.1 ps of each other at tt (CI run named in the README).
+- **The whole slice spent 593 s on its operating point** and most of its transient in the
+  sparse solver. KLU and going straight to source stepping took the whole-slice run at tt from
+  2379 s to 924 s, with every sub-eye within 0.0003 mV (make lane-trial at tt). The
+  trapezoidal rule stays, because a 1 ps step, a 4 ps step and gear each moved a sub-eye by
+  0.8 to 1.6 mV on the stand-in lane.
+- **The clock-path probes stopped at ff** with a time step too small about one ck2g edge into
+  the run, on rx_pi's static decode nodes, the bench clock input or iref, once rx_pi had its
+  new unit cells (CI run, lane bench at ff). Driving the code pins through 500 ohm, loading
+  the unused bias outputs and removing the samplers did not help, while a 1 ps step or gear
+  at 2 ps both ran through. The probes only time an edge, so they integrate with gear at the
+  same step, and every code pin of the lane's decks now comes through the logic's 500 ohm.
+  A 40-symbol run of the whole slice at ff with the trapezoidal rule ran through (make
+  lane-trial at ff).
+- **The sampling instants land about 2.3 ps early at ss**, all four phases alike (lane bench
+  at ss: −2.16, −2.27, −2.31 and −2.42 ps). The clock-path probe deck, which carries one real
+  sampler a phase and the rest as capacitance, places the edge later than the whole slice does.
+  It is more than one PI code, so the row lane_phase_offset stays listed.
+
 ## rx_cg
 
 - **First cut missed the rin row at ff and ss.** A plain common gate has a gm spread of
