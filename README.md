@@ -31,26 +31,26 @@ of the loop.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lane.toml` in CI (CI_RUN), unless its run
-says otherwise. Transistor figures come from the schematic in ngspice on the ASAP7 models.
+Every figure below comes from `signoff run signoff/lane.toml` as CI runs it on this tree
+(`make test`), unless its bench says otherwise. Transistor figures come from the schematic in ngspice on the ASAP7 models.
 Model figures come from the statistical model, whose block parameters are measured on the
 schematic at the same corner. Nothing is drawn, so no figure comes from an extracted layout.
 A row that is missed stands on `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | From | Bench |
 |---|---|---|---|---|---|---|
-| Bit errors, long channel (prbs_typical, prbs_corners) | 0 | LANE_TT_ERR | LANE_SS_ERR | LANE_FF_ERR | schematic | lane |
+| Bit errors, long channel (prbs_typical, prbs_corners) | 0 | 0 of 256 | 0 of 256 | 0 of 256 | schematic | lane |
 | Bits compared (prbs_bits) | at least 254 | 256 | 256 | 256 | schematic | lane |
-| Smallest sub-eye height at the sampler inputs (eye_height) | at least 20 mV at ss | LANE_TT_H | LANE_SS_H | LANE_FF_H | schematic | lane |
-| Smallest sub-eye width at the sampler inputs (eye_width) | at least 0.30 UI at ss | LANE_TT_W | LANE_SS_W | LANE_FF_W | schematic | lane |
-| Energy per bit (energy, stretch) | at most 0.6 pJ at tt | LANE_TT_E | LANE_SS_E | LANE_FF_E | schematic | lane |
+| Smallest sub-eye height at the sampler inputs (eye_height) | at least 20 mV at ss | 50.5 mV | 53.3 mV | 42.3 mV | schematic | lane |
+| Smallest sub-eye width at the sampler inputs (eye_width) | at least 0.30 UI at ss | 0.43 UI | 0.50 UI | 0.29 UI | schematic | lane |
+| Energy per bit (energy, stretch) | at most 0.6 pJ at tt | 0.282 pJ | 0.249 pJ | 0.327 pJ | schematic | lane |
 | Input resistance per side, bias point and four levels (rin) | 35 to 65 ohm | 46.7 to 49.4 ohm | 57.7 to 62.2 ohm | 36.9 to 39.1 ohm | schematic | rin |
 | CTLE peaking at 8 GHz, high boost (ctle_peak_high) | at least 6 dB at ss | | 6.49 dB | | schematic | ctle |
 | CTLE peaking at 8 GHz, low boost (ctle_peak_low) | at most 1.5 dB at ss | | 0.20 dB | | schematic | ctle |
 | Interpolator monotonic (pi_monotonic) | 1 at ss | | 1 | | schematic | pi |
 | Interpolator INL, degrees of 8 GHz (pi_inl) | at most 16 at ss | | 1.80 | | schematic | pi |
 | Sampler offset after trim (sampler_offset) | at most 8 mV | not in signoff yet | | | | sampler (listed) |
-| Width at an estimated 1e-12, long channel (ber_width_long) | at least 0.10 UI at ss | | 0.0005 UI | | model | model |
+| Width at an estimated 1e-12, long channel (ber_width_long) | at least 0.10 UI at ss | | 0.009 UI | | model | model |
 | Width at an estimated 1e-12, short channel (ber_width_short) | at least 0.10 UI at ss | | 0 UI | | model | model |
 | Lock phase inside every sub-eye, long and short (lock_inside_*) | 1 at ss | | 0, 0 | | model | model |
 | Jitter tolerance at 1 and 10 MHz, ±200 ppm (jtol_*) | 1 and 0.1 UIpp at ss | | 0, 0 UIpp | | model | model |
@@ -70,7 +70,7 @@ Rows of the project's own, from the design reviews:
 | Front-end sub-eye about its threshold at the lock phase (front_height, front_width) | 40 mV and 0.40 UI at ss | 58.5 mV, 0.34 UI | 69.3 mV, 0.49 UI | 54.3 mV, 0.23 UI | front |
 | rx_lvl bias in the front bench and the lane (lvl_bias, lane_lvl_bias) | 22.5 to 27.5 µA | 25.0 µA | 24.6 µA | 26.1 µA | front, lane |
 | rx_lvl line excursion on a 31/32 code step (lvl_step_excursion_mv) | at most 6 mV | 7.5 mV | 7.6 mV | 8.0 mV | lvl_step |
-| Sampling instants from the lock phase (lane_phase_offset) | at most 1.95 ps | LANE_TT_PO | LANE_SS_PO | LANE_FF_PO | lane |
+| Sampling instants from the lock phase (lane_phase_offset) | at most 1.95 ps | 0.62 ps | 2.37 ps | 0.43 ps | lane |
 | Logic against its Python loop copy (logic_loop_copy) | 0 words | 0 | | | logic |
 | Largest PI and line code steps (logic_pi_step, logic_line_step) | 1 code | 1, 1 | | | logic |
 
@@ -92,8 +92,8 @@ alone closes them. Every rate from the model is an estimate that assumes 0.01 UI
 jitter, the loop copy's phase spread at ±200 ppm, the sampler's sensitivity as a dead band and
 the front-end fit's residual, and no other noise.
 
-CI took CI_TIME of test time on 8 cores, against an aim of 30 minutes, most of it the three
-lane corners side by side (about 25 CPU minutes each).
+CI took 26 minutes of test time on 8 cores (1553 s), within its aim of 30 minutes, most of it
+the three lane corners side by side (about 21 CPU minutes each).
 
 ## Running it
 

@@ -25,16 +25,16 @@ about its own threshold (the line's zero) at each sampler phase.
 
 | Figure (lane bench, schematic) | tt | ss | ff |
 |---|---|---|---|
-| Bit errors | LANE_TT_ERR | LANE_SS_ERR | LANE_FF_ERR |
-| Smallest sub-eye height and width at the sampler inputs | LANE_TT_H, LANE_TT_W | LANE_SS_H, LANE_SS_W | LANE_FF_H, LANE_FF_W |
-| Sub-eye height, T2 / T1 / T0 (mV) | LANE_TT_HL | LANE_SS_HL | LANE_FF_HL |
-| Sampling instants from the lock phase, ck0 / ck90 / ck180 / ck270 (ps) | LANE_TT_POL | LANE_SS_POL | LANE_FF_POL |
-| Supply current of the slice (mA) | LANE_TT_I | LANE_SS_I | LANE_FF_I |
-| Energy per bit (pJ) | LANE_TT_E | LANE_SS_E | LANE_FF_E |
-| Boost, and line codes T2 / T1 / T0 / E | LANE_TT_CODES | LANE_SS_CODES | LANE_FF_CODES |
-| Interpolator code found | LANE_TT_PI | LANE_SS_PI | LANE_FF_PI |
-| Sampler aperture after the clock's mid-rail crossing, through rx_lvl (ps) | LANE_TT_AP | LANE_SS_AP | LANE_FF_AP |
-| CPU time of the whole slice and of the corner (s) | LANE_TT_CPU | LANE_SS_CPU | LANE_FF_CPU |
+| Bit errors | 0 of 256 | 0 of 256 | 0 of 256 |
+| Smallest sub-eye height and width at the sampler inputs | 50.5 mV, 0.43 UI | 53.3 mV, 0.50 UI | 42.3 mV, 0.29 UI |
+| Sub-eye height, T2 / T1 / T0 (mV) | 50.5 / 68.8 / 57.8 | 60.3 / 66.8 / 53.3 | 42.3 / 61.3 / 52.2 |
+| Sampling instants from the lock phase, ck0 / ck90 / ck180 / ck270 (ps) | -0.51 / -0.52 / -0.62 / -0.52 | -2.18 / -2.24 / -2.33 / -2.37 | -0.34 / -0.39 / -0.43 / -0.28 |
+| Supply current of the slice (mA) | 12.87 | 11.97 | 14.23 |
+| Energy per bit (pJ) | 0.282 pJ | 0.249 pJ | 0.327 pJ |
+| Boost, and line codes T2 / T1 / T0 / E | high, +30 / +0 / -30 / +43 | high, +31 / +0 / -31 / +45 | high, +25 / +0 / -25 / +37 |
+| Interpolator code found | 33 | 28 | 4 |
+| Sampler aperture after the clock's mid-rail crossing, through rx_lvl (ps) | 14.6 | 15.9 | 13.8 |
+| CPU time of the whole slice and of the corner (s) | 891, 1275 | 847, 1238 | 924, 1298 |
 
 The four sampling phases now sit within 0.1 ps of each other at tt, since every phase carries
 four samplers and rx_div evens out rx_demux's clock pins. At ss and ff the lane's clock-path
@@ -43,13 +43,22 @@ by that much (row lane_phase_offset, listed).
 
 ## Short channel
 
-`make lane-short` (bench lane_short, `signoff sim` at tt, before the code pins were driven
-through a source resistance) carries the pattern through the 12 mm channel with 0 errors in
-256 bits. Training by the lane script chose low boost, so the short channel is not
-over-equalised. The smallest sub-eye is 85.6 mV and 0.47 UI, the sampling instants sit within
-1.06 ps of the lock phase, and the energy is 0.279 pJ a bit. The line codes are +29, 0, −29
-and +43 (T2, T1, T0, E), which is 46 % and 68 % of full scale, so the error DAC keeps 20 codes
-of margin above the top level. SHORT_SS
+`make lane-short` runs the same lane on the 12 mm channel (bench lane_short, `signoff sim` at
+each corner). The tt run was made before the code pins were driven through the logic's
+500 ohm, the ss run on the tree as it stands.
+
+| Figure (lane_short bench, schematic) | tt | ss |
+|---|---|---|
+| Bit errors | 0 of 256 | 0 of 256 |
+| Smallest sub-eye height and width | 85.6 mV, 0.47 UI | 47.4 mV, 0.40 UI |
+| Boost chosen | low | low |
+| Line codes T2 / T1 / T0 / E | +29 / 0 / −29 / +43 | +32 / 0 / −32 / +47 |
+| E code against full scale | 68 % | 75 % |
+| Sampling instants from the lock phase, largest (ps) | 1.06 | 0.78 |
+| Energy per bit (pJ) | 0.279 | 0.246 |
+
+Training by the lane script chooses low boost on the short channel at both corners, so it is
+not over-equalised, and the error DAC keeps 16 codes of margin above the top level at ss.
 
 ## Model
 
@@ -66,7 +75,7 @@ fit's residual as its own distribution, and no other noise.
 | Boost chosen | high | low |
 | Sub-eye widths before jitter, T2 / T1 / T0 (UI) | 0.37 / 0.44 / 0.37 | 0.18 / 0.27 / 0.18 |
 | Lock phase's spread from the loop copy (UI rms) | 0.034 | 0.029 |
-| Smallest width at an estimated 1e-12 (UI) | 0.0005 | 0 |
+| Smallest width at an estimated 1e-12 (UI) | 0.009 | 0 |
 | Lock phase inside every sub-eye | no | no |
 | E code against full scale | 71 % | 75 % |
 | Jitter tolerance at 1 and 10 MHz with ±200 ppm (UIpp) | 0, 0 | 0, 0 |

@@ -87,7 +87,7 @@ larger than step 3's partly because the first-cut rx_cg was replaced in between.
   A 40-symbol run of the whole slice at ff with the trapezoidal rule ran through (make
   lane-trial at ff).
 - **The sampling instants land about 2.3 ps early at ss**, all four phases alike (lane bench
-  at ss: −2.16, −2.27, −2.31 and −2.42 ps). The clock-path probe deck, which carries one real
+  at ss in CI: −2.18, −2.24, −2.33 and −2.37 ps). The clock-path probe deck, which carries one real
   sampler a phase and the rest as capacitance, places the edge later than the whole slice does.
   It is more than one PI code, so the row lane_phase_offset stays listed.
 
