@@ -66,15 +66,17 @@ stands on ``signoff/pending``.
      - A proportional step of 3/8 code into a phase accumulator, at most 3 words of
        latency, and the lock spread taken from the loop copy's code histogram.
      - The model bench takes the lock spread from the loop copy, and the logic bench
-       checks the locked peak-to-peak. Both still fail (listed): the dither is a random
-       walk of about 1.1 codes rms, not a bounded limit cycle.
+       checks the locked peak-to-peak. The dither proved a random walk of about 1.1 codes
+       rms on those gains, so the loop now runs on narrow gains (1/16 code) once ready:
+       1.88 and 2.94 codes peak to peak in the logic bench, and ber_width_long is met.
    * - DR6
      - medium
      - Stepping the error threshold to read the eye took away most of the vote's gain,
        so the proportional path random-walked over a 256-word scan step.
      - Scan windows of at most 64 words, holding the proportional path and dLev, with a
        relock between windows.
-     - The logic bench's boost-scan case at ±200 ppm (failing at 2.2 and 3.9 codes, listed).
+     - The logic bench's boost-scan case at ±200 ppm, 0.98 and 0.83 codes with the narrow
+       loop gains through the scan.
    * - DR7
      - medium
      - The CPU budget left out the lane's lead-in, the sampler sweeps and the faults.
@@ -281,7 +283,8 @@ Review of the revised plan
        dLow.
      - E jumps between the levels in one step, the word of the jump casts no vote, and
        rx_mmpd votes on −3 symbols while E sits at dLow.
-     - rx_mmpd and rx_dlev; the logic bench's 1 UIpp at 1 MHz case (failing, listed).
+     - rx_mmpd and rx_dlev; the logic bench's 1 UIpp at 1 MHz case (failing, listed: on
+       its narrow gains the loop slips).
    * - RA3
      - high
      - rx_cg's offset, about 37 mV sigma differential, sat ahead of the cal short and in no

@@ -2,7 +2,9 @@
 // stepping E down from dLev, one code a window, and counting windows in which no +3 symbol
 // falls below E and no +1 symbol rises above it. In a window rx_mmpd and rx_dlev hold while the
 // integral register keeps turning the phase, and E returns to dLev between windows so that the
-// loop relocks. The setting with the most clean windows is kept, the lower one on a tie.
+// loop relocks. The setting with the most clean windows is kept, the lower one on a tie. The loop
+// pulls in on its wide gains in the first half of each settle and reads the eye on its narrow
+// ones, so that its dither does not smear the scan.
 module rx_boost #(
     parameter int SETTINGS     = 2,
     parameter int SETTLE_WORDS = 2048,
@@ -26,6 +28,7 @@ module rx_boost #(
     output logic              scan,
     output logic signed [7:0] scan_level,
     output logic              done,
+    output logic              narrow,
     output logic              top_low,
     output logic [6:0]        opening
 );
@@ -173,5 +176,7 @@ module rx_boost #(
     end
 
     assign done = stage == FINISHED;
+    assign narrow = (stage == SETTLE && 32'(timer) >= SETTLE_WORDS / 2) || stage == WINDOW
+                 || stage == RELOCK;
 
 endmodule

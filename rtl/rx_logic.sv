@@ -53,11 +53,12 @@ module rx_logic #(
     logic signed [7:0] cg_code;
 
     logic              vote_enable;
+    logic              loop_narrow;
     logic signed [1:0] vote;
     logic signed [15:0] integral;
     logic [21:0]       accumulator;
 
-    logic              boost_start, boost_done, boost_top_low;
+    logic              boost_start, boost_done, boost_top_low, boost_narrow;
     logic              scan;
     logic signed [7:0] scan_level;
     logic [6:0]        opening;
@@ -65,7 +66,7 @@ module rx_logic #(
     logic              adapt, locked, run;
     logic [2:0]        state;
 
-    logic              prbs_check, prbs_clear, cg_trim_enable;
+    logic              prbs_check, prbs_clear, cg_trim_enable, wide_loop;
     logic signed [7:0] top_minimum;
     logic [15:0]       prbs_errors;
     logic [15:0]       status;
@@ -104,18 +105,23 @@ module rx_logic #(
     // no votes in calibration, in a scan window, across a jump of E or with E near full scale
     assign vote_enable = adapt && !cal && !scan && !word_scan && !word_blank && !top_high;
 
+    // the narrow loop gains through the boost scan and once trained, unless the wide ones are kept
+    assign loop_narrow = (ready || boost_narrow) && !wide_loop;
+
     rx_mmpd mmpd (
         .clk(clk500), .rst_n(reset_n), .msb, .lsb, .err, .enable(vote_enable), .at_low(word_low),
         .vote
     );
 
     rx_loop loop (
-        .clk(clk500), .rst_n(reset_n), .vote, .pi_gray, .integral, .accumulator
+        .clk(clk500), .rst_n(reset_n), .vote, .narrow(loop_narrow), .pi_gray, .integral,
+        .accumulator
     );
 
     rx_boost #(.SETTINGS(BOOST_SETTINGS), .SETTLE_WORDS(BOOST_SETTLE_WORDS)) boost_choice (
         .clk(clk500), .rst_n(reset_n), .start(boost_start), .msb, .lsb, .err, .word_scan,
         .word_blank, .dlev, .mid, .top_minimum, .boost, .scan, .scan_level, .done(boost_done),
+        .narrow(boost_narrow),
         .top_low(boost_top_low), .opening
     );
 
@@ -136,7 +142,8 @@ module rx_logic #(
 
     rx_regs regs (
         .clk(clk500), .rst_n(reset_n), .address, .write_data, .write, .read_data, .run,
-        .prbs_check, .prbs_clear, .cg_trim_enable, .top_minimum, .status, .accumulator, .integral,
+        .prbs_check, .prbs_clear, .cg_trim_enable, .wide_loop, .top_minimum, .status, .accumulator,
+        .integral,
         .dlev, .dlow, .code_t2, .code_t1, .code_t0, .code_e, .off_t2, .off_t1, .off_t0, .off_e,
         .prbs_errors, .opening, .cg_trim(cg_code), .trim
     );

@@ -14,6 +14,7 @@ module rx_regs (
     output logic              prbs_check,
     output logic              prbs_clear,
     output logic              cg_trim_enable,
+    output logic              wide_loop,
     output logic signed [7:0] top_minimum,
     input  logic [15:0]       status,
     input  logic signed [15:0] integral,
@@ -40,6 +41,7 @@ module rx_regs (
             prbs_check     <= 1'b0;
             prbs_clear     <= 1'b0;
             cg_trim_enable <= 1'b1;
+            wide_loop      <= 1'b0;
             top_minimum    <= 8'sd8;
         end else begin
             prbs_clear <= 1'b0;
@@ -48,6 +50,7 @@ module rx_regs (
                 prbs_check     <= write_data[1];
                 cg_trim_enable <= write_data[2];
                 prbs_clear     <= write_data[3];
+                wide_loop      <= write_data[4];
             end
             if (write && address == 4'd1)
                 top_minimum <= {1'b0, write_data[6:0]};
@@ -60,7 +63,7 @@ module rx_regs (
             read_data <= '0;
         end else begin
             case (address)
-                4'd0:    read_data <= {13'd0, cg_trim_enable, prbs_check, run};
+                4'd0:    read_data <= {11'd0, wide_loop, 1'b0, cg_trim_enable, prbs_check, run};
                 4'd1:    read_data <= 16'(top_minimum);
                 4'd2:    read_data <= status;
                 4'd3:    read_data <= accumulator[21:6];

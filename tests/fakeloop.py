@@ -14,7 +14,7 @@ class Loop:
         self.code = code
         self.pending = [0] * LATENCY_WORDS
 
-    def update(self, vote):
+    def update(self, vote, narrow=False):
         self.pending.append(vote)
         vote = self.pending.pop(0)
         self.integral += vote * INTEGRAL

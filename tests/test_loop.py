@@ -29,34 +29,42 @@ def run_rtl_loop(tmp_path):
 
 
 def test_rtl_and_copy_agree_bit_for_bit(tmp_path):
-    votes = [int(line) for line in VOTES.read_text().split()]
+    rows = [tuple(int(x) for x in line.split()) for line in VOTES.read_text().splitlines()]
+    votes = [vote for vote, _ in rows]
+    selects = [bool(narrow) for _, narrow in rows]
+    assert any(selects) and not all(selects)
     states = run_rtl_loop(tmp_path)
     assert len(states) == len(votes)
 
     integral, accumulator = 0, START_CODE << 16
-    for vote, (rtl_integral, rtl_accumulator, rtl_gray) in zip(votes, states):
-        integral, accumulator = filter_step(integral, accumulator, vote)
+    for vote, narrow, (rtl_integral, rtl_accumulator, rtl_gray) in zip(votes, selects, states):
+        integral, accumulator = filter_step(integral, accumulator, vote, narrow)
         assert (rtl_integral, rtl_accumulator) == (integral, accumulator)
         assert rtl_gray == gray(accumulator >> 16)
 
-    # the file reaches both integral limits and wraps the accumulator
+    # the file reaches both integral limits and wraps the accumulator, with every fifth vote narrow
     integrals = [state[0] for state in states]
     assert max(integrals) == INTEGRAL_LIMIT and min(integrals) == -INTEGRAL_LIMIT
     codes = np.array([state[1] >> 16 for state in states])
     assert np.any(np.abs(np.diff(codes)) == 63)
 
     # Loop.update is the same filter behind the pipeline
+    # the narrow select belongs to the edge that adds the delayed vote
     loop = Loop(code=START_CODE)
     for n, vote in enumerate(votes):
-        loop.update(vote)
-        if n >= LATENCY_WORDS - 1:
-            assert (loop.integral, loop.accumulator) == states[n - (LATENCY_WORDS - 1)][:2]
+        delayed = n - (LATENCY_WORDS - 1)
+        loop.update(vote, selects[delayed] if delayed >= 0 else False)
+        if delayed >= 0:
+            assert (loop.integral, loop.accumulator) == states[delayed][:2]
 
 
-def test_one_vote_moves_three_eighths_of_a_code():
+def test_one_vote_moves_three_eighths_of_a_code_wide_and_one_sixteenth_narrow():
     assert filter_step(0, 0, 1) == (128, 24576 + 128)
     assert filter_step(0, 0, -1) == (-128, (-24576 - 128) & 0x3FFFFF)
     assert filter_step(1000, 5 << 16, 0) == (1000, (5 << 16) + 1000)
+    assert filter_step(0, 0, 1, narrow=True) == (16, 4096 + 16)
+    assert filter_step(0, 0, -1, narrow=True) == (-16, (-4096 - 16) & 0x3FFFFF)
+    assert filter_step(1000, 5 << 16, 0, narrow=True) == (1000, (5 << 16) + 1000)
 
 
 def test_latency_and_direction():
@@ -88,10 +96,10 @@ def test_tracks_frequency_offset(ppm):
     codes_a_word = ppm * 1e-6 * 32 * 32
     loop = Loop(code=0)
     target, sampled, previous, errors = 0.3, 0, 0, []
-    for _ in range(12000):
+    for word in range(12000):
         target += codes_a_word
         error = target - sampled - (loop.accumulator & 0xFFFF) / 65536
-        code = loop.update(1 if error > 0 else -1)
+        code = loop.update(1 if error > 0 else -1, narrow=word >= 3000)
         sampled += (code - previous + 32) % 64 - 32
         previous = code
         errors.append(sampled - target)

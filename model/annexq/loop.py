@@ -5,8 +5,9 @@ from collections import deque
 FRACTION_BITS = 16
 CODE_BITS = 6
 ACCUMULATOR_MASK = (1 << (CODE_BITS + FRACTION_BITS)) - 1
-PROPORTIONAL = 24576        # 3/8 code
-INTEGRAL_STEP = 128         # 1/512 code
+# wide gains in training, narrow ones once the lane is ready
+PROPORTIONAL = {False: 24576, True: 4096}       # 3/8 and 1/16 code
+INTEGRAL_STEP = {False: 128, True: 16}          # 1/512 and 1/4096 code
 INTEGRAL_LIMIT = 32767      # half a code a word, so a word moves the code by one at most
 
 # From the word's samples to the code at rx_pi: the word register of rx_deser, the vote register of
@@ -19,10 +20,11 @@ VOTE_RULE = ("sign of the sum over the word's error samples on +3 symbols (on -3
              "full scale")
 
 
-def filter_step(integral, accumulator, vote):
+def filter_step(integral, accumulator, vote, narrow=False):
     """One clk500 edge of rx_loop: (integral, accumulator) after a vote."""
-    integral = min(max(integral + INTEGRAL_STEP * vote, -INTEGRAL_LIMIT), INTEGRAL_LIMIT)
-    accumulator = (accumulator + PROPORTIONAL * vote + integral) & ACCUMULATOR_MASK
+    narrow = bool(narrow)
+    integral = min(max(integral + INTEGRAL_STEP[narrow] * vote, -INTEGRAL_LIMIT), INTEGRAL_LIMIT)
+    accumulator = (accumulator + PROPORTIONAL[narrow] * vote + integral) & ACCUMULATOR_MASK
     return integral, accumulator
 
 
@@ -75,11 +77,15 @@ class Loop:
     def accumulator(self):
         return self._accumulator
 
-    def update(self, vote):
-        """Take one word's vote and return the binary PI code for the next word."""
+    def update(self, vote, narrow=False):
+        """Take one word's vote and return the binary PI code for the next word.
+
+        narrow is rx_loop's gain select at the edge that adds the vote made
+        LATENCY_WORDS - 1 words before.
+        """
         if isinstance(vote, bool) or vote not in (-1, 0, 1):
             raise ValueError(f"Loop.update: vote must be -1, 0 or +1, got {vote!r}")
         self._pending.append(int(vote))
         self._integral, self._accumulator = filter_step(self._integral, self._accumulator,
-                                                        self._pending.popleft())
+                                                        self._pending.popleft(), narrow)
         return self.code

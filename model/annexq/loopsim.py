@@ -116,12 +116,14 @@ def data_phase(words, ppm, sj_uipp=0.0, sj_hz=0.0):
     return drift + sj_uipp / 2 * np.sin(2 * np.pi * sj_hz * WORD_SECONDS * n)
 
 
-def run_loop(make_loop, table, phases_ui, seed=1, start_code=0):
+def run_loop(make_loop, table, phases_ui, seed=1, start_code=0, narrow_from=None):
     """Phase error in UI at each word, with the loop closed around the vote table.
 
     The error is the sampling phase less the data phase, wrapped into one UI,
     and zero where the table's offsets are zero. A positive vote moves the code
-    up, which samples later.
+    up, which samples later. The loop runs on its wide gains until word
+    narrow_from, as in training, and on its narrow ones after; None keeps the
+    wide gains throughout.
     """
     loop = make_loop(start_code)
     rng = np.random.default_rng(seed)
@@ -142,7 +144,7 @@ def run_loop(make_loop, table, phases_ui, seed=1, start_code=0):
             vote = -1
         else:
             vote = 0
-        code = loop.update(vote)
+        code = loop.update(vote, narrow_from is not None and word >= narrow_from)
         if not 0 <= code < 2 * CODES_PER_UI:
             raise ModelError(f"the loop copy returned PI code {code}, outside 0..63")
     return errors

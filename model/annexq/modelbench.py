@@ -28,6 +28,8 @@ TOP_HIGH_CODES = 4
 OFFSETS_UI = np.arange(-77, 78) / 128
 LOCK_WORDS = 100_000
 SETTLE_WORDS = 3_000
+# the loop pulls in on its wide gains, as in training, and runs on its narrow ones from here
+NARROW_FROM_WORDS = SETTLE_WORDS // 2
 # jitter tolerance: run length, bisection steps and the largest amplitude tried
 JTOL_WORDS = 5_000
 JTOL_STEPS = 7
@@ -266,7 +268,7 @@ def lock_spread(make_loop, votes, seed):
     runs = {}
     for ppm in PPM:
         phases = loopsim.data_phase(SETTLE_WORDS + LOCK_WORDS, ppm)
-        errors = loopsim.run_loop(make_loop, votes, phases, seed=seed)
+        errors = loopsim.run_loop(make_loop, votes, phases, seed=seed, narrow_from=NARROW_FROM_WORDS)
         runs[ppm] = errors[SETTLE_WORDS:]
     return runs
 
@@ -286,7 +288,8 @@ def sub_eyes(rates, errors, data_offsets_ui):
 def jitter_tolerance(make_loop, votes, rates, data_offsets_ui, hz, ppm, seed):
     def holds(amplitude):
         phases = loopsim.data_phase(SETTLE_WORDS + JTOL_WORDS, ppm, amplitude, hz)
-        errors = loopsim.run_loop(make_loop, votes, phases, seed=seed)[SETTLE_WORDS:]
+        errors = loopsim.run_loop(make_loop, votes, phases, seed=seed,
+                                   narrow_from=NARROW_FROM_WORDS)[SETTLE_WORDS:]
         return loopsim.worst_rate(rates, OFFSETS_UI, errors, data_offsets_ui) < statmodel.TARGET
 
     return loopsim.tolerance(holds, JTOL_CEILING_UIPP[hz], JTOL_STEPS)
@@ -343,6 +346,9 @@ def run(setup, report, make_loop):
             report(f"isi_width_{name}_{line}_ui", statmodel.open_region(OFFSETS_UI, rate).width_ui)
             report(f"isi_width_centred_{name}_{line}_ui", statmodel.open_region(OFFSETS_UI, centred[line]).width_ui)
             report(f"threshold_{name}_{line}_mv", (channel.volts[line] - centres[line]) * 1e3)
+        # the detector's table and the lines' rates, kept in the run folder for loop studies
+        np.savez(setup.workdir / f"votes_{name}.npz", offsets_ui=OFFSETS_UI, plus=votes.plus, minus=votes.minus,
+                 phase_ui=np.asarray(phase_ui), **{f"rate_{line}": rate for line, rate in rates.items()})
         runs = lock_spread(make_loop, votes, seed=1)
         widths_by_case, inside, means = {}, True, []
         for ppm, errors in runs.items():
@@ -377,7 +383,8 @@ def run(setup, report, make_loop):
             for ppm in PPM:
                 # how closely the loop follows the row's jitter, whatever the eye
                 phases = loopsim.data_phase(SETTLE_WORDS + JTOL_WORDS, ppm, JTOL_ROW_UIPP[hz], hz)
-                errors = loopsim.run_loop(make_loop, votes, phases, seed=2)[SETTLE_WORDS:]
+                errors = loopsim.run_loop(make_loop, votes, phases, seed=2,
+                                                  narrow_from=NARROW_FROM_WORDS)[SETTLE_WORDS:]
                 sign = "p" if ppm > 0 else "m"
                 report(f"track_{label}_{name}_{sign}200ppm_rms_ui", float(np.std(errors)))
                 report(f"track_{label}_{name}_{sign}200ppm_pp_ui", float(np.ptp(errors)))

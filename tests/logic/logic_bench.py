@@ -79,7 +79,7 @@ class Bench:
         if self.detail:
             state.update(msb=unsigned(dut.msb), lsb=unsigned(dut.lsb), err=unsigned(dut.err),
                          enable=unsigned(dut.vote_enable), integral=signed_value(dut.integral),
-                         accumulator=unsigned(dut.accumulator))
+                         accumulator=unsigned(dut.accumulator), narrow=unsigned(dut.loop_narrow))
         return state
 
     async def words(self, count, stop=None):
@@ -151,7 +151,7 @@ def check_copies(case, trace):
         if trace[n + 1]["vote"] != expected:
             vote_misses += 1
         if (trace[n + 1]["integral"], trace[n + 1]["accumulator"]) != filter_step(
-                word["integral"], word["accumulator"], word["vote"]):
+                word["integral"], word["accumulator"], word["vote"], word["narrow"]):
             loop_misses += 1
     record(case, "mmpd_matches_copy", vote_misses == 0, f"{vote_misses} of {len(trace) - 2} votes differ",
            vote_misses)

@@ -1,4 +1,5 @@
-// rx_loop driven by a vote file (+votes=PATH, one vote a line); prints the state after each edge.
+// rx_loop driven by a vote file (+votes=PATH, a vote and the narrow select a line); prints the
+// state after each edge.
 `timescale 1ps / 1ps
 
 module loop_tb;
@@ -6,6 +7,7 @@ module loop_tb;
     logic              clk = 1'b0;
     logic              rst_n = 1'b0;
     logic signed [1:0] vote = '0;
+    logic              narrow = 1'b0;
     logic [5:0]        pi_gray;
     logic signed [15:0] integral;
     logic [21:0]       accumulator;
@@ -17,6 +19,7 @@ module loop_tb;
     string path;
     int    file;
     int    value;
+    int    select;
     int    count = 0;
 
     initial begin
@@ -30,10 +33,11 @@ module loop_tb;
         @(negedge clk) rst_n = 1'b1;
         $display("reset %0d %0d %0d", integral, accumulator, pi_gray);
 
-        while ($fscanf(file, "%d\n", value) == 1) begin
-            if (value < -1 || value > 1)
-                $fatal(1, "vote %0d on line %0d", value, count + 1);
+        while ($fscanf(file, "%d %d\n", value, select) == 2) begin
+            if (value < -1 || value > 1 || select < 0 || select > 1)
+                $fatal(1, "vote %0d, narrow %0d on line %0d", value, select, count + 1);
             vote = 2'(value);
+            narrow = select[0];
             @(posedge clk);
             #1;
             $display("state %0d %0d %0d", integral, accumulator, pi_gray);

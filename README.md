@@ -50,13 +50,13 @@ A row that is missed stands on `signoff/pending` with its reason.
 | Interpolator monotonic (pi_monotonic) | 1 at ss | | 1 | | schematic | pi |
 | Interpolator INL, degrees of 8 GHz (pi_inl) | at most 16 at ss | | 1.80 | | schematic | pi |
 | Sampler offset after trim (sampler_offset) | at most 8 mV | not in signoff yet | | | | sampler (listed) |
-| Width at an estimated 1e-12, long channel (ber_width_long) | at least 0.10 UI at ss | | 0.009 UI | | model | model |
-| Width at an estimated 1e-12, short channel (ber_width_short) | at least 0.10 UI at ss | | 0 UI | | model | model |
+| Width at an estimated 1e-12, long channel (ber_width_long) | at least 0.10 UI at ss | | 0.207 UI | | model | model |
+| Width at an estimated 1e-12, short channel (ber_width_short) | at least 0.10 UI at ss | | 0.062 UI | | model | model |
 | Lock phase inside every sub-eye, long and short (lock_inside_*) | 1 at ss | | 0, 0 | | model | model |
 | Jitter tolerance at 1 and 10 MHz, ±200 ppm (jtol_*) | 1 and 0.1 UIpp at ss | | 0, 0 UIpp | | model | model |
-| Width at 1e-12 with wire loads doubled (wire2_width, stretch) | at least 0.06 UI at ss | | 0.017 UI | | model | model |
+| Width at 1e-12 with wire loads doubled (wire2_width, stretch) | at least 0.06 UI at ss | | 0.197 UI | | model | model |
 | Model against transistors (agree_height, agree_width) | within 20 % | not compared yet | | | | lane (listed) |
-| Logic bench failures (logic_bench) | 0 | 5 | | | RTL | logic |
+| Logic bench failures (logic_bench) | 0 | 1 | | | RTL | logic |
 | Outputs unknown after reset (logic_reset) | 0 | 0 | | | RTL | logic |
 | Flow violations and slack (flow_*) | 0, positive | flow not built yet | | | | flow (listed) |
 

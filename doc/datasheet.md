@@ -74,17 +74,20 @@ fit's residual as its own distribution, and no other noise.
 |---|---|---|
 | Boost chosen | high | low |
 | Sub-eye widths before jitter, T2 / T1 / T0 (UI) | 0.37 / 0.44 / 0.37 | 0.18 / 0.27 / 0.18 |
-| Lock phase's spread from the loop copy (UI rms) | 0.034 | 0.029 |
-| Smallest width at an estimated 1e-12 (UI) | 0.009 | 0 |
+| Lock phase's spread from the loop copy, narrow gains (UI rms) | 0.017 | 0.014 |
+| Smallest width at an estimated 1e-12 (UI) | 0.207 | 0.062 |
 | Lock phase inside every sub-eye | no | no |
 | E code against full scale | 71 % | 75 % |
 | Jitter tolerance at 1 and 10 MHz with ±200 ppm (UIpp) | 0, 0 | 0, 0 |
-| Smallest width at 1e-12 with wire loads doubled (UI) | 0.017 | |
+| Smallest width at 1e-12 with wire loads doubled (UI) | 0.197 | |
 
-The sub-eyes are open before jitter, but the loop's dither is a random walk of about one code
-rms rather than the bounded limit cycle of the plan, and with its tails carried to 1e-12 it
-takes the whole width. The jitter rows fail for the same reason, since no jitter at all
-already leaves the estimated rate above 1e-12.
+On the long channel the lock sits 0.016 to 0.020 UI after the early edge of the outer
+sub-eyes at 1e-12, and the samplers on ck90 and ck270 sample 0.82 and 1.10 ps (0.013 and
+0.018 UI) before ck0, so their lock phase falls outside. On the short channel the sub-eyes at
+1e-12 lie wholly before the lock. The jitter rows fail because even with no sinusoidal jitter
+the estimate is above 1e-12 at those phases. On its narrow gains the loop follows sinusoidal
+jitter at 1 MHz up to about 0.31 UIpp before its phase error passes 0.2 UI, and on its wide
+gains (register 0 bit 4) up to about 0.90 UIpp (loop copy on the same vote table).
 
 ## Channels
 
@@ -215,7 +218,7 @@ with no latch. It has not been through the OpenROAD flow yet.
 
 | Address | Access | Contents |
 |---|---|---|
-| 0 | read and write | bit 0 run (1 after reset), bit 1 PRBS check, bit 2 rx_cg trim enable (1 after reset), bit 3 clear the PRBS error count (write only) |
+| 0 | read and write | bit 0 run (1 after reset), bit 1 PRBS check, bit 2 rx_cg trim enable (1 after reset), bit 3 clear the PRBS error count (write only), bit 4 wide_loop, which keeps the wide loop gains after training (0 after reset) |
 | 1 | read and write | top_minimum, the least top level in codes that rx_boost accepts (8 after reset) |
 | 2 | read | status: bit 0 ready, 1 beyond_reach, 2 top_high, 3 locked, 4 trim active, 5 to 7 sequencer state, 8 to 10 boost |
 | 3 | read | phase accumulator, bits 21 to 6 |
@@ -245,9 +248,11 @@ its range, or a top level below top_minimum at both boosts asserts beyond_reach.
 | boost choice | 32768 |
 | lock | 8192 |
 
-The loop adds a proportional step of 3/8 code and an integral register (steps of 1/512 code,
-limited to ±0.5 code a word) into a phase accumulator with 16 fractional bits, and sends its
-top 6 bits Gray-coded to rx_pi, three words after the samples that voted. The Python copy in
+The loop adds a proportional step and an integral register (limited to ±0.5 code a word) into
+a phase accumulator with 16 fractional bits, and sends its top 6 bits Gray-coded to rx_pi,
+three words after the samples that voted. It pulls in on wide gains (3/8 code, integral steps
+of 1/512 code) and runs on narrow ones (1/16 code, 1/4096 code) once ready and through the
+boost scan, unless wide_loop is set. The Python copy in
 `model/annexq/loop.py` is bit-exact with rx_loop and rx_mmpd, which the logic bench checks
 on every word of its lock cases (row logic_loop_copy).
 

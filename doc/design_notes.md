@@ -492,11 +492,11 @@ jitter and noise that the bench prints.
   sub-eyes before jitter from 0.081 to 0.016 UI (T2) and from 0.093 to 0.013 UI (T0).
 - **The loop's dither is random, not a limit cycle.** With the loop copy's 3/8-code
   proportional step, a word's vote is the sign of about four noisy terms near lock, so the
-  phase random-walks against a weak restoring slope. The locked phase spreads by 0.041 UI
-  rms (1.3 codes) on the long channel at tt and 0.025 UI on the short channel, against
-  the plan's budget of 1.3 codes peak. With the tails continued to 1e-12 this alone
-  takes about 0.29 UI at each edge of a sub-eye, so a smaller proportional step or votes
-  summed over more words is needed before any sub-eye can meet the width row.
+  phase random-walks against a weak restoring slope. The locked phase spread by 0.034 UI
+  rms (1.1 codes) on the long channel at ss, and with the tails continued to 1e-12 that
+  closed every sub-eye (0.009 UI). On the narrow gains that the loop now takes once ready
+  (see Logic), the spread is 0.017 UI rms and the long channel's narrowest sub-eye is
+  0.207 UI wide at 1e-12 (model bench, ss).
 - **The Mueller-Muller lock is not at the sub-eyes' centre.** After jitter, the short
   channel's sub-eyes span -0.18 to -0.01 UI (T1) and -0.11 to -0.05 UI (T2, T0) about
   the lock at tt, and -0.17 to -0.02 UI (T2) at ff, so the lock sits late. On the long
@@ -543,32 +543,48 @@ offset, and the mid made from the rounded dLev and dLow did not see it.
 In the top_high case dLev sits at the margin, so a trim or a level that moves by one code turned
 top_high, and with it the votes, on and off. The hysteresis keeps the votes off throughout.
 
-**Locked peak-to-peak over 4 codes (Design review, DR5).** The design read 4.84 codes at
-+200 ppm and 4.58 at -200 ppm, with 3 PRBS errors at +200 ppm, and now reads 5.27 and 4.92
-codes with no PRBS error. The loop is unchanged, so that move comes with the rx_dlev changes
-above. The limit cycle budget is 3.6 codes with quantisation, and noisy
-votes add a random walk of the proportional path on top. Each attempt below kept the loop copy
-equal to rx_loop and rx_mmpd, and none was kept because each broke a case that had passed.
+**Loop gains in two gears (Design review, DR5 and DR6).** The loop now pulls in on the wide
+gains of the plan (3/8 code, 1/512 code of integral step) and switches to narrow ones (1/16 code,
+1/4096 code) once the lane is ready, and through the boost scan from the middle of each setting's
+settle. The integral register carries over, so the frequency found on the wide gains is kept.
+Register 0 bit 4 (wide_loop) keeps the wide gains after training. The loop copy takes the same
+select, and the logic bench compares it with the RTL on every word.
+
+The wide gains alone gave 5.27 and 4.92 codes peak to peak locked at +200 and -200 ppm, and the
+boost scan moved 2.22 and 3.90 codes. The three earlier attempts on one set of gains are below,
+each with the loop copy equal to rx_loop and rx_mmpd.
 
 | Attempt | +200 ppm | -200 ppm | 1 UIpp at 1 MHz | Result |
 |---|---|---|---|---|
 | 1/4 code, integral 1/128 code, no vote where the sum is within ±2 | 3.70 codes, 0 errors | 1455 codes, boost 0 chosen | 1334 codes | lock lost at -200 ppm |
 | 5/16 code, integral 1/256 code, same dead band | 3.61 codes, 0 errors | 4.60 codes | 1473 codes | lock lost under jitter |
 | dead band alone, 3/8 and 1/512 code kept | 4.05 codes, 0 errors | 4.23 codes | 22.2 codes | top_high case fails |
+| wide gains in training, 1/16 and 1/4096 code once ready and in the scan | 2.94 codes, 0 errors | 1.88 codes | 356.58 codes | kept |
 
-The dead band cuts the dither, but it also takes away loop gain, so the loop follows 1 UIpp at
-1 MHz worse than before. A larger integral step with a smaller proportional step lost lock in
-the -200 ppm and jitter cases.
+With the two gears, the logic bench has one failed check against five before. The boost scan
+now moves 0.98 and 0.83 codes. The failure is the jitter case. On the narrow gains the loop slews
+1/16 code a word, against up to 0.2 code a word that 1 UIpp at 1 MHz needs, so it slips.
 
-**Boost scan over 2 codes (DR6).** The design moved 2.84 codes (+200 ppm) and 2.02 codes
-(-200 ppm) through the scan of boost 1, and now moves 2.22 and 3.90 codes. The three loop runs above gave
-2.14 and no lock before the scan, 2.07 and 2.53, and 2.10 and no lock before the scan (4.1
-codes). The check measures against the mean over the 256 words before the scan, and with the
-locked dither alone spanning about 4 codes, the phase already strays about 2 codes from that
-mean.
+**Why no set of gains meets both the width and the jitter rows.** The gains were chosen on the
+model bench's vote table of the long channel at ss (`signoff sim signoff/lane.toml model --corner
+ss`, loop copy run offline on its saved table). The word vote's mean moves 0.19 per code near
+lock, and about 14 % of words cast no vote. The proportional path random-walks by about
+sqrt(p / 2K) codes, where p is its step and K that slope, and the integral register adds a walk
+of its own. The table below gives the phase spread at +200 ppm over 30,000 words, the width of
+the narrowest sub-eye at an estimated 1e-12, and the largest 1 MHz jitter the loop follows at
+-200 ppm with its phase error under 0.2 UI.
 
-**Phase under 1 UIpp at 1 MHz with -200 ppm (RA2).** The design tracked to 10.3 codes peak to
-peak and now to 8.75 codes. The three loop runs above gave 1334, 1473 and 22.2 codes. With a
-3/8-code step, the loop slews 0.375 code a word against a need of up to 0.4 code a word (0.2
-for the frequency offset and 0.2 for the jitter), so the integral register has to carry the
-jitter as well.
+| Proportional, integral step | Spread (codes rms) | Width at 1e-12 | Follows at 1 MHz |
+|---|---|---|---|
+| 3/8, 1/512 code (wide) | 1.08 | 0 UI | 0.90 UIpp |
+| 1/8, 1/1024 code | 0.70 | 0.149 UI | 0.43 UIpp |
+| 1/16, 1/4096 code (narrow) | 0.55 | 0.192 UI | 0.31 UIpp |
+| 1/16, 1/1024 code | 0.66 | 0.172 UI | 0.20 UIpp |
+
+Following 1 UIpp at 1 MHz within ±2 codes (RA2) needs the proportional path to slew well over
+0.2 code a word near lock, and a step that large spreads the lock by over a code. Two other
+schemes were run in the same way and not kept. A larger step after a run of same-sign votes
+spread the lock by 0.72 to 1.01 codes, because runs of four occur by chance near lock. Wide
+gains for a window after a one-sided window of 16 or 32 words followed only 0.23 to 0.62 UIpp.
+The narrow gains are the default because they meet ber_width_long. A lane that must follow
+large jitter can keep the wide gains, at a lock spread of 1.08 codes.
