@@ -503,6 +503,14 @@ jitter and noise that the bench prints.
   channel at ff the lock sits early: T2 spans +0.07 to +0.15 UI. Either way the lock lies
   outside the outer sub-eyes, so lock_inside fails even where the width is met (short
   channel at ff, 0.143 UI).
+- **The short channel at ss needs a boost between the two.** On low boost its outer
+  sub-eyes are 0.18 UI wide before jitter, against 0.37 UI on the long channel at high
+  boost (model bench, ss). At the lock the first cursors are h(-1) = 2.9 mV and
+  h(+1) = 2.5 mV, so low boost leaves the short channel under-equalised, while high boost
+  closes its top sub-eye further (31 mV against 44 mV at the lock). With 0.01 UI rms of
+  random jitter taking 0.14 UI at 1e-12, the width row needs about 0.25 UI before jitter.
+  A third boost setting chosen by rx_boost would serve both this and the crossed corners,
+  at the cost of a second switch and port on rx_ctle.
 - **The loop follows 1 UIpp at 1 MHz only loosely.** At ss with +200 ppm the loop copy's
   phase error grows from 0.038 UI rms locked to 0.098 UI rms (0.47 UI peak to peak over
   5,000 words) on the long channel, and to 0.053 UI rms with 0.1 UIpp at 10 MHz. Near
