@@ -462,7 +462,7 @@ detail. What missed stands on `signoff/pending`.
 | rx_lvl (lvl) | met, 302 mV range | range 228 mV, misses 252 mV | range 224 mV and gain 0.72, misses | met, 287 mV |
 | rx_sampler (sampler_block) | trim step 5.63 mV, outside 7.5 mV ±10 % | trim step 8.91 mV, outside | no R or C in the block | no R or C in the block |
 | rx_div (div) | 0 dead states, 0.56 ps | 0 dead states, 0.60 ps | no R or C in the block | no R or C in the block |
-| rx_pi, rx_c2c, rx_div (pi) | monotonic, INL 2.19 deg, spread 1.12 ps | monotonic, INL 1.69 deg, spread 1.17 ps, swing 176 mV | not run | not run |
+| rx_pi, rx_c2c, rx_div (pi) | monotonic, INL 2.19 deg, spread 1.12 ps | monotonic, INL 1.69 deg, spread 1.17 ps, swing 176 mV | monotonic, INL 2.65 deg, spread 1.12 ps, swing 163 mV | monotonic, INL 1.27 deg, spread 1.09 ps, swing 240 mV |
 | rx_gray, rx_demux (demux_block) | 0 errors of 460, 12.3 ps hold margin | 0 errors of 460, 9.8 ps hold margin | no R or C in the blocks | no R or C in the blocks |
 
 The front end's two misses come from the MOS peaking capacitors, which follow the devices
