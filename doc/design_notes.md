@@ -517,6 +517,33 @@ jitter and noise that the bench prints.
   lock few words vote the same way, so the proportional path slews well below its
   5.9 x 10^6 UI/s, and the jitter rows would fail on tracking alone even with an open eye.
 
+**The planted fault for a model row.** The model's width at ss turned out hard to move with a
+slip that still lets every bench run. Each slip below was applied to a copy and run through the
+model bench at ss (`signoff sim signoff/lane.toml model --corner ss`, before the middle boost
+setting). Slips that slow rx_lvl's line enough stop the sampler aperture search, so the bench
+fails without a figure. The rx_cg regulation resistor at ten times its value is the planted
+fault (tests/faults/cg_regulation_resistor.patch): rin does not see it, and the width falls to 0.
+
+| Slip | Width at 1e-12, long / short (UI) | Other |
+|---|---|---|
+| none | 0.207 / 0.062 | |
+| rx_lvl bypass Cf at 5 fF instead of 50 fF | 0.148 / 0.023 | lock inside on the long channel |
+| rx_lvl sink devices at 6 fins instead of 60 | 0.184 / 0.043 | lock inside on the long channel |
+| rx_lvl bypass Cf from the line to ground | no figure | aperture search fails |
+| rx_lvl bypass Cf to the opposite line | no figure | aperture search fails |
+| rx_sampler cross-coupled NMOS diode-connected on one side | 0.207 / 0.063 | |
+| rx_sampler input pair lvt instead of slvt | 0.207 / 0.062 | |
+| rx_ctle load at 250 ohm instead of 150 | no figure | rx_lvl table fails at code -63 |
+| rx_ctle coupling capacitors at 0.2 pF instead of 2 pF | 0.167 / 0.083 | |
+| rx_cg bypass capacitors at a tenth | 0.233 / 0.339 | lock inside on both, peaking 3.54 dB at ss misses ctle_peak_high |
+| rx_cg regulation resistors at 50k instead of 5k | 0 / 0 | rin 55.5 to 58.8 ohm, met |
+| rx_cg series resistors at 86 ohm instead of 43 | 0 / 0 | |
+
+The sampler slips leave the model unchanged because the model takes from the sampler only its
+aperture, which sets the PI code, and its sensitivity, which stays at the bottom of its search
+(0.05 mV) with either slip. The rx_cg bypass at a tenth is not a fault at all on the model, and
+led to the middle boost setting (rx_ctle).
+
 ## Logic
 
 Figures here are from the logic bench (`make -s -C tests/logic`, rx_logic in Icarus around the
