@@ -54,46 +54,69 @@ Ncasp outp pcas upp vdd pmos_lvt l=20n nfin=10  $ cascode, few fins to keep the 
 Nupn upn pbias vdd vdd pmos_lvt l=20n nfin=27  $ 27:7 of the reference, about 90 uA
 Ncasn outn pcas upn vdd pmos_lvt l=20n nfin=10  $ cascode, few fins to keep the line's capacitance down
 
-* code latches
-* The code changes just after a rising edge of ck and the latches open on the falling edge,
-* so every bit reaches the cells at once however skewed it arrived. Parked low, ck leaves
-* them transparent for DC sweeps.
-Xckb ck ckb vdd vss rx_lvl_inv
-Xckl ckb ckl vdd vss rx_lvl_inv
-Xlatch6 d6 sb ckl ckb vdd vss rx_lvl_latch
-Xlatch5 d5 db5 ckl ckb vdd vss rx_lvl_latch
-Xlatch4 d4 db4 ckl ckb vdd vss rx_lvl_latch
-Xlatch3 d3 db3 ckl ckb vdd vss rx_lvl_latch
-Xlatch2 d2 db2 ckl ckb vdd vss rx_lvl_latch
-Xlatch1 d1 db1 ckl ckb vdd vss rx_lvl_latch
-Xlatch0 d0 db0 ckl ckb vdd vss rx_lvl_latch
+* code decode
+* Every switch gate and its complement are decoded ahead of their own latches, so the latches
+* alone decide when the switches move.
+Xsignb d6 sb vdd vss rx_lvl_inv nfin=2  $ six NAND inputs and the sign inverter
+Xsign sb s vdd vss rx_lvl_inv nfin=2  $ six NAND inputs
+Xnandx0 d0 s nandx0 vdd vss rx_lvl_nand2
+Xandx0 nandx0 andx0 vdd vss rx_lvl_inv
+Xnandy0 d0 sb nandy0 vdd vss rx_lvl_nand2
+Xandy0 nandy0 andy0 vdd vss rx_lvl_inv
+Xnandx1 d1 s nandx1 vdd vss rx_lvl_nand2
+Xandx1 nandx1 andx1 vdd vss rx_lvl_inv
+Xnandy1 d1 sb nandy1 vdd vss rx_lvl_nand2
+Xandy1 nandy1 andy1 vdd vss rx_lvl_inv
+Xnandx2 d2 s nandx2 vdd vss rx_lvl_nand2
+Xandx2 nandx2 andx2 vdd vss rx_lvl_inv
+Xnandy2 d2 sb nandy2 vdd vss rx_lvl_nand2
+Xandy2 nandy2 andy2 vdd vss rx_lvl_inv
+Xnandx3 d3 s nandx3 vdd vss rx_lvl_nand2
+Xandx3 nandx3 andx3 vdd vss rx_lvl_inv
+Xnandy3 d3 sb nandy3 vdd vss rx_lvl_nand2
+Xandy3 nandy3 andy3 vdd vss rx_lvl_inv
+Xnandx4 d4 s nandx4 vdd vss rx_lvl_nand2
+Xandx4 nandx4 andx4 vdd vss rx_lvl_inv
+Xnandy4 d4 sb nandy4 vdd vss rx_lvl_nand2
+Xandy4 nandy4 andy4 vdd vss rx_lvl_inv
+Xnandx5 d5 s nandx5 vdd vss rx_lvl_nand2
+Xandx5 nandx5 andx5 vdd vss rx_lvl_inv
+Xnandy5 d5 sb nandy5 vdd vss rx_lvl_nand2
+Xandy5 nandy5 andy5 vdd vss rx_lvl_inv
 
-* sign and steering
-Xsign sb s vdd vss rx_lvl_inv
-Xnorx0 db0 sb x0 vdd vss rx_lvl_nor2
-Xinvx0 x0 xb0 vdd vss rx_lvl_inv
-Xnory0 db0 s y0 vdd vss rx_lvl_nor2
-Xinvy0 y0 yb0 vdd vss rx_lvl_inv
-Xnorx1 db1 sb x1 vdd vss rx_lvl_nor2
-Xinvx1 x1 xb1 vdd vss rx_lvl_inv
-Xnory1 db1 s y1 vdd vss rx_lvl_nor2
-Xinvy1 y1 yb1 vdd vss rx_lvl_inv
-Xnorx2 db2 sb x2 vdd vss rx_lvl_nor2
-Xinvx2 x2 xb2 vdd vss rx_lvl_inv
-Xnory2 db2 s y2 vdd vss rx_lvl_nor2
-Xinvy2 y2 yb2 vdd vss rx_lvl_inv
-Xnorx3 db3 sb x3 vdd vss rx_lvl_nor2
-Xinvx3 x3 xb3 vdd vss rx_lvl_inv
-Xnory3 db3 s y3 vdd vss rx_lvl_nor2
-Xinvy3 y3 yb3 vdd vss rx_lvl_inv
-Xnorx4 db4 sb x4 vdd vss rx_lvl_nor2
-Xinvx4 x4 xb4 vdd vss rx_lvl_inv
-Xnory4 db4 s y4 vdd vss rx_lvl_nor2
-Xinvy4 y4 yb4 vdd vss rx_lvl_inv
-Xnorx5 db5 sb x5 vdd vss rx_lvl_nor2
-Xinvx5 x5 xb5 vdd vss rx_lvl_inv
-Xnory5 db5 s y5 vdd vss rx_lvl_nor2
-Xinvy5 y5 yb5 vdd vss rx_lvl_inv
+* code latches
+* The code changes just after a rising edge of ck and every latch opens on the falling edge,
+* so all switches move off that one edge however skewed the bits arrived. ckl opens the latch
+* pull-ups one inverter ahead of ckb, and the pull-ups are twice as strong, so a switch turns
+* on just before its partner turns off. Parked low, ck leaves the latches transparent for DC
+* sweeps.
+Xck1 ck ckn vdd vss rx_lvl_inv nfin=2  $ four fins on the ck pin, which ck2g drives in four rx_lvl
+Xck2 ckn ckl vdd vss rx_lvl_inv nfin=12  $ 80 fins of latch pull-up clock
+Xck3 ckl ckb vdd vss rx_lvl_inv nfin=8  $ 40 fins of latch pull-down clock, one stage behind ckl
+Xlatchx0 nandx0 x0 ckl ckb vdd vss rx_lvl_latch nfin=1  $ two fins of switch
+Xlatchxb0 andx0 xb0 ckl ckb vdd vss rx_lvl_latch nfin=1  $ two fins of switch
+Xlatchy0 nandy0 y0 ckl ckb vdd vss rx_lvl_latch nfin=1  $ two fins of switch
+Xlatchyb0 andy0 yb0 ckl ckb vdd vss rx_lvl_latch nfin=1  $ two fins of switch
+Xlatchx1 nandx1 x1 ckl ckb vdd vss rx_lvl_latch nfin=1  $ two fins of switch
+Xlatchxb1 andx1 xb1 ckl ckb vdd vss rx_lvl_latch nfin=1  $ two fins of switch
+Xlatchy1 nandy1 y1 ckl ckb vdd vss rx_lvl_latch nfin=1  $ two fins of switch
+Xlatchyb1 andy1 yb1 ckl ckb vdd vss rx_lvl_latch nfin=1  $ two fins of switch
+Xlatchx2 nandx2 x2 ckl ckb vdd vss rx_lvl_latch nfin=1  $ two fins of switch
+Xlatchxb2 andx2 xb2 ckl ckb vdd vss rx_lvl_latch nfin=1  $ two fins of switch
+Xlatchy2 nandy2 y2 ckl ckb vdd vss rx_lvl_latch nfin=1  $ two fins of switch
+Xlatchyb2 andy2 yb2 ckl ckb vdd vss rx_lvl_latch nfin=1  $ two fins of switch
+Xlatchx3 nandx3 x3 ckl ckb vdd vss rx_lvl_latch nfin=1  $ two fins of switch
+Xlatchxb3 andx3 xb3 ckl ckb vdd vss rx_lvl_latch nfin=1  $ two fins of switch
+Xlatchy3 nandy3 y3 ckl ckb vdd vss rx_lvl_latch nfin=1  $ two fins of switch
+Xlatchyb3 andy3 yb3 ckl ckb vdd vss rx_lvl_latch nfin=1  $ two fins of switch
+Xlatchx4 nandx4 x4 ckl ckb vdd vss rx_lvl_latch nfin=2  $ four fins of switch
+Xlatchxb4 andx4 xb4 ckl ckb vdd vss rx_lvl_latch nfin=2  $ four fins of switch
+Xlatchy4 nandy4 y4 ckl ckb vdd vss rx_lvl_latch nfin=2  $ four fins of switch
+Xlatchyb4 andy4 yb4 ckl ckb vdd vss rx_lvl_latch nfin=2  $ four fins of switch
+Xlatchx5 nandx5 x5 ckl ckb vdd vss rx_lvl_latch nfin=4  $ eight fins of switch, leads bits 0 to 3 by about 3 ps
+Xlatchxb5 andx5 xb5 ckl ckb vdd vss rx_lvl_latch nfin=4  $ eight fins of switch, leads bits 0 to 3 by about 3 ps
+Xlatchy5 nandy5 y5 ckl ckb vdd vss rx_lvl_latch nfin=4  $ eight fins of switch, leads bits 0 to 3 by about 3 ps
+Xlatchyb5 andy5 yb5 ckl ckb vdd vss rx_lvl_latch nfin=4  $ eight fins of switch, leads bits 0 to 3 by about 3 ps
 
 * current cells
 * Each bit has two cells a side, A and B, of 2^k half LSBs. A cell either feeds its own
@@ -211,16 +234,35 @@ Cwsrcp srcp vss {0.15f*wire}
 Cwsrcn srcn vss {0.15f*wire}
 Cwupp upp vss {0.15f*wire}
 Cwupn upn vss {0.15f*wire}
-Cwckb ckb vss {0.15f*wire}
+Cwckn ckn vss {0.15f*wire}
 Cwckl ckl vss {0.15f*wire}
+Cwckb ckb vss {0.15f*wire}
 Cwsb sb vss {0.15f*wire}
 Cws s vss {0.15f*wire}
-Cwdb0 db0 vss {0.15f*wire}
-Cwdb1 db1 vss {0.15f*wire}
-Cwdb2 db2 vss {0.15f*wire}
-Cwdb3 db3 vss {0.15f*wire}
-Cwdb4 db4 vss {0.15f*wire}
-Cwdb5 db5 vss {0.15f*wire}
+Cwnandx0 nandx0 vss {0.15f*wire}
+Cwandx0 andx0 vss {0.15f*wire}
+Cwnandy0 nandy0 vss {0.15f*wire}
+Cwandy0 andy0 vss {0.15f*wire}
+Cwnandx1 nandx1 vss {0.15f*wire}
+Cwandx1 andx1 vss {0.15f*wire}
+Cwnandy1 nandy1 vss {0.15f*wire}
+Cwandy1 andy1 vss {0.15f*wire}
+Cwnandx2 nandx2 vss {0.15f*wire}
+Cwandx2 andx2 vss {0.15f*wire}
+Cwnandy2 nandy2 vss {0.15f*wire}
+Cwandy2 andy2 vss {0.15f*wire}
+Cwnandx3 nandx3 vss {0.15f*wire}
+Cwandx3 andx3 vss {0.15f*wire}
+Cwnandy3 nandy3 vss {0.15f*wire}
+Cwandy3 andy3 vss {0.15f*wire}
+Cwnandx4 nandx4 vss {0.15f*wire}
+Cwandx4 andx4 vss {0.15f*wire}
+Cwnandy4 nandy4 vss {0.15f*wire}
+Cwandy4 andy4 vss {0.15f*wire}
+Cwnandx5 nandx5 vss {0.15f*wire}
+Cwandx5 andx5 vss {0.15f*wire}
+Cwnandy5 nandy5 vss {0.15f*wire}
+Cwandy5 andy5 vss {0.15f*wire}
 Cwxb0 xb0 vss {0.15f*wire}
 Cwx0 x0 vss {0.15f*wire}
 Cwyb0 yb0 vss {0.15f*wire}
@@ -303,25 +345,26 @@ Cwcellbn5_s cellbn5_s vss {0.15f*wire}
 .ends
 
 * gates for the code
-.subckt rx_lvl_inv a y vdd vss
-Np y a vdd vdd pmos_lvt l=20n nfin=2  $ drives at most 4 fins of switch
-Nn y a vss vss nmos_lvt l=20n nfin=2  $ drives at most 4 fins of switch
+.subckt rx_lvl_inv a y vdd vss nfin=1
+Np y a vdd vdd pmos_lvt l=20n nfin={nfin}
+Nn y a vss vss nmos_lvt l=20n nfin={nfin}
 .ends
 
-.subckt rx_lvl_nor2 a b y vdd vss
-Npa mid a vdd vdd pmos_lvt l=20n nfin=2  $ series pair, same size as the inverters
-Npb y b mid vdd pmos_lvt l=20n nfin=2  $ series pair, same size as the inverters
-Nna y a vss vss nmos_lvt l=20n nfin=2  $ small
-Nnb y b vss vss nmos_lvt l=20n nfin=2  $ small
+* settles in the 200 ps before the latches open, so the smallest size serves
+.subckt rx_lvl_nand2 a b y vdd vss
+Npa y a vdd vdd pmos_lvt l=20n nfin=1
+Npb y b vdd vdd pmos_lvt l=20n nfin=1
+Nna y a mid vss nmos_lvt l=20n nfin=1
+Nnb mid b vss vss nmos_lvt l=20n nfin=1
 Cwmid mid vss {0.15f*wire}
 .ends
 
 * clocked inverter, transparent while ck is low
-.subckt rx_lvl_latch d q ck ckb vdd vss
-Npd pd d vdd vdd pmos_lvt l=20n nfin=1  $ drives one gate
-Npc q ck pd vdd pmos_lvt l=20n nfin=1  $ clock next to the output
-Nnc q ckb nd vss nmos_lvt l=20n nfin=1  $ clock next to the output
-Nnd nd d vss vss nmos_lvt l=20n nfin=1  $ drives one gate
+.subckt rx_lvl_latch d q ck ckb vdd vss nfin=1
+Npd pd d vdd vdd pmos_lvt l=20n nfin={2*nfin}  $ rising edges lead, so cells make before they break
+Npc q ck pd vdd pmos_lvt l=20n nfin={2*nfin}  $ clock next to the output
+Nnc q ckb nd vss nmos_lvt l=20n nfin={nfin}  $ clock next to the output
+Nnd nd d vss vss nmos_lvt l=20n nfin={nfin}  $ switch gates load it
 Cwpd pd vss {0.15f*wire}
 Cwnd nd vss {0.15f*wire}
 .ends

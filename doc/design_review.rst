@@ -102,9 +102,9 @@ stands on ``signoff/pending``.
      - The logic registers each code on one edge, and rx_lvl latches it on the falling
        edge of ck2g, so every bit reaches the cells at once (the revised plan's choice in
        place of unit cells). A bench steps 31 and 32 both ways with data running.
-     - The code is latched at the DAC on one edge of ck2g, and the lvl_step bench steps
-       31 → 32 → 31 with data running. The line still moves 7.5 to 8.0 mV against the
-       row lvl_step_excursion_mv of 6 mV (listed).
+     - The code is latched at every switch gate of the DAC on one edge of ck2g, and the
+       lvl_step bench steps 31 → 32 → 31 with data running. The line moves 4.30, 3.37 and
+       4.68 mV at tt, ss and ff, within the row lvl_step_excursion_mv of 6 mV.
    * - CR3
      - high
      - A ring of four TSPC latches in which every input cycle swaps two nodes powers up
@@ -233,10 +233,11 @@ and mutations of the measurement code. The table keeps each case and what covers
      - high
      - With rx_dlev adapting, a 31/32 step of the binary DAC passed through codes up to
        128 mV away.
-     - The code is latched in rx_lvl on the falling edge of ck2g, so every bit reaches the
-       cells at once.
+     - Every switch gate of rx_lvl has its own latch, opened by the falling edge of ck2g,
+       so all switches of a step move at once.
      - The lvl_step bench steps 31 → 32 → 31 with data running: 23.9 mV before, 7.5 to
-       8.0 mV after, against the row lvl_step_excursion_mv of 6 mV (listed).
+       8.0 mV with latches on the bits, 4.30, 3.37 and 4.68 mV at tt, ss and ff with
+       latches on the gates, against the row lvl_step_excursion_mv of 6 mV.
    * - RV13
      - high
      - The short channel at tt made 3 errors while the reported eye was 48.6 mV, because

@@ -69,7 +69,7 @@ Rows of the project's own, from the design reviews:
 | rx_div dead start states (div_dead_states) | 0 of 32 | 0 | 0 | 0 | div |
 | Front-end sub-eye about its threshold at the lock phase (front_height, front_width) | 40 mV and 0.40 UI at ss | 58.5 mV, 0.34 UI | 69.3 mV, 0.49 UI | 54.3 mV, 0.23 UI | front |
 | rx_lvl bias in the front bench and the lane (lvl_bias, lane_lvl_bias) | 22.5 to 27.5 µA | 25.0 µA | 24.6 µA | 26.1 µA | front, lane |
-| rx_lvl line excursion on a 31/32 code step (lvl_step_excursion_mv) | at most 6 mV | 7.5 mV | 7.6 mV | 8.0 mV | lvl_step |
+| rx_lvl line excursion on a 31/32 code step (lvl_step_excursion_mv) | at most 6 mV | 4.30 mV | 3.37 mV | 4.68 mV | lvl_step |
 | Sampling instants from the lock phase (lane_phase_offset) | at most 1.95 ps | 0.62 ps | 2.37 ps | 0.43 ps | lane |
 | Logic against its Python loop copy (logic_loop_copy) | 0 words | 0 | | | logic |
 | Largest PI and line code steps (logic_pi_step, logic_line_step) | 1 code | 1, 1 | | | logic |

@@ -137,8 +137,9 @@ capacitors.
 
 Two source followers, each behind a 2.1 kohm resistor (times rfac) bypassed by 50 fF to its
 line, with a 7-bit sign-magnitude current DAC whose unit comes from a Vgs/R reference inside
-the block. The code is latched on the falling edge of ck2g, so every bit of a step reaches the
-cells at once. The logic must change the code within 200 ps after a rising edge of ck2g.
+the block. Every switch gate has its own latch, opened by the falling edge of ck2g, so all
+switches of a code step move together. The logic must change the code within 200 ps after a
+rising edge of ck2g.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
@@ -146,7 +147,7 @@ cells at once. The logic must change the code within 200 ps after a rising edge 
 | Step at the line (mV) | 4.37 | 4.12 | 4.35 | lvl (design run) |
 | Range at the line (mV) | ±275 | ±259 | ±274 | lvl (design run) |
 | Response at 8 GHz against 100 MHz (dB) | −0.25 | −0.08 | −0.32 | lvl (design run) |
-| Line excursion on a 31/32 code step with data running (mV) | 7.5 | 7.6 | 8.0 | lvl_step |
+| Line excursion on a 31/32 code step with data running (mV) | 4.30 | 3.37 | 4.68 | lvl_step |
 
 The lvl figures come from `signoff sim signoff/lane.toml lvl` at each corner while the block
 was designed, and no row reads them in CI.

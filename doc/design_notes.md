@@ -266,28 +266,54 @@ sigma. Taking the same top level at ss, 259 - 210 - 16 = 33 mV is left, or 8 mV 
   the steering gates within a few picoseconds of the others. The code must therefore change
   within 200 ps after a rising edge of ck2g, which holds when the logic launches it on that
   edge. With ck parked low the latches are transparent, which is how the DC benches run.
-- **The step is still not clean.** The line now moves 7.5 to 8.0 mV, against 6 mV for the
-  row lvl_step_excursion_mv (one LSB plus half an LSB of settling, so that the line never
-  reaches a code two steps from either end). The rest comes from the steering gates: x falls
-  before its complement xb rises, so for a few picoseconds the cells of bits 0 to 4 feed
-  neither side and both follower sources jump by about 20 mV. The p line follows x and the n
-  line follows xb, one gate apart, so the jump is not common mode. We tried latching both
-  polarities of each bit with separate fast-rising gates for x and xb (291 devices, 11.6 mV at
-  tt before any sizing), skewed gate sizes, hold capacitors on the cells and a 100 fF line
-  capacitor, and none helped. Balanced complementary drivers remain the next step.
+- **The step still moved the line 7.5 to 8.0 mV** against 6 mV for the row
+  lvl_step_excursion_mv (one LSB plus half an LSB of settling, so that the line never
+  reaches a code two steps from either end). The latches sat on the bits, and behind them x
+  came from a NOR and xb from an inverter after x. The switches conduct only with their gate
+  about 0.25 V above the line, so they turn off early in a falling edge and on late in a
+  rising one. On the step up, x of bits 0 to 4 fell fast through the NOR's pull-down while
+  x of bit 5 rose slowly through its series pull-up and xb followed a gate later, so for
+  about 6 ps the cells of bits 0 to 4 fed neither side and outp swung toward code 0 before
+  it moved to 32. Every switch gate now has its own clocked-inverter latch, and x, xb, y and
+  yb are decoded ahead of the latches (a NAND and an inverter each), so all 24 gates move off
+  the same falling edge of ck. The latch pull-ups are twice the pull-downs and their clock
+  ckl leads ckb by one inverter, so a switch turns on just before its partner turns off.
+  The block has 303 transistors, 72 more than with the bit latches.
+
+The timing is a balance, not a margin to be widened. While both switches of a pair
+conduct, the cell current splits by the line and source voltages, which follow the data, so
+a long overlap is as bad as a gap. We ran trial decks of the step bench at tt (the same
+deck through ngspice, schematic) before settling the sizes:
+
+| Latch sizes | Overlap of a pair, at 0.5 V on the gates | Excursion at tt |
+|---|---|---|
+| pull-up equal to pull-down | none, a gap of about 2 ps | 7.35 mV |
+| pull-up 1.5 times pull-down | about 0.6 ps | 6.18 mV |
+| pull-up twice pull-down, bits 0 to 3 at 2 fins so every bit's edges align | about 2 ps | 4.97 mV |
+| as above, ckb two inverters later | about 15 ps | 10.6 mV |
+| pull-up twice pull-down, 1, 2 and 4 fins for bits 0 to 3, 4 and 5 (kept) | about 0.5 ps, bit 5 about 3 ps ahead | 4.30 mV |
+
+With the kept sizes bit 5 leads the small bits by about 3 ps, since the fixed wire on their
+gates slows bits 0 to 3 more, so the line reaches past the
+new code by up to 0.9 mV rather than swinging back toward code 0 first. The same deck run
+outside signoff read 4.04 mV at ss against 3.37 mV from signoff, with only the order of the
+netlist changed, so the figure carries about 0.7 mV of numerical spread.
 
 The step figures come from `signoff sim signoff/lane.toml lvl_step --corner C`
 (`benches/blocks/rx_lvl_step_tb.sp`, schematic). Two instances see the same PAM4 data at
 16 GBd, one steps 31 to 32 and back and the other holds 31, and the figure is the largest
 distance of their difference from its value before each step.
 
-| Corner | Before the latches | With the latches | Step at 31/32 |
-|---|---|---|---|
-| tt | 23.9 mV | 7.5 mV | 3.7 mV |
-| ss | not run | 7.6 mV | 3.1 mV |
-| ff | not run | 8.0 mV | 3.8 mV |
+| Corner | Before the latches | Bit latches | Gate latches (now) | Step at 31/32 | CPU time |
+|---|---|---|---|---|---|
+| tt | 23.9 mV | 7.5 mV | 4.30 mV | 3.71 mV | 125 s |
+| ss | not run | 7.6 mV | 3.37 mV | 3.10 mV | 118 s |
+| ff | not run | 8.0 mV | 4.68 mV | 3.81 mV | 111 s |
 
-The block had 199 transistors and now has 231 (seven latches of 4 and a clock buffer of 4).
+With the gate latches the lvl bench reads the same as in the table above at every corner
+(gain 0.871, 0.831 and 0.868, LSB 4.37, 4.12 and 4.35 mV, range 275, 259 and 274 mV at tt,
+ss and ff, 300, 317 and 270 CPU s), since the DC sweeps run with the latches transparent and
+the switch gates still swing from rail to rail.
 
 - **Crossed corners miss the range** at two of four runs. The table comes from the lvl bench
   at ss with temp = 0, at ff with temp = 105 and vdd = 0.665, at ss with rfac = cfac = 0.8
