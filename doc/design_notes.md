@@ -313,7 +313,8 @@ distance of their difference from its value before each step.
 With the gate latches the lvl bench reads the same as in the table above at every corner
 (gain 0.871, 0.831 and 0.868, LSB 4.37, 4.12 and 4.35 mV, range 275, 259 and 274 mV at tt,
 ss and ff, 300, 317 and 270 CPU s), since the DC sweeps run with the latches transparent and
-the switch gates still swing from rail to rail.
+the switch gates still swing from rail to rail. The front bench at ss reads 69.3 mV,
+0.49 UI and 24.6 uA of rx_lvl bias as before (164 CPU s).
 
 - **Crossed corners miss the range** at two of four runs. The table comes from the lvl bench
   at ss with temp = 0, at ff with temp = 105 and vdd = 0.665, at ss with rfac = cfac = 0.8
@@ -333,6 +334,27 @@ the switch gates still swing from rail to rail.
 
 At ff with R and C at 1.2 the line's common mode rises to 0.38 V at code 0, against 0.23 to
 0.29 V in the other runs, which the samplers' input pair must accept.
+
+The two misses read the same with the gate latches (lvl bench with `--at`, schematic, 291
+and 323 CPU s): 227.5 mV at ff, 105 C and 0.665 V (LSB 3.61 mV) and 223.9 mV at ss with R
+and C at 0.8 (gain 0.719), since the DAC and its reference did not change. We tried raising
+the current density of the Vgs device, which brings its temperature coefficient toward zero.
+Trial decks that print the gain and the end thresholds as the lvl bench does (schematic)
+gave these ranges:
+
+| Vgs device and Rref | tt | ss | ff | ff, 105 C, 0.665 V | ss, R and C at 0.8 | ss, 0 C | ff, R and C at 1.2 |
+|---|---|---|---|---|---|---|---|
+| 4 fins, 16.5 kohm (kept) | 275 mV | 259 mV | 274 mV | 228 mV | 224 mV | 302 mV | 287 mV |
+| 2 fins, 19 kohm | 273 mV | 266 mV | 270 mV | 236 mV | 226 mV | 294 mV | 282 mV |
+| 1 fin, 22 kohm | 273 mV | 272 mV | 267 mV | 245 mV | 227 mV | 285 mV | 280 mV |
+
+One fin narrows the spread, but the hot ff run still misses by 7 mV, and the gain at ss falls
+from 0.831 to 0.818, which would cost the line's level ratio at ss (already pending). The
+run at ss with R and C at 0.8 hardly moves, because it is a headroom limit. Every current of
+the block, the followers' sinks and the pull-ups included, is mirrored from the Vgs/R
+reference, so all of them rise by a quarter, the followers' Vgs grows and the line falls to
+0.225 V. Holding 252 mV there needs the followers' current taken from ib rather than from the
+reference, which is a change to the bias plan, so neither trial was kept.
 
 ## rx_sampler
 
@@ -485,7 +507,7 @@ detail. What missed stands on `signoff/pending`.
 | Block and bench | ss at 0 C | ff at 105 C, 0.665 V | ss, R and C at 0.8 | ff, R and C at 1.2 |
 |---|---|---|---|---|
 | rx_cg, rx_ctle (rin, ctle, levels, front) | met | met | high boost 4.71 dB, misses 6 dB | low boost 2.23 dB and a 11.8 mV, 0.26 UI opening, both miss |
-| rx_lvl (lvl) | met, 302 mV range | range 228 mV, misses 252 mV | range 224 mV and gain 0.72, misses | met, 287 mV |
+| rx_lvl (lvl) | met, 302 mV range | range 228 mV, misses 252 mV (also with the gate latches) | range 224 mV and gain 0.72, misses (also with the gate latches) | met, 287 mV |
 | rx_sampler (sampler_block) | trim step 5.63 mV, outside 7.5 mV ±10 % | trim step 8.91 mV, outside | no R or C in the block | no R or C in the block |
 | rx_div (div) | 0 dead states, 0.56 ps | 0 dead states, 0.60 ps | no R or C in the block | no R or C in the block |
 | rx_pi, rx_c2c, rx_div (pi) | monotonic, INL 2.19 deg, spread 1.12 ps | monotonic, INL 1.69 deg, spread 1.17 ps, swing 176 mV | not run | not run |
