@@ -56,7 +56,8 @@ Ncasn outn pcas upn vdd pmos_lvt l=20n nfin=10  $ cascode, few fins to keep the 
 
 * code decode
 * Every switch gate and its complement are decoded ahead of their own latches, so the latches
-* alone decide when the switches move.
+* alone decide when the switches move. The NANDs and inverters here are the smallest size,
+* since they settle in the 200 ps before the latches open.
 Xsignb d6 sb vdd vss rx_lvl_inv nfin=2  $ six NAND inputs and the sign inverter
 Xsign sb s vdd vss rx_lvl_inv nfin=2  $ six NAND inputs
 Xnandx0 d0 s nandx0 vdd vss rx_lvl_nand2
@@ -350,7 +351,6 @@ Np y a vdd vdd pmos_lvt l=20n nfin={nfin}
 Nn y a vss vss nmos_lvt l=20n nfin={nfin}
 .ends
 
-* settles in the 200 ps before the latches open, so the smallest size serves
 .subckt rx_lvl_nand2 a b y vdd vss
 Npa y a vdd vdd pmos_lvt l=20n nfin=1
 Npb y b vdd vdd pmos_lvt l=20n nfin=1
@@ -362,7 +362,7 @@ Cwmid mid vss {0.15f*wire}
 * clocked inverter, transparent while ck is low
 .subckt rx_lvl_latch d q ck ckb vdd vss nfin=1
 Npd pd d vdd vdd pmos_lvt l=20n nfin={2*nfin}  $ rising edges lead, so cells make before they break
-Npc q ck pd vdd pmos_lvt l=20n nfin={2*nfin}  $ clock next to the output
+Npc q ck pd vdd pmos_lvt l=20n nfin={2*nfin}  $ clock next to the output, sized as its data device
 Nnc q ckb nd vss nmos_lvt l=20n nfin={nfin}  $ clock next to the output
 Nnd nd d vss vss nmos_lvt l=20n nfin={nfin}  $ switch gates load it
 Cwpd pd vss {0.15f*wire}
