@@ -1,8 +1,9 @@
-* rx_cg and rx_ctle in AC, both boosts, from the line to the rx_lvl inputs
+* rx_cg and rx_ctle in AC, at each boost setting, from the line to the rx_lvl inputs
 
 Vdd vdd 0 {vdd}
 Vddfe vddfe 0 {vdd}
-Vboost boost 0 0
+Vboost1 boost1 0 0
+Vboost0 boost0 0 0
 Vcal cal 0 0
 Iref vdd iref 50u
 
@@ -24,7 +25,7 @@ Cpadp inp 0 {150f*cfac}
 Cpadn inn 0 {150f*cfac}
 
 Xcg inp inn cgp cgn ib_cg vddfe 0 rx_cg
-Xctle cgp cgn outp outn boost cal ib_ctle vddfe 0 rx_ctle
+Xctle cgp cgn outp outn boost1 boost0 cal ib_ctle vddfe 0 rx_ctle
 
 * four rx_lvl gates and 1 fF of wire per side
 Cwcgp cgp 0 {1f*wire}
@@ -59,9 +60,24 @@ let peak_low = 20*log10(g8/gdc)
 echo "dc_gain_db_low = $&dc_low"
 echo "peak_low_db = $&peak_low"
 
+* middle, the first section alone
 op
 let vhigh = v(vdd)
-alter vboost dc = $&vhigh
+alter vboost0 dc = $&vhigh
+op
+ac lin 3 10meg 8g
+let gain = mag(v(outp)-v(outn))/0.5
+let gdc = gain[0]
+let g8 = gain[2]
+let dc_mid = 20*log10(gdc)
+let peak_mid = 20*log10(g8/gdc)
+echo "dc_gain_db_mid = $&dc_mid"
+echo "peak_mid_db = $&peak_mid"
+
+* high, both sections
+op
+let vhigh = v(vdd)
+alter vboost1 dc = $&vhigh
 op
 ac lin 3 10meg 8g
 let gain = mag(v(outp)-v(outn))/0.5
@@ -78,7 +94,8 @@ let gmax = vecmax(gh)
 echo "max_gain_db_high = $&gmax"
 
 * cal shorts the inputs: what is left of the line at 10 MHz
-alter vboost dc = 0
+alter vboost1 dc = 0
+alter vboost0 dc = 0
 op
 let vhigh = v(vdd)
 alter vcal dc = $&vhigh

@@ -1,36 +1,36 @@
 // Receiver logic: rx_demux's beats in on ck2g, PI code, line codes, trims and boost out, and
 // everything past rx_deser on clk500. Reset is asserted asynchronously and released on ck2g.
 module rx_logic #(
-    parameter int BOOST_SETTINGS     = 2,
+    parameter int BOOST_SETTINGS     = 3,
     parameter int BOOST_SETTLE_WORDS = 2048,
     parameter int DWELL_WORDS        = 64,
     parameter int TRIM_TIMEOUT       = 16384,
     parameter int BOOST_TIMEOUT      = 32768,
     parameter int LOCK_TIMEOUT       = 8192,
-    localparam int BOOST_BITS        = BOOST_SETTINGS > 2 ? $clog2(BOOST_SETTINGS) : 1
+    localparam int SETTING_BITS      = BOOST_SETTINGS > 2 ? $clog2(BOOST_SETTINGS) : 1
 ) (
-    input  logic                  ck2g,
-    input  logic                  rst_n,
-    input  logic [19:0]           beat,
-    output logic                  clk500,
-    input  logic [3:0]            address,
-    input  logic [15:0]           write_data,
-    input  logic                  write,
-    output logic [15:0]           read_data,
-    output logic [5:0]            pi_gray,
-    output logic [6:0]            line_t2,
-    output logic [6:0]            line_t1,
-    output logic [6:0]            line_t0,
-    output logic [6:0]            line_e,
-    output logic [55:0]           trim,
-    output logic [BOOST_BITS-1:0] boost,
-    output logic                  cal,
-    output logic [6:0]            cg_trim,
-    output logic                  ready,
-    output logic                  beyond_reach,
-    output logic                  top_high,
-    output logic [31:0]           pattern_msb,
-    output logic [31:0]           pattern_lsb
+    input  logic                      ck2g,
+    input  logic                      rst_n,
+    input  logic [19:0]               beat,
+    output logic                      clk500,
+    input  logic [3:0]                address,
+    input  logic [15:0]               write_data,
+    input  logic                      write,
+    output logic [15:0]               read_data,
+    output logic [5:0]                pi_gray,
+    output logic [6:0]                line_t2,
+    output logic [6:0]                line_t1,
+    output logic [6:0]                line_t0,
+    output logic [6:0]                line_e,
+    output logic [55:0]               trim,
+    output logic [BOOST_SETTINGS-2:0] boost,
+    output logic                      cal,
+    output logic [6:0]                cg_trim,
+    output logic                      ready,
+    output logic                      beyond_reach,
+    output logic                      top_high,
+    output logic [31:0]               pattern_msb,
+    output logic [31:0]               pattern_lsb
 );
 
     logic              reset_meta;
@@ -59,6 +59,7 @@ module rx_logic #(
     logic [21:0]       accumulator;
 
     logic              boost_start, boost_done, boost_top_low, boost_narrow;
+    logic [SETTING_BITS-1:0] setting;
     logic              scan;
     logic signed [7:0] scan_level;
     logic [6:0]        opening;
@@ -120,7 +121,7 @@ module rx_logic #(
 
     rx_boost #(.SETTINGS(BOOST_SETTINGS), .SETTLE_WORDS(BOOST_SETTLE_WORDS)) boost_choice (
         .clk(clk500), .rst_n(reset_n), .start(boost_start), .msb, .lsb, .err, .word_scan,
-        .word_blank, .dlev, .mid, .top_minimum, .boost, .scan, .scan_level, .done(boost_done),
+        .word_blank, .dlev, .mid, .top_minimum, .boost(setting), .scan, .scan_level, .done(boost_done),
         .narrow(boost_narrow),
         .top_low(boost_top_low), .opening
     );
@@ -138,7 +139,12 @@ module rx_logic #(
         .pattern_msb, .pattern_lsb, .errors(prbs_errors)
     );
 
-    assign status = {5'd0, 3'(boost), state, trim_active, locked, top_high, beyond_reach, ready};
+    // rx_ctle's sections as a thermometer: bit i closes with every setting above i
+    always_comb
+        for (int i = 0; i < BOOST_SETTINGS - 1; i++)
+            boost[i] = 32'(setting) > i;
+
+    assign status = {5'd0, 3'(setting), state, trim_active, locked, top_high, beyond_reach, ready};
 
     rx_regs regs (
         .clk(clk500), .rst_n(reset_n), .address, .write_data, .write, .read_data, .run,

@@ -1,4 +1,4 @@
-"""Front-end opening: driver, channel, pads, rx_cg, rx_ctle and one rx_lvl at code 0, both boosts."""
+"""Front-end opening: driver, channel, pads, rx_cg, rx_ctle and one rx_lvl at code 0, every boost setting."""
 
 import argparse
 import sys
@@ -102,7 +102,7 @@ def front_deck(bench, boost, folder):
     deck += lane.code_sources(codes, vdd, only=("t2d", "boost", "cal"))
     deck += ["Xbias iref ibcg ibctle iblvl ibpi vdd vss rx_bias",
              "Xcg inp inn cgp cgn ibcg vdd vss rx_cg",
-             "Xctle cgp cgn ctp ctn boost cal ibctle vdd vss rx_ctle",
+             "Xctle cgp cgn ctp ctn boost1 boost0 cal ibctle vdd vss rx_ctle",
              "Vlvlib iblvl iblvl_one 0",
              "Xlvl ctp ctn t2p t2n t2d6 t2d5 t2d4 t2d3 t2d2 t2d1 t2d0 vss iblvl_one vdd vss rx_lvl",
              f"Clvlp ctp 0 {3 * lane.LVL_INPUT_F:g}", f"Clvln ctn 0 {3 * lane.LVL_INPUT_F:g}",
@@ -144,7 +144,7 @@ def measure(bench, t, line, sent):
     return locked, levels, by_height, by_width
 
 
-def run(setup, report, boosts=(0, 1)):
+def run(setup, report, boosts=lane.BOOSTS):
     bench = lane.Lane(setup)
     best = None
     for boost in boosts:
@@ -176,7 +176,7 @@ def main(argv=None):
     parser.add_argument("--channel", default="long", choices=("long", "short"))
     parser.add_argument("--corner", default="tt", help="outside signoff only")
     parser.add_argument("--set", action="append", default=[], metavar="PARAM=VALUE")
-    parser.add_argument("--boost", type=int, choices=(0, 1), help="one boost only, while designing")
+    parser.add_argument("--boost", type=int, choices=lane.BOOSTS, help="one boost setting only, while designing")
     args = parser.parse_args(argv)
 
     def report(name, value):
@@ -185,7 +185,7 @@ def main(argv=None):
     try:
         setup = lane.setup_from_env(SimpleNamespace(standin=None, channel=args.channel,
                                                     corner=args.corner, set=args.set))
-        run(setup, report, (0, 1) if args.boost is None else (args.boost,))
+        run(setup, report, lane.BOOSTS if args.boost is None else (args.boost,))
     except (lane.LaneError, spice.SpiceError, ValueError, FileNotFoundError) as error:
         print(f"front failed: {error}", file=sys.stderr)
         return 1

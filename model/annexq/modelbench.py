@@ -21,7 +21,7 @@ from annexq.lane import UI, Lane, LaneError, Setup
 from annexq.statmodel import ModelError
 
 CHANNELS = ("long", "short")
-BOOSTS = (0, 1)
+BOOSTS = (0, 1, 2)
 PPM = (200, -200)
 FULL_SCALE = 63
 TOP_HIGH_CODES = 4

@@ -133,7 +133,7 @@ def line_elements(cells):
     code = [f"d{bit}" for bit in range(6, -1, -1)]
     parts = [("rx_bias", "bias", ["iref", "ibcg", "ibctle", "iblvl", "ibpi", "vdd", "vss"]),
              ("rx_cg", "cg", ["inp", "inn", "cgp", "cgn", "ibcg", "vdd", "vss"]),
-             ("rx_ctle", "ctle", ["cgp", "cgn", "ctp", "ctn", "boost", "cal", "ibctle", "vdd", "vss"]),
+             ("rx_ctle", "ctle", ["cgp", "cgn", "ctp", "ctn", "boost1", "boost0", "cal", "ibctle", "vdd", "vss"]),
              # rx_lvl with a clock port for retiming would take ck between d0 and ib
              ("rx_lvl", "lvl", ["ctp", "ctn", "lp", "ln", *code, "iblvl", "vdd", "vss"])]
     for index in range(SAMPLERS):
@@ -164,7 +164,7 @@ def bench_lines(vdd):
              # the driver is AC coupled, so at DC the line is its signal current alone
              "Ilinep 0 inp dc 0", "Ilinen 0 inn dc 0",
              "Cpadp inp 0 {150f*cfac}", "Cpadn inn 0 {150f*cfac}",
-             "Vboost boost 0 0"]
+             "Vboost1 boost1 0 0", "Vboost0 boost0 0 0"]
     # codes change while the transient runs, so every one comes through an RC edge of about 10 ps
     logic = [("cal", "cal", 500, "20f")] + [(f"d{bit}", f"d{bit}", 5000, "2f") for bit in range(7)]
     logic += [(f"s{index}t{bit}", f"s{index}t{bit}", 5000, "2f")

@@ -9,7 +9,9 @@ LSB_MV = 4.0
 TRIM_STEP_MV = 7.5
 CG_STEP_MV = 2.0
 PRE_WIDTH = 0.55
-POST_WIDTH = (1.0, 0.8)        # boost 0 and 1, in UI
+POST_WIDTH = (1.0, 0.85, 0.8)  # boost settings 0, 1 and 2, in UI
+# the shortest tail leaves the least ISI, so its eye opens widest
+BEST_BOOST = int(np.argmin(POST_WIDTH))
 LINES = ("T2", "T1", "T0", "E")
 
 

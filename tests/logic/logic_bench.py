@@ -10,7 +10,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge
 
 from annexq.loop import filter_step, word_vote
-from frontend import LSB_MV, TRIM_STEP_MV, FrontEnd, binary_from_gray, pulse, signed
+from frontend import BEST_BOOST, LSB_MV, TRIM_STEP_MV, FrontEnd, binary_from_gray, pulse, signed
 
 BOOST_STAGES = {"window": 2, "relock": 3}
 LEVELS = {(0, 0): -3, (0, 1): -1, (1, 1): 1, (1, 0): 3}
@@ -26,6 +26,11 @@ def record(case, name, passed, detail, value=None):
 
 def unsigned(handle):
     return int(handle.value)
+
+
+def setting_from(thermometer):
+    """Boost setting from rx_logic's thermometer output."""
+    return bin(thermometer).count("1")
 
 
 def signed_value(handle):
@@ -69,7 +74,7 @@ class Bench:
             "pi": binary_from_gray(unsigned(dut.pi_gray)),
             "T2": signed(unsigned(dut.line_t2), 7), "T1": signed(unsigned(dut.line_t1), 7),
             "T0": signed(unsigned(dut.line_t0), 7), "E": signed(unsigned(dut.line_e), 7),
-            "trims": self.trims, "boost": unsigned(dut.boost), "cal": cal,
+            "trims": self.trims, "boost": setting_from(unsigned(dut.boost)), "cal": cal,
             "cg_trim": signed(unsigned(dut.cg_trim), 7),
             "ready": unsigned(dut.ready), "beyond_reach": unsigned(dut.beyond_reach),
             "top_high": unsigned(dut.top_high), "at_low": unsigned(dut.word_low),
@@ -209,7 +214,8 @@ async def lock_case(dut, case, ppm):
     record(case, "prbs_errors_zero", errors == 0, f"{errors} PRBS errors in 300 words")
 
     chosen = bench.trace[-1]["boost"]
-    record(case, "boost_opens_eye", chosen == 1, f"boost {chosen} chosen; boost 0 leaves the stand-in's eye closed")
+    record(case, "boost_opens_eye", chosen == BEST_BOOST,
+           f"boost {chosen} chosen; the stand-in's eye opens widest at boost {BEST_BOOST}")
 
     check_pi_steps(case, bench.trace)
     check_line_steps(case, bench.trace)
@@ -311,7 +317,7 @@ async def beyond_reach(dut):
 
 @cocotb.test()
 async def top_low(dut):
-    # a top level of about 6 codes, under the minimum of 8 at either boost
+    # a top level of about 6 codes, under the minimum of 8 at every boost
     bench = Bench(dut, FrontEnd(seed=17, amplitude_mv=8.0))
     await bench.start()
     await bench.words(40000, stop=lambda s: s["beyond_reach"] or s["ready"])
