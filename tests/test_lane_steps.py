@@ -159,9 +159,17 @@ def test_energy_fails_outside_the_run():
 
 # boost
 
-@pytest.mark.parametrize("openings, chosen", [({0: 0.012, 1: 0.037}, 1), ({0: 0.037, 1: 0.012}, 0)])
+@pytest.mark.parametrize("openings, chosen", [({0: 0.012, 1: 0.037}, 1), ({0: 0.037, 1: 0.012}, 0),
+                                              ({0: 0.012, 1: 0.048, 2: 0.031}, 1)])
 def test_boost_with_the_larger_opening(openings, chosen):
     assert lane.choose_boost(openings) == chosen
+
+
+@pytest.mark.parametrize("setting, pins", [(0, (0, 0)), (1, (0, 1)), (2, (1, 1))])
+def test_boost_pins_are_a_thermometer(setting, pins):
+    lines = lane.code_sources(lane.Codes(boost=setting), 0.7, only=("boost",))
+    driven = {line.split()[0][1:]: float(line.split()[3]) for line in lines if line.startswith("V")}
+    assert (driven["boost1"] > 0, driven["boost0"] > 0) == tuple(bool(pin) for pin in pins)
 
 
 def test_boost_needs_an_opening():

@@ -1,4 +1,4 @@
-"""Front-end opening: driver, channel, pads, rx_cg, rx_ctle and one rx_lvl at code 0, every boost setting."""
+"""Front-end opening: driver, channel, pads, rx_cg, rx_ctle and one rx_lvl at code 0, each boost setting."""
 
 import argparse
 import sys

@@ -45,16 +45,16 @@ A row that is missed stands on `signoff/pending` with its reason.
 | Smallest sub-eye width at the sampler inputs (eye_width) | at least 0.30 UI at ss | 0.43 UI | 0.50 UI | 0.29 UI | schematic | lane |
 | Energy per bit (energy, stretch) | at most 0.6 pJ at tt | 0.282 pJ | 0.249 pJ | 0.327 pJ | schematic | lane |
 | Input resistance per side, bias point and four levels (rin) | 35 to 65 ohm | 46.7 to 49.4 ohm | 57.7 to 62.2 ohm | 36.9 to 39.1 ohm | schematic | rin |
-| CTLE peaking at 8 GHz, high boost (ctle_peak_high) | at least 6 dB at ss | | 6.49 dB | | schematic | ctle |
-| CTLE peaking at 8 GHz, low boost (ctle_peak_low) | at most 1.5 dB at ss | | 0.20 dB | | schematic | ctle |
+| CTLE peaking at 8 GHz, high boost (ctle_peak_high) | at least 6 dB at ss | 8.81 dB | 6.49 dB | 9.55 dB | schematic | ctle (`signoff sim`) |
+| CTLE peaking at 8 GHz, low boost (ctle_peak_low) | at most 1.5 dB at ss | 1.19 dB | 0.21 dB | 1.97 dB | schematic | ctle (`signoff sim`) |
 | Interpolator monotonic (pi_monotonic) | 1 at ss | | 1 | | schematic | pi |
 | Interpolator INL, degrees of 8 GHz (pi_inl) | at most 16 at ss | | 1.80 | | schematic | pi |
 | Sampler offset after trim (sampler_offset) | at most 8 mV | not in signoff yet | | | | sampler (listed) |
-| Width at an estimated 1e-12, long channel (ber_width_long) | at least 0.10 UI at ss | | 0.207 UI | | model | model |
-| Width at an estimated 1e-12, short channel (ber_width_short) | at least 0.10 UI at ss | | 0.062 UI | | model | model |
-| Lock phase inside every sub-eye, long and short (lock_inside_*) | 1 at ss | | 0, 0 | | model | model |
-| Jitter tolerance at 1 and 10 MHz, ±200 ppm (jtol_*) | 1 and 0.1 UIpp at ss | | 0, 0 UIpp | | model | model |
-| Width at 1e-12 with wire loads doubled (wire2_width, stretch) | at least 0.06 UI at ss | | 0.197 UI | | model | model |
+| Width at an estimated 1e-12, long channel (ber_width_long) | at least 0.10 UI at ss | | 0.205 UI | | model | model (`signoff sim`) |
+| Width at an estimated 1e-12, short channel (ber_width_short) | at least 0.10 UI at ss | | 0.318 UI | | model | model (`signoff sim`) |
+| Lock phase inside every sub-eye, long and short (lock_inside_*) | 1 at ss | | 0, 1 | | model | model (`signoff sim`) |
+| Jitter tolerance at 1 and 10 MHz, ±200 ppm (jtol_*) | 1 and 0.1 UIpp at ss | | 0, 0 UIpp | | model | model (`signoff sim`) |
+| Width at 1e-12 with wire loads doubled (wire2_width, stretch) | at least 0.06 UI at ss | | 0.198 UI | | model | model (`signoff sim`) |
 | Model against transistors (agree_height, agree_width) | within 20 % | not compared yet | | | | lane (listed) |
 | Logic bench failures (logic_bench) | 0 | 1 | | | RTL | logic |
 | Outputs unknown after reset (logic_reset) | 0 | 0 | | | RTL | logic |
@@ -67,7 +67,7 @@ Rows of the project's own, from the design reviews:
 | rx_cg outer over inner level (cg_level_ratio) | 2.85 to 3.15 | 2.998 | 2.993 | 2.999 | rin |
 | rx_ctle outer over inner level (ctle_level_ratio) | 2.85 to 3.15 | 2.912 | 2.873 | 2.943 | levels |
 | rx_div dead start states (div_dead_states) | 0 of 32 | 0 | 0 | 0 | div |
-| Front-end sub-eye about its threshold at the lock phase (front_height, front_width) | 40 mV and 0.40 UI at ss | 58.5 mV, 0.34 UI | 69.3 mV, 0.49 UI | 54.3 mV, 0.23 UI | front |
+| Front-end sub-eye about its threshold at the lock phase (front_height, front_width) | 40 mV and 0.40 UI at ss | 81.9 mV, 0.56 UI | 69.4 mV, 0.49 UI | 67.5 mV, 0.64 UI | front (`signoff sim`) |
 | rx_lvl bias in the front bench and the lane (lvl_bias, lane_lvl_bias) | 22.5 to 27.5 µA | 25.0 µA | 24.6 µA | 26.1 µA | front, lane |
 | rx_lvl line excursion on a 31/32 code step (lvl_step_excursion_mv) | at most 6 mV | 7.5 mV | 7.6 mV | 8.0 mV | lvl_step |
 | Sampling instants from the lock phase (lane_phase_offset) | at most 1.95 ps | 0.62 ps | 2.37 ps | 0.43 ps | lane |
@@ -78,9 +78,9 @@ The lane carries the 127-symbol Gray-coded PRBS7 pattern from the bench driver t
 pads and the 40 mm channel into `rx_slice` and compares 128 symbols (256 bits) of the demux
 outputs with the symbols sent. Such a short run proves no low error rate, and ngspice's
 devices are silent in transient, so the errors column only shows that the lane carries the
-pattern. The lane still finds its own codes: it runs the front end at both boosts and keeps
-the larger opening, places the Mueller-Muller lock phase on the line's pulse response, sets
-each line's code from the levels at that phase through a DC table of rx_lvl, and picks the
+pattern. The lane still finds its own codes: it runs the front end at the three boost
+settings and keeps the largest opening, places the Mueller-Muller lock phase on the line's
+pulse response, sets each line's code from the levels at that phase through a DC table of rx_lvl, and picks the
 interpolator code whose ck0 edge, plus the sampler's aperture, lands on the lock phase.
 Codes trained by the logic on the model are not used yet, so the rows that compare the model
 with the transistors stay pending. Each sub-eye is measured about its own threshold and per

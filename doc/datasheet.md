@@ -45,7 +45,8 @@ by that much (row lane_phase_offset, listed).
 
 `make lane-short` runs the same lane on the 12 mm channel (bench lane_short, `signoff sim` at
 each corner). The tt run was made before the code pins were driven through the logic's
-500 ohm, the ss run on the tree as it stands.
+500 ohm. Both runs predate the middle boost setting, which the model bench keeps on the short
+channel at ss.
 
 | Figure (lane_short bench, schematic) | tt | ss |
 |---|---|---|
@@ -57,37 +58,41 @@ each corner). The tt run was made before the code pins were driven through the l
 | Sampling instants from the lock phase, largest (ps) | 1.06 | 0.78 |
 | Energy per bit (pJ) | 0.279 | 0.246 |
 
-Training by the lane script chooses low boost on the short channel at both corners, so it is
-not over-equalised, and the error DAC keeps 16 codes of margin above the top level at ss.
+Of the two settings it had then, training by the lane script chose low boost on the short
+channel at both corners, so it was not over-equalised, and the error DAC kept 16 codes of
+margin above the top level at ss.
 
 ## Model
 
-The model bench runs the front end on both channels at both boosts, rx_lvl's DC table, the
-clock path and the sampler through the corner's header, fits a pulse response with a
+The model bench runs the front end on both channels at the three boost settings, rx_lvl's DC
+table, the clock path and the sampler through the corner's header, fits a pulse response with a
 compression term for the main symbol, and builds each sub-eye's error rate against phase. The
 lock phase's spread comes from a run of the loop copy closed around the model's own phase
 detector at ±200 ppm. Every rate is an estimate that assumes 0.01 UI rms random jitter, the
 loop copy's phase spread with Gaussian tails, the sampler's sensitivity as a dead band, and the
 fit's residual as its own distribution, and no other noise.
 
-| Figure (model bench at ss, model) | Long channel | Short channel |
+| Figure (model bench at ss, model, `signoff sim`) | Long channel | Short channel |
 |---|---|---|
-| Boost chosen | high | low |
-| Sub-eye widths before jitter, T2 / T1 / T0 (UI) | 0.37 / 0.44 / 0.37 | 0.18 / 0.27 / 0.18 |
-| Lock phase's spread from the loop copy, narrow gains (UI rms) | 0.017 | 0.014 |
-| Smallest width at an estimated 1e-12 (UI) | 0.207 | 0.062 |
-| Lock phase inside every sub-eye | no | no |
-| E code against full scale | 71 % | 75 % |
-| Jitter tolerance at 1 and 10 MHz with ±200 ppm (UIpp) | 0, 0 | 0, 0 |
-| Smallest width at 1e-12 with wire loads doubled (UI) | 0.197 | |
+| Boost chosen | high | middle |
+| Top sub-eye at the lock, low / middle / high boost (mV) | −15.5 / 54.9 / 70.1 | 46.3 / 74.3 / 31.2 |
+| Sub-eye widths before jitter, T2 / T1 / T0 (UI) | 0.37 / 0.44 / 0.37 | 0.53 / 0.59 / 0.52 |
+| Lock phase's spread from the loop copy, narrow gains (UI rms) | 0.017 | 0.018 |
+| Smallest width at an estimated 1e-12 (UI) | 0.205 | 0.318 |
+| Lock phase inside every sub-eye | no | yes |
+| E code against full scale | 71 % | 79 % |
+| Jitter tolerance at 1 and 10 MHz with ±200 ppm (UIpp) | 0, 0 | 0, 0.03 |
+| Smallest width at 1e-12 with wire loads doubled (UI) | 0.198 | |
 
-On the long channel the lock sits 0.016 to 0.020 UI after the early edge of the outer
-sub-eyes at 1e-12, and the samplers on ck90 and ck270 sample 0.82 and 1.10 ps (0.013 and
-0.018 UI) before ck0, so their lock phase falls outside. On the short channel the sub-eyes at
-1e-12 lie wholly before the lock. The jitter rows fail because even with no sinusoidal jitter
-the estimate is above 1e-12 at those phases. On its narrow gains the loop follows sinusoidal
-jitter at 1 MHz up to about 0.31 UIpp before its phase error passes 0.2 UI, and on its wide
-gains (register 0 bit 4) up to about 0.90 UIpp (loop copy on the same vote table).
+Training keeps the middle boost on the short channel, whose outer sub-eyes at 1e-12 then
+open 0.039 to 0.046 UI before the lock, so every phase lands inside them. On the long channel
+the lock sits 0.016 to 0.019 UI after the early edge of the outer sub-eyes at 1e-12, and the
+samplers on ck90 and ck270 sample 0.82 and 1.10 ps (0.013 and 0.018 UI) before ck0, so their
+lock phase falls outside. The jitter rows fail because even with no sinusoidal jitter the
+estimate is above 1e-12 at those phases of the long channel. On its narrow gains the loop
+follows sinusoidal jitter at 1 MHz up to about 0.31 UIpp before its phase error passes
+0.2 UI, and on its wide gains (register 0 bit 4) up to about 0.90 UIpp (loop copy on the same
+vote table).
 
 ## Channels
 
@@ -124,17 +129,25 @@ against the architecture's 0.1 V rule (listed).
 ### rx_ctle
 
 An NMOS pair with 105 ohm source resistors and 150 ohm loads, AC coupled from rx_cg by 2 pF
-a side and biased from a replica of one pair side. High boost switches two NMOS gate
-capacitors of about 0.6 pF between the sources, and cal shorts the inputs behind the coupling
-capacitors.
+a side and biased from a replica of one pair side. The peaking capacitor between the sources
+is made of NMOS gates, about 0.6 pF in all, in two equal sections. Each section has its own
+switch, and the pins boost0 and boost1 close them as a thermometer, which gives three
+settings. cal shorts the inputs behind the coupling capacitors.
+
+| boost1 | boost0 | Setting | Sections closed |
+|---|---|---|---|
+| 0 | 0 | low (0) | none |
+| 0 | 1 | middle (1) | first |
+| 1 | 1 | high (2) | both |
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Peaking at 8 GHz, high boost (dB) | | 6.49 | | ctle |
-| Peaking at 8 GHz, low boost (dB) | | 0.20 | | ctle |
+| Peaking at 8 GHz, high boost (dB) | 8.81 | 6.49 | 9.55 | ctle (`signoff sim`) |
+| Peaking at 8 GHz, middle boost (dB) | 5.90 | 3.79 | 6.70 | ctle (`signoff sim`) |
+| Peaking at 8 GHz, low boost (dB) | 1.19 | 0.21 | 1.97 | ctle (`signoff sim`) |
 | Outer over inner level at the output | 2.912 | 2.873 | 2.943 | levels |
 | Outer over inner level on the line, through rx_lvl | 2.871 | 2.715 | 2.935 | levels |
-| Smallest sub-eye about its threshold at the lock phase, long channel, through one rx_lvl | 58.5 mV, 0.34 UI | 69.3 mV, 0.49 UI | 54.3 mV, 0.23 UI | front |
+| Smallest sub-eye about its threshold at the lock phase, long channel, through one rx_lvl, at the boost kept | 81.9 mV, 0.56 UI, middle | 69.4 mV, 0.49 UI, high | 67.5 mV, 0.64 UI, middle | front (`signoff sim`) |
 
 ### rx_lvl
 
@@ -208,7 +221,7 @@ with no latch. It has not been through the OpenROAD flow yet.
 | pi_gray | out | 6 | rx_pi code g5..g0, Gray-coded, one code at most an update |
 | line_t2, line_t1, line_t0, line_e | out | 7 each | rx_lvl codes d6..d0 (d6 the sign), registered on one edge |
 | trim | out | 56 | 4-bit sampler trims (t3 the sign): samplers 0 to 3 are T2 by phase, 4 to 7 T1, 8 to 11 T0, 12 E on ck0, 13 E on ck180 |
-| boost | out | 1 | rx_ctle boost |
+| boost | out | 2 | rx_ctle boost as a thermometer: bit 0 drives boost0, bit 1 boost1 (00 low, 01 middle, 11 high) |
 | cal | out | 1 | rx_ctle input short during offset trim |
 | cg_trim | out | 7 | sign and magnitude of the rx_cg offset trim, from the midpoint of dLev and dLow |
 | ready, beyond_reach, top_high | out | 1 each | status |
@@ -220,7 +233,7 @@ with no latch. It has not been through the OpenROAD flow yet.
 |---|---|---|
 | 0 | read and write | bit 0 run (1 after reset), bit 1 PRBS check, bit 2 rx_cg trim enable (1 after reset), bit 3 clear the PRBS error count (write only), bit 4 wide_loop, which keeps the wide loop gains after training (0 after reset) |
 | 1 | read and write | top_minimum, the least top level in codes that rx_boost accepts (8 after reset) |
-| 2 | read | status: bit 0 ready, 1 beyond_reach, 2 top_high, 3 locked, 4 trim active, 5 to 7 sequencer state, 8 to 10 boost |
+| 2 | read | status: bit 0 ready, 1 beyond_reach, 2 top_high, 3 locked, 4 trim active, 5 to 7 sequencer state, 8 to 10 boost setting (0 low, 1 middle, 2 high) |
 | 3 | read | phase accumulator, bits 21 to 6 |
 | 4 | read | integral register |
 | 5 | read | dLow (high byte) and dLev (low byte) |
@@ -237,10 +250,10 @@ with no latch. It has not been through the OpenROAD flow yet.
 After reset rx_seq shorts the CTLE inputs (cal) and rx_offcal bisects each line's DAC code to
 find every sampler's trip. The median of a line's four trips goes into its offset register,
 and each sampler is then trimmed at that code to the trim whose decisions split most evenly.
-rx_boost then runs the loops at each boost and keeps the one with the larger top sub-eye, read
-by stepping the error threshold in windows of 32 words. Last, the loop locks and ready is
+rx_boost then runs the loops at each of the three boost settings and keeps the one with the
+widest top sub-eye (the lower setting on a tie), read by stepping the error threshold in windows of 32 words. Last, the loop locks and ready is
 asserted. Each step has a time-out in words, and a step that times out, a trim at the end of
-its range, or a top level below top_minimum at both boosts asserts beyond_reach.
+its range, or a top level below top_minimum at every setting asserts beyond_reach.
 
 | Step | Time-out (words of 2 ns) |
 |---|---|

@@ -127,8 +127,9 @@ larger than step 3's partly because the first-cut rx_cg was replaced in between.
 ## rx_ctle
 
 The stage is an NMOS pair whose sources go to vss through 105 ohm each, with 150 ohm loads,
-so its DC gain is near 0 dB. High boost switches a capacitor between the two sources. The
-inputs are AC coupled from rx_cg by 2 pF a side, and the gates are biased from a 1:39
+so its DC gain is near 0 dB. The peaking capacitor between the two sources comes in two
+equal sections, switched as a thermometer by boost0 and boost1: low boost leaves both open,
+the middle setting closes the first and high boost closes both. The inputs are AC coupled from rx_cg by 2 pF a side, and the gates are biased from a 1:39
 replica of one pair side and its source resistor, which carries the 25 uA of ib. The
 replica sets the pair's current to 1 mA a side whatever rx_cg's output common mode.
 
@@ -169,6 +170,20 @@ replica sets the pair's current to 1 mA a side whatever rx_cg's output common mo
   against the first lane's netlists). Almost all of it came with the MOS bypass in rx_cg,
   whose zero now stays near 3.7 GHz at ff where the plain capacitor moved it to 5.8 GHz. The
   row is set at ss, where low boost reads 0.20 dB.
+- **The short channel at ss fell between the two boosts.** On low boost it was
+  under-equalised and on high boost over-equalised, so ber_width_short read 0.062 UI on the
+  model at ss (see Model). A scratch run with the peaking capacitor halved (3.5 dB at ss) gave
+  0.405 UI on the short channel and 0.198 UI on the long one (model bench, ss), so the
+  capacitor was split into two halves of 4650 fins a side, each with its own 1200-fin switch
+  and inverter. Alone, the first half peaks 3.79 dB at ss, slightly more than in the scratch
+  run because the open second half still hangs on the sources. With both closed and both open
+  the stage reads as with one section (6.49 and 0.21 dB at ss), since the switches keep the
+  same fins per capacitor fin. rx_boost tries all three settings in training and keeps the one
+  with the widest top sub-eye. On the long channel the front bench now keeps the middle
+  setting at tt and ff and high at ss (table below). The lane at ss (`signoff sim
+  signoff/lane.toml lane --corner ss`, schematic) opened -14.2, 60.9 and 77.4 mV on its front
+  end, kept high, and read 0 errors of 256 bits with a smallest sub-eye of 53.3 mV and
+  0.50 UI.
 - **The cal switch was too weak** at 80 fins, leaving -8.4 dB of the line at the output.
   Behind the coupling capacitors 40 fins of each type leave -36 dB at ss (ctle bench).
 
@@ -178,13 +193,16 @@ Results on the schematic, from `signoff sim signoff/lane.toml rin ctle levels fr
 |---|---|---|---|---|
 | Rin per side | rin | 46.7 to 49.4 ohm | 57.7 to 62.2 ohm | 36.9 to 39.1 ohm |
 | High-boost peaking at 8 GHz | ctle | 8.81 dB | 6.49 dB | 9.55 dB |
-| Low-boost peaking at 8 GHz | ctle | 1.19 dB | 0.20 dB | 1.96 dB |
+| Middle-boost peaking at 8 GHz | ctle | 5.90 dB | 3.79 dB | 6.70 dB |
+| Low-boost peaking at 8 GHz | ctle | 1.19 dB | 0.21 dB | 1.97 dB |
 | Outer over inner, rx_cg output | rin | 2.998 | 2.993 | 2.999 |
-| Outer over inner, rx_ctle output | levels | 2.912 | 2.873 | 2.943 |
+| Outer over inner, rx_ctle output | levels | 2.912 | 2.873 | 2.942 |
 | Outer over inner, line | levels | 2.871 | 2.716 | 2.935 |
 | Pair margin on the outer level | levels | 151 mV | 26 mV | 274 mV |
-| Smallest sub-eye, high boost | front | 61.7 mV, 0.39 UI | 62.3 mV, 0.42 UI | 55.6 mV, 0.29 UI |
-| Smallest sub-eye, low boost | front | -13.3 mV | -40.6 mV | 9.4 mV, 0.30 UI |
+| Smallest sub-eye, high boost | front | 58.6 mV, 0.34 UI | 69.4 mV, 0.49 UI | 54.5 mV, 0.23 UI |
+| Smallest sub-eye, middle boost | front | 81.9 mV, 0.56 UI | 58.0 mV, 0.47 UI | 67.5 mV, 0.64 UI |
+| Smallest sub-eye, low boost | front | 0.6 mV, 0.26 UI | -15.0 mV | 14.1 mV, 0.33 UI |
+| Boost kept | front | middle | high | middle |
 | rx_lvl bias current | front | 24.97 uA | 24.56 uA | 26.14 uA |
 
 The front bench opens each sub-eye about the threshold that training places (RA1) at the
@@ -207,9 +225,16 @@ source resistors fall while the MOS capacitors stay at their ss value, so the ze
 to about 0.68 of its tt value on devices that are fast anyway, high boost peaks 12.3 dB and
 closes the eye (-14.7 mV), and low boost opens only 11.8 mV and 0.26 UI. The MOS capacitors
 follow the devices, not the resistors, so they cannot hold the zero against an R spread that
-is independent of the device corner. A boost of more than two settings, chosen in training,
-would cover it. rx_cg's common-gate margin on the outer level at ss at 0 C is -10.1 mV, as at
-ss.
+is independent of the device corner. rx_cg's common-gate margin on the outer level at ss at 0 C
+is -10.1 mV, as at ss.
+
+The two R and C crossings were run again with the middle setting (ctle and front benches,
+schematic, with today's rx_lvl). At ss with R and C at 0.8 the three settings peak 4.71, 2.44
+and 0.30 dB, and training keeps high at 51.4 mV and 0.53 UI. At ff with R and C at 1.2 they
+peak 12.26, 9.36 and 2.24 dB. Low boost now opens 41.2 mV and 0.35 UI, and the front bench
+keeps the middle setting for its larger height (65.3 mV, but only 0.23 UI). The middle setting
+lies between the other two, so it cannot lift high boost above 6 dB or pull low boost under
+1.5 dB at these crossings, and both ctle rows still miss there.
 
 ## rx_bias
 
@@ -458,7 +483,7 @@ detail. What missed stands on `signoff/pending`.
 
 | Block and bench | ss at 0 C | ff at 105 C, 0.665 V | ss, R and C at 0.8 | ff, R and C at 1.2 |
 |---|---|---|---|---|
-| rx_cg, rx_ctle (rin, ctle, levels, front) | met | met | high boost 4.71 dB, misses 6 dB | low boost 2.23 dB and a 11.8 mV, 0.26 UI opening, both miss |
+| rx_cg, rx_ctle (rin, ctle, levels, front) | met | met | high boost 4.71 dB, misses 6 dB | low boost 2.24 dB, misses 1.5 dB; the middle setting is kept at 65.3 mV and 0.23 UI |
 | rx_lvl (lvl) | met, 302 mV range | range 228 mV, misses 252 mV | range 224 mV and gain 0.72, misses | met, 287 mV |
 | rx_sampler (sampler_block) | trim step 5.63 mV, outside 7.5 mV ±10 % | trim step 8.91 mV, outside | no R or C in the block | no R or C in the block |
 | rx_div (div) | 0 dead states, 0.56 ps | 0 dead states, 0.60 ps | no R or C in the block | no R or C in the block |
@@ -467,8 +492,9 @@ detail. What missed stands on `signoff/pending`.
 
 The front end's two misses come from the MOS peaking capacitors, which follow the devices
 while the source resistors follow rfac, so the zero moves by the resistor spread alone when
-the two are crossed. A boost of more than two settings chosen in training would cover both,
-at the cost of a port on rx_ctle and a wider rx_boost. rx_lvl's DAC current is the Vgs of an
+the two are crossed. The middle boost setting lies between the other two, so it does not
+cover them. The ctle rows judge the outer settings, so a fix must move the zero at high and
+low boost themselves, for example with resistors that track the capacitors. rx_lvl's DAC current is the Vgs of an
 slvt device over a resistor, and that Vgs is lowest at ff, hot and low supply, which shrinks
 the range there.
 
@@ -496,21 +522,31 @@ jitter and noise that the bench prints.
   rms (1.1 codes) on the long channel at ss, and with the tails continued to 1e-12 that
   closed every sub-eye (0.009 UI). On the narrow gains that the loop now takes once ready
   (see Logic), the spread is 0.017 UI rms and the long channel's narrowest sub-eye is
-  0.207 UI wide at 1e-12 (model bench, ss).
+  0.205 UI wide at 1e-12 (model bench, ss).
 - **The Mueller-Muller lock is not at the sub-eyes' centre.** After jitter, the short
   channel's sub-eyes span -0.18 to -0.01 UI (T1) and -0.11 to -0.05 UI (T2, T0) about
   the lock at tt, and -0.17 to -0.02 UI (T2) at ff, so the lock sits late. On the long
   channel at ff the lock sits early: T2 spans +0.07 to +0.15 UI. Either way the lock lies
   outside the outer sub-eyes, so lock_inside fails even where the width is met (short
   channel at ff, 0.143 UI).
-- **The short channel at ss needs a boost between the two.** On low boost its outer
-  sub-eyes are 0.18 UI wide before jitter, against 0.37 UI on the long channel at high
-  boost (model bench, ss). At the lock the first cursors are h(-1) = 2.9 mV and
-  h(+1) = 2.5 mV, so low boost leaves the short channel under-equalised, while high boost
-  closes its top sub-eye further (31 mV against 44 mV at the lock). With 0.01 UI rms of
-  random jitter taking 0.14 UI at 1e-12, the width row needs about 0.25 UI before jitter.
-  A third boost setting chosen by rx_boost would serve both this and the crossed corners,
-  at the cost of a second switch and port on rx_ctle.
+- **The short channel at ss needed a boost between the two.** On low boost its outer
+  sub-eyes were 0.18 UI wide before jitter, against 0.37 UI on the long channel at high
+  boost (model bench, ss). At the lock the first cursors were h(-1) = 2.9 mV and
+  h(+1) = 2.5 mV, so low boost left the short channel under-equalised, while high boost
+  closed its top sub-eye further (31 mV against 44 mV at the lock), and ber_width_short read
+  0.062 UI. With 0.01 UI rms of random jitter taking 0.14 UI at 1e-12, the width row needs
+  about 0.25 UI before jitter. rx_ctle now has a middle setting (3.79 dB at ss, see rx_ctle)
+  and training tries all three. The model bench at ss then keeps high on the long channel
+  and the middle setting on the short one:
+
+| Top sub-eye at the lock (model bench, ss) | Low | Middle | High |
+|---|---|---|---|
+| Long channel | -15.5 mV | 54.9 mV | 70.1 mV |
+| Short channel | 46.3 mV | 74.3 mV | 31.2 mV |
+
+  On the middle setting the short channel's sub-eyes are 0.52 to 0.59 UI wide before
+  jitter and 0.318 UI at 1e-12, and the lock lies inside every one of them (lock_inside_short
+  met). The long channel reads 0.205 UI at 1e-12, as before on high boost.
 - **The loop follows 1 UIpp at 1 MHz only loosely.** At ss with +200 ppm the loop copy's
   phase error grows from 0.038 UI rms locked to 0.098 UI rms (0.47 UI peak to peak over
   5,000 words) on the long channel, and to 0.053 UI rms with 0.1 UIpp at 10 MHz. Near
@@ -572,6 +608,13 @@ each with the loop copy equal to rx_loop and rx_mmpd.
 With the two gears, the logic bench has one failed check against five before. The boost scan
 now moves 0.98 and 0.83 codes. The failure is the jitter case. On the narrow gains the loop slews
 1/16 code a word, against up to 0.2 code a word that 1 UIpp at 1 MHz needs, so it slips.
+
+**Three boost settings.** rx_logic now runs rx_boost with three settings and drives rx_ctle's
+two sections as a thermometer (rx_boost itself still counts settings in binary). The stand-in
+front end gives the middle setting a post-cursor width of 0.85 UI, between the 1.0 and 0.8 UI
+of the other two, so the lock cases must keep setting 2. They do, the boost scan moves at most
+0.98 codes, and the jitter case is still the one failure (253.53 codes peak to peak). The boost
+step takes at most 3 x (2048 + 63 x 64) = 18,240 words, within its time-out of 32768.
 
 **Why no set of gains meets both the width and the jitter rows.** The gains were chosen on the
 model bench's vote table of the long channel at ss (`signoff sim signoff/lane.toml model --corner
