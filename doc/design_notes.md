@@ -127,11 +127,12 @@ larger than step 3's partly because the first-cut rx_cg was replaced in between.
 ## rx_ctle
 
 The stage is an NMOS pair whose sources go to vss through 105 ohm each, with 150 ohm loads,
-so its DC gain is near 0 dB. The peaking capacitor between the two sources comes in two
-equal sections, switched as a thermometer by boost0 and boost1: low boost leaves both open,
-the middle setting closes the first and high boost closes both. The inputs are AC coupled from rx_cg by 2 pF a side, and the gates are biased from a 1:39
-replica of one pair side and its source resistor, which carries the 25 uA of ib. The
-replica sets the pair's current to 1 mA a side whatever rx_cg's output common mode.
+so its DC gain is near 0 dB. The peaking capacitor between the two sources comes in two equal
+sections, switched as a thermometer by boost0 and boost1: low boost leaves both open, the
+middle setting closes the first and high boost closes both. The inputs are AC coupled from
+rx_cg by 2 pF a side, and the gates are biased from a 1:39 replica of one pair side and its
+source resistor, which carries the 25 uA of ib. The replica sets the pair's current to 1 mA a
+side whatever rx_cg's output common mode.
 
 - **High boost reached 5.9 dB at ss.** A 200-fin boost switch had 33 ohm of on-resistance,
   comparable to the degeneration capacitor's reactance at 8 GHz. The capacitors grew to
@@ -229,7 +230,7 @@ is independent of the device corner. rx_cg's common-gate margin on the outer lev
 is -10.1 mV, as at ss.
 
 The two R and C crossings were run again with the middle setting (ctle and front benches,
-schematic, with today's rx_lvl). At ss with R and C at 0.8 the three settings peak 4.71, 2.44
+schematic, with the present rx_lvl). At ss with R and C at 0.8 the three settings peak 4.71, 2.44
 and 0.30 dB, and training keeps high at 51.4 mV and 0.53 UI. At ff with R and C at 1.2 they
 peak 12.26, 9.36 and 2.24 dB. Low boost now opens 41.2 mV and 0.35 UI, and the front bench
 keeps the middle setting for its larger height (65.3 mV, but only 0.23 UI). The middle setting
@@ -493,10 +494,9 @@ detail. What missed stands on `signoff/pending`.
 The front end's two misses come from the MOS peaking capacitors, which follow the devices
 while the source resistors follow rfac, so the zero moves by the resistor spread alone when
 the two are crossed. The middle boost setting lies between the other two, so it does not
-cover them. The ctle rows judge the outer settings, so a fix must move the zero at high and
-low boost themselves, for example with resistors that track the capacitors. rx_lvl's DAC current is the Vgs of an
-slvt device over a resistor, and that Vgs is lowest at ff, hot and low supply, which shrinks
-the range there.
+cover them. The ctle rows judge the outer settings, so a fix must hold the zero at high and
+low boost themselves. rx_lvl's DAC current is the Vgs of an slvt device over a resistor, and
+that Vgs is lowest at ff, hot and low supply, which shrinks the range there.
 
 ## Model
 
