@@ -55,7 +55,7 @@ def slice_columns(aperture=6e-12, late=None, shifts=None):
 def test_lane_eye_two_tap_closed_form():
     # every sub-eye of a two-tap channel is 2 a - 6 |b| about a centred threshold
     t, columns, sent = slice_columns()
-    eyes, instants, offsets = lane.lane_eye(t, columns, sent, TAU, 6e-12, COUNT)
+    eyes, instants, _, offsets = lane.lane_eye(t, columns, sent, TAU, 6e-12, COUNT)
     assert set(eyes) == {(line, phase) for line in lane.FLOORS for phase in lane.PHASES}
     for found in eyes.values():
         assert found.height == pytest.approx(2 * MAIN - 6 * POST, abs=1e-6)
@@ -70,7 +70,7 @@ def test_lane_eye_two_tap_closed_form():
 def test_lane_eye_t2_reads_only_top_symbols_high():
     # T2 decides +3 against the rest: with +1 counted high its margin would be a - 3b - 2a < 0
     t, columns, sent = slice_columns()
-    eyes, _, _ = lane.lane_eye(t, columns, sent, TAU, 6e-12, COUNT)
+    eyes, _, _, _ = lane.lane_eye(t, columns, sent, TAU, 6e-12, COUNT)
     assert eyes["t2", "ck0"].height == pytest.approx(2 * MAIN - 6 * POST, abs=1e-6)
     assert eyes["t2", "ck0"].above == pytest.approx(MAIN - 3 * POST, abs=1e-6)
 
@@ -81,14 +81,14 @@ def test_instants_add_the_aperture_to_the_clock_edges(aperture):
     assert np.allclose(lane.sampling_instants(edges, aperture), edges + aperture, atol=1e-18)
     # clocks placed an aperture ahead of the lock phase read no offset
     t, columns, sent = slice_columns(aperture=aperture)
-    _, _, offsets = lane.lane_eye(t, columns, sent, TAU, aperture, COUNT)
+    _, _, _, offsets = lane.lane_eye(t, columns, sent, TAU, aperture, COUNT)
     assert max(abs(value) for value in offsets.values()) < 0.05e-12
 
 
 @pytest.mark.parametrize("phase, delay", [("ck90", 4e-12), ("ck270", -3e-12)])
 def test_each_phase_reads_its_own_offset(phase, delay):
     t, columns, sent = slice_columns(late={phase: delay})
-    eyes, _, offsets = lane.lane_eye(t, columns, sent, TAU, 6e-12, COUNT)
+    eyes, _, _, offsets = lane.lane_eye(t, columns, sent, TAU, 6e-12, COUNT)
     for name, value in offsets.items():
         assert value == pytest.approx(delay if name == phase else 0.0, abs=0.05e-12)
     # the late phase's opening shifts by the delay, the others stay centred
@@ -101,7 +101,7 @@ def test_each_phase_reads_its_own_offset(phase, delay):
 @pytest.mark.parametrize("line, shift", [("t0", 0.02), ("t2", -0.03)])
 def test_moved_threshold_shrinks_its_subeye_both_ways(line, shift):
     t, columns, sent = slice_columns(shifts={line: shift})
-    eyes, _, _ = lane.lane_eye(t, columns, sent, TAU, 6e-12, COUNT)
+    eyes, _, _, _ = lane.lane_eye(t, columns, sent, TAU, 6e-12, COUNT)
     half = MAIN - 3 * POST
     found = eyes[line, "ck180"]
     assert found.above == pytest.approx(half - shift, abs=1e-6)
@@ -223,42 +223,17 @@ def test_standin_replaces_only_the_named_subcircuits(tmp_path):
         lane.standin_netlist(text, ["rx_c"], tmp_path)
 
 
-# interpolator code
-
-class FakeClock(lane.Lane):
-    """ck0 edges from a phase-against-code curve instead of a clock-path run."""
-
-    def __init__(self, phase):
-        self.phase = phase
-        self.runs = []
-
-    def clock_edges(self, code, stop=1.2e-9):
-        self.runs.append(code)
-        return self.phase(code) + 2 * UI * np.arange(5, 9)
 
 
-def bowed(code):
-    # 2 UI over 64 codes, bowed by up to 6 ps between the probe codes
-    return 30e-12 + code * 2 * UI / 64 + 6e-12 * np.sin(np.pi * (code % 16) / 16)
+# trimmed samplers
 
-
-@pytest.mark.parametrize("target", [57e-12, 12e-12, 40e-12])
-def test_pi_code_is_refined_to_the_nearest_code(target):
-    # the probes alone miss by up to 3 codes here; the refinement must reach half a code,
-    # or the nearest of all 64 codes where none is that close
-    fake = FakeClock(bowed)
-    code, probes, measured = fake.choose_pi(target)
-    nearest = min(abs(lane.wrap(bowed(other) - target)) for other in range(64))
-    assert abs(lane.wrap(measured - target)) <= max(UI / 64, nearest) + 1e-15
-    assert measured == pytest.approx(bowed(code) + 2 * UI * 8)
-    assert sorted(probes) == list(lane.PROBES) and len(fake.runs) <= len(lane.PROBES) + 4
-
-
-def test_pi_code_over_one_code_away_fails():
-    # a gap of 5 codes' worth of phase between codes 20 and 21 leaves nothing near the target
-    def gapped(code):
-        return 30e-12 + code * 2 * UI / 64 + (10e-12 if code > 20 else 0.0)
-
-    target = lane.wrap(gapped(20) + 5e-12 - 30e-12) + 30e-12
-    with pytest.raises(lane.LaneError, match="over one code"):
-        FakeClock(gapped).choose_pi(target)
+def test_a_trimmed_sampler_reads_its_line_about_its_trip():
+    t, columns, sent = slice_columns()
+    trips = lane.sampler_trips({("t0", 2): 2, ("t1", 0): 0, ("e", 0): 3})
+    assert trips == {("t0", "ck180"): pytest.approx(2 * lane.TRIM_STEP), ("t1", "ck0"): 0.0}
+    eyes, _, _, _ = lane.lane_eye(t, columns, sent, TAU, 6e-12, COUNT, trips=trips)
+    _, shifted_columns, _ = slice_columns(shifts={"t0": 2 * lane.TRIM_STEP})
+    shifted, _, _, _ = lane.lane_eye(t, shifted_columns, sent, TAU, 6e-12, COUNT)
+    assert eyes["t0", "ck180"].above == pytest.approx(shifted["t0", "ck180"].above, abs=1e-9)
+    assert eyes["t0", "ck180"].height == pytest.approx(2 * (MAIN - 3 * POST - 2 * lane.TRIM_STEP), abs=1e-6)
+    assert eyes["t0", "ck0"].height == pytest.approx(2 * MAIN - 6 * POST, abs=1e-6)

@@ -102,42 +102,7 @@ def test_phase_offsets_fail_on_a_wrong_period():
         modelbench.phase_offsets(t, waves, 0.7, 0.6e-9)
 
 
-# codes
-
-TABLE = (np.array([-63, 0, 63]), np.array([-0.252, 0.0, 0.252]))
-
-
-def straight(gain):
-    return modelbench.Transfer(np.array([0.0, 0.0, gain, 0.0]), -0.3, 0.3)
-
-
-def test_line_volts_and_codes_invert_each_other():
-    transfer = straight(0.8)
-    # 4 mV a code at the CTLE output, 3.2 mV on the line
-    assert modelbench.line_volts(10, TABLE, transfer) == pytest.approx(0.032)
-    assert modelbench.code_for(0.032, TABLE, transfer) == 10
-    assert modelbench.code_for(-0.0335, TABLE, transfer) == -10
-    assert modelbench.code_for(5.0, TABLE, transfer) == 63
-
-
-def test_transfer_continues_straight_beyond_its_span():
-    transfer = modelbench.Transfer(np.array([-1.0, 0.0, 1.0, 0.0]), -0.2, 0.2)
-    slope = 1 - 3 * 0.04
-    assert transfer(0.3) == pytest.approx(0.2 - 0.008 + slope * 0.1)
-    with pytest.raises(ModelError, match="does not rise"):
-        modelbench.Transfer(np.array([-1.0, 0.0, -1.0, 0.0]), -0.2, 0.2)
-
-
-def test_codes_are_placed_from_dlev_and_dlow():
-    assert modelbench.place_codes(50, -50) == {"t2": 33, "t1": 0, "t0": -33, "e": 50}
-    # an offset of 4 codes moves all three the same way
-    assert modelbench.place_codes(54, -46) == {"t2": 37, "t1": 4, "t0": -29, "e": 54}
-    # unequal levels in both orders
-    assert modelbench.place_codes(50, -44) == {"t2": 34, "t1": 3, "t0": -28, "e": 50}
-    assert modelbench.place_codes(44, -50) == {"t2": 28, "t1": -3, "t0": -34, "e": 44}
-    assert modelbench.place_codes(63, -10)["t2"] == 51
-    assert modelbench.place_codes(70, 60)["e"] == 63
-
+# boost and widths
 
 @pytest.mark.parametrize("openings, chosen", [((0.02, 0.03), 1), ((0.03, 0.02), 0)])
 def test_boost_with_the_larger_top_opening_is_chosen(openings, chosen):

@@ -2,13 +2,15 @@
 
 Short runs come first. The front end (driver, channel, rx_cg, rx_ctle and one
 rx_lvl line) carries the pattern at each boost, and the line's pulse response
-gives the Mueller-Muller lock phase and the levels. DC sweeps of rx_lvl turn the
-levels into line codes. The clock path gives the sampling edge at a few
-interpolator codes, and one sampler on an rx_lvl line gives its aperture. The
-whole slice then runs with those codes, and its last 16 words at 2 GHz are
-compared with the symbols sent. Each sub-eye is measured about its line's zero,
-where the sampler decides, at each of the four sampling phases. Every deck takes
-the corner header that signoff writes.
+gives the Mueller-Muller lock phase. DC sweeps of rx_lvl give the line DAC, the
+clock path gives the sampling edge at a few interpolator codes and each phase's
+offset, and one sampler on an rx_lvl line gives its aperture and sensitivity.
+From these the model builds the slice as rx_logic sees it, and the logic trains
+on it in Icarus. The whole slice then runs with the codes the logic found, and
+its last 16 words at 2 GHz are compared with the symbols sent. Each sub-eye is
+measured about its line's zero, where the sampler decides, at each of the four
+sampling phases, and the model's line is measured the same way at the same
+instants. Every deck takes the corner header that signoff writes.
 """
 
 import argparse
@@ -25,6 +27,7 @@ import numpy as np
 
 from annexq import clockpath, eye, lock, prbs, pwl, spice, waves
 from annexq.align import find_alignment
+from annexq.statmodel import ModelError
 
 UI = 62.5e-12
 EDGE = 15e-12
@@ -35,6 +38,9 @@ CLOCK_HZ = 8e9
 LEAD_SYMBOLS = 16
 DRAIN_SYMBOLS = 33
 FRONT_SYMBOLS = 160
+
+# offsets of the model's response over one UI, for its pattern eye
+MODEL_OFFSETS_UI = np.arange(-64, 65) / 128
 
 # bench clocks into rx_pi: sine through 50 ohm a side
 CLOCK_CM = 0.55
@@ -62,6 +68,9 @@ LINES = ("t2", "t1", "t0", "e")
 FLOORS = {"t2": 3, "t1": 1, "t0": -1}
 PHASES = ("ck0", "ck90", "ck180", "ck270")
 SAMPLERS = [(line, phase) for line in ("t2", "t1", "t0") for phase in range(4)] + [("e", 0), ("e", 2)]
+# rx_sampler's nominal trim step at its input. A positive trim raises the trip point (t3 = 1 loads
+# the negative side).
+TRIM_STEP = 7.5e-3
 # dummy error samplers on ck90 and ck270, with their trims at zero, so every phase carries four
 DUMMIES = [("e", 1), ("e", 3)]
 
@@ -240,6 +249,24 @@ def control(tran_stop, step, saves, wrfile, extra=()):
             f"wrdata {wrfile} {vectors}", *extra, ".endc", ".end"]
 
 
+def pulse_response(t, v, sent, first=-4, last=16, steps=32):
+    """Least-squares pulse response from a PRBS run: p(tau + j UI) for j in [first, last]."""
+    taps = np.arange(first, last + 1)
+    usable = np.arange(-first + 24, len(sent) - last - 1)
+    grid_t, grid_v = [], []
+    for step in range(steps):
+        tau = step * UI / steps
+        instants = usable * UI + tau
+        y = waves.sample(t, v, instants)
+        matrix = np.column_stack([sent[usable - tap] for tap in taps] + [np.ones(usable.size)])
+        solution, *_ = np.linalg.lstsq(matrix, y, rcond=None)
+        for tap, value in zip(taps, solution[:-1]):
+            grid_t.append(tau + tap * UI)
+            grid_v.append(value)
+    order = np.argsort(grid_t)
+    return np.asarray(grid_t)[order], np.asarray(grid_v)[order]
+
+
 # runs
 
 class Lane:
@@ -321,22 +348,7 @@ class Lane:
         order = np.argsort(codes)
         return np.asarray(codes)[order], np.asarray(thresholds)[order]
 
-    def pulse_response(self, t, v, sent, first=-4, last=16, steps=32):
-        """Least-squares pulse response from a PRBS run: p(tau + j UI) for j in [first, last]."""
-        taps = np.arange(first, last + 1)
-        usable = np.arange(-first + 24, len(sent) - last - 1)
-        grid_t, grid_v = [], []
-        for step in range(steps):
-            tau = step * UI / steps
-            instants = usable * UI + tau
-            y = waves.sample(t, v, instants)
-            matrix = np.column_stack([sent[usable - tap] for tap in taps] + [np.ones(usable.size)])
-            solution, *_ = np.linalg.lstsq(matrix, y, rcond=None)
-            for tap, value in zip(taps, solution[:-1]):
-                grid_t.append(tau + tap * UI)
-                grid_v.append(value)
-        order = np.argsort(grid_t)
-        return np.asarray(grid_t)[order], np.asarray(grid_v)[order]
+    pulse_response = staticmethod(pulse_response)
 
     def choose_codes(self, t, ctle, line, sent, table):
         """Lock phase at the line, and each line's code from the CTLE levels at that phase."""
@@ -377,16 +389,20 @@ class Lane:
             deck.append(f"Cw_{node} {node} 0 {{1f*wire}}")
         return deck + start_state(vdd)
 
-    def clock_edges(self, code, stop=1.2e-9):
-        vdd = self.setup.vdd
-        deck = self.clock_deck(code) + control(stop, STEP, ["v(ck0)"], "ck0.txt")
-        folder = self._run(f"clock{code}", deck)
-        t, columns = waves.read_wrdata(folder / "ck0.txt", ["v(ck0)"])
-        edges = rising(t, columns["v(ck0)"], vdd / 2)
-        edges = edges[edges > stop / 2]
-        if edges.size < 2:
-            raise LaneError(f"clock path at code {code}: ck0 does not toggle")
-        return edges
+    def clock_probes(self, stop=1.2e-9):
+        """ck0's last edge modulo two UI at each probe code, and each phase's mean offset from even spacing in UI."""
+        from annexq import modelbench
+
+        saves = [f"v({node})" for node in PHASES]
+        probes, offsets = {}, []
+        for code in PROBES:
+            deck = self.clock_deck(code) + control(stop, STEP, saves, "phases.txt")
+            folder = self._run(f"clock{code}", deck)
+            t, columns = waves.read_wrdata(folder / "phases.txt", saves)
+            edge, found = modelbench.phase_offsets(t, [columns[name] for name in saves], self.setup.vdd, stop / 2)
+            probes[code] = edge % (2 * UI)
+            offsets.append(found)
+        return probes, np.mean(offsets, axis=0)
 
     def aperture(self, common_mode=0.55):
         """Delay from the clock's mid-rail crossing to the instant the sampler decides on.
@@ -439,42 +455,6 @@ class Lane:
                 late = middle
         _, t, columns = decides_high((early + late) / 2)
         return aperture_from(t, columns["v(clk)"], columns["v(linep)-v(linen)"], vdd)
-
-    def choose_pi(self, target, refinements=3):
-        """PI code whose ck0 edge, plus the aperture, lands on target modulo one UI.
-
-        Four probes give a first estimate. The chosen code's edge is then
-        measured and the code stepped until the edge is within half a code of
-        the target, for at most `refinements` more runs. An edge still over one
-        code away is an error.
-        """
-        found = {code: self.clock_edges(code) for code in PROBES}
-        probes = {code: edges[-1] % (2 * UI) for code, edges in found.items()}
-        # 64 codes span 2 UI
-        known = sorted(probes)
-        phase = np.unwrap([probes[code] / (2 * UI) * 2 * np.pi for code in known]) / (2 * np.pi) * 2 * UI
-        slope = (phase[-1] - phase[0]) / (known[-1] - known[0])
-        if slope == 0:
-            raise LaneError("ck0 does not move with the PI code")
-        codes = np.arange(64)
-        estimate = np.interp(codes, known + [64], list(phase) + [phase[0] + 2 * UI])
-        best = int(np.argmin(np.abs(wrap(estimate - target))))
-        tried = {best: self.clock_edges(best)[-1]}
-        for _ in range(refinements):
-            residual = wrap(tried[best] - target)
-            if abs(residual) <= abs(slope) / 2:
-                break
-            step = int(round(residual / slope)) or int(np.sign(residual / slope))
-            following = (best - step) % 64
-            if following in tried:
-                break
-            tried[following] = self.clock_edges(following)[-1]
-            best = min(tried, key=lambda code: abs(wrap(tried[code] - target)))
-        residual = wrap(tried[best] - target)
-        if abs(residual) > abs(slope):
-            raise LaneError(f"PI code {best} leaves ck0 {residual * 1e12:.2f} ps from the target, "
-                            f"over one code ({abs(slope) * 1e12:.2f} ps)")
-        return best, probes, tried[best]
 
     # the whole slice
 
@@ -619,13 +599,13 @@ def supply_energy(t, current, vdd, start, stop):
     return drawn, eye.energy_pj(drawn, vdd, duration, 2 * duration / UI)
 
 
-def lane_eye(t, columns, sent, tau, aperture, count=prbs.PERIOD):
-    """Sub-eyes of the three threshold lines about their zero, for each sampler phase.
+def sampling_phases(t, columns, tau, aperture, count=prbs.PERIOD, lock=None):
+    """Each phase's sampling instants in the compared window, the symbol each takes, and its mean distance from the lock.
 
-    Returns eyes keyed by (line, phase), each phase's instants, and each
-    phase's mean distance from the lock phase.
+    tau is the symbols' reference instant, and the lock defaults to it.
     """
-    eyes, instants, offsets = {}, {}, {}
+    lock = tau if lock is None else lock
+    instants, indices, offsets = {}, {}, {}
     for phase in PHASES:
         clock = columns[f"v(xslice.{phase})"]
         edges = rising(t, clock, (clock.max() + clock.min()) / 2)
@@ -634,13 +614,63 @@ def lane_eye(t, columns, sent, tau, aperture, count=prbs.PERIOD):
         keep = (index >= LEAD_SYMBOLS) & (index < LEAD_SYMBOLS + count)
         if np.count_nonzero(keep) < 4:
             raise LaneError(f"{phase} has {np.count_nonzero(keep)} sampling instants in the compared window")
-        instants[phase], index = found[keep], index[keep]
-        offsets[phase] = float(np.mean(wrap(instants[phase] - tau)))
-        levels = sent[index]
+        instants[phase], indices[phase] = found[keep], index[keep]
+        offsets[phase] = float(np.mean(wrap(instants[phase] - lock)))
+    return instants, indices, offsets
+
+
+def subeyes(t, lines, sent, instants, indices, trips=None):
+    """Sub-eye of each threshold line about its sampler's trip point at each phase's instants.
+
+    lines maps t2, t1 and t0 to waves, and trips maps (line, phase) to the
+    line voltage where that sampler trips, zero where it is missing.
+    """
+    trips = trips or {}
+    eyes = {}
+    for phase in instants:
+        levels = sent[indices[phase]]
         for line, floor in FLOORS.items():
-            wave = columns[f"v(xslice.l{line[1]}p)-v(xslice.l{line[1]}n)"]
+            wave = lines[line] - trips.get((line, phase), 0.0)
             eyes[line, phase] = eye.threshold_eye(t, wave, instants[phase], levels >= floor, UI)
-    return eyes, instants, offsets
+    return eyes
+
+
+def sampler_trips(trims):
+    """Each threshold sampler's trip point on its line from its trim code, at the nominal step, keyed by phase name."""
+    return {(line, PHASES[phase]): TRIM_STEP * trim for (line, phase), trim in trims.items() if line in FLOORS}
+
+
+def lane_eye(t, columns, sent, tau, aperture, count=prbs.PERIOD, lock=None, trips=None):
+    """Sub-eyes of the three threshold lines about their samplers' trip points, for each sampler phase.
+
+    Returns eyes keyed by (line, phase), each phase's instants and symbols,
+    and each phase's mean distance from the lock phase.
+    """
+    instants, indices, offsets = sampling_phases(t, columns, tau, aperture, count, lock)
+    lines = {line: columns[f"v(xslice.l{line[1]}p)-v(xslice.l{line[1]}n)"] for line in FLOORS}
+    return subeyes(t, lines, sent, instants, indices, trips), instants, indices, offsets
+
+
+def model_eye(fit, table, codes, sent, instants, indices, trips=None):
+    """Sub-eyes of the model's line for the same symbols at the same instants, each line at its code's threshold.
+
+    The model's line is the fitted code-0 line, and a line at code c sits
+    below it by the code's threshold through the rx_lvl table and the transfer.
+    """
+    from annexq import frontfit
+
+    used = np.concatenate(list(indices.values()))
+    times, values = frontfit.pattern_wave(fit.response, sent, fit.reference, int(used.min()) - 2,
+                                          int(used.max() - used.min()) + 5)
+    lines = {line: values - frontfit.line_volts(codes[line], table, fit.transfer) for line in FLOORS}
+    return subeyes(times, lines, sent, instants, indices, trips)
+
+
+def agreement_pct(model, transistor):
+    """Distance of the model's figure from the transistor lane's, in percent of the transistor's."""
+    if transistor <= 0:
+        raise LaneError(f"the transistor lane's figure is {transistor:g}, so the model cannot be compared with it")
+    return 100 * abs(model - transistor) / transistor
 
 
 SOLVER_TIMES = {"Total analysis time (seconds)": "analysis", "Transient analysis time": "transient",
@@ -737,6 +767,8 @@ def report_eyes(eyes, offsets, report):
 
 
 def run(setup, report, plot=None):
+    from annexq import frontfit, logicfront, modelbench, training
+
     lane = Lane(setup)
     started = time.process_time() + children_cpu()
 
@@ -750,31 +782,70 @@ def run(setup, report, plot=None):
             report(f"front_opening_boost{boost}_mv", openings[boost] * 1e3)
         boost = choose_boost(openings)
         t, ctle, line, common, sent = fronts[boost]
-        report("boost", boost)
+        report("search_boost", boost)
         report("lvl_bias_ua", lane.lvl_bias[boost] * 1e6)
 
     with step("line_table", report):
         table = lane.line_table(float(np.mean(common)))
-        locked, delay, levels, line_codes = lane.choose_codes(t, ctle, line, sent, table)
-        report("lock_tau_ps", locked.tau * 1e12)
+        locked, delay, levels, search_codes = lane.choose_codes(t, ctle, line, sent, table)
         report("lvl_delay_ps", delay * 1e12)
         report("dac_step_mv", float(np.polyfit(table[0], table[1], 1)[0]) * 1e3)
         for level, value in levels.items():
             report(f"level_{'p' if level > 0 else 'm'}{abs(level)}_mv", value * 1e3)
-        for name, code in line_codes.items():
-            report(f"code_{name}", code)
+        for name, code in search_codes.items():
+            report(f"search_code_{name}", code)
 
     with step("aperture", report):
         aperture = lane.aperture(float(np.mean(common)))
         report("aperture_ps", aperture * 1e12)
 
-    with step("choose_pi", report):
-        pi_code, probes, measured = lane.choose_pi(locked.tau - aperture)
+    with step("clock_probes", report):
+        probes, phase_ui = lane.clock_probes()
+        for phase, offset in zip(PHASES, phase_ui):
+            report(f"clock_phase_{phase}_ps", offset * UI * 1e12)
+
+    with step("sensitivity", report):
+        sensitivity = modelbench.sampler_sensitivity(lane)
+        report("sensitivity_mv", sensitivity * 1e3)
+
+    with step("training", report):
+        fits = {code: frontfit.fit_front(frontfit.Front(*fronts[code]), MODEL_OFFSETS_UI, locks[code].tau)
+                for code in (0, 1)}
+        model = logicfront.Model([logicfront.boost_from_fit(fits[code], table) for code in (0, 1)],
+                                 np.array(list(probes)), np.array([probes[code] for code in probes]),
+                                 phase_ui, aperture, sensitivity)
+        trained = training.train(model, setup.workdir / "training")
+        report("training_ready_words", trained["ready_words"])
+        report("training_words", trained["words"])
+        if not trained["ready"]:
+            raise LaneError(f"the logic did not reach ready on the model in {trained['ready_words']} words "
+                            f"(beyond_reach {trained['beyond_reach']}, top_high {trained['top_high']})")
+        boost = int(trained["boost"])
+        locked = locks[boost]
+        line_codes = trained["lines"]
+        trims = dict(zip(SAMPLERS, trained["trims"]))
+        report("boost", boost)
+        report("lock_tau_ps", locked.tau * 1e12)
+        report("training_prbs_errors", trained["prbs_errors"])
+        report("training_pi_mean", trained["pi_mean"])
+        report("training_pi_span", trained["pi_span"])
+        for name, code in line_codes.items():
+            report(f"code_{name}", code)
+        for (name, phase), trim in trims.items():
+            report(f"trim_{name}_{phase}", trim)
+
+        # The logic's mean lock on the model and the code nearest it, through the probes' measured
+        # edges, against the model's lock (the pulse response's), each phase with its own offset.
+        lock_instant = float(model.instant(trained["pi_mean"]))
+        pi_code = int(np.round(trained["pi_mean"])) % 64
         report("pi_code", pi_code)
-        report("pi_residual_ps", float(wrap(measured - (locked.tau - aperture))) * 1e12)
+        report("logic_lock_ps", float(wrap(lock_instant - locked.tau)) * 1e12)
+        report("pi_residual_ps", float(wrap(model.instant(pi_code) - lock_instant)) * 1e12)
+        for phase, offset in zip(PHASES, phase_ui):
+            report(f"pi_lock_{phase}_ps", float(wrap(model.instant(pi_code) + offset * UI - locked.tau)) * 1e12)
 
     with step("whole", report):
-        codes = Codes(pi=pi_code, lines=line_codes, boost=boost)
+        codes = Codes(pi=pi_code, lines=line_codes, boost=boost, trims=trims)
         t, columns, names, sent = lane.whole(codes)
         for key, value in solver_times(lane.logs["lane"]).items():
             report(f"whole_{key}" + ("" if key.endswith("points") else "_s"), value)
@@ -791,7 +862,9 @@ def run(setup, report, plot=None):
         if alignment.inverted:
             report("inverted", 1)
 
-        eyes, instants, offsets = lane_eye(t, columns, sent, locked.tau, aperture)
+        trips = sampler_trips(trims)
+        eyes, instants, indices, offsets = lane_eye(t, columns, sent, locked.tau, aperture, lock=lock_instant,
+                                                    trips=trips)
         if plot:
             from annexq.plots import lane_eyes
             lines = {f"T{line}": columns[f"v(xslice.l{line}p)-v(xslice.l{line}n)"] for line in "210"}
@@ -802,6 +875,18 @@ def run(setup, report, plot=None):
         current, energy = supply_energy(t, columns["i(vdd)"], vdd, LEAD_SYMBOLS * UI,
                                         (LEAD_SYMBOLS + prbs.PERIOD) * UI)
 
+    with step("model_eye", report):
+        predicted = model_eye(fits[boost], table, line_codes, sent, instants, indices, trips)
+        report("model_fit_residual_mv", fits[boost].response.residual * 1e3)
+        for line in FLOORS:
+            report(f"model_height_{line}_mv", min(predicted[line, phase].height for phase in PHASES) * 1e3)
+            report(f"model_width_{line}_ui", min(predicted[line, phase].width_ui for phase in PHASES))
+        model_worst = eye.smallest_subeye(predicted)
+
+    report("model_eye_height_mv", model_worst.height * 1e3)
+    report("model_eye_width_ui", model_worst.width_ui)
+    report("agree_height_pct", agreement_pct(model_worst.height, worst.height))
+    report("agree_width_pct", agreement_pct(model_worst.width_ui, worst.width_ui))
     report("errors", alignment.errors)
     report("bits", alignment.bits)
     report("eye_height_mv", worst.height * 1e3)
@@ -827,7 +912,7 @@ def trial(setup, report, args):
                                              args.step * 1e-12 if args.step else None)
         for key, value in solver_times(lane.logs["lane"]).items():
             report(f"whole_{key}" + ("" if key.endswith("points") else "_s"), value)
-    eyes, _, offsets = lane_eye(t, columns, sent, args.tau * 1e-12, args.aperture * 1e-12, args.symbols)
+    eyes, _, _, offsets = lane_eye(t, columns, sent, args.tau * 1e-12, args.aperture * 1e-12, args.symbols)
     report_eyes(eyes, offsets, report)
     worst = eye.smallest_subeye(eyes)
     report("eye_height_mv", worst.height * 1e3)
@@ -858,7 +943,7 @@ def main(argv=None):
             trial(setup, report, args)
         else:
             run(setup, report, args.plot)
-    except (LaneError, spice.SpiceError, ValueError, FileNotFoundError) as error:
+    except (LaneError, ModelError, spice.SpiceError, ValueError, FileNotFoundError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -16,14 +16,14 @@ from pathlib import Path
 
 import numpy as np
 
-from annexq import lane, lock, loopsim, prbs, pwl, spice, statmodel, waves
+from annexq import lane, loopsim, prbs, pwl, spice, statmodel, waves
+from annexq.frontfit import FULL_SCALE, Front, code_for, fit_front, line_volts, place_codes
 from annexq.lane import UI, Lane, LaneError, Setup
 from annexq.statmodel import ModelError
 
 CHANNELS = ("long", "short")
 BOOSTS = (0, 1)
 PPM = (200, -200)
-FULL_SCALE = 63
 TOP_HIGH_CODES = 4
 OFFSETS_UI = np.arange(-77, 78) / 128
 LOCK_WORDS = 100_000
@@ -40,15 +40,6 @@ SENSITIVITY_STEPS = 7
 
 
 # block benches
-
-@dataclass
-class Front:
-    t: np.ndarray
-    ctle: np.ndarray
-    line: np.ndarray
-    common: np.ndarray
-    sent: np.ndarray
-
 
 def read_symbols(path, ui=UI, edge=lane.EDGE):
     """Symbols of a PWL pattern file, read in the flat middle of each symbol."""
@@ -177,63 +168,10 @@ class Channel:
     top_opening: float
 
 
-def line_volts(code, table, transfer):
-    """Threshold of a line at a code, in volts of the code-0 line."""
-    codes, thresholds = table
-    return float(transfer(np.interp(code, codes, thresholds)))
-
-
-def code_for(volts, table, transfer):
-    """Nearest code whose threshold lies at the given volts of the code-0 line."""
-    grid = np.arange(-FULL_SCALE, FULL_SCALE + 1)
-    levels = np.array([line_volts(code, table, transfer) for code in grid])
-    if np.any(np.diff(levels) <= 0):
-        raise ModelError("the line's threshold does not rise with the code over the whole range")
-    return int(grid[np.argmin(np.abs(levels - volts))])
-
-
-def place_codes(dlev, dlow):
-    """Line codes as the logic places them from the error line's two levels."""
-    mid = int(np.floor((dlev + dlow) / 2 + 0.5))
-    third = int(np.floor((dlev - dlow) / 3 + 0.5))
-    saturate = lambda code: int(np.clip(code, -FULL_SCALE, FULL_SCALE))
-    return {"t2": saturate(mid + third), "t1": saturate(mid), "t0": saturate(mid - third), "e": saturate(dlev)}
-
-
-def line_transfer(front, reference):
-    """Code-0 line against the CTLE output at the sampling instants, as a cubic."""
-    delay = lane.lag(front.t, front.ctle, front.line)
-    usable = lane.settled(front.t, front.sent, reference)
-    instants = usable * UI + reference
-    line = waves.sample(front.t, front.line, instants)
-    ctle = waves.sample(front.t, front.ctle, instants - delay)
-    return Transfer(np.polyfit(ctle, line, 3), float(ctle.min()), float(ctle.max()))
-
-
-@dataclass
-class Transfer:
-    """A cubic over the span it was fitted on, continued as a straight line beyond it."""
-    coefficients: np.ndarray
-    low: float
-    high: float
-
-    def __post_init__(self):
-        span = np.linspace(self.low, self.high, 64)
-        if np.any(np.diff(np.polyval(self.coefficients, span)) <= 0):
-            raise ModelError("the code-0 line does not rise with the CTLE output")
-
-    def __call__(self, x):
-        slope = np.polyder(self.coefficients)
-        inside = np.clip(x, self.low, self.high)
-        return np.polyval(self.coefficients, inside) + np.polyval(slope, inside) * (np.asarray(x) - inside)
-
-
-def build_channel(front, boost, table, e_offsets_ui, fitter):
+def build_channel(front, boost, table, e_offsets_ui):
     """Response, codes and the detector's lock for one channel at one boost."""
-    pulse_t, pulse_v = fitter.pulse_response(front.t, front.line, front.sent)
-    reference = lock.mm_lock(pulse_t, pulse_v, UI).tau
-    response = statmodel.fit_response(front.t, front.line, front.sent, reference, UI, OFFSETS_UI)
-    transfer = line_transfer(front, reference)
+    fit = fit_front(front, OFFSETS_UI)
+    response, reference, transfer = fit.response, fit.reference, fit.transfer
 
     votes = loopsim.vote_table(response, e_offsets_ui)
     lock_ui = votes.lock_ui()
@@ -321,7 +259,7 @@ def run(setup, report, make_loop):
     e_offsets = [phase_ui[0], phase_ui[2]]
     chosen = {}
     for name in CHANNELS:
-        candidates = [build_channel(fronts[name, boost], boost, table, e_offsets, benches[name]) for boost in BOOSTS]
+        candidates = [build_channel(fronts[name, boost], boost, table, e_offsets) for boost in BOOSTS]
         for channel, _ in candidates:
             report(f"top_opening_{name}_boost{channel.boost}_mv", channel.top_opening * 1e3)
         channel, votes = choose_boost(candidates)

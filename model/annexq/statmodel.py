@@ -53,6 +53,42 @@ class Response:
             self._rest[index] = add_samples(start, pdf, self.step, self.residuals[index])
         return self._rest[index]
 
+    def line(self, sent, symbols, offsets_ui):
+        """Line for each main symbol k of sent at its own offset, the residual left out.
+
+        Offsets between the fitted ones are interpolated linearly.
+        """
+        sent = np.asarray(sent)
+        symbols = np.asarray(symbols, dtype=int)
+        offsets = np.broadcast_to(np.asarray(offsets_ui, dtype=float), symbols.shape)
+        taps = np.asarray(self.taps)
+        if symbols.size == 0:
+            return np.zeros(0)
+        if symbols.min() - taps.max() < 0 or symbols.max() - taps.min() >= len(sent):
+            raise ModelError(f"line: symbols {symbols.min()} to {symbols.max()} need neighbours outside the "
+                             f"{len(sent)} symbols given")
+        grid = np.asarray(self.offsets_ui, dtype=float)
+        if offsets.min() < grid[0] - 1e-9 or offsets.max() > grid[-1] + 1e-9:
+            raise ModelError(f"line: offsets {offsets.min():.3f} to {offsets.max():.3f} UI lie outside the fit")
+        if grid.size == 1:
+            low, fraction = np.zeros(symbols.shape, dtype=int), np.zeros(symbols.shape)
+            high = low
+        else:
+            position = np.interp(offsets, grid, np.arange(grid.size))
+            low = np.minimum(np.floor(position).astype(int), grid.size - 2)
+            fraction = position - low
+            high = low + 1
+
+        def at(values):
+            return values[low] * (1 - fraction) + values[high] * fraction
+
+        mapped = np.where(np.abs(sent) == 3, np.sign(sent) * self.symbols[-1], np.sign(sent)).astype(float)
+        main = sent[symbols].astype(float)
+        y = at(self.constant) + at(self.square) * (main ** 2 - 5) + at(self.cube) * main ** 3
+        for position, tap in enumerate(taps):
+            y = y + at(self.cursors[:, position]) * (main if tap == 0 else mapped[symbols - tap])
+        return y
+
     def isi(self, index):
         """Distribution of everything but the main cursor at one offset."""
         start, pdf = self.rest_pdf(index)

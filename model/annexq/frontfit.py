@@ -1,0 +1,110 @@
+"""The model's view of a front-end run: lock reference, fitted response, line transfer and line codes."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from annexq import lane, lock, statmodel, waves
+from annexq.lane import UI
+from annexq.statmodel import ModelError
+
+FULL_SCALE = 63
+
+
+@dataclass
+class Front:
+    t: np.ndarray
+    ctle: np.ndarray
+    line: np.ndarray
+    common: np.ndarray
+    sent: np.ndarray
+
+
+@dataclass
+class Fit:
+    response: statmodel.Response
+    reference: float
+    transfer: object
+
+
+def fit_front(front, offsets_ui, reference=None):
+    """Response of the code-0 line at offsets from the lock reference, and its transfer from the CTLE.
+
+    The reference is the Mueller-Muller lock of the run's own pulse response
+    unless one is given.
+    """
+    if reference is None:
+        pulse_t, pulse_v = lane.pulse_response(front.t, front.line, front.sent)
+        reference = lock.mm_lock(pulse_t, pulse_v, UI).tau
+    response = statmodel.fit_response(front.t, front.line, front.sent, reference, UI, offsets_ui)
+    return Fit(response, float(reference), line_transfer(front, reference))
+
+
+def line_transfer(front, reference):
+    """Code-0 line against the CTLE output at the sampling instants, as a cubic."""
+    delay = lane.lag(front.t, front.ctle, front.line)
+    usable = lane.settled(front.t, front.sent, reference)
+    instants = usable * UI + reference
+    line = waves.sample(front.t, front.line, instants)
+    ctle = waves.sample(front.t, front.ctle, instants - delay)
+    return Transfer(np.polyfit(ctle, line, 3), float(ctle.min()), float(ctle.max()))
+
+
+@dataclass
+class Transfer:
+    """A cubic over the span it was fitted on, continued as a straight line beyond it."""
+    coefficients: np.ndarray
+    low: float
+    high: float
+
+    def __post_init__(self):
+        span = np.linspace(self.low, self.high, 64)
+        if np.any(np.diff(np.polyval(self.coefficients, span)) <= 0):
+            raise ModelError("the code-0 line does not rise with the CTLE output")
+
+    def __call__(self, x):
+        slope = np.polyder(self.coefficients)
+        inside = np.clip(x, self.low, self.high)
+        return np.polyval(self.coefficients, inside) + np.polyval(slope, inside) * (np.asarray(x) - inside)
+
+
+def line_volts(code, table, transfer):
+    """Threshold of a line at a code, in volts of the code-0 line."""
+    codes, thresholds = table
+    return float(transfer(np.interp(code, codes, thresholds)))
+
+
+def code_for(volts, table, transfer):
+    """Nearest code whose threshold lies at the given volts of the code-0 line."""
+    grid = np.arange(-FULL_SCALE, FULL_SCALE + 1)
+    levels = np.array([line_volts(code, table, transfer) for code in grid])
+    if np.any(np.diff(levels) <= 0):
+        raise ModelError("the line's threshold does not rise with the code over the whole range")
+    return int(grid[np.argmin(np.abs(levels - volts))])
+
+
+def place_codes(dlev, dlow):
+    """Line codes as the logic places them from the error line's two levels."""
+    mid = int(np.floor((dlev + dlow) / 2 + 0.5))
+    third = int(np.floor((dlev - dlow) / 3 + 0.5))
+    saturate = lambda code: int(np.clip(code, -FULL_SCALE, FULL_SCALE))
+    return {"t2": saturate(mid + third), "t1": saturate(mid), "t0": saturate(mid - third), "e": saturate(dlev)}
+
+
+def pattern_wave(response, sent, reference, first, count, ui=UI):
+    """The fitted line as a waveform over symbols first .. first + count - 1 of sent.
+
+    Symbol k spans reference + (k - 1/2) ui to reference + (k + 1/2) ui, and
+    inside it the line is the response at each offset with k as the main
+    symbol, the residual left out. The offsets must step evenly over that UI.
+    """
+    offsets = np.asarray(response.offsets_ui, dtype=float)
+    step = offsets[1] - offsets[0] if offsets.size > 1 else 0.0
+    if offsets.size < 4 or not np.allclose(np.diff(offsets), step) or offsets[0] > -0.5 + 1e-9 \
+            or offsets[-1] + step < 0.5 - 1e-9:
+        raise ModelError("pattern_wave: the response's offsets must step evenly across one UI")
+    inside = (offsets >= -0.5 - 1e-9) & (offsets < 0.5 - 1e-9)
+    symbols = np.arange(first, first + count)
+    values = np.column_stack([response.line(sent, symbols, offset) for offset in offsets[inside]])
+    times = reference + (symbols[:, None] + offsets[inside][None, :]) * ui
+    return times.ravel(), values.ravel()

@@ -1,0 +1,150 @@
+import numpy as np
+import pytest
+
+from annexq import eye, frontfit, lane, prbs, statmodel
+from annexq.statmodel import ModelError, Response
+from test_lane_steps import COUNT, MAIN, POST, TAU, slice_columns, symbol_wave
+
+UI = lane.UI
+
+
+# line codes
+
+TABLE = (np.array([-63, 0, 63]), np.array([-0.252, 0.0, 0.252]))
+
+
+def straight(gain):
+    return frontfit.Transfer(np.array([0.0, 0.0, gain, 0.0]), -0.3, 0.3)
+
+
+def test_line_volts_and_codes_invert_each_other():
+    transfer = straight(0.8)
+    # 4 mV a code at the CTLE output, 3.2 mV on the line
+    assert frontfit.line_volts(10, TABLE, transfer) == pytest.approx(0.032)
+    assert frontfit.code_for(0.032, TABLE, transfer) == 10
+    assert frontfit.code_for(-0.0335, TABLE, transfer) == -10
+    assert frontfit.code_for(5.0, TABLE, transfer) == 63
+
+
+def test_transfer_continues_straight_beyond_its_span():
+    transfer = frontfit.Transfer(np.array([-1.0, 0.0, 1.0, 0.0]), -0.2, 0.2)
+    slope = 1 - 3 * 0.04
+    assert transfer(0.3) == pytest.approx(0.2 - 0.008 + slope * 0.1)
+    with pytest.raises(ModelError, match="does not rise"):
+        frontfit.Transfer(np.array([-1.0, 0.0, -1.0, 0.0]), -0.2, 0.2)
+
+
+def test_codes_are_placed_from_dlev_and_dlow():
+    assert frontfit.place_codes(50, -50) == {"t2": 33, "t1": 0, "t0": -33, "e": 50}
+    # an offset of 4 codes moves all three the same way
+    assert frontfit.place_codes(54, -46) == {"t2": 37, "t1": 4, "t0": -29, "e": 54}
+    # unequal levels in both orders
+    assert frontfit.place_codes(50, -44) == {"t2": 34, "t1": 3, "t0": -28, "e": 50}
+    assert frontfit.place_codes(44, -50) == {"t2": 28, "t1": -3, "t0": -34, "e": 44}
+    assert frontfit.place_codes(63, -10)["t2"] == 51
+    assert frontfit.place_codes(70, 60)["e"] == 63
+
+
+# the response as a line
+
+def known_response():
+    """Pre, main and post cursors that change between two offsets, with an outer level of 2.8."""
+    offsets = np.array([0.0, 0.25])
+    cursors = np.array([[-0.004, 0.05, 0.010], [0.002, 0.04, 0.020]])
+    constant = np.array([0.001, 0.003])
+    zeros = np.zeros(2)
+    return Response(offsets, np.array([-1, 0, 1]), cursors, constant, zeros, zeros, np.zeros((2, 1)),
+                    np.array([-2.8, -1.0, 1.0, 2.8]))
+
+
+def test_line_adds_the_cursors_of_the_neighbours():
+    response = known_response()
+    sent = np.array([1, 3, -1, -3, 3])
+    # main -1, the symbol before it at +3 (as 2.8) and the one after it at -3 (as -2.8)
+    expected = 0.001 + 0.05 * -1 + 0.010 * 2.8 + -0.004 * -2.8
+    assert response.line(sent, [2], 0.0)[0] == pytest.approx(expected)
+    halfway = (expected + 0.003 + 0.04 * -1 + 0.020 * 2.8 + 0.002 * -2.8) / 2
+    assert response.line(sent, [2], 0.125)[0] == pytest.approx(halfway)
+
+
+def test_line_refuses_symbols_or_offsets_outside_the_fit():
+    response = known_response()
+    sent = np.array([1, 3, -1, -3, 3])
+    with pytest.raises(ModelError, match="neighbours"):
+        response.line(sent, [4], 0.0)
+    with pytest.raises(ModelError, match="outside the fit"):
+        response.line(sent, [2], 0.3)
+
+
+# the model's pattern eye against a known channel
+
+def two_tap_front():
+    """The code-0 line of a two-tap channel, flat over each symbol, with the CTLE output equal to it."""
+    count = lane.LEAD_SYMBOLS + COUNT + 12
+    sent = np.tile(prbs.lane_pattern(), 6)[:count]
+    received = MAIN * sent + POST * np.concatenate([[0], sent[:-1]])
+    t = np.arange(0, (count + 6) * UI, 0.5e-12)
+    line = symbol_wave(received, t, TAU)
+    return frontfit.Front(t, line, line, np.zeros_like(t), sent)
+
+
+@pytest.fixture(scope="module")
+def two_tap():
+    front = two_tap_front()
+    return front, frontfit.fit_front(front, lane.MODEL_OFFSETS_UI, TAU)
+
+
+def test_pattern_wave_is_the_line_at_every_offset(two_tap):
+    front, fit = two_tap
+    assert fit.response.residual < 1e-6
+    times, values = frontfit.pattern_wave(fit.response, front.sent, TAU, 100, 20)
+    assert np.all(np.diff(times) > 0)
+    assert times[0] == pytest.approx(TAU + 99.5 * UI)
+    assert np.allclose(values, np.interp(times, front.t, front.line), atol=1e-6)
+
+
+def test_pattern_wave_needs_offsets_across_one_ui(two_tap):
+    front, fit = two_tap
+    narrow = statmodel.fit_response(front.t, front.line, front.sent, TAU, UI, np.arange(-32, 32) / 128)
+    with pytest.raises(ModelError, match="across one UI"):
+        frontfit.pattern_wave(narrow, front.sent, TAU, 100, 20)
+
+
+def test_model_eye_matches_the_two_tap_closed_form(two_tap):
+    _, fit = two_tap
+    # 4 mV a code, so codes 50, 0 and -50 sit at the sub-eyes' centres
+    table = (np.array([-63, 63]), np.array([-0.252, 0.252]))
+    codes = {"t2": 50, "t1": 0, "t0": -50}
+    t, columns, sent = slice_columns()
+    eyes, instants, indices, _ = lane.lane_eye(t, columns, sent, TAU, 6e-12, COUNT)
+    model = lane.model_eye(fit, table, codes, sent, instants, indices)
+    assert set(model) == set(eyes)
+    for key, found in model.items():
+        assert found.height == pytest.approx(2 * MAIN - 6 * POST, abs=1e-5)
+        assert found.width_ui == pytest.approx(eyes[key].width_ui, abs=1e-3)
+    worst, model_worst = eye.smallest_subeye(eyes), eye.smallest_subeye(model)
+    assert lane.agreement_pct(model_worst.height, worst.height) < 0.01
+    assert lane.agreement_pct(model_worst.width_ui, worst.width_ui) < 0.2
+
+
+def test_model_eye_follows_a_threshold_off_centre(two_tap):
+    _, fit = two_tap
+    table = (np.array([-63, 63]), np.array([-0.252, 0.252]))
+    t, columns, sent = slice_columns()
+    _, instants, indices, _ = lane.lane_eye(t, columns, sent, TAU, 6e-12, COUNT)
+    # T0 three codes (12 mV) above its centre
+    model = lane.model_eye(fit, table, {"t2": 50, "t1": 0, "t0": -47}, sent, instants, indices)
+    found = model["t0", "ck90"]
+    assert found.above == pytest.approx(MAIN - 3 * POST - 0.012, abs=1e-5)
+    assert found.below == pytest.approx(MAIN - 3 * POST + 0.012, abs=1e-5)
+    assert eye.smallest_subeye(model).height == pytest.approx(2 * (MAIN - 3 * POST - 0.012), abs=1e-5)
+
+
+@pytest.mark.parametrize("model, transistor, expected", [(0.045, 0.050, 10.0), (0.33, 0.30, 10.0), (0.03, 0.03, 0.0)])
+def test_agreement_is_relative_to_the_transistor_lane(model, transistor, expected):
+    assert lane.agreement_pct(model, transistor) == pytest.approx(expected)
+
+
+def test_agreement_with_a_closed_transistor_eye_fails():
+    with pytest.raises(lane.LaneError, match="cannot be compared"):
+        lane.agreement_pct(0.02, 0.0)

@@ -1,0 +1,138 @@
+import numpy as np
+import pytest
+
+from annexq import lane, logicfront, prbs
+from annexq.logicfront import Boost, Model, ModelFrontEnd
+from annexq.statmodel import ModelError, Response
+
+UI = lane.UI
+MAIN, POST = 0.1, 0.012
+LSB = 0.004
+
+
+def two_tap_boost(rest=0.0):
+    """A flat two-tap line at every offset, with a DAC of 4 mV a code and no offset."""
+    offsets = np.arange(-64, 65) / 128
+    cursors = np.tile([0.0, MAIN, POST], (offsets.size, 1))
+    zeros = np.zeros(offsets.size)
+    response = Response(offsets, np.array([-1, 0, 1]), cursors, zeros, zeros, zeros, np.zeros((offsets.size, 1)))
+    return Boost(response, 0.0, LSB * np.arange(-63, 64), rest)
+
+
+def straight(code, start=0.0):
+    return start + code * 2 * UI / 64
+
+
+def model_of(curve, **changes):
+    codes = np.array(lane.PROBES)
+    fields = dict(boosts=[two_tap_boost(), two_tap_boost()], probe_codes=codes,
+                  probe_edges=np.array([curve(code) % (2 * UI) for code in codes]), phase_ui=np.zeros(4),
+                  aperture=0.0, sensitivity=1e-6, jitter_ui=0.0)
+    fields.update(changes)
+    return Model(**fields)
+
+
+# interpolator code to sampling instant
+
+@pytest.mark.parametrize("start", [0.0, 40e-12, 110e-12])
+def test_edge_follows_a_straight_code_curve_through_the_wrap(start):
+    model = model_of(lambda code: straight(code, start))
+    for code in (0, 5, 16.5, 47.25, 63, 64, 70, -3):
+        found = model.edge(code)
+        assert found == pytest.approx(straight(code, start) - (start // (2 * UI)) * 2 * UI, abs=1e-16)
+
+
+def test_edge_is_exact_at_the_probes_and_linear_between():
+    def bowed(code):
+        return 30e-12 + straight(code) + 6e-12 * np.sin(np.pi * (code % 16) / 16)
+
+    model = model_of(bowed)
+    for code in lane.PROBES:
+        assert model.edge(code) == pytest.approx(bowed(code), abs=1e-16)
+    assert model.edge(8) == pytest.approx((bowed(0) + bowed(16)) / 2, abs=1e-16)
+    assert model.instant(8) == pytest.approx(model.edge(8))
+
+
+def test_model_survives_its_file(tmp_path):
+    model = model_of(straight, aperture=14e-12, sensitivity=0.4e-3, phase_ui=np.array([0.0, 0.01, -0.02, 0.03]))
+    model.save(tmp_path / "model.json")
+    back = Model.load(tmp_path / "model.json")
+    assert back.aperture == model.aperture and back.sensitivity == model.sensitivity
+    assert np.allclose(back.phase_ui, model.phase_ui)
+    assert np.allclose(back.boosts[1].response.cursors, model.boosts[1].response.cursors)
+    assert back.edge(21.5) == pytest.approx(model.edge(21.5))
+
+
+# beats of the model's slice
+
+def unpack(beats):
+    msb, lsb, error = [], [], []
+    for value in beats:
+        msb += [(value >> (2 * j)) & 1 for j in range(8)]
+        lsb += [(value >> (2 * j + 1)) & 1 for j in range(8)]
+        error += [(value >> (16 + i)) & 1 for i in range(4)]
+    return np.array(msb), np.array(lsb), np.array(error)
+
+
+CENTRED = {"T2": 50, "T1": 0, "T0": -50, "E": 63}
+
+
+def test_word_decides_the_pattern_at_the_centred_lines():
+    frontend = ModelFrontEnd(model_of(straight))
+    trims = [0] * 14
+    levels = prbs.lane_pattern()
+    for word in range(5):
+        msb, lsb, error = unpack(frontend.word(0, CENTRED, trims, 1, 0))
+        sent = levels[(32 * word + np.arange(32)) % prbs.PERIOD]
+        assert np.array_equal(msb, (sent > 0).astype(int))
+        assert np.array_equal(lsb, (np.abs(sent) == 1).astype(int))
+        # E at 252 mV: only +3 symbols (at least 264 mV) lie above it
+        assert np.array_equal(error, (sent[::2] == 3).astype(int))
+
+
+def test_a_code_a_ui_later_takes_the_next_symbol():
+    early, late = ModelFrontEnd(model_of(straight)), ModelFrontEnd(model_of(straight))
+    trims = [0] * 14
+    first = unpack(early.word(0, CENTRED, trims, 1, 0))
+    second = unpack(early.word(0, CENTRED, trims, 1, 0))
+    # 32 codes is one UI: the same samples, one symbol on
+    shifted = unpack(late.word(32, CENTRED, trims, 1, 0))
+    assert np.array_equal(shifted[0][:31], first[0][1:]) and shifted[0][31] == second[0][0]
+
+
+def test_pi_code_unwraps_across_its_end():
+    frontend = ModelFrontEnd(model_of(straight))
+    assert [frontend.advance(code) for code in (62, 63, 0, 1, 0, 63)] == [62, 63, 64, 65, 64, 63]
+
+
+def test_trims_move_each_sampler_and_calibration_reads_the_rest_level():
+    model = model_of(straight, boosts=[two_tap_boost(0.010), two_tap_boost(0.010)])
+    frontend = ModelFrontEnd(model)
+    # lines at 12 mV, 2 mV above the rest level; a trim of -1 (7.5 mV) lowers the trip of T1's ck90 sampler
+    # below the rest level, and +1 on T2's ck90 sampler moves it the other way
+    codes = {"T2": 3, "T1": 3, "T0": 3, "E": 3}
+    trims = [0] * 14
+    trims[5] = -1
+    trims[1] = 1
+    msb, lsb, error = unpack(frontend.word(0, codes, trims, 1, 1))
+    assert np.array_equal(msb, (np.arange(32) % 4 == 1).astype(int))
+    assert not lsb.any() and not error.any()
+
+
+def test_samplers_inside_the_dead_band_decide_at_random():
+    frontend = ModelFrontEnd(model_of(straight, sensitivity=0.5))
+    decided = frontend.decide(np.full(4000, 0.1))
+    assert 0.45 < decided.mean() < 0.55
+    assert ModelFrontEnd(model_of(straight)).decide(np.full(10, 0.1)).all()
+
+
+# codes from the trace
+
+def test_trained_codes_take_the_circular_mean_and_e_at_dlev():
+    trace = [{"pi": pi, "T2": t2, "T1": 1, "T0": -30, "E": e, "at_low": low}
+             for pi, t2, e, low in ((62, 30, 44, 0), (63, 31, -40, 1), (0, 31, 45, 0), (1, 31, 44, 0))]
+    mean, lines = logicfront.trained_codes(trace)
+    assert mean == pytest.approx(63.5, abs=1e-9)
+    assert lines == {"t2": 31, "t1": 1, "t0": -30, "e": 44}
+    with pytest.raises(ModelError, match="no words"):
+        logicfront.trained_codes([])
