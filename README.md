@@ -35,15 +35,17 @@ Every figure below comes from `signoff run signoff/lane.toml` as CI runs it on t
 (`make test`), unless its bench says otherwise. Transistor figures come from the schematic in ngspice on the ASAP7 models.
 Model figures come from the statistical model, whose block parameters are measured on the
 schematic at the same corner. Nothing is drawn, so no figure comes from an extracted layout.
-A row that is missed stands on `signoff/pending` with its reason.
+A row that is missed stands on `signoff/pending` with its reason. The lane's rows marked
+signoff sim come from `signoff sim signoff/lane.toml lane --corner C` on this tree, once
+the lane took its codes from the logic, with other simulations sharing the machine.
 
 | Row | Limit | tt | ss | ff | From | Bench |
 |---|---|---|---|---|---|---|
-| Bit errors, long channel (prbs_typical, prbs_corners) | 0 | 0 of 256 | 0 of 256 | 0 of 256 | schematic | lane |
-| Bits compared (prbs_bits) | at least 254 | 256 | 256 | 256 | schematic | lane |
-| Smallest sub-eye height at the sampler inputs (eye_height) | at least 20 mV at ss | 50.5 mV | 53.3 mV | 42.3 mV | schematic | lane |
-| Smallest sub-eye width at the sampler inputs (eye_width) | at least 0.30 UI at ss | 0.43 UI | 0.50 UI | 0.29 UI | schematic | lane |
-| Energy per bit (energy, stretch) | at most 0.6 pJ at tt | 0.282 pJ | 0.249 pJ | 0.327 pJ | schematic | lane |
+| Bit errors, long channel (prbs_typical, prbs_corners) | 0 | 0 of 256 | 0 of 256 | 0 of 256 | schematic | lane, signoff sim |
+| Bits compared (prbs_bits) | at least 254 | 256 | 256 | 256 | schematic | lane, signoff sim |
+| Smallest sub-eye height at the sampler inputs (eye_height) | at least 20 mV at ss | 50.1 mV | 56.3 mV | 33.7 mV | schematic | lane, signoff sim |
+| Smallest sub-eye width at the sampler inputs (eye_width) | at least 0.30 UI at ss | 0.43 UI | 0.48 UI | 0.42 UI | schematic | lane, signoff sim |
+| Energy per bit (energy, stretch) | at most 0.6 pJ at tt | 0.282 pJ | 0.249 pJ | 0.327 pJ | schematic | lane, signoff sim |
 | Input resistance per side, bias point and four levels (rin) | 35 to 65 ohm | 46.7 to 49.4 ohm | 57.7 to 62.2 ohm | 36.9 to 39.1 ohm | schematic | rin |
 | CTLE peaking at 8 GHz, high boost (ctle_peak_high) | at least 6 dB at ss | | 6.49 dB | | schematic | ctle |
 | CTLE peaking at 8 GHz, low boost (ctle_peak_low) | at most 1.5 dB at ss | | 0.20 dB | | schematic | ctle |
@@ -55,7 +57,7 @@ A row that is missed stands on `signoff/pending` with its reason.
 | Lock phase inside every sub-eye, long and short (lock_inside_*) | 1 at ss | | 0, 0 | | model | model |
 | Jitter tolerance at 1 and 10 MHz, ±200 ppm (jtol_*) | 1 and 0.1 UIpp at ss | | 0, 0 UIpp | | model | model |
 | Width at 1e-12 with wire loads doubled (wire2_width, stretch) | at least 0.06 UI at ss | | 0.017 UI | | model | model |
-| Model against transistors (agree_height, agree_width) | within 20 % | not compared yet | | | | lane (listed) |
+| Model against transistors (agree_height, agree_width) | within 20 % | 16.7 %, 28.7 % | 31.8 %, 0.9 % | 56.9 %, 30.5 % | schematic and model | lane, signoff sim (listed) |
 | Logic bench failures (logic_bench) | 0 | 5 | | | RTL | logic |
 | Outputs unknown after reset (logic_reset) | 0 | 0 | | | RTL | logic |
 | Flow violations and slack (flow_*) | 0, positive | flow not built yet | | | | flow (listed) |
@@ -70,7 +72,7 @@ Rows of the project's own, from the design reviews:
 | Front-end sub-eye about its threshold at the lock phase (front_height, front_width) | 40 mV and 0.40 UI at ss | 58.5 mV, 0.34 UI | 69.3 mV, 0.49 UI | 54.3 mV, 0.23 UI | front |
 | rx_lvl bias in the front bench and the lane (lvl_bias, lane_lvl_bias) | 22.5 to 27.5 µA | 25.0 µA | 24.6 µA | 26.1 µA | front, lane |
 | rx_lvl line excursion on a 31/32 code step (lvl_step_excursion_mv) | at most 6 mV | 7.5 mV | 7.6 mV | 8.0 mV | lvl_step |
-| Sampling instants from the lock phase (lane_phase_offset) | at most 1.95 ps | 0.62 ps | 2.37 ps | 0.43 ps | lane |
+| Sampling instants from the logic's lock on the model (lane_phase_offset) | at most 1.95 ps | 1.94 ps | 1.07 ps | 1.24 ps | lane, signoff sim |
 | Logic against its Python loop copy (logic_loop_copy) | 0 words | 0 | | | logic |
 | Largest PI and line code steps (logic_pi_step, logic_line_step) | 1 code | 1, 1 | | | logic |
 
@@ -78,13 +80,13 @@ The lane carries the 127-symbol Gray-coded PRBS7 pattern from the bench driver t
 pads and the 40 mm channel into `rx_slice` and compares 128 symbols (256 bits) of the demux
 outputs with the symbols sent. Such a short run proves no low error rate, and ngspice's
 devices are silent in transient, so the errors column only shows that the lane carries the
-pattern. The lane still finds its own codes: it runs the front end at both boosts and keeps
-the larger opening, places the Mueller-Muller lock phase on the line's pulse response, sets
-each line's code from the levels at that phase through a DC table of rx_lvl, and picks the
-interpolator code whose ck0 edge, plus the sampler's aperture, lands on the lock phase.
-Codes trained by the logic on the model are not used yet, so the rows that compare the model
-with the transistors stay pending. Each sub-eye is measured about its own threshold and per
-sampler phase, and the smallest of the twelve is the one reported.
+pattern. The lane takes its codes from the logic: it runs the front end at both boosts, a DC
+table of rx_lvl, four clock-path probes, the sampler's aperture and its sensitivity, builds
+the model of the slice from them, and lets rx_logic train on that model in Icarus. The whole
+slice then runs with the boost, PI code, line codes and trims that the logic settled on. Each
+sub-eye is measured about its sampler's trip point and per sampler phase, and the smallest of
+the twelve is the one reported. The model's line for the same 127 symbols is measured the same
+way at the same instants, and the agree rows compare the two.
 
 The model's sub-eyes on the long channel at ss are 0.37 to 0.44 UI wide before jitter, but
 the loop copy's phase spreads by 0.034 UI rms, and with Gaussian tails to 1e-12 that spread

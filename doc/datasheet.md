@@ -19,27 +19,33 @@ the CI run that the README names unless the row says otherwise.
 
 The lane carries the 127-symbol Gray-coded PRBS7 pattern from the bench driver through the
 pads and the 40 mm channel into `rx_slice`, and compares 16 words of the demux (128 symbols,
-256 bits) with the symbols sent. Its codes come from the lane script's own search on the
-front end's pulse response at the corner, as the README explains. Each sub-eye is measured
-about its own threshold (the line's zero) at each sampler phase.
+256 bits) with the symbols sent. Its codes are the ones rx_logic settles on when it trains on
+the model of the slice built from the lane's own block runs at the corner, as the README
+explains. Each sub-eye is measured about its sampler's trip point at each sampler phase, and
+the model's line is measured the same way at the same instants. The figures are from
+`signoff sim signoff/lane.toml lane --corner C` on this tree.
 
 | Figure (lane bench, schematic) | tt | ss | ff |
 |---|---|---|---|
 | Bit errors | 0 of 256 | 0 of 256 | 0 of 256 |
-| Smallest sub-eye height and width at the sampler inputs | 50.5 mV, 0.43 UI | 53.3 mV, 0.50 UI | 42.3 mV, 0.29 UI |
-| Sub-eye height, T2 / T1 / T0 (mV) | 50.5 / 68.8 / 57.8 | 60.3 / 66.8 / 53.3 | 42.3 / 61.3 / 52.2 |
-| Sampling instants from the lock phase, ck0 / ck90 / ck180 / ck270 (ps) | -0.51 / -0.52 / -0.62 / -0.52 | -2.18 / -2.24 / -2.33 / -2.37 | -0.34 / -0.39 / -0.43 / -0.28 |
-| Supply current of the slice (mA) | 12.87 | 11.97 | 14.23 |
+| Smallest sub-eye height and width at the sampler inputs | 50.1 mV, 0.43 UI | 56.3 mV, 0.48 UI | 33.7 mV, 0.42 UI |
+| Sub-eye height, T2 / T1 / T0 (mV) | 50.1 / 66.6 / 55.5 | 56.3 / 77.8 / 60.5 | 33.7 / 61.3 / 50.8 |
+| Smallest sub-eye of the model at the same instants (model) | 58.4 mV, 0.55 UI | 74.2 mV, 0.48 UI | 52.9 mV, 0.55 UI |
+| Model against transistors, height and width (agree_height, agree_width, listed) | 16.7 %, 28.7 % | 31.8 %, 0.9 % | 56.9 %, 30.5 % |
+| Sampling instants from the logic's lock on the model, ck0 / ck90 / ck180 / ck270 (ps) | -1.84 / -1.91 / -1.94 / -1.92 | -0.80 / -0.93 / -0.95 / -1.07 | -1.15 / -1.20 / -1.24 / -1.10 |
+| Supply current of the slice (mA) | 12.87 | 11.96 | 14.22 |
 | Energy per bit (pJ) | 0.282 pJ | 0.249 pJ | 0.327 pJ |
-| Boost, and line codes T2 / T1 / T0 / E | high, +30 / +0 / -30 / +43 | high, +31 / +0 / -31 / +45 | high, +25 / +0 / -25 / +37 |
-| Interpolator code found | 33 | 28 | 4 |
+| Boost, and line codes T2 / T1 / T0 / E from the logic | high, +30 / +0 / -29 / +46 | high, +30 / +0 / -29 / +46 | high, +26 / +0 / -24 / +40 |
+| Sampler trims from the logic | -1 on T0 and E, others 0 | -1 on T0 and E, others 0 | -1 on T0 and E, others 0 |
+| Interpolator code from the logic | 1 | 61 | 4 |
 | Sampler aperture after the clock's mid-rail crossing, through rx_lvl (ps) | 14.6 | 15.9 | 13.8 |
-| CPU time of the whole slice and of the corner (s) | 891, 1275 | 847, 1238 | 924, 1298 |
+| CPU time of the whole slice and of the corner, on a shared machine (s) | 1082, 1631 | 1097, 1654 | 1180, 1749 |
 
-The four sampling phases now sit within 0.1 ps of each other at tt, since every phase carries
-four samplers and rx_div evens out rx_demux's clock pins. At ss and ff the lane's clock-path
-probes place the edge about 2 ps later than the whole slice does, so all four phases land early
-by that much (row lane_phase_offset, listed).
+The four sampling phases sit within 0.3 ps of each other at every corner, since every phase
+carries four samplers and rx_div evens out rx_demux's clock pins. The instants are read against
+the lock that the logic found on the model, through the clock-path probes' measured edges, so
+the figure takes in the rounding to a whole code as well as the probes' error against the
+whole slice.
 
 ## Short channel
 

@@ -91,6 +91,89 @@ larger than step 3's partly because the first-cut rx_cg was replaced in between.
   sampler a phase and the rest as capacitance, places the edge later than the whole slice does.
   It is more than one PI code, so the row lane_phase_offset stays listed.
 
+### Codes from the logic, and the model beside the transistors
+
+The lane no longer searches for its own codes. It builds the slice as rx_logic sees it from
+its own block runs and lets the logic train on that model in Icarus, through the cocotb bench
+`tests/logic/train_bench.py`:
+
+| Piece of the model | Taken from |
+|---|---|
+| Code-0 line at both boosts | the front-end run at each boost, fitted as the model bench fits it (cursors and compression at 129 offsets over one UI) against that run's Mueller-Muller lock |
+| Line DAC, volts for each code | the rx_lvl table through the fitted line transfer |
+| Sampling instant of each PI code | ck0's edge measured at codes 0, 16, 32 and 48, interpolated between them, plus the aperture |
+| Each phase's offset | the same four clock-path runs, mean over the codes |
+| Sampler | the measured sensitivity as a dead band, inside which it decides at random, trims at 7.5 mV a step with the slice's sign (a positive trim raises the trip point) |
+| Noise | 0.01 UI rms random jitter on every sample, as in the model bench |
+
+rx_cg has no trim input in the slice, so the training writes cg_trim_enable low first. The
+data and the clock run at the same rate, as in the whole-slice run. After ready, the logic
+runs 2000 words more. The PI code is the circular mean of those words rounded to a whole code,
+each threshold line's code their median, E its median at dLev, and the boost and trims are the
+ones left in place. The whole slice then runs with those codes. The transistor eye is read at
+the slice's own instants, and the model's line for the same 127 symbols is read at the same
+instants with the same functions, each sampler's sub-eye about its trimmed trip point.
+
+| Figure (lane bench, schematic) | tt | ss | ff |
+|---|---|---|---|
+| Words to ready, and in all | 10711, 13014 | 10775, 13078 | 10327, 12630 |
+| Boost, line codes T2 / T1 / T0 / E | high, +30 / +0 / −29 / +46 | high, +30 / +0 / −29 / +46 | high, +26 / +0 / −24 / +40 |
+| Trims (all others 0) | −1 on T0 and E | −1 on T0 and E | −1 on T0 and E |
+| Mean PI code, and the code used | 1.46, 1 | 61.01, 61 | 4.41, 4 |
+| Logic's lock on the model from the pulse response's lock | +1.35 ps | +0.63 ps | +0.81 ps |
+| PRBS errors of the logic on the model, 300 words | 0 | 0 | 6 |
+| Errors in the whole slice | 0 of 256 | 0 of 256 | 0 of 256 |
+| Smallest sub-eye, transistors | 50.1 mV, 0.428 UI | 56.3 mV, 0.482 UI | 33.7 mV, 0.419 UI |
+| Smallest sub-eye, model | 58.4 mV, 0.551 UI | 74.2 mV, 0.478 UI | 52.9 mV, 0.547 UI |
+| agree_height, agree_width | 16.7 %, 28.7 % | 31.8 %, 0.9 % | 56.9 %, 30.5 % |
+| Instants from the logic's lock (ck0 / ck90 / ck180 / ck270) | −1.84 / −1.91 / −1.94 / −1.92 ps | −0.80 / −0.93 / −0.95 / −1.07 ps | −1.15 / −1.20 / −1.24 / −1.10 ps |
+| CPU of the training, and of the corner | 46 s, 1631 s | 60 s, 1654 s | 53 s, 1749 s |
+
+The CPU times were taken with other simulations sharing the machine. The tt run of the lane
+with its own codes just before took 1672 s on the same machine, 1082 s of it in the whole
+slice against 891 s in CI. The new steps (four clock probes, sensitivity and training) took
+235 s there against 242 s for the five clock runs of the search they replace.
+
+- **The model and the transistors agree in one figure at tt and ss, and in neither at ff.**
+  The slice carries the pattern with the logic's codes at every corner, but the agree rows
+  read 16.7 % and 28.7 % at tt, 31.8 % and 0.9 % at ss, and 56.9 % and 30.5 % at ff, so both
+  stay listed. The smallest sub-eye's height is twice the smaller of its two margins, so it
+  moves with both the threshold's place and the opening. At ff T2's trip sits 2 to 14 mV
+  above the centre of its sub-eye in the slice and −1 to 7 mV in the model, and T2's opening
+  (the sum of both margins) is 61.5 mV at ck270 against 66.3 mV in the model, which together
+  take the height from 52.9 to 33.7 mV (T2 at ck270, figures read again from the ff run's
+  files). At ss T2's trip sits 14.3 mV below its centre at ck0, where the smallest sub-eye is.
+  The widths differ on the late side of one phase's sub-eyes. At tt that is the phase that
+  takes symbols 30 and 78 of the run (ck270 with the lane's own code 33, ck0 with the trained
+  code 1). There the symbol is followed by a step toward the far level (+1 before +3 on T2,
+  −1 before −3 on T0), and 0.34 to 0.38 UI after the instant the transistor line has reached
+  the threshold while the model's still sits 6 mV short of it. The early edges agree within
+  0.01 UI. The fit leaves 2.7 to 3.3 mV rms, and at tt the whole slice's lines differ from the
+  model's prediction by 4 to 6 mV rms (up to 20 mV on the fastest edges). The model is fitted
+  on the front-end run, which carries one rx_lvl at code 0 and the samplers only as
+  capacitance, and it moves a line at another code by that code's DC threshold alone. We have
+  not yet found which of these differences moves the thresholds and edges. With the lane's own
+  codes the earlier tt run read 56.0 against 50.5 mV (10.9 %) and 0.553 against 0.427 UI
+  (29.6 %), read again from its files.
+- **The logic counts 6 PRBS errors on the ff model.** In 300 words after ready, rx_prbs
+  counted 6 errors on the ff model and none at tt and ss. The whole slice with the same codes
+  made no error in 256 bits, and the model's own eye at the slice's instants is open by
+  52.9 mV. We have not traced which words erred.
+- **rx_offcal trims whole lines by one step on the model.** The model's samplers have no
+  offset and no noise, and the rest level falls within the 0.05 mV dead band of DAC code 0,
+  so the trim sweep flips on random decisions. All four samplers of a line then take the
+  same trim, 0 or −1 by the seed: seeds 1, 2 and 3 on the tt model left T0 and E, T1, T0 and
+  E, and T2, T1 and T0 at −1 (training alone, from the tt lane's files). At −1 a trim moves
+  its sampler's trip point 7.5 mV down, which the eye above takes in, and the lane carries
+  the pattern with it.
+- **lane_phase_offset now reads against the logic's lock.** The lock phase is where the
+  logic's mean code samples on the model (the probes' edge plus the aperture), so the row takes
+  in the rounding to a whole code (−0.90, −0.03 and −0.81 ps at tt, ss and ff) as well as the
+  probes' error against the whole slice. The instants land 1.84 to 1.94 ps early at tt, 0.80 to
+  1.07 ps at ss and 1.10 to 1.24 ps at ff, so the row is met at every corner, at tt by 0.01 ps.
+  The CI run with the lane's own codes read 2.37 ps at ss (code 28), measured against the
+  pulse response's lock.
+
 ## rx_cg
 
 - **First cut missed the rin row at ff and ss.** A plain common gate has a gm spread of
