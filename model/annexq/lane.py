@@ -878,6 +878,10 @@ def run(setup, report, plot=None):
     with step("model_eye", report):
         predicted = model_eye(fits[boost], table, line_codes, sent, instants, indices, trips)
         report("model_fit_residual_mv", fits[boost].response.residual * 1e3)
+        for (line, phase), found in predicted.items():
+            report(f"model_height_{line}_{phase}_mv", found.height * 1e3)
+            report(f"model_width_{line}_{phase}_ui", found.width_ui)
+            report(f"model_threshold_offset_{line}_{phase}_mv", found.offset * 1e3)
         for line in FLOORS:
             report(f"model_height_{line}_mv", min(predicted[line, phase].height for phase in PHASES) * 1e3)
             report(f"model_width_{line}_ui", min(predicted[line, phase].width_ui for phase in PHASES))
