@@ -40,8 +40,8 @@ class Model:
         """ck0's rising edge at a PI code, modulo two UI, from the probes' measured edges.
 
         The probes are unwrapped over the 64 codes, which span two UI, and
-        the edge between them is interpolated linearly, as the lane's own
-        choice of code does. code may be fractional and lie outside 0..63.
+        the edge between them is interpolated linearly. code may be
+        fractional and lie outside 0..63.
         """
         codes = np.asarray(self.probe_codes, dtype=float)
         order = np.argsort(codes)
@@ -87,12 +87,6 @@ def boost_from_fit(fit, table):
     """A Boost from a front-end fit and the rx_lvl table, the line at rest being the transfer of a zero CTLE output."""
     dac = np.array([line_volts(code, table, fit.transfer) for code in range(-FULL_SCALE, FULL_SCALE + 1)])
     return Boost(fit.response, fit.reference, dac, float(fit.transfer(0.0)))
-
-
-def signed(value, bits):
-    """Sign-magnitude port (top bit the sign) to an integer."""
-    magnitude = value & ((1 << (bits - 1)) - 1)
-    return -magnitude if value >> (bits - 1) else magnitude
 
 
 class ModelFrontEnd:
