@@ -814,8 +814,8 @@ def run(setup, report, plot=None):
 
     with step("training", report):
         fits = {code: frontfit.fit_front(frontfit.Front(*fronts[code]), MODEL_OFFSETS_UI, locks[code].tau)
-                for code in (0, 1)}
-        model = logicfront.Model([logicfront.boost_from_fit(fits[code], table) for code in (0, 1)],
+                for code in BOOSTS}
+        model = logicfront.Model([logicfront.boost_from_fit(fits[code], table) for code in BOOSTS],
                                  np.array(list(probes)), np.array([probes[code] for code in probes]),
                                  phase_ui, aperture, sensitivity)
         trained = training.train(model, setup.workdir / "training")
