@@ -719,7 +719,8 @@ guard the loop and the DACs: `loop_mismatches` (words of both lock cases on whic
 or rx_loop's next state differs from the model's loop copy fed the same samples and state),
 `pi_step_max` and `line_step_max`. They read 0, 1 and 1. A planted fault that adds the integral
 register's old value to the accumulator still reaches ready in both lock cases, and the copy
-comparison reads 12746 mismatches.
+comparison reads 17153 mismatches (logic bench on a patched copy of the two-gear loop with three
+boost settings).
 
 Two changes to rx_dlev were kept, and five checks still fail on the stand-in, against eight
 before (`signoff sim signoff/lane.toml logic --corner tt`). mid is now rounded once from the
