@@ -1,35 +1,33 @@
-"""rx_offcal's searches on one line: each sampler's trip on the DAC code, the offset register, the trims."""
+"""rx_offcal's searches for one sampler, probe by probe as the RTL makes them."""
 
 CODE_LIMIT = 63
 TRIM_LIMIT = 7
+# decisions counted at each probe (8 a word over COUNT_WORDS = 4)
+DECISIONS = 32
 
 
-def find_trips(decide, samplers):
-    """Lowest line code at which each sampler decides 0, by bisection over -63..63.
+class RangeError(ValueError):
+    pass
 
-    decide(code) gives every sampler's decision with the line at that code. Each
-    trial narrows every sampler whose interval holds the code, so a sampler needs at
-    most 7 trials of its own. A trip of 64 means the sampler still decides 1 at 63.
+
+def trip_search(trim=0):
+    """Lowest line code at which the sampler reads mostly zeros, by a 7-step ruler bisection.
+
+    Yields (code, trim) probes and takes back the count of ones at each. The ruler starts
+    at code 0 and halves towards the trip, so every trip costs exactly 7 probes. A trip of
+    64 means the sampler still reads mostly ones at 63, and -63 that it reads zeros at -63.
     """
-    low = [-CODE_LIMIT - 1] * samplers
-    high = [CODE_LIMIT + 1] * samplers
-    while True:
-        open_ones = [index for index in range(samplers) if high[index] - low[index] > 1]
-        if not open_ones:
-            return high
-        first = open_ones[0]
-        code = (low[first] + high[first]) // 2
-        decisions = decide(code)
-        for index in range(samplers):
-            if low[index] < code < high[index]:
-                if decisions[index]:
-                    low[index] = code
-                else:
-                    high[index] = code
+    ruler = 0
+    for position in range(6, -1, -1):
+        candidate = ruler | (1 << position)
+        ones = yield candidate - 64, trim
+        if 2 * ones > DECISIONS:
+            ruler = candidate
+    return ruler - 63
 
 
 def line_offset(trips):
-    """The median of a line's trips, a half rounded up, for the line's offset register."""
+    """The median of a line's four trips, a half rounded up, for the line's offset register."""
     ordered = sorted(trips)
     middle = len(ordered) // 2
     if len(ordered) % 2:
@@ -37,40 +35,52 @@ def line_offset(trips):
     return (ordered[middle - 1] + ordered[middle] + 1) // 2
 
 
-def choose_trims(decide, code, samplers):
-    """Trim of each sampler with its line held at code, all samplers of the line searched together.
+def distance(trip, offset):
+    """Twice the distance from a trip's midpoint (half a code below it) to the offset."""
+    return abs(2 * trip - 1 - 2 * offset)
 
-    The trim is bisected over -7..7 for the lowest trim that decides 0, which leaves a
-    neighbour below it that decides 1, and of the two we keep the one whose trip lies
-    within one code of the line: the lower trim if it decides 0 one code higher, the upper
-    if it decides 1 one code lower. If both or neither do, the trim nearer zero is kept,
-    and a sampler that decides the same way at every trim keeps the end of the range.
+
+def trim_search(offset):
+    """Trim of one sampler with its line at the offset code.
+
+    Every trim from -7 to 7 is probed in turn. The first pair of neighbours whose majority
+    differs is kept, and of the two the trim that splits its decisions more evenly wins. A
+    later pair replaces it only if it splits more evenly still. When both split alike, as
+    they always do on a noiseless line, each trim's trip is found on the ruler and the one
+    nearer the offset wins, the lower trim on a tie. With no flip at all the end whose
+    first or last probe split more evenly is kept, -7 on a tie.
     """
-    low = [-TRIM_LIMIT - 1] * samplers
-    high = [TRIM_LIMIT + 1] * samplers
-    while any(high[index] - low[index] > 1 for index in range(samplers)):
-        trims = [(low[index] + high[index]) // 2 for index in range(samplers)]
-        decisions = decide(code, trims)
-        for index in range(samplers):
-            if high[index] - low[index] > 1:
-                if decisions[index]:
-                    low[index] = trims[index]
-                else:
-                    high[index] = trims[index]
+    pair = None
+    before = None
+    first_score = None
+    for trial in range(-TRIM_LIMIT, TRIM_LIMIT + 1):
+        ones = yield offset, trial
+        majority = 2 * ones >= DECISIONS
+        score = abs(2 * ones - DECISIONS)
+        if trial == -TRIM_LIMIT:
+            first_score = score
+        elif majority != before[0]:
+            if pair is None or min(before[1], score) < min(pair[2], pair[3]):
+                pair = (trial - 1, trial, before[1], score)
+        before = (majority, score)
 
-    below = [max(high[index] - 1, -TRIM_LIMIT) for index in range(samplers)]
-    above = [min(high[index], TRIM_LIMIT) for index in range(samplers)]
-    below_near = [not decision for decision in decide(code + 1, below)]
-    above_near = decide(code - 1, above)
+    if pair is None:
+        return -TRIM_LIMIT if first_score <= score else TRIM_LIMIT
+    low, high, low_score, high_score = pair
+    if low_score != high_score:
+        return low if low_score < high_score else high
+    low_trip = yield from trip_search(low)
+    high_trip = yield from trip_search(high)
+    return high if distance(high_trip, offset) < distance(low_trip, offset) else low
 
-    chosen = []
-    for index in range(samplers):
-        if high[index] > TRIM_LIMIT:
-            chosen.append(TRIM_LIMIT)
-        elif high[index] - 1 < -TRIM_LIMIT:
-            chosen.append(-TRIM_LIMIT)
-        elif below_near[index] != above_near[index]:
-            chosen.append(below[index] if below_near[index] else above[index])
-        else:
-            chosen.append(min(below[index], above[index], key=abs))
-    return chosen
+
+def run_alone(search, measure):
+    """Drive one search with measure(code, trim) giving the count of ones; returns (result, probes)."""
+    probes = []
+    try:
+        probe = next(search)
+        while True:
+            probes.append(probe)
+            probe = search.send(measure(*probe))
+    except StopIteration as stop:
+        return stop.value, probes

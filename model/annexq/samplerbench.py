@@ -1,13 +1,10 @@
 """Sampler bench: one whole line with seeded mismatch, trimmed by rx_offcal's searches.
 
 Each seed draws delvtrand for every transistor of rx_bias, rx_cg, rx_ctle, one rx_lvl
-and its four samplers, and runs one ngspice session. With cal = 1 the line's code is
-bisected for each sampler's trip, the median goes into the offset register, and the
-trims are searched with the line at that code, since with its inputs shorted the line
-cannot reach a sampler's trip at any code far from it. Training is then copied with
-cal = 0: the top and bottom levels give mid, the line moves to its offset plus mid plus
-a dLev-like code, and each sampler's trip is found on the input current. Errors are in
-mV at the line."""
+and its four samplers, and runs one ngspice session with cal = 1 throughout. The line's
+code is the ruler: rx_offcal's probes find each sampler's trip, the offset register and the
+trims, and the trips are found again with the trims in. Errors are in mV at the line,
+from the line voltages read at the codes on either side of each trip."""
 
 import argparse
 import os
@@ -18,7 +15,6 @@ import select
 import subprocess
 import sys
 import time
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -28,25 +24,34 @@ from annexq import offcal, spice
 SEEDS = 16
 SIGMA_V = 8e-3
 SAMPLERS = 4
-# dLev-like code of the line during the trim and the check
-LEVEL_CODE = 32
-# outer PAM4 level at rx_cg's input: 2.25 mA into one side and out of the other
-OUTER_A = 2.25e-3
-# one trial a clock cycle: the settings change 65 ps after an edge, the line settles for
-# 95 ps before the next, and the decisions are read 65 ps after it
-PERIOD_S = 160e-12
+# One cycle of the samplers' clock at a time. The code and trims change where the decisions
+# are read, 30 ps after the rising edge, from the StrongARM's own outputs, whose sign is set
+# well before they reach the rails. The clock falls right after, so that a sampler left near
+# balance is reset rather than regenerating for long, which collapses ngspice's time step.
+PERIOD_S = 120e-12
 FIRST_EDGE_S = 100e-12
 EDGE_S = 20e-12
-READ_AFTER_S = 55e-12
-SETTLE_READ_S = 5e-12
-STEP_S = 1e-12
-MAX_STEP_S = 2e-12
-MAX_TRIALS = 200
-# window and resolution of the check at the trained code, in volts at the line
-CHECK_SPAN_V = 18e-3
-CHECK_RESOLUTION_V = 0.5e-3
-# at most 2^7 parts of the window, in case the line readings do not close in
-CHECK_STEPS = 128
+HIGH_S = 25e-12
+READ_AFTER_S = 30e-12
+# The line is read twice before the clock rises. Its slope between the two reads, over
+# SLOPE_REACH_S, is allowed on either side of the reading, since the samplers take it later.
+LINE_READS_S = (22e-12, 12e-12)
+SLOPE_REACH_S = 30e-12
+# Steps of 3 ps or more while the latches regenerate collapse the time step now and then.
+STEP_S = 2e-12
+MAX_TRIALS = 400
+# The line settles with a time constant of about 120 ps after a code step (R and Cf of
+# rx_lvl with the samplers' inputs), far longer than a cycle, so every cycle's decisions are
+# kept against the line voltage read just before its edge. Once the line has moved less than
+# SETTLED_V in a cycle the decisions there answer a probe as they stand. Before that, a probe
+# is answered from decisions at line voltages beyond where the line can still go, with
+# KICK_V of allowance for what the reading misses.
+SETTLED_V = 0.1e-3
+SETTLE_CYCLES = 12
+KICK_V = 0.2e-3
+# The line covers about two thirds of what remains in a cycle (half of it is left, with
+# margin), and in the first cycle after a step at least a quarter.
+REMAINING = (3.0, 1.0)
 
 CELLS = ("rx_bias", "rx_cg", "rx_ctle", "rx_lvl", "rx_sampler")
 FINAL = re.compile(r"^@@(\d+)@@\r?$", re.M)
@@ -61,10 +66,6 @@ class BenchError(RuntimeError):
 
 
 class StepError(BenchError):
-    pass
-
-
-class OutsideWindow(BenchError):
     pass
 
 
@@ -134,8 +135,8 @@ def line_elements(cells):
     parts = [("rx_bias", "bias", ["iref", "ibcg", "ibctle", "iblvl", "ibpi", "vdd", "vss"]),
              ("rx_cg", "cg", ["inp", "inn", "cgp", "cgn", "ibcg", "vdd", "vss"]),
              ("rx_ctle", "ctle", ["cgp", "cgn", "ctp", "ctn", "boost", "cal", "ibctle", "vdd", "vss"]),
-             # rx_lvl with a clock port for retiming would take ck between d0 and ib
-             ("rx_lvl", "lvl", ["ctp", "ctn", "lp", "ln", *code, "iblvl", "vdd", "vss"])]
+             # ck parked low leaves the code latches transparent
+             ("rx_lvl", "lvl", ["ctp", "ctn", "lp", "ln", *code, "vss", "iblvl", "vdd", "vss"])]
     for index in range(SAMPLERS):
         trims = [f"s{index}t{bit}" for bit in range(3, -1, -1)]
         parts.append(("rx_sampler", f"s{index}",
@@ -159,22 +160,22 @@ def with_mismatch(elements, seed):
 
 
 def bench_lines(vdd):
-    """Supplies, line input, clocks, code sources and the loads of the blocks left out."""
+    """Supplies, clocks, code sources and the loads of the blocks left out."""
+    # The driver is AC coupled and idle, so the pads are all that the line input sees. cal
+    # stays high, which shorts rx_ctle's inputs behind its coupling capacitors.
     lines = [f"Vdd vdd 0 {vdd}", "Vss vss 0 0", "Iref vdd iref 50u",
-             # the driver is AC coupled, so at DC the line is its signal current alone
-             "Ilinep 0 inp dc 0", "Ilinen 0 inn dc 0",
              "Cpadp inp 0 {150f*cfac}", "Cpadn inn 0 {150f*cfac}",
              "Vboost boost 0 0"]
     # codes change while the transient runs, so every one comes through an RC edge of about 10 ps
-    logic = [("cal", "cal", 500, "20f")] + [(f"d{bit}", f"d{bit}", 5000, "2f") for bit in range(7)]
-    logic += [(f"s{index}t{bit}", f"s{index}t{bit}", 5000, "2f")
+    logic = [("cal", "cal", 500, "20f", vdd)] + [(f"d{bit}", f"d{bit}", 5000, "2f", 0) for bit in range(7)]
+    logic += [(f"s{index}t{bit}", f"s{index}t{bit}", 5000, "2f", 0)
               for index in range(SAMPLERS) for bit in range(4)]
-    for source, node, ohms, farads in logic:
-        lines += [f"V{source} {node}s 0 0", f"R{source} {node}s {node} {ohms}", f"C{source} {node} vss {farads}"]
+    for source, node, ohms, farads, level in logic:
+        lines += [f"V{source} {node}s 0 {level}", f"R{source} {node}s {node} {ohms}",
+                  f"C{source} {node} vss {farads}"]
     for index in range(SAMPLERS):
-        high = PERIOD_S / 2 - EDGE_S
         lines += [f"Vck{index} cks{index} 0 pulse(0 {vdd} {FIRST_EDGE_S - EDGE_S / 2:g} {EDGE_S:g} {EDGE_S:g} "
-                  f"{high:g} {PERIOD_S:g})",
+                  f"{HIGH_S:g} {PERIOD_S:g})",
                   f"Rck{index} cks{index} ck{index} 100",
                   # rx_gray's first inverter on qp, wire on both outputs
                   f"Nq{index}p q{index}pb q{index}p vdd vdd pmos_lvt l=20n nfin=2",
@@ -196,8 +197,9 @@ def bench_lines(vdd):
 
 
 def deck_text(header, elements, seed, vdd):
+    # KLU cuts the operating point from 17 s to under 2 s and each time point by half
     lines = [f"* sampler bench, seed {seed}", f".include {header}", *with_mismatch(elements, seed),
-             *bench_lines(vdd), ".options method=gear maxord=2", ".end"]
+             *bench_lines(vdd), ".options method=gear maxord=2 klu", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -268,19 +270,18 @@ class Session:
 
 
 class Line:
-    """The bench's line inside one running transient, one clock cycle a trial.
+    """The bench's line inside one running transient, one clock cycle a probe.
 
-    The transient stops before every clock edge, the code, trims, cal and input are
-    altered, and it resumes, so the operating point is solved once a seed.
+    The transient stops where the decisions are read, the code and trims are altered, and
+    it resumes, so the operating point is solved once a seed.
     """
 
     def __init__(self, session, vdd):
         self.session, self.vdd = session, vdd
         self.trials, self.cycle, self.restarts = 0, 0, 0
-        self.cal, self.current = None, None
         self.code, self.trims = None, [None] * SAMPLERS
-        self.session.command("save v(lp) v(ln) v(cgp) v(cgn) "
-                             + " ".join(f"v(s{index}_op) v(s{index}_on)" for index in range(SAMPLERS)))
+        self.session.command("save v(lp) v(ln) " + " ".join(f"v(s{index}_op) v(s{index}_on)"
+                                                           for index in range(SAMPLERS)))
 
     def set_code(self, code):
         if code == self.code:
@@ -303,22 +304,16 @@ class Line:
             for bit, value in bits.items():
                 self.session.command(f"alter vs{index}t{bit} dc = {value * self.vdd}")
 
-    def set_input(self, cal, current):
-        if cal != self.cal:
-            self.session.command(f"alter vcal dc = {cal * self.vdd}")
-        if current != self.current:
-            self.session.command(f"alter ilinep dc = {current:.6e}")
-            self.session.command(f"alter ilinen dc = {-current:.6e}")
-        self.cal, self.current = cal, current
-
-    def trial(self):
-        """Each sampler's decision (1 if the line is above its threshold) and the line voltage before the edge."""
+    def read(self, code, trims):
+        """Each sampler's decision (True if the line is above its threshold), the line before the
+        edge, and how far the line may have moved from that reading when the samplers took it."""
+        self.set_code(code)
+        self.set_trims(trims)
         while True:
             try:
                 return self._cycle()
             except StepError as error:
-                # The varactors' internal nodes make the matrix nearly singular now and then, and
-                # the time step collapses. A fresh transient from the operating point repeats the trial.
+                # A fresh transient from the operating point at the same settings repeats the probe.
                 self.restarts += 1
                 if self.restarts > RESTARTS:
                     raise BenchError(f"{error} ({self.restarts} times in one seed)") from None
@@ -327,43 +322,201 @@ class Line:
 
     def _cycle(self):
         edge = FIRST_EDGE_S + self.cycle * PERIOD_S
-        read = edge + EDGE_S / 2 + READ_AFTER_S
+        read = edge + READ_AFTER_S
         # ngspice asks before a delete with no breakpoint set, so the first run has none
         clear = "delete all\n" if self.trials else ""
         if self.cycle == 0:
-            run = f"{clear}stop when time > {read:g}\ntran {STEP_S:g} {MAX_TRIALS * PERIOD_S:g} 0 {MAX_STEP_S:g}"
+            run = f"{clear}stop when time > {read:g}\ntran {STEP_S:g} {MAX_TRIALS * PERIOD_S:g} 0 {STEP_S:g}"
         else:
             run = f"{clear}stop when time > {read:g}\nresume"
         self.cycle += 1
         self.trials += 1
         if self.trials >= MAX_TRIALS:
-            raise BenchError(f"more than {MAX_TRIALS} trials in one seed")
+            raise BenchError(f"more than {MAX_TRIALS} probes in one seed")
         self.session.command(run)
-        names = ["vline", "cgline"] + [f"dq{index}" for index in range(SAMPLERS)]
-        commands = ["let line = v(lp)-v(ln)", "let cgdiff = v(cgp)-v(cgn)",
-                    f"meas tran vline find line at={edge - SETTLE_READ_S:g}",
-                    f"meas tran cgline find cgdiff at={edge - SETTLE_READ_S:g}"]
+        names = ["vbefore", "vline"] + [f"dq{index}" for index in range(SAMPLERS)]
+        early, late = LINE_READS_S
+        commands = ["let line = v(lp)-v(ln)",
+                    f"meas tran vbefore find line at={edge - early:g}",
+                    f"meas tran vline find line at={edge - late:g}"]
         for index in range(SAMPLERS):
             commands += [f"let latch{index} = v(s{index}_op)-v(s{index}_on)",
                          f"meas tran dq{index} find latch{index} at={read - 1e-12:g}"]
         found = self.session.values("\n".join(commands), names)
-        self.last_cg = found["cgline"]
-        return [found[f"dq{index}"] > 0 for index in range(SAMPLERS)], found["vline"]
-
-    def read(self, code, trims, cal, current, fresh=False):
-        """One trial at these settings; fresh starts a new transient, so the line is read at its operating point."""
-        self.set_code(code)
-        self.set_trims(trims)
-        self.set_input(cal, current)
-        if fresh:
-            self.session.command("destroy all")
-            self.cycle = 0
-        return self.trial()
+        slope = (found["vline"] - found["vbefore"]) / (early - late)
+        return ([found[f"dq{index}"] > 0 for index in range(SAMPLERS)], found["vline"],
+                abs(slope) * SLOPE_REACH_S)
 
 
-# the run of one seed
+# rx_offcal's searches on the line
 
-def run_seed(seed, header, elements, vdd, workdir, level=LEVEL_CODE):
+class Probes:
+    """Answers the four samplers' searches from clock cycles of the line.
+
+    Each sampler's probes are rx_offcal's, in its order and number, and each is answered
+    with the decision that the sampler would make on the settled line at the probed code.
+    One cycle serves every sampler that waits on the same code. Every decision is kept with
+    the line voltage read before its edge, so each sampler and trim has a bracket: the
+    highest voltage where it read 0 and the lowest where it read 1. A probe is answered
+    once the settled line at its code lies beyond that bracket, or once the line has settled.
+    """
+
+    def __init__(self, line):
+        self.line = line
+        self.brackets = {}
+        self.visits = {}
+        self.current = None
+        self.previous = None
+        self.last = None
+        self.cycles = 0
+        self.answered = 0
+
+    def run(self, searches):
+        searches = list(searches)
+        results = [None] * len(searches)
+        waiting = {}
+        for index in range(len(searches)):
+            self._advance(searches, waiting, results, index, None)
+        while waiting:
+            for index in sorted(waiting):
+                while index in waiting:
+                    ones = self.answer(index, *waiting[index])
+                    if ones is None:
+                        break
+                    self.answered += 1
+                    self._advance(searches, waiting, results, index, ones)
+            if not waiting:
+                break
+            # stay on the code the line is at while anyone waits there, so it goes on settling
+            codes = [waiting[index][0] for index in sorted(waiting)]
+            if self.current in codes:
+                code = self.current
+            else:
+                code = max(codes, key=lambda value: (codes.count(value), -codes.index(value)))
+            trims = [0 if trim is None else trim for trim in self.line.trims]
+            for index, (wanted, trim) in waiting.items():
+                if wanted == code:
+                    trims[index] = trim
+            self.cycle(code, trims)
+        return results
+
+    def cycle(self, code, trims):
+        decisions, volts, spread = self.line.read(code, trims)
+        self.cycles += 1
+        if code != self.current:
+            self.visits.setdefault(code, []).append([self.last])
+            self.current = code
+        self.visits[code][-1].append(volts)
+        self.last = volts
+        self.previous = (code, list(trims), decisions)
+        for index, decision in enumerate(decisions):
+            low, high = self.brackets.get((index, trims[index]), (-np.inf, np.inf))
+            if decision:
+                high = min(high, volts + spread)
+            else:
+                low = max(low, volts - spread)
+            self.brackets[(index, trims[index])] = (low, high)
+
+    def settled(self, code):
+        """True if the line is at code and moved less than SETTLED_V in its last cycle.
+
+        A sampler right at its threshold can keep the line twitching, so SETTLE_CYCLES at
+        one code count as settled too.
+        """
+        if code != self.current:
+            return False
+        readings = self.visits[code][-1][1:]
+        return len(readings) >= SETTLE_CYCLES or (len(readings) > 1 and abs(readings[-1] - readings[-2]) < SETTLED_V)
+
+    def reach(self, code):
+        """Where the settled line at code can lie, from every visit to it: (low, high), or None."""
+        low, high = -np.inf, np.inf
+        for visit in self.visits.get(code, []):
+            readings = visit[1:]
+            before = visit[-2] if len(readings) > 1 else visit[0]
+            now = readings[-1]
+            if before is None:
+                continue
+            factor = REMAINING[0] if len(readings) == 1 else REMAINING[1]
+            end = now + factor * (now - before)
+            low = max(low, min(now, end) - KICK_V)
+            high = min(high, max(now, end) + KICK_V)
+        if low == -np.inf:
+            return None
+        return low, high
+
+    def answer(self, index, code, trim):
+        """Count of ones for a probe from the cycles so far, or None if it needs another."""
+        if self.settled(code) and self.previous[1][index] == trim:
+            return offcal.DECISIONS if self.previous[2][index] else 0
+        reach = self.reach(code)
+        if reach is None or (index, trim) not in self.brackets:
+            return None
+        low, high = self.brackets[(index, trim)]
+        if reach[0] >= high + KICK_V:
+            return offcal.DECISIONS
+        if reach[1] <= low - KICK_V:
+            return 0
+        return None
+
+    def settle(self, code):
+        """The settled line at code, with cal = 1, after as many cycles there as it needs."""
+        while not self.settled(code):
+            self.cycle(code, [0 if trim is None else trim for trim in self.line.trims])
+        return self.visits[code][-1][-1]
+
+    def threshold(self, index, trim):
+        """Middle and width of a sampler's bracket at a trim, in volts at the line."""
+        low, high = self.brackets.get((index, trim), (-np.inf, np.inf))
+        if not np.isfinite(low) or not np.isfinite(high):
+            raise BenchError(f"sampler {index} at trim {trim} never read both ways")
+        return (low + high) / 2, high - low
+
+    @staticmethod
+    def _advance(searches, waiting, results, index, ones):
+        try:
+            if ones is None:
+                waiting[index] = next(searches[index])
+            else:
+                waiting[index] = searches[index].send(ones)
+        except StopIteration as stop:
+            waiting.pop(index, None)
+            results[index] = stop.value
+
+
+def calibrate(line):
+    probes = Probes(line)
+    start = probes.settle(0)
+
+    # trips on the code ruler, trims at zero
+    trips = probes.run(offcal.trip_search(0) for _ in range(SAMPLERS))
+    check_range(trips, "untrimmed")
+    offset = offcal.line_offset(trips)
+
+    # trims with the line at its offset code, then each trip again with its trim
+    trims = probes.run(offcal.trim_search(offset) for _ in range(SAMPLERS))
+    trimmed = probes.run(offcal.trip_search(trim) for trim in trims)
+    check_range(trimmed, "trimmed")
+    centre = probes.settle(offset)
+
+    raw = [probes.threshold(index, 0) for index in range(SAMPLERS)]
+    after = [probes.threshold(index, trim) for index, trim in enumerate(trims)]
+    lsb = (start - centre) / offset if offset else float("nan")
+    return {"trips": trips, "offset": offset, "trims": trims, "trimmed": trimmed, "lsb": lsb,
+            "raw_errors": [middle - start for middle, _ in raw],
+            "trimmed_errors": [middle - centre for middle, _ in after],
+            "resolution": max(width for _, width in raw + after),
+            "trials": line.trials, "probes": probes.cycles + probes.answered,
+            "restarts": line.restarts, "line_offset": start}
+
+
+def check_range(trips, which):
+    ends = [trip for trip in trips if trip in (-offcal.CODE_LIMIT, offcal.CODE_LIMIT + 1)]
+    if ends:
+        raise BenchError(f"an {which} sampler's trip lies at the end of the DAC range: {trips}")
+
+
+def run_seed(seed, header, elements, vdd, workdir):
     folder = Path(workdir) / f"seed{seed:02d}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spice.spiceinit_text())
@@ -371,123 +524,9 @@ def run_seed(seed, header, elements, vdd, workdir, level=LEVEL_CODE):
     deck.write_text(deck_text(header, elements, seed, vdd))
     session = Session(deck, folder)
     try:
-        return calibrate(Line(session, vdd), level)
+        return calibrate(Line(session, vdd))
     finally:
         session.close()
-
-
-def check_thresholds(read, low, high, samplers):
-    """Line voltage at which each sampler trips, by bisection of the input current between low and high.
-
-    read(current) gives the decisions and the line voltage. Every trial narrows each sampler
-    whose interval holds the current, until each is known within CHECK_RESOLUTION_V.
-    """
-    below, low_line = read(low)
-    above, high_line = read(high)
-    if any(below) or not all(above):
-        raise OutsideWindow("a trimmed sampler trips outside the window of the check")
-    lows = [(low, low_line)] * samplers
-    highs = [(high, high_line)] * samplers
-    while True:
-        widths = [highs[index][1] - lows[index][1] for index in range(samplers)]
-        steps = [(high - low) / (highs[index][0] - lows[index][0]) for index in range(samplers)]
-        open_ones = [index for index in range(samplers)
-                     if widths[index] > CHECK_RESOLUTION_V and steps[index] < CHECK_STEPS]
-        if not open_ones:
-            return [(lows[index][1] + highs[index][1]) / 2 for index in range(samplers)]
-        widest = max(open_ones, key=lambda index: widths[index])
-        current = (lows[widest][0] + highs[widest][0]) / 2
-        decisions, line_volts = read(current)
-        for index in range(samplers):
-            if lows[index][0] < current < highs[index][0]:
-                if decisions[index]:
-                    highs[index] = (current, line_volts)
-                else:
-                    lows[index] = (current, line_volts)
-
-
-def calibrate(line, level=LEVEL_CODE):
-    zero = [0] * SAMPLERS
-    readings = []
-
-    # trips on the code ruler with the CTLE inputs shorted
-    def raw_decide(code):
-        decisions, vline = line.read(code, zero, 1, 0.0)
-        readings.append((code, vline))
-        return decisions
-
-    trips = offcal.find_trips(raw_decide, SAMPLERS)
-    if any(abs(trip) > offcal.CODE_LIMIT for trip in trips):
-        raise BenchError(f"a sampler's trip lies beyond the DAC range: {trips}")
-    offset = offcal.line_offset(trips)
-    codes = np.array([reading[0] for reading in readings], float)
-    volts = np.array([reading[1] for reading in readings])
-    lsb = -np.polyfit(codes, volts, 1)[0]
-    if not lsb > 0:
-        raise BenchError(f"the line does not fall with the code (slope {lsb})")
-
-    # trims with the line at its offset code
-    def trim_decide(code, trims):
-        decisions, vline = line.read(code, trims, 1, 0.0)
-        if code == offset:
-            readings.append((code, vline))
-        return decisions
-
-    trims = offcal.choose_trims(trim_decide, offset, SAMPLERS)
-    _, shorted = line.read(offset, trims, 1, 0.0)
-
-    # rx_cg's offset at the line and at its own output
-    _, opened = line.read(offset, trims, 0, 0.0, fresh=True)
-    cg_out = line.last_cg
-    cg_at_line = opened - shorted
-
-    # Training sees the levels over long runs, so they are read at the operating point: at ss
-    # the line still moves by 20 mV a quarter of a nanosecond after a step of the outer level.
-    _, top = line.read(offset, trims, 0, OUTER_A, fresh=True)
-    _, bottom = line.read(offset, trims, 0, -OUTER_A, fresh=True)
-    levels = [(top - shorted) / lsb, (bottom - shorted) / lsb]
-    high_level, low_level = (round_half_up(value) for value in levels)
-    middle = (high_level + low_level + 1) // 2
-    target = offset + middle + level
-    if abs(target) + 5 > offcal.CODE_LIMIT:
-        raise BenchError(f"the trained code {target} lies too near the end of the DAC range")
-    gain = (top - bottom) / (2 * OUTER_A)
-
-    # The intended threshold at the trained code is the line's own zero at offset plus mid,
-    # moved by what the DAC really does between the two codes, so the DAC's own error from
-    # its mismatch (printed as dac_error) stays out of the sampler's figure.
-    _, centred = line.read(offset + middle, trims, 0, 0.0, fresh=True)
-    _, resting = line.read(target, trims, 0, 0.0, fresh=True)
-    dac_error = centred - resting - level * lsb
-    guess = (centred - resting) / gain
-    for span in (CHECK_SPAN_V, 3 * CHECK_SPAN_V):
-        try:
-            thresholds = check_thresholds(lambda current: settled_read(line, target, trims, current),
-                                          guess - span / gain, guess + span / gain, SAMPLERS)
-            break
-        except OutsideWindow:
-            continue
-    else:
-        raise BenchError(f"a trimmed sampler trips more than {3 * CHECK_SPAN_V * 1e3:g} mV "
-                         f"from its intended threshold")
-
-    raw_errors = [-((trip - 0.5) * lsb + cg_at_line) for trip in trips]
-    trimmed_errors = [threshold - centred for threshold in thresholds]
-    return {"trips": trips, "offset": offset, "trims": trims, "levels": levels, "mid": middle,
-            "lsb": lsb, "cg_at_line": cg_at_line, "cg_out": cg_out, "thresholds": thresholds,
-            "raw_errors": raw_errors, "trimmed_errors": trimmed_errors, "trials": line.trials,
-            "restarts": line.restarts, "dac_error": dac_error,
-            "training": shorted - centred}
-
-
-def settled_read(line, code, trims, current):
-    """A trial one clock cycle after the input steps, since the front end settles slowly at ss."""
-    line.read(code, trims, 0, current)
-    return line.trial()
-
-
-def round_half_up(value):
-    return int(np.floor(value + 0.5))
 
 
 # figures
@@ -504,58 +543,49 @@ def summary(results):
 def seed_row(seed, result):
     trips = " ".join(f"{trip:+d}" for trip in result["trips"])
     trims = " ".join(f"{trim:+d}" for trim in result["trims"])
+    trimmed = " ".join(f"{trip:+d}" for trip in result["trimmed"])
     raw = " ".join(f"{error * 1e3:+6.1f}" for error in result["raw_errors"])
-    trimmed = " ".join(f"{error * 1e3:+5.1f}" for error in result["trimmed_errors"])
-    return (f"seed {seed:2d}  lsb {result['lsb'] * 1e3:.2f} mV  trips {trips}  offset {result['offset']:+d}  "
-            f"trims {trims}  mid {result['mid']:+d}  rx_cg {result['cg_out'] * 1e3:+6.1f} mV out, "
-            f"{result['cg_at_line'] * 1e3:+6.1f} mV at the line  dac {result['dac_error'] * 1e3:+5.1f} mV  training {result['training'] * 1e3:+5.1f} mV  raw {raw}  trimmed {trimmed} mV  "
-            f"trials {result['trials']}  restarts {result['restarts']}")
+    after = " ".join(f"{error * 1e3:+5.1f}" for error in result["trimmed_errors"])
+    return (f"seed {seed:2d}  lsb {result['lsb'] * 1e3:.2f} mV  line at code 0 {result['line_offset'] * 1e3:+6.1f} mV  "
+            f"trips {trips}  offset {result['offset']:+d}  trims {trims}  trimmed trips {trimmed}  "
+            f"raw {raw} mV  trimmed {after} mV  probes {result['probes']}  cycles {result['trials']}  "
+            f"restarts {result['restarts']}  widest bracket {result['resolution'] * 1e3:.2f} mV")
 
 
-def setup(args):
+def setup():
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    if header and netlist:
-        return Path(header), Path(netlist), float(os.environ["SIGNOFF_VDD"]), Path(os.environ.get("SIGNOFF_DIR", "."))
-    workdir = spice.ROOT / "build" / "sampler" / args.corner
-    workdir.mkdir(parents=True, exist_ok=True)
-    overrides = {}
-    for item in args.set:
-        key, value = item.split("=", 1)
-        overrides[key] = float(value)
-    header = workdir / "header.spice"
-    header.write_text(spice.header_text(args.corner, overrides))
-    netlist = workdir / "cells.spice"
-    netlist.write_text(spice.cells_text(list(CELLS)))
-    vdd = overrides.get("vdd", spice.corners()[args.corner]["vdd"])
-    return header, netlist, vdd, workdir
+    if not (header and netlist):
+        raise BenchError("no $SIGNOFF_HEADER or $SIGNOFF_NETLIST: run this through "
+                         "`signoff sim signoff/lane.toml sampler --corner C`")
+    return Path(header), Path(netlist), float(os.environ["SIGNOFF_VDD"]), Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Offset of one line's samplers before and after trim.")
-    parser.add_argument("--corner", default="tt", help="corner of the locked limits, outside signoff")
-    parser.add_argument("--set", action="append", default=[], metavar="PARAM=VALUE")
-    parser.add_argument("--seeds", type=int, default=SEEDS)
-    parser.add_argument("--level", type=int, default=LEVEL_CODE, help="dLev-like code of the check")
+    parser.add_argument("--seeds", type=int, default=SEEDS, help="fewer seeds, for a short look")
     args = parser.parse_args(argv)
     started = time.process_time()
-    header, netlist, vdd, workdir = setup(args)
-    elements = line_elements(read_cells(netlist.read_text()))
     results = []
     try:
+        header, netlist, vdd, workdir = setup()
+        elements = line_elements(read_cells(netlist.read_text()))
         for seed in range(1, args.seeds + 1):
-            result = run_seed(seed, header, elements, vdd, workdir, args.level)
+            result = run_seed(seed, header, elements, vdd, workdir)
             print(seed_row(seed, result), flush=True)
             results.append(result)
+        raw, trimmed = summary(results)
     except (BenchError, OSError, subprocess.SubprocessError) as error:
         print(f"sampler bench failed: {error}", file=sys.stderr)
         return 1
-    raw, trimmed = summary(results)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = time.process_time() - started + used.ru_utime + used.ru_stime
     print(f"seeds = {len(results)}")
+    print(f"lsb_mv = {np.median([result['lsb'] for result in results]) * 1e3:.3f}")
     print(f"offset_raw_mv = {raw:.2f}")
     print(f"offset_trimmed_mv = {trimmed:.2f}")
+    print(f"bracket_mv = {max(result['resolution'] for result in results) * 1e3:.3f}")
+    print(f"restarts = {sum(result['restarts'] for result in results)}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 
