@@ -2,34 +2,43 @@ import pytest
 
 from annexq import offcal
 
-
-def line_of(trips):
-    """Samplers that decide 1 below their trip code and 0 from it on."""
-    calls = []
-
-    def decide(code):
-        calls.append(code)
-        return [code < trip for trip in trips]
-    return decide, calls
+FULL = offcal.DECISIONS
 
 
-@pytest.mark.parametrize("trips", [[-5, 12, 3, 30], [30, 3, 12, -5], [0, 0, 1, -1]])
-def test_trips_are_found_exactly_and_in_few_trials(trips):
-    decide, calls = line_of(trips)
-    assert offcal.find_trips(decide, len(trips)) == trips
-    assert all(-63 <= code <= 63 for code in calls)
-    assert len(calls) <= 7 * len(trips)
+def samplers_with_trim(zero, step):
+    """Continuous trip code of one sampler, falling by step codes a trim code."""
+    def measure(code, trim):
+        return FULL if code < zero - step * trim else 0
+    return measure
+
+
+@pytest.mark.parametrize("trip", [-5, 0, 1, 17, 30, -40])
+def test_trip_takes_seven_probes_and_is_exact(trip):
+    found, probes = offcal.run_alone(offcal.trip_search(), lambda code, trim: FULL if code < trip else 0)
+    assert found == trip
+    assert len(probes) == 7
+    assert all(-63 <= code <= 63 and trim == 0 for code, trim in probes)
+
+
+def test_trip_probes_halve_from_code_zero():
+    _, probes = offcal.run_alone(offcal.trip_search(), lambda code, trim: FULL if code < 17 else 0)
+    assert [code for code, _ in probes] == [0, 32, 16, 24, 20, 18, 17]
+
+
+def test_trip_search_keeps_its_trim():
+    _, probes = offcal.run_alone(offcal.trip_search(-3), lambda code, trim: 0)
+    assert {trim for _, trim in probes} == {-3}
 
 
 def test_trips_past_either_end_of_the_dac():
-    decide, _ = line_of([80, -80])
-    assert offcal.find_trips(decide, 2) == [64, -63]
+    assert offcal.run_alone(offcal.trip_search(), lambda code, trim: FULL)[0] == 64
+    assert offcal.run_alone(offcal.trip_search(), lambda code, trim: 0)[0] == -63
 
 
-def test_one_sampler_takes_seven_trials():
-    decide, calls = line_of([17])
-    assert offcal.find_trips(decide, 1) == [17]
-    assert len(calls) == 7
+def test_trip_needs_a_majority_of_ones():
+    # exactly half reads as zeros on the ruler
+    assert offcal.run_alone(offcal.trip_search(), lambda code, trim: FULL // 2)[0] == -63
+    assert offcal.run_alone(offcal.trip_search(), lambda code, trim: FULL // 2 + 1)[0] == 64
 
 
 @pytest.mark.parametrize("trips, offset", [([3, -2, 7, 1], 2), ([7, 1, 3, -2], 2), ([-4, -1, -9, 20], -2),
@@ -38,39 +47,45 @@ def test_offset_is_the_median_with_halves_rounded_up(trips, offset):
     assert offcal.line_offset(trips) == offset
 
 
-def samplers_with_trim(zeros, step):
-    """Continuous trip code of each sampler, falling by step codes a trim code."""
-    trials = []
-
-    def decide(code, trims):
-        trials.append((code, list(trims)))
-        return [code < zero - step * trim for zero, trim in zip(zeros, trims)]
-    return decide, trials
-
-
-def test_trim_moves_each_trip_onto_the_line():
+@pytest.mark.parametrize("zero, trim", [(10 + 5.7, 3), (10 - 5.7, -3), (10.3, 0), (10 - 0.3, 0)])
+def test_trim_moves_each_trip_onto_the_line(zero, trim):
     # trips 5.7 codes above and 5.7 below the line need trims of +3 and -3
-    decide, trials = samplers_with_trim([10 + 5.7, 10 - 5.7, 10.3, 10 - 0.3], 1.9)
-    assert offcal.choose_trims(decide, 10, 4) == [3, -3, 0, 0]
-    assert len(trials) == 6
-    assert all(abs(trim) <= 7 for _, trims in trials for trim in trims)
+    chosen, probes = offcal.run_alone(offcal.trim_search(10), samplers_with_trim(zero, 1.9))
+    assert chosen == trim
+    # a sweep of all 15 trims, then the ruler at each trim of the pair
+    assert len(probes) == 15 + 7 + 7
+    assert [trim for _, trim in probes[:15]] == list(range(-7, 8))
+    assert all(code == 10 for code, _ in probes[:15])
 
 
-def test_trim_tie_goes_to_the_trip_within_one_code():
+def test_trim_tie_goes_to_the_trip_nearer_the_offset():
     # trim 0 leaves the trip 1.5 codes above the line, trim 1 leaves it 0.4 below
-    decide, _ = samplers_with_trim([21.5], 1.9)
-    assert offcal.choose_trims(decide, 20, 1) == [1]
+    assert offcal.run_alone(offcal.trim_search(20), samplers_with_trim(21.5, 1.9))[0] == 1
     # trim 0 leaves it 0.4 above, trim 1 1.5 below
-    decide, _ = samplers_with_trim([20.4], 1.9)
-    assert offcal.choose_trims(decide, 20, 1) == [0]
+    assert offcal.run_alone(offcal.trim_search(20), samplers_with_trim(20.4, 1.9))[0] == 0
 
 
-def test_trim_tie_with_both_neighbours_near_keeps_the_smaller_trim():
-    # a step under one code puts trims -3 and -2 both within a code of the line
-    decide, _ = samplers_with_trim([17.9], 0.8)
-    assert offcal.choose_trims(decide, 20, 1) == [-2]
+def test_trim_tie_with_equal_distances_keeps_the_lower_trim():
+    # trim 0 trips at 21 and trim 1 at 20, each half a code from the offset's midpoint
+    assert offcal.run_alone(offcal.trim_search(20), samplers_with_trim(20.95, 1.9))[0] == 0
 
 
-def test_trim_stops_at_the_end_of_its_range():
-    decide, _ = samplers_with_trim([60.0, -40.0], 1.9)
-    assert offcal.choose_trims(decide, 0, 2) == [7, -7]
+def test_trim_with_uneven_splits_keeps_the_more_even_one():
+    counts = {trim: FULL if trim < 2 else 0 for trim in range(-7, 8)}
+    counts[2], counts[3] = 12, 4
+    chosen, probes = offcal.run_alone(offcal.trim_search(0), lambda code, trim: counts[trim])
+    assert chosen == 2
+    assert len(probes) == 15
+    counts[1], counts[2] = 27, 12
+    assert offcal.run_alone(offcal.trim_search(0), lambda code, trim: counts[trim])[0] == 2
+    counts[1], counts[2] = 20, 2
+    assert offcal.run_alone(offcal.trim_search(0), lambda code, trim: counts[trim])[0] == 1
+
+
+def test_trim_without_a_flip_keeps_an_end():
+    # a noiseless sampler beyond the range scores alike at both ends, which gives -7
+    assert offcal.run_alone(offcal.trim_search(0), lambda code, trim: FULL)[0] == -7
+    assert offcal.run_alone(offcal.trim_search(0), lambda code, trim: 0)[0] == -7
+    # otherwise the end that splits more evenly
+    assert offcal.run_alone(offcal.trim_search(0), lambda code, trim: 20 if trim == -7 else FULL)[0] == -7
+    assert offcal.run_alone(offcal.trim_search(0), lambda code, trim: 20 if trim == 7 else FULL)[0] == 7

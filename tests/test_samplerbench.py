@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from annexq import samplerbench
+from annexq import offcal, samplerbench
 
 CASES = Path(__file__).parent / "cases"
 
@@ -66,26 +66,75 @@ def test_summary_of_no_seeds_fails():
         samplerbench.summary([])
 
 
-def line_read(thresholds, volts_per_amp=40.0, offset=0.01):
-    """A line at volts_per_amp times the input current plus an offset, and samplers with fixed thresholds."""
-    calls = []
+class FakeLine:
+    """A line whose voltage falls by lsb a code, settled whenever its code changes and kicked
+    by kick volts on the cycles after, and samplers with thresholds that fall by step volts
+    a trim code."""
 
-    def read(current):
-        calls.append(current)
-        line = offset + volts_per_amp * current
-        return [line > threshold for threshold in thresholds], line
-    return read, calls
+    def __init__(self, zeros, lsb=4e-3, step=7.5e-3, start=0.02, kick=0.0):
+        self.zeros, self.lsb, self.step, self.start, self.kick = zeros, lsb, step, start, kick
+        self.trims = [None] * len(zeros)
+        self.code = None
+        self.trials = self.restarts = 0
+
+    def settled(self, code):
+        return self.start - self.lsb * code
+
+    def threshold(self, index, trim):
+        return self.zeros[index] - self.step * trim
+
+    def read(self, code, trims):
+        self.trials += 1
+        fresh = code != self.code
+        self.code, self.trims = code, list(trims)
+        volts = self.settled(code) + (0.0 if fresh else self.kick * (-1) ** self.trials)
+        decisions = [volts > self.threshold(index, trim) for index, trim in enumerate(trims)]
+        return decisions, volts, 0.0, fresh
 
 
-@pytest.mark.parametrize("thresholds", [[0.004, 0.012, 0.0075, 0.016], [0.016, 0.0075, 0.012, 0.004]])
-def test_check_finds_each_threshold_within_its_resolution(thresholds):
-    read, calls = line_read(thresholds)
-    found = samplerbench.check_thresholds(read, -0.2e-3, 0.3e-3, 4)
-    assert np.allclose(found, thresholds, atol=samplerbench.CHECK_RESOLUTION_V)
-    assert len(calls) < 30
+def direct(line, index):
+    """rx_offcal's answer for one sampler on the settled line."""
+    return lambda code, trim: offcal.DECISIONS if line.settled(code) > line.threshold(index, trim) else 0
 
 
-def test_check_fails_when_a_threshold_is_outside_the_window():
-    read, _ = line_read([0.004, 0.05])
-    with pytest.raises(samplerbench.BenchError, match="outside"):
-        samplerbench.check_thresholds(read, -0.2e-3, 0.3e-3, 2)
+@pytest.mark.parametrize("kick", [0.0, 0.1e-3])
+@pytest.mark.parametrize("zeros", [[0.011, -0.003, 0.027, 0.0185], [0.0185, 0.027, -0.003, 0.011]])
+def test_calibration_gives_rx_offcals_answers_and_the_thresholds(zeros, kick):
+    line = FakeLine(zeros, kick=kick)
+    result = samplerbench.calibrate(line)
+
+    # every search ends where rx_offcal ends on the settled line
+    expected = [offcal.run_alone(offcal.trip_search(), direct(line, index))[0] for index in range(4)]
+    assert result["trips"] == expected
+    assert result["offset"] == offcal.line_offset(expected)
+    trims = [offcal.run_alone(offcal.trim_search(result["offset"]), direct(line, index))[0] for index in range(4)]
+    assert result["trims"] == trims
+
+    # errors against the line at code 0 and at the offset, within the bracket
+    start, centre = line.settled(0), line.settled(result["offset"])
+    for index in range(4):
+        raw = zeros[index] - start
+        after = line.threshold(index, trims[index]) - centre
+        assert result["raw_errors"][index] == pytest.approx(raw, abs=result["resolution"] / 2 + 1e-9)
+        assert result["trimmed_errors"][index] == pytest.approx(after, abs=result["resolution"] / 2 + 1e-9)
+    assert result["resolution"] <= line.lsb + 2 * kick + 1e-12
+    assert result["lsb"] == pytest.approx(line.lsb, rel=0.05)
+
+
+def test_far_probes_cost_no_cycles():
+    line = FakeLine([0.011, -0.003, 0.027, 0.0185])
+    result = samplerbench.calibrate(line)
+    # four samplers, each with 7 + 15 + 14 + 7 probes
+    assert result["probes"] == 4 * 43
+    assert result["trials"] < 4 * 43 / 2
+
+
+def test_a_sampler_beyond_the_dac_range_fails():
+    with pytest.raises(samplerbench.BenchError, match="end of the DAC range"):
+        samplerbench.calibrate(FakeLine([0.011, -0.003, 0.027, 0.4]))
+
+
+def test_a_line_that_rises_with_the_code_fails():
+    line = FakeLine([0.011, -0.003, 0.027, 0.0185], lsb=-4e-3)
+    with pytest.raises(samplerbench.BenchError):
+        samplerbench.calibrate(line)

@@ -24,12 +24,16 @@ from annexq import offcal, spice
 SEEDS = 16
 SIGMA_V = 8e-3
 SAMPLERS = 4
-# One cycle of the samplers' clock at a time. The code and trims change where the decisions
-# are read, 30 ps after the rising edge, from the StrongARM's own outputs, whose sign is set
-# well before they reach the rails. The clock falls right after, so that a sampler left near
-# balance is reset rather than regenerating for long, which collapses ngspice's time step.
+# Every code gets a transient of its own from the operating point, which is the line settled
+# at that code as rx_offcal has it after its settling words. Simulating the settling instead
+# costs about 2 CPU s a cycle for 4 to 6 cycles, since the line's time constant after a code
+# step is about 120 ps (rx_lvl's R with Cf and the samplers' inputs). Trims change between
+# cycles of the same transient. The first edge comes 25 ps into the transient, and the
+# decisions are read 30 ps after each edge from the StrongARM's own outputs, whose sign is
+# set well before they reach the rails. The clock falls soon after, so a sampler left near
+# balance is reset rather than regenerating on.
 PERIOD_S = 120e-12
-FIRST_EDGE_S = 100e-12
+FIRST_EDGE_S = 25e-12
 EDGE_S = 20e-12
 HIGH_S = 25e-12
 READ_AFTER_S = 30e-12
@@ -39,26 +43,18 @@ LINE_READS_S = (22e-12, 12e-12)
 SLOPE_REACH_S = 30e-12
 # Steps of 3 ps or more while the latches regenerate collapse the time step now and then.
 STEP_S = 2e-12
+CYCLES_PER_RUN = 40
 MAX_TRIALS = 400
-# The line settles with a time constant of about 120 ps after a code step (R and Cf of
-# rx_lvl with the samplers' inputs), far longer than a cycle, so every cycle's decisions are
-# kept against the line voltage read just before its edge. Once the line has moved less than
-# SETTLED_V in a cycle the decisions there answer a probe as they stand. Before that, a probe
-# is answered from decisions at line voltages beyond where the line can still go, with
-# KICK_V of allowance for what the reading misses.
-SETTLED_V = 0.1e-3
-SETTLE_CYCLES = 12
+# a decision read at one line voltage stands for another at least KICK_V beyond it on the same side
 KICK_V = 0.2e-3
-# The line covers about two thirds of what remains in a cycle (half of it is left, with
-# margin), and in the first cycle after a step at least a quarter.
-REMAINING = (3.0, 1.0)
 
 CELLS = ("rx_bias", "rx_cg", "rx_ctle", "rx_lvl", "rx_sampler")
 FINAL = re.compile(r"^@@(\d+)@@\r?$", re.M)
 TROUBLE = re.compile(r"(?i)^(error|.*no such vector|.*unknown subckt|.*could not find)", re.M)
 STEP_TROUBLE = re.compile(r"(?i)^.*timestep too small.*$", re.M)
-# fresh transients allowed in one seed after a time step collapses
-RESTARTS = 16
+# Time steps collapse now and then about 40 ps after an edge, as the latches flip. The cycle
+# is then read again from a fresh transient, which stops before that point.
+RESTARTS = 40
 
 
 class BenchError(RuntimeError):
@@ -270,22 +266,22 @@ class Session:
 
 
 class Line:
-    """The bench's line inside one running transient, one clock cycle a probe.
+    """The bench's line in one ngspice session, one clock cycle a read.
 
-    The transient stops where the decisions are read, the code and trims are altered, and
-    it resumes, so the operating point is solved once a seed.
+    A new code starts a transient from the operating point at that code and stops where the
+    first cycle's decisions are read. Another read at the same code alters the trims and
+    resumes for one more cycle.
     """
 
     def __init__(self, session, vdd):
         self.session, self.vdd = session, vdd
-        self.trials, self.cycle, self.restarts = 0, 0, 0
+        self.trials, self.runs, self.cycle, self.restarts = 0, 0, 0, 0
         self.code, self.trims = None, [None] * SAMPLERS
         self.session.command("save v(lp) v(ln) " + " ".join(f"v(s{index}_op) v(s{index}_on)"
                                                            for index in range(SAMPLERS)))
 
     def set_code(self, code):
-        if code == self.code:
-            return
+        # d6 is set for a positive code, which pulls outp down, so the line falls with the code
         self.code = code
         sign = 1 if code > 0 else 0
         magnitude = min(abs(int(code)), offcal.CODE_LIMIT)
@@ -298,7 +294,8 @@ class Line:
             if trim == self.trims[index]:
                 continue
             self.trims[index] = trim
-            sign = 1 if trim > 0 else 0
+            # rx_offcal's sign and magnitude: t3 is set for a negative trim
+            sign = 1 if trim < 0 else 0
             magnitude = min(abs(int(trim)), offcal.TRIM_LIMIT)
             bits = {3: sign, 2: (magnitude >> 2) & 1, 1: (magnitude >> 1) & 1, 0: magnitude & 1}
             for bit, value in bits.items():
@@ -306,33 +303,38 @@ class Line:
 
     def read(self, code, trims):
         """Each sampler's decision (True if the line is above its threshold), the line before the
-        edge, and how far the line may have moved from that reading when the samplers took it."""
-        self.set_code(code)
+        edge, how far the line may have moved from that reading when the samplers took it, and
+        whether the cycle was the first from the operating point."""
+        fresh = code != self.code or self.cycle == 0 or self.cycle >= CYCLES_PER_RUN
+        if code != self.code:
+            self.set_code(code)
         self.set_trims(trims)
-        while True:
-            try:
-                return self._cycle()
-            except StepError as error:
-                # A fresh transient from the operating point at the same settings repeats the probe.
-                self.restarts += 1
-                if self.restarts > RESTARTS:
-                    raise BenchError(f"{error} ({self.restarts} times in one seed)") from None
-                self.session.command("destroy all")
-                self.cycle = 0
+        self.trials += 1
+        if self.trials > MAX_TRIALS:
+            raise BenchError(f"more than {MAX_TRIALS} cycles in one seed")
+        try:
+            return (*self._cycle(fresh), fresh)
+        except StepError as error:
+            self.restarts += 1
+            if self.restarts > RESTARTS:
+                raise BenchError(f"{error} ({self.restarts} times in one seed)") from None
+            return (*self._cycle(True), True)
 
-    def _cycle(self):
+    def _cycle(self, fresh):
+        if fresh:
+            self.cycle = 0
         edge = FIRST_EDGE_S + self.cycle * PERIOD_S
         read = edge + READ_AFTER_S
         # ngspice asks before a delete with no breakpoint set, so the first run has none
-        clear = "delete all\n" if self.trials else ""
-        if self.cycle == 0:
-            run = f"{clear}stop when time > {read:g}\ntran {STEP_S:g} {MAX_TRIALS * PERIOD_S:g} 0 {STEP_S:g}"
+        clear = "delete all\n" if self.runs else ""
+        if fresh:
+            restart = "destroy all\n" if self.runs else ""
+            run = (f"{restart}{clear}stop when time > {read:g}\n"
+                   f"tran {STEP_S:g} {FIRST_EDGE_S + CYCLES_PER_RUN * PERIOD_S:g} 0 {STEP_S:g}")
         else:
             run = f"{clear}stop when time > {read:g}\nresume"
+        self.runs += 1
         self.cycle += 1
-        self.trials += 1
-        if self.trials >= MAX_TRIALS:
-            raise BenchError(f"more than {MAX_TRIALS} probes in one seed")
         self.session.command(run)
         names = ["vbefore", "vline"] + [f"dq{index}" for index in range(SAMPLERS)]
         early, late = LINE_READS_S
@@ -353,21 +355,18 @@ class Line:
 class Probes:
     """Answers the four samplers' searches from clock cycles of the line.
 
-    Each sampler's probes are rx_offcal's, in its order and number, and each is answered
-    with the decision that the sampler would make on the settled line at the probed code.
-    One cycle serves every sampler that waits on the same code. Every decision is kept with
-    the line voltage read before its edge, so each sampler and trim has a bracket: the
-    highest voltage where it read 0 and the lowest where it read 1. A probe is answered
-    once the settled line at its code lies beyond that bracket, or once the line has settled.
+    Each sampler's probes are rx_offcal's, in its order and number. One cycle serves every
+    sampler that waits on the same code. Every decision is kept with the line voltage read
+    before its edge, so each sampler and trim has a bracket: the highest voltage where it
+    read 0 and the lowest where it read 1. A probe is answered by an earlier decision at the
+    same code and trim, or once the settled line at its code lies beyond that bracket.
     """
 
     def __init__(self, line):
         self.line = line
         self.brackets = {}
-        self.visits = {}
-        self.current = None
-        self.previous = None
-        self.last = None
+        self.decided = {}
+        self.settled = {}
         self.cycles = 0
         self.answered = 0
 
@@ -387,10 +386,11 @@ class Probes:
                     self._advance(searches, waiting, results, index, ones)
             if not waiting:
                 break
-            # stay on the code the line is at while anyone waits there, so it goes on settling
+            # the code the line is at while anyone waits there, since a new code costs an
+            # operating point; otherwise the code that most samplers wait on
             codes = [waiting[index][0] for index in sorted(waiting)]
-            if self.current in codes:
-                code = self.current
+            if self.line.code in codes:
+                code = self.line.code
             else:
                 code = max(codes, key=lambda value: (codes.count(value), -codes.index(value)))
             trims = [0 if trim is None else trim for trim in self.line.trims]
@@ -401,15 +401,12 @@ class Probes:
         return results
 
     def cycle(self, code, trims):
-        decisions, volts, spread = self.line.read(code, trims)
+        decisions, volts, spread, fresh = self.line.read(code, trims)
         self.cycles += 1
-        if code != self.current:
-            self.visits.setdefault(code, []).append([self.last])
-            self.current = code
-        self.visits[code][-1].append(volts)
-        self.last = volts
-        self.previous = (code, list(trims), decisions)
+        if fresh:
+            self.settled[code] = volts
         for index, decision in enumerate(decisions):
+            self.decided[(index, code, trims[index])] = decision
             low, high = self.brackets.get((index, trims[index]), (-np.inf, np.inf))
             if decision:
                 high = min(high, volts + spread)
@@ -417,53 +414,24 @@ class Probes:
                 low = max(low, volts - spread)
             self.brackets[(index, trims[index])] = (low, high)
 
-    def settled(self, code):
-        """True if the line is at code and moved less than SETTLED_V in its last cycle.
-
-        A sampler right at its threshold can keep the line twitching, so SETTLE_CYCLES at
-        one code count as settled too.
-        """
-        if code != self.current:
-            return False
-        readings = self.visits[code][-1][1:]
-        return len(readings) >= SETTLE_CYCLES or (len(readings) > 1 and abs(readings[-1] - readings[-2]) < SETTLED_V)
-
-    def reach(self, code):
-        """Where the settled line at code can lie, from every visit to it: (low, high), or None."""
-        low, high = -np.inf, np.inf
-        for visit in self.visits.get(code, []):
-            readings = visit[1:]
-            before = visit[-2] if len(readings) > 1 else visit[0]
-            now = readings[-1]
-            if before is None:
-                continue
-            factor = REMAINING[0] if len(readings) == 1 else REMAINING[1]
-            end = now + factor * (now - before)
-            low = max(low, min(now, end) - KICK_V)
-            high = min(high, max(now, end) + KICK_V)
-        if low == -np.inf:
-            return None
-        return low, high
-
     def answer(self, index, code, trim):
         """Count of ones for a probe from the cycles so far, or None if it needs another."""
-        if self.settled(code) and self.previous[1][index] == trim:
-            return offcal.DECISIONS if self.previous[2][index] else 0
-        reach = self.reach(code)
-        if reach is None or (index, trim) not in self.brackets:
+        if (index, code, trim) in self.decided:
+            return offcal.DECISIONS if self.decided[(index, code, trim)] else 0
+        if code not in self.settled or (index, trim) not in self.brackets:
             return None
         low, high = self.brackets[(index, trim)]
-        if reach[0] >= high + KICK_V:
+        if self.settled[code] >= high + KICK_V:
             return offcal.DECISIONS
-        if reach[1] <= low - KICK_V:
+        if self.settled[code] <= low - KICK_V:
             return 0
         return None
 
     def settle(self, code):
-        """The settled line at code, with cal = 1, after as many cycles there as it needs."""
-        while not self.settled(code):
+        """The settled line at code, with cal = 1."""
+        if code not in self.settled:
             self.cycle(code, [0 if trim is None else trim for trim in self.line.trims])
-        return self.visits[code][-1][-1]
+        return self.settled[code]
 
     def threshold(self, index, trim):
         """Middle and width of a sampler's bracket at a trim, in volts at the line."""
@@ -501,12 +469,15 @@ def calibrate(line):
 
     raw = [probes.threshold(index, 0) for index in range(SAMPLERS)]
     after = [probes.threshold(index, trim) for index, trim in enumerate(trims)]
-    lsb = (start - centre) / offset if offset else float("nan")
+    codes = sorted(probes.settled)
+    lsb = -np.polyfit(codes, [probes.settled[code] for code in codes], 1)[0]
+    if not lsb > 0:
+        raise BenchError(f"the line does not fall with the code (slope {lsb})")
     return {"trips": trips, "offset": offset, "trims": trims, "trimmed": trimmed, "lsb": lsb,
             "raw_errors": [middle - start for middle, _ in raw],
             "trimmed_errors": [middle - centre for middle, _ in after],
             "resolution": max(width for _, width in raw + after),
-            "trials": line.trials, "probes": probes.cycles + probes.answered,
+            "trials": line.trials, "probes": probes.answered,
             "restarts": line.restarts, "line_offset": start}
 
 
