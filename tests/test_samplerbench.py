@@ -48,17 +48,21 @@ def test_mismatch_goes_on_transistors_only_with_its_sigma():
     assert samplerbench.with_mismatch(elements, 8) != lines
 
 
-def result(raw, trimmed):
-    return {"raw_errors": raw, "trimmed_errors": trimmed}
+def result(raw, trimmed, width=0.002):
+    return {"raw_errors": raw, "trimmed_errors": trimmed,
+            "raw_widths": [width] * len(raw), "trimmed_widths": [width] * len(trimmed)}
 
 
 def test_summary_takes_the_largest_magnitude_over_seeds_in_either_order():
     first = result([0.010, -0.031], [0.002, -0.004])
-    second = result([0.020, 0.005], [-0.0065, 0.001])
+    second = result([0.020, 0.005], [-0.0065, 0.001], width=0.004)
     for results in ([first, second], [second, first]):
-        raw, trimmed = samplerbench.summary(results)
-        assert raw == pytest.approx(31.0)
-        assert trimmed == pytest.approx(6.5)
+        figures = samplerbench.summary(results)
+        assert figures["offset_raw_estimate_mv"] == pytest.approx(31.0)
+        assert figures["offset_trimmed_estimate_mv"] == pytest.approx(6.5)
+        # each error reaches half its bracket further
+        assert figures["offset_raw_mv"] == pytest.approx(32.0)
+        assert figures["offset_trimmed_mv"] == pytest.approx(8.5)
 
 
 def test_summary_of_no_seeds_fails():

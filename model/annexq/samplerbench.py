@@ -476,6 +476,7 @@ def calibrate(line):
     return {"trips": trips, "offset": offset, "trims": trims, "trimmed": trimmed, "lsb": lsb,
             "raw_errors": [middle - start for middle, _ in raw],
             "trimmed_errors": [middle - centre for middle, _ in after],
+            "raw_widths": [width for _, width in raw], "trimmed_widths": [width for _, width in after],
             "resolution": max(width for _, width in raw + after),
             "trials": line.trials, "probes": probes.answered,
             "restarts": line.restarts, "line_offset": start}
@@ -503,12 +504,24 @@ def run_seed(seed, header, elements, vdd, workdir):
 # figures
 
 def summary(results):
-    """Largest error of any sampler before and after trim, in mV at the line."""
+    """Largest error of any sampler before and after trim, in mV at the line.
+
+    Each error is known to within its bracket, so the figures are the largest reach of
+    any bracket from the settled line; the middles alone are printed as estimates."""
     if not results:
         raise BenchError("no seed ran")
-    raw = max(abs(error) for result in results for error in result["raw_errors"])
-    trimmed = max(abs(error) for result in results for error in result["trimmed_errors"])
-    return raw * 1e3, trimmed * 1e3
+
+    def largest(errors, widths):
+        return max(abs(error) + width / 2 for result in results
+                   for error, width in zip(result[errors], result[widths])) * 1e3
+
+    def middle(errors):
+        return max(abs(error) for result in results for error in result[errors]) * 1e3
+
+    return {"offset_raw_mv": largest("raw_errors", "raw_widths"),
+            "offset_trimmed_mv": largest("trimmed_errors", "trimmed_widths"),
+            "offset_raw_estimate_mv": middle("raw_errors"),
+            "offset_trimmed_estimate_mv": middle("trimmed_errors")}
 
 
 def seed_row(seed, result):
@@ -545,7 +558,7 @@ def main(argv=None):
             result = run_seed(seed, header, elements, vdd, workdir)
             print(seed_row(seed, result), flush=True)
             results.append(result)
-        raw, trimmed = summary(results)
+        figures = summary(results)
     except (BenchError, OSError, subprocess.SubprocessError) as error:
         print(f"sampler bench failed: {error}", file=sys.stderr)
         return 1
@@ -553,8 +566,8 @@ def main(argv=None):
     cpu = time.process_time() - started + used.ru_utime + used.ru_stime
     print(f"seeds = {len(results)}")
     print(f"lsb_mv = {np.median([result['lsb'] for result in results]) * 1e3:.3f}")
-    print(f"offset_raw_mv = {raw:.2f}")
-    print(f"offset_trimmed_mv = {trimmed:.2f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.2f}")
     print(f"bracket_mv = {max(result['resolution'] for result in results) * 1e3:.3f}")
     print(f"restarts = {sum(result['restarts'] for result in results)}")
     print(f"cpu_s = {cpu:.1f}")
