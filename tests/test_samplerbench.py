@@ -79,6 +79,7 @@ class FakeLine:
         self.zeros, self.lsb, self.step, self.start, self.kick = zeros, lsb, step, start, kick
         self.trims = [None] * len(zeros)
         self.code = None
+        self.volts = start
         self.trials = self.restarts = 0
 
     def settled(self, code):
@@ -87,11 +88,16 @@ class FakeLine:
     def threshold(self, index, trim):
         return self.zeros[index] - self.step * trim
 
-    def read(self, code, trims):
+    def read(self, code, trims, moving=False):
         self.trials += 1
-        fresh = code != self.code
+        fresh = code != self.code and not moving
         self.code, self.trims = code, list(trims)
-        volts = self.settled(code) + (0.0 if fresh else self.kick * (-1) ** self.trials)
+        if fresh:
+            self.volts = self.settled(code)
+        elif moving:
+            # half of what remains in each cycle
+            self.volts += (self.settled(code) - self.volts) / 2
+        volts = self.volts + (0.0 if fresh else self.kick * (-1) ** self.trials)
         decisions = [volts > self.threshold(index, trim) for index, trim in enumerate(trims)]
         return decisions, volts, 0.0, fresh
 
@@ -119,9 +125,11 @@ def test_calibration_gives_rx_offcals_answers_and_the_thresholds(zeros, kick):
     for index in range(4):
         raw = zeros[index] - start
         after = line.threshold(index, trims[index]) - centre
-        assert result["raw_errors"][index] == pytest.approx(raw, abs=result["resolution"] / 2 + 1e-9)
-        assert result["trimmed_errors"][index] == pytest.approx(after, abs=result["resolution"] / 2 + 1e-9)
-    assert result["resolution"] <= line.lsb + 2 * kick + 1e-12
+        assert result["raw_errors"][index] == pytest.approx(raw, abs=result["raw_widths"][index] / 2 + 1e-9)
+        assert result["trimmed_errors"][index] == pytest.approx(after, abs=result["trimmed_widths"][index] / 2 + 1e-9)
+        assert result["raw_widths"][index] <= line.lsb + 2 * kick + 1e-12
+    # the line's way across each trip's code step narrows the brackets after trim
+    assert result["resolution"] <= line.lsb / 4 + 2 * kick + 1e-12
     assert result["lsb"] == pytest.approx(line.lsb, rel=0.05)
 
 

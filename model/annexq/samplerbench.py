@@ -37,14 +37,18 @@ FIRST_EDGE_S = 25e-12
 EDGE_S = 20e-12
 HIGH_S = 25e-12
 READ_AFTER_S = 30e-12
-# The line is read twice before the clock rises. Its slope between the two reads, over
-# SLOPE_REACH_S, is allowed on either side of the reading, since the samplers take it later.
+# The line is read twice before the clock rises, and its slope carries the second reading
+# on to where the samplers take the line, about 10 ps after the edge's middle, with the
+# slope over SLOPE_REACH_S allowed on either side for the aperture.
 LINE_READS_S = (22e-12, 12e-12)
-SLOPE_REACH_S = 30e-12
+SAMPLE_AFTER_S = 10e-12
+SLOPE_REACH_S = 12e-12
 # Steps of 3 ps or more while the latches regenerate collapse the time step now and then.
 STEP_S = 2e-12
 CYCLES_PER_RUN = 40
 MAX_TRIALS = 400
+# cycles of the line on its way across a code step, for the brackets after trim
+CROSSING_CYCLES = 5
 # a decision read at one line voltage stands for another at least KICK_V beyond it on the same side
 KICK_V = 0.2e-3
 
@@ -301,11 +305,12 @@ class Line:
             for bit, value in bits.items():
                 self.session.command(f"alter vs{index}t{bit} dc = {value * self.vdd}")
 
-    def read(self, code, trims):
-        """Each sampler's decision (True if the line is above its threshold), the line before the
-        edge, how far the line may have moved from that reading when the samplers took it, and
-        whether the cycle was the first from the operating point."""
-        fresh = code != self.code or self.cycle == 0 or self.cycle >= CYCLES_PER_RUN
+    def read(self, code, trims, moving=False):
+        """Each sampler's decision (True if the line is above its threshold), the line where the
+        samplers take it, how far it may lie from there, and
+        whether the cycle was the first from the operating point. moving changes the code
+        inside the running transient, so the line is read on its way to the new code."""
+        fresh = (code != self.code and not moving) or self.cycle == 0 or self.cycle >= CYCLES_PER_RUN
         if code != self.code:
             self.set_code(code)
         self.set_trims(trims)
@@ -346,8 +351,8 @@ class Line:
                          f"meas tran dq{index} find latch{index} at={read - 1e-12:g}"]
         found = self.session.values("\n".join(commands), names)
         slope = (found["vline"] - found["vbefore"]) / (early - late)
-        return ([found[f"dq{index}"] > 0 for index in range(SAMPLERS)], found["vline"],
-                abs(slope) * SLOPE_REACH_S)
+        sampled = found["vline"] + slope * (late + SAMPLE_AFTER_S)
+        return ([found[f"dq{index}"] > 0 for index in range(SAMPLERS)], sampled, abs(slope) * SLOPE_REACH_S)
 
 
 # rx_offcal's searches on the line
@@ -400,8 +405,8 @@ class Probes:
             self.cycle(code, trims)
         return results
 
-    def cycle(self, code, trims):
-        decisions, volts, spread, fresh = self.line.read(code, trims)
+    def cycle(self, code, trims, moving=False):
+        decisions, volts, spread, fresh = self.line.read(code, trims, moving)
         self.cycles += 1
         if fresh:
             self.settled[code] = volts
@@ -426,6 +431,17 @@ class Probes:
         if self.settled[code] <= low - KICK_V:
             return 0
         return None
+
+    def cross(self, start, end, trims):
+        """Decisions on the line's way from the settled start code to the end code.
+
+        The line takes about 120 ps to settle, so one cycle after the other it passes
+        through the voltages between the two codes, which the ruler alone never reaches.
+        """
+        if self.line.code != start:
+            self.cycle(start, trims)
+        for _ in range(CROSSING_CYCLES):
+            self.cycle(end, trims, moving=True)
 
     def settle(self, code):
         """The settled line at code, with cal = 1."""
@@ -467,6 +483,11 @@ def calibrate(line):
     check_range(trimmed, "trimmed")
     centre = probes.settle(offset)
 
+    # finer brackets at the chosen trims, with the line crossing each trip's code step both ways
+    for trip in sorted(set(trimmed)):
+        probes.cross(trip - 1, trip, trims)
+        probes.cross(trip, trip - 1, trims)
+
     raw = [probes.threshold(index, 0) for index in range(SAMPLERS)]
     after = [probes.threshold(index, trim) for index, trim in enumerate(trims)]
     codes = sorted(probes.settled)
@@ -477,7 +498,7 @@ def calibrate(line):
             "raw_errors": [middle - start for middle, _ in raw],
             "trimmed_errors": [middle - centre for middle, _ in after],
             "raw_widths": [width for _, width in raw], "trimmed_widths": [width for _, width in after],
-            "resolution": max(width for _, width in raw + after),
+            "resolution": max(width for _, width in after),
             "trials": line.trials, "probes": probes.answered,
             "restarts": line.restarts, "line_offset": start}
 
