@@ -75,15 +75,18 @@ class FakeLine:
     by kick volts on the cycles after, and samplers with thresholds that fall by step volts
     a trim code."""
 
-    def __init__(self, zeros, lsb=4e-3, step=7.5e-3, start=0.02, kick=0.0):
+    def __init__(self, zeros, lsb=4e-3, step=7.5e-3, start=0.02, kick=0.0, wide=None):
         self.zeros, self.lsb, self.step, self.start, self.kick = zeros, lsb, step, start, kick
+        # (code, extra volts): the step onto that code is wider by the extra
+        self.wide = wide
         self.trims = [None] * len(zeros)
         self.code = None
         self.volts = start
         self.trials = self.restarts = 0
 
     def settled(self, code):
-        return self.start - self.lsb * code
+        extra = self.wide[1] if self.wide and code >= self.wide[0] else 0.0
+        return self.start - self.lsb * code - extra
 
     def threshold(self, index, trim):
         return self.zeros[index] - self.step * trim
@@ -128,9 +131,22 @@ def test_calibration_gives_rx_offcals_answers_and_the_thresholds(zeros, kick):
         assert result["raw_errors"][index] == pytest.approx(raw, abs=result["raw_widths"][index] / 2 + 1e-9)
         assert result["trimmed_errors"][index] == pytest.approx(after, abs=result["trimmed_widths"][index] / 2 + 1e-9)
         assert result["raw_widths"][index] <= line.lsb + 2 * kick + 1e-12
-    # the line's way across each trip's code step narrows the brackets after trim
-    assert result["resolution"] <= line.lsb / 4 + 2 * kick + 1e-12
+    assert result["resolution"] <= line.lsb + 2 * kick + 1e-12
     assert result["lsb"] == pytest.approx(line.lsb, rel=0.05)
+
+
+def test_a_wide_code_step_is_crossed_for_a_finer_bracket():
+    # codes 5 and 6 lie 12 mV apart, and every sampler trips at 6
+    line = FakeLine([-0.003, -0.006, -0.009, -0.0045], wide=(6, 0.008))
+    result = samplerbench.calibrate(line)
+    assert result["trimmed"] == [6, 6, 6, 6]
+    assert max(result["trimmed_widths"]) < 3e-3
+    for index, trim in enumerate(result["trims"]):
+        after = line.threshold(index, trim) - line.settled(result["offset"])
+        assert result["trimmed_errors"][index] == pytest.approx(after, abs=result["trimmed_widths"][index] / 2 + 1e-9)
+    # the same line with ordinary steps needs no crossing
+    plain = samplerbench.calibrate(FakeLine([-0.003, -0.006, -0.009, -0.0045]))
+    assert plain["trials"] < result["trials"]
 
 
 def test_far_probes_cost_no_cycles():

@@ -47,8 +47,11 @@ SLOPE_REACH_S = 12e-12
 STEP_S = 2e-12
 CYCLES_PER_RUN = 40
 MAX_TRIALS = 400
-# cycles of the line on its way across a code step, for the brackets after trim
-CROSSING_CYCLES = 5
+# A trimmed threshold whose bracket reaches further than REFINE_V from the settled line gets
+# CROSSING_CYCLES on the line's way across its code step, each way. That happens where a
+# code step of rx_lvl is wide, as at a major carry with mismatch.
+REFINE_V = 5e-3
+CROSSING_CYCLES = 3
 # a decision read at one line voltage stands for another at least KICK_V beyond it on the same side
 KICK_V = 0.2e-3
 
@@ -433,15 +436,16 @@ class Probes:
         return None
 
     def cross(self, start, end, trims):
-        """Decisions on the line's way from the settled start code to the end code.
+        """Decisions on the line's way from the settled start code to the end code and back.
 
         The line takes about 120 ps to settle, so one cycle after the other it passes
         through the voltages between the two codes, which the ruler alone never reaches.
         """
         if self.line.code != start:
             self.cycle(start, trims)
-        for _ in range(CROSSING_CYCLES):
-            self.cycle(end, trims, moving=True)
+        for code in (end, start):
+            for _ in range(CROSSING_CYCLES):
+                self.cycle(code, trims, moving=True)
 
     def settle(self, code):
         """The settled line at code, with cal = 1."""
@@ -483,10 +487,14 @@ def calibrate(line):
     check_range(trimmed, "trimmed")
     centre = probes.settle(offset)
 
-    # finer brackets at the chosen trims, with the line crossing each trip's code step both ways
-    for trip in sorted(set(trimmed)):
+    # finer brackets where the ruler's leave a sampler's threshold too far from the line
+    wide = set()
+    for index, (trip, trim) in enumerate(zip(trimmed, trims)):
+        middle, width = probes.threshold(index, trim)
+        if abs(middle - centre) + width / 2 > REFINE_V:
+            wide.add(trip)
+    for trip in sorted(wide):
         probes.cross(trip - 1, trip, trims)
-        probes.cross(trip, trip - 1, trims)
 
     raw = [probes.threshold(index, 0) for index in range(SAMPLERS)]
     after = [probes.threshold(index, trim) for index, trim in enumerate(trims)]
