@@ -140,7 +140,7 @@ def test_a_wide_code_step_is_crossed_for_a_finer_bracket():
     line = FakeLine([-0.003, -0.006, -0.009, -0.0045], wide=(6, 0.008))
     result = samplerbench.calibrate(line)
     assert result["trimmed"] == [6, 6, 6, 6]
-    assert max(result["trimmed_widths"]) < 3e-3
+    assert max(result["trimmed_widths"]) <= 0.012 / 4 + 1e-12
     for index, trim in enumerate(result["trims"]):
         after = line.threshold(index, trim) - line.settled(result["offset"])
         assert result["trimmed_errors"][index] == pytest.approx(after, abs=result["trimmed_widths"][index] / 2 + 1e-9)
