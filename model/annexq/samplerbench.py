@@ -45,6 +45,7 @@ SAMPLE_AFTER_S = 10e-12
 SLOPE_REACH_S = 12e-12
 # Steps of 3 ps or more while the latches regenerate collapse the time step now and then.
 STEP_S = 2e-12
+RETRY_STEPS_S = (2e-12, 1.5e-12, 1e-12)
 CYCLES_PER_RUN = 40
 MAX_TRIALS = 400
 # A trimmed threshold whose bracket reaches further than REFINE_V from the settled line gets
@@ -59,8 +60,9 @@ CELLS = ("rx_bias", "rx_cg", "rx_ctle", "rx_lvl", "rx_sampler")
 FINAL = re.compile(r"^@@(\d+)@@\r?$", re.M)
 TROUBLE = re.compile(r"(?i)^(error|.*no such vector|.*unknown subckt|.*could not find)", re.M)
 STEP_TROUBLE = re.compile(r"(?i)^.*timestep too small.*$", re.M)
-# Time steps collapse now and then about 40 ps after an edge, as the latches flip. The cycle
-# is then read again from a fresh transient, which stops before that point.
+# Time steps collapse now and then about 40 ps after an edge, as the latches flip, and at ff
+# once before the read. The cycle is then read again from a fresh transient, which stops
+# before that point, and with finer steps if it collapses again.
 RESTARTS = 40
 
 
@@ -321,14 +323,21 @@ class Line:
         if self.trials > MAX_TRIALS:
             raise BenchError(f"more than {MAX_TRIALS} cycles in one seed")
         try:
-            return (*self._cycle(fresh), fresh)
+            return (*self._cycle(fresh, STEP_S), fresh)
         except StepError as error:
+            failure = error
+        # the same cycle again from the operating point, with finer steps if it collapses again
+        for step in RETRY_STEPS_S:
             self.restarts += 1
             if self.restarts > RESTARTS:
-                raise BenchError(f"{error} ({self.restarts} times in one seed)") from None
-            return (*self._cycle(True), True)
+                raise BenchError(f"{failure} ({self.restarts} times in one seed)")
+            try:
+                return (*self._cycle(True, step), True)
+            except StepError as error:
+                failure = error
+        raise BenchError(f"{failure} (at a step limit of {RETRY_STEPS_S[-1]:g} s too)")
 
-    def _cycle(self, fresh):
+    def _cycle(self, fresh, step):
         if fresh:
             self.cycle = 0
         edge = FIRST_EDGE_S + self.cycle * PERIOD_S
@@ -338,7 +347,7 @@ class Line:
         if fresh:
             restart = "destroy all\n" if self.runs else ""
             run = (f"{restart}{clear}stop when time > {read:g}\n"
-                   f"tran {STEP_S:g} {FIRST_EDGE_S + CYCLES_PER_RUN * PERIOD_S:g} 0 {STEP_S:g}")
+                   f"tran {step:g} {FIRST_EDGE_S + CYCLES_PER_RUN * PERIOD_S:g} 0 {step:g}")
         else:
             run = f"{clear}stop when time > {read:g}\nresume"
         self.runs += 1
