@@ -30,12 +30,13 @@ SAMPLERS = 4
 # step is about 120 ps (rx_lvl's R with Cf and the samplers' inputs). Trims change between
 # cycles of the same transient. The first edge comes 25 ps into the transient, and the
 # decisions are read 30 ps after each edge from the StrongARM's own outputs, whose sign is
-# set well before they reach the rails. The clock falls soon after, so a sampler left near
-# balance is reset rather than regenerating on.
-PERIOD_S = 120e-12
+# set well before they reach the rails. The clock runs at the samplers' 4 GHz, half of each
+# period high. At 120 ps a period the trim sweep at ss found no flip on some samplers,
+# since the varactor controls and the line had no time to recover from each edge.
+PERIOD_S = 250e-12
 FIRST_EDGE_S = 25e-12
 EDGE_S = 20e-12
-HIGH_S = 25e-12
+HIGH_S = PERIOD_S / 2 - EDGE_S
 READ_AFTER_S = 30e-12
 # The line is read twice before the clock rises, and its slope carries the second reading
 # on to where the samplers take the line, about 10 ps after the edge's middle, with the
