@@ -38,8 +38,8 @@ stands on ``signoff/pending``.
        code is offset plus threshold, saturated.
      - rx_ctle shorts its inputs on cal (``benches/ctle.sp`` prints the gain with cal set).
        The logic bench's case with offsets on three lines passes (every threshold within
-       1.5 mV). The sampler bench with a whole line is written but not yet in signoff
-       (listed).
+       1.5 mV). The sampler bench runs rx_offcal's searches with cal set on a whole
+       line with mismatch (sampler_offset).
    * - DR3
      - high
      - rx_cg biased at 2 mA a side nearly cuts off on a run of outer symbols, which put
@@ -91,8 +91,8 @@ stands on ``signoff/pending``.
        both levels. A mismatch bench that includes rx_cg.
      - rx_dlev measures both levels and places each line from its own offset. rx_ctle is
        now AC coupled, so rx_cg's offset no longer reaches the lines. The logic bench's
-       2-sigma rx_cg case passes. The sampler bench with rx_cg is not in signoff yet
-       (listed).
+       2-sigma rx_cg case passes. The sampler bench carries rx_cg with its mismatch,
+       whose offset the coupling keeps off the line.
    * - CR2
      - high
      - rx_dlev keeps adapting after lock, and T2 follows it through a binary code. A
@@ -289,7 +289,7 @@ Review of the revised plan
      - rx_ctle is now AC coupled, so rx_cg's offset does not reach the lines. The logic
        also places the thresholds from both measured levels and drives an rx_cg trim
        output from their midpoint.
-     - The sampler bench includes rx_cg and prints its offset per seed. The logic bench's
+     - The sampler bench includes rx_cg, whose offset the coupling keeps off the line. The logic bench's
        2-sigma rx_cg case (failing, listed).
    * - RA4
      - medium

@@ -3,8 +3,8 @@
 Each seed draws delvtrand for every transistor of rx_bias, rx_cg, rx_ctle, one rx_lvl
 and its four samplers, and runs one ngspice session with cal = 1 throughout. The line's
 code is the ruler: rx_offcal's probes find each sampler's trip, the offset register and the
-trims, and the trips are found again with the trims in. Errors are in mV at the line,
-from the line voltages read at the codes on either side of each trip."""
+trims, and the trips are found again with the trims in. Errors are in mV at the line, from
+a bracket of each sampler's threshold between line voltages where it read 1 and 0."""
 
 import argparse
 import os
@@ -57,7 +57,6 @@ CROSSING_CYCLES = 3
 # a decision read at one line voltage stands for another at least KICK_V beyond it on the same side
 KICK_V = 0.2e-3
 
-CELLS = ("rx_bias", "rx_cg", "rx_ctle", "rx_lvl", "rx_sampler")
 FINAL = re.compile(r"^@@(\d+)@@\r?$", re.M)
 TROUBLE = re.compile(r"(?i)^(error|.*no such vector|.*unknown subckt|.*could not find)", re.M)
 STEP_TROUBLE = re.compile(r"(?i)^.*timestep too small.*$", re.M)

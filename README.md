@@ -49,7 +49,7 @@ A row that is missed stands on `signoff/pending` with its reason.
 | CTLE peaking at 8 GHz, low boost (ctle_peak_low) | at most 1.5 dB at ss | | 0.20 dB | | schematic | ctle |
 | Interpolator monotonic (pi_monotonic) | 1 at ss | | 1 | | schematic | pi |
 | Interpolator INL, degrees of 8 GHz (pi_inl) | at most 16 at ss | | 1.80 | | schematic | pi |
-| Sampler offset after trim (sampler_offset) | at most 8 mV | not in signoff yet | | | | sampler (listed) |
+| Sampler offset after trim (sampler_offset) | at most 8 mV | 6.74 mV (120 ps clock) | 7.14 mV | not complete | schematic | sampler, signoff sim (listed) |
 | Width at an estimated 1e-12, long channel (ber_width_long) | at least 0.10 UI at ss | | 0.009 UI | | model | model |
 | Width at an estimated 1e-12, short channel (ber_width_short) | at least 0.10 UI at ss | | 0 UI | | model | model |
 | Lock phase inside every sub-eye, long and short (lock_inside_*) | 1 at ss | | 0, 0 | | model | model |

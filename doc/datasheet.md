@@ -161,7 +161,17 @@ trim loads the integrating nodes with PMOS varactors.
 | Trim step at ±1 (mV) | 7.58 | 7.19 | 9.30 |
 | Clock to a valid output, 5 mV (ps) | 43.4 | 57.9 | 34.3 |
 
-The offset after trim with mismatch is not measured in signoff yet (listed).
+The sampler bench runs rx_offcal's searches with cal set on one line of rx_cg, rx_ctle, rx_lvl
+and four samplers, with delvtrand at 8 mV sigma on every transistor over 16 seeds. Its figures
+are the largest reach of any sampler's threshold bracket from the line's settled voltage.
+
+| Figure (sampler bench, signoff sim, schematic) | tt | ss | ff |
+|---|---|---|---|
+| Largest offset after trim (mV) | 6.74 (120 ps clock) | 7.14 | not complete |
+| Largest offset before trim (mV) | 82.5 (120 ps clock) | 65.9 | not complete |
+
+The ss run clocks the samplers at their 4 GHz. The tt run used a 120 ps clock, which the ss
+run showed too fast for the trims to settle, so tt and ff are still to be run again (listed).
 
 ### rx_pi, rx_c2c and rx_div
 

@@ -327,47 +327,128 @@ At ff with R and C at 1.2 the line's common mode rises to 0.38 V at code 0, agai
 - **Singular-matrix warnings at the operating point are not the varactors' alone.** With
   every varactor removed, the operating point from the zero guess still needs gmin stepping
   and names a NAND output and an inverter's internal drain. Tying the varactor bulk to vdd,
-  or NMOS varactors with the channel on xp, changed nothing. In the sampler bench the
-  varactors' internal nodes (#di and #t of BSIM-CMG) make the matrix nearly singular now
-  and then after a code step and the time step collapses. The bench restarts its transient
-  from the operating point and counts the restarts. It needs the RC edges on its code
-  inputs and a 2 ps step limit, since abrupt codes or a 5 ps limit collapse it more often.
+  or NMOS varactors with the channel on xp, changed nothing.
+- **Time steps collapse about 40 ps after a clock edge** in the sampler bench, as the
+  StrongARM outputs and the SR latches flip, at every corner. ngspice then names a bias
+  node of rx_bias, rx_cg or rx_ctle (iref, bias_pb, ibcg, cg_vgp) and cuts the step to
+  1e-23 s, so the Newton iterations fail at any step. A step limit of 3 ps or more does
+  this on almost every run, and 2 ps now and then. Gear of order 1 and 2, the trapezoidal
+  rule, trtol = 1 and rshunt down to 10 Mohm all collapsed at the same place with a 10 ps
+  limit. With the varactors removed one such run went through, but so did the same run with
+  only the bench's load inverters removed, so the varactors are not shown to be the cause,
+  and rx_sampler was not changed. The bench stops each fresh transient at its read, 30 ps
+  after the edge, and reads a cycle again from a fresh transient after a collapse.
 
 ## Sampler bench
 
-The bench was run on fewer seeds than its 16 (`PYTHONPATH=model python3 -m
-annexq.samplerbench --corner C --seeds N`, schematic, check at code 32). Every run misses the
-8 mV row at tt and ss.
+The sampler bench (`model/annexq/samplerbench.py`, bench sampler) draws delvtrand at 8 mV
+sigma for every transistor of rx_bias, rx_cg, rx_ctle, one rx_lvl and its four samplers, for
+16 fixed seeds, and runs rx_offcal's calibration on that line in one ngspice session a seed.
+cal stays at 1 throughout, so rx_ctle's inputs are shorted behind the coupling capacitors and
+the line's code is the only ruler, as in the chip's own calibration. rx_cg's offset cannot
+pass the 2 pF coupling at DC, so it drops out of the bench by its design, while rx_ctle's and
+rx_lvl's own mismatch stay in as the line offset that every sampler sees and that the offset
+register and the trims must take out. That line offset reaches 62 mV (seed 5 at tt).
 
-| Corner | Seeds | Before trim | After trim | CPU |
-|---|---|---|---|---|
-| tt | 2 | 35.8 mV | 17.7 mV | 391 s |
-| ss | 2 | 36.6 mV | 22.4 mV | 329 s |
-| ff | 1 (seed 2 stopped on nine collapsed steps) | 36.1 mV | 8.0 mV | not printed |
+Each sampler gets exactly rx_offcal's probes (`model/annexq/offcal.py`, written probe by probe
+from the RTL):
 
-- **A trim at the dLev code cannot split.** With cal = 1 the line sits at minus the code
-  times the LSB, about 140 mV at 32 codes, far beyond the trim's +-45 mV. The trims are
-  therefore searched at the line's offset code, and the dLev-like code (32) is applied in
-  the check, through rx_cg with cal = 0, against the threshold that training places.
-- **Training leaves rx_cg's offset partly in place.** mid comes from the outer levels, which
-  compress unevenly, so on seed 1 at tt rx_cg puts -11.0 mV on the line while mid removes one
-  code (4.5 mV) and 6.5 mV stays. With the check at code 0 instead of 32 the four trimmed
-  errors on that seed are +10.7, +4.7, +4.7 and +6.5 mV, so the trim itself leaves under
-  4.5 mV and the rest is training's (`python3 -m annexq.samplerbench --corner tt --seeds 1
-  --level 0`, schematic).
-- **Thresholds move with the line's code.** At code 32 with the input that lifts the line
-  back, the same samplers trip another 1 to 7 mV higher than at code 0 (seed 1, tt), which
-  is the case the closed-loop trim at the line's own code was meant to cover.
-- **The DAC's own error from mismatch** reaches about 6 mV over 32 codes (dac_error in the
-  log). It is kept out of the sampler's figure by taking the intended threshold from the
-  DAC's measured move between the two codes.
-- **The levels settle slowly at ss.** A quarter of a nanosecond after a step of the outer
-  level the line at ss still moves by 20 mV, so every static reading starts a fresh
-  transient from the operating point.
-- **The bench costs about 2.5 CPU minutes a seed**, 40 minutes for 16 seeds at a corner,
-  against 5. The line has about 650 BSIM-CMG instances, a time point costs about 30 ms, and
-  a seed needs 45 to 55 trials of one clock cycle each. The trims' and the DAC's static
-  decoding gates are a third of the devices.
+1. a 7-step ruler bisection from code 0 for its trip, the lowest code where it reads zeros;
+2. the median of the four trips, a half rounded up, into the offset register;
+3. a sweep of all 15 trims with the line at that code;
+4. on a line with no noise both trims of the flip split alike, so a ruler bisection at each
+   of the two, and the trim whose trip lies nearer the offset wins (the lower one on a tie).
+
+That is 43 probes a sampler. Each code gets a transient of its own from the operating point,
+which is the line settled at that code, as rx_offcal has it after its settling words. One
+cycle serves every sampler that waits on that code, and the trims change between cycles of
+the same transient. A probe is answered without a cycle where an earlier decision of the same
+sampler at the same trim, at a line voltage beyond the settled line at the probed code,
+already decides it.
+
+Every decision is kept with the line voltage where the samplers take it: the line is read 22
+and 12 ps before the edge and carried on by its slope to 10 ps after it, and the slope over
+12 ps is allowed either way. This gives each sampler a bracket of its threshold at each trim.
+The error before trim is the bracket at trim 0 against the settled line at code 0, and after
+trim the bracket at the chosen trim against the settled line at the offset code. The row's
+figures (offset_trimmed_mv, offset_raw_mv) are the largest reach of any bracket from its
+settled line, so they hold whatever the threshold's place inside its bracket. The middles are
+printed as offset_trimmed_estimate_mv and offset_raw_estimate_mv, and the widest bracket after
+trim as bracket_mv.
+
+The DAC's sign bit is set for a positive code, as in the lane, because rx_lvl pulls outp down
+with d6 set and the ruler needs a line that falls with the code. rx_dlev's sign_magnitude sets
+d6 for a negative code, so on the RTL's port the line would rise with the code and rx_offcal
+would find every trip at an end of the range (listed). The trims follow rx_offcal's own sign,
+t3 for a negative trim, which only decides which trim wins an exact tie.
+
+Results of `signoff sim signoff/lane.toml sampler --corner C` (schematic). The figures after
+trim are the largest reach of a bracket, with the largest middle in parentheses.
+
+| Corner | Clock | Seeds | After trim | Before trim | Widest bracket after trim | Restarts | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 120 ps | 16 | 6.74 mV (4.63 mV) | 82.48 mV | 5.69 mV | 5 | 1497 s |
+| ff | 120 ps | 10, then a collapse before the read on seed 11 | at most 5.13 mV (4.0 mV) | 72.8 mV (middle) | 5.15 mV | 4 | not printed |
+| ss | 120 ps | 6, stopped | 67.2 mV (65.6 mV) | 57.2 mV (middle) | 5.71 mV | 0 | not printed |
+| ss | 250 ps | 16 | 7.14 mV (6.26 mV) | 65.85 mV | 4.75 mV | 0 | 1915 s |
+
+The line offset that the register takes out reaches 62 mV (seed 5 at tt), and the LSB fitted
+per seed runs from 3.15 to 5.43 mV at tt, so rx_lvl's mismatch moves its own step by a third.
+
+### Offset after trim
+
+After rx_offcal's trim each sampler's trip is within one code of the offset code, so the
+residual is set by the ruler's step there as well as by the 7.5 mV trim step. The ruler's
+brackets are one code step wide, and a step can be much wider than the LSB with mismatch. On
+seed 16 at tt the step from code 15 to 16, a carry into bit 4, is 9.5 mV against an LSB of
+3.75 mV, and the trims placed all four samplers inside it.
+
+| Attempt | tt | Cost at tt |
+|---|---|---|
+| brackets from the ruler alone | 9.31 mV (4.86 mV), seed 16 | 1375 CPU s |
+| the line crossing every trimmed trip's code step, 5 cycles each way | stopped after 2 seeds, brackets 2.0 to 2.2 mV | 2.5 minutes a seed |
+| the line crossing a trimmed trip's step only where the bracket reaches past 5 mV, 3 cycles each way | 6.74 mV (4.63 mV), seed 16 | 1497 CPU s |
+
+The crossing reads the line on its way from one code to the next, one cycle after the other,
+so the brackets get voltages that the ruler never reaches. On seed 16 it brought the widest
+bracket after trim from 9.5 to 5.0 mV, since the line covers most of that step in one cycle.
+
+**The trim sweep at ss found no flip** on two of the first six seeds with the clock at 120 ps
+(seeds 4 and 5), so rx_offcal kept trim -7, as it does when every trim splits alike, and those
+samplers were left 51 and 66 mV off. Seed 4's sampler 1 read 0 at the offset code at every trim
+in the sweep, while the same trim +7 read 1 from a fresh operating point at codes 7 and 8,
+which lie lower. The trims change between cycles of one transient, and at ss the varactor
+controls (a 2-fin inverter on up to 16 fins of varactor) and the line most likely had not
+recovered from each edge within 120 ps. The line itself moved by 1 to 3 mV after the first edge from the
+operating point at a trim of -7. The samplers run at 4 GHz in the slice, so the bench's clock
+went to 250 ps with half of each period high, which gives the controls twice the time. That
+run is the last row of the results table. Every trim sweep there found its flip, and the
+largest offset after trim, 7.14 mV, is seed 14's sampler 0, whose trip stayed one code past the
+offset because the trim step at ss (7.2 mV) is near two codes (3.65 mV). tt and ff were run
+with the 120 ps clock only, so their figures are not yet to be trusted (listed).
+
+- **The earlier bench read the trips on a DC input current**, which the AC-coupled rx_ctle
+  blocks. It also ran its own trim search (a 4-probe bisection of all four samplers together),
+  which was not rx_offcal's, since the RTL sweeps all 15 trims for each sampler and breaks the
+  tie on the ruler. Two seeds of it gave 17.7 mV after trim at tt and 22.4 mV at ss on the
+  DC-coupled front end, mostly from training's copy of rx_cg's offset.
+- **The line settles slowly after a code step.** Its time constant is about 120 ps (rx_lvl's
+  2.1 kohm with Cf and the samplers' inputs), and at tt the line is still 5 mV short of its
+  settled value 430 ps after a step from code 0 to 32. A first version kept the clock running
+  at 120 ps and waited for the line to settle at each code. It needed 4 to 7 cycles a code at
+  about 2 CPU s each, 3.3 minutes a seed at tt. A fresh operating point at each code costs 1.3
+  to 1.6 s with KLU and the first cycle under a second, about 1.4 minutes a seed.
+- **KLU** brings the operating point from 17 s to 1.6 s and a time point from 40 to 23 ms.
+  Loading the 640 BSIM-CMG instances is 90 % of the time (7.6 ms an iteration).
+- **The cost is 1497 CPU s at tt (120 ps clock) and 1915 CPU s at ss (250 ps)**, against about 5 minutes planned in annex-quad architecture,
+  Budgets. A seed takes 31 to 44 cycles, about 20 of them at a fresh operating point, and most
+  of the rest are the trim sweep at the offset code. The plan counted on far fewer probes than
+  rx_offcal's 43 a sampler and on a line that settles within a cycle (listed).
+- **Time steps collapse** about 40 ps after an edge (rx_sampler, above). A restart reads the
+  same cycle again from a fresh transient, and the count is printed as restarts. At ff seed 11
+  collapsed 27 ps after the edge of a fresh transient, before its read, and again on the
+  restart, which stopped that run. A cycle that collapses again is now read with steps of 1.5
+  and then 1 ps.
 
 ## rx_demux and rx_gray
 
