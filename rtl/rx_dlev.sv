@@ -91,6 +91,11 @@ module rx_dlev #(
         sign_magnitude = code < 0 ? {1'b1, 6'(-code)} : {1'b0, 6'(code)};
     endfunction
 
+    // rx_lvl raises its threshold with d6 set, so a line code carries its sign the other way
+    function automatic logic [6:0] line_code(input logic signed [7:0] code);
+        line_code = code > 0 ? {1'b1, 6'(code)} : {1'b0, 6'(-code)};
+    endfunction
+
     function automatic logic signed [7:0] toward(input logic signed [7:0] code,
                                                  input logic signed [7:0] target);
         if (target > code)
@@ -260,10 +265,10 @@ module rx_dlev #(
             code_t1 <= next_t1;
             code_t0 <= next_t0;
             code_e  <= next_e;
-            dac_t2  <= sign_magnitude(next_t2);
-            dac_t1  <= sign_magnitude(next_t1);
-            dac_t0  <= sign_magnitude(next_t0);
-            dac_e   <= sign_magnitude(next_e);
+            dac_t2  <= line_code(next_t2);
+            dac_t1  <= line_code(next_t1);
+            dac_t0  <= line_code(next_t0);
+            dac_e   <= line_code(next_e);
         end
     end
 

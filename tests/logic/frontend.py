@@ -21,6 +21,12 @@ def signed(value, bits):
     return -magnitude if value >> (bits - 1) else magnitude
 
 
+def line_signed(value, bits=7):
+    """A line DAC port to its code: the top bit is set for a positive code, as rx_lvl reads it."""
+    magnitude = value & ((1 << (bits - 1)) - 1)
+    return magnitude if value >> (bits - 1) else -magnitude
+
+
 def binary_from_gray(value):
     code = 0
     while value:

@@ -10,7 +10,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge
 
 from annexq.loop import filter_step, word_vote
-from frontend import BEST_BOOST, LSB_MV, TRIM_STEP_MV, FrontEnd, binary_from_gray, pulse, signed
+from frontend import BEST_BOOST, LSB_MV, TRIM_STEP_MV, FrontEnd, binary_from_gray, line_signed, pulse, signed
 
 BOOST_STAGES = {"window": 2, "relock": 3}
 LEVELS = {(0, 0): -3, (0, 1): -1, (1, 1): 1, (1, 0): 3}
@@ -72,8 +72,8 @@ class Bench:
             self.trims = [signed((trims >> (4 * i)) & 15, 4) for i in range(14)]
         state = {
             "pi": binary_from_gray(unsigned(dut.pi_gray)),
-            "T2": signed(unsigned(dut.line_t2), 7), "T1": signed(unsigned(dut.line_t1), 7),
-            "T0": signed(unsigned(dut.line_t0), 7), "E": signed(unsigned(dut.line_e), 7),
+            "T2": line_signed(unsigned(dut.line_t2)), "T1": line_signed(unsigned(dut.line_t1)),
+            "T0": line_signed(unsigned(dut.line_t0)), "E": line_signed(unsigned(dut.line_e)),
             "trims": self.trims, "boost": setting_from(unsigned(dut.boost)), "cal": cal,
             "cg_trim": signed(unsigned(dut.cg_trim), 7),
             "ready": unsigned(dut.ready), "beyond_reach": unsigned(dut.beyond_reach),

@@ -236,7 +236,7 @@ with no latch. It has not been through the OpenROAD flow yet.
 | address, write_data, write | in | 4, 16, 1 | register bus, on clk500 |
 | read_data | out | 16 | register read data, registered |
 | pi_gray | out | 6 | rx_pi code g5..g0, Gray-coded, one code at most an update |
-| line_t2, line_t1, line_t0, line_e | out | 7 each | rx_lvl codes d6..d0 (d6 the sign), registered on one edge |
+| line_t2, line_t1, line_t0, line_e | out | 7 each | rx_lvl codes d6..d0, sign and magnitude with d6 set for a positive code (a higher threshold), registered on one edge |
 | trim | out | 56 | 4-bit sampler trims (t3 the sign): samplers 0 to 3 are T2 by phase, 4 to 7 T1, 8 to 11 T0, 12 E on ck0, 13 E on ck180 |
 | boost | out | 2 | rx_ctle boost as a thermometer: bit 0 drives boost0, bit 1 boost1 (00 low, 01 middle, 11 high) |
 | cal | out | 1 | rx_ctle input short during offset trim |

@@ -534,9 +534,10 @@ printed as offset_trimmed_estimate_mv and offset_raw_estimate_mv, and the widest
 trim as bracket_mv.
 
 The DAC's sign bit is set for a positive code, as in the lane, because rx_lvl pulls outp down
-with d6 set and the ruler needs a line that falls with the code. rx_dlev's sign_magnitude sets
-d6 for a negative code, so on the RTL's port the line would rise with the code and rx_offcal
-would find every trip at an end of the range (listed). The trims follow rx_offcal's own sign,
+with d6 set and the ruler needs a line that falls with the code. rx_dlev first set d6 for a
+negative code, so on the RTL's port the line would have risen with the code and rx_offcal would
+have found every trip at an end of the range. Its line ports now set d6 for a positive code
+(rx_cg's trim port keeps the plain sign and magnitude), and the logic bench reads them that way. The trims follow rx_offcal's own sign,
 t3 for a negative trim, which only decides which trim wins an exact tie.
 
 Results of `signoff sim signoff/lane.toml sampler --corner C` (schematic). The figures after
