@@ -88,11 +88,13 @@ sub-eye is measured about its sampler's trip point and per sampler phase, and th
 the twelve is the one reported. The model's line for the same 127 symbols is measured the same
 way at the same instants, and the agree rows compare the two.
 
-The model's sub-eyes on the long channel at ss are 0.37 to 0.44 UI wide before jitter, but
-the loop copy's phase spreads by 0.034 UI rms, and with Gaussian tails to 1e-12 that spread
-alone closes them. Every rate from the model is an estimate that assumes 0.01 UI rms random
-jitter, the loop copy's phase spread at ±200 ppm, the sampler's sensitivity as a dead band and
-the front-end fit's residual, and no other noise.
+On the model at ss the loop runs on its narrow gains once ready, so its phase spreads by
+about 0.017 UI rms, and the narrowest sub-eye stays about 0.2 UI wide at an estimated 1e-12 on
+both channels. The long channel's lock still sits just after the early edge of its outer
+sub-eyes at ck90 and ck270, and no loop gain both holds that spread and follows 1 UIpp at
+1 MHz, so lock_inside_long and the jitter rows stay pending. Every rate from the model is an
+estimate that assumes 0.01 UI rms random jitter, the loop copy's phase spread at ±200 ppm, the
+sampler's sensitivity as a dead band and the front-end fit's residual, and no other noise.
 
 CI took 26 minutes of test time on 8 cores (1553 s), within its aim of 30 minutes, most of it
 the three lane corners side by side (about 21 CPU minutes each).
