@@ -89,7 +89,20 @@ larger than step 3's partly because the first-cut rx_cg was replaced in between.
 - **The sampling instants land about 2.3 ps early at ss**, all four phases alike (lane bench
   at ss in CI: −2.18, −2.24, −2.33 and −2.37 ps). The clock-path probe deck, which carries one real
   sampler a phase and the rest as capacitance, places the edge later than the whole slice does.
-  It is more than one PI code, so the row lane_phase_offset stays listed.
+  It is more than one PI code, so the row then stayed listed.
+- **The probe's fixed capacitors are too heavy at ss.** Run against the whole slice at the
+  same code (20) on our own decks, the probe placed ck0's edge 1.55 ps late at ss, 0.89 ps at
+  tt and 0.10 ps at ff. Taking one difference at a time at ss, gear in place of the
+  trapezoidal rule gave 0.45 ps of it, rx_demux's pin capacitors 0.34 ps and the three other
+  samplers a phase as 0.58 fF each 0.76 ps. Those capacitors match the charge the gates draw
+  at tt, but at ss the gates draw less. A probe built from rx_slice's own netlist, with rx_cg,
+  rx_ctle and rx_lvl dropped and the lines held just off zero, matched the slice within
+  0.15 ps at all three corners, and a lane with it placed every phase within 0.39 ps of the
+  lock at ss and 0.59 ps at tt (0 errors, lane bench, signoff sim, with the lane's own codes).
+  It costs 53 to 55 CPU s a 0.8 ns probe. It is not in the lane yet, because it was not run
+  with the codes from the logic and the three boost settings. The model bench takes its
+  phases from the same lighter probe, which puts ck90 and ck270 0.82 and 1.10 ps early at ss,
+  while in the whole slice at ss the four phases sat within 0.19 ps of each other.
 
 ### Codes from the logic, and the model beside the transistors
 
