@@ -166,3 +166,15 @@ def test_a_line_that_rises_with_the_code_fails():
     line = FakeLine([0.011, -0.003, 0.027, 0.0185], lsb=-4e-3)
     with pytest.raises(samplerbench.BenchError):
         samplerbench.calibrate(line)
+
+
+def test_subcircuit_parameters_reach_the_devices():
+    cells = samplerbench.read_cells((CASES / "cells_params.sp").read_text())
+    lines = [" ".join(words) for words in samplerbench.flatten(cells, "pair", "top", ["a", "b", "vdd", "vss"],
+                                                               {"size": "3"})]
+    assert "Ntop_one_p top_mid a vdd vdd pmos_lvt l=20n nfin={2*((3))}" in lines
+    assert "Ntop_one_n top_mid a vss vss nmos_lvt l=20n nfin={((3))}" in lines
+    # the default where the instance gives none
+    assert "Ntop_two_n b top_mid vss vss nmos_lvt l=20n nfin={(1)}" in lines
+    with pytest.raises(samplerbench.BenchError, match="no parameter"):
+        samplerbench.flatten(cells, "pair", "top", ["a", "b", "vdd", "vss"], {"width": "1"})

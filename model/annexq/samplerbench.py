@@ -95,7 +95,9 @@ def read_cells(text):
         keyword = words[0].lower()
         if keyword == ".subckt":
             current = words[1]
-            cells[current] = (words[2:], [])
+            ports = [word for word in words[2:] if "=" not in word]
+            defaults = dict(word.split("=", 1) for word in words[2:] if "=" in word)
+            cells[current] = (ports, [], defaults)
         elif keyword == ".ends":
             current = None
         elif current is not None:
@@ -103,13 +105,35 @@ def read_cells(text):
     return cells
 
 
-def flatten(cells, cell, path, nodes):
-    """Element lines of one instance, with its inner nets and elements named under path."""
+def substitute(word, params):
+    """A word with each subcircuit parameter inside its braces replaced by the instance's value."""
+    if not params or "{" not in word:
+        return word
+
+    def inside(match):
+        expression = re.sub(r"[A-Za-z_]\w*",
+                            lambda name: f"({params[name.group(0)]})" if name.group(0) in params else name.group(0),
+                            match.group(1))
+        return "{" + expression + "}"
+
+    return re.sub(r"\{([^{}]*)\}", inside, word)
+
+
+def flatten(cells, cell, path, nodes, values=None):
+    """Element lines of one instance, with its inner nets and elements named under path.
+
+    values are the instance's subcircuit parameters over the cell's
+    defaults; they are written into the braces of the cell's lines.
+    """
     if cell not in cells:
         raise BenchError(f"cell {cell} is not in the netlist")
-    ports, body = cells[cell]
+    ports, body, defaults = cells[cell]
     if len(ports) != len(nodes):
         raise BenchError(f"{path}: {cell} has {len(ports)} ports, the instance gives {len(nodes)}")
+    unknown = set(values or {}) - set(defaults)
+    if unknown:
+        raise BenchError(f"{path}: {cell} has no parameter {', '.join(sorted(unknown))}")
+    params = {**defaults, **(values or {})}
     net = dict(zip(ports, nodes))
 
     def rename(node):
@@ -121,14 +145,17 @@ def flatten(cells, cell, path, nodes):
     for words in body:
         kind, name = words[0][0].upper(), words[0][1:]
         if kind == "X":
-            params = [word for word in words[1:] if "=" in word]
-            if params:
-                raise BenchError(f"{path}: subcircuit parameters are not flattened ({' '.join(words)})")
-            out += flatten(cells, words[-1], f"{path}_{name}", [rename(node) for node in words[1:-1]])
+            given = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            positional = [word for word in words[1:] if "=" not in word]
+            given = {key: substitute(value, params).strip("{}") for key, value in given.items()}
+            out += flatten(cells, positional[-1], f"{path}_{name}", [rename(node) for node in positional[:-1]],
+                           given)
         elif kind == "N":
-            out.append([f"N{path}_{name}"] + [rename(node) for node in words[1:5]] + words[5:])
+            out.append([f"N{path}_{name}"] + [rename(node) for node in words[1:5]]
+                       + [substitute(word, params) for word in words[5:]])
         elif kind in "RC":
-            out.append([f"{kind}{path}_{name}", rename(words[1]), rename(words[2])] + words[3:])
+            out.append([f"{kind}{path}_{name}", rename(words[1]), rename(words[2])]
+                       + [substitute(word, params) for word in words[3:]])
         else:
             raise BenchError(f"{path}: element {words[0]} of a kind the bench does not flatten")
     return out
