@@ -22,24 +22,24 @@ pads and the 40 mm channel into `rx_slice`, and compares 16 words of the demux (
 256 bits) with the symbols sent. Its codes are the ones rx_logic settles on when it trains on
 the model of the slice built from the lane's own block runs at the corner, as the README
 explains. Each sub-eye is measured about its sampler's trip point at each sampler phase, and
-the model's line is measured the same way at the same instants. The figures are from
-`signoff sim signoff/lane.toml lane --corner C` on this tree.
+the model's line is measured the same way at the same instants. The figures are from the CI
+run that the README names.
 
 | Figure (lane bench, schematic) | tt | ss | ff |
 |---|---|---|---|
 | Bit errors | 0 of 256 | 0 of 256 | 0 of 256 |
-| Smallest sub-eye height and width at the sampler inputs | 50.1 mV, 0.43 UI | 56.3 mV, 0.48 UI | 33.7 mV, 0.42 UI |
-| Sub-eye height, T2 / T1 / T0 (mV) | 50.1 / 66.6 / 55.5 | 56.3 / 77.8 / 60.5 | 33.7 / 61.3 / 50.8 |
-| Smallest sub-eye of the model at the same instants (model) | 58.4 mV, 0.55 UI | 74.2 mV, 0.48 UI | 52.9 mV, 0.55 UI |
-| Model against transistors, height and width (agree_height, agree_width, listed) | 16.7 %, 28.7 % | 31.8 %, 0.9 % | 56.9 %, 30.5 % |
-| Sampling instants from the logic's lock on the model, ck0 / ck90 / ck180 / ck270 (ps) | -1.84 / -1.91 / -1.94 / -1.92 | -0.80 / -0.93 / -0.95 / -1.07 | -1.15 / -1.20 / -1.24 / -1.10 |
-| Supply current of the slice (mA) | 12.87 | 11.96 | 14.22 |
+| Smallest sub-eye height and width at the sampler inputs | 84.1 mV, 0.55 UI | 53.2 mV, 0.51 UI | 64.0 mV, 0.61 UI |
+| Sub-eye height, T2 / T1 / T0 (mV) | 84.1 / 90.5 / 85.4 | 64.8 / 69.7 / 53.2 | 64.9 / 76.9 / 64.0 |
+| Smallest sub-eye of the model at the same instants (model) | 84.8 mV, 0.55 UI | 69.4 mV, 0.47 UI | 70.3 mV, 0.62 UI |
+| Model against transistors, height and width (agree_height, agree_width) | 0.9 %, 0.2 % | 30.5 % (listed), 6.5 % | 9.9 %, 3.2 % |
+| Sampling instants from the logic's lock on the model, ck0 / ck90 / ck180 / ck270 (ps) | +0.04 / -0.06 / -0.08 / -0.06 | -1.39 / -1.51 / -1.54 / -1.67 | +0.54 / +0.52 / +0.46 / +0.62 |
+| Supply current of the slice (mA) | 12.90 | 12.00 | 14.25 |
 | Energy per bit (pJ) | 0.282 pJ | 0.249 pJ | 0.327 pJ |
-| Boost, and line codes T2 / T1 / T0 / E from the logic | high, +30 / +0 / -29 / +46 | high, +30 / +0 / -29 / +46 | high, +26 / +0 / -24 / +40 |
-| Sampler trims from the logic | -1 on T0 and E, others 0 | -1 on T0 and E, others 0 | -1 on T0 and E, others 0 |
-| Interpolator code from the logic | 1 | 61 | 4 |
-| Sampler aperture after the clock's mid-rail crossing, through rx_lvl (ps) | 14.6 | 15.9 | 13.8 |
-| CPU time of the whole slice and of the corner, on a shared machine (s) | 1082, 1631 | 1097, 1654 | 1180, 1749 |
+| Boost, and line codes T2 / T1 / T0 / E from the logic | middle, +26 / 0 / -25 / +40 | high, +31 / +1 / -28 / +47 | middle, +22 / 0 / -21 / +35 |
+| Sampler trims from the logic | -1 on T0's four and on E at ck0 and ck180, others 0 | same | same |
+| Interpolator code from the logic | 7 | 61 | 7 |
+| Sampler aperture after the clock's mid-rail crossing, through rx_lvl (ps) | 14.6 | 15.9 | 13.7 |
+| CPU time of the whole slice and of the corner (s) | 1441, 2177 | 1316, 2133 | 1470, 2241 |
 
 The four sampling phases sit within 0.3 ps of each other at every corner, since every phase
 carries four samplers and rx_div evens out rx_demux's clock pins. The instants are read against
