@@ -51,7 +51,7 @@ corners that CI does not run.
 | CTLE peaking at 8 GHz, low boost (ctle_peak_low) | at most 1.5 dB at ss | 1.19 dB | 0.21 dB | 1.97 dB | schematic | ctle (`signoff sim`) |
 | Interpolator monotonic (pi_monotonic) | 1 at ss | | 1 | | schematic | pi |
 | Interpolator INL, degrees of 8 GHz (pi_inl) | at most 16 at ss | | 1.80 | | schematic | pi |
-| Sampler offset after trim (sampler_offset) | at most 8 mV | 6.74 mV (120 ps clock) | 7.14 mV | not complete | schematic | sampler, signoff sim (listed) |
+| Sampler offset after trim (sampler_offset) | at most 8 mV | not run with the final bench | 5.66 mV | not run with the final bench | schematic | sampler, `signoff sim` (listed) |
 | Width at an estimated 1e-12, long channel (ber_width_long) | at least 0.10 UI at ss | | 0.205 UI | | model | model |
 | Width at an estimated 1e-12, short channel (ber_width_short) | at least 0.10 UI at ss | | 0.318 UI | | model | model |
 | Lock phase inside every sub-eye, long and short (lock_inside_*) | 1 at ss | | 0, 1 | | model | model |

@@ -190,11 +190,12 @@ are the largest reach of any sampler's threshold bracket from the line's settled
 
 | Figure (sampler bench, signoff sim, schematic) | tt | ss | ff |
 |---|---|---|---|
-| Largest offset after trim (mV) | 6.74 (120 ps clock) | 7.14 | not complete |
-| Largest offset before trim (mV) | 82.5 (120 ps clock) | 65.9 | not complete |
+| Largest offset after trim (mV) | not run | 5.66 | not run |
+| Largest offset before trim (mV) | not run | 74.7 | not run |
 
-The ss run clocks the samplers at their 4 GHz. The tt run used a 120 ps clock, which the ss
-run showed too fast for the trims to settle, so tt and ff are still to be run again (listed).
+The ss run clocks the samplers at their 4 GHz and carries the final front end (rx_lvl with its
+gate latches and the three-setting rx_ctle). It took 2126 CPU s. tt and ff have not been run
+with this bench yet (listed).
 
 ### rx_pi, rx_c2c and rx_div
 
