@@ -562,6 +562,7 @@ trim are the largest reach of a bracket, with the largest middle in parentheses.
 | ff | 120 ps | 10, then a collapse before the read on seed 11 | at most 5.13 mV (4.0 mV) | 72.8 mV (middle) | 5.15 mV | 4 | not printed |
 | ss | 120 ps | 6, stopped | 67.2 mV (65.6 mV) | 57.2 mV (middle) | 5.71 mV | 0 | not printed |
 | ss | 250 ps | 16 | 7.14 mV (6.26 mV) | 65.85 mV | 4.75 mV | 0 | 1915 s |
+| ss, with rx_lvl's gate latches and the three-setting rx_ctle | 250 ps | 16 | 5.66 mV (4.95 mV) | 74.67 mV | 4.82 mV | 0 | 2126 s |
 
 The line offset that the register takes out reaches 62 mV (seed 5 at tt), and the LSB fitted
 per seed runs from 3.15 to 5.43 mV at tt, so rx_lvl's mismatch moves its own step by a third.
