@@ -157,18 +157,21 @@ class ModelFrontEnd:
         sampler = np.where(phase[even] == E_PHASES[0], 12, 13)
         error = self.decide(y[even] - dac(codes["E"]) - TRIM_STEP * trims[sampler])
 
-        msb = decide["T1"]
-        lsb = decide["T0"] & ~decide["T2"]
-        beats = []
-        for beat in range(4):
-            value = 0
-            for j in range(8):
-                value |= int(msb[8 * beat + j]) << (2 * j)
-                value |= int(lsb[8 * beat + j]) << (2 * j + 1)
-            for i in range(4):
-                value |= int(error[4 * beat + i]) << (16 + i)
-            beats.append(value)
-        return beats
+        return demux_beats(decide["T1"], decide["T0"] & ~decide["T2"], error)
+
+
+def demux_beats(msb, lsb, error):
+    """A word's 32 Gray bit pairs and 16 error decisions as rx_demux's four 20-bit beats."""
+    beats = []
+    for beat in range(4):
+        value = 0
+        for j in range(8):
+            value |= int(msb[8 * beat + j]) << (2 * j)
+            value |= int(lsb[8 * beat + j]) << (2 * j + 1)
+        for i in range(4):
+            value |= int(error[4 * beat + i]) << (16 + i)
+        beats.append(value)
+    return beats
 
 
 def circular_mean_code(codes):

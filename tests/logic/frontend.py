@@ -2,6 +2,7 @@
 
 import numpy as np
 
+from annexq.logicfront import demux_beats
 from annexq.prbs import prbs7, symbols_from_bits
 
 CODES_A_UI = 32
@@ -116,15 +117,4 @@ class FrontEnd:
         threshold = LSB_MV * codes["E"] + self.line_offsets["E"]
         error = y[even] - threshold - self.sampler_offsets[sampler] + TRIM_STEP_MV * trims[sampler] > 0
 
-        msb = decide["T1"]
-        lsb = decide["T0"] & ~decide["T2"]
-        beats = []
-        for b in range(4):
-            value = 0
-            for j in range(8):
-                value |= int(msb[8 * b + j]) << (2 * j)
-                value |= int(lsb[8 * b + j]) << (2 * j + 1)
-            for i in range(4):
-                value |= int(error[4 * b + i]) << (16 + i)
-            beats.append(value)
-        return beats
+        return demux_beats(decide["T1"], decide["T0"] & ~decide["T2"], error)
