@@ -31,8 +31,8 @@ of the loop.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lane.toml` as CI runs it on this tree
-(`make test`), unless its bench says otherwise. Transistor figures come from the schematic in ngspice on the ASAP7 models.
+Every figure below comes from `signoff run signoff/lane.toml` as CI ran it on a clean clone
+at commit 8d42205 (`make test`), unless its bench says otherwise. Transistor figures come from the schematic in ngspice on the ASAP7 models.
 Model figures come from the statistical model, whose block parameters are measured on the
 schematic at the same corner. Nothing is drawn, so no figure comes from an extracted layout.
 A row that is missed stands on `signoff/pending` with its reason. Rows whose bench names
@@ -96,7 +96,7 @@ sub-eyes at ck90 and ck270, and no loop gain both holds that spread and follows 
 estimate that assumes 0.01 UI rms random jitter, the loop copy's phase spread at ±200 ppm, the
 sampler's sensitivity as a dead band and the front-end fit's residual, and no other noise.
 
-CI took 53 minutes of test time on 8 cores (3192 s), inside its limit of 120 minutes but
+The clean-clone CI run on commit 8d42205 took 53 minutes of test time on 8 cores (3192 s), inside its limit of 120 minutes but
 over its aim of 30. The three lane corners ran side by side for about 36 CPU minutes each, and
 the planted faults took 822 s, most of it the model bench at ss run again for the fault in
 rx_cg. In that run the sampler bench stopped at once on rx_lvl's subcircuit parameters, which

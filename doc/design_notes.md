@@ -60,6 +60,16 @@ larger than step 3's partly because the first-cut rx_cg was replaced in between.
   rx_lvl (about 230 devices each) and fourteen samplers. They now carry one rx_lvl and the
   measured gate capacitance of the rest, the line codes come from DC sweeps of rx_lvl, and
   the clock probes carry one sampler a phase and run in parallel.
+- **The sampler bench stopped at once in CI on rx_lvl's new netlist** (clean-clone run on
+  8d42205). The gate latches of rx_lvl are instances with an nfin parameter, and the bench's
+  own netlist reader, which flattens the cells to put delvtrand on every transistor, refused
+  subcircuit parameters. The reader now writes each instance's parameters, over the cell's
+  defaults, into the braces of the devices below it, with a test on a two-level netlist. The
+  bench then ran at ss (5.66 mV after trim, `signoff sim`, schematic).
+- **The logic and rx_lvl read the line codes' sign bit the opposite way.** rx_dlev set d6 for a
+  negative code, while rx_lvl raises its threshold with d6 set, which the lane and the sampler
+  bench had followed. rx_dlev's line ports now set d6 for a positive code, and the logic bench
+  decodes them so (1 failed check, the jitter case, as before).
 
 ## Lane
 
