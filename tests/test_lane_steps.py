@@ -245,3 +245,19 @@ def test_a_trimmed_sampler_reads_its_line_about_its_trip():
     assert eyes["t0", "ck180"].above == pytest.approx(shifted["t0", "ck180"].above, abs=1e-9)
     assert eyes["t0", "ck180"].height == pytest.approx(2 * (MAIN - 3 * POST - 2 * lane.TRIM_STEP), abs=1e-6)
     assert eyes["t0", "ck0"].height == pytest.approx(2 * MAIN - 6 * POST, abs=1e-6)
+
+
+def test_probe_slice_keeps_the_back_end_and_holds_the_lines():
+    rows = lane.probe_slice()
+    assert rows[0].startswith(f".subckt {lane.PROBE_SLICE} ")
+    assert rows[-1] == f".ends {lane.PROBE_SLICE}"
+    names = [row.split()[0] for row in rows[1:-1] if row and not row.startswith(("*", "+"))]
+    assert not [name for name in names if name.startswith(("Xcg", "Xctle", "Xlvl_"))]
+    for kept in ("Xpi", "Xc2c", "Xdiv", "Xdemux", "Xs_t2_0", "Xs_e_3", "Xgray_3", "Cw_ck270"):
+        assert kept in names
+    held = {row.split()[1]: float(row.split()[3]) for row in rows if row.startswith("Vhold_")}
+    assert sorted(held) == sorted(f"l{line}{side}" for line in "210e" for side in "pn")
+    assert held["l0p"] - held["l0n"] == pytest.approx(lane.PROBE_LINE_DIFF)
+    # the instance line names the probe's subcircuit and the same ports as the slice
+    assert lane.slice_instance(lane.PROBE_SLICE)[-1].endswith(lane.PROBE_SLICE)
+    assert len(" ".join(lane.slice_instance()).split()) == len(" ".join(lane.slice_instance(lane.PROBE_SLICE)).split())

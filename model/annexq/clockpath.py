@@ -16,6 +16,7 @@ PHASES = ("ck0", "ck90", "ck180", "ck270")
 CLOCK_CM = 0.55
 CLOCK_AMPLITUDE = 0.15
 CLOCK_OHMS = 50
+CLOCK_RAMP = 0.3e-9
 
 # code bits: 15 ps edges through the source resistance of a logic driver
 CODE_EDGE = 15e-12
@@ -88,11 +89,18 @@ def code_sources(windows, vdd):
 
 
 def bench_clocks():
+    """Quadrature sines through their source resistance, I at zero phase.
+
+    The amplitude rises over CLOCK_RAMP. A sine switched on at full swing carries a step of
+    charge into rx_c2c's coupling capacitors, whose self-bias then takes over a nanosecond to
+    settle, and ck90 and ck270 sit up to 1.5 ps off until it has.
+    """
     out = []
+    omega = 2 * np.pi * CLOCK_HZ
     for name, delay in (("i", 0.0), ("q", 0.25 * PERIOD)):
         for side, sign in (("p", 1), ("n", -1)):
-            out.append(f"Vck{name}{side} sck{name}{side} 0 sin({CLOCK_CM} {sign * CLOCK_AMPLITUDE} "
-                       f"{CLOCK_HZ:g} {delay:g} 0 0)")
+            out.append(f"Bck{name}{side} sck{name}{side} 0 v={CLOCK_CM} + {sign * CLOCK_AMPLITUDE}"
+                       f"*sin({omega:.10g}*(time-{delay:g}))*min(1, time/{CLOCK_RAMP:g})")
             out.append(f"Rck{name}{side} sck{name}{side} ck{name}{side} {CLOCK_OHMS}")
     return out
 

@@ -31,7 +31,6 @@ from annexq.statmodel import ModelError
 
 UI = 62.5e-12
 EDGE = 15e-12
-CLOCK_HZ = 8e9
 
 # symbols before the eye window (channel fill) and after it (demux latency): the compared
 # words are the last whole ones, so the lane needs only enough symbols to fill the demux first
@@ -41,11 +40,6 @@ FRONT_SYMBOLS = 160
 
 # offsets of the model's response over one UI, for its pattern eye
 MODEL_OFFSETS_UI = np.arange(-64, 65) / 128
-
-# bench clocks into rx_pi: sine through 50 ohm a side
-CLOCK_CM = 0.55
-CLOCK_AMPLITUDE = 0.15
-CLOCK_OHMS = 50
 
 # source resistance of the logic's drivers on the code pins
 LOGIC_OHMS = 500
@@ -58,7 +52,6 @@ WHOLE_OPTIONS = (".option klu", ".option gminsteps=0")
 # gate loads standing in for blocks left out of the front-end run
 LVL_INPUT_F = 0.35e-15
 SAMPLER_INPUT_F = 0.3e-15
-SAMPLER_CLOCK_F = clockpath.SAMPLER_CLOCK_F
 # four rx_lvl share one ib_lvl, as in the slice, so the table runs in groups of four
 PROBES = (0, 16, 32, 48)
 TABLE_CODES = ((-63, -40, -20, -8), (0, 8, 20, 40), (63, 30, -30, 4))
@@ -146,15 +139,7 @@ def line_in(pwl_path):
             "Cpadn inn 0 {150f*cfac}"]
 
 
-def bench_clocks():
-    """Quadrature 8 GHz sines through their source resistance; I at zero phase."""
-    out = []
-    for name, delay in (("i", 0.0), ("q", 0.25 / CLOCK_HZ)):
-        for side, sign in (("p", 1), ("n", -1)):
-            out.append(f"Vck{name}{side} sck{name}{side} 0 sin({CLOCK_CM} {sign * CLOCK_AMPLITUDE} "
-                       f"{CLOCK_HZ:g} {delay:g} 0 0)")
-            out.append(f"Rck{name}{side} sck{name}{side} ck{name}{side} {CLOCK_OHMS}")
-    return out
+bench_clocks = clockpath.bench_clocks
 
 
 def code_sources(codes, vdd, only=None):
@@ -192,7 +177,7 @@ def code_sources(codes, vdd, only=None):
     return out
 
 
-def slice_instance():
+def slice_instance(name="rx_slice"):
     ports = ["inp", "inn", "ckip", "ckin", "ckqp", "ckqn", "iref", "boost1", "boost0", "cal"]
     ports += [f"g{bit}" for bit in range(5, -1, -1)]
     for line in LINES:
@@ -207,8 +192,49 @@ def slice_instance():
             rows.append(row)
             row = "+"
         row += " " + port
-    rows.append(row + " rx_slice")
+    rows.append(f"{row} {name}")
     return rows
+
+
+PROBE_SLICE = "rx_slice_clock"
+# the lines' common mode at tt, and a margin off zero so that every sampler decides at once
+PROBE_LINE_CM = 0.30
+PROBE_LINE_DIFF = 0.02
+PROBE_SAVES = [f"v(xslice.{node})" for node in PHASES]
+# the bench clocks have settled by half way, and the phases are read on the last edges
+PROBE_STOP = 1.0e-9
+
+
+def probe_slice():
+    """rx_slice with rx_cg, rx_ctle and the four rx_lvl taken out, for timing the sampling phases.
+
+    The clock path, the samplers, the decoders and rx_demux stay as they are, so every phase
+    carries the charge that the slice's own gates draw at this corner. Each line is held just
+    off zero, each rx_lvl leaves its two clock inverters on ck2g, and the bias outputs of the
+    blocks taken out go into diodes of their blocks' size.
+    """
+    text = (spice.CIRCUITS / "rx_slice.sp").read_text()
+    body, inside = [], False
+    for row in text.splitlines():
+        if row.startswith(".subckt rx_slice "):
+            inside = True
+            row = row.replace("rx_slice", PROBE_SLICE, 1)
+        if not inside:
+            continue
+        if row.startswith((".ends",)):
+            break
+        if row.startswith(("Xcg ", "Xctle ", "Xlvl_")):
+            continue
+        body.append(row)
+    for line in ("2", "1", "0", "e"):
+        body.append(f"Vhold_l{line}p l{line}p vss_rx {PROBE_LINE_CM + PROBE_LINE_DIFF / 2:g}")
+        body.append(f"Vhold_l{line}n l{line}n vss_rx {PROBE_LINE_CM - PROBE_LINE_DIFF / 2:g}")
+        body.append(f"Xlvlck1_{line} ck2g lvlckn_{line} vdd_rx vss_rx rx_lvl_inv nfin=2")
+        body.append(f"Xlvlck2_{line} lvlckn_{line} lvlckl_{line} vdd_rx vss_rx rx_lvl_inv nfin=12")
+    body += ["Ncgib ibcg ibcg vss_rx vss_rx nmos_lvt l=20n nfin=5",
+             "Nctleib ibctle ibctle vss_rx vss_rx nmos_lvt l=20n nfin=5"]
+    body += lvl_bias_loads(copies=4, ground="vss_rx")
+    return body + [f".ends {PROBE_SLICE}"]
 
 
 def start_state(vdd, prefix=""):
@@ -231,13 +257,13 @@ def start_state(vdd, prefix=""):
     return [f".ic v({prefix}{node})={value:g}" for node, value in held.items()]
 
 
-def lvl_bias_loads(node="iblvl"):
-    """Bias inputs of the three rx_lvl left out: each is rx_lvl's own stacked diode, as in the slice."""
+def lvl_bias_loads(node="iblvl", copies=3, ground="vss"):
+    """Bias inputs of the rx_lvl left out: each is rx_lvl's own stacked diode, as in the slice."""
     out = []
-    for copy in range(3):
-        out.append(f"Nlvlib{copy} {node} {node} lvlib{copy}_s vss nmos_lvt l=20n nfin=22")
-        out.append(f"Nlvlib{copy}b lvlib{copy}_s {node} vss vss nmos_lvt l=20n nfin=22")
-        out.append(f"Cw_lvlib{copy}_s lvlib{copy}_s 0 {{0.15f*wire}}")
+    for copy in range(copies):
+        out.append(f"Nlvlib{copy} {node} {node} lvlib{copy}_s {ground} nmos_lvt l=20n nfin=22")
+        out.append(f"Nlvlib{copy}b lvlib{copy}_s {node} {ground} {ground} nmos_lvt l=20n nfin=22")
+        out.append(f"Cw_lvlib{copy}_s lvlib{copy}_s {ground} {{0.15f*wire}}")
     return out
 
 
@@ -369,35 +395,17 @@ class Lane:
     # clock path
 
     def clock_deck(self, code):
-        """rx_pi, rx_c2c and rx_div at one code, each phase loaded as in the slice."""
+        """The slice's own clock path and sampling back end at one code, with the front end left out."""
         vdd = self.setup.vdd
-        deck = bench_head(self.setup, "clock path") + supplies(vdd) + bench_clocks()
-        # The trapezoidal rule stalls this deck at ff on a time step too small about one ck2g
-        # edge in, wherever the code pins are driven from. Gear at the same step does not.
-        deck.append(".option method=gear")
-        deck += code_sources(Codes(pi=code), vdd)
-        deck += ["Xbias iref ibcg ibctle iblvl ibpi vdd vss rx_bias",
-                 "Xpi ckip ckin ckqp ckqn pip pin g5 g4 g3 g2 g1 g0 ibpi vdd vss rx_pi",
-                 "Xc2c pip pin ckp ckn vdd vss rx_c2c",
-                 "Xdiv ckp ckn ck0 ck90 ck180 ck270 ck2g ck2gb vdd vss rx_div",
-                 "Vlcm lcm 0 0.25"]
-        # one sampler a phase, and the clock inputs of the rest and of rx_demux as their capacitance
-        for phase, node in enumerate(PHASES):
-            deck.append(f"Xs{phase} lcm lcm {node} sq{phase} sqb{phase} vss vss vss vss vdd vss rx_sampler")
-            others = sum(1 for _, used in SAMPLERS + DUMMIES if used == phase) - 1
-            deck.append(f"Cck{phase} {node} 0 {others * SAMPLER_CLOCK_F + clockpath.DEMUX_CLOCK_F[phase]:g}")
-        deck.append(f"Cck2g ck2g 0 {clockpath.DEMUX_CK2G_F + 4 * clockpath.LVL_CLOCK_F:g}")
-        for node, count in (("ck0", 5), ("ck90", 5), ("ck180", 5), ("ck270", 5), ("ck2g", 6)):
-            deck.append(f"Cw_{node} {node} 0 {{{count}f*wire}}")
-        for node in ("pip", "pin", "ckp", "ckn", "ibpi", "ibcg", "ibctle", "iblvl"):
-            deck.append(f"Cw_{node} {node} 0 {{1f*wire}}")
-        return deck + start_state(vdd)
+        deck = bench_head(self.setup, "clock path") + probe_slice() + supplies(vdd, "vdd_rx") + bench_clocks()
+        deck += code_sources(Codes(pi=code), vdd) + slice_instance(PROBE_SLICE) + output_loads()
+        return deck + list(WHOLE_OPTIONS) + start_state(vdd, "xslice.")
 
-    def clock_probes(self, stop=1.2e-9):
+    def clock_probes(self, stop=PROBE_STOP):
         """ck0's last edge modulo two UI at each probe code, and each phase's mean offset from even spacing in UI."""
         from annexq import modelbench
 
-        saves = [f"v({node})" for node in PHASES]
+        saves = PROBE_SAVES
         probes, offsets = {}, []
         for code in PROBES:
             deck = self.clock_deck(code) + control(stop, STEP, saves, "phases.txt")

@@ -82,9 +82,9 @@ def clock_phases(bench):
     interpolator's own nonlinearity is left to its own bench.
     """
     vdd = bench.setup.vdd
-    stop = 1.2e-9
+    stop = lane.PROBE_STOP
     deck = bench.clock_deck(0)
-    saves = [f"v({node})" for node in lane.PHASES]
+    saves = lane.PROBE_SAVES
     deck += lane.control(stop, lane.STEP, saves, "phases.txt")
     folder = bench._run("phases", deck)
     t, columns = waves.read_wrdata(folder / "phases.txt", saves)
