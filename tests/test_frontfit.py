@@ -3,7 +3,7 @@ import pytest
 
 from annexq import eye, frontfit, lane, prbs, statmodel
 from annexq.statmodel import ModelError, Response
-from test_lane_steps import COUNT, MAIN, POST, TAU, slice_columns, symbol_wave
+from test_lane_steps import COUNT, EDGE, MAIN, POST, TAU, slice_columns, symbol_wave
 
 UI = lane.UI
 
@@ -110,14 +110,33 @@ def test_pattern_wave_needs_offsets_across_one_ui(two_tap):
         frontfit.pattern_wave(narrow, front.sent, TAU, 100, 20)
 
 
+def sweeps(square=0.0):
+    """rx_lvl at 4 mV a code and unit gain, plus square * code * input squared."""
+    inputs = np.linspace(-0.35, 0.35, 1401)
+    codes = np.array([-63, 0, 63])
+    outputs = np.array([inputs - 0.004 * code + square * code * inputs ** 2 for code in codes])
+    return lane.LineSweeps(inputs, codes, outputs)
+
+
+def test_code_offset_is_the_mean_over_the_line():
+    # CTLE levels of -0.3, -0.1, 0.1 and 0.3 V, so the mean square is 0.05
+    line = 0.8 * np.array([-0.3, -0.1, 0.1, 0.3])
+    found = sweeps(1e-3)
+    assert frontfit.code_offset(63, found, line, straight(0.8)) == pytest.approx(-0.252 + 63e-3 * 0.05)
+    assert frontfit.code_offset(30, found, line, straight(0.8)) == pytest.approx(-0.12 + 30e-3 * 0.05)
+    assert frontfit.code_offset(0, found, line, straight(0.8)) == pytest.approx(0.0)
+    with pytest.raises(lane.LaneError, match="outside the swept codes"):
+        frontfit.code_offset(64, found, line, straight(0.8))
+
+
 def test_model_eye_matches_the_two_tap_closed_form(two_tap):
     _, fit = two_tap
     # 4 mV a code, so codes 50, 0 and -50 sit at the sub-eyes' centres
-    table = (np.array([-63, 63]), np.array([-0.252, 0.252]))
     codes = {"t2": 50, "t1": 0, "t0": -50}
     t, columns, sent = slice_columns()
     eyes, instants, indices, _ = lane.lane_eye(t, columns, sent, TAU, 6e-12, COUNT)
-    model = lane.model_eye(fit, table, codes, sent, instants, indices)
+    model, offsets = lane.model_eye(fit, sweeps(), codes, sent, instants, indices)
+    assert offsets["t0"] == pytest.approx(0.2, abs=1e-6)
     assert set(model) == set(eyes)
     for key, found in model.items():
         assert found.height == pytest.approx(2 * MAIN - 6 * POST, abs=1e-5)
@@ -129,15 +148,41 @@ def test_model_eye_matches_the_two_tap_closed_form(two_tap):
 
 def test_model_eye_follows_a_threshold_off_centre(two_tap):
     _, fit = two_tap
-    table = (np.array([-63, 63]), np.array([-0.252, 0.252]))
     t, columns, sent = slice_columns()
     _, instants, indices, _ = lane.lane_eye(t, columns, sent, TAU, 6e-12, COUNT)
     # T0 three codes (12 mV) above its centre
-    model = lane.model_eye(fit, table, {"t2": 50, "t1": 0, "t0": -47}, sent, instants, indices)
+    model, _ = lane.model_eye(fit, sweeps(), {"t2": 50, "t1": 0, "t0": -47}, sent, instants, indices)
     found = model["t0", "ck90"]
     assert found.above == pytest.approx(MAIN - 3 * POST - 0.012, abs=1e-5)
     assert found.below == pytest.approx(MAIN - 3 * POST + 0.012, abs=1e-5)
     assert eye.smallest_subeye(model).height == pytest.approx(2 * (MAIN - 3 * POST - 0.012), abs=1e-5)
+
+
+def test_model_eye_moves_a_line_by_its_mean_offset(two_tap):
+    _, fit = two_tap
+    t, columns, sent = slice_columns()
+    _, instants, indices, _ = lane.lane_eye(t, columns, sent, TAU, 6e-12, COUNT)
+    # The line is flat for UI - EDGE at each received value and ramps linearly between them,
+    # so its mean square over whole periods of the pattern is known.
+    pattern = prbs.lane_pattern()
+    received = MAIN * pattern + POST * np.roll(pattern, 1)
+    before = np.roll(received, 1)
+    flat = 1 - EDGE / UI
+    mean_square = np.mean(flat * received ** 2 + (1 - flat) * (before ** 2 + before * received + received ** 2) / 3)
+    # at code -50 the line moves up by 0.2 V less 50 * square * u^2
+    square = 0.004
+    model, offsets = lane.model_eye(fit, sweeps(square), {"t2": 50, "t1": 0, "t0": -50}, sent, instants, indices)
+    shift = 50 * square * mean_square
+    assert offsets["t0"] == pytest.approx(0.2 - shift, abs=5e-5)
+    assert offsets["t2"] == pytest.approx(-0.2 + shift, abs=5e-5)
+    assert offsets["t1"] == pytest.approx(0.0, abs=1e-9)
+    # the transfer at T0's own threshold (-0.2 V) would have given 8 mV, the mean gives 9.3
+    assert shift - 50 * square * 0.2 ** 2 > 1e-3
+    found = model["t0", "ck90"]
+    assert found.above == pytest.approx(MAIN - 3 * POST - shift, abs=5e-5)
+    assert found.below == pytest.approx(MAIN - 3 * POST + shift, abs=5e-5)
+    found = model["t2", "ck90"]
+    assert found.above == pytest.approx(MAIN - 3 * POST + shift, abs=5e-5)
 
 
 @pytest.mark.parametrize("model, transistor, expected", [(0.045, 0.050, 10.0), (0.33, 0.30, 10.0), (0.03, 0.03, 0.0)])

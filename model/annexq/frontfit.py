@@ -74,6 +74,22 @@ def line_volts(code, table, transfer):
     return float(transfer(np.interp(code, codes, thresholds)))
 
 
+def code_offset(code, sweeps, line, transfer):
+    """Mean offset of rx_lvl's output at a code from its output at code 0, over samples of the code-0 line.
+
+    The code sets the DC current through rx_lvl's series resistors, and the
+    capacitors across them carry the signal above about 1 GHz, so a line at
+    16 GBd follows the code-0 line's shape and takes the code's DC transfer
+    only as its mean over the pattern.
+    """
+    span = np.linspace(sweeps.inputs[0], sweeps.inputs[-1], 1401)
+    mapped = transfer(span)
+    if np.any(np.diff(mapped) <= 0):
+        raise ModelError("the code-0 line does not rise with the CTLE output over the swept inputs")
+    ctle = np.interp(line, mapped, span)
+    return float(np.mean(sweeps.output(code, ctle) - sweeps.output(0, ctle)))
+
+
 def code_for(volts, table, transfer):
     """Nearest code whose threshold lies at the given volts of the code-0 line."""
     grid = np.arange(-FULL_SCALE, FULL_SCALE + 1)

@@ -327,9 +327,12 @@ class Lane:
         return t, columns[saves[0]], columns[saves[1]], columns[saves[2]] / 2, sent
 
     def line_table(self, common_mode):
-        """Input threshold of rx_lvl against its code, from DC sweeps of four instances on one rx_bias."""
+        """Input threshold of rx_lvl against its code, from DC sweeps of four instances on one rx_bias.
+
+        The whole sweeps go in line_sweeps.
+        """
         vdd = self.setup.vdd
-        codes, thresholds = [], []
+        codes, thresholds, outputs = [], [], []
         for group, chosen in enumerate(TABLE_CODES):
             deck = bench_head(self.setup, "rx_lvl thresholds") + supplies(vdd)
             deck += ["Xbias iref ibcg ibctle iblvl ibpi vdd vss rx_bias",
@@ -346,10 +349,15 @@ class Lane:
                      "dc Vdiff -0.175 0.175 0.5m", f"wrdata table.txt {' '.join(saves)}", ".endc", ".end"]
             folder = self._run(f"table{group}", deck)
             sweep, columns = waves.read_wrdata(folder / "table.txt", saves)
+            if group and not np.array_equal(sweep, swept):
+                raise LaneError(f"rx_lvl sweep {group} does not step as the first one")
+            swept = sweep
             for code, key in zip(chosen, saves):
                 codes.append(code)
                 thresholds.append(table_threshold(sweep, columns[key], code))
+                outputs.append(columns[key])
         order = np.argsort(codes)
+        self.line_sweeps = LineSweeps(2 * sweep, np.asarray(codes)[order], np.asarray(outputs)[order])
         return np.asarray(codes)[order], np.asarray(thresholds)[order]
 
     pulse_response = staticmethod(pulse_response)
@@ -553,6 +561,25 @@ def table_threshold(sweep, output, code=None):
     return 2 * float(cross[0])
 
 
+@dataclass
+class LineSweeps:
+    """rx_lvl's DC output against its differential input, one row for each swept code."""
+    inputs: np.ndarray
+    codes: np.ndarray
+    outputs: np.ndarray
+
+    def output(self, code, inputs):
+        """Output at the given inputs, at any code between the swept ones."""
+        codes = np.asarray(self.codes, dtype=float)
+        if not codes[0] <= code <= codes[-1]:
+            raise LaneError(f"code {code} lies outside the swept codes {codes[0]:g} to {codes[-1]:g}")
+        upper = min(int(np.searchsorted(codes, code, side="right")), codes.size - 1)
+        lower = upper - 1
+        weight = (code - codes[lower]) / (codes[upper] - codes[lower])
+        row = (1 - weight) * self.outputs[lower] + weight * self.outputs[upper]
+        return np.interp(inputs, self.inputs, row)
+
+
 def line_targets(levels):
     """Each line's threshold from the four mean levels: midpoints, and the top level for E."""
     return {"t2": (levels[3] + levels[1]) / 2, "t1": (levels[1] + levels[-1]) / 2,
@@ -655,19 +682,22 @@ def lane_eye(t, columns, sent, tau, aperture, count=prbs.PERIOD, lock=None, trip
     return subeyes(t, lines, sent, instants, indices, trips), instants, indices, offsets
 
 
-def model_eye(fit, table, codes, sent, instants, indices, trips=None):
-    """Sub-eyes of the model's line for the same symbols at the same instants, each line at its code's threshold.
+def model_eye(fit, sweeps, codes, sent, instants, indices, trips=None):
+    """Sub-eyes of the model's line for the same symbols at the same instants, and each line's offset from code 0.
 
-    The model's line is the fitted code-0 line, and a line at code c sits
-    below it by the code's threshold through the rx_lvl table and the transfer.
+    The model's line is the fitted code-0 line, and a line at code c is that
+    line moved by the code's mean offset from code 0 in the rx_lvl sweeps,
+    over the symbols measured (frontfit.code_offset).
     """
     from annexq import frontfit
 
     used = np.concatenate(list(indices.values()))
     times, values = frontfit.pattern_wave(fit.response, sent, fit.reference, int(used.min()) - 2,
                                           int(used.max() - used.min()) + 5)
-    lines = {line: values - frontfit.line_volts(codes[line], table, fit.transfer) for line in FLOORS}
-    return subeyes(times, lines, sent, instants, indices, trips)
+    measured = (times >= fit.reference + (used.min() - 0.5) * UI) & (times < fit.reference + (used.max() + 0.5) * UI)
+    offsets = {line: frontfit.code_offset(codes[line], sweeps, values[measured], fit.transfer) for line in FLOORS}
+    lines = {line: values + offsets[line] for line in FLOORS}
+    return subeyes(times, lines, sent, instants, indices, trips), offsets
 
 
 def agreement_pct(model, transistor):
@@ -880,8 +910,10 @@ def run(setup, report, plot=None):
                                         (LEAD_SYMBOLS + prbs.PERIOD) * UI)
 
     with step("model_eye", report):
-        predicted = model_eye(fits[boost], table, line_codes, sent, instants, indices, trips)
+        predicted, model_offsets = model_eye(fits[boost], lane.line_sweeps, line_codes, sent, instants, indices, trips)
         report("model_fit_residual_mv", fits[boost].response.residual * 1e3)
+        for line, offset in model_offsets.items():
+            report(f"model_offset_{line}_mv", offset * 1e3)
         for (line, phase), found in predicted.items():
             report(f"model_height_{line}_{phase}_mv", found.height * 1e3)
             report(f"model_width_{line}_{phase}_ui", found.width_ui)
