@@ -178,6 +178,55 @@ slice against 891 s in CI. The new steps (four clock probes, sensitivity and tra
   not yet found which of these differences moves the thresholds and edges. With the lane's own
   codes the earlier tt run read 56.0 against 50.5 mV (10.9 %) and 0.553 against 0.427 UI
   (29.6 %), read again from its files.
+- **The model moved the outer lines by their codes' thresholds, which overstates the move
+  at ss.** In the CI run on 8d42205 at ss, T0's line in the slice sat below the model's by
+  4.1, 6.7, 10.5 and 16.2 mV at the levels −3, −1, +1 and +3 (mean over the four phases),
+  T2's sat above it by 17.7, 10.8, 6.3 and 4.7 mV, and T1 stayed within 3.1 mV (lane bench at
+  ss, schematic, read again from the run's files). The error is a DC one that grows toward
+  each line's far level. In the DC sweeps rx_lvl at code −30 puts its +3 level 19 mV below
+  the code-0 output moved by the code's threshold, since it compresses its far level.
+  Averaged over the pattern, code −28 moves the line 101.1 mV from code 0, while the model
+  moved it 108.5 mV, the fitted transfer at the code's threshold (106.9 mV of that is the DC
+  offset at the threshold and 1.6 mV the difference between the fitted and the DC transfer).
+  Over the run the slice's T0 sat 104.2 mV above its T1, the sweeps give 104.1 mV and the
+  model gave 111.9 mV.
+- **rx_lvl's code acts on its line only at low frequency.** The code sets the DC current
+  through the series resistors, and the 50 fF across each carries the signal above about
+  1 GHz. In a trial deck at ss (the table run's four rx_lvl on one rx_bias, with the line's
+  load, AC at nine input offsets, schematic), code −30's gain over inputs of −217 to +217 mV
+  ranged from 0.62 to 0.80 at 10 MHz but from 0.75 to 0.82 at 3.2 GHz, at most 0.032 below
+  that of code 4 at the same input. A line at 16 GBd therefore keeps the code-0 line's shape
+  and takes its code's DC transfer only as a mean. The model now moves each line by the mean,
+  over the symbols measured, of its code's DC output less code 0's in the table runs' sweeps,
+  taken at the CTLE output that the fitted transfer gives for each point of the model's
+  code-0 line. It adds no simulation.
+
+| Model of a line at code c | agree_height tt / ss / ff | agree_width tt / ss / ff |
+|---|---|---|
+| Code-0 line less the fitted transfer at the code's threshold (before, CI run on 8d42205) | 0.9 / 30.5 / 9.9 % | 0.2 / 6.5 / 3.2 % |
+| Code-0 line through the code's DC transfer, point by point (offline) | 1.2 / 24.9 / 6.4 % | 1.7 / 4.8 / 1.0 % |
+| Code-0 line moved by the code's mean DC offset (offline, kept) | 1.1 / 2.4 / 8.4 % | 0.6 / 1.3 / 1.8 % |
+| The same, lane bench at ss (signoff sim, schematic and model) | ss only: 2.4 % | ss only: 1.3 % |
+
+The offline rows recompute the model's eye from the CI run's files (front-end runs, sweeps,
+whole slice and trained codes) with the model's own functions. The model's eye feeds neither
+the training nor the whole slice, so the bench run at ss trained the same codes, made 0
+errors in 256 bits and read 53.2 mV and 0.507 UI in the slice against 54.5 mV and 0.514 UI
+in the model, as the offline row gave (2034 CPU s, 1246 s of it in the whole slice, with
+other simulations sharing the machine). Taken point by point, the DC transfer keeps the gain
+peak that each code has about its own threshold, which the slice does not show, so T0's
+level −1 sat 5.1 mV too high at ss. A first-order filter at the resistors' time constant
+(151 ps at ss) in place of the mean gave 2.5, 8.2 and 8.8 % at tt, ss and ff. With the kept
+model the smallest sub-eye at ss is T0 at ck180 in both, 54.5 mV against 53.2 mV, and T0's
+trip sits 11.6 mV above its centre there against 11.2 mV in the slice. Two smaller
+differences remain. The level means next to T0's and T2's thresholds sit 2.3 and 2.9 mV from
+the slice's at ss, and the slice's inner levels carry 4 to 20 % more ISI than the model's on
+every line and at every corner, which the fit of the front-end run does not see. Part of the
+close agreement at ss is these two cancelling. The logic still trains on the model that
+moves a line by its code's threshold, so at ss the outer lines' trips land about 7 mV (close
+to two codes) further from their sub-eyes' centres than the logic aimed for, which is most
+of T0's 11.2 mV.
+
 - **The logic counts 6 PRBS errors on the ff model.** In 300 words after ready, rx_prbs
   counted 6 errors on the ff model and none at tt and ss. The whole slice with the same codes
   made no error in 256 bits, and the model's own eye at the slice's instants is open by
