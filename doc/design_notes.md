@@ -109,10 +109,32 @@ larger than step 3's partly because the first-cut rx_cg was replaced in between.
   rx_ctle and rx_lvl dropped and the lines held just off zero, matched the slice within
   0.15 ps at all three corners, and a lane with it placed every phase within 0.39 ps of the
   lock at ss and 0.59 ps at tt (0 errors, lane bench, signoff sim, with the lane's own codes).
-  It costs 53 to 55 CPU s a 0.8 ns probe. It is not in the lane yet, because it was not run
-  with the codes from the logic and the three boost settings. The model bench takes its
-  phases from the same lighter probe, which puts ck90 and ck270 0.82 and 1.10 ps early at ss,
-  while in the whole slice at ss the four phases sat within 0.19 ps of each other.
+  It costs 53 to 55 CPU s a 0.8 ns probe. The lane and the model bench now take their
+  phases from it (`Lane.clock_deck`), each rx_lvl leaving its two clock inverters on ck2g.
+- **rx_c2c's self-bias was still settling when the probes read their edges.** A bench clock
+  switched on at full swing leaves a step of charge on rx_c2c's 40 fF coupling capacitors,
+  and the 60 kohm self-bias takes it out with a time constant of 2.4 ns (3.5 ns at ss). Until
+  then the two sides slice at different levels, so the divider's input has the wrong duty
+  cycle and ck90 and ck270 move against ck0 and ck180. In the probe built from the slice
+  (our own deck, ss, code 61) ck270 read 0.56 ps early at 1.2 ns, 0.23 ps at 3 ns and 0.18 ps
+  at 4 ns, and at tt (code 7) ck90 read 0.82 ps early at 1.2 ns. The whole slice starts the
+  same way. In the CI run's ss file ck90 and ck270 sat 0.43 and 0.66 ps early over the first
+  1.2 ns and settled after 3 to 5 ns, a third of the way into the pattern. This, more than
+  the capacitors, put the model's ck90 and ck270 early. The bench clocks (`clockpath.bench_clocks`,
+  used by every deck with rx_pi) now rise in amplitude over 0.3 ns, which leaves no step of
+  charge. From 0.8 ns on, the four phases then sit within 0.07 ps of the free run's values at
+  4 ns (same probe, tt and ss). The probes read their edges at 1 ns.
+
+| Figure (ss, schematic) | Before | Slice's back end and ramped clocks |
+|---|---|---|
+| Model bench phases ck90 / ck180 / ck270 | −0.82 / −0.19 / −1.10 ps | −0.02 / −0.11 / −0.09 ps |
+| Model bench lock_inside_long | 0 | 1 |
+| Model bench width_long_ui, jtol_10mhz | 0.205 UI, 0 UIpp | 0.208 UI, 0.023 UIpp |
+| Pi bench phase_spread at ss / ff | 1.17 / 1.13 ps | 0.92 / 0.75 ps |
+| Lane clock probes, four codes | 199 CPU s | 268 CPU s |
+
+The model and pi benches are `signoff sim signoff/lane.toml model --corner ss` and `pi` at ss
+and ff on 8f89d7a, the "before" column the CI run on 8d42205.
 
 ### Codes from the logic, and the model beside the transistors
 
@@ -622,6 +644,14 @@ trim are the largest reach of a bracket, with the largest middle in parentheses.
 | ss | 120 ps | 6, stopped | 67.2 mV (65.6 mV) | 57.2 mV (middle) | 5.71 mV | 0 | not printed |
 | ss | 250 ps | 16 | 7.14 mV (6.26 mV) | 65.85 mV | 4.75 mV | 0 | 1915 s |
 | ss, with rx_lvl's gate latches and the three-setting rx_ctle | 250 ps | 16 | 5.66 mV (4.95 mV) | 74.67 mV | 4.82 mV | 0 | 2126 s |
+| tt, same design | 250 ps | 16 | 8.70 mV (6.85 mV) | 83.15 mV | 4.68 mV | 9 | 2018 s |
+| ff, same design | 250 ps | 16 | 9.14 mV (6.83 mV) | 83.93 mV | 7.10 mV | 13 | 2071 s |
+
+At tt and ff (both on 381e45e) the row misses by 0.7 and 1.1 mV. At tt the largest is seed 14's
+sampler 0, which took trim +4 and whose trip stays one code (4.4 mV) past the offset code, with
+a bracket of 4.7 mV about it. A trim step near two codes of the ruler, and wider at ff (9.3 mV),
+leaves up to a step and a half between the trimmed trip and the offset code's line, which is
+more than the 3.75 mV that the plan counts on.
 
 The line offset that the register takes out reaches 62 mV (seed 5 at tt), and the LSB fitted
 per seed runs from 3.15 to 5.43 mV at tt, so rx_lvl's mismatch moves its own step by a third.
