@@ -649,9 +649,9 @@ trim are the largest reach of a bracket, with the largest middle in parentheses.
 
 At tt and ff (both on 381e45e) the row misses by 0.7 and 1.1 mV. At tt the largest is seed 14's
 sampler 0, which took trim +4 and whose trip stays one code (4.4 mV) past the offset code, with
-a bracket of 4.7 mV about it. A trim step near two codes of the ruler, and wider at ff (9.3 mV),
-leaves up to a step and a half between the trimmed trip and the offset code's line, which is
-more than the 3.75 mV that the plan counts on.
+a bracket of 4.7 mV about it. Half a trim step (3.8 mV at tt, 4.7 mV at ff) and the code step
+of the ruler that the trimmed trip sits in (up to 4.7 mV wide) together reach past 8 mV, while
+the plan counts on half a trim step alone (annex-quad architecture, Budgets).
 
 The line offset that the register takes out reaches 62 mV (seed 5 at tt), and the LSB fitted
 per seed runs from 3.15 to 5.43 mV at tt, so rx_lvl's mismatch moves its own step by a third.
