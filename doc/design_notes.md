@@ -130,11 +130,12 @@ larger than step 3's partly because the first-cut rx_cg was replaced in between.
 | Model bench phases ck90 / ck180 / ck270 | −0.82 / −0.19 / −1.10 ps | −0.02 / −0.11 / −0.09 ps |
 | Model bench lock_inside_long | 0 | 1 |
 | Model bench width_long_ui, jtol_10mhz | 0.205 UI, 0 UIpp | 0.208 UI, 0.023 UIpp |
-| Pi bench phase_spread at ss / ff | 1.17 / 1.13 ps | 0.92 / 0.75 ps |
+| Pi bench phase_spread at tt / ss / ff | 0.94 / 1.17 / 1.13 ps | 0.43 / 0.92 / 0.75 ps |
 | Lane clock probes, four codes | 199 CPU s | 268 CPU s |
 
-The model and pi benches are `signoff sim signoff/lane.toml model --corner ss` and `pi` at ss
-and ff on 8f89d7a, the "before" column the CI run on 8d42205.
+The model and pi benches are `signoff sim signoff/lane.toml model --corner ss` and `pi` at tt, ss
+and ff on 8f89d7a, the "before" column the CI run on 8d42205 (the pi bench at tt from the run
+before it). The crossed corners' pi runs were repeated with the ramp (Crossed corners).
 
 ### Codes from the logic, and the model beside the transistors
 
@@ -805,6 +806,7 @@ detail. What missed stands on `signoff/pending`.
 | rx_sampler (sampler_block) | trim step 5.63 mV, outside 7.5 mV ±10 % | trim step 8.91 mV, outside | no R or C in the block | no R or C in the block |
 | rx_div (div) | 0 dead states, 0.56 ps | 0 dead states, 0.60 ps | no R or C in the block | no R or C in the block |
 | rx_pi, rx_c2c, rx_div (pi) | monotonic, INL 2.19 deg, spread 1.12 ps | monotonic, INL 1.69 deg, spread 1.17 ps, swing 176 mV | monotonic, INL 2.65 deg, spread 1.12 ps, swing 163 mV | monotonic, INL 1.27 deg, spread 1.09 ps, swing 240 mV |
+| rx_pi, rx_c2c, rx_div (pi), bench clocks ramped in | step 31 to 32 passes by 0.98 ps against 0.977 ps, so not monotonic by the bench's rule, INL 2.19 deg, spread 1.04 ps | monotonic, INL 1.69 deg, spread 0.84 ps | monotonic, INL 2.63 deg, spread 0.94 ps | monotonic, INL 1.27 deg, spread 0.76 ps |
 | rx_gray, rx_demux (demux_block) | 0 errors of 460, 12.3 ps hold margin | 0 errors of 460, 9.8 ps hold margin | no R or C in the blocks | no R or C in the blocks |
 
 The front end's two misses come from the MOS peaking capacitors, which follow the devices
