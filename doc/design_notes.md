@@ -134,8 +134,8 @@ larger than step 3's partly because the first-cut rx_cg was replaced in between.
 | Lane clock probes, four codes | 199 CPU s | 268 CPU s |
 
 The model and pi benches are `signoff sim signoff/lane.toml model --corner ss` and `pi` at tt, ss
-and ff on 8f89d7a, the "before" column the CI run on 8d42205 (the pi bench at tt from the run
-before it). The crossed corners' pi runs were repeated with the ramp (Crossed corners).
+and ff on 8f89d7a, the "before" column the CI run on 8d42205, except the pi bench at tt, which is the earlier
+`signoff sim` run that the pending list quoted. The crossed corners' pi runs were repeated with the ramp (Crossed corners).
 
 ### Codes from the logic, and the model beside the transistors
 
