@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from annexq import lane, logicfront, prbs
+from annexq import frontfit, lane, logicfront, prbs
 from annexq.logicfront import Boost, Model, ModelFrontEnd
 from annexq.statmodel import ModelError, Response
 
@@ -10,13 +10,18 @@ MAIN, POST = 0.1, 0.012
 LSB = 0.004
 
 
-def two_tap_boost(rest=0.0):
-    """A flat two-tap line at every offset, with a DAC of 4 mV a code and no offset."""
+def two_tap_response():
+    """A flat two-tap line at every offset."""
     offsets = np.arange(-64, 65) / 128
     cursors = np.tile([0.0, MAIN, POST], (offsets.size, 1))
     zeros = np.zeros(offsets.size)
-    response = Response(offsets, np.array([-1, 0, 1]), cursors, zeros, zeros, zeros, np.zeros((offsets.size, 1)))
-    return Boost(response, 0.0, LSB * np.arange(-63, 64), rest)
+    return Response(offsets, np.array([-1, 0, 1]), cursors, zeros, zeros, zeros, np.zeros((offsets.size, 1)))
+
+
+def two_tap_boost(rest=0.0):
+    """The two-tap line with 4 mV a code, in data and at rest."""
+    offsets = -LSB * np.arange(-63, 64)
+    return Boost(two_tap_response(), 0.0, rest, offsets, offsets)
 
 
 def straight(code, start=0.0):
@@ -30,6 +35,25 @@ def model_of(curve, **changes):
                   aperture=0.0, sensitivity=1e-6, jitter_ui=0.0)
     fields.update(changes)
     return Model(**fields)
+
+
+# line offsets from the rx_lvl sweeps
+
+def test_boost_moves_its_lines_by_the_mean_offset_over_the_pattern():
+    # rx_lvl at 4 mV a code and unit gain, plus 1e-3 * code * input squared, behind a line of unit gain
+    inputs = np.linspace(-0.35, 0.35, 1401)
+    codes = np.array([-63, 0, 63])
+    sweeps = lane.LineSweeps(inputs, codes, np.array([inputs - LSB * code + 1e-3 * code * inputs ** 2
+                                                      for code in codes]))
+    transfer = frontfit.Transfer(np.array([0.0, 0.0, 1.0, 0.0]), -0.3, 0.3)
+    boost = logicfront.boost_from_fit(frontfit.Fit(two_tap_response(), 0.0, transfer), sweeps)
+
+    levels = prbs.lane_pattern()
+    square = np.mean((MAIN * levels + POST * np.roll(levels, 1)) ** 2)
+    for code in (-63, -20, 0, 30, 63):
+        assert boost.pattern_offset[code + 63] == pytest.approx(-LSB * code + 1e-3 * code * square)
+        assert boost.rest_offset[code + 63] == pytest.approx(-LSB * code)
+    assert boost.rest == 0.0
 
 
 # interpolator code to sampling instant

@@ -853,7 +853,7 @@ def run(setup, report, plot=None):
     with step("training", report):
         fits = {code: frontfit.fit_front(frontfit.Front(*fronts[code]), MODEL_OFFSETS_UI, locks[code].tau)
                 for code in BOOSTS}
-        model = logicfront.Model([logicfront.boost_from_fit(fits[code], table) for code in BOOSTS],
+        model = logicfront.Model([logicfront.boost_from_fit(fits[code], lane.line_sweeps) for code in BOOSTS],
                                  np.array(list(probes)), np.array([probes[code] for code in probes]),
                                  phase_ui, aperture, sensitivity)
         trained = training.train(model, setup.workdir / "training")

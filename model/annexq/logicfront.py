@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from annexq import prbs, statmodel
-from annexq.frontfit import FULL_SCALE, line_volts
+from annexq.frontfit import FULL_SCALE, code_offset, pattern_wave
 from annexq.lane import TRIM_STEP, UI
 from annexq.statmodel import ModelError, Response
 
@@ -15,15 +15,21 @@ CODES = 64
 WORD_SYMBOLS = 32
 LINE_NAMES = ("T2", "T1", "T0")
 E_PHASES = (0, 2)
+PATTERN = np.tile(prbs.lane_pattern(), 3)
 
 
 @dataclass
 class Boost:
-    """One boost's fitted code-0 line and its line DAC in volts of that line, codes -63 to 63."""
+    """One boost's fitted code-0 line, its level at rest, and each code's offset from code 0, codes -63 to 63.
+
+    pattern_offset holds the offsets while the pattern runs, rest_offset
+    those with the line held at rest.
+    """
     response: Response
     reference: float
-    dac: np.ndarray
     rest: float
+    pattern_offset: np.ndarray
+    rest_offset: np.ndarray
 
 
 @dataclass
@@ -63,7 +69,8 @@ class Model:
                            "cursors": response.cursors.tolist(), "constant": response.constant.tolist(),
                            "square": response.square.tolist(), "cube": response.cube.tolist(),
                            "symbols": np.asarray(response.symbols).tolist(), "reference": boost.reference,
-                           "dac": boost.dac.tolist(), "rest": boost.rest})
+                           "rest": boost.rest, "pattern_offset": boost.pattern_offset.tolist(),
+                           "rest_offset": boost.rest_offset.tolist()})
         Path(path).write_text(json.dumps({
             "boosts": boosts, "probe_codes": np.asarray(self.probe_codes).tolist(),
             "probe_edges": np.asarray(self.probe_edges).tolist(), "phase_ui": np.asarray(self.phase_ui).tolist(),
@@ -78,15 +85,26 @@ class Model:
             response = Response(offsets, np.asarray(item["taps"]), np.asarray(item["cursors"]),
                                 np.asarray(item["constant"]), np.asarray(item["square"]), np.asarray(item["cube"]),
                                 np.zeros((offsets.size, 1)), np.asarray(item["symbols"]))
-            boosts.append(Boost(response, item["reference"], np.asarray(item["dac"]), item["rest"]))
+            boosts.append(Boost(response, item["reference"], item["rest"], np.asarray(item["pattern_offset"]),
+                                np.asarray(item["rest_offset"])))
         return cls(boosts, np.asarray(data["probe_codes"]), np.asarray(data["probe_edges"]),
                    np.asarray(data["phase_ui"]), data["aperture"], data["sensitivity"], data["jitter_ui"])
 
 
-def boost_from_fit(fit, table):
-    """A Boost from a front-end fit and the rx_lvl table, the line at rest being the transfer of a zero CTLE output."""
-    dac = np.array([line_volts(code, table, fit.transfer) for code in range(-FULL_SCALE, FULL_SCALE + 1)])
-    return Boost(fit.response, fit.reference, dac, float(fit.transfer(0.0)))
+def boost_from_fit(fit, sweeps):
+    """A Boost from a front-end fit and the rx_lvl sweeps, as the lane's model eye moves its lines.
+
+    While the pattern runs, a code moves the line by its mean offset from
+    code 0 over one period of the fitted line, not by its DC threshold,
+    because rx_lvl's bypass carries the signal at 16 GBd. At rest (the
+    transfer of a zero CTLE output) the same mean is taken at that one level.
+    """
+    codes = range(-FULL_SCALE, FULL_SCALE + 1)
+    _, pattern = pattern_wave(fit.response, PATTERN, fit.reference, prbs.PERIOD, prbs.PERIOD)
+    rest = float(fit.transfer(0.0))
+    return Boost(fit.response, fit.reference, rest,
+                 np.array([code_offset(code, sweeps, pattern, fit.transfer) for code in codes]),
+                 np.array([code_offset(code, sweeps, np.array([rest]), fit.transfer) for code in codes]))
 
 
 class ModelFrontEnd:
@@ -102,7 +120,7 @@ class ModelFrontEnd:
     def __init__(self, model, seed=1):
         self.model = model
         self.rng = np.random.default_rng(seed)
-        self.levels = np.tile(prbs.lane_pattern(), 3)
+        self.levels = PATTERN
         self.sample = 0
         self.unwrapped = None
         self.previous_code = 0
@@ -143,19 +161,19 @@ class ModelFrontEnd:
         fit = model.boosts[boost]
         self.phase_codes = float(unwrapped)
         if cal:
-            y = np.full(WORD_SYMBOLS, fit.rest)
+            y, offsets = np.full(WORD_SYMBOLS, fit.rest), fit.rest_offset
         else:
-            y = self.line(boost, instants)
+            y, offsets = self.line(boost, instants), fit.pattern_offset
 
         trims = np.asarray(trims, dtype=float)
-        dac = lambda code: fit.dac[int(np.clip(code, -FULL_SCALE, FULL_SCALE)) + FULL_SCALE]
+        offset = lambda code: offsets[int(np.clip(code, -FULL_SCALE, FULL_SCALE)) + FULL_SCALE]
         decide = {}
         for index, name in enumerate(LINE_NAMES):
             sampler = 4 * index + phase
-            decide[name] = self.decide(y - dac(codes[name]) - TRIM_STEP * trims[sampler])
+            decide[name] = self.decide(y + offset(codes[name]) - TRIM_STEP * trims[sampler])
         even = np.arange(0, WORD_SYMBOLS, 2)
         sampler = np.where(phase[even] == E_PHASES[0], 12, 13)
-        error = self.decide(y[even] - dac(codes["E"]) - TRIM_STEP * trims[sampler])
+        error = self.decide(y[even] + offset(codes["E"]) - TRIM_STEP * trims[sampler])
 
         return demux_beats(decide["T1"], decide["T0"] & ~decide["T2"], error)
 

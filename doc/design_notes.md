@@ -123,7 +123,7 @@ its own block runs and lets the logic train on that model in Icarus, through the
 | Piece of the model | Taken from |
 |---|---|
 | Code-0 line at both boosts | the front-end run at each boost, fitted as the model bench fits it (cursors and compression at 129 offsets over one UI) against that run's Mueller-Muller lock |
-| Line DAC, volts for each code | the rx_lvl table through the fitted line transfer |
+| Line at each code | the code-0 line moved by the code's mean offset from code 0 in the rx_lvl table runs' sweeps, over one period of the fitted line (at the rest level in calibration) |
 | Sampling instant of each PI code | ck0's edge measured at codes 0, 16, 32 and 48, interpolated between them, plus the aperture |
 | Each phase's offset | the same four clock-path runs, mean over the codes |
 | Sampler | the measured sensitivity as a dead band, inside which it decides at random, trims at 7.5 mV a step with the slice's sign (a positive trim raises the trip point) |
@@ -207,6 +207,7 @@ slice against 891 s in CI. The new steps (four clock probes, sensitivity and tra
 | Code-0 line through the code's DC transfer, point by point (offline) | 1.2 / 24.9 / 6.4 % | 1.7 / 4.8 / 1.0 % |
 | Code-0 line moved by the code's mean DC offset (offline, kept) | 1.1 / 2.4 / 8.4 % | 0.6 / 1.3 / 1.8 % |
 | The same, lane bench at ss (signoff sim, schematic and model) | ss only: 2.4 % | ss only: 1.3 % |
+| The same, with the logic trained on it too (lane bench at ss, signoff sim) | ss only: 14.1 % | ss only: 2.0 % |
 
 The offline rows recompute the model's eye from the CI run's files (front-end runs, sweeps,
 whole slice and trained codes) with the model's own functions. The model's eye feeds neither
@@ -222,10 +223,48 @@ trip sits 11.6 mV above its centre there against 11.2 mV in the slice. Two small
 differences remain. The level means next to T0's and T2's thresholds sit 2.3 and 2.9 mV from
 the slice's at ss, and the slice's inner levels carry 4 to 20 % more ISI than the model's on
 every line and at every corner, which the fit of the front-end run does not see. Part of the
-close agreement at ss is these two cancelling. The logic still trains on the model that
-moves a line by its code's threshold, so at ss the outer lines' trips land about 7 mV (close
-to two codes) further from their sub-eyes' centres than the logic aimed for, which is most
+close agreement at ss is these two cancelling. The logic then still trained on the model that
+moved a line by its code's threshold, so at ss the outer lines' trips landed about 7 mV (close
+to two codes) further from their sub-eyes' centres than the logic aimed for, which was most
 of T0's 11.2 mV.
+
+- **The logic now trains on the same line model.** The model the logic trains on moves a line
+  at code c by the code's mean offset from code 0, taken with the model eye's function over
+  one period of each boost's fitted code-0 line. In calibration the inputs are shorted, so
+  the mean is taken at the rest level alone, which is the code's DC offset there. At ss the
+  logic placed the outer lines three and six codes further out, and their trips, which sat 5
+  and 8 mV inside their sub-eyes' centres (mean over the four phases), now sit 3 to 4 mV
+  outside them. The smallest sub-eye opened from 53.2 to 66.6 mV. For T0 the codes alone
+  moved the trip about 20 mV down, and the trim, 0 here against −1 in CI, put 7.5 mV of it
+  back. In the model's eye the outer trips sit within 2.2 mV of their centres on average
+  over the phases.
+
+| Lane bench at ss, schematic | CI run on 8d42205 | Training on the mean offsets |
+|---|---|---|
+| Line codes T2 / T1 / T0 / E | +31 / +1 / −28 / +47 | +34 / +0 / −34 / +51 |
+| Trims (all others 0) | −1 on T0 and E | none |
+| Errors in the whole slice | 0 of 256 | 0 of 256 |
+| Smallest sub-eye, transistors | 53.2 mV (T0, ck180), 0.507 UI | 66.6 mV (T0, ck90), 0.475 UI (T0, ck270) |
+| Smallest sub-eye, model | 54.5 mV, 0.514 UI (model eye on the mean offsets) | 76.0 mV (T0, ck270), 0.465 UI |
+| agree_height, agree_width | 30.5 %, 6.5 % (2.4 %, 1.3 % on the mean offsets) | 14.1 %, 2.0 % |
+| T2's trip from its centre, ck0 / ck90 / ck180 / ck270 | −10.3 / −1.9 / −4.0 / −3.2 mV | −2.6 / +7.4 / +3.5 / +5.1 mV |
+| T1's trip from its centre | +3.1 / +7.5 / +6.9 / +2.2 mV | −1.9 / +2.5 / +4.0 / −1.0 mV |
+| T0's trip from its centre | +10.3 / +2.0 / +11.2 / +9.3 mV | −0.7 / −9.9 / −1.4 / −3.6 mV |
+| phase_offset | 1.67 ps | 0.74 ps |
+| CPU of the training, the whole slice and the corner | 75 s, 1316 s, 2133 s | 82 s, 1432 s, 2337 s |
+
+The figures in the second column of the model row and the agree row come from the lane bench
+at ss with the mean-offset model eye and the CI run's codes (signoff sim). The new run
+(signoff sim, with other simulations sharing the machine) also has the clock probe built from
+the slice's own back end and bench clocks that ramp in, so its phase figures differ from CI's
+for that reason too. The instants now land 0.49 to 0.74 ps after the logic's lock.
+
+- **agree_height grew to 14.1 % at ss, still under the row's 20 %.** With the trips near
+  their centres the height follows the opening, and the model opens the outer sub-eyes 3 to
+  7 mV wider than the slice (T0 at ck270 82.7 against 75.5 mV, the height plus twice the
+  trip's distance from the centre). That is the extra ISI on the slice's inner levels noted
+  above, which the 7 mV of trip error had partly cancelled. What remains of the trips' error
+  varies with the phase (T0 from −0.7 to −9.9 mV), and one code a line cannot follow it.
 
 - **The logic counts 6 PRBS errors on the ff model.** In 300 words after ready, rx_prbs
   counted 6 errors on the ff model and none at tt and ss. The whole slice with the same codes
@@ -237,7 +276,10 @@ of T0's 11.2 mV.
   same trim, 0 or −1 by the seed: seeds 1, 2 and 3 on the tt model left T0 and E, T1, T0 and
   E, and T2, T1 and T0 at −1 (training alone, from the tt lane's files). At −1 a trim moves
   its sampler's trip point 7.5 mV down, which the eye above takes in, and the lane carries
-  the pattern with it.
+  the pattern with it. Since the model moves a line by its code's offset from code 0, the
+  line at code 0 in calibration is the fitted line's rest level, which sat 0.4 to 0.5 mV below
+  zero at ss, outside the dead band. rx_offcal then found every trip at code 0 and left every
+  trim at 0 (lane bench at ss, training on the mean offsets).
 - **lane_phase_offset now reads against the logic's lock.** The lock phase is where the
   logic's mean code samples on the model (the probes' edge plus the aperture), so the row takes
   in the rounding to a whole code (−0.90, −0.03 and −0.81 ps at tt, ss and ff) as well as the
