@@ -229,9 +229,12 @@ def code_phases(workdir, header, netlist, vdd, runs=None):
     pi = np.full(CODES, np.nan)
     for number, codes in enumerate(runs):
         t, columns, windows, stop = run_codes(codes, workdir / f"run{number}", header, netlist, vdd)
-        for row in settled_phases(t, columns, windows, stop, vdd):
-            delays[row["code"]] = [row[node] for node in PHASES]
-            pi[row["code"]] = row["pi"]
+        # As in the pi bench, a code keeps its first window after the run's first one, which
+        # rx_c2c spends settling its bias, so a code is read where a step up reached it.
+        for row in settled_phases(t, columns, windows, stop, vdd)[1:]:
+            if np.isnan(pi[row["code"]]):
+                delays[row["code"]] = [row[node] for node in PHASES]
+                pi[row["code"]] = row["pi"]
     if np.isnan(delays).any():
         raise ClockPathError("some codes were never measured")
     return delays, pi

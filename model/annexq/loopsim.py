@@ -10,6 +10,7 @@ from annexq.statmodel import LEVELS, ModelError
 WORD_SECONDS = 2e-9
 WORD_SYMBOLS = 32
 CODES_PER_UI = 32
+CODES = 64
 # E samplers sit on ck0 and ck180, so each takes 8 of a word's 32 symbols
 E_SAMPLES = 8
 
@@ -116,15 +117,30 @@ def data_phase(words, ppm, sj_uipp=0.0, sj_hz=0.0):
     return drift + sj_uipp / 2 * np.sin(2 * np.pi * sj_hz * WORD_SECONDS * n)
 
 
-def run_loop(make_loop, table, phases_ui, seed=1, start_code=0, narrow_from=None):
+def ideal_code_phases():
+    """Sampling phase of each PI code in UI for an interpolator of even steps."""
+    return np.arange(CODES) / CODES_PER_UI
+
+
+def run_loop(make_loop, table, phases_ui, seed=1, start_code=0, narrow_from=None, code_phases_ui=None):
     """Phase error in UI at each word, with the loop closed around the vote table.
 
     The error is the sampling phase less the data phase, wrapped into one UI,
-    and zero where the table's offsets are zero. A positive vote moves the code
-    up, which samples later. The loop runs on its wide gains until word
-    narrow_from, as in training, and on its narrow ones after; None keeps the
-    wide gains throughout.
+    and zero where the table's offsets are zero. The sampling phase of a code is
+    code_phases_ui at that code less its value at start_code: the interpolator's
+    measured phase unwrapped upward over the 64 codes, or even steps if None.
+    A positive vote moves the code up, which samples later. The loop runs on
+    its wide gains until word narrow_from, as in training, and on its narrow
+    ones after; None keeps the wide gains throughout.
     """
+    if code_phases_ui is None:
+        code_phases_ui = ideal_code_phases()
+    code_phases_ui = np.asarray(code_phases_ui, dtype=float)
+    if code_phases_ui.shape != (CODES,) or not np.isfinite(code_phases_ui).all():
+        raise ModelError(f"the interpolator's phase table needs {CODES} finite values, got shape {code_phases_ui.shape}")
+    # plain floats keep the word loop fast
+    sampling_ui = (code_phases_ui - code_phases_ui[start_code]).tolist()
+
     loop = make_loop(start_code)
     rng = np.random.default_rng(seed)
     draws = rng.random(len(phases_ui))
@@ -135,7 +151,7 @@ def run_loop(make_loop, table, phases_ui, seed=1, start_code=0, narrow_from=None
     errors = np.empty(len(phases_ui))
     code = start_code
     for word, (target, draw) in enumerate(zip(phases_ui, draws)):
-        error = (code / CODES_PER_UI - start_code / CODES_PER_UI - target + 0.5) % 1.0 - 0.5
+        error = (sampling_ui[code] - target + 0.5) % 1.0 - 0.5
         errors[word] = error
         place = min(max(int(round((error - first) / step)), 0), last)
         if draw < plus[place]:
@@ -145,7 +161,7 @@ def run_loop(make_loop, table, phases_ui, seed=1, start_code=0, narrow_from=None
         else:
             vote = 0
         code = loop.update(vote, narrow_from is not None and word >= narrow_from)
-        if not 0 <= code < 2 * CODES_PER_UI:
+        if not 0 <= code < CODES:
             raise ModelError(f"the loop copy returned PI code {code}, outside 0..63")
     return errors
 

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from annexq import lane, loopsim, prbs, pwl, spice, statmodel, waves
+from annexq import clockpath, lane, loopsim, pibench, prbs, pwl, spice, statmodel, waves
 from annexq.frontfit import FULL_SCALE, Front, code_for, fit_front, line_volts, place_codes
 from annexq.lane import UI, Lane, LaneError, Setup
 from annexq.statmodel import ModelError
@@ -76,11 +76,7 @@ def load_front(folder):
 
 
 def clock_phases(bench):
-    """Edges of the four sampling phases at PI code 0: ck0's last edge and each phase's offset from even spacing in UI.
-
-    The code's phase is taken as one step of 1/32 UI a code, so the
-    interpolator's own nonlinearity is left to its own bench.
-    """
+    """Edges of the four sampling phases at PI code 0: ck0's last edge and each phase's offset from even spacing in UI."""
     vdd = bench.setup.vdd
     stop = lane.PROBE_STOP
     deck = bench.clock_deck(0)
@@ -110,6 +106,18 @@ def phase_offsets(t, waves_by_phase, vdd, after):
         lead = (nearest - reference - phase * UI + period / 2) % period - period / 2
         offsets.append(lead / UI)
     return reference, np.array(offsets)
+
+
+def interpolator_delays(setup):
+    """ck0's delay from the bench clock at each PI code, modulo the interpolator's period as the pi bench reads it."""
+    delays, _ = clockpath.code_phases(setup.workdir / "pi", setup.header, setup.netlist, setup.vdd)
+    return np.mod(delays[:, 0], clockpath.PERIOD)
+
+
+def nearest_code(target_ui, code_phases_ui):
+    """The code whose phase lies nearest target_ui modulo one UI."""
+    distance = (np.asarray(code_phases_ui) - target_ui + 0.5) % 1.0 - 0.5
+    return int(np.argmin(np.abs(distance)))
 
 
 def sampler_sensitivity(bench):
@@ -201,12 +209,13 @@ def choose_boost(candidates):
     return max(candidates, key=lambda pair: pair[0].top_opening)
 
 
-def lock_spread(make_loop, votes, seed):
+def lock_spread(make_loop, votes, code_phases_ui, seed):
     """Phase errors of the loop at each frequency offset, after it settles."""
     runs = {}
     for ppm in PPM:
         phases = loopsim.data_phase(SETTLE_WORDS + LOCK_WORDS, ppm)
-        errors = loopsim.run_loop(make_loop, votes, phases, seed=seed, narrow_from=NARROW_FROM_WORDS)
+        errors = loopsim.run_loop(make_loop, votes, phases, seed=seed, narrow_from=NARROW_FROM_WORDS,
+                                  code_phases_ui=code_phases_ui)
         runs[ppm] = errors[SETTLE_WORDS:]
     return runs
 
@@ -223,11 +232,11 @@ def sub_eyes(rates, errors, data_offsets_ui):
     return found, mean, sigma
 
 
-def jitter_tolerance(make_loop, votes, rates, data_offsets_ui, hz, ppm, seed):
+def jitter_tolerance(make_loop, votes, code_phases_ui, rates, data_offsets_ui, hz, ppm, seed):
     def holds(amplitude):
         phases = loopsim.data_phase(SETTLE_WORDS + JTOL_WORDS, ppm, amplitude, hz)
-        errors = loopsim.run_loop(make_loop, votes, phases, seed=seed,
-                                   narrow_from=NARROW_FROM_WORDS)[SETTLE_WORDS:]
+        errors = loopsim.run_loop(make_loop, votes, phases, seed=seed, narrow_from=NARROW_FROM_WORDS,
+                                  code_phases_ui=code_phases_ui)[SETTLE_WORDS:]
         return loopsim.worst_rate(rates, OFFSETS_UI, errors, data_offsets_ui) < statmodel.TARGET
 
     return loopsim.tolerance(holds, JTOL_CEILING_UIPP[hz], JTOL_STEPS)
@@ -251,6 +260,7 @@ def run(setup, report, make_loop):
     if np.any(np.diff(table[1]) <= 0):
         raise ModelError("rx_lvl thresholds do not rise with the code")
     edge0, phase_ui = clock_phases(benches["long"])
+    ck0 = interpolator_delays(setup)
     aperture = benches["long"].aperture()
     sensitivity = sampler_sensitivity(benches["long"])
     report("lsb_mv", float(np.polyfit(table[0], table[1], 1)[0]) * 1e3)
@@ -258,6 +268,12 @@ def run(setup, report, make_loop):
     report("sensitivity_mv", sensitivity * 1e3)
     for phase, offset in zip(lane.PHASES, phase_ui):
         report(f"phase_{phase}_ps", offset * UI * 1e12)
+    # each code's sampling phase, unwrapped upward from code 0
+    unwrapped, steps = pibench.unwrapped_phases(ck0)
+    code_ui = (unwrapped - unwrapped[0]) / UI
+    report("interpolator_inl_deg", pibench.inl_deg(ck0))
+    report("interpolator_step_min_deg", steps.min() / clockpath.PERIOD * 360)
+    report("interpolator_step_max_deg", steps.max() / clockpath.PERIOD * 360)
 
     e_offsets = [phase_ui[0], phase_ui[2]]
     chosen = {}
@@ -286,8 +302,9 @@ def run(setup, report, make_loop):
             report(f"threshold_{name}_{line}_mv", (channel.volts[line] - centres[line]) * 1e3)
         # the detector's table and the lines' rates, kept in the run folder for loop studies
         np.savez(setup.workdir / f"votes_{name}.npz", offsets_ui=OFFSETS_UI, plus=votes.plus, minus=votes.minus,
-                 phase_ui=np.asarray(phase_ui), **{f"rate_{line}": rate for line, rate in rates.items()})
-        runs = lock_spread(make_loop, votes, seed=1)
+                 phase_ui=np.asarray(phase_ui), code_ui=code_ui,
+                 **{f"rate_{line}": rate for line, rate in rates.items()})
+        runs = lock_spread(make_loop, votes, code_ui, seed=1)
         widths_by_case, inside, means = {}, True, []
         for ppm, errors in runs.items():
             found, mean, sigma = sub_eyes(rates, errors, phase_ui)
@@ -306,7 +323,7 @@ def run(setup, report, make_loop):
         lock_ui = float(np.mean(means))
         lock_time = channel.reference + lock_ui * UI
         # any of the four phases may take any symbol, so the code only has to match modulo one UI
-        code = int(np.round(((lock_time - aperture - edge0) % UI) / (UI / loopsim.CODES_PER_UI))) % 64
+        code = nearest_code((lock_time - aperture - edge0) / UI, code_ui)
         report(f"lock_{name}_ps", lock_time * 1e12)
         report(f"lock_offset_{name}_ui", lock_ui)
         report(f"pi_code_{name}", code)
@@ -321,12 +338,12 @@ def run(setup, report, make_loop):
             for ppm in PPM:
                 # how closely the loop follows the row's jitter, whatever the eye
                 phases = loopsim.data_phase(SETTLE_WORDS + JTOL_WORDS, ppm, JTOL_ROW_UIPP[hz], hz)
-                errors = loopsim.run_loop(make_loop, votes, phases, seed=2,
-                                                  narrow_from=NARROW_FROM_WORDS)[SETTLE_WORDS:]
+                errors = loopsim.run_loop(make_loop, votes, phases, seed=2, narrow_from=NARROW_FROM_WORDS,
+                                          code_phases_ui=code_ui)[SETTLE_WORDS:]
                 sign = "p" if ppm > 0 else "m"
                 report(f"track_{label}_{name}_{sign}200ppm_rms_ui", float(np.std(errors)))
                 report(f"track_{label}_{name}_{sign}200ppm_pp_ui", float(np.ptp(errors)))
-                amplitude = jitter_tolerance(make_loop, votes, rates, phase_ui, hz, ppm, seed=2)
+                amplitude = jitter_tolerance(make_loop, votes, code_ui, rates, phase_ui, hz, ppm, seed=2)
                 report(f"jtol_{label}_{name}_{'p' if ppm > 0 else 'm'}200ppm_uipp", amplitude)
                 found[f"{name} channel at {ppm:+d} ppm"] = amplitude
         worst, amplitude = narrowest(found)
@@ -364,7 +381,8 @@ def main(argv=None):
               "distribution, no other noise.", flush=True)
         setup = setup_from_env()
         run(setup, report, lambda code: Loop(code=code))
-    except (ModelError, LaneError, spice.SpiceError, ValueError, FileNotFoundError, ImportError) as error:
+    except (ModelError, LaneError, clockpath.ClockPathError, spice.SpiceError, ValueError, FileNotFoundError,
+            ImportError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1
     return 0
