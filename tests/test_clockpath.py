@@ -130,3 +130,27 @@ def test_codes_measured_apart_are_refused():
     phases[[3, 10]] = np.nan
     with pytest.raises(clockpath.ClockPathError):
         pibench.arc_figures(phases)
+
+
+def test_each_code_keeps_its_first_window_after_the_start_up(monkeypatch, tmp_path):
+    # a window's delays carry its run and place, so the test sees which window each code kept
+    def run_codes(codes, workdir, header, netlist, vdd):
+        return None, list(codes), None, int(workdir.name[3:])
+
+    def settled_phases(t, codes, windows, run, vdd):
+        rows = []
+        for index, code in enumerate(codes):
+            mark = 1000 * run + index
+            rows.append({"code": code, "pi": mark, **{node: mark for node in clockpath.PHASES}})
+        return rows
+
+    monkeypatch.setattr(clockpath, "run_codes", run_codes)
+    monkeypatch.setattr(clockpath, "settled_phases", settled_phases)
+    delays, pi = clockpath.code_phases(tmp_path, None, None, VDD)
+    first, second = clockpath.static_runs()
+    # 15 and 31 come back on steps down, and 63 and 31 open a run
+    assert pi[15] == first.index(15)
+    assert pi[31] == first.index(31)
+    assert pi[63] == 1000 + second.index(63)
+    assert pi[0] == first.index(0)
+    assert np.array_equal(delays[:, 0], pi)

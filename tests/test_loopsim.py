@@ -136,3 +136,75 @@ def test_word_vote_matches_the_loop_copys_rule():
         counts[loop.word_vote([int(level) for level in symbols[2:34]], above, int(symbols[1]))] += 1
     assert counts[1] / words == pytest.approx(plus, abs=0.015), (counts, plus, minus)
     assert counts[-1] / words == pytest.approx(minus, abs=0.015)
+
+
+# the interpolator's phase at each code
+
+class Stepper:
+    """Moves up one code a word whatever the votes."""
+
+    def __init__(self, code=0):
+        self.code = code
+
+    def update(self, vote, narrow=False):
+        self.code = (self.code + 1) % 64
+        return self.code
+
+
+def circular(delta):
+    return (np.asarray(delta) + 0.5) % 1.0 - 0.5
+
+
+def uneven_table(wide=10, narrow=20, extra=1 / 64):
+    """Even steps, except a wide one from code wide to wide+1 and a narrow one from narrow to narrow+1."""
+    steps = np.full(63, 1 / 32)
+    steps[wide] += extra
+    steps[narrow] -= extra
+    return np.concatenate([[0.0], np.cumsum(steps)])
+
+
+def balanced_table(centre=0.1):
+    balance = np.clip(-(OFFSETS - centre) * 4, -0.9, 0.9)
+    return loopsim.VoteTable(OFFSETS, (1 + balance) / 2 * 0.9, (1 - balance) / 2 * 0.9)
+
+
+@pytest.mark.parametrize("start", [0, 17])
+def test_even_table_gives_the_default_errors_exactly(start):
+    phases = loopsim.data_phase(6_000, -200, 0.3, 1e6)
+    default = loopsim.run_loop(Loop, balanced_table(), phases, seed=4, start_code=start, narrow_from=1_500)
+    given = loopsim.run_loop(Loop, balanced_table(), phases, seed=4, start_code=start, narrow_from=1_500,
+                             code_phases_ui=np.arange(64) / 32)
+    assert np.array_equal(default, given)
+
+
+@pytest.mark.parametrize("start", [0, 15, 25])
+def test_wide_and_narrow_steps_shift_the_codes_between_them(start):
+    # the codes after the wide step and up to the narrow one sample 1/64 UI late, the rest on
+    # time, and every phase counts from the start code's
+    words = 150
+    phases = np.zeros(words)
+    even = loopsim.run_loop(Stepper, balanced_table(), phases, start_code=start)
+    uneven = loopsim.run_loop(Stepper, balanced_table(), phases, start_code=start, code_phases_ui=uneven_table())
+
+    def late(code):
+        return ((code > 10) & (code <= 20)) / 64
+
+    codes = (start + np.arange(words)) % 64
+    assert circular(uneven - even) == pytest.approx(late(codes) - late(start), abs=1e-12)
+    assert circular(even) == pytest.approx(circular((codes - start) / 32), abs=1e-12)
+
+
+def test_an_uneven_interpolator_still_locks_where_the_votes_balance():
+    # steps of half and one and a half codes in turn: the loop closes on phase, not on code
+    table = np.concatenate([[0.0], np.cumsum(np.tile([0.5, 1.5], 32)[:63] / 32)])
+    phases = loopsim.data_phase(20_000, 200)
+    errors = loopsim.run_loop(Loop, balanced_table(), phases, seed=3, code_phases_ui=table)
+    settled = errors[5_000:]
+    assert np.mean(settled) == pytest.approx(0.1, abs=0.02)
+    assert np.std(settled) < 0.1
+
+
+@pytest.mark.parametrize("table", [np.arange(32) / 32, np.append(np.arange(63) / 32, np.nan)])
+def test_a_phase_table_not_of_64_finite_codes_fails(table):
+    with pytest.raises(ModelError, match="phase table"):
+        loopsim.run_loop(Stepper, balanced_table(), np.zeros(10), code_phases_ui=table)

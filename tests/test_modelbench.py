@@ -128,3 +128,21 @@ def test_sub_eyes_report_a_lock_off_the_eye_either_way(centre):
     assert (opening.left_ui + opening.right_ui) / 2 == pytest.approx(centre, abs=0.01)
     far = modelbench.sub_eyes({"t1": rate}, np.zeros(1000), [0.0, -2.5 * centre])[0]["t1"]
     assert not far[1]
+
+
+# PI code of the lock
+
+@pytest.mark.parametrize("target, code", [(0.0, 0), (0.49, 16), (0.99, 0), (1.25, 8), (-0.25, 24)])
+def test_nearest_code_on_even_steps(target, code):
+    # a code and the one 32 above it sample one UI apart, so either may come back
+    assert modelbench.nearest_code(target, np.arange(64) / 32) % 32 == code
+
+
+def test_nearest_code_follows_the_measured_phase():
+    # codes 11 to 20 and 43 to 52 sample 0.6 of a code late, so 0.5 UI lies nearest code 15 or
+    # 47 (one UI on), not 16
+    table = np.arange(64) / 32
+    table[11:21] += 0.6 / 32
+    table[43:53] += 0.6 / 32
+    assert modelbench.nearest_code(0.5, table) in (15, 47)
+    assert modelbench.nearest_code(0.5 - 0.3 / 32, np.arange(64) / 32) in (16, 48)
