@@ -137,7 +137,8 @@ def run_loop(make_loop, table, phases_ui, seed=1, start_code=0, narrow_from=None
         code_phases_ui = ideal_code_phases()
     code_phases_ui = np.asarray(code_phases_ui, dtype=float)
     if code_phases_ui.shape != (CODES,) or not np.isfinite(code_phases_ui).all():
-        raise ModelError(f"the interpolator's phase table needs {CODES} finite values, got shape {code_phases_ui.shape}")
+        raise ModelError(f"the interpolator's phase table needs {CODES} finite values, "
+                         f"got shape {code_phases_ui.shape}")
     # plain floats keep the word loop fast
     sampling_ui = (code_phases_ui - code_phases_ui[start_code]).tolist()
 

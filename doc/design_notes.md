@@ -870,6 +870,32 @@ jitter and noise that the bench prints.
   5,000 words) on the long channel, and to 0.053 UI rms with 0.1 UIpp at 10 MHz. Near
   lock few words vote the same way, so the proportional path slews well below its
   5.9 x 10^6 UI/s, and the jitter rows would fail on tracking alone even with an open eye.
+- **The loop copy's code now samples at the interpolator's measured phase.** The model used
+  to take 1/32 UI a code. The model bench now steps rx_pi, rx_c2c and rx_div through all 64
+  codes in the pi bench's two runs, and a code's sampling phase is ck0's delay at that code,
+  unwrapped upward and counted from the loop's start code. This holds in the lock spread, in
+  the tracking and jitter-tolerance runs and for the lock's PI code. Each code is read in its
+  first window after a run's start-up, as in the pi bench, so the two benches agree: at ss
+  the table has 1.80 degrees of INL and steps of 4.10 to 6.65 degrees against 5.625 (0.73 to
+  1.18 codes). The uneven steps near the lock make the dither a little wider, and with the
+  tails continued to 1e-12 (about 7 sigma a side) the extra 0.0007 UI rms accounts for most
+  of the width lost on the long channel. Before and after, model bench at ss, schematic:
+
+| Figure | 1/32 UI a code | Measured phase (c77e0a6) |
+|---|---|---|
+| width_long_ui | 0.2078 | 0.1956 |
+| lock_inside_long | 1 | 1 |
+| width_short_ui | 0.3174 | 0.3116 |
+| lock_spread_long (UI rms, +200 / -200 ppm) | 0.0169 | 0.0175 / 0.0177 |
+| jtol_1mhz_uipp | 0 | 0 |
+| jtol_10mhz_uipp | 0.0234 | 0.0156 |
+| cpu_s | 839 | 1444 |
+
+  With wire = 2 the table has 1.95 degrees of INL and steps of 3.91 to 7.14 degrees, and the
+  long channel reads 0.186 UI (1384 CPU s). The long channel's lock now sits 0.009 to 0.013
+  UI after the early edges of T0 and T2, against 0.016 to 0.019 UI on 8f89d7a, so the 10 MHz
+  tolerance falls to 0.016 UIpp. The two clock-path runs cost about 600 CPU s, so the bench's
+  time-out in signoff/lane.toml went from 20 to 40 minutes.
 
 **The planted fault for a model row.** The model's width at ss turned out hard to move with a
 slip that still lets every bench run. Each slip below was applied to a copy and run through the
