@@ -72,6 +72,23 @@ def test_words_are_read_between_output_changes():
         assert np.array_equal(row, words[int((instant - 40e-12) // period)])
 
 
+def test_compared_words_are_the_last_ones_read_and_data_only():
+    bits = np.arange(19 * 20).reshape(19, 20) % 2
+    bits[:, 16:] = 7
+    window = lane.compared_words(bits)
+    assert window.shape == (lane.COMPARED_WORDS, 16)
+    assert np.array_equal(window, bits[-lane.COMPARED_WORDS:, :16])
+    with pytest.raises(lane.LaneError):
+        lane.compared_words(bits[:lane.COMPARED_WORDS - 1])
+
+
+def test_control_saves_only_the_nodes_it_writes():
+    deck = lane.control(1e-9, 2e-12, ["v(ck2g)", "v(xslice.l2p)-v(xslice.l2n)", "i(vdd)", "v(ck2g)"], "out.txt")
+    saved = [line for line in deck if line.startswith("save ")]
+    assert saved == ["save v(ck2g) v(xslice.l2p) v(xslice.l2n) i(vdd)"]
+    assert deck.index(saved[0]) < next(index for index, line in enumerate(deck) if line.startswith("tran "))
+
+
 def test_words_fail_without_a_clock():
     t = np.arange(0, 1e-9, 1e-12)
     columns = {"v(ck2g)": np.zeros_like(t)}
@@ -85,3 +102,20 @@ def test_sign_magnitude_and_gray_codes():
     assert lane.sign_magnitude(-35) == (0, 35)
     assert lane.sign_magnitude(-90) == (0, 63)
     assert [lane.gray(code) for code in (0, 1, 2, 3, 31, 32, 63)] == [0, 1, 3, 2, 16, 48, 32]
+
+
+def test_line_in_puts_the_same_corners_in_either_source(tmp_path):
+    from annexq import pwl
+
+    pwl.write_pwl(tmp_path / "symbols.pwl", [3, -1, -1, 1], UI, 15e-12)
+    plain = lane.line_in(tmp_path / "symbols.pwl")
+    gridded = lane.line_in(tmp_path / "symbols.pwl", on_grid=True)
+    assert plain[0] == "Vsym sym 0 pwl(" and gridded[0] == "Bsym sym 0 v = pwl(time,"
+
+    def corners(lines, separator):
+        body = lines[1:lines.index("+ )")]
+        return [tuple(float(word) for word in line[1:].replace(separator, " ").split()) for line in body]
+
+    assert corners(plain, " ") == corners(gridded, ",")
+    assert not gridded[gridded.index("+ )") - 1].endswith(",")
+    assert plain[plain.index("+ )") + 1:] == gridded[gridded.index("+ )") + 1:]

@@ -33,10 +33,12 @@ UI = 62.5e-12
 EDGE = 15e-12
 CLOCK_HZ = 8e9
 
-# symbols before the eye window (channel fill) and after it (demux latency): the compared
-# words are the last whole ones, so the lane needs only enough symbols to fill the demux first
+# symbols before the eye window (channel fill) and after it (demux latency)
+# A symbol leaves rx_demux about 22 UI after it is sent, and the words are read from about 4 UI
+# on, so the last 16 words read in 164 symbols start at symbol 6 or 14, past the start-up.
 LEAD_SYMBOLS = 16
-DRAIN_SYMBOLS = 33
+DRAIN_SYMBOLS = 21
+COMPARED_WORDS = 16
 FRONT_SYMBOLS = 160
 
 # offsets of the model's response over one UI, for its pattern eye
@@ -62,6 +64,7 @@ SAMPLER_CLOCK_F = clockpath.SAMPLER_CLOCK_F
 # four rx_lvl share one ib_lvl, as in the slice, so the table runs in groups of four
 PROBES = (0, 16, 32, 48)
 TABLE_CODES = ((-63, -40, -20, -8), (0, 8, 20, 40), (63, 30, -30, 4))
+TABLE_STEP = 1e-3
 
 LINES = ("t2", "t1", "t0", "e")
 # a threshold line's sampler reads high for symbols at or above its floor
@@ -131,14 +134,24 @@ def supplies(vdd, node="vdd"):
     return [f"Vdd {node} 0 {vdd}", "Vss vss 0 0", f"Iref {node} iref 50u"]
 
 
-def line_in(pwl_path):
-    """Driver, channel and the receiver's pads, ending at nodes inp and inn."""
+def line_in(pwl_path, on_grid=False):
+    """Driver, channel and the receiver's pads, ending at nodes inp and inn.
+
+    on_grid takes the symbols from a B-source, evaluated on the run's own time grid, in place of
+    a PWL source, each of whose corners is a breakpoint where ngspice cuts the step to a tenth
+    and the order to one.
+    """
     t, v = pwl.read_pwl(pwl_path)
     # start from the mean level, so the coupling capacitors charge to the line's mean
     t = np.concatenate([[0.0, EDGE], t[1:]])
     v = np.concatenate([[0.0, v[0]], v[1:]])
-    points = [f"+ {time:.6e} {value:.6g}" for time, value in zip(t, v)]
-    return ["Vsym sym 0 pwl(", *points, "+ )",
+    if on_grid:
+        points = [f"+ {time:.6e}, {value:.6g}," for time, value in zip(t, v)]
+        points[-1] = points[-1].rstrip(",")
+        source = ["Bsym sym 0 v = pwl(time,", *points, "+ )"]
+    else:
+        source = ["Vsym sym 0 pwl(", *[f"+ {time:.6e} {value:.6g}" for time, value in zip(t, v)], "+ )"]
+    return [*source,
             "Vtx vtx 0 {vdd}",
             "Xtx txp txn sym vtx 0 tx_driver",
             "Xch txp txn inp inn ch_{channel}",
@@ -248,7 +261,9 @@ def output_loads():
 
 def control(tran_stop, step, saves, wrfile, extra=()):
     vectors = " ".join(saves)
-    return [".control", "set wr_singlescale", "set wr_vecnames", "option noinit",
+    # keep only the vectors written, since by default ngspice holds every node of the deck in memory
+    kept = " ".join(dict.fromkeys(re.findall(r"[vi]\([^()]+\)", vectors)))
+    return [".control", "set wr_singlescale", "set wr_vecnames", "option noinit", f"save {kept}",
             f"tran {step:g} {tran_stop:g} 0 {step:g}",
             f"wrdata {wrfile} {vectors}", *extra, ".endc", ".end"]
 
@@ -343,7 +358,7 @@ class Lane:
                 deck.append(f"Xl{index} dp dn o{index}p o{index}n {' '.join(names)} vss iblvl vdd vss rx_lvl")
             saves = [f"v(o{index}p)-v(o{index}n)" for index in range(len(chosen))]
             deck += [".control", "set wr_singlescale", "set wr_vecnames",
-                     "dc Vdiff -0.175 0.175 0.5m", f"wrdata table.txt {' '.join(saves)}", ".endc", ".end"]
+                     f"dc Vdiff -0.175 0.175 {TABLE_STEP:g}", f"wrdata table.txt {' '.join(saves)}", ".endc", ".end"]
             folder = self._run(f"table{group}", deck)
             sweep, columns = waves.read_wrdata(folder / "table.txt", saves)
             for code, key in zip(chosen, saves):
@@ -448,10 +463,12 @@ class Lane:
             t, columns = waves.read_wrdata(folder / "q.txt", saves)
             return columns["v(qp)"][-1] > columns["v(qn)"][-1], t, columns
 
-        early, late = clock_rise - 60e-12, clock_rise + 30e-12
+        # The step the sampler just resolves lies 10 to 12 ps after the clock's rise at every
+        # corner, so a 45 ps bracket halved seven times reaches 0.35 ps.
+        early, late = clock_rise - 15e-12, clock_rise + 30e-12
         if not decides_high(early)[0] or decides_high(late)[0]:
             raise LaneError("sampler aperture search does not bracket the decision")
-        for _ in range(8):
+        for _ in range(7):
             middle = (early + late) / 2
             if decides_high(middle)[0]:
                 early = middle
@@ -470,7 +487,11 @@ class Lane:
         count = LEAD_SYMBOLS + len(self.pattern) + DRAIN_SYMBOLS if symbols is None else symbols
         sent = self.symbols(count)
         end = pwl.write_pwl(folder / "symbols.pwl", sent, UI, EDGE)
-        deck = bench_head(self.setup, "whole slice", whole=True) + supplies(vdd, "vdd_rx") + line_in(folder / "symbols.pwl")
+        # The symbols come on the run's grid, which saves about 1000 of 6500 time points with every
+        # sub-eye within 0.16 mV. The front-end runs keep the PWL source, whose breakpoints cost them
+        # little and on which the model is fitted.
+        deck = bench_head(self.setup, "whole slice", whole=True) + supplies(vdd, "vdd_rx")
+        deck += line_in(folder / "symbols.pwl", on_grid=True)
         deck += bench_clocks() + code_sources(codes, vdd) + slice_instance() + output_loads()
         deck += start_state(vdd, "xslice.")
         saves = ["v(ck2g)"] + [f"v(q{index})" for index in range(20)]
@@ -537,6 +558,16 @@ def words_at(t, columns, names, vdd):
     bits = np.column_stack([waves.sample(t, columns[names[1 + index]], instants) > vdd / 2
                             for index in range(20)]).astype(np.uint8)
     return instants, bits
+
+
+def compared_words(bits):
+    """The last whole words read, data bits only.
+
+    The last read instant sits at least one word before the run's end, so its word is complete.
+    """
+    if len(bits) < COMPARED_WORDS:
+        raise LaneError(f"only {len(bits)} words came out of the demux")
+    return bits[-COMPARED_WORDS:, :16]
 
 
 def wrap(delay):
@@ -857,12 +888,7 @@ def run(setup, report, plot=None):
     with step("measure", report):
         vdd = setup.vdd
         middles, bits = words_at(t, columns, names, vdd)
-        data = bits[:, :16]
-        last = len(data) - 1
-        window = data[last - 16:last]
-        if window.shape[0] < 16:
-            raise LaneError(f"only {len(data)} words came out of the demux")
-        alignment = find_alignment(window, lane.pattern)
+        alignment = find_alignment(compared_words(bits), lane.pattern)
         if alignment.inverted:
             report("inverted", 1)
 

@@ -197,6 +197,76 @@ slice against 891 s in CI. The new steps (four clock probes, sensitivity and tra
   The CI run with the lane's own codes read 2.37 ps at ss (code 28), measured against the
   pulse response's lock.
 
+### Cost of the lane bench
+
+Most of a lane corner is the whole slice, and most of that is ngspice evaluating BSIM-CMG.
+In the CI run at ss the transient took 1353 s, of which 1208 s went to loading the devices,
+63 s to KLU's factoring and 16 s to solving, over 6518 time points at 3.8 Newton iterations
+each. The slice holds 3431 transistors: 1392 in the sixteen rx_sampler (87 each, 26 of them
+the static decode of the trim), 1212 in the four rx_lvl (303 each, 76 of them the static
+decode ahead of the code latches), 633 in rx_pi, 535 in rx_demux and 259 in the rest, and
+ngspice evaluates every OSDI device at every iteration, static or not. The steps before the
+whole slice cost 740 to 820 s a corner:
+
+| Step (lane bench in CI, CPU s) | tt | ss | ff |
+|---|---|---|---|
+| Front end, three boost settings | 273 | 272 | 275 |
+| rx_lvl table, three DC sweeps | 105 | 109 | 102 |
+| Aperture, eleven sampler runs | 95 | 158 | 91 |
+| Clock-path probes, four codes | 189 | 199 | 232 |
+| Sensitivity | 3 | 4 | 3 |
+| Training in Icarus | 71 | 75 | 66 |
+| Whole slice | 1441 | 1316 | 1470 |
+| Corner | 2177 | 2133 | 2241 |
+
+We tried three savings that leave every block as it is. The CPU figures below come from runs
+on a machine shared with other simulations, so the time points and Newton iterations, which
+do not depend on the load, are given beside them.
+
+- **Looser Newton tolerances do not help.** On the whole slice at fixed codes (make
+  lane-trial at tt, codes 7, 1, 26, 0, −25, 40, 40 symbols), reltol = 3e-3 took the
+  iterations from 9646 to 9366 and abstol = 1e-9 with vntol = 1e-5 to 9318, and the CPU moved
+  from 485 s to 457 and 486 s, which is within the machine's spread. Every sub-eye stayed within
+  0.006 mV. About four iterations a step remain whatever the tolerances, so they are not set
+  by the convergence test, and the defaults stay.
+- **A shorter drain, fewer saved vectors and cheaper block runs** hold every figure. A symbol
+  comes out of rx_demux about 22 UI after it is sent, and the words are read from about 4 UI on,
+  so in 164 symbols the last 16 words read hold symbols 6 to 133 (ss) or 14 to 141 (tt, ff), all
+  past the start-up (the CI runs cut at 164 symbols read 0 errors at all three corners). The
+  lane had dropped the last word read as well, which is not needed, since the last read instant
+  lies at least one word before the end of the run, so its word is complete. The drain went from 33 to 21 symbols. Every
+  lane deck now saves only the vectors it writes, where ngspice held every node before. The
+  rx_lvl table sweeps in 1 mV steps instead of 0.5 mV, which moves no threshold by more than
+  1 µV, and the aperture search starts from a 45 ps bracket and halves it seven times, the
+  same runs as before less the first. In the lane bench at tt the whole slice then took
+  6074 time points and 1086 CPU s, and the corner 1715 s (front end 227 s, table 72 s,
+  aperture 79 s), against 6518, 1441 s and 2177 s in CI. Training gave the same codes as in
+  CI, and every sub-eye, the errors (0 of 256) and both agree rows came out identical. Some of
+  the drop is the lighter machine, since a time point's device load took 202 ms in CI and
+  161 ms here.
+- **A B-source for the symbols removes the breakpoints.** ngspice makes every corner of a
+  source's PWL a breakpoint, where it cuts the step to a tenth and the order to one, so the
+  352 corners of the symbol stream added about 1000 time points to the 5500 of a 2 ps grid. The
+  whole slice now takes the stream from a B-source holding the same corners, evaluated on the
+  run's own grid. On the trial above it took the time points from 2374 to 2008 and the
+  iterations from 9646 to 8412 (−13 %), and the CPU from 485 to 454 s. Every sub-eye stayed
+  within 0.16 mV (T0 at ck0), every margin within 0.08 mV and every phase within 0.09 ps. In
+  the lane bench at tt, with the front-end runs on the B-source as well, training gave the same
+  codes, the whole slice took 5133 time points and 21542 iterations against 6074 and 24763, and
+  every sub-eye stayed within 0.16 mV of the run before (T1 at ck180). The CPU did not follow
+  (1099 s against 1086 s), because the machine was busier: a time point's device load took
+  192 ms against 161 ms. The front-end openings moved by up to 0.38 mV (3.29 to 2.92 mV at the
+  low boost), and the model is fitted on those runs, so they keep the PWL source, whose
+  breakpoints cost them little (224 s against 227 s).
+
+The whole slice is still over its 15 minutes at tt. What is left is the device count, and the
+static decode is the one part that the architecture lets us move: the trims' NAND gates and
+sign inverters in the samplers (416 devices) and the sign inverters, NANDs and inverters ahead
+of rx_lvl's latches (304 devices) are 21 % of the slice. They can go into the logic, which would
+then drive the varactor controls and the latch inputs, keeping the samplers' holding inverters
+and rx_lvl's latches. That changes both blocks' ports, the logic, the sampler bench and every
+deck that instantiates them, so it needs its own review.
+
 ## rx_cg
 
 - **First cut missed the rin row at ff and ss.** A plain common gate has a gm spread of
