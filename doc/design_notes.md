@@ -227,23 +227,24 @@ do not depend on the load, are given beside them.
   lane-trial at tt, codes 7, 1, 26, 0, −25, 40, 40 symbols), reltol = 3e-3 took the
   iterations from 9646 to 9366 and abstol = 1e-9 with vntol = 1e-5 to 9318, and the CPU moved
   from 485 s to 457 and 486 s, which is within the machine's spread. Every sub-eye stayed within
-  0.006 mV. About four iterations a step remain whatever the tolerances, so they are not set
-  by the convergence test, and the defaults stay.
+  0.006 mV. About four iterations a step remain whatever the tolerances, so the tolerances are
+  not what sets the count, and the defaults stay.
 - **A shorter drain, fewer saved vectors and cheaper block runs** hold every figure. A symbol
   comes out of rx_demux about 22 UI after it is sent, and the words are read from about 4 UI on,
   so in 164 symbols the last 16 words read hold symbols 6 to 133 (ss) or 14 to 141 (tt, ff), all
   past the start-up (the CI runs cut at 164 symbols read 0 errors at all three corners). The
-  lane had dropped the last word read as well, which is not needed, since the last read instant
-  lies at least one word before the end of the run, so its word is complete. The drain went from 33 to 21 symbols. Every
-  lane deck now saves only the vectors it writes, where ngspice held every node before. The
+  lane had also dropped the last word read, which is not needed, since the last read instant
+  lies at least one word before the end of the run, so its word is complete. The drain went
+  from 33 to 21 symbols. Every lane deck now saves only the vectors it writes, where ngspice
+  held every node before. The
   rx_lvl table sweeps in 1 mV steps instead of 0.5 mV, which moves no threshold by more than
   1 µV, and the aperture search starts from a 45 ps bracket and halves it seven times, the
   same runs as before less the first. In the lane bench at tt the whole slice then took
-  6074 time points and 1086 CPU s, and the corner 1715 s (front end 227 s, table 72 s,
-  aperture 79 s), against 6518, 1441 s and 2177 s in CI. Training gave the same codes as in
-  CI, and every sub-eye, the errors (0 of 256) and both agree rows came out identical. Some of
-  the drop is the lighter machine, since a time point's device load took 202 ms in CI and
-  161 ms here.
+  6074 time points, 24763 iterations and 1086 CPU s, and the corner 1715 s (front end 227 s,
+  table 72 s, aperture 79 s), against 6518, 26579, 1441 s and 2177 s in CI. Training gave the
+  same codes as in CI, and every sub-eye, the errors (0 of 256) and both agree rows came out
+  identical. Most of the drop in the whole slice is the lighter machine, since an iteration's
+  device load took 49.6 ms in CI and 39.4 ms here.
 - **A B-source for the symbols removes the breakpoints.** ngspice makes every corner of a
   source's PWL a breakpoint, where it cuts the step to a tenth and the order to one, so the
   352 corners of the symbol stream added about 1000 time points to the 5500 of a 2 ps grid. The
@@ -254,10 +255,14 @@ do not depend on the load, are given beside them.
   the lane bench at tt, with the front-end runs on the B-source as well, training gave the same
   codes, the whole slice took 5133 time points and 21542 iterations against 6074 and 24763, and
   every sub-eye stayed within 0.16 mV of the run before (T1 at ck180). The CPU did not follow
-  (1099 s against 1086 s), because the machine was busier: a time point's device load took
-  192 ms against 161 ms. The front-end openings moved by up to 0.38 mV (3.29 to 2.92 mV at the
+  (1099 s against 1086 s), because the machine was busier: an iteration's device load took
+  45.7 ms against 39.4 ms. The front-end openings moved by up to 0.38 mV (3.29 to 2.92 mV at the
   low boost), and the model is fitted on those runs, so they keep the PWL source, whose
-  breakpoints cost them little (224 s against 227 s).
+  breakpoints cost them little (224 s against 227 s). With that split the lane bench at tt read
+  the front end exactly as CI did, gave the same codes and the same sub-eyes as the run before
+  it, 0 errors in 256 bits and agree rows of 0.91 % and 0.03 %, and took 1135 s in the whole
+  slice and 1771 s for the corner, with an iteration's device load at 47.8 ms. At the 39.4 ms
+  of the quieter run the whole slice would take about 950 s.
 
 The whole slice is still over its 15 minutes at tt. What is left is the device count, and the
 static decode is the one part that the architecture lets us move: the trims' NAND gates and
