@@ -194,9 +194,11 @@ and mutations of the measurement code. The table keeps each case and what covers
        never change in a run.
      - The whole-slice run uses KLU and starts its operating point at source stepping,
        which left every sub-eye within 0.0003 mV and cut the whole-slice run from 2379 s
-       to 924 s at tt. Removing the static decoders is still to do.
+       to 924 s at tt. The run now drains 21 symbols instead of 33, saves only the vectors
+       it writes and takes its symbols from a source with no breakpoints, which cut its time
+       points by a fifth. Moving the static decoders into the logic is still to do.
      - The lane prints the CPU seconds of every step and of the corner (``cpu_s``). The
-       15-minute budget is not met yet (listed).
+       15-minute budget is not met yet (listed as lane_cost).
    * - RV7
      - medium
      - Five one-line mutations of the lane script passed every test.
@@ -246,9 +248,9 @@ and mutations of the measurement code. The table keeps each case and what covers
        the threshold sat 15 mV off the sub-eye centre.
      - Codes from the logic trained on the model, with the eye measured about the
        threshold and per phase.
-     - The lane prints each line's margin above and below its threshold at each phase.
-       The short-channel lane (``make lane-short``) and codes from the logic are still to
-       come (listed).
+     - The lane prints each line's margin above and below its threshold at each phase,
+       and takes every code from the logic trained on the model. The short-channel lane
+       (``make lane-short``) runs the same way.
    * - RV14
      - medium
      - The four sampling phases sat up to 4.6 ps apart, because ck0 and ck180 carried one
@@ -256,7 +258,10 @@ and mutations of the measurement code. The table keeps each case and what covers
      - A dummy error sampler on ck90 and on ck270, so every phase carries four samplers, and
        gate loads in rx_div that even out rx_demux's unequal clock pins.
      - The lane prints each phase's offset from the lock phase, and the pi bench prints the
-       spread of the phases loaded as in the slice.
+       spread of the phases loaded as in the slice: 0.43, 0.92 and 0.75 ps at tt, ss and ff
+       once the bench clocks ramp in, so that rx_c2c's self-bias starts settled. The lane and
+       the model bench time the phases on the slice's own back end. At ss and 0 C the
+       spread is 1.04 ps (listed as phase_spread).
 
 Review of the revised plan
 --------------------------
@@ -294,7 +299,7 @@ Review of the revised plan
        also places the thresholds from both measured levels and drives an rx_cg trim
        output from their midpoint.
      - The sampler bench includes rx_cg, whose offset the coupling keeps off the line. The logic bench's
-       2-sigma rx_cg case (failing, listed).
+       2-sigma rx_cg case passes.
    * - RA4
      - medium
      - The pi bench at one run a code would have cost 75 CPU minutes a corner.

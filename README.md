@@ -32,7 +32,7 @@ of the loop.
 ## Results
 
 Every figure below comes from `signoff run signoff/lane.toml` as CI ran it on a clean clone
-at commit 8d42205 (`make test`), unless its bench says otherwise. Transistor figures come from the schematic in ngspice on the ASAP7 models.
+at commit 8abd65e (`make test`), unless its bench says otherwise. Transistor figures come from the schematic in ngspice on the ASAP7 models.
 Model figures come from the statistical model, whose block parameters are measured on the
 schematic at the same corner. Nothing is drawn, so no figure comes from an extracted layout.
 A row that is missed stands on `signoff/pending` with its reason. Rows whose bench names
@@ -43,22 +43,23 @@ corners that CI does not run.
 |---|---|---|---|---|---|---|
 | Bit errors, long channel (prbs_typical, prbs_corners) | 0 | 0 of 256 | 0 of 256 | 0 of 256 | schematic | lane |
 | Bits compared (prbs_bits) | at least 254 | 256 | 256 | 256 | schematic | lane |
-| Smallest sub-eye height at the sampler inputs (eye_height) | at least 20 mV at ss | 84.1 mV | 53.2 mV | 64.0 mV | schematic | lane |
-| Smallest sub-eye width at the sampler inputs (eye_width) | at least 0.30 UI at ss | 0.55 UI | 0.51 UI | 0.61 UI | schematic | lane |
+| Smallest sub-eye height at the sampler inputs (eye_height) | at least 20 mV at ss | 82.3 mV | 66.6 mV | 63.1 mV | schematic | lane |
+| Smallest sub-eye width at the sampler inputs (eye_width) | at least 0.30 UI at ss | 0.55 UI | 0.47 UI | 0.60 UI | schematic | lane |
 | Energy per bit (energy, stretch) | at most 0.6 pJ at tt | 0.282 pJ | 0.249 pJ | 0.327 pJ | schematic | lane |
 | Input resistance per side, bias point and four levels (rin) | 35 to 65 ohm | 46.7 to 49.4 ohm | 57.7 to 62.2 ohm | 36.9 to 39.1 ohm | schematic | rin |
 | CTLE peaking at 8 GHz, high boost (ctle_peak_high) | at least 6 dB at ss | 8.81 dB | 6.49 dB | 9.55 dB | schematic | ctle (`signoff sim`) |
 | CTLE peaking at 8 GHz, low boost (ctle_peak_low) | at most 1.5 dB at ss | 1.19 dB | 0.21 dB | 1.97 dB | schematic | ctle (`signoff sim`) |
 | Interpolator monotonic (pi_monotonic) | 1 at ss | | 1 | | schematic | pi |
 | Interpolator INL, degrees of 8 GHz (pi_inl) | at most 16 at ss | | 1.80 | | schematic | pi |
-| Sampler offset after trim (sampler_offset) | at most 8 mV | not run with the final bench | 5.66 mV | not run with the final bench | schematic | sampler, `signoff sim` (listed) |
-| Width at an estimated 1e-12, long channel (ber_width_long) | at least 0.10 UI at ss | | 0.205 UI | | model | model |
-| Width at an estimated 1e-12, short channel (ber_width_short) | at least 0.10 UI at ss | | 0.318 UI | | model | model |
-| Lock phase inside every sub-eye, long and short (lock_inside_*) | 1 at ss | | 0, 1 | | model | model |
-| Jitter tolerance at 1 and 10 MHz, ±200 ppm (jtol_*) | 1 and 0.1 UIpp at ss | | 0, 0 UIpp | | model | model |
-| Width at 1e-12 with wire loads doubled (wire2_width, stretch) | at least 0.06 UI at ss | | 0.198 UI | | model | model |
-| Model against transistors (agree_height, agree_width) | within 20 % | 0.9 %, 0.2 % | 30.5 %, 6.5 % | 9.9 %, 3.2 % | schematic and model | lane (height listed) |
-| Logic bench failures (logic_bench) | 0 | 1 | | | RTL | logic |
+| Sampler offset after trim (sampler_offset) | at most 8 mV | 8.70 mV (missed) | 5.66 mV | 9.14 mV (missed) | schematic | sampler (listed) |
+| Sampler offset before trim (sampler_offset_raw, stretch) | none | 83.15 mV | 74.67 mV | 83.93 mV | schematic | sampler |
+| Width at an estimated 1e-12, long channel (ber_width_long) | at least 0.10 UI at ss | | 0.196 UI | | model | model |
+| Width at an estimated 1e-12, short channel (ber_width_short) | at least 0.10 UI at ss | | 0.312 UI | | model | model |
+| Lock phase inside every sub-eye, long and short (lock_inside_*) | 1 at ss | | 1, 1 | | model | model |
+| Jitter tolerance at 1 and 10 MHz, ±200 ppm (jtol_*) | 1 and 0.1 UIpp at ss | | 0, 0.016 UIpp (listed) | | model | model |
+| Width at 1e-12 with wire loads doubled (wire2_width, stretch) | at least 0.06 UI at ss | | 0.186 UI | | model | model |
+| Model against transistors (agree_height, agree_width) | within 20 % | 2.7 %, 0.8 % | 14.2 %, 1.6 % | 9.7 %, 1.8 % | schematic and model | lane |
+| Logic bench failures (logic_bench) | 0 | 1 (listed) | | | RTL | logic |
 | Outputs unknown after reset (logic_reset) | 0 | 0 | | | RTL | logic |
 | Flow violations and slack (flow_*) | 0, positive | flow not built yet | | | | flow (listed) |
 
@@ -72,7 +73,7 @@ Rows of the project's own, from the design reviews:
 | Front-end sub-eye about its threshold at the lock phase (front_height, front_width) | 40 mV and 0.40 UI at ss | 81.9 mV, 0.56 UI | 69.4 mV, 0.49 UI | 67.5 mV, 0.64 UI | front (`signoff sim`) |
 | rx_lvl bias in the front bench and the lane (lvl_bias, lane_lvl_bias) | 22.5 to 27.5 µA | 25.0 µA | 24.6 µA | 26.1 µA | front, lane |
 | rx_lvl line excursion on a 31/32 code step (lvl_step_excursion_mv) | at most 6 mV | 4.30 mV | 3.37 mV | 4.68 mV | lvl_step |
-| Sampling instants from the logic's lock on the model (lane_phase_offset) | at most 1.95 ps | 0.08 ps | 1.67 ps | 0.62 ps | lane |
+| Sampling instants from the logic's lock on the model (lane_phase_offset) | at most 1.95 ps | 0.65 ps | 0.74 ps | 0.23 ps | lane |
 | Logic against its Python loop copy (logic_loop_copy) | 0 words | 0 | | | logic |
 | Largest PI and line code steps (logic_pi_step, logic_line_step) | 1 code | 1, 1 | | | logic |
 
@@ -89,19 +90,20 @@ the twelve is the one reported. The model's line for the same 127 symbols is mea
 way at the same instants, and the agree rows compare the two.
 
 On the model at ss the loop runs on its narrow gains once ready, so its phase spreads by
-about 0.017 UI rms, and the narrowest sub-eye stays about 0.2 UI wide at an estimated 1e-12 on
-both channels. The long channel's lock still sits just after the early edge of its outer
-sub-eyes at ck90 and ck270, and no loop gain both holds that spread and follows 1 UIpp at
-1 MHz, so lock_inside_long and the jitter rows stay pending. Every rate from the model is an
-estimate that assumes 0.01 UI rms random jitter, the loop copy's phase spread at ±200 ppm, the
-sampler's sensitivity as a dead band and the front-end fit's residual, and no other noise.
+about 0.018 UI rms, and the narrowest sub-eye is 0.196 UI wide at an estimated 1e-12 on the
+long channel and 0.312 UI on the short one. The lock lies inside every sub-eye on both
+channels, but on the long channel only 0.009 to 0.013 UI inside the early edge of the outer
+sub-eyes, and no loop gain both holds the spread and follows 1 UIpp at 1 MHz, so the jitter
+rows stay pending. The model takes the interpolator's measured phase at each code and the
+phases' offsets from the slice's own back end. Every rate from the model is an estimate that
+assumes 0.01 UI rms random jitter, the loop copy's phase spread at ±200 ppm, the sampler's
+sensitivity as a dead band and the front-end fit's residual, and no other noise.
 
-The clean-clone CI run on commit 8d42205 took 53 minutes of test time on 8 cores (3192 s), inside its limit of 120 minutes but
-over its aim of 30. The three lane corners ran side by side for about 36 CPU minutes each, and
-the planted faults took 822 s, most of it the model bench at ss run again for the fault in
-rx_cg. In that run the sampler bench stopped at once on rx_lvl's subcircuit parameters, which
-its netlist reader did not flatten. The reader was mended after the run, so the sampler row
-comes from `signoff sim`, and CI with the sampler bench at three corners will take longer.
+The clean-clone CI run on commit 8abd65e took 62 minutes of test time on 8 cores (3715 s),
+inside its limit of 120 minutes but over its aim of 30. The three lane corners took 1789 to
+1831 CPU s each, of which the whole slice took 978 to 1042 s. The sampler bench took 1899 to
+1969 CPU s a corner, the model bench 1416 s at ss, and the three planted faults, all caught,
+1240 s.
 
 ## Running it
 

@@ -28,45 +28,48 @@ run that the README names.
 | Figure (lane bench, schematic) | tt | ss | ff |
 |---|---|---|---|
 | Bit errors | 0 of 256 | 0 of 256 | 0 of 256 |
-| Smallest sub-eye height and width at the sampler inputs | 84.1 mV, 0.55 UI | 53.2 mV, 0.51 UI | 64.0 mV, 0.61 UI |
-| Sub-eye height, T2 / T1 / T0 (mV) | 84.1 / 90.5 / 85.4 | 64.8 / 69.7 / 53.2 | 64.9 / 76.9 / 64.0 |
-| Smallest sub-eye of the model at the same instants (model) | 84.8 mV, 0.55 UI | 69.4 mV, 0.47 UI | 70.3 mV, 0.62 UI |
-| Model against transistors, height and width (agree_height, agree_width) | 0.9 %, 0.2 % | 30.5 % (listed), 6.5 % | 9.9 %, 3.2 % |
-| Sampling instants from the logic's lock on the model, ck0 / ck90 / ck180 / ck270 (ps) | +0.04 / -0.06 / -0.08 / -0.06 | -1.39 / -1.51 / -1.54 / -1.67 | +0.54 / +0.52 / +0.46 / +0.62 |
-| Supply current of the slice (mA) | 12.90 | 12.00 | 14.25 |
+| Smallest sub-eye height and width at the sampler inputs | 82.3 mV, 0.55 UI | 66.6 mV, 0.47 UI | 63.1 mV, 0.60 UI |
+| Sub-eye height, T2 / T1 / T0 (mV) | 82.3 / 92.5 / 82.9 | 70.2 / 87.8 / 66.6 | 63.1 / 77.4 / 72.7 |
+| Smallest sub-eye of the model at the same instants (model) | 84.6 mV, 0.55 UI | 76.0 mV, 0.47 UI | 69.2 mV, 0.61 UI |
+| Model against transistors, height and width (agree_height, agree_width) | 2.7 %, 0.8 % | 14.2 %, 1.6 % | 9.7 %, 1.8 % |
+| Sampling instants from the logic's lock on the model, ck0 / ck90 / ck180 / ck270 (ps) | +0.65 / +0.64 / +0.59 / +0.63 | +0.74 / +0.65 / +0.56 / +0.50 | +0.06 / +0.19 / +0.19 / +0.23 |
+| Supply current of the slice (mA) | 12.90 | 11.99 | 14.25 |
 | Energy per bit (pJ) | 0.282 pJ | 0.249 pJ | 0.327 pJ |
-| Boost, and line codes T2 / T1 / T0 / E from the logic | middle, +26 / 0 / -25 / +40 | high, +31 / +1 / -28 / +47 | middle, +22 / 0 / -21 / +35 |
-| Sampler trims from the logic | -1 on T0's four and on E at ck0 and ck180, others 0 | same | same |
-| Interpolator code from the logic | 7 | 61 | 7 |
+| Boost, and line codes T2 / T1 / T0 / E from the logic | middle, +28 / +2 / -24 / +41 | high, +34 / 0 / -34 / +51 | middle, +24 / +2 / -20 / +34 |
+| Sampler trims from the logic | -1 on T0's four and on E at ck0 and ck180, others 0 | all 0 | as at tt |
+| Interpolator code from the logic | 7 | 62 | 7 |
 | Sampler aperture after the clock's mid-rail crossing, through rx_lvl (ps) | 14.6 | 15.9 | 13.7 |
-| CPU time of the whole slice and of the corner (s) | 1441, 2177 | 1316, 2133 | 1470, 2241 |
+| CPU time of the whole slice and of the corner (s) | 1005, 1789 | 978, 1831 | 1042, 1831 |
 
-The four sampling phases sit within 0.3 ps of each other at every corner, since every phase
+The four sampling phases sit within 0.25 ps of each other at every corner, since every phase
 carries four samplers and rx_div evens out rx_demux's clock pins. The instants are read against
 the lock that the logic found on the model, through the clock-path probes' measured edges, so
 the figure takes in the rounding to a whole code as well as the probes' error against the
-whole slice.
+whole slice. The probes are the slice's own back end with the front end left out, and the
+bench clocks ramp in over 0.3 ns so that rx_c2c's self-bias starts settled.
 
 ## Short channel
 
 `make lane-short` runs the same lane on the 12 mm channel (bench lane_short, `signoff sim` at
-each corner). The tt run was made before the code pins were driven through the logic's
-500 ohm. Both runs predate the middle boost setting, which the model bench keeps on the short
-channel at ss.
+each corner), with the codes that the logic finds on the model of the slice at that corner.
+The tt column is from `signoff sim signoff/lane.toml lane_short --corner tt` on 8abd65e. The ss
+column is an earlier run, before the middle boost setting and before the codes came from the
+logic, and stands until the short channel is run again at ss.
 
-| Figure (lane_short bench, schematic) | tt | ss |
+| Figure (lane_short bench, schematic) | tt (codes from the logic) | ss (earlier run) |
 |---|---|---|
 | Bit errors | 0 of 256 | 0 of 256 |
-| Smallest sub-eye height and width | 85.6 mV, 0.47 UI | 47.4 mV, 0.40 UI |
+| Smallest sub-eye height and width | 73.2 mV, 0.42 UI | 47.4 mV, 0.40 UI |
 | Boost chosen | low | low |
-| Line codes T2 / T1 / T0 / E | +29 / 0 / −29 / +43 | +32 / 0 / −32 / +47 |
-| E code against full scale | 68 % | 75 % |
-| Sampling instants from the lock phase, largest (ps) | 1.06 | 0.78 |
-| Energy per bit (pJ) | 0.279 | 0.246 |
+| Line codes T2 / T1 / T0 / E | +31 / +1 / −28 / +47 | +32 / 0 / −32 / +47 |
+| E code against full scale | 75 % | 75 % |
+| Sampling instants from the lock phase, largest (ps) | 1.75 | 0.78 |
+| Model against transistors, height and width | 24.1 %, 7.6 % | not measured |
+| Energy per bit (pJ) | 0.280 | 0.246 |
 
-Of the two settings it had then, training by the lane script chose low boost on the short
-channel at both corners, so it was not over-equalised, and the error DAC kept 16 codes of
-margin above the top level at ss.
+Training chose low boost on the short channel at tt, so it is not over-equalised, and the
+error DAC keeps 16 codes of margin above the top level. The model bench at ss keeps the middle
+setting on the short channel (below).
 
 ## Model
 
@@ -78,24 +81,22 @@ detector at ±200 ppm. Every rate is an estimate that assumes 0.01 UI rms random
 loop copy's phase spread with Gaussian tails, the sampler's sensitivity as a dead band, and the
 fit's residual as its own distribution, and no other noise.
 
-| Figure (model bench at ss, model, `signoff sim`) | Long channel | Short channel |
+| Figure (model bench at ss, model, CI run) | Long channel | Short channel |
 |---|---|---|
 | Boost chosen | high | middle |
 | Top sub-eye at the lock, low / middle / high boost (mV) | −15.5 / 54.9 / 70.1 | 46.3 / 74.3 / 31.2 |
 | Sub-eye widths before jitter, T2 / T1 / T0 (UI) | 0.37 / 0.44 / 0.37 | 0.53 / 0.59 / 0.52 |
-| Lock phase's spread from the loop copy, narrow gains (UI rms) | 0.017 | 0.018 |
-| Smallest width at an estimated 1e-12 (UI) | 0.205 | 0.318 |
-| Lock phase inside every sub-eye | no | yes |
+| Lock phase's spread from the loop copy, narrow gains (UI rms) | 0.018 | 0.018 |
+| Smallest width at an estimated 1e-12 (UI) | 0.196 | 0.312 |
+| Lock phase inside every sub-eye | yes | yes |
 | E code against full scale | 71 % | 79 % |
-| Jitter tolerance at 1 and 10 MHz with ±200 ppm (UIpp) | 0, 0 | 0, 0.03 |
-| Smallest width at 1e-12 with wire loads doubled (UI) | 0.198 | |
+| Jitter tolerance at 1 and 10 MHz with ±200 ppm, worse sign (UIpp) | 0, 0.016 | 0.039, 0.043 |
+| Smallest width at 1e-12 with wire loads doubled (UI) | 0.186 | 0.283 |
 
 Training keeps the middle boost on the short channel, whose outer sub-eyes at 1e-12 then
-open 0.039 to 0.046 UI before the lock, so every phase lands inside them. On the long channel
-the lock sits 0.016 to 0.019 UI after the early edge of the outer sub-eyes at 1e-12, and the
-samplers on ck90 and ck270 sample 0.82 and 1.10 ps (0.013 and 0.018 UI) before ck0, so their
-lock phase falls outside. The jitter rows fail because even with no sinusoidal jitter the
-estimate is above 1e-12 at those phases of the long channel. On its narrow gains the loop
+open 0.035 to 0.040 UI before the lock, so every phase lands inside them. On the long channel
+the lock sits 0.009 to 0.012 UI after the early edge of the outer sub-eyes at 1e-12, so it is
+inside, but with little room for jitter that the loop does not follow. On its narrow gains the loop
 follows sinusoidal jitter at 1 MHz up to about 0.31 UIpp before its phase error passes
 0.2 UI, and on its wide gains (register 0 bit 4) up to about 0.90 UIpp (loop copy on the same
 vote table).
