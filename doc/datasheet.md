@@ -52,24 +52,24 @@ bench clocks ramp in over 0.3 ns so that rx_c2c's self-bias starts settled.
 
 `make lane-short` runs the same lane on the 12 mm channel (bench lane_short, `signoff sim` at
 each corner), with the codes that the logic finds on the model of the slice at that corner.
-The tt column is from `signoff sim signoff/lane.toml lane_short --corner tt` on 8abd65e. The ss
-column is an earlier run, before the middle boost setting and before the codes came from the
-logic, and stands until the short channel is run again at ss.
+Both columns are from `signoff sim signoff/lane.toml lane_short --corner C` on 8abd65e.
 
-| Figure (lane_short bench, schematic) | tt (codes from the logic) | ss (earlier run) |
+| Figure (lane_short bench, schematic) | tt | ss |
 |---|---|---|
 | Bit errors | 0 of 256 | 0 of 256 |
-| Smallest sub-eye height and width | 73.2 mV, 0.42 UI | 47.4 mV, 0.40 UI |
-| Boost chosen | low | low |
-| Line codes T2 / T1 / T0 / E | +31 / +1 / −28 / +47 | +32 / 0 / −32 / +47 |
-| E code against full scale | 75 % | 75 % |
-| Sampling instants from the lock phase, largest (ps) | 1.75 | 0.78 |
-| Model against transistors, height and width | 24.1 %, 7.6 % | not measured |
+| Smallest sub-eye height and width | 73.2 mV, 0.42 UI | 61.3 mV, 0.57 UI |
+| Boost chosen by training | low | middle |
+| Line codes T2 / T1 / T0 / E | +31 / +1 / −28 / +47 | +38 / 0 / −38 / +57 |
+| E code against full scale (63) | 75 % | 90 % |
+| Sampling instants from the logic's lock, largest (ps) | 1.75 | 0.64 |
+| Model against transistors, height and width | 24.1 %, 7.6 % | 20.9 %, 2.2 % |
 | Energy per bit (pJ) | 0.280 | 0.246 |
 
-Training chose low boost on the short channel at tt, so it is not over-equalised, and the
-error DAC keeps 16 codes of margin above the top level. The model bench at ss keeps the middle
-setting on the short channel (below).
+Training chose low boost at tt and the middle setting at ss, so the short channel is not
+over-equalised. At ss the top level sits high on the error DAC: E settles at code 57, six codes
+below full scale and two codes outside the band where rx_dlev raises top_high. The model
+matches the short channel less well than the long one (agree rows at 21 to 24 % against the
+20 % that the long channel is held to).
 
 ## Model
 
