@@ -27,6 +27,18 @@ larger than step 3's partly because the first-cut rx_cg was replaced in between.
 
 ## Bench and tool failures
 
+- **The stand-in lane no longer trains.** With every block replaced by its stand-in, the
+  logic's training on the stand-ins' model counts about 8,600 PRBS errors, and the whole
+  slice's smallest sub-eye closes at -116 to -129 mV (`signoff sim signoff/lane.toml
+  lane_standin --corner tt` on 381e45e and on 8abd65e). The stand-ins were written before
+  the three boost settings, the line codes' sign as rx_lvl reads it and the gate latches, and
+  we have not traced which of these they miss. The bench judges no row and is listed.
+- **The model bench still moves its lines by each code's DC threshold.** The lane's model eye
+  and the training model now move a line at code c by the code's mean offset from code 0 (Lane),
+  but the model bench's statistical eye (`modelbench.build_channel`, through
+  `frontfit.line_volts`) does not yet. The outer thresholds in the model bench's rows are
+  therefore placed as before this change. Taking the same offsets there needs a model bench run
+  to confirm and is the next step.
 - **Stand-in lane stalled at the operating point.** The XSPICE flip-flops of the demux
   stand-in wrote their unused outputs to one shared node, so the event-driven solver never
   settled. Each flip-flop got its own output node.
