@@ -8,7 +8,7 @@ Bpi_b2 b2 vss V = (v(g2) > v(vsup)/2 ? 1 : 0) != v(b3) ? 1 : 0
 Bpi_b1 b1 vss V = (v(g1) > v(vsup)/2 ? 1 : 0) != v(b2) ? 1 : 0
 Bpi_b0 b0 vss V = (v(g0) > v(vsup)/2 ? 1 : 0) != v(b1) ? 1 : 0
 Bpi_ph ph vss V = 2*pi*(32*v(b5) + 16*v(b4) + 8*v(b3) + 4*v(b2) + 2*v(b1) + v(b0))/64
-Bpi_o o vss V = cos(v(ph))*(v(ip) - v(in)) - sin(v(ph))*(v(qp) - v(qn))
+Bpi_o o vss V = cos(v(ph))*(v(ip) - v(in)) + sin(v(ph))*(v(qp) - v(qn))
 Bpi_p outp vss V = v(vsup) - 0.15 + 0.5*v(o)
 Bpi_n outn vss V = v(vsup) - 0.15 - 0.5*v(o)
 .ends
