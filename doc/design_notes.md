@@ -25,14 +25,51 @@ Step 3 first swapped rx_div alone, which failed on a time step too small at 4 ns
 stand-in clock converter and the event-driven stand-ins met the transistor divider. Step 2's eye is
 larger than step 3's partly because the first-cut rx_cg was replaced in between.
 
+Once the lane took its codes from the logic's training, the stand-in lane stopped at its
+comparison. The training on the stand-ins' model counted about 8,600 PRBS errors and the whole
+slice's smallest sub-eye closed at −116 to −129 mV (`signoff sim signoff/lane.toml lane_standin
+--corner tt` on 381e45e and on 8abd65e). Three stand-ins had drifted from their blocks.
+
+- **The stand-in rx_pi turned the wrong way.** It rotated by cos θ · I − sin θ · Q, and with Q
+  lagging I by a quarter period its edge moved 5.625 degrees (1.95 ps) earlier a code, which
+  reverses the sense of the logic's phase loop. rx_pi adds Q in proportion to the code in its
+  first quadrant, and its edge moves later. The pi_block deck read 7.8 degrees at code 0 and 343.2 at code 60 from
+  rx_pi, which is +5.59 degrees a code (`signoff sim signoff/lane.toml pi_block --corner tt`
+  on 781df1c). The same deck on the stand-in read −5.625 degrees a code before the fix and
+  +5.625 after it. The stand-in now takes + sin θ · Q.
+- **The stand-in sampler ignored its trims.** rx_sampler's t3 = 1 loads xn with the
+  magnitude's varactors, which slows that side as a higher inn would, so a positive trim
+  raises the trip point, as the comment in its netlist says and as the lane and the training
+  model assume. The sampler_block bench read trips of −0.08 mV at code 0, +7.42 and −7.73 mV
+  at +1 and −1, and +45.08 and −45.39 mV at +7 and −7 (tt, signoff sim on 781df1c). The
+  stand-in now moves its trip by 7.5 mV a code in the same sense, out to ±52.5 mV, which is
+  the step the training model uses. `tests/test_standins.py` checks both stand-ins' sense in
+  ngspice.
+- **The stand-in rx_demux raced its own ck2g flops.** With the first two fixed, the logic
+  trained with no PRBS error, but the whole slice made 64 errors in 256 bits (on 6a0a5b6).
+  Words 1 to 4 and 13 to 16 of the 16 compared were wrong and the eight between them right.
+  The stand-in rx_div moves ck2g 11 ps after ck0 rises, and the stand-in demux took its 1:2
+  flops on ck2g straight from flops clocked by ck0, whose outputs also change about 11 ps after
+  ck0. Which word the ck2g flops caught then depended on the adc bridges' timing, which moves by
+  up to one 2 ps time step. rx_demux itself holds the word in a latch that closes as ck0 rises.
+  The stand-in now follows rx_demux: the same first-step clocks for each phase, a word latch
+  transparent while ck0 is low, the earlier word on ck2g's falling edge and every output on its
+  rising edge.
+
+| Stand-in lane, long channel (signoff sim on 737de0f) | tt | ss | ff |
+|---|---|---|---|
+| PRBS errors of the logic on the stand-ins' model | 0 | 0 | 0 |
+| PI code | 5 | 5 | 4 |
+| Errors in the whole slice | 0 of 256 | 0 of 256 | 0 of 256 |
+| Smallest sub-eye, stand-ins | 84.4 mV, 0.512 UI | 83.6 mV, 0.503 UI | 79.6 mV, 0.519 UI |
+| CPU of the corner | 71 s | 78 s | 74 s |
+
+At tt the logic was ready after 13560 words, with line codes +27 / +1 / −24 / +41 and a trim of
+−1 on T0 and E, and the model's smallest sub-eye read 85.0 mV and 0.516 UI (agree_height 0.73 %,
+agree_width 0.88 %).
+
 ## Bench and tool failures
 
-- **The stand-in lane no longer trains.** With every block replaced by its stand-in, the
-  logic's training on the stand-ins' model counts about 8,600 PRBS errors, and the whole
-  slice's smallest sub-eye closes at -116 to -129 mV (`signoff sim signoff/lane.toml
-  lane_standin --corner tt` on 381e45e and on 8abd65e). The stand-ins were written before
-  the three boost settings, the line codes' sign as rx_lvl reads it and the gate latches, and
-  we have not traced which of these they miss. The bench judges no row and is listed.
 - **The model bench still moves its lines by each code's DC threshold.** The lane's model eye
   and the training model now move a line at code c by the code's mean offset from code 0 (Lane),
   but the model bench's statistical eye (`modelbench.build_channel`, through
