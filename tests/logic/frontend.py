@@ -36,20 +36,25 @@ def binary_from_gray(value):
     return code
 
 
-def pulse(t, boost):
-    width = np.where(t < 0, PRE_WIDTH, POST_WIDTH[boost])
+def pulse(t, boost, widths=None):
+    width = np.where(t < 0, PRE_WIDTH, (widths or POST_WIDTH)[boost])
     return np.exp(-(t / width) ** 2)
 
 
-def lock_phase(boost):
+def lock_phase(boost, widths=None):
     """Phase (UI from the peak) where the pre- and post-cursor balance."""
-    return (POST_WIDTH[boost] - PRE_WIDTH) / (POST_WIDTH[boost] + PRE_WIDTH)
+    width = (widths or POST_WIDTH)[boost]
+    return (width - PRE_WIDTH) / (width + PRE_WIDTH)
 
 
 class FrontEnd:
     def __init__(self, seed=1, amplitude_mv=55.0, ppm=0.0, line_offsets_mv=None,
                  sampler_offsets_mv=None, sampler_sigma_mv=8.0, cg_offset_mv=0.0, noise_mv=1.5,
-                 jitter_ui_pp=0.0, jitter_words=0):
+                 jitter_ui_pp=0.0, jitter_words=0, post_widths=None, gains=None):
+        self.post_widths = tuple(post_widths or POST_WIDTH)
+        self.gains = tuple(gains or [1.0] * len(self.post_widths))
+        if len(self.gains) != len(self.post_widths):
+            raise ValueError("FrontEnd: need one gain for each post-cursor width")
         self.rng = np.random.default_rng(seed)
         self.amplitude = amplitude_mv
         self.ppm = ppm
@@ -69,10 +74,26 @@ class FrontEnd:
         self.main_phase = 0.0
         self.phase_codes = 0.0
 
+    def cursor_mv(self, phase, boost):
+        """Main cursor of one level step sampled phase UI after the peak."""
+        return self.amplitude * self.gains[boost] * pulse(np.array([phase]), boost, self.post_widths)[0]
+
     def level_mv(self, boost, cg_trim):
         """Main cursor of one level step at the lock phase, and the common offset."""
-        return self.amplitude * pulse(np.array([lock_phase(boost)]), boost)[0], \
+        return self.cursor_mv(lock_phase(boost, self.post_widths), boost), \
             self.cg_offset + CG_STEP_MV * cg_trim
+
+    def top_opening_mv(self, boost):
+        """Top sub-eye of the pattern at the lock phase, noise aside: lowest +3 less highest +1."""
+        phase = lock_phase(boost, self.post_widths)
+        y = sum(np.roll(self.levels, j) * pulse(np.array([phase + j]), boost, self.post_widths)[0]
+                for j in range(-2, 3))
+        y = self.amplitude * self.gains[boost] * y
+        return float(y[self.levels == 3].min() - y[self.levels == 1].max())
+
+    @property
+    def best_boost(self):
+        return int(np.argmax([self.top_opening_mv(boost) for boost in range(len(self.post_widths))]))
 
     def phase(self, count):
         """Sampling phase against the data, in UI, of the next count samples."""
@@ -99,8 +120,8 @@ class FrontEnd:
             y = np.zeros(32)
             for j in range(-2, 3):
                 m = centre + j
-                y += self.levels[m % 127] * pulse(n + theta - m, boost)
-            y = self.amplitude * y + self.cg_offset + CG_STEP_MV * cg_trim
+                y += self.levels[m % 127] * pulse(n + theta - m, boost, self.post_widths)
+            y = self.amplitude * self.gains[boost] * y + self.cg_offset + CG_STEP_MV * cg_trim
             self.main_phase = float(np.mean(n + theta - centre))
         y = y + self.rng.normal(0.0, self.noise, 32)
         self.sample += 32

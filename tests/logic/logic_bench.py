@@ -10,7 +10,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge
 
 from annexq.loop import filter_step, word_vote
-from frontend import BEST_BOOST, LSB_MV, TRIM_STEP_MV, FrontEnd, binary_from_gray, line_signed, pulse, signed
+from frontend import BEST_BOOST, LSB_MV, TRIM_STEP_MV, FrontEnd, binary_from_gray, line_signed, signed
 
 BOOST_STAGES = {"window": 2, "relock": 3}
 LEVELS = {(0, 0): -3, (0, 1): -1, (1, 1): 1, (1, 0): 3}
@@ -259,7 +259,7 @@ def threshold_errors(frontend, trace):
     for line in ("T2", "T1", "T0", "E"):
         distances = []
         for state in trace:
-            step = frontend.amplitude * pulse(np.array([state["main_phase"]]), state["boost"])[0]
+            step = frontend.cursor_mv(state["main_phase"], state["boost"])
             common = frontend.cg_offset + 2.0 * state["cg_trim"]
             samplers = list(LINE_SAMPLERS[line])
             residual = np.mean([frontend.sampler_offsets[s] - TRIM_STEP_MV * state["trims"][s]
