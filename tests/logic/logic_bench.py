@@ -12,7 +12,7 @@ from cocotb.triggers import FallingEdge
 from annexq.loop import filter_step, word_vote
 from frontend import BEST_BOOST, LSB_MV, TRIM_STEP_MV, FrontEnd, binary_from_gray, line_signed, signed
 
-BOOST_STAGES = {"window": 2, "relock": 3}
+BOOST_STAGES = {"window": 2, "relock": 3, "stalled": 7}
 LEVELS = {(0, 0): -3, (0, 1): -1, (1, 1): 1, (1, 0): 3}
 LINE_SAMPLERS = {"T2": range(0, 4), "T1": range(4, 8), "T0": range(8, 12), "E": range(12, 14)}
 
@@ -251,6 +251,66 @@ async def jitter_1mhz(dut):
     record("jitter_1mhz", "locked_peak_to_peak_at_most_4", span <= 4,
            f"{span:.2f} codes over 2000 words and {jumps} jumps of E")
     check_pi_steps("jitter_1mhz", bench.trace)
+
+
+@cocotb.test()
+async def boost_return(dut):
+    # the middle setting opens widest, and the top level rises with boost (about 34, 40 and 50
+    # codes), so the scan ends with E well above the kept setting's +3 symbols
+    frontend = FrontEnd(seed=18, post_widths=(1.0, 0.75, 0.85), gains=(0.9, 1.0, 1.3))
+    bench = Bench(dut, frontend, detail=True)
+    await bench.start()
+    done = await bench.words(40000, stop=lambda s: s["ready"] or s["beyond_reach"])
+    trace = bench.trace
+    state = trace[-1]
+    record("boost_return", "ready", done and state["ready"] and not state["beyond_reach"],
+           f"ready {state['ready']}, beyond_reach {state['beyond_reach']} after {len(trace)} words")
+    record("boost_return", "boost_opens_eye", state["boost"] == frontend.best_boost,
+           f"boost {state['boost']} chosen; this stand-in's eye opens widest at boost {frontend.best_boost}")
+
+    # PI code from the last change of boost to ready, unwrapped
+    boosts = np.array([entry["boost"] for entry in trace])
+    switch = int(np.flatnonzero(np.diff(boosts))[-1]) + 1
+    codes = np.array([entry["pi"] for entry in trace[switch:]])
+    codes = codes[0] + np.cumsum(np.r_[0, (np.diff(codes) + 32) % 64 - 32])
+    held = sum(not entry["enable"] for entry in trace[switch:])
+    integral = max((entry["integral"] for entry in trace[switch:]), key=abs)
+    record("boost_return", "return_within_8_codes", np.ptp(codes) <= 8,
+           f"PI code over {codes.min()}..{codes.max()} in the {len(codes)} words from boost "
+           f"{boosts[switch - 1]} to {boosts[switch]} to ready, dLev {trace[switch]['dlev']} to "
+           f"{state['dlev']}, votes held in {held} words, integral at most {integral}",
+           int(np.ptp(codes)))
+
+    bench.writes.append((0, 0b0111))
+    await bench.words(300)
+    errors = await bench.read(10)
+    record("boost_return", "prbs_errors_zero", errors == 0, f"{errors} PRBS errors in 300 words")
+    check_pi_steps("boost_return", bench.trace)
+    check_line_steps("boost_return", bench.trace)
+    check_copies("boost_return", bench.trace)
+
+
+class StuckErrorFrontEnd(FrontEnd):
+    """Stand-in whose error line goes far above the signal once the boost first changes."""
+
+    def word(self, pi_code, codes, trims, boost, cal, cg_trim):
+        if boost:
+            self.line_offsets["E"] = 1000.0
+        return super().word(pi_code, codes, trims, boost, cal, cg_trim)
+
+
+@cocotb.test()
+async def boost_unsettled(dut):
+    # E reads every symbol as below it, so dLev runs down by a code every 32 words and is still
+    # moving when the hold's checks run out
+    bench = Bench(dut, StuckErrorFrontEnd(seed=19))
+    await bench.start()
+    await bench.words(40000, stop=lambda s: s["beyond_reach"] or s["ready"])
+    state = bench.trace[-1]
+    record("boost_unsettled", "beyond_reach_raised", state["beyond_reach"] and not state["ready"],
+           f"beyond_reach {state['beyond_reach']}, ready {state['ready']} after {len(bench.trace)} words")
+    record("boost_unsettled", "levels_never_steady", state["stage"] == BOOST_STAGES["stalled"],
+           f"rx_boost in stage {state['stage']} at boost {state['boost']}")
 
 
 def threshold_errors(frontend, trace):
