@@ -4,13 +4,18 @@
 // integral register keeps turning the phase, and E returns to dLev between windows so that the
 // loop relocks. The setting with the most clean windows is kept, the lower one on a tie. The loop
 // pulls in on its wide gains in the first half of each settle and reads the eye on its narrow
-// ones, so that its dither does not smear the scan.
+// ones, so that its dither does not smear the scan. After every change of setting, the scan's
+// and the final one back to the kept setting, the votes hold until dLev and dLow are steady at
+// the new levels, because E left at the old top level sees no +3 symbol above it and its votes
+// carry no timing.
 module rx_boost #(
     parameter int SETTINGS     = 2,
     parameter int SETTLE_WORDS = 2048,
     parameter int WINDOW_WORDS = 32,
     parameter int RELOCK_WORDS = 32,
     parameter int MAX_STEPS    = 63,
+    parameter int LEVEL_WORDS  = 128,
+    parameter int LEVEL_CHECKS = 16,
     localparam int BITS        = SETTINGS > 2 ? $clog2(SETTINGS) : 1
 ) (
     input  logic              clk,
@@ -22,18 +27,20 @@ module rx_boost #(
     input  logic              word_scan,
     input  logic              word_blank,
     input  logic signed [7:0] dlev,
+    input  logic signed [7:0] dlow,
     input  logic signed [7:0] mid,
     input  logic signed [7:0] top_minimum,
     output logic [BITS-1:0]   boost,
     output logic              scan,
     output logic signed [7:0] scan_level,
     output logic              done,
+    output logic              hold,
     output logic              narrow,
     output logic              top_low,
     output logic [6:0]        opening
 );
 
-    typedef enum logic [2:0] {IDLE, SETTLE, WINDOW, RELOCK, CHOOSE, FINISHED} stage_t;
+    typedef enum logic [2:0] {IDLE, SETTLE, WINDOW, RELOCK, CHOOSE, LEVELS, FINISHED, STALLED} stage_t;
 
     stage_t             stage;
     logic [BITS-1:0]    setting;
@@ -51,6 +58,19 @@ module rx_boost #(
     logic               last_step;
     logic               top_now;
     logic               inner_now;
+    logic               returning;
+    logic [7:0]         checks;
+    logic signed [7:0]  dlev_most, dlev_least, dlow_most, dlow_least;
+    logic signed [7:0]  dlev_most_next, dlev_least_next, dlow_most_next, dlow_least_next;
+    logic               steady;
+
+    function automatic logic signed [7:0] larger(input logic signed [7:0] a, input logic signed [7:0] b);
+        larger = a > b ? a : b;
+    endfunction
+
+    function automatic logic signed [7:0] smaller(input logic signed [7:0] a, input logic signed [7:0] b);
+        smaller = a < b ? a : b;
+    endfunction
 
     always_comb begin
         top_seen   = 1'b0;
@@ -65,6 +85,14 @@ module rx_boost #(
         inner_now = word_scan && !word_blank && inner_seen;
         last_step = inner_crossed || inner_now || 32'(step) >= MAX_STEPS
                  || 9'(base) - 9'(step) <= 9'(mid) + 9'sd1;
+
+        // spread of each level over the check so far
+        dlev_most_next  = larger(dlev_most, dlev);
+        dlev_least_next = smaller(dlev_least, dlev);
+        dlow_most_next  = larger(dlow_most, dlow);
+        dlow_least_next = smaller(dlow_least, dlow);
+        steady = 9'(dlev_most_next) - 9'(dlev_least_next) <= 9'sd1
+              && 9'(dlow_most_next) - 9'(dlow_least_next) <= 9'sd1;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -85,10 +113,16 @@ module rx_boost #(
             scan_level    <= '0;
             top_low       <= 1'b0;
             opening       <= '0;
+            returning     <= 1'b0;
+            checks        <= '0;
+            dlev_most     <= '0;
+            dlev_least    <= '0;
+            dlow_most     <= '0;
+            dlow_least    <= '0;
         end else begin
             timer <= timer + 16'd1;
             case (stage)
-                IDLE, FINISHED: begin
+                IDLE, FINISHED, STALLED: begin
                     if (start) begin
                         stage   <= SETTLE;
                         setting <= '0;
@@ -148,18 +182,45 @@ module rx_boost #(
                     end
                 end
 
+                // next setting, or back to the best one
                 CHOOSE: begin
                     if (clean > best || setting == '0) begin
                         best         <= clean;
                         best_setting <= setting;
                     end
-                    timer <= '0;
-                    if (32'(setting) == SETTINGS - 1) begin
-                        stage <= FINISHED;
-                    end else begin
+                    timer      <= '0;
+                    checks     <= '0;
+                    dlev_most  <= dlev;
+                    dlev_least <= dlev;
+                    dlow_most  <= dlow;
+                    dlow_least <= dlow;
+                    stage      <= LEVELS;
+                    returning  <= 32'(setting) == SETTINGS - 1;
+                    if (32'(setting) != SETTINGS - 1) begin
                         setting <= setting + 1'b1;
                         boost   <= setting + 1'b1;
-                        stage   <= SETTLE;
+                    end
+                end
+
+                // votes held until dLev and dLow are steady at the new setting
+                LEVELS: begin
+                    dlev_most  <= dlev_most_next;
+                    dlev_least <= dlev_least_next;
+                    dlow_most  <= dlow_most_next;
+                    dlow_least <= dlow_least_next;
+                    if (32'(timer) >= LEVEL_WORDS - 1) begin
+                        timer      <= '0;
+                        checks     <= checks + 8'd1;
+                        dlev_most  <= dlev;
+                        dlev_least <= dlev;
+                        dlow_most  <= dlow;
+                        dlow_least <= dlow;
+                        if (steady && returning)
+                            stage <= FINISHED;
+                        else if (steady)
+                            stage <= SETTLE;
+                        else if (32'(checks) >= LEVEL_CHECKS - 1)
+                            stage <= STALLED;
                     end
                 end
 
@@ -175,7 +236,10 @@ module rx_boost #(
         end
     end
 
-    assign done = stage == FINISHED;
+    // A setting whose levels never settle stalls here with the votes held, and rx_seq's time-out
+    // for the boost step raises beyond_reach.
+    assign done   = stage == FINISHED;
+    assign hold   = stage == LEVELS || stage == STALLED;
     assign narrow = (stage == SETTLE && 32'(timer) >= SETTLE_WORDS / 2) || stage == WINDOW
                  || stage == RELOCK;
 

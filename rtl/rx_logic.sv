@@ -58,7 +58,7 @@ module rx_logic #(
     logic signed [15:0] integral;
     logic [21:0]       accumulator;
 
-    logic              boost_start, boost_done, boost_top_low, boost_narrow;
+    logic              boost_start, boost_done, boost_top_low, boost_narrow, boost_hold;
     logic [SETTING_BITS-1:0] setting;
     logic              scan;
     logic signed [7:0] scan_level;
@@ -103,8 +103,9 @@ module rx_logic #(
         .cg_trim(cg_code), .top_high
     );
 
-    // no votes in calibration, in a scan window, across a jump of E or with E near full scale
-    assign vote_enable = adapt && !cal && !scan && !word_scan && !word_blank && !top_high;
+    // no votes in calibration, in a scan window, across a jump of E, with E near full scale or
+    // while the levels move after a change of boost
+    assign vote_enable = adapt && !cal && !scan && !word_scan && !word_blank && !top_high && !boost_hold;
 
     // the narrow loop gains through the boost scan and once trained, unless the wide ones are kept
     assign loop_narrow = (ready || boost_narrow) && !wide_loop;
@@ -121,8 +122,8 @@ module rx_logic #(
 
     rx_boost #(.SETTINGS(BOOST_SETTINGS), .SETTLE_WORDS(BOOST_SETTLE_WORDS)) boost_choice (
         .clk(clk500), .rst_n(reset_n), .start(boost_start), .msb, .lsb, .err, .word_scan,
-        .word_blank, .dlev, .mid, .top_minimum, .boost(setting), .scan, .scan_level, .done(boost_done),
-        .narrow(boost_narrow),
+        .word_blank, .dlev, .dlow, .mid, .top_minimum, .boost(setting), .scan, .scan_level,
+        .done(boost_done), .hold(boost_hold), .narrow(boost_narrow),
         .top_low(boost_top_low), .opening
     );
 
