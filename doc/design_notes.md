@@ -1117,6 +1117,44 @@ of the other two, so the lock cases must keep setting 2. They do, the boost scan
 0.98 codes, and the jitter case is still the one failure (253.53 codes peak to peak). The boost
 step takes at most 3 x (2048 + 63 x 64) = 18,240 words, within its time-out of 32768.
 
+**Return to the kept boost (RT1).** After a change of boost setting, E still sits at the top
+level of the setting before. When the new top level is lower, E lies above every +3 symbol, so
+every vote is -(d(k-1) - d(k+1)) and carries no timing. T2 is placed from the same stale levels,
+so the symbols decided +3 are those that their neighbours lifted, the votes lean one way, and the
+loop runs off. rx_boost now holds the votes (through vote_enable) after each change of setting,
+the changes of the scan and the jump back to the kept setting, while rx_dlev goes on learning. The
+hold ends once dLev and dLow have each stayed within one code over a check of 128 words, which is
+one round trip of E between them. After 16 checks (2048 words) without that, rx_boost stalls
+with the votes held, and the boost step's time-out raises beyond_reach. The integral register
+keeps turning the phase through the hold, so the frequency found before is kept. The loop copy
+sees a held vote as it sees any disabled one.
+
+The logic bench's boost_return case gives the stand-in post-cursor widths of 1.0, 0.75 and
+0.85 UI and gains of 0.9, 1.0 and 1.3 at settings 0, 1 and 2. Its top levels are then about 34,
+40 and 50 codes and its top sub-eyes -5.6, 10.9 and 5.6 codes, so the middle setting must be
+kept and the return moves dLev down by about 10 codes. The case checks that the PI code stays
+within 8 codes (peak to peak) from the last change of setting to ready. The boost_unsettled case
+lifts E's line far above the signal from the first change of setting on, so dLev runs down
+through the whole hold, and the boost step must end in beyond_reach with rx_boost stalled.
+
+| rx_boost | PI code, last change to ready | Words without votes | Largest integral | Logic bench |
+|---|---|---|---|---|
+| before the hold (6c34904) | 6 to 107 (101 codes) in 1283 words | 22 | +12,384 | 3 failures: jitter_1mhz, boost_return, boost_unsettled |
+| with the hold (ff25ea5) | 3 to 7 (4 codes) in 1155 words | 649 | -1,040 | 1 failure: jitter_1mhz |
+
+Both rows are `make -s -C tests/logic` on the stand-in front end, the first with the new cases on
+the earlier rx_boost. dLev went from 50 to 40 and 39 codes. With the hold, the lock cases reach
+ready about 500 words later (13,180 and 13,116 words), the boost scan moves at most 1.02 codes,
+and the jitter case still slips (388.86 codes peak to peak, against 253.53 without the hold).
+
+A setting takes at most 2048 words of settle, 63 windows and 62 relocks of 32 words and one word
+to choose, 6,049 words in all, and a hold at most 2048 words. With four settings the boost step
+therefore takes at most 4 x 6,049 + 4 x 2,048 = 32,388 words (three holds in the scan and one
+on the return), within its time-out of 32,768. With three settings it is 24,291. rx_logic built
+with four settings outside the bench (stand-in widths 1.0, 0.75, 0.85 and 0.8 UI, gains 0.9,
+1.0, 1.3 and 1.35, on ff25ea5) kept setting 1 after 14,468 words of boost step, with holds of
+128, 640, 256 and 640 words, and its PI code stayed within 3 codes from the return to ready.
+
 **Why no set of gains meets both the width and the jitter rows.** The gains were chosen on the
 model bench's vote table of the long channel at ss (`signoff sim signoff/lane.toml model --corner
 ss`, loop copy run offline on its saved table). The word vote's mean moves 0.19 per code near
