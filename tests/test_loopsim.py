@@ -116,7 +116,8 @@ def test_worst_rate_takes_the_worst_line_and_phase():
 
 def test_word_vote_matches_the_loop_copys_rule():
     # the word's terms of neighbouring error samples share a symbol; the model takes them as independent
-    loop = pytest.importorskip("annexq.loop", reason="the loop copy lands with the logic")
+    from annexq import loop
+
     taps = np.array([-1, 0, 1, 2])
     cursors = np.array([[0.012, 0.05, 0.02, 0.006]])
     zeros = np.zeros(1)

@@ -398,7 +398,7 @@ class Lane:
                 thresholds.append(table_threshold(sweep, columns[key], code))
                 outputs.append(columns[key])
         order = np.argsort(codes)
-        self.line_sweeps = LineSweeps(2 * sweep, np.asarray(codes)[order], np.asarray(outputs)[order])
+        self.line_sweeps = LineSweeps.from_dc(sweep, codes, outputs)
         return np.asarray(codes)[order], np.asarray(thresholds)[order]
 
     pulse_response = staticmethod(pulse_response)
@@ -607,6 +607,12 @@ class LineSweeps:
     codes: np.ndarray
     outputs: np.ndarray
 
+    @classmethod
+    def from_dc(cls, sweep, codes, outputs):
+        """Rows of DC sweeps of Vdiff, in code order. Vdiff moves each input, so the differential input is twice it."""
+        order = np.argsort(codes)
+        return cls(2 * np.asarray(sweep, dtype=float), np.asarray(codes)[order], np.asarray(outputs)[order])
+
     def output(self, code, inputs):
         """Output at the given inputs, at any code between the swept ones."""
         codes = np.asarray(self.codes, dtype=float)
@@ -746,6 +752,12 @@ def agreement_pct(model, transistor):
     return 100 * abs(model - transistor) / transistor
 
 
+def agreement(model_worst, worst):
+    """The agree rows: the model's smallest sub-eye against the transistor lane's, height and width."""
+    return {"agree_height_pct": agreement_pct(model_worst.height, worst.height),
+            "agree_width_pct": agreement_pct(model_worst.width_ui, worst.width_ui)}
+
+
 SOLVER_TIMES = {"Total analysis time (seconds)": "analysis", "Transient analysis time": "transient",
                 "Transient load time": "load", "Transient factor time": "factor",
                 "Transient solve time": "solve", "Transient timepoints": "timepoints",
@@ -836,7 +848,14 @@ def report_eyes(eyes, offsets, report):
         report(f"width_{line}_ui", min(eyes[line, phase].width_ui for phase in PHASES))
     for phase, offset in offsets.items():
         report(f"phase_offset_{phase}_ps", offset * 1e12)
-    report("phase_offset_ps", max(abs(offset) for offset in offsets.values()) * 1e12)
+    report("phase_offset_ps", worst_phase_offset(offsets) * 1e12)
+
+
+def worst_phase_offset(offsets):
+    """Largest distance of any phase from the lock phase, either side."""
+    if not offsets:
+        raise LaneError("no sampling phase to measure against the lock phase")
+    return max(abs(offset) for offset in offsets.values())
 
 
 def run(setup, report, plot=None):
@@ -959,8 +978,8 @@ def run(setup, report, plot=None):
 
     report("model_eye_height_mv", model_worst.height * 1e3)
     report("model_eye_width_ui", model_worst.width_ui)
-    report("agree_height_pct", agreement_pct(model_worst.height, worst.height))
-    report("agree_width_pct", agreement_pct(model_worst.width_ui, worst.width_ui))
+    for name, value in agreement(model_worst, worst).items():
+        report(name, value)
     report("errors", alignment.errors)
     report("bits", alignment.bits)
     report("eye_height_mv", worst.height * 1e3)

@@ -193,9 +193,14 @@ def build_channel(front, boost, table, e_offsets_ui):
         votes = loopsim.VoteTable(OFFSETS_UI, np.zeros(OFFSETS_UI.size), np.zeros(OFFSETS_UI.size))
     codes = place_codes(dlev, dlow)
     volts = {name: line_volts(code, table, transfer) for name, code in codes.items()}
-    top = statmodel.opening(response, index, 3)
+    top = top_opening(response, index)
     channel = Channel(boost, response, reference, transfer, codes, volts, table, lock_ui, top)
     return channel, votes
+
+
+def top_opening(response, index):
+    """Opening of the top sub-eye, between levels 3 and 1, at one offset of the response."""
+    return statmodel.opening(response, index, 3)
 
 
 def narrowest(widths):
@@ -232,11 +237,22 @@ def sub_eyes(rates, errors, data_offsets_ui):
     return found, mean, sigma
 
 
+def jitter_errors(make_loop, votes, code_phases_ui, ppm, uipp, hz, seed):
+    """Phase errors of the loop after it settles, with sinusoidal jitter of uipp peak to peak at hz."""
+    phases = loopsim.data_phase(SETTLE_WORDS + JTOL_WORDS, ppm, uipp, hz)
+    return loopsim.run_loop(make_loop, votes, phases, seed=seed, narrow_from=NARROW_FROM_WORDS,
+                            code_phases_ui=code_phases_ui)[SETTLE_WORDS:]
+
+
+def tracking(make_loop, votes, code_phases_ui, hz, ppm):
+    """How closely the loop follows the row's jitter at hz, whatever the eye: rms and peak-to-peak error in UI."""
+    errors = jitter_errors(make_loop, votes, code_phases_ui, ppm, JTOL_ROW_UIPP[hz], hz, seed=2)
+    return float(np.std(errors)), float(np.ptp(errors))
+
+
 def jitter_tolerance(make_loop, votes, code_phases_ui, rates, data_offsets_ui, hz, ppm, seed):
     def holds(amplitude):
-        phases = loopsim.data_phase(SETTLE_WORDS + JTOL_WORDS, ppm, amplitude, hz)
-        errors = loopsim.run_loop(make_loop, votes, phases, seed=seed, narrow_from=NARROW_FROM_WORDS,
-                                  code_phases_ui=code_phases_ui)[SETTLE_WORDS:]
+        errors = jitter_errors(make_loop, votes, code_phases_ui, ppm, amplitude, hz, seed)
         return loopsim.worst_rate(rates, OFFSETS_UI, errors, data_offsets_ui) < statmodel.TARGET
 
     return loopsim.tolerance(holds, JTOL_CEILING_UIPP[hz], JTOL_STEPS)
@@ -336,13 +352,10 @@ def run(setup, report, make_loop):
         for name in CHANNELS:
             channel, votes, rates = chosen[name]
             for ppm in PPM:
-                # how closely the loop follows the row's jitter, whatever the eye
-                phases = loopsim.data_phase(SETTLE_WORDS + JTOL_WORDS, ppm, JTOL_ROW_UIPP[hz], hz)
-                errors = loopsim.run_loop(make_loop, votes, phases, seed=2, narrow_from=NARROW_FROM_WORDS,
-                                          code_phases_ui=code_ui)[SETTLE_WORDS:]
+                rms, peak_to_peak = tracking(make_loop, votes, code_ui, hz, ppm)
                 sign = "p" if ppm > 0 else "m"
-                report(f"track_{label}_{name}_{sign}200ppm_rms_ui", float(np.std(errors)))
-                report(f"track_{label}_{name}_{sign}200ppm_pp_ui", float(np.ptp(errors)))
+                report(f"track_{label}_{name}_{sign}200ppm_rms_ui", rms)
+                report(f"track_{label}_{name}_{sign}200ppm_pp_ui", peak_to_peak)
                 amplitude = jitter_tolerance(make_loop, votes, code_ui, rates, phase_ui, hz, ppm, seed=2)
                 report(f"jtol_{label}_{name}_{'p' if ppm > 0 else 'm'}200ppm_uipp", amplitude)
                 found[f"{name} channel at {ppm:+d} ppm"] = amplitude

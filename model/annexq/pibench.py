@@ -56,6 +56,13 @@ def phase_spread(row):
     return max(offsets) - min(offsets)
 
 
+def monotonic_verdict(rises, worst_step, slip, widest_spread):
+    """Every code steps the same way, no step passes its ends by more than half a code, and the divider holds."""
+    # a spread over a quarter period is a divider out of order, not skew
+    slipped = slip > SLIP_TOLERANCE or widest_spread > PERIOD / 4
+    return bool(rises and worst_step <= STEP_TOLERANCE and not slipped)
+
+
 def divider_slip(rows):
     """Largest move of ck0 from window to window beyond what the interpolator moved."""
     slip = 0.0
@@ -151,9 +158,7 @@ def run(workdir, header, netlist, vdd, report, runs=None):
 
     rises, steps, inl = arc_figures(ck0)
     pi_rises, _, pi_inl = arc_figures(pi)
-    # a spread over a quarter period is a divider out of order, not skew
-    slipped = slip > SLIP_TOLERANCE or max(spreads) > PERIOD / 4
-    monotonic = rises and pi_rises and worst_step <= STEP_TOLERANCE and not slipped
+    monotonic = monotonic_verdict(rises and pi_rises, worst_step, slip, max(spreads))
     report("step_min_deg", steps.min() / PERIOD * 360)
     report("step_max_deg", steps.max() / PERIOD * 360)
     report("step_excursion_ps", worst_step * 1e12)

@@ -532,19 +532,25 @@ def calibrate(line):
     for trip in sorted(wide):
         probes.cross(trip - 1, trip, trims)
 
-    raw = [probes.threshold(index, 0) for index in range(SAMPLERS)]
-    after = [probes.threshold(index, trim) for index, trim in enumerate(trims)]
+    errors = threshold_errors(probes, trims, start, centre)
     codes = sorted(probes.settled)
     lsb = -np.polyfit(codes, [probes.settled[code] for code in codes], 1)[0]
     if not lsb > 0:
         raise BenchError(f"the line does not fall with the code (slope {lsb})")
-    return {"trips": trips, "offset": offset, "trims": trims, "trimmed": trimmed, "lsb": lsb,
-            "raw_errors": [middle - start for middle, _ in raw],
-            "trimmed_errors": [middle - centre for middle, _ in after],
-            "raw_widths": [width for _, width in raw], "trimmed_widths": [width for _, width in after],
-            "resolution": max(width for _, width in after),
+    return {"trips": trips, "offset": offset, "trims": trims, "trimmed": trimmed, "lsb": lsb, **errors,
+            "resolution": max(errors["trimmed_widths"]),
             "trials": line.trials, "probes": probes.answered,
             "restarts": line.restarts, "line_offset": start}
+
+
+def threshold_errors(probes, trims, start, centre):
+    """Each sampler's threshold from its brackets: at trim 0 against the line at code 0, at its trim
+    against the line at the offset code, with each bracket's width."""
+    raw = [probes.threshold(index, 0) for index in range(len(trims))]
+    after = [probes.threshold(index, trim) for index, trim in enumerate(trims)]
+    return {"raw_errors": [middle - start for middle, _ in raw],
+            "trimmed_errors": [middle - centre for middle, _ in after],
+            "raw_widths": [width for _, width in raw], "trimmed_widths": [width for _, width in after]}
 
 
 def check_range(trips, which):
