@@ -8,6 +8,7 @@ from annexq.clockpath import CODE_S, PERIOD
 from annexq.statmodel import Response
 
 from test_lane_steps import COUNT, TAU, slice_columns
+from test_samplerbench import FakeLine
 
 UI = lane.UI
 
@@ -236,16 +237,29 @@ def test_trimmed_offsets_come_from_the_trimmed_brackets():
     # (sampler, trim): (highest volts read 0, lowest read 1)
     probes.brackets = {(0, 0): (0.010, 0.014), (0, -2): (0.0005, 0.0015),
                        (1, 0): (-0.009, -0.001), (1, 1): (-0.002, 0.002),
-                       (2, 0): (0.030, 0.031)}
+                       (2, 0): (-0.0015, -0.0005)}
     trims = [-2, 1, 0]
     errors = samplerbench.threshold_errors(probes, trims, start=0.020, centre=-0.001)
-    assert errors["raw_errors"] == pytest.approx([-0.008, -0.025, 0.0105])
+    assert errors["raw_errors"] == pytest.approx([-0.008, -0.025, -0.021])
     assert errors["raw_widths"] == pytest.approx([0.004, 0.008, 0.001])
-    assert errors["trimmed_errors"] == pytest.approx([0.002, 0.001, 0.0315])
+    assert errors["trimmed_errors"] == pytest.approx([0.002, 0.001, 0.0])
     assert errors["trimmed_widths"] == pytest.approx([0.001, 0.004, 0.001])
-    figures = samplerbench.summary([errors])
-    assert figures["offset_trimmed_mv"] == pytest.approx(32.0)
-    assert figures["offset_raw_mv"] == pytest.approx(29.0)
+
+    # the trimmed figure reaches half the trimmed bracket past its error, 3 mV (5 mV with the raw brackets)
+    other = {"raw_errors": [0.001], "raw_widths": [0.0002], "trimmed_errors": [-0.0026], "trimmed_widths": [0.0002]}
+    for results in ([errors, other], [other, errors]):
+        figures = samplerbench.summary(results)
+        assert figures["offset_trimmed_mv"] == pytest.approx(3.0)
+        assert figures["offset_trimmed_estimate_mv"] == pytest.approx(2.6)
+        assert figures["offset_raw_mv"] == pytest.approx(29.0)
+
+
+def test_widest_bracket_is_the_widest_trimmed_one():
+    # codes 5 and 6 lie 12 mV apart, so two raw brackets span the step while every trimmed one is refined
+    result = samplerbench.calibrate(FakeLine([-0.003, -0.006, -0.009, -0.0045], wide=(6, 0.008)))
+    assert max(result["raw_widths"]) == pytest.approx(0.012)
+    assert result["resolution"] == pytest.approx(max(result["trimmed_widths"]))
+    assert result["resolution"] <= 0.003 + 1e-12
 
 
 def test_trimmed_offsets_without_a_trimmed_bracket_fail():

@@ -82,6 +82,26 @@ larger than step 3's partly because the first-cut rx_cg was replaced in between.
   negative code, while rx_lvl raises its threshold with d6 set, which the lane and the sampler
   bench had followed. rx_dlev's line ports now set d6 for a positive code, and the logic bench
   decodes them so (1 failed check, the jitter case, as before).
+- **Nine one-line slips of the row-producing code passed every test** (Design review, RT12).
+  Each verdict they touch is now a small function, called from the same place, with tests in
+  `tests/test_verdicts.py` on signals with a known answer and, where a worst is picked,
+  unequal values in both orders. Each slip was applied to the tree on its own, the whole
+  pytest suite was run, and the slip was reverted. Every slipped line below passed the tests
+  as they stood at 781df1c and fails the named tests now. Where the review's slip could sit in
+  more than one line, each line was slipped in turn.
+
+| Slip | Lines slipped | Caught by |
+|---|---|---|
+| rx_lvl's sweep rows without the factor of 2 | `lane.LineSweeps.from_dc` | `test_line_table_and_its_sweeps_agree_on_the_differential_input`, `test_sweeps_from_dc_are_put_in_code_order` |
+| Sampling on falling edges | `lane.sampling_phases` (`lane.rising` itself was already caught) | `test_each_phase_samples_on_its_rising_edges`, `test_rising_takes_only_the_upward_crossings` |
+| The spread's sign | `statmodel.phase_spread`, `jittered`, `total_spread` | `test_phase_spread_is_the_phase_less_its_mean`, `test_jittered_rate_is_taken_at_the_offset_plus_the_phase_error`, `test_random_jitter_keeps_the_spread_where_it_was` |
+| Jitter amplitude halved | `modelbench.jitter_errors`, `tracking`, `jitter_tolerance` | `test_tracking_runs_the_rows_jitter`, `test_jitter_errors_carry_the_amplitude_asked`, `test_jitter_tolerance_bisects_on_the_amplitude_it_runs` |
+| Trimmed offset from the raw brackets | `samplerbench.summary`, `calibrate`'s widest bracket | `test_trimmed_offsets_come_from_the_trimmed_brackets`, `test_widest_bracket_is_the_widest_trimmed_one` |
+| Monotonic ignoring the worst step | `pibench.monotonic_verdict`, `pibench.run`'s worst over runs | `test_monotonic_needs_every_part`, `test_pi_bench_judges_its_worst_step_in_either_run` |
+| Phase offset's worst pick | `lane.worst_phase_offset` | `test_phase_offset_row_is_the_largest_either_side` |
+| Agree operands swapped | `lane.agreement` | `test_agree_rows_are_relative_to_the_transistor_lane` |
+| The opening's argument | `modelbench.sub_eyes`, `loopsim.worst_rate`, `modelbench.top_opening` | `test_each_phase_is_judged_at_the_mean_phase_plus_its_offset`, `test_top_opening_is_between_the_two_upper_levels` |
+
 
 ## Lane
 
