@@ -57,7 +57,7 @@ def phase_spread(row):
 
 
 def monotonic_verdict(rises, worst_step, slip, widest_spread):
-    """Every code steps the same way, no step passes its ends by more than half a code, and the divider holds."""
+    """Every code steps up, no step passes its ends by more than half a code, and the divider holds."""
     # a spread over a quarter period is a divider out of order, not skew
     slipped = slip > SLIP_TOLERANCE or widest_spread > PERIOD / 4
     return bool(rises and worst_step <= STEP_TOLERANCE and not slipped)
