@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from annexq import eye, frontfit, lane, prbs, statmodel
+from annexq import eye, frontfit, lane, logicfront, modelbench, prbs, statmodel
 from annexq.statmodel import ModelError, Response
 from test_lane_steps import COUNT, EDGE, MAIN, POST, TAU, slice_columns, symbol_wave
 
@@ -10,20 +10,33 @@ UI = lane.UI
 
 # line codes
 
-TABLE = (np.array([-63, 0, 63]), np.array([-0.252, 0.0, 0.252]))
+def test_line_volts_and_codes_invert_each_other():
+    # 3.2 mV a code on the line, and code 20 a millivolt further up
+    offsets = -0.0032 * frontfit.CODES
+    offsets[20 + 63] -= 0.001
+    assert frontfit.line_volts(10, offsets) == pytest.approx(0.032)
+    assert frontfit.line_volts(20, offsets) == pytest.approx(0.065)
+    assert frontfit.line_volts(-10, offsets) == pytest.approx(-0.032)
+    assert frontfit.code_for(0.032, offsets) == 10
+    assert frontfit.code_for(-0.0335, offsets) == -10
+    assert frontfit.code_for(0.0652, offsets) == 20
+    assert frontfit.code_for(5.0, offsets) == 63
+    assert frontfit.code_for(-5.0, offsets) == -63
+    with pytest.raises(ModelError, match="outside"):
+        frontfit.line_volts(64, offsets)
+
+
+def test_codes_need_a_rising_threshold_for_every_code():
+    offsets = -0.0032 * frontfit.CODES
+    with pytest.raises(ModelError, match="each of the 127"):
+        frontfit.code_for(0.0, offsets[:-1])
+    offsets[70] = offsets[68]
+    with pytest.raises(ModelError, match="does not rise"):
+        frontfit.code_for(0.0, offsets)
 
 
 def straight(gain):
     return frontfit.Transfer(np.array([0.0, 0.0, gain, 0.0]), -0.3, 0.3)
-
-
-def test_line_volts_and_codes_invert_each_other():
-    transfer = straight(0.8)
-    # 4 mV a code at the CTLE output, 3.2 mV on the line
-    assert frontfit.line_volts(10, TABLE, transfer) == pytest.approx(0.032)
-    assert frontfit.code_for(0.032, TABLE, transfer) == 10
-    assert frontfit.code_for(-0.0335, TABLE, transfer) == -10
-    assert frontfit.code_for(5.0, TABLE, transfer) == 63
 
 
 def test_transfer_continues_straight_beyond_its_span():
@@ -162,13 +175,7 @@ def test_model_eye_moves_a_line_by_its_mean_offset(two_tap):
     _, fit = two_tap
     t, columns, sent = slice_columns()
     _, instants, indices, _ = lane.lane_eye(t, columns, sent, TAU, 6e-12, COUNT)
-    # The line is flat for UI - EDGE at each received value and ramps linearly between them,
-    # so its mean square over whole periods of the pattern is known.
-    pattern = prbs.lane_pattern()
-    received = MAIN * pattern + POST * np.roll(pattern, 1)
-    before = np.roll(received, 1)
-    flat = 1 - EDGE / UI
-    mean_square = np.mean(flat * received ** 2 + (1 - flat) * (before ** 2 + before * received + received ** 2) / 3)
+    mean_square = two_tap_mean_square()
     # at code -50 the line moves up by 0.2 V less 50 * square * u^2
     square = 0.004
     model, offsets = lane.model_eye(fit, sweeps(square), {"t2": 50, "t1": 0, "t0": -50}, sent, instants, indices)
@@ -183,6 +190,40 @@ def test_model_eye_moves_a_line_by_its_mean_offset(two_tap):
     assert found.below == pytest.approx(MAIN - 3 * POST + shift, abs=5e-5)
     found = model["t2", "ck90"]
     assert found.above == pytest.approx(MAIN - 3 * POST + shift, abs=5e-5)
+
+
+def two_tap_mean_square():
+    """Mean square of the two-tap line over whole periods of the pattern, flat for UI - EDGE and ramping between."""
+    pattern = prbs.lane_pattern()
+    received = MAIN * pattern + POST * np.roll(pattern, 1)
+    before = np.roll(received, 1)
+    flat = 1 - EDGE / UI
+    return np.mean(flat * received ** 2 + (1 - flat) * (before ** 2 + before * received + received ** 2) / 3)
+
+
+def test_bench_lane_and_training_place_a_line_alike(two_tap):
+    _, fit = two_tap
+    square = 0.006
+    found = sweeps(square)
+
+    def threshold(code):
+        return 0.004 * code - square * code * two_tap_mean_square()
+
+    # levels that make the logic place unequal codes: dLev 51 and dLow -17
+    codes, volts, _ = modelbench.placed_lines(fit, found, threshold(51), threshold(-17))
+    assert codes == {"t2": 40, "t1": 17, "t0": -6, "e": 51}
+    t, columns, sent = slice_columns()
+    _, instants, indices, _ = lane.lane_eye(t, columns, sent, TAU, 6e-12, COUNT)
+    _, moved = lane.model_eye(fit, found, codes, sent, instants, indices)
+    boost = logicfront.boost_from_fit(fit, found)
+    for name, code in codes.items():
+        assert volts[name] == pytest.approx(threshold(code), abs=5e-5)
+        assert -boost.pattern_offset[code + 63] == pytest.approx(volts[name], abs=1e-12)
+        if name in moved:
+            assert -moved[name] == pytest.approx(volts[name], abs=1e-12)
+    # the DC threshold of code 51 would sit about 3 mV higher
+    dc = np.interp(0.0, found.output(51, found.inputs), found.inputs)
+    assert dc - threshold(51) > 2e-3
 
 
 @pytest.mark.parametrize("model, transistor, expected", [(0.045, 0.050, 10.0), (0.33, 0.30, 10.0), (0.03, 0.03, 0.0)])

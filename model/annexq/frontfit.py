@@ -4,11 +4,14 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from annexq import lane, lock, statmodel, waves
+from annexq import lane, lock, prbs, statmodel, waves
 from annexq.lane import UI
 from annexq.statmodel import ModelError
 
 FULL_SCALE = 63
+CODES = np.arange(-FULL_SCALE, FULL_SCALE + 1)
+# three periods, so one period's symbols have all their neighbours
+PATTERN = np.tile(prbs.lane_pattern(), 3)
 
 
 @dataclass
@@ -68,12 +71,6 @@ class Transfer:
         return np.polyval(self.coefficients, inside) + np.polyval(slope, inside) * (np.asarray(x) - inside)
 
 
-def line_volts(code, table, transfer):
-    """Threshold of a line at a code, in volts of the code-0 line."""
-    codes, thresholds = table
-    return float(transfer(np.interp(code, codes, thresholds)))
-
-
 def code_offset(code, sweeps, line, transfer):
     """Mean offset of rx_lvl's output at a code from its output at code 0, over samples of the code-0 line.
 
@@ -90,13 +87,39 @@ def code_offset(code, sweeps, line, transfer):
     return float(np.mean(sweeps.output(code, ctle) - sweeps.output(0, ctle)))
 
 
-def code_for(volts, table, transfer):
+def pattern_line(fit):
+    """One period of the lane's pattern on the fitted code-0 line, at every offset of each UI."""
+    _, values = pattern_wave(fit.response, PATTERN, fit.reference, prbs.PERIOD, prbs.PERIOD)
+    return values
+
+
+def line_offsets(fit, sweeps, line=None):
+    """How far each code from -63 to 63 moves its line from the code-0 line.
+
+    The move is the code's mean offset from code 0 over one period of the
+    pattern on the fitted line, or over the samples given. The model bench,
+    the lane's model eye and the model the logic trains on all place their
+    lines with it.
+    """
+    samples = pattern_line(fit) if line is None else np.asarray(line, dtype=float)
+    return np.array([code_offset(code, sweeps, samples, fit.transfer) for code in CODES])
+
+
+def line_volts(code, offsets):
+    """Threshold of a line at a code, in volts of the code-0 line."""
+    if not -FULL_SCALE <= code <= FULL_SCALE:
+        raise ModelError(f"line code {code} lies outside -{FULL_SCALE}..{FULL_SCALE}")
+    return float(-offsets[int(code) + FULL_SCALE])
+
+
+def code_for(volts, offsets):
     """Nearest code whose threshold lies at the given volts of the code-0 line."""
-    grid = np.arange(-FULL_SCALE, FULL_SCALE + 1)
-    levels = np.array([line_volts(code, table, transfer) for code in grid])
+    levels = -np.asarray(offsets, dtype=float)
+    if levels.shape != CODES.shape:
+        raise ModelError(f"code_for needs an offset for each of the {CODES.size} codes, got {levels.shape}")
     if np.any(np.diff(levels) <= 0):
         raise ModelError("the line's threshold does not rise with the code over the whole range")
-    return int(grid[np.argmin(np.abs(levels - volts))])
+    return int(CODES[np.argmin(np.abs(levels - volts))])
 
 
 def place_codes(dlev, dlow):

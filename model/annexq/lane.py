@@ -725,16 +725,16 @@ def model_eye(fit, sweeps, codes, sent, instants, indices, trips=None):
     """Sub-eyes of the model's line for the same symbols at the same instants, and each line's offset from code 0.
 
     The model's line is the fitted code-0 line, and a line at code c is that
-    line moved by the code's mean offset from code 0 in the rx_lvl sweeps,
-    over the symbols measured (frontfit.code_offset).
+    line moved by the code's offset from frontfit.line_offsets, as the model
+    bench and the training place it.
     """
     from annexq import frontfit
 
     used = np.concatenate(list(indices.values()))
     times, values = frontfit.pattern_wave(fit.response, sent, fit.reference, int(used.min()) - 2,
                                           int(used.max() - used.min()) + 5)
-    measured = (times >= fit.reference + (used.min() - 0.5) * UI) & (times < fit.reference + (used.max() + 0.5) * UI)
-    offsets = {line: frontfit.code_offset(codes[line], sweeps, values[measured], fit.transfer) for line in FLOORS}
+    moves = frontfit.line_offsets(fit, sweeps)
+    offsets = {line: float(-frontfit.line_volts(codes[line], moves)) for line in FLOORS}
     lines = {line: values + offsets[line] for line in FLOORS}
     return subeyes(times, lines, sent, instants, indices, trips), offsets
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from annexq import prbs, statmodel
-from annexq.frontfit import FULL_SCALE, code_offset, pattern_wave
+from annexq.frontfit import FULL_SCALE, line_offsets
 from annexq.lane import TRIM_STEP, UI
 from annexq.statmodel import ModelError, Response
 
@@ -92,19 +92,14 @@ class Model:
 
 
 def boost_from_fit(fit, sweeps):
-    """A Boost from a front-end fit and the rx_lvl sweeps, as the lane's model eye moves its lines.
+    """A Boost from a front-end fit and the rx_lvl sweeps, with its lines placed as the model bench places them.
 
     While the pattern runs, a code moves the line by its mean offset from
-    code 0 over one period of the fitted line, not by its DC threshold,
-    because rx_lvl's bypass carries the signal at 16 GBd. At rest (the
-    transfer of a zero CTLE output) the same mean is taken at that one level.
+    code 0 over one period of the fitted line (frontfit.line_offsets). At rest
+    (the transfer of a zero CTLE output) the same mean is taken at that one level.
     """
-    codes = range(-FULL_SCALE, FULL_SCALE + 1)
-    _, pattern = pattern_wave(fit.response, PATTERN, fit.reference, prbs.PERIOD, prbs.PERIOD)
     rest = float(fit.transfer(0.0))
-    return Boost(fit.response, fit.reference, rest,
-                 np.array([code_offset(code, sweeps, pattern, fit.transfer) for code in codes]),
-                 np.array([code_offset(code, sweeps, np.array([rest]), fit.transfer) for code in codes]))
+    return Boost(fit.response, fit.reference, rest, line_offsets(fit, sweeps), line_offsets(fit, sweeps, [rest]))
 
 
 class ModelFrontEnd:

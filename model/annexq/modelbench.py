@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from annexq import clockpath, lane, loopsim, pibench, prbs, pwl, spice, statmodel, waves
-from annexq.frontfit import FULL_SCALE, Front, code_for, fit_front, line_volts, place_codes
+from annexq.frontfit import FULL_SCALE, Front, code_for, fit_front, line_offsets, line_volts, place_codes
 from annexq.lane import UI, Lane, LaneError, Setup
 from annexq.statmodel import ModelError
 
@@ -173,12 +173,23 @@ class Channel:
     transfer: object
     codes: dict
     volts: dict
-    table: object
+    offsets: np.ndarray
     lock_ui: float
     top_opening: float
 
 
-def build_channel(front, boost, table, e_offsets_ui):
+def placed_lines(fit, sweeps, top, bottom):
+    """The logic's line codes from the top and bottom levels' medians, and each line's threshold.
+
+    Thresholds are in volts of the code-0 line, with each line placed by
+    frontfit.line_offsets as in the lane's model eye and the training.
+    """
+    offsets = line_offsets(fit, sweeps)
+    codes = place_codes(code_for(top, offsets), code_for(bottom, offsets))
+    return codes, {name: line_volts(code, offsets) for name, code in codes.items()}, offsets
+
+
+def build_channel(front, boost, sweeps, e_offsets_ui):
     """Response, codes and the detector's lock for one channel at one boost."""
     fit = fit_front(front, OFFSETS_UI)
     response, reference, transfer = fit.response, fit.reference, fit.transfer
@@ -186,15 +197,13 @@ def build_channel(front, boost, table, e_offsets_ui):
     votes = loopsim.vote_table(response, e_offsets_ui)
     lock_ui = votes.lock_ui()
     index = int(np.argmin(np.abs(OFFSETS_UI - lock_ui)))
-    dlev = code_for(statmodel.level_median(response, index, 3), table, transfer)
-    dlow = code_for(statmodel.level_median(response, index, -3), table, transfer)
-    if abs(dlev) > FULL_SCALE - TOP_HIGH_CODES:
+    codes, volts, offsets = placed_lines(fit, sweeps, statmodel.level_median(response, index, 3),
+                                         statmodel.level_median(response, index, -3))
+    if abs(codes["e"]) > FULL_SCALE - TOP_HIGH_CODES:
         # rx_mmpd casts no votes this close to full scale
         votes = loopsim.VoteTable(OFFSETS_UI, np.zeros(OFFSETS_UI.size), np.zeros(OFFSETS_UI.size))
-    codes = place_codes(dlev, dlow)
-    volts = {name: line_volts(code, table, transfer) for name, code in codes.items()}
     top = statmodel.opening(response, index, 3)
-    channel = Channel(boost, response, reference, transfer, codes, volts, table, lock_ui, top)
+    channel = Channel(boost, response, reference, transfer, codes, volts, offsets, lock_ui, top)
     return channel, votes
 
 
@@ -259,6 +268,7 @@ def run(setup, report, make_loop):
     table = benches["long"].line_table(common)
     if np.any(np.diff(table[1]) <= 0):
         raise ModelError("rx_lvl thresholds do not rise with the code")
+    sweeps = benches["long"].line_sweeps
     edge0, phase_ui = clock_phases(benches["long"])
     ck0 = interpolator_delays(setup)
     aperture = benches["long"].aperture()
@@ -278,7 +288,7 @@ def run(setup, report, make_loop):
     e_offsets = [phase_ui[0], phase_ui[2]]
     chosen = {}
     for name in CHANNELS:
-        candidates = [build_channel(fronts[name, boost], boost, table, e_offsets) for boost in BOOSTS]
+        candidates = [build_channel(fronts[name, boost], boost, sweeps, e_offsets) for boost in BOOSTS]
         for channel, _ in candidates:
             report(f"top_opening_{name}_boost{channel.boost}_mv", channel.top_opening * 1e3)
         channel, votes = choose_boost(candidates)
