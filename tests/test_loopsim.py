@@ -1,5 +1,6 @@
 import numpy as np
 import pytest
+from scipy.special import erfc, erfinv
 
 from annexq import loopsim
 from annexq.statmodel import ModelError, Response
@@ -112,6 +113,74 @@ def test_worst_rate_takes_the_worst_line_and_phase():
         assert loopsim.worst_rate(rates, offsets, errors, [0.0]) > 1e-7
     for phases in ([0.0, 0.25], [0.25, 0.0]):
         assert loopsim.worst_rate({"t2": wide}, offsets, errors, phases) > 1e-7
+
+
+# jitter tolerance with a bounded sinusoid
+
+def closed_outside(low, high):
+    """Rate 0.5 outside [low, high] UI and 0 inside, on a 0.0005 UI grid, with its edges half a step out."""
+    offsets = np.arange(-1200, 1201) / 2000
+    return offsets, np.where((offsets >= low) & (offsets <= high), 0.0, 0.5), (low - 0.00025, high + 0.00025)
+
+
+def sine_and_dither(mean, amplitude, sigma, words=50000, hz=1e7):
+    """A sinusoidal tracking error plus Gaussian quantiles of dither, every phase of the sinusoid taking
+    as many positive as negative values, so each phase's mean is the sinusoid's.
+    """
+    cycles = loopsim.sine_cycles(words, hz)
+    period = int(round(1 / (hz * loopsim.WORD_SECONDS)))
+    quantiles = np.sqrt(2) * erfinv((np.arange(words // 2) + 0.5) / (words // 2))
+    dither = np.zeros(words)
+    for phase in range(period):
+        words_at = np.flatnonzero(np.arange(words) % period == phase)
+        magnitudes = quantiles[phase::period][:words_at.size // 2]
+        signs = np.concatenate([magnitudes, -magnitudes])
+        dither[words_at] = np.random.default_rng(phase).permutation(signs)
+    return mean + amplitude * np.sin(2 * np.pi * cycles) + sigma * dither, cycles
+
+
+def rate_by_hand(mean, amplitude, sigma, edges, phases=50):
+    """The rate averaged over the sinusoid's phases, its offset bounded, dither and random jitter Gaussian."""
+    total = np.hypot(sigma, 0.01)
+    rates = []
+    for phase in range(phases):
+        at = mean + amplitude * np.sin(2 * np.pi * phase / phases)
+        rates.append(0.25 * (erfc((at - edges[0]) / total / np.sqrt(2)) + erfc((edges[1] - at) / total / np.sqrt(2))))
+    return float(np.mean(rates))
+
+
+@pytest.mark.parametrize("mean", [0.02, -0.02])
+def test_sinusoid_is_a_bounded_offset_and_the_dither_keeps_its_tails(mean):
+    offsets, rate, edges = closed_outside(-0.115, 0.1075)
+    errors, cycles = sine_and_dither(mean, 0.04, 0.012)
+    found = loopsim.worst_rate({"t2": rate}, offsets, errors, [0.0], cycles)
+    expected = rate_by_hand(mean, 0.04, 0.012, edges)
+    assert found == pytest.approx(expected, rel=0.2)
+    # the late edge is nearer, so the late lock errs several times more
+    late, early = rate_by_hand(0.02, 0.04, 0.012, edges), rate_by_hand(-0.02, 0.04, 0.012, edges)
+    assert late > 4 * early
+    # taken whole, the sinusoid's 0.028 UI rms gets Gaussian tails too
+    assert loopsim.worst_rate({"t2": rate}, offsets, errors, [0.0]) > 2 * found
+
+
+def test_without_a_sinusoid_the_rate_is_the_whole_errors():
+    offsets, rate, edges = closed_outside(-0.115, 0.1075)
+    errors, cycles = sine_and_dither(0.06, 0.0, 0.012)
+    whole = loopsim.worst_rate({"t2": rate}, offsets, errors, [0.0])
+    assert whole == pytest.approx(rate_by_hand(0.06, 0.0, 0.012, edges), rel=0.2)
+    assert loopsim.worst_rate({"t2": rate}, offsets, errors, [0.0], cycles) == pytest.approx(whole, rel=1e-6)
+
+
+def test_worst_rate_needs_phase_errors_and_their_phases():
+    offsets, rate, _ = closed_outside(-0.1, 0.1)
+    with pytest.raises(ModelError, match="no phase errors"):
+        loopsim.worst_rate({"t2": rate}, offsets, [], [0.0])
+    with pytest.raises(ModelError, match="no phase errors"):
+        loopsim.worst_rate({"t2": rate}, offsets, [], [0.0], [])
+    with pytest.raises(ModelError, match="3 phases for 4 errors"):
+        loopsim.worst_rate({"t2": rate}, offsets, np.zeros(4), [0.0], np.zeros(3))
+    with pytest.raises(ModelError, match="hold no sample"):
+        loopsim.worst_rate({"t2": rate}, offsets, np.zeros(4), [0.0], np.zeros(4))
 
 
 def test_word_vote_matches_the_loop_copys_rule():

@@ -117,6 +117,11 @@ def data_phase(words, ppm, sj_uipp=0.0, sj_hz=0.0):
     return drift + sj_uipp / 2 * np.sin(2 * np.pi * sj_hz * WORD_SECONDS * n)
 
 
+def sine_cycles(words, sj_hz, first=0):
+    """Phase of data_phase's sinusoid at words first .. first + words - 1, in turns."""
+    return (sj_hz * WORD_SECONDS * np.arange(first, first + words)) % 1.0
+
+
 def ideal_code_phases():
     """Sampling phase of each PI code in UI for an interpolator of even steps."""
     return np.arange(CODES) / CODES_PER_UI
@@ -167,15 +172,30 @@ def run_loop(make_loop, table, phases_ui, seed=1, start_code=0, narrow_from=None
     return errors
 
 
-def worst_rate(rates, offsets_ui, errors_ui, data_offsets_ui):
-    """Largest estimated rate over lines and data phases for a run's phase errors."""
-    centres, spread, mean, _ = statmodel.phase_spread(errors_ui)
+def worst_rate(rates, offsets_ui, errors_ui, data_offsets_ui, cycles=None):
+    """Largest estimated rate over lines and data phases for a run's phase errors.
+
+    Without cycles the whole error gets Gaussian tails about its mean. With
+    cycles, each word's phase of the sinusoidal jitter in turns, the tracking
+    error's mean in each phase bin is a bounded offset, only the remainder
+    gets Gaussian tails, and the rate is averaged over the words and so over
+    the period.
+    """
+    errors_ui = np.asarray(errors_ui, dtype=float)
+    if errors_ui.size == 0:
+        raise ModelError("worst_rate: no phase errors")
+    if cycles is None:
+        offsets = np.full(errors_ui.size, errors_ui.mean())
+    else:
+        offsets = statmodel.tracking_offsets(errors_ui, cycles)
+    centres, spread, rest, _ = statmodel.phase_spread(errors_ui - offsets)
     total = statmodel.total_spread(centres, spread)
     worst = 0.0
     for rate in rates.values():
         smeared = statmodel.jittered(rate, offsets_ui, centres, total)
         for shift in data_offsets_ui:
-            worst = max(worst, float(np.interp(mean + shift, offsets_ui, smeared, left=0.5, right=0.5)))
+            found = np.interp(offsets + rest + shift, offsets_ui, smeared, left=0.5, right=0.5)
+            worst = max(worst, float(found.mean()))
     return worst
 
 

@@ -246,7 +246,9 @@ def jitter_tolerance(make_loop, votes, code_phases_ui, rates, data_offsets_ui, h
         phases = loopsim.data_phase(SETTLE_WORDS + JTOL_WORDS, ppm, amplitude, hz)
         errors = loopsim.run_loop(make_loop, votes, phases, seed=seed, narrow_from=NARROW_FROM_WORDS,
                                   code_phases_ui=code_phases_ui)[SETTLE_WORDS:]
-        return loopsim.worst_rate(rates, OFFSETS_UI, errors, data_offsets_ui) < statmodel.TARGET
+        # with no sinusoid every word's error is random
+        cycles = loopsim.sine_cycles(JTOL_WORDS, hz, SETTLE_WORDS) if amplitude > 0 else None
+        return loopsim.worst_rate(rates, OFFSETS_UI, errors, data_offsets_ui, cycles) < statmodel.TARGET
 
     return loopsim.tolerance(holds, JTOL_CEILING_UIPP[hz], JTOL_STEPS)
 

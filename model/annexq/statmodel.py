@@ -298,6 +298,27 @@ def phase_spread(phases_ui, step_ui=1 / 1024, reach_ui=1.0):
     return centres, spread, mean, sigma
 
 
+def tracking_offsets(errors_ui, cycles, bins=32):
+    """The tracking error's mean in each phase bin of a sinusoid, at each sample's own phase.
+
+    cycles is each sample's phase of the sinusoid in turns. The bin means are
+    joined by straight lines around the circle, so a sinusoid's error leaves
+    almost nothing of itself in the remainder even with few bins.
+    """
+    errors_ui = np.asarray(errors_ui, dtype=float)
+    cycles = np.asarray(cycles, dtype=float) % 1.0
+    if errors_ui.size == 0:
+        raise ModelError("tracking_offsets: no phase errors")
+    if cycles.shape != errors_ui.shape:
+        raise ModelError(f"tracking_offsets: {cycles.size} phases for {errors_ui.size} errors")
+    index = np.minimum((cycles * bins).astype(int), bins - 1)
+    counts = np.bincount(index, minlength=bins)
+    if np.any(counts == 0):
+        raise ModelError(f"tracking_offsets: {np.count_nonzero(counts == 0)} of {bins} phase bins hold no sample")
+    means = np.bincount(index, weights=errors_ui, minlength=bins) / counts
+    return np.interp(cycles, (np.arange(bins) + 0.5) / bins, means, period=1.0)
+
+
 def jittered(rate, offsets_ui, centres_ui, spread):
     """Rate against offset after convolving it with a phase distribution on its own grid.
 
