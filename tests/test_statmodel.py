@@ -215,3 +215,16 @@ def test_random_jitter_gives_the_gaussian_rate_inside_the_eye():
     for at in (0.13, -0.13, 0.16):
         expected = sum(0.5 * gaussian_tail(0.20025 - side * at, 0.01) for side in (1, -1))
         assert np.interp(at, offsets, smeared) == pytest.approx(expected, rel=0.15)
+
+
+def test_tracking_offsets_follow_a_sinusoid_through_its_bins():
+    cycles = (np.arange(5000) / 50) % 1.0
+    tracking = 0.003 + 0.04 * np.sin(2 * np.pi * cycles + 0.7)
+    found = statmodel.tracking_offsets(tracking, cycles)
+    # 32 bins joined by straight lines leave under a percent of the amplitude
+    assert np.max(np.abs(found - tracking)) < 0.0004
+    assert np.mean(found) == pytest.approx(0.003, abs=1e-4)
+    with pytest.raises(ModelError, match="no phase errors"):
+        statmodel.tracking_offsets([], [])
+    with pytest.raises(ModelError, match="hold no sample"):
+        statmodel.tracking_offsets(tracking[:10], cycles[:10])

@@ -2,9 +2,11 @@
 
 Every rate printed is an estimate. It assumes 0.01 UI rms random jitter on
 every sample, the phase spread of the loop copy (dither, interpolator
-quantisation and +-200 ppm) with Gaussian tails, the sampler's sensitivity
-as a dead band about each threshold, independent equiprobable symbols, the
-front-end fit's residual as a distribution of its own, and no other noise.
+quantisation and +-200 ppm) with Gaussian tails, the loop's tracking of
+sinusoidal jitter as a bounded offset at each phase of the sinusoid, the
+sampler's sensitivity as a dead band about each threshold, independent
+equiprobable symbols, the front-end fit's residual as a distribution of its
+own, and no other noise.
 """
 
 import argparse
@@ -389,8 +391,9 @@ def main(argv=None):
         if "sign" not in rule or "sum" not in rule:
             raise ModelError(f"the loop copy combines votes as {VOTE_RULE!r}; the model's word vote is the sign of the sum")
         print("Rates are estimates: 0.01 UI rms random jitter, the loop copy's phase spread at +-200 ppm with "
-              "Gaussian tails, the sampler's sensitivity as a dead band, the fit's residual as its own "
-              "distribution, no other noise.", flush=True)
+              "Gaussian tails, its tracking of sinusoidal jitter as a bounded offset at each phase, the "
+              "sampler's sensitivity as a dead band, the fit's residual as its own distribution, no other "
+              "noise.", flush=True)
         setup = setup_from_env()
         run(setup, report, lambda code: Loop(code=code))
     except (ModelError, LaneError, clockpath.ClockPathError, spice.SpiceError, ValueError, FileNotFoundError,

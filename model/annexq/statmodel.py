@@ -316,7 +316,9 @@ def tracking_offsets(errors_ui, cycles, bins=32):
     if np.any(counts == 0):
         raise ModelError(f"tracking_offsets: {np.count_nonzero(counts == 0)} of {bins} phase bins hold no sample")
     means = np.bincount(index, weights=errors_ui, minlength=bins) / counts
-    return np.interp(cycles, (np.arange(bins) + 0.5) / bins, means, period=1.0)
+    # each mean sits at its samples' own mean phase, which the bin's centre need not be
+    phases = np.bincount(index, weights=cycles, minlength=bins) / counts
+    return np.interp(cycles, phases, means, period=1.0)
 
 
 def jittered(rate, offsets_ui, centres_ui, spread):
