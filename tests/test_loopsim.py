@@ -168,7 +168,7 @@ def test_without_a_sinusoid_the_rate_is_the_whole_errors():
     errors, cycles = sine_and_dither(0.06, 0.0, 0.012)
     whole = loopsim.worst_rate({"t2": rate}, offsets, errors, [0.0])
     assert whole == pytest.approx(rate_by_hand(0.06, 0.0, 0.012, edges), rel=0.2)
-    assert loopsim.worst_rate({"t2": rate}, offsets, errors, [0.0], cycles) == pytest.approx(whole, rel=1e-6)
+    assert loopsim.worst_rate({"t2": rate}, offsets, errors, [0.0], cycles) == pytest.approx(whole, rel=0.01)
 
 
 def test_worst_rate_needs_phase_errors_and_their_phases():

@@ -220,11 +220,20 @@ def test_random_jitter_gives_the_gaussian_rate_inside_the_eye():
 def test_tracking_offsets_follow_a_sinusoid_through_its_bins():
     cycles = (np.arange(5000) / 50) % 1.0
     tracking = 0.003 + 0.04 * np.sin(2 * np.pi * cycles + 0.7)
-    found = statmodel.tracking_offsets(tracking, cycles)
+    found, absorbed = statmodel.tracking_offsets(tracking, cycles)
     # 32 bins joined by straight lines leave under a percent of the amplitude
     assert np.max(np.abs(found - tracking)) < 0.0004
     assert np.mean(found) == pytest.approx(0.003, abs=1e-4)
+    assert absorbed < 1e-12
     with pytest.raises(ModelError, match="no phase errors"):
         statmodel.tracking_offsets([], [])
     with pytest.raises(ModelError, match="hold no sample"):
         statmodel.tracking_offsets(tracking[:10], cycles[:10])
+
+
+def test_tracking_offsets_report_the_dither_their_means_took_in():
+    # white dither of 0.02 UI over 5000 words in 32 bins puts 0.02 / sqrt(5000 / 32) UI into each mean
+    cycles = (np.arange(5000) / 500) % 1.0
+    dither = 0.02 * np.random.default_rng(3).standard_normal(5000)
+    found, absorbed = statmodel.tracking_offsets(0.04 * np.sin(2 * np.pi * cycles) + dither, cycles)
+    assert absorbed == pytest.approx(0.02 / np.sqrt(5000 / 32), rel=0.3)

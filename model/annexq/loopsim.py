@@ -179,17 +179,19 @@ def worst_rate(rates, offsets_ui, errors_ui, data_offsets_ui, cycles=None):
     cycles, each word's phase of the sinusoidal jitter in turns, the tracking
     error's mean in each phase bin is a bounded offset, only the remainder
     gets Gaussian tails, and the rate is averaged over the words and so over
-    the period.
+    the period. The random error that the bin means took in is added back as
+    Gaussian jitter.
     """
     errors_ui = np.asarray(errors_ui, dtype=float)
     if errors_ui.size == 0:
         raise ModelError("worst_rate: no phase errors")
     if cycles is None:
-        offsets = np.full(errors_ui.size, errors_ui.mean())
+        offsets, absorbed = np.full(errors_ui.size, errors_ui.mean()), 0.0
     else:
-        offsets = statmodel.tracking_offsets(errors_ui, cycles)
+        offsets, absorbed = statmodel.tracking_offsets(errors_ui, cycles)
     centres, spread, rest, _ = statmodel.phase_spread(errors_ui - offsets)
-    total = statmodel.total_spread(centres, spread)
+    # the dither that the bin means took in goes back as Gaussian jitter
+    total = statmodel.total_spread(centres, spread, float(np.hypot(statmodel.RJ_UI, absorbed)))
     worst = 0.0
     for rate in rates.values():
         smeared = statmodel.jittered(rate, offsets_ui, centres, total)

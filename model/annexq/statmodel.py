@@ -298,12 +298,24 @@ def phase_spread(phases_ui, step_ui=1 / 1024, reach_ui=1.0):
     return centres, spread, mean, sigma
 
 
+def phase_bins(errors_ui, cycles, bins):
+    """Mean error and mean phase in each of `bins` even bins of the sinusoid's phase."""
+    index = np.minimum((cycles * bins).astype(int), bins - 1)
+    counts = np.bincount(index, minlength=bins)
+    if np.any(counts == 0):
+        raise ModelError(f"tracking_offsets: {np.count_nonzero(counts == 0)} of {bins} phase bins hold no sample")
+    return (np.bincount(index, weights=errors_ui, minlength=bins) / counts,
+            np.bincount(index, weights=cycles, minlength=bins) / counts)
+
+
 def tracking_offsets(errors_ui, cycles, bins=32):
     """The tracking error's mean in each phase bin of a sinusoid, at each sample's own phase.
 
     cycles is each sample's phase of the sinusoid in turns. The bin means are
-    joined by straight lines around the circle, so a sinusoid's error leaves
-    almost nothing of itself in the remainder even with few bins.
+    joined by straight lines around the circle, each at its samples' mean
+    phase, so a sinusoid's error leaves almost nothing of itself in the
+    remainder. Also returns the rms of the random error that the bin means
+    took in, from the two halves of the run, so that it can keep its tails.
     """
     errors_ui = np.asarray(errors_ui, dtype=float)
     cycles = np.asarray(cycles, dtype=float) % 1.0
@@ -311,14 +323,14 @@ def tracking_offsets(errors_ui, cycles, bins=32):
         raise ModelError("tracking_offsets: no phase errors")
     if cycles.shape != errors_ui.shape:
         raise ModelError(f"tracking_offsets: {cycles.size} phases for {errors_ui.size} errors")
-    index = np.minimum((cycles * bins).astype(int), bins - 1)
-    counts = np.bincount(index, minlength=bins)
-    if np.any(counts == 0):
-        raise ModelError(f"tracking_offsets: {np.count_nonzero(counts == 0)} of {bins} phase bins hold no sample")
-    means = np.bincount(index, weights=errors_ui, minlength=bins) / counts
-    # each mean sits at its samples' own mean phase, which the bin's centre need not be
-    phases = np.bincount(index, weights=cycles, minlength=bins) / counts
-    return np.interp(cycles, phases, means, period=1.0)
+    means, phases = phase_bins(errors_ui, cycles, bins)
+    offsets = np.interp(cycles, phases, means, period=1.0)
+
+    # each half's means carry twice the full run's random variance, so their difference carries four times it
+    half = errors_ui.size // 2
+    first, _ = phase_bins(errors_ui[:half], cycles[:half], bins)
+    second, _ = phase_bins(errors_ui[half:], cycles[half:], bins)
+    return offsets, float(np.sqrt(np.mean((first - second) ** 2)) / 2)
 
 
 def jittered(rate, offsets_ui, centres_ui, spread):
