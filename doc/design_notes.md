@@ -33,12 +33,6 @@ larger than step 3's partly because the first-cut rx_cg was replaced in between.
   lane_standin --corner tt` on 381e45e and on 8abd65e). The stand-ins were written before
   the three boost settings, the line codes' sign as rx_lvl reads it and the gate latches, and
   we have not traced which of these they miss. The bench judges no row and is listed.
-- **The model bench still moves its lines by each code's DC threshold.** The lane's model eye
-  and the training model now move a line at code c by the code's mean offset from code 0 (Lane),
-  but the model bench's statistical eye (`modelbench.build_channel`, through
-  `frontfit.line_volts`) does not yet. The outer thresholds in the model bench's rows are
-  therefore placed as before this change. Taking the same offsets there needs a model bench run
-  to confirm and is the next step.
 - **Stand-in lane stalled at the operating point.** The XSPICE flip-flops of the demux
   stand-in wrote their unused outputs to one shared node, so the event-driven solver never
   settled. Each flip-flop got its own output node.
@@ -1025,6 +1019,101 @@ jitter and noise that the bench prints.
   UI after the early edges of T0 and T2, against 0.016 to 0.019 UI on 8f89d7a, so the 10 MHz
   tolerance falls to 0.016 UIpp. The two clock-path runs cost about 600 CPU s, so the bench's
   time-out in signoff/lane.toml went from 20 to 40 minutes.
+
+- **The model bench placed its lines by the code's DC threshold.** The lane's model eye and
+  the model the logic trains on move a line at code c by the code's mean offset from code 0
+  over the pattern (Lane), while the model bench took the fitted transfer at the code's DC
+  threshold. At ss that kept the long channel's outer lines four to six codes nearer the
+  middle than the logic places them, and lock_inside_long read 1 on that alone (RT4). The
+  three now share `frontfit.line_offsets`, which averages each code's offset over one period
+  of the pattern on the fitted code-0 line, and `tests/test_frontfit.py` holds them to the
+  same threshold for unequal codes (dLev 51, dLow −17) on a two-tap line whose mean square is
+  known. The lane's model eye and the training already averaged over one period, so their
+  figures do not change, and the lane bench was not rerun.
+
+  The model bench now picks the codes that the logic trained on the model in the lane bench at
+  ss (+34 / 0 / −34 / +51). The outer thresholds sit within 2.7 mV of their sub-eyes' centres,
+  but the outer sub-eyes of the long channel now begin 0.002 to 0.005 UI after the lock at
+  1e-12, so lock_inside_long reads 0 and no jitter amplitude holds on the long channel. The
+  loop's lock has to move later, or the sub-eyes open earlier, before the jitter rows can be
+  met (Logic). Every figure that moved, base `signoff sim signoff/lane.toml model --corner ss`
+  on 6ecf777 and new on 7305334, schematic and model:
+
+| Figure | DC threshold (6ecf777) | Mean offset (7305334) |
+|---|---|---|
+| ber_width_long (width_long_ui) | 0.1956 | 0.1677 |
+| ber_width_short (width_short_ui) | 0.3116 | 0.2838 |
+| lock_inside_long | 1 | 0 |
+| lock_inside_short | 1 | 1 |
+| jtol_1mhz (long / short at +200 and −200 ppm) | 0 (0 / 0 / 0.0391 / 0.0391) | 0 (0 / 0 / 0.0391 / 0) |
+| jtol_10mhz (long / short at +200 and −200 ppm) | 0.0156 (0.0156 / 0.0234 / 0.0469 / 0.0430) | 0 (0 / 0 / 0.0273 / 0.0313) |
+| wire2_width, and the long channel's codes with wire = 2 | 0.1860, +30 / 0 / −30 / +45 | 0.1541, +33 / 0 / −33 / +49 |
+| Long channel: codes T2 / T1 / T0 / E | +30 / 0 / −30 / +45 | +34 / 0 / −34 / +51 |
+| Long channel: threshold from the sub-eye's centre, T2 / T1 / T0 (mV) | −2.75 / −0.63 / 2.08 | 2.60 / −0.11 / −2.72 |
+| Long channel: width before jitter, T2 / T1 / T0 (UI) | 0.369 / 0.443 / 0.370 | 0.362 / 0.445 / 0.354 |
+| Long channel: T2 width at 1e-12, +200 / −200 ppm (UI) | 0.1988 / 0.1982 | 0.1712 / 0.1703 |
+| Long channel: T2 early edge at 1e-12, +200 / −200 ppm (UI) | −0.0116 / −0.0133 | 0.0035 / 0.0018 |
+| Long channel: T2 late edge at 1e-12, +200 / −200 ppm (UI) | 0.1872 / 0.1848 | 0.1747 / 0.1721 |
+| Long channel: T1 width at 1e-12, +200 / −200 ppm (UI) | 0.2602 / 0.2593 | 0.2621 / 0.2612 |
+| Long channel: T1 early edge at 1e-12, +200 / −200 ppm (UI) | −0.0483 / −0.0500 | −0.0491 / −0.0508 |
+| Long channel: T1 late edge at 1e-12, +200 / −200 ppm (UI) | 0.2120 / 0.2093 | 0.2130 / 0.2104 |
+| Long channel: T0 width at 1e-12, +200 / −200 ppm (UI) | 0.1966 / 0.1956 | 0.1686 / 0.1677 |
+| Long channel: T0 early edge at 1e-12, +200 / −200 ppm (UI) | −0.0089 / −0.0105 | 0.0047 / 0.0030 |
+| Long channel: T0 late edge at 1e-12, +200 / −200 ppm (UI) | 0.1877 / 0.1851 | 0.1733 / 0.1707 |
+| Short channel: codes T2 / T1 / T0 / E | +33 / 0 / −33 / +50 | +38 / 0 / −38 / +57 |
+| Short channel: threshold from the sub-eye's centre, T2 / T1 / T0 (mV) | −5.54 / −0.20 / 5.24 | 1.25 / 0.51 / −0.71 |
+| Short channel: width before jitter, T2 / T1 / T0 (UI) | 0.531 / 0.586 / 0.523 | 0.500 / 0.586 / 0.492 |
+| Short channel: T2 width at 1e-12, +200 / −200 ppm (UI) | 0.3227 / 0.3186 | 0.2920 / 0.2879 |
+| Short channel: T2 early edge at 1e-12, +200 / −200 ppm (UI) | −0.0399 / −0.0367 | −0.0229 / −0.0196 |
+| Short channel: T2 late edge at 1e-12, +200 / −200 ppm (UI) | 0.2827 / 0.2819 | 0.2691 / 0.2683 |
+| Short channel: T1 width at 1e-12, +200 / −200 ppm (UI) | 0.3771 / 0.3730 | 0.3780 / 0.3739 |
+| Short channel: T1 early edge at 1e-12, +200 / −200 ppm (UI) | −0.0735 / −0.0702 | −0.0739 / −0.0706 |
+| Short channel: T1 late edge at 1e-12, +200 / −200 ppm (UI) | 0.3035 / 0.3027 | 0.3041 / 0.3033 |
+| Short channel: T0 width at 1e-12, +200 / −200 ppm (UI) | 0.3157 / 0.3115 | 0.2880 / 0.2838 |
+| Short channel: T0 early edge at 1e-12, +200 / −200 ppm (UI) | −0.0352 / −0.0319 | −0.0198 / −0.0165 |
+| Short channel: T0 late edge at 1e-12, +200 / −200 ppm (UI) | 0.2804 / 0.2796 | 0.2682 / 0.2674 |
+
+  The edges are measured from the lock. The tracking figures, the lock spread, the lock phase
+  and the PI codes did not move, since the detector's vote table does not depend on the line
+  codes. The run took 1298 CPU s against 1224 s.
+
+- **Jitter tolerance took the sinusoid's tracking error as random.** The estimate passed the
+  loop's whole phase error, sinusoid included, to the Gaussian tail extension, so a ±0.05 UI
+  sinusoid put 27 % of its mass beyond ±0.05 UI (RT6). `loopsim.worst_rate` now sorts each
+  word's error into 32 bins of the sinusoid's phase and takes each bin's mean as a bounded
+  offset, joined by straight lines between the bins' mean phases. Only the remainder gets
+  Gaussian tails, convolved with the 0.01 UI of random jitter, and the rate is the mean over
+  the words, which is the mean over the period. A bin's mean over a finite run also takes in
+  some of the loop's dither. The two halves of the run give that part, because their bin means
+  differ by twice its rms, and it goes back in as Gaussian jitter, so every random term keeps its
+  tails. On the long channel at 1 MHz with no sinusoid the bins would take in 0.0029 UI of
+  the 0.0171 UI rms dither, and 0.0008 UI at 10 MHz (the loop copy run again on the vote
+  table saved by the run on 6ecf777). The search's first step, with no
+  sinusoid, takes the whole error as before. `tests/test_loopsim.py` holds the estimate on a
+  0.04 UI sinusoid with 0.012 UI rms of Gaussian dither at +0.02 and −0.02 UI of offset
+  against the rate worked out from Gaussian tails (within 20 %).
+
+  With the shared placement the long channel's lock lies outside its outer sub-eyes, so the
+  long channel holds no amplitude either way and both rows still read 0. On the short channel
+  the tolerance about doubles. The second column replays the run on 6ecf777 from its saved vote
+  tables and rates with the new estimate, and the last column is
+  `signoff sim signoff/lane.toml model --corner ss` on d283ae9 (1421 CPU s), model, schematic
+  blocks:
+
+| Tolerance at ss (UIpp), +200 / −200 ppm | DC threshold, whole error (6ecf777) | DC threshold, bounded sinusoid (replay) | Mean offset, whole error (7305334) | Mean offset, bounded sinusoid (d283ae9) |
+|---|---|---|---|---|
+| Long channel, 1 MHz | 0 / 0 | 0 / 0.0391 | 0 / 0 | 0 / 0 |
+| Long channel, 10 MHz | 0.0156 / 0.0234 | 0.0234 / 0.0273 | 0 / 0 | 0 / 0 |
+| Short channel, 1 MHz | 0.0391 / 0.0391 | 0.0781 / 0.0781 | 0.0391 / 0 | 0.0391 / 0.0391 |
+| Short channel, 10 MHz | 0.0469 / 0.0430 | 0.0820 / 0.0742 | 0.0273 / 0.0313 | 0.0547 / 0.0469 |
+| jtol_1mhz, jtol_10mhz | 0, 0.0156 | 0, 0.0234 | 0, 0 | 0, 0 |
+
+  With wire = 2 the short channel holds 0.0781 UIpp at 1 MHz and 0.0977 / 0.0898 UIpp at
+  10 MHz on d283ae9, against 0.0391 and 0.0547 / 0.0430 on 7305334. The search bisects seven
+  times below its ceiling, so a figure steps by 0.0391 UIpp at 1 MHz and 0.0039 UIpp at
+  10 MHz. Both rows stay far below their 1 and 0.1 UIpp, and they wait on the loop's lock and
+  tracking, whose phase error is still 0.99 UIpp under the 1 MHz row's jitter
+  (track_1mhz_*_pp_ui, unchanged).
 
 **The planted fault for a model row.** The model's width at ss turned out hard to move with a
 slip that still lets every bench run. Each slip below was applied to a copy and run through the
