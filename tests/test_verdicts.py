@@ -224,7 +224,7 @@ def test_jitter_errors_carry_the_amplitude_asked():
 def test_jitter_tolerance_bisects_on_the_amplitude_it_runs(monkeypatch):
     # the verdict holds while the still loop's error spans at most 0.24 UI
     monkeypatch.setattr(loopsim, "worst_rate",
-                        lambda rates, offsets, errors, shifts: 0.0 if np.ptp(errors) <= 0.24 else 1.0)
+                        lambda rates, offsets, errors, shifts, cycles=None: 0.0 if np.ptp(errors) <= 0.24 else 1.0)
     found = modelbench.jitter_tolerance(Still, idle_votes(), loopsim.ideal_code_phases(), {}, [0.0], 1e7, 0, seed=2)
     edge = 0.24 / np.sin(2 * np.pi * 12 / 50)
     assert edge - modelbench.JTOL_CEILING_UIPP[1e7] / 2 ** modelbench.JTOL_STEPS <= found <= edge

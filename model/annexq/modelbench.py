@@ -2,9 +2,11 @@
 
 Every rate printed is an estimate. It assumes 0.01 UI rms random jitter on
 every sample, the phase spread of the loop copy (dither, interpolator
-quantisation and +-200 ppm) with Gaussian tails, the sampler's sensitivity
-as a dead band about each threshold, independent equiprobable symbols, the
-front-end fit's residual as a distribution of its own, and no other noise.
+quantisation and +-200 ppm) with Gaussian tails, the loop's tracking of
+sinusoidal jitter as a bounded offset at each phase of the sinusoid, the
+sampler's sensitivity as a dead band about each threshold, independent
+equiprobable symbols, the front-end fit's residual as a distribution of its
+own, and no other noise.
 """
 
 import argparse
@@ -17,7 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from annexq import clockpath, lane, loopsim, pibench, prbs, pwl, spice, statmodel, waves
-from annexq.frontfit import FULL_SCALE, Front, code_for, fit_front, line_volts, place_codes
+from annexq.frontfit import FULL_SCALE, Front, code_for, fit_front, line_offsets, line_volts, place_codes
 from annexq.lane import UI, Lane, LaneError, Setup
 from annexq.statmodel import ModelError
 
@@ -173,12 +175,23 @@ class Channel:
     transfer: object
     codes: dict
     volts: dict
-    table: object
+    offsets: np.ndarray
     lock_ui: float
     top_opening: float
 
 
-def build_channel(front, boost, table, e_offsets_ui):
+def placed_lines(fit, sweeps, top, bottom):
+    """The logic's line codes from the top and bottom levels' medians, and each line's threshold.
+
+    Thresholds are in volts of the code-0 line, with each line placed by
+    frontfit.line_offsets as in the lane's model eye and the training.
+    """
+    offsets = line_offsets(fit, sweeps)
+    codes = place_codes(code_for(top, offsets), code_for(bottom, offsets))
+    return codes, {name: line_volts(code, offsets) for name, code in codes.items()}, offsets
+
+
+def build_channel(front, boost, sweeps, e_offsets_ui):
     """Response, codes and the detector's lock for one channel at one boost."""
     fit = fit_front(front, OFFSETS_UI)
     response, reference, transfer = fit.response, fit.reference, fit.transfer
@@ -186,15 +199,13 @@ def build_channel(front, boost, table, e_offsets_ui):
     votes = loopsim.vote_table(response, e_offsets_ui)
     lock_ui = votes.lock_ui()
     index = int(np.argmin(np.abs(OFFSETS_UI - lock_ui)))
-    dlev = code_for(statmodel.level_median(response, index, 3), table, transfer)
-    dlow = code_for(statmodel.level_median(response, index, -3), table, transfer)
-    if abs(dlev) > FULL_SCALE - TOP_HIGH_CODES:
+    codes, volts, offsets = placed_lines(fit, sweeps, statmodel.level_median(response, index, 3),
+                                         statmodel.level_median(response, index, -3))
+    if abs(codes["e"]) > FULL_SCALE - TOP_HIGH_CODES:
         # rx_mmpd casts no votes this close to full scale
         votes = loopsim.VoteTable(OFFSETS_UI, np.zeros(OFFSETS_UI.size), np.zeros(OFFSETS_UI.size))
-    codes = place_codes(dlev, dlow)
-    volts = {name: line_volts(code, table, transfer) for name, code in codes.items()}
     top = top_opening(response, index)
-    channel = Channel(boost, response, reference, transfer, codes, volts, table, lock_ui, top)
+    channel = Channel(boost, response, reference, transfer, codes, volts, offsets, lock_ui, top)
     return channel, votes
 
 
@@ -253,7 +264,9 @@ def tracking(make_loop, votes, code_phases_ui, hz, ppm):
 def jitter_tolerance(make_loop, votes, code_phases_ui, rates, data_offsets_ui, hz, ppm, seed):
     def holds(amplitude):
         errors = jitter_errors(make_loop, votes, code_phases_ui, ppm, amplitude, hz, seed)
-        return loopsim.worst_rate(rates, OFFSETS_UI, errors, data_offsets_ui) < statmodel.TARGET
+        # with no sinusoid every word's error is random
+        cycles = loopsim.sine_cycles(JTOL_WORDS, hz, SETTLE_WORDS) if amplitude > 0 else None
+        return loopsim.worst_rate(rates, OFFSETS_UI, errors, data_offsets_ui, cycles) < statmodel.TARGET
 
     return loopsim.tolerance(holds, JTOL_CEILING_UIPP[hz], JTOL_STEPS)
 
@@ -275,6 +288,7 @@ def run(setup, report, make_loop):
     table = benches["long"].line_table(common)
     if np.any(np.diff(table[1]) <= 0):
         raise ModelError("rx_lvl thresholds do not rise with the code")
+    sweeps = benches["long"].line_sweeps
     edge0, phase_ui = clock_phases(benches["long"])
     ck0 = interpolator_delays(setup)
     aperture = benches["long"].aperture()
@@ -294,7 +308,7 @@ def run(setup, report, make_loop):
     e_offsets = [phase_ui[0], phase_ui[2]]
     chosen = {}
     for name in CHANNELS:
-        candidates = [build_channel(fronts[name, boost], boost, table, e_offsets) for boost in BOOSTS]
+        candidates = [build_channel(fronts[name, boost], boost, sweeps, e_offsets) for boost in BOOSTS]
         for channel, _ in candidates:
             report(f"top_opening_{name}_boost{channel.boost}_mv", channel.top_opening * 1e3)
         channel, votes = choose_boost(candidates)
@@ -390,8 +404,9 @@ def main(argv=None):
         if "sign" not in rule or "sum" not in rule:
             raise ModelError(f"the loop copy combines votes as {VOTE_RULE!r}; the model's word vote is the sign of the sum")
         print("Rates are estimates: 0.01 UI rms random jitter, the loop copy's phase spread at +-200 ppm with "
-              "Gaussian tails, the sampler's sensitivity as a dead band, the fit's residual as its own "
-              "distribution, no other noise.", flush=True)
+              "Gaussian tails, its tracking of sinusoidal jitter as a bounded offset at each phase, the "
+              "sampler's sensitivity as a dead band, the fit's residual as its own distribution, no other "
+              "noise.", flush=True)
         setup = setup_from_env()
         run(setup, report, lambda code: Loop(code=code))
     except (ModelError, LaneError, clockpath.ClockPathError, spice.SpiceError, ValueError, FileNotFoundError,
