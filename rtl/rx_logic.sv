@@ -53,12 +53,13 @@ module rx_logic #(
     logic signed [7:0] cg_code;
 
     logic              vote_enable;
-    logic              loop_narrow;
-    logic signed [1:0] vote;
+    logic [1:0]        loop_gear;
+    logic signed [4:0] vote;
     logic signed [15:0] integral;
     logic [21:0]       accumulator;
 
-    logic              boost_start, boost_done, boost_top_low, boost_narrow;
+    logic              boost_start, boost_done, boost_top_low;
+    logic              boost_narrow;
     logic [SETTING_BITS-1:0] setting;
     logic              scan;
     logic signed [7:0] scan_level;
@@ -106,8 +107,10 @@ module rx_logic #(
     // no votes in calibration, in a scan window, across a jump of E or with E near full scale
     assign vote_enable = adapt && !cal && !scan && !word_scan && !word_blank && !top_high;
 
-    // the narrow loop gains through the boost scan and once trained, unless the wide ones are kept
-    assign loop_narrow = (ready || boost_narrow) && !wide_loop;
+    // Loop gears: wide to pull in, quiet through rx_boost's scan, tracking once ready. The tracking
+    // gains come only after the lock check, because their integral step is strong enough that a
+    // loop not yet caught would walk its integral off on them.
+    assign loop_gear = wide_loop ? 2'd0 : ready ? 2'd1 : boost_narrow ? 2'd2 : 2'd0;
 
     rx_mmpd mmpd (
         .clk(clk500), .rst_n(reset_n), .msb, .lsb, .err, .enable(vote_enable), .at_low(word_low),
@@ -115,7 +118,7 @@ module rx_logic #(
     );
 
     rx_loop loop (
-        .clk(clk500), .rst_n(reset_n), .vote, .narrow(loop_narrow), .pi_gray, .integral,
+        .clk(clk500), .rst_n(reset_n), .vote, .gear(loop_gear), .pi_gray, .integral,
         .accumulator
     );
 
@@ -130,8 +133,8 @@ module rx_logic #(
         .TRIM_TIMEOUT(TRIM_TIMEOUT), .BOOST_TIMEOUT(BOOST_TIMEOUT), .LOCK_TIMEOUT(LOCK_TIMEOUT)
     ) seq (
         .clk(clk500), .rst_n(reset_n), .run, .trim_done, .trim_range_error, .boost_done,
-        .boost_top_low, .vote, .cal, .trim_start, .boost_start, .adapt, .locked, .ready,
-        .beyond_reach, .state
+        .boost_top_low, .vote, .dlev, .dlow, .integral, .cal, .trim_start, .boost_start, .adapt,
+        .locked, .ready, .beyond_reach, .state
     );
 
     rx_prbs prbs (

@@ -1,7 +1,8 @@
 // Baud-rate Mueller-Muller phase detector. Where the error sampler saw a top (+3) symbol, or a
 // bottom (-3) symbol while E sits at dLow, the symbol votes sign(y_k - E) x (d_{k-1} - d_{k+1}),
-// whose mean is h(+1) - h(-1). The word's vote is the sign of the sum of its symbols' votes, and
-// a positive vote moves the sampling phase later.
+// whose mean is h(+1) - h(-1). The word's vote is the sum of its symbols' votes over 8, clipped to
+// +-2 and counted in quarter units (-8..8), so it keeps how strongly the word leans and not only
+// which way. A positive vote moves the sampling phase later.
 module rx_mmpd (
     input  logic              clk,
     input  logic              rst_n,
@@ -10,7 +11,7 @@ module rx_mmpd (
     input  logic [15:0]       err,
     input  logic              enable,
     input  logic              at_low,
-    output logic signed [1:0] vote
+    output logic signed [4:0] vote
 );
 
     logic       previous_msb;
@@ -18,6 +19,7 @@ module rx_mmpd (
     logic [32:0] word_msb;
     logic [32:0] word_lsb;
     logic signed [7:0] total;
+    logic signed [6:0] half;
 
     // Gray bits to PAM4 level: 00 -3, 01 -1, 11 +1, 10 +3
     function automatic logic signed [2:0] level(input logic m, input logic l);
@@ -44,6 +46,8 @@ module rx_mmpd (
             if (outer)
                 total = err[i] ? total + slope : total - slope;
         end
+        // every slope is even, so the halving is exact
+        half = 7'(total >>> 1);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -54,10 +58,14 @@ module rx_mmpd (
         end else begin
             previous_msb <= msb[31];
             previous_lsb <= lsb[31];
-            if (!enable || total == 0)
+            if (!enable)
                 vote <= '0;
+            else if (half > 7'sd8)
+                vote <= 5'sd8;
+            else if (half < -7'sd8)
+                vote <= -5'sd8;
             else
-                vote <= total[7] ? -2'sd1 : 2'sd1;
+                vote <= 5'(half);
         end
     end
 

@@ -1,4 +1,4 @@
-// rx_loop driven by a vote file (+votes=PATH, a vote and the narrow select a line); prints the
+// rx_loop driven by a vote file (+votes=PATH, a vote of -8..8 and the gear 0..2 a line); prints the
 // state after each edge.
 `timescale 1ps / 1ps
 
@@ -6,8 +6,8 @@ module loop_tb;
 
     logic              clk = 1'b0;
     logic              rst_n = 1'b0;
-    logic signed [1:0] vote = '0;
-    logic              narrow = 1'b0;
+    logic signed [4:0] vote = '0;
+    logic [1:0]        gear = 2'd0;
     logic [5:0]        pi_gray;
     logic signed [15:0] integral;
     logic [21:0]       accumulator;
@@ -34,10 +34,10 @@ module loop_tb;
         $display("reset %0d %0d %0d", integral, accumulator, pi_gray);
 
         while ($fscanf(file, "%d %d\n", value, select) == 2) begin
-            if (value < -1 || value > 1 || select < 0 || select > 1)
-                $fatal(1, "vote %0d, narrow %0d on line %0d", value, select, count + 1);
-            vote = 2'(value);
-            narrow = select[0];
+            if (value < -8 || value > 8 || select < 0 || select > 2)
+                $fatal(1, "vote %0d, gear %0d on line %0d", value, select, count + 1);
+            vote = 5'(value);
+            gear = 2'(select);
             @(posedge clk);
             #1;
             $display("state %0d %0d %0d", integral, accumulator, pi_gray);
