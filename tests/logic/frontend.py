@@ -49,7 +49,7 @@ def lock_phase(boost):
 class FrontEnd:
     def __init__(self, seed=1, amplitude_mv=55.0, ppm=0.0, line_offsets_mv=None,
                  sampler_offsets_mv=None, sampler_sigma_mv=8.0, cg_offset_mv=0.0, noise_mv=1.5,
-                 jitter_ui_pp=0.0, jitter_words=0):
+                 jitter_ui_pp=0.0, jitter_words=0, jitter_from=0):
         self.rng = np.random.default_rng(seed)
         self.amplitude = amplitude_mv
         self.ppm = ppm
@@ -62,6 +62,8 @@ class FrontEnd:
         self.noise = noise_mv
         self.jitter_ui_pp = jitter_ui_pp
         self.jitter_words = jitter_words
+        self.jitter_from = jitter_from
+        self.drift = 0.0
         self.levels = symbols_from_bits(prbs7(254 * 8))[:127]
         self.sample = 0
         self.unwrapped = 0
@@ -77,10 +79,20 @@ class FrontEnd:
     def phase(self, count):
         """Sampling phase against the data, in UI, of the next count samples."""
         n = self.sample + np.arange(count)
-        theta = self.unwrapped / CODES_A_UI - self.ppm * 1e-6 * n
+        theta = self.unwrapped / CODES_A_UI - self.ppm * 1e-6 * n - self.drift
         if self.jitter_ui_pp:
-            theta = theta - self.jitter_ui_pp / 2 * np.sin(2 * np.pi * n / (32 * self.jitter_words))
+            since = np.maximum(n - self.jitter_from, 0)
+            theta = theta - self.jitter_ui_pp / 2 * np.sin(2 * np.pi * since / (32 * self.jitter_words))
         return n, theta
+
+    def start_jitter(self, ui_pp, words):
+        """Sinusoidal jitter from the next sample on, starting at zero phase."""
+        self.jitter_ui_pp, self.jitter_words, self.jitter_from = ui_pp, words, self.sample
+
+    def change_ppm(self, ppm):
+        """A new frequency offset from the next sample on, with the phase kept."""
+        self.drift += (self.ppm - ppm) * 1e-6 * self.sample
+        self.ppm = ppm
 
     def word(self, pi_code, codes, trims, boost, cal, cg_trim):
         """Four beats of rx_demux for one word, with the outputs that rx_logic presents now."""

@@ -9,12 +9,15 @@ import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge
 
-from annexq.loop import filter_step, word_vote
+from annexq.loop import Sequence, filter_step, word_vote
 from frontend import BEST_BOOST, LSB_MV, TRIM_STEP_MV, FrontEnd, binary_from_gray, line_signed, pulse, signed
 
 BOOST_STAGES = {"window": 2, "relock": 3}
 LEVELS = {(0, 0): -3, (0, 1): -1, (1, 1): 1, (1, 0): 3}
 LINE_SAMPLERS = {"T2": range(0, 4), "T1": range(4, 8), "T0": range(8, 12), "E": range(12, 14)}
+# rx_seq's steps
+STEPS = {"lock": 3, "ready": 4, "stopped": 5}
+LOCK_STEP = STEPS["lock"]
 
 
 def record(case, name, passed, detail, value=None):
@@ -78,13 +81,14 @@ class Bench:
             "cg_trim": signed(unsigned(dut.cg_trim), 7),
             "ready": unsigned(dut.ready), "beyond_reach": unsigned(dut.beyond_reach),
             "top_high": unsigned(dut.top_high), "at_low": unsigned(dut.word_low),
-            "vote": signed_value(dut.vote), "dlev": signed_value(dut.dlev),
+            "vote": signed_value(dut.vote), "dlev": signed_value(dut.dlev), "dlow": signed_value(dut.dlow),
+            "integral": signed_value(dut.integral), "step": unsigned(dut.state),
             "off_e": signed_value(dut.off_e), "stage": unsigned(dut.boost_choice.stage),
         }
         if self.detail:
             state.update(msb=unsigned(dut.msb), lsb=unsigned(dut.lsb), err=unsigned(dut.err),
-                         enable=unsigned(dut.vote_enable), integral=signed_value(dut.integral),
-                         accumulator=unsigned(dut.accumulator), narrow=unsigned(dut.loop_narrow))
+                         enable=unsigned(dut.vote_enable), accumulator=unsigned(dut.accumulator),
+                         gear=unsigned(dut.loop_gear))
         return state
 
     async def words(self, count, stop=None):
@@ -156,12 +160,29 @@ def check_copies(case, trace):
         if trace[n + 1]["vote"] != expected:
             vote_misses += 1
         if (trace[n + 1]["integral"], trace[n + 1]["accumulator"]) != filter_step(
-                word["integral"], word["accumulator"], word["vote"], word["narrow"]):
+                word["integral"], word["accumulator"], word["vote"], word["gear"]):
             loop_misses += 1
     record(case, "mmpd_matches_copy", vote_misses == 0, f"{vote_misses} of {len(trace) - 2} votes differ",
            vote_misses)
     record(case, "loop_matches_copy", loop_misses == 0, f"{loop_misses} of {len(trace) - 2} updates differ",
            loop_misses)
+    check_sequence(case, trace)
+
+
+def check_sequence(case, trace):
+    """rx_seq's lock check, READY and fall back against the copy, from the first word in LOCK."""
+    start = next((n for n, state in enumerate(trace) if state["step"] == LOCK_STEP), None)
+    if start is None:
+        record(case, "seq_matches_copy", False, "rx_seq never reached its lock step", None)
+        return
+    copy = Sequence()
+    misses = 0
+    for word, after in zip(trace[start:-1], trace[start + 1:]):
+        copy.word(word["vote"], word["dlev"], word["dlow"], word["integral"])
+        if after["step"] != STEPS[copy.step] or after["ready"] != copy.ready:
+            misses += 1
+    words = len(trace) - 1 - start
+    record(case, "seq_matches_copy", misses == 0, f"{misses} of {words} words differ in step or ready", misses)
 
 
 def phase_error(trace):
@@ -196,11 +217,7 @@ def check_boost_scan(case, trace):
 async def lock_case(dut, case, ppm):
     frontend = FrontEnd(seed=11, ppm=ppm)
     bench = Bench(dut, frontend, detail=True)
-    await bench.start()
-    done = await bench.words(40000, stop=lambda s: s["ready"] or s["beyond_reach"])
-    state = bench.trace[-1]
-    record(case, "ready", done and state["ready"] and not state["beyond_reach"],
-           f"ready {state['ready']}, beyond_reach {state['beyond_reach']} after {len(bench.trace)} words")
+    await train(bench, case)
 
     start = len(bench.trace)
     await bench.words(2000)
@@ -233,24 +250,78 @@ async def lock_minus_200ppm(dut):
     await lock_case(dut, "lock_minus_200ppm", -200.0)
 
 
-@cocotb.test()
-async def jitter_1mhz(dut):
-    # 1 UIpp at 1 MHz (500 words) on top of -200 ppm, read across every jump of E
-    frontend = FrontEnd(seed=16, ppm=-200.0, jitter_ui_pp=1.0, jitter_words=500)
-    bench = Bench(dut, frontend)
+async def train(bench, case):
     await bench.start()
     done = await bench.words(40000, stop=lambda s: s["ready"] or s["beyond_reach"])
-    record("jitter_1mhz", "ready", done and bench.trace[-1]["ready"],
-           f"ready {bench.trace[-1]['ready']} after {len(bench.trace)} words")
+    state = bench.trace[-1]
+    reached = done and state["ready"] and not state["beyond_reach"]
+    record(case, "ready", reached, f"ready {state['ready']}, beyond_reach {state['beyond_reach']} after "
+           f"{len(bench.trace)} words, integral {state['integral']} at ready")
+    return reached
+
+
+async def jitter_case(dut, case, ppm):
+    # 1 UIpp at 1 MHz (500 words) from ready on, read across every jump of E
+    frontend = FrontEnd(seed=16, ppm=ppm)
+    bench = Bench(dut, frontend, detail=True)
+    await train(bench, case)
+    frontend.start_jitter(1.0, 500)
     start = len(bench.trace)
     await bench.words(2000)
     tail = bench.trace[start:]
     locked = phase_error(tail)
     jumps = sum(a["at_low"] != b["at_low"] for a, b in zip(tail[:-1], tail[1:]))
     span = locked.max() - locked.min()
-    record("jitter_1mhz", "locked_peak_to_peak_at_most_4", span <= 4,
+    out = sum(not state["ready"] for state in tail)
+    record(case, "stays_ready", out == 0, f"out of READY in {out} of {len(tail)} words under jitter")
+    record(case, "locked_peak_to_peak_at_most_4", span <= 4,
            f"{span:.2f} codes over 2000 words and {jumps} jumps of E")
-    check_pi_steps("jitter_1mhz", bench.trace)
+    check_pi_steps(case, bench.trace)
+    check_copies(case, bench.trace)
+
+
+@cocotb.test()
+async def jitter_1mhz(dut):
+    await jitter_case(dut, "jitter_1mhz", -200.0)
+
+
+@cocotb.test()
+async def jitter_1mhz_plus(dut):
+    await jitter_case(dut, "jitter_1mhz_plus", 200.0)
+
+
+@cocotb.test()
+async def slip_never_ready(dut):
+    # data 1500 ppm off, beyond what the integral register holds, so the loop slips throughout
+    bench = Bench(dut, FrontEnd(seed=18, ppm=1500.0), detail=True)
+    await bench.start()
+    await bench.words(40000, stop=lambda s: s["beyond_reach"])
+    state = bench.trace[-1]
+    at_ready = sum(s["ready"] for s in bench.trace)
+    record("slip_never_ready", "never_ready", at_ready == 0 and state["beyond_reach"],
+           f"READY in {at_ready} of {len(bench.trace)} words, beyond_reach {state['beyond_reach']}")
+    check_sequence("slip_never_ready", bench.trace)
+
+
+@cocotb.test()
+async def lock_lost(dut):
+    # ready at -200 ppm, then the data steps to +1500 ppm and the loop slips
+    frontend = FrontEnd(seed=19, ppm=-200.0)
+    bench = Bench(dut, frontend, detail=True)
+    await train(bench, "lock_lost")
+    frontend.change_ppm(1500.0)
+    start = len(bench.trace)
+    await bench.words(4096, stop=lambda s: not s["ready"])
+    dropped = len(bench.trace) - start
+    record("lock_lost", "ready_dropped", not bench.trace[-1]["ready"],
+           f"READY fell {dropped} words after the step" if not bench.trace[-1]["ready"]
+           else f"still READY {dropped} words after the step")
+    after = len(bench.trace)
+    await bench.words(8192, stop=lambda s: s["beyond_reach"])
+    again = sum(s["ready"] for s in bench.trace[after:])
+    record("lock_lost", "not_ready_while_slipping", again == 0,
+           f"READY again in {again} of {len(bench.trace) - after} words, beyond_reach {bench.trace[-1]['beyond_reach']}")
+    check_sequence("lock_lost", bench.trace)
 
 
 def threshold_errors(frontend, trace):

@@ -14,8 +14,11 @@ HERE = Path(__file__).resolve().parent
 CHECKS = {
     "lock_plus_200ppm": ["ready", "locked_peak_to_peak_at_most_4", "prbs_errors_zero",
                          "boost_opens_eye", "pi_step_at_most_1", "line_step_at_most_1",
-                         "boost_scan_within_2", "mmpd_matches_copy", "loop_matches_copy"],
-    "jitter_1mhz": ["ready", "locked_peak_to_peak_at_most_4", "pi_step_at_most_1"],
+                         "boost_scan_within_2", "mmpd_matches_copy", "loop_matches_copy", "seq_matches_copy"],
+    "jitter_1mhz": ["ready", "stays_ready", "locked_peak_to_peak_at_most_4", "pi_step_at_most_1",
+                    "mmpd_matches_copy", "loop_matches_copy", "seq_matches_copy"],
+    "slip_never_ready": ["never_ready", "seq_matches_copy"],
+    "lock_lost": ["ready", "ready_dropped", "not_ready_while_slipping", "seq_matches_copy"],
     "line_offsets": ["ready", "T2_within_one_lsb", "T1_within_one_lsb", "T0_within_one_lsb",
                      "E_within_one_lsb", "line_step_at_most_1"],
     "cg_offset": ["ready", "T2_within_one_lsb", "T1_within_one_lsb", "T0_within_one_lsb",
@@ -25,10 +28,11 @@ CHECKS = {
     "top_high": ["top_high_raised", "no_votes_while_top_high"],
 }
 CHECKS["lock_minus_200ppm"] = CHECKS["lock_plus_200ppm"]
+CHECKS["jitter_1mhz_plus"] = CHECKS["jitter_1mhz"]
 
 # printed figures: name, the checks whose values they gather, and how
 FIGURES = {
-    "loop_mismatches": (("mmpd_matches_copy", "loop_matches_copy"), sum),
+    "loop_mismatches": (("mmpd_matches_copy", "loop_matches_copy", "seq_matches_copy"), sum),
     "pi_step_max": (("pi_step_at_most_1",), max),
     "line_step_max": (("line_step_at_most_1",), max),
 }

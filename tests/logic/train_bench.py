@@ -27,7 +27,8 @@ async def train(dut):
     state = bench.trace[-1]
     result = {"ready_words": len(bench.trace), "ready": state["ready"], "beyond_reach": state["beyond_reach"],
               "top_high": state["top_high"], "boost": state["boost"], "trims": state["trims"],
-              "dlev": state["dlev"], "off_e": state["off_e"]}
+              "dlev": state["dlev"], "off_e": state["off_e"], "integral_at_ready": state["integral"]}
+    cocotb.log.info("ready %d after %d words, integral %d at ready", state["ready"], len(bench.trace), state["integral"])
     if state["ready"]:
         start = len(bench.trace)
         await bench.words(LOCKED_WORDS)
