@@ -23,6 +23,15 @@ def pulse_response(pre=0.0, post=0.0, main=0.05):
     return Response(OFFSETS, TAPS, cursors, zeros, zeros, zeros, np.zeros((OFFSETS.size, 1)))
 
 
+def two_sided(plus, minus, value=1):
+    """A vote table that votes +value and -value with the given probabilities at each offset."""
+    probabilities = np.zeros((OFFSETS.size, loopsim.VOTES.size))
+    probabilities[:, loopsim.VOTE_LIMIT + value] = plus
+    probabilities[:, loopsim.VOTE_LIMIT - value] = minus
+    probabilities[:, loopsim.VOTE_LIMIT] = 1 - np.asarray(plus) - np.asarray(minus)
+    return loopsim.VoteTable(OFFSETS, probabilities)
+
+
 def lock_of(response):
     return loopsim.vote_table(response, [0.0, 0.0]).lock_ui()
 
@@ -59,16 +68,40 @@ def test_sample_terms_follow_the_neighbours():
 
 def test_word_vote_weighs_each_term_by_its_slope():
     # one sample a phase; a +6 from one phase outweighs a -2 from the other
-    plus, minus = loopsim.word_vote([np.eye(13)[12], np.eye(13)[4]], samples=1)
-    # both top (1/16): +4; first top only (3/16): +6; second only (3/16): -2; neither (9/16): 0
-    assert plus == pytest.approx(1 / 16 + 3 / 16)
-    assert minus == pytest.approx(3 / 16)
+    votes = loopsim.word_vote([np.eye(13)[12], np.eye(13)[4]], samples=1)
+    # both top (1/16): sum +4, vote 2; first top only (3/16): +6, 3; second only (3/16): -2, -1; neither: 0
+    expected = dict(zip(range(-8, 9), np.zeros(17)))
+    expected.update({2: 1 / 16, 3: 3 / 16, -1: 3 / 16, 0: 9 / 16})
+    assert votes == pytest.approx([expected[v] for v in range(-8, 9)])
     swapped = loopsim.word_vote([np.eye(13)[4], np.eye(13)[12]], samples=1)
-    assert swapped == pytest.approx((plus, minus))
+    assert swapped == pytest.approx(votes)
+
+
+def test_word_vote_clips_a_large_sum():
+    # eight samples of +6 on each phase when every symbol is a top one: a sum of 96, clipped to 8
+    certain = np.eye(13)[12] * 4
+    certain[6] -= 3
+    votes = loopsim.word_vote([certain, certain])
+    assert votes[-1] == pytest.approx(1.0)
+    assert loopsim.vote_of_sums([-96, -18, -16, -14, 0, 2, 16, 40]).tolist() == [-8, -8, -8, -7, 0, 1, 8, 8]
+
+
+def test_vote_table_rows_must_be_probabilities():
+    with pytest.raises(ModelError, match="shape"):
+        loopsim.VoteTable(OFFSETS, np.zeros((OFFSETS.size, 3)))
+    with pytest.raises(ModelError, match="sum to one"):
+        loopsim.VoteTable(OFFSETS, np.zeros((OFFSETS.size, loopsim.VOTES.size)))
+
+
+def test_mean_vote_counts_quarter_units():
+    table = two_sided(np.full(OFFSETS.size, 0.5), np.full(OFFSETS.size, 0.25), value=4)
+    assert table.mean == pytest.approx(np.full(OFFSETS.size, 1.0))
+    silent = loopsim.silent_table(OFFSETS)
+    assert silent.mean == pytest.approx(np.zeros(OFFSETS.size))
 
 
 def test_no_lock_without_a_falling_balance():
-    table = loopsim.VoteTable(OFFSETS, np.full(OFFSETS.size, 0.3), np.full(OFFSETS.size, 0.1))
+    table = two_sided(np.full(OFFSETS.size, 0.3), np.full(OFFSETS.size, 0.1))
     with pytest.raises(ModelError, match="no lock"):
         table.lock_ui()
 
@@ -77,7 +110,7 @@ def test_no_lock_without_a_falling_balance():
 def test_loop_settles_where_the_votes_balance(ppm):
     # a detector that votes later below +0.1 UI and earlier above it
     balance = np.clip(-(OFFSETS - 0.1) * 4, -0.9, 0.9)
-    table = loopsim.VoteTable(OFFSETS, (1 + balance) / 2 * 0.9, (1 - balance) / 2 * 0.9)
+    table = two_sided((1 + balance) / 2 * 0.9, (1 - balance) / 2 * 0.9)
     phases = loopsim.data_phase(20_000, ppm)
     errors = loopsim.run_loop(lambda code: Loop(code=code), table, phases, seed=3)
     settled = errors[5_000:]
@@ -92,6 +125,9 @@ def test_data_phase_has_its_offset_and_amplitude():
     # 1 MHz is 500 words a period
     assert swing.max() - swing.min() == pytest.approx(0.4, rel=1e-3)
     assert swing[125] == pytest.approx(0.2, rel=1e-6)
+    later = loopsim.data_phase(1000, 0, 0.4, 1e6, start=300)
+    assert np.all(later[:301] == 0)
+    assert later[300 + 125] == pytest.approx(0.2, rel=1e-6)
 
 
 def test_tolerance_bisects_to_the_edge():
@@ -123,19 +159,19 @@ def test_word_vote_matches_the_loop_copys_rule():
     response = Response(np.zeros(1), taps, cursors, zeros, zeros, zeros, np.zeros((1, 1)))
     dlev = 0.15 + 0.004
     terms = loopsim.sample_votes(response, 0, dlev)
-    plus, minus = loopsim.word_vote([terms, terms])
+    votes = loopsim.word_vote([terms, terms])
 
     rng = np.random.default_rng(5)
     levels = np.array([-3, -1, 1, 3])
-    counts = {1: 0, -1: 0, 0: 0}
+    counts = np.zeros(loopsim.VOTES.size)
     words = 20_000
     for _ in range(words):
         symbols = rng.choice(levels, 35)
         y = 0.05 * symbols[2:34] + 0.02 * symbols[1:33] + 0.006 * symbols[0:32] + 0.012 * symbols[3:35]
         above = [int(bit) for bit in y[0::2] > dlev]
-        counts[loop.word_vote([int(level) for level in symbols[2:34]], above, int(symbols[1]))] += 1
-    assert counts[1] / words == pytest.approx(plus, abs=0.015), (counts, plus, minus)
-    assert counts[-1] / words == pytest.approx(minus, abs=0.015)
+        counts[loop.word_vote([int(level) for level in symbols[2:34]], above, int(symbols[1])) + 8] += 1
+    assert counts / words == pytest.approx(votes, abs=0.015), (counts, votes)
+    assert (counts / words) @ loopsim.VOTES == pytest.approx(votes @ loopsim.VOTES, abs=0.05)
 
 
 # the interpolator's phase at each code
@@ -165,7 +201,7 @@ def uneven_table(wide=10, narrow=20, extra=1 / 64):
 
 def balanced_table(centre=0.1):
     balance = np.clip(-(OFFSETS - centre) * 4, -0.9, 0.9)
-    return loopsim.VoteTable(OFFSETS, (1 + balance) / 2 * 0.9, (1 - balance) / 2 * 0.9)
+    return two_sided((1 + balance) / 2 * 0.9, (1 - balance) / 2 * 0.9)
 
 
 @pytest.mark.parametrize("start", [0, 17])
@@ -208,3 +244,58 @@ def test_an_uneven_interpolator_still_locks_where_the_votes_balance():
 def test_a_phase_table_not_of_64_finite_codes_fails(table):
     with pytest.raises(ModelError, match="phase table"):
         loopsim.run_loop(Stepper, balanced_table(), np.zeros(10), code_phases_ui=table)
+
+
+# the loop copy with rx_seq's copy and the levels E sees
+
+def sloped_table(centre=0.0, slope=24.0, top=40.0, bend=60.0):
+    """Votes of -4 and +4 whose mean falls through zero at centre, and a top level that falls away from it."""
+    balance = np.clip(-(OFFSETS - centre) * slope / 4, -0.9, 0.9)
+    table = two_sided((1 + balance) / 2 * 0.9, (1 - balance) / 2 * 0.9, value=4)
+    table.top_codes = top - bend * (OFFSETS - centre) ** 2
+    table.bottom_codes = -table.top_codes
+    return table
+
+
+@pytest.mark.parametrize("ppm", [200, -200])
+def test_sequence_takes_the_narrow_gains_once_locked(ppm):
+    from annexq.loop import Loop as CopyLoop, Sequence
+    states = []
+    errors = loopsim.run_loop(lambda code: CopyLoop(code=code), sloped_table(), loopsim.data_phase(6_000, ppm),
+                              seed=2, make_sequence=Sequence, states=states)
+    ready = np.array([state[0] for state in states])
+    first = int(np.argmax(ready))
+    assert ready.any() and ready[first:].all()
+    assert 768 <= first < 3_000
+    assert abs(np.mean(errors[first:])) < 0.02
+    assert states[-1][1] == 40 and states[-1][2] == -40
+
+
+def test_sequence_needs_the_levels():
+    from annexq.loop import Loop as CopyLoop, Sequence
+    table = sloped_table()
+    table.top_codes = None
+    with pytest.raises(ModelError, match="levels"):
+        loopsim.run_loop(lambda code: CopyLoop(code=code), table, np.zeros(10), make_sequence=Sequence)
+
+
+def test_slipping_loop_is_never_ready():
+    # 1500 ppm is beyond the integral register's half a code a word
+    from annexq.loop import Loop as CopyLoop, Sequence
+    states = []
+    loopsim.run_loop(lambda code: CopyLoop(code=code), sloped_table(), loopsim.data_phase(9_000, 1500),
+                     seed=2, make_sequence=Sequence, states=states)
+    assert not any(state[0] for state in states)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_levels_step_a_sixteenth_toward_the_median_in_turn(sign):
+    levels = loopsim.Levels(30, -30)
+    for _ in range(64):
+        levels.update(30 + sign * 10, -30)
+    # 63 learning words at the top, a blank first word
+    assert levels.fine[0] == 16 * 30 + sign * 63 and levels.fine[1] == -16 * 30
+    for _ in range(64):
+        levels.update(30 + sign * 10, -30 + sign * 10)
+    assert levels.fine[0] == 16 * 30 + sign * 63 and levels.fine[1] == -16 * 30 + sign * 63
+    assert levels.dlev == 30 + sign * 4

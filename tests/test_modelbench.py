@@ -146,3 +146,38 @@ def test_nearest_code_follows_the_measured_phase():
     table[43:53] += 0.6 / 32
     assert modelbench.nearest_code(0.5, table) in (15, 47)
     assert modelbench.nearest_code(0.5 - 0.3 / 32, np.arange(64) / 32) in (16, 48)
+
+
+# the loop copy's rule and READY
+
+def test_vote_rule_check_takes_the_clipped_sum_only():
+    from annexq.loop import VOTE_RULE, vote_from_sum
+    modelbench.check_vote_rule(VOTE_RULE, vote_from_sum)
+    with pytest.raises(ModelError, match="clipped sum"):
+        modelbench.check_vote_rule("sign of the sum", vote_from_sum)
+    sign = lambda total: (total > 0) - (total < 0)
+    with pytest.raises(ModelError, match="votes -1 on a sum of -96"):
+        modelbench.check_vote_rule(VOTE_RULE, sign)
+    # a clip at one unit instead of two
+    with pytest.raises(ModelError, match="votes -4 on a sum of -96"):
+        modelbench.check_vote_rule(VOTE_RULE, lambda total: int(np.clip(total // 2, -4, 4)))
+
+
+def test_ready_words_count_the_first_ready_and_the_words_out_after_the_settle():
+    states = [(False,)] * 5 + [(True,)] * 10 + [(False,)] * 3 + [(True,)] * 2
+    assert modelbench.ready_words(states, 8) == (5, 3)
+    assert modelbench.ready_words([(False,)] * 7, 2) == (7, 5)
+
+
+def test_level_codes_follow_the_line_table_in_fractions_of_a_code():
+    # 4 mV a code with a unit transfer: a median of 10 mV is code 2.5
+    table = (np.array([-63.0, 63.0]), np.array([-0.252, 0.252]))
+    response = SimpleNamespace(offsets_ui=np.zeros(2))
+    medians = iter([0.010, -0.006])
+    original = modelbench.statmodel.level_median
+    modelbench.statmodel.level_median = lambda response, index, level: next(medians)
+    try:
+        codes = modelbench.level_codes(response, table, lambda volts: volts, 3)
+    finally:
+        modelbench.statmodel.level_median = original
+    assert codes == pytest.approx([2.5, -1.5])

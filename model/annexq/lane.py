@@ -889,6 +889,7 @@ def run(setup, report, plot=None):
                                  phase_ui, aperture, sensitivity)
         trained = training.train(model, setup.workdir / "training")
         report("training_ready_words", trained["ready_words"])
+        report("training_integral_at_ready", trained["integral_at_ready"])
         report("training_words", trained["words"])
         if not trained["ready"]:
             raise LaneError(f"the logic did not reach ready on the model in {trained['ready_words']} words "

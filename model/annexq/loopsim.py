@@ -1,5 +1,6 @@
 """The loop copy closed around the model's own Mueller-Muller detector, and jitter tolerance."""
 
+import bisect
 from dataclasses import dataclass
 
 import numpy as np
@@ -16,6 +17,9 @@ E_SAMPLES = 8
 
 
 SLOPES = np.arange(-6, 7)
+# a word's vote in quarter units, as rx_mmpd casts it
+VOTE_LIMIT = 8
+VOTES = np.arange(-VOTE_LIMIT, VOTE_LIMIT + 1)
 
 
 def sample_votes(response, index, dlev):
@@ -56,7 +60,7 @@ def smooth(values, step_ui, sigma_ui=statmodel.RJ_UI):
 
 
 def word_vote(terms_by_phase, samples=E_SAMPLES):
-    """P(+1) and P(-1) of a word's vote, the sign of the sum of its error samples' terms.
+    """Probabilities of a word's vote over VOTES: the sum of its error samples' terms, halved and clipped.
 
     terms_by_phase holds, for each E phase, one sample's term distribution
     given a top symbol. A sample sees a top symbol one time in four and adds
@@ -69,24 +73,62 @@ def word_vote(terms_by_phase, samples=E_SAMPLES):
         for _ in range(samples):
             total = np.convolve(total, single)
     middle = total.size // 2
-    return float(total[middle + 1:].sum()), float(total[:middle].sum())
+    sums = np.arange(total.size) - middle
+    votes = np.zeros(VOTES.size)
+    # odd sums never occur, since every term is even
+    even = sums % 2 == 0
+    np.add.at(votes, vote_of_sums(sums[even]) + VOTE_LIMIT, total[even])
+    return votes
+
+
+def vote_of_sums(sums):
+    """rx_mmpd's vote for even sums of its symbols' votes: halved and clipped to +-VOTE_LIMIT quarter units."""
+    return np.clip(np.asarray(sums) // 2, -VOTE_LIMIT, VOTE_LIMIT)
 
 
 @dataclass
 class VoteTable:
+    """The word vote's distribution over VOTES at each clock offset, and the levels E sees there.
+
+    top_codes and bottom_codes are the top and bottom level medians in line
+    codes at each offset, which rx_dlev follows as dLev and dLow; they may be
+    None where no lock check is run.
+    """
     offsets_ui: np.ndarray
-    plus: np.ndarray
-    minus: np.ndarray
+    probabilities: np.ndarray
+    top_codes: np.ndarray = None
+    bottom_codes: np.ndarray = None
+
+    def __post_init__(self):
+        self.offsets_ui = np.asarray(self.offsets_ui, dtype=float)
+        self.probabilities = np.asarray(self.probabilities, dtype=float)
+        if self.probabilities.shape != (self.offsets_ui.size, VOTES.size):
+            raise ModelError(f"the vote table needs {VOTES.size} probabilities at each of {self.offsets_ui.size} "
+                             f"offsets, got shape {self.probabilities.shape}")
+        if np.any(self.probabilities < -1e-12) or np.any(np.abs(self.probabilities.sum(axis=1) - 1) > 1e-6):
+            raise ModelError("the vote table's rows are not probabilities that sum to one")
+
+    @property
+    def mean(self):
+        """The word's mean vote at each offset, in quarter units."""
+        return self.probabilities @ VOTES
 
     def lock_ui(self):
         """Offset where the word's mean vote falls through zero, nearest offset 0."""
-        balance = self.plus - self.minus
+        balance = self.mean
         falls = np.flatnonzero((balance[:-1] > 0) & (balance[1:] <= 0))
         if falls.size == 0:
             raise ModelError("the detector's mean vote never falls through zero: no lock")
         found = [self.offsets_ui[i] + (self.offsets_ui[i + 1] - self.offsets_ui[i])
                  * balance[i] / (balance[i] - balance[i + 1]) for i in falls]
         return float(min(found, key=abs))
+
+
+def silent_table(offsets_ui):
+    """A detector that never votes, as rx_mmpd with dLev near full scale."""
+    probabilities = np.zeros((len(offsets_ui), VOTES.size))
+    probabilities[:, VOTE_LIMIT] = 1.0
+    return VoteTable(np.asarray(offsets_ui), probabilities)
 
 
 def vote_table(response, phase_offsets_ui):
@@ -101,20 +143,62 @@ def vote_table(response, phase_offsets_ui):
                       for index in range(offsets.size)])
     terms = np.column_stack([smooth(terms[:, column], step) for column in range(SLOPES.size)])
 
-    plus = np.zeros(offsets.size)
-    minus = np.zeros(offsets.size)
+    probabilities = np.zeros((offsets.size, VOTES.size))
     for index, offset in enumerate(offsets):
         by_phase = [[np.interp(offset + shift, offsets, terms[:, column]) for column in range(SLOPES.size)]
                     for shift in phase_offsets_ui]
-        plus[index], minus[index] = word_vote(by_phase)
-    return VoteTable(offsets, plus, minus)
+        probabilities[index] = word_vote(by_phase)
+    return VoteTable(offsets, probabilities)
 
 
-def data_phase(words, ppm, sj_uipp=0.0, sj_hz=0.0):
-    """Phase of the arriving data in UI at each word: a frequency offset and sinusoidal jitter."""
+class Levels:
+    """rx_dlev's dLev and dLow in the loop runs: sign steps of 1/16 code toward the level at the phase.
+
+    E dwells DWELL_WORDS at the top level and as long at the bottom one,
+    and the word after each jump learns nothing, as in rx_dlev. The
+    levels' noise is left out: each step goes toward the median at the
+    word's phase error, so the copy's dLev is a little steadier than the
+    logic's.
+    """
+
+    DWELL_WORDS = 64
+    FRACTION = 16
+
+    def __init__(self, top, bottom):
+        self.fine = [int(round(top * self.FRACTION)), int(round(bottom * self.FRACTION))]
+        self.word = 0
+
+    @staticmethod
+    def rounded(fine):
+        return (fine + 8) >> 4
+
+    @property
+    def dlev(self):
+        return self.rounded(self.fine[0])
+
+    @property
+    def dlow(self):
+        return self.rounded(self.fine[1])
+
+    def update(self, top, bottom):
+        turn, place = divmod(self.word, self.DWELL_WORDS)
+        self.word += 1
+        if place == 0:
+            return
+        side = turn % 2
+        target = (top, bottom)[side] * self.FRACTION
+        if target > self.fine[side]:
+            self.fine[side] += 1
+        elif target < self.fine[side]:
+            self.fine[side] -= 1
+
+
+def data_phase(words, ppm, sj_uipp=0.0, sj_hz=0.0, start=0):
+    """Phase of the arriving data in UI at each word: a frequency offset, and sinusoidal jitter from word start."""
     n = np.arange(words)
     drift = ppm * 1e-6 * WORD_SYMBOLS * n
-    return drift + sj_uipp / 2 * np.sin(2 * np.pi * sj_hz * WORD_SECONDS * n)
+    since = np.maximum(n - start, 0)
+    return drift + sj_uipp / 2 * np.sin(2 * np.pi * sj_hz * WORD_SECONDS * since)
 
 
 def ideal_code_phases():
@@ -122,16 +206,23 @@ def ideal_code_phases():
     return np.arange(CODES) / CODES_PER_UI
 
 
-def run_loop(make_loop, table, phases_ui, seed=1, start_code=0, narrow_from=None, code_phases_ui=None):
+def run_loop(make_loop, table, phases_ui, seed=1, start_code=0, narrow_from=None, code_phases_ui=None,
+             make_sequence=None, states=None):
     """Phase error in UI at each word, with the loop closed around the vote table.
 
     The error is the sampling phase less the data phase, wrapped into one UI,
     and zero where the table's offsets are zero. The sampling phase of a code is
     code_phases_ui at that code less its value at start_code: the interpolator's
     measured phase unwrapped upward over the 64 codes, or even steps if None.
-    A positive vote moves the code up, which samples later. The loop runs on
-    its wide gains until word narrow_from, as in training, and on its narrow
-    ones after; None keeps the wide gains throughout.
+    A positive vote moves the code up, which samples later.
+
+    With make_sequence, the gains follow a copy of rx_seq from the end of the
+    boost choice: wide until its lock check passes, the tracking gear while
+    READY, and wide again if READY falls back. dLev and dLow then follow the table's
+    levels at the phase error (Levels). Without it the loop runs on its wide
+    gains until word narrow_from and on its tracking ones after, or wide
+    throughout if narrow_from is None. states, if a list, receives each
+    word's (ready, dlev, dlow, integral).
     """
     if code_phases_ui is None:
         code_phases_ui = ideal_code_phases()
@@ -143,25 +234,37 @@ def run_loop(make_loop, table, phases_ui, seed=1, start_code=0, narrow_from=None
     sampling_ui = (code_phases_ui - code_phases_ui[start_code]).tolist()
 
     loop = make_loop(start_code)
+    sequence = make_sequence() if make_sequence is not None else None
+    if sequence is not None and (table.top_codes is None or table.bottom_codes is None):
+        raise ModelError("the lock check needs the table's top and bottom levels at each offset")
     rng = np.random.default_rng(seed)
     draws = rng.random(len(phases_ui))
     offsets = table.offsets_ui
     first, step = offsets[0], offsets[1] - offsets[0]
-    plus, minus = table.plus, table.minus
+    cumulative = np.cumsum(table.probabilities, axis=1)
+    cumulative[:, -1] = 1.0
+    cumulative = cumulative.tolist()
+    values = VOTES.tolist()
     last = offsets.size - 1
+    if sequence is not None:
+        tops, bottoms = table.top_codes.tolist(), table.bottom_codes.tolist()
+        place = min(max(int(round((-first) / step)), 0), last)
+        levels = Levels(tops[place], bottoms[place])
     errors = np.empty(len(phases_ui))
     code = start_code
     for word, (target, draw) in enumerate(zip(phases_ui, draws)):
         error = (sampling_ui[code] - target + 0.5) % 1.0 - 0.5
         errors[word] = error
         place = min(max(int(round((error - first) / step)), 0), last)
-        if draw < plus[place]:
-            vote = 1
-        elif draw < plus[place] + minus[place]:
-            vote = -1
+        vote = values[bisect.bisect_right(cumulative[place], draw)]
+        if sequence is not None:
+            code = loop.update(vote, sequence.ready)
+            sequence.word(vote, levels.dlev, levels.dlow, loop.integral)
+            levels.update(tops[place], bottoms[place])
+            if states is not None:
+                states.append((sequence.ready, levels.dlev, levels.dlow, loop.integral))
         else:
-            vote = 0
-        code = loop.update(vote, narrow_from is not None and word >= narrow_from)
+            code = loop.update(vote, narrow_from is not None and word >= narrow_from)
         if not 0 <= code < CODES:
             raise ModelError(f"the loop copy returned PI code {code}, outside 0..63")
     return errors

@@ -27,9 +27,9 @@ PPM = (200, -200)
 TOP_HIGH_CODES = 4
 OFFSETS_UI = np.arange(-77, 78) / 128
 LOCK_WORDS = 100_000
+# the loop copy pulls in on its wide gains and takes its tracking ones when rx_seq's copy declares lock;
+# the jitter starts after this
 SETTLE_WORDS = 3_000
-# the loop pulls in on its wide gains, as in training, and runs on its narrow ones from here
-NARROW_FROM_WORDS = SETTLE_WORDS // 2
 # jitter tolerance: run length, bisection steps and the largest amplitude tried
 JTOL_WORDS = 5_000
 JTOL_STEPS = 7
@@ -190,12 +190,22 @@ def build_channel(front, boost, table, e_offsets_ui):
     dlow = code_for(statmodel.level_median(response, index, -3), table, transfer)
     if abs(dlev) > FULL_SCALE - TOP_HIGH_CODES:
         # rx_mmpd casts no votes this close to full scale
-        votes = loopsim.VoteTable(OFFSETS_UI, np.zeros(OFFSETS_UI.size), np.zeros(OFFSETS_UI.size))
+        votes = loopsim.silent_table(OFFSETS_UI)
+    votes.top_codes = level_codes(response, table, transfer, 3)
+    votes.bottom_codes = level_codes(response, table, transfer, -3)
     codes = place_codes(dlev, dlow)
     volts = {name: line_volts(code, table, transfer) for name, code in codes.items()}
     top = statmodel.opening(response, index, 3)
     channel = Channel(boost, response, reference, transfer, codes, volts, table, lock_ui, top)
     return channel, votes
+
+
+def level_codes(response, table, transfer, level):
+    """A level's median at each offset in line codes, fractional, as rx_dlev follows it."""
+    grid = np.arange(-FULL_SCALE, FULL_SCALE + 1)
+    volts = np.array([line_volts(code, table, transfer) for code in grid])
+    medians = [statmodel.level_median(response, index, level) for index in range(response.offsets_ui.size)]
+    return np.interp(medians, volts, grid)
 
 
 def narrowest(widths):
@@ -209,15 +219,24 @@ def choose_boost(candidates):
     return max(candidates, key=lambda pair: pair[0].top_opening)
 
 
-def lock_spread(make_loop, votes, code_phases_ui, seed):
-    """Phase errors of the loop at each frequency offset, after it settles."""
-    runs = {}
+def lock_spread(make_loop, votes, code_phases_ui, seed, make_sequence=None):
+    """Phase errors of the loop at each frequency offset after it settles, and the word at which each was ready."""
+    runs, ready = {}, {}
     for ppm in PPM:
         phases = loopsim.data_phase(SETTLE_WORDS + LOCK_WORDS, ppm)
-        errors = loopsim.run_loop(make_loop, votes, phases, seed=seed, narrow_from=NARROW_FROM_WORDS,
-                                  code_phases_ui=code_phases_ui)
+        states = []
+        errors = loopsim.run_loop(make_loop, votes, phases, seed=seed, code_phases_ui=code_phases_ui,
+                                  make_sequence=make_sequence, states=states)
         runs[ppm] = errors[SETTLE_WORDS:]
-    return runs
+        ready[ppm] = ready_words(states, SETTLE_WORDS)
+    return runs, ready
+
+
+def ready_words(states, settle):
+    """The first word at READY, and the words out of READY after the settle; the run's length where never ready."""
+    flags = np.array([state[0] for state in states], dtype=bool)
+    first = int(np.argmax(flags)) if flags.any() else len(flags)
+    return first, int(np.count_nonzero(~flags[settle:]))
 
 
 def sub_eyes(rates, errors, data_offsets_ui):
@@ -232,17 +251,17 @@ def sub_eyes(rates, errors, data_offsets_ui):
     return found, mean, sigma
 
 
-def jitter_tolerance(make_loop, votes, code_phases_ui, rates, data_offsets_ui, hz, ppm, seed):
+def jitter_tolerance(make_loop, votes, code_phases_ui, rates, data_offsets_ui, hz, ppm, seed, make_sequence=None):
     def holds(amplitude):
-        phases = loopsim.data_phase(SETTLE_WORDS + JTOL_WORDS, ppm, amplitude, hz)
-        errors = loopsim.run_loop(make_loop, votes, phases, seed=seed, narrow_from=NARROW_FROM_WORDS,
-                                  code_phases_ui=code_phases_ui)[SETTLE_WORDS:]
+        phases = loopsim.data_phase(SETTLE_WORDS + JTOL_WORDS, ppm, amplitude, hz, start=SETTLE_WORDS)
+        errors = loopsim.run_loop(make_loop, votes, phases, seed=seed, code_phases_ui=code_phases_ui,
+                                  make_sequence=make_sequence)[SETTLE_WORDS:]
         return loopsim.worst_rate(rates, OFFSETS_UI, errors, data_offsets_ui) < statmodel.TARGET
 
     return loopsim.tolerance(holds, JTOL_CEILING_UIPP[hz], JTOL_STEPS)
 
 
-def run(setup, report, make_loop):
+def run(setup, report, make_loop, make_sequence=None):
     started = time.process_time() + lane.children_cpu()
 
     benches = {}
@@ -301,15 +320,18 @@ def run(setup, report, make_loop):
             report(f"isi_width_centred_{name}_{line}_ui", statmodel.open_region(OFFSETS_UI, centred[line]).width_ui)
             report(f"threshold_{name}_{line}_mv", (channel.volts[line] - centres[line]) * 1e3)
         # the detector's table and the lines' rates, kept in the run folder for loop studies
-        np.savez(setup.workdir / f"votes_{name}.npz", offsets_ui=OFFSETS_UI, plus=votes.plus, minus=votes.minus,
+        np.savez(setup.workdir / f"votes_{name}.npz", offsets_ui=OFFSETS_UI, votes=loopsim.VOTES,
+                 probabilities=votes.probabilities, top_codes=votes.top_codes, bottom_codes=votes.bottom_codes,
                  phase_ui=np.asarray(phase_ui), code_ui=code_ui,
                  **{f"rate_{line}": rate for line, rate in rates.items()})
-        runs = lock_spread(make_loop, votes, code_ui, seed=1)
+        runs, ready = lock_spread(make_loop, votes, code_ui, seed=1, make_sequence=make_sequence)
         widths_by_case, inside, means = {}, True, []
         for ppm, errors in runs.items():
             found, mean, sigma = sub_eyes(rates, errors, phase_ui)
             means.append(mean)
             sign = "p" if ppm > 0 else "m"
+            report(f"ready_word_{name}_{sign}200ppm", ready[ppm][0])
+            report(f"words_not_ready_{name}_{sign}200ppm", ready[ppm][1])
             report(f"lock_spread_{name}_{sign}200ppm_ui", sigma)
             for line, (opening, line_inside) in found.items():
                 report(f"width_{name}_{line}_{sign}200ppm_ui", opening.width_ui)
@@ -337,13 +359,16 @@ def run(setup, report, make_loop):
             channel, votes, rates = chosen[name]
             for ppm in PPM:
                 # how closely the loop follows the row's jitter, whatever the eye
-                phases = loopsim.data_phase(SETTLE_WORDS + JTOL_WORDS, ppm, JTOL_ROW_UIPP[hz], hz)
-                errors = loopsim.run_loop(make_loop, votes, phases, seed=2, narrow_from=NARROW_FROM_WORDS,
-                                          code_phases_ui=code_ui)[SETTLE_WORDS:]
+                phases = loopsim.data_phase(SETTLE_WORDS + JTOL_WORDS, ppm, JTOL_ROW_UIPP[hz], hz, start=SETTLE_WORDS)
+                states = []
+                errors = loopsim.run_loop(make_loop, votes, phases, seed=2, code_phases_ui=code_ui,
+                                          make_sequence=make_sequence, states=states)[SETTLE_WORDS:]
                 sign = "p" if ppm > 0 else "m"
                 report(f"track_{label}_{name}_{sign}200ppm_rms_ui", float(np.std(errors)))
                 report(f"track_{label}_{name}_{sign}200ppm_pp_ui", float(np.ptp(errors)))
-                amplitude = jitter_tolerance(make_loop, votes, code_ui, rates, phase_ui, hz, ppm, seed=2)
+                report(f"track_{label}_{name}_{sign}200ppm_words_not_ready", ready_words(states, SETTLE_WORDS)[1])
+                amplitude = jitter_tolerance(make_loop, votes, code_ui, rates, phase_ui, hz, ppm, seed=2,
+                                             make_sequence=make_sequence)
                 report(f"jtol_{label}_{name}_{'p' if ppm > 0 else 'm'}200ppm_uipp", amplitude)
                 found[f"{name} channel at {ppm:+d} ppm"] = amplitude
         worst, amplitude = narrowest(found)
@@ -351,6 +376,18 @@ def run(setup, report, make_loop):
         report(f"jtol_{label}_uipp", amplitude)
 
     report("cpu_s", time.process_time() + lane.children_cpu() - started)
+
+
+def check_vote_rule(rule, vote_from_sum):
+    """The loop copy's word vote must be the clipped sum that loopsim's vote table is built on."""
+    if "clipped sum" not in rule.lower():
+        raise ModelError(f"the loop copy combines votes as {rule!r}; the model's word vote is the clipped sum")
+    largest = 6 * 2 * loopsim.E_SAMPLES
+    for total in range(-largest, largest + 1, 2):
+        expected = int(loopsim.vote_of_sums(total))
+        if vote_from_sum(total) != expected:
+            raise ModelError(f"the loop copy votes {vote_from_sum(total)} on a sum of {total}; "
+                             f"the model's vote table takes {expected}")
 
 
 def setup_from_env():
@@ -372,15 +409,13 @@ def main(argv=None):
         print(f"{name} = {value:.6g}", flush=True)
 
     try:
-        from annexq.loop import Loop, VOTE_RULE
-        rule = VOTE_RULE.lower()
-        if "sign" not in rule or "sum" not in rule:
-            raise ModelError(f"the loop copy combines votes as {VOTE_RULE!r}; the model's word vote is the sign of the sum")
+        from annexq.loop import VOTE_RULE, Loop, Sequence, vote_from_sum
+        check_vote_rule(VOTE_RULE, vote_from_sum)
         print("Rates are estimates: 0.01 UI rms random jitter, the loop copy's phase spread at +-200 ppm with "
               "Gaussian tails, the sampler's sensitivity as a dead band, the fit's residual as its own "
               "distribution, no other noise.", flush=True)
         setup = setup_from_env()
-        run(setup, report, lambda code: Loop(code=code))
+        run(setup, report, lambda code: Loop(code=code), Sequence)
     except (ModelError, LaneError, clockpath.ClockPathError, spice.SpiceError, ValueError, FileNotFoundError,
             ImportError) as error:
         print(f"model failed: {error}", file=sys.stderr)
