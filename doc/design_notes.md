@@ -1140,3 +1140,130 @@ spread the lock by 0.72 to 1.01 codes, because runs of four occur by chance near
 gains for a window after a one-sided window of 16 or 32 words followed only 0.23 to 0.62 UIpp.
 The narrow gains are the default because they meet ber_width_long. A lane that must follow
 large jitter can keep the wide gains, at a lock spread of 1.08 codes.
+
+### Clipped-sum vote, lock on the eye, and a READY that falls back (RT2, RT5, RB1)
+
+rx_mmpd's word vote is now the sum of its symbols' votes over 8, clipped to ±2 and counted in
+quarter units, so a word votes -8..+8. Every symbol's vote is even, so the vote is the sum halved
+and clipped. On the model bench's tables at ss the mean vote moves 0.73 quarter units a code near
+lock with a sigma of 3.1, which is 1.43 times the information of the sign of the same sum
+(0.18 a code, sigma 0.93), as RT5 expected.
+
+rx_loop has three gears that share the integral register. The boost step pulls in on the wide
+gear for the first half of each settle and reads its eyes on the quiet one, rx_seq's LOCK step
+runs on the wide gear, and the tracking gear comes with ready:
+
+| Gear | Vote taken | Proportional | Integral | When |
+|---|---|---|---|---|
+| wide | sign | 1/2 code | 1/512 code | boost settle (first half), LOCK, after a fall back |
+| quiet | sign | 1/16 code | 1/4096 code | boost settle (second half) and scan |
+| tracking | -8..8 quarter units | 5/32 code a unit | 1/256 code a unit | READY |
+
+The integral stops at 32767 (just under half a code a word), so with the largest proportional
+step of any gear a word moves the code by less than one. Register 0 bit 4 (wide_loop) still keeps
+the wide gear throughout.
+
+rx_seq counts windows of 256 words from the end of the boost choice, so no boost change falls
+inside them. Lock is declared, and ready and the tracking gear follow on the next word, when two
+windows in a row pass every test below. Once ready, only the eye is watched, because tracked
+jitter swings the integral and unbalances the votes (RB1). READY falls back to LOCK, on the wide
+gear with the lock check started afresh, after two windows in a row that fail the eye test.
+
+| Test | Rule at the end of a window |
+|---|---|
+| votes balanced | sum of \|vote\| at least 64 and 4 x \|sum of votes\| at most the sum of \|vote\| |
+| votes uncorrelated | 5 x sum of vote(n) x vote(n-1) at most the sum of vote squared |
+| levels steady | dLev and dLow within 1 code of their values at the window before |
+| integral steady | within 1024 (1/64 code a word) of its value at the window before, and under 31744 in size |
+| eye test once ready | dLev and dLow within 4 codes of their values at lock, and the integral not at 31744 or more at both ends of the window |
+
+The loop copy (model/annexq/loop.py) holds the vote rule, the three gears and this sequence. The
+logic bench compares rx_seq's step and READY with the copy on every word from the first word of
+LOCK (seq_matches_copy), and the count goes into loop_mismatches with the vote and loop
+comparisons. The model's loop runs take the copy's sequence, with dLev and dLow stepping 1/16
+code a word toward the top and bottom level medians at the word's phase error, 64 words at each
+in turn. The levels' own noise is left out there, so the copy's dLev is a little steadier than
+the logic's. The jitter of the tracking and tolerance runs now starts when the copy has settled
+(3,000 words), as on a trained lane.
+
+Four attempts failed on the way, each run on the logic bench (`make -s -C tests/logic`) or on
+the loop copy:
+
+- **Wide gains on the whole vote.** With 3/64 code and 1/4096 code a quarter unit on both gears,
+  the stand-in at -200 ppm never caught its phase in the boost step and its integral ran to
+  +32767, the wrong sign. The Mueller-Muller vote averaged over every phase leans toward the
+  longer tail (the stand-in's post-cursor is 0.8 to 1.0 UI wide against 0.55 UI before the
+  peak), and a proportional step weaker than the sign's lets a loop that has not caught the phase
+  slip and walk its integral off with that lean. The wide gear now takes the sign alone.
+- **The tracking gear through the boost scan.** With the sign at 3/8 code on the wide gear and
+  the tracking gear in the scan, as the old narrow gains were, the -200 ppm case again ran its
+  integral to the limit in the scan's second half, because the tracking integral step is
+  16 times the old narrow one. The tracking gear now comes only with ready. The scan on the wide
+  gear then spread the lock by 4.3 to 5.5 codes peak to peak in the 256 words before each scan
+  and failed boost_scan_within_2 in both lock cases, so the scan has the quiet gear (the old
+  narrow gains). At 3/8 code the -200 ppm jitter case (seed 16) still never caught its phase and
+  timed out in LOCK; at 1/2 code it pulls in during the second boost setting.
+- **Lock on balance and steady levels alone.** The tests that RT2 proposes passed a steady slip:
+  the loop copy at 1500 ppm on a test table was ready at word 768 with dLev at 36 against 40
+  locked. A slip through every phase averages the votes out and the levels over the phases, and
+  on the stand-in it moves dLev by only 1.3 codes (39.1 to 37.8, the stand-in's pulse in Python).
+  A slip shows instead as runs of votes of one sign. The lag-one correlation over a 256-word
+  window reads -0.11 to 0.14 locked at ±200 ppm, 0.22 to 0.71 in slips from 600 to 3000 ppm and
+  0.06 to 0.21 at 6000 ppm, where the slip is faster than the votes follow (loop copy on the same
+  table), so the lock check now needs it under 0.2, and an integral pinned at its limit fails the
+  check as well.
+- **The review's tracking gains.** 3/16 code and 1/192 code a unit (3072 and 85 a quarter unit)
+  hold the stand-in under 1 UIpp at 1 MHz (6.5 and 6.8 codes peak to peak at -200 and +200 ppm),
+  but on the model's tables they spread the lock by 0.85 codes rms and narrow width_long to
+  0.080 UI, under the specification's 0.10 UI.
+
+**Tracking gains against spread, width and tolerance.** The loop copy was run offline on the
+vote tables rebuilt from the kept front-end runs and line table of the model bench at ss on main
+6ecf777 (signoff sim, schematic block benches, three boost settings, lines placed by the DC
+threshold): the lock spread at ±200 ppm over 100,000 words (seed 1), and 1 UIpp at 1 MHz and
+0.1 UIpp at 10 MHz over 5,000 words after 3,000 to settle (seed 2), with the model bench's own
+functions. The rebuilt tables equal the kept P(+1) and P(-1) to 2e-16, and the quiet gains after
+ready reproduce that run's widths (0.197 and 0.311 UI against 0.196 and 0.312). Tracking is the
+sinusoid's part of the phase error, its mean in 50 bins of the sinusoid's phase, peak to peak on
+the long channel. The tolerances are what the present estimate gives, which passes the whole
+phase error to Gaussian tails. The last column is the loop copy closed around the logic bench's
+stand-in front end in Python (ideal thresholds, seed 16), phase error peak to peak under 1 UIpp
+at 1 MHz at -200 / +200 ppm.
+
+| Tracking gains a unit (a quarter unit) | Spread long / short (codes rms) | Width at 1e-12 long / short (UI) | Lock inside long / short | Tracking 1 MHz / 10 MHz (UI pp) | jtol 1 and 10 MHz, both signs (UIpp) | Stand-in at 1 MHz (codes pp) |
+|---|---|---|---|---|---|---|
+| quiet gains after ready (sign, 1/16 and 1/4096 code) | 0.57 / 0.59 | 0.197 / 0.311 | 1 / 1 | 0.99 / 0.20, whole error (model bench run) | 0 and 0.016 (model bench run) | 253.5 (logic bench before, jitter from the start) |
+| 1/8 and 1/512 code (2048, 32) | 0.70 / 0.74 | 0.153 / 0.263 | 0 / 1 | READY lost under 1 UIpp | | |
+| 1/8 and 1/256 code (2048, 64) | 0.81 / 0.86 | 0.107 / 0.207 | 0 / 0 | 0.260 / 0.110 | | |
+| 5/32 and 3/1024 code (2560, 48) | 0.76 / 0.81 | 0.126 / 0.237 | 0 / 0 | 0.339 / 0.111 | 0 | |
+| 5/32 and 1/256 code (2560, 64), kept | 0.80 / 0.85 | 0.112 / 0.206 | 0 / 0 | 0.239 / 0.112 | 0 | 76.1 / 84.1 |
+| 5/32 and 9/2048 code (2560, 72) | 0.82 / 0.88 | 0.090 / 0.201 | 0 / 0 | 0.214 / 0.112 | 0 | 60.3 / 9.8 |
+| 5/32 and 5/1024 code (2560, 80) | 0.84 / 0.90 | 0.087 / 0.192 | 0 / 0 | 0.196 / 0.114 | | 7.4 / 7.6 |
+| 3/16 and 1/256 code (3072, 64) | 0.81 / 0.86 | 0.092 / 0.205 | 0 / 0 | 0.219 / 0.113 | 0 | |
+| 3/16 and about 1/192 code (3072, 85) | 0.85 / 0.91 | 0.080 / 0.179 | 0 / 0 | 0.178 / 0.114 | 0 | 6.5 / 6.8 |
+| 3/16 and about 1/96 code (3072, 170) | 1.02 / 1.11 | 0.026 / 0.088 | | 0.101 / 0.124 | | |
+| 1/4 and 3/256 code (4096, 192) | | | | | | 3.7 / 4.0 |
+
+No gains meet both rows on this model. The stand-in needs an integral step of about 5/1024 code
+a unit not to slip at -200 ppm, and the model's width_long falls under 0.10 UI from about 9/2048
+code. The kept gains, 5/32 and 1/256 code, are the largest that keep width_long over 0.10 UI.
+They follow 1 UIpp at 1 MHz with 0.24 UI of tracking error on the model (0.99 UI on the quiet
+gains), but the wider spread moves the early edges of T2 and T0 at 1e-12 past the lock on both
+channels (the lock sits 0.03 to 0.04 UI before them on the long channel and 0.01 to 0.02 UI on
+the short one), so lock_inside reads 0 on this model, where the lock sits off the sub-eyes'
+centres. A lock centred by a boost setting between middle and high (RT3) would leave about
+0.056 UI on each side in the narrowest sub-eye.
+
+**Logic bench with the clipped-sum vote** (`make -s -C tests/logic`, on c74b89d to ff2810b):
+
+| Case | Result |
+|---|---|
+| lock_plus_200ppm, lock_minus_200ppm | ready after 13,052 and 13,116 words with the integral at 13,424 and -13,440 (0.205 code a word), 2.86 and 2.83 codes peak to peak over 2,000 words, 0 PRBS errors, boost scans within 0.92 to 1.26 codes |
+| jitter_1mhz (-200 ppm), jitter_1mhz_plus | ready, then 1 UIpp at 1 MHz from ready on: READY held through all 2,000 words, but the loop slipped (98.4 and 41.2 codes peak to peak), so locked_peak_to_peak_at_most_4 fails in both |
+| slip_never_ready (1500 ppm) | never ready in 19,951 words, beyond_reach at the lock time-out |
+| lock_lost (-200 ppm, then 1500 ppm after ready) | READY fell 2,560 words after the step and did not come back in the next 8,192 words |
+| copies | loop_mismatches 0 over the lock, jitter, slip and lost-lock cases |
+
+READY held through the jitter cases' slips because a slip under jitter barely moves dLev on the
+stand-in, as above, and the integral did not pin. The eye test cannot take the vote correlation,
+because tracked jitter correlates the votes too.
