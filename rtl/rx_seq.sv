@@ -48,7 +48,7 @@ module rx_seq #(
     logic [15:0]        window;
     logic signed [12:0] balance;
     logic [11:0]        weight;
-    logic [14:0]        power;
+    logic signed [15:0] power;
     logic signed [15:0] correlation;
     logic signed [4:0]  vote_last;
     logic               have_last;
@@ -86,6 +86,7 @@ module rx_seq #(
                 && 4 * (balance < 0 ? -32'(balance) : 32'(balance)) <= 32'(weight);
         // A steady slip averages its votes out and its levels over the phases, so it passes the
         // balance and steadiness tests, but its votes come in runs of one sign.
+        // signed on both sides, so that a negative correlation passes
         uncorrelated = CORRELATION_SHARE * 32'(correlation) <= 32'(power);
         levels_steady = have_last
                      && 32'(distance(17'(dlev), 17'(dlev_last))) <= LEVEL_STEADY
@@ -166,7 +167,7 @@ module rx_seq #(
             window  <= window + 16'd1;
             balance <= balance + 13'(vote);
             weight  <= weight + 12'(magnitude);
-            power   <= power + 15'(magnitude * magnitude);
+            power   <= power + 16'(magnitude * magnitude);
             correlation <= correlation + 16'(vote * vote_last);
             vote_last <= vote;
         end

@@ -1267,3 +1267,7 @@ centres. A lock centred by a boost setting between middle and high (RT3) would l
 READY held through the jitter cases' slips because a slip under jitter barely moves dLev on the
 stand-in, as above, and the integral did not pin. The eye test cannot take the vote correlation,
 because tracked jitter correlates the votes too.
+
+The planted fault (the integral register's old value added to the accumulator), regenerated for
+the three-gear rx_loop, still lets both lock cases reach ready, and the copy comparison reads
+34765 mismatches (logic bench on a patched copy of be30e44).
