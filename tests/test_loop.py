@@ -296,3 +296,51 @@ def test_a_margin_move_keeps_ready():
 def test_lock_times_out():
     _, steps = run_sequence(copy.LOCK_TIMEOUT + 10, lambda n: (3, -1)[n % 2], 30, -30, 0)
     assert steps.index(Sequence.STOPPED) == copy.LOCK_TIMEOUT - 1
+
+
+def sequence_inputs():
+    """Words that lock, hold READY through unbalanced votes, lose the eye, relock and pin the integral."""
+    rows = []
+    balanced = (2, -2, 1, -1)
+    for n in range(4 * 256):
+        rows.append((balanced[n % 4], 30, -30, 5000))
+    for n in range(6 * 256):
+        rows.append(((4, -1)[n % 2], 30 + (n // 300) % 2 * 3, -30, 5000 + 9000 * (n % 500 > 250)))
+    for n in range(4 * 256):
+        rows.append((balanced[n % 4], 30, -36, 5000))
+    for n in range(6 * 256):
+        rows.append((balanced[n % 4], 30, -36, 5000))
+    for n in range(4 * 256):
+        rows.append(((3, -3)[n % 2], 30, -36, -31744))
+    # slips: runs of one sign, balanced over the window
+    for n in range(6 * 256):
+        rows.append((2 if n % 16 < 8 else -2, 30, -36, 0))
+    return rows
+
+
+def test_rtl_sequence_and_copy_agree_word_for_word(tmp_path):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH, so rx_seq cannot be compared")
+    rows = sequence_inputs()
+    inputs = tmp_path / "inputs.txt"
+    inputs.write_text("".join(f"{vote} {dlev} {dlow} {integral}\n" for vote, dlev, dlow, integral in rows))
+    image = tmp_path / "seq_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "seq_tb",
+                    str(ROOT / "rtl" / "rx_seq.sv"), str(ROOT / "tests" / "logic" / "seq_tb.sv")],
+                   check=True, capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", str(image), f"+inputs={inputs}"], check=True, capture_output=True, text=True)
+    states = [tuple(int(x) for x in line.split()[1:]) for line in run.stdout.splitlines() if line.startswith("state ")]
+    assert len(states) == len(rows)
+
+    steps = {Sequence.LOCK: 3, Sequence.READY: 4, Sequence.STOPPED: 5}
+    sequence = Sequence()
+    seen = []
+    for (vote, dlev, dlow, integral), (rtl_step, rtl_ready) in zip(rows, states):
+        sequence.word(vote, dlev, dlow, integral)
+        assert (rtl_step, rtl_ready) == (steps[sequence.step], int(sequence.ready))
+        seen.append(sequence.step)
+    # the inputs lock, fall back and lock again, and the slip never locks
+    changes = [step for previous, step in zip(seen[:-1], seen[1:]) if step != previous]
+    assert changes[:3] == [Sequence.READY, Sequence.LOCK, Sequence.READY]
+    assert seen[-1] != Sequence.READY
