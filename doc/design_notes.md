@@ -1254,7 +1254,7 @@ the short one), so lock_inside reads 0 on this model, where the lock sits off th
 centres. A lock centred by a boost setting between middle and high (RT3) would leave about
 0.056 UI on each side in the narrowest sub-eye.
 
-**Logic bench with the clipped-sum vote** (`make -s -C tests/logic`, on c74b89d to ff2810b):
+**Logic bench with the clipped-sum vote** (`signoff sim signoff/lane.toml logic --corner tt` on bbe81ae):
 
 | Case | Result |
 |---|---|
