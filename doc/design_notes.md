@@ -1252,7 +1252,11 @@ gains), but the wider spread moves the early edges of T2 and T0 at 1e-12 past th
 channels (the lock sits 0.03 to 0.04 UI before them on the long channel and 0.01 to 0.02 UI on
 the short one), so lock_inside reads 0 on this model, where the lock sits off the sub-eyes'
 centres. A lock centred by a boost setting between middle and high (RT3) would leave about
-0.056 UI on each side in the narrowest sub-eye.
+0.056 UI on each side in the narrowest sub-eye. The model bench at ss on 2ae8c27 (signoff sim,
+schematic) reads the same as the offline runs: width_long 0.112 UI, width_short 0.206 UI,
+lock_inside 0 on both channels, jtol 0 at 1 and 10 MHz, the copy ready at word 1,024 to 1,280
+and never out of READY in the spread and tracking runs (1,557 CPU s; its wire = 2 run was
+stopped and gave no figure).
 
 **Logic bench with the clipped-sum vote** (`signoff sim signoff/lane.toml logic --corner tt` on bbe81ae):
 
