@@ -194,14 +194,15 @@ class Still:
 
 
 def still_errors(uipp, hz, ppm):
+    # the sinusoid starts once the loop has settled
     words = np.arange(modelbench.SETTLE_WORDS, modelbench.SETTLE_WORDS + modelbench.JTOL_WORDS)
-    data = ppm * 1e-6 * 32 * words + uipp / 2 * np.sin(2 * np.pi * hz * 2e-9 * words)
+    since = words - modelbench.SETTLE_WORDS
+    data = ppm * 1e-6 * 32 * words + uipp / 2 * np.sin(2 * np.pi * hz * 2e-9 * since)
     return (0.5 - data) % 1.0 - 0.5
 
 
 def idle_votes():
-    offsets = modelbench.OFFSETS_UI
-    return loopsim.VoteTable(offsets, np.zeros(offsets.size), np.zeros(offsets.size))
+    return loopsim.silent_table(modelbench.OFFSETS_UI)
 
 
 @pytest.mark.parametrize("hz", [1e6, 1e7])
