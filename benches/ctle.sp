@@ -1,7 +1,8 @@
-* rx_cg and rx_ctle in AC, at each boost setting, from the line to the rx_lvl inputs
+* rx_cg and rx_ctle in AC, at each of the four boost settings, from the line to the rx_lvl inputs
 
 Vdd vdd 0 {vdd}
 Vddfe vddfe 0 {vdd}
+Vboost2 boost2 0 0
 Vboost1 boost1 0 0
 Vboost0 boost0 0 0
 Vcal cal 0 0
@@ -25,7 +26,7 @@ Cpadp inp 0 {150f*cfac}
 Cpadn inn 0 {150f*cfac}
 
 Xcg inp inn cgp cgn ib_cg vddfe 0 rx_cg
-Xctle cgp cgn outp outn boost1 boost0 cal ib_ctle vddfe 0 rx_ctle
+Xctle cgp cgn outp outn boost2 boost1 boost0 cal ib_ctle vddfe 0 rx_ctle
 
 * four rx_lvl gates and 1 fF of wire per side
 Cwcgp cgp 0 {1f*wire}
@@ -60,7 +61,7 @@ let peak_low = 20*log10(g8/gdc)
 echo "dc_gain_db_low = $&dc_low"
 echo "peak_low_db = $&peak_low"
 
-* middle, the first section alone
+* settings 1 and 2: the first section, then the second as well
 op
 let vhigh = v(vdd)
 alter vboost0 dc = $&vhigh
@@ -69,15 +70,28 @@ ac lin 3 10meg 8g
 let gain = mag(v(outp)-v(outn))/0.5
 let gdc = gain[0]
 let g8 = gain[2]
-let dc_mid = 20*log10(gdc)
-let peak_mid = 20*log10(g8/gdc)
-echo "dc_gain_db_mid = $&dc_mid"
-echo "peak_mid_db = $&peak_mid"
+let dc_1 = 20*log10(gdc)
+let peak_1 = 20*log10(g8/gdc)
+echo "dc_gain_db_boost1 = $&dc_1"
+echo "peak_boost1_db = $&peak_1"
 
-* high, both sections
 op
 let vhigh = v(vdd)
 alter vboost1 dc = $&vhigh
+op
+ac lin 3 10meg 8g
+let gain = mag(v(outp)-v(outn))/0.5
+let gdc = gain[0]
+let g8 = gain[2]
+let dc_2 = 20*log10(gdc)
+let peak_2 = 20*log10(g8/gdc)
+echo "dc_gain_db_boost2 = $&dc_2"
+echo "peak_boost2_db = $&peak_2"
+
+* high, every section
+op
+let vhigh = v(vdd)
+alter vboost2 dc = $&vhigh
 op
 ac lin 3 10meg 8g
 let gain = mag(v(outp)-v(outn))/0.5
@@ -94,6 +108,7 @@ let gmax = vecmax(gh)
 echo "max_gain_db_high = $&gmax"
 
 * cal shorts the inputs: what is left of the line at 10 MHz
+alter vboost2 dc = 0
 alter vboost1 dc = 0
 alter vboost0 dc = 0
 op

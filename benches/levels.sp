@@ -2,6 +2,7 @@
 
 Vdd vdd 0 {vdd}
 Vddfe vddfe 0 {vdd}
+Vboost2 boost2 0 0
 Vboost1 boost1 0 0
 Vboost0 boost0 0 0
 Vcal cal 0 0
@@ -32,7 +33,7 @@ Cpadp inp 0 {150f*cfac}
 Cpadn inn 0 {150f*cfac}
 
 Xcg inp inn cgp cgn ib_cg vddfe 0 rx_cg
-Xctle cgp cgn ctp ctn boost1 boost0 cal ib_ctle vddfe 0 rx_ctle
+Xctle cgp cgn ctp ctn boost2 boost1 boost0 cal ib_ctle vddfe 0 rx_ctle
 Xlvl ctp ctn linep linen 0 0 0 0 0 0 0 0 iblvl_one vdd 0 rx_lvl
 Clvlp ctp 0 {1.05f+1f*wire}
 Clvln ctn 0 {1.05f+1f*wire}

@@ -1,5 +1,5 @@
 * rx_ctle: source-degenerated CML equalizer, 0 dB at DC, switched peaking
-.subckt rx_ctle inp inn outp outn boost1 boost0 cal ib vdd vss
+.subckt rx_ctle inp inn outp outn boost2 boost1 boost0 cal ib vdd vss
 
 * replica bias
 * ib runs through a scaled copy of one pair side and its source resistor, so the gates sit
@@ -45,26 +45,38 @@ Csrcn srcn vss {0.15f*wire}
 * The caps are NMOS gates held at vdd through 100k. Their gate capacitance falls to 0.83 at ss
 * and rises to 1.24 at ff while Rsrc follows rfac, so the zero 1/(2 pi Rsrc Cdeg) holds within
 * a few percent where a plain capacitor would move it by rfac x cfac (Design review, RV1).
-* Two equal sections on thermometer ports: boost0 closes the first for the middle setting and
-* boost1 adds the second for high.
+* Three sections on thermometer ports, each closed by its own PMOS switch with a quarter fin per
+* cap fin, so the switch's share of the impedance is the same at every setting.
 Ndegp0 srcp capp0 srcp vss nmos_slvt l=20n nfin=4650  $ half of 0.6 pF; alone about 3.8 dB at ss, enough to open the short channel
 Ndegn0 srcn capn0 srcn vss nmos_slvt l=20n nfin=4650  $ half of 0.6 pF; alone about 3.8 dB at ss, enough to open the short channel
-Ndegp1 srcp capp1 srcp vss nmos_slvt l=20n nfin=4650  $ the other half; 0.6 pF in all keeps high at 6.5 dB at ss for the long channel
-Ndegn1 srcn capn1 srcn vss nmos_slvt l=20n nfin=4650  $ the other half; 0.6 pF in all keeps high at 6.5 dB at ss for the long channel
-Nboost0 capp0 boostb0 capn0 vdd pmos_slvt l=20n nfin=1200  $ Vsg = vdd; a quarter fin per cap fin keeps its on-resistance small against the cap at 8 GHz
-Nboost1 capp1 boostb1 capn1 vdd pmos_slvt l=20n nfin=1200  $ Vsg = vdd; a quarter fin per cap fin keeps its on-resistance small against the cap at 8 GHz
+Ndegp1 srcp capp1 srcp vss nmos_slvt l=20n nfin=2325  $ a quarter of 0.6 pF; the step between middle and high, where the long channel's lock centres at ss
+Ndegn1 srcn capn1 srcn vss nmos_slvt l=20n nfin=2325  $ a quarter of 0.6 pF; the step between middle and high, where the long channel's lock centres at ss
+Ndegp2 srcp capp2 srcp vss nmos_slvt l=20n nfin=2325  $ the last quarter; 0.6 pF in all keeps high at 6.5 dB at ss
+Ndegn2 srcn capn2 srcn vss nmos_slvt l=20n nfin=2325  $ the last quarter; 0.6 pF in all keeps high at 6.5 dB at ss
+Nboost0 capp0 boostb0 capn0 vdd pmos_slvt l=20n nfin=1200  $ Vsg = vdd; small on-resistance against the cap at 8 GHz
+Nboost1 capp1 boostb1 capn1 vdd pmos_slvt l=20n nfin=600
+Nboost2 capp2 boostb2 capn2 vdd pmos_slvt l=20n nfin=600
 Rcapp0 capp0 vdd {100k*rfac}
 Rcapn0 capn0 vdd {100k*rfac}
 Rcapp1 capp1 vdd {100k*rfac}
 Rcapn1 capn1 vdd {100k*rfac}
-Ninvbn0 boostb0 boost0 vss vss nmos_lvt l=20n nfin=4  $ static inverter for the boost switch
-Ninvbp0 boostb0 boost0 vdd vdd pmos_lvt l=20n nfin=6  $ static inverter
-Ninvbn1 boostb1 boost1 vss vss nmos_lvt l=20n nfin=4  $ static inverter for the boost switch
-Ninvbp1 boostb1 boost1 vdd vdd pmos_lvt l=20n nfin=6  $ static inverter
+Rcapp2 capp2 vdd {100k*rfac}
+Rcapn2 capn2 vdd {100k*rfac}
+
+* switch drivers
+Ninvbn0 boostb0 boost0 vss vss nmos_lvt l=20n nfin=4
+Ninvbp0 boostb0 boost0 vdd vdd pmos_lvt l=20n nfin=6
+Ninvbn1 boostb1 boost1 vss vss nmos_lvt l=20n nfin=4
+Ninvbp1 boostb1 boost1 vdd vdd pmos_lvt l=20n nfin=6
+Ninvbn2 boostb2 boost2 vss vss nmos_lvt l=20n nfin=4
+Ninvbp2 boostb2 boost2 vdd vdd pmos_lvt l=20n nfin=6
 Cboostb0 boostb0 vss {0.15f*wire}
 Cboostb1 boostb1 vss {0.15f*wire}
+Cboostb2 boostb2 vss {0.15f*wire}
 Ccapp0 capp0 vss {0.15f*wire}
 Ccapn0 capn0 vss {0.15f*wire}
 Ccapp1 capp1 vss {0.15f*wire}
 Ccapn1 capn1 vss {0.15f*wire}
+Ccapp2 capp2 vss {0.15f*wire}
+Ccapn2 capn2 vss {0.15f*wire}
 .ends rx_ctle

@@ -2,7 +2,7 @@
 * The supplies are named vdd_rx and vss_rx: on a subcircuit line this long, ngspice 45 takes a late
 * port named vdd for the corner parameter vdd and leaves every supply pin floating.
 
-.subckt rx_slice inp inn ckip ckin ckqp ckqn iref boost1 boost0 cal g5 g4 g3 g2 g1 g0 t2d6 t2d5 t2d4 t2d3
+.subckt rx_slice inp inn ckip ckin ckqp ckqn iref boost2 boost1 boost0 cal g5 g4 g3 g2 g1 g0 t2d6 t2d5 t2d4 t2d3
 + t2d2 t2d1 t2d0 t1d6 t1d5 t1d4 t1d3 t1d2 t1d1 t1d0 t0d6 t0d5 t0d4 t0d3 t0d2 t0d1 t0d0 ed6 ed5 ed4
 + ed3 ed2 ed1 ed0 t2p0t3 t2p0t2 t2p0t1 t2p0t0 t2p1t3 t2p1t2 t2p1t1 t2p1t0 t2p2t3 t2p2t2 t2p2t1
 + t2p2t0 t2p3t3 t2p3t2 t2p3t1 t2p3t0 t1p0t3 t1p0t2 t1p0t1 t1p0t0 t1p1t3 t1p1t2 t1p1t1 t1p1t0 t1p2t3
@@ -15,7 +15,7 @@ Xbias iref ibcg ibctle iblvl ibpi vdd_rx vss_rx rx_bias
 
 * front end
 Xcg inp inn cgp cgn ibcg vdd_rx vss_rx rx_cg
-Xctle cgp cgn ctp ctn boost1 boost0 cal ibctle vdd_rx vss_rx rx_ctle
+Xctle cgp cgn ctp ctn boost2 boost1 boost0 cal ibctle vdd_rx vss_rx rx_ctle
 Xlvl_t2 ctp ctn l2p l2n t2d6 t2d5 t2d4 t2d3 t2d2 t2d1 t2d0 ck2g iblvl vdd_rx vss_rx rx_lvl
 Xlvl_t1 ctp ctn l1p l1n t1d6 t1d5 t1d4 t1d3 t1d2 t1d1 t1d0 ck2g iblvl vdd_rx vss_rx rx_lvl
 Xlvl_t0 ctp ctn l0p l0n t0d6 t0d5 t0d4 t0d3 t0d2 t0d1 t0d0 ck2g iblvl vdd_rx vss_rx rx_lvl

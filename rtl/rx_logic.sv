@@ -1,7 +1,7 @@
 // Receiver logic: rx_demux's beats in on ck2g, PI code, line codes, trims and boost out, and
 // everything past rx_deser on clk500. Reset is asserted asynchronously and released on ck2g.
 module rx_logic #(
-    parameter int BOOST_SETTINGS     = 3,
+    parameter int BOOST_SETTINGS     = 4,
     parameter int BOOST_SETTLE_WORDS = 2048,
     parameter int DWELL_WORDS        = 64,
     parameter int TRIM_TIMEOUT       = 16384,

@@ -165,11 +165,17 @@ def test_boost_with_the_larger_opening(openings, chosen):
     assert lane.choose_boost(openings) == chosen
 
 
-@pytest.mark.parametrize("setting, pins", [(0, (0, 0)), (1, (0, 1)), (2, (1, 1))])
+@pytest.mark.parametrize("setting, pins", [(0, (0, 0, 0)), (1, (0, 0, 1)), (2, (0, 1, 1)), (3, (1, 1, 1))])
 def test_boost_pins_are_a_thermometer(setting, pins):
     lines = lane.code_sources(lane.Codes(boost=setting), 0.7, only=("boost",))
     driven = {line.split()[0][1:]: float(line.split()[3]) for line in lines if line.startswith("V")}
-    assert (driven["boost1"] > 0, driven["boost0"] > 0) == tuple(bool(pin) for pin in pins)
+    assert sorted(driven) == ["boost0", "boost1", "boost2"]
+    assert (driven["boost2"] > 0, driven["boost1"] > 0, driven["boost0"] > 0) == tuple(bool(pin) for pin in pins)
+
+
+def test_slice_takes_every_boost_pin():
+    ports = " ".join(lane.slice_instance()).split()
+    assert ports.index("boost2") + 1 == ports.index("boost1") == ports.index("boost0") - 1
 
 
 def test_boost_needs_an_opening():

@@ -102,7 +102,7 @@ def front_deck(bench, boost, folder):
     deck += lane.code_sources(codes, vdd, only=("t2d", "boost", "cal"))
     deck += ["Xbias iref ibcg ibctle iblvl ibpi vdd vss rx_bias",
              "Xcg inp inn cgp cgn ibcg vdd vss rx_cg",
-             "Xctle cgp cgn ctp ctn boost1 boost0 cal ibctle vdd vss rx_ctle",
+             "Xctle cgp cgn ctp ctn boost2 boost1 boost0 cal ibctle vdd vss rx_ctle",
              "Vlvlib iblvl iblvl_one 0",
              "Xlvl ctp ctn t2p t2n t2d6 t2d5 t2d4 t2d3 t2d2 t2d1 t2d0 vss iblvl_one vdd vss rx_lvl",
              f"Clvlp ctp 0 {3 * lane.LVL_INPUT_F:g}", f"Clvln ctn 0 {3 * lane.LVL_INPUT_F:g}",

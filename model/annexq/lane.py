@@ -69,8 +69,8 @@ SAMPLERS = [(line, phase) for line in ("t2", "t1", "t0") for phase in range(4)] 
 TRIM_STEP = 7.5e-3
 # dummy error samplers on ck90 and ck270, with their trims at zero, so every phase carries four
 DUMMIES = [("e", 1), ("e", 3)]
-# rx_ctle's boost settings: low, middle and high
-BOOSTS = (0, 1, 2)
+# rx_ctle's boost settings, from low to high, each closing one more peaking section
+BOOSTS = (0, 1, 2, 3)
 
 
 class LaneError(RuntimeError):
@@ -92,7 +92,7 @@ class Setup:
 class Codes:
     pi: int = 0
     lines: dict = field(default_factory=lambda: {line: 0 for line in LINES})
-    boost: int = 2
+    boost: int = BOOSTS[-1]
     trims: dict = field(default_factory=dict)
 
 
@@ -177,9 +177,9 @@ def code_sources(codes, vdd, only=None):
         levels[f"{stem}3"] = sign
         for bit in range(3):
             levels[f"{stem}{bit}"] = (magnitude >> bit) & 1
-    # thermometer: the middle setting closes the first section, high both
-    levels["boost1"] = int(codes.boost >= 2)
-    levels["boost0"] = int(codes.boost >= 1)
+    # thermometer: setting s closes the first s sections
+    for section in range(len(BOOSTS) - 1):
+        levels[f"boost{section}"] = int(codes.boost > section)
     levels["cal"] = 0
     out = []
     for pin, value in levels.items():
@@ -191,7 +191,7 @@ def code_sources(codes, vdd, only=None):
 
 
 def slice_instance(name="rx_slice"):
-    ports = ["inp", "inn", "ckip", "ckin", "ckqp", "ckqn", "iref", "boost1", "boost0", "cal"]
+    ports = ["inp", "inn", "ckip", "ckin", "ckqp", "ckqn", "iref", "boost2", "boost1", "boost0", "cal"]
     ports += [f"g{bit}" for bit in range(5, -1, -1)]
     for line in LINES:
         ports += [f"{line}d{bit}" for bit in range(6, -1, -1)]
@@ -349,7 +349,7 @@ class Lane:
         deck += code_sources(codes, vdd, only=("t2d", "boost", "cal"))
         deck += ["Xbias iref ibcg ibctle iblvl ibpi vdd vss rx_bias",
                  "Xcg inp inn cgp cgn ibcg vdd vss rx_cg",
-                 "Xctle cgp cgn ctp ctn boost1 boost0 cal ibctle vdd vss rx_ctle",
+                 "Xctle cgp cgn ctp ctn boost2 boost1 boost0 cal ibctle vdd vss rx_ctle",
                  "Vlvlib iblvl iblvl1 0",
                  "Xlvl ctp ctn t2p t2n t2d6 t2d5 t2d4 t2d3 t2d2 t2d1 t2d0 vss iblvl1 vdd vss rx_lvl",
                  # the other three rx_lvl take their share of ib_lvl and load rx_ctle by their gates

@@ -22,7 +22,7 @@ from annexq.lane import UI, Lane, LaneError, Setup
 from annexq.statmodel import ModelError
 
 CHANNELS = ("long", "short")
-BOOSTS = (0, 1, 2)
+BOOSTS = lane.BOOSTS
 PPM = (200, -200)
 TOP_HIGH_CODES = 4
 OFFSETS_UI = np.arange(-77, 78) / 128

@@ -166,7 +166,7 @@ def line_elements(cells):
     code = [f"d{bit}" for bit in range(6, -1, -1)]
     parts = [("rx_bias", "bias", ["iref", "ibcg", "ibctle", "iblvl", "ibpi", "vdd", "vss"]),
              ("rx_cg", "cg", ["inp", "inn", "cgp", "cgn", "ibcg", "vdd", "vss"]),
-             ("rx_ctle", "ctle", ["cgp", "cgn", "ctp", "ctn", "boost1", "boost0", "cal", "ibctle", "vdd", "vss"]),
+             ("rx_ctle", "ctle", ["cgp", "cgn", "ctp", "ctn", "boost2", "boost1", "boost0", "cal", "ibctle", "vdd", "vss"]),
              # ck parked low leaves the code latches transparent
              ("rx_lvl", "lvl", ["ctp", "ctn", "lp", "ln", *code, "vss", "iblvl", "vdd", "vss"])]
     for index in range(SAMPLERS):
@@ -197,7 +197,7 @@ def bench_lines(vdd):
     # stays high, which shorts rx_ctle's inputs behind its coupling capacitors.
     lines = [f"Vdd vdd 0 {vdd}", "Vss vss 0 0", "Iref vdd iref 50u",
              "Cpadp inp 0 {150f*cfac}", "Cpadn inn 0 {150f*cfac}",
-             "Vboost1 boost1 0 0", "Vboost0 boost0 0 0"]
+             "Vboost2 boost2 0 0", "Vboost1 boost1 0 0", "Vboost0 boost0 0 0"]
     # codes change while the transient runs, so every one comes through an RC edge of about 10 ps
     logic = [("cal", "cal", 500, "20f", vdd)] + [(f"d{bit}", f"d{bit}", 5000, "2f", 0) for bit in range(7)]
     logic += [(f"s{index}t{bit}", f"s{index}t{bit}", 5000, "2f", 0)

@@ -10,7 +10,9 @@ LSB_MV = 4.0
 TRIM_STEP_MV = 7.5
 CG_STEP_MV = 2.0
 PRE_WIDTH = 0.55
-POST_WIDTH = (1.0, 0.85, 0.8)  # boost settings 0, 1 and 2, in UI
+# Post-cursor widths of boost settings 0 to 3, in UI. The highest setting over-equalises, as rx_ctle
+# does on the long channel at ss, so the best setting is not the last one scanned.
+POST_WIDTH = (1.0, 0.88, 0.8, 0.85)
 # the shortest tail leaves the least ISI, so its eye opens widest
 BEST_BOOST = int(np.argmin(POST_WIDTH))
 LINES = ("T2", "T1", "T0", "E")
