@@ -47,14 +47,14 @@ Csrcn srcn vss {0.15f*wire}
 * a few percent where a plain capacitor would move it by rfac x cfac (Design review, RV1).
 * Three sections on thermometer ports, each closed by its own PMOS switch with a quarter fin per
 * cap fin, so the switch's share of the impedance is the same at every setting.
-Ndegp0 srcp capp0 srcp vss nmos_slvt l=20n nfin=4650  $ half of 0.6 pF; alone about 3.8 dB at ss, enough to open the short channel
-Ndegn0 srcn capn0 srcn vss nmos_slvt l=20n nfin=4650  $ half of 0.6 pF; alone about 3.8 dB at ss, enough to open the short channel
-Ndegp1 srcp capp1 srcp vss nmos_slvt l=20n nfin=2325  $ a quarter of 0.6 pF; the step between middle and high, where the long channel's lock centres at ss
-Ndegn1 srcn capn1 srcn vss nmos_slvt l=20n nfin=2325  $ a quarter of 0.6 pF; the step between middle and high, where the long channel's lock centres at ss
-Ndegp2 srcp capp2 srcp vss nmos_slvt l=20n nfin=2325  $ the last quarter; 0.6 pF in all keeps high at 6.5 dB at ss
-Ndegn2 srcn capn2 srcn vss nmos_slvt l=20n nfin=2325  $ the last quarter; 0.6 pF in all keeps high at 6.5 dB at ss
-Nboost0 capp0 boostb0 capn0 vdd pmos_slvt l=20n nfin=1200  $ Vsg = vdd; small on-resistance against the cap at 8 GHz
-Nboost1 capp1 boostb1 capn1 vdd pmos_slvt l=20n nfin=600
+Ndegp0 srcp capp0 srcp vss nmos_slvt l=20n nfin=3700  $ 0.24 pF; alone it centres the short channel's lock at ss
+Ndegn0 srcn capn0 srcn vss nmos_slvt l=20n nfin=3700  $ 0.24 pF; alone it centres the short channel's lock at ss
+Ndegp1 srcp capp1 srcp vss nmos_slvt l=20n nfin=3275  $ 6975 fins with the first, which centres the long channel's lock at ss
+Ndegn1 srcn capn1 srcn vss nmos_slvt l=20n nfin=3275  $ 6975 fins with the first, which centres the long channel's lock at ss
+Ndegp2 srcp capp2 srcp vss nmos_slvt l=20n nfin=2325  $ the last quarter of 0.6 pF keeps high at 6.5 dB at ss
+Ndegn2 srcn capn2 srcn vss nmos_slvt l=20n nfin=2325  $ the last quarter of 0.6 pF keeps high at 6.5 dB at ss
+Nboost0 capp0 boostb0 capn0 vdd pmos_slvt l=20n nfin=950  $ Vsg = vdd; small on-resistance against the cap at 8 GHz
+Nboost1 capp1 boostb1 capn1 vdd pmos_slvt l=20n nfin=845
 Nboost2 capp2 boostb2 capn2 vdd pmos_slvt l=20n nfin=600
 Rcapp0 capp0 vdd {100k*rfac}
 Rcapn0 capn0 vdd {100k*rfac}

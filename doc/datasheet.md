@@ -137,21 +137,23 @@ against the architecture's 0.1 V rule (listed).
 
 An NMOS pair with 105 ohm source resistors and 150 ohm loads, AC coupled from rx_cg by 2 pF
 a side and biased from a replica of one pair side. The peaking capacitor between the sources
-is made of NMOS gates, about 0.6 pF in all, in two equal sections. Each section has its own
-switch, and the pins boost0 and boost1 close them as a thermometer, which gives three
-settings. cal shorts the inputs behind the coupling capacitors.
+is made of NMOS gates, about 0.6 pF in all, in three sections of 4650, 2325 and 2325 fins a
+side. Each section has its own switch, and the pins boost0, boost1 and boost2 close them as a
+thermometer, which gives four settings. cal shorts the inputs behind the coupling capacitors.
 
-| boost1 | boost0 | Setting | Sections closed |
-|---|---|---|---|
-| 0 | 0 | low (0) | none |
-| 0 | 1 | middle (1) | first |
-| 1 | 1 | high (2) | both |
+| boost2 | boost1 | boost0 | Setting | Sections closed |
+|---|---|---|---|---|
+| 0 | 0 | 0 | low (0) | none |
+| 0 | 0 | 1 | 1 | first |
+| 0 | 1 | 1 | 2 | first and second |
+| 1 | 1 | 1 | high (3) | all three |
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Peaking at 8 GHz, high boost (dB) | 8.81 | 6.49 | 9.55 | ctle (`signoff sim`) |
-| Peaking at 8 GHz, middle boost (dB) | 5.90 | 3.79 | 6.70 | ctle (`signoff sim`) |
-| Peaking at 8 GHz, low boost (dB) | 1.19 | 0.21 | 1.97 | ctle (`signoff sim`) |
+| Peaking at 8 GHz, high boost (dB) | 8.81 | 6.49 | 9.55 | ctle (`signoff sim` on 15735eb) |
+| Peaking at 8 GHz, setting 2 (dB) | 7.66 | 5.40 | 8.44 | ctle (`signoff sim` on 15735eb) |
+| Peaking at 8 GHz, setting 1 (dB) | 5.90 | 3.79 | 6.70 | ctle (`signoff sim` on 15735eb) |
+| Peaking at 8 GHz, low boost (dB) | 1.20 | 0.22 | 1.98 | ctle (`signoff sim` on 15735eb) |
 | Outer over inner level at the output | 2.912 | 2.873 | 2.943 | levels |
 | Outer over inner level on the line, through rx_lvl | 2.871 | 2.715 | 2.935 | levels |
 | Smallest sub-eye about its threshold at the lock phase, long channel, through one rx_lvl, at the boost kept | 81.9 mV, 0.56 UI, middle | 69.4 mV, 0.49 UI, high | 67.5 mV, 0.64 UI, middle | front (`signoff sim`) |
@@ -240,7 +242,7 @@ with no latch. It has not been through the OpenROAD flow yet.
 | pi_gray | out | 6 | rx_pi code g5..g0, Gray-coded, one code at most an update |
 | line_t2, line_t1, line_t0, line_e | out | 7 each | rx_lvl codes d6..d0, sign and magnitude with d6 set for a positive code (a higher threshold), registered on one edge |
 | trim | out | 56 | 4-bit sampler trims (t3 the sign): samplers 0 to 3 are T2 by phase, 4 to 7 T1, 8 to 11 T0, 12 E on ck0, 13 E on ck180 |
-| boost | out | 2 | rx_ctle boost as a thermometer: bit 0 drives boost0, bit 1 boost1 (00 low, 01 middle, 11 high) |
+| boost | out | 3 | rx_ctle boost as a thermometer: bit i drives boost<i> (000 low, 001 and 011 between, 111 high) |
 | cal | out | 1 | rx_ctle input short during offset trim |
 | cg_trim | out | 7 | sign and magnitude of the rx_cg offset trim, from the midpoint of dLev and dLow |
 | ready, beyond_reach, top_high | out | 1 each | status |
@@ -252,7 +254,7 @@ with no latch. It has not been through the OpenROAD flow yet.
 |---|---|---|
 | 0 | read and write | bit 0 run (1 after reset), bit 1 PRBS check, bit 2 rx_cg trim enable (1 after reset), bit 3 clear the PRBS error count (write only), bit 4 wide_loop, which keeps the wide loop gains after training (0 after reset) |
 | 1 | read and write | top_minimum, the least top level in codes that rx_boost accepts (8 after reset) |
-| 2 | read | status: bit 0 ready, 1 beyond_reach, 2 top_high, 3 locked, 4 trim active, 5 to 7 sequencer state, 8 to 10 boost setting (0 low, 1 middle, 2 high) |
+| 2 | read | status: bit 0 ready, 1 beyond_reach, 2 top_high, 3 locked, 4 trim active, 5 to 7 sequencer state, 8 to 10 boost setting (0 low to 3 high) |
 | 3 | read | phase accumulator, bits 21 to 6 |
 | 4 | read | integral register |
 | 5 | read | dLow (high byte) and dLev (low byte) |
@@ -269,7 +271,7 @@ with no latch. It has not been through the OpenROAD flow yet.
 After reset rx_seq shorts the CTLE inputs (cal) and rx_offcal bisects each line's DAC code to
 find every sampler's trip. The median of a line's four trips goes into its offset register,
 and each sampler is then trimmed at that code to the trim whose decisions split most evenly.
-rx_boost then runs the loops at each of the three boost settings and keeps the one with the
+rx_boost then runs the loops at each of the four boost settings and keeps the one with the
 widest top sub-eye (the lower setting on a tie), read by stepping the error threshold in windows of 32 words. Last, the loop locks and ready is
 asserted. Each step has a time-out in words, and a step that times out, a trim at the end of
 its range, or a top level below top_minimum at every setting asserts beyond_reach.
