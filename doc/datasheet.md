@@ -137,7 +137,7 @@ against the architecture's 0.1 V rule (listed).
 
 An NMOS pair with 105 ohm source resistors and 150 ohm loads, AC coupled from rx_cg by 2 pF
 a side and biased from a replica of one pair side. The peaking capacitor between the sources
-is made of NMOS gates, about 0.6 pF in all, in three sections of 4650, 2325 and 2325 fins a
+is made of NMOS gates, about 0.6 pF in all, in three sections of 3700, 3275 and 2325 fins a
 side. Each section has its own switch, and the pins boost0, boost1 and boost2 close them as a
 thermometer, which gives four settings. cal shorts the inputs behind the coupling capacitors.
 
@@ -150,10 +150,10 @@ thermometer, which gives four settings. cal shorts the inputs behind the couplin
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Peaking at 8 GHz, high boost (dB) | 8.81 | 6.49 | 9.55 | ctle (`signoff sim` on 15735eb) |
-| Peaking at 8 GHz, setting 2 (dB) | 7.66 | 5.40 | 8.44 | ctle (`signoff sim` on 15735eb) |
-| Peaking at 8 GHz, setting 1 (dB) | 5.90 | 3.79 | 6.70 | ctle (`signoff sim` on 15735eb) |
-| Peaking at 8 GHz, low boost (dB) | 1.20 | 0.22 | 1.98 | ctle (`signoff sim` on 15735eb) |
+| Peaking at 8 GHz, high boost (dB) | 8.81 | 6.49 | 9.55 | ctle (`signoff sim` on 8237df4) |
+| Peaking at 8 GHz, setting 2 (dB) | 7.66 | 5.40 | 8.44 | ctle (`signoff sim` on 8237df4) |
+| Peaking at 8 GHz, setting 1 (dB) | 4.95 | 2.98 | 5.75 | ctle (`signoff sim` on 8237df4) |
+| Peaking at 8 GHz, low boost (dB) | 1.20 | 0.21 | 1.98 | ctle (`signoff sim` on 8237df4) |
 | Outer over inner level at the output | 2.912 | 2.873 | 2.943 | levels |
 | Outer over inner level on the line, through rx_lvl | 2.871 | 2.715 | 2.935 | levels |
 | Smallest sub-eye about its threshold at the lock phase, long channel, through one rx_lvl, at the boost kept | 81.9 mV, 0.56 UI, middle | 69.4 mV, 0.49 UI, high | 67.5 mV, 0.64 UI, middle | front (`signoff sim`) |

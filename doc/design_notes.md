@@ -434,9 +434,10 @@ deck that instantiates them, so it needs its own review.
 ## rx_ctle
 
 The stage is an NMOS pair whose sources go to vss through 105 ohm each, with 150 ohm loads,
-so its DC gain is near 0 dB. The peaking capacitor between the two sources comes in two equal
-sections, switched as a thermometer by boost0 and boost1: low boost leaves both open, the
-middle setting closes the first and high boost closes both. The inputs are AC coupled from
+so its DC gain is near 0 dB. The peaking capacitor between the two sources comes in three
+sections of 3700, 3275 and 2325 fins a side, switched as a thermometer by boost0, boost1 and
+boost2. Low boost (setting 0) leaves all three open, setting s closes the first s, and high
+boost (setting 3) closes all of them. The inputs are AC coupled from
 rx_cg by 2 pF a side, and the gates are biased from a 1:39 replica of one pair side and its
 source resistor, which carries the 25 uA of ib. The replica sets the pair's current to 1 mA a
 side whatever rx_cg's output common mode.
@@ -494,15 +495,65 @@ side whatever rx_cg's output common mode.
   0.50 UI.
 - **The cal switch was too weak** at 80 fins, leaving -8.4 dB of the line at the output.
   Behind the coupling capacitors 40 fins of each type leave -36 dB at ss (ctle bench).
+- **With three settings the lock sat off the sub-eyes' centres at ss** (Design review, RT3).
+  High boost over-equalised the long channel and put the Mueller-Muller lock 0.082 to
+  0.089 UI before the centre of every sub-eye at 1e-12, and the middle setting put it 0.10 UI
+  late. We first split the capacitor into 4650, 2325 and 2325 fins, which added a setting of
+  6975 fins (5.40 dB at ss). On the model bench at ss (`signoff sim` on 15735eb, model)
+  training kept it on the long channel, and the lock sat within 0.012 UI of the middle of
+  every sub-eye's opening at 1e-12. The short channel still kept the 4650-fin setting, where
+  the lock sat 0.117 to 0.125 UI before the middle (early edges -0.031 to -0.071 UI, late
+  edges +0.281 to +0.304 UI about the lock), so it was over-equalised there in the same way.
+  A scratch sweep of the first section alone on the short channel at ss used the model bench's
+  own steps (front end, DC table, fit, vote table and loop copy at +200 ppm), with 1/32 UI a
+  code in place of the interpolator's measured phase. The table gives the middle of each
+  opening at 1e-12 about the lock, positive where the middle lies after the lock.
 
-Results on the schematic, from `signoff sim signoff/lane.toml rin ctle levels front`:
+  | First section (fins a side) | Top sub-eye at the lock | T2 | T1 | T0 |
+  |---|---|---|---|---|
+  | open (low boost) | 47.1 mV | -0.039 UI | -0.056 UI | -0.043 UI |
+  | 2325 | 72.7 mV | -0.095 UI | -0.111 UI | -0.095 UI |
+  | 3100 | 81.1 mV | -0.071 UI | -0.086 UI | -0.069 UI |
+  | 3500 | 81.0 mV | -0.029 UI | -0.040 UI | -0.027 UI |
+  | 3875 | 79.4 mV | +0.030 UI | +0.022 UI | +0.032 UI |
+  | 4650 | 74.4 mV | +0.123 UI | +0.117 UI | +0.125 UI |
+
+  The lock crosses the middle near 3700 fins, where the top sub-eye also opens wider than at
+  4650, so rx_boost picks that setting. The first section became 3700 fins and the second
+  3275, which keeps 6975 for the long channel, while the third stays at 2325 for high boost.
+  Each switch keeps about a quarter fin per capacitor fin. With four settings both channels
+  centre, so no fifth setting was added: the model bench and the lane run the front end at
+  every setting. The results on 8237df4 are in the table below.
+
+| Figure (model bench at ss, `signoff sim` on 8237df4, model) | Long channel | Short channel |
+|---|---|---|
+| Top sub-eye at the lock, settings 0 / 1 / 2 / 3 | -15.3 / 34.3 / 83.8 / 70.2 mV | 47.2 / 78.8 / 56.6 / 31.0 mV |
+| Setting kept | 2 (6975 fins) | 1 (3700 fins) |
+| T2 early and late edge at 1e-12 about the lock, +200 / -200 ppm | -0.118, +0.133 / -0.112, +0.133 UI | -0.114, +0.124 / -0.115, +0.124 UI |
+| T1 early and late edge | -0.171, +0.171 / -0.164, +0.170 UI | -0.163, +0.151 / -0.165, +0.151 UI |
+| T0 early and late edge | -0.114, +0.131 / -0.107, +0.130 UI | -0.108, +0.122 / -0.109, +0.122 UI |
+| Middle of the opening about the lock, T2 / T1 / T0, worse sign | +0.011 / +0.003 / +0.012 UI | +0.005 / -0.007 / +0.007 UI |
+| Smallest width at 1e-12 (ber_width) | 0.237 UI | 0.230 UI |
+| Jitter tolerance at 1 and 10 MHz, worse sign | 0.117, 0.086 UIpp | 0.078, 0.102 UIpp |
+
+The short channel's smallest width fell from 0.312 UI with the 4650-fin setting to 0.230 UI,
+because its sub-eyes before jitter are narrower at 3700 fins (0.46 to 0.55 UI against 0.52 to
+0.59 UI), but the lock now has 0.108 UI on its near side instead of 0.030 UI. The jitter rows
+rose from 0 and 0.016 UIpp (CI run on 8abd65e) to 0.078 and 0.086 UIpp and still miss. The
+bench took 1756 CPU s with four settings, against 1451 s on 15735eb and 1416 s in the CI run
+with three, on a machine shared with other runs.
+
+Results on the schematic, from `signoff sim signoff/lane.toml rin ctle levels front`. The
+peaking rows are from the ctle bench on 8237df4. The front rows were run with three settings,
+whose middle one was 4650 fins.
 
 | Figure | Bench | tt | ss | ff |
 |---|---|---|---|---|
 | Rin per side | rin | 46.7 to 49.4 ohm | 57.7 to 62.2 ohm | 36.9 to 39.1 ohm |
-| High-boost peaking at 8 GHz | ctle | 8.81 dB | 6.49 dB | 9.55 dB |
-| Middle-boost peaking at 8 GHz | ctle | 5.90 dB | 3.79 dB | 6.70 dB |
-| Low-boost peaking at 8 GHz | ctle | 1.19 dB | 0.21 dB | 1.97 dB |
+| Peaking at 8 GHz, high boost (setting 3, 9300 fins) | ctle | 8.81 dB | 6.49 dB | 9.55 dB |
+| Peaking at 8 GHz, setting 2 (6975 fins) | ctle | 7.66 dB | 5.40 dB | 8.44 dB |
+| Peaking at 8 GHz, setting 1 (3700 fins) | ctle | 4.95 dB | 2.98 dB | 5.75 dB |
+| Peaking at 8 GHz, low boost (setting 0) | ctle | 1.20 dB | 0.21 dB | 1.98 dB |
 | Outer over inner, rx_cg output | rin | 2.998 | 2.993 | 2.999 |
 | Outer over inner, rx_ctle output | levels | 2.912 | 2.873 | 2.942 |
 | Outer over inner, line | levels | 2.871 | 2.716 | 2.935 |
@@ -543,6 +594,12 @@ peak 12.26, 9.36 and 2.24 dB. Low boost now opens 41.2 mV and 0.35 UI, and the f
 keeps the middle setting for its larger height (65.3 mV, but only 0.23 UI). The middle setting
 lies between the other two, so it cannot lift high boost above 6 dB or pull low boost under
 1.5 dB at these crossings, and both ctle rows still miss there.
+
+With the four settings of 8237df4 the crossings read the same at the outer settings (ctle
+bench with `--at rfac=0.8 --at cfac=0.8` at ss and `--at rfac=1.2 --at cfac=1.2` at ff,
+schematic). At ss with R and C at 0.8 the settings peak 0.30, 1.87, 3.72 and 4.71 dB, and at
+ff with R and C at 1.2 they peak 2.25, 8.24, 11.20 and 12.26 dB. Both rows still miss there
+by the same amounts, and the front bench was not rerun at the crossings.
 
 ## rx_bias
 
@@ -930,7 +987,7 @@ detail. What missed stands on `signoff/pending`.
 
 | Block and bench | ss at 0 C | ff at 105 C, 0.665 V | ss, R and C at 0.8 | ff, R and C at 1.2 |
 |---|---|---|---|---|
-| rx_cg, rx_ctle (rin, ctle, levels, front) | met | met | high boost 4.71 dB, misses 6 dB | low boost 2.24 dB, misses 1.5 dB; the middle setting is kept at 65.3 mV and 0.23 UI |
+| rx_cg, rx_ctle (rin, ctle, levels, front) | met | met | high boost 4.71 dB, misses 6 dB | low boost 2.25 dB, misses 1.5 dB; with three settings the front bench kept the middle one at 65.3 mV and 0.23 UI |
 | rx_lvl (lvl) | met, 302 mV range | range 228 mV, misses 252 mV (also with the gate latches) | range 224 mV and gain 0.72, misses (also with the gate latches) | met, 287 mV |
 | rx_sampler (sampler_block) | trim step 5.63 mV, outside 7.5 mV ±10 % | trim step 8.91 mV, outside | no R or C in the block | no R or C in the block |
 | rx_div (div) | 0 dead states, 0.56 ps | 0 dead states, 0.60 ps | no R or C in the block | no R or C in the block |
