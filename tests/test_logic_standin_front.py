@@ -38,7 +38,7 @@ def test_a_larger_gain_wins_on_equal_tails(gains, best):
 
 def test_the_default_keeps_its_shortest_tail_and_the_return_case_its_middle():
     assert FrontEnd().best_boost == BEST_BOOST
-    assert FrontEnd(post_widths=(1.0, 0.75, 0.85), gains=(0.9, 1.0, 1.3)).best_boost == 1
+    assert FrontEnd(post_widths=(1.0, 0.75, 0.85, 0.9), gains=(0.9, 1.0, 1.2, 1.4)).best_boost == 1
 
 
 def test_one_gain_a_width():

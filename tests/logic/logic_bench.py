@@ -326,9 +326,9 @@ async def lock_lost(dut):
 
 @cocotb.test()
 async def boost_return(dut):
-    # the middle setting opens widest, and the top level rises with boost (about 34, 40 and 50
+    # setting 1 opens widest, and the top level rises with boost (about 34, 40, 46 and 53
     # codes), so the scan ends with E well above the kept setting's +3 symbols
-    frontend = FrontEnd(seed=18, post_widths=(1.0, 0.75, 0.85), gains=(0.9, 1.0, 1.3))
+    frontend = FrontEnd(seed=18, post_widths=(1.0, 0.75, 0.85, 0.9), gains=(0.9, 1.0, 1.2, 1.4))
     bench = Bench(dut, frontend, detail=True)
     await bench.start()
     done = await bench.words(40000, stop=lambda s: s["ready"] or s["beyond_reach"])
