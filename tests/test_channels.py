@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from annexq import channel, spice
+from annexq import channel, routes, spice
 
 UI = 62.5e-12
 EDGE = 15e-12
@@ -75,16 +75,28 @@ def simulate(name, workdir):
     return network, pulse["time"], pulse["out"]
 
 
-@pytest.fixture(scope="module", params=[("short", 3.0), ("long", 8.0)], ids=["short", "long"])
+# the design channels' loss at 8 GHz; the routes between them have none of their own
+TARGETS = {"short": 3.0, "long": 8.0}
+
+
+@pytest.fixture(scope="module", params=list(channel.LENGTHS))
 def channel_run(request, tmp_path_factory):
-    name, target = request.param
+    name = request.param
     network, time, voltage = simulate(name, tmp_path_factory.mktemp(name))
-    return name, target, network, time, voltage
+    return name, TARGETS.get(name), network, time, voltage
 
 
 def test_loss_at_8ghz(channel_run):
     name, target, network, _, _ = channel_run
-    assert channel.loss_db(network, 8e9) == pytest.approx(target, abs=0.5)
+    loss = channel.loss_db(network, 8e9)
+    if target is None:
+        assert TARGETS["short"] + 0.2 < loss < TARGETS["long"] - 0.2
+    else:
+        assert loss == pytest.approx(target, abs=0.5)
+
+
+def test_routes_match_their_generator():
+    assert routes.main(["--check"]) == 0
 
 
 def test_reciprocal(channel_run):

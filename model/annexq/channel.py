@@ -11,6 +11,8 @@ import skrf
 from annexq import spice
 
 LOSS_DECK = spice.ROOT / "benches" / "channels" / "loss.sp"
+# every channel of the loss deck, shortest first, with its length in mm
+LENGTHS = {"short": 12, "route15": 15, "route20": 20, "route30": 30, "route35": 35, "long": 40}
 
 
 class ChannelDataError(ValueError):
@@ -133,20 +135,22 @@ def plot_loss(data_path, out_path):
     import matplotlib.pyplot as plt
 
     vectors = read_wrdata(data_path)
-    for name in ("frequency", "s21_short_db", "s21_long_db"):
+    for name in ["frequency"] + [f"s21_{channel}_db" for channel in LENGTHS]:
         if name not in vectors:
             raise ChannelDataError(f"{data_path}: no column {name}")
     freq = vectors["frequency"] / 1e9
 
     figure, axes = plt.subplots(figsize=(5, 3.5), dpi=100)
-    axes.semilogx(freq, vectors["s21_short_db"], label="short, 12 mm")
-    axes.semilogx(freq, vectors["s21_long_db"], label="long, 40 mm")
+    for channel, length in LENGTHS.items():
+        # the design channels solid, the routes between them dashed
+        style = "-" if channel in ("short", "long") else "--"
+        axes.semilogx(freq, vectors[f"s21_{channel}_db"], style, label=f"{channel}, {length} mm")
     axes.axvline(8, color="grey", linewidth=0.8, linestyle=":")
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("differential |S21| (dB)")
     axes.set_title("Channel loss, ngspice models (benches/channels/loss.sp)", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(out_path)
     plt.close(figure)
@@ -163,7 +167,7 @@ def main(argv=None):
     except (spice.SpiceError, ChannelDataError) as error:
         print(error, file=sys.stderr)
         return 1
-    for key in ("loss_short_db", "loss_long_db"):
+    for key in [f"loss_{channel}_db" for channel in LENGTHS]:
         if key not in found:
             print(f"{LOSS_DECK} printed no {key}", file=sys.stderr)
             return 1
