@@ -173,7 +173,7 @@ def run(setup, report, boosts=lane.BOOSTS):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--channel", default="long", choices=("long", "short"))
+    parser.add_argument("--channel", default="long", choices=lane.CHANNELS)
     parser.add_argument("--corner", default="tt", help="outside signoff only")
     parser.add_argument("--set", action="append", default=[], metavar="PARAM=VALUE")
     parser.add_argument("--boost", type=int, choices=lane.BOOSTS, help="one boost setting only, while designing")

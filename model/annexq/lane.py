@@ -27,6 +27,7 @@ import numpy as np
 
 from annexq import clockpath, eye, lock, prbs, pwl, spice, waves
 from annexq.align import find_alignment
+from annexq.channel import LENGTHS
 from annexq.statmodel import ModelError
 
 UI = 62.5e-12
@@ -71,6 +72,8 @@ TRIM_STEP = 7.5e-3
 DUMMIES = [("e", 1), ("e", 3)]
 # rx_ctle's boost settings: low, middle and high
 BOOSTS = (0, 1, 2)
+# each channel's deck is benches/channels/NAME.sp, with its subcircuit ch_NAME
+CHANNELS = tuple(LENGTHS)
 
 
 class LaneError(RuntimeError):
@@ -839,12 +842,23 @@ def report_eyes(eyes, offsets, report):
     report("phase_offset_ps", max(abs(offset) for offset in offsets.values()) * 1e12)
 
 
-def run(setup, report, plot=None):
-    from annexq import frontfit, logicfront, modelbench, training
+@dataclass
+class Blocks:
+    """What the lane's block runs measured at the corner, ahead of any training."""
+    lane: Lane
+    fronts: dict
+    locks: dict
+    aperture: float
+    probes: dict
+    phase_ui: np.ndarray
+    sensitivity: float
+
+
+def measure_blocks(setup, report):
+    """The lane's steps ahead of the training: front end at each boost, line table, aperture, clock probes, sensitivity."""
+    from annexq import modelbench
 
     lane = Lane(setup)
-    started = time.process_time() + children_cpu()
-
     with step("front_end", report):
         fronts = {boost: lane.front_end(boost) for boost in BOOSTS}
         openings, locks = {}, {}
@@ -860,7 +874,7 @@ def run(setup, report, plot=None):
 
     with step("line_table", report):
         table = lane.line_table(float(np.mean(common)))
-        locked, delay, levels, search_codes = lane.choose_codes(t, ctle, line, sent, table)
+        _, delay, levels, search_codes = lane.choose_codes(t, ctle, line, sent, table)
         report("lvl_delay_ps", delay * 1e12)
         report("dac_step_mv", float(np.polyfit(table[0], table[1], 1)[0]) * 1e3)
         for level, value in levels.items():
@@ -880,45 +894,132 @@ def run(setup, report, plot=None):
     with step("sensitivity", report):
         sensitivity = modelbench.sampler_sensitivity(lane)
         report("sensitivity_mv", sensitivity * 1e3)
+    return Blocks(lane, fronts, locks, aperture, probes, phase_ui, sensitivity)
+
+
+def slice_model(blocks):
+    """Each boost's fit of its front-end run, and the slice as rx_logic sees it, built from them and the block runs."""
+    from annexq import frontfit, logicfront
+
+    fits = {code: frontfit.fit_front(frontfit.Front(*blocks.fronts[code]), MODEL_OFFSETS_UI, blocks.locks[code].tau)
+            for code in BOOSTS}
+    model = logicfront.Model([logicfront.boost_from_fit(fits[code], blocks.lane.line_sweeps) for code in BOOSTS],
+                             np.array(list(blocks.probes)), np.array([blocks.probes[code] for code in blocks.probes]),
+                             blocks.phase_ui, blocks.aperture, blocks.sensitivity)
+    return fits, model
+
+
+# What the whole slice needs of a training: ready, no error of the PRBS checker in its words after
+# ready, the PI code within this span after ready, and the logic's mean lock this close to the
+# pulse response's lock at the boost kept.
+TRAINING_SPAN_CODES = 4
+TRAINING_LOCK_UI = 0.1
+
+
+def training_verdict(result, lock_ui):
+    """Figures of one training and the limits it misses, an empty list when it passes.
+
+    result is what the training bench wrote, and lock_ui the logic's lock less the
+    model's in UI, None when the training never reached ready. Figures that a
+    training short of ready cannot have are left out. A result that cannot be
+    read raises LaneError.
+    """
+    if not isinstance(result, dict) or not isinstance(result.get("ready"), bool):
+        raise LaneError(f"the training result has no ready flag: {result!r:.200}")
+    figures = {"ready": int(result["ready"])}
+    if not result["ready"]:
+        return figures, [f"never reached ready in {result.get('ready_words', '?')} words (beyond_reach "
+                         f"{int(bool(result.get('beyond_reach')))}, top_high {int(bool(result.get('top_high')))})"]
+
+    for key in ("prbs_errors", "pi_span"):
+        value = result.get(key)
+        if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+            raise LaneError(f"the training result's {key} is {value!r}, not a count")
+        figures[key] = value
+    if isinstance(lock_ui, bool) or not isinstance(lock_ui, (int, float)) or not np.isfinite(lock_ui):
+        raise LaneError(f"the logic's lock from the model's is {lock_ui!r}, not a number of UI")
+    figures["lock_ui"] = abs(float(lock_ui))
+
+    misses = []
+    if figures["prbs_errors"] > 0:
+        misses.append(f"the PRBS checker counted {figures['prbs_errors']} errors after ready")
+    if figures["pi_span"] > TRAINING_SPAN_CODES:
+        misses.append(f"the PI code spanned {figures['pi_span']} codes after ready, more than {TRAINING_SPAN_CODES}")
+    if figures["lock_ui"] > TRAINING_LOCK_UI:
+        misses.append(f"the logic locked {lock_ui:+.3f} UI from the model's lock, further than {TRAINING_LOCK_UI}")
+    return figures, misses
+
+
+@dataclass
+class Trained:
+    """One training's codes for the whole slice, its lock and its verdict."""
+    result: dict
+    figures: dict
+    misses: list
+    codes: Codes = None
+    locked: lock.Lock = None
+    lock_instant: float = None
+
+
+def train(blocks, model, folder, report, seed=1):
+    """rx_logic trained on the model with one seed, with its figures reported and judged by training_verdict."""
+    from annexq import training
+
+    trained = training.train(model, folder, seed)
+    report("training_ready_words", trained["ready_words"])
+    report("training_words", trained["words"])
+    if not trained.get("ready"):
+        report("training_beyond_reach", int(bool(trained.get("beyond_reach"))))
+        report("training_top_high", int(bool(trained.get("top_high"))))
+        figures, misses = training_verdict(trained, None)
+        return Trained(trained, figures, misses)
+
+    boost = int(trained["boost"])
+    locked = blocks.locks[boost]
+    line_codes = trained["lines"]
+    trims = dict(zip(SAMPLERS, trained["trims"]))
+    report("boost", boost)
+    report("lock_tau_ps", locked.tau * 1e12)
+    report("training_prbs_errors", trained["prbs_errors"])
+    report("training_pi_mean", trained["pi_mean"])
+    report("training_pi_span", trained["pi_span"])
+    for name, code in line_codes.items():
+        report(f"code_{name}", code)
+    for (name, phase), trim in trims.items():
+        report(f"trim_{name}_{phase}", trim)
+
+    # The logic's mean lock on the model and the code nearest it, through the probes' measured
+    # edges, against the model's lock (the pulse response's), each phase with its own offset.
+    lock_instant = float(model.instant(trained["pi_mean"]))
+    pi_code = int(np.round(trained["pi_mean"])) % 64
+    logic_lock = float(wrap(lock_instant - locked.tau))
+    report("pi_code", pi_code)
+    report("logic_lock_ps", logic_lock * 1e12)
+    report("training_lock_ui", logic_lock / UI)
+    report("pi_residual_ps", float(wrap(model.instant(pi_code) - lock_instant)) * 1e12)
+    for phase, offset in zip(PHASES, blocks.phase_ui):
+        report(f"pi_lock_{phase}_ps", float(wrap(model.instant(pi_code) + offset * UI - locked.tau)) * 1e12)
+
+    figures, misses = training_verdict(trained, logic_lock / UI)
+    codes = Codes(pi=pi_code, lines=line_codes, boost=boost, trims=trims)
+    return Trained(trained, figures, misses, codes, locked, lock_instant)
+
+
+def run(setup, report, plot=None):
+    started = time.process_time() + children_cpu()
+    blocks = measure_blocks(setup, report)
+    lane, aperture = blocks.lane, blocks.aperture
 
     with step("training", report):
-        fits = {code: frontfit.fit_front(frontfit.Front(*fronts[code]), MODEL_OFFSETS_UI, locks[code].tau)
-                for code in BOOSTS}
-        model = logicfront.Model([logicfront.boost_from_fit(fits[code], lane.line_sweeps) for code in BOOSTS],
-                                 np.array(list(probes)), np.array([probes[code] for code in probes]),
-                                 phase_ui, aperture, sensitivity)
-        trained = training.train(model, setup.workdir / "training")
-        report("training_ready_words", trained["ready_words"])
-        report("training_words", trained["words"])
-        if not trained["ready"]:
-            raise LaneError(f"the logic did not reach ready on the model in {trained['ready_words']} words "
-                            f"(beyond_reach {trained['beyond_reach']}, top_high {trained['top_high']})")
-        boost = int(trained["boost"])
-        locked = locks[boost]
-        line_codes = trained["lines"]
-        trims = dict(zip(SAMPLERS, trained["trims"]))
-        report("boost", boost)
-        report("lock_tau_ps", locked.tau * 1e12)
-        report("training_prbs_errors", trained["prbs_errors"])
-        report("training_pi_mean", trained["pi_mean"])
-        report("training_pi_span", trained["pi_span"])
-        for name, code in line_codes.items():
-            report(f"code_{name}", code)
-        for (name, phase), trim in trims.items():
-            report(f"trim_{name}_{phase}", trim)
-
-        # The logic's mean lock on the model and the code nearest it, through the probes' measured
-        # edges, against the model's lock (the pulse response's), each phase with its own offset.
-        lock_instant = float(model.instant(trained["pi_mean"]))
-        pi_code = int(np.round(trained["pi_mean"])) % 64
-        report("pi_code", pi_code)
-        report("logic_lock_ps", float(wrap(lock_instant - locked.tau)) * 1e12)
-        report("pi_residual_ps", float(wrap(model.instant(pi_code) - lock_instant)) * 1e12)
-        for phase, offset in zip(PHASES, phase_ui):
-            report(f"pi_lock_{phase}_ps", float(wrap(model.instant(pi_code) + offset * UI - locked.tau)) * 1e12)
+        fits, model = slice_model(blocks)
+        trained = train(blocks, model, setup.workdir / "training", report)
+    # a failed training leaves nothing for the whole slice to show, and it costs a quarter of an hour
+    if trained.misses:
+        raise LaneError(f"training failed, so the whole slice is not run: {'; '.join(trained.misses)}")
+    codes, locked, lock_instant = trained.codes, trained.locked, trained.lock_instant
+    boost, line_codes, trims = codes.boost, codes.lines, codes.trims
 
     with step("whole", report):
-        codes = Codes(pi=pi_code, lines=line_codes, boost=boost, trims=trims)
         t, columns, names, sent = lane.whole(codes)
         for key, value in solver_times(lane.logs["lane"]).items():
             report(f"whole_{key}" + ("" if key.endswith("points") else "_s"), value)
@@ -995,7 +1096,7 @@ def trial(setup, report, args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--channel", default="long", choices=("long", "short"))
+    parser.add_argument("--channel", default="long", choices=CHANNELS)
     parser.add_argument("--standin", help="comma-separated blocks to replace by behavioural stand-ins (debug only)")
     parser.add_argument("--plot", help="write a PNG of the lines' eyes here")
     trials = parser.add_argument_group("solver trials on a shortened whole slice")
