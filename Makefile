@@ -11,7 +11,7 @@ SIM = sim() { rm -f build/signoff/lane.sim.$$1/spec/$$1/$(CORNER)/command.log; s
 	tail -F -n +1 --pid=$$pid build/signoff/lane.sim.$$1/spec/$$1/$(CORNER)/command.log 2>/dev/null; \
 	wait $$pid; }; sim
 
-.PHONY: lane lane-short lane-standin lane-trial test pytest signoff sweeps channels blocks clean
+.PHONY: lane lane-short lane-standin lane-trial range test pytest signoff sweeps channels blocks clean
 
 # the transistor lane on the long channel
 lane:
@@ -28,6 +28,24 @@ lane-standin:
 # make lane-trial TRIAL="--codes 42,1,35,-1,-35,50 --tau 344 --aperture 9 --symbols 24 --option klu"
 lane-trial:
 	@export LANE_TRIAL='$(TRIAL)'; $(SIM) lane_trial
+
+# The range bench on every channel at every corner, one run at a time, and its table in doc/range.md.
+# A run that fails keeps its log, and the table records it. Fewer runs, for example
+# make range RANGE_CHANNELS="route20 route30" RANGE_CORNERS=tt
+RANGE_CHANNELS ?= short route15 route20 route30 route35 long
+RANGE_CORNERS ?= tt ss ff
+RANGE_LOG = build/signoff/lane.sim.range_pick/spec/range_pick
+
+range:
+	@mkdir -p build/range
+	@for corner in $(RANGE_CORNERS); do for channel in $(RANGE_CHANNELS); do \
+		kept=build/range/$$channel.$$corner; rm -f $$kept.*; \
+		echo "range bench: $$channel channel at $$corner"; \
+		git describe --always --dirty > $$kept.commit; \
+		RANGE_CHANNEL=$$channel signoff sim signoff/lane.toml range_pick --corner $$corner > $$kept.sim 2>&1; \
+		cp $(RANGE_LOG)/$$corner/command.log $$kept.log 2>/dev/null || echo "no log: see $$kept.sim"; \
+	done; done
+	$(RUN) -m annexq.rangetable build/range doc/range.md
 
 # what CI runs
 test: pytest signoff

@@ -924,7 +924,8 @@ def training_verdict(result, lock_ui):
     training short of ready cannot have are left out. A result that cannot be
     read raises LaneError.
     """
-    if not isinstance(result, dict) or not isinstance(result.get("ready"), bool):
+    # the bench writes the logic's flags as 0 or 1
+    if not isinstance(result, dict) or result.get("ready") not in (0, 1) or isinstance(result.get("ready"), float):
         raise LaneError(f"the training result has no ready flag: {result!r:.200}")
     figures = {"ready": int(result["ready"])}
     if not result["ready"]:
