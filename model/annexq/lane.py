@@ -975,6 +975,9 @@ def train(blocks, model, folder, report, seed=1):
         figures, misses = training_verdict(trained, None)
         return Trained(trained, figures, misses)
 
+    missing = [key for key in ("boost", "lines", "trims", "pi_mean", "pi_span", "prbs_errors") if key not in trained]
+    if missing:
+        raise LaneError(f"the training reached ready but its result has no {', '.join(missing)}")
     boost = int(trained["boost"])
     locked = blocks.locks[boost]
     line_codes = trained["lines"]

@@ -144,6 +144,7 @@ Other targets:
 | `make lane-trial TRIAL="..."` | the whole slice alone at given codes, to compare solver settings |
 | `make sweeps` | gm/ID, current density and capacitance tables of the kit's devices at every corner |
 | `make channels` | the channel loss deck and `doc/channel_loss.png` |
+| `make range` | the range bench (block runs and training over three seeds) on all six channels at tt, ss and ff, one run at a time, and its table in `doc/range.md`; `RANGE_CHANNELS` and `RANGE_CORNERS` pick fewer |
 | `make blocks` | every block bench in `benches/blocks/` at one corner |
 | `make -C tests/logic` | the logic's reset test and cocotb bench (`lint` and `synth` are targets too) |
 

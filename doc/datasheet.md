@@ -107,11 +107,20 @@ vote table).
 |---|---|---|---|
 | 12 mm substrate stripline | 3.00 dB | 90 ps | `benches/channels/loss.sp` |
 | 40 mm substrate route, via and ball transitions | 8.00 dB | 288 ps | `benches/channels/loss.sp` |
+| 15 mm route (route15) | 3.32 dB | 117 ps | `benches/channels/loss.sp` |
+| 20 mm route (route20) | 4.05 dB | 158 ps | `benches/channels/loss.sp` |
+| 30 mm route (route30) | 6.03 dB | 224 ps | `benches/channels/loss.sp` |
+| 35 mm route (route35) | 7.07 dB | 253 ps | `benches/channels/loss.sp` |
 
 The channels are 50 ohm single-ended RLGC ladders a side with skin-effect and dielectric
-branches between lossless line segments, and no corner moves them. `tests/test_channels.py`
-holds each channel's ngspice pulse response against an FFT of its S21 (peak within 3 %, peak
-time within 2 ps). `doc/channel_loss.png` plots both losses.
+branches between lossless line segments, and no corner moves them. The four routes are the
+40 mm route cut to 6, 8, 12 and 14 of its 2.5 mm sections, each keeping the ball and the via,
+and `python3 -m annexq.routes` generates their decks from the long route's. They lie between
+the two design channels and serve the range bench. The losses are from `make channels`
+(the channels bench at tt), and each delay is the group delay at 8 GHz between matched ends
+with the pads. `tests/test_channels.py` holds each channel's ngspice pulse response against an
+FFT of its S21 (peak within 3 %, peak time within 2 ps) and each route's loss between the
+design channels'. `doc/channel_loss.png` plots all six losses.
 
 ## Blocks
 
