@@ -919,6 +919,13 @@ with the 120 ps clock only, so their figures are not yet to be trusted (listed).
 - **A least-squares fit of the skin and dielectric branches** gave uneven weights with some
   at zero. The weights now follow the square root of each corner frequency (skin) and the
   frequency (dielectric), with corners 4 times apart.
+- **The channels between the two are the long route cut short.** Each takes 6, 8, 12 or 14
+  of the 40 mm route's 2.5 mm sections with its ball and via, so they differ from the long
+  channel in length alone, and `annexq.routes` copies the section and the transition from the
+  long route's deck, which keeps the two from drifting apart. At 8 GHz they lose 3.32, 4.05,
+  6.03 and 7.07 dB (channels bench at tt on 49b28b0). The 15 mm route loses only 0.32 dB more
+  than the 12 mm stripline, because the stripline loses 0.25 dB a millimetre and the route
+  about 0.19 dB (0.47 dB a section between the 35 mm route and the long one).
 
 ## Crossed corners
 
