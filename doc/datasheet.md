@@ -71,6 +71,35 @@ below full scale and two codes outside the band where rx_dlev raises top_high. T
 matches the short channel less well than the long one (agree rows at 21 to 24 % against the
 20 % that the long channel is held to).
 
+## Channels between the two
+
+The range bench checks the training on channels it was not tuned on. On one channel it makes
+the lane's block runs (the front end at each boost, the line table, the aperture, the clock-path
+probes and the sensitivity), builds the model of the slice from them as the lane does, and lets
+the logic train on that model with seeds 1, 2 and 3. A training passes when it reaches ready,
+the PRBS checker counts no error in the 300 words after ready, the PI code spans at most 4 codes
+over the 2000 words after ready, and the logic's mean lock lies within 0.1 UI of the pulse
+response's lock at the boost kept. The lane applies the same test to its own training and stops
+before the whole slice when it fails. CI runs the bench on the 30 mm route, whose loss lies half
+way between the two design channels' and whose best boost is the middle one, scanned before high.
+Its rows (range_ready, range_prbs_errors, range_pi_span, range_lock) take the worst of the seeds.
+`make range` runs all six channels at every corner and writes `doc/range.md`, which keeps every
+run made so far, failed ones included.
+
+| Figure (range bench, 30 mm route, model on the schematic's block runs) | tt | ss | ff |
+|---|---|---|---|
+| Front-end opening, low / middle / high boost (mV) | 42.4 / 88.7 / 53.5 | 19.2 / 90.7 / 71.6 | 52.9 / 77.6 / 47.3 |
+| Boost kept, every seed | middle | middle | middle |
+| Words to ready, seeds 1 / 2 / 3 | 14840 / 15464 / 15040 | 16280 / 16600 / 16600 | 15192 / 15256 / 15192 |
+| PRBS errors after ready | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| PI span after ready (codes) | 2 / 1 / 1 | 1 / 1 / 1 | 2 / 1 / 1 |
+| Logic's lock from the model's (ps, against 6.25 ps) | +0.17 / +0.28 / +0.41 | −0.00 / +0.07 / +0.08 | +0.07 / +0.17 / +0.06 |
+| Line codes T2 / T1 / T0 / E, seed 1 | +30 / +1 / −27 / +45 | +33 / 0 / −33 / +49 | +25 / +2 / −21 / +37 |
+| CPU of the corner (s) | 832 | 912 | 903 |
+
+The tt column is from `signoff sim signoff/lane.toml range --corner tt` on aaaa736, the ss and
+ff columns from `make range` on 4d2bba3 and e9aa508, with other simulations sharing the machine.
+
 ## Model
 
 The model bench runs the front end on both channels at the three boost settings, rx_lvl's DC

@@ -398,6 +398,33 @@ then drive the varactor controls and the latch inputs, keeping the samplers' hol
 and rx_lvl's latches. That changes both blocks' ports, the logic, the sampler bench and every
 deck that instantiates them, so it needs its own review.
 
+### Channels between the two, and the lane's stop on a failed training
+
+The trained lane was tuned on the short and the long channel, and on a channel between them the
+review of the trained lane saw the loop slip while the logic reported ready (RT1, RT2). The
+range bench runs the lane's own steps up to the training (`lane.measure_blocks`,
+`lane.slice_model`, `lane.train`) on one channel, then trains with three seeds, so it costs no
+whole slice. One function, `lane.training_verdict`, judges every training. The lane calls it on
+its own training and stops with the misses in its error before the whole slice, which had spent
+897 CPU s on a closed eye in the review's run (RT13).
+
+- **The first range run stopped on a bench fault.** The verdict wanted Python's True for
+  ready, while the training bench writes the logic's flags as 0 and 1, so a training that had
+  reached ready was rejected as garbled after about 750 CPU s (range bench at tt on 544acb4). The
+  verdict now takes 0 and 1 and rejects any other value, and its test holds the bench's form.
+- **On the 30 mm route every seed passes at every corner with the logic at this commit.** The
+  middle boost opens widest at tt, ss and ff (88.7, 90.7 and 77.6 mV against 53.5, 71.6 and
+  47.3 mV for high), so each training ends its scan on high and jumps back to middle, the case
+  of RT1. Every seed reached ready in 14840 to 16600 words, counted no PRBS error, held the PI
+  code within 2 codes, and locked within 0.41 ps of the pulse response's lock (range bench on
+  aaaa736, 4d2bba3 and e9aa508). We have not traced what changed since the review's run on
+  its own channel, which is not in the tree.
+- **A corner of the range bench costs 830 to 910 CPU s**, with other simulations sharing the
+  machine: the front end at three boosts 173 to 231 s, the table 49 to 63 s, the aperture 62
+  to 84 s, the clock-path probes 291 to 337 s, the sensitivity 5 s and each training 61 to
+  83 s. CI runs one channel at three corners, about 45 CPU minutes, each corner a job of
+  about 15 minutes. A fourth boost setting adds one front-end run, about 70 s a corner.
+
 ## rx_cg
 
 - **First cut missed the rin row at ff and ss.** A plain common gate has a gm spread of
