@@ -83,8 +83,8 @@ response's lock at the boost kept. The lane applies the same test to its own tra
 before the whole slice when it fails. CI runs the bench on the 30 mm route, whose loss lies half
 way between the two design channels' and whose best boost is the middle one, scanned before high.
 Its rows (range_ready, range_prbs_errors, range_pi_span, range_lock) take the worst of the seeds.
-`make range` runs all six channels at every corner and writes `doc/range.md`, which keeps every
-run made so far, failed ones included.
+`make range` runs all six channels at every corner and writes `doc/range.md`, a row for each
+channel and corner with the run that `build/range/` holds for it, failed runs included.
 
 | Figure (range bench, 30 mm route, model on the schematic's block runs) | tt | ss | ff |
 |---|---|---|---|
