@@ -12,7 +12,7 @@ def rows(folder):
 
 def test_each_seed_in_order_with_a_dash_short_of_ready():
     line = rows(CASES)["| route30, 30 mm", "tt"]
-    assert "| 544acb4 | middle / high / – | 1 / 1 / 0 | 0 / 2027 / – | 3 / 63 / – | 0.021 / 0.310 / – |" in line
+    assert "| 544acb4 | 1 / 2 / – | 1 / 1 / 0 | 0 / 2027 / – | 3 / 63 / – | 0.021 / 0.310 / – |" in line
     assert "fail: seed 2 misses: the PRBS checker counted 2027" in line
     assert "seed 3 misses: never reached ready" in line
     assert line.endswith("| 905 |")
@@ -35,7 +35,7 @@ def test_a_passing_run(tmp_path):
                                        ("lock_ui", 0.05)))
     (tmp_path / "short.ff.log").write_text(text + "passed = 1\ncpu_s = 800\n")
     line = rows(tmp_path)["| short, 12 mm", "ff"]
-    assert "| unknown | low / low / low |" in line and "| pass | 800 |" in line
+    assert "| unknown | 0 / 0 / 0 |" in line and "| pass | 800 |" in line
 
 
 def test_a_garbled_log_without_a_verdict_fails(tmp_path):

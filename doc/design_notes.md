@@ -417,8 +417,12 @@ its own training and stops with the misses in its error before the whole slice, 
   47.3 mV for high), so each training ends its scan on high and jumps back to middle, the case
   of RT1. Every seed reached ready in 14840 to 16600 words, counted no PRBS error, held the PI
   code within 2 codes, and locked within 0.41 ps of the pulse response's lock (range bench on
-  aaaa736, 4d2bba3 and e9aa508). We have not traced what changed since the review's run on
-  its own channel, which is not in the tree.
+  aaaa736, 4d2bba3 and e9aa508). The 20 mm route at tt and the long channel at ff pass the
+  same way, with the middle boost, at most 2 codes of span and within 0.77 ps (`make range`
+  on e9aa508 and on 7ab2fa8 with only the table's generator changed). On the long channel at
+  ff the lane's own seed counted no PRBS error, where an earlier lane run had counted 6. We
+  have not traced what changed since the review's run on its own channel, which is not in the
+  tree.
 - **A corner of the range bench costs 830 to 910 CPU s**, with other simulations sharing the
   machine: the front end at three boosts 173 to 231 s, the table 49 to 63 s, the aperture 62
   to 84 s, the clock-path probes 291 to 337 s, the sensitivity 5 s and each training 61 to

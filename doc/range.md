@@ -5,27 +5,28 @@ Each row is one run of the range bench at one corner on the named channel, at th
 (`-dirty` when the tree had changes): `signoff sim signoff/lane.toml range_pick --corner C` with
 RANGE_CHANNEL set, or the bench range, which CI runs on the 30 mm route. The model of the slice
 is built from the block runs on the schematic, and the logic trains on it in Icarus with seeds
-1, 2, 3. Each cell lists the seeds in that order, a dash where a seed never reached ready. A run
-passes when every seed reaches ready, its PRBS checker counts no error, its PI code spans at most
-4 codes after ready and its mean lock lies within 0.1 UI of the pulse response's lock.
+1, 2, 3. Each cell lists the seeds in that order, a dash where a seed never reached ready, and
+the boost setting counts up from low (0). A run passes when every seed reaches ready, its PRBS
+checker counts no error, its PI code spans at most 4 codes after ready and its mean lock lies
+within 0.1 UI of the pulse response's lock.
 
-| Channel | Corner | Commit | Boost | Ready | PRBS errors | PI span (codes) | Lock from the model's (UI) | Verdict | CPU (s) |
+| Channel | Corner | Commit | Boost setting | Ready | PRBS errors | PI span (codes) | Lock from the model's (UI) | Verdict | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
 | short, 12 mm | tt | | | | | | | not run | |
 | route15, 15 mm | tt | | | | | | | not run | |
-| route20, 20 mm | tt | | | | | | | not run | |
-| route30, 30 mm | tt | aaaa736 | middle / middle / middle | 1 / 1 / 1 | 0 / 0 / 0 | 2 / 1 / 1 | 0.003 / 0.005 / 0.007 | pass | 832 |
+| route20, 20 mm | tt | e9aa508 | 1 / 1 / 1 | 1 / 1 / 1 | 0 / 0 / 0 | 1 / 2 / 2 | 0.007 / 0.005 / 0.009 | pass | 1077 |
+| route30, 30 mm | tt | aaaa736 | 1 / 1 / 1 | 1 / 1 / 1 | 0 / 0 / 0 | 2 / 1 / 1 | 0.003 / 0.005 / 0.007 | pass | 832 |
 | route35, 35 mm | tt | | | | | | | not run | |
 | long, 40 mm | tt | | | | | | | not run | |
 | short, 12 mm | ss | | | | | | | not run | |
 | route15, 15 mm | ss | | | | | | | not run | |
 | route20, 20 mm | ss | | | | | | | not run | |
-| route30, 30 mm | ss | 4d2bba3 | middle / middle / middle | 1 / 1 / 1 | 0 / 0 / 0 | 1 / 1 / 1 | 0.000 / 0.001 / 0.001 | pass | 912 |
+| route30, 30 mm | ss | 4d2bba3 | 1 / 1 / 1 | 1 / 1 / 1 | 0 / 0 / 0 | 1 / 1 / 1 | 0.000 / 0.001 / 0.001 | pass | 912 |
 | route35, 35 mm | ss | | | | | | | not run | |
 | long, 40 mm | ss | | | | | | | not run | |
 | short, 12 mm | ff | | | | | | | not run | |
 | route15, 15 mm | ff | | | | | | | not run | |
 | route20, 20 mm | ff | | | | | | | not run | |
-| route30, 30 mm | ff | e9aa508 | middle / middle / middle | 1 / 1 / 1 | 0 / 0 / 0 | 2 / 1 / 1 | 0.001 / 0.003 / 0.001 | pass | 903 |
+| route30, 30 mm | ff | e9aa508 | 1 / 1 / 1 | 1 / 1 / 1 | 0 / 0 / 0 | 2 / 1 / 1 | 0.001 / 0.003 / 0.001 | pass | 903 |
 | route35, 35 mm | ff | | | | | | | not run | |
-| long, 40 mm | ff | | | | | | | not run | |
+| long, 40 mm | ff | 7ab2fa8-dirty | 1 / 1 / 1 | 1 / 1 / 1 | 0 / 0 / 0 | 2 / 2 / 1 | 0.010 / 0.012 / 0.007 | pass | 895 |
