@@ -93,7 +93,7 @@ channel and corner with the run that `build/range/` holds for it, failed runs in
 | Words to ready, seeds 1 / 2 / 3 | 14840 / 15464 / 15040 | 16280 / 16600 / 16600 | 15192 / 15256 / 15192 |
 | PRBS errors after ready | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
 | PI span after ready (codes) | 2 / 1 / 1 | 1 / 1 / 1 | 2 / 1 / 1 |
-| Logic's lock from the model's (ps, against 6.25 ps) | +0.17 / +0.28 / +0.41 | −0.00 / +0.07 / +0.08 | +0.07 / +0.17 / +0.06 |
+| Logic's lock from the model's (ps, against 6.25 ps) | +0.17 / +0.28 / +0.41 | 0.00 / +0.07 / +0.08 | +0.07 / +0.17 / +0.06 |
 | Line codes T2 / T1 / T0 / E, seed 1 | +30 / +1 / −27 / +45 | +33 / 0 / −33 / +49 | +25 / +2 / −21 / +37 |
 | CPU of the corner (s) | 832 | 912 | 903 |
 

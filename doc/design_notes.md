@@ -423,10 +423,10 @@ its own training and stops with the misses in its error before the whole slice, 
   ff the lane's own seed counted no PRBS error, where an earlier lane run had counted 6. We
   have not traced what changed since the review's run on its own channel, which is not in the
   tree.
-- **A corner of the range bench costs 830 to 910 CPU s**, with other simulations sharing the
-  machine: the front end at three boosts 173 to 231 s, the table 49 to 63 s, the aperture 62
-  to 84 s, the clock-path probes 291 to 337 s, the sensitivity 5 s and each training 61 to
-  83 s. CI runs one channel at three corners, about 45 CPU minutes, each corner a job of
+- **A corner of the range bench costs 830 to 1080 CPU s**, with other simulations sharing the
+  machine: the front end at three boosts 173 to 245 s, the table 49 to 80 s, the aperture 62
+  to 100 s, the clock-path probes 291 to 389 s, the sensitivity 5 s and each training 61 to
+  92 s (the five runs above). CI runs one channel at three corners, about 45 CPU minutes, each corner a job of
   about 15 minutes. A fourth boost setting adds one front-end run, about 70 s a corner.
 
 ## rx_cg
