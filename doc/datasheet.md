@@ -99,8 +99,9 @@ channel and corner with the run that `build/range/` holds for it, failed runs in
 
 The tt column is from `signoff sim signoff/lane.toml range --corner tt` on aaaa736, the ss and
 ff columns from `make range` on 4d2bba3 and e9aa508, with other simulations sharing the machine.
-The 20 mm route at tt and the long channel at ff pass as well (`doc/range.md`), and the other
-channels and corners have not been run yet.
+The 20 mm route at tt, the long channel at ff and the short channel at ss pass as well
+(`doc/range.md`), and the other channels and corners have not been run yet. On the short
+channel at ss the logic locks 2.1 to 2.5 ps early, the largest distance of the runs made.
 
 ## Model
 

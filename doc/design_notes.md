@@ -420,7 +420,9 @@ its own training and stops with the misses in its error before the whole slice, 
   aaaa736, 4d2bba3 and e9aa508). The 20 mm route at tt and the long channel at ff pass the
   same way, with the middle boost, at most 2 codes of span and within 0.77 ps (`make range`
   on e9aa508 and on 7ab2fa8 with only the table's generator changed). On the long channel at
-  ff the lane's own seed counted no PRBS error, where an earlier lane run had counted 6. We
+  ff the lane's own seed counted no PRBS error, where an earlier lane run had counted 6. The
+  short channel at ss passes too, but its lock sits 2.1 to 2.5 ps (0.033 to 0.039 UI) early,
+  with E at code 57 (`make range` on c138d3a). We
   have not traced what changed since the review's run on its own channel, which is not in the
   tree.
 - **A corner of the range bench costs 830 to 1080 CPU s**, with other simulations sharing the

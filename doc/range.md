@@ -18,7 +18,7 @@ within 0.1 UI of the pulse response's lock.
 | route30, 30 mm | tt | aaaa736 | 1 / 1 / 1 | 1 / 1 / 1 | 0 / 0 / 0 | 2 / 1 / 1 | 0.003 / 0.005 / 0.007 | pass | 832 |
 | route35, 35 mm | tt | | | | | | | not run | |
 | long, 40 mm | tt | | | | | | | not run | |
-| short, 12 mm | ss | | | | | | | not run | |
+| short, 12 mm | ss | c138d3a | 1 / 1 / 1 | 1 / 1 / 1 | 0 / 0 / 0 | 2 / 2 / 2 | 0.035 / 0.033 / 0.039 | pass | 827 |
 | route15, 15 mm | ss | | | | | | | not run | |
 | route20, 20 mm | ss | | | | | | | not run | |
 | route30, 30 mm | ss | 4d2bba3 | 1 / 1 / 1 | 1 / 1 / 1 | 0 / 0 / 0 | 1 / 1 / 1 | 0.000 / 0.001 / 0.001 | pass | 912 |
