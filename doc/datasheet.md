@@ -71,6 +71,38 @@ below full scale and two codes outside the band where rx_dlev raises top_high. T
 matches the short channel less well than the long one (agree rows at 21 to 24 % against the
 20 % that the long channel is held to).
 
+## Channels between the two
+
+The range bench checks the training on channels it was not tuned on. On one channel it makes
+the lane's block runs (the front end at each boost, the line table, the aperture, the clock-path
+probes and the sensitivity), builds the model of the slice from them as the lane does, and lets
+the logic train on that model with seeds 1, 2 and 3. A training passes when it reaches ready,
+the PRBS checker counts no error in the 300 words after ready, the PI code spans at most 4 codes
+over the 2000 words after ready, and the logic's mean lock lies within 0.1 UI of the pulse
+response's lock at the boost kept. The lane applies the same test to its own training and stops
+before the whole slice when it fails. CI runs the bench on the 30 mm route, whose loss lies half
+way between the two design channels' and whose best boost is the middle one, scanned before high.
+Its rows (range_ready, range_prbs_errors, range_pi_span, range_lock) take the worst of the seeds.
+`make range` runs all six channels at every corner and writes `doc/range.md`, a row for each
+channel and corner with the run that `build/range/` holds for it, failed runs included.
+
+| Figure (range bench, 30 mm route, model on the schematic's block runs) | tt | ss | ff |
+|---|---|---|---|
+| Front-end opening, low / middle / high boost (mV) | 42.4 / 88.7 / 53.5 | 19.2 / 90.7 / 71.6 | 52.9 / 77.6 / 47.3 |
+| Boost kept, every seed | middle | middle | middle |
+| Words to ready, seeds 1 / 2 / 3 | 14840 / 15464 / 15040 | 16280 / 16600 / 16600 | 15192 / 15256 / 15192 |
+| PRBS errors after ready | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| PI span after ready (codes) | 2 / 1 / 1 | 1 / 1 / 1 | 2 / 1 / 1 |
+| Logic's lock from the model's (ps, against 6.25 ps) | +0.17 / +0.28 / +0.41 | 0.00 / +0.07 / +0.08 | +0.07 / +0.17 / +0.06 |
+| Line codes T2 / T1 / T0 / E, seed 1 | +30 / +1 / −27 / +45 | +33 / 0 / −33 / +49 | +25 / +2 / −21 / +37 |
+| CPU of the corner (s) | 832 | 912 | 903 |
+
+The tt column is from `signoff sim signoff/lane.toml range --corner tt` on aaaa736, the ss and
+ff columns from `make range` on 4d2bba3 and e9aa508, with other simulations sharing the machine.
+The 20 mm route at tt, the long channel at ff and the short channel at ss pass as well
+(`doc/range.md`), and the other channels and corners have not been run yet. On the short
+channel at ss the logic locks 2.1 to 2.5 ps early, the largest distance of the runs made.
+
 ## Model
 
 The model bench runs the front end on both channels at the three boost settings, rx_lvl's DC
@@ -107,11 +139,20 @@ vote table).
 |---|---|---|---|
 | 12 mm substrate stripline | 3.00 dB | 90 ps | `benches/channels/loss.sp` |
 | 40 mm substrate route, via and ball transitions | 8.00 dB | 288 ps | `benches/channels/loss.sp` |
+| 15 mm route (route15) | 3.32 dB | 117 ps | `benches/channels/loss.sp` |
+| 20 mm route (route20) | 4.05 dB | 158 ps | `benches/channels/loss.sp` |
+| 30 mm route (route30) | 6.03 dB | 224 ps | `benches/channels/loss.sp` |
+| 35 mm route (route35) | 7.07 dB | 253 ps | `benches/channels/loss.sp` |
 
 The channels are 50 ohm single-ended RLGC ladders a side with skin-effect and dielectric
-branches between lossless line segments, and no corner moves them. `tests/test_channels.py`
-holds each channel's ngspice pulse response against an FFT of its S21 (peak within 3 %, peak
-time within 2 ps). `doc/channel_loss.png` plots both losses.
+branches between lossless line segments, and no corner moves them. The four routes are the
+40 mm route cut to 6, 8, 12 and 14 of its 2.5 mm sections, each keeping the ball and the via,
+and `python3 -m annexq.routes` generates their decks from the long route's. They lie between
+the two design channels and serve the range bench. The losses are from `make channels`
+(the channels bench at tt), and each delay is the group delay at 8 GHz between matched ends
+with the pads. `tests/test_channels.py` holds each channel's ngspice pulse response against an
+FFT of its S21 (peak within 3 %, peak time within 2 ps) and each route's loss between the
+design channels'. `doc/channel_loss.png` plots all six losses.
 
 ## Blocks
 

@@ -449,6 +449,39 @@ then drive the varactor controls and the latch inputs, keeping the samplers' hol
 and rx_lvl's latches. That changes both blocks' ports, the logic, the sampler bench and every
 deck that instantiates them, so it needs its own review.
 
+### Channels between the two, and the lane's stop on a failed training
+
+The trained lane was tuned on the short and the long channel, and on a channel between them the
+review of the trained lane saw the loop slip while the logic reported ready (RT1, RT2). The
+range bench runs the lane's own steps up to the training (`lane.measure_blocks`,
+`lane.slice_model`, `lane.train`) on one channel, then trains with three seeds, so it costs no
+whole slice. One function, `lane.training_verdict`, judges every training. The lane calls it on
+its own training and stops with the misses in its error before the whole slice, which had spent
+897 CPU s on a closed eye in the review's run (RT13).
+
+- **The first range run stopped on a bench fault.** The verdict wanted Python's True for
+  ready, while the training bench writes the logic's flags as 0 and 1, so a training that had
+  reached ready was rejected as garbled after about 750 CPU s (range bench at tt on 544acb4). The
+  verdict now takes 0 and 1 and rejects any other value, and its test holds the bench's form.
+- **On the 30 mm route every seed passes at every corner with the logic at this commit.** The
+  middle boost opens widest at tt, ss and ff (88.7, 90.7 and 77.6 mV against 53.5, 71.6 and
+  47.3 mV for high), so each training ends its scan on high and jumps back to middle, the case
+  of RT1. Every seed reached ready in 14840 to 16600 words, counted no PRBS error, held the PI
+  code within 2 codes, and locked within 0.41 ps of the pulse response's lock (range bench on
+  aaaa736, 4d2bba3 and e9aa508). The 20 mm route at tt and the long channel at ff pass the
+  same way, with the middle boost, at most 2 codes of span and within 0.77 ps (`make range`
+  on e9aa508 and on 7ab2fa8 with only the table's generator changed). On the long channel at
+  ff the lane's own seed counted no PRBS error, where an earlier lane run had counted 6. The
+  short channel at ss passes too, but its lock sits 2.1 to 2.5 ps (0.033 to 0.039 UI) early,
+  with E at code 57 (`make range` on c138d3a). We
+  have not traced what changed since the review's run on its own channel, which is not in the
+  tree.
+- **A corner of the range bench costs 830 to 1080 CPU s**, with other simulations sharing the
+  machine: the front end at three boosts 173 to 245 s, the table 49 to 80 s, the aperture 62
+  to 100 s, the clock-path probes 291 to 389 s, the sensitivity 5 s and each training 61 to
+  92 s (the five runs above). CI runs one channel at three corners, about 45 CPU minutes, each corner a job of
+  about 15 minutes. A fourth boost setting adds one front-end run, about 70 s a corner.
+
 ## rx_cg
 
 - **First cut missed the rin row at ff and ss.** A plain common gate has a gm spread of
@@ -1027,6 +1060,13 @@ with the 120 ps clock only, so their figures are not yet to be trusted (listed).
 - **A least-squares fit of the skin and dielectric branches** gave uneven weights with some
   at zero. The weights now follow the square root of each corner frequency (skin) and the
   frequency (dielectric), with corners 4 times apart.
+- **The channels between the two are the long route cut short.** Each takes 6, 8, 12 or 14
+  of the 40 mm route's 2.5 mm sections with its ball and via, so they differ from the long
+  channel in length alone, and `annexq.routes` copies the section and the transition from the
+  long route's deck, which keeps the two from drifting apart. At 8 GHz they lose 3.32, 4.05,
+  6.03 and 7.07 dB (channels bench at tt on 49b28b0). The 15 mm route loses only 0.32 dB more
+  than the 12 mm stripline, because the stripline loses 0.25 dB a millimetre and the route
+  about 0.19 dB (0.47 dB a section between the 35 mm route and the long one).
 
 ## Crossed corners
 
