@@ -27,7 +27,8 @@ CHECKS = {
     "top_low": ["beyond_reach_raised"],
     "top_high": ["top_high_raised", "no_votes_while_top_high"],
     "boost_return": ["ready", "boost_opens_eye", "return_within_8_codes", "prbs_errors_zero",
-                     "pi_step_at_most_1", "line_step_at_most_1", "mmpd_matches_copy", "loop_matches_copy"],
+                     "pi_step_at_most_1", "line_step_at_most_1", "mmpd_matches_copy", "loop_matches_copy",
+                     "seq_matches_copy"],
     "boost_unsettled": ["beyond_reach_raised", "levels_never_steady"],
 }
 CHECKS["lock_minus_200ppm"] = CHECKS["lock_plus_200ppm"]
