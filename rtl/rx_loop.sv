@@ -20,13 +20,13 @@ module rx_loop #(
     localparam logic [1:0] TRACK = 2'd1;
 
     // steps in accumulator units (1 code = 65536): wide 1/2 and 1/512 code a sign, quiet 1/16 and
-    // 1/4096 code a sign, tracking 5/32 and 1/4096 code a unit of vote (four quarter units)
+    // 1/4096 code a sign, tracking 5/32 and 3/1024 code a unit of vote (four quarter units)
     localparam logic signed [21:0] PROPORTIONAL_WIDE = 22'sd32768;
     localparam logic signed [21:0] PROPORTIONAL_QUIET = 22'sd4096;
     localparam logic signed [21:0] PROPORTIONAL_TRACK = 22'sd2560;
     localparam logic signed [16:0] INTEGRAL_WIDE = 17'sd128;
     localparam logic signed [16:0] INTEGRAL_QUIET = 17'sd16;
-    localparam logic signed [16:0] INTEGRAL_TRACK = 17'sd4;
+    localparam logic signed [16:0] INTEGRAL_TRACK = 17'sd48;
 
     // The integral stops at just under half a code a word. With the largest proportional step
     // (1/2 code wide, 5/16 code tracking) the phase then moves under one code a word.

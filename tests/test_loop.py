@@ -78,15 +78,15 @@ def test_rtl_and_copy_agree_bit_for_bit(tmp_path):
 
 def test_wide_and_quiet_gears_take_the_sign_and_tracking_each_quarter_unit():
     assert PROPORTIONAL == {WIDE: 1 << 15, QUIET: 1 << 12, TRACK: 5 << 9}
-    assert INTEGRAL_STEP == {WIDE: 1 << 7, QUIET: 1 << 4, TRACK: 1 << 2}
+    assert INTEGRAL_STEP == {WIDE: 1 << 7, QUIET: 1 << 4, TRACK: 3 << 4}
     # wide: 1/2 and 1/512 code; quiet: 1/16 and 1/4096 code, whatever the vote's size
     for gear, proportional, integral in ((WIDE, 32768, 128), (QUIET, 4096, 16)):
         for vote in (1, 4, 8):
             assert filter_step(0, 0, vote, gear) == (integral, proportional + integral)
             assert filter_step(0, 0, -vote, gear) == (-integral, (-proportional - integral) & 0x3FFFFF)
-    # tracking: 5/32 and 1/4096 code a unit of four quarter units
-    assert filter_step(0, 0, 8, TRACK) == (8 * 4, 8 * 2560 + 8 * 4)
-    assert filter_step(0, 0, -3, TRACK) == (-3 * 4, (-3 * 2560 - 3 * 4) & 0x3FFFFF)
+    # tracking: 5/32 and 3/1024 code a unit of four quarter units
+    assert filter_step(0, 0, 8, TRACK) == (8 * 48, 8 * 2560 + 8 * 48)
+    assert filter_step(0, 0, -3, TRACK) == (-3 * 48, (-3 * 2560 - 3 * 48) & 0x3FFFFF)
     assert filter_step(0, 0, 3, True) == filter_step(0, 0, 3, TRACK)
     for gear in (WIDE, QUIET, TRACK):
         assert filter_step(1000, 5 << 16, 0, gear) == (1000, (5 << 16) + 1000)

@@ -12,10 +12,10 @@ VOTES = tuple(range(-VOTE_LIMIT, VOTE_LIMIT + 1))
 
 # rx_loop's gears: wide to pull in and quiet through the boost scan take the vote's sign alone
 # (1/2 and 1/512 code, 1/16 and 1/4096 code); tracking, once the lane is ready, takes each quarter
-# unit (5/32 and 1/4096 code a unit). A select of True is the tracking gear, False the wide one.
+# unit (5/32 and 3/1024 code a unit). A select of True is the tracking gear, False the wide one.
 WIDE, TRACK, QUIET = 0, 1, 2
 PROPORTIONAL = {WIDE: 32768, TRACK: 2560, QUIET: 4096}
-INTEGRAL_STEP = {WIDE: 128, TRACK: 4, QUIET: 16}
+INTEGRAL_STEP = {WIDE: 128, TRACK: 48, QUIET: 16}
 INTEGRAL_LIMIT = 32767      # half a code a word, so a word moves the code by one at most
 
 # From the word's samples to the code at rx_pi: the word register of rx_deser, the vote register of

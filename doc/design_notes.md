@@ -1438,7 +1438,7 @@ runs on the wide gear, and the tracking gear comes with ready:
 |---|---|---|---|---|
 | wide | sign | 1/2 code | 1/512 code | boost settle (first half), LOCK, after a fall back |
 | quiet | sign | 1/16 code | 1/4096 code | boost settle (second half) and scan |
-| tracking | -8..8 quarter units | 5/32 code a unit | 1/256 code a unit | READY |
+| tracking | -8..8 quarter units | 5/32 code a unit | 3/1024 code a unit | READY |
 
 The integral stops at 32767 (just under half a code a word), so with the largest proportional
 step of any gear a word moves the code by less than one. Register 0 bit 4 (wide_loop) still keeps
@@ -1556,3 +1556,77 @@ because tracked jitter correlates the votes too.
 The planted fault (the integral register's old value added to the accumulator), regenerated for
 the three-gear rx_loop, still lets both lock cases reach ready, and the copy comparison reads
 34765 mismatches (logic bench on a patched copy of be30e44).
+
+**Tracking gains on the centred lock.** With four boost settings and the lock centred in every
+sub-eye, the model bench at ss on 733256c (signoff sim, schematic block benches) met
+ber_width_long at 0.160 UI but left width_short at 0.085 UI, under the specification's 0.10 UI,
+with 5/32 and 1/256 code a unit. The short channel's word vote moves only 0.49 quarter units a
+code at lock against 1.29 on the long one, with the same sigma of 3.11. Its loop gain is therefore
+2.6 times lower, and with the same integral step its loop is far less damped. Treating the loop as
+a continuous second-order loop and leaving the latency out, 1/256 code a unit gives a damping
+factor of about 0.44 on the short channel and 0.71 on the long one, so the integral's wander
+spread the short channel's lock to 0.034 UI rms against 0.019.
+
+We reran the loop part of that bench offline on the vote tables and rates that the run kept, with
+the model bench's own functions (lock spread, sub-eyes and jitter tolerance, seeds 1 and 2). At
+5/32 and 1/256 code the copy gives exactly the run's figures on both channels. Spread is the worse
+sign's, tracking is the whole phase error peak to peak under 1 UIpp at 1 MHz on the worse sign, and
+the words out of READY are summed over the eight tracking runs at 1 and 10 MHz (model bench at ss
+on 733256c, signoff sim, loop copy offline):
+
+| Tracking gains a unit (a quarter unit) | Spread long / short (UI rms) | Width at 1e-12 long / short (UI) | Lock inside long / short | Tracking 1 UIpp at 1 MHz long / short (UI pp) | Words out of READY in the row runs | jtol 1 MHz long +/-, short +/- (UIpp) | jtol 10 MHz long +/-, short +/- (UIpp) |
+|---|---|---|---|---|---|---|---|
+| 5/32 and 1/128 code (2560, 128) | 0.022 / 0.042 | 0.137 / 0.000 | 1 / 0 | 0.20 / 0.38 | 0 | 1.055, 1.094 / 0.000, 0.000 | 0.082, 0.090 / 0.000, 0.000 |
+| 5/32 and 1/256 code (2560, 64), before | 0.019 / 0.034 | 0.160 / 0.085 | 1 / 1 | 0.25 / 0.54 | 0 | 0.820, 0.820 / 0.078, 0.117 | 0.113, 0.121 / 0.031, 0.043 |
+| 5/32 and 3/1024 code (2560, 48), kept | 0.018 / 0.031 | 0.169 / 0.110 | 1 / 1 | 0.33 / 0.82 | 4,224 | 0.742, 0.703 / 0.195, 0.195 | 0.121, 0.125 / 0.074, 0.090 |
+| 5/32 and 5/2048 code (2560, 40) | 0.018 / 0.030 | 0.176 / 0.126 | 1 / 1 | 0.40 / 0.79 | 8,320 | 0.664, 0.625 / 0.195, 0.195 | 0.129, 0.133 / 0.098, 0.113 |
+| 5/32 and 1/512 code (2560, 32) | 0.018 / 0.029 | 0.177 / 0.141 | 1 / 1 | 0.55 / 0.99 | 8,320 | 0.586, 0.625 / 0.195, 0.195 | 0.137, 0.141 / 0.129, 0.137 |
+| 5/32 and 1/1024 code (2560, 16) | 0.017 / 0.026 | 0.191 / 0.175 | 1 / 1 | 0.74 / 1.00 | 15,872 | 0.508, 0.508 / 0.234, 0.234 | 0.145, 0.148 / 0.156, 0.168 |
+| 5/32 and 1/2048 code (2560, 8) | 0.017 / 0.025 | 0.198 / 0.193 | 1 / 1 | 0.68 / 0.84 | 13,568 | 0.508, 0.508 / 0.273, 0.273 | 0.145, 0.156 / 0.172, 0.188 |
+| 5/32 and 1/4096 code (2560, 4), fails lock_lost | 0.017 / 0.024 | 0.199 / 0.198 | 1 / 1 | 0.64 / 0.79 | 6,784 | 0.547, 0.547 / 0.312, 0.312 | 0.156, 0.156 / 0.180, 0.191 |
+| 5/32 and 1/8192 code (2560, 2) | 0.016 / 0.023 | 0.199 / 0.197 | 1 / 1 | 0.61 / 0.75 | 6,784 | 0.547, 0.547 / 0.312, 0.312 | 0.156, 0.160 / 0.180, 0.199 |
+| 1/8 and 3/1024 code (2048, 48) | 0.018 / 0.032 | 0.181 / 0.103 | 1 / 1 | 0.39 / 1.00 | 8,320 | 0.664, 0.625 / 0.117, 0.156 | 0.129, 0.133 / 0.078, 0.086 |
+| 11/64 and 3/1024 code (2816, 48) | 0.019 / 0.032 | 0.167 / 0.113 | 1 / 1 | 0.31 / 0.66 | 0 | 0.742, 0.742 / 0.195, 0.195 | 0.121, 0.125 / 0.070, 0.090 |
+| 3/16 and 3/1024 code (3072, 48) | 0.019 / 0.032 | 0.158 / 0.111 | 1 / 1 | 0.30 / 0.61 | 0 | 0.781, 0.742 / 0.195, 0.195 | 0.121, 0.125 / 0.070, 0.082 |
+| 7/32 and 1/256 code (3584, 64) | 0.020 / 0.034 | 0.144 / 0.066 | 1 / 1 | 0.24 / 0.48 | 0 | 0.898, 0.938 / 0.117, 0.156 | 0.105, 0.109 / 0.039, 0.051 |
+| 1/16 and 1/1024 code (1024, 16) | 0.015 / 0.026 | 0.227 / 0.184 | 1 / 1 | 0.99 / 0.99 | 17,152 | 0.234, 0.234 / 0.117, 0.117 | 0.172, 0.172 / 0.195, 0.176 |
+| 1/8 and 1/1024 code (2048, 16) | 0.016 / 0.025 | 0.205 / 0.188 | 1 / 1 | 1.00 / 0.99 | 15,104 | 0.430, 0.430 / 0.195, 0.195 | 0.156, 0.160 / 0.172, 0.180 |
+| 3/16 and 1/1024 code (3072, 16) | 0.018 / 0.027 | 0.176 / 0.155 | 1 / 1 | 0.49 / 0.73 | 8,320 | 0.586, 0.625 / 0.234, 0.273 | 0.137, 0.141 / 0.145, 0.145 |
+| 1/8 and 1/4096 code (2048, 4) | 0.015 / 0.022 | 0.210 / 0.213 | 1 / 1 | 0.85 / 1.00 | 12,736 | 0.430, 0.430 / 0.273, 0.273 | 0.164, 0.168 / 0.195, 0.219 |
+| 3/16 and 1/4096 code (3072, 4) | 0.018 / 0.026 | 0.183 / 0.178 | 1 / 1 | 0.48 / 0.67 | 0 | 0.625, 0.625 / 0.312, 0.312 | 0.141, 0.145 / 0.160, 0.176 |
+| 7/32 and 1/4096 code (3584, 4) | 0.019 / 0.027 | 0.168 / 0.149 | 1 / 1 | 0.38 / 0.58 | 0 | 0.664, 0.664 / 0.312, 0.312 | 0.133, 0.141 / 0.145, 0.145 |
+| 7/32 and 0 code (3584, 0) | 0.019 / 0.027 | 0.165 / 0.146 | 1 / 1 | 0.36 / 0.55 | 0 | 0.664, 0.742 / 0.312, 0.352 | 0.137, 0.145 / 0.148, 0.152 |
+
+On the model, every smaller integral step is better on the short channel down to 1/4096 code a
+unit, and below that the rows hardly change. An integral step of 0 gives the same tolerance,
+because the wide gear has learnt the ±200 ppm before ready. At 5/32 and 1/4096 code both widths
+come to 0.20 UI and the worst cases to 0.312 UIpp at 1 MHz and 0.156 UIpp at 10 MHz. The short
+channel sets jtol_1mhz at every gain.
+
+That integral step failed the logic bench's lock_lost case (Python stand-in, -200 ppm and then
+1500 ppm after ready, `make -s -C tests/logic` on 0d95fb0). READY stayed up through 4,096 words of
+slip and the 8,192 after, while with 1/256 code it fell 2,560 words after the step (logic bench on
+bbe81ae). On the stand-in a slip moves dLev by about a code,
+so the eye test only sees a lost lock once the integral pins at 31744 at both ends of a window, and
+a small integral step takes too long to get there. On the model's own tables the same step falls
+back after 584 words (long) and 840 words (short) at every integral step from 1/4096 to 1/256
+code, because their levels move with the phase (loop copy offline on the same tables, seed 3). We ran lock_lost alone on copies of the tree with
+the integral step changed in rx_loop and the loop copy together. It still failed at 1/1024,
+5/2048 and 1/512 code a unit, and passed at 3/1024 code (READY fell 2,816 words after the step, and
+was never back before beyond_reach).
+
+We keep 5/32 and 3/1024 code a unit (2560 and 48 a quarter unit), the smallest integral step that
+still lets lost lock pull READY down on the stand-in. Only the integral step changes. At that step
+5/32 code gives the best 10 MHz tolerance, and 11/64 or 3/16 code give the same at 1 MHz and hold
+READY through every row run, with 0.004 UIpp less at 10 MHz. Against 1/256 code, width_short rises
+from 0.085 to 0.110 UI, width_long from 0.160 to 0.169 UI, and the worst cases from 0.078 to 0.195
+UIpp at 1 MHz and from 0.031 to 0.074 UIpp at 10 MHz, all on the short channel. width_short keeps
+only 0.010 UI over the specification's limit at ss. The short channel falls out of READY for 2,112
+words in each 1 UIpp run at 1 MHz, because its tracking error of about 0.8 UI peak to peak moves
+dLev past the eye test. The row misses its rate at every gain anyway.
+
+A gain that follows the chosen boost setting was checked only on the two channels' own columns
+and not built. The short channel sets both worst cases at 3/1024 code, and the lock_lost bound on
+the integral step holds on every channel, so the long channel's own best gains would not raise them.
+A smaller integral step would need a lost-lock test in READY that does not wait for the integral
+to pin.
