@@ -1603,15 +1603,15 @@ because the wide gear has learnt the ±200 ppm before ready. At 5/32 and 1/4096 
 come to 0.20 UI and the worst cases to 0.312 UIpp at 1 MHz and 0.156 UIpp at 10 MHz. The short
 channel sets jtol_1mhz at every gain.
 
-That integral step failed the logic bench's lock_lost case (Python stand-in, -200 ppm and then
-1500 ppm after ready, `make -s -C tests/logic` on 0d95fb0). READY stayed up through 4,096 words of
-slip and the 8,192 after, while with 1/256 code it fell 2,560 words after the step (logic bench on
-bbe81ae). On the stand-in a slip moves dLev by about a code,
-so the eye test only sees a lost lock once the integral pins at 31744 at both ends of a window, and
-a small integral step takes too long to get there. On the model's own tables the same step falls
-back after 584 words (long) and 840 words (short) at every integral step from 1/4096 to 1/256
-code, because their levels move with the phase (loop copy offline on the same tables, seed 3). We ran lock_lost alone on copies of the tree with
-the integral step changed in rx_loop and the loop copy together. It still failed at 1/1024,
+That integral step failed the logic bench's lock_lost case (Python stand-in, -200 ppm and then 1500
+ppm after ready, `make -s -C tests/logic` on 0d95fb0). READY stayed up through 4,096 words of slip
+and the 8,192 after, while with 1/256 code it fell 2,560 words after the step (logic bench on
+bbe81ae). On the stand-in a slip moves dLev by about a code, so the eye test only sees a lost lock
+once the integral pins at 31744 at both ends of a window, and a small integral step takes too long
+to get there. On the model's own tables the same frequency step falls back after 584 words (long) and 840
+words (short) at every integral step from 1/4096 to 1/256 code, because their levels move with the
+phase (loop copy offline on the same tables, seed 3). We ran lock_lost alone on copies of the tree
+with the integral step changed in rx_loop and the loop copy together. It still failed at 1/1024,
 5/2048 and 1/512 code a unit, and passed at 3/1024 code (READY fell 2,816 words after the step, and
 was never back before beyond_reach).
 
