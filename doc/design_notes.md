@@ -1630,3 +1630,8 @@ and not built. The short channel sets both worst cases at 3/1024 code, and the l
 the integral step holds on every channel, so the long channel's own best gains would not raise them.
 A smaller integral step would need a lost-lock test in READY that does not wait for the integral
 to pin.
+
+The logic bench on the kept gains (`make -s -C tests/logic` on b4a000a) reaches ready in both lock
+cases (2.79 and 2.51 codes peak to peak over 2,000 words), drops READY 2,816 words after the
+lock_lost step, and reads loop_mismatches 0 and pi_step_max 1. Its jitter cases still slip under
+1 UIpp at 1 MHz, now by 233.8 and 229.4 codes peak to peak at -200 and +200 ppm, with READY held.
