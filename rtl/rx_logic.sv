@@ -108,10 +108,12 @@ module rx_logic #(
     // while the levels move after a change of boost
     assign vote_enable = adapt && !cal && !scan && !word_scan && !word_blank && !top_high && !boost_hold;
 
-    // Loop gears: wide to pull in, quiet through rx_boost's scan, tracking once ready. The tracking
-    // gains come only after the lock check, because their integral step is strong enough that a
-    // loop not yet caught would walk its integral off on them.
-    assign loop_gear = wide_loop ? 2'd0 : ready ? 2'd1 : boost_narrow ? 2'd2 : 2'd0;
+    // Loop gears: wide to pull in, quiet through rx_boost's scan and the lock check, tracking once
+    // ready. The tracking gains come only after the lock check, because their integral step is
+    // strong enough that a loop not yet caught would walk its integral off on them. The lock check
+    // runs on the quiet gear because the wide gear's limit cycle (half a code a vote, three words
+    // of latency) correlates the votes from word to word, which the check reads as a slip.
+    assign loop_gear = wide_loop ? 2'd0 : ready ? 2'd1 : (boost_narrow || state == 3'd3) ? 2'd2 : 2'd0;
 
     rx_mmpd mmpd (
         .clk(clk500), .rst_n(reset_n), .msb, .lsb, .err, .enable(vote_enable), .at_low(word_low),

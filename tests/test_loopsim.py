@@ -3,6 +3,7 @@ import pytest
 from scipy.special import erfc, erfinv
 
 from annexq import loopsim
+from annexq.loop import QUIET, WIDE, Sequence
 from annexq.statmodel import ModelError, Response
 
 from fakeloop import Loop
@@ -369,3 +370,31 @@ def test_levels_step_a_sixteenth_toward_the_median_in_turn(sign):
         levels.update(30 + sign * 10, -30 + sign * 10)
     assert levels.fine[0] == 16 * 30 + sign * 63 and levels.fine[1] == -16 * 30 + sign * 63
     assert levels.dlev == 30 + sign * 4
+
+
+class GearLog:
+    """A loop that holds its code and keeps the gear of every update."""
+
+    def __init__(self, code=0):
+        self.code, self.integral, self.gears = code, 0, []
+
+    def update(self, vote, gear):
+        self.gears.append(gear)
+        return self.code
+
+
+def test_the_lock_check_runs_on_the_quiet_gear_after_a_wide_pull_in():
+    table = loopsim.silent_table(np.linspace(-0.5, 0.5, 33))
+    table.top_codes = np.full(33, 40.0)
+    table.bottom_codes = np.full(33, -40.0)
+    loops = []
+
+    def make_loop(code):
+        loops.append(GearLog(code))
+        return loops[-1]
+
+    loopsim.run_loop(make_loop, table, np.zeros(loopsim.PULL_IN_WORDS + 600), make_sequence=Sequence)
+    gears = loops[0].gears
+    # a silent detector never passes the lock check, so READY and the tracking gear never come
+    assert gears[:loopsim.PULL_IN_WORDS] == [WIDE] * loopsim.PULL_IN_WORDS
+    assert gears[loopsim.PULL_IN_WORDS:] == [QUIET] * 600

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from annexq import statmodel
+from annexq.loop import QUIET, TRACK, WIDE
 from annexq.statmodel import LEVELS, ModelError
 
 WORD_SECONDS = 2e-9
@@ -14,6 +15,8 @@ CODES_PER_UI = 32
 CODES = 64
 # E samplers sit on ck0 and ck180, so each takes 8 of a word's 32 symbols
 E_SAMPLES = 8
+# the wide half of rx_boost's settle at the kept setting, ahead of the lock check
+PULL_IN_WORDS = 1024
 
 
 SLOPES = np.arange(-6, 7)
@@ -221,9 +224,11 @@ def run_loop(make_loop, table, phases_ui, seed=1, start_code=0, narrow_from=None
     measured phase unwrapped upward over the 64 codes, or even steps if None.
     A positive vote moves the code up, which samples later.
 
-    With make_sequence, the gains follow a copy of rx_seq from the end of the
-    boost choice: wide until its lock check passes, the tracking gear while
-    READY, and wide again if READY falls back. dLev and dLow then follow the table's
+    With make_sequence, the loop first pulls in on the wide gear for
+    PULL_IN_WORDS, as in the first half of rx_boost's settle, and then the
+    gains follow a copy of rx_seq from the end of the boost choice: quiet until
+    its lock check passes, the tracking gear while READY, and quiet again if
+    READY falls back. dLev and dLow then follow the table's
     levels at the phase error (Levels). Without it the loop runs on its wide
     gains until word narrow_from and on its tracking ones after, or wide
     throughout if narrow_from is None. states, if a list, receives each
@@ -262,8 +267,13 @@ def run_loop(make_loop, table, phases_ui, seed=1, start_code=0, narrow_from=None
         errors[word] = error
         place = min(max(int(round((error - first) / step)), 0), last)
         vote = values[bisect.bisect_right(cumulative[place], draw)]
-        if sequence is not None:
-            code = loop.update(vote, sequence.ready)
+        if sequence is not None and word < PULL_IN_WORDS:
+            code = loop.update(vote, WIDE)
+            levels.update(tops[place], bottoms[place])
+            if states is not None:
+                states.append((False, levels.dlev, levels.dlow, loop.integral))
+        elif sequence is not None:
+            code = loop.update(vote, TRACK if sequence.ready else QUIET)
             sequence.word(vote, levels.dlev, levels.dlow, loop.integral)
             levels.update(tops[place], bottoms[place])
             if states is not None:
