@@ -181,3 +181,11 @@ def test_level_codes_follow_the_line_table_in_fractions_of_a_code():
     finally:
         modelbench.statmodel.level_median = original
     assert codes == pytest.approx([2.5, -1.5])
+
+
+def test_a_sensitivity_at_the_search_floor_prints_as_a_bound():
+    printed = {}
+    report = printed.__setitem__
+    modelbench.report_sensitivity(report, modelbench.SENSITIVITY_RANGE[0])
+    modelbench.report_sensitivity(report, 2.5e-3)
+    assert printed == {"sensitivity_at_most_mv": pytest.approx(0.05), "sensitivity_mv": pytest.approx(2.5)}

@@ -912,7 +912,7 @@ def measure_blocks(setup, report):
 
     with step("sensitivity", report):
         sensitivity = modelbench.sampler_sensitivity(lane)
-        report("sensitivity_mv", sensitivity * 1e3)
+        modelbench.report_sensitivity(report, sensitivity)
     return Blocks(lane, fronts, locks, aperture, probes, phase_ui, sensitivity)
 
 

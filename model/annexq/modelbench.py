@@ -165,6 +165,14 @@ def sampler_sensitivity(bench):
     return high
 
 
+def report_sensitivity(report, sensitivity):
+    """The sampler's sensitivity, or at the search's floor the bound that it stands for."""
+    if sensitivity <= SENSITIVITY_RANGE[0]:
+        report("sensitivity_at_most_mv", sensitivity * 1e3)
+    else:
+        report("sensitivity_mv", sensitivity * 1e3)
+
+
 # model
 
 @dataclass
@@ -315,7 +323,7 @@ def run(setup, report, make_loop, make_sequence=None):
     sensitivity = sampler_sensitivity(benches["long"])
     report("lsb_mv", float(np.polyfit(table[0], table[1], 1)[0]) * 1e3)
     report("aperture_ps", aperture * 1e12)
-    report("sensitivity_mv", sensitivity * 1e3)
+    report_sensitivity(report, sensitivity)
     for phase, offset in zip(lane.PHASES, phase_ui):
         report(f"phase_{phase}_ps", offset * UI * 1e12)
     # each code's sampling phase, unwrapped upward from code 0
