@@ -5,7 +5,8 @@ The architecture was reviewed before any circuit was drawn, by reviewers who had
 specification and the architecture. They worked concrete cases through it and reported the
 faults they could show. A second review of the architecture later added four cases (CR1 to
 CR4), a review of the first lane added RV1 to RV14, and a review of the revised plan added RA1
-to RA4. Each table keeps the case, how bad it was, what changed, and the test or run that
+to RA4. A review of the trained lane then added RT1 to RT14, and a review of the plan that
+answers them added RB1 to RB5. Each table keeps the case, how bad it was, what changed, and the test or run that
 covers it now. Where that test belongs to a part that is not built yet, the row says so, and the part
 stands on ``signoff/pending``.
 
@@ -305,3 +306,181 @@ Review of the revised plan
      - The pi bench at one run a code would have cost 75 CPU minutes a corner.
      - The pi bench steps the Gray code through all 64 codes in a few runs.
      - The pi bench prints its CPU seconds.
+
+Review of the trained lane
+--------------------------
+
+The lane trained by the logic was read on a clean clone after it landed: every netlist, the
+RTL of the loop and its sequence, the model bench and the lane's measurement code. The review
+replayed the model bench on the kept runs, mutated the row-producing code, ran short block
+benches with mismatch at ss, and tried the receiver on a channel between the short and the
+long one. Its lesson is the first lane's one level up: a mechanism is proven only on a case
+it was not tuned on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RT1
+     - high
+     - The jump back to the kept boost left E at the levels of the last setting scanned.
+       For about 250 words no +3 symbol lay above E, the votes carried no timing, and the
+       PI code moved 66 codes on a channel between the two.
+     - After every change of setting rx_boost holds the votes until dLev and dLow stay within
+       a code over a 128-word check (at most 16 checks), and the kept setting settles again
+       before the boost step ends. A setting that never settles stalls rx_boost, and rx_seq's
+       time-out raises beyond_reach.
+     - The logic bench's boost_return case, whose best setting is not the last scanned, holds
+       the PI code within 8 codes from the last switch to ready, and boost_unsettled ends in
+       beyond_reach. The range bench trains on the 30 mm route at every corner with three
+       seeds, and ``make range`` covers every length from 12 to 40 mm.
+   * - RT2
+     - high
+     - rx_seq declared lock on vote balance alone, which a steady slip passes. ready came
+       with the loop slipping, and READY had no exit.
+     - Lock is counted after the last boost change and needs two 256-word windows with the
+       votes balanced and uncorrelated, dLev and dLow within a code and the integral steady.
+       The gears switch only then. READY falls back to LOCK after two windows in which dLev
+       or dLow moved more than 4 codes from lock or the integral sat at its limit.
+     - The logic bench's slip_never_ready and lock_lost cases, and the loop copy's sequence
+       compared with rx_seq word by word (logic_loop_copy). The training prints the integral
+       at ready.
+   * - RT3
+     - high
+     - With three boost settings high boost over-equalised the long channel at ss and put the
+       lock 0.09 UI before every sub-eye's centre, and the middle one put it 0.10 UI late.
+     - rx_ctle has four settings from three thermometer sections of 3700, 3275 and 2325 fins,
+       chosen by rx_boost in training.
+     - The ctle bench holds ctle_peak_high at the highest setting and ctle_peak_low at the
+       lowest. The model bench prints each sub-eye's early and late edge at 1e-12 about the
+       lock on both channels.
+   * - RT4
+     - high
+     - The model bench placed its lines by the code's DC threshold while the lane and the
+       training moved them by the code's mean offset, which hid a lock outside the outer
+       sub-eyes.
+     - ``frontfit.line_offsets`` places a line for a code in the model bench, the lane's
+       model eye and the training.
+     - A test holds the three callers to the same threshold for a code. The rows that moved
+       with the change are in the design notes (Model).
+   * - RT5
+     - high
+     - The sign of the word's summed vote carried too little timing for any gains to both
+       hold the lock's spread and follow 1 UIpp at 1 MHz.
+     - rx_mmpd votes the sum over 8, clipped to ±2 in quarter units, and rx_loop runs a
+       tracking gear on it once ready.
+     - The loop copy stays bit-exact with the RTL (logic_loop_copy). The model bench at ss
+       and the logic bench's jitter cases at ±200 ppm give the tolerance. The gain study is
+       in the design notes (Logic).
+   * - RT6
+     - high
+     - The jitter-tolerance estimate passed the sinusoid's tracking error to Gaussian tails.
+     - The tracking error's mean in each phase bin of the sinusoid is a bounded offset, tails
+       go only on the random remainder, and the rate is averaged over the period.
+     - pytest on a sinusoid plus a known dither in both signs against a rate worked by hand,
+       and on an empty input, which fails.
+   * - RT7
+     - high
+     - The cal short lets data through above 0.5 GHz, and nothing idles the far end during
+       trim.
+     - Not built yet. cal will remove the signal ahead of the short with every bias left
+       where it is.
+     - Listed as ``cal_with_data``. A cal bench and the ctle bench's cal gain up to 8 GHz
+       will cover it.
+   * - RT8
+     - high
+     - Under mismatch the four line DACs' steps spread 16 % sigma, so T2 and T0, placed in E's
+       codes, land tens of millivolts off.
+     - Not built yet. Each threshold line will be calibrated against E in training.
+     - Listed as ``line_step_spread``. The sampler bench with separately seeded lines will
+       read each trip against the threshold that training places.
+   * - RT9
+     - high
+     - E cannot hold the line's offset, and top_high stops every vote.
+     - Not built yet. The offset is to be cut where it is made, and rx_mmpd is to keep voting
+       at dLow while top_high is raised.
+     - Listed as ``e_range_margin``. The sampler bench will print E's code plus its offset
+       against full scale.
+   * - RT10
+     - medium
+     - No device carries junction areas, so every junction capacitance is zero.
+     - Not built yet. Junction areas from one per-fin rule on every device.
+     - Listed as ``junction_areas``. Every margin is to be rerun beside the wire-load study.
+   * - RT11
+     - medium
+     - The lane and the training model took the trim's sign opposite to rx_offcal's port,
+       and the two inversions cancelled.
+     - Not built yet. The lane will drive the trim pins with the port's bits.
+     - Listed as ``trim_sense_chain``. The stand-in sampler now takes its trims in
+       rx_sampler's sense (t3 = 1 raises the trip), checked in ngspice by pytest.
+   * - RT12
+     - medium
+     - Nine one-line mutations of the row-producing code passed every test.
+     - Each verdict is a small function with a test on a signal with a known answer.
+     - ``tests/test_verdicts.py``. Each of the nine mutations fails at least one of its
+       cases, as listed in the design notes (Bench and tool failures).
+   * - RT13
+     - medium
+     - The lane ran the whole slice after a failed training, and the stand-in lane could not
+       lock because its rx_pi turned the wrong way and its sampler ignored its trims.
+     - ``lane.training_verdict`` stops the lane before the whole slice when the training is
+       not ready, counts PRBS errors, spans more than 4 codes or locks more than 0.1 UI from
+       the model's lock. The stand-in rx_pi, sampler and demux follow their blocks.
+     - ``tests/test_training_verdict.py``, the range bench's rows, and ``make lane-standin``,
+       which carries the pattern with 0 errors at tt, ss and ff.
+   * - RT14
+     - medium
+     - The documents contradicted the runs, and the sampler's sensitivity was printed at its
+       search floor as if measured.
+     - The README and the datasheet take their tables from the CI run that they name, and a
+       sensitivity at the floor prints as ``sensitivity_at_most_mv``.
+     - Read at the next review.
+
+Review of the plan after the trained lane
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RB1
+     - high
+     - With the lock check kept after ready, the specification's own jitter at 200 ppm swings
+       the integral and unbalances the votes, so READY would drop.
+     - After ready only the eye seen through E is watched, with two windows of hysteresis,
+       and the loop copy holds the same gears and READY logic.
+     - The logic bench's jitter cases at +200 and −200 ppm stay READY throughout, and the
+       lock_lost case still drops it.
+   * - RB2
+     - high
+     - Mending rx_lvl alone cannot fit E's range, because E also carries rx_ctle's pair and
+       its samplers' common offset.
+     - Not built yet.
+     - Listed as ``e_range_margin``.
+   * - RB3
+     - high
+     - Unit instances alone leave T2 several millivolts off.
+     - Not built yet. Each threshold line will be calibrated against E.
+     - Listed as ``line_step_spread``.
+   * - RB4
+     - high
+     - Turning rx_cg off for cal moves the CTLE's bias at both cal edges.
+     - Not built yet. cal will remove the signal with every bias unchanged, and rx_seq will
+       wait five settling time constants after each edge.
+     - Listed as ``cal_with_data``.
+   * - RB5
+     - high
+     - The sampler bench cannot trim with PRBS on the line inside CI.
+     - The trim stays at DC with the driver idle, and a short cal transient at each corner
+       will show the line isolated.
+     - Listed as ``cal_with_data``. CI prints each bench's CPU time.
