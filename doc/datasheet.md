@@ -313,9 +313,17 @@ After reset rx_seq shorts the CTLE inputs (cal) and rx_offcal bisects each line'
 find every sampler's trip. The median of a line's four trips goes into its offset register,
 and each sampler is then trimmed at that code to the trim whose decisions split most evenly.
 rx_boost then runs the loops at each of the four boost settings and keeps the one with the
-widest top sub-eye (the lower setting on a tie), read by stepping the error threshold in windows of 32 words. Last, the loop locks and ready is
-asserted. Each step has a time-out in words, and a step that times out, a trim at the end of
-its range, or a top level below top_minimum at every setting asserts beyond_reach.
+widest top sub-eye (the lower setting on a tie), read by stepping the error threshold in windows
+of 32 words. After every change of setting, and after the jump back to the kept one, the votes
+are held until dLev and dLow stay within a code over a 128-word check, so the loop never runs
+on the levels of another setting. rx_seq then checks the lock over windows of 256 words,
+counted from the end of the boost choice, and asserts ready after two windows in a row in which
+the votes balance and are not correlated from word to word, dLev and dLow move by a code at
+most and the integral is steady and off its limit. Once ready, only the eye seen through E is
+watched: READY falls back to LOCK after two windows in which dLev or dLow moved more than 4
+codes from their values at lock, or the integral sat at its limit. Each step has a time-out in
+words, and a step that times out, a trim at the end of its range, or a top level below
+top_minimum at every setting asserts beyond_reach.
 
 | Step | Time-out (words of 2 ns) |
 |---|---|
@@ -323,17 +331,25 @@ its range, or a top level below top_minimum at every setting asserts beyond_reac
 | boost choice | 32768 |
 | lock | 8192 |
 
-The loop adds a proportional step and an integral register (limited to ±0.5 code a word) into
-a phase accumulator with 16 fractional bits, and sends its top 6 bits Gray-coded to rx_pi,
-three words after the samples that voted. It pulls in on wide gains (3/8 code, integral steps
-of 1/512 code) and runs on narrow ones (1/16 code, 1/4096 code) once ready and through the
-boost scan, unless wide_loop is set. The Python copy in
-`model/annexq/loop.py` is bit-exact with rx_loop and rx_mmpd, which the logic bench checks
-on every word of its lock cases (row logic_loop_copy).
+rx_mmpd's word vote is the sum of its symbols' votes over 8, clipped to ±2 and counted in
+quarter units (−8 to +8). The loop adds a proportional step and an integral register (limited
+to just under 0.5 code a word) into a phase accumulator with 16 fractional bits, and sends its
+top 6 bits Gray-coded to rx_pi, three words after the samples that voted. It has three gears:
+
+| Gear | Vote taken | Proportional | Integral | When |
+|---|---|---|---|---|
+| wide | sign | 1/2 code | 1/512 code | first half of each boost settle |
+| quiet | sign | 1/16 code | 1/4096 code | second half of each settle, the scan and the lock check |
+| tracking | −8 to +8 quarter units | 5/32 code a unit | 3/1024 code a unit | ready |
+
+wide_loop keeps the wide gear throughout. The Python copy in `model/annexq/loop.py` is
+bit-exact with rx_mmpd, rx_loop and rx_seq's lock check, which the logic bench checks on every
+word of its cases (row logic_loop_copy), and the model's loop runs take the same gears and
+sequence.
 
 ## Not measured yet
 
-The sampler offset with mismatch in signoff, the lane with codes trained by the logic on the
-model, the comparison of the model's eye with the lane's, the margins with every wire load
-doubled on the transistors, and the logic's flow are not measured, because their benches or
-parts are not built or not yet in signoff. Each stands on `signoff/pending`.
+The margins with every wire load doubled on the transistors, the schematics with junction
+areas, the cal with data on the line, the sampler bench with separately seeded lines, and the
+logic's OpenROAD flow are not measured, because their benches or parts are not built yet. Each
+stands on `signoff/pending`.
