@@ -237,3 +237,16 @@ def test_tracking_offsets_report_the_dither_their_means_took_in():
     dither = 0.02 * np.random.default_rng(3).standard_normal(5000)
     found, absorbed = statmodel.tracking_offsets(0.04 * np.sin(2 * np.pi * cycles) + dither, cycles)
     assert absorbed == pytest.approx(0.02 / np.sqrt(5000 / 32), rel=0.3)
+
+
+def test_random_jitter_wider_than_the_grid_keeps_the_grid():
+    centres = np.arange(-64, 65) / 1024
+    spread = np.zeros(centres.size)
+    spread[64] = 1.0
+    wide = statmodel.total_spread(centres, spread, rj_ui=0.05)
+    assert wide.shape == spread.shape
+    assert wide.sum() == pytest.approx(1.0)
+    # a narrow one is unchanged by the change of convolution
+    narrow = statmodel.total_spread(centres, spread, rj_ui=0.002)
+    assert narrow[64] == pytest.approx(narrow.max())
+    assert np.sum(narrow * centres ** 2) == pytest.approx(0.002 ** 2, rel=0.02)

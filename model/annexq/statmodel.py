@@ -352,7 +352,8 @@ def total_spread(centres_ui, spread, rj_ui=RJ_UI):
     step = centres_ui[1] - centres_ui[0]
     reach = int(np.ceil(8 * rj_ui / step))
     kernel = gaussian(np.arange(-reach, reach + 1) * step, rj_ui)
-    combined = np.convolve(spread, kernel, mode="same")
+    # the full convolution's middle, so that a kernel wider than the grid keeps the grid's size
+    combined = np.convolve(spread, kernel, mode="full")[reach:reach + len(spread)]
     return combined / combined.sum()
 
 
