@@ -1635,3 +1635,37 @@ The logic bench on the kept gains (`make -s -C tests/logic` on b4a000a) reaches 
 cases (2.79 and 2.51 codes peak to peak over 2,000 words), drops READY 2,816 words after the
 lock_lost step, and reads loop_mismatches 0 and pi_step_max 1. Its jitter cases still slip under
 1 UIpp at 1 MHz, now by 233.8 and 229.4 codes peak to peak at -200 and +200 ppm, with READY held.
+
+**Lock check on the wide gear timed out on the short channel at tt.** `make range` on f04c9b5
+(model built on the schematic's block runs, seeds 1 to 3) trained the short channel at tt to
+beyond_reach in two seeds: the boost step kept low boost and finished, and LOCK ran out its 8,192
+words. Rerunning the training on the same model with the sequencer's step traced showed every
+other test passing in every window, while the word-to-word correlation of the votes read 0.15 to
+0.48 of their power, against the 0.2 that the check allows. LOCK ran on the wide gear (1/2 code
+a vote, three words of latency), whose limit cycle puts the votes in runs of one sign. The lock
+check now runs on the quiet gear, which the loop already uses through the scan and the second
+half of the kept setting's settle, and the loop copy in the model pulls in on the wide gear for
+1,024 words and then follows the same gears. On b7ca2dd the short channel at tt reached ready in
+all three seeds (19,801 words for seed 1, PI span 2, 0 PRBS errors, lock 0.0016 UI from the
+model's; `signoff sim signoff/lane.toml range_pick --corner tt` with RANGE_CHANNEL=short).
+
+**The merged loop on the model bench at ss** (b7ca2dd: four boost settings, one line placement,
+the clipped-sum vote, the tracking gear at 5/32 and 3/1024 code a unit, and the lock check on the
+quiet gear; `signoff sim signoff/lane.toml model --corner ss`, schematic block runs):
+
+| Figure | Long channel | Short channel |
+|---|---|---|
+| Boost kept | 2 | 1 |
+| Lock spread at +200 / -200 ppm (UI rms) | 0.0184 / 0.0183 | 0.0314 / 0.0314 |
+| Width at 1e-12, narrowest sub-eye (ber_width_*) | 0.169 UI | 0.110 UI |
+| Lock inside every sub-eye (lock_inside_*) | 1 | 1 |
+| Jitter tolerance at 1 MHz, +200 / -200 ppm | 0.742 / 0.703 UIpp | 0.195 / 0.195 UIpp |
+| Jitter tolerance at 10 MHz, +200 / -200 ppm | 0.125 / 0.129 UIpp | 0.074 / 0.094 UIpp |
+
+The bench itself stopped in the 1 MHz search on the long channel: with the loop slipping at
+large amplitudes, the random error that the sinusoid's bin means take in grew past 0.13 UI, and
+the Gaussian kernel for it came out wider than the phase grid, so `np.convolve(..., mode="same")`
+returned the kernel's length. total_spread now takes the middle of the full convolution, which
+keeps the grid's size and leaves every narrower case as it was. The tolerances above are the
+bench's saved tables rerun offline through modelbench.jitter_tolerance with the fix, and the CI
+run that the README names reruns the whole bench.
