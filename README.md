@@ -89,15 +89,23 @@ sub-eye is measured about its sampler's trip point and per sampler phase, and th
 the twelve is the one reported. The model's line for the same 127 symbols is measured the same
 way at the same instants, and the agree rows compare the two.
 
-On the model at ss the loop runs on its narrow gains once ready, so its phase spreads by
-about 0.018 UI rms, and the narrowest sub-eye is 0.196 UI wide at an estimated 1e-12 on the
-long channel and 0.312 UI on the short one. The lock lies inside every sub-eye on both
-channels, but on the long channel only 0.009 to 0.013 UI inside the early edge of the outer
-sub-eyes, and no loop gain both holds the spread and follows 1 UIpp at 1 MHz, so the jitter
-rows stay pending. The model takes the interpolator's measured phase at each code and the
-phases' offsets from the slice's own back end. Every rate from the model is an estimate that
-assumes 0.01 UI rms random jitter, the loop copy's phase spread at ±200 ppm, the sampler's
-sensitivity as a dead band and the front-end fit's residual, and no other noise.
+The loop's vote is the clipped sum of its symbols' votes, and once ready it runs on a tracking
+gear (5/32 code and 3/1024 code a vote unit). rx_ctle's four boost settings
+let training put the Mueller-Muller lock near the middle of every sub-eye: on the model at ss it
+sits within 0.019 UI of the middle of every opening on both channels. There the narrowest sub-eye is 0.169 UI wide
+at an estimated 1e-12 on the long channel and 0.110 UI on the short one. The long channel holds
+0.70 UIpp of jitter at 1 MHz and 0.125 UIpp at 10 MHz, but the short channel's detector gain is
+2.6 times lower, so its loop follows less and spreads more, and it holds only 0.195 and
+0.074 UIpp. The jitter rows therefore stay pending. The model takes the interpolator's measured
+phase at each code and the phases' offsets from the slice's own back end. Every rate from the
+model is an estimate that assumes 0.01 UI rms random jitter, the loop copy's phase spread at
+±200 ppm, its tracking of sinusoidal jitter as a bounded offset at each phase of the sinusoid,
+the sampler's sensitivity as a dead band and the front-end fit's residual, and no other noise.
+
+Training is also tried on channels it was not tuned on. The range bench builds the model of the
+slice on a channel of our own between the short and the long one and lets the logic train on it
+with three seeds. CI runs it on the 30 mm route at every corner, and `make range` runs all six
+channels from 12 to 40 mm (`doc/range.md`).
 
 The clean-clone CI run on commit 8abd65e took 62 minutes of test time on 8 cores (3715 s),
 inside its limit of 120 minutes but over its aim of 30. The three lane corners took 1789 to

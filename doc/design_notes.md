@@ -1669,3 +1669,7 @@ returned the kernel's length. total_spread now takes the middle of the full conv
 keeps the grid's size and leaves every narrower case as it was. The tolerances above are the
 bench's saved tables rerun offline through modelbench.jitter_tolerance with the fix, and the CI
 run that the README names reruns the whole bench.
+
+On the same run the lock lies 0.003 to 0.019 UI before the middle of each sub-eye's opening at
+1e-12 on the long channel and within 0.012 UI of it on the short one, at both ±200 ppm, so four
+boost settings meet the 0.03 UI that the settings were designed for.
