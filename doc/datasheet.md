@@ -105,33 +105,37 @@ channel at ss the logic locks 2.1 to 2.5 ps early, the largest distance of the r
 
 ## Model
 
-The model bench runs the front end on both channels at the three boost settings, rx_lvl's DC
+The model bench runs the front end on both channels at the four boost settings, rx_lvl's DC
 table, the clock path and the sampler through the corner's header, fits a pulse response with a
-compression term for the main symbol, and builds each sub-eye's error rate against phase. The
-lock phase's spread comes from a run of the loop copy closed around the model's own phase
-detector at ±200 ppm. Every rate is an estimate that assumes 0.01 UI rms random jitter, the
-loop copy's phase spread with Gaussian tails, the sampler's sensitivity as a dead band, and the
-fit's residual as its own distribution, and no other noise.
+compression term for the main symbol, and builds each sub-eye's error rate against phase. Each
+line is placed at its code's mean offset from code 0 over the pattern, as the lane and the
+training place it. The lock phase's spread comes from a run of the loop copy, with rx_seq's lock
+check and READY, closed around the model's own phase detector at ±200 ppm. Every rate is an
+estimate that assumes 0.01 UI rms random jitter, the loop copy's phase spread with Gaussian
+tails, its tracking of sinusoidal jitter as a bounded offset at each phase of the sinusoid, the
+sampler's sensitivity as a dead band, and the fit's residual as its own distribution, and no
+other noise.
 
-| Figure (model bench at ss, model, CI run) | Long channel | Short channel |
+| Figure (model bench at ss, model, `signoff sim` on b7ca2dd) | Long channel | Short channel |
 |---|---|---|
-| Boost chosen | high | middle |
-| Top sub-eye at the lock, low / middle / high boost (mV) | −15.5 / 54.9 / 70.1 | 46.3 / 74.3 / 31.2 |
-| Sub-eye widths before jitter, T2 / T1 / T0 (UI) | 0.37 / 0.44 / 0.37 | 0.53 / 0.59 / 0.52 |
-| Lock phase's spread from the loop copy, narrow gains (UI rms) | 0.018 | 0.018 |
-| Smallest width at an estimated 1e-12 (UI) | 0.196 | 0.312 |
+| Boost setting chosen (0 low to 3 high) | 2 | 1 |
+| Top sub-eye at the lock, settings 0 / 1 / 2 / 3 (mV) | −15.3 / 34.3 / 83.8 / 70.2 | 47.2 / 78.8 / 56.6 / 31.0 |
+| Sub-eye widths before jitter, T2 / T1 / T0 (UI) | 0.40 / 0.50 / 0.39 | 0.46 / 0.55 / 0.46 |
+| Lock phase's spread from the loop copy, tracking gear (UI rms) | 0.018 | 0.031 |
+| Smallest width at an estimated 1e-12 (UI) | 0.169 | 0.110 |
 | Lock phase inside every sub-eye | yes | yes |
-| E code against full scale | 71 % | 79 % |
-| Jitter tolerance at 1 and 10 MHz with ±200 ppm, worse sign (UIpp) | 0, 0.016 | 0.039, 0.043 |
-| Smallest width at 1e-12 with wire loads doubled (UI) | 0.186 | 0.283 |
+| Lock from the middle of each sub-eye's opening at 1e-12 (UI) | 0.003 to 0.019 early | within 0.012 |
+| E code against full scale | 76 % | 89 % |
+| Jitter tolerance at 1 MHz, +200 / −200 ppm (UIpp) | 0.742 / 0.703 | 0.195 / 0.195 |
+| Jitter tolerance at 10 MHz, +200 / −200 ppm (UIpp) | 0.125 / 0.129 | 0.074 / 0.094 |
+| Smallest width at 1e-12 with wire loads doubled (UI, model bench with wire = 2) | 0.140 | |
 
-Training keeps the middle boost on the short channel, whose outer sub-eyes at 1e-12 then
-open 0.035 to 0.040 UI before the lock, so every phase lands inside them. On the long channel
-the lock sits 0.009 to 0.012 UI after the early edge of the outer sub-eyes at 1e-12, so it is
-inside, but with little room for jitter that the loop does not follow. On its narrow gains the loop
-follows sinusoidal jitter at 1 MHz up to about 0.31 UIpp before its phase error passes
-0.2 UI, and on its wide gains (register 0 bit 4) up to about 0.90 UIpp (loop copy on the same
-vote table).
+That run stopped in its 1 MHz jitter search on the long channel, on a grid mismatch that is
+mended since (design notes, Logic). The jitter tolerances are its saved vote tables and rates
+rerun offline through the bench's own jitter_tolerance after the fix, and every other figure is
+printed by the run itself. The short channel's Mueller-Muller detector moves its mean vote 0.49
+quarter units a code at lock, against 1.29 on the long channel, so on the same gains its loop
+spreads more and follows less, and it sets both jitter rows.
 
 ## Channels
 
