@@ -86,22 +86,19 @@ Its rows (range_ready, range_prbs_errors, range_pi_span, range_lock) take the wo
 `make range` runs all six channels at every corner and writes `doc/range.md`, a row for each
 channel and corner with the run that `build/range/` holds for it, failed runs included.
 
-| Figure (range bench, 30 mm route, model on the schematic's block runs) | tt | ss | ff |
-|---|---|---|---|
-| Front-end opening, low / middle / high boost (mV) | 42.4 / 88.7 / 53.5 | 19.2 / 90.7 / 71.6 | 52.9 / 77.6 / 47.3 |
-| Boost kept, every seed | middle | middle | middle |
-| Words to ready, seeds 1 / 2 / 3 | 14840 / 15464 / 15040 | 16280 / 16600 / 16600 | 15192 / 15256 / 15192 |
-| PRBS errors after ready | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
-| PI span after ready (codes) | 2 / 1 / 1 | 1 / 1 / 1 | 2 / 1 / 1 |
-| Logic's lock from the model's (ps, against 6.25 ps) | +0.17 / +0.28 / +0.41 | 0.00 / +0.07 / +0.08 | +0.07 / +0.17 / +0.06 |
-| Line codes T2 / T1 / T0 / E, seed 1 | +30 / +1 / −27 / +45 | +33 / 0 / −33 / +49 | +25 / +2 / −21 / +37 |
-| CPU of the corner (s) | 832 | 912 | 903 |
+Every one of the 18 runs of `make range` passes, on every seed (`doc/range.md`). Seventeen were
+made on f04c9b5, four at a time beside each other, with the routes' table the only file changed
+in the tree (marked `-dirty`). The short channel at tt failed there: two of its three seeds timed
+out in the lock check, which then ran on the wide gear, whose limit cycle correlates the votes.
+The lock check now runs on the quiet gear, and the row in the table is the rerun on b7ca2dd.
+Across the runs the PI code spans 1 to 4 codes after ready, the PRBS checker counts no error,
+and the logic locks at most 0.053 UI from the pulse response's lock (the 15 mm route at ss).
+Training keeps low boost on the short channels at tt and ff, setting 1 or 2 in the middle, and
+setting 2 on the long channel at tt and ss. The long channel at ff spans 4 codes in every seed,
+the limit of the test. A corner costs 1026 to 1246 CPU s with four boost settings.
 
-The tt column is from `signoff sim signoff/lane.toml range --corner tt` on aaaa736, the ss and
-ff columns from `make range` on 4d2bba3 and e9aa508, with other simulations sharing the machine.
-The 20 mm route at tt, the long channel at ff and the short channel at ss pass as well
-(`doc/range.md`), and the other channels and corners have not been run yet. On the short
-channel at ss the logic locks 2.1 to 2.5 ps early, the largest distance of the runs made.
+The CI run that the README names runs the bench on the 30 mm route at tt, ss and ff on the tree
+as it stands, and its rows are in the README's results.
 
 ## Model
 
