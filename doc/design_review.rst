@@ -336,8 +336,8 @@ it was not tuned on.
        before the boost step ends. A setting that never settles stalls rx_boost, and rx_seq's
        time-out raises beyond_reach.
      - The logic bench's boost_return case, whose best setting is not the last scanned, holds
-       the PI code within 8 codes from the last switch to ready, and boost_unsettled ends in
-       beyond_reach. The range bench trains on the 30 mm route at every corner with three
+       the PI code within 8 codes from the last switch to ready (3 to 8, with dLev moving from
+       54 to 40), and boost_unsettled ends in beyond_reach. The range bench trains on the 30 mm route at every corner with three
        seeds, and ``make range`` covers every length from 12 to 40 mm.
    * - RT2
      - high
@@ -345,8 +345,9 @@ it was not tuned on.
        with the loop slipping, and READY had no exit.
      - Lock is counted after the last boost change and needs two 256-word windows with the
        votes balanced and uncorrelated, dLev and dLow within a code and the integral steady.
-       The gears switch only then. READY falls back to LOCK after two windows in which dLev
-       or dLow moved more than 4 codes from lock or the integral sat at its limit.
+       The gears switch only then, and the check itself runs on the quiet gear, because the
+       wide gear's limit cycle correlates the votes. READY falls back to LOCK after two windows
+       in which dLev or dLow moved more than 4 codes from lock or the integral sat at its limit.
      - The logic bench's slip_never_ready and lock_lost cases, and the loop copy's sequence
        compared with rx_seq word by word (logic_loop_copy). The training prints the integral
        at ready.
@@ -358,7 +359,7 @@ it was not tuned on.
        chosen by rx_boost in training.
      - The ctle bench holds ctle_peak_high at the highest setting and ctle_peak_low at the
        lowest. The model bench prints each sub-eye's early and late edge at 1e-12 about the
-       lock on both channels.
+       lock on both channels. At ss the lock lies within 0.019 UI of every opening's middle.
    * - RT4
      - high
      - The model bench placed its lines by the code's DC threshold while the lane and the
