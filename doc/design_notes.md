@@ -982,6 +982,16 @@ with the 120 ps clock only, so their figures are not yet to be trusted (listed).
   restart, which stopped that run. A cycle that collapses again is now read with steps of 1.5
   and then 1 ps.
 
+**Seed 13 leaves the trim's range with four boost settings.** In the CI run on 9c481ff the
+sampler bench read 67.12 mV at tt and 144.35 mV at ff after trim, against 8.70 and 9.14 mV in the
+CI run on 8abd65e, and 6.86 mV at ss. rx_ctle's third peaking section added devices ahead of the
+samplers, so the fixed seeds now draw other offsets. Fifteen seeds trim to within 2.7 mV at tt and
+4.7 mV at ff. Seed 13 puts 82 mV (tt) and 103 mV (ff) of raw offset on sampler 1 of its line,
+beyond the trim's ±52.5 mV, and its trim ends at −7. Its trimmed trip lies further off than the
+raw one (−40 and −55 codes against −32 and −40), so the trim there moved the trip away, which a
+saturated trim alone does not explain. The cause is not traced yet. It belongs with the trim's
+sense and the calibration against E, and the row stays on the pending list with these figures.
+
 ## rx_demux and rx_gray
 
 - **ck0 and ck2g raced.** ck2g lags ck0 by about one clock-to-output delay, so a ck0
