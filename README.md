@@ -107,9 +107,11 @@ slice on a channel of our own between the short and the long one and lets the lo
 with three seeds. CI runs it on the 30 mm route at every corner, and `make range` runs all six
 channels from 12 to 40 mm (`doc/range.md`).
 
-The clean-clone CI run on commit 9c481ff ran every bench whole. The three lane corners took
+The clean-clone CI run on commit 9c481ff spent 3630 s in signoff's spec stage, over CI's 60
+minutes before the planted faults had run, and this is listed as ci_time. The three lane corners took
 1902 to 1990 CPU s each, of which the whole slice took 995 to 1065 s, the sampler bench 1966 to
-2110 CPU s a corner, the model bench 1566 s at ss, and the pi bench 664 s. CI prints each
+2110 CPU s a corner, the model bench 1566 s at ss, the range bench 969 to 975 s a corner and the
+pi bench 664 s. CI prints each
 bench's CPU time and the whole run's test time.
 
 ## Running it
