@@ -76,6 +76,7 @@ Rows of the project's own, from the design reviews:
 | Sampling instants from the logic's lock on the model (lane_phase_offset) | at most 1.95 ps | 0.57 ps | 0.63 ps | 1.45 ps | lane |
 | Logic against its Python loop copy (logic_loop_copy) | 0 words | 0 | | | logic |
 | Largest PI and line code steps (logic_pi_step, logic_line_step) | 1 code | 1, 1 | | | logic |
+| Training on the 30 mm route over three seeds: ready, PRBS errors, PI span, lock from the model's (range_*) | 1, 0, at most 4 codes, at most 0.1 UI | 1, 0, 2, 0.008 UI | 1, 0, 2, 0.005 UI | 1, 0, 2, 0.002 UI | range |
 
 The lane carries the 127-symbol Gray-coded PRBS7 pattern from the bench driver through the
 pads and the 40 mm channel into `rx_slice` and compares 128 symbols (256 bits) of the demux
