@@ -28,21 +28,18 @@ run that the README names.
 | Figure (lane bench, schematic) | tt | ss | ff |
 |---|---|---|---|
 | Bit errors | 0 of 256 | 0 of 256 | 0 of 256 |
-| Smallest sub-eye height and width at the sampler inputs | 82.3 mV, 0.55 UI | 66.6 mV, 0.47 UI | 63.1 mV, 0.60 UI |
-| Sub-eye height, T2 / T1 / T0 (mV) | 82.3 / 92.5 / 82.9 | 70.2 / 87.8 / 66.6 | 63.1 / 77.4 / 72.7 |
-| Smallest sub-eye of the model at the same instants (model) | 84.6 mV, 0.55 UI | 76.0 mV, 0.47 UI | 69.2 mV, 0.61 UI |
-| Model against transistors, height and width (agree_height, agree_width) | 2.7 %, 0.8 % | 14.2 %, 1.6 % | 9.7 %, 1.8 % |
-| Sampling instants from the logic's lock on the model, ck0 / ck90 / ck180 / ck270 (ps) | +0.65 / +0.64 / +0.59 / +0.63 | +0.74 / +0.65 / +0.56 / +0.50 | +0.06 / +0.19 / +0.19 / +0.23 |
-| Supply current of the slice (mA) | 12.90 | 11.99 | 14.25 |
+| Smallest sub-eye height and width at the sampler inputs | 71.2 mV, 0.56 UI | 82.8 mV, 0.49 UI | 67.7 mV, 0.59 UI |
+| Smallest sub-eye of the model at the same instants (model) | 77.9 mV, 0.56 UI | 86.8 mV, 0.47 UI | 65.8 mV, 0.60 UI |
+| Model against transistors, height and width (agree_height, agree_width) | 9.4 %, 0.2 % | 4.9 %, 3.4 % | 2.8 %, 1.7 % |
+| Sampling instants from the logic's lock on the model, largest (ps) | 0.57 | 0.63 | 1.45 |
+| Supply current of the slice (mA) | 12.90 | 11.99 | 14.24 |
 | Energy per bit (pJ) | 0.282 pJ | 0.249 pJ | 0.327 pJ |
-| Boost, and line codes T2 / T1 / T0 / E from the logic | middle, +28 / +2 / -24 / +41 | high, +34 / 0 / -34 / +51 | middle, +24 / +2 / -20 / +34 |
-| Sampler trims from the logic | -1 on T0's four and on E at ck0 and ck180, others 0 | all 0 | as at tt |
-| Interpolator code from the logic | 7 | 62 | 7 |
-| Sampler aperture after the clock's mid-rail crossing, through rx_lvl (ps) | 14.6 | 15.9 | 13.7 |
-| CPU time of the whole slice and of the corner (s) | 1005, 1789 | 978, 1831 | 1042, 1831 |
+| Boost setting, and line codes T2 / T1 / T0 / E from the logic | 2, +30 / +2 / −26 / +44 | 2, +32 / 0 / −32 / +48 | 1, +23 / +2 / −20 / +34 |
+| Integral at ready, and PI span after ready in training | 32, 2 codes | 96, 2 codes | −64, 2 codes |
+| Interpolator code from the logic | 2 | 1 | 12 |
+| CPU time of the whole slice and of the corner (s) | 1065, 1990 | 995, 1903 | 1055, 1970 |
 
-The four sampling phases sit within 0.25 ps of each other at every corner, since every phase
-carries four samplers and rx_div evens out rx_demux's clock pins. The instants are read against
+Every phase carries four samplers and rx_div evens out rx_demux's clock pins. The instants are read against
 the lock that the logic found on the model, through the clock-path probes' measured edges, so
 the figure takes in the rounding to a whole code as well as the probes' error against the
 whole slice. The probes are the slice's own back end with the front end left out, and the
