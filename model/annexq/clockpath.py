@@ -227,8 +227,10 @@ def code_phases(workdir, header, netlist, vdd, runs=None):
     runs = runs or static_runs()
     delays = np.full((CODES, len(PHASES)), np.nan)
     pi = np.full(CODES, np.nan)
-    for number, codes in enumerate(runs):
-        t, columns, windows, stop = run_codes(codes, workdir / f"run{number}", header, netlist, vdd)
+    done = spice.side_by_side(lambda number=number, codes=codes: run_codes(codes, workdir / f"run{number}", header,
+                                                                          netlist, vdd)
+                              for number, codes in enumerate(runs))
+    for t, columns, windows, stop in done:
         # As in the pi bench, a code keeps its first window after the run's first one, which
         # rx_c2c spends settling its bias, so a code is read where a step up reached it.
         for row in settled_phases(t, columns, windows, stop, vdd)[1:]:

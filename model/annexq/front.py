@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+import time
 from dataclasses import dataclass
 from types import SimpleNamespace
 
@@ -11,6 +12,9 @@ from annexq import lane, lock, pwl, spice, waves
 
 UI = lane.UI
 LEVELS = (-3, -1, 1, 3)
+# The opening rows are set at the slow corner. Elsewhere one run at the highest boost gives rx_lvl's
+# bias, and the lane bench shows the opening at every boost.
+EYE_CORNERS = ("ss",)
 
 
 @dataclass
@@ -144,11 +148,13 @@ def measure(bench, t, line, sent):
     return locked, levels, by_height, by_width
 
 
-def run(setup, report, boosts=lane.BOOSTS):
+def run(setup, report, boosts=lane.BOOSTS, kept=True):
+    """Each boost's opening and rx_lvl's bias, and with kept the boost that training keeps and its opening."""
+    started = time.process_time() + lane.children_cpu()
     bench = lane.Lane(setup)
     best = None
-    for boost in boosts:
-        t, columns, saves, sent = front_run(bench, boost)
+    runs = spice.side_by_side(lambda boost=boost: front_run(bench, boost) for boost in boosts)
+    for boost, (t, columns, saves, sent) in zip(boosts, runs):
         line = columns["v(t2p)-v(t2n)"]
         locked, levels, by_height, by_width = measure(bench, t, line, sent)
         # ngspice's branch current runs from iblvl into the one rx_lvl
@@ -164,11 +170,13 @@ def run(setup, report, boosts=lane.BOOSTS):
         report("cfac", float(np.mean(columns["v(cfac_run)"])))
         if best is None or by_height.height > best[0].height:
             best = (by_height, by_width, boost)
-    by_height, by_width, boost = best
-    # the boost that training keeps, the larger smallest sub-eye
-    report("boost", boost)
-    report("height_mv", by_height.height * 1e3)
-    report("width_ui", by_width.width_ui)
+    if kept:
+        by_height, by_width, boost = best
+        # the boost that training keeps, the larger smallest sub-eye
+        report("boost", boost)
+        report("height_mv", by_height.height * 1e3)
+        report("width_ui", by_width.width_ui)
+    report("cpu_s", time.process_time() + lane.children_cpu() - started)
 
 
 def main(argv=None):
@@ -185,7 +193,12 @@ def main(argv=None):
     try:
         setup = lane.setup_from_env(SimpleNamespace(standin=None, channel=args.channel,
                                                     corner=args.corner, set=args.set))
-        run(setup, report, lane.BOOSTS if args.boost is None else (args.boost,))
+        if args.boost is not None:
+            run(setup, report, (args.boost,))
+        elif setup.corner in EYE_CORNERS:
+            run(setup, report)
+        else:
+            run(setup, report, lane.BOOSTS[-1:], kept=False)
     except (lane.LaneError, spice.SpiceError, ValueError, FileNotFoundError) as error:
         print(f"front failed: {error}", file=sys.stderr)
         return 1

@@ -376,8 +376,8 @@ class Lane:
         The whole sweeps go in line_sweeps.
         """
         vdd = self.setup.vdd
-        codes, thresholds, outputs = [], [], []
-        for group, chosen in enumerate(TABLE_CODES):
+        decks = []
+        for chosen in TABLE_CODES:
             deck = bench_head(self.setup, "rx_lvl thresholds") + supplies(vdd)
             deck += ["Xbias iref ibcg ibctle iblvl ibpi vdd vss rx_bias",
                      "Rcg ibcg vss 10k", "Rctle ibctle vss 10k", "Rpi ibpi vss 10k",
@@ -391,7 +391,13 @@ class Lane:
             saves = [f"v(o{index}p)-v(o{index}n)" for index in range(len(chosen))]
             deck += [".control", "set wr_singlescale", "set wr_vecnames",
                      f"dc Vdiff -0.175 0.175 {TABLE_STEP:g}", f"wrdata table.txt {' '.join(saves)}", ".endc", ".end"]
-            folder = self._run(f"table{group}", deck)
+            decks.append(deck)
+        folders = spice.side_by_side(lambda group=group, deck=deck: self._run(f"table{group}", deck)
+                               for group, deck in enumerate(decks))
+
+        codes, thresholds, outputs = [], [], []
+        for group, (chosen, folder) in enumerate(zip(TABLE_CODES, folders)):
+            saves = [f"v(o{index}p)-v(o{index}n)" for index in range(len(chosen))]
             sweep, columns = waves.read_wrdata(folder / "table.txt", saves)
             if group and not np.array_equal(sweep, swept):
                 raise LaneError(f"rx_lvl sweep {group} does not step as the first one")
@@ -432,10 +438,11 @@ class Lane:
         from annexq import modelbench
 
         saves = PROBE_SAVES
+        decks = [self.clock_deck(code) + control(stop, STEP, saves, "phases.txt") for code in PROBES]
+        folders = spice.side_by_side(lambda code=code, deck=deck: self._run(f"clock{code}", deck)
+                               for code, deck in zip(PROBES, decks))
         probes, offsets = {}, []
-        for code in PROBES:
-            deck = self.clock_deck(code) + control(stop, STEP, saves, "phases.txt")
-            folder = self._run(f"clock{code}", deck)
+        for code, folder in zip(PROBES, folders):
             t, columns = waves.read_wrdata(folder / "phases.txt", saves)
             edge, found = modelbench.phase_offsets(t, [columns[name] for name in saves], self.setup.vdd, stop / 2)
             probes[code] = edge % (2 * UI)
@@ -527,6 +534,7 @@ class Lane:
 def children_cpu():
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     return used.ru_utime + used.ru_stime
+
 
 
 def lag(t, early, late, most=40e-12):
@@ -879,7 +887,7 @@ def measure_blocks(setup, report):
 
     lane = Lane(setup)
     with step("front_end", report):
-        fronts = {boost: lane.front_end(boost) for boost in BOOSTS}
+        fronts = dict(zip(BOOSTS, spice.side_by_side(lambda boost=boost: lane.front_end(boost) for boost in BOOSTS)))
         openings, locks = {}, {}
         for boost, (t, ctle, line, common, sent) in fronts.items():
             pulse_t, pulse_v = lane.pulse_response(t, line, sent)

@@ -303,24 +303,30 @@ def run(setup, report, make_loop, make_sequence=None):
     started = time.process_time() + lane.children_cpu()
 
     benches = {}
-    fronts = {}
     for channel in CHANNELS:
         folder = setup.workdir / channel
         folder.mkdir(parents=True, exist_ok=True)
         benches[channel] = Lane(Setup(setup.corner, setup.vdd, folder, setup.header, setup.netlist, channel))
-        for boost in BOOSTS:
-            t, ctle, line, common, sent = benches[channel].front_end(boost)
-            check_pattern(read_symbols(folder / f"front{boost}" / "symbols.pwl"), f"front end {channel} boost {boost}")
-            fronts[channel, boost] = Front(t, ctle, line, common, sent)
+
+    def front(channel, boost):
+        t, ctle, line, common, sent = benches[channel].front_end(boost)
+        folder = setup.workdir / channel / f"front{boost}"
+        check_pattern(read_symbols(folder / "symbols.pwl"), f"front end {channel} boost {boost}")
+        return Front(t, ctle, line, common, sent)
+
+    # every block run that needs no other, the longest first
+    long = benches["long"]
+    cases = [(channel, boost) for channel in CHANNELS for boost in BOOSTS]
+    found = spice.side_by_side([lambda: interpolator_delays(setup), long.aperture,
+                               lambda: sampler_sensitivity(long), lambda: clock_phases(long),
+                               *(lambda case=case: front(*case) for case in cases)])
+    ck0, aperture, sensitivity, (edge0, phase_ui) = found[:4]
+    fronts = dict(zip(cases, found[4:]))
     common = float(np.mean([np.mean(front.common) for front in fronts.values()]))
-    table = benches["long"].line_table(common)
+    table = long.line_table(common)
     if np.any(np.diff(table[1]) <= 0):
         raise ModelError("rx_lvl thresholds do not rise with the code")
-    sweeps = benches["long"].line_sweeps
-    edge0, phase_ui = clock_phases(benches["long"])
-    ck0 = interpolator_delays(setup)
-    aperture = benches["long"].aperture()
-    sensitivity = sampler_sensitivity(benches["long"])
+    sweeps = long.line_sweeps
     report("lsb_mv", float(np.polyfit(table[0], table[1], 1)[0]) * 1e3)
     report("aperture_ps", aperture * 1e12)
     report_sensitivity(report, sensitivity)

@@ -135,9 +135,10 @@ def run(workdir, header, netlist, vdd, report, runs=None):
     pi = np.full(CODES, np.nan)
     ck0 = np.full(CODES, np.nan)
     spreads, swings, worst_step, slip = [], [], 0.0, 0.0
-    for number in runs:
-        codes = chosen[number]
-        t, columns, windows, stop = clockpath.run_codes(codes, workdir / f"run{number}", header, netlist, vdd)
+    done = spice.side_by_side(lambda number=number: clockpath.run_codes(chosen[number], workdir / f"run{number}",
+                                                                      header, netlist, vdd)
+                              for number in runs)
+    for t, columns, windows, stop in done:
         rows, steps, run_step, run_slip, swing = analyse_run(t, columns, windows, stop, vdd)
         # Each code's static phase comes from its first window reached by a step up. A run's
         # first window follows the start-up, while rx_c2c still settles its bias, so it is left out.

@@ -36,13 +36,23 @@ def run(setup, report):
     with lane.step("model", report):
         _, model = lane.slice_model(blocks)
 
+    # the seeds train side by side, and each one's figures are printed after all have ended, in seed order
+    def training(seed):
+        figures = []
+        trained = lane.train(blocks, model, setup.workdir / f"training{seed}",
+                             lambda name, value: figures.append((name, value)), seed)
+        return trained, figures
+
+    with lane.step("training", report):
+        done = spice.side_by_side(lambda seed=seed: training(seed) for seed in SEEDS)
+
     judged, failed = {}, []
-    for seed in SEEDS:
+    for seed, (trained, figures) in zip(SEEDS, done):
         def seeded(name, value, seed=seed):
             report(f"seed{seed}_{name}", value)
 
-        with lane.step(f"training_seed{seed}", report):
-            trained = lane.train(blocks, model, setup.workdir / f"training{seed}", seeded, seed)
+        for name, value in figures:
+            seeded(name, value)
         judged[seed] = trained.figures
         for name, value in trained.figures.items():
             seeded(name, value)

@@ -565,11 +565,12 @@ def run_seed(seed, header, elements, vdd, workdir):
     (folder / ".spiceinit").write_text(spice.spiceinit_text())
     deck = folder / "sampler.sp"
     deck.write_text(deck_text(header, elements, seed, vdd))
-    session = Session(deck, folder)
-    try:
-        return calibrate(Line(session, vdd))
-    finally:
-        session.close()
+    with spice.core():
+        session = Session(deck, folder)
+        try:
+            return calibrate(Line(session, vdd))
+        finally:
+            session.close()
 
 
 # figures
@@ -625,10 +626,10 @@ def main(argv=None):
     try:
         header, netlist, vdd, workdir = setup()
         elements = line_elements(read_cells(netlist.read_text()))
-        for seed in range(1, args.seeds + 1):
-            result = run_seed(seed, header, elements, vdd, workdir)
+        seeds = range(1, args.seeds + 1)
+        results = spice.side_by_side(lambda seed=seed: run_seed(seed, header, elements, vdd, workdir) for seed in seeds)
+        for seed, result in zip(seeds, results):
             print(seed_row(seed, result), flush=True)
-            results.append(result)
         figures = summary(results)
     except (BenchError, OSError, subprocess.SubprocessError) as error:
         print(f"sampler bench failed: {error}", file=sys.stderr)

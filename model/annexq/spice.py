@@ -1,10 +1,15 @@
 """Run ngspice decks on the corner header and cells that signoff writes."""
 
 import argparse
+import fcntl
 import os
 import re
 import subprocess
 import sys
+import tempfile
+import time
+from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -92,7 +97,7 @@ def run(deck_text, workdir, name="deck", header=None, netlist=None, timeout=None
     deck.write_text(text)
     log = workdir / f"{name}.log"
     # the log is written as ngspice goes, so a long run can be watched
-    with open(log, "w") as handle:
+    with core(), open(log, "w") as handle:
         proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
                               stderr=subprocess.STDOUT, timeout=timeout)
     output = log.read_text()
@@ -116,6 +121,59 @@ def run_file(path, corner=None, outdir=None):
     used = [name for name in cell_names() if re.search(rf"\b{name}\b", text)]
     netlist.write_text(cells_text(used))
     return run(text, outdir, path.stem, header, netlist)
+
+
+@contextmanager
+def core():
+    """Hold one of the machine's cores while a simulator runs.
+
+    Benches that run side by side, under signoff or by hand, each start their
+    runs in parallel, and together they would start several times more runs
+    than there are cores. A run then waits here for a free core, so a long run
+    such as the whole slice keeps a core of its own once it starts. The cores
+    are lock files, which the kernel frees with the process that held them.
+    """
+    folder = Path(tempfile.gettempdir()) / f"annexq-cores-{os.getuid()}"
+    folder.mkdir(exist_ok=True)
+    count = len(os.sched_getaffinity(0))
+    while True:
+        for index in range(count):
+            handle = open(folder / f"core{index}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                handle.close()
+            return
+        time.sleep(0.25)
+
+
+def workers():
+    """How many runs a bench keeps going at once: ANNEXQ_WORKERS, or the cores this process may use."""
+    text = os.environ.get("ANNEXQ_WORKERS")
+    if text is None:
+        return len(os.sched_getaffinity(0))
+    if not text.strip().isdigit() or int(text) < 1:
+        raise ValueError(f"ANNEXQ_WORKERS is {text!r}, not a whole number of runs")
+    return int(text)
+
+
+def side_by_side(calls):
+    """Each call's result in order, up to workers() of them running at once.
+
+    Every call runs to its end before the first error is raised, so no run is
+    left writing into a folder that a later step reads.
+    """
+    calls = list(calls)
+    if not calls:
+        return []
+    with ThreadPoolExecutor(min(workers(), len(calls))) as pool:
+        futures = [pool.submit(call) for call in calls]
+    return [future.result() for future in futures]
 
 
 def main(argv=None):

@@ -4,6 +4,7 @@ import json
 import sys
 from pathlib import Path
 
+from annexq import spice
 from annexq.statmodel import ModelError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -12,8 +13,6 @@ BENCH = ROOT / "tests" / "logic"
 
 def train(model, folder, seed=1):
     """Build rx_logic, let it train on the model, and return what the bench wrote."""
-    from cocotb_tools.runner import get_runner
-
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     model.save(folder / "model.json")
@@ -22,6 +21,16 @@ def train(model, folder, seed=1):
     # the runner hands the simulator's Python this process's path
     if str(BENCH) not in sys.path:
         sys.path.insert(0, str(BENCH))
+    with spice.core():
+        _simulate(folder, result, seed)
+    if not result.exists():
+        raise ModelError(f"the logic's training left no result (see {folder / 'train.log'})")
+    return json.loads(result.read_text())
+
+
+def _simulate(folder, result, seed):
+    from cocotb_tools.runner import get_runner
+
     runner = get_runner("icarus")
     runner.build(sources=sorted((ROOT / "rtl").glob("*.sv")), hdl_toplevel="rx_logic",
                  build_dir=folder / "sim", always=True, log_file=folder / "build.log",
@@ -30,6 +39,3 @@ def train(model, folder, seed=1):
                 test_dir=folder, results_xml=str(folder / "results.xml"), log_file=folder / "train.log",
                 extra_env={"TRAIN_MODEL": str(folder / "model.json"), "TRAIN_RESULT": str(result),
                            "TRAIN_SEED": str(seed)})
-    if not result.exists():
-        raise ModelError(f"the logic's training left no result (see {folder / 'train.log'})")
-    return json.loads(result.read_text())
