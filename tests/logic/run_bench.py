@@ -1,15 +1,29 @@
-"""Builds rx_logic in Icarus, runs the cocotb cases and prints the count of failed checks."""
+"""Builds rx_logic in Icarus, runs each cocotb case in a simulator of its own and counts the failed checks."""
 
+import importlib
 import json
 import os
+import re
+import resource
+import shutil
 import sys
+import time
 import xml.etree.ElementTree as ElementTree
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from cocotb_tools.runner import get_runner
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
+MODULE = "logic_bench"
+
+# cocotb reseeds Python's random for each case from this and the case's name, so a case sees the
+# same seed in any order. The cases draw only from their own numpy generators.
+SEED = 1
+
+# the runner lets the environment override what it sets for a case
+CASE_ENVIRONMENT = ("LOGIC_CHECKS", "COCOTB_TEST_FILTER", "COCOTB_TESTCASE", "COCOTB_RANDOM_SEED")
 
 CHECKS = {
     "lock_plus_200ppm": ["ready", "locked_peak_to_peak_at_most_4", "prbs_errors_zero",
@@ -63,35 +77,134 @@ def figures(records, expected):
     return result
 
 
+class BenchError(Exception):
+    pass
+
+
+def workers(environ=os.environ):
+    """Simulators at a time: ANNEXQ_WORKERS, else every core this process may use."""
+    text = environ.get("ANNEXQ_WORKERS")
+    if text is None:
+        return len(os.sched_getaffinity(0))
+    if not re.fullmatch(r"[0-9]+", text) or int(text) < 1:
+        raise BenchError(f"ANNEXQ_WORKERS must be a positive integer, not {text!r}")
+    return int(text)
+
+
+def declared_cases(module):
+    """Names of the cocotb cases in a module, found as cocotb finds them."""
+    from cocotb.regression import Test, TestGenerator
+
+    names = []
+    for value in vars(importlib.import_module(module)).values():
+        if isinstance(value, Test):
+            names.append(value.name)
+        elif isinstance(value, TestGenerator):
+            names.extend(test.name for test in value.generate_tests())
+    return names
+
+
+def case_records(case, folder):
+    """The checks one case wrote, once its results file shows that it ran, and how cocotb says it ended
+    where it did not pass."""
+    results = folder / "results.xml"
+    if not results.exists():
+        raise BenchError(f"{case} left no results xml")
+    try:
+        root = ElementTree.parse(results).getroot()
+    except ElementTree.ParseError as error:
+        raise BenchError(f"{case} left a results xml that can't be parsed ({error})") from None
+    ran = list(root.iter("testcase"))
+    names = [element.get("name") for element in ran]
+    if names != [case]:
+        raise BenchError(f"{case} ran {names or 'no case'} in its simulator")
+    ended = [f"{element.tag} {element.get('message', '')}".strip()
+             for element in ran[0] if element.tag in ("failure", "error", "skipped")]
+
+    checks = folder / "checks.jsonl"
+    try:
+        records = [json.loads(line) for line in checks.read_text().splitlines()] if checks.exists() else []
+    except json.JSONDecodeError as error:
+        raise BenchError(f"{case} wrote a check that can't be parsed ({error})") from None
+    return records, "; ".join(ended) or None
+
+
+def run_case(case, build, out):
+    """One case in its own simulator, in its own folder; the wall seconds it took."""
+    folder = out / "cases" / case
+    folder.mkdir(parents=True)
+    start = time.monotonic()
+    try:
+        get_runner("icarus").test(
+            test_module=MODULE, hdl_toplevel="rx_logic", hdl_toplevel_lang="verilog", build_dir=build,
+            test_dir=folder, test_filter=rf"^{MODULE}\.{re.escape(case)}$", seed=SEED,
+            results_xml=str(folder / "results.xml"), log_file=out / f"bench.{case}.log",
+            extra_env={"LOGIC_CHECKS": str(folder / "checks.jsonl")})
+    except (RuntimeError, OSError, SystemExit) as error:
+        reason = f"exit code {error.code}" if isinstance(error, SystemExit) else str(error)
+        raise BenchError(f"{case} crashed ({reason}), see bench.{case}.log") from None
+    return time.monotonic() - start
+
+
+def run_cases(cases, build, out, count):
+    """Every case, count at a time; all their checks in the order of cases, and the cases that stopped."""
+    shutil.rmtree(out / "cases", ignore_errors=True)
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        runs = {case: pool.submit(run_case, case, build, out) for case in cases}
+
+    records, stopped, problems = [], [], []
+    for case, run in runs.items():
+        try:
+            seconds = run.result()
+            case_checks, ended = case_records(case, out / "cases" / case)
+        except BenchError as error:
+            problems.append(str(error))
+            continue
+        records.extend(case_checks)
+        if ended:
+            stopped.append((case, ended))
+        print(f"time: {case} {seconds:.0f} s wall", file=sys.stderr)
+    if problems:
+        raise BenchError("; ".join(problems))
+    return records, stopped
+
+
 def main():
     out = (Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "logic").resolve()
     out.mkdir(parents=True, exist_ok=True)
     checks = out / "checks.jsonl"
     checks.unlink(missing_ok=True)
-    results = out / "results.xml"
-    results.unlink(missing_ok=True)
+    for name in CASE_ENVIRONMENT:
+        os.environ.pop(name, None)
 
-    runner = get_runner("icarus")
-    runner.build(sources=sorted((ROOT / "rtl").glob("*.sv")), hdl_toplevel="rx_logic",
-                 build_dir=out / "sim", always=True, log_file=out / "build.log",
-                 timescale=("1ps", "1ps"))
-    os.environ["LOGIC_CHECKS"] = str(checks)
-    runner.test(test_module="logic_bench", hdl_toplevel="rx_logic", build_dir=out / "sim",
-                test_dir=out, results_xml=str(results), log_file=out / "bench.log",
-                extra_env={"LOGIC_CHECKS": str(checks)})
-    if not results.exists():
-        sys.exit("logic bench: the simulation left no results")
-    ElementTree.parse(results)
+    try:
+        count = workers()
+        unlisted = [case for case in declared_cases(MODULE) if case not in CHECKS]
+        runner = get_runner("icarus")
+        runner.build(sources=sorted((ROOT / "rtl").glob("*.sv")), hdl_toplevel="rx_logic",
+                     build_dir=out / "sim", always=True, log_file=out / "build.log",
+                     timescale=("1ps", "1ps"))
+        start = time.monotonic()
+        records, stopped = run_cases(list(CHECKS), out / "sim", out, count)
+    except BenchError as error:
+        sys.exit(f"logic bench: {error}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"time: {len(CHECKS)} cases, {count} at a time, {time.monotonic() - start:.0f} s wall, "
+          f"{cpu.ru_utime + cpu.ru_stime:.0f} s CPU with the build", file=sys.stderr)
+    checks.write_text("".join(json.dumps(record) + "\n" for record in records))
 
-    records = [json.loads(line) for line in checks.read_text().splitlines()] if checks.exists() else []
     failed, unknown, missing = count_failures(records, CHECKS)
     for record in failed:
         print(f"failed: {record['case']} {record['check']}: {record['detail']}", file=sys.stderr)
+    for case, ended in stopped:
+        print(f"stopped: {case}: {ended}", file=sys.stderr)
+    for case in unlisted:
+        print(f"not listed: {case}", file=sys.stderr)
     for case, check in unknown:
         print(f"not listed: {case} {check}", file=sys.stderr)
     for case, check in missing:
         print(f"never reached: {case} {check}", file=sys.stderr)
-    print(f"failures = {len(failed) + len(unknown) + len(missing)}")
+    print(f"failures = {len(failed) + len(stopped) + len(unlisted) + len(unknown) + len(missing)}")
 
     # a figure with a missing value is not printed, so its row fails
     for name, value in figures(records, CHECKS).items():
