@@ -125,9 +125,10 @@ def test_cases_run_apart_and_merge(tmp_path, monkeypatch, count):
 
 def test_crashed_case_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(run_bench, "get_runner", lambda simulator: FakeRunner(("second",)))
-    with pytest.raises(BenchError, match="second crashed") as error:
+    with pytest.raises(BenchError, match="1 of 2 cases did not finish") as error:
         run_cases(["first", "second"], tmp_path / "sim", tmp_path, 2)
-    assert "first" not in str(error.value)
+    assert str(error.value).splitlines()[1:] == ["second crashed (Command failed with return code: 134), "
+                                                 "see bench.second.log"]
 
 
 @pytest.mark.parametrize("text", ["0", "-1", "two", "", " 3", "1.5"])

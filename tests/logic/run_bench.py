@@ -165,7 +165,7 @@ def run_cases(cases, build, out, count):
             stopped.append((case, ended))
         print(f"time: {case} {seconds:.0f} s wall", file=sys.stderr)
     if problems:
-        raise BenchError("; ".join(problems))
+        raise BenchError("\n".join([f"{len(problems)} of {len(cases)} cases did not finish"] + problems))
     return records, stopped
 
 
