@@ -12,6 +12,7 @@ import xml.etree.ElementTree as ElementTree
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from annexq.spice import core
 from cocotb_tools.runner import get_runner
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -135,15 +136,20 @@ def run_case(case, build, out):
     folder.mkdir(parents=True)
     start = time.monotonic()
     try:
-        get_runner("icarus").test(
-            test_module=MODULE, hdl_toplevel="rx_logic", hdl_toplevel_lang="verilog", build_dir=build,
-            test_dir=folder, test_filter=rf"^{MODULE}\.{re.escape(case)}$", seed=SEED,
-            results_xml=str(folder / "results.xml"), log_file=out / f"bench.{case}.log",
-            extra_env={"LOGIC_CHECKS": str(folder / "checks.jsonl")})
+        with core():
+            run_alone(case, build, out, folder)
     except (RuntimeError, OSError, SystemExit) as error:
         reason = f"exit code {error.code}" if isinstance(error, SystemExit) else str(error)
         raise BenchError(f"{case} crashed ({reason}), see bench.{case}.log") from None
     return time.monotonic() - start
+
+
+def run_alone(case, build, out, folder):
+    get_runner("icarus").test(
+        test_module=MODULE, hdl_toplevel="rx_logic", hdl_toplevel_lang="verilog", build_dir=build,
+        test_dir=folder, test_filter=rf"^{MODULE}\.{re.escape(case)}$", seed=SEED,
+        results_xml=str(folder / "results.xml"), log_file=out / f"bench.{case}.log",
+        extra_env={"LOGIC_CHECKS": str(folder / "checks.jsonl")})
 
 
 def run_cases(cases, build, out, count):
@@ -189,8 +195,9 @@ def main():
     except BenchError as error:
         sys.exit(f"logic bench: {error}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"time: {len(CHECKS)} cases, {count} at a time, {time.monotonic() - start:.0f} s wall, "
-          f"{cpu.ru_utime + cpu.ru_stime:.0f} s CPU with the build", file=sys.stderr)
+    cpu_s = cpu.ru_utime + cpu.ru_stime + time.process_time()
+    print(f"time: {len(CHECKS)} cases, {count} at a time, {time.monotonic() - start:.0f} s wall", file=sys.stderr)
+    print(f"cpu_s = {cpu_s:.1f}")
     checks.write_text("".join(json.dumps(record) + "\n" for record in records))
 
     failed, unknown, missing = count_failures(records, CHECKS)
