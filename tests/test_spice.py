@@ -83,3 +83,60 @@ def test_cores_held_at_once_are_different(monkeypatch, tmp_path):
     with spice.core() as again:
         assert again == 0
     assert sorted(os.listdir(tmp_path / f"annexq-cores-{os.getuid()}")) == ["core0", "core1"]
+
+
+def _cores_in(monkeypatch, tmp_path, count=2):
+    import os
+
+    monkeypatch.setattr(spice.tempfile, "gettempdir", lambda: str(tmp_path))
+    monkeypatch.setattr(spice.os, "sched_getaffinity", lambda pid: set(range(count)))
+    folder = tmp_path / f"annexq-cores-{os.getuid()}"
+    folder.mkdir()
+    return folder
+
+
+class Waited(Exception):
+    pass
+
+
+def test_a_run_lets_a_waiting_chain_go_first(monkeypatch, tmp_path):
+    import fcntl
+
+    folder = _cores_in(monkeypatch, tmp_path)
+    waiting = open(folder / "wait0.1.1", "w")
+    fcntl.flock(waiting, fcntl.LOCK_EX)
+
+    def sleep(seconds):
+        raise Waited
+
+    monkeypatch.setattr(spice.time, "sleep", sleep)
+    # a free core, but a chain's run is waiting, so both the side and the bulk ranks wait
+    for rank in (spice.SIDE, spice.BULK):
+        with pytest.raises(Waited):
+            with spice.core(rank):
+                pass
+    # the chain itself and a run of its own rank go ahead
+    with spice.core(spice.CHAIN) as index:
+        assert index == 0
+    waiting.close()
+    with spice.core(spice.BULK) as index:
+        assert index == 0
+    # the flag of a process that ended is removed, and no waiter's flag is left behind
+    assert sorted(path.name for path in folder.iterdir()) == ["core0"]
+
+
+def test_a_run_waits_for_a_free_core(monkeypatch, tmp_path):
+    folder = _cores_in(monkeypatch, tmp_path, count=1)
+    waits = []
+
+    def sleep(seconds):
+        waits.append(seconds)
+        raise Waited
+
+    monkeypatch.setattr(spice.time, "sleep", sleep)
+    with spice.core(spice.CHAIN):
+        with pytest.raises(Waited):
+            with spice.core(spice.CHAIN):
+                pass
+    assert len(waits) == 1
+    assert sorted(path.name for path in folder.iterdir()) == ["core0"]

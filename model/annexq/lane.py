@@ -324,9 +324,9 @@ class Lane:
         self.logs = {}
         self.lvl_bias = {}
 
-    def _run(self, name, lines):
+    def _run(self, name, lines, rank=spice.SIDE):
         text = "\n".join(lines).replace("{channel}", self.setup.channel) + "\n"
-        _, log = spice.run(text, self.setup.workdir / name, name, self.setup.header, self.setup.netlist)
+        _, log = spice.run(text, self.setup.workdir / name, name, self.setup.header, self.setup.netlist, rank=rank)
         self.logs[name] = log
         return self.setup.workdir / name
 
@@ -485,7 +485,7 @@ class Lane:
                      "Cqp qp 0 1f", "Cqn qn 0 1f"]
             saves = ["v(qp)", "v(qn)", "v(clk)", "v(linep)-v(linen)"]
             deck += control(clock_rise + 150e-12, 0.5e-12, saves, "q.txt")
-            folder = self._run(name, deck)
+            folder = self._run(name, deck, spice.CHAIN)
             t, columns = waves.read_wrdata(folder / "q.txt", saves)
             return columns["v(qp)"][-1] > columns["v(qn)"][-1], t, columns
 
@@ -526,7 +526,7 @@ class Lane:
         saves += ["i(vdd)"]
         deck += list(options)
         deck += control(end, STEP if step is None else step, saves, "lane.txt", extra=["rusage all"])
-        self._run("lane", deck)
+        self._run("lane", deck, spice.CHAIN)
         t, columns = waves.read_wrdata(folder / "lane.txt", saves)
         return t, columns, saves, sent
 

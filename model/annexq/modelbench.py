@@ -144,7 +144,7 @@ def sampler_sensitivity(bench):
                  "Xs inp inn clk qp qn t3 t2 t1 t0 vdd vss rx_sampler",
                  "Cqp qp 0 1f", "Cqn qn 0 1f"]
         deck += lane.control(trial + RESOLVE_SECONDS, 0.5e-12, ["v(qp)", "v(qn)"], "q.txt")
-        folder = bench._run(name, deck)
+        folder = bench._run(name, deck, spice.CHAIN)
         t, columns = waves.read_wrdata(folder / "q.txt", ["v(qp)", "v(qn)"])
         before = np.interp(first + period / 2, t, columns["v(qp)"] - columns["v(qn)"])
         if before > -vdd / 2:

@@ -565,7 +565,7 @@ def run_seed(seed, header, elements, vdd, workdir):
     (folder / ".spiceinit").write_text(spice.spiceinit_text())
     deck = folder / "sampler.sp"
     deck.write_text(deck_text(header, elements, seed, vdd))
-    with spice.core():
+    with spice.core(spice.BULK):
         session = Session(deck, folder)
         try:
             return calibrate(Line(session, vdd))

@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import tempfile
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
@@ -24,6 +25,12 @@ FATAL = re.compile(
     r"no such vector|no such command|unknown subckt|could not find|simulation interrupted)",
     re.M,
 )
+
+
+# Runs wait for a core in three ranks: the steps of a chain that the bench waits on one at a time
+# (a bisection, the training, the whole slice), the runs of a step made side by side, and the bulk
+# of a bench whose many runs have no order (the sampler bench's seeds).
+CHAIN, SIDE, BULK = 0, 1, 2
 
 
 class SpiceError(RuntimeError):
@@ -74,7 +81,7 @@ def figures(text):
     return found
 
 
-def run(deck_text, workdir, name="deck", header=None, netlist=None, timeout=None):
+def run(deck_text, workdir, name="deck", header=None, netlist=None, timeout=None, rank=SIDE):
     """Write and run one deck in workdir. Returns (figures, log text).
 
     header and netlist are the paths put in for $HEADER and $NETLIST. A deck
@@ -97,7 +104,7 @@ def run(deck_text, workdir, name="deck", header=None, netlist=None, timeout=None
     deck.write_text(text)
     log = workdir / f"{name}.log"
     # the log is written as ngspice goes, so a long run can be watched
-    with core(), open(log, "w") as handle:
+    with core(rank), open(log, "w") as handle:
         proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
                               stderr=subprocess.STDOUT, timeout=timeout)
     output = log.read_text()
@@ -124,32 +131,68 @@ def run_file(path, corner=None, outdir=None):
 
 
 @contextmanager
-def core():
+def core(rank=SIDE):
     """Hold one of the machine's cores while a simulator runs.
 
     Benches that run side by side, under signoff or by hand, each start their
     runs in parallel, and together they would start several times more runs
-    than there are cores. A run then waits here for a free core, so a long run
-    such as the whole slice keeps a core of its own once it starts. The cores
-    are lock files, which the kernel frees with the process that held them.
+    than there are cores. A run waits here for a free core and lets every
+    waiting run of a lower rank go first, so a chain such as the lane's steps
+    up to the whole slice is not held up behind a bench's bulk. The cores and
+    the waiting runs are lock files, which the kernel frees with the process
+    that held them.
     """
     folder = Path(tempfile.gettempdir()) / f"annexq-cores-{os.getuid()}"
     folder.mkdir(exist_ok=True)
     count = len(os.sched_getaffinity(0))
-    while True:
-        for index in range(count):
-            handle = open(folder / f"core{index}", "w")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield index
-            finally:
-                handle.close()
-            return
-        time.sleep(0.25)
+    name = f"wait{rank}.{os.getpid()}.{threading.get_ident()}"
+    flag = open(folder / f"{name}.new", "w")
+    fcntl.flock(flag, fcntl.LOCK_EX)
+    # shown only once locked, so a waiter never reads another's flag as stale
+    os.rename(folder / f"{name}.new", folder / name)
+    try:
+        while True:
+            held = None if _ahead(folder, rank) else _free_core(folder, count)
+            if held:
+                break
+            time.sleep(0.1)
+    finally:
+        (folder / name).unlink(missing_ok=True)
+        flag.close()
+    index, handle = held
+    try:
+        yield index
+    finally:
+        handle.close()
+
+
+def _ahead(folder, rank):
+    """Whether a run of a lower rank is waiting. A flag left by a process that ended is removed."""
+    for path in folder.glob("wait*.*"):
+        if path.suffix == ".new" or int(path.name[4]) >= rank:
+            continue
+        try:
+            with open(path) as probe:
+                fcntl.flock(probe, fcntl.LOCK_SH | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return True
+        except FileNotFoundError:
+            continue
+        path.unlink(missing_ok=True)
+    return False
+
+
+def _free_core(folder, count):
+    """(index, open lock file) of a free core, or None."""
+    for index in range(count):
+        handle = open(folder / f"core{index}", "w")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return index, handle
+    return None
 
 
 def workers():

@@ -21,7 +21,7 @@ def train(model, folder, seed=1):
     # the runner hands the simulator's Python this process's path
     if str(BENCH) not in sys.path:
         sys.path.insert(0, str(BENCH))
-    with spice.core():
+    with spice.core(spice.CHAIN):
         _simulate(folder, result, seed)
     if not result.exists():
         raise ModelError(f"the logic's training left no result (see {folder / 'train.log'})")
