@@ -53,8 +53,12 @@ test: pytest signoff
 pytest:
 	$(RUN) -m pytest -q tests
 
+# Every simulator run waits for a core of its own (annexq.spice.core), so signoff may start twice as
+# many benches as there are cores, and a bench that waits does not keep a later one from starting.
+JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
+
 signoff:
-	signoff run signoff/lane.toml
+	signoff run -j $(JOBS) signoff/lane.toml
 
 sweeps:
 	for corner in tt ss ff; do signoff sim signoff/lane.toml sweeps --corner $$corner || exit 1; done

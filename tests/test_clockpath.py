@@ -134,7 +134,7 @@ def test_codes_measured_apart_are_refused():
 
 def test_each_code_keeps_its_first_window_after_the_start_up(monkeypatch, tmp_path):
     # a window's delays carry its run and place, so the test sees which window each code kept
-    def run_codes(codes, workdir, header, netlist, vdd):
+    def run_codes(codes, workdir, header, netlist, vdd, rank=None):
         return None, list(codes), None, int(workdir.name[3:])
 
     def settled_phases(t, codes, windows, run, vdd):

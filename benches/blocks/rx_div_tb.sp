@@ -31,7 +31,8 @@ Cl2gb ck2gb 0 {c2gb}
 
 .control
 set noaskquit
-tran 0.5p 3n
+* 1 ps steps move every spacing by under 0.02 ps from 0.5 ps and halve the run
+tran 1p 3n
 let vh = v(vdd)[0]/2
 let v20 = v(vdd)[0]*0.2
 let v80 = v(vdd)[0]*0.8
@@ -105,7 +106,7 @@ while state < 32
   alterparam s3 = $&b3
   alterparam s4 = $&b4
   reset
-  tran 0.5p 2.25n
+  tran 1p 2.25n
   let icerr = abs(v(xdiv.a)[0] - b0*v(vdd)[0]) + abs(v(xdiv.b)[0] - b1*v(vdd)[0]) + abs(v(xdiv.c)[0] - b2*v(vdd)[0]) + abs(v(xdiv.d)[0] - b3*v(vdd)[0]) + abs(v(xdiv.q2)[0] - b4*v(vdd)[0])
   let vh = v(vdd)[0]/2
   meas tran hi0 max v(ck0) from=1n to=2.25n

@@ -197,9 +197,9 @@ def circular_mean(instants, period):
     return wrap(mean / (2 * np.pi) * period, period)
 
 
-def run_codes(codes, workdir, header, netlist, vdd, name="clock"):
+def run_codes(codes, workdir, header, netlist, vdd, name="clock", rank=spice.SIDE):
     text, windows, stop = deck(list(codes), vdd)
-    spice.run(text, workdir, name, header, netlist)
+    spice.run(text, workdir, name, header, netlist, rank=rank)
     t, columns = read_waves(workdir / "clock.txt")
     return t, columns, windows, stop
 
@@ -218,7 +218,7 @@ def read_waves(path):
     return data[keep, 0], {name: data[keep, index + 1] for index, name in enumerate(SAVES)}
 
 
-def code_phases(workdir, header, netlist, vdd, runs=None):
+def code_phases(workdir, header, netlist, vdd, runs=None, rank=spice.SIDE):
     """Delay of ck0..ck270 from the bench clock's rising zero crossing at each of the 64 codes.
 
     Returns a (64, 4) array of delays in seconds, modulo the 4 GHz period, in the divider state
@@ -228,7 +228,7 @@ def code_phases(workdir, header, netlist, vdd, runs=None):
     delays = np.full((CODES, len(PHASES)), np.nan)
     pi = np.full(CODES, np.nan)
     done = spice.side_by_side(lambda number=number, codes=codes: run_codes(codes, workdir / f"run{number}", header,
-                                                                          netlist, vdd)
+                                                                          netlist, vdd, rank=rank)
                               for number, codes in enumerate(runs))
     for t, columns, windows, stop in done:
         # As in the pi bench, a code keeps its first window after the run's first one, which

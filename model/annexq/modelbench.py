@@ -112,7 +112,8 @@ def phase_offsets(t, waves_by_phase, vdd, after):
 
 def interpolator_delays(setup):
     """ck0's delay from the bench clock at each PI code, modulo the interpolator's period as the pi bench reads it."""
-    delays, _ = clockpath.code_phases(setup.workdir / "pi", setup.header, setup.netlist, setup.vdd)
+    # the longest runs of the bench, so they go first
+    delays, _ = clockpath.code_phases(setup.workdir / "pi", setup.header, setup.netlist, setup.vdd, rank=spice.CHAIN)
     return np.mod(delays[:, 0], clockpath.PERIOD)
 
 
@@ -299,11 +300,16 @@ def jitter_tolerance(make_loop, votes, code_phases_ui, rates, data_offsets_ui, h
     return loopsim.tolerance(holds, JTOL_CEILING_UIPP[hz], JTOL_STEPS)
 
 
-def run(setup, report, make_loop, make_sequence=None):
+def run(setup, report, make_loop, make_sequence=None, wire=1.0):
     started = time.process_time() + lane.children_cpu()
+    # With the wire loads scaled the specification asks for the long channel's width alone, so the
+    # short channel and the jitter searches are left out there.
+    channels = CHANNELS if wire == 1.0 else ("long",)
+    if wire != 1.0:
+        print(f"wire = {wire:g}: the long channel alone, with no jitter tolerance", flush=True)
 
     benches = {}
-    for channel in CHANNELS:
+    for channel in channels:
         folder = setup.workdir / channel
         folder.mkdir(parents=True, exist_ok=True)
         benches[channel] = Lane(Setup(setup.corner, setup.vdd, folder, setup.header, setup.netlist, channel))
@@ -316,7 +322,7 @@ def run(setup, report, make_loop, make_sequence=None):
 
     # every block run that needs no other, the longest first
     long = benches["long"]
-    cases = [(channel, boost) for channel in CHANNELS for boost in BOOSTS]
+    cases = [(channel, boost) for channel in channels for boost in BOOSTS]
     found = spice.side_by_side([lambda: interpolator_delays(setup), long.aperture,
                                lambda: sampler_sensitivity(long), lambda: clock_phases(long),
                                *(lambda case=case: front(*case) for case in cases)])
@@ -341,7 +347,7 @@ def run(setup, report, make_loop, make_sequence=None):
 
     e_offsets = [phase_ui[0], phase_ui[2]]
     chosen = {}
-    for name in CHANNELS:
+    for name in channels:
         candidates = [build_channel(fronts[name, boost], boost, sweeps, e_offsets) for boost in BOOSTS]
         for channel, _ in candidates:
             report(f"top_opening_{name}_boost{channel.boost}_mv", channel.top_opening * 1e3)
@@ -398,9 +404,9 @@ def run(setup, report, make_loop, make_sequence=None):
         report(f"width_{name}_ui", width)
         report(f"lock_inside_{name}", int(inside))
 
-    for hz, label in ((1e6, "1mhz"), (1e7, "10mhz")):
+    for hz, label in ((1e6, "1mhz"), (1e7, "10mhz")) if wire == 1.0 else ():
         found = {}
-        for name in CHANNELS:
+        for name in channels:
             channel, votes, rates = chosen[name]
             for ppm in PPM:
                 states = []
@@ -458,7 +464,7 @@ def main(argv=None):
               "sampler's sensitivity as a dead band, the fit's residual as its own distribution, no other "
               "noise.", flush=True)
         setup = setup_from_env()
-        run(setup, report, lambda code: Loop(code=code), Sequence)
+        run(setup, report, lambda code: Loop(code=code), Sequence, float(os.environ.get("SIGNOFF_WIRE", "1")))
     except (ModelError, LaneError, clockpath.ClockPathError, spice.SpiceError, ValueError, FileNotFoundError,
             ImportError) as error:
         print(f"model failed: {error}", file=sys.stderr)
