@@ -302,14 +302,13 @@ def jitter_tolerance(make_loop, votes, code_phases_ui, rates, data_offsets_ui, h
 
 def run(setup, report, make_loop, make_sequence=None, wire=1.0):
     started = time.process_time() + lane.children_cpu()
-    # With the wire loads scaled the specification asks for the long channel's width alone, so the
-    # short channel and the jitter searches are left out there.
-    channels = CHANNELS if wire == 1.0 else ("long",)
+    # With the wire loads scaled the specification asks for the widths alone, so the jitter searches
+    # are left out there. Both channels still run, since the line table's common mode is their mean.
     if wire != 1.0:
-        print(f"wire = {wire:g}: the long channel alone, with no jitter tolerance", flush=True)
+        print(f"wire = {wire:g}: no jitter tolerance", flush=True)
 
     benches = {}
-    for channel in channels:
+    for channel in CHANNELS:
         folder = setup.workdir / channel
         folder.mkdir(parents=True, exist_ok=True)
         benches[channel] = Lane(Setup(setup.corner, setup.vdd, folder, setup.header, setup.netlist, channel))
@@ -322,7 +321,7 @@ def run(setup, report, make_loop, make_sequence=None, wire=1.0):
 
     # every block run that needs no other, the longest first
     long = benches["long"]
-    cases = [(channel, boost) for channel in channels for boost in BOOSTS]
+    cases = [(channel, boost) for channel in CHANNELS for boost in BOOSTS]
     found = spice.side_by_side([lambda: interpolator_delays(setup), long.aperture,
                                lambda: sampler_sensitivity(long), lambda: clock_phases(long),
                                *(lambda case=case: front(*case) for case in cases)])
@@ -347,7 +346,7 @@ def run(setup, report, make_loop, make_sequence=None, wire=1.0):
 
     e_offsets = [phase_ui[0], phase_ui[2]]
     chosen = {}
-    for name in channels:
+    for name in CHANNELS:
         candidates = [build_channel(fronts[name, boost], boost, sweeps, e_offsets) for boost in BOOSTS]
         for channel, _ in candidates:
             report(f"top_opening_{name}_boost{channel.boost}_mv", channel.top_opening * 1e3)
@@ -406,7 +405,7 @@ def run(setup, report, make_loop, make_sequence=None, wire=1.0):
 
     for hz, label in ((1e6, "1mhz"), (1e7, "10mhz")) if wire == 1.0 else ():
         found = {}
-        for name in channels:
+        for name in CHANNELS:
             channel, votes, rates = chosen[name]
             for ppm in PPM:
                 states = []
