@@ -449,6 +449,40 @@ then drive the varactor controls and the latch inputs, keeping the samplers' hol
 and rx_lvl's latches. That changes both blocks' ports, the logic, the sampler bench and every
 deck that instantiates them, so it needs its own review.
 
+### CI's time
+
+A clean-clone CI run is CPU bound. Its command benches took 23,081 CPU s in the run on
+472fcb5 (lane 1835 to 1966 s a corner, sampler 2026 to 2150 s, model 1567 s at ss and 1532 s
+with doubled wire loads, range 1169 to 1198 s, pi 647 s, logic 728 s), and the deck benches
+about 2,200 s more, of which the divider's 32 start states took 432 to 492 s a corner. On eight
+cores that is 47 minutes at best, so what we could change was how the runs share the cores.
+
+- **Every bench ran its simulations one after another,** and signoff gives each bench one core.
+  The spec stage of the run on 9c481ff took 3630 s, and the fault on ber_width_long reran the
+  whole model bench on one core for about 27 minutes. Every bench now starts the runs that need
+  no other side by side, and each run waits for a core of its own through a lock file a core
+  (annexq.spice.core). Every printed figure but the CPU times came out the same as in the CI
+  run on 9c481ff in the range bench at tt, the model bench at ss and with doubled wire loads and
+  the sampler bench at tt (`signoff sim` on 13310cb), and every one of the logic bench's 67
+  checks matched a run before the change.
+- **The sampler bench's seeds held every core.** In the first CI run with the lock files
+  (f9a9972, stopped after 30 minutes) the 48 seeds took the cores as fast as the lanes' runs,
+  so the lanes reached their whole slice only after 15 minutes and the chain behind it was
+  going to end the run. Runs now wait in three ranks: a bench's chain of single steps (a
+  bisection, the training, the whole slice, the model's clock-path runs) goes ahead of the
+  runs of a step made side by side, and those go ahead of the sampler bench's seeds. With the
+  ranks, the run on 472fcb5 spent 2984 s in the spec stage and 674 s on the faults, 62 minutes
+  in all, with the fault stage slowed by other simulations on the machine.
+- **A bench that waits still holds signoff's job.** signoff runs as many benches as it has
+  cores, in the order of the rows, so the range bench, whose rows come last, started only
+  after 43 minutes. signoff now gets twice as many jobs as cores (`make signoff`), since the
+  lock files keep the simulations to the cores.
+- **Cheaper steps.** The divider bench steps at 1 ps instead of 0.5 ps, which halves it and
+  moves every spacing by under 0.02 ps and no start state's verdict (tt, 261 against 489 CPU s).
+  The front bench judges its opening at ss only, where its rows are set, and takes rx_lvl's
+  bias from one run at the other corners. The model bench leaves out the jitter searches with
+  the wire loads doubled, where no row reads them.
+
 ### Channels between the two, and the lane's stop on a failed training
 
 The trained lane was tuned on the short and the long channel, and on a channel between them the
@@ -1121,6 +1155,11 @@ jitter and noise that the bench prints.
   dLev - dLow from the middle, as for a linear line. T2 lands 6.6 mV below its sub-eye's
   centre and T0 6.8 mV above (tt), 7.3 and 8.4 mV at ss. At tt this narrows the outer
   sub-eyes before jitter from 0.081 to 0.016 UI (T2) and from 0.093 to 0.013 UI (T0).
+- **The model's width moves with a code.** The line table takes the mean common mode of
+  all eight front-end runs, both channels at every boost. Taking the long channel's alone moved
+  the long channel's codes at ss with doubled wire loads from 32, 1, -32 and 48 to 31, 0, -31
+  and 46 (T2, T1, T0, E), and its narrowest width from 0.140 to 0.156 UI (model bench with
+  `signoff sim` on 1311b14). Both channels stay in, so the runs at wire = 1 and 2 keep one rule.
 - **The loop's dither is random, not a limit cycle.** With the loop copy's 3/8-code
   proportional step, a word's vote is the sign of about four noisy terms near lock, so the
   phase random-walks against a weak restoring slope. The locked phase spread by 0.034 UI
