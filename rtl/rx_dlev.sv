@@ -2,7 +2,8 @@
 // threshold codes that follow from them. E dwells at dLev and at dLow in turn and jumps between
 // them in one step; the word of the jump is tagged blank, so it casts no vote and no update. Each
 // threshold line goes to its own offset plus mid, mid + third or mid - third, one code a word.
-// The codes leave from registers, so every line changes on one edge of clk500.
+// The codes leave from registers, so every line changes on one edge of clk500. dLev never climbs
+// past the code where E reaches full scale, and from the lock step on top_high parks E at dLow.
 module rx_dlev #(
     parameter int DWELL_WORDS   = 64,
     parameter int INITIAL_LEVEL = 32,
@@ -26,6 +27,7 @@ module rx_dlev #(
     input  logic              scan,
     input  logic signed [7:0] scan_level,
     input  logic              cg_trim_enable,
+    input  logic              boost_kept,
     output logic signed [7:0] code_t2,
     output logic signed [7:0] code_t1,
     output logic signed [7:0] code_t0,
@@ -76,6 +78,8 @@ module rx_dlev #(
     logic signed [7:0]  next_cg;
     logic signed [9:0]  top_code;
     logic               top_held;
+    logic               top_full;
+    logic               parked;
 
     function automatic logic signed [7:0] saturate(input logic signed [9:0] value);
         if (value > 10'sd63)
@@ -130,6 +134,14 @@ module rx_dlev #(
     assign top_high = top_code >= 10'sd63 - 10'(TOP_MARGIN)
                    || (top_held && top_code >= 10'sd61 - 10'(TOP_MARGIN));
 
+    // E at full scale cannot follow dLev any higher. A top level beyond its reach would otherwise
+    // see every +3 symbol above E and walk dLev to its limit, which places T1 and T2 high.
+    assign top_full = top_code >= 10'sd63;
+
+    // From the lock step on, a top_high keeps E at dLow, so that every word votes on -3 symbols
+    // and the loop is never left open for a dwell at dLev. dLev and rx_cg's trim hold meanwhile.
+    assign parked = top_high && boost_kept;
+
     // word tags
     // The E code changes on the edge that moves tag_low and tag_scan. The word taken on the next
     // clk500 edge holds samples from both sides of the change, so it is blank, and the words after
@@ -150,14 +162,16 @@ module rx_dlev #(
             end
         end
         learn = adapt && !cal && !scan && !word_scan && !word_blank;
-        turn  = adapt && !cal && !scan && (32'(dwell) == DWELL_WORDS - 1);
+        turn  = adapt && !cal && !scan && !parked && (32'(dwell) == DWELL_WORDS - 1);
 
         // rx_cg's trim steps once a round trip against the common offset
+        // With E at full scale dLev may lie below the top level and pull mid low, so the trim then
+        // only lowers the signal, which brings the top level back within reach.
         next_cg = cg_trim;
         if (turn && at_low && cg_trim_enable) begin
             if (mid > 0 && cg_trim > -8'sd63)
                 next_cg = cg_trim - 8'sd1;
-            else if (mid < 0 && cg_trim < 8'sd63)
+            else if (mid < 0 && cg_trim < 8'sd63 && !top_full)
                 next_cg = cg_trim + 8'sd1;
         end
     end
@@ -178,8 +192,15 @@ module rx_dlev #(
             top_held      <= 1'b0;
         end else begin
             top_held      <= top_high;
-            if (!adapt || cal || scan) begin
+            if (!adapt || cal) begin
                 at_low <= 1'b0;
+                dwell  <= '0;
+            end else if (scan) begin
+                // with the top level near full scale, E relocks at dLow after a window, where it votes
+                at_low <= top_high;
+                dwell  <= '0;
+            end else if (parked) begin
+                at_low <= 1'b1;
                 dwell  <= '0;
             end else if (turn) begin
                 at_low <= !at_low;
@@ -220,7 +241,7 @@ module rx_dlev #(
         end else if (learn) begin
             starved <= '0;
             if (!word_low) begin
-                if (balance > 0 && dlev_fine < LEVEL_LIMIT)
+                if (balance > 0 && dlev_fine < LEVEL_LIMIT && !top_full)
                     dlev_fine <= dlev_fine + 12'sd1;
                 else if (balance < 0 && dlev_fine > -LEVEL_LIMIT)
                     dlev_fine <= dlev_fine - 12'sd1;

@@ -97,16 +97,17 @@ module rx_logic #(
     rx_dlev #(.DWELL_WORDS(DWELL_WORDS)) dlev_adapt (
         .clk(clk500), .rst_n(reset_n), .msb, .lsb, .err, .adapt, .cal,
         .cal_t2, .cal_t1, .cal_t0, .cal_e, .off_t2, .off_t1, .off_t0, .off_e,
-        .scan, .scan_level, .cg_trim_enable,
+        .scan, .scan_level, .cg_trim_enable, .boost_kept(state == 3'd3 || state == 3'd4),
         .code_t2, .code_t1, .code_t0, .code_e,
         .dac_t2(line_t2), .dac_t1(line_t1), .dac_t0(line_t0), .dac_e(line_e), .dac_cg(cg_trim),
         .dlev, .dlow, .mid, .word_low, .word_scan, .word_blank,
         .cg_trim(cg_code), .top_high
     );
 
-    // no votes in calibration, in a scan window, across a jump of E, with E near full scale or
-    // while the levels move after a change of boost
-    assign vote_enable = adapt && !cal && !scan && !word_scan && !word_blank && !top_high && !boost_hold;
+    // no votes in calibration, in a scan window, across a jump of E, at dLev with E near full
+    // scale or while the levels move after a change of boost; the votes at dLow go on with top_high
+    assign vote_enable = adapt && !cal && !scan && !word_scan && !word_blank && (!top_high || word_low)
+                      && !boost_hold;
 
     // Loop gears: wide to pull in, quiet through rx_boost's scan and the lock check, tracking once
     // ready. The tracking gains come only after the lock check, because their integral step is
