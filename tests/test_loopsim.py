@@ -34,22 +34,34 @@ def two_sided(plus, minus, value=1):
     return loopsim.VoteTable(OFFSETS, probabilities)
 
 
-def lock_of(response):
-    return loopsim.vote_table(response, [0.0, 0.0]).lock_ui()
+def lock_of(response, level=3):
+    return loopsim.vote_table(response, [0.0, 0.0], level).lock_ui()
 
 
-def test_balanced_pulse_locks_at_its_peak():
-    assert lock_of(pulse_response()) == pytest.approx(0.0, abs=0.01)
+@pytest.mark.parametrize("level", [3, -3])
+def test_balanced_pulse_locks_at_its_peak(level):
+    assert lock_of(pulse_response(), level) == pytest.approx(0.0, abs=0.01)
 
 
+@pytest.mark.parametrize("level", [3, -3])
 @pytest.mark.parametrize("pre, post, direction", [
     (0.0, 0.01, +1),
     (0.01, 0.0, -1),
     (0.004, 0.012, +1),
     (0.012, 0.004, -1),
 ])
-def test_unequal_cursors_move_the_lock(pre, post, direction):
-    assert direction * lock_of(pulse_response(pre, post)) > 0.02
+def test_unequal_cursors_move_the_lock(pre, post, direction, level):
+    assert direction * lock_of(pulse_response(pre, post), level) > 0.02
+
+
+def test_bottom_votes_lock_where_the_top_ones_do():
+    response = pulse_response(0.004, 0.012)
+    assert lock_of(response, -3) == pytest.approx(lock_of(response, 3), abs=0.005)
+
+
+def test_votes_only_on_outer_levels():
+    with pytest.raises(ModelError, match="level 3 or -3"):
+        loopsim.sample_votes(pulse_response(), 64, 0.0, level=1)
 
 
 def test_flipped_sign_moves_the_lock_the_other_way():
@@ -220,7 +232,8 @@ def test_worst_rate_needs_phase_errors_and_their_phases():
         loopsim.worst_rate({"t2": rate}, offsets, np.zeros(4), [0.0], np.zeros(4))
 
 
-def test_word_vote_matches_the_loop_copys_rule():
+@pytest.mark.parametrize("level", [3, -3])
+def test_word_vote_matches_the_loop_copys_rule(level):
     # the word's terms of neighbouring error samples share a symbol; the model takes them as independent
     from annexq import loop
 
@@ -228,8 +241,9 @@ def test_word_vote_matches_the_loop_copys_rule():
     cursors = np.array([[0.012, 0.05, 0.02, 0.006]])
     zeros = np.zeros(1)
     response = Response(np.zeros(1), taps, cursors, zeros, zeros, zeros, np.zeros((1, 1)))
-    dlev = 0.15 + 0.004
-    terms = loopsim.sample_votes(response, 0, dlev)
+    # E a little above the top level, or a little below the bottom one
+    threshold = level * 0.05 + np.sign(level) * 0.004
+    terms = loopsim.sample_votes(response, 0, threshold, level)
     votes = loopsim.word_vote([terms, terms])
 
     rng = np.random.default_rng(5)
@@ -239,8 +253,9 @@ def test_word_vote_matches_the_loop_copys_rule():
     for _ in range(words):
         symbols = rng.choice(levels, 35)
         y = 0.05 * symbols[2:34] + 0.02 * symbols[1:33] + 0.006 * symbols[0:32] + 0.012 * symbols[3:35]
-        above = [int(bit) for bit in y[0::2] > dlev]
-        counts[loop.word_vote([int(level) for level in symbols[2:34]], above, int(symbols[1])) + 8] += 1
+        above = [int(bit) for bit in y[0::2] > threshold]
+        word = [int(symbol) for symbol in symbols[2:34]]
+        counts[loop.word_vote(word, above, int(symbols[1]), at_low=level < 0) + 8] += 1
     assert counts / words == pytest.approx(votes, abs=0.015), (counts, votes)
     assert (counts / words) @ loopsim.VOTES == pytest.approx(votes @ loopsim.VOTES, abs=0.05)
 
@@ -398,3 +413,51 @@ def test_the_lock_check_runs_on_the_quiet_gear_after_a_wide_pull_in():
     # a silent detector never passes the lock check, so READY and the tracking gear never come
     assert gears[:loopsim.PULL_IN_WORDS] == [WIDE] * loopsim.PULL_IN_WORDS
     assert gears[loopsim.PULL_IN_WORDS:] == [QUIET] * 600
+
+
+def test_parked_levels_learn_the_bottom_level_on_every_word():
+    levels = loopsim.Levels(60, -30)
+    assert not levels.at_low
+    levels.parked = True
+    assert levels.at_low
+    for _ in range(100):
+        levels.update(70, -40)
+    # dLev holds, dLow steps a sixteenth a word with no blank word
+    assert levels.fine == [16 * 60, -16 * 30 - 100]
+
+
+class VoteLog:
+    """A loop that holds its code and keeps every vote it is given."""
+
+    def __init__(self, code=0):
+        self.code, self.integral, self.votes = code, 0, []
+
+    def update(self, vote, gear):
+        self.votes.append(vote)
+        return self.code
+
+
+@pytest.mark.parametrize("top_high", [False, True])
+def test_top_high_votes_only_at_dlow_and_parks_after_the_pull_in(top_high):
+    table = two_sided(np.ones(OFFSETS.size), np.zeros(OFFSETS.size))
+    table.top_codes = np.full(OFFSETS.size, 70.0)
+    table.bottom_codes = np.full(OFFSETS.size, -40.0)
+    table.top_high = top_high
+    loops, states = [], []
+
+    def make_loop(code):
+        loops.append(VoteLog(code))
+        return loops[-1]
+
+    words = loopsim.PULL_IN_WORDS + 600
+    loopsim.run_loop(make_loop, table, np.zeros(words), make_sequence=Sequence, states=states)
+    votes = np.array(loops[0].votes)
+    pull_in = votes[:loopsim.PULL_IN_WORDS].reshape(-1, loopsim.Levels.DWELL_WORDS)
+    after = votes[loopsim.PULL_IN_WORDS:]
+    if top_high:
+        # in the pull-in E alternates and only its dwells at dLow vote; then it stays there
+        assert (pull_in[0::2] == 0).all() and (pull_in[1::2] == 1).all()
+        assert (after == 1).all()
+    else:
+        assert (votes == 1).all()
+    assert len(states) == words

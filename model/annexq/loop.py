@@ -24,8 +24,8 @@ LATENCY_WORDS = 3
 
 VOTE_RULE = ("clipped sum: the sum over the word's error samples on +3 symbols (on -3 symbols while E "
              "sits at dLow) of sign(y_k - E) x (d_{k-1} - d_{k+1}), halved and clipped to -8..8 quarter "
-             "units; 0 in calibration, in a boost window, on the word of a jump of E and while dLev is "
-             "within 4 codes of full scale")
+             "units; 0 in calibration, in a boost window, on the word of a jump of E and, while dLev is "
+             "within 4 codes of full scale (top_high), on every word with E at dLev")
 
 # rx_seq's lock check and the eye check once ready
 LOCK_WINDOW = 256
@@ -82,6 +82,11 @@ def word_vote(levels, above, previous, at_low=False):
             slope = extended[2 * i] - extended[2 * i + 2]
             total += slope if bit else -slope
     return vote_from_sum(total)
+
+
+def votes_at(top_high, at_low):
+    """Whether E's place lets a word vote: at dLow always, at dLev only without top_high."""
+    return bool(at_low) or not top_high
 
 
 def check_vote(vote):

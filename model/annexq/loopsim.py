@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from annexq import statmodel
-from annexq.loop import QUIET, TRACK, WIDE
+from annexq.loop import QUIET, TRACK, WIDE, votes_at
 from annexq.statmodel import LEVELS, ModelError
 
 WORD_SECONDS = 2e-9
@@ -25,13 +25,16 @@ VOTE_LIMIT = 8
 VOTES = np.arange(-VOTE_LIMIT, VOTE_LIMIT + 1)
 
 
-def sample_votes(response, index, dlev):
-    """Distribution of one error sample's term in the word's sum, given a top symbol at the sample.
+def sample_votes(response, index, threshold, level=3):
+    """Distribution of one error sample's term in the word's sum, given an outer symbol at the sample.
 
-    The term is sign(y_k - dLev) (d(k-1) - d(k+1)), with the neighbours
-    decided correctly, so it takes the even values -6..6. Returned as
-    probabilities over SLOPES.
+    The term is sign(y_k - E) (d(k-1) - d(k+1)), with E at dLev on a top
+    symbol (level 3) or at dLow on a bottom one (level -3) and the
+    neighbours decided correctly, so it takes the even values -6..6.
+    Returned as probabilities over SLOPES.
     """
+    if level not in (3, -3):
+        raise ModelError(f"sample_votes: rx_mmpd votes on level 3 or -3, not {level}")
     taps = list(response.taps)
     for needed in (-1, 0, 1):
         if needed not in taps:
@@ -39,7 +42,7 @@ def sample_votes(response, index, dlev):
     start, pdf = response.rest_pdf(index)
     values = start + response.step * np.arange(pdf.size)
     cumulative = np.cumsum(pdf)
-    top = response.levels(index)[-1]
+    outer = response.levels(index)[list(LEVELS).index(level)]
     post = response.cursors[index, taps.index(1)]
     pre = response.cursors[index, taps.index(-1)]
 
@@ -47,8 +50,8 @@ def sample_votes(response, index, dlev):
     for before in LEVELS:
         for after in LEVELS:
             slope = before - after
-            mean = top + post * before + pre * after
-            below = float(np.interp(dlev - mean, values, cumulative, left=0.0, right=1.0))
+            mean = outer + post * before + pre * after
+            below = float(np.interp(threshold - mean, values, cumulative, left=0.0, right=1.0))
             terms[slope + 6] += (1 - below) / 16
             terms[-slope + 6] += below / 16
     return terms
@@ -67,7 +70,7 @@ def word_vote(terms_by_phase, samples=E_SAMPLES):
 
     terms_by_phase holds, for each E phase, one sample's term distribution
     given a top symbol. A sample sees a top symbol one time in four and adds
-    nothing otherwise.
+    nothing otherwise. The same holds for bottom symbols with E at dLow.
     """
     total = np.array([1.0])
     for terms in terms_by_phase:
@@ -95,12 +98,14 @@ class VoteTable:
 
     top_codes and bottom_codes are the top and bottom level medians in line
     codes at each offset, which rx_dlev follows as dLev and dLow; they may be
-    None where no lock check is run.
+    None where no lock check is run. top_high marks a table of the votes at
+    dLow for a top level near full scale (run_loop).
     """
     offsets_ui: np.ndarray
     probabilities: np.ndarray
     top_codes: np.ndarray = None
     bottom_codes: np.ndarray = None
+    top_high: bool = False
 
     def __post_init__(self):
         self.offsets_ui = np.asarray(self.offsets_ui, dtype=float)
@@ -128,21 +133,22 @@ class VoteTable:
 
 
 def silent_table(offsets_ui):
-    """A detector that never votes, as rx_mmpd with dLev near full scale."""
+    """A detector that never votes."""
     probabilities = np.zeros((len(offsets_ui), VOTES.size))
     probabilities[:, VOTE_LIMIT] = 1.0
     return VoteTable(np.asarray(offsets_ui), probabilities)
 
 
-def vote_table(response, phase_offsets_ui):
+def vote_table(response, phase_offsets_ui, level=3):
     """Word vote probabilities against the clock's offset, for E samplers at their phases' offsets.
 
-    rx_dlev keeps dLev at the top level's median wherever the loop sits, so
-    each offset takes its own median.
+    The votes are cast on top symbols (level 3) with E at dLev, or on bottom
+    ones (level -3) with E at dLow. rx_dlev keeps each level at its median
+    wherever the loop sits, so each offset takes its own median.
     """
     offsets = response.offsets_ui
     step = offsets[1] - offsets[0]
-    terms = np.array([sample_votes(response, index, statmodel.level_median(response, index, 3))
+    terms = np.array([sample_votes(response, index, statmodel.level_median(response, index, level), level)
                       for index in range(offsets.size)])
     terms = np.column_stack([smooth(terms[:, column], step) for column in range(SLOPES.size)])
 
@@ -158,10 +164,11 @@ class Levels:
     """rx_dlev's dLev and dLow in the loop runs: sign steps of 1/16 code toward the level at the phase.
 
     E dwells DWELL_WORDS at the top level and as long at the bottom one,
-    and the word after each jump learns nothing, as in rx_dlev. The
-    levels' noise is left out: each step goes toward the median at the
-    word's phase error, so the copy's dLev is a little steadier than the
-    logic's.
+    and the word after each jump learns nothing, as in rx_dlev. Once parked
+    (top_high from the lock step on) E stays at the bottom level, which
+    learns on every word, and dLev holds. The levels' noise is left out:
+    each step goes toward the median at the word's phase error, so the
+    copy's dLev is a little steadier than the logic's.
     """
 
     DWELL_WORDS = 64
@@ -170,6 +177,12 @@ class Levels:
     def __init__(self, top, bottom):
         self.fine = [int(round(top * self.FRACTION)), int(round(bottom * self.FRACTION))]
         self.word = 0
+        self.parked = False
+
+    @property
+    def at_low(self):
+        """E sits at the bottom level in the coming word."""
+        return self.parked or (self.word // self.DWELL_WORDS) % 2 == 1
 
     @staticmethod
     def rounded(fine):
@@ -186,9 +199,12 @@ class Levels:
     def update(self, top, bottom):
         turn, place = divmod(self.word, self.DWELL_WORDS)
         self.word += 1
-        if place == 0:
+        if self.parked:
+            side = 1
+        elif place == 0:
             return
-        side = turn % 2
+        else:
+            side = turn % 2
         target = (top, bottom)[side] * self.FRACTION
         if target > self.fine[side]:
             self.fine[side] += 1
@@ -229,10 +245,13 @@ def run_loop(make_loop, table, phases_ui, seed=1, start_code=0, narrow_from=None
     gains follow a copy of rx_seq from the end of the boost choice: quiet until
     its lock check passes, the tracking gear while READY, and quiet again if
     READY falls back. dLev and dLow then follow the table's
-    levels at the phase error (Levels). Without it the loop runs on its wide
-    gains until word narrow_from and on its tracking ones after, or wide
-    throughout if narrow_from is None. states, if a list, receives each
-    word's (ready, dlev, dlow, integral).
+    levels at the phase error (Levels). A table marked top_high holds the
+    votes at dLow: in the pull-in the words with E at dLev cast none, and from
+    the lock check on E stays at dLow, every word votes and dLev holds, as in
+    rx_dlev. Without make_sequence the loop runs on its wide gains until word
+    narrow_from and on its tracking ones after, or wide throughout if
+    narrow_from is None. states, if a list, receives each word's (ready,
+    dlev, dlow, integral).
     """
     if code_phases_ui is None:
         code_phases_ui = ideal_code_phases()
@@ -268,11 +287,14 @@ def run_loop(make_loop, table, phases_ui, seed=1, start_code=0, narrow_from=None
         place = min(max(int(round((error - first) / step)), 0), last)
         vote = values[bisect.bisect_right(cumulative[place], draw)]
         if sequence is not None and word < PULL_IN_WORDS:
+            if not votes_at(table.top_high, levels.at_low):
+                vote = 0
             code = loop.update(vote, WIDE)
             levels.update(tops[place], bottoms[place])
             if states is not None:
                 states.append((False, levels.dlev, levels.dlow, loop.integral))
         elif sequence is not None:
+            levels.parked = table.top_high
             code = loop.update(vote, TRACK if sequence.ready else QUIET)
             sequence.word(vote, levels.dlev, levels.dlow, loop.integral)
             levels.update(tops[place], bottoms[place])

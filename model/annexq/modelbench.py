@@ -210,8 +210,9 @@ def build_channel(front, boost, sweeps, e_offsets_ui):
     codes, volts, offsets = placed_lines(fit, sweeps, statmodel.level_median(response, index, 3),
                                          statmodel.level_median(response, index, -3))
     if abs(codes["e"]) > FULL_SCALE - TOP_HIGH_CODES:
-        # rx_mmpd casts no votes this close to full scale
-        votes = loopsim.silent_table(OFFSETS_UI)
+        # rx_mmpd votes only at dLow this close to full scale, where E stays from the lock check on
+        votes = loopsim.vote_table(response, e_offsets_ui, level=-3)
+        votes.top_high = True
     votes.top_codes = level_codes(response, offsets, 3)
     votes.bottom_codes = level_codes(response, offsets, -3)
     top = top_opening(response, index)
