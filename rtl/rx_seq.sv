@@ -97,7 +97,8 @@ module rx_seq #(
         steady      = balanced && uncorrelated && levels_steady && integral_steady && !pinned;
 
         // Tracked jitter swings the integral and unbalances the votes, so once ready only the
-        // levels and a pinned integral count.
+        // levels and a pinned integral count. With top_high rx_dlev parks E at dLow from LOCK on
+        // and dLev holds, so there only dLow and the integral can fail the eye.
         eye_failed = 32'(distance(17'(dlev), 17'(dlev_lock))) > READY_MARGIN
                   || 32'(distance(17'(dlow), 17'(dlow_lock))) > READY_MARGIN
                   || (pinned && pinned_last && have_last);

@@ -457,15 +457,70 @@ async def top_low(dut):
            f"beyond_reach {state['beyond_reach']}, ready {state['ready']} after {len(bench.trace)} words")
 
 
+def votes_by_place(trace):
+    """Votes cast by the words with top_high raised, (at dLev, at dLow), and how many words each."""
+    cast = {False: 0, True: 0}
+    words = {False: 0, True: 0}
+    for word, after in zip(trace[:-1], trace[1:]):
+        if word["top_high"]:
+            words[bool(word["at_low"])] += 1
+            cast[bool(word["at_low"])] += after["vote"] != 0
+    return cast, words
+
+
+def check_votes_at_dlow(case, trace):
+    """With top_high no word at dLev may vote, and the words at dLow must."""
+    cast, words = votes_by_place(trace)
+    record(case, "votes_only_at_dlow", cast[False] == 0 and cast[True] >= words[True] // 4 and words[True] > 0,
+           f"with top_high, {cast[False]} votes from {words[False]} words at dLev and {cast[True]} from "
+           f"{words[True]} words at dLow", cast[False])
+
+
 @cocotb.test()
 async def top_high(dut):
+    # top and bottom levels near 71 codes, so E reaches neither
     bench = Bench(dut, FrontEnd(seed=15, amplitude_mv=100.0))
     await bench.start()
     await bench.words(12000, stop=lambda s: s["top_high"] and s["cal"] == 0)
     await bench.words(500)
     tail = bench.trace[-500:]
     high = all(state["top_high"] for state in tail)
-    quiet = all(state["vote"] == 0 for state in tail[2:])
     record("top_high", "top_high_raised", high, f"top_high in {sum(s['top_high'] for s in tail)} of 500 words")
-    record("top_high", "no_votes_while_top_high", quiet,
-           f"{sum(s['vote'] != 0 for s in tail[2:])} votes in 498 words")
+    check_votes_at_dlow("top_high", tail)
+
+
+@cocotb.test()
+async def top_out_of_reach(dut):
+    # E's line 60 mV low costs it 15 codes of its range, so the top level (50 to 52 codes by
+    # setting) lies 2 to 4 codes past E's reach while the bottom one stays within it. The short
+    # tails open the sub-eyes wide enough for the thresholds that a dLev held short places.
+    frontend = FrontEnd(seed=20, ppm=-200.0, amplitude_mv=70.0, line_offsets_mv={"E": -60.0},
+                        post_widths=(0.8, 0.7, 0.6, 0.65))
+    bench = Bench(dut, frontend, detail=True)
+    await train(bench, "top_out_of_reach")
+
+    start = len(bench.trace)
+    await bench.words(2000)
+    tail = bench.trace[start:]
+    locked = phase_error(tail)
+    span = locked.max() - locked.min()
+    record("top_out_of_reach", "locked_peak_to_peak_at_most_4", span <= 4, f"{span:.2f} codes over 2000 words")
+
+    high = sum(state["top_high"] for state in tail)
+    parked = sum(state["at_low"] for state in tail)
+    levels = {state["dlev"] for state in tail}
+    record("top_out_of_reach", "parked_at_dlow", high == len(tail) and parked == len(tail) and len(levels) == 1,
+           f"top_high in {high}, E at dLow in {parked} of {len(tail)} words after ready, dLev at {sorted(levels)}")
+    # dLev climbs until E reaches full scale and no further
+    reach = max(state["off_e"] + state["dlev"] for state in bench.trace if not state["cal"])
+    record("top_out_of_reach", "dlev_stops_at_full_scale", reach == 63, f"off_E + dLev at most {reach} codes",
+           reach)
+    check_votes_at_dlow("top_out_of_reach", bench.trace)
+
+    bench.writes.append((0, 0b0111))
+    await bench.words(300)
+    errors = await bench.read(10)
+    record("top_out_of_reach", "prbs_errors_zero", errors == 0, f"{errors} PRBS errors in 300 words")
+    check_pi_steps("top_out_of_reach", bench.trace)
+    check_line_steps("top_out_of_reach", bench.trace)
+    check_copies("top_out_of_reach", bench.trace)
