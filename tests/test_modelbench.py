@@ -189,3 +189,8 @@ def test_a_sensitivity_at_the_search_floor_prints_as_a_bound():
     modelbench.report_sensitivity(report, modelbench.SENSITIVITY_RANGE[0])
     modelbench.report_sensitivity(report, 2.5e-3)
     assert printed == {"sensitivity_at_most_mv": pytest.approx(0.05), "sensitivity_mv": pytest.approx(2.5)}
+
+
+@pytest.mark.parametrize("code, raised", [(58, False), (59, True), (63, True), (-58, False), (-59, True)])
+def test_top_high_is_raised_at_the_margin_as_rx_dlev_raises_it(code, raised):
+    assert modelbench.top_high({"e": code}) is raised

@@ -209,7 +209,7 @@ def build_channel(front, boost, sweeps, e_offsets_ui):
     index = int(np.argmin(np.abs(OFFSETS_UI - lock_ui)))
     codes, volts, offsets = placed_lines(fit, sweeps, statmodel.level_median(response, index, 3),
                                          statmodel.level_median(response, index, -3))
-    if abs(codes["e"]) > FULL_SCALE - TOP_HIGH_CODES:
+    if top_high(codes):
         # rx_mmpd votes only at dLow this close to full scale, where E stays from the lock check on
         votes = loopsim.vote_table(response, e_offsets_ui, level=-3)
         votes.top_high = True
@@ -218,6 +218,11 @@ def build_channel(front, boost, sweeps, e_offsets_ui):
     top = top_opening(response, index)
     channel = Channel(boost, response, reference, transfer, codes, volts, offsets, lock_ui, top)
     return channel, votes
+
+
+def top_high(codes):
+    """rx_dlev's top_high: E's code within TOP_HIGH_CODES of full scale, the margin included."""
+    return abs(codes["e"]) >= FULL_SCALE - TOP_HIGH_CODES
 
 
 def top_opening(response, index):
@@ -352,8 +357,7 @@ def run(setup, report, make_loop, make_sequence=None):
         for line, code in channel.codes.items():
             report(f"code_{name}_{line}", code)
             report(f"full_scale_{name}_{line}_pct", 100 * abs(code) / FULL_SCALE)
-        top_high = abs(channel.codes["e"]) > FULL_SCALE - TOP_HIGH_CODES
-        report(f"top_high_{name}", int(top_high))
+        report(f"top_high_{name}", int(top_high(channel.codes)))
 
         rates = statmodel.line_error_rate(channel.response, {line: channel.volts[line] for line in statmodel.SUBEYES},
                                           sensitivity)
