@@ -491,12 +491,13 @@ async def top_high(dut):
 
 @cocotb.test()
 async def top_out_of_reach(dut):
-    # E's line 60 mV low costs it 15 codes of its range, so the top level (50 to 52 codes by
-    # setting) lies 2 to 4 codes past E's reach while the bottom one stays within it. The short
-    # tails open the sub-eyes wide enough for the thresholds that a dLev held short places.
-    frontend = FrontEnd(seed=20, ppm=-200.0, amplitude_mv=70.0, line_offsets_mv={"E": -60.0},
+    # 60 mV of rx_cg's offset with its trim off lifts the top level to 65 to 67 codes by setting,
+    # 2 to 4 codes past E's reach, and the bottom one to about -37. The short tails open the
+    # sub-eyes wide enough for the thresholds that a dLev held short places.
+    frontend = FrontEnd(seed=20, ppm=-200.0, amplitude_mv=70.0, cg_offset_mv=60.0,
                         post_widths=(0.8, 0.7, 0.6, 0.65))
     bench = Bench(dut, frontend, detail=True)
+    bench.writes.append((0, 0b00001))
     await train(bench, "top_out_of_reach")
 
     start = len(bench.trace)
@@ -517,7 +518,7 @@ async def top_out_of_reach(dut):
            reach)
     check_votes_at_dlow("top_out_of_reach", bench.trace)
 
-    bench.writes.append((0, 0b0111))
+    bench.writes.append((0, 0b0011))
     await bench.words(300)
     errors = await bench.read(10)
     record("top_out_of_reach", "prbs_errors_zero", errors == 0, f"{errors} PRBS errors in 300 words")
