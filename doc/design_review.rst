@@ -403,10 +403,12 @@ it was not tuned on.
    * - RT9
      - high
      - E cannot hold the line's offset, and top_high stops every vote.
-     - Not built yet. The offset is to be cut where it is made, and rx_mmpd is to keep voting
-       at dLow while top_high is raised.
-     - Listed as ``e_range_margin``. The sampler bench will print E's code plus its offset
-       against full scale.
+     - With top_high only the words at dLev are silenced, and rx_mmpd keeps voting at dLow.
+       From the lock step on E stays at dLow. Cutting the offset where it is made is not
+       built yet.
+     - The logic bench's top_high case (votes only at dLow) and top_out_of_reach case. The
+       offset is listed as ``e_range_margin``, and the sampler bench will print E's code plus
+       its offset against full scale.
    * - RT10
      - medium
      - No device carries junction areas, so every junction capacitance is zero.
@@ -466,8 +468,13 @@ Review of the plan after the trained lane
      - high
      - Mending rx_lvl alone cannot fit E's range, because E also carries rx_ctle's pair and
        its samplers' common offset.
-     - Not built yet.
-     - Listed as ``e_range_margin``.
+     - The logic's part is built. With top_high, E stays at dLow from the lock step on, so
+       after training the loop is no longer left open for 128 ns in every 256, and dLev stops
+       where E reaches full scale instead of running to its limit and placing T1 and T2 high.
+       The range budget on everything E carries is not built yet.
+     - The logic bench's top_out_of_reach case locks, follows −200 ppm and passes PRBS with the
+       top level 2 to 4 codes past E's reach. The range budget is listed as
+       ``e_range_margin``.
    * - RB3
      - high
      - Unit instances alone leave T2 several millivolts off.

@@ -1683,3 +1683,81 @@ run that the README names reruns the whole bench.
 On the same run the lock lies 0.003 to 0.019 UI before the middle of each sub-eye's opening at
 1e-12 on the long channel and within 0.012 UI of it on the short one, at both ±200 ppm, so four
 boost settings meet the 0.03 UI that the settings were designed for.
+
+### Votes at dLow with the top level near full scale (RT9, RB2)
+
+top_high is raised when E's code for the top level (off_E + dLev) comes within 4 codes of full
+scale. Until now rx_logic then held every vote, those at dLow too, so a part whose E offset ate
+its range ran its loop open on the integral alone. Now only the words with E at dLev are silenced,
+and once the boost is kept E no longer goes to dLev at all:
+
+| rx_seq step | top_high low | top_high raised |
+|---|---|---|
+| boost (settle, scan, holds) | E alternates, 64 words at each level, every word votes | E alternates, only the words at dLow vote, and after a scan window E relocks at dLow |
+| LOCK and READY | E alternates, every word votes | E stays at dLow, every word votes on -3 symbols and learns dLow, dLev and rx_cg's trim hold |
+
+Parking E matters because a dwell at dLev leaves the loop open for 64 words (128 ns), which under
+1 UIpp at 1 MHz lets the phase drift by about 0.16 UI before the votes come back (RB2's estimate). During the boost
+step E still visits dLev, so that dLev can follow each setting's top level and top_high can clear
+when a setting brings the level back within reach.
+
+dLev no longer climbs past the code at which E reaches full scale (off_E + dLev = 63). Before,
+a top level beyond E's reach saw every +3 symbol above E, and sign-sign LMS walked dLev to its
+limit of 63 codes, which placed T1 and T2 high. Now dLev stops at the last code E can reach and
+still comes down if the level falls. The thresholds are then placed from a dLev that is short by
+the level's excess s, so T2 lies 5s/6, T1 s/2 and T0 s/6 codes low. A short dLev also pulls mid
+low, and rx_cg's trim would follow it and raise the signal further out of reach, so while E sits
+at full scale the trim only steps down. That is the direction in which a common offset ahead of
+the trim pushed the top level out in the first place, so it can still be trimmed away.
+
+rx_seq needs no change. From LOCK on with top_high dLev is constant, so the lock check's level
+test rests on dLow, which now learns on every word, and the votes come on every word, so the
+balance and correlation tests see the same kind of window as before. Once ready the eye test can
+fail only through dLow or a pinned integral. Note that top_high cannot clear while E is parked,
+because dLev holds. A top level that later falls back within reach is therefore found only at the
+next training (run cleared and set again). Nothing of this kind is done for a bottom level below
+E's reach. An offset that lifts E's codes toward the top end moves the bottom level away from the
+other end, so the two rarely meet in one part.
+
+The model follows. The loop copy's vote rule is unchanged, and `loop.votes_at` states which
+words may vote with top_high. In the model bench a channel whose E code lies within 4 codes of
+full scale now takes a vote table built on -3 symbols with E at the bottom level's median, in
+place of a silent one. In its loop runs the words at dLev cast no vote during the wide pull-in,
+and from the lock check on E stays at dLow, where dLow learns on every word and dLev holds. The
+model bench also raised top_high one code late (an E code above 59, where rx_dlev raises it at
+59), and now takes the same margin as the logic. At ss both channels read top_high 0 (E at 51 and
+57), so none of their figures can move.
+
+The logic bench keeps its top_high case (a stand-in amplitude of 100 mV, both levels near 71
+codes), and its check now states the new rule. It was no_votes_while_top_high, which required
+every vote to be zero for 500 words after top_high. It is now votes_only_at_dlow: no word at dLev
+votes while top_high is raised, and at least a quarter of the words at dLow do. A new case,
+top_out_of_reach, puts 60 mV of common offset ahead of rx_cg's trim and turns the trim off
+(register 0 bit 2), on a stand-in of 70 mV with post-cursor widths of 0.8, 0.7, 0.6 and 0.65 UI.
+Its top level of 65 to 67 codes then lies 2 to 4 codes past E's reach at every setting, and its
+bottom level sits near -37 codes. The case runs at -200 ppm and must reach ready, hold the phase
+within 4 codes peak to peak over 2,000 words, keep E at dLow with top_high and dLev constant
+through them, stop dLev where off_E + dLev = 63, vote only at dLow, pass 300 words of PRBS with no
+error and match the loop copy on every word.
+
+The first version of the case placed E's line 60 mV low instead, expecting off_E near 15 codes
+(logic bench on 6a95c42). rx_offcal set off_E to 8 and took the rest into the E samplers' trims
+(-4 and -5), so the top level stayed within reach (off_E + dLev peaked at 61) and the case failed
+its own check that dLev stops at full scale. A trace of the same case showed that the E ruler had
+read both trips at 17 codes, yet off_E, their median, came out at 8. rx_offcal stores the last
+sampler's trip on the same clock edge at which it takes the median, so the median still holds an
+older trip in place of that sampler's. This is left to the work on rx_offcal. The case now lifts
+the signal ahead of every line instead, which does not depend on how rx_offcal splits an offset
+between the code and the trims.
+
+The logic bench on c192724 (`ANNEXQ_WORKERS=2 make -s -C tests/logic`, stand-in front end, 1,100
+CPU s) fails only the two known jitter checks, at 197.24 and 170.06 codes peak to peak as in the
+run on b7ca2dd that the pending list quotes, and reads loop_mismatches 0, pi_step_max 1 and
+line_step_max 1:
+
+| Case | Result |
+|---|---|
+| top_out_of_reach | ready after 18,281 words (integral -13,424), 2.36 codes peak to peak over 2,000 words, E at dLow with top_high in all 2,000 words, dLev held at 62 (off_E + dLev = 63), 0 votes from 3,748 words at dLev and 7,381 from 11,986 at dLow, 0 PRBS errors, 0 of 20,582 votes and updates and 0 of 3,072 sequence words differ from the copy |
+| top_high | 0 votes from 243 words at dLev and 250 from 256 at dLow |
+| lock_plus_200ppm, lock_minus_200ppm | 2.72 and 2.22 codes peak to peak, 0 PRBS errors |
+| lock_lost | READY fell 2,816 words after the step |
