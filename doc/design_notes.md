@@ -1725,8 +1725,14 @@ full scale now takes a vote table built on -3 symbols with E at the bottom level
 place of a silent one. In its loop runs the words at dLev cast no vote during the wide pull-in,
 and from the lock check on E stays at dLow, where dLow learns on every word and dLev holds. The
 model bench also raised top_high one code late (an E code above 59, where rx_dlev raises it at
-59), and now takes the same margin as the logic. At ss both channels read top_high 0 (E at 51 and
-57), so none of their figures can move.
+59), and now takes the same margin as the logic. At ss both channels read top_high 0, so none of
+their figures can move. The model bench at ss on c192724 (`signoff sim signoff/lane.toml model
+--corner ss`, schematic block runs, ss and ss with wire = 2) places E at codes 48 and 56 on the
+long and short channels (47 and 55 with wire = 2), top_high 0 on both, and reads width_long
+0.169 UI, width_short 0.110 UI, lock_inside 1 on both, jtol_1mhz 0.195 UIpp and jtol_10mhz
+0.074 UIpp, the figures of the last CI run on main, and wire2_width reads 0.140 UI. Main's code
+was not rerun beside it, so only these figures were compared. For a channel without top_high the
+loop runs take the same path as before, draw for draw.
 
 The logic bench keeps its top_high case (a stand-in amplitude of 100 mV, both levels near 71
 codes), and its check now states the new rule. It was no_votes_while_top_high, which required
