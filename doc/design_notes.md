@@ -1767,3 +1767,8 @@ line_step_max 1:
 | top_high | 0 votes from 243 words at dLev and 250 from 256 at dLow |
 | lock_plus_200ppm, lock_minus_200ppm | 2.72 and 2.22 codes peak to peak, 0 PRBS errors |
 | lock_lost | READY fell 2,816 words after the step |
+
+The planted fault (the integral register's old value added to the accumulator) still applies to
+this tree, and the logic bench on a patched copy of c192724 reads loop_mismatches 61659, with
+loop_matches_copy failing in every case that compares the copy, top_out_of_reach included (8,617
+of 20,582 updates differ there).
