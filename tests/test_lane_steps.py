@@ -243,7 +243,8 @@ def test_standin_replaces_only_the_named_subcircuits(tmp_path):
 
 def test_a_trimmed_sampler_reads_its_line_about_its_trip():
     t, columns, sent = slice_columns()
-    trips = lane.sampler_trips({("t0", 2): 2, ("t1", 0): 0, ("e", 0): 3})
+    # rx_offcal's port for a trim of -2 sets t3, which raises the trip by two steps
+    trips = lane.sampler_trips({("t0", 2): 0b1010, ("t1", 0): 0, ("e", 0): 0b0011})
     assert trips == {("t0", "ck180"): pytest.approx(2 * lane.TRIM_STEP), ("t1", "ck0"): 0.0}
     eyes, _, _, _ = lane.lane_eye(t, columns, sent, TAU, 6e-12, COUNT, trips=trips)
     _, shifted_columns, _ = slice_columns(shifts={"t0": 2 * lane.TRIM_STEP})

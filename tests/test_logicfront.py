@@ -132,12 +132,12 @@ def test_pi_code_unwraps_across_its_end():
 def test_trims_move_each_sampler_and_calibration_reads_the_rest_level():
     model = model_of(straight, boosts=[two_tap_boost(0.010), two_tap_boost(0.010)])
     frontend = ModelFrontEnd(model)
-    # lines at 12 mV, 2 mV above the rest level; a trim of -1 (7.5 mV) lowers the trip of T1's ck90 sampler
-    # below the rest level, and +1 on T2's ck90 sampler moves it the other way
+    # lines at 12 mV, 2 mV above the rest level; a trim of +1 (7.5 mV) lowers the trip of T1's ck90 sampler
+    # below the rest level, and -1 on T2's ck90 sampler moves it the other way
     codes = {"T2": 3, "T1": 3, "T0": 3, "E": 3}
     trims = [0] * 14
-    trims[5] = -1
-    trims[1] = 1
+    trims[5] = 1
+    trims[1] = -1
     msb, lsb, error = unpack(frontend.word(0, codes, trims, 1, 1))
     assert np.array_equal(msb, (np.arange(32) % 4 == 1).astype(int))
     assert not lsb.any() and not error.any()

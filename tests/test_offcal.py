@@ -6,9 +6,12 @@ FULL = offcal.DECISIONS
 
 
 def samplers_with_trim(zero, step):
-    """Continuous trip code of one sampler, falling by step codes a trim code."""
+    """Continuous trip code of one sampler, moved by step codes a trim step in rx_sampler's sense.
+
+    The line falls as its code rises, so a trip that rises in volts falls in codes.
+    """
     def measure(code, trim):
-        return FULL if code < zero - step * trim else 0
+        return FULL if code < zero - step * offcal.trip_steps(offcal.port_bits(trim)) else 0
     return measure
 
 
@@ -47,9 +50,9 @@ def test_offset_is_the_median_with_halves_rounded_up(trips, offset):
     assert offcal.line_offset(trips) == offset
 
 
-@pytest.mark.parametrize("zero, trim", [(10 + 5.7, 3), (10 - 5.7, -3), (10.3, 0), (10 - 0.3, 0)])
+@pytest.mark.parametrize("zero, trim", [(10 + 5.7, -3), (10 - 5.7, 3), (10.3, 0), (10 - 0.3, 0)])
 def test_trim_moves_each_trip_onto_the_line(zero, trim):
-    # trips 5.7 codes above and 5.7 below the line need trims of +3 and -3
+    # trips 5.7 codes above and 5.7 below the line need trims of -3 and +3
     chosen, probes = offcal.run_alone(offcal.trim_search(10), samplers_with_trim(zero, 1.9))
     assert chosen == trim
     # a sweep of all 15 trims, then the ruler at each trim of the pair
@@ -59,15 +62,15 @@ def test_trim_moves_each_trip_onto_the_line(zero, trim):
 
 
 def test_trim_tie_goes_to_the_trip_nearer_the_offset():
-    # trim 0 leaves the trip 1.5 codes above the line, trim 1 leaves it 0.4 below
-    assert offcal.run_alone(offcal.trim_search(20), samplers_with_trim(21.5, 1.9))[0] == 1
-    # trim 0 leaves it 0.4 above, trim 1 1.5 below
+    # trim 0 leaves the trip 1.5 codes above the line, trim -1 leaves it 0.4 below
+    assert offcal.run_alone(offcal.trim_search(20), samplers_with_trim(21.5, 1.9))[0] == -1
+    # trim 0 leaves it 0.4 above, trim -1 1.5 below
     assert offcal.run_alone(offcal.trim_search(20), samplers_with_trim(20.4, 1.9))[0] == 0
 
 
 def test_trim_tie_with_equal_distances_keeps_the_lower_trim():
-    # trim 0 trips at 21 and trim 1 at 20, each half a code from the offset's midpoint
-    assert offcal.run_alone(offcal.trim_search(20), samplers_with_trim(20.95, 1.9))[0] == 0
+    # trim 0 trips at 21 and trim -1 at 20, each half a code from the offset's midpoint
+    assert offcal.run_alone(offcal.trim_search(20), samplers_with_trim(20.95, 1.9))[0] == -1
 
 
 def test_trim_with_uneven_splits_keeps_the_more_even_one():

@@ -72,8 +72,8 @@ def test_summary_of_no_seeds_fails():
 
 class FakeLine:
     """A line whose voltage falls by lsb a code, settled whenever its code changes and kicked
-    by kick volts on the cycles after, and samplers with thresholds that fall by step volts
-    a trim code."""
+    by kick volts on the cycles after, and samplers whose thresholds move by step volts as
+    rx_offcal's port moves rx_sampler's trip."""
 
     def __init__(self, zeros, lsb=4e-3, step=7.5e-3, start=0.02, kick=0.0, wide=None):
         self.zeros, self.lsb, self.step, self.start, self.kick = zeros, lsb, step, start, kick
@@ -89,7 +89,7 @@ class FakeLine:
         return self.start - self.lsb * code - extra
 
     def threshold(self, index, trim):
-        return self.zeros[index] - self.step * trim
+        return self.zeros[index] + self.step * offcal.trip_steps(offcal.port_bits(trim))
 
     def read(self, code, trims, moving=False):
         self.trials += 1

@@ -3,7 +3,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from annexq import spice
+from annexq import lane, offcal, spice
 
 STANDINS = spice.ROOT / "benches" / "standins"
 PERIOD = 125e-12
@@ -56,7 +56,7 @@ def test_standin_sampler_trips_at_its_trim_in_rx_samplers_sense(tmp_path):
              # the input climbs 1 mV a clock
              "Vd d 0 pwl(0 -0.06 4.8n 0.06)", "Vcm cm 0 0.25", "Ep inp cm d 0 0.5", "En inn cm d 0 -0.5"]
     for index, trim in enumerate(trims):
-        pins = " ".join("h" if bit else "l" for bit in [trim > 0, *bits(abs(trim), 3)])
+        pins = " ".join("h" if bit else "l" for bit in bits(offcal.port_bits(trim), 4))
         lines.append(f"Xs{index} inp inn clk q{index} qb{index} {pins} vdd vss rx_sampler")
     data = simulate(tmp_path, lines, ["v(d)"] + [f"v(q{index})" for index in range(len(trims))], 4.8e-9)
     ramp = data[:, 1]
@@ -64,4 +64,5 @@ def test_standin_sampler_trips_at_its_trim_in_rx_samplers_sense(tmp_path):
         high = np.flatnonzero(data[:, 2 + index] > 0.35)
         assert high.size, f"trim {trim} never trips"
         # the output rises about 30 ps after the clock edge that first sees the input past the trip
-        assert 0 < ramp[high[0]] - trim * 7.5e-3 < 2e-3, f"trim {trim}"
+        trip = lane.TRIM_STEP * offcal.trip_steps(offcal.port_bits(trim))
+        assert 0 < ramp[high[0]] - trip < 2e-3, f"trim {trim}"

@@ -143,6 +143,7 @@ echo "clock_cin_ff = $&cclk_ff"
 
 * trip point by bisection for trim codes 0, +1, -1, +7, -7, after qp = 0,
 * and for code 0 after qp = 1 as well
+* The codes are rx_offcal's, whose port sets t3 for a negative code, so -1 raises the trip.
 * Loop variables live in the const plot, since every tran opens a plot of its own.
 setplot const
 destroy all
@@ -161,7 +162,7 @@ while j < 5
   let code = codes[j]
   let mag = abs(code)
   let sgn = 0
-  if code > 0
+  if code < 0
     let sgn = 1
   end
   let b2 = floor(mag/4)
@@ -219,8 +220,8 @@ let tripp1 = trips[1]*1e3
 let tripm1 = trips[2]*1e3
 let tripp7 = trips[3]*1e3
 let tripm7 = trips[4]*1e3
-let step1 = (tripp1 - tripm1)/2
-let step7 = (tripp7 - tripm7)/14
+let step1 = (tripm1 - tripp1)/2
+let step7 = (tripm7 - tripp7)/14
 echo "trip_mv = $&trip0"
 echo "trip_p1_mv = $&tripp1"
 echo "trip_m1_mv = $&tripm1"

@@ -25,7 +25,7 @@ from pathlib import Path
 
 import numpy as np
 
-from annexq import clockpath, eye, lock, prbs, pwl, spice, waves
+from annexq import clockpath, eye, lock, offcal, prbs, pwl, spice, waves
 from annexq.align import find_alignment
 from annexq.channel import LENGTHS
 from annexq.statmodel import ModelError
@@ -65,8 +65,7 @@ LINES = ("t2", "t1", "t0", "e")
 FLOORS = {"t2": 3, "t1": 1, "t0": -1}
 PHASES = ("ck0", "ck90", "ck180", "ck270")
 SAMPLERS = [(line, phase) for line in ("t2", "t1", "t0") for phase in range(4)] + [("e", 0), ("e", 2)]
-# rx_sampler's nominal trim step at its input. A positive trim raises the trip point (t3 = 1 loads
-# the negative side).
+# rx_sampler's nominal trim step at its input; offcal.trip_steps gives the direction
 TRIM_STEP = 7.5e-3
 # dummy error samplers on ck90 and ck270, with their trims at zero, so every phase carries four
 DUMMIES = [("e", 1), ("e", 3)]
@@ -96,16 +95,17 @@ class Codes:
     pi: int = 0
     lines: dict = field(default_factory=lambda: {line: 0 for line in LINES})
     boost: int = BOOSTS[-1]
-    trims: dict = field(default_factory=dict)
+    # rx_offcal's 4-bit port value for each sampler, keyed (line, phase)
+    trim_bits: dict = field(default_factory=dict)
 
 
 def gray(code):
     return code ^ (code >> 1)
 
 
-def sign_magnitude(code, bits=6):
-    limit = (1 << bits) - 1
-    magnitude = min(abs(int(code)), limit)
+def sign_magnitude(code):
+    """A line code as rx_lvl takes it: d6 set for a positive code, then the magnitude."""
+    magnitude = min(abs(int(code)), 63)
     return (1 if code > 0 else 0, magnitude)
 
 
@@ -174,12 +174,15 @@ def code_sources(codes, vdd, only=None):
         levels[f"{line}d6"] = sign
         for bit in range(6):
             levels[f"{line}d{bit}"] = (magnitude >> bit) & 1
+    unknown = set(codes.trim_bits) - set(SAMPLERS)
+    if unknown:
+        raise LaneError(f"no sampler {sorted(unknown)} in the slice to trim")
+    # the port's bits as they are, t3 to t0
     for line, phase in SAMPLERS:
-        sign, magnitude = sign_magnitude(codes.trims.get((line, phase), 0), bits=3)
-        stem = f"{line}p{phase}t"
-        levels[f"{stem}3"] = sign
-        for bit in range(3):
-            levels[f"{stem}{bit}"] = (magnitude >> bit) & 1
+        bits = codes.trim_bits.get((line, phase), 0)
+        offcal.port_trim(bits)
+        for bit in range(4):
+            levels[f"{line}p{phase}t{bit}"] = (bits >> bit) & 1
     # thermometer: setting s closes the first s sections
     for section in range(len(BOOSTS) - 1):
         levels[f"boost{section}"] = int(codes.boost > section)
@@ -722,9 +725,32 @@ def subeyes(t, lines, sent, instants, indices, trips=None):
     return eyes
 
 
-def sampler_trips(trims):
-    """Each threshold sampler's trip point on its line from its trim code, at the nominal step, keyed by phase name."""
-    return {(line, PHASES[phase]): TRIM_STEP * trim for (line, phase), trim in trims.items() if line in FLOORS}
+def sampler_trips(trim_bits):
+    """Each threshold sampler's trip point on its line from its trim's port bits, at the nominal step, keyed by phase name."""
+    return {(line, PHASES[phase]): TRIM_STEP * offcal.trip_steps(bits)
+            for (line, phase), bits in trim_bits.items() if line in FLOORS}
+
+
+def port_samplers(word, trims):
+    """rx_logic's 56-bit trim port as each sampler's 4 bits, checked against the trims that the bench read.
+
+    Sampler i of SAMPLERS has bits 4i to 4i + 3, as rx_offcal packs them.
+    """
+    if isinstance(word, bool) or not isinstance(word, int) or not 0 <= word < 1 << (4 * len(SAMPLERS)):
+        raise LaneError(f"the trim port is {word!r}, not a {4 * len(SAMPLERS)}-bit word")
+    if not isinstance(trims, list) or len(trims) != len(SAMPLERS):
+        raise LaneError(f"the training's trims are {trims!r}, not one for each of the {len(SAMPLERS)} samplers")
+    found = {}
+    for index, sampler in enumerate(SAMPLERS):
+        bits = (word >> (4 * index)) & 15
+        try:
+            trim = offcal.port_trim(bits)
+        except offcal.RangeError as error:
+            raise LaneError(f"sampler {sampler}: {error}") from None
+        if trim != trims[index]:
+            raise LaneError(f"sampler {sampler} reads trim {trims[index]!r}, but the port carries {trim}")
+        found[sampler] = bits
+    return found
 
 
 def lane_eye(t, columns, sent, tau, aperture, count=prbs.PERIOD, lock=None, trips=None):
@@ -1003,13 +1029,14 @@ def train(blocks, model, folder, report, seed=1):
         figures, misses = training_verdict(trained, None)
         return Trained(trained, figures, misses)
 
-    missing = [key for key in ("boost", "lines", "trims", "pi_mean", "pi_span", "prbs_errors") if key not in trained]
+    missing = [key for key in ("boost", "lines", "trims", "trim_port", "pi_mean", "pi_span", "prbs_errors")
+               if key not in trained]
     if missing:
         raise LaneError(f"the training reached ready but its result has no {', '.join(missing)}")
     boost = int(trained["boost"])
     locked = blocks.locks[boost]
     line_codes = trained["lines"]
-    trims = dict(zip(SAMPLERS, trained["trims"]))
+    trim_bits = port_samplers(trained["trim_port"], trained["trims"])
     report("boost", boost)
     report("lock_tau_ps", locked.tau * 1e12)
     report("training_prbs_errors", trained["prbs_errors"])
@@ -1017,8 +1044,8 @@ def train(blocks, model, folder, report, seed=1):
     report("training_pi_span", trained["pi_span"])
     for name, code in line_codes.items():
         report(f"code_{name}", code)
-    for (name, phase), trim in trims.items():
-        report(f"trim_{name}_{phase}", trim)
+    for (name, phase), bits in trim_bits.items():
+        report(f"trim_{name}_{phase}", offcal.port_trim(bits))
 
     # The logic's mean lock on the model and the code nearest it, through the probes' measured
     # edges, against the model's lock (the pulse response's), each phase with its own offset.
@@ -1033,7 +1060,7 @@ def train(blocks, model, folder, report, seed=1):
         report(f"pi_lock_{phase}_ps", float(wrap(model.instant(pi_code) + offset * UI - locked.tau)) * 1e12)
 
     figures, misses = training_verdict(trained, logic_lock / UI)
-    codes = Codes(pi=pi_code, lines=line_codes, boost=boost, trims=trims)
+    codes = Codes(pi=pi_code, lines=line_codes, boost=boost, trim_bits=trim_bits)
     return Trained(trained, figures, misses, codes, locked, lock_instant)
 
 
@@ -1049,7 +1076,7 @@ def run(setup, report, plot=None):
     if trained.misses:
         raise LaneError(f"training failed, so the whole slice is not run: {'; '.join(trained.misses)}")
     codes, locked, lock_instant = trained.codes, trained.locked, trained.lock_instant
-    boost, line_codes, trims = codes.boost, codes.lines, codes.trims
+    boost, line_codes = codes.boost, codes.lines
 
     with step("whole", report):
         t, columns, names, sent = lane.whole(codes)
@@ -1063,7 +1090,7 @@ def run(setup, report, plot=None):
         if alignment.inverted:
             report("inverted", 1)
 
-        trips = sampler_trips(trims)
+        trips = sampler_trips(codes.trim_bits)
         eyes, instants, indices, offsets = lane_eye(t, columns, sent, locked.tau, aperture, lock=lock_instant,
                                                     trips=trips)
         if plot:

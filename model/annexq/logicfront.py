@@ -1,12 +1,13 @@
 """The slice as rx_logic sees it, built from the model: fitted lines, line DACs, samplers and clock phases."""
 
+import functools
 import json
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from annexq import prbs, statmodel
+from annexq import offcal, prbs, statmodel
 from annexq.frontfit import FULL_SCALE, line_offsets
 from annexq.lane import TRIM_STEP, UI
 from annexq.statmodel import ModelError, Response
@@ -106,10 +107,10 @@ class ModelFrontEnd:
     """rx_demux's beats for each word, with the lines sampled where the PI code puts them on the model.
 
     The symbols are the lane's PRBS7 pattern, data and clock at the same rate.
-    A sampler inside its dead band decides at random. A positive trim raises
-    the sampler's trip point, as in rx_sampler and opposite to the logic
-    bench's stand-in. rx_offcal sweeps every trim, so it finds the flip either
-    way, but the trims only carry over to the slice with the slice's sign.
+    A sampler inside its dead band decides at random. Each trim moves its
+    sampler's trip as rx_offcal's port bits move rx_sampler's (trip_moves).
+    rx_offcal sweeps every trim, so it would find the flip in either sense, but
+    the trims only carry over to the slice in the slice's own sense.
     """
 
     def __init__(self, model, seed=1):
@@ -160,17 +161,28 @@ class ModelFrontEnd:
         else:
             y, offsets = self.line(boost, instants), fit.pattern_offset
 
-        trims = np.asarray(trims, dtype=float)
+        moves = trip_moves(trims)
         offset = lambda code: offsets[int(np.clip(code, -FULL_SCALE, FULL_SCALE)) + FULL_SCALE]
         decide = {}
         for index, name in enumerate(LINE_NAMES):
             sampler = 4 * index + phase
-            decide[name] = self.decide(y + offset(codes[name]) - TRIM_STEP * trims[sampler])
+            decide[name] = self.decide(y + offset(codes[name]) - moves[sampler])
         even = np.arange(0, WORD_SYMBOLS, 2)
         sampler = np.where(phase[even] == E_PHASES[0], 12, 13)
-        error = self.decide(y[even] + offset(codes["E"]) - TRIM_STEP * trims[sampler])
+        error = self.decide(y[even] + offset(codes["E"]) - moves[sampler])
 
         return demux_beats(decide["T1"], decide["T0"] & ~decide["T2"], error)
+
+
+def trip_moves(trims, step=TRIM_STEP):
+    """How far each sampler's trip rises with its trim, rx_offcal's signed code, through the port's bits."""
+    return step * _trip_steps(tuple(trims))
+
+
+# the trims stay put for thousands of words at a time
+@functools.lru_cache(maxsize=64)
+def _trip_steps(trims):
+    return np.array([offcal.trip_steps(offcal.port_bits(trim)) for trim in trims])
 
 
 def demux_beats(msb, lsb, error):

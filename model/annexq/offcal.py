@@ -1,5 +1,7 @@
 """rx_offcal's searches for one sampler, probe by probe as the RTL makes them."""
 
+import numbers
+
 CODE_LIMIT = 63
 TRIM_LIMIT = 7
 # decisions counted at each probe (8 a word over COUNT_WORDS = 4)
@@ -8,6 +10,43 @@ DECISIONS = 32
 
 class RangeError(ValueError):
     pass
+
+
+# Trim sense
+# rx_offcal puts each trim out in sign and magnitude with t3 set for a negative trim (its
+# sign_magnitude), and t3 = 1 loads rx_sampler's xn side, which raises its trip. A trim of -k
+# thus raises the trip by k steps and +k lowers it. The lane drives the pins with the port's
+# bits, and every model of a sampler moves its trip by trip_steps of those bits.
+
+def port_bits(trim):
+    """rx_offcal's 4-bit port value for one sampler's trim of -7 to 7, t3 as bit 3."""
+    if not _whole(trim) or abs(trim) > TRIM_LIMIT:
+        raise RangeError(f"a trim is a whole number from -{TRIM_LIMIT} to {TRIM_LIMIT}, not {trim!r}")
+    trim = int(trim)
+    return (8 if trim < 0 else 0) | abs(trim)
+
+
+def port_trim(bits):
+    """The trim that rx_offcal put out as a 4-bit port value."""
+    _check_port(bits)
+    if bits == 8:
+        raise RangeError("port value 0b1000 is a negative zero, which rx_offcal never puts out")
+    return -(bits & 7) if bits & 8 else bits
+
+
+def trip_steps(bits):
+    """Trim steps by which rx_sampler's trip rises with the port value on its t3..t0."""
+    _check_port(bits)
+    return bits & 7 if bits & 8 else -(bits & 7)
+
+
+def _whole(value):
+    return isinstance(value, numbers.Integral) and not isinstance(value, bool)
+
+
+def _check_port(bits):
+    if not _whole(bits) or not 0 <= bits <= 15:
+        raise RangeError(f"a trim's port value is 4 bits, not {bits!r}")
 
 
 def trip_search(trim=0):

@@ -330,12 +330,9 @@ class Line:
             if trim == self.trims[index]:
                 continue
             self.trims[index] = trim
-            # rx_offcal's sign and magnitude: t3 is set for a negative trim
-            sign = 1 if trim < 0 else 0
-            magnitude = min(abs(int(trim)), offcal.TRIM_LIMIT)
-            bits = {3: sign, 2: (magnitude >> 2) & 1, 1: (magnitude >> 1) & 1, 0: magnitude & 1}
-            for bit, value in bits.items():
-                self.session.command(f"alter vs{index}t{bit} dc = {value * self.vdd}")
+            port = offcal.port_bits(trim)
+            for bit in range(4):
+                self.session.command(f"alter vs{index}t{bit} dc = {((port >> bit) & 1) * self.vdd}")
 
     def read(self, code, trims, moving=False):
         """Each sampler's decision (True if the line is above its threshold), the line where the

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from annexq.logicfront import demux_beats
+from annexq.logicfront import demux_beats, trip_moves
 from annexq.prbs import prbs7, symbols_from_bits
 
 CODES_A_UI = 32
@@ -22,6 +22,11 @@ def signed(value, bits):
     """Sign-magnitude port (top bit the sign) to an integer."""
     magnitude = value & ((1 << (bits - 1)) - 1)
     return -magnitude if value >> (bits - 1) else magnitude
+
+
+def trip_moves_mv(trims):
+    """How far each sampler's trip rises with its trim, in mV."""
+    return trip_moves(trims, TRIM_STEP_MV)
 
 
 def line_signed(value, bits=7):
@@ -123,7 +128,7 @@ class FrontEnd:
         self.unwrapped += step
         self.previous_code = pi_code
 
-        trims = np.asarray(trims)
+        moves = trip_moves_mv(trims)
         n, theta = self.phase(32)
         self.phase_codes = CODES_A_UI * float(np.mean(theta))
         if cal:
@@ -146,10 +151,10 @@ class FrontEnd:
         for index, line in enumerate(("T2", "T1", "T0")):
             sampler = 4 * index + phase
             threshold = LSB_MV * codes[line] + self.line_offsets[line]
-            decide[line] = y - threshold - self.sampler_offsets[sampler] + TRIM_STEP_MV * trims[sampler] > 0
+            decide[line] = y - threshold - self.sampler_offsets[sampler] - moves[sampler] > 0
         even = np.arange(0, 32, 2)
         sampler = np.where(phase[even] == 0, 12, 13)
         threshold = LSB_MV * codes["E"] + self.line_offsets["E"]
-        error = y[even] - threshold - self.sampler_offsets[sampler] + TRIM_STEP_MV * trims[sampler] > 0
+        error = y[even] - threshold - self.sampler_offsets[sampler] - moves[sampler] > 0
 
         return demux_beats(decide["T1"], decide["T0"] & ~decide["T2"], error)

@@ -9,8 +9,9 @@ import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge
 
+from annexq import offcal
 from annexq.loop import Sequence, filter_step, word_vote
-from frontend import BEST_BOOST, LSB_MV, TRIM_STEP_MV, FrontEnd, binary_from_gray, line_signed, signed
+from frontend import BEST_BOOST, LSB_MV, FrontEnd, binary_from_gray, line_signed, signed, trip_moves_mv
 
 BOOST_STAGES = {"window": 2, "relock": 3, "stalled": 7}
 LEVELS = {(0, 0): -3, (0, 1): -1, (1, 1): 1, (1, 0): 3}
@@ -46,6 +47,7 @@ class Bench:
         self.frontend = frontend
         self.detail = detail
         self.trims = None
+        self.trim_port = None
         self.trace = []
         self.writes = []
         self.read_address = None
@@ -71,13 +73,14 @@ class Bench:
 
         # the trims change only in calibration
         if cal or self.trims is None or self.trace[-1]["cal"]:
-            trims = unsigned(dut.trim)
-            self.trims = [signed((trims >> (4 * i)) & 15, 4) for i in range(14)]
+            self.trim_port = unsigned(dut.trim)
+            self.trims = [offcal.port_trim((self.trim_port >> (4 * i)) & 15) for i in range(14)]
         state = {
             "pi": binary_from_gray(unsigned(dut.pi_gray)),
             "T2": line_signed(unsigned(dut.line_t2)), "T1": line_signed(unsigned(dut.line_t1)),
             "T0": line_signed(unsigned(dut.line_t0)), "E": line_signed(unsigned(dut.line_e)),
-            "trims": self.trims, "boost": setting_from(unsigned(dut.boost)), "cal": cal,
+            "trims": self.trims, "trim_port": self.trim_port, "boost": setting_from(unsigned(dut.boost)),
+            "cal": cal,
             "cg_trim": signed(unsigned(dut.cg_trim), 7),
             "ready": unsigned(dut.ready), "beyond_reach": unsigned(dut.beyond_reach),
             "top_high": unsigned(dut.top_high), "at_low": unsigned(dut.word_low),
@@ -393,8 +396,8 @@ def threshold_errors(frontend, trace):
             step = frontend.cursor_mv(state["main_phase"], state["boost"])
             common = frontend.cg_offset + 2.0 * state["cg_trim"]
             samplers = list(LINE_SAMPLERS[line])
-            residual = np.mean([frontend.sampler_offsets[s] - TRIM_STEP_MV * state["trims"][s]
-                                for s in samplers])
+            moves = trip_moves_mv(state["trims"])
+            residual = np.mean([frontend.sampler_offsets[s] + moves[s] for s in samplers])
             code = state["off_e"] + state["dlev"] if line == "E" else state[line]
             placed = LSB_MV * code + frontend.line_offsets[line] + residual
             wanted = {"T2": 2 * step, "T1": 0.0, "T0": -2 * step, "E": 3 * step}[line] + common

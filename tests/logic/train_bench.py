@@ -27,6 +27,7 @@ async def train(dut):
     state = bench.trace[-1]
     result = {"ready_words": len(bench.trace), "ready": state["ready"], "beyond_reach": state["beyond_reach"],
               "top_high": state["top_high"], "boost": state["boost"], "trims": state["trims"],
+              "trim_port": state["trim_port"],
               "dlev": state["dlev"], "off_e": state["off_e"], "integral_at_ready": state["integral"]}
     cocotb.log.info("ready %d after %d words, integral %d at ready", state["ready"], len(bench.trace), state["integral"])
     if state["ready"]:
@@ -36,7 +37,8 @@ async def train(dut):
         pi_mean, lines = trained_codes(locked)
         around = [(entry["pi"] - round(pi_mean) + 32) % 64 - 32 for entry in locked]
         result.update(pi_mean=pi_mean, lines=lines, pi_span=max(around) - min(around),
-                      boost=bench.trace[-1]["boost"], trims=bench.trace[-1]["trims"])
+                      boost=bench.trace[-1]["boost"], trims=bench.trace[-1]["trims"],
+                      trim_port=bench.trace[-1]["trim_port"])
         bench.writes.append((0, CHECK_PRBS))
         await bench.words(PRBS_WORDS)
         result["prbs_errors"] = await bench.read(10)
