@@ -104,6 +104,40 @@ def test_the_lane_drives_each_trim_pin_with_its_port_bit():
     assert all(levels[f"t0p3t{bit}"] == 0 for bit in range(4))
 
 
+def trained_result(**changes):
+    result = {"ready": 1, "ready_words": 12000, "words": 14300, "integral_at_ready": 3, "boost": 1,
+              "lines": {"t2": 30, "t1": 0, "t0": -29, "e": 46}, "trims": FLIPS, "trim_port": pack(FLIPS),
+              "pi_mean": 2.0, "pi_span": 2, "prbs_errors": 0}
+    result.update(changes)
+    return {key: value for key, value in result.items() if value is not None}
+
+
+def train_on(monkeypatch, tmp_path, result):
+    from types import SimpleNamespace
+
+    from annexq import training
+
+    monkeypatch.setattr(training, "train", lambda model, folder, seed: result)
+    blocks = SimpleNamespace(locks={1: SimpleNamespace(tau=100e-12)}, phase_ui=[0.0] * 4)
+    model = SimpleNamespace(instant=lambda code: 100e-12 + float(code) * lane.UI / 32)
+    figures = {}
+    trained = lane.train(blocks, model, tmp_path, lambda name, value: figures.__setitem__(name, value))
+    return trained, figures
+
+
+def test_the_trained_lane_takes_its_trim_pins_from_the_port(monkeypatch, tmp_path):
+    trained, figures = train_on(monkeypatch, tmp_path, trained_result())
+    assert trained.codes.trim_bits == dict(zip(lane.SAMPLERS, (offcal.port_bits(flip) for flip in FLIPS)))
+    assert figures["trim_t2_1"] == -1 and figures["trim_e_2"] == -2
+
+
+@pytest.mark.parametrize("changes, message", [({"trim_port": None}, "no trim_port"),
+                                              ({"trim_port": pack([-flip for flip in FLIPS])}, "reads trim")])
+def test_a_training_without_its_port_or_against_it_stops_the_lane(monkeypatch, tmp_path, changes, message):
+    with pytest.raises(lane.LaneError, match=message):
+        train_on(monkeypatch, tmp_path, trained_result(**changes))
+
+
 @pytest.mark.parametrize("bits, message", [({("t2", 0): 16}, "4 bits"), ({("t2", 0): 0b1000}, "negative zero"),
                                            ({("e", 1): 1}, "no sampler")])
 def test_pins_for_a_garbled_trim_fail(bits, message):

@@ -280,7 +280,7 @@ with no latch. It has not been through the OpenROAD flow yet.
 | read_data | out | 16 | register read data, registered |
 | pi_gray | out | 6 | rx_pi code g5..g0, Gray-coded, one code at most an update |
 | line_t2, line_t1, line_t0, line_e | out | 7 each | rx_lvl codes d6..d0, sign and magnitude with d6 set for a positive code (a higher threshold), registered on one edge |
-| trim | out | 56 | 4-bit sampler trims (t3 the sign): samplers 0 to 3 are T2 by phase, 4 to 7 T1, 8 to 11 T0, 12 E on ck0, 13 E on ck180 |
+| trim | out | 56 | 4-bit sampler trims t3..t0, sign and magnitude with t3 set for a negative trim (a higher trip): samplers 0 to 3 are T2 by phase, 4 to 7 T1, 8 to 11 T0, 12 E on ck0, 13 E on ck180 |
 | boost | out | 3 | rx_ctle boost as a thermometer: bit i drives boost<i> (000 low, 001 and 011 between, 111 high) |
 | cal | out | 1 | rx_ctle input short during offset trim |
 | cg_trim | out | 7 | sign and magnitude of the rx_cg offset trim, from the midpoint of dLev and dLow |

@@ -212,7 +212,7 @@ its own block runs and lets the logic train on that model in Icarus, through the
 | Line at each code | the code-0 line moved by the code's mean offset from code 0 in the rx_lvl table runs' sweeps, over one period of the fitted line (at the rest level in calibration) |
 | Sampling instant of each PI code | ck0's edge measured at codes 0, 16, 32 and 48, interpolated between them, plus the aperture |
 | Each phase's offset | the same four clock-path runs, mean over the codes |
-| Sampler | the measured sensitivity as a dead band, inside which it decides at random, trims at 7.5 mV a step with the slice's sign (a positive trim raises the trip point) |
+| Sampler | the measured sensitivity as a dead band, inside which it decides at random, trims at 7.5 mV a step in rx_sampler's sense through rx_offcal's port bits (t3 set, a negative trim, raises the trip point) |
 | Noise | 0.01 UI rms random jitter on every sample, as in the model bench |
 
 rx_cg has no trim input in the slice, so the training writes cg_trim_enable low first. The
