@@ -416,9 +416,14 @@ it was not tuned on.
      - medium
      - The lane and the training model took the trim's sign opposite to rx_offcal's port,
        and the two inversions cancelled.
-     - Not built yet. The lane will drive the trim pins with the port's bits.
-     - Listed as ``trim_sense_chain``. The stand-in sampler now takes its trims in
-       rx_sampler's sense (t3 = 1 raises the trip), checked in ngspice by pytest.
+     - The lane drives each sampler's trim pins with its four bits of rx_logic's trim port, as
+       the training read them. Every model of a sampler (the training model, the logic bench's
+       stand-in, the lane's trips, the sampler benches and the stand-in netlist) takes
+       rx_sampler's sense from ``offcal.trip_steps``: t3 set, a negative trim, raises the trip.
+     - ``tests/test_trim_sense.py``. rx_offcal in Icarus puts out every probe and every chosen
+       trim as the lane reads them, and five rx_sampler at tt in ngspice, driven through
+       ``lane.code_sources`` with the port's bits for +3, −1, −3, +1 and 0, trip where the
+       model puts them. The lane stops when the training's port and trims disagree.
    * - RT12
      - medium
      - Nine one-line mutations of the row-producing code passed every test.

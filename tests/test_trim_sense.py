@@ -16,14 +16,16 @@ VDD = 0.7
 # the trial at which each sampler's decisions flip, in port order, which rx_offcal takes as its trim
 FLIPS = [3, -1, -3, 1, 0, 5, -5, 2, -2, 6, -6, 4, -4, -2]
 
-# rx_sampler on a staircase input, one level a clock, its decision read late in each cycle
+# Each rx_sampler sees a staircase about the trip that the model gives its bits, one level a
+# clock, and its decision is read late in each cycle. A trip outside the staircase, as with the
+# other sense or twice the step at +3 or -3, never flips within it.
 PERIOD = 250e-12
 EDGE = 20e-12
 FIRST_EDGE = 100e-12
 READ_AFTER = 150e-12
 LEVEL_STEP = 2e-3
-LOWEST = -32e-3
-LEVELS = 33
+LOWEST = -8e-3
+LEVELS = 9
 # the first five samplers of the port, with the RTL's trims +3, -1, -3, +1 and 0
 SPICE_SAMPLERS = lane.SAMPLERS[:5]
 
@@ -242,17 +244,26 @@ def sampler_deck(trim_bits):
             f".param vdd={VDD} rfac=1 cfac=1 wire=1", ".temp 25", f".include {ROOT / 'circuits' / 'rx_sampler.sp'}",
             f"Vdd vdd 0 {VDD}", "Vss vss 0 0",
             f"Vclk clk 0 pulse(0 {VDD} {FIRST_EDGE - EDGE / 2:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})",
-            f"Vd d 0 pwl({points})", f"Vcm cm 0 {lane.PROBE_LINE_CM}", "Ep inp cm d 0 0.5", "En inn cm d 0 -0.5"]
+            f"Vd d 0 pwl({points})", f"Vcm cm 0 {lane.PROBE_LINE_CM}"]
     stems = tuple(f"{line}p{phase}t" for line, phase in SPICE_SAMPLERS)
     rows += lane.code_sources(lane.Codes(trim_bits=trim_bits), VDD, only=stems)
     for index, (line, phase) in enumerate(SPICE_SAMPLERS):
         pins = " ".join(f"{line}p{phase}t{bit}" for bit in (3, 2, 1, 0))
-        rows += [f"Xs{index} inp inn clk q{index} qb{index} {pins} vdd vss rx_sampler",
+        expected = expected_trip(trim_bits[line, phase])
+        rows += [f"Vshift{index} shift{index} d {expected:.6g}", f"Ep{index} inp{index} cm shift{index} 0 0.5",
+                 f"En{index} inn{index} cm shift{index} 0 -0.5",
+                 f"Xs{index} inp{index} inn{index} clk q{index} qb{index} {pins} vdd vss rx_sampler",
                  f"Cq{index} q{index} 0 1f", f"Cqb{index} qb{index} 0 1f"]
     saves = " ".join(f"v(q{index})" for index in range(len(SPICE_SAMPLERS)))
-    rows += [".control", "set wr_singlescale", "option noinit", f"tran 2p {stop:g} 0 2p",
+    # a 3 ps step limit reads the same decisions as 2 ps at two thirds of the CPU
+    rows += [".control", "set wr_singlescale", "option noinit", f"tran 3p {stop:g} 0 3p",
              f"wrdata trips.txt {saves}", ".endc", ".end"]
     return "\n".join(rows) + "\n"
+
+
+def expected_trip(bits):
+    """The model's trip for a sampler's port bits, at the nominal step."""
+    return lane.TRIM_STEP * offcal.trip_steps(bits)
 
 
 def test_rx_sampler_trip_moves_as_the_model_says_for_the_rtl_ports_bits(offcal_run, tmp_path):
@@ -261,22 +272,24 @@ def test_rx_sampler_trip_moves_as_the_model_says_for_the_rtl_ports_bits(offcal_r
                  if sampler in SPICE_SAMPLERS}
     spice.run(sampler_deck(trim_bits), tmp_path, "trips")
     data = np.loadtxt(tmp_path / "trips.txt", ndmin=2)
-    if data.shape[1] != 2 * len(SPICE_SAMPLERS):
+    if data.shape[1] != 1 + len(SPICE_SAMPLERS):
         raise AssertionError(f"trips.txt has {data.shape[1]} columns")
     t = data[:, 0]
     reads = FIRST_EDGE + np.arange(LEVELS) * PERIOD + READ_AFTER
+    if t[-1] < reads[-1]:
+        raise AssertionError(f"the run stopped at {t[-1]:g} s, before its last read")
     levels = LOWEST + np.arange(LEVELS) * LEVEL_STEP
     trips = {}
     for index, sampler in enumerate(SPICE_SAMPLERS):
-        decisions = np.interp(reads, t, data[:, 2 * index + 1]) > VDD / 2
-        trips[sampler] = trip_from_decisions(levels, decisions)
+        decisions = np.interp(reads, t, data[:, 1 + index]) > VDD / 2
+        trips[sampler] = expected_trip(trim_bits[sampler]) + trip_from_decisions(levels, decisions)
 
     untrimmed = trips[SPICE_SAMPLERS[-1]]
     assert trim_bits[SPICE_SAMPLERS[-1]] == 0
     moves = {sampler: trips[sampler] - untrimmed for sampler in SPICE_SAMPLERS[:-1]}
     for sampler, move in moves.items():
         # the model's move, within the staircase's step and a quarter of the move
-        expected = lane.TRIM_STEP * offcal.trip_steps(trim_bits[sampler])
+        expected = expected_trip(trim_bits[sampler])
         assert abs(move - expected) <= LEVEL_STEP + 0.25 * abs(expected), \
             f"{sampler}: trim {offcal.port_trim(trim_bits[sampler])} moved the trip {move * 1e3:+.1f} mV"
     # +3 and -1, then -3 and +1: the port's bits order the trips as the model does
