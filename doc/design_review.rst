@@ -418,12 +418,14 @@ it was not tuned on.
        and the two inversions cancelled.
      - The lane drives each sampler's trim pins with its four bits of rx_logic's trim port, as
        the training read them. Every model of a sampler (the training model, the logic bench's
-       stand-in, the lane's trips, the sampler benches and the stand-in netlist) takes
-       rx_sampler's sense from ``offcal.trip_steps``: t3 set, a negative trim, raises the trip.
+       stand-in, the lane's trips and the sampler benches) takes rx_sampler's sense from
+       ``offcal.trip_steps``, and the stand-in netlist is tested against it: t3 set, a
+       negative trim, raises the trip.
      - ``tests/test_trim_sense.py``. rx_offcal in Icarus puts out every probe and every chosen
        trim as the lane reads them, and five rx_sampler at tt in ngspice, driven through
-       ``lane.code_sources`` with the port's bits for +3, −1, −3, +1 and 0, trip where the
-       model puts them. The lane stops when the training's port and trims disagree.
+       ``lane.code_sources`` with the port's bits for +3, −1, −3, +1 and 0, move their trips
+       by −18.5, +7.5, +20.5 and −5.5 mV against the model's −22.5, +7.5, +22.5 and −7.5 mV.
+       The lane stops when the training's port and trims disagree.
    * - RT12
      - medium
      - Nine one-line mutations of the row-producing code passed every test.

@@ -482,6 +482,75 @@ its own training and stops with the misses in its error before the whole slice, 
   92 s (the five runs above). CI runs one channel at three corners, about 45 CPU minutes, each corner a job of
   about 15 minutes. A fourth boost setting adds one front-end run, about 70 s a corner.
 
+### Trim sense from rx_offcal's port to rx_sampler (RT11)
+
+rx_offcal puts each trim out in sign and magnitude with t3 set for a negative trim, and
+rx_sampler's t3 = 1 loads its xn side, which raises the trip. The training model raised a
+sampler's trip for a positive trim, and the lane set t3 for a positive trim. The two inversions
+cancelled, so the lane carried the pattern, but no run ever drove rx_sampler with the bits that
+rx_offcal puts out, and a fix to either side alone would have put every trim the wrong way.
+
+- **The lane now drives the port's own bits.** The training bench returns rx_logic's 56-bit trim
+  port as `trim_port` beside the trims it decoded, and `lane.train` takes each sampler's four
+  bits from the port, stops if they disagree with the trims, and drives t3..t0 with them as
+  they are (`Codes.trim_bits`, `code_sources`).
+- **The sense is decided in one place.** `offcal.port_bits` is rx_offcal's sign_magnitude and
+  `offcal.trip_steps` the trip's move for a port value, so a trim of −k raises the trip by k
+  steps. The training model, the logic bench's stand-in, the lane's trips for its eyes, the
+  sampler bench, the sampler block bench's codes and the stand-in netlist's test take the sense
+  from there. The logic bench's stand-in already had the circuit's sense and decides exactly as
+  before. The training model had the opposite one, so the trims it trains now carry the other
+  sign for the same pins. Trims quoted above from earlier runs (−1 on T0 and E) are in the old
+  sign and read +1 in the new one, with the trip 7.5 mV lower. The sampler block bench's codes
+  are rx_offcal's too, so its trip_p1_mv and trip_p7_mv now name the lower trips, while its
+  steps keep their sign and value (not rerun).
+- **A test follows the chain.** `tests/test_trim_sense.py` runs rx_offcal in Icarus through a
+  whole calibration (`tests/logic/offcal_port_tb.sv`), whose decisions flip at a set trim for
+  each sampler, and holds every probe's port bits and every chosen trim to `offcal.port_bits`.
+  It then reads the port as the lane does and drives five rx_sampler at tt in ngspice through
+  `lane.code_sources`. Each sampler sees a staircase of 2 mV steps over ±8 mV about the trip
+  the model gives its bits, so a trip in the other sense never flips inside it. The trips read
+  −19.5, +6.5, +19.5 and −6.5 mV for trims +3, −1, −3 and +1, against −1.0 mV untrimmed
+  (±1 mV, the staircase's half step), so the bits move the trip 18.5 mV down, 7.5 up, 20.5 up
+  and 5.5 down, where the model moves it 22.5, 7.5, 22.5 and 7.5 mV. The ngspice part takes
+  about 18 CPU s.
+
+The logic bench (`make -s -C tests/logic` on e4b56a4) still fails exactly the two jitter cases
+(jitter_1mhz and jitter_1mhz_plus, 197.24 and 170.06 codes peak to peak), with loop_mismatches 0,
+since its stand-in decides exactly as before. The range bench at tt on the 30 mm route
+(`signoff sim signoff/lane.toml range --corner tt` on e4b56a4, model of the schematic) meets every
+row: ready 1, no PRBS error, a PI span of 2 codes and a lock 0.0083 UI from the model's, in
+1182 CPU s (0.0076 UI and 1198 s in the CI run on 472fcb5). The trims changed sign for the same
+pins. They are not an exact mirror, because the model's samplers sit in their dead band at the
+sweep's flip and the mirrored sweep meets other random decisions, so the seeds then train apart:
+
+| Seed | CI run on 472fcb5 | This change (e4b56a4) |
+|---|---|---|
+| 1 | boost 1, −1 on T0 and E | boost 1, +1 on T0 (ck270 at 0) and E |
+| 2 | boost 1, −1 on T1, T0 and E | boost 0, +1 on T1 and T0 (ck90 at 0) |
+| 3 | boost 1, −1 on T2, T1 and T0 | boost 1, +1 on T2 (ck0, ck90), T1 and T0 (ck90, ck270) |
+
+Seed 2 keeping the low boost came with line codes +23 / 0 / −24 / +36 and a lock 0.0054 UI from
+the model's, which the range rows accept. We have not traced why that seed's scan ended on the
+low setting, whose front-end opening is 42.5 mV against 93.8 mV at setting 1.
+The lane bench at tt on the long channel (`signoff sim signoff/lane.toml lane --corner tt` on
+e4b56a4, schematic) carries the pattern with 0 errors in 256 bits. Its training left every trim
+at 0, where the CI run's had −1 on all 14, with line codes +27 / −1 / −29 / +42 against
++30 / +2 / −26 / +44, boost setting 2 and PI code 2 in both. rx_offcal keeps the lower trim when
+both trims of the flip split alike and their trips lie equally far from the offset. In the
+circuit's sense the lower trim is the higher trip, so such a tie on the model now ends at 0
+where it ended at −1 (the lower trip) before. We have not traced each sampler's sweep to show
+that this is what happened here.
+
+| Lane at tt, long channel | CI run on 472fcb5 | This change (e4b56a4) |
+|---|---|---|
+| Trims | −1 on every sampler | 0 on every sampler |
+| Errors in the whole slice | 0 of 256 | 0 of 256 |
+| Smallest sub-eye, transistors | 71.2 mV, 0.561 UI | 71.0 mV, 0.577 UI |
+| Smallest sub-eye, model | 77.9 mV, 0.560 UI | 72.3 mV, 0.578 UI |
+| agree_height, agree_width | 9.43 %, 0.23 % | 1.86 %, 0.21 % |
+| CPU of the whole slice, and of the corner | 1182 s, 1897 s | 1011 s, 1933 s |
+
 ## rx_cg
 
 - **First cut missed the rin row at ff and ss.** A plain common gate has a gm spread of
