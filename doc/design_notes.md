@@ -501,7 +501,7 @@ rx_offcal puts out, and a fix to either side alone would have put every trim the
   from there. The logic bench's stand-in already had the circuit's sense and decides exactly as
   before. The training model had the opposite one, so the trims it trains now carry the other
   sign for the same pins. Trims quoted above from earlier runs (−1 on T0 and E) are in the old
-  sign and read +1 in the new one, with the trip 7.5 mV lower. The sampler block bench's codes
+  sign and read +1 in the new one (the same pins, a trip 7.5 mV below the untrimmed one). The sampler block bench's codes
   are rx_offcal's too, so its trip_p1_mv and trip_p7_mv now name the lower trips, while its
   steps keep their sign and value (not rerun).
 - **A test follows the chain.** `tests/test_trim_sense.py` runs rx_offcal in Icarus through a
@@ -520,8 +520,8 @@ The logic bench (`make -s -C tests/logic` on e4b56a4) still fails exactly the tw
 since its stand-in decides exactly as before. The range bench at tt on the 30 mm route
 (`signoff sim signoff/lane.toml range --corner tt` on e4b56a4, model of the schematic) meets every
 row: ready 1, no PRBS error, a PI span of 2 codes and a lock 0.0083 UI from the model's, in
-1182 CPU s (0.0076 UI and 1198 s in the CI run on 472fcb5). The trims changed sign for the same
-pins. They are not an exact mirror, because the model's samplers sit in their dead band at the
+1182 CPU s (0.0076 UI and 1198 s in the CI run on 472fcb5). The trims changed sign. They are
+not an exact mirror, because the model's samplers sit in their dead band at the
 sweep's flip and the mirrored sweep meets other random decisions, so the seeds then train apart:
 
 | Seed | CI run on 472fcb5 | This change (e4b56a4) |
@@ -533,6 +533,7 @@ sweep's flip and the mirrored sweep meets other random decisions, so the seeds t
 Seed 2 keeping the low boost came with line codes +23 / 0 / −24 / +36 and a lock 0.0054 UI from
 the model's, which the range rows accept. We have not traced why that seed's scan ended on the
 low setting, whose front-end opening is 42.5 mV against 93.8 mV at setting 1.
+
 The lane bench at tt on the long channel (`signoff sim signoff/lane.toml lane --corner tt` on
 e4b56a4, schematic) carries the pattern with 0 errors in 256 bits. Its training left every trim
 at 0, where the CI run's had −1 on all 14, with line codes +27 / −1 / −29 / +42 against
