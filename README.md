@@ -108,12 +108,14 @@ slice on a channel of our own between the short and the long one and lets the lo
 with three seeds. CI runs it on the 30 mm route at every corner, and `make range` runs all six
 channels from 12 to 40 mm (`doc/range.md`).
 
-The clean-clone CI run on commit 9c481ff spent 3630 s in signoff's spec stage, over CI's 60
-minutes before the planted faults had run, and this is listed as ci_time. The three lane corners took
-1902 to 1990 CPU s each, of which the whole slice took 995 to 1065 s, the sampler bench 1966 to
-2110 CPU s a corner, the model bench 1566 s at ss, the range bench 969 to 975 s a corner and the
-pi bench 664 s. CI prints each
-bench's CPU time and the whole run's test time.
+The clean-clone CI run on commit 33e6e6f took 45 minutes: 2306 s in signoff's spec stage and 317 s on the
+three planted faults, all caught. Every bench starts the simulations that need no other side by side, and
+each simulation waits for a core of its own, the steps of a chain first and the sampler bench's seeds
+last. The command benches took 18,977 CPU s, the lane 1472 to 1606 s a corner, the sampler bench 1509 to
+1698 s, the model bench 1392 s at ss and 1355 s with doubled wire loads, the range bench 878 to 897 s and
+the pi bench 527 s. CI prints each bench's CPU time and the whole run's test time. In that run the lane's
+lane_phase_offset read 2.08 ps at ff against 1.95, after the change that drives the trim pins with the
+logic's own bits, and it is listed.
 
 ## Running it
 

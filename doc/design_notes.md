@@ -373,6 +373,12 @@ for that reason too. The instants now land 0.49 to 0.74 ps after the logic's loc
   1.07 ps at ss and 1.10 to 1.24 ps at ff, so the row is met at every corner, at tt by 0.01 ps.
   The CI run with the lane's own codes read 2.37 ps at ss (code 28), measured against the
   pulse response's lock.
+- **lane_phase_offset at ff after the trim sense changed.** With the lane driving the trim
+  pins with rx_offcal's bits and the model taking rx_sampler's sense, training at ff left every
+  trim at 0, kept boost 1 and settled at PI code 44 (mean 43.83). The four phases then landed
+  1.76 to 2.08 ps after the logic's lock, 0.32 ps of it the rounding to a whole code, against
+  the row's 1.95 ps, while tt and ss came down to 0.49 and 0.63 ps (clean-clone CI run on
+  33e6e6f). What moves the probes' reading at code 44 has not been traced, and the row is listed.
 
 ### Cost of the lane bench
 
@@ -477,6 +483,11 @@ cores that is 47 minutes at best, so what we could change was how the runs share
   cores, in the order of the rows, so the range bench, whose rows come last, started only
   after 43 minutes. signoff now gets twice as many jobs as cores (`make signoff`), since the
   lock files keep the simulations to the cores.
+- **The run on 33e6e6f took 45 minutes** with the doubled job count: 2306 s in the spec stage
+  and 317 s on the faults, with 18,977 CPU s in the command benches. Less of the machine went
+  to waiting, so every bench's CPU time fell (the lane 1472 to 1606 s a corner against 1835 to
+  1966 s). The lanes reached their whole slice only after 23 to 25 minutes, because their block
+  runs shared the cores with every other bench's, and the spec stage ended as they did.
 - **Cheaper steps.** The divider bench steps at 1 ps instead of 0.5 ps, which halves it and
   moves every spacing by under 0.02 ps and no start state's verdict (tt, 261 against 489 CPU s).
   The front bench judges its opening at ss only, where its rows are set, and takes rx_lvl's
