@@ -56,7 +56,7 @@ def test_runs_side_by_side_end_before_an_error(monkeypatch):
     assert ran == ["fails", "after"]
 
 
-@pytest.mark.parametrize("text", ["0", "-2", "two", "", "1.5"])
+@pytest.mark.parametrize("text", ["0", "-2", "two", "", "1.5", " 3"])
 def test_workers_must_be_a_count(monkeypatch, text):
     monkeypatch.setenv("ANNEXQ_WORKERS", text)
     with pytest.raises(ValueError, match="ANNEXQ_WORKERS"):

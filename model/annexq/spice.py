@@ -195,12 +195,12 @@ def _free_core(folder, count):
     return None
 
 
-def workers():
+def workers(environ=os.environ):
     """How many runs a bench keeps going at once: ANNEXQ_WORKERS, or the cores this process may use."""
-    text = os.environ.get("ANNEXQ_WORKERS")
+    text = environ.get("ANNEXQ_WORKERS")
     if text is None:
         return len(os.sched_getaffinity(0))
-    if not text.strip().isdigit() or int(text) < 1:
+    if not re.fullmatch(r"[0-9]+", text) or int(text) < 1:
         raise ValueError(f"ANNEXQ_WORKERS is {text!r}, not a whole number of runs")
     return int(text)
 

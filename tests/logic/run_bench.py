@@ -12,6 +12,7 @@ import xml.etree.ElementTree as ElementTree
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from annexq import spice
 from annexq.spice import core
 from cocotb_tools.runner import get_runner
 
@@ -86,13 +87,11 @@ class BenchError(Exception):
 
 
 def workers(environ=os.environ):
-    """Simulators at a time: ANNEXQ_WORKERS, else every core this process may use."""
-    text = environ.get("ANNEXQ_WORKERS")
-    if text is None:
-        return len(os.sched_getaffinity(0))
-    if not re.fullmatch(r"[0-9]+", text) or int(text) < 1:
-        raise BenchError(f"ANNEXQ_WORKERS must be a positive integer, not {text!r}")
-    return int(text)
+    """Simulators at a time, as every bench takes them."""
+    try:
+        return spice.workers(environ)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
 
 
 def declared_cases(module):
