@@ -1,15 +1,11 @@
-import shutil
-import subprocess
-from pathlib import Path
-
 import numpy as np
 import pytest
+from icarus import run_testbench
 
 from annexq import loop as copy
 from annexq.loop import (INTEGRAL_LIMIT, LATENCY_WORDS, PROPORTIONAL, INTEGRAL_STEP, QUIET, TRACK, VOTE_LIMIT,
                          VOTE_RULE, WIDE, Loop, Sequence, filter_step, gray, vote_from_sum, word_vote)
 
-ROOT = Path(__file__).resolve().parents[1]
 START_CODE = 17
 
 
@@ -31,16 +27,8 @@ def write_votes(path, rows):
 
 
 def run_rtl_loop(tmp_path, votes):
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not on PATH, so rx_loop cannot be compared")
-    image = tmp_path / "loop_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "loop_tb",
-                    str(ROOT / "rtl" / "rx_loop.sv"), str(ROOT / "tests" / "logic" / "loop_tb.sv")],
-                   check=True, capture_output=True, text=True)
-    run = subprocess.run(["vvp", "-n", str(image), f"+votes={votes}"],
-                         check=True, capture_output=True, text=True)
-    states = [tuple(int(x) for x in line.split()[1:]) for line in run.stdout.splitlines()
+    output = run_testbench("rx_loop", "loop_tb", f"+votes={votes}", tmp_path)
+    states = [tuple(int(x) for x in line.split()[1:]) for line in output.splitlines()
               if line.startswith("state ")]
     return states
 
@@ -325,18 +313,11 @@ def sequence_inputs():
 
 
 def test_rtl_sequence_and_copy_agree_word_for_word(tmp_path):
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not on PATH, so rx_seq cannot be compared")
     rows = sequence_inputs()
     inputs = tmp_path / "inputs.txt"
     inputs.write_text("".join(f"{vote} {dlev} {dlow} {integral}\n" for vote, dlev, dlow, integral in rows))
-    image = tmp_path / "seq_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "seq_tb",
-                    str(ROOT / "rtl" / "rx_seq.sv"), str(ROOT / "tests" / "logic" / "seq_tb.sv")],
-                   check=True, capture_output=True, text=True)
-    run = subprocess.run(["vvp", "-n", str(image), f"+inputs={inputs}"], check=True, capture_output=True, text=True)
-    states = [tuple(int(x) for x in line.split()[1:]) for line in run.stdout.splitlines() if line.startswith("state ")]
+    output = run_testbench("rx_seq", "seq_tb", f"+inputs={inputs}", tmp_path)
+    states = [tuple(int(x) for x in line.split()[1:]) for line in output.splitlines() if line.startswith("state ")]
     assert len(states) == len(rows)
 
     steps = {Sequence.LOCK: 3, Sequence.READY: 4, Sequence.STOPPED: 5}

@@ -1,12 +1,11 @@
 """The trim's sense from rx_offcal's port, through the lane's pins, to rx_sampler's trip."""
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+from icarus import run_testbench
 
 from annexq import lane, offcal, spice
 
@@ -168,18 +167,9 @@ def test_reading_a_run_without_its_final_port_fails():
 
 @pytest.fixture(scope="module")
 def offcal_run(tmp_path_factory):
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not on PATH, so rx_offcal's port cannot be read")
     folder = tmp_path_factory.mktemp("offcal")
     (folder / "flips.txt").write_text("\n".join(str(flip) for flip in FLIPS) + "\n")
-    image = folder / "offcal_port_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "offcal_port_tb",
-                    str(ROOT / "rtl" / "rx_offcal.sv"), str(ROOT / "tests" / "logic" / "offcal_port_tb.sv")],
-                   check=True, capture_output=True, text=True)
-    run = subprocess.run(["vvp", "-n", str(image), f"+flips={folder / 'flips.txt'}"],
-                         check=True, capture_output=True, text=True)
-    return read_offcal_run(run.stdout)
+    return read_offcal_run(run_testbench("rx_offcal", "offcal_port_tb", f"+flips={folder / 'flips.txt'}", folder))
 
 
 def test_rx_offcal_puts_each_trim_out_as_the_lane_reads_it(offcal_run):
