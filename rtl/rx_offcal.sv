@@ -173,13 +173,18 @@ module rx_offcal #(
     end
 
     // median of the line's trips, rounded half up
+    // The median is stored on the edge that stores the last trip, so that trip is taken from the
+    // ruler here rather than from its register.
     always_comb begin
+        logic signed [7:0] current [4];
         logic signed [7:0] second;
         logic signed [7:0] third;
-        second = larger(smaller(trips[0], trips[1]), smaller(trips[2], trips[3]));
-        third  = smaller(larger(trips[0], trips[1]), larger(trips[2], trips[3]));
+        for (int i = 0; i < 4; i++)
+            current[i] = 2'(i) == sampler ? ruler_trip : trips[i];
+        second = larger(smaller(current[0], current[1]), smaller(current[2], current[3]));
+        third  = smaller(larger(current[0], current[1]), larger(current[2], current[3]));
         if (line == 2'd3)
-            median = 8'((9'(trips[0]) + 9'(trips[1]) + 9'sd1) >>> 1);
+            median = 8'((9'(current[0]) + 9'(current[1]) + 9'sd1) >>> 1);
         else
             median = 8'((9'(second) + 9'(third) + 9'sd1) >>> 1);
     end

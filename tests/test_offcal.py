@@ -1,4 +1,7 @@
+import re
+
 import pytest
+from icarus import run_testbench
 
 from annexq import offcal
 
@@ -92,3 +95,73 @@ def test_trim_without_a_flip_keeps_an_end():
     # otherwise the end that splits more evenly
     assert offcal.run_alone(offcal.trim_search(0), lambda code, trim: 20 if trim == -7 else FULL)[0] == -7
     assert offcal.run_alone(offcal.trim_search(0), lambda code, trim: 20 if trim == 7 else FULL)[0] == 7
+
+
+# rx_offcal in Icarus against the copy, on samplers that read their codes and trims from its ports
+
+def port_measure(zeros, step, fixed=None):
+    """Counts of ones of samplers whose trips lie at zeros (tenths of a code), moved by step tenths a
+    trim step in rx_sampler's sense; fixed[(sampler, code)] gives the counts at trims -7 to 7."""
+    fixed = fixed or {}
+
+    def measure(sampler, code, trim):
+        if (sampler, code) in fixed:
+            return fixed[sampler, code][trim + offcal.TRIM_LIMIT]
+        trip = zeros[sampler] - step * offcal.trip_steps(offcal.port_bits(trim))
+        return FULL if 10 * code < trip else 0
+    return measure
+
+
+def read_line_run(text):
+    probes = [tuple(int(value) for value in match.groups())
+              for match in re.finditer(r"^probe (\d+) (-?\d+) (-?\d+) (\d+)$", text, re.M)]
+    offsets = re.search(r"^offsets (-?\d+) (-?\d+) (-?\d+) (-?\d+)$", text, re.M)
+    word = re.search(r"^trim ([0-9a-f]{14})$", text, re.M)
+    error = re.search(r"^range_error ([01])$", text, re.M)
+    if not probes or offsets is None or word is None or error is None:
+        raise ValueError("rx_offcal's run printed no probes or not all of its results")
+    trims = [offcal.port_trim(int(word.group(1), 16) >> (4 * index) & 15) for index in range(14)]
+    return probes, [int(value) for value in offsets.groups()], trims, bool(int(error.group(1)))
+
+
+def test_reading_a_line_run_without_its_results_fails():
+    with pytest.raises(ValueError):
+        read_line_run("probe 0 0 0 32\noffsets 1 2 3 4\ntrim 00000000000000\n")
+
+
+def run_rtl(tmp_path, zeros, step, fixed=None):
+    rows = [f"{zero} {step}" for zero in zeros]
+    rows += [f"{sampler} {code} " + " ".join(str(count) for count in counts)
+             for (sampler, code), counts in (fixed or {}).items()]
+    (tmp_path / "samplers.txt").write_text("\n".join(rows) + "\n")
+    return read_line_run(run_testbench("rx_offcal", "offcal_line_tb", f"+samplers={tmp_path / 'samplers.txt'}",
+                                       tmp_path))
+
+
+def check_against_copy(tmp_path, zeros, step, fixed=None):
+    probes, offsets, trims, error = run_rtl(tmp_path, zeros, step, fixed)
+    measure = port_measure(zeros, step, fixed)
+    copy = offcal.calibrate(measure)
+    assert [probe[:3] for probe in probes] == copy.probes
+    assert [probe[3] for probe in probes] == [measure(*probe) for probe in copy.probes]
+    assert offsets == copy.offsets
+    assert trims == copy.trims
+    assert error == copy.range_error
+    return copy
+
+
+# trips in tenths of a code, port order; every line's last sampler differs from the others
+LINE_ZEROS = [31, -42, 55, 0, 120, 95, 101, 133, -250, -231, -270, -244, 170, 150]
+
+
+def test_rx_offcal_matches_its_copy_probe_by_probe(tmp_path):
+    copy = check_against_copy(tmp_path, LINE_ZEROS, 19)
+    assert copy.offsets[:3] == [2, 12, -24]
+    assert not copy.range_error
+
+
+def test_each_line_offset_takes_its_last_samplers_own_trip(tmp_path):
+    # the last sampler's trip decides each median, and differs from the previous line's
+    zeros = [-300, -310, 290, 300, 400, 410, -395, -405, 20, 30, -20, -30, 500, -480]
+    copy = check_against_copy(tmp_path, zeros, 19)
+    assert copy.offsets == [0, 1, 0, 1]

@@ -1,11 +1,14 @@
 """rx_offcal's searches for one sampler, probe by probe as the RTL makes them."""
 
 import numbers
+from dataclasses import dataclass
 
 CODE_LIMIT = 63
 TRIM_LIMIT = 7
 # decisions counted at each probe (8 a word over COUNT_WORDS = 4)
 DECISIONS = 32
+# samplers of T2, T1, T0 and E in the trim port's order
+LINE_SAMPLERS = ((0, 1, 2, 3), (4, 5, 6, 7), (8, 9, 10, 11), (12, 13))
 
 
 class RangeError(ValueError):
@@ -123,3 +126,36 @@ def run_alone(search, measure):
             probe = search.send(measure(*probe))
     except StopIteration as stop:
         return stop.value, probes
+
+
+@dataclass
+class Calibration:
+    offsets: list
+    trims: list
+    range_error: bool
+    probes: list
+
+
+def calibrate(measure):
+    """rx_offcal's whole calibration, line by line in its order.
+
+    measure(sampler, code, trim) gives the count of ones of a sampler (port order) with its line
+    at code. The probes are kept as (sampler, code, trim).
+    """
+    offsets, trims, probes = [], [0] * sum(len(line) for line in LINE_SAMPLERS), []
+    range_error = False
+
+    def run(sampler, search):
+        result, seen = run_alone(search, lambda code, trim: measure(sampler, code, trim))
+        probes.extend((sampler, code, trim) for code, trim in seen)
+        return result
+
+    for samplers in LINE_SAMPLERS:
+        trips = [run(sampler, trip_search()) for sampler in samplers]
+        range_error |= any(trip in (-CODE_LIMIT, CODE_LIMIT + 1) for trip in trips)
+        offset = line_offset(trips)
+        offsets.append(offset)
+        for sampler in samplers:
+            trims[sampler] = run(sampler, trim_search(offset))
+            range_error |= abs(trims[sampler]) == TRIM_LIMIT
+    return Calibration(offsets, trims, range_error, probes)

@@ -1892,3 +1892,20 @@ The planted fault (the integral register's old value added to the accumulator) s
 this tree, and the logic bench on a patched copy of c192724 reads loop_mismatches 61659, with
 loop_matches_copy failing in every case that compares the copy, top_out_of_reach included (8,617
 of 20,582 updates differ there).
+
+### Offset trim (rx_offcal)
+
+rx_offcal is checked against its Python copy (`offcal.calibrate`) on a testbench of fourteen
+samplers that read their line codes and trim bits from its ports (`tests/logic/offcal_line_tb.sv`,
+run from `tests/test_offcal.py`). Each sampler trips at a set code, moved by its trim in
+rx_sampler's sense, and a sampler can be given fixed counts of ones at one code for each trim.
+The test holds every probe (sampler, code, trim and count), the four offset registers, the 14 trims
+and range_error to the copy.
+
+**The median took the last sampler's old trip.** rx_offcal stored the last sampler's trip and the
+line's median on the same clock edge, so the median still read that sampler's register as the
+previous line (or reset) had left it. In the logic bench's first top_out_of_reach case both E
+trips read 17 codes and off_E came out 8 (votes-at-dLow branch, c192724). The median now takes
+that trip straight from the ruler. With a line whose last trip is the only one that moves the
+median (`test_each_line_offset_takes_its_last_samplers_own_trip`), the RTL before the fix reads
+T2's offset as -15 codes against the copy's 0.
