@@ -3,7 +3,8 @@
 // the sampler reads mostly zeros, and the median of the line's trips becomes its offset. Each
 // sampler is then trimmed with its line at that offset. Of the two trims either side of the point
 // where its decisions flip majority, the one that splits them more evenly is kept, and on a tie
-// the one whose trip lies nearest the offset.
+// the one whose trip lies nearest the offset. A sampler that never flips keeps the end of the
+// range that moves its trip toward the line.
 module rx_offcal #(
     parameter int SETTLE_WORDS = 6,
     parameter int COUNT_WORDS  = 4
@@ -41,7 +42,6 @@ module rx_offcal #(
     logic signed [4:0]  trial;
     logic               majority_before;
     logic [6:0]         score_before;
-    logic [6:0]         score_first;
     logic               pair_found;
     logic signed [4:0]  low_trial;
     logic signed [4:0]  high_trial;
@@ -157,8 +157,11 @@ module rx_offcal #(
         choice = low_final;
         if (measured && stage == SWEEP && trial == 5'sd7) begin
             if (!found_final) begin
+                // Without a flip the trip lies beyond the range on one side of the line, so we
+                // keep the end that moves it toward the line: -7 raises the trip, which is where
+                // every trim read ones.
                 chosen = 1'b1;
-                choice = score_first <= score ? -5'sd7 : 5'sd7;
+                choice = majority ? -5'sd7 : 5'sd7;
             end else if (low_score_final != high_score_final) begin
                 chosen = 1'b1;
                 choice = low_score_final < high_score_final ? low_final : high_final;
@@ -199,7 +202,6 @@ module rx_offcal #(
             trial       <= -5'sd7;
             majority_before <= 1'b0;
             score_before    <= '0;
-            score_first     <= '0;
             pair_found      <= 1'b0;
             low_trial       <= '0;
             high_trial      <= '0;
@@ -251,10 +253,8 @@ module rx_offcal #(
                 majority_before <= majority;
                 score_before    <= score;
                 trial           <= trial + 5'sd1;
-                if (trial == -5'sd7) begin
-                    score_first <= score;
-                    pair_found  <= 1'b0;
-                end
+                if (trial == -5'sd7)
+                    pair_found <= 1'b0;
                 if (better) begin
                     pair_found <= 1'b1;
                     low_trial  <= low_final;

@@ -88,13 +88,25 @@ def test_trim_with_uneven_splits_keeps_the_more_even_one():
     assert offcal.run_alone(offcal.trim_search(0), lambda code, trim: counts[trim])[0] == 1
 
 
-def test_trim_without_a_flip_keeps_an_end():
-    # a noiseless sampler beyond the range scores alike at both ends, which gives -7
+def test_trim_without_a_flip_keeps_the_end_toward_the_line():
+    # every trim reads ones, so the line lies above the trip, and -7 raises the trip most
     assert offcal.run_alone(offcal.trim_search(0), lambda code, trim: FULL)[0] == -7
-    assert offcal.run_alone(offcal.trim_search(0), lambda code, trim: 0)[0] == -7
-    # otherwise the end that splits more evenly
+    assert offcal.run_alone(offcal.trim_search(0), lambda code, trim: 0)[0] == 7
+    # whichever end splits more evenly
+    assert offcal.run_alone(offcal.trim_search(0), lambda code, trim: 20 if trim == 7 else FULL)[0] == -7
+    assert offcal.run_alone(offcal.trim_search(0), lambda code, trim: 12 if trim == -7 else 0)[0] == 7
     assert offcal.run_alone(offcal.trim_search(0), lambda code, trim: 20 if trim == -7 else FULL)[0] == -7
-    assert offcal.run_alone(offcal.trim_search(0), lambda code, trim: 20 if trim == 7 else FULL)[0] == 7
+    assert offcal.run_alone(offcal.trim_search(0), lambda code, trim: 12 if trim == 7 else 0)[0] == 7
+
+
+@pytest.mark.parametrize("zero", [10 + 30, 10 - 30])
+def test_a_sampler_beyond_the_range_ends_with_its_trip_nearest_the_line(zero):
+    measure = samplers_with_trim(zero, 1.9)
+    chosen = offcal.run_alone(offcal.trim_search(10), measure)[0]
+    assert abs(chosen) == 7
+    trip = offcal.run_alone(offcal.trip_search(chosen), measure)[0]
+    other = offcal.run_alone(offcal.trip_search(-chosen), measure)[0]
+    assert abs(trip - 10) < abs(zero - 10) < abs(other - 10)
 
 
 # rx_offcal in Icarus against the copy, on samplers that read their codes and trims from its ports
@@ -165,3 +177,17 @@ def test_each_line_offset_takes_its_last_samplers_own_trip(tmp_path):
     zeros = [-300, -310, 290, 300, 400, 410, -395, -405, 20, 30, -20, -30, 500, -480]
     copy = check_against_copy(tmp_path, zeros, 19)
     assert copy.offsets == [0, 1, 0, 1]
+
+
+def test_rx_offcal_keeps_the_end_toward_the_line_without_a_flip(tmp_path):
+    # T1's first sampler lies 38 codes above its line and T0's first 30 below, beyond the trims
+    # (T0 stays above -63, where it is parked while T2 is measured through the Gray lsb)
+    zeros = list(LINE_ZEROS)
+    zeros[4], zeros[8] = 500, -550
+    # T2's offset is code 2: its first sampler reads mostly ones at every trim and its second
+    # mostly zeros, each with the far end splitting more evenly
+    fixed = {(0, 2): [FULL] * 14 + [20], (1, 2): [12] + [0] * 14}
+    copy = check_against_copy(tmp_path, zeros, 19, fixed)
+    assert copy.offsets[:3] == [2, 13, -25]
+    assert [copy.trims[sampler] for sampler in (0, 1, 4, 8)] == [-7, 7, -7, 7]
+    assert copy.range_error

@@ -89,25 +89,23 @@ def trim_search(offset):
     differs is kept, and of the two the trim that splits its decisions more evenly wins. A
     later pair replaces it only if it splits more evenly still. When both split alike, as
     they always do on a noiseless line, each trim's trip is found on the ruler and the one
-    nearer the offset wins, the lower trim on a tie. With no flip at all the end whose
-    first or last probe split more evenly is kept, -7 on a tie.
+    nearer the offset wins, the lower trim on a tie. With no flip at all the end that moves
+    the trip toward the line is kept: -7, which raises the trip most, where every trim read
+    ones, and +7 where every trim read zeros.
     """
     pair = None
     before = None
-    first_score = None
     for trial in range(-TRIM_LIMIT, TRIM_LIMIT + 1):
         ones = yield offset, trial
         majority = 2 * ones >= DECISIONS
         score = abs(2 * ones - DECISIONS)
-        if trial == -TRIM_LIMIT:
-            first_score = score
-        elif majority != before[0]:
+        if trial != -TRIM_LIMIT and majority != before[0]:
             if pair is None or min(before[1], score) < min(pair[2], pair[3]):
                 pair = (trial - 1, trial, before[1], score)
         before = (majority, score)
 
     if pair is None:
-        return -TRIM_LIMIT if first_score <= score else TRIM_LIMIT
+        return -TRIM_LIMIT if majority else TRIM_LIMIT
     low, high, low_score, high_score = pair
     if low_score != high_score:
         return low if low_score < high_score else high

@@ -310,6 +310,8 @@ with no latch. It has not been through the OpenROAD flow yet.
 After reset rx_seq shorts the CTLE inputs (cal) and rx_offcal bisects each line's DAC code to
 find every sampler's trip. The median of a line's four trips goes into its offset register,
 and each sampler is then trimmed at that code to the trim whose decisions split most evenly.
+A sampler whose decisions never change over the trims keeps the end of the range that moves its
+trip toward the line: -7 if it read ones at every trim and +7 if it read zeros.
 rx_boost then runs the loops at each of the four boost settings and keeps the one with the
 widest top sub-eye (the lower setting on a tie), read by stepping the error threshold in windows
 of 32 words. After every change of setting, and after the jump back to the kept one, the votes

@@ -1074,6 +1074,19 @@ largest offset after trim, 7.14 mV, is seed 14's sampler 0, whose trip stayed on
 offset because the trim step at ss (7.2 mV) is near two codes (3.65 mV). tt and ff were run
 with the 120 ps clock only, so their figures are not yet to be trusted (listed).
 
+**A sampler without a flip kept trim -7 whichever end it needed.** rx_offcal and its copy kept the
+end of the sweep whose probe split more evenly, and -7 when both split alike, as they always do
+on a line without noise. A sampler whose trip lies below the line reads ones at every trim and
+needs -7, which raises its trip most, but one whose trip lies above the line reads zeros at every
+trim and needs +7, so its trim moved the trip away from the line by up to 52.5 mV. The likely case
+is the sampler bench's seed 13 (below), whose trimmed trips lay further off than its raw ones.
+Both copies now keep the end that the sweep's majority points to: -7 where every trim read ones
+and +7 where every trim read zeros, whichever end split more evenly. The tests take a sampler
+beyond the range on each side and, for both majorities, a sweep whose far end splits more evenly,
+in the copy (`tests/test_offcal.py`) and in the RTL against the copy. The old rule fails both
+orders there. The sampler bench has not been rerun with the new rule, so seed 13 is not yet
+confirmed.
+
 - **The earlier bench read the trips on a DC input current**, which the AC-coupled rx_ctle
   blocks. It also ran its own trim search (a 4-probe bisection of all four samplers together),
   which was not rx_offcal's, since the RTL sweeps all 15 trims for each sampler and breaks the
