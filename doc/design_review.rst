@@ -478,10 +478,12 @@ Review of the plan after the trained lane
      - The logic's part is built. With top_high, E stays at dLow from the lock step on, so
        after training the loop is no longer left open for 128 ns in every 256, and dLev stops
        where E reaches full scale instead of running to its limit and placing T1 and T2 high.
-       The range budget on everything E carries is not built yet.
+       rx_offcal trims the E samplers toward E's code 0, so their offset goes into their own
+       trims as far as the trims reach, and off_E carries only the rest. The range budget on
+       everything E carries is not built yet.
      - The logic bench's top_out_of_reach case locks, follows −200 ppm and passes PRBS with the
-       top level 2 to 4 codes past E's reach. The range budget is listed as
-       ``e_range_margin``.
+       top level 2 to 4 codes past E's reach. ``tests/test_offcal.py`` holds rx_offcal's E
+       trim to its copy. The range budget is listed as ``e_range_margin``.
    * - RB3
      - high
      - Unit instances alone leave T2 several millivolts off.

@@ -1,13 +1,16 @@
-// Foreground offset trim, run with the CTLE inputs shorted (cal = 1). For each line we first use
-// the DAC as a ruler: its code is bisected to find each sampler's trip, the lowest code at which
-// the sampler reads mostly zeros, and the median of the line's trips becomes its offset. Each
-// sampler is then trimmed with its line at that offset. Of the two trims either side of the point
-// where its decisions flip majority, the one that splits them more evenly is kept, and on a tie
-// the one whose trip lies nearest the offset. A sampler that never flips keeps the end of the
-// range that moves its trip toward the line.
+// Foreground offset trim, run with the CTLE inputs shorted (cal = 1). For each threshold line we
+// first use the DAC as a ruler: its code is bisected to find each sampler's trip, the lowest code
+// at which the sampler reads mostly zeros, and the median of the line's trips becomes its offset.
+// Each sampler is then trimmed with its line at that offset. Of the two trims either side of the
+// point where its decisions flip majority, the one that splits them more evenly is kept, and on a
+// tie the one whose trip lies nearest the offset. A sampler that never flips keeps the end of the
+// range that moves its trip toward the line. The E samplers are trimmed toward code 0 instead,
+// or the nearest code both reach with trims of -6 and +6, so that their offset uses up their trims
+// rather than E's codes, and off_E is read from their trimmed trips.
 module rx_offcal #(
     parameter int SETTLE_WORDS = 6,
-    parameter int COUNT_WORDS  = 4
+    parameter int COUNT_WORDS  = 4,
+    parameter int REACH_TRIM   = 6
 ) (
     input  logic              clk,
     input  logic              rst_n,
@@ -32,11 +35,12 @@ module rx_offcal #(
     localparam int DECISIONS = 8 * COUNT_WORDS;
     localparam int LAST_WORD = SETTLE_WORDS + COUNT_WORDS - 1;
 
-    typedef enum logic [2:0] {IDLE, TRIP, SWEEP, TIE_FIRST, TIE_LAST, FINISHED} stage_t;
+    typedef enum logic [2:0] {IDLE, TRIP, SWEEP, TIE_FIRST, TIE_LAST, TRIMMED, FINISHED} stage_t;
 
     stage_t             stage;
     logic [1:0]         line;
     logic [1:0]         sampler;
+    logic               side;
     logic [2:0]         position;
     logic [6:0]         ruler;
     logic signed [4:0]  trial;
@@ -66,9 +70,12 @@ module rx_offcal #(
     logic [6:0]         total_ones;
     logic               measured;
     logic               last_sampler;
+    logic               last_trip;
+    logic [1:0]         slot;
     logic [6:0]         score;
     logic signed [7:0]  ruler_trip;
     logic signed [7:0]  median;
+    logic signed [7:0]  target;
     logic               majority;
     logic               better;
     logic               found_final;
@@ -103,6 +110,7 @@ module rx_offcal #(
         candidate  = ruler | (7'd1 << position);
         probe_code = stage == SWEEP ? offsets[line] : 8'(candidate) - 8'sd64;
         case (stage)
+            TRIP:      probe_trim = line != 2'd3 ? 5'sd0 : side ? 5'(REACH_TRIM) : -5'(REACH_TRIM);
             SWEEP:     probe_trim = trial;
             TIE_FIRST: probe_trim = low_trial;
             TIE_LAST:  probe_trim = high_trial;
@@ -110,6 +118,9 @@ module rx_offcal #(
         endcase
         index        = 4'(line) * 4'd4 + 4'(sampler);
         last_sampler = line == 2'd3 ? sampler == 2'd1 : sampler == 2'd3;
+        last_trip    = last_sampler && (line != 2'd3 || side);
+        // E's reach trips are kept as sampler 0 at -6 and +6, then sampler 1
+        slot         = line == 2'd3 && stage == TRIP ? 2'd2 * sampler + 2'(side) : sampler;
     end
 
     // decisions of the sampler under test
@@ -175,21 +186,32 @@ module rx_offcal #(
         end
     end
 
-    // median of the line's trips, rounded half up
-    // The median is stored on the edge that stores the last trip, so that trip is taken from the
-    // ruler here rather than from its register.
+    // median of the line's trips, rounded half up, and E's codes
+    // All are stored on the edge that stores the last trip, so that trip is taken from the ruler
+    // here rather than from its register. off_E is the mean of E's trimmed trips' midpoints, half
+    // a code below each trip, because the sweep has placed each one's midpoint at the target.
     always_comb begin
         logic signed [7:0] current [4];
         logic signed [7:0] second;
         logic signed [7:0] third;
+        logic signed [7:0] floor;
+        logic signed [7:0] ceiling;
         for (int i = 0; i < 4; i++)
-            current[i] = 2'(i) == sampler ? ruler_trip : trips[i];
+            current[i] = 2'(i) == slot ? ruler_trip : trips[i];
         second = larger(smaller(current[0], current[1]), smaller(current[2], current[3]));
         third  = smaller(larger(current[0], current[1]), larger(current[2], current[3]));
         if (line == 2'd3)
-            median = 8'((9'(current[0]) + 9'(current[1]) + 9'sd1) >>> 1);
+            median = 8'((9'(current[0]) + 9'(current[1])) >>> 1);
         else
             median = 8'((9'(second) + 9'(third) + 9'sd1) >>> 1);
+
+        // codes that both E samplers reach, nearest to 0, or the middle of the gap between them
+        floor   = larger(smaller(current[0], current[1]), smaller(current[2], current[3]));
+        ceiling = smaller(larger(current[0], current[1]), larger(current[2], current[3]));
+        if (floor > ceiling)
+            target = 8'((9'(floor) + 9'(ceiling) + 9'sd1) >>> 1);
+        else
+            target = larger(floor, smaller(8'sd0, ceiling));
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -197,6 +219,7 @@ module rx_offcal #(
             stage       <= IDLE;
             line        <= '0;
             sampler     <= '0;
+            side        <= 1'b0;
             position    <= 3'd6;
             ruler       <= '0;
             trial       <= -5'sd7;
@@ -222,6 +245,7 @@ module rx_offcal #(
                 stage       <= TRIP;
                 line        <= '0;
                 sampler     <= '0;
+                side        <= 1'b0;
                 position    <= 3'd6;
                 ruler       <= '0;
                 timer       <= '0;
@@ -266,15 +290,19 @@ module rx_offcal #(
 
             case (stage)
                 TRIP: if (position == 0) begin
-                    trips[sampler] <= ruler_trip;
+                    trips[slot] <= ruler_trip;
                     if (ruler_trip == -8'sd63 || ruler_trip == 8'sd64)
                         range_error <= 1'b1;
-                    if (last_sampler) begin
-                        offsets[line] <= median;
+                    if (last_trip) begin
+                        offsets[line] <= line == 2'd3 ? target : median;
                         sampler    <= '0;
+                        side       <= 1'b0;
                         stage      <= SWEEP;
                         trial      <= -5'sd7;
+                    end else if (line == 2'd3 && !side) begin
+                        side <= 1'b1;
                     end else begin
+                        side    <= 1'b0;
                         sampler <= sampler + 2'd1;
                     end
                 end
@@ -282,6 +310,15 @@ module rx_offcal #(
                 TIE_FIRST: if (position == 0) begin
                     trip_first <= ruler_trip;
                     stage      <= TIE_LAST;
+                end
+                TRIMMED: if (position == 0) begin
+                    trips[slot] <= ruler_trip;
+                    if (last_sampler) begin
+                        offsets[line] <= median;
+                        stage         <= FINISHED;
+                    end else begin
+                        sampler <= sampler + 2'd1;
+                    end
                 end
                 default: ;
             endcase
@@ -296,7 +333,8 @@ module rx_offcal #(
                     stage      <= SWEEP;
                     trial      <= -5'sd7;
                 end else if (line == 2'd3) begin
-                    stage <= FINISHED;
+                    sampler <= '0;
+                    stage   <= TRIMMED;
                 end else begin
                     line    <= line + 2'd1;
                     sampler <= '0;
@@ -320,8 +358,8 @@ module rx_offcal #(
             cal_t0 <= line == 2'd2 ? probe_code : -8'sd63;
             cal_e  <= line == 2'd3 ? probe_code : 8'sd0;
             for (int i = 0; i < 14; i++)
-                trim[4 * i +: 4] <= (stage != IDLE && stage != FINISHED && 4'(i) == index
-                                     && stage != TRIP) ? sign_magnitude(probe_trim) : trims[i];
+                trim[4 * i +: 4] <= (active && 4'(i) == index && stage != TRIMMED) ? sign_magnitude(probe_trim)
+                                                                                  : trims[i];
         end
     end
 

@@ -109,6 +109,61 @@ def test_a_sampler_beyond_the_range_ends_with_its_trip_nearest_the_line(zero):
     assert abs(trip - 10) < abs(zero - 10) < abs(other - 10)
 
 
+@pytest.mark.parametrize("reaches, target", [([(-10, 12), (-8, 14)], 0), ([(5, 28), (3, 26)], 5),
+                                             ([(-30, -7), (-25, -5)], -7), ([(-30, -10), (10, 30)], 0),
+                                             ([(20, 40), (-20, 5)], 13), ([(3, 3), (3, 3)], 3)])
+def test_e_target_is_the_code_nearest_zero_that_both_reach(reaches, target):
+    assert offcal.error_target(reaches) == target
+    assert offcal.error_target(reversed(reaches)) == target
+    assert offcal.error_target([pair[::-1] for pair in reaches]) == target
+
+
+@pytest.mark.parametrize("reaches", [[], [(1, 2, 3), (1, 2)], [(1,), (2, 3)]])
+def test_e_target_without_two_trips_a_sampler_fails(reaches):
+    with pytest.raises(ValueError):
+        offcal.error_target(reaches)
+
+
+@pytest.mark.parametrize("trips, offset", [([1, 0], 0), ([0, 1], 0), ([1, 1], 1), ([0, 0], 0), ([-1, 0], -1),
+                                           ([2, -1], 0), ([13, 12], 12)])
+def test_e_offset_is_the_mean_of_the_trips_midpoints_with_halves_rounded_up(trips, offset):
+    # a trip t is the lowest code that reads zeros, so its midpoint lies at t - 0.5
+    assert offcal.error_offset(trips) == offset
+
+
+@pytest.mark.parametrize("trips", [[], [1], [1, 2, 3]])
+def test_e_offset_without_two_trips_fails(trips):
+    with pytest.raises(ValueError):
+        offcal.error_offset(trips)
+
+
+def calibrate_e(e_zeros, step=19):
+    zeros = LINE_ZEROS[:12] + list(e_zeros)
+    return offcal.calibrate(port_measure(zeros, step))
+
+
+def test_e_offset_within_the_trims_reach_goes_into_the_trims():
+    # both E samplers trip 8 and 9.5 codes up, which a median of their trips put into off_E
+    copy = calibrate_e([80, 95])
+    assert copy.trims[12:] == [-4, -5]
+    # the trimmed samplers cross at 0.4 and 0 codes
+    assert copy.offsets[3] == 0
+    # the trims' probes: each sampler's trips at -6 and +6, then its sweep at code 0
+    e_probes = [probe for probe in copy.probes if probe[0] >= 12]
+    assert [trim for _, _, trim in e_probes[:28]] == [-6] * 7 + [6] * 7 + [-6] * 7 + [6] * 7
+    assert {code for sampler, code, _ in e_probes[28:43]} == {0}
+
+
+def test_e_offset_beyond_the_trims_reach_leaves_only_the_rest_in_off_e():
+    # trips 20 and 23 codes up, with trims of -6 reaching 11.4 codes: code 12 is the nearest that both reach
+    copy = calibrate_e([200, 230])
+    assert copy.trims[12:] == [-4, -6]
+    assert [code for sampler, code, _ in copy.probes if sampler == 12][14:29] == [12] * 15
+    # the trimmed samplers cross at 12.4 and 11.6 codes
+    assert copy.offsets[3] == 12
+    assert not copy.range_error
+
+
 # rx_offcal in Icarus against the copy, on samplers that read their codes and trims from its ports
 
 def port_measure(zeros, step, fixed=None):
@@ -191,3 +246,13 @@ def test_rx_offcal_keeps_the_end_toward_the_line_without_a_flip(tmp_path):
     assert copy.offsets[:3] == [2, 13, -25]
     assert [copy.trims[sampler] for sampler in (0, 1, 4, 8)] == [-7, 7, -7, 7]
     assert copy.range_error
+
+
+# the last E samplers lie further apart than the trims reach, so both trims end at the ends
+@pytest.mark.parametrize("e_zeros, off_e, trims", [([80, 95], 0, [-4, -5]), ([-200, -230], -11, [5, 6]),
+                                                   ([200, -230], -1, [-7, 7])])
+def test_rx_offcal_trims_e_toward_code_zero_as_its_copy_does(tmp_path, e_zeros, off_e, trims):
+    copy = check_against_copy(tmp_path, LINE_ZEROS[:12] + e_zeros, 19)
+    assert copy.offsets[3] == off_e
+    assert copy.trims[12:] == trims
+    assert copy.range_error == (abs(trims[0]) == 7)

@@ -5,6 +5,8 @@ from dataclasses import dataclass
 
 CODE_LIMIT = 63
 TRIM_LIMIT = 7
+# trims at which E's samplers' reach is read
+REACH_TRIM = 6
 # decisions counted at each probe (8 a word over COUNT_WORDS = 4)
 DECISIONS = 32
 # samplers of T2, T1, T0 and E in the trim port's order
@@ -77,6 +79,32 @@ def line_offset(trips):
     return (ordered[middle - 1] + ordered[middle] + 1) // 2
 
 
+def error_target(reaches):
+    """E's code for its samplers' trims, from each sampler's trips at trims -6 and +6.
+
+    The code nearest 0 that every sampler reaches, so that their offsets go into their trims and
+    E's codes keep their range; where their reaches do not meet, the middle of the gap, a half
+    rounded up.
+    """
+    reaches = [tuple(pair) for pair in reaches]
+    if not reaches or any(len(pair) != 2 for pair in reaches):
+        raise ValueError(f"E's target needs two trips a sampler, not {reaches!r}")
+    floor = max(min(pair) for pair in reaches)
+    ceiling = min(max(pair) for pair in reaches)
+    if floor > ceiling:
+        return (floor + ceiling + 1) // 2
+    return max(floor, min(0, ceiling))
+
+
+def error_offset(trimmed):
+    """off_E from E's trimmed trips: the mean of their midpoints, half a code below each, a half
+    rounded up, since the sweep placed each midpoint nearest the target."""
+    trips = list(trimmed)
+    if len(trips) != 2:
+        raise ValueError(f"E has two samplers, not {len(trips)} trips")
+    return sum(trips) // 2
+
+
 def distance(trip, offset):
     """Twice the distance from a trip's midpoint (half a code below it) to the offset."""
     return abs(2 * trip - 1 - 2 * offset)
@@ -137,8 +165,10 @@ class Calibration:
 def calibrate(measure):
     """rx_offcal's whole calibration, line by line in its order.
 
-    measure(sampler, code, trim) gives the count of ones of a sampler (port order) with its line
-    at code. The probes are kept as (sampler, code, trim).
+    A threshold line's offset is the median of its trips, and its samplers are trimmed at that
+    code. E's samplers are trimmed at error_target's code, and E's offset is read from their
+    trimmed trips (error_offset). measure(sampler, code, trim) gives the count of ones of a
+    sampler (port order) with its line at code. The probes are kept as (sampler, code, trim).
     """
     offsets, trims, probes = [], [0] * sum(len(line) for line in LINE_SAMPLERS), []
     range_error = False
@@ -149,11 +179,18 @@ def calibrate(measure):
         return result
 
     for samplers in LINE_SAMPLERS:
-        trips = [run(sampler, trip_search()) for sampler in samplers]
+        error_line = samplers is LINE_SAMPLERS[-1]
+        if error_line:
+            trips = [run(sampler, trip_search(trim)) for sampler in samplers for trim in (-REACH_TRIM, REACH_TRIM)]
+            offset = error_target(zip(trips[::2], trips[1::2]))
+        else:
+            trips = [run(sampler, trip_search()) for sampler in samplers]
+            offset = line_offset(trips)
         range_error |= any(trip in (-CODE_LIMIT, CODE_LIMIT + 1) for trip in trips)
-        offset = line_offset(trips)
-        offsets.append(offset)
         for sampler in samplers:
             trims[sampler] = run(sampler, trim_search(offset))
             range_error |= abs(trims[sampler]) == TRIM_LIMIT
+        if error_line:
+            offset = error_offset(run(sampler, trip_search(trims[sampler])) for sampler in samplers)
+        offsets.append(offset)
     return Calibration(offsets, trims, range_error, probes)

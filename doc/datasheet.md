@@ -312,6 +312,10 @@ find every sampler's trip. The median of a line's four trips goes into its offse
 and each sampler is then trimmed at that code to the trim whose decisions split most evenly.
 A sampler whose decisions never change over the trims keeps the end of the range that moves its
 trip toward the line: -7 if it read ones at every trim and +7 if it read zeros.
+The two E samplers are trimmed toward E's code 0 instead, so that their offset uses up their
+trims rather than E's codes. Each one's trip is read at trims of -6 and +6, both are swept at the
+code nearest 0 that both reach, and E's offset register gets the mean of their trimmed trips'
+midpoints (half a code below each trip, a half rounded up).
 rx_boost then runs the loops at each of the four boost settings and keeps the one with the
 widest top sub-eye (the lower setting on a tie), read by stepping the error threshold in windows
 of 32 words. After every change of setting, and after the jump back to the kept one, the votes

@@ -1922,3 +1922,43 @@ trips read 17 codes and off_E came out 8 (votes-at-dLow branch, c192724). The me
 that trip straight from the ruler. With a line whose last trip is the only one that moves the
 median (`test_each_line_offset_takes_its_last_samplers_own_trip`), the RTL before the fix reads
 T2's offset as -15 codes against the copy's 0.
+
+**E's offset went into off_E and used up E's codes (RB2).** off_E was the median of the two E
+samplers' trips, so it carried rx_ctle's pair, E's own rx_lvl and the mean of the two samplers'
+offsets (about 12 mV sigma with rx_lvl mended), and every code of it came off the range left for
+the top level. The trims act at each sampler and use none of E's codes, so rx_offcal now trims the
+E samplers toward E's code 0, the line's own zero, and off_E takes only what the trims cannot:
+
+1. each E sampler's trip is read on the ruler at trims of -6 and +6, its reach;
+2. the target is the code nearest 0 that both reach (the middle of the gap if their reaches do
+   not meet, where both trims end at the ends and range_error is raised);
+3. both samplers are swept at the target as before;
+4. each trimmed trip is read on the ruler at its chosen trim, and off_E is the mean of their
+   midpoints (half a code below each trip), a half rounded up.
+
+Reading the reach at ±6 keeps a trim chosen at the edge of the reach off the ends, where it would
+raise range_error. With the two samplers crossing 8 and 9.5 codes up, for example, the trims come
+out -4 and -5, which leave them crossing at 0.4 and 0 codes, and off_E is 0, where it was 9
+before. With crossings 20 and 23 codes up the target is 12, the nearest code that a trim of -6
+reaches on the second sampler, and off_E is 12. E's code then
+carries the top level, the rest below half a trim step and whatever lies beyond the trims'
+reach. The threshold lines are unchanged. E's calibration takes 28 more probes (four rulers at
+the reach and two at the end, against two before), about 280 words, well within the trim step's
+time-out of 16384 words.
+
+Nothing in rx_dlev, the training model or the logic bench's stand-in needed to change. rx_dlev
+and the bench's checks read E's code as off_E + dLev, and the stand-in and the model's front end
+take each trim through its port bits, so they follow wherever the offset is split. `offcal.calibrate`
+runs the same steps and the testbench above holds the RTL to it, for E trips within the reach,
+beyond it on the negative side and too far apart for both trims.
+
+The first version took off_E as the median of the two trimmed trips, a half rounded up, as for
+the untrimmed trips of a threshold line. A trip is the lowest code that reads zeros, so it lies
+half a code above the sampler's crossing, and the rounding added another quarter code on
+average. The sweep places each crossing, not each trip, at the target, so off_E came out about a
+code above E's crossings. On the logic bench's line_offsets case (stand-in seed 12) E's samplers
+crossed at 0.07 and -0.29 codes with trims 0 and +2, off_E read 1, dLev and dLow read a code low,
+rx_cg's trim followed mid by 3 steps, and T2 and T0 were placed 5.12 and 5.71 mV low against 4
+(`make -s -C tests/logic` on this branch before the fix). Taking the midpoints' mean instead gives
+off_E 0 there, and the case places T2, T1, T0 and E at -0.09, +1.43, -0.80 and +0.11 mV (-0.25,
++1.15, -1.19 and -0.05 mV on main's rx_offcal).
