@@ -1959,6 +1959,25 @@ average. The sweep places each crossing, not each trip, at the target, so off_E 
 code above E's crossings. On the logic bench's line_offsets case (stand-in seed 12) E's samplers
 crossed at 0.07 and -0.29 codes with trims 0 and +2, off_E read 1, dLev and dLow read a code low,
 rx_cg's trim followed mid by 3 steps, and T2 and T0 were placed 5.12 and 5.71 mV low against 4
-(`make -s -C tests/logic` on this branch before the fix). Taking the midpoints' mean instead gives
-off_E 0 there, and the case places T2, T1, T0 and E at -0.09, +1.43, -0.80 and +0.11 mV (-0.25,
-+1.15, -1.19 and -0.05 mV on main's rx_offcal).
+(`make -s -C tests/logic` on that first version, which was not committed). Taking the midpoints'
+mean instead gives off_E 0 there, and the case places T2, T1, T0 and E at -0.09, +1.43, -0.80 and
++0.11 mV (-0.25, +1.15, -1.19 and -0.05 mV with rx_offcal as it was on 9005a13, the same case run
+alone).
+
+The logic bench on 9adb1fd (`ANNEXQ_WORKERS=2 make -s -C tests/logic`, stand-in front end, 907
+CPU s) fails only the two known jitter checks, at 180.83 and 184.72 codes peak to peak (197.24 and
+170.06 in the run that the pending list quotes), and reads loop_mismatches 0, pi_step_max 1 and
+line_step_max 1. The jitter cases run the same loop on other trims, so their figures move from
+run to run of the calibration without telling anything new about the loop.
+
+| Case | Result on 9adb1fd |
+|---|---|
+| line_offsets | T2, T1, T0 and E placed -0.09, +1.43, -0.80 and +0.11 mV from their levels |
+| cg_offset | T2, T1 and T0 placed -2.04, -0.75 and -1.88 mV, rx_cg's trim at -28 codes |
+| top_out_of_reach | ready after 19,429 words, 2.20 codes peak to peak, off_E + dLev at most 63, 0 votes from 3,799 words at dLev |
+| lock_plus_200ppm, lock_minus_200ppm | 2.59 and 2.40 codes peak to peak, 0 PRBS errors |
+| lock_lost | READY fell 2,560 words after the step |
+
+The planted loop fault (the integral register's old value added to the accumulator) applied to a
+copy of 9adb1fd reads loop_mismatches 61118, with loop_matches_copy failing in all six cases that
+compare the copy. The pytest suite on 9adb1fd passes (549 tests).
