@@ -1940,9 +1940,9 @@ Reading the reach at ±6 keeps a trim chosen at the edge of the reach off the en
 raise range_error. With the two samplers crossing 8 and 9.5 codes up, for example, the trims come
 out -4 and -5, which leave them crossing at 0.4 and 0 codes, and off_E is 0, where it was 9
 before. With crossings 20 and 23 codes up the target is 12, the nearest code that a trim of -6
-reaches on the second sampler, and off_E is 12. E's code then
-carries the top level, the rest below half a trim step and whatever lies beyond the trims'
-reach. The threshold lines are unchanged. E's calibration takes 28 more probes (four rulers at
+reaches on the second sampler, and off_E is 12. E's code then carries the top level, the rest
+below half a trim step and whatever lies beyond the trims' reach. The threshold lines are
+unchanged. E's calibration takes 28 more probes (four rulers at
 the reach and two at the end, against two before), about 280 words, well within the trim step's
 time-out of 16384 words.
 
@@ -1967,8 +1967,9 @@ alone).
 The logic bench on 9adb1fd (`ANNEXQ_WORKERS=2 make -s -C tests/logic`, stand-in front end, 907
 CPU s) fails only the two known jitter checks, at 180.83 and 184.72 codes peak to peak (197.24 and
 170.06 in the run that the pending list quotes), and reads loop_mismatches 0, pi_step_max 1 and
-line_step_max 1. The jitter cases run the same loop on other trims, so their figures move from
-run to run of the calibration without telling anything new about the loop.
+line_step_max 1. The jitter figures differ from that run because the calibration now takes
+other words and leaves other trims, so the stand-in's draws fall differently. The loop and its
+gains are unchanged.
 
 | Case | Result on 9adb1fd |
 |---|---|
