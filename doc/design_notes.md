@@ -1968,8 +1968,7 @@ The logic bench on 9adb1fd (`ANNEXQ_WORKERS=2 make -s -C tests/logic`, stand-in 
 CPU s) fails only the two known jitter checks, at 180.83 and 184.72 codes peak to peak (197.24 and
 170.06 in the run that the pending list quotes), and reads loop_mismatches 0, pi_step_max 1 and
 line_step_max 1. The jitter figures differ from that run because the calibration now takes
-other words and leaves other trims, so the stand-in's draws fall differently. The loop and its
-gains are unchanged.
+other words, so the stand-in's draws fall differently. The loop and its gains are unchanged.
 
 | Case | Result on 9adb1fd |
 |---|---|
@@ -1982,3 +1981,12 @@ gains are unchanged.
 The planted loop fault (the integral register's old value added to the accumulator) applied to a
 copy of 9adb1fd reads loop_mismatches 61118, with loop_matches_copy failing in all six cases that
 compare the copy. The pytest suite on 9adb1fd passes (549 tests).
+
+The lane bench at tt (`signoff sim signoff/lane.toml lane --corner tt` on 9adb1fd, schematic,
+1801 CPU s of which the whole slice took 996 s) carries the pattern with 0 errors in 256 bits.
+Training left every trim at 0 as before, with off_E 1 and line codes +28 / 0 / -28 / +42, boost
+setting 2 and PI code 2. The threshold codes sit one code above those of the run on e4b56a4
+(+27 / -1 / -29 / +42). We have not traced which of the three changes to rx_offcal moved them.
+The smallest sub-eye reads 72.7 mV and 0.565 UI on the transistors and 78.8 mV and 0.563
+UI on the model (agree_height 8.46 %, agree_width 0.31 %), and lane_phase_offset reads 0.62 ps
+against 1.95 (0.49 ps at tt in the CI run on 33e6e6f).
