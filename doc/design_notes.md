@@ -1986,7 +1986,12 @@ The lane bench at tt (`signoff sim signoff/lane.toml lane --corner tt` on 9adb1f
 1801 CPU s of which the whole slice took 996 s) carries the pattern with 0 errors in 256 bits.
 Training left every trim at 0 as before, with off_E 1 and line codes +28 / 0 / -28 / +42, boost
 setting 2 and PI code 2. The threshold codes sit one code above those of the run on e4b56a4
-(+27 / -1 / -29 / +42). We have not traced which of the three changes to rx_offcal moved them.
+(+27 / -1 / -29 / +42). Trained alone on the same model (the bench's model.json), rx_offcal as
+on 9005a13, with the median's fix and with the rule without a flip all give +27 / -1 / -29 / +42,
+and the E trim gives +28 / 0 / -28 / +42, with off_E 1, dLev 41 and every trim 0 in all four. So
+the E trim moved the threshold codes neither through off_E nor through a trim, most likely through
+the training's timing, since its calibration takes 280 more words and the model's samplers decide
+at random inside their dead band.
 The smallest sub-eye reads 72.7 mV and 0.565 UI on the transistors and 78.8 mV and 0.563
 UI on the model (agree_height 8.46 %, agree_width 0.31 %), and lane_phase_offset reads 0.62 ps
 against 1.95 (0.49 ps at tt in the CI run on 33e6e6f).
