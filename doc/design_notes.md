@@ -1074,6 +1074,19 @@ largest offset after trim, 7.14 mV, is seed 14's sampler 0, whose trip stayed on
 offset because the trim step at ss (7.2 mV) is near two codes (3.65 mV). tt and ff were run
 with the 120 ps clock only, so their figures are not yet to be trusted (listed).
 
+**A sampler without a flip kept trim -7 whichever end it needed.** rx_offcal and its copy kept the
+end of the sweep whose probe split more evenly, and -7 when both split alike, as they always do
+on a line without noise. A sampler whose trip lies below the line reads ones at every trim and
+needs -7, which raises its trip most, but one whose trip lies above the line reads zeros at every
+trim and needs +7, so its trim moved the trip away from the line by up to 52.5 mV. The likely case
+is the sampler bench's seed 13 (below), whose trimmed trips lay further off than its raw ones.
+Both copies now keep the end that the sweep's majority points to: -7 where every trim read ones
+and +7 where every trim read zeros, whichever end split more evenly. The tests take a sampler
+beyond the range on each side and, for both majorities, a sweep whose far end splits more evenly,
+in the copy (`tests/test_offcal.py`) and in the RTL against the copy. The old rule fails both
+orders there. The sampler bench has not been rerun with the new rule, so seed 13 is not yet
+confirmed.
+
 - **The earlier bench read the trips on a DC input current**, which the AC-coupled rx_ctle
   blocks. It also ran its own trim search (a 4-probe bisection of all four samplers together),
   which was not rx_offcal's, since the RTL sweeps all 15 trims for each sampler and breaks the
@@ -1892,3 +1905,93 @@ The planted fault (the integral register's old value added to the accumulator) s
 this tree, and the logic bench on a patched copy of c192724 reads loop_mismatches 61659, with
 loop_matches_copy failing in every case that compares the copy, top_out_of_reach included (8,617
 of 20,582 updates differ there).
+
+### Offset trim (rx_offcal)
+
+rx_offcal is checked against its Python copy (`offcal.calibrate`) on a testbench of fourteen
+samplers that read their line codes and trim bits from its ports (`tests/logic/offcal_line_tb.sv`,
+run from `tests/test_offcal.py`). Each sampler trips at a set code, moved by its trim in
+rx_sampler's sense, and a sampler can be given fixed counts of ones at one code for each trim.
+The test holds every probe (sampler, code, trim and count), the four offset registers, the 14 trims
+and range_error to the copy.
+
+**The median took the last sampler's old trip.** rx_offcal stored the last sampler's trip and the
+line's median on the same clock edge, so the median still read that sampler's register as the
+previous line (or reset) had left it. In the logic bench's first top_out_of_reach case both E
+trips read 17 codes and off_E came out 8 (votes-at-dLow branch, c192724). The median now takes
+that trip straight from the ruler. With a line whose last trip is the only one that moves the
+median (`test_each_line_offset_takes_its_last_samplers_own_trip`), the RTL before the fix reads
+T2's offset as -15 codes against the copy's 0.
+
+**E's offset went into off_E and used up E's codes (RB2).** off_E was the median of the two E
+samplers' trips, so it carried rx_ctle's pair, E's own rx_lvl and the mean of the two samplers'
+offsets (about 12 mV sigma with rx_lvl mended), and every code of it came off the range left for
+the top level. The trims act at each sampler and use none of E's codes, so rx_offcal now trims the
+E samplers toward E's code 0, the line's own zero, and off_E takes only what the trims cannot:
+
+1. each E sampler's trip is read on the ruler at trims of -6 and +6, its reach;
+2. the target is the code nearest 0 that both reach (the middle of the gap if their reaches do
+   not meet, where both trims end at the ends and range_error is raised);
+3. both samplers are swept at the target as before;
+4. each trimmed trip is read on the ruler at its chosen trim, and off_E is the mean of their
+   midpoints (half a code below each trip), a half rounded up.
+
+Reading the reach at ±6 keeps a trim chosen at the edge of the reach off the ends, where it would
+raise range_error. With the two samplers crossing 8 and 9.5 codes up, for example, the trims come
+out -4 and -5, which leave them crossing at 0.4 and 0 codes, and off_E is 0, where it was 9
+before. With crossings 20 and 23 codes up the target is 12, the nearest code that a trim of -6
+reaches on the second sampler, and off_E is 12. E's code then carries the top level, the rest
+below half a trim step and whatever lies beyond the trims' reach. The threshold lines are
+unchanged. E's calibration takes 28 more probes (four rulers at
+the reach and two at the end, against two before), about 280 words, well within the trim step's
+time-out of 16384 words.
+
+Nothing in rx_dlev, the training model or the logic bench's stand-in needed to change. rx_dlev
+and the bench's checks read E's code as off_E + dLev, and the stand-in and the model's front end
+take each trim through its port bits, so they follow wherever the offset is split. `offcal.calibrate`
+runs the same steps and the testbench above holds the RTL to it, for E trips within the reach,
+beyond it on the negative side and too far apart for both trims.
+
+The first version took off_E as the median of the two trimmed trips, a half rounded up, as for
+the untrimmed trips of a threshold line. A trip is the lowest code that reads zeros, so it lies
+half a code above the sampler's crossing, and the rounding added another quarter code on
+average. The sweep places each crossing, not each trip, at the target, so off_E came out about a
+code above E's crossings. On the logic bench's line_offsets case (stand-in seed 12) E's samplers
+crossed at 0.07 and -0.29 codes with trims 0 and +2, off_E read 1, dLev and dLow read a code low,
+rx_cg's trim followed mid by 3 steps, and T2 and T0 were placed 5.12 and 5.71 mV low against 4
+(`make -s -C tests/logic` on that first version, which was not committed). Taking the midpoints'
+mean instead gives off_E 0 there, and the case places T2, T1, T0 and E at -0.09, +1.43, -0.80 and
++0.11 mV (-0.25, +1.15, -1.19 and -0.05 mV with rx_offcal as it was on 9005a13, the same case run
+alone).
+
+The logic bench on 9adb1fd (`ANNEXQ_WORKERS=2 make -s -C tests/logic`, stand-in front end, 907
+CPU s) fails only the two known jitter checks, at 180.83 and 184.72 codes peak to peak (197.24 and
+170.06 in the run that the pending list quotes), and reads loop_mismatches 0, pi_step_max 1 and
+line_step_max 1. The jitter figures differ from that run because the calibration now takes
+other words, so the stand-in's draws fall differently. The loop and its gains are unchanged.
+
+| Case | Result on 9adb1fd |
+|---|---|
+| line_offsets | T2, T1, T0 and E placed -0.09, +1.43, -0.80 and +0.11 mV from their levels |
+| cg_offset | T2, T1 and T0 placed -2.04, -0.75 and -1.88 mV, rx_cg's trim at -28 codes |
+| top_out_of_reach | ready after 19,429 words, 2.20 codes peak to peak, off_E + dLev at most 63, 0 votes from 3,799 words at dLev |
+| lock_plus_200ppm, lock_minus_200ppm | 2.59 and 2.40 codes peak to peak, 0 PRBS errors |
+| lock_lost | READY fell 2,560 words after the step |
+
+The planted loop fault (the integral register's old value added to the accumulator) applied to a
+copy of 9adb1fd reads loop_mismatches 61118, with loop_matches_copy failing in all six cases that
+compare the copy. The pytest suite on 9adb1fd passes (549 tests).
+
+The lane bench at tt (`signoff sim signoff/lane.toml lane --corner tt` on 9adb1fd, schematic,
+1801 CPU s of which the whole slice took 996 s) carries the pattern with 0 errors in 256 bits.
+Training left every trim at 0 as before, with off_E 1 and line codes +28 / 0 / -28 / +42, boost
+setting 2 and PI code 2. The threshold codes sit one code above those of the run on e4b56a4
+(+27 / -1 / -29 / +42). Trained alone on the same model (the bench's model.json), rx_offcal as
+on 9005a13, with the median's fix and with the rule without a flip all give +27 / -1 / -29 / +42,
+and the E trim gives +28 / 0 / -28 / +42, with off_E 1, dLev 41 and every trim 0 in all four. So
+the E trim moved the threshold codes neither through off_E nor through a trim, most likely through
+the training's timing, since its calibration takes 280 more words and the model's samplers decide
+at random inside their dead band.
+The smallest sub-eye reads 72.7 mV and 0.565 UI on the transistors and 78.8 mV and 0.563
+UI on the model (agree_height 8.46 %, agree_width 0.31 %), and lane_phase_offset reads 0.62 ps
+against 1.95 (0.49 ps at tt in the CI run on 33e6e6f).
