@@ -143,6 +143,40 @@ def test_trims_move_each_sampler_and_calibration_reads_the_rest_level():
     assert not lsb.any() and not error.any()
 
 
+def flip_code(frontend, line):
+    """Lowest code at which a line, at rest in calibration, reads every symbol low."""
+    for code in range(-63, 64):
+        codes = {"T2": 63, "T1": 0, "T0": -63, "E": 0, line: code}
+        msb, lsb, error = unpack(frontend.word(0, codes, [0] * 14, 1, 1))
+        if not {"T1": msb, "E": error}[line].any():
+            return code
+    raise AssertionError(f"{line} never reads low")
+
+
+@pytest.mark.parametrize("scales, flips", [({"T1": 1.2, "E": 0.8}, {"T1": 10, "E": 15}),
+                                           ({"T1": 0.8, "E": 1.2}, {"T1": 15, "E": 10})])
+def test_each_line_dac_takes_its_own_step_and_offset(scales, flips):
+    # rest at 50 mV and 5 mV of offset on each line: 4.8 mV a code reaches 50 mV at code 10,
+    # 3.2 mV a code at code 15
+    model = model_of(straight, boosts=[two_tap_boost(0.050), two_tap_boost(0.050)], step_scales=scales,
+                     line_offsets={"T1": 0.005, "E": 0.005})
+    frontend = ModelFrontEnd(model)
+    for line in ("T1", "E"):
+        assert flip_code(frontend, line) == flips[line]
+
+
+def test_the_line_dacs_survive_the_file_and_refuse_an_unknown_line(tmp_path):
+    model = model_of(straight, step_scales={"T2": 0.8, "E": 1.15}, line_offsets={"T0": -0.003})
+    model.save(tmp_path / "model.json")
+    back = Model.load(tmp_path / "model.json")
+    assert back.step_scales == {"T2": 0.8, "T1": 1.0, "T0": 1.0, "E": 1.15}
+    assert back.line_offsets == {"T2": 0.0, "T1": 0.0, "T0": -0.003, "E": 0.0}
+    with pytest.raises(ModelError):
+        model_of(straight, step_scales={"T3": 1.0})
+    with pytest.raises(ModelError):
+        model_of(straight, step_scales={"T2": -1.0})
+
+
 def test_samplers_inside_the_dead_band_decide_at_random():
     frontend = ModelFrontEnd(model_of(straight, sensitivity=0.5))
     decided = frontend.decide(np.full(4000, 0.1))

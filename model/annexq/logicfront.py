@@ -15,6 +15,7 @@ from annexq.statmodel import ModelError, Response
 CODES = 64
 WORD_SYMBOLS = 32
 LINE_NAMES = ("T2", "T1", "T0")
+DAC_LINES = LINE_NAMES + ("E",)
 E_PHASES = (0, 2)
 PATTERN = np.tile(prbs.lane_pattern(), 3)
 
@@ -42,6 +43,20 @@ class Model:
     aperture: float
     sensitivity: float
     jitter_ui: float = statmodel.RJ_UI
+    # Each line DAC's step over the table's, and its offset in volts at the line (raising its
+    # threshold). rx_lvl's table holds one instance, so a lane leaves them at 1 and 0.
+    step_scales: dict = None
+    line_offsets: dict = None
+
+    def __post_init__(self):
+        scales, offsets = self.step_scales or {}, self.line_offsets or {}
+        unknown = (set(scales) | set(offsets)) - set(DAC_LINES)
+        if unknown:
+            raise ModelError(f"the model has no line named {', '.join(sorted(unknown))}")
+        self.step_scales = {name: float(scales.get(name, 1.0)) for name in DAC_LINES}
+        self.line_offsets = {name: float(offsets.get(name, 0.0)) for name in DAC_LINES}
+        if min(self.step_scales.values()) <= 0:
+            raise ModelError(f"a line DAC's step scale must be positive: {self.step_scales}")
 
     def edge(self, code):
         """ck0's rising edge at a PI code, modulo two UI, from the probes' measured edges.
@@ -75,7 +90,8 @@ class Model:
         Path(path).write_text(json.dumps({
             "boosts": boosts, "probe_codes": np.asarray(self.probe_codes).tolist(),
             "probe_edges": np.asarray(self.probe_edges).tolist(), "phase_ui": np.asarray(self.phase_ui).tolist(),
-            "aperture": self.aperture, "sensitivity": self.sensitivity, "jitter_ui": self.jitter_ui}))
+            "aperture": self.aperture, "sensitivity": self.sensitivity, "jitter_ui": self.jitter_ui,
+            "step_scales": self.step_scales, "line_offsets": self.line_offsets}))
 
     @classmethod
     def load(cls, path):
@@ -89,7 +105,8 @@ class Model:
             boosts.append(Boost(response, item["reference"], item["rest"], np.asarray(item["pattern_offset"]),
                                 np.asarray(item["rest_offset"])))
         return cls(boosts, np.asarray(data["probe_codes"]), np.asarray(data["probe_edges"]),
-                   np.asarray(data["phase_ui"]), data["aperture"], data["sensitivity"], data["jitter_ui"])
+                   np.asarray(data["phase_ui"]), data["aperture"], data["sensitivity"], data["jitter_ui"],
+                   data["step_scales"], data["line_offsets"])
 
 
 def boost_from_fit(fit, sweeps):
@@ -162,14 +179,18 @@ class ModelFrontEnd:
             y, offsets = self.line(boost, instants), fit.pattern_offset
 
         moves = trip_moves(trims)
-        offset = lambda code: offsets[int(np.clip(code, -FULL_SCALE, FULL_SCALE)) + FULL_SCALE]
+
+        def offset(name):
+            code = int(np.clip(codes[name], -FULL_SCALE, FULL_SCALE))
+            return model.step_scales[name] * offsets[code + FULL_SCALE] - model.line_offsets[name]
+
         decide = {}
         for index, name in enumerate(LINE_NAMES):
             sampler = 4 * index + phase
-            decide[name] = self.decide(y + offset(codes[name]) - moves[sampler])
+            decide[name] = self.decide(y + offset(name) - moves[sampler])
         even = np.arange(0, WORD_SYMBOLS, 2)
         sampler = np.where(phase[even] == E_PHASES[0], 12, 13)
-        error = self.decide(y[even] + offset(codes["E"]) - moves[sampler])
+        error = self.decide(y[even] + offset("E") - moves[sampler])
 
         return demux_beats(decide["T1"], decide["T0"] & ~decide["T2"], error)
 

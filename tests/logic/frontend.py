@@ -55,7 +55,7 @@ def lock_phase(boost, widths=None):
 
 
 class FrontEnd:
-    def __init__(self, seed=1, amplitude_mv=55.0, ppm=0.0, line_offsets_mv=None,
+    def __init__(self, seed=1, amplitude_mv=55.0, ppm=0.0, line_offsets_mv=None, line_steps_mv=None,
                  sampler_offsets_mv=None, sampler_sigma_mv=8.0, cg_offset_mv=0.0, noise_mv=1.5,
                  jitter_ui_pp=0.0, jitter_words=0, jitter_from=0, post_widths=None, gains=None):
         self.post_widths = tuple(post_widths or POST_WIDTH)
@@ -67,6 +67,12 @@ class FrontEnd:
         self.ppm = ppm
         self.line_offsets = {line: 0.0 for line in LINES}
         self.line_offsets.update(line_offsets_mv or {})
+        # each line's DAC step, LSB_MV unless given
+        self.line_steps = {line: LSB_MV for line in LINES}
+        self.line_steps.update(line_steps_mv or {})
+        unknown = (set(self.line_offsets) | set(self.line_steps)) - set(LINES)
+        if unknown:
+            raise ValueError(f"FrontEnd: no line named {', '.join(sorted(unknown))}")
         if sampler_offsets_mv is None:
             sampler_offsets_mv = self.rng.normal(0.0, sampler_sigma_mv, 14)
         self.sampler_offsets = np.asarray(sampler_offsets_mv, dtype=float)
@@ -82,6 +88,10 @@ class FrontEnd:
         self.previous_code = 0
         self.main_phase = 0.0
         self.phase_codes = 0.0
+
+    def threshold_mv(self, line, code):
+        """A line's threshold at a code, through its own DAC step and offset, sampler offsets aside."""
+        return self.line_steps[line] * code + self.line_offsets[line]
 
     def cursor_mv(self, phase, boost):
         """Main cursor of one level step sampled phase UI after the peak."""
@@ -150,11 +160,11 @@ class FrontEnd:
         decide = {}
         for index, line in enumerate(("T2", "T1", "T0")):
             sampler = 4 * index + phase
-            threshold = LSB_MV * codes[line] + self.line_offsets[line]
+            threshold = self.threshold_mv(line, codes[line])
             decide[line] = y - threshold - self.sampler_offsets[sampler] - moves[sampler] > 0
         even = np.arange(0, 32, 2)
         sampler = np.where(phase[even] == 0, 12, 13)
-        threshold = LSB_MV * codes["E"] + self.line_offsets["E"]
+        threshold = self.threshold_mv("E", codes["E"])
         error = y[even] - threshold - self.sampler_offsets[sampler] - moves[sampler] > 0
 
         return demux_beats(decide["T1"], decide["T0"] & ~decide["T2"], error)
