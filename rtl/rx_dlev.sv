@@ -1,9 +1,10 @@
 // Sign-sign LMS of the top level (dLev) and the bottom level (dLow) on the error line, and the
 // threshold codes that follow from them. E dwells at dLev and at dLow in turn and jumps between
 // them in one step; the word of the jump is tagged blank, so it casts no vote and no update. Each
-// threshold line goes to its own offset plus mid, mid + third or mid - third, one code a word.
-// The codes leave from registers, so every line changes on one edge of clk500. dLev never climbs
-// past the code where E reaches full scale, and from the lock step on top_high parks E at dLow.
+// threshold line goes to its level (mid, mid + third or mid - third) through its own relation to
+// E's codes, one code a word; a line under calibration goes to its probe code instead. The codes
+// leave from registers, so every line changes on one edge of clk500. dLev never climbs past the
+// code where E reaches full scale, and from the lock step on top_high parks E at dLow.
 module rx_dlev #(
     parameter int DWELL_WORDS   = 64,
     parameter int INITIAL_LEVEL = 32,
@@ -20,10 +21,12 @@ module rx_dlev #(
     input  logic signed [7:0] cal_t1,
     input  logic signed [7:0] cal_t0,
     input  logic signed [7:0] cal_e,
-    input  logic signed [7:0] off_t2,
-    input  logic signed [7:0] off_t1,
-    input  logic signed [7:0] off_t0,
+    input  logic signed [12:0] relation_t2,
+    input  logic signed [12:0] relation_t1,
+    input  logic signed [12:0] relation_t0,
     input  logic signed [7:0] off_e,
+    input  logic [2:0]        probe,
+    input  logic signed [7:0] probe_code,
     input  logic              scan,
     input  logic signed [7:0] scan_level,
     input  logic              cg_trim_enable,
@@ -100,6 +103,14 @@ module rx_dlev #(
         line_code = code > 0 ? {1'b1, 6'(code)} : {1'b0, 6'(-code)};
     endfunction
 
+    // a line's code at a level of E, through its relation in 1/32 code, rounded half up
+    function automatic logic signed [7:0] place(input logic signed [12:0] relation,
+                                                input logic signed [9:0] level);
+        logic signed [15:0] fine;
+        fine  = 16'(relation) + (16'(level) <<< 5) + 16'sd16;
+        place = saturate(10'(fine >>> 5));
+    endfunction
+
     function automatic logic signed [7:0] toward(input logic signed [7:0] code,
                                                  input logic signed [7:0] target);
         if (target > code)
@@ -121,9 +132,9 @@ module rx_dlev #(
     assign spread = 9'(10'(dlev) - 10'(dlow) + 10'sd193);
     assign third  = 8'(spread / 9'd3) - 8'sd64;
 
-    assign target_t1 = saturate(10'(off_t1) + 10'(mid));
-    assign target_t2 = saturate(10'(off_t2) + 10'(mid) + 10'(third));
-    assign target_t0 = saturate(10'(off_t0) + 10'(mid) - 10'(third));
+    assign target_t1 = place(relation_t1, 10'(mid));
+    assign target_t2 = place(relation_t2, 10'(mid) + 10'(third));
+    assign target_t0 = place(relation_t0, 10'(mid) - 10'(third));
     assign target_e  = scan   ? saturate(10'(off_e) + 10'(scan_level))
                      : at_low ? saturate(10'(off_e) + 10'(dlow))
                      :          saturate(10'(off_e) + 10'(dlev));
@@ -264,9 +275,9 @@ module rx_dlev #(
             next_t0 = cal_t0;
             next_e  = cal_e;
         end else begin
-            next_t2 = adapt ? toward(code_t2, target_t2) : code_t2;
-            next_t1 = adapt ? toward(code_t1, target_t1) : code_t1;
-            next_t0 = adapt ? toward(code_t0, target_t0) : code_t0;
+            next_t2 = adapt ? toward(code_t2, probe[0] ? probe_code : target_t2) : code_t2;
+            next_t1 = adapt ? toward(code_t1, probe[1] ? probe_code : target_t1) : code_t1;
+            next_t0 = adapt ? toward(code_t0, probe[2] ? probe_code : target_t0) : code_t0;
             next_e  = target_e;
         end
     end

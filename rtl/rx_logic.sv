@@ -6,6 +6,7 @@ module rx_logic #(
     parameter int DWELL_WORDS        = 64,
     parameter int TRIM_TIMEOUT       = 16384,
     parameter int BOOST_TIMEOUT      = 32768,
+    parameter int LINE_TIMEOUT       = 8192,
     parameter int LOCK_TIMEOUT       = 8192,
     localparam int SETTING_BITS      = BOOST_SETTINGS > 2 ? $clog2(BOOST_SETTINGS) : 1
 ) (
@@ -61,8 +62,16 @@ module rx_logic #(
     logic              boost_start, boost_done, boost_top_low, boost_hold;
     logic              boost_narrow;
     logic [SETTING_BITS-1:0] setting;
+    logic              boost_scan;
+    logic signed [7:0] boost_level;
     logic              scan;
     logic signed [7:0] scan_level;
+
+    logic              line_start, line_done, line_range_error, line_hold;
+    logic signed [7:0] park_level;
+    logic [2:0]        probe;
+    logic signed [7:0] probe_code;
+    logic signed [12:0] relation_t2, relation_t1, relation_t0;
     logic [6:0]        opening;
 
     logic              adapt, locked, run;
@@ -94,18 +103,31 @@ module rx_logic #(
         .cal_t2, .cal_t1, .cal_t0, .cal_e, .off_t2, .off_t1, .off_t0, .off_e, .trim
     );
 
+    // E is parked for rx_boost's scan and for the line calibration, which never overlap
+    assign scan       = boost_scan || line_hold;
+    assign scan_level = line_hold ? park_level : boost_level;
+
     rx_dlev #(.DWELL_WORDS(DWELL_WORDS)) dlev_adapt (
         .clk(clk500), .rst_n(reset_n), .msb, .lsb, .err, .adapt, .cal,
-        .cal_t2, .cal_t1, .cal_t0, .cal_e, .off_t2, .off_t1, .off_t0, .off_e,
-        .scan, .scan_level, .cg_trim_enable, .boost_kept(state == 3'd3 || state == 3'd4),
+        .cal_t2, .cal_t1, .cal_t0, .cal_e, .relation_t2, .relation_t1, .relation_t0, .off_e,
+        .probe, .probe_code, .scan, .scan_level, .cg_trim_enable,
+        .boost_kept(state == 3'd3 || state == 3'd4),
         .code_t2, .code_t1, .code_t0, .code_e,
         .dac_t2(line_t2), .dac_t1(line_t1), .dac_t0(line_t0), .dac_e(line_e), .dac_cg(cg_trim),
         .dlev, .dlow, .mid, .word_low, .word_scan, .word_blank,
         .cg_trim(cg_code), .top_high
     );
 
-    // no votes in calibration, in a scan window, across a jump of E, at dLev with E near full
-    // scale or while the levels move after a change of boost; the votes at dLow go on with top_high
+    rx_linecal lines (
+        .clk(clk500), .rst_n(reset_n), .clear(trim_start), .start(line_start), .msb, .lsb, .err,
+        .dlev, .dlow, .mid, .off_t2, .off_t1, .off_t0, .code_t2, .code_t1, .code_t0,
+        .hold(line_hold), .park_level, .probe, .probe_code, .done(line_done),
+        .range_error(line_range_error), .relation_t2, .relation_t1, .relation_t0
+    );
+
+    // no votes in calibration, in a scan window or a line's calibration (both through scan), across
+    // a jump of E, at dLev with E near full scale or while the levels move after a change of boost;
+    // the votes at dLow go on with top_high
     assign vote_enable = adapt && !cal && !scan && !word_scan && !word_blank && (!top_high || word_low)
                       && !boost_hold;
 
@@ -114,7 +136,9 @@ module rx_logic #(
     // strong enough that a loop not yet caught would walk its integral off on them. The lock check
     // runs on the quiet gear because the wide gear's limit cycle (half a code a vote, three words
     // of latency) correlates the votes from word to word, which the check reads as a slip.
-    assign loop_gear = wide_loop ? 2'd0 : ready ? 2'd1 : (boost_narrow || state == 3'd3) ? 2'd2 : 2'd0;
+    // The line calibration relocks between lines on the quiet gear too.
+    assign loop_gear = wide_loop ? 2'd0 : ready ? 2'd1
+                     : (boost_narrow || state == 3'd3 || state == 3'd6) ? 2'd2 : 2'd0;
 
     rx_mmpd mmpd (
         .clk(clk500), .rst_n(reset_n), .msb, .lsb, .err, .enable(vote_enable), .at_low(word_low),
@@ -128,17 +152,19 @@ module rx_logic #(
 
     rx_boost #(.SETTINGS(BOOST_SETTINGS), .SETTLE_WORDS(BOOST_SETTLE_WORDS)) boost_choice (
         .clk(clk500), .rst_n(reset_n), .start(boost_start), .msb, .lsb, .err, .word_scan,
-        .word_blank, .dlev, .dlow, .mid, .top_minimum, .boost(setting), .scan, .scan_level,
+        .word_blank, .dlev, .dlow, .mid, .top_minimum, .boost(setting), .scan(boost_scan),
+        .scan_level(boost_level),
         .done(boost_done), .hold(boost_hold), .narrow(boost_narrow),
         .top_low(boost_top_low), .opening
     );
 
     rx_seq #(
-        .TRIM_TIMEOUT(TRIM_TIMEOUT), .BOOST_TIMEOUT(BOOST_TIMEOUT), .LOCK_TIMEOUT(LOCK_TIMEOUT)
+        .TRIM_TIMEOUT(TRIM_TIMEOUT), .BOOST_TIMEOUT(BOOST_TIMEOUT), .LINE_TIMEOUT(LINE_TIMEOUT),
+        .LOCK_TIMEOUT(LOCK_TIMEOUT)
     ) seq (
         .clk(clk500), .rst_n(reset_n), .run, .trim_done, .trim_range_error, .boost_done,
-        .boost_top_low, .vote, .dlev, .dlow, .integral, .cal, .trim_start, .boost_start, .adapt,
-        .locked, .ready, .beyond_reach, .state
+        .boost_top_low, .line_done, .line_range_error, .vote, .dlev, .dlow, .integral, .cal,
+        .trim_start, .boost_start, .line_start, .adapt, .locked, .ready, .beyond_reach, .state
     );
 
     rx_prbs prbs (

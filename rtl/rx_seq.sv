@@ -1,14 +1,16 @@
-// Training sequence: offset trim with cal = 1, the boost choice, then lock and ready. Lock is
+// Training sequence: offset trim with cal = 1, the boost choice, each threshold line calibrated
+// against E, then lock and ready. Lock is
 // declared after the boost choice when, in two windows in a row, the votes balance and are
 // uncorrelated from word to word, dLev and dLow move by at most a code and the integral is steady
 // and off its limit; ready, and with it the loop's tracking gains, follows. Once ready only the eye
 // seen through E is watched: READY falls back to LOCK after two windows in which dLev or dLow lies
 // more than a few codes from its value at lock, or the integral sits at its limit. Every step
-// times out in words, and a time-out, a trim at the end of its range or a top level below the
-// minimum at every boost raises beyond_reach.
+// times out in words, and a time-out, a trim at the end of its range, a line calibrated to the end
+// of its range or a top level below the minimum at every boost raises beyond_reach.
 module rx_seq #(
     parameter int TRIM_TIMEOUT     = 16384,
     parameter int BOOST_TIMEOUT    = 32768,
+    parameter int LINE_TIMEOUT     = 8192,
     parameter int LOCK_TIMEOUT     = 8192,
     parameter int LOCK_WINDOW      = 256,
     parameter int LEVEL_STEADY     = 1,
@@ -25,6 +27,8 @@ module rx_seq #(
     input  logic               trim_range_error,
     input  logic               boost_done,
     input  logic               boost_top_low,
+    input  logic               line_done,
+    input  logic               line_range_error,
     input  logic signed [4:0]  vote,
     input  logic signed [7:0]  dlev,
     input  logic signed [7:0]  dlow,
@@ -32,6 +36,7 @@ module rx_seq #(
     output logic               cal,
     output logic               trim_start,
     output logic               boost_start,
+    output logic               line_start,
     output logic               adapt,
     output logic               locked,
     output logic               ready,
@@ -39,7 +44,9 @@ module rx_seq #(
     output logic [2:0]         state
 );
 
-    typedef enum logic [2:0] {IDLE, TRIM, BOOST, LOCK, READY, STOPPED} step_t;
+    // the line calibration comes last in the encoding, so the status and the benches keep the
+    // numbers of the other steps
+    typedef enum logic [2:0] {IDLE, TRIM, BOOST, LOCK, READY, STOPPED, LINES} step_t;
 
     step_t              step;
     logic [15:0]        timer;
@@ -107,6 +114,7 @@ module rx_seq #(
         case (step)
             TRIM:    timed_out = 32'(timer) >= TRIM_TIMEOUT - 1;
             BOOST:   timed_out = 32'(timer) >= BOOST_TIMEOUT - 1;
+            LINES:   timed_out = 32'(timer) >= LINE_TIMEOUT - 1;
             LOCK:    timed_out = 32'(timer) >= LOCK_TIMEOUT - 1;
             default: timed_out = 1'b0;
         endcase
@@ -182,6 +190,7 @@ module rx_seq #(
             cal          <= 1'b0;
             trim_start   <= 1'b0;
             boost_start  <= 1'b0;
+            line_start   <= 1'b0;
             adapt        <= 1'b0;
             ready        <= 1'b0;
             beyond_reach <= 1'b0;
@@ -189,6 +198,7 @@ module rx_seq #(
             timer       <= timer + 16'd1;
             trim_start  <= 1'b0;
             boost_start <= 1'b0;
+            line_start  <= 1'b0;
             if (timed_out) begin
                 beyond_reach <= 1'b1;
                 step         <= STOPPED;
@@ -216,6 +226,16 @@ module rx_seq #(
                     BOOST: if (boost_done && !boost_start) begin
                         timer <= '0;
                         if (boost_top_low) begin
+                            beyond_reach <= 1'b1;
+                            step         <= STOPPED;
+                        end else begin
+                            line_start <= 1'b1;
+                            step       <= LINES;
+                        end
+                    end
+                    LINES: if (line_done && !line_start) begin
+                        timer <= '0;
+                        if (line_range_error) begin
                             beyond_reach <= 1'b1;
                             step         <= STOPPED;
                         end else begin

@@ -1,5 +1,6 @@
 // rx_seq driven by an input file (+inputs=PATH, a line of vote, dLev, dLow and integral a word),
-// with trim and boost done at once; prints the step and ready after each edge from LOCK on.
+// with trim, boost and the line calibration done at once; prints the step and ready after each
+// edge from LOCK on.
 `timescale 1ps / 1ps
 
 module seq_tb;
@@ -10,13 +11,13 @@ module seq_tb;
     logic signed [7:0] dlev = '0;
     logic signed [7:0] dlow = '0;
     logic signed [15:0] integral = '0;
-    logic              cal, trim_start, boost_start, adapt, locked, ready, beyond_reach;
+    logic              cal, trim_start, boost_start, line_start, adapt, locked, ready, beyond_reach;
     logic [2:0]        state;
 
     rx_seq dut (
         .clk, .rst_n, .run(1'b1), .trim_done(1'b1), .trim_range_error(1'b0), .boost_done(1'b1),
-        .boost_top_low(1'b0), .vote, .dlev, .dlow, .integral, .cal, .trim_start, .boost_start, .adapt,
-        .locked, .ready, .beyond_reach, .state
+        .boost_top_low(1'b0), .line_done(1'b1), .line_range_error(1'b0), .vote, .dlev, .dlow, .integral,
+        .cal, .trim_start, .boost_start, .line_start, .adapt, .locked, .ready, .beyond_reach, .state
     );
 
     always #1000 clk = !clk;
