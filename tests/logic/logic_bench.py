@@ -87,6 +87,7 @@ class Bench:
             "vote": signed_value(dut.vote), "dlev": signed_value(dut.dlev), "dlow": signed_value(dut.dlow),
             "integral": signed_value(dut.integral), "step": unsigned(dut.state),
             "off_e": signed_value(dut.off_e), "stage": unsigned(dut.boost_choice.stage),
+            "mid": signed_value(dut.mid), "third": signed_value(dut.dlev_adapt.third),
         }
         if self.detail:
             state.update(msb=unsigned(dut.msb), lsb=unsigned(dut.lsb), err=unsigned(dut.err),
@@ -387,6 +388,18 @@ async def boost_unsettled(dut):
            f"rx_boost in stage {state['stage']} at boost {state['boost']}")
 
 
+def residual_mv(frontend, state, line):
+    """Mean offset of a line's samplers left after their trims."""
+    moves = trip_moves_mv(state["trims"])
+    return float(np.mean([frontend.sampler_offsets[s] + moves[s] for s in LINE_SAMPLERS[line]]))
+
+
+def placed_mv(frontend, state, line):
+    """Where a line's threshold sits at the line, through its own DAC and samplers."""
+    code = state["off_e"] + state["dlev"] if line == "E" else state[line]
+    return frontend.threshold_mv(line, code) + residual_mv(frontend, state, line)
+
+
 def threshold_errors(frontend, trace):
     """Mean distance (mV) of each line's placed threshold from where it belongs."""
     result = {}
@@ -395,13 +408,22 @@ def threshold_errors(frontend, trace):
         for state in trace:
             step = frontend.cursor_mv(state["main_phase"], state["boost"])
             common = frontend.cg_offset + 2.0 * state["cg_trim"]
-            samplers = list(LINE_SAMPLERS[line])
-            moves = trip_moves_mv(state["trims"])
-            residual = np.mean([frontend.sampler_offsets[s] + moves[s] for s in samplers])
-            code = state["off_e"] + state["dlev"] if line == "E" else state[line]
-            placed = LSB_MV * code + frontend.line_offsets[line] + residual
             wanted = {"T2": 2 * step, "T1": 0.0, "T0": -2 * step, "E": 3 * step}[line] + common
-            distances.append(placed - wanted)
+            distances.append(placed_mv(frontend, state, line) - wanted)
+        result[line] = float(np.mean(distances))
+    return result
+
+
+def intended_errors(frontend, trace):
+    """Mean distance (mV) of each threshold line from the level that training places it at: E's
+    threshold at the line's level in E's codes (mid + third, mid, mid - third)."""
+    result = {}
+    for line, sign in (("T2", 1), ("T1", 0), ("T0", -1)):
+        distances = []
+        for state in trace:
+            level = state["off_e"] + state["mid"] + sign * state["third"]
+            intended = frontend.threshold_mv("E", level) + residual_mv(frontend, state, "E")
+            distances.append(placed_mv(frontend, state, line) - intended)
         result[line] = float(np.mean(distances))
     return result
 
@@ -435,6 +457,43 @@ async def cg_offset(dut):
     bench = await offset_case(dut, "cg_offset", frontend, ("T2", "T1", "T0"))
     trim = bench.trace[-1]["cg_trim"]
     record("cg_offset", "cg_trim_against_offset", trim < 0, f"rx_cg trim at {trim} codes")
+
+
+async def line_step_case(dut, case, steps, offsets):
+    # Every line DAC has its own step and offset, and each threshold line must sit within one
+    # LSB of E's threshold at the line's level, where training places it.
+    frontend = FrontEnd(seed=21, line_steps_mv=steps, line_offsets_mv=offsets)
+    bench = Bench(dut, frontend)
+    await train(bench, case)
+    start = len(bench.trace)
+    await bench.words(1500)
+    locked = bench.trace[start + 1000:]
+    intended = intended_errors(frontend, locked)
+    levels = threshold_errors(frontend, locked)
+    for line in ("T2", "T1", "T0"):
+        record(case, f"{line}_within_one_lsb", abs(intended[line]) <= LSB_MV,
+               f"{line} at {steps[line]:.1f} mV a code placed {intended[line]:+.2f} mV from E's threshold at "
+               f"its level, {levels[line]:+.2f} mV from the stand-in's level")
+
+    bench.writes.append((0, 0b0111))
+    await bench.words(300)
+    errors = await bench.read(10)
+    record(case, "prbs_errors_zero", errors == 0, f"{errors} PRBS errors in 300 words")
+    check_line_steps(case, bench.trace)
+
+
+@cocotb.test()
+async def line_steps(dut):
+    # T2 below E's step and T1 and T0 above it, -20, +10 and +15 % against E's -5 %
+    await line_step_case(dut, "line_steps", {"T2": 3.2, "T1": 4.4, "T0": 4.6, "E": 3.8},
+                         {"T2": 6.0, "T1": -5.0, "T0": 4.0, "E": -7.0})
+
+
+@cocotb.test()
+async def line_steps_swapped(dut):
+    # the other way: T2 above E's step and T1 and T0 below it
+    await line_step_case(dut, "line_steps_swapped", {"T2": 4.6, "T1": 3.6, "T0": 3.2, "E": 4.2},
+                         {"T2": -6.0, "T1": 5.0, "T0": -4.0, "E": 7.0})
 
 
 @cocotb.test()

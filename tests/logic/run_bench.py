@@ -49,7 +49,10 @@ CHECKS = {
                      "pi_step_at_most_1", "line_step_at_most_1", "mmpd_matches_copy", "loop_matches_copy",
                      "seq_matches_copy"],
     "boost_unsettled": ["beyond_reach_raised", "levels_never_steady"],
+    "line_steps": ["ready", "T2_within_one_lsb", "T1_within_one_lsb", "T0_within_one_lsb", "prbs_errors_zero",
+                   "line_step_at_most_1"],
 }
+CHECKS["line_steps_swapped"] = CHECKS["line_steps"]
 CHECKS["lock_minus_200ppm"] = CHECKS["lock_plus_200ppm"]
 CHECKS["jitter_1mhz_plus"] = CHECKS["jitter_1mhz"]
 
