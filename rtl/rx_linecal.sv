@@ -38,8 +38,8 @@ module rx_linecal #(
     output logic signed [12:0] relation_t0
 );
 
-    // The codes of the last 16 windows of a point are summed, so a sum carries 4 fractional bits
-    // and a relation, summed over two points, 5.
+    // The line's code less E's level is summed over the last 16 windows of a point, so a sum
+    // carries 4 fractional bits and a relation, summed over two points, 5.
     localparam int AVERAGE_WINDOWS = 16;
     localparam int WINDOW_WORDS    = SETTLE_WORDS + COUNT_WORDS;
     localparam int LAST_WINDOW     = TRACK_WINDOWS + AVERAGE_WINDOWS - 1;
@@ -52,9 +52,9 @@ module rx_linecal #(
     logic [8:0]         timer;
     logic [5:0]         window;
     logic signed [9:0]  balance;
-    logic signed [11:0] sum;
-    logic signed [11:0] upper_sum;
-    logic signed [7:0]  upper_level;
+    logic signed [12:0] sum;
+    logic signed [12:0] upper_sum;
+    logic signed [6:0]  moved;
     logic signed [12:0] measured [3];
     logic [2:0]         calibrated;
 
@@ -66,7 +66,10 @@ module rx_linecal #(
     logic signed [7:0]  sixth;
     logic signed [7:0]  level_upper;
     logic signed [7:0]  level_lower;
-    logic signed [11:0] sum_next;
+    logic signed [12:0] sum_next;
+    logic               park_step;
+    logic signed [6:0]  moved_next;
+    logic               park_end;
     logic signed [12:0] relation_next;
     logic               window_end;
     logic               averaging;
@@ -143,9 +146,15 @@ module rx_linecal #(
         total      = balance + 10'(word_balance);
         window_end = stage == PROBE && code_now == probe_code && 32'(timer) == WINDOW_WORDS - 1;
         averaging  = 32'(window) >= TRACK_WINDOWS;
-        sum_next   = averaging ? sum + 12'(probe_code) : sum;
-        // two sums of 16 codes, less 16 times each level, is 32 times the mean offset
-        relation_next = 13'(upper_sum) + 13'(sum_next) - (13'(upper_level) <<< 4) - (13'(park_level) <<< 4);
+        sum_next   = averaging ? sum + 13'(probe_code) - 13'(park_level) : sum;
+        // two sums over 16 windows of the line's code less E's level make 32 times the mean
+        relation_next = upper_sum + sum_next;
+        // E moves instead of the line while the line sits at the end of its range, and until E is
+        // back where it started
+        park_step  = total != 0 && ((probe_code == 8'sd63 && (total > 0 || moved < 0))
+                                 || (probe_code == -8'sd63 && (total < 0 || moved > 0)));
+        moved_next = total > 0 ? moved - 7'sd1 : moved + 7'sd1;
+        park_end   = (moved_next < 0 ? -32'(moved_next) : 32'(moved_next)) > 32'(sixth >>> 1);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -156,9 +165,9 @@ module rx_linecal #(
             timer       <= '0;
             window      <= '0;
             balance     <= '0;
+            moved       <= '0;
             sum         <= '0;
             upper_sum   <= '0;
-            upper_level <= '0;
             park_level  <= '0;
             probe_code  <= '0;
             range_error <= 1'b0;
@@ -184,6 +193,7 @@ module rx_linecal #(
                     point      <= 1'b0;
                     timer      <= '0;
                     window     <= '0;
+                    moved      <= '0;
                     balance    <= '0;
                     sum        <= '0;
                     park_level <= level_upper;
@@ -204,24 +214,29 @@ module rx_linecal #(
                         balance <= '0;
                         window  <= window + 6'd1;
                         sum     <= sum_next;
-                        // the line reads high where E reads low, so it lies below E
-                        if (total > 0 && probe_code < 8'sd63)
-                            probe_code <= probe_code + 8'sd1;
-                        else if (total < 0 && probe_code > -8'sd63)
-                            probe_code <= probe_code - 8'sd1;
-                        if ((total > 0 && probe_code == 8'sd63) || (total < 0 && probe_code == -8'sd63))
+                        // The line reads high where E reads low, so it lies below E. A line whose
+                        // own step cannot reach the outer level brings E in toward it instead, by
+                        // at most half the way to the sub-eye's middle, so E stays on the level.
+                        if (park_step && park_end) begin
                             range_error <= 1'b1;
+                        end else if (park_step) begin
+                            moved      <= moved_next;
+                            park_level <= total > 0 ? park_level - 8'sd1 : park_level + 8'sd1;
+                        end else if (total > 0) begin
+                            probe_code <= probe_code + 8'sd1;
+                        end else if (total < 0) begin
+                            probe_code <= probe_code - 8'sd1;
+                        end
 
                         if (32'(window) == LAST_WINDOW && !point) begin
                             // the lower point starts from the upper one's offset
                             point       <= 1'b1;
                             window      <= '0;
+                            moved       <= '0;
                             sum         <= '0;
                             upper_sum   <= sum_next;
-                            upper_level <= park_level;
                             park_level  <= level_lower;
-                            probe_code  <= saturate(10'((sum_next + 12'sd8) >>> 4) + 10'(level_lower)
-                                                    - 10'(park_level));
+                            probe_code  <= saturate(10'((sum_next + 13'sd8) >>> 4) + 10'(level_lower));
                         end else if (32'(window) == LAST_WINDOW) begin
                             measured[line]   <= relation_next;
                             calibrated[line] <= 1'b1;
