@@ -459,10 +459,10 @@ async def cg_offset(dut):
     record("cg_offset", "cg_trim_against_offset", trim < 0, f"rx_cg trim at {trim} codes")
 
 
-async def line_step_case(dut, case, steps, offsets):
+async def line_step_case(dut, case, steps, offsets, amplitude_mv=55.0):
     # Every line DAC has its own step and offset, and each threshold line must sit within one
     # LSB of E's threshold at the line's level, where training places it.
-    frontend = FrontEnd(seed=21, line_steps_mv=steps, line_offsets_mv=offsets)
+    frontend = FrontEnd(seed=21, amplitude_mv=amplitude_mv, line_steps_mv=steps, line_offsets_mv=offsets)
     bench = Bench(dut, frontend)
     await train(bench, case)
     start = len(bench.trace)
@@ -494,6 +494,13 @@ async def line_steps_swapped(dut):
     # the other way: T2 above E's step and T1 and T0 below it
     await line_step_case(dut, "line_steps_swapped", {"T2": 4.6, "T1": 3.6, "T0": 3.2, "E": 4.2},
                          {"T2": -6.0, "T1": 5.0, "T0": -4.0, "E": 7.0})
+
+
+@cocotb.test()
+async def line_step_reach(dut):
+    # a top level near 185 mV that T2 at 2.8 mV a code cannot reach, so E comes down to T2's end
+    await line_step_case(dut, "line_step_reach", {"T2": 2.8, "T1": 4.0, "T0": 4.0, "E": 4.4},
+                         {"T2": 0.0, "T1": 0.0, "T0": 0.0, "E": 0.0}, amplitude_mv=65.0)
 
 
 @cocotb.test()

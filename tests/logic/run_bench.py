@@ -53,6 +53,7 @@ CHECKS = {
                    "line_step_at_most_1"],
 }
 CHECKS["line_steps_swapped"] = CHECKS["line_steps"]
+CHECKS["line_step_reach"] = CHECKS["line_steps"]
 CHECKS["lock_minus_200ppm"] = CHECKS["lock_plus_200ppm"]
 CHECKS["jitter_1mhz_plus"] = CHECKS["jitter_1mhz"]
 
