@@ -314,20 +314,33 @@ rx_boost then runs the loops at each of the four boost settings and keeps the on
 widest top sub-eye (the lower setting on a tie), read by stepping the error threshold in windows
 of 32 words. After every change of setting, and after the jump back to the kept one, the votes
 are held until dLev and dLow stay within a code over a 128-word check, so the loop never runs
-on the levels of another setting. rx_seq then checks the lock over windows of 256 words,
-counted from the end of the boost choice, and asserts ready after two windows in a row in which
+on the levels of another setting. rx_linecal then calibrates T2, T1 and T0 against E, one line
+at a time, as described below. rx_seq then checks the lock over windows of 256 words,
+counted from the end of the line calibration, and asserts ready after two windows in a row in which
 the votes balance and are not correlated from word to word, dLev and dLow move by a code at
 most and the integral is steady and off its limit. Once ready, only the eye seen through E is
 watched: READY falls back to LOCK after two windows in which dLev or dLow moved more than 4
 codes from their values at lock, or the integral sat at its limit. Each step has a time-out in
-words, and a step that times out, a trim at the end of its range, or a top level below
-top_minimum at every setting asserts beyond_reach.
+words, and a step that times out, a trim at the end of its range, a line calibrated to the end
+of its range, or a top level below top_minimum at every setting asserts beyond_reach.
 
 | Step | Time-out (words of 2 ns) |
 |---|---|
 | offset trim | 16384 |
 | boost choice | 32768 |
+| line calibration | 8192 |
 | lock | 8192 |
+
+Each rx_lvl has its own DAC step and offset, so a threshold line placed in E's codes would land
+off its level by the difference of the steps times its level. In the line calibration E is
+parked on the data level above the line and then on the one below it (+3 and +1 for T2, +1 and
+−1 for T1, −1 and −3 for T0), and the line's code moves one code a window of 8 words toward the
+code where its decisions and E's agree on the even symbols. After 32 windows the codes of the
+next 16 windows are averaged. The line's relation to E is the mean of the two averages less the
+mean of E's two levels, kept in 1/32 code, and from then on the line's code is its relation plus
+its level in E's codes (mid + third, mid, mid − third). Votes and level updates are held while a
+line is away from its place, and after each line the loop relocks for 256 words. The whole
+calibration takes about 3,400 words, and the sequencer state reads 6 while it runs.
 
 rx_mmpd's word vote is the sum of its symbols' votes over 8, clipped to ±2 and counted in
 quarter units (−8 to +8). The loop adds a proportional step and an integral register (limited
@@ -337,7 +350,7 @@ top 6 bits Gray-coded to rx_pi, three words after the samples that voted. It has
 | Gear | Vote taken | Proportional | Integral | When |
 |---|---|---|---|---|
 | wide | sign | 1/2 code | 1/512 code | first half of each boost settle |
-| quiet | sign | 1/16 code | 1/4096 code | second half of each settle, the scan and the lock check |
+| quiet | sign | 1/16 code | 1/4096 code | second half of each settle, the scan, the line calibration and the lock check |
 | tracking | −8 to +8 quarter units | 5/32 code a unit | 3/1024 code a unit | ready |
 
 wide_loop keeps the wide gear throughout. The Python copy in `model/annexq/loop.py` is
