@@ -335,12 +335,15 @@ Each rx_lvl has its own DAC step and offset, so a threshold line placed in E's c
 off its level by the difference of the steps times its level. In the line calibration E is
 parked on the data level above the line and then on the one below it (+3 and +1 for T2, +1 and
 −1 for T1, −1 and −3 for T0), and the line's code moves one code a window of 8 words toward the
-code where its decisions and E's agree on the even symbols. After 32 windows the codes of the
-next 16 windows are averaged. The line's relation to E is the mean of the two averages less the
-mean of E's two levels, kept in 1/32 code, and from then on the line's code is its relation plus
-its level in E's codes (mid + third, mid, mid − third). Votes and level updates are held while a
-line is away from its place, and after each line the loop relocks for 256 words. The whole
-calibration takes about 3,400 words, and the sequencer state reads 6 while it runs.
+code where its decisions and E's agree on the even symbols. After 32 windows the line's code
+less E's level is averaged over the next 16 windows. A line whose own step cannot reach the
+outer level stays at the end of its range while E comes in toward it, by at most a twelfth of
+the spread between dLev and dLow (half the way to the sub-eye's middle), and a line that needs
+more raises beyond_reach. The line's relation to E is the mean of the two averages, kept in 1/32
+code, and from then on the line's code is its relation plus its level in E's codes (mid + third,
+mid, mid − third). Votes and level updates are held while a line is away from its place, and
+after each line the loop relocks for 256 words. The whole calibration takes about 3,400 words,
+and the sequencer state reads 6 while it runs.
 
 rx_mmpd's word vote is the sum of its symbols' votes over 8, clipped to ±2 and counted in
 quarter units (−8 to +8). The loop adds a proportional step and an integral register (limited
