@@ -83,6 +83,9 @@ module rx_dlev #(
     logic               top_held;
     logic               top_full;
     logic               parked;
+    logic               probe_t2;
+    logic               probe_t1;
+    logic               probe_t0;
 
     function automatic logic signed [7:0] saturate(input logic signed [9:0] value);
         if (value > 10'sd63)
@@ -120,6 +123,10 @@ module rx_dlev #(
         else
             toward = code;
     endfunction
+
+    assign probe_t2 = probe[0];
+    assign probe_t1 = probe[1];
+    assign probe_t0 = probe[2];
 
     // integer levels, rounded half up
     assign dlev = 8'((dlev_fine + 12'sd8) >>> FRACTION);
@@ -275,9 +282,9 @@ module rx_dlev #(
             next_t0 = cal_t0;
             next_e  = cal_e;
         end else begin
-            next_t2 = adapt ? toward(code_t2, probe[0] ? probe_code : target_t2) : code_t2;
-            next_t1 = adapt ? toward(code_t1, probe[1] ? probe_code : target_t1) : code_t1;
-            next_t0 = adapt ? toward(code_t0, probe[2] ? probe_code : target_t0) : code_t0;
+            next_t2 = adapt ? toward(code_t2, probe_t2 ? probe_code : target_t2) : code_t2;
+            next_t1 = adapt ? toward(code_t1, probe_t1 ? probe_code : target_t1) : code_t1;
+            next_t0 = adapt ? toward(code_t0, probe_t0 ? probe_code : target_t0) : code_t0;
             next_e  = target_e;
         end
     end

@@ -1,15 +1,15 @@
-// Calibration of each threshold line against E, once after the boost choice. For T2, T1 and T0
-// in turn, E is parked on the data level above the line and then on the one below, and the line's
-// code steps one code a window toward the point where its decisions and E's agree on the same
-// symbols. The line's relation to E's codes is the mean code it dithers over less E's level,
-// averaged over both points, so it holds at the line's own level midway between them. The line
-// then goes back to its place and the loop relocks on E's schedule before the next line.
+// Calibration of each threshold line against E, run before the boost choice and again at the kept
+// setting, each time after the loops have settled. For T2, T1 and T0 in turn, E is parked on the
+// data level above the line and then on the one below, and the line's code steps one code a window
+// toward the point where its decisions and E's agree on the same symbols. The line's relation to
+// E's codes is the mean code it dithers over less E's level, averaged over both points, so it
+// holds at the line's own level midway between them.
 module rx_linecal #(
     parameter int SETTLE_WORDS    = 4,
     parameter int COUNT_WORDS     = 4,
     parameter int TRACK_WINDOWS   = 32,
     parameter int RETURN_WORDS    = 64,
-    parameter int RELOCK_WORDS    = 256
+    parameter int LEVEL_WORDS     = 1024
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -28,6 +28,7 @@ module rx_linecal #(
     input  logic signed [7:0]  code_t1,
     input  logic signed [7:0]  code_t0,
     output logic               hold,
+    output logic               narrow,
     output logic signed [7:0]  park_level,
     output logic [2:0]         probe,
     output logic signed [7:0]  probe_code,
@@ -44,12 +45,12 @@ module rx_linecal #(
     localparam int WINDOW_WORDS    = SETTLE_WORDS + COUNT_WORDS;
     localparam int LAST_WINDOW     = TRACK_WINDOWS + AVERAGE_WINDOWS - 1;
 
-    typedef enum logic [2:0] {IDLE, ENTER, PROBE, RETURN, RELOCK, FINISHED} stage_t;
+    typedef enum logic [2:0] {IDLE, LEVELS, ENTER, PROBE, RETURN, FINISHED} stage_t;
 
     stage_t             stage;
     logic [1:0]         line;
     logic               point;
-    logic [8:0]         timer;
+    logic [11:0]        timer;
     logic [5:0]         window;
     logic signed [9:0]  balance;
     logic signed [12:0] sum;
@@ -179,13 +180,18 @@ module rx_linecal #(
             range_error <= 1'b0;
             calibrated  <= '0;
         end else begin
-            timer <= timer + 9'd1;
+            timer <= timer + 12'd1;
             case (stage)
                 IDLE, FINISHED: if (start) begin
-                    stage       <= ENTER;
+                    stage       <= LEVELS;
                     line        <= 2'd0;
+                    timer       <= '0;
                     range_error <= 1'b0;
                 end
+
+                // loops pull in and the levels settle, with E on its own schedule
+                LEVELS: if (32'(timer) >= LEVEL_WORDS - 1)
+                    stage <= ENTER;
 
                 // E to the level above the line, and the line to its code there
                 ENTER: begin
@@ -246,14 +252,10 @@ module rx_linecal #(
                     end
                 end
 
-                // the line moves back to its place with E still parked
+                // The line moves back to its place with E still parked. The loop is not let
+                // run between lines, because a short relock after a hold moves the integral
+                // more than the hold drifts on it.
                 RETURN: if (32'(timer) >= RETURN_WORDS - 1) begin
-                    stage <= RELOCK;
-                    timer <= '0;
-                end
-
-                // E back on its schedule, votes and levels running
-                RELOCK: if (32'(timer) >= RELOCK_WORDS - 1) begin
                     timer <= '0;
                     if (line == 2'd2) begin
                         stage <= FINISHED;
@@ -268,7 +270,8 @@ module rx_linecal #(
         end
     end
 
-    assign hold  = stage == PROBE || stage == RETURN;
+    assign hold   = stage == ENTER || stage == PROBE || stage == RETURN;
+    assign narrow = stage != LEVELS || 32'(timer) >= LEVEL_WORDS / 2;
     assign probe = stage == PROBE ? 3'(1) << line : 3'd0;
     assign done  = stage == FINISHED;
 

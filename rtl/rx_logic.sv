@@ -67,7 +67,7 @@ module rx_logic #(
     logic              scan;
     logic signed [7:0] scan_level;
 
-    logic              line_start, line_done, line_range_error, line_hold;
+    logic              line_start, line_done, line_range_error, line_hold, line_narrow;
     logic signed [7:0] park_level;
     logic [2:0]        probe;
     logic signed [7:0] probe_code;
@@ -121,7 +121,7 @@ module rx_logic #(
     rx_linecal lines (
         .clk(clk500), .rst_n(reset_n), .clear(trim_start), .start(line_start), .msb, .lsb, .err,
         .dlev, .dlow, .mid, .off_t2, .off_t1, .off_t0, .code_t2, .code_t1, .code_t0,
-        .hold(line_hold), .park_level, .probe, .probe_code, .done(line_done),
+        .hold(line_hold), .narrow(line_narrow), .park_level, .probe, .probe_code, .done(line_done),
         .range_error(line_range_error), .relation_t2, .relation_t1, .relation_t0
     );
 
@@ -136,9 +136,9 @@ module rx_logic #(
     // strong enough that a loop not yet caught would walk its integral off on them. The lock check
     // runs on the quiet gear because the wide gear's limit cycle (half a code a vote, three words
     // of latency) correlates the votes from word to word, which the check reads as a slip.
-    // The line calibration relocks between lines on the quiet gear too.
+    // The line calibration pulls in as the boost step's settle does.
     assign loop_gear = wide_loop ? 2'd0 : ready ? 2'd1
-                     : (boost_narrow || state == 3'd3 || state == 3'd6) ? 2'd2 : 2'd0;
+                     : (boost_narrow || state == 3'd3 || (state == 3'd6 && line_narrow)) ? 2'd2 : 2'd0;
 
     rx_mmpd mmpd (
         .clk(clk500), .rst_n(reset_n), .msb, .lsb, .err, .enable(vote_enable), .at_low(word_low),

@@ -1,5 +1,5 @@
-// Training sequence: offset trim with cal = 1, the boost choice, each threshold line calibrated
-// against E, then lock and ready. Lock is
+// Training sequence: offset trim with cal = 1, each threshold line calibrated against E, the boost
+// choice, the lines calibrated again at the kept setting, then lock and ready. Lock is
 // declared after the boost choice when, in two windows in a row, the votes balance and are
 // uncorrelated from word to word, dLev and dLow move by at most a code and the integral is steady
 // and off its limit; ready, and with it the loop's tracking gains, follows. Once ready only the eye
@@ -66,6 +66,7 @@ module rx_seq #(
     logic signed [7:0]  dlow_lock;
     logic               settled;
     logic [1:0]         misses;
+    logic               lines_final;
 
     logic               counting;
     logic               window_end;
@@ -191,6 +192,7 @@ module rx_seq #(
             trim_start   <= 1'b0;
             boost_start  <= 1'b0;
             line_start   <= 1'b0;
+            lines_final  <= 1'b0;
             adapt        <= 1'b0;
             ready        <= 1'b0;
             beyond_reach <= 1'b0;
@@ -206,6 +208,7 @@ module rx_seq #(
             end else begin
                 case (step)
                     IDLE: if (run) begin
+                        lines_final <= 1'b0;
                         step       <= TRIM;
                         cal        <= 1'b1;
                         trim_start <= 1'b1;
@@ -218,9 +221,9 @@ module rx_seq #(
                             beyond_reach <= 1'b1;
                             step         <= STOPPED;
                         end else begin
-                            adapt       <= 1'b1;
-                            boost_start <= 1'b1;
-                            step        <= BOOST;
+                            adapt      <= 1'b1;
+                            line_start <= 1'b1;
+                            step       <= LINES;
                         end
                     end
                     BOOST: if (boost_done && !boost_start) begin
@@ -229,8 +232,9 @@ module rx_seq #(
                             beyond_reach <= 1'b1;
                             step         <= STOPPED;
                         end else begin
-                            line_start <= 1'b1;
-                            step       <= LINES;
+                            lines_final <= 1'b1;
+                            line_start  <= 1'b1;
+                            step        <= LINES;
                         end
                     end
                     LINES: if (line_done && !line_start) begin
@@ -238,6 +242,9 @@ module rx_seq #(
                         if (line_range_error) begin
                             beyond_reach <= 1'b1;
                             step         <= STOPPED;
+                        end else if (!lines_final) begin
+                            boost_start <= 1'b1;
+                            step        <= BOOST;
                         end else begin
                             step <= LOCK;
                         end
