@@ -397,9 +397,13 @@ it was not tuned on.
      - high
      - Under mismatch the four line DACs' steps spread 16 % sigma, so T2 and T0, placed in E's
        codes, land tens of millivolts off.
-     - Not built yet. Each threshold line will be calibrated against E in training.
-     - Listed as ``line_step_spread``. The sampler bench with separately seeded lines will
-       read each trip against the threshold that training places.
+     - rx_linecal calibrates each threshold line against E in training, before the boost choice
+       and again at the kept setting: E is parked on the data levels either side of the line
+       and the line's code is stepped until their decisions agree on the same symbols.
+     - The logic bench's line_steps, line_steps_swapped and line_step_reach cases, with every
+       line DAC's step and offset its own in both orders against E. The lvl_spread bench prints
+       the step's spread over 16 seeds. The sampler bench with separately seeded lines is not
+       built yet and stays listed as ``line_step_spread``.
    * - RT9
      - high
      - E cannot hold the line's offset, and top_high stops every vote.
@@ -485,8 +489,10 @@ Review of the plan after the trained lane
    * - RB3
      - high
      - Unit instances alone leave T2 several millivolts off.
-     - Not built yet. Each threshold line will be calibrated against E.
-     - Listed as ``line_step_spread``.
+     - Each threshold line is calibrated against E (rx_linecal), as for RT8, which takes out
+       step and offset together.
+     - As for RT8. The sampler bench with separately seeded lines stays listed as
+       ``line_step_spread``.
    * - RB4
      - high
      - Turning rx_cg off for cal moves the CTLE's bias at both cal edges.

@@ -308,27 +308,28 @@ with no latch. It has not been through the OpenROAD flow yet.
 ### Training sequence
 
 After reset rx_seq shorts the CTLE inputs (cal) and rx_offcal bisects each line's DAC code to
-find every sampler's trip. The median of a line's four trips goes into its offset register,
-and each sampler is then trimmed at that code to the trim whose decisions split most evenly.
+find every sampler's trip. The median of a line's four trips goes into its offset register, and
+each sampler is then trimmed at that code to the trim whose decisions split most evenly.
 rx_boost then runs the loops at each of the four boost settings and keeps the one with the
 widest top sub-eye (the lower setting on a tie), read by stepping the error threshold in windows
 of 32 words. After every change of setting, and after the jump back to the kept one, the votes
-are held until dLev and dLow stay within a code over a 128-word check, so the loop never runs
-on the levels of another setting. rx_linecal then calibrates T2, T1 and T0 against E, one line
-at a time, as described below. rx_seq then checks the lock over windows of 256 words,
-counted from the end of the line calibration, and asserts ready after two windows in a row in which
-the votes balance and are not correlated from word to word, dLev and dLow move by a code at
-most and the integral is steady and off its limit. Once ready, only the eye seen through E is
-watched: READY falls back to LOCK after two windows in which dLev or dLow moved more than 4
-codes from their values at lock, or the integral sat at its limit. Each step has a time-out in
-words, and a step that times out, a trim at the end of its range, a line calibrated to the end
-of its range, or a top level below top_minimum at every setting asserts beyond_reach.
+are held until dLev and dLow stay within a code over a 128-word check, so the loop never runs on
+the levels of another setting. rx_linecal calibrates T2, T1 and T0 against E, as described
+below, before the boost choice and again at the kept setting. rx_seq then checks the lock over
+windows of 256 words, counted from the end of the second line calibration, and asserts ready
+after two windows in a row in which the votes balance and are not correlated from word to word,
+dLev and dLow move by a code at most and the integral is steady and off its limit. Once ready,
+only the eye seen through E is watched: READY falls back to LOCK after two windows in which dLev
+or dLow moved more than 4 codes from their values at lock, or the integral sat at its limit.
+Each step has a time-out in words, and a step that times out, a trim at the end of its range, a
+line calibrated to the end of its range, or a top level below top_minimum at every setting
+asserts beyond_reach.
 
 | Step | Time-out (words of 2 ns) |
 |---|---|
 | offset trim | 16384 |
 | boost choice | 32768 |
-| line calibration | 8192 |
+| line calibration, each of the two | 8192 |
 | lock | 8192 |
 
 Each rx_lvl has its own DAC step and offset, so a threshold line placed in E's codes would land
@@ -341,9 +342,10 @@ outer level stays at the end of its range while E comes in toward it, by at most
 the spread between dLev and dLow (half the way to the sub-eye's middle), and a line that needs
 more raises beyond_reach. The line's relation to E is the mean of the two averages, kept in 1/32
 code, and from then on the line's code is its relation plus its level in E's codes (mid + third,
-mid, mid − third). Votes and level updates are held while a line is away from its place, and
-after each line the loop relocks for 256 words. The whole calibration takes about 3,400 words,
-and the sequencer state reads 6 while it runs.
+mid, mid − third). Each calibration starts with 1,024 words in which the loops and the levels
+settle, and votes and level updates are then held until the last line is back in its place. The
+two calibrations add about 7,200 words to the training, and the sequencer state reads 6 while
+they run.
 
 rx_mmpd's word vote is the sum of its symbols' votes over 8, clipped to ±2 and counted in
 quarter units (−8 to +8). The loop adds a proportional step and an integral register (limited

@@ -1892,3 +1892,76 @@ The planted fault (the integral register's old value added to the accumulator) s
 this tree, and the logic bench on a patched copy of c192724 reads loop_mismatches 61659, with
 loop_matches_copy failing in every case that compares the copy, top_out_of_reach included (8,617
 of 20,582 updates differ there).
+
+### Threshold lines calibrated against E (RT8, RB3)
+
+Each rx_lvl has its own DAC step and offset under mismatch, and T2, T1 and T0 used to be placed
+at their offset register plus their level in E's codes (mid + third, mid, mid − third). A line
+whose step differs from E's by a fraction f then lands f times its level off. The lvl_spread
+bench gives the spread of one instance's step (rx_lvl section).
+
+rx_linecal now calibrates each threshold line against E. For T2, T1 and T0 in turn, E is parked
+on the data level above the line and then on the one below it (+3 and +1 for T2, +1 and −1 for
+T1, −1 and −3 for T0, with ±1 at mid ± a sixth of dLev − dLow). At each of these two points the
+line's code moves one code a window of 8 words (4 to settle, 4 counted) toward the code where
+its decisions and E's agree on the even symbols. The line's decision is read from the Gray bits,
+which is exact because T1 lies between T2 and T0 throughout. After 32 windows the line's code
+less E's level is averaged over 16 more. The mean of the two points, in 1/32 code, is the line's
+relation to E, and from then on the line's code is its relation plus its level in E's codes,
+rounded. The relation holds at the line's own level, midway between the two points.
+
+E is not parked at the line's own level, as the plan has it, because in an open sub-eye no symbol
+falls between the two thresholds and their decisions agree over the whole opening. On a data
+level they part within a code. A line whose step cannot reach the outer level stays at the end
+of its range while E comes in toward it instead, by at most a twelfth of dLev − dLow (half the
+way to the sub-eye's middle). A line that needs more raises beyond_reach.
+
+The calibration runs twice, each time after 1,024 words in which the loops and the levels settle
+(wide gear for the first half, quiet for the second): before the boost choice, so that rx_boost
+reads its eyes through calibrated lines, and at the kept setting before the lock check. Votes and
+level updates are held from the first line to the return of the last. The relation keeps E's
+slope, so when a level moves by ΔL codes after calibration, a line whose step is s against E's
+s_E lands ΔL (s_E − s) off. With 16 % between the steps and T2's level moving by READY's 4 codes,
+that is about 1.7 mV. The logic grew from 9,083 to 10,771 cells (generic synthesis, `make -s -C
+tests/logic synth`, no latch).
+
+Two attempts failed on the way (logic bench, `make -s -C tests/logic` on 4cb7392):
+
+- **One calibration after the boost choice, with a 256-word relock between lines.** The
+  boost_return case's PI code spanned 1 to 12 codes from the last change of boost to ready,
+  against 8. The short relocks on the quiet gear moved the integral register to −272 and then
+  +624 (it held −16 through the first line), and the holds after them drifted on those values.
+  The loop is now not let run between lines.
+- **The same design on unequal steps.** The line_steps cases placed every line within 2.8 mV of
+  E's threshold at its level but counted 2,657 and 2,626 PRBS errors, because rx_boost had read
+  its eyes through the uncalibrated lines and kept setting 0, whose eye is closed. The
+  line_step_reach case placed T2 8.71 mV low, because the calibration ran while the loop was
+  still pulling in after the return to the kept setting (dLev 34 during it and 43 at ready). The
+  calibration now also runs before the boost choice, and each run starts with its own settle.
+
+The logic bench's line_steps cases give every line DAC its own step and offset, with T2's step
+below E's and T1's and T0's above it, and line_steps_swapped the other way. line_step_reach gives
+T2 2.8 mV a code against E's 4.4 mV, with a top level near 185 mV, beyond the 176 mV that T2
+reaches at code 63. Each case checks that
+T2, T1 and T0 lie within one LSB (4 mV) of E's threshold at their level, and that the PRBS
+checker counts no error. The same cases on main's RTL (bench of this branch, rtl/ from main):
+
+| Case | main's RTL: T2, T1, T0 from E's threshold, PRBS errors | This RTL (cadea5b) |
+|---|---|---|
+| line_steps (T2 3.2, T1 4.4, T0 4.6, E 3.8 mV a code) | −18.61, −1.70, −22.93 mV, 6,900 errors | +0.83, +2.85, +0.77 mV, 0 errors |
+| line_steps_swapped (T2 4.6, T1 3.6, T0 3.2, E 4.2 mV a code) | +11.34, +1.35, +23.84 mV, 4,614 errors | −1.53, +1.18, −0.04 mV, 0 errors |
+| line_step_reach (T2 2.8, T1 4.0, T0 4.0, E 4.4 mV a code) | −46.65, −2.83, +5.60 mV, 2,988 errors | −6.53, −2.90, +1.93 mV, 0 errors |
+
+On main's RTL the three cases fail 9 checks, and on this RTL one, line_step_reach's T2, which we
+have not traced yet. The relation keeps E's slope, which costs T2 there 1.6 mV for each code that
+its level moves after the calibration, and a per-line gain taken from the same two points would
+remove that part. The whole
+logic bench on cadea5b (`ANNEXQ_WORKERS=2 make -s -C tests/logic`, 1,762 CPU s) fails 4 checks:
+the two known jitter cases (249.08 and 180.61 codes peak to peak), line_step_reach's T2, and
+cg_offset's T0, now 4.03 mV below its level against 4 mV. In cg_offset all three lines moved by
+about −5.5 mV against the lines placed from their rest offsets (−3.70, −2.53 and −4.03 mV
+against +1.85, +3.25 and +1.98 mV on main), and the cause is not found yet. loop_mismatches reads
+0, pi_step_max and line_step_max 1. The lock cases reach ready after 23,781 and 23,587 words,
+against 16,605 and 16,541 on main, so the two calibrations with their settles cost about 7,200
+words (14 µs). The boost_return case's PI code spans 2 to 8 codes from the last change of boost
+to ready.
