@@ -945,6 +945,24 @@ reference, so all of them rise by a quarter, the followers' Vgs grows and the li
 0.225 V. Holding 252 mV there needs the followers' current taken from ib rather than from the
 reference, which is a change to the bias plan, so neither trial was kept.
 
+**Step and offset over mismatch (RT8).** The lvl_spread bench (`model/annexq/lvlspread.py`,
+`signoff sim signoff/lane.toml lvl_spread --corner ss` on 3aaf947, schematic, no row reads it)
+draws delvtrand for each of one rx_lvl's 303 transistors at 8 mV sigma, seeds 1 to 16, and
+sweeps the input at codes −48, 0 and +48. The step is the threshold's rise over those 96 codes
+times the gain at code 0's threshold, in mV at the line. Codes ±63 were tried first, and at ss
+seed 3's line no longer crossed zero within ±0.5 V at one end, so that run failed.
+
+| Figure, 16 seeds at ss | Value |
+|---|---|
+| Step, mean | 4.038 mV |
+| Step, sigma | 0.604 mV (14.97 %) |
+| Step, smallest and largest seed against the mean | −30.98 % and +28.71 % |
+| Offset at the line at code 0, mean and sigma | −9.01 mV and 16.85 mV |
+| CPU time | 421 s |
+
+Two lines seeded apart therefore differ in step by about 21 % sigma, which is what the line
+calibration in training takes out (Logic).
+
 ## rx_sampler
 
 - **Trim step 9.3 mV at tt against 7.5 mV.** The lvt varactors read 9.3 mV a step about code 0
@@ -1965,3 +1983,9 @@ against +1.85, +3.25 and +1.98 mV on main), and the cause is not found yet. loop
 against 16,605 and 16,541 on main, so the two calibrations with their settles cost about 7,200
 words (14 µs). The boost_return case's PI code spans 2 to 8 codes from the last change of boost
 to ready.
+
+The range bench at tt on cadea5b (`signoff sim signoff/lane.toml range --corner tt`, the model
+built from the schematic's block runs, 30 mm route, seeds 1 to 3) trains with the calibration to
+ready after 27,155 to 28,226 words, keeps boost 1, counts 0 PRBS errors, spans 2 PI codes and
+locks 0.0064 to 0.0082 UI from the model's lock (1,224 CPU s, 410 s of it training). The model's
+lines are one rx_lvl table, so its steps are equal. The lane at ss was not run.
