@@ -21,9 +21,9 @@ module rx_dlev #(
     input  logic signed [7:0] cal_t1,
     input  logic signed [7:0] cal_t0,
     input  logic signed [7:0] cal_e,
-    input  logic signed [12:0] relation_t2,
-    input  logic signed [12:0] relation_t1,
-    input  logic signed [12:0] relation_t0,
+    input  logic signed [11:0] relation_t2,
+    input  logic signed [11:0] relation_t1,
+    input  logic signed [11:0] relation_t0,
     input  logic signed [7:0] off_e,
     input  logic [2:0]        probe,
     input  logic signed [7:0] probe_code,
@@ -38,9 +38,11 @@ module rx_dlev #(
     output logic signed [7:0] dlev,
     output logic signed [7:0] dlow,
     output logic signed [7:0] mid,
+    output logic signed [7:0] third,
     output logic              word_low,
     output logic              word_scan,
     output logic              word_blank,
+    output logic signed [6:0] balance,
     output logic [6:0]        dac_t2,
     output logic [6:0]        dac_t1,
     output logic [6:0]        dac_t0,
@@ -63,7 +65,6 @@ module rx_dlev #(
     logic               tag_scan_word;
     logic               previous_low;
     logic               previous_scan;
-    logic signed [6:0]  balance;
     logic               learn;
     logic               seen;
     logic [3:0]         starved;
@@ -72,8 +73,13 @@ module rx_dlev #(
     logic signed [7:0]  target_t1;
     logic signed [7:0]  target_t0;
     logic signed [7:0]  target_e;
-    logic [8:0]         spread;
-    logic signed [7:0]  third;
+    logic [12:0]        spread;
+    logic signed [11:0] third_fine;
+    logic signed [12:0] level_t1;
+    logic [1:0]         placing;
+    logic signed [11:0] relation_placed;
+    logic signed [11:0] third_placed;
+    logic signed [7:0]  target_placed;
     logic signed [7:0]  next_t2;
     logic signed [7:0]  next_t1;
     logic signed [7:0]  next_t0;
@@ -106,12 +112,12 @@ module rx_dlev #(
         line_code = code > 0 ? {1'b1, 6'(code)} : {1'b0, 6'(-code)};
     endfunction
 
-    // a line's code at a level of E, through its relation in 1/32 code, rounded half up
-    function automatic logic signed [7:0] place(input logic signed [12:0] relation,
-                                                input logic signed [9:0] level);
-        logic signed [15:0] fine;
-        fine  = 16'(relation) + (16'(level) <<< 5) + 16'sd16;
-        place = saturate(10'(fine >>> 5));
+    // a line's code at a level of E, both in 1/16 code, rounded half up
+    function automatic logic signed [7:0] place(input logic signed [11:0] relation,
+                                                input logic signed [12:0] level);
+        logic signed [13:0] fine;
+        fine  = 14'(relation) + 14'(level) + 14'sd8;
+        place = saturate(10'(fine >>> 4));
     endfunction
 
     function automatic logic signed [7:0] toward(input logic signed [7:0] code,
@@ -135,13 +141,51 @@ module rx_dlev #(
     // mid and third, rounded half up; the division works on a positive number
     // mid is rounded once from the levels' fractional bits, because rounding dLev and dLow
     // first could leave it a whole code from the common offset.
-    assign mid    = 8'((13'(dlev_fine) + 13'(dlow_fine) + 13'sd16) >>> (FRACTION + 1));
-    assign spread = 9'(10'(dlev) - 10'(dlow) + 10'sd193);
-    assign third  = 8'(spread / 9'd3) - 8'sd64;
+    assign mid        = 8'((13'(dlev_fine) + 13'(dlow_fine) + 13'sd16) >>> (FRACTION + 1));
+    assign spread     = 13'(14'(dlev_fine) - 14'(dlow_fine) + 14'sd3073);
+    assign third_fine = 12'(spread / 13'd3) - 12'sd1024;
+    assign third      = 8'((third_fine + 12'sd8) >>> FRACTION);
 
-    assign target_t1 = place(relation_t1, 10'(mid));
-    assign target_t2 = place(relation_t2, 10'(mid) + 10'(third));
-    assign target_t0 = place(relation_t0, 10'(mid) - 10'(third));
+    // Each line's level keeps the levels' fractional bits and is rounded once, with its relation,
+    // because rounding mid and third first could leave T2 or T0 a code off. One line's target is
+    // worked out a word, in turn, so that the three share one adder; a target is then at most
+    // three words old, which is harmless while a line moves one code a word toward it.
+    assign level_t1 = 13'((13'(dlev_fine) + 13'(dlow_fine) + 13'sd1) >>> 1);
+
+    always_comb begin
+        case (placing)
+            2'd0: begin
+                relation_placed = relation_t2;
+                third_placed    = third_fine;
+            end
+            2'd1: begin
+                relation_placed = relation_t1;
+                third_placed    = '0;
+            end
+            default: begin
+                relation_placed = relation_t0;
+                third_placed    = -third_fine;
+            end
+        endcase
+        target_placed = place(relation_placed, level_t1 + 13'(third_placed));
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            placing   <= '0;
+            target_t2 <= '0;
+            target_t1 <= '0;
+            target_t0 <= '0;
+        end else begin
+            placing <= placing == 2'd2 ? 2'd0 : placing + 2'd1;
+            case (placing)
+                2'd0:    target_t2 <= target_placed;
+                2'd1:    target_t1 <= target_placed;
+                default: target_t0 <= target_placed;
+            endcase
+        end
+    end
+
     assign target_e  = scan   ? saturate(10'(off_e) + 10'(scan_level))
                      : at_low ? saturate(10'(off_e) + 10'(dlow))
                      :          saturate(10'(off_e) + 10'(dlev));
@@ -173,7 +217,13 @@ module rx_dlev #(
         seen    = 1'b0;
         for (int i = 0; i < 16; i++) begin
             logic outer;
-            outer = word_low ? (!msb[2 * i] && !lsb[2 * i]) : (msb[2 * i] && !lsb[2 * i]);
+            // A line under calibration counts the even symbols on which it and E disagree, each
+            // with E's decision as its sign, so it shares this count with the levels.
+            if (probe != '0)
+                outer = err[i] != ((probe[0] && msb[2 * i] && !lsb[2 * i]) || (probe[1] && msb[2 * i])
+                                   || (probe[2] && (msb[2 * i] || lsb[2 * i])));
+            else
+                outer = word_low ? (!msb[2 * i] && !lsb[2 * i]) : (msb[2 * i] && !lsb[2 * i]);
             if (outer) begin
                 balance = err[i] ? balance + 7'sd1 : balance - 7'sd1;
                 seen    = 1'b1;

@@ -1,26 +1,27 @@
 // Calibration of each threshold line against E, run before the boost choice and again at the kept
 // setting, each time after the loops have settled. For T2, T1 and T0 in turn, E is parked on the
 // data level above the line and then on the one below, and the line's code steps one code a window
-// toward the point where its decisions and E's agree on the same symbols. The line's relation to
-// E's codes is the mean code it dithers over less E's level, averaged over both points, so it
-// holds at the line's own level midway between them.
+// toward the point where its decisions and E's agree on the same symbols. Once the steps turn, the
+// line's code less E's level is averaged over 8 windows at each point, and the mean of both points
+// is the line's relation to E's codes at its own level, in 1/16 code.
 module rx_linecal #(
-    parameter int SETTLE_WORDS    = 4,
-    parameter int COUNT_WORDS     = 4,
-    parameter int TRACK_WINDOWS   = 32,
-    parameter int RETURN_WORDS    = 64,
-    parameter int LEVEL_WORDS     = 1024
+    parameter int LEVEL_WORDS   = 1024,
+    parameter int AGAIN_WORDS   = 256,
+    parameter int SETTLE_WORDS  = 4,
+    parameter int COUNT_WORDS   = 4,
+    parameter int TRACK_WINDOWS = 48,
+    parameter int RETURN_WORDS  = 32
 ) (
     input  logic               clk,
     input  logic               rst_n,
     input  logic               clear,
     input  logic               start,
-    input  logic [31:0]        msb,
-    input  logic [31:0]        lsb,
-    input  logic [15:0]        err,
+    input  logic               again,
+    input  logic signed [6:0]  disagree,
     input  logic signed [7:0]  dlev,
     input  logic signed [7:0]  dlow,
     input  logic signed [7:0]  mid,
+    input  logic signed [7:0]  third,
     input  logic signed [7:0]  off_t2,
     input  logic signed [7:0]  off_t1,
     input  logic signed [7:0]  off_t0,
@@ -34,46 +35,42 @@ module rx_linecal #(
     output logic signed [7:0]  probe_code,
     output logic               done,
     output logic               range_error,
-    output logic signed [12:0] relation_t2,
-    output logic signed [12:0] relation_t1,
-    output logic signed [12:0] relation_t0
+    output logic signed [11:0] relation_t2,
+    output logic signed [11:0] relation_t1,
+    output logic signed [11:0] relation_t0
 );
 
-    // The line's code less E's level is summed over the last 16 windows of a point, so a sum
-    // carries 4 fractional bits and a relation, summed over two points, 5.
-    localparam int AVERAGE_WINDOWS = 16;
-    localparam int WINDOW_WORDS    = SETTLE_WORDS + COUNT_WORDS;
-    localparam int LAST_WINDOW     = TRACK_WINDOWS + AVERAGE_WINDOWS - 1;
+    localparam int WINDOW_WORDS = SETTLE_WORDS + COUNT_WORDS;
 
-    typedef enum logic [2:0] {IDLE, LEVELS, ENTER, PROBE, RETURN, FINISHED} stage_t;
+    typedef enum logic [2:0] {IDLE, LEVELS, ENTER, START, PROBE, RETURN, FINISHED} stage_t;
 
     stage_t             stage;
     logic [1:0]         line;
     logic               point;
-    logic [11:0]        timer;
+    logic               second;
+    logic [9:0]         timer;
     logic [5:0]         window;
-    logic signed [9:0]  balance;
-    logic signed [12:0] sum;
-    logic signed [12:0] upper_sum;
-    logic signed [6:0]  moved;
-    logic signed [12:0] measured [3];
+    logic               turned;
+    logic               rising;
+    logic signed [7:0]  balance;
+    logic signed [11:0] sum;
+    logic [4:0]         moved;
+    logic signed [11:0] measured [3];
     logic [2:0]         calibrated;
 
     logic signed [7:0]  code_now;
-    logic signed [12:0] relation_now;
-    logic signed [5:0]  word_balance;
-    logic signed [9:0]  total;
-    logic [8:0]         spread;
+    logic signed [11:0] relation_now;
+    logic signed [7:0]  total;
     logic signed [7:0]  sixth;
-    logic signed [7:0]  level_upper;
-    logic signed [7:0]  level_lower;
-    logic signed [12:0] sum_next;
-    logic               park_step;
-    logic signed [6:0]  moved_next;
-    logic               park_end;
-    logic signed [12:0] relation_next;
+    logic signed [7:0]  level_outer;
+    logic signed [7:0]  level_inner;
+    logic signed [11:0] sum_next;
     logic               window_end;
-    logic               averaging;
+    logic               reversal;
+    logic               at_end;
+    logic               come_in;
+    logic               go_back;
+    logic signed [7:0]  inner_level;
 
     function automatic logic signed [7:0] saturate(input logic signed [9:0] value);
         if (value > 10'sd63)
@@ -84,78 +81,55 @@ module rx_linecal #(
             saturate = 8'(value);
     endfunction
 
-    // a line's code at a level of E, rounded half up
-    function automatic logic signed [7:0] place(input logic signed [12:0] relation,
-                                                input logic signed [7:0] level);
-        logic signed [15:0] fine;
-        fine  = 16'(relation) + (16'(level) <<< 5) + 16'sd16;
-        place = saturate(10'(fine >>> 5));
-    endfunction
+    // relation of each line, its offset register until calibrated
+    assign relation_t2 = calibrated[0] ? measured[0] : 12'(off_t2) <<< 4;
+    assign relation_t1 = calibrated[1] ? measured[1] : 12'(off_t1) <<< 4;
+    assign relation_t0 = calibrated[2] ? measured[2] : 12'(off_t0) <<< 4;
 
-    // relation of each line, offset register until calibrated
-    assign relation_t2 = calibrated[0] ? measured[0] : 13'(off_t2) <<< 5;
-    assign relation_t1 = calibrated[1] ? measured[1] : 13'(off_t1) <<< 5;
-    assign relation_t0 = calibrated[2] ? measured[2] : 13'(off_t0) <<< 5;
-
-    // Levels either side of each line: +3 and +1 for T2, +1 and -1 for T1, -1 and -3 for T0, with
-    // +1 and -1 a sixth of the spread from mid. E is not parked at the line's own level because
-    // inside an open sub-eye no symbol falls between the two thresholds, so their decisions agree
-    // over the whole opening; on a data level they part within a code.
-    assign spread = dlev > dlow ? 9'(10'(dlev) - 10'(dlow)) : 9'd0;
-    assign sixth  = 8'((spread + 9'd3) / 9'd6);
+    // Levels either side of each line: +3 and +1 for T2, +1 and -1 for T1, -3 and -1 for T0, with
+    // +1 and -1 half a third from mid. E is not parked at the line's own level because inside an
+    // open sub-eye no symbol falls between the two thresholds, so their decisions agree over the
+    // whole opening; on a data level they part within a code. The outer level comes first.
+    assign sixth = (third + 8'sd1) >>> 1;
 
     always_comb begin
         case (line)
             2'd0: begin
                 code_now     = code_t2;
                 relation_now = relation_t2;
-                level_upper  = dlev;
-                level_lower  = mid + sixth;
+                level_outer  = dlev;
+                level_inner  = mid + sixth;
             end
             2'd1: begin
                 code_now     = code_t1;
                 relation_now = relation_t1;
-                level_upper  = mid + sixth;
-                level_lower  = mid - sixth;
+                level_outer  = mid + sixth;
+                level_inner  = mid - sixth;
             end
             default: begin
                 code_now     = code_t0;
                 relation_now = relation_t0;
-                level_upper  = mid - sixth;
-                level_lower  = dlow;
+                level_outer  = dlow;
+                level_inner  = mid - sixth;
             end
         endcase
     end
 
-    // decisions of the line and of E on the even symbols
-    // T2 and T0 are read through the Gray bits, which is exact while T1 lies between them: above T1
-    // the lsb is not T2, and below it the lsb is T0.
+    // rx_dlev counts the even symbols on which the line and E disagree, signed by E's decision
     always_comb begin
-        word_balance = '0;
-        for (int i = 0; i < 16; i++) begin
-            logic line_high;
-            case (line)
-                2'd0:    line_high = msb[2 * i] && !lsb[2 * i];
-                2'd1:    line_high = msb[2 * i];
-                default: line_high = msb[2 * i] || lsb[2 * i];
-            endcase
-            if (line_high && !err[i])
-                word_balance = word_balance + 6'sd1;
-            else if (!line_high && err[i])
-                word_balance = word_balance - 6'sd1;
-        end
-        total      = balance + 10'(word_balance);
-        window_end = stage == PROBE && code_now == probe_code && 32'(timer) == WINDOW_WORDS - 1;
-        averaging  = 32'(window) >= TRACK_WINDOWS;
-        sum_next   = averaging ? sum + 13'(probe_code) - 13'(park_level) : sum;
-        // two sums over 16 windows of the line's code less E's level make 32 times the mean
-        relation_next = upper_sum + sum_next;
+        total      = balance - 8'(disagree);
+        window_end = stage == PROBE && code_now == probe_code && timer == 10'(WINDOW_WORDS - 1);
+        sum_next   = sum + 12'(probe_code) - 12'(park_level);
+        // the steps turn where the line first moves back, or where it already agrees with E
+        reversal   = total == 0 || (window != '0 && rising != (total > 0));
         // E moves instead of the line while the line sits at the end of its range, and until E is
         // back where it started
-        park_step  = total != 0 && ((probe_code == 8'sd63 && (total > 0 || moved < 0))
-                                 || (probe_code == -8'sd63 && (total < 0 || moved > 0)));
-        moved_next = total > 0 ? moved - 7'sd1 : moved + 7'sd1;
-        park_end   = (moved_next < 0 ? -32'(moved_next) : 32'(moved_next)) > 32'(sixth >>> 1);
+        at_end     = probe_code == 8'sd63 || probe_code == -8'sd63;
+        come_in    = at_end && (total > 0) == (probe_code > 0) && total != 0;
+        go_back    = at_end && (total > 0) != (probe_code > 0) && total != 0 && moved != '0;
+        // where E came in at the outer point, the inner one moves in by as much, so the two stay
+        // either side of the line's level
+        inner_level = probe_code > 0 ? level_inner + 8'(moved) : level_inner - 8'(moved);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -163,12 +137,14 @@ module rx_linecal #(
             stage       <= IDLE;
             line        <= '0;
             point       <= 1'b0;
+            second      <= 1'b0;
             timer       <= '0;
             window      <= '0;
+            turned      <= 1'b0;
+            rising      <= 1'b0;
             balance     <= '0;
             moved       <= '0;
             sum         <= '0;
-            upper_sum   <= '0;
             park_level  <= '0;
             probe_code  <= '0;
             range_error <= 1'b0;
@@ -180,30 +156,39 @@ module rx_linecal #(
             range_error <= 1'b0;
             calibrated  <= '0;
         end else begin
-            timer <= timer + 12'd1;
+            timer <= timer + 10'd1;
             case (stage)
                 IDLE, FINISHED: if (start) begin
                     stage       <= LEVELS;
                     line        <= 2'd0;
+                    second      <= again;
                     timer       <= '0;
                     range_error <= 1'b0;
                 end
 
                 // loops pull in and the levels settle, with E on its own schedule
-                LEVELS: if (32'(timer) >= LEVEL_WORDS - 1)
+                LEVELS: if (timer == 10'((second ? AGAIN_WORDS : LEVEL_WORDS) - 1))
                     stage <= ENTER;
 
-                // E to the level above the line, and the line to its code there
+                // E to the outer level, and the line's relation as the mean that places it there
                 ENTER: begin
-                    stage      <= PROBE;
+                    stage      <= START;
                     point      <= 1'b0;
+                    moved      <= '0;
+                    sum        <= relation_now >>> 1;
+                    park_level <= level_outer;
+                end
+
+                // the line to its code at E's level, from the mean in sum
+                START: begin
+                    stage      <= PROBE;
                     timer      <= '0;
                     window     <= '0;
-                    moved      <= '0;
+                    turned     <= 1'b0;
                     balance    <= '0;
-                    sum        <= '0;
-                    park_level <= level_upper;
-                    probe_code <= place(relation_now, level_upper);
+                    probe_code <= saturate(10'((sum + 12'sd4) >>> 3) + 10'(park_level));
+                    if (!point)
+                        sum <= '0;
                 end
 
                 // one window a code: the line settles, then its decisions are counted against E's
@@ -211,7 +196,7 @@ module rx_linecal #(
                     if (code_now != probe_code) begin
                         timer   <= '0;
                         balance <= '0;
-                    end else if (32'(timer) >= SETTLE_WORDS) begin
+                    end else if (timer >= 10'(SETTLE_WORDS)) begin
                         balance <= total;
                     end
 
@@ -219,14 +204,22 @@ module rx_linecal #(
                         timer   <= '0;
                         balance <= '0;
                         window  <= window + 6'd1;
-                        sum     <= sum_next;
+                        if (total != 0)
+                            rising <= total > 0;
+                        if (!turned && (reversal || window == 6'(TRACK_WINDOWS - 1))) begin
+                            turned <= 1'b1;
+                            window <= '0;
+                        end
+                        if (turned)
+                            sum <= sum_next;
+
                         // The line reads high where E reads low, so it lies below E. A line whose
                         // own step cannot reach the outer level brings E in toward it instead, by
                         // at most half the way to the sub-eye's middle, so E stays on the level.
-                        if (park_step && park_end) begin
+                        if (come_in && 8'(moved) >= sixth >>> 1) begin
                             range_error <= 1'b1;
-                        end else if (park_step) begin
-                            moved      <= moved_next;
+                        end else if (come_in || go_back) begin
+                            moved      <= come_in ? moved + 5'd1 : moved - 5'd1;
                             park_level <= total > 0 ? park_level - 8'sd1 : park_level + 8'sd1;
                         end else if (total > 0) begin
                             probe_code <= probe_code + 8'sd1;
@@ -234,29 +227,24 @@ module rx_linecal #(
                             probe_code <= probe_code - 8'sd1;
                         end
 
-                        if (32'(window) == LAST_WINDOW && !point) begin
-                            // the lower point starts from the upper one's offset
-                            point       <= 1'b1;
-                            window      <= '0;
-                            moved       <= '0;
-                            sum         <= '0;
-                            upper_sum   <= sum_next;
-                            park_level  <= level_lower;
-                            probe_code  <= saturate(10'((sum_next + 13'sd8) >>> 4) + 10'(level_lower));
-                        end else if (32'(window) == LAST_WINDOW) begin
-                            measured[line]   <= relation_next;
+                        if (turned && window == 6'd7 && !point) begin
+                            // the inner point starts from the outer one's mean
+                            stage      <= START;
+                            point      <= 1'b1;
+                            moved      <= '0;
+                            park_level <= inner_level;
+                        end else if (turned && window == 6'd7) begin
+                            measured[line]   <= sum_next;
                             calibrated[line] <= 1'b1;
                             stage            <= RETURN;
-                            timer            <= '0;
                         end
                     end
                 end
 
-                // The line moves back to its place with E still parked. The loop is not let
-                // run between lines, because a short relock after a hold moves the integral
-                // more than the hold drifts on it.
-                RETURN: if (32'(timer) >= RETURN_WORDS - 1) begin
-                    timer <= '0;
+                // The line moves back to its place with E still parked. The loop is not let run
+                // between lines, because a short relock after a hold moves the integral more than
+                // the hold drifts on it.
+                RETURN: if (timer == 10'(RETURN_WORDS - 1)) begin
                     if (line == 2'd2) begin
                         stage <= FINISHED;
                     end else begin
@@ -270,9 +258,9 @@ module rx_linecal #(
         end
     end
 
-    assign hold   = stage == ENTER || stage == PROBE || stage == RETURN;
-    assign narrow = stage != LEVELS || 32'(timer) >= LEVEL_WORDS / 2;
-    assign probe = stage == PROBE ? 3'(1) << line : 3'd0;
-    assign done  = stage == FINISHED;
+    assign hold   = stage == ENTER || stage == START || stage == PROBE || stage == RETURN;
+    assign narrow = stage != LEVELS || timer >= 10'((second ? AGAIN_WORDS : LEVEL_WORDS) / 2);
+    assign probe  = stage == PROBE ? 3'(1) << line : 3'd0;
+    assign done   = stage == FINISHED;
 
 endmodule

@@ -49,7 +49,8 @@ module rx_logic #(
     logic signed [7:0] off_t2, off_t1, off_t0, off_e;
 
     logic signed [7:0] code_t2, code_t1, code_t0, code_e;
-    logic signed [7:0] dlev, dlow, mid;
+    logic signed [7:0] dlev, dlow, mid, third;
+    logic signed [6:0] disagree;
     logic              word_low, word_scan, word_blank;
     logic signed [7:0] cg_code;
 
@@ -71,7 +72,8 @@ module rx_logic #(
     logic signed [7:0] park_level;
     logic [2:0]        probe;
     logic signed [7:0] probe_code;
-    logic signed [12:0] relation_t2, relation_t1, relation_t0;
+    logic signed [11:0] relation_t2, relation_t1, relation_t0;
+    logic              lines_again;
     logic [6:0]        opening;
 
     logic              adapt, locked, run;
@@ -114,13 +116,23 @@ module rx_logic #(
         .boost_kept(state == 3'd3 || state == 3'd4),
         .code_t2, .code_t1, .code_t0, .code_e,
         .dac_t2(line_t2), .dac_t1(line_t1), .dac_t0(line_t0), .dac_e(line_e), .dac_cg(cg_trim),
-        .dlev, .dlow, .mid, .word_low, .word_scan, .word_blank,
+        .dlev, .dlow, .mid, .third, .word_low, .word_scan, .word_blank, .balance(disagree),
         .cg_trim(cg_code), .top_high
     );
 
+    // the lines are calibrated a second time once the boost step has run since the trim
+    always_ff @(posedge clk500 or negedge reset_n) begin
+        if (!reset_n)
+            lines_again <= 1'b0;
+        else if (state == 3'd1)
+            lines_again <= 1'b0;
+        else if (state == 3'd2)
+            lines_again <= 1'b1;
+    end
+
     rx_linecal lines (
-        .clk(clk500), .rst_n(reset_n), .clear(trim_start), .start(line_start), .msb, .lsb, .err,
-        .dlev, .dlow, .mid, .off_t2, .off_t1, .off_t0, .code_t2, .code_t1, .code_t0,
+        .clk(clk500), .rst_n(reset_n), .clear(trim_start), .start(line_start), .again(lines_again),
+        .disagree, .dlev, .dlow, .mid, .third, .off_t2, .off_t1, .off_t0, .code_t2, .code_t1, .code_t0,
         .hold(line_hold), .narrow(line_narrow), .park_level, .probe, .probe_code, .done(line_done),
         .range_error(line_range_error), .relation_t2, .relation_t1, .relation_t0
     );
