@@ -88,6 +88,7 @@ class Bench:
             "integral": signed_value(dut.integral), "step": unsigned(dut.state),
             "off_e": signed_value(dut.off_e), "stage": unsigned(dut.boost_choice.stage),
             "mid": signed_value(dut.mid), "third": signed_value(dut.dlev_adapt.third),
+            "dlev_fine": signed_value(dut.dlev_adapt.dlev_fine), "dlow_fine": signed_value(dut.dlev_adapt.dlow_fine),
         }
         if self.detail:
             state.update(msb=unsigned(dut.msb), lsb=unsigned(dut.lsb), err=unsigned(dut.err),
@@ -416,12 +417,14 @@ def threshold_errors(frontend, trace):
 
 def intended_errors(frontend, trace):
     """Mean distance (mV) of each threshold line from the level that training places it at: E's
-    threshold at the line's level in E's codes (mid + third, mid, mid - third)."""
+    threshold at the line's level in E's codes (mid + third, mid, mid - third), taken exactly from
+    dLev and dLow with their fractional bits."""
     result = {}
     for line, sign in (("T2", 1), ("T1", 0), ("T0", -1)):
         distances = []
         for state in trace:
-            level = state["off_e"] + state["mid"] + sign * state["third"]
+            top, bottom = state["dlev_fine"] / 16, state["dlow_fine"] / 16
+            level = state["off_e"] + (top + bottom) / 2 + sign * (top - bottom) / 3
             intended = frontend.threshold_mv("E", level) + residual_mv(frontend, state, "E")
             distances.append(placed_mv(frontend, state, line) - intended)
         result[line] = float(np.mean(distances))
