@@ -56,6 +56,10 @@ def test_codes_are_placed_from_dlev_and_dlow():
     assert frontfit.place_codes(44, -50) == {"t2": 28, "t1": -3, "t0": -34, "e": 44}
     assert frontfit.place_codes(63, -10)["t2"] == 51
     assert frontfit.place_codes(70, 60)["e"] == 63
+    # each level is rounded once: mid 0.5 and a third of 23.67 put T2 at 24.17, where mid and third
+    # rounded first give 25, and mid -0.5 puts it at 23.17 in the other order
+    assert frontfit.place_codes(36, -35) == {"t2": 24, "t1": 1, "t0": -23, "e": 36}
+    assert frontfit.place_codes(35, -36) == {"t2": 23, "t1": 0, "t0": -24, "e": 35}
 
 
 # the response as a line

@@ -123,11 +123,14 @@ def code_for(volts, offsets):
 
 
 def place_codes(dlev, dlow):
-    """Line codes as the logic places them from the error line's two levels."""
-    mid = int(np.floor((dlev + dlow) / 2 + 0.5))
-    third = int(np.floor((dlev - dlow) / 3 + 0.5))
-    saturate = lambda code: int(np.clip(code, -FULL_SCALE, FULL_SCALE))
-    return {"t2": saturate(mid + third), "t1": saturate(mid), "t0": saturate(mid - third), "e": saturate(dlev)}
+    """Line codes as the logic places them from the error line's two levels: each line's level is
+    rounded once, with mid and a third of the spread kept in sixteenths of a code."""
+    fine_top, fine_bottom = 16 * int(dlev), 16 * int(dlow)
+    level_t1 = (fine_top + fine_bottom + 1) >> 1
+    third = (fine_top - fine_bottom + 3073) // 3 - 1024
+    place = lambda level: int(np.clip((level + 8) >> 4, -FULL_SCALE, FULL_SCALE))
+    return {"t2": place(level_t1 + third), "t1": place(level_t1), "t0": place(level_t1 - third),
+            "e": int(np.clip(dlev, -FULL_SCALE, FULL_SCALE))}
 
 
 def pattern_wave(response, sent, reference, first, count, ui=UI):
