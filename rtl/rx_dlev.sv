@@ -220,8 +220,8 @@ module rx_dlev #(
             // A line under calibration counts the even symbols on which it and E disagree, each
             // with E's decision as its sign, so it shares this count with the levels.
             if (probe != '0)
-                outer = err[i] != ((probe[0] && msb[2 * i] && !lsb[2 * i]) || (probe[1] && msb[2 * i])
-                                   || (probe[2] && (msb[2 * i] || lsb[2 * i])));
+                outer = err[i] != ((probe_t2 && msb[2 * i] && !lsb[2 * i]) || (probe_t1 && msb[2 * i])
+                                   || (probe_t0 && (msb[2 * i] || lsb[2 * i])));
             else
                 outer = word_low ? (!msb[2 * i] && !lsb[2 * i]) : (msb[2 * i] && !lsb[2 * i]);
             if (outer) begin
