@@ -1918,71 +1918,90 @@ at their offset register plus their level in E's codes (mid + third, mid, mid �
 whose step differs from E's by a fraction f then lands f times its level off. The lvl_spread
 bench gives the spread of one instance's step (rx_lvl section).
 
-rx_linecal now calibrates each threshold line against E. For T2, T1 and T0 in turn, E is parked
-on the data level above the line and then on the one below it (+3 and +1 for T2, +1 and −1 for
-T1, −1 and −3 for T0, with ±1 at mid ± a sixth of dLev − dLow). At each of these two points the
-line's code moves one code a window of 8 words (4 to settle, 4 counted) toward the code where
-its decisions and E's agree on the even symbols. The line's decision is read from the Gray bits,
-which is exact because T1 lies between T2 and T0 throughout. After 32 windows the line's code
-less E's level is averaged over 16 more. The mean of the two points, in 1/32 code, is the line's
-relation to E, and from then on the line's code is its relation plus its level in E's codes,
-rounded. The relation holds at the line's own level, midway between the two points.
+rx_linecal calibrates each threshold line against E. For T2, T1 and T0 in turn, E is parked on
+the outer data level next to the line and then on the inner one (+3 then +1 for T2, +1 then −1
+for T1, −3 then −1 for T0, with ±1 at mid ± half a third). At each point the line's code moves
+one code a window of 8 words (4 to settle, 4 counted) toward the code where its decisions and
+E's agree on the even symbols. Once the steps turn (the first step back, or a window with no
+disagreement), the line's code less E's level is summed over 8 windows. The sum of both points
+is the line's relation to E in 1/16 code, and from then on the line's code is its relation plus
+its level in E's codes. The relation holds at the line's own level, midway between the points.
+
+| Signal | Width | Meaning |
+|---|---|---|
+| relation_t2, relation_t1, relation_t0 | 12 bits, 1/16 code | a line's code less E's level where the two agree; the offset register times 16 until calibrated |
+| park_level | 8 bits | E's level while a line is calibrated, passed to rx_dlev through scan_level |
+| probe, probe_code | 3 bits, 8 bits | the line under calibration and the code it is sent to |
+| balance (rx_dlev) | 7 bits | the count that rx_dlev learns its levels from, or while a line is probed, its disagreements with E signed by E's decision |
 
 E is not parked at the line's own level, as the plan has it, because in an open sub-eye no symbol
 falls between the two thresholds and their decisions agree over the whole opening. On a data
 level they part within a code. A line whose step cannot reach the outer level stays at the end
 of its range while E comes in toward it instead, by at most a twelfth of dLev − dLow (half the
-way to the sub-eye's middle). A line that needs more raises beyond_reach.
+way to the sub-eye's middle), and a line that needs more raises beyond_reach. The inner point
+then moves in by as much, so that the two points stay either side of the line's level.
 
-The calibration runs twice, each time after 1,024 words in which the loops and the levels settle
-(wide gear for the first half, quiet for the second): before the boost choice, so that rx_boost
-reads its eyes through calibrated lines, and at the kept setting before the lock check. Votes and
-level updates are held from the first line to the return of the last. The relation keeps E's
-slope, so when a level moves by ΔL codes after calibration, a line whose step is s against E's
-s_E lands ΔL (s_E − s) off. With 16 % between the steps and T2's level moving by READY's 4 codes,
-that is about 1.7 mV. The logic grew from 9,083 to 10,771 cells (generic synthesis, `make -s -C
-tests/logic synth`, no latch).
+rx_dlev now keeps each line's level in 1/16 code, mid from dLev and dLow with their fractional
+bits and a third of their spread divided in the same units, and rounds once with the relation.
+Rounding mid and third to whole codes first, as before, could leave T2 or T0 most of a code off
+its level. The three targets share one adder, one line a word in turn, so a target is up to
+three words old while its line moves a code a word toward it. rx_dlev's count of outer symbols
+also serves the calibration, since the levels do not learn while a line is probed.
 
-Two attempts failed on the way (logic bench, `make -s -C tests/logic` on 4cb7392):
+The calibration runs twice: before the boost choice after 1,024 words in which the loops pull in
+and the levels settle (wide gear for the first half, quiet for the second), so that rx_boost
+reads its eyes through calibrated lines, and at the kept setting after 256 words, since
+rx_boost's own settle precedes it there. Votes and level updates are held from the first line to
+the return of the last. The relation keeps E's slope, so when a level moves by ΔL codes after
+calibration, a line whose step is s against E's s_E lands ΔL (s_E − s) off. With 16 % between
+the steps and T2's level moving by READY's 4 codes, that is about 1.7 mV.
 
-- **One calibration after the boost choice, with a 256-word relock between lines.** The
-  boost_return case's PI code spanned 1 to 12 codes from the last change of boost to ready,
+The calibration sees only the line's samplers on the even phases, because E samples only the
+even symbols, so the odd samplers' trim remainders stay. They are up to half a trim step each,
+and in the cg_offset case they put T0's four-sampler mean 3.1 mV below its even pair's.
+
+Three designs failed on the way (logic bench, `make -s -C tests/logic`):
+
+- **One calibration after the boost choice, with a 256-word relock between lines** (on 4cb7392).
+  The boost_return case's PI code spanned 1 to 12 codes from the last change of boost to ready,
   against 8. The short relocks on the quiet gear moved the integral register to −272 and then
   +624 (it held −16 through the first line), and the holds after them drifted on those values.
-  The loop is now not let run between lines.
-- **The same design on unequal steps.** The line_steps cases placed every line within 2.8 mV of
-  E's threshold at its level but counted 2,657 and 2,626 PRBS errors, because rx_boost had read
-  its eyes through the uncalibrated lines and kept setting 0, whose eye is closed. The
-  line_step_reach case placed T2 8.71 mV low, because the calibration ran while the loop was
-  still pulling in after the return to the kept setting (dLev 34 during it and 43 at ready). The
-  calibration now also runs before the boost choice, and each run starts with its own settle.
+  The loop is not let run between lines.
+- **The same design on unequal steps** (on 4cb7392). The line_steps cases placed every line
+  within 2.8 mV of E's threshold at its level but counted 2,657 and 2,626 PRBS errors, because
+  rx_boost had read its eyes through the uncalibrated lines and kept setting 0, whose eye is
+  closed. The calibration now also runs before the boost choice.
+- **Two calibrations of 32 windows and 16 averaged at each point, after 1,024 words each** (on
+  cadea5b, 1,762 CPU s). Every case reached ready and the line cases counted no PRBS error, but
+  cg_offset placed T0 4.03 mV below its level and line_step_reach placed T2 6.53 mV below E's
+  threshold at its level. A trace of cg_offset showed T0's level at −24 codes where dLev and
+  dLow put it at −23.17, 3.3 mV from rounding mid and third apart, and T0's odd samplers 3.1 mV
+  below its even ones. In line_step_reach E came in one code at T2's outer point, which moved
+  the points' middle 1.5 codes below T2's level (2.4 mV at T2's step), the odd samplers took
+  2.0 mV and the level's move after calibration 1.6 mV. The lock cases reached ready about 7,200
+  words later than on main, and the logic grew from 9,089 to 10,771 cells.
 
 The logic bench's line_steps cases give every line DAC its own step and offset, with T2's step
 below E's and T1's and T0's above it, and line_steps_swapped the other way. line_step_reach gives
 T2 2.8 mV a code against E's 4.4 mV, with a top level near 185 mV, beyond the 176 mV that T2
-reaches at code 63. Each case checks that
-T2, T1 and T0 lie within one LSB (4 mV) of E's threshold at their level, and that the PRBS
-checker counts no error. The same cases on main's RTL (bench of this branch, rtl/ from main):
+reaches at code 63. Each case checks that T2, T1 and T0 lie within one LSB (4 mV) of E's
+threshold at their level, with that level taken exactly from dLev and dLow, and that the PRBS
+checker counts no error. The same cases on main's RTL (bench of this branch on 4cb7392, rtl/
+from main) and on this RTL (logic bench on the tree of cb24f8e, 1,186 CPU s):
 
-| Case | main's RTL: T2, T1, T0 from E's threshold, PRBS errors | This RTL (cadea5b) |
+| Case | main's RTL: T2, T1, T0 from E's threshold, PRBS errors | This RTL |
 |---|---|---|
-| line_steps (T2 3.2, T1 4.4, T0 4.6, E 3.8 mV a code) | −18.61, −1.70, −22.93 mV, 6,900 errors | +0.83, +2.85, +0.77 mV, 0 errors |
-| line_steps_swapped (T2 4.6, T1 3.6, T0 3.2, E 4.2 mV a code) | +11.34, +1.35, +23.84 mV, 4,614 errors | −1.53, +1.18, −0.04 mV, 0 errors |
-| line_step_reach (T2 2.8, T1 4.0, T0 4.0, E 4.4 mV a code) | −46.65, −2.83, +5.60 mV, 2,988 errors | −6.53, −2.90, +1.93 mV, 0 errors |
+| line_steps (T2 3.2, T1 4.4, T0 4.6, E 3.8 mV a code) | −18.61, −1.70, −22.93 mV, 6,900 errors | −1.73, −0.57, +0.65 mV, 0 errors |
+| line_steps_swapped (T2 4.6, T1 3.6, T0 3.2, E 4.2 mV a code) | +11.34, +1.35, +23.84 mV, 4,614 errors | −1.07, +1.74, −1.26 mV, 0 errors |
+| line_step_reach (T2 2.8, T1 4.0, T0 4.0, E 4.4 mV a code) | −46.65, −2.83, +5.60 mV, 2,988 errors | −1.70, −0.68, +1.02 mV, 0 errors |
 
-On main's RTL the three cases fail 9 checks, and on this RTL one, line_step_reach's T2, which we
-have not traced yet. The relation keeps E's slope, which costs T2 there 1.6 mV for each code that
-its level moves after the calibration, and a per-line gain taken from the same two points would
-remove that part. The whole
-logic bench on cadea5b (`ANNEXQ_WORKERS=2 make -s -C tests/logic`, 1,762 CPU s) fails 4 checks:
-the two known jitter cases (249.08 and 180.61 codes peak to peak), line_step_reach's T2, and
-cg_offset's T0, now 4.03 mV below its level against 4 mV. In cg_offset all three lines moved by
-about −5.5 mV against the lines placed from their rest offsets (−3.70, −2.53 and −4.03 mV
-against +1.85, +3.25 and +1.98 mV on main), and the cause is not found yet. loop_mismatches reads
-0, pi_step_max and line_step_max 1. The lock cases reach ready after 23,781 and 23,587 words,
-against 16,605 and 16,541 on main, so the two calibrations with their settles cost about 7,200
-words (14 µs). The boost_return case's PI code spans 2 to 8 codes from the last change of boost
-to ready.
+On the same run cg_offset places T2, T1 and T0 −0.92, −0.75 and −3.23 mV from the stand-in's
+levels, and line_offsets +0.30, +0.39 and +0.12 mV. The bench fails only the two known jitter
+checks, at 262.92 and 201.81 codes peak to peak (197.24 and 170.06 on main), and reads
+loop_mismatches 0, pi_step_max 1 and line_step_max 1. The lock cases reach ready after 19,213
+and 19,394 words, against 16,605 and 16,541 on main, so the two calibrations cost about 2,700
+words (5.4 µs). The logic has 10,537 cells against main's 9,089 (generic synthesis, `make -s -C
+tests/logic synth`, no latch), of which rx_linecal is 1,084.
 
 The range bench at tt on cadea5b (`signoff sim signoff/lane.toml range --corner tt`, the model
 built from the schematic's block runs, 30 mm route, seeds 1 to 3) trains with the calibration to
