@@ -507,6 +507,13 @@ async def line_step_reach(dut):
 
 
 @cocotb.test()
+async def line_step_reach_low(dut):
+    # the same at the bottom: T0 at 2.8 mV a code cannot reach the bottom level, so E comes up to it
+    await line_step_case(dut, "line_step_reach_low", {"T2": 4.0, "T1": 4.0, "T0": 2.8, "E": 4.4},
+                         {"T2": 0.0, "T1": 0.0, "T0": 0.0, "E": 0.0}, amplitude_mv=65.0)
+
+
+@cocotb.test()
 async def beyond_reach(dut):
     offsets = FrontEnd(seed=14).sampler_offsets
     offsets[5] = 90.0

@@ -54,6 +54,7 @@ CHECKS = {
 }
 CHECKS["line_steps_swapped"] = CHECKS["line_steps"]
 CHECKS["line_step_reach"] = CHECKS["line_steps"]
+CHECKS["line_step_reach_low"] = CHECKS["line_steps"]
 CHECKS["lock_minus_200ppm"] = CHECKS["lock_plus_200ppm"]
 CHECKS["jitter_1mhz_plus"] = CHECKS["jitter_1mhz"]
 
