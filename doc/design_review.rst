@@ -400,8 +400,9 @@ it was not tuned on.
      - rx_linecal calibrates each threshold line against E in training, before the boost choice
        and again at the kept setting: E is parked on the data levels either side of the line
        and the line's code is stepped until their decisions agree on the same symbols.
-     - The logic bench's line_steps, line_steps_swapped and line_step_reach cases, with every
-       line DAC's step and offset its own in both orders against E. The lvl_spread bench prints
+     - The logic bench's line_steps, line_steps_swapped, line_step_reach and
+       line_step_reach_low cases, with every line DAC's step and offset its own in both orders
+       against E, and lines that cannot reach the top or the bottom level. The lvl_spread bench prints
        the step's spread over 16 seeds. The sampler bench with separately seeded lines is not
        built yet and stays listed as ``line_step_spread``.
    * - RT9
