@@ -1,9 +1,9 @@
 // Calibration of each threshold line against E, run before the boost choice and again at the kept
 // setting, each time after the loops have settled. For T2, T1 and T0 in turn, E is parked on the
-// data level above the line and then on the one below, and the line's code steps one code a window
-// toward the point where its decisions and E's agree on the same symbols. Once the steps turn, the
-// line's code less E's level is averaged over 8 windows at each point, and the mean of both points
-// is the line's relation to E's codes at its own level, in 1/16 code.
+// outer data level next to the line and then on the inner one, and the line's code steps one code
+// a window toward the point where its decisions and E's agree on the same symbols. Once the steps
+// turn, the line's code less E's level is averaged over 8 windows at each point, and the mean of
+// both points is the line's relation to E's codes at its own level, in 1/16 code.
 module rx_linecal #(
     parameter int LEVEL_WORDS   = 1024,
     parameter int AGAIN_WORDS   = 256,
@@ -70,7 +70,7 @@ module rx_linecal #(
     logic               at_end;
     logic               come_in;
     logic               go_back;
-    logic signed [7:0]  inner_level;
+    logic signed [7:0]  inner_park;
 
     function automatic logic signed [7:0] saturate(input logic signed [9:0] value);
         if (value > 10'sd63)
@@ -129,7 +129,7 @@ module rx_linecal #(
         go_back    = at_end && (total > 0) != (probe_code > 0) && total != 0 && moved != '0;
         // where E came in at the outer point, the inner one moves in by as much, so the two stay
         // either side of the line's level
-        inner_level = probe_code > 0 ? level_inner + 8'(moved) : level_inner - 8'(moved);
+        inner_park = probe_code > 0 ? level_inner + 8'(moved) : level_inner - 8'(moved);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -232,7 +232,7 @@ module rx_linecal #(
                             stage      <= START;
                             point      <= 1'b1;
                             moved      <= '0;
-                            park_level <= inner_level;
+                            park_level <= inner_park;
                         end else if (turned && window == 6'd7) begin
                             measured[line]   <= sum_next;
                             calibrated[line] <= 1'b1;
