@@ -265,8 +265,8 @@ is decoded into a thermometer without XOR gates, and only cell 16 crosses betwee
 
 The logic is synthesisable SystemVerilog in `rtl/`, one module a file, under the top
 `rx_logic`. It runs on ck2g (2 GHz) and on clk500, the registered divide-by-four of ck2g in
-rx_deser. Yosys (`make -C tests/logic synth`, run by CI) maps it to about 7,000 generic cells
-with no latch. It has not been through the OpenROAD flow yet.
+rx_deser. Yosys (`make -C tests/logic synth`, run by CI) maps it to 10,537 generic cells with no
+latch (on 645f109), 1,084 of them in rx_linecal. It has not been through the OpenROAD flow yet.
 
 ### Ports of rx_logic
 
@@ -334,18 +334,20 @@ asserts beyond_reach.
 
 Each rx_lvl has its own DAC step and offset, so a threshold line placed in E's codes would land
 off its level by the difference of the steps times its level. In the line calibration E is
-parked on the data level above the line and then on the one below it (+3 and +1 for T2, +1 and
-−1 for T1, −1 and −3 for T0), and the line's code moves one code a window of 8 words toward the
-code where its decisions and E's agree on the even symbols. After 32 windows the line's code
-less E's level is averaged over the next 16 windows. A line whose own step cannot reach the
+parked on the outer data level next to the line and then on the inner one (+3 then +1 for T2,
++1 then −1 for T1, −3 then −1 for T0), and the line's code moves one code a window of 8 words
+toward the code where its decisions and E's agree on the even symbols. Once the steps turn, the
+line's code less E's level is summed over 8 windows at each point, and the sum of both points is
+the line's relation to E, in 1/16 code. From then on the line's code is its relation plus its
+level in E's codes (mid + third, mid, mid − third), where the level keeps the fractional bits of
+dLev and dLow and is rounded once with the relation. A line whose own step cannot reach the
 outer level stays at the end of its range while E comes in toward it, by at most a twelfth of
-the spread between dLev and dLow (half the way to the sub-eye's middle), and a line that needs
-more raises beyond_reach. The line's relation to E is the mean of the two averages, kept in 1/32
-code, and from then on the line's code is its relation plus its level in E's codes (mid + third,
-mid, mid − third). Each calibration starts with 1,024 words in which the loops and the levels
-settle, and votes and level updates are then held until the last line is back in its place. The
-two calibrations add about 7,200 words to the training, and the sequencer state reads 6 while
-they run.
+the spread between dLev and dLow (half the way to the sub-eye's middle), and the inner point
+moves in by as much. A line that needs more raises beyond_reach. The first calibration starts
+with 1,024 words in which the loops and the levels settle and the second with 256, and votes
+and level updates are then held until the last line is back in its place. The two add about
+2,700 words to the training on the logic bench, and the sequencer state reads 6 while they run.
+Only the line's samplers on the even phases take part, because E samples only the even symbols.
 
 rx_mmpd's word vote is the sum of its symbols' votes over 8, clipped to ±2 and counted in
 quarter units (−8 to +8). The loop adds a proportional step and an integral register (limited
