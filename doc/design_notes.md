@@ -1984,16 +1984,18 @@ Three designs failed on the way (logic bench, `make -s -C tests/logic`):
 The logic bench's line_steps cases give every line DAC its own step and offset, with T2's step
 below E's and T1's and T0's above it, and line_steps_swapped the other way. line_step_reach gives
 T2 2.8 mV a code against E's 4.4 mV, with a top level near 185 mV, beyond the 176 mV that T2
-reaches at code 63. Each case checks that T2, T1 and T0 lie within one LSB (4 mV) of E's
+reaches at code 63, and line_step_reach_low does the same at the bottom with T0, so that E comes
+up toward a line at code −63. Each case checks that T2, T1 and T0 lie within one LSB (4 mV) of E's
 threshold at their level, with that level taken exactly from dLev and dLow, and that the PRBS
 checker counts no error. The same cases on main's RTL (bench of this branch on 4cb7392, rtl/
-from main) and on this RTL (logic bench on the tree of cb24f8e, 1,186 CPU s):
+from main) and on this RTL (logic bench on 645f109, 1,482 CPU s):
 
 | Case | main's RTL: T2, T1, T0 from E's threshold, PRBS errors | This RTL |
 |---|---|---|
 | line_steps (T2 3.2, T1 4.4, T0 4.6, E 3.8 mV a code) | −18.61, −1.70, −22.93 mV, 6,900 errors | −1.73, −0.57, +0.65 mV, 0 errors |
 | line_steps_swapped (T2 4.6, T1 3.6, T0 3.2, E 4.2 mV a code) | +11.34, +1.35, +23.84 mV, 4,614 errors | −1.07, +1.74, −1.26 mV, 0 errors |
 | line_step_reach (T2 2.8, T1 4.0, T0 4.0, E 4.4 mV a code) | −46.65, −2.83, +5.60 mV, 2,988 errors | −1.70, −0.68, +1.02 mV, 0 errors |
+| line_step_reach_low (T2 4.0, T1 4.0, T0 2.8, E 4.4 mV a code) | not run | −0.96, −0.23, +0.03 mV, 0 errors |
 
 On the same run cg_offset places T2, T1 and T0 −0.92, −0.75 and −3.23 mV from the stand-in's
 levels, and line_offsets +0.30, +0.39 and +0.12 mV. The bench fails only the two known jitter
@@ -2001,10 +2003,31 @@ checks, at 262.92 and 201.81 codes peak to peak (197.24 and 170.06 on main), and
 loop_mismatches 0, pi_step_max 1 and line_step_max 1. The lock cases reach ready after 19,213
 and 19,394 words, against 16,605 and 16,541 on main, so the two calibrations cost about 2,700
 words (5.4 µs). The logic has 10,537 cells against main's 9,089 (generic synthesis, `make -s -C
-tests/logic synth`, no latch), of which rx_linecal is 1,084.
+tests/logic synth` on 645f109, no latch), of which rx_linecal is 1,084.
 
-The range bench at tt on cadea5b (`signoff sim signoff/lane.toml range --corner tt`, the model
-built from the schematic's block runs, 30 mm route, seeds 1 to 3) trains with the calibration to
-ready after 27,155 to 28,226 words, keeps boost 1, counts 0 PRBS errors, spans 2 PI codes and
-locks 0.0064 to 0.0082 UI from the model's lock (1,224 CPU s, 410 s of it training). The model's
-lines are one rx_lvl table, so its steps are equal. The lane at ss was not run.
+The jitter cases slip steadily on both RTLs, because the integral register walks off its
+−200 ppm value under the jitter (from −13,360 at ready to about −5,000), so their peak-to-peak
+figure counts slips. We ran the jitter_1mhz case with the jitter started 0, 50 and 150 words
+after ready, in a cocotb case kept outside the tree, on main's RTL (9005a13) and on this one
+(cb24f8e, and 1917c07 for the later starts, which differs only in a signal's name). Main's
+reads 197.24, 145.22 and 292.01 codes and this one 262.92, 200.00 and 199.67, so the figure
+depends on where the jitter starts far more than on the calibration.
+
+The planted fault that adds the integral register's old value to the accumulator is still
+caught: lock_plus_200ppm alone on a patched copy of 2fd0522 reaches ready and reads 11,888 of
+21,313 loop updates different from the copy.
+
+The range bench at tt (`signoff sim signoff/lane.toml range --corner tt` on 2fd0522, the
+model built from the schematic's block runs, 30 mm route, seeds 1 to 3) meets its four rows:
+every seed trains to ready, after 22,889, 18,887 and 23,574 words, with no PRBS error, a PI span
+of 2 codes and a lock 0.0072, 0.0095 and 0.0057 UI from the model's (1,053 CPU s, 336 s of it
+training). Seeds 1 and 3 keep boost 1 and seed 2 keeps boost 0, as on main (e4b56a4), where the
+run with the first calibration design (cadea5b) had kept boost 1 on all three after 27,155 to
+28,226 words. The model's lines are one rx_lvl table, so its steps are equal.
+
+The lane at tt (`signoff sim signoff/lane.toml lane --corner tt`, started on f248864, whose RTL
+differs from 645f109's only in names and comments) meets every row: training reaches ready after
+21,511 words at boost 2, and the whole slice reads eye_height 70.98 mV, eye_width 0.565 UI, no
+error in 256 bits, energy 0.282 pJ, agree_height 12.6 %, agree_width 0.31 % and
+lane_phase_offset 0.67 ps (1,774 CPU s, 1,023 s of it the slice). The README's tt column, from
+main, reads 71.2 mV, 0.56 UI, 9.4 %, 0.2 % and 0.57 ps. The lane at ss and ff was not run.
