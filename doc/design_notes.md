@@ -946,7 +946,7 @@ reference, so all of them rise by a quarter, the followers' Vgs grows and the li
 reference, which is a change to the bias plan, so neither trial was kept.
 
 **Step and offset over mismatch (RT8).** The lvl_spread bench (`model/annexq/lvlspread.py`,
-`signoff sim signoff/lane.toml lvl_spread --corner ss` on 3aaf947, schematic, no row reads it)
+`signoff sim signoff/lane.toml lvl_spread --corner ss` on 25f4128, schematic, no row reads it)
 draws delvtrand for each of one rx_lvl's 303 transistors at 8 mV sigma, seeds 1 to 16, and
 sweeps the input at codes −48, 0 and +48. The step is the threshold's rise over those 96 codes
 times the gain at code 0's threshold, in mV at the line. Codes ±63 were tried first, and at ss
@@ -958,10 +958,12 @@ seed 3's line no longer crossed zero within ±0.5 V at one end, so that run fail
 | Step, sigma | 0.604 mV (14.97 %) |
 | Step, smallest and largest seed against the mean | −30.98 % and +28.71 % |
 | Offset at the line at code 0, mean and sigma | −9.01 mV and 16.85 mV |
-| CPU time | 421 s |
+| CPU time | 368 s |
 
-Two lines seeded apart therefore differ in step by about 21 % sigma, which is what the line
-calibration in training takes out (Logic).
+The same figures came out on 3aaf947, before the branch took main's later changes. Two lines
+seeded apart therefore differ in step by about 21 % sigma, which is what the line calibration in
+training takes out (Logic). The logic bench's line cases give a line a step from 36 % below E's
+to 21 % above it.
 
 ## rx_sampler
 
