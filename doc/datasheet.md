@@ -265,8 +265,8 @@ is decoded into a thermometer without XOR gates, and only cell 16 crosses betwee
 
 The logic is synthesisable SystemVerilog in `rtl/`, one module a file, under the top
 `rx_logic`. It runs on ck2g (2 GHz) and on clk500, the registered divide-by-four of ck2g in
-rx_deser. Yosys (`make -C tests/logic synth`, run by CI) maps it to about 7,000 generic cells
-with no latch. It has not been through the OpenROAD flow yet.
+rx_deser. Yosys (`make -C tests/logic synth`, run by CI) maps it to 10,537 generic cells with no
+latch (on 645f109), 1,084 of them in rx_linecal. It has not been through the OpenROAD flow yet.
 
 ### Ports of rx_logic
 
@@ -319,21 +319,41 @@ midpoints (half a code below each trip, a half rounded up).
 rx_boost then runs the loops at each of the four boost settings and keeps the one with the
 widest top sub-eye (the lower setting on a tie), read by stepping the error threshold in windows
 of 32 words. After every change of setting, and after the jump back to the kept one, the votes
-are held until dLev and dLow stay within a code over a 128-word check, so the loop never runs
-on the levels of another setting. rx_seq then checks the lock over windows of 256 words,
-counted from the end of the boost choice, and asserts ready after two windows in a row in which
-the votes balance and are not correlated from word to word, dLev and dLow move by a code at
-most and the integral is steady and off its limit. Once ready, only the eye seen through E is
-watched: READY falls back to LOCK after two windows in which dLev or dLow moved more than 4
-codes from their values at lock, or the integral sat at its limit. Each step has a time-out in
-words, and a step that times out, a trim at the end of its range, or a top level below
-top_minimum at every setting asserts beyond_reach.
+are held until dLev and dLow stay within a code over a 128-word check, so the loop never runs on
+the levels of another setting. rx_linecal calibrates T2, T1 and T0 against E, as described
+below, before the boost choice and again at the kept setting. rx_seq then checks the lock over
+windows of 256 words, counted from the end of the second line calibration, and asserts ready
+after two windows in a row in which the votes balance and are not correlated from word to word,
+dLev and dLow move by a code at most and the integral is steady and off its limit. Once ready,
+only the eye seen through E is watched: READY falls back to LOCK after two windows in which dLev
+or dLow moved more than 4 codes from their values at lock, or the integral sat at its limit.
+Each step has a time-out in words, and a step that times out, a trim at the end of its range, a
+line calibrated to the end of its range, or a top level below top_minimum at every setting
+asserts beyond_reach.
 
 | Step | Time-out (words of 2 ns) |
 |---|---|
 | offset trim | 16384 |
 | boost choice | 32768 |
+| line calibration, each of the two | 8192 |
 | lock | 8192 |
+
+Each rx_lvl has its own DAC step and offset, so a threshold line placed in E's codes would land
+off its level by the difference of the steps times its level. In the line calibration E is
+parked on the outer data level next to the line and then on the inner one (+3 then +1 for T2,
++1 then −1 for T1, −3 then −1 for T0), and the line's code moves one code a window of 8 words
+toward the code where its decisions and E's agree on the even symbols. Once the steps turn, the
+line's code less E's level is summed over 8 windows at each point, and the sum of both points is
+the line's relation to E, in 1/16 code. From then on the line's code is its relation plus its
+level in E's codes (mid + third, mid, mid − third), where the level keeps the fractional bits of
+dLev and dLow and is rounded once with the relation. A line whose own step cannot reach the
+outer level stays at the end of its range while E comes in toward it, by at most a twelfth of
+the spread between dLev and dLow (half the way to the sub-eye's middle), and the inner point
+moves in by as much. A line that needs more raises beyond_reach. The first calibration starts
+with 1,024 words in which the loops and the levels settle and the second with 256, and votes
+and level updates are then held until the last line is back in its place. The two add about
+2,700 words to the training on the logic bench, and the sequencer state reads 6 while they run.
+Only the line's samplers on the even phases take part, because E samples only the even symbols.
 
 rx_mmpd's word vote is the sum of its symbols' votes over 8, clipped to ±2 and counted in
 quarter units (−8 to +8). The loop adds a proportional step and an integral register (limited
@@ -343,7 +363,7 @@ top 6 bits Gray-coded to rx_pi, three words after the samples that voted. It has
 | Gear | Vote taken | Proportional | Integral | When |
 |---|---|---|---|---|
 | wide | sign | 1/2 code | 1/512 code | first half of each boost settle |
-| quiet | sign | 1/16 code | 1/4096 code | second half of each settle, the scan and the lock check |
+| quiet | sign | 1/16 code | 1/4096 code | second half of each settle, the scan, the line calibration and the lock check |
 | tracking | −8 to +8 quarter units | 5/32 code a unit | 3/1024 code a unit | ready |
 
 wide_loop keeps the wide gear throughout. The Python copy in `model/annexq/loop.py` is
