@@ -107,15 +107,49 @@ let gh = vdb(outp,outn) - 20*log10(0.5)
 let gmax = vecmax(gh)
 echo "max_gain_db_high = $&gmax"
 
-* cal shorts the inputs: what is left of the line at 10 MHz
+* cal: what is left of the line at rx_lvl's inputs, low boost, then high
+* The sweep steps 10 MHz from 10 MHz to 8 GHz, so index k is (k + 1) x 10 MHz.
 alter vboost2 dc = 0
 alter vboost1 dc = 0
 alter vboost0 dc = 0
 op
 let vhigh = v(vdd)
 alter vcal dc = $&vhigh
-ac lin 1 10meg 10meg
-let cal_res = 20*log10(mag(v(outp)-v(outn))/0.5)
-echo "cal_gain_db = $&cal_res"
+op
+ac lin 800 10meg 8g
+let calgain = vdb(outp,outn) - 20*log10(0.5)
+let cal_10meg = calgain[0]
+let cal_100meg = calgain[9]
+let cal_500meg = calgain[49]
+let cal_1g = calgain[99]
+let cal_2g = calgain[199]
+let cal_4g = calgain[399]
+let cal_8g = calgain[799]
+let cal_low = vecmax(calgain)
+echo "cal_gain_db_10meg = $&cal_10meg"
+echo "cal_gain_db_100meg = $&cal_100meg"
+echo "cal_gain_db_500meg = $&cal_500meg"
+echo "cal_gain_db_1g = $&cal_1g"
+echo "cal_gain_db_2g = $&cal_2g"
+echo "cal_gain_db_4g = $&cal_4g"
+echo "cal_gain_db_8g = $&cal_8g"
+echo "cal_gain_db_low = $&cal_low"
+set cal_low_db = $&cal_low
+
+op
+let vhigh = v(vdd)
+alter vboost2 dc = $&vhigh
+alter vboost1 dc = $&vhigh
+alter vboost0 dc = $&vhigh
+op
+ac lin 800 10meg 8g
+let calgainh = vdb(outp,outn) - 20*log10(0.5)
+let cal_high = vecmax(calgainh)
+let cal_high_8g = calgainh[799]
+echo "cal_gain_db_high_8g = $&cal_high_8g"
+echo "cal_gain_db_high = $&cal_high"
+let cal_low = $cal_low_db
+let cal_worst = (cal_low + cal_high + abs(cal_low - cal_high))/2
+echo "cal_gain_db = $&cal_worst"
 .endc
 .end

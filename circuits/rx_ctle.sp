@@ -13,20 +13,51 @@ Creps reps vss {0.15f*wire}
 * rx_cg's output sits at 0.47 to 0.60 V over the corners, 100 to 200 mV above the gate bias
 * that leaves the pair in saturation on the outer levels (Design review, RV2). The corner of
 * 0.8 MHz is far below the 126 MHz repeat of the PRBS7 pattern.
-Ccp inp gp {2p*cfac}
-Ccn inn gn {2p*cfac}
+Ccp cxp gp {2p*cfac}
+Ccn cxn gn {2p*cfac}
 Rbp ib gp {100k*rfac}
 Rbn ib gn {100k*rfac}
 Cgp gp vss {0.15f*wire}
 Cgn gn vss {0.15f*wire}
+Ccxp cxp vss {0.15f*wire}
+Ccxn cxn vss {0.15f*wire}
+
+* input disconnect for offset calibration
+* The short alone lets the line through above 0.5 GHz, since it works against the coupling
+* caps, so cal first opens these switches ahead of them (Design review, RT7). rx_cg and the
+* pair keep their bias, and the floating plate holds its charge through the trim.
+* Each gate reaches cal through its own resistor, so above about 300 MHz it follows its side
+* and the channel does not load rx_cg's output. The switch then costs only its on-resistance
+* against the pair's input.
+Nserp inp gserp cxp vdd pmos_slvt l=20n nfin=800  $ about 20 ohm at Vsg 0.46 V (ss), against some 50 fF of pair input
+Nsern inn gsern cxn vdd pmos_slvt l=20n nfin=800  $ about 20 ohm at Vsg 0.46 V (ss), against some 50 fF of pair input
+Rgserp cal gserp {10k*rfac}  $ with the 52 fF gate, 0.5 ns: corner near 300 MHz
+Rgsern cal gsern {10k*rfac}
+Cgserp gserp vss {0.15f*wire}
+Cgsern gsern vss {0.15f*wire}
 
 * input short for offset calibration
-* Behind the coupling caps the short works against 4 kohm at 20 MHz, so small switches do.
-Ncaln gp cal gn vss nmos_slvt l=20n nfin=40  $ Vgs ~0.3 V with the gates near 0.4 V
-Ncalp gp calb gn vdd pmos_slvt l=20n nfin=40  $ Vsg ~0.4 V
-Ninvn calb cal vss vss nmos_lvt l=20n nfin=4  $ static inverter for the PMOS switch
-Ninvp calb cal vdd vdd pmos_lvt l=20n nfin=6  $ static inverter
-Ccalb calb vss {0.15f*wire}
+* It closes only once the switches above have opened, and opens at once when cal falls, so
+* the coupling caps never charge to the data. cald lags cal by about 4 ns.
+Rcald cal cald {100k*rfac}
+Ccald cald vss {40f*cfac}
+Nnandn1 shortb cal andm vss nmos_lvt l=20n nfin=8
+Nnandn2 andm cald vss vss nmos_lvt l=20n nfin=8
+Nnandp1 shortb cal vdd vdd pmos_lvt l=20n nfin=6
+Nnandp2 shortb cald vdd vdd pmos_lvt l=20n nfin=6
+Ninvn short shortb vss vss nmos_lvt l=20n nfin=4
+Ninvp short shortb vdd vdd pmos_lvt l=20n nfin=6
+Cshort short vss {0.15f*wire}
+Cshortb shortb vss {0.15f*wire}
+Candm andm vss {0.15f*wire}
+Ncaln gp short gn vss nmos_slvt l=20n nfin=40  $ Vgs ~0.3 V with the gates near 0.4 V
+Ncalp gp shortb gn vdd pmos_slvt l=20n nfin=40  $ Vsg ~0.4 V
+
+* gate clamps
+* With the short on, each open switch's gate is held at vdd. Left on its resistor it would
+* follow the line above 300 MHz and carry it across the switch's two overlap capacitances.
+Nclampp gserp shortb vdd vdd pmos_lvt l=20n nfin=200  $ about 45 ohm against the 2.3 kohm of 9 fF of overlap at 8 GHz; lvt keeps its leakage off Rgser
+Nclampn gsern shortb vdd vdd pmos_lvt l=20n nfin=200  $ about 45 ohm against the 2.3 kohm of 9 fF of overlap at 8 GHz; lvt keeps its leakage off Rgser
 
 * pair and loads
 * Each source goes to vss through its own resistor instead of a tail device. On the outer
