@@ -104,25 +104,31 @@ def front_deck(bench, boost, folder):
     codes = lane.Codes(lines={name: 0 for name in lane.LINES}, boost=boost)
     deck = lane.bench_head(setup, "front end") + lane.supplies(vdd) + lane.line_in(folder / "symbols.pwl")
     deck += lane.code_sources(codes, vdd, only=("t2d", "boost", "cal"))
-    deck += ["Xbias iref ibcg ibctle iblvl ibpi vdd vss rx_bias",
-             "Xcg inp inn cgp cgn ibcg vdd vss rx_cg",
-             "Xctle cgp cgn ctp ctn boost2 boost1 boost0 cal ibctle vdd vss rx_ctle",
-             "Vlvlib iblvl iblvl_one 0",
-             "Xlvl ctp ctn t2p t2n t2d6 t2d5 t2d4 t2d3 t2d2 t2d1 t2d0 vss iblvl_one vdd vss rx_lvl",
-             f"Clvlp ctp 0 {3 * lane.LVL_INPUT_F:g}", f"Clvln ctn 0 {3 * lane.LVL_INPUT_F:g}",
-             f"Csp t2p 0 {4 * lane.SAMPLER_INPUT_F:g}", f"Csn t2n 0 {4 * lane.SAMPLER_INPUT_F:g}",
-             "Rpi ibpi vss 10k",
-             # corner parameters as the deck ran them
-             "Vrfac rfac_run 0 {rfac}", "Vcfac cfac_run 0 {cfac}"]
-    # the other three rx_lvl bias inputs, each rx_lvl's own stacked diode
-    for index in range(3):
-        deck += [f"Nlvlib{index} iblvl iblvl lvls{index} vss nmos_lvt l=20n nfin=22",
-                 f"Nlvlib{index}b lvls{index} iblvl vss vss nmos_lvt l=20n nfin=22"]
-    for node in ("cgp", "cgn", "ctp", "ctn", "ibcg", "ibctle", "iblvl", "ibpi", "t2p", "t2n"):
-        deck.append(f"Cw_{node} {node} 0 {{1f*wire}}")
+    deck += front_blocks()
     saves = ["v(ctp)-v(ctn)", "v(t2p)-v(t2n)", "i(vlvlib)", "v(rfac_run)", "v(cfac_run)"]
     deck += lane.control(end, lane.STEP, saves, "front.txt")
     return deck, saves, sent
+
+
+def front_blocks():
+    """rx_bias, rx_cg, rx_ctle and one rx_lvl at code 0 behind the pads, with the loads of the blocks left out."""
+    blocks = ["Xbias iref ibcg ibctle iblvl ibpi vdd vss rx_bias",
+              "Xcg inp inn cgp cgn ibcg vdd vss rx_cg",
+              "Xctle cgp cgn ctp ctn boost2 boost1 boost0 cal ibctle vdd vss rx_ctle",
+              "Vlvlib iblvl iblvl_one 0",
+              "Xlvl ctp ctn t2p t2n t2d6 t2d5 t2d4 t2d3 t2d2 t2d1 t2d0 vss iblvl_one vdd vss rx_lvl",
+              f"Clvlp ctp 0 {3 * lane.LVL_INPUT_F:g}", f"Clvln ctn 0 {3 * lane.LVL_INPUT_F:g}",
+              f"Csp t2p 0 {4 * lane.SAMPLER_INPUT_F:g}", f"Csn t2n 0 {4 * lane.SAMPLER_INPUT_F:g}",
+              "Rpi ibpi vss 10k",
+              # corner parameters as the deck ran them
+              "Vrfac rfac_run 0 {rfac}", "Vcfac cfac_run 0 {cfac}"]
+    # the other three rx_lvl bias inputs, each rx_lvl's own stacked diode
+    for index in range(3):
+        blocks += [f"Nlvlib{index} iblvl iblvl lvls{index} vss nmos_lvt l=20n nfin=22",
+                   f"Nlvlib{index}b lvls{index} iblvl vss vss nmos_lvt l=20n nfin=22"]
+    for node in ("cgp", "cgn", "ctp", "ctn", "ibcg", "ibctle", "iblvl", "ibpi", "t2p", "t2n"):
+        blocks.append(f"Cw_{node} {node} 0 {{1f*wire}}")
+    return blocks
 
 
 def front_run(bench, boost):

@@ -130,17 +130,17 @@ def supplies(vdd, node="vdd"):
     return [f"Vdd {node} 0 {vdd}", "Vss vss 0 0", f"Iref {node} iref 50u"]
 
 
-def line_in(pwl_path, on_grid=False):
+def line_in(pwl_path, on_grid=False, start=0.0):
     """Driver, channel and the receiver's pads, ending at nodes inp and inn.
 
     on_grid takes the symbols from a B-source, evaluated on the run's own time grid, in place of
     a PWL source, each of whose corners is a breakpoint where ngspice cuts the step to a tenth
-    and the order to one.
+    and the order to one. start is the symbol value at the operating point.
     """
     t, v = pwl.read_pwl(pwl_path)
     # start from the mean level, so the coupling capacitors charge to the line's mean
     t = np.concatenate([[0.0, EDGE], t[1:]])
-    v = np.concatenate([[0.0, v[0]], v[1:]])
+    v = np.concatenate([[start, v[0]], v[1:]])
     if on_grid:
         points = [f"+ {time:.6e}, {value:.6g}," for time, value in zip(t, v)]
         points[-1] = points[-1].rstrip(",")

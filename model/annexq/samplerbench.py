@@ -194,7 +194,7 @@ def with_mismatch(elements, seed):
 def bench_lines(vdd):
     """Supplies, clocks, code sources and the loads of the blocks left out."""
     # The driver is AC coupled and idle, so the pads are all that the line input sees. cal
-    # stays high, which shorts rx_ctle's inputs behind its coupling capacitors.
+    # stays high, which opens rx_ctle's input switches and shorts its inputs behind them.
     lines = [f"Vdd vdd 0 {vdd}", "Vss vss 0 0", "Iref vdd iref 50u",
              "Cpadp inp 0 {150f*cfac}", "Cpadn inn 0 {150f*cfac}",
              "Vboost2 boost2 0 0", "Vboost1 boost1 0 0", "Vboost0 boost0 0 0"]

@@ -1,0 +1,162 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from annexq import calbench, lane
+from annexq.calbench import CalError
+
+
+def grid(stop, step=2e-12, start=0.0):
+    # uneven steps, as a simulator's
+    t = np.arange(start, stop, step)
+    return t + 0.3 * step * np.sin(np.arange(t.size))
+
+
+def test_period_means_of_a_ramp_and_of_a_periodic_wave():
+    t = grid(40e-9)
+    period = 8e-9
+    ends = np.array([10e-9, 23.3e-9, 39e-9])
+    ramp = 5e6 * t
+    assert period_close(calbench.period_means(t, ramp, period, ends), 5e6 * (ends - period / 2))
+    wave = 0.3 + 0.1 * np.sin(2 * np.pi * t / period) + 0.05 * np.sin(6 * np.pi * t / period)
+    assert period_close(calbench.period_means(t, wave, period, ends), np.full(3, 0.3))
+
+
+def period_close(found, expected):
+    return np.allclose(found, expected, atol=1e-6, rtol=1e-4)
+
+
+def test_period_means_refuses_a_window_outside_the_run():
+    t = grid(20e-9)
+    with pytest.raises(CalError):
+        calbench.period_means(t, np.zeros_like(t), 8e-9, [7e-9])
+    with pytest.raises(CalError):
+        calbench.period_means(t, np.zeros_like(t), 8e-9, [21e-9])
+    with pytest.raises(CalError):
+        calbench.period_means(t, np.zeros_like(t), 8e-9, [])
+
+
+def test_peak_to_peak_reads_only_its_window():
+    t = grid(10e-9)
+    v = np.where(t < 5e-9, 1.0, 0.2 + 0.001 * np.sin(t / 1e-10))
+    assert calbench.peak_to_peak(t, v, 6e-9, 9e-9) == pytest.approx(0.002, rel=0.01)
+    with pytest.raises(CalError):
+        calbench.peak_to_peak(t, v, 9e-9, 6e-9)
+
+
+@pytest.mark.parametrize("tau", [2e-9, 5e-9])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_quiet_settling_reads_the_one_over_e_time(tau, sign):
+    t = grid(60e-9)
+    edge = 10e-9
+    v = np.where(t < edge, 0.1 * np.sin(t / 1e-10), 0.25 + sign * 4e-3 * np.exp(-(t - edge) / tau))
+    found, largest, settle = calbench.quiet_settling(t, v, edge, 60e-9)
+    assert found == pytest.approx(tau, rel=0.02)
+    assert largest == pytest.approx(4e-3, rel=0.02)
+    assert settle == pytest.approx(tau * math.log(4e-3 / calbench.FLOOR_V), rel=0.02)
+
+
+def test_quiet_settling_counts_the_delay_of_a_held_step():
+    t = grid(60e-9)
+    v = np.where(t < 14e-9, 0.03, 0.03 * np.exp(-np.clip(t - 14e-9, 0, None) / 10e-12))
+    found, largest, settle = calbench.quiet_settling(t, v, 10e-9, 60e-9)
+    assert settle == pytest.approx(4.05e-9, abs=0.02e-9)
+    assert found == pytest.approx(settle / 5)
+
+
+def test_quiet_settling_of_a_small_step_uses_the_floor_and_keeps_tau():
+    t = grid(60e-9)
+    v = 0.4 + 0.2e-3 * np.exp(-np.clip(t - 10e-9, 0, None) / 3e-9)
+    found, largest, settle = calbench.quiet_settling(t, v, 10e-9, 60e-9)
+    assert found == pytest.approx(3e-9, rel=0.03)
+    assert settle == pytest.approx(3e-9 * math.log(4), rel=0.03)
+
+
+def test_quiet_settling_of_a_flat_wave_is_immediate():
+    t = grid(30e-9)
+    found, largest, settle = calbench.quiet_settling(t, np.full(t.size, 0.4) + 5e-6 * np.sin(t / 1e-9), 5e-9, 30e-9)
+    assert found == 0.0 and settle == 0.0
+    assert largest < calbench.FLOOR_V
+
+
+@pytest.mark.parametrize("tau", [100e-9, 300e-9])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_decay_fit_finds_a_slow_time_constant_in_a_short_window(tau, sign):
+    edge = 50e-9
+    times = edge + np.arange(8e-9, 40e-9, 0.5e-9)
+    deviation = sign * 2e-3 * np.exp(-(times - edge) / tau)
+    found, first = calbench.decay_fit(times, deviation, edge)
+    assert found == pytest.approx(tau, rel=1e-3)
+    assert first == pytest.approx(deviation[0])
+
+
+def test_decay_fit_refuses_growth_and_a_change_of_sign():
+    times = np.arange(0, 30e-9, 1e-9)
+    with pytest.raises(CalError):
+        calbench.decay_fit(times, 1e-3 * np.exp(times / 100e-9), 0.0)
+    with pytest.raises(CalError):
+        calbench.decay_fit(times, 1e-3 * np.cos(times / 5e-9), 0.0)
+    with pytest.raises(CalError):
+        calbench.decay_fit(times[:2], np.ones(2), 0.0)
+
+
+def test_decay_fit_under_the_floor_has_nothing_to_fit():
+    times = np.arange(0, 30e-9, 1e-9)
+    assert calbench.decay_fit(times, np.full(times.size, 5e-6), 0.0) == (0.0, 5e-6)
+
+
+def synthetic_run(on_tau=3e-9, off_tau=200e-9, ripple=0.4e-3, baseline=2e-3):
+    period = calbench.PATTERN_S
+    rise, fall, end = 2 * period + 0.3e-9, 2 * period + 0.3e-9 + 4 * period, 2 * period + 0.3e-9 + 9 * period
+    t = grid(end, step=4e-12)
+    data = 0.08 * np.sin(2 * np.pi * t / period) + 0.05 * np.sin(2 * np.pi * 7 * t / period)
+    diff = np.where(t < rise, data, 0.0)
+    cal = (t >= rise) & (t < fall)
+    # the gates hold the last data until the short closes, then fall at once
+    held = 0.06 * np.exp(-np.clip(t - rise - on_tau, 0.0, None) / 20e-12)
+    diff = np.where(cal, held + ripple / 2 * np.sin(2 * np.pi * t / 1e-9), diff)
+    after = t >= fall
+    diff = np.where(after, data + baseline * np.exp(-(t - fall) / off_tau), diff)
+    cm = 0.45 + np.where(after, -0.5 * baseline * np.exp(-(t - fall) / (2 * off_tau)), 0.0)
+    return t, cm + diff / 2, cm - diff / 2, rise, fall
+
+
+def test_measure_reads_swing_and_both_edges():
+    t, plus, minus, rise, fall = synthetic_run()
+    found = calbench.measure(t, plus, minus, rise, fall)
+    assert found["swing"] == pytest.approx(0.4e-3, rel=0.02)
+    assert found["on_settle_diff"] == pytest.approx(3.1e-9, rel=0.05)
+    assert found["on_tau_cm"] == 0.0
+    assert found["off_tau_diff"] == pytest.approx(200e-9, rel=0.03)
+    assert found["off_tau_cm"] == pytest.approx(400e-9, rel=0.03)
+    assert found["off_step_diff"] > 0 > found["off_step_cm"]
+
+
+def test_measure_tells_a_large_swing_from_a_small_one():
+    t, plus, minus, rise, fall = synthetic_run(ripple=2e-3)
+    assert calbench.measure(t, plus, minus, rise, fall)["swing"] == pytest.approx(2e-3, rel=0.02)
+
+
+def test_measure_refuses_edges_out_of_order_or_an_unsettled_cal():
+    t, plus, minus, rise, fall = synthetic_run()
+    with pytest.raises(CalError):
+        calbench.measure(t, plus, minus, fall, rise)
+    t, plus, minus, rise, fall = synthetic_run(on_tau=17e-9)
+    with pytest.raises(CalError):
+        calbench.measure(t, plus, minus, rise, fall)
+
+
+def test_cal_deck_drives_cal_through_both_edges(tmp_path):
+    setup = lane.Setup("tt", 0.7, tmp_path, Path("header"), Path("netlist"), "long")
+    deck, saves = calbench.cal_deck(lane.Lane(setup), tmp_path)
+    sources = [row for row in deck if row.startswith("Vcal ")]
+    assert len(sources) == 1
+    rise, fall, end = calbench.cal_times()
+    assert f"{rise:.6e} 0 " in sources[0] and f"{fall + calbench.CAL_EDGE_S:.6e} 0)" in sources[0]
+    assert rise < fall < end
+    assert any(row.startswith("Xctle ") and " cal " in row for row in deck)
+    assert any(row.startswith("Vboost0 ") for row in deck)
+    assert saves[:2] == ["v(ctp)", "v(ctn)"]
+    assert any(row.startswith("tran ") and row.split()[2] == f"{end:g}" for row in deck)
