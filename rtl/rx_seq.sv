@@ -6,8 +6,12 @@
 // seen through E is watched: READY falls back to LOCK after two windows in which dLev or dLow lies
 // more than a few codes from its value at lock, or the integral sits at its limit. Every step
 // times out in words, and a time-out, a trim at the end of its range, a line calibrated to the end
-// of its range or a top level below the minimum at every boost raises beyond_reach.
+// of its range or a top level below the minimum at every boost raises beyond_reach. After each
+// edge of cal the front end is left CAL_SETTLE_WORDS to settle before the trim or the adaptation
+// starts.
 module rx_seq #(
+    // five of the front end's longest settling time constant after a cal edge, with margin
+    parameter int CAL_SETTLE_WORDS = 1024,
     parameter int TRIM_TIMEOUT     = 16384,
     parameter int BOOST_TIMEOUT    = 32768,
     parameter int LINE_TIMEOUT     = 8192,
@@ -51,6 +55,8 @@ module rx_seq #(
     step_t              step;
     logic [15:0]        timer;
     logic               timed_out;
+    logic [15:0]        settle;
+    logic               settling;
 
     logic [15:0]        window;
     logic signed [12:0] balance;
@@ -184,10 +190,13 @@ module rx_seq #(
     end
 
     // steps
+    // While the front end settles after a cal edge the step's time-out is held at zero.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             step         <= IDLE;
             timer        <= '0;
+            settle       <= '0;
+            settling     <= 1'b0;
             cal          <= 1'b0;
             trim_start   <= 1'b0;
             boost_start  <= 1'b0;
@@ -205,25 +214,35 @@ module rx_seq #(
                 beyond_reach <= 1'b1;
                 step         <= STOPPED;
                 cal          <= 1'b0;
+                settling     <= 1'b0;
             end else begin
                 case (step)
                     IDLE: if (run) begin
                         lines_final <= 1'b0;
-                        step       <= TRIM;
-                        cal        <= 1'b1;
-                        trim_start <= 1'b1;
-                        timer      <= '0;
+                        step        <= TRIM;
+                        cal         <= 1'b1;
+                        timer       <= '0;
+                        settle      <= '0;
+                        settling    <= 1'b1;
                     end
-                    TRIM: if (trim_done && !trim_start) begin
+                    TRIM: if (settling) begin
+                        timer <= '0;
+                        if (32'(settle) >= CAL_SETTLE_WORDS - 1) begin
+                            settling   <= 1'b0;
+                            trim_start <= 1'b1;
+                        end else begin
+                            settle <= settle + 16'd1;
+                        end
+                    end else if (trim_done && !trim_start) begin
                         cal   <= 1'b0;
                         timer <= '0;
                         if (trim_range_error) begin
                             beyond_reach <= 1'b1;
                             step         <= STOPPED;
                         end else begin
-                            adapt      <= 1'b1;
-                            line_start <= 1'b1;
-                            step       <= LINES;
+                            step     <= LINES;
+                            settle   <= '0;
+                            settling <= 1'b1;
                         end
                     end
                     BOOST: if (boost_done && !boost_start) begin
@@ -237,7 +256,17 @@ module rx_seq #(
                             step        <= LINES;
                         end
                     end
-                    LINES: if (line_done && !line_start) begin
+                    // the first entry waits out cal's falling edge before anything adapts
+                    LINES: if (settling) begin
+                        timer <= '0;
+                        if (32'(settle) >= CAL_SETTLE_WORDS - 1) begin
+                            settling   <= 1'b0;
+                            adapt      <= 1'b1;
+                            line_start <= 1'b1;
+                        end else begin
+                            settle <= settle + 16'd1;
+                        end
+                    end else if (line_done && !line_start) begin
                         timer <= '0;
                         if (line_range_error) begin
                             beyond_reach <= 1'b1;
