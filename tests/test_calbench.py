@@ -130,8 +130,11 @@ def test_measure_reads_swing_and_both_edges():
     assert found["on_settle_diff"] == pytest.approx(3.1e-9, rel=0.05)
     assert found["on_tau_cm"] == 0.0
     assert found["off_tau_diff"] == pytest.approx(200e-9, rel=0.03)
-    assert found["off_tau_cm"] == pytest.approx(400e-9, rel=0.03)
-    assert found["off_step_diff"] > 0 > found["off_step_cm"]
+    assert "off_tau_cm" not in found
+    # the first window is centred half a period after the switches close
+    first = calbench.CLOSE_S + calbench.PATTERN_S / 2
+    assert found["off_step_diff"] == pytest.approx(2e-3 * math.exp(-first / 200e-9), rel=0.01)
+    assert found["off_step_cm"] == pytest.approx(-1e-3 * math.exp(-first / 400e-9), rel=0.01)
 
 
 def test_measure_tells_a_large_swing_from_a_small_one():

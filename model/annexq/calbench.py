@@ -20,8 +20,9 @@ SWING_PERIODS = 2
 # cal rises as the pattern's run of three -3 symbols reaches rx_ctle, about 4.5 UI behind the driver
 RISE_OFFSET_S = 5 * UI
 CAL_EDGE_S = 20e-12
-# one-period means are taken every half nanosecond after cal falls
+# one-period means are taken every half nanosecond after cal falls, from 1 ns past a period
 MEAN_STEP_S = 0.5e-9
+CLOSE_S = 1e-9
 # deviations under this are settled, whatever the drift of the reference; about the numerical
 # spread of a node near 0.45 V
 FLOOR_V = 50e-6
@@ -179,16 +180,19 @@ def measure(t, plus, minus, rise, fall, period=PATTERN_S):
                        f"inside the last {SWING_PERIODS} pattern periods with cal set")
     found["swing"] = peak_to_peak(t, signals["diff"], start, fall)
 
-    # cal falls: the pattern is back, so one-period means are held against the last period before cal
-    ends = np.arange(fall + period, t[-1], MEAN_STEP_S)
+    # cal falls: the pattern is back, so one-period means are held against the last period before
+    # cal. The first window starts once the switches have closed, so no part of it lacks the line.
+    # The common mode carries the pattern's own start-up, which the coupling caps settle with the
+    # same time constant, so only its step is read and the differential gives the time constant.
+    ends = np.arange(fall + period + CLOSE_S, t[-1], MEAN_STEP_S)
+    deviations = {}
     for name, v in signals.items():
         reference = period_means(t, v, period, [rise - period / 2, rise])
-        drift = abs(float(reference[1] - reference[0]))
-        deviation = period_means(t, v, period, ends) - reference[1]
-        tau, first = decay_fit(ends, deviation, fall, floor=max(FLOOR_V, 3 * drift))
-        found[f"off_tau_{name}"] = tau
-        found[f"off_step_{name}"] = first
-        found[f"drift_{name}"] = drift
+        deviations[name] = period_means(t, v, period, ends) - reference[1]
+        found[f"off_step_{name}"] = float(deviations[name][0])
+        found[f"drift_{name}"] = abs(float(reference[1] - reference[0]))
+    found["off_tau_diff"], _ = decay_fit(ends, deviations["diff"], fall,
+                                         floor=max(FLOOR_V, 3 * found["drift_diff"]))
     return found
 
 
@@ -210,14 +214,13 @@ def run(setup, report):
         report(f"on_tau_{name}_ns", found[f"on_tau_{name}"] * 1e9)
         report(f"on_step_{name}_mv", found[f"on_step_{name}"] * 1e3)
         report(f"on_settle_{name}_ns", found[f"on_settle_{name}"] * 1e9)
-        report(f"off_tau_{name}_ns", found[f"off_tau_{name}"] * 1e9)
         report(f"off_step_{name}_mv", found[f"off_step_{name}"] * 1e3)
         report(f"reference_drift_{name}_mv", found[f"drift_{name}"] * 1e3)
+    report("off_tau_diff_ns", found["off_tau_diff"] * 1e9)
     on_tau = max(found["on_tau_diff"], found["on_tau_cm"])
-    off_tau = max(found["off_tau_diff"], found["off_tau_cm"])
     report("on_tau_ns", on_tau * 1e9)
-    report("off_tau_ns", off_tau * 1e9)
-    report("tau_ns", max(on_tau, off_tau) * 1e9)
+    report("off_tau_ns", found["off_tau_diff"] * 1e9)
+    report("tau_ns", max(on_tau, found["off_tau_diff"]) * 1e9)
     report("cpu_s", time.process_time() + lane.children_cpu() - started)
 
 
