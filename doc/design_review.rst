@@ -389,10 +389,14 @@ it was not tuned on.
      - high
      - The cal short lets data through above 0.5 GHz, and nothing idles the far end during
        trim.
-     - Not built yet. cal will remove the signal ahead of the short with every bias left
-       where it is.
-     - Listed as ``cal_with_data``. A cal bench and the ctle bench's cal gain up to 8 GHz
-       will cover it.
+     - cal opens an 800-fin PMOS switch between each rx_cg output and its coupling capacitor
+       before the short closes, and clamps the open switches' gates. rx_cg and the pair keep
+       their bias.
+     - The ctle bench sweeps the gain with cal set from 10 MHz to 8 GHz at low and high boost
+       (row ctle_cal_gain, at most -30 dB): -57.1, -54.1 and -61.5 dB at tt, ss and ff, against
+       +4.8, +3.9 and +3.7 dB before. The cal bench holds the swing at rx_lvl's input with
+       PRBS7 running under a quarter of the DAC step (row cal_swing): 0.264 mV at ss and
+       0.112 mV at ff against 1.2 mV. The cal bench at tt has not been run.
    * - RT8
      - high
      - Under mismatch the four line DACs' steps spread 16 % sigma, so T2 and T0, placed in E's
@@ -499,12 +503,16 @@ Review of the plan after the trained lane
    * - RB4
      - high
      - Turning rx_cg off for cal moves the CTLE's bias at both cal edges.
-     - Not built yet. cal will remove the signal with every bias unchanged, and rx_seq will
-       wait five settling time constants after each edge.
-     - Listed as ``cal_with_data``.
+     - cal removes the signal with every bias unchanged (RT7), and rx_seq waits 1024 words
+       (2 µs) after each cal edge before the trim or the adaptation starts.
+     - The cal bench runs both edges with PRBS7 on the long channel at every corner and prints
+       the settling time constant after each (row cal_settle, a fifth of the wait): 178 ns at
+       ss and 104 ns at ff, fitted, against about 294 and 133 ns by hand. A pytest runs rx_seq
+       and checks the wait after both edges. With the wait, one check of the logic bench
+       (boost_scan_within_2 at +200 ppm) fails and is listed under ``logic_bench``.
    * - RB5
      - high
      - The sampler bench cannot trim with PRBS on the line inside CI.
-     - The trim stays at DC with the driver idle, and a short cal transient at each corner
-       will show the line isolated.
-     - Listed as ``cal_with_data``. CI prints each bench's CPU time.
+     - The trim stays at DC with the driver idle, and one short cal transient a corner shows
+       the line isolated.
+     - The cal bench (rows cal_swing and cal_settle), which prints its CPU time.

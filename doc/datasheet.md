@@ -178,7 +178,11 @@ An NMOS pair with 105 ohm source resistors and 150 ohm loads, AC coupled from rx
 a side and biased from a replica of one pair side. The peaking capacitor between the sources
 is made of NMOS gates, about 0.6 pF in all, in three sections of 3700, 3275 and 2325 fins a
 side. Each section has its own switch, and the pins boost0, boost1 and boost2 close them as a
-thermometer, which gives four settings. cal shorts the inputs behind the coupling capacitors.
+thermometer, which gives four settings. cal first opens a PMOS switch of 800 fins between
+each input and its coupling capacitor, and about 4 ns later shorts the inputs behind the
+capacitors. When cal falls the short opens at once and the switches close after it. rx_cg and
+the pair keep their bias throughout, so the trim sees the pair's own offset with no data on
+it.
 
 | boost2 | boost1 | boost0 | Setting | Sections closed |
 |---|---|---|---|---|
@@ -189,10 +193,12 @@ thermometer, which gives four settings. cal shorts the inputs behind the couplin
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Peaking at 8 GHz, high boost (dB) | 8.81 | 6.49 | 9.55 | ctle (`signoff sim` on 8237df4) |
-| Peaking at 8 GHz, setting 2 (dB) | 7.66 | 5.40 | 8.44 | ctle (`signoff sim` on 8237df4) |
-| Peaking at 8 GHz, setting 1 (dB) | 4.95 | 2.98 | 5.75 | ctle (`signoff sim` on 8237df4) |
-| Peaking at 8 GHz, low boost (dB) | 1.20 | 0.21 | 1.98 | ctle (`signoff sim` on 8237df4) |
+| Peaking at 8 GHz, high boost (dB) | 8.79 | 6.50 | 9.53 | ctle (`signoff sim` on 8fbccfe) |
+| Peaking at 8 GHz, setting 2 (dB) | 7.65 | 5.40 | 8.42 | ctle (`signoff sim` on 8fbccfe) |
+| Peaking at 8 GHz, setting 1 (dB) | 4.93 | 2.96 | 5.72 | ctle (`signoff sim` on 8fbccfe) |
+| Peaking at 8 GHz, low boost (dB) | 1.14 | 0.15 | 1.92 | ctle (`signoff sim` on 8fbccfe) |
+| Gain from the line with cal set, worst of 10 MHz to 8 GHz at low and high boost (dB) | −57.1 | −54.1 | −61.5 | ctle (`signoff sim` on 8fbccfe) |
+| Peak-to-peak at rx_lvl's input with cal set, PRBS7 on the long channel (mV) | not run | 0.264 | 0.112 | cal (ss read again from the run on d9e0300; ff `signoff sim` on 31a59e1) |
 | Outer over inner level at the output | 2.912 | 2.873 | 2.943 | levels |
 | Outer over inner level on the line, through rx_lvl | 2.871 | 2.715 | 2.935 | levels |
 | Smallest sub-eye about its threshold at the lock phase, long channel, through one rx_lvl, at the boost kept | 81.9 mV, 0.56 UI, middle | 69.4 mV, 0.49 UI, high | 67.5 mV, 0.64 UI, middle | front (`signoff sim`) |
@@ -307,7 +313,8 @@ latch (on 645f109), 1,084 of them in rx_linecal. It has not been through the Ope
 
 ### Training sequence
 
-After reset rx_seq shorts the CTLE inputs (cal) and rx_offcal bisects each line's DAC code to
+After reset rx_seq sets cal, which takes the line off the CTLE and shorts its inputs, and waits
+1024 words (2 µs) for the front end to settle before rx_offcal bisects each line's DAC code to
 find every sampler's trip. The median of a line's four trips goes into its offset register,
 and each sampler is then trimmed at that code to the trim whose decisions split most evenly.
 A sampler whose decisions never change over the trims keeps the end of the range that moves its
@@ -316,6 +323,8 @@ The two E samplers are trimmed toward E's code 0 instead, so that their offset u
 trims rather than E's codes. Each one's trip is read at trims of -6 and +6, both are swept at the
 code nearest 0 that both reach, and E's offset register gets the mean of their trimmed trips'
 midpoints (half a code below each trip, a half rounded up).
+rx_seq then clears cal and waits another 1024 words before anything adapts, since the coupling
+capacitors need about five of their time constants to settle.
 rx_boost then runs the loops at each of the four boost settings and keeps the one with the
 widest top sub-eye (the lower setting on a tie), read by stepping the error threshold in windows
 of 32 words. After every change of setting, and after the jump back to the kept one, the votes
@@ -333,6 +342,7 @@ asserts beyond_reach.
 
 | Step | Time-out (words of 2 ns) |
 |---|---|
+| wait after each cal edge (fixed, not a time-out) | 1024 |
 | offset trim | 16384 |
 | boost choice | 32768 |
 | line calibration, each of the two | 8192 |
@@ -374,6 +384,5 @@ sequence.
 ## Not measured yet
 
 The margins with every wire load doubled on the transistors, the schematics with junction
-areas, the cal with data on the line, the sampler bench with separately seeded lines, and the
-logic's OpenROAD flow are not measured, because their benches or parts are not built yet. Each
-stands on `signoff/pending`.
+areas, the sampler bench with separately seeded lines, and the logic's OpenROAD flow are not
+measured, because their benches or parts are not built yet. Each stands on `signoff/pending`.

@@ -800,6 +800,108 @@ schematic). At ss with R and C at 0.8 the settings peak 0.30, 1.87, 3.72 and 4.7
 ff with R and C at 1.2 they peak 2.25, 8.24, 11.20 and 12.26 dB. Both rows still miss there
 by the same amounts, and the front bench was not rerun at the crossings.
 
+### cal with data on the line (RT7, RB4)
+
+The offset trim runs with cal set, and the far end may be sending PRBS7 meanwhile. cal now takes
+the line off the pair before it shorts the inputs, and no bias moves.
+
+- **The short alone let the data through** (Design review, RT7). It sat behind the 2 pF coupling
+  capacitors, so above a few hundred megahertz it worked against their reactance and rx_cg's
+  100 ohm of differential output. The ctle bench now sweeps the gain from the matched line to
+  rx_lvl's input with cal set from 10 MHz to 8 GHz in 10 MHz steps, at low and at high boost.
+  On the netlist before this change (`signoff sim` of the new bench on the netlist of 472fcb5,
+  schematic) low boost at ss read -36.0 dB at 10 MHz, -16.2 dB at 100 MHz, -5.3 dB at 0.5 GHz,
+  -3.2 dB at 1 GHz and -1.3 dB at 4 GHz, and high boost reached +3.9 dB. Turning rx_cg off
+  instead would move the CTLE's gates by 0.17 V at each edge (RB4), so we kept every bias.
+- **Choices weighed by hand, not simulated.** A short across the pads inside rx_cg would need
+  about 2.5 ohm against rx_cg's 100 ohm input, about 3000 fins and 33 fF on each pad, and would
+  leave about -28 dB at 8 GHz before the CTLE's own peaking, so high boost would miss -30 dB.
+  A plain transmission gate in series with each coupling capacitor loads rx_cg's output with
+  its channel, about 4 ps on top of the output's 3.7 ps time constant at ss, which is about
+  0.4 dB of the 0.49 dB that high boost has to spare at 8 GHz.
+- **The switch that was built.** A PMOS of 800 fins (pmos_slvt) sits between each rx_cg output
+  and its coupling capacitor. Its gate reaches cal through its own 10 kohm (times rfac), so
+  above about 300 MHz the gate follows its side and the channel does not load rx_cg's output.
+  The switch then costs only its on-resistance, about 20 ohm at ss, against the pair's input.
+  A NAND of cal and a copy delayed by 100 kohm and 40 fF closes the short about 4 ns after cal
+  rises and opens it at once when cal falls, so the short is never on while a switch conducts
+  and the coupling capacitors never charge to the data. With the short on, a 200-fin pmos_lvt
+  clamp holds each open switch's gate at vdd, since a gate left on its resistor would follow
+  the line and carry it across the switch's two overlap capacitances (about 9 fF each).
+- **Results on the schematic.** The ctle bench (`signoff sim` on 8fbccfe) reads the worst gain
+  with cal set as below. The normal path is unchanged within 0.06 dB.
+
+| Figure (ctle bench) | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| Gain with cal set, low boost, 10 MHz | -41.3 dB | -110.4 dB | -36.0 dB | -80.6 dB | -46.9 dB | -117.9 dB |
+| Gain with cal set, low boost, 0.5 GHz | -9.1 dB | -119.0 dB | -5.3 dB | -80.4 dB | -13.7 dB | -134.2 dB |
+| Gain with cal set, low boost, 4 GHz | -3.0 dB | -76.7 dB | -1.3 dB | -74.1 dB | -4.8 dB | -81.8 dB |
+| Gain with cal set, low boost, 8 GHz | -2.9 dB | -65.0 dB | -2.4 dB | -60.7 dB | -3.9 dB | -69.3 dB |
+| Worst gain with cal set, low and high boost (ctle_cal_gain) | +4.8 dB | -57.1 dB | +3.9 dB | -54.1 dB | +3.7 dB | -61.5 dB |
+| Peaking at 8 GHz, high boost | 8.81 dB | 8.79 dB | 6.49 dB | 6.50 dB | 9.55 dB | 9.53 dB |
+| Peaking at 8 GHz, low boost | 1.20 dB | 1.14 dB | 0.21 dB | 0.15 dB | 1.98 dB | 1.92 dB |
+
+- **The cal bench.** `model/annexq/calbench.py` runs the lane's front end (driver, long channel,
+  pads, rx_bias, rx_cg, rx_ctle and one rx_lvl at code 0, biased as in the slice) in one run a
+  corner at low boost: two pattern periods of PRBS7, cal set for five, then five more. The
+  operating point takes the pattern's mean, so the run before cal is periodic at once. The
+  swing is the peak-to-peak differential at rx_lvl's input over the last two periods with cal
+  set. After cal rises the line is gone, so the raw differential and common mode are read, and
+  their settling time over the log of the step to its settled band gives a time constant (a
+  plain exponential gives its own). After cal falls the pattern is back, so one-period means
+  are held against the last period before cal, and a straight line through their log gives
+  the time constant. The common mode there carries the pattern's own start-up, which the
+  coupling capacitors settle with the same time constant, so only its step is read.
+- **The first cal run at ss failed its measurement** (`signoff sim` of the cal bench on
+  d9e0300): the first one-period window after cal fell still held the 0.25 ns in which the
+  switches were closing, and the common mode drifted by 0.015 mV/ns from the pattern's
+  start-up, so the fit found no decay. The windows now start 1 ns after the switches close and
+  the fit takes the differential alone. Read again from that run's waveform with the measurement
+  of 31a59e1 (not a new simulation), ss gives the figures in the table below.
+
+| Figure (cal bench, schematic; ff by `signoff sim` on 31a59e1) | ss | ff |
+|---|---|---|
+| Peak-to-peak differential at rx_lvl's input with cal set, last two periods (cal_swing) | 0.264 mV | 0.112 mV |
+| Differential after cal rises: largest step, settled after | 214.5 mV, 4.18 ns | 163.4 mV, 1.93 ns |
+| Common mode after cal rises: largest step, settled after | 31.6 mV, 9.5 ns | 45.7 mV, 18.1 ns |
+| Time constant after cal rises, worse of the two | 3.68 ns | 3.62 ns |
+| Differential after cal falls: one-period mean against before cal, fitted time constant | +0.357 mV, 178 ns | +1.09 mV, 104 ns |
+| Common mode after cal falls: one-period mean against before cal | +1.44 mV | +1.32 mV |
+| Longest time constant (cal_settle) | 178 ns | 104 ns |
+| CPU | about 810 s | 591 s |
+
+  The differential at cal rise holds the last data on the floating gates until the short
+  closes 4.2 ns later (at ss), then falls at once. The common mode dips by up to 32 mV while
+  the switches, the clamps and the short switch, and recovers through the bias resistors in
+  about 10 ns. After cal falls the differential keeps about 0.36 mV of the charge that the
+  pair's input held when the switches opened (a few per cent of the data at that instant, as
+  the pair's input capacitance over the coupling capacitor), and it decays through the bias
+  resistors and coupling capacitors, Rb (Cc + Cin) = 100 kohm x 2.45 pF, about 294 ns at ss by
+  hand (about 133 ns at ff, where the fit reads 104 ns). The fit over 30 ns reads 178 ns and
+  cannot do better than some tens of per cent over so short a window, so we keep the wait on the
+  larger of the two. The cal bench at tt was not run.
+- **rx_seq waits 1024 words (2.05 µs) after each cal edge**, seven times the 294 ns by hand
+  and 11 times the fitted 178 ns at ss. rx_offcal's trim starts only after the wait, and after
+  cal falls nothing adapts until the wait ends. The time-outs of the trim and the boost choice
+  count from the end of the wait. The row cal_settle holds the bench's figure under a fifth of
+  the wait, 409 ns, and a pytest runs rx_seq in Icarus and checks both waits
+  (`tests/test_cal_settle.py`).
+- **The logic bench lost a check with the wait** (`make -s -C tests/logic` on 92d67c7, 1038
+  CPU s). lock_plus_200ppm's boost_scan_within_2 read 2.90 codes on boost 0 against 2, with
+  boosts 1 to 3 within 1.05 to 1.20 codes. At +200 ppm the data moves about 52 codes during the
+  wait after cal falls, so the loop starts from another phase and, most likely, its integral is
+  still converging when boost 0's scan begins. The jitter cases still fail as before (179.57
+  and 267.60 codes peak to peak against 4), and every other check passed, loop_mismatches 0.
+  A longer settle for the first boost setting is the likely mend and was not tried, so the
+  check is listed on signoff/pending.
+- **The lane at ss** (`signoff sim signoff/lane.toml lane --corner ss` on 92d67c7, schematic)
+  read 0 errors of 256 bits, a smallest sub-eye of 81.5 mV and 0.484 UI (82.8 mV and 0.49 UI
+  in the last CI run), agree_height 4.41 % and agree_width 3.43 %, with training ready after
+  22713 words and the middle-high setting (2) kept. Its front end opened -15.1, 39.1, 88.5 and
+  76.7 mV at the four settings, and its line table gave a DAC step of 4.91 mV at rx_lvl's
+  input, whose quarter sets cal_swing at 1.2 mV. The rin and levels benches at ss read as
+  before (Rin 57.7 to 62.2 ohm, cg_level_ratio 2.993, ctle_level_ratio 2.874).
+
 ## rx_bias
 
 - **Outputs 7 % high at ff**, since each PMOS output sat at 0.45 V of Vds against 0.28 V on
