@@ -900,7 +900,10 @@ the line off the pair before it shorts the inputs, and no bias moves.
   22713 words and the middle-high setting (2) kept. Its front end opened -15.1, 39.1, 88.5 and
   76.7 mV at the four settings, and its line table gave a DAC step of 4.91 mV at rx_lvl's
   input, whose quarter sets cal_swing at 1.2 mV. The rin and levels benches at ss read as
-  before (Rin 57.7 to 62.2 ohm, cg_level_ratio 2.993, ctle_level_ratio 2.874).
+  before (Rin 57.7 to 62.2 ohm, cg_level_ratio 2.993, ctle_level_ratio 2.874), and the front
+  bench at ss kept setting 2 at 82.8 mV and 0.505 UI (83.0 mV and 0.50 UI before; `signoff sim`
+  on 96c81e6, 330 CPU s). The planted fault ctle_boost_polarity, moved to the new line numbers,
+  still applies and reads 5.40 dB of high-boost peaking at ss against 6.
 
 ## rx_bias
 
