@@ -7,9 +7,12 @@
 // ones, so that its dither does not smear the scan. After every change of setting, the scan's
 // and the final one back to the kept setting, the votes hold until dLev and dLow are steady at
 // the new levels, because E left at the old top level sees no +3 symbol above it and its votes
-// carry no timing.
+// carry no timing. Ahead of the first setting the loop pulls in on its wide gains alone for
+// PULL_IN_WORDS, because it starts from its reset integral and, off frequency, slips by about half
+// a UI before the integral catches up.
 module rx_boost #(
     parameter int SETTINGS     = 2,
+    parameter int PULL_IN_WORDS = 1024,
     parameter int SETTLE_WORDS = 2048,
     parameter int WINDOW_WORDS = 32,
     parameter int RELOCK_WORDS = 32,
@@ -40,7 +43,7 @@ module rx_boost #(
     output logic [6:0]        opening
 );
 
-    typedef enum logic [2:0] {IDLE, SETTLE, WINDOW, RELOCK, CHOOSE, LEVELS, FINISHED, STALLED} stage_t;
+    typedef enum logic [3:0] {IDLE, SETTLE, WINDOW, RELOCK, CHOOSE, LEVELS, FINISHED, STALLED, PULL_IN} stage_t;
 
     stage_t             stage;
     logic [BITS-1:0]    setting;
@@ -124,13 +127,21 @@ module rx_boost #(
             case (stage)
                 IDLE, FINISHED, STALLED: begin
                     if (start) begin
-                        stage   <= SETTLE;
+                        stage   <= PULL_IN;
                         setting <= '0;
                         boost   <= '0;
                         timer   <= '0;
                         best    <= '0;
                         best_setting <= '0;
                         all_low <= 1'b1;
+                    end
+                end
+
+                // wide gains only, at the first setting
+                PULL_IN: begin
+                    if (32'(timer) >= PULL_IN_WORDS - 1) begin
+                        stage <= SETTLE;
+                        timer <= '0;
                     end
                 end
 
