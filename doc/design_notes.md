@@ -888,12 +888,21 @@ the line off the pair before it shorts the inputs, and no bias moves.
   (`tests/test_cal_settle.py`).
 - **The logic bench lost a check with the wait** (`make -s -C tests/logic` on 92d67c7, 1038
   CPU s). lock_plus_200ppm's boost_scan_within_2 read 2.90 codes on boost 0 against 2, with
-  boosts 1 to 3 within 1.05 to 1.20 codes. At +200 ppm the data moves about 52 codes during the
-  wait after cal falls, so the loop starts from another phase and, most likely, its integral is
-  still converging when boost 0's scan begins. The jitter cases still fail as before (179.57
-  and 267.60 codes peak to peak against 4), and every other check passed, loop_mismatches 0.
-  A longer settle for the first boost setting is the likely mend and was not tried, so the
-  check is listed on signoff/pending.
+  boosts 1 to 3 within 1.05 to 1.20 codes. The trace of that case shows the cause. The loop
+  starts from a zero integral, and at +200 ppm it slips by about half a UI while the wide
+  integral builds up to the 0.205 code a word that the offset needs. Where that slip ends
+  depends on the phase at which adaptation starts, which the wait after cal falls moved by 6.5
+  UI. Before the wait the loop came back to boost 0's lock (0.30 UI after the pulse's peak)
+  within the wide half of the settle, but after it the slip ended 0.25 UI before the peak. There
+  boost 0's eye is closed, about 40 % of the decisions are wrong and the Mueller-Muller votes lean
+  only weakly toward the lock (an offline estimate of the stand-in's votes against phase). The wide
+  half of the settle ended there, and the quiet gear then crept toward the lock through the
+  scan, 2.3 codes in 800 words. Run for 400 more words on the wide gear, the same loop jumped
+  to 0.35 UI and settled at 0.30 UI. rx_boost now gives the loop 1024 words on its wide gains
+  alone before the first setting's settle. The case then reads boost 0 within 0.98 codes
+  (0.89, 1.20 and 0.90 at boosts 1 to 3), and the logic bench (`make -s -C tests/logic` on
+  2a1bc98, 892 CPU s) fails only the two jitter_1mhz checks (198.72 and 141.74 codes peak to
+  peak against 4), loop_mismatches 0. Training takes 1024 words (2 us) longer.
 - **The lane at ss** (`signoff sim signoff/lane.toml lane --corner ss` on 92d67c7, schematic)
   read 0 errors of 256 bits, a smallest sub-eye of 81.5 mV and 0.484 UI (82.8 mV and 0.49 UI
   in the last CI run), agree_height 4.41 % and agree_width 3.43 %, with training ready after
