@@ -146,7 +146,8 @@ def test_measure_refuses_edges_out_of_order_or_an_unsettled_cal():
     t, plus, minus, rise, fall = synthetic_run()
     with pytest.raises(CalError):
         calbench.measure(t, plus, minus, fall, rise)
-    t, plus, minus, rise, fall = synthetic_run(on_tau=17e-9)
+    # held into the last pattern period with cal set, where the swing is read
+    t, plus, minus, rise, fall = synthetic_run(on_tau=3.2 * calbench.PATTERN_S)
     with pytest.raises(CalError):
         calbench.measure(t, plus, minus, rise, fall)
 
@@ -163,3 +164,4 @@ def test_cal_deck_drives_cal_through_both_edges(tmp_path):
     assert any(row.startswith("Vboost0 ") for row in deck)
     assert saves[:2] == ["v(ctp)", "v(ctn)"]
     assert any(row.startswith("tran ") and row.split()[2] == f"{end:g}" for row in deck)
+    assert ".option klu" in deck

@@ -14,9 +14,13 @@ UI = lane.UI
 PATTERN_S = prbs.PERIOD * UI
 # pattern periods before cal rises, with cal set, and after it falls
 BEFORE = 2
-DURING = 5
+DURING = 4
 AFTER = 5
-SWING_PERIODS = 2
+# one period of PRBS7 holds every run of symbols that the pattern sends
+SWING_PERIODS = 1
+# The run takes the largest step on nearly every point, so the step sets the cost. At 4 ps the
+# one-period means after cal falls scatter by 0.03 mV and the fit moved by a third, so 2.5 ps.
+STEP_S = 2.5e-12
 # cal rises as the pattern's run of three -3 symbols reaches rx_ctle, about 4.5 UI behind the driver
 RISE_OFFSET_S = 5 * UI
 CAL_EDGE_S = 20e-12
@@ -57,8 +61,9 @@ def cal_deck(bench, folder):
              f"{fall:.6e} {vdd} {fall + CAL_EDGE_S:.6e} 0)",
              f"Rcal cal_drive cal {lane.LOGIC_OHMS}"]
     deck += front.front_blocks()
+    deck += [".option klu"]
     saves = ["v(ctp)", "v(ctn)", "v(rfac_run)", "v(cfac_run)"]
-    deck += lane.control(end, lane.STEP, saves, "cal.txt")
+    deck += lane.control(end, STEP_S, saves, "cal.txt")
     return deck, saves
 
 
