@@ -165,3 +165,10 @@ def test_cal_deck_drives_cal_through_both_edges(tmp_path):
     assert saves[:2] == ["v(ctp)", "v(ctn)"]
     assert any(row.startswith("tran ") and row.split()[2] == f"{end:g}" for row in deck)
     assert ".option klu" in deck
+
+
+def test_step_divides_the_symbol_and_every_window():
+    # a one-period mean then meets the symbol edges at the same place on the grid wherever it starts
+    for span in (lane.UI, calbench.PATTERN_S, calbench.MEAN_STEP_S, calbench.CLOSE_S, calbench.RISE_OFFSET_S):
+        steps = span / calbench.STEP_S
+        assert steps == pytest.approx(round(steps), abs=1e-6), span

@@ -18,9 +18,10 @@ DURING = 4
 AFTER = 5
 # one period of PRBS7 holds every run of symbols that the pattern sends
 SWING_PERIODS = 1
-# The run takes the largest step on nearly every point, so the step sets the cost. At 4 ps the
-# one-period means after cal falls scatter by 0.03 mV and the fit moved by a third, so 2.5 ps.
-STEP_S = 2.5e-12
+# The run takes the largest step on nearly every point, so the step sets the cost. The step
+# divides the UI, so a one-period mean meets the symbol edges at the same place on the grid
+# wherever it starts. At 2 ps or 4 ps the means after cal falls wander as the window slides.
+STEP_S = 3.125e-12
 # cal rises as the pattern's run of three -3 symbols reaches rx_ctle, about 4.5 UI behind the driver
 RISE_OFFSET_S = 5 * UI
 CAL_EDGE_S = 20e-12
