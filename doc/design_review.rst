@@ -395,8 +395,8 @@ it was not tuned on.
      - The ctle bench sweeps the gain with cal set from 10 MHz to 8 GHz at low and high boost
        (row ctle_cal_gain, at most -30 dB): -57.1, -54.1 and -61.5 dB at tt, ss and ff, against
        +4.8, +3.9 and +3.7 dB before. The cal bench holds the swing at rx_lvl's input with
-       PRBS7 running under a quarter of the DAC step (row cal_swing): 0.264 mV at ss and
-       0.112 mV at ff against 1.2 mV. The cal bench at tt has not been run.
+       PRBS7 running under a quarter of the DAC step (row cal_swing): 0.160, 0.260 and
+       0.107 mV at tt, ss and ff against 1.2 mV.
    * - RT8
      - high
      - Under mismatch the four line DACs' steps spread 16 % sigma, so T2 and T0, placed in E's
@@ -506,13 +506,15 @@ Review of the plan after the trained lane
      - cal removes the signal with every bias unchanged (RT7), and rx_seq waits 1024 words
        (2 µs) after each cal edge before the trim or the adaptation starts.
      - The cal bench runs both edges with PRBS7 on the long channel at every corner and prints
-       the settling time constant after each (row cal_settle, a fifth of the wait): 178 ns at
-       ss and 104 ns at ff, fitted, against about 294 and 133 ns by hand. A pytest runs rx_seq
-       and checks the wait after both edges. With the wait, one check of the logic bench
-       (boost_scan_within_2 at +200 ppm) fails and is listed under ``logic_bench``.
+       the settling time constant after each (row cal_settle, a fifth of the wait): 166, 206
+       and 105 ns at tt, ss and ff, fitted, against about 294 ns at ss and 133 ns at ff by
+       hand. A pytest runs rx_seq and checks the wait after both edges. The wait moved where
+       the loop starts, so rx_boost now pulls in on the wide gains for 1024 words before the
+       first setting, and the logic bench passes boost_scan_within_2 again.
    * - RB5
      - high
      - The sampler bench cannot trim with PRBS on the line inside CI.
      - The trim stays at DC with the driver idle, and one short cal transient a corner shows
        the line isolated.
-     - The cal bench (rows cal_swing and cal_settle), which prints its CPU time.
+     - The cal bench (rows cal_swing and cal_settle), which prints its CPU time: 340, 334 and
+       352 s at tt, ss and ff.

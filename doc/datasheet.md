@@ -193,12 +193,13 @@ it.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Peaking at 8 GHz, high boost (dB) | 8.79 | 6.50 | 9.53 | ctle (`signoff sim` on 8fbccfe) |
-| Peaking at 8 GHz, setting 2 (dB) | 7.65 | 5.40 | 8.42 | ctle (`signoff sim` on 8fbccfe) |
-| Peaking at 8 GHz, setting 1 (dB) | 4.93 | 2.96 | 5.72 | ctle (`signoff sim` on 8fbccfe) |
-| Peaking at 8 GHz, low boost (dB) | 1.14 | 0.15 | 1.92 | ctle (`signoff sim` on 8fbccfe) |
-| Gain from the line with cal set, worst of 10 MHz to 8 GHz at low and high boost (dB) | −57.1 | −54.1 | −61.5 | ctle (`signoff sim` on 8fbccfe) |
-| Peak-to-peak at rx_lvl's input with cal set, PRBS7 on the long channel (mV) | not run | 0.264 | 0.112 | cal (ss read again from the run on d9e0300; ff `signoff sim` on 31a59e1) |
+| Peaking at 8 GHz, high boost (dB) | 8.79 | 6.50 | 9.53 | ctle (`signoff sim` on 94886c3) |
+| Peaking at 8 GHz, setting 2 (dB) | 7.65 | 5.40 | 8.42 | ctle (`signoff sim` on 94886c3) |
+| Peaking at 8 GHz, setting 1 (dB) | 4.93 | 2.96 | 5.72 | ctle (`signoff sim` on 94886c3) |
+| Peaking at 8 GHz, low boost (dB) | 1.14 | 0.15 | 1.92 | ctle (`signoff sim` on 94886c3) |
+| Gain from the line with cal set, worst of 10 MHz to 8 GHz at low and high boost (dB) | −57.1 | −54.1 | −61.5 | ctle (`signoff sim` on 94886c3) |
+| Peak-to-peak at rx_lvl's input with cal set, PRBS7 on the long channel (mV) | 0.160 | 0.260 | 0.107 | cal (`signoff sim` on 23f48fa) |
+| Longest settling time constant at rx_lvl's input after a cal edge (ns) | 166 | 206 | 105 | cal (`signoff sim` on 23f48fa) |
 | Outer over inner level at the output | 2.912 | 2.873 | 2.943 | levels |
 | Outer over inner level on the line, through rx_lvl | 2.871 | 2.715 | 2.935 | levels |
 | Smallest sub-eye about its threshold at the lock phase, long channel, through one rx_lvl, at the boost kept | 81.9 mV, 0.56 UI, middle | 69.4 mV, 0.49 UI, high | 67.5 mV, 0.64 UI, middle | front (`signoff sim`) |

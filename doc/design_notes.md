@@ -829,7 +829,9 @@ the line off the pair before it shorts the inputs, and no bias moves.
   clamp holds each open switch's gate at vdd, since a gate left on its resistor would follow
   the line and carry it across the switch's two overlap capacitances (about 9 fF each).
 - **Results on the schematic.** The ctle bench (`signoff sim` on 8fbccfe) reads the worst gain
-  with cal set as below. The normal path is unchanged within 0.06 dB.
+  with cal set as below. The normal path is unchanged within 0.06 dB. Run again at tt, ss and
+  ff (`signoff sim` on 94886c3, 5 to 6 CPU s a corner), it gives every figure of the table to
+  the digit shown.
 
 | Figure (ctle bench) | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
@@ -843,10 +845,10 @@ the line off the pair before it shorts the inputs, and no bias moves.
 
 - **The cal bench.** `model/annexq/calbench.py` runs the lane's front end (driver, long channel,
   pads, rx_bias, rx_cg, rx_ctle and one rx_lvl at code 0, biased as in the slice) in one run a
-  corner at low boost: two pattern periods of PRBS7, cal set for five, then five more. The
-  operating point takes the pattern's mean, so the run before cal is periodic at once. The
-  swing is the peak-to-peak differential at rx_lvl's input over the last two periods with cal
-  set. After cal rises the line is gone, so the raw differential and common mode are read, and
+  corner at low boost: two pattern periods of PRBS7, cal set for four, then five more (five
+  with cal set and the last two for the swing until the cheaper bench below). The operating
+  point takes the pattern's mean, so the run before cal is periodic at once. The swing is the
+  peak-to-peak differential at rx_lvl's input over the last period with cal set. After cal rises the line is gone, so the raw differential and common mode are read, and
   their settling time over the log of the step to its settled band gives a time constant (a
   plain exponential gives its own). After cal falls the pattern is back, so one-period means
   are held against the last period before cal, and a straight line through their log gives
@@ -872,16 +874,57 @@ the line off the pair before it shorts the inputs, and no bias moves.
 
   The differential at cal rise holds the last data on the floating gates until the short
   closes 4.2 ns later (at ss), then falls at once. The common mode dips by up to 32 mV while
-  the switches, the clamps and the short switch, and recovers through the bias resistors in
+  the switches, the clamps and the short switch turn, and recovers through the bias resistors in
   about 10 ns. After cal falls the differential keeps about 0.36 mV of the charge that the
   pair's input held when the switches opened (a few per cent of the data at that instant, as
   the pair's input capacitance over the coupling capacitor), and it decays through the bias
   resistors and coupling capacitors, Rb (Cc + Cin) = 100 kohm x 2.45 pF, about 294 ns at ss by
   hand (about 133 ns at ff, where the fit reads 104 ns). The fit over 30 ns reads 178 ns and
   cannot do better than some tens of per cent over so short a window, so we keep the wait on the
-  larger of the two. The cal bench at tt was not run.
+  larger of the two.
+- **A cheaper cal bench.** The run took 608 CPU s at tt (`signoff sim` on 15fa079), about 810 s
+  at ss and 591 s at ff. ngspice took its 2 ps largest step on almost every point (47802 points
+  in 95.6 ns at tt), so the cost followed the step and the run's length. We cut the time with
+  cal set from five pattern periods to four, since the common mode settles within 21 ns of cal
+  rising at every corner, and the swing is now read over the last period alone, which holds
+  every run of symbols that PRBS7 sends (at tt the last two periods read 0.1645 and 0.1647 mV
+  one at a time). The deck now uses KLU, which cut the time a point by about a quarter. The five
+  periods after cal falls stay, because the fit needs them.
+- **The step, and what it did to the fit after cal falls.** A 4 ps step halved the cost again,
+  but the one-period means after cal falls then wandered by 0.03 to 0.05 mV as the window slid,
+  and the fit at tt read 115, 161 and 208 ns over three, four and five periods. The 2 ps runs
+  wandered less but still moved with the window, 128, 130 and 158 ns at tt, and 100, 112 and
+  178 ns at ss (2 ps with KLU and four periods with cal set, 552 CPU s), where the deviation
+  even grew again over the last 15 ns. Neither step divides the UI (31.25 and 15.6 points a
+  symbol), so a one-period window meets the symbol edges at another place on the grid at each
+  of its ends, and what the solver gets wrong at an edge no longer cancels between them. With
+  2.5 ps (25 points a symbol) the same three windows read 181, 170 and 166 ns at tt, 207, 206
+  and 206 ns at ss and 106, 106 and 105 ns at ff, and 3.125 ps (20 points a symbol) gave the
+  same fits to 0.1 ns at tt and ss. The bench now steps at 3.125 ps, and a pytest checks that
+  the step divides the UI, the pattern period and every window.
+
+| Figure (cal bench, schematic) | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| Peak-to-peak at rx_lvl's input with cal set (cal_swing) | 0.165 mV | 0.160 mV | 0.264 mV | 0.260 mV | 0.112 mV | 0.107 mV |
+| Time constant after cal rises, worse of differential and common mode | 4.15 ns | 4.15 ns | 3.68 ns | 4.49 ns | 3.62 ns | 3.62 ns |
+| Common mode after cal rises, settled after | 20.8 ns | 20.8 ns | 9.5 ns | 12.3 ns | 18.1 ns | 18.1 ns |
+| Differential after cal falls, first one-period mean against before cal | +0.766 mV | +0.747 mV | +0.357 mV | +0.333 mV | +1.09 mV | +1.08 mV |
+| Time constant after cal falls, fitted (cal_settle) | 158 ns | 166 ns | 178 ns | 206 ns | 104 ns | 105 ns |
+| CPU | 608 s | 340 s | about 810 s | 334 s | 591 s | 352 s |
+
+  Before is `signoff sim` on 15fa079 at tt, the run on d9e0300 read with the measurement of
+  31a59e1 at ss and `signoff sim` on 31a59e1 at ff, all with 2 ps steps, five periods with cal
+  set and the swing over two. After is `signoff sim` on 23f48fa. The swing moved by 0.005 mV at
+  most, a tenth of the 0.05 mV that the bench already takes as the numerical spread of a node
+  near 0.45 V. The fit moved by 8 ns at tt, 28 ns at ss and 1 ns at ff, less than the
+  spread of the 2 ps fit over its own windows (30 ns at tt and 78 ns at ss), which was that
+  fit's resolution. The
+  common mode at ss settles later only because its end value is now read from the last tenth
+  of four periods instead of five (the 2 ps run with four periods also reads 12.3 ns), and the
+  rise's time constant is far from binding. The fit after cal falls still lies below the 294 ns
+  by hand at ss, so the wait is kept on the larger of the two, as before.
 - **rx_seq waits 1024 words (2.05 µs) after each cal edge**, seven times the 294 ns by hand
-  and 11 times the fitted 178 ns at ss. rx_offcal's trim starts only after the wait, and after
+  and ten times the fitted 206 ns at ss. rx_offcal's trim starts only after the wait, and after
   cal falls nothing adapts until the wait ends. The time-outs of the trim and the boost choice
   count from the end of the wait. The row cal_settle holds the bench's figure under a fifth of
   the wait, 409 ns, and a pytest runs rx_seq in Icarus and checks both waits
