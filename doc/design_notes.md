@@ -929,23 +929,9 @@ the line off the pair before it shorts the inputs, and no bias moves.
   count from the end of the wait. The row cal_settle holds the bench's figure under a fifth of
   the wait, 409 ns, and a pytest runs rx_seq in Icarus and checks both waits
   (`tests/test_cal_settle.py`).
-- **The logic bench lost a check with the wait** (`make -s -C tests/logic` on 92d67c7, 1038
-  CPU s). lock_plus_200ppm's boost_scan_within_2 read 2.90 codes on boost 0 against 2, with
-  boosts 1 to 3 within 1.05 to 1.20 codes. The trace of that case shows the cause. The loop
-  starts from a zero integral, and at +200 ppm it slips by about half a UI while the wide
-  integral builds up to the 0.205 code a word that the offset needs. Where that slip ends
-  depends on the phase at which adaptation starts, which the wait after cal falls moved by 6.5
-  UI. Before the wait the loop came back to boost 0's lock (0.30 UI after the pulse's peak)
-  within the wide half of the settle, but after it the slip ended 0.25 UI before the peak. There
-  boost 0's eye is closed, about 40 % of the decisions are wrong and the Mueller-Muller votes lean
-  only weakly toward the lock (an offline estimate of the stand-in's votes against phase). The wide
-  half of the settle ended there, and the quiet gear then crept toward the lock through the
-  scan, 2.3 codes in 800 words. Run for 400 more words on the wide gear, the same loop jumped
-  to 0.35 UI and settled at 0.30 UI. rx_boost now gives the loop 1024 words on its wide gains
-  alone before the first setting's settle. The case then reads boost 0 within 0.98 codes
-  (0.89, 1.20 and 0.90 at boosts 1 to 3), and the logic bench (`make -s -C tests/logic` on
-  2a1bc98, 892 CPU s) fails only the two jitter_1mhz checks (198.72 and 141.74 codes peak to
-  peak against 4), loop_mismatches 0. Training takes 1024 words (2 us) longer.
+- **The wait cost the logic bench a check** (boost_scan_within_2 at +200 ppm), since it moved
+  where the loop starts. rx_boost now pulls the loop in ahead of its first setting, which mends
+  it (Logic, Pull-in ahead of the first boost setting).
 - **The lane at ss** (`signoff sim signoff/lane.toml lane --corner ss` on 92d67c7, schematic)
   read 0 errors of 256 bits, a smallest sub-eye of 81.5 mV and 0.484 UI (82.8 mV and 0.49 UI
   in the last CI run), agree_height 4.41 % and agree_width 3.43 %, with training ready after
@@ -2293,3 +2279,26 @@ differs from 645f109's only in names and comments) meets every row: training rea
 error in 256 bits, energy 0.282 pJ, agree_height 12.6 %, agree_width 0.31 % and
 lane_phase_offset 0.67 ps (1,774 CPU s, 1,023 s of it the slice). The README's tt column, from
 main, reads 71.2 mV, 0.56 UI, 9.4 %, 0.2 % and 0.57 ps. The lane at ss and ff was not run.
+
+### Pull-in ahead of the first boost setting
+
+With rx_seq's wait after each cal edge, the logic bench (`make -s -C tests/logic` on 92d67c7,
+1038 CPU s) lost a check. lock_plus_200ppm's boost_scan_within_2 read 2.90 codes on boost 0
+against 2, with boosts 1 to 3 within 1.05 to 1.20 codes.
+
+The trace of that case shows the cause. The loop starts from a zero integral, and at +200 ppm it
+slips by about half a UI while the wide integral builds up to the 0.205 code a word that the
+offset needs. Where that slip ends depends on the phase at which adaptation starts, which the
+wait after cal falls moved by 6.5 UI. Before the wait the loop came back to boost 0's lock (0.30
+UI after the pulse's peak) within the wide half of the settle, but after it the slip ended 0.25
+UI before the peak. There boost 0's eye is closed, about 40 % of the decisions are wrong and the
+Mueller-Muller votes lean only weakly toward the lock (an offline estimate of the stand-in's votes
+against phase). The wide half of the settle ended there, and the quiet gear then crept toward the
+lock through the scan, 2.3 codes in 800 words.
+
+rx_boost now gives the loop 1024 words on its wide gains alone before the first setting's
+settle. In the same case the loop then leaves that region about 400 words later than the wide
+half used to end, jumps to 0.35 UI and settles at 0.30 UI. boost_scan_within_2 reads boost 0
+within 0.98 codes (0.89, 1.20 and 0.90 at boosts 1 to 3), and the logic bench (`make -s -C
+tests/logic` on 2a1bc98, 892 CPU s) fails only the two jitter_1mhz checks (198.72 and 141.74
+codes peak to peak against 4), with loop_mismatches 0. Training takes 1024 words (2 us) longer.
