@@ -942,6 +942,14 @@ the line off the pair before it shorts the inputs, and no bias moves.
   bench at ss kept setting 2 at 82.8 mV and 0.505 UI (83.0 mV and 0.50 UI before; `signoff sim`
   on 96c81e6, 330 CPU s). The planted fault ctle_boost_polarity, moved to the new line numbers,
   still applies and reads 5.40 dB of high-boost peaking at ss against 6.
+- **After the pull-in and the cheaper cal bench.** The front bench at ss (`signoff sim` on
+  23f48fa, 297 CPU s) keeps setting 2 at 82.8 mV and 0.505 UI, as before. The lane at tt
+  (`signoff sim` on 23f48fa, schematic, 1511 CPU s), whose training now runs the pull-in, reads
+  0 errors of 256 bits and a smallest sub-eye of 73.4 mV and 0.530 UI (71.2 mV and 0.56 UI in
+  the CI run on 33e6e6f), agree_height 0.62 %, agree_width 1.25 % and lane_phase_offset
+  0.18 ps. Training was ready after 20857 words with no PRBS error, a PI span of 3 codes and
+  setting 1 kept. The planted fault ctle_boost_polarity still applies, and the ctle bench on a
+  patched copy of 754ca1c reads 5.40 dB of high-boost peaking at ss against 6.
 
 ## rx_bias
 
