@@ -202,7 +202,7 @@ it.
 | Longest settling time constant at rx_lvl's input after a cal edge (ns) | 166 | 206 | 105 | cal (`signoff sim` on 23f48fa) |
 | Outer over inner level at the output | 2.912 | 2.873 | 2.943 | levels |
 | Outer over inner level on the line, through rx_lvl | 2.871 | 2.715 | 2.935 | levels |
-| Smallest sub-eye about its threshold at the lock phase, long channel, through one rx_lvl, at the boost kept | 81.9 mV, 0.56 UI, middle | 69.4 mV, 0.49 UI, high | 67.5 mV, 0.64 UI, middle | front (`signoff sim`) |
+| Smallest sub-eye about its threshold at the lock phase, long channel, through one rx_lvl, at the boost kept | 81.9 mV, 0.56 UI, middle | 82.8 mV, 0.50 UI, setting 2 | 67.5 mV, 0.64 UI, middle | front (`signoff sim`; ss on 23f48fa) |
 
 ### rx_lvl
 
