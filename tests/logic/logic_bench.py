@@ -381,7 +381,9 @@ async def boost_unsettled(dut):
     # moving when the hold's checks run out
     bench = Bench(dut, StuckErrorFrontEnd(seed=19))
     await bench.start()
-    await bench.words(40000, stop=lambda s: s["beyond_reach"] or s["ready"])
+    # The boost step's time-out alone is 32768 words, and it starts only after the trim, both waits
+    # for cal's edges and the first line calibration.
+    await bench.words(48000, stop=lambda s: s["beyond_reach"] or s["ready"])
     state = bench.trace[-1]
     record("boost_unsettled", "beyond_reach_raised", state["beyond_reach"] and not state["ready"],
            f"beyond_reach {state['beyond_reach']}, ready {state['ready']} after {len(bench.trace)} words")

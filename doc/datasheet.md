@@ -327,7 +327,7 @@ midpoints (half a code below each trip, a half rounded up).
 rx_seq then clears cal and waits another 1024 words before anything adapts, since the coupling
 capacitors need about five of their time constants to settle.
 rx_boost then lets the loop pull in on its wide gains alone for 1024 words at the lowest
-setting and runs the loops at each of the four boost settings and keeps the one with the
+setting, runs the loops at each of the four boost settings and keeps the one with the
 widest top sub-eye (the lower setting on a tie), read by stepping the error threshold in windows
 of 32 words. After every change of setting, and after the jump back to the kept one, the votes
 are held until dLev and dLow stay within a code over a 128-word check, so the loop never runs on

@@ -925,8 +925,10 @@ the line off the pair before it shorts the inputs, and no bias moves.
   by hand at ss, so the wait is kept on the larger of the two, as before.
 - **rx_seq waits 1024 words (2.05 µs) after each cal edge**, seven times the 294 ns by hand
   and ten times the fitted 206 ns at ss. rx_offcal's trim starts only after the wait, and after
-  cal falls nothing adapts until the wait ends. The time-outs of the trim and the boost choice
-  count from the end of the wait. The row cal_settle holds the bench's figure under a fifth of
+  cal falls nothing adapts until the wait ends. With the line calibration against E in
+  training, the wait after cal falls comes ahead of the first line calibration, which is where
+  adaptation now starts. The time-outs of the trim and of that line calibration count from the
+  end of the wait. The row cal_settle holds the bench's figure under a fifth of
   the wait, 409 ns, and a pytest runs rx_seq in Icarus and checks both waits
   (`tests/test_cal_settle.py`).
 - **The wait cost the logic bench a check** (boost_scan_within_2 at +200 ppm), since it moved
@@ -2310,3 +2312,13 @@ half used to end, jumps to 0.35 UI and settles at 0.30 UI. boost_scan_within_2 r
 within 0.98 codes (0.89, 1.20 and 0.90 at boosts 1 to 3), and the logic bench (`make -s -C
 tests/logic` on 2a1bc98, 892 CPU s) fails only the two jitter_1mhz checks (198.72 and 141.74
 codes peak to peak against 4), with loop_mismatches 0. Training takes 1024 words (2 us) longer.
+
+The branch was then rebased onto the line calibration against E, where adaptation starts at the
+first line calibration and the wait after cal falls now sits ahead of it. The logic bench there
+(`make -s -C tests/logic` on 3479310, 1621 CPU s, 18 cases) fails the two jitter_1mhz checks
+(198.89 and 199.69 codes) and boost_unsettled, whose 40000 words ran out before the boost step's
+time-out of 32768 words, which starts only after the trim, both waits and the first line
+calibration. The case now runs up to 48000 words and, run alone, raises beyond_reach after 40317
+words with rx_boost stalled. The whole bench was not run again, and neither was the lane on the
+rebased tree. Whether the pull-in is still needed once the line calibration's own 1024 settling
+words come first was not checked.
