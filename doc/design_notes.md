@@ -2320,5 +2320,7 @@ first line calibration and the wait after cal falls now sits ahead of it. The lo
 time-out of 32768 words, which starts only after the trim, both waits and the first line
 calibration. The case now runs up to 48000 words and, run alone, raises beyond_reach after 40317
 words with rx_boost stalled. The whole bench was not run again, and neither was the lane on the
-rebased tree. Whether the pull-in is still needed once the line calibration's own 1024 settling
+rebased tree. The runs named above on 2a1bc98, 94886c3, 23f48fa and 754ca1c were made before this
+rebase. Their rebased commits are c98877a, 0978186, b65854c and 861fb8c, with the same circuits,
+decks and cal, ctle and front benches, but the lane's training runs other RTL there. Whether the pull-in is still needed once the line calibration's own 1024 settling
 words come first was not checked.
