@@ -800,6 +800,159 @@ schematic). At ss with R and C at 0.8 the settings peak 0.30, 1.87, 3.72 and 4.7
 ff with R and C at 1.2 they peak 2.25, 8.24, 11.20 and 12.26 dB. Both rows still miss there
 by the same amounts, and the front bench was not rerun at the crossings.
 
+### cal with data on the line (RT7, RB4)
+
+The offset trim runs with cal set, and the far end may be sending PRBS7 meanwhile. cal now takes
+the line off the pair before it shorts the inputs, and no bias moves.
+
+- **The short alone let the data through** (Design review, RT7). It sat behind the 2 pF coupling
+  capacitors, so above a few hundred megahertz it worked against their reactance and rx_cg's
+  100 ohm of differential output. The ctle bench now sweeps the gain from the matched line to
+  rx_lvl's input with cal set from 10 MHz to 8 GHz in 10 MHz steps, at low and at high boost.
+  On the netlist before this change (`signoff sim` of the new bench on the netlist of 472fcb5,
+  schematic) low boost at ss read -36.0 dB at 10 MHz, -16.2 dB at 100 MHz, -5.3 dB at 0.5 GHz,
+  -3.2 dB at 1 GHz and -1.3 dB at 4 GHz, and high boost reached +3.9 dB. Turning rx_cg off
+  instead would move the CTLE's gates by 0.17 V at each edge (RB4), so we kept every bias.
+- **Choices weighed by hand, not simulated.** A short across the pads inside rx_cg would need
+  about 2.5 ohm against rx_cg's 100 ohm input, about 3000 fins and 33 fF on each pad, and would
+  leave about -28 dB at 8 GHz before the CTLE's own peaking, so high boost would miss -30 dB.
+  A plain transmission gate in series with each coupling capacitor loads rx_cg's output with
+  its channel, about 4 ps on top of the output's 3.7 ps time constant at ss, which is about
+  0.4 dB of the 0.49 dB that high boost has to spare at 8 GHz.
+- **The switch that was built.** A PMOS of 800 fins (pmos_slvt) sits between each rx_cg output
+  and its coupling capacitor. Its gate reaches cal through its own 10 kohm (times rfac), so
+  above about 300 MHz the gate follows its side and the channel does not load rx_cg's output.
+  The switch then costs only its on-resistance, about 20 ohm at ss, against the pair's input.
+  A NAND of cal and a copy delayed by 100 kohm and 40 fF closes the short about 4 ns after cal
+  rises and opens it at once when cal falls, so the short is never on while a switch conducts
+  and the coupling capacitors never charge to the data. With the short on, a 200-fin pmos_lvt
+  clamp holds each open switch's gate at vdd, since a gate left on its resistor would follow
+  the line and carry it across the switch's two overlap capacitances (about 9 fF each).
+- **Results on the schematic.** The ctle bench (`signoff sim` on 8fbccfe) reads the worst gain
+  with cal set as below. The normal path is unchanged within 0.06 dB. Run again at tt, ss and
+  ff (`signoff sim` on 94886c3, 5 to 6 CPU s a corner), it gives every figure of the table to
+  the digit shown.
+
+| Figure (ctle bench) | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| Gain with cal set, low boost, 10 MHz | -41.3 dB | -110.4 dB | -36.0 dB | -80.6 dB | -46.9 dB | -117.9 dB |
+| Gain with cal set, low boost, 0.5 GHz | -9.1 dB | -119.0 dB | -5.3 dB | -80.4 dB | -13.7 dB | -134.2 dB |
+| Gain with cal set, low boost, 4 GHz | -3.0 dB | -76.7 dB | -1.3 dB | -74.1 dB | -4.8 dB | -81.8 dB |
+| Gain with cal set, low boost, 8 GHz | -2.9 dB | -65.0 dB | -2.4 dB | -60.7 dB | -3.9 dB | -69.3 dB |
+| Worst gain with cal set, low and high boost (ctle_cal_gain) | +4.8 dB | -57.1 dB | +3.9 dB | -54.1 dB | +3.7 dB | -61.5 dB |
+| Peaking at 8 GHz, high boost | 8.81 dB | 8.79 dB | 6.49 dB | 6.50 dB | 9.55 dB | 9.53 dB |
+| Peaking at 8 GHz, low boost | 1.20 dB | 1.14 dB | 0.21 dB | 0.15 dB | 1.98 dB | 1.92 dB |
+
+- **The cal bench.** `model/annexq/calbench.py` runs the lane's front end (driver, long channel,
+  pads, rx_bias, rx_cg, rx_ctle and one rx_lvl at code 0, biased as in the slice) in one run a
+  corner at low boost: two pattern periods of PRBS7, cal set for four, then five more (five
+  with cal set and the last two for the swing until the cheaper bench below). The operating
+  point takes the pattern's mean, so the run before cal is periodic at once. The swing is the
+  peak-to-peak differential at rx_lvl's input over the last period with cal set. After cal rises the line is gone, so the raw differential and common mode are read, and
+  their settling time over the log of the step to its settled band gives a time constant (a
+  plain exponential gives its own). After cal falls the pattern is back, so one-period means
+  are held against the last period before cal, and a straight line through their log gives
+  the time constant. The common mode there carries the pattern's own start-up, which the
+  coupling capacitors settle with the same time constant, so only its step is read.
+- **The first cal run at ss failed its measurement** (`signoff sim` of the cal bench on
+  d9e0300): the first one-period window after cal fell still held the 0.25 ns in which the
+  switches were closing, and the common mode drifted by 0.015 mV/ns from the pattern's
+  start-up, so the fit found no decay. The windows now start 1 ns after the switches close and
+  the fit takes the differential alone. Read again from that run's waveform with the measurement
+  of 31a59e1 (not a new simulation), ss gives the figures in the table below.
+
+| Figure (cal bench, schematic; ff by `signoff sim` on 31a59e1) | ss | ff |
+|---|---|---|
+| Peak-to-peak differential at rx_lvl's input with cal set, last two periods (cal_swing) | 0.264 mV | 0.112 mV |
+| Differential after cal rises: largest step, settled after | 214.5 mV, 4.18 ns | 163.4 mV, 1.93 ns |
+| Common mode after cal rises: largest step, settled after | 31.6 mV, 9.5 ns | 45.7 mV, 18.1 ns |
+| Time constant after cal rises, worse of the two | 3.68 ns | 3.62 ns |
+| Differential after cal falls: one-period mean against before cal, fitted time constant | +0.357 mV, 178 ns | +1.09 mV, 104 ns |
+| Common mode after cal falls: one-period mean against before cal | +1.44 mV | +1.32 mV |
+| Longest time constant (cal_settle) | 178 ns | 104 ns |
+| CPU | about 810 s | 591 s |
+
+  The differential at cal rise holds the last data on the floating gates until the short
+  closes 4.2 ns later (at ss), then falls at once. The common mode dips by up to 32 mV while
+  the switches, the clamps and the short switch turn, and recovers through the bias resistors in
+  about 10 ns. After cal falls the differential keeps about 0.36 mV of the charge that the
+  pair's input held when the switches opened (a few per cent of the data at that instant, as
+  the pair's input capacitance over the coupling capacitor), and it decays through the bias
+  resistors and coupling capacitors, Rb (Cc + Cin) = 100 kohm x 2.45 pF, about 294 ns at ss by
+  hand (about 133 ns at ff, where the fit reads 104 ns). The fit over 30 ns reads 178 ns and
+  cannot do better than some tens of per cent over so short a window, so we keep the wait on the
+  larger of the two.
+- **A cheaper cal bench.** The run took 608 CPU s at tt (`signoff sim` on 15fa079), about 810 s
+  at ss and 591 s at ff. ngspice took its 2 ps largest step on almost every point (47802 points
+  in 95.6 ns at tt), so the cost followed the step and the run's length. We cut the time with
+  cal set from five pattern periods to four, since the common mode settles within 21 ns of cal
+  rising at every corner, and the swing is now read over the last period alone, which holds
+  every run of symbols that PRBS7 sends (at tt the last two periods read 0.1645 and 0.1647 mV
+  one at a time). The deck now uses KLU, which cut the time a point by about a quarter. The five
+  periods after cal falls stay, because the fit needs them.
+- **The step, and what it did to the fit after cal falls.** A 4 ps step halved the cost again,
+  but the one-period means after cal falls then wandered by 0.03 to 0.05 mV as the window slid,
+  and the fit at tt read 115, 161 and 208 ns over three, four and five periods. The 2 ps runs
+  wandered less but still moved with the window, 128, 130 and 158 ns at tt, and 100, 112 and
+  178 ns at ss (2 ps with KLU and four periods with cal set, 552 CPU s), where the deviation
+  even grew again over the last 15 ns. Neither step divides the UI (31.25 and 15.6 points a
+  symbol), so a one-period window meets the symbol edges at another place on the grid at each
+  of its ends, and what the solver gets wrong at an edge no longer cancels between them. With
+  2.5 ps (25 points a symbol) the same three windows read 181, 170 and 166 ns at tt, 207, 206
+  and 206 ns at ss and 106, 106 and 105 ns at ff, and 3.125 ps (20 points a symbol) gave the
+  same fits to 0.1 ns at tt and ss. The bench now steps at 3.125 ps, and a pytest checks that
+  the step divides the UI, the pattern period and every window.
+
+| Figure (cal bench, schematic) | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| Peak-to-peak at rx_lvl's input with cal set (cal_swing) | 0.165 mV | 0.160 mV | 0.264 mV | 0.260 mV | 0.112 mV | 0.107 mV |
+| Time constant after cal rises, worse of differential and common mode | 4.15 ns | 4.15 ns | 3.68 ns | 4.49 ns | 3.62 ns | 3.62 ns |
+| Common mode after cal rises, settled after | 20.8 ns | 20.8 ns | 9.5 ns | 12.3 ns | 18.1 ns | 18.1 ns |
+| Differential after cal falls, first one-period mean against before cal | +0.766 mV | +0.747 mV | +0.357 mV | +0.333 mV | +1.09 mV | +1.08 mV |
+| Time constant after cal falls, fitted (cal_settle) | 158 ns | 166 ns | 178 ns | 206 ns | 104 ns | 105 ns |
+| CPU | 608 s | 340 s | about 810 s | 334 s | 591 s | 352 s |
+
+  Before is `signoff sim` on 15fa079 at tt, the run on d9e0300 read with the measurement of
+  31a59e1 at ss and `signoff sim` on 31a59e1 at ff, all with 2 ps steps, five periods with cal
+  set and the swing over two. After is `signoff sim` on 23f48fa. The swing moved by 0.005 mV at
+  most, a tenth of the 0.05 mV that the bench already takes as the numerical spread of a node
+  near 0.45 V. The fit moved by 8 ns at tt, 28 ns at ss and 1 ns at ff, less than the
+  spread of the 2 ps fit over its own windows (30 ns at tt and 78 ns at ss), which was that
+  fit's resolution. The
+  common mode at ss settles later only because its end value is now read from the last tenth
+  of four periods instead of five (the 2 ps run with four periods also reads 12.3 ns), and the
+  rise's time constant is far from binding. The fit after cal falls still lies below the 294 ns
+  by hand at ss, so the wait is kept on the larger of the two, as before.
+- **rx_seq waits 1024 words (2.05 µs) after each cal edge**, seven times the 294 ns by hand
+  and ten times the fitted 206 ns at ss. rx_offcal's trim starts only after the wait, and after
+  cal falls nothing adapts until the wait ends. With the line calibration against E in
+  training, the wait after cal falls comes ahead of the first line calibration, which is where
+  adaptation now starts. The time-outs of the trim and of that line calibration count from the
+  end of the wait. The row cal_settle holds the bench's figure under a fifth of
+  the wait, 409 ns, and a pytest runs rx_seq in Icarus and checks both waits
+  (`tests/test_cal_settle.py`).
+- **The wait cost the logic bench a check** (boost_scan_within_2 at +200 ppm), since it moved
+  where the loop starts. rx_boost now pulls the loop in ahead of its first setting, which mends
+  it (Logic, Pull-in ahead of the first boost setting).
+- **The lane at ss** (`signoff sim signoff/lane.toml lane --corner ss` on 92d67c7, schematic)
+  read 0 errors of 256 bits, a smallest sub-eye of 81.5 mV and 0.484 UI (82.8 mV and 0.49 UI
+  in the last CI run), agree_height 4.41 % and agree_width 3.43 %, with training ready after
+  22713 words and the middle-high setting (2) kept. Its front end opened -15.1, 39.1, 88.5 and
+  76.7 mV at the four settings, and its line table gave a DAC step of 4.91 mV at rx_lvl's
+  input, whose quarter sets cal_swing at 1.2 mV. The rin and levels benches at ss read as
+  before (Rin 57.7 to 62.2 ohm, cg_level_ratio 2.993, ctle_level_ratio 2.874), and the front
+  bench at ss kept setting 2 at 82.8 mV and 0.505 UI (83.0 mV and 0.50 UI before; `signoff sim`
+  on 96c81e6, 330 CPU s). The planted fault ctle_boost_polarity, moved to the new line numbers,
+  still applies and reads 5.40 dB of high-boost peaking at ss against 6.
+- **After the pull-in and the cheaper cal bench.** The front bench at ss (`signoff sim` on
+  23f48fa, 297 CPU s) keeps setting 2 at 82.8 mV and 0.505 UI, as before. The lane at tt
+  (`signoff sim` on 23f48fa, schematic, 1511 CPU s), whose training now runs the pull-in, reads
+  0 errors of 256 bits and a smallest sub-eye of 73.4 mV and 0.530 UI (71.2 mV and 0.56 UI in
+  the CI run on 33e6e6f), agree_height 0.62 %, agree_width 1.25 % and lane_phase_offset
+  0.18 ps. Training was ready after 20857 words with no PRBS error, a PI span of 3 codes and
+  setting 1 kept. The planted fault ctle_boost_polarity still applies, and the ctle bench on a
+  patched copy of 754ca1c reads 5.40 dB of high-boost peaking at ss against 6.
+
 ## rx_bias
 
 - **Outputs 7 % high at ff**, since each PMOS output sat at 0.45 V of Vds against 0.28 V on
@@ -2136,3 +2289,38 @@ differs from 645f109's only in names and comments) meets every row: training rea
 error in 256 bits, energy 0.282 pJ, agree_height 12.6 %, agree_width 0.31 % and
 lane_phase_offset 0.67 ps (1,774 CPU s, 1,023 s of it the slice). The README's tt column, from
 main, reads 71.2 mV, 0.56 UI, 9.4 %, 0.2 % and 0.57 ps. The lane at ss and ff was not run.
+
+### Pull-in ahead of the first boost setting
+
+With rx_seq's wait after each cal edge, the logic bench (`make -s -C tests/logic` on 92d67c7,
+1038 CPU s) lost a check. lock_plus_200ppm's boost_scan_within_2 read 2.90 codes on boost 0
+against 2, with boosts 1 to 3 within 1.05 to 1.20 codes.
+
+The trace of that case shows the cause. The loop starts from a zero integral, and at +200 ppm it
+slips by about half a UI while the wide integral builds up to the 0.205 code a word that the
+offset needs. Where that slip ends depends on the phase at which adaptation starts, which the
+wait after cal falls moved by 6.5 UI. Before the wait the loop came back to boost 0's lock (0.30
+UI after the pulse's peak) within the wide half of the settle, but after it the slip ended 0.25
+UI before the peak. There boost 0's eye is closed, about 40 % of the decisions are wrong and the
+Mueller-Muller votes lean only weakly toward the lock (an offline estimate of the stand-in's votes
+against phase). The wide half of the settle ended there, and the quiet gear then crept toward the
+lock through the scan, 2.3 codes in 800 words.
+
+rx_boost now gives the loop 1024 words on its wide gains alone before the first setting's
+settle. In the same case the loop then leaves that region about 400 words later than the wide
+half used to end, jumps to 0.35 UI and settles at 0.30 UI. boost_scan_within_2 reads boost 0
+within 0.98 codes (0.89, 1.20 and 0.90 at boosts 1 to 3), and the logic bench (`make -s -C
+tests/logic` on 2a1bc98, 892 CPU s) fails only the two jitter_1mhz checks (198.72 and 141.74
+codes peak to peak against 4), with loop_mismatches 0. Training takes 1024 words (2 us) longer.
+
+The branch was then rebased onto the line calibration against E, where adaptation starts at the
+first line calibration and the wait after cal falls now sits ahead of it. The logic bench there
+(`make -s -C tests/logic` on 3479310, 1621 CPU s, 18 cases) fails the two jitter_1mhz checks
+(198.89 and 199.69 codes) and boost_unsettled, whose 40000 words ran out before the boost step's
+time-out of 32768 words, which starts only after the trim, both waits and the first line
+calibration. The case now runs up to 48000 words and, run alone, raises beyond_reach after 40317
+words with rx_boost stalled. The whole bench was not run again, and neither was the lane on the
+rebased tree. The runs named above on 2a1bc98, 94886c3, 23f48fa and 754ca1c were made before this
+rebase. Their rebased commits are c98877a, 0978186, b65854c and 861fb8c, with the same circuits,
+decks and cal, ctle and front benches, but the lane's training runs other RTL there. Whether the pull-in is still needed once the line calibration's own 1024 settling
+words come first was not checked.
