@@ -8,14 +8,14 @@ from annexq.samplerbench import BenchError, read_cells
 
 
 def found(low, zero, high, gain):
-    return {"th_m63_mv": low, "th_p0_mv": zero, "th_p63_mv": high, "gain_p0": gain}
+    return {"th_m48_mv": low, "th_p0_mv": zero, "th_p48_mv": high, "gain_p0": gain}
 
 
-def test_step_is_the_end_to_end_rise_over_126_codes_at_the_line():
+def test_step_is_the_rise_over_96_codes_at_the_line():
     figures = lvlspread.seed_figures(found(-290.0, 2.0, 314.0, 0.85), 1)
-    assert figures["step"] == pytest.approx(0.604 / 126 * 0.85)
+    assert figures["step"] == pytest.approx(0.604 / 96 * 0.85)
     assert figures["offset"] == pytest.approx(2e-3 * 0.85)
-    assert figures["thresholds"] == {-63: pytest.approx(-0.290), 0: pytest.approx(0.002), 63: pytest.approx(0.314)}
+    assert figures["thresholds"] == {-48: pytest.approx(-0.290), 0: pytest.approx(0.002), 48: pytest.approx(0.314)}
 
 
 @pytest.mark.parametrize("values", [found(290.0, 2.0, -314.0, 0.85), found(-290.0, 99000.0, 314.0, 0.85),
@@ -51,8 +51,10 @@ def test_the_codes_reach_the_pins_with_d6_set_for_a_positive_code():
     text = "\n".join(lvlspread.control_lines(0.7))
     top = text.split("dc vdif")[2]
     bottom = text.split("dc vdif")[0]
-    assert "alter vd6 dc = 0.7" in top and all(f"alter vd{bit} dc = 0.7" in top for bit in range(6))
-    assert "alter vd6 dc = 0\n" in bottom and all(f"alter vd{bit} dc = 0.7" in bottom for bit in range(6))
+    # 48 is 110000
+    assert "alter vd6 dc = 0.7" in top and "alter vd5 dc = 0.7" in top and "alter vd4 dc = 0.7" in top
+    assert all(f"alter vd{bit} dc = 0\n" in top for bit in range(4))
+    assert "alter vd6 dc = 0\n" in bottom and "alter vd5 dc = 0.7" in bottom and "alter vd3 dc = 0\n" in bottom
 
 
 def test_every_transistor_of_one_rx_lvl_is_seeded():

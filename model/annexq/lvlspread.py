@@ -1,7 +1,7 @@
 """rx_lvl's DAC step and offset over seeded mismatch, one instance a seed (bench lvl_spread).
 
-Each seed draws delvtrand for every transistor of one rx_lvl and sweeps its input at codes -63, 0
-and +63. The step is the input threshold's rise from code -63 to +63 over 126 codes, times the
+Each seed draws delvtrand for every transistor of one rx_lvl and sweeps its input at codes -48, 0
+and +48. The step is the input threshold's rise from code -48 to +48 over 96 codes, times the
 gain at code 0's threshold, so it is in mV at the line, as the lvl bench gives it."""
 
 import argparse
@@ -17,7 +17,10 @@ from annexq import spice
 from annexq.samplerbench import BenchError, flatten, read_cells, with_mismatch
 
 SEEDS = 16
-CODES = (-63, 0, 63)
+# At ss some seeds' lines no longer cross zero at code 63 within the sweep, and T2's and E's codes
+# stay below 48 on the project's channels.
+END = 48
+CODES = (-END, 0, END)
 SWEEP_V = 0.5
 # a threshold read outside the sweep means the measure failed and kept this
 UNSET = 99.0
@@ -80,9 +83,9 @@ def seed_figures(found, seed):
     gain = found["gain_p0"]
     if not 0.3 < gain < 1.5:
         raise BenchError(f"seed {seed}: gain {gain:g} at code 0, not a follower's")
-    if not thresholds[-63] < thresholds[0] < thresholds[63]:
+    if not thresholds[-END] < thresholds[0] < thresholds[END]:
         raise BenchError(f"seed {seed}: thresholds do not rise with the code: {thresholds}")
-    step = (thresholds[63] - thresholds[-63]) / 126 * gain
+    step = (thresholds[END] - thresholds[-END]) / (2 * END) * gain
     return {"thresholds": thresholds, "gain": gain, "step": step, "offset": thresholds[0] * gain}
 
 
