@@ -16,23 +16,37 @@ Rref vrr vss {16500*rfac}
 Cvgate vgate vss {20f*cfac}
 Npfb vfb vfb vdd vdd pmos_lvt l=20n nfin=4  $ 3 uA/fin
 Npbn bn vfb vdd vdd pmos_lvt l=20n nfin=4  $ copies the Vgs/R current, 12 uA at tt
+* Every mirror from bn has a source resistor of 48 kohm a fin (about 50 mV), which halves the
+* current error that a device's delvtrand makes, and gives the output resistance that the
+* stacked pairs gave before.
 Nbn bn bn bn_s vss nmos_lvt l=20n nfin=11  $ 12 uA at tt, 1.1 uA a fin is the DAC's half LSB
-Nbnb bn_s bn vss vss nmos_lvt l=20n nfin=11  $ stacked pair, DIBL of one fin would load the line
+Rbn bn_s vss {4363*rfac}  $ 48 kohm over 11 fins, as every bn mirror
 Npref pbias bn pref_s vss nmos_lvt l=20n nfin=21  $ 24 uA into the pull-up reference
-Nprefb pref_s bn vss vss nmos_lvt l=20n nfin=21  $ stacked pair, DIBL of one fin would load the line
-Npdio pbias pbias vdd vdd pmos_lvt l=20n nfin=7  $ 3.4 uA/fin, same density as the pull-ups
+Rpref pref_s vss {2285*rfac}  $ 48 kohm over 21 fins, as every bn mirror
+Npdio pbias pbias pdio_s vdd pmos_lvt l=20n nfin=7  $ 3.4 uA/fin, same density as the pull-ups
+Rpdio vdd pdio_s {3471*rfac}  $ 24.3 kohm over 7 fins, as the pull-ups
 Ncref pcas bn cref_s vss nmos_lvt l=20n nfin=4  $ 4.5 uA, only a cascode gate
-Ncrefb cref_s bn vss vss nmos_lvt l=20n nfin=4  $ stacked pair, DIBL of one fin would load the line
+Rcref cref_s vss {12000*rfac}  $ 48 kohm over 4 fins, as every bn mirror
 Ncdio1 pcas pcas cmid vdd pmos_lvt l=20n nfin=1  $ two diodes put the cascode gate near vdd - 0.6 V
 Ncdio2 cmid cmid vdd vdd pmos_lvt l=20n nfin=1  $ second of the two diodes
 
 * followers
-Nsfp vdd inp srcp vss nmos_slvt l=20n nfin=24  $ about 120 uA at 5 uA/fin, slvt for a low Vgs at ss
-Nsfn vdd inn srcn vss nmos_slvt l=20n nfin=24  $ about 120 uA at 5 uA/fin, slvt for a low Vgs at ss
-Nsinkp srcp bn sinkp_s vss nmos_lvt l=20n nfin=60  $ 68 uA more follower current for bandwidth
-Nsinkpb sinkp_s bn vss vss nmos_lvt l=20n nfin=60  $ stacked pair, DIBL of one fin would load the line
-Nsinkn srcn bn sinkn_s vss nmos_lvt l=20n nfin=60  $ 68 uA more follower current for bandwidth
-Nsinknb sinkn_s bn vss vss nmos_lvt l=20n nfin=60  $ stacked pair, DIBL of one fin would load the line
+* Each follower's Vt reaches the line almost whole, so each is four instances and their
+* mismatch averages.
+Nsfp1 vdd inp srcp vss nmos_slvt l=20n nfin=6  $ 117 uA at 5 uA/fin in four, slvt for a low Vgs at ss
+Nsfp2 vdd inp srcp vss nmos_slvt l=20n nfin=6  $ 117 uA at 5 uA/fin in four, slvt for a low Vgs at ss
+Nsfp3 vdd inp srcp vss nmos_slvt l=20n nfin=6  $ 117 uA at 5 uA/fin in four, slvt for a low Vgs at ss
+Nsfp4 vdd inp srcp vss nmos_slvt l=20n nfin=6  $ 117 uA at 5 uA/fin in four, slvt for a low Vgs at ss
+Nsfn1 vdd inn srcn vss nmos_slvt l=20n nfin=6  $ 117 uA at 5 uA/fin in four, slvt for a low Vgs at ss
+Nsfn2 vdd inn srcn vss nmos_slvt l=20n nfin=6  $ 117 uA at 5 uA/fin in four, slvt for a low Vgs at ss
+Nsfn3 vdd inn srcn vss nmos_slvt l=20n nfin=6  $ 117 uA at 5 uA/fin in four, slvt for a low Vgs at ss
+Nsfn4 vdd inn srcn vss nmos_slvt l=20n nfin=6  $ 117 uA at 5 uA/fin in four, slvt for a low Vgs at ss
+Nsinkp1 srcp bn sinkp_s vss nmos_lvt l=20n nfin=30  $ 67 uA more follower current for bandwidth, in two
+Nsinkp2 srcp bn sinkp_s vss nmos_lvt l=20n nfin=30  $ 67 uA more follower current for bandwidth, in two
+Rsinkp sinkp_s vss {800*rfac}  $ 48 kohm over 60 fins, as every bn mirror
+Nsinkn1 srcn bn sinkn_s vss nmos_lvt l=20n nfin=30  $ 67 uA more follower current for bandwidth, in two
+Nsinkn2 srcn bn sinkn_s vss nmos_lvt l=20n nfin=30  $ 67 uA more follower current for bandwidth, in two
+Rsinkn sinkn_s vss {800*rfac}  $ 48 kohm over 60 fins, as every bn mirror
 
 * the DAC current that reaches the line side drops across R
 * R is 8 % above the 4 mV LSB so that the full scale at ss stays past 252 mV.
@@ -48,11 +62,21 @@ Cfn srcn outn {50f*cfac}
 
 * pull-ups
 * They carry a little more than the average DAC current on the line side (72 uA), so the
-* resistors lift the line by about 40 mV and the cells keep their headroom at ss.
-Nupp upp pbias vdd vdd pmos_lvt l=20n nfin=27  $ 27:7 of the reference, about 90 uA
-Ncasp outp pcas upp vdd pmos_lvt l=20n nfin=10  $ cascode, few fins to keep the line's capacitance down
-Nupn upn pbias vdd vdd pmos_lvt l=20n nfin=27  $ 27:7 of the reference, about 90 uA
-Ncasn outn pcas upn vdd pmos_lvt l=20n nfin=10  $ cascode, few fins to keep the line's capacitance down
+* resistors lift the line by about 35 mV and the cells keep their headroom at ss. Their
+* current error times R is the largest offset at the line, so each is four instances of the
+* reference with about 75 mV across a source resistor.
+Nupp1 upp pbias upp_s vdd pmos_lvt l=20n nfin=7  $ four units of the reference, 87 uA at tt
+Nupp2 upp pbias upp_s vdd pmos_lvt l=20n nfin=7  $ four units of the reference, 87 uA at tt
+Nupp3 upp pbias upp_s vdd pmos_lvt l=20n nfin=7  $ four units of the reference, 87 uA at tt
+Nupp4 upp pbias upp_s vdd pmos_lvt l=20n nfin=7  $ four units of the reference, 87 uA at tt
+Rupp vdd upp_s {868*rfac}  $ 24.3 kohm over 28 fins, as the reference
+Ncasp outp pcas upp vdd pmos_lvt l=20n nfin=16  $ cascode, its Vgs leaves the degenerated pull-ups in saturation at ss
+Nupn1 upn pbias upn_s vdd pmos_lvt l=20n nfin=7  $ four units of the reference, 87 uA at tt
+Nupn2 upn pbias upn_s vdd pmos_lvt l=20n nfin=7  $ four units of the reference, 87 uA at tt
+Nupn3 upn pbias upn_s vdd pmos_lvt l=20n nfin=7  $ four units of the reference, 87 uA at tt
+Nupn4 upn pbias upn_s vdd pmos_lvt l=20n nfin=7  $ four units of the reference, 87 uA at tt
+Rupn vdd upn_s {868*rfac}  $ 24.3 kohm over 28 fins, as the reference
+Ncasn outn pcas upn vdd pmos_lvt l=20n nfin=16  $ cascode, its Vgs leaves the degenerated pull-ups in saturation at ss
 
 * code decode
 * Every switch gate and its complement are decoded ahead of their own latches, so the latches
@@ -126,99 +150,115 @@ Xlatchyb5 andy5 yb5 ckl ckb vdd vss rx_lvl_latch nfin=4  $ eight fins of switch,
 * x = bit and sign, y = bit and not sign; x moves both p cells to outp and both n cells
 * to srcn, which pulls outp down by the bit's weight.
 Ncellap0 cellap0 bn cellap0_s vss nmos_lvt l=20n nfin=1  $ bit 0, 1.14 uA
-Ncellap0b cellap0_s bn vss vss nmos_lvt l=20n nfin=1  $ stacked pair, DIBL of one fin would load the line
+Rcellap0 cellap0_s vss {48000*rfac}  $ 48 kohm over 1 fin, as every bn mirror
 Nlineap0 outp yb0 cellap0 vss nmos_lvt l=20n nfin=1  $ switch, 1.1 uA a fin, few fins on the line
 Nsrcap0 srcp y0 cellap0 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
 Ncellbp0 cellbp0 bn cellbp0_s vss nmos_lvt l=20n nfin=1  $ bit 0, 1.14 uA
-Ncellbp0b cellbp0_s bn vss vss nmos_lvt l=20n nfin=1  $ stacked pair, DIBL of one fin would load the line
+Rcellbp0 cellbp0_s vss {48000*rfac}  $ 48 kohm over 1 fin, as every bn mirror
 Nlinebp0 outp x0 cellbp0 vss nmos_lvt l=20n nfin=1  $ switch, 1.1 uA a fin, few fins on the line
 Nsrcbp0 srcp xb0 cellbp0 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
 Ncellan0 cellan0 bn cellan0_s vss nmos_lvt l=20n nfin=1  $ bit 0, 1.14 uA
-Ncellan0b cellan0_s bn vss vss nmos_lvt l=20n nfin=1  $ stacked pair, DIBL of one fin would load the line
+Rcellan0 cellan0_s vss {48000*rfac}  $ 48 kohm over 1 fin, as every bn mirror
 Nlinean0 outn xb0 cellan0 vss nmos_lvt l=20n nfin=1  $ switch, 1.1 uA a fin, few fins on the line
 Nsrcan0 srcn x0 cellan0 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
 Ncellbn0 cellbn0 bn cellbn0_s vss nmos_lvt l=20n nfin=1  $ bit 0, 1.14 uA
-Ncellbn0b cellbn0_s bn vss vss nmos_lvt l=20n nfin=1  $ stacked pair, DIBL of one fin would load the line
+Rcellbn0 cellbn0_s vss {48000*rfac}  $ 48 kohm over 1 fin, as every bn mirror
 Nlinebn0 outn y0 cellbn0 vss nmos_lvt l=20n nfin=1  $ switch, 1.1 uA a fin, few fins on the line
 Nsrcbn0 srcn yb0 cellbn0 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
 Ncellap1 cellap1 bn cellap1_s vss nmos_lvt l=20n nfin=2  $ bit 1, 2.27 uA
-Ncellap1b cellap1_s bn vss vss nmos_lvt l=20n nfin=2  $ stacked pair, DIBL of one fin would load the line
+Rcellap1 cellap1_s vss {24000*rfac}  $ 48 kohm over 2 fins, as every bn mirror
 Nlineap1 outp yb1 cellap1 vss nmos_lvt l=20n nfin=1  $ switch, 2.3 uA a fin, few fins on the line
 Nsrcap1 srcp y1 cellap1 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
 Ncellbp1 cellbp1 bn cellbp1_s vss nmos_lvt l=20n nfin=2  $ bit 1, 2.27 uA
-Ncellbp1b cellbp1_s bn vss vss nmos_lvt l=20n nfin=2  $ stacked pair, DIBL of one fin would load the line
+Rcellbp1 cellbp1_s vss {24000*rfac}  $ 48 kohm over 2 fins, as every bn mirror
 Nlinebp1 outp x1 cellbp1 vss nmos_lvt l=20n nfin=1  $ switch, 2.3 uA a fin, few fins on the line
 Nsrcbp1 srcp xb1 cellbp1 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
 Ncellan1 cellan1 bn cellan1_s vss nmos_lvt l=20n nfin=2  $ bit 1, 2.27 uA
-Ncellan1b cellan1_s bn vss vss nmos_lvt l=20n nfin=2  $ stacked pair, DIBL of one fin would load the line
+Rcellan1 cellan1_s vss {24000*rfac}  $ 48 kohm over 2 fins, as every bn mirror
 Nlinean1 outn xb1 cellan1 vss nmos_lvt l=20n nfin=1  $ switch, 2.3 uA a fin, few fins on the line
 Nsrcan1 srcn x1 cellan1 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
 Ncellbn1 cellbn1 bn cellbn1_s vss nmos_lvt l=20n nfin=2  $ bit 1, 2.27 uA
-Ncellbn1b cellbn1_s bn vss vss nmos_lvt l=20n nfin=2  $ stacked pair, DIBL of one fin would load the line
+Rcellbn1 cellbn1_s vss {24000*rfac}  $ 48 kohm over 2 fins, as every bn mirror
 Nlinebn1 outn y1 cellbn1 vss nmos_lvt l=20n nfin=1  $ switch, 2.3 uA a fin, few fins on the line
 Nsrcbn1 srcn yb1 cellbn1 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
 Ncellap2 cellap2 bn cellap2_s vss nmos_lvt l=20n nfin=4  $ bit 2, 4.55 uA
-Ncellap2b cellap2_s bn vss vss nmos_lvt l=20n nfin=4  $ stacked pair, DIBL of one fin would load the line
+Rcellap2 cellap2_s vss {12000*rfac}  $ 48 kohm over 4 fins, as every bn mirror
 Nlineap2 outp yb2 cellap2 vss nmos_lvt l=20n nfin=1  $ switch, 4.5 uA a fin, few fins on the line
 Nsrcap2 srcp y2 cellap2 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
 Ncellbp2 cellbp2 bn cellbp2_s vss nmos_lvt l=20n nfin=4  $ bit 2, 4.55 uA
-Ncellbp2b cellbp2_s bn vss vss nmos_lvt l=20n nfin=4  $ stacked pair, DIBL of one fin would load the line
+Rcellbp2 cellbp2_s vss {12000*rfac}  $ 48 kohm over 4 fins, as every bn mirror
 Nlinebp2 outp x2 cellbp2 vss nmos_lvt l=20n nfin=1  $ switch, 4.5 uA a fin, few fins on the line
 Nsrcbp2 srcp xb2 cellbp2 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
 Ncellan2 cellan2 bn cellan2_s vss nmos_lvt l=20n nfin=4  $ bit 2, 4.55 uA
-Ncellan2b cellan2_s bn vss vss nmos_lvt l=20n nfin=4  $ stacked pair, DIBL of one fin would load the line
+Rcellan2 cellan2_s vss {12000*rfac}  $ 48 kohm over 4 fins, as every bn mirror
 Nlinean2 outn xb2 cellan2 vss nmos_lvt l=20n nfin=1  $ switch, 4.5 uA a fin, few fins on the line
 Nsrcan2 srcn x2 cellan2 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
 Ncellbn2 cellbn2 bn cellbn2_s vss nmos_lvt l=20n nfin=4  $ bit 2, 4.55 uA
-Ncellbn2b cellbn2_s bn vss vss nmos_lvt l=20n nfin=4  $ stacked pair, DIBL of one fin would load the line
+Rcellbn2 cellbn2_s vss {12000*rfac}  $ 48 kohm over 4 fins, as every bn mirror
 Nlinebn2 outn y2 cellbn2 vss nmos_lvt l=20n nfin=1  $ switch, 4.5 uA a fin, few fins on the line
 Nsrcbn2 srcn yb2 cellbn2 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
 Ncellap3 cellap3 bn cellap3_s vss nmos_lvt l=20n nfin=8  $ bit 3, 9.09 uA
-Ncellap3b cellap3_s bn vss vss nmos_lvt l=20n nfin=8  $ stacked pair, DIBL of one fin would load the line
+Rcellap3 cellap3_s vss {6000*rfac}  $ 48 kohm over 8 fins, as every bn mirror
 Nlineap3 outp yb3 cellap3 vss nmos_lvt l=20n nfin=1  $ switch, 9.1 uA a fin, few fins on the line
 Nsrcap3 srcp y3 cellap3 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
 Ncellbp3 cellbp3 bn cellbp3_s vss nmos_lvt l=20n nfin=8  $ bit 3, 9.09 uA
-Ncellbp3b cellbp3_s bn vss vss nmos_lvt l=20n nfin=8  $ stacked pair, DIBL of one fin would load the line
+Rcellbp3 cellbp3_s vss {6000*rfac}  $ 48 kohm over 8 fins, as every bn mirror
 Nlinebp3 outp x3 cellbp3 vss nmos_lvt l=20n nfin=1  $ switch, 9.1 uA a fin, few fins on the line
 Nsrcbp3 srcp xb3 cellbp3 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
 Ncellan3 cellan3 bn cellan3_s vss nmos_lvt l=20n nfin=8  $ bit 3, 9.09 uA
-Ncellan3b cellan3_s bn vss vss nmos_lvt l=20n nfin=8  $ stacked pair, DIBL of one fin would load the line
+Rcellan3 cellan3_s vss {6000*rfac}  $ 48 kohm over 8 fins, as every bn mirror
 Nlinean3 outn xb3 cellan3 vss nmos_lvt l=20n nfin=1  $ switch, 9.1 uA a fin, few fins on the line
 Nsrcan3 srcn x3 cellan3 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
 Ncellbn3 cellbn3 bn cellbn3_s vss nmos_lvt l=20n nfin=8  $ bit 3, 9.09 uA
-Ncellbn3b cellbn3_s bn vss vss nmos_lvt l=20n nfin=8  $ stacked pair, DIBL of one fin would load the line
+Rcellbn3 cellbn3_s vss {6000*rfac}  $ 48 kohm over 8 fins, as every bn mirror
 Nlinebn3 outn y3 cellbn3 vss nmos_lvt l=20n nfin=1  $ switch, 9.1 uA a fin, few fins on the line
 Nsrcbn3 srcn yb3 cellbn3 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
-Ncellap4 cellap4 bn cellap4_s vss nmos_lvt l=20n nfin=16  $ bit 4, 18.2 uA
-Ncellap4b cellap4_s bn vss vss nmos_lvt l=20n nfin=16  $ stacked pair, DIBL of one fin would load the line
+Ncellap4x cellap4 bn cellap4_s vss nmos_lvt l=20n nfin=8  $ bit 4, 18.2 uA in two units of bit 3
+Ncellap4y cellap4 bn cellap4_s vss nmos_lvt l=20n nfin=8  $ bit 4, 18.2 uA in two units of bit 3
+Rcellap4 cellap4_s vss {3000*rfac}  $ 48 kohm over 16 fins, as every bn mirror
 Nlineap4 outp yb4 cellap4 vss nmos_lvt l=20n nfin=2  $ switch, 9.1 uA a fin, few fins on the line
 Nsrcap4 srcp y4 cellap4 vss nmos_lvt l=20n nfin=2  $ same size as its line switch
-Ncellbp4 cellbp4 bn cellbp4_s vss nmos_lvt l=20n nfin=16  $ bit 4, 18.2 uA
-Ncellbp4b cellbp4_s bn vss vss nmos_lvt l=20n nfin=16  $ stacked pair, DIBL of one fin would load the line
+Ncellbp4x cellbp4 bn cellbp4_s vss nmos_lvt l=20n nfin=8  $ bit 4, 18.2 uA in two units of bit 3
+Ncellbp4y cellbp4 bn cellbp4_s vss nmos_lvt l=20n nfin=8  $ bit 4, 18.2 uA in two units of bit 3
+Rcellbp4 cellbp4_s vss {3000*rfac}  $ 48 kohm over 16 fins, as every bn mirror
 Nlinebp4 outp x4 cellbp4 vss nmos_lvt l=20n nfin=2  $ switch, 9.1 uA a fin, few fins on the line
 Nsrcbp4 srcp xb4 cellbp4 vss nmos_lvt l=20n nfin=2  $ same size as its line switch
-Ncellan4 cellan4 bn cellan4_s vss nmos_lvt l=20n nfin=16  $ bit 4, 18.2 uA
-Ncellan4b cellan4_s bn vss vss nmos_lvt l=20n nfin=16  $ stacked pair, DIBL of one fin would load the line
+Ncellan4x cellan4 bn cellan4_s vss nmos_lvt l=20n nfin=8  $ bit 4, 18.2 uA in two units of bit 3
+Ncellan4y cellan4 bn cellan4_s vss nmos_lvt l=20n nfin=8  $ bit 4, 18.2 uA in two units of bit 3
+Rcellan4 cellan4_s vss {3000*rfac}  $ 48 kohm over 16 fins, as every bn mirror
 Nlinean4 outn xb4 cellan4 vss nmos_lvt l=20n nfin=2  $ switch, 9.1 uA a fin, few fins on the line
 Nsrcan4 srcn x4 cellan4 vss nmos_lvt l=20n nfin=2  $ same size as its line switch
-Ncellbn4 cellbn4 bn cellbn4_s vss nmos_lvt l=20n nfin=16  $ bit 4, 18.2 uA
-Ncellbn4b cellbn4_s bn vss vss nmos_lvt l=20n nfin=16  $ stacked pair, DIBL of one fin would load the line
+Ncellbn4x cellbn4 bn cellbn4_s vss nmos_lvt l=20n nfin=8  $ bit 4, 18.2 uA in two units of bit 3
+Ncellbn4y cellbn4 bn cellbn4_s vss nmos_lvt l=20n nfin=8  $ bit 4, 18.2 uA in two units of bit 3
+Rcellbn4 cellbn4_s vss {3000*rfac}  $ 48 kohm over 16 fins, as every bn mirror
 Nlinebn4 outn y4 cellbn4 vss nmos_lvt l=20n nfin=2  $ switch, 9.1 uA a fin, few fins on the line
 Nsrcbn4 srcn yb4 cellbn4 vss nmos_lvt l=20n nfin=2  $ same size as its line switch
-Ncellap5 cellap5 bn cellap5_s vss nmos_lvt l=20n nfin=32  $ bit 5, 36.4 uA
-Ncellap5b cellap5_s bn vss vss nmos_lvt l=20n nfin=32  $ stacked pair, DIBL of one fin would load the line
+Ncellap5w cellap5 bn cellap5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
+Ncellap5x cellap5 bn cellap5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
+Ncellap5y cellap5 bn cellap5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
+Ncellap5z cellap5 bn cellap5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
+Rcellap5 cellap5_s vss {1500*rfac}  $ 48 kohm over 32 fins, as every bn mirror
 Nlineap5 outp yb5 cellap5 vss nmos_lvt l=20n nfin=4  $ switch, 9.1 uA a fin, few fins on the line
 Nsrcap5 srcp y5 cellap5 vss nmos_lvt l=20n nfin=4  $ same size as its line switch
-Ncellbp5 cellbp5 bn cellbp5_s vss nmos_lvt l=20n nfin=32  $ bit 5, 36.4 uA
-Ncellbp5b cellbp5_s bn vss vss nmos_lvt l=20n nfin=32  $ stacked pair, DIBL of one fin would load the line
+Ncellbp5w cellbp5 bn cellbp5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
+Ncellbp5x cellbp5 bn cellbp5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
+Ncellbp5y cellbp5 bn cellbp5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
+Ncellbp5z cellbp5 bn cellbp5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
+Rcellbp5 cellbp5_s vss {1500*rfac}  $ 48 kohm over 32 fins, as every bn mirror
 Nlinebp5 outp x5 cellbp5 vss nmos_lvt l=20n nfin=4  $ switch, 9.1 uA a fin, few fins on the line
 Nsrcbp5 srcp xb5 cellbp5 vss nmos_lvt l=20n nfin=4  $ same size as its line switch
-Ncellan5 cellan5 bn cellan5_s vss nmos_lvt l=20n nfin=32  $ bit 5, 36.4 uA
-Ncellan5b cellan5_s bn vss vss nmos_lvt l=20n nfin=32  $ stacked pair, DIBL of one fin would load the line
+Ncellan5w cellan5 bn cellan5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
+Ncellan5x cellan5 bn cellan5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
+Ncellan5y cellan5 bn cellan5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
+Ncellan5z cellan5 bn cellan5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
+Rcellan5 cellan5_s vss {1500*rfac}  $ 48 kohm over 32 fins, as every bn mirror
 Nlinean5 outn xb5 cellan5 vss nmos_lvt l=20n nfin=4  $ switch, 9.1 uA a fin, few fins on the line
 Nsrcan5 srcn x5 cellan5 vss nmos_lvt l=20n nfin=4  $ same size as its line switch
-Ncellbn5 cellbn5 bn cellbn5_s vss nmos_lvt l=20n nfin=32  $ bit 5, 36.4 uA
-Ncellbn5b cellbn5_s bn vss vss nmos_lvt l=20n nfin=32  $ stacked pair, DIBL of one fin would load the line
+Ncellbn5w cellbn5 bn cellbn5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
+Ncellbn5x cellbn5 bn cellbn5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
+Ncellbn5y cellbn5 bn cellbn5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
+Ncellbn5z cellbn5 bn cellbn5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
+Rcellbn5 cellbn5_s vss {1500*rfac}  $ 48 kohm over 32 fins, as every bn mirror
 Nlinebn5 outn y5 cellbn5 vss nmos_lvt l=20n nfin=4  $ switch, 9.1 uA a fin, few fins on the line
 Nsrcbn5 srcn yb5 cellbn5 vss nmos_lvt l=20n nfin=4  $ same size as its line switch
 
@@ -319,6 +359,9 @@ Cwpref_s pref_s vss {0.15f*wire}
 Cwcref_s cref_s vss {0.15f*wire}
 Cwsinkp_s sinkp_s vss {0.15f*wire}
 Cwsinkn_s sinkn_s vss {0.15f*wire}
+Cwupp_s upp_s vss {0.15f*wire}
+Cwupn_s upn_s vss {0.15f*wire}
+Cwpdio_s pdio_s vss {0.15f*wire}
 Cwcellap0_s cellap0_s vss {0.15f*wire}
 Cwcellbp0_s cellbp0_s vss {0.15f*wire}
 Cwcellan0_s cellan0_s vss {0.15f*wire}
