@@ -16,17 +16,18 @@ Rref vrr vss {16500*rfac}
 Cvgate vgate vss {20f*cfac}
 Npfb vfb vfb vdd vdd pmos_lvt l=20n nfin=4  $ 3 uA/fin
 Npbn bn vfb vdd vdd pmos_lvt l=20n nfin=4  $ copies the Vgs/R current, 12 uA at tt
-* Every mirror from bn has a source resistor of 48 kohm a fin (about 50 mV), which halves the
-* current error that a device's delvtrand makes, and gives the output resistance that the
-* stacked pairs gave before.
+* Every mirror from bn has a source resistor of 30 kohm a fin (about 35 mV), which cuts the
+* current error that a device's delvtrand makes by about 40 % and gives the output resistance
+* that the stacked pairs gave before. More drop costs the cells their headroom on the outer
+* levels at ss.
 Nbn bn bn bn_s vss nmos_lvt l=20n nfin=11  $ 12 uA at tt, 1.1 uA a fin is the DAC's half LSB
-Rbn bn_s vss {4363*rfac}  $ 48 kohm over 11 fins, as every bn mirror
+Rbn bn_s vss {2727*rfac}  $ 30 kohm over 11 fins, as every bn mirror
 Npref pbias bn pref_s vss nmos_lvt l=20n nfin=21  $ 24 uA into the pull-up reference
-Rpref pref_s vss {2285*rfac}  $ 48 kohm over 21 fins, as every bn mirror
+Rpref pref_s vss {1429*rfac}  $ 30 kohm over 21 fins, as every bn mirror
 Npdio pbias pbias pdio_s vdd pmos_lvt l=20n nfin=7  $ 3.4 uA/fin, same density as the pull-ups
-Rpdio vdd pdio_s {3471*rfac}  $ 24.3 kohm over 7 fins, as the pull-ups
+Rpdio vdd pdio_s {2400*rfac}  $ 16.8 kohm over 7 fins, as the pull-ups
 Ncref pcas bn cref_s vss nmos_lvt l=20n nfin=4  $ 4.5 uA, only a cascode gate
-Rcref cref_s vss {12000*rfac}  $ 48 kohm over 4 fins, as every bn mirror
+Rcref cref_s vss {7500*rfac}  $ 30 kohm over 4 fins, as every bn mirror
 Ncdio1 pcas pcas cmid vdd pmos_lvt l=20n nfin=1  $ two diodes put the cascode gate near vdd - 0.6 V
 Ncdio2 cmid cmid vdd vdd pmos_lvt l=20n nfin=1  $ second of the two diodes
 
@@ -43,10 +44,10 @@ Nsfn3 vdd inn srcn vss nmos_slvt l=20n nfin=6  $ 117 uA at 5 uA/fin in four, slv
 Nsfn4 vdd inn srcn vss nmos_slvt l=20n nfin=6  $ 117 uA at 5 uA/fin in four, slvt for a low Vgs at ss
 Nsinkp1 srcp bn sinkp_s vss nmos_lvt l=20n nfin=30  $ 67 uA more follower current for bandwidth, in two
 Nsinkp2 srcp bn sinkp_s vss nmos_lvt l=20n nfin=30  $ 67 uA more follower current for bandwidth, in two
-Rsinkp sinkp_s vss {800*rfac}  $ 48 kohm over 60 fins, as every bn mirror
+Rsinkp sinkp_s vss {500*rfac}  $ 30 kohm over 60 fins, as every bn mirror
 Nsinkn1 srcn bn sinkn_s vss nmos_lvt l=20n nfin=30  $ 67 uA more follower current for bandwidth, in two
 Nsinkn2 srcn bn sinkn_s vss nmos_lvt l=20n nfin=30  $ 67 uA more follower current for bandwidth, in two
-Rsinkn sinkn_s vss {800*rfac}  $ 48 kohm over 60 fins, as every bn mirror
+Rsinkn sinkn_s vss {500*rfac}  $ 30 kohm over 60 fins, as every bn mirror
 
 * the DAC current that reaches the line side drops across R
 * R is 8 % above the 4 mV LSB so that the full scale at ss stays past 252 mV.
@@ -64,18 +65,18 @@ Cfn srcn outn {50f*cfac}
 * They carry a little more than the average DAC current on the line side (72 uA), so the
 * resistors lift the line by about 35 mV and the cells keep their headroom at ss. Their
 * current error times R is the largest offset at the line, so each is four instances of the
-* reference with about 75 mV across a source resistor.
+* reference with about 50 mV across a source resistor.
 Nupp1 upp pbias upp_s vdd pmos_lvt l=20n nfin=7  $ four units of the reference, 87 uA at tt
 Nupp2 upp pbias upp_s vdd pmos_lvt l=20n nfin=7  $ four units of the reference, 87 uA at tt
 Nupp3 upp pbias upp_s vdd pmos_lvt l=20n nfin=7  $ four units of the reference, 87 uA at tt
 Nupp4 upp pbias upp_s vdd pmos_lvt l=20n nfin=7  $ four units of the reference, 87 uA at tt
-Rupp vdd upp_s {868*rfac}  $ 24.3 kohm over 28 fins, as the reference
+Rupp vdd upp_s {600*rfac}  $ 16.8 kohm over 28 fins, as the reference
 Ncasp outp pcas upp vdd pmos_lvt l=20n nfin=16  $ cascode, its Vgs leaves the degenerated pull-ups in saturation at ss
 Nupn1 upn pbias upn_s vdd pmos_lvt l=20n nfin=7  $ four units of the reference, 87 uA at tt
 Nupn2 upn pbias upn_s vdd pmos_lvt l=20n nfin=7  $ four units of the reference, 87 uA at tt
 Nupn3 upn pbias upn_s vdd pmos_lvt l=20n nfin=7  $ four units of the reference, 87 uA at tt
 Nupn4 upn pbias upn_s vdd pmos_lvt l=20n nfin=7  $ four units of the reference, 87 uA at tt
-Rupn vdd upn_s {868*rfac}  $ 24.3 kohm over 28 fins, as the reference
+Rupn vdd upn_s {600*rfac}  $ 16.8 kohm over 28 fins, as the reference
 Ncasn outn pcas upn vdd pmos_lvt l=20n nfin=16  $ cascode, its Vgs leaves the degenerated pull-ups in saturation at ss
 
 * code decode
@@ -150,115 +151,115 @@ Xlatchyb5 andy5 yb5 ckl ckb vdd vss rx_lvl_latch nfin=4  $ eight fins of switch,
 * x = bit and sign, y = bit and not sign; x moves both p cells to outp and both n cells
 * to srcn, which pulls outp down by the bit's weight.
 Ncellap0 cellap0 bn cellap0_s vss nmos_lvt l=20n nfin=1  $ bit 0, 1.14 uA
-Rcellap0 cellap0_s vss {48000*rfac}  $ 48 kohm over 1 fin, as every bn mirror
+Rcellap0 cellap0_s vss {30000*rfac}  $ 30 kohm over 1 fin, as every bn mirror
 Nlineap0 outp yb0 cellap0 vss nmos_lvt l=20n nfin=1  $ switch, 1.1 uA a fin, few fins on the line
 Nsrcap0 srcp y0 cellap0 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
 Ncellbp0 cellbp0 bn cellbp0_s vss nmos_lvt l=20n nfin=1  $ bit 0, 1.14 uA
-Rcellbp0 cellbp0_s vss {48000*rfac}  $ 48 kohm over 1 fin, as every bn mirror
+Rcellbp0 cellbp0_s vss {30000*rfac}  $ 30 kohm over 1 fin, as every bn mirror
 Nlinebp0 outp x0 cellbp0 vss nmos_lvt l=20n nfin=1  $ switch, 1.1 uA a fin, few fins on the line
 Nsrcbp0 srcp xb0 cellbp0 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
 Ncellan0 cellan0 bn cellan0_s vss nmos_lvt l=20n nfin=1  $ bit 0, 1.14 uA
-Rcellan0 cellan0_s vss {48000*rfac}  $ 48 kohm over 1 fin, as every bn mirror
+Rcellan0 cellan0_s vss {30000*rfac}  $ 30 kohm over 1 fin, as every bn mirror
 Nlinean0 outn xb0 cellan0 vss nmos_lvt l=20n nfin=1  $ switch, 1.1 uA a fin, few fins on the line
 Nsrcan0 srcn x0 cellan0 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
 Ncellbn0 cellbn0 bn cellbn0_s vss nmos_lvt l=20n nfin=1  $ bit 0, 1.14 uA
-Rcellbn0 cellbn0_s vss {48000*rfac}  $ 48 kohm over 1 fin, as every bn mirror
+Rcellbn0 cellbn0_s vss {30000*rfac}  $ 30 kohm over 1 fin, as every bn mirror
 Nlinebn0 outn y0 cellbn0 vss nmos_lvt l=20n nfin=1  $ switch, 1.1 uA a fin, few fins on the line
 Nsrcbn0 srcn yb0 cellbn0 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
 Ncellap1 cellap1 bn cellap1_s vss nmos_lvt l=20n nfin=2  $ bit 1, 2.27 uA
-Rcellap1 cellap1_s vss {24000*rfac}  $ 48 kohm over 2 fins, as every bn mirror
+Rcellap1 cellap1_s vss {15000*rfac}  $ 30 kohm over 2 fins, as every bn mirror
 Nlineap1 outp yb1 cellap1 vss nmos_lvt l=20n nfin=1  $ switch, 2.3 uA a fin, few fins on the line
 Nsrcap1 srcp y1 cellap1 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
 Ncellbp1 cellbp1 bn cellbp1_s vss nmos_lvt l=20n nfin=2  $ bit 1, 2.27 uA
-Rcellbp1 cellbp1_s vss {24000*rfac}  $ 48 kohm over 2 fins, as every bn mirror
+Rcellbp1 cellbp1_s vss {15000*rfac}  $ 30 kohm over 2 fins, as every bn mirror
 Nlinebp1 outp x1 cellbp1 vss nmos_lvt l=20n nfin=1  $ switch, 2.3 uA a fin, few fins on the line
 Nsrcbp1 srcp xb1 cellbp1 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
 Ncellan1 cellan1 bn cellan1_s vss nmos_lvt l=20n nfin=2  $ bit 1, 2.27 uA
-Rcellan1 cellan1_s vss {24000*rfac}  $ 48 kohm over 2 fins, as every bn mirror
+Rcellan1 cellan1_s vss {15000*rfac}  $ 30 kohm over 2 fins, as every bn mirror
 Nlinean1 outn xb1 cellan1 vss nmos_lvt l=20n nfin=1  $ switch, 2.3 uA a fin, few fins on the line
 Nsrcan1 srcn x1 cellan1 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
 Ncellbn1 cellbn1 bn cellbn1_s vss nmos_lvt l=20n nfin=2  $ bit 1, 2.27 uA
-Rcellbn1 cellbn1_s vss {24000*rfac}  $ 48 kohm over 2 fins, as every bn mirror
+Rcellbn1 cellbn1_s vss {15000*rfac}  $ 30 kohm over 2 fins, as every bn mirror
 Nlinebn1 outn y1 cellbn1 vss nmos_lvt l=20n nfin=1  $ switch, 2.3 uA a fin, few fins on the line
 Nsrcbn1 srcn yb1 cellbn1 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
 Ncellap2 cellap2 bn cellap2_s vss nmos_lvt l=20n nfin=4  $ bit 2, 4.55 uA
-Rcellap2 cellap2_s vss {12000*rfac}  $ 48 kohm over 4 fins, as every bn mirror
+Rcellap2 cellap2_s vss {7500*rfac}  $ 30 kohm over 4 fins, as every bn mirror
 Nlineap2 outp yb2 cellap2 vss nmos_lvt l=20n nfin=1  $ switch, 4.5 uA a fin, few fins on the line
 Nsrcap2 srcp y2 cellap2 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
 Ncellbp2 cellbp2 bn cellbp2_s vss nmos_lvt l=20n nfin=4  $ bit 2, 4.55 uA
-Rcellbp2 cellbp2_s vss {12000*rfac}  $ 48 kohm over 4 fins, as every bn mirror
+Rcellbp2 cellbp2_s vss {7500*rfac}  $ 30 kohm over 4 fins, as every bn mirror
 Nlinebp2 outp x2 cellbp2 vss nmos_lvt l=20n nfin=1  $ switch, 4.5 uA a fin, few fins on the line
 Nsrcbp2 srcp xb2 cellbp2 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
 Ncellan2 cellan2 bn cellan2_s vss nmos_lvt l=20n nfin=4  $ bit 2, 4.55 uA
-Rcellan2 cellan2_s vss {12000*rfac}  $ 48 kohm over 4 fins, as every bn mirror
+Rcellan2 cellan2_s vss {7500*rfac}  $ 30 kohm over 4 fins, as every bn mirror
 Nlinean2 outn xb2 cellan2 vss nmos_lvt l=20n nfin=1  $ switch, 4.5 uA a fin, few fins on the line
 Nsrcan2 srcn x2 cellan2 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
 Ncellbn2 cellbn2 bn cellbn2_s vss nmos_lvt l=20n nfin=4  $ bit 2, 4.55 uA
-Rcellbn2 cellbn2_s vss {12000*rfac}  $ 48 kohm over 4 fins, as every bn mirror
+Rcellbn2 cellbn2_s vss {7500*rfac}  $ 30 kohm over 4 fins, as every bn mirror
 Nlinebn2 outn y2 cellbn2 vss nmos_lvt l=20n nfin=1  $ switch, 4.5 uA a fin, few fins on the line
 Nsrcbn2 srcn yb2 cellbn2 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
 Ncellap3 cellap3 bn cellap3_s vss nmos_lvt l=20n nfin=8  $ bit 3, 9.09 uA
-Rcellap3 cellap3_s vss {6000*rfac}  $ 48 kohm over 8 fins, as every bn mirror
+Rcellap3 cellap3_s vss {3750*rfac}  $ 30 kohm over 8 fins, as every bn mirror
 Nlineap3 outp yb3 cellap3 vss nmos_lvt l=20n nfin=1  $ switch, 9.1 uA a fin, few fins on the line
 Nsrcap3 srcp y3 cellap3 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
 Ncellbp3 cellbp3 bn cellbp3_s vss nmos_lvt l=20n nfin=8  $ bit 3, 9.09 uA
-Rcellbp3 cellbp3_s vss {6000*rfac}  $ 48 kohm over 8 fins, as every bn mirror
+Rcellbp3 cellbp3_s vss {3750*rfac}  $ 30 kohm over 8 fins, as every bn mirror
 Nlinebp3 outp x3 cellbp3 vss nmos_lvt l=20n nfin=1  $ switch, 9.1 uA a fin, few fins on the line
 Nsrcbp3 srcp xb3 cellbp3 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
 Ncellan3 cellan3 bn cellan3_s vss nmos_lvt l=20n nfin=8  $ bit 3, 9.09 uA
-Rcellan3 cellan3_s vss {6000*rfac}  $ 48 kohm over 8 fins, as every bn mirror
+Rcellan3 cellan3_s vss {3750*rfac}  $ 30 kohm over 8 fins, as every bn mirror
 Nlinean3 outn xb3 cellan3 vss nmos_lvt l=20n nfin=1  $ switch, 9.1 uA a fin, few fins on the line
 Nsrcan3 srcn x3 cellan3 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
 Ncellbn3 cellbn3 bn cellbn3_s vss nmos_lvt l=20n nfin=8  $ bit 3, 9.09 uA
-Rcellbn3 cellbn3_s vss {6000*rfac}  $ 48 kohm over 8 fins, as every bn mirror
+Rcellbn3 cellbn3_s vss {3750*rfac}  $ 30 kohm over 8 fins, as every bn mirror
 Nlinebn3 outn y3 cellbn3 vss nmos_lvt l=20n nfin=1  $ switch, 9.1 uA a fin, few fins on the line
 Nsrcbn3 srcn yb3 cellbn3 vss nmos_lvt l=20n nfin=1  $ same size as its line switch
 Ncellap4x cellap4 bn cellap4_s vss nmos_lvt l=20n nfin=8  $ bit 4, 18.2 uA in two units of bit 3
 Ncellap4y cellap4 bn cellap4_s vss nmos_lvt l=20n nfin=8  $ bit 4, 18.2 uA in two units of bit 3
-Rcellap4 cellap4_s vss {3000*rfac}  $ 48 kohm over 16 fins, as every bn mirror
+Rcellap4 cellap4_s vss {1875*rfac}  $ 30 kohm over 16 fins, as every bn mirror
 Nlineap4 outp yb4 cellap4 vss nmos_lvt l=20n nfin=2  $ switch, 9.1 uA a fin, few fins on the line
 Nsrcap4 srcp y4 cellap4 vss nmos_lvt l=20n nfin=2  $ same size as its line switch
 Ncellbp4x cellbp4 bn cellbp4_s vss nmos_lvt l=20n nfin=8  $ bit 4, 18.2 uA in two units of bit 3
 Ncellbp4y cellbp4 bn cellbp4_s vss nmos_lvt l=20n nfin=8  $ bit 4, 18.2 uA in two units of bit 3
-Rcellbp4 cellbp4_s vss {3000*rfac}  $ 48 kohm over 16 fins, as every bn mirror
+Rcellbp4 cellbp4_s vss {1875*rfac}  $ 30 kohm over 16 fins, as every bn mirror
 Nlinebp4 outp x4 cellbp4 vss nmos_lvt l=20n nfin=2  $ switch, 9.1 uA a fin, few fins on the line
 Nsrcbp4 srcp xb4 cellbp4 vss nmos_lvt l=20n nfin=2  $ same size as its line switch
 Ncellan4x cellan4 bn cellan4_s vss nmos_lvt l=20n nfin=8  $ bit 4, 18.2 uA in two units of bit 3
 Ncellan4y cellan4 bn cellan4_s vss nmos_lvt l=20n nfin=8  $ bit 4, 18.2 uA in two units of bit 3
-Rcellan4 cellan4_s vss {3000*rfac}  $ 48 kohm over 16 fins, as every bn mirror
+Rcellan4 cellan4_s vss {1875*rfac}  $ 30 kohm over 16 fins, as every bn mirror
 Nlinean4 outn xb4 cellan4 vss nmos_lvt l=20n nfin=2  $ switch, 9.1 uA a fin, few fins on the line
 Nsrcan4 srcn x4 cellan4 vss nmos_lvt l=20n nfin=2  $ same size as its line switch
 Ncellbn4x cellbn4 bn cellbn4_s vss nmos_lvt l=20n nfin=8  $ bit 4, 18.2 uA in two units of bit 3
 Ncellbn4y cellbn4 bn cellbn4_s vss nmos_lvt l=20n nfin=8  $ bit 4, 18.2 uA in two units of bit 3
-Rcellbn4 cellbn4_s vss {3000*rfac}  $ 48 kohm over 16 fins, as every bn mirror
+Rcellbn4 cellbn4_s vss {1875*rfac}  $ 30 kohm over 16 fins, as every bn mirror
 Nlinebn4 outn y4 cellbn4 vss nmos_lvt l=20n nfin=2  $ switch, 9.1 uA a fin, few fins on the line
 Nsrcbn4 srcn yb4 cellbn4 vss nmos_lvt l=20n nfin=2  $ same size as its line switch
 Ncellap5w cellap5 bn cellap5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
 Ncellap5x cellap5 bn cellap5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
 Ncellap5y cellap5 bn cellap5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
 Ncellap5z cellap5 bn cellap5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
-Rcellap5 cellap5_s vss {1500*rfac}  $ 48 kohm over 32 fins, as every bn mirror
+Rcellap5 cellap5_s vss {938*rfac}  $ 30 kohm over 32 fins, as every bn mirror
 Nlineap5 outp yb5 cellap5 vss nmos_lvt l=20n nfin=4  $ switch, 9.1 uA a fin, few fins on the line
 Nsrcap5 srcp y5 cellap5 vss nmos_lvt l=20n nfin=4  $ same size as its line switch
 Ncellbp5w cellbp5 bn cellbp5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
 Ncellbp5x cellbp5 bn cellbp5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
 Ncellbp5y cellbp5 bn cellbp5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
 Ncellbp5z cellbp5 bn cellbp5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
-Rcellbp5 cellbp5_s vss {1500*rfac}  $ 48 kohm over 32 fins, as every bn mirror
+Rcellbp5 cellbp5_s vss {938*rfac}  $ 30 kohm over 32 fins, as every bn mirror
 Nlinebp5 outp x5 cellbp5 vss nmos_lvt l=20n nfin=4  $ switch, 9.1 uA a fin, few fins on the line
 Nsrcbp5 srcp xb5 cellbp5 vss nmos_lvt l=20n nfin=4  $ same size as its line switch
 Ncellan5w cellan5 bn cellan5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
 Ncellan5x cellan5 bn cellan5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
 Ncellan5y cellan5 bn cellan5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
 Ncellan5z cellan5 bn cellan5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
-Rcellan5 cellan5_s vss {1500*rfac}  $ 48 kohm over 32 fins, as every bn mirror
+Rcellan5 cellan5_s vss {938*rfac}  $ 30 kohm over 32 fins, as every bn mirror
 Nlinean5 outn xb5 cellan5 vss nmos_lvt l=20n nfin=4  $ switch, 9.1 uA a fin, few fins on the line
 Nsrcan5 srcn x5 cellan5 vss nmos_lvt l=20n nfin=4  $ same size as its line switch
 Ncellbn5w cellbn5 bn cellbn5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
 Ncellbn5x cellbn5 bn cellbn5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
 Ncellbn5y cellbn5 bn cellbn5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
 Ncellbn5z cellbn5 bn cellbn5_s vss nmos_lvt l=20n nfin=8  $ bit 5, 36.4 uA in four units of bit 3
-Rcellbn5 cellbn5_s vss {1500*rfac}  $ 48 kohm over 32 fins, as every bn mirror
+Rcellbn5 cellbn5_s vss {938*rfac}  $ 30 kohm over 32 fins, as every bn mirror
 Nlinebn5 outn y5 cellbn5 vss nmos_lvt l=20n nfin=4  $ switch, 9.1 uA a fin, few fins on the line
 Nsrcbn5 srcn yb5 cellbn5 vss nmos_lvt l=20n nfin=4  $ same size as its line switch
 
