@@ -945,6 +945,69 @@ reference, so all of them rise by a quarter, the followers' Vgs grows and the li
 0.225 V. Holding 252 mV there needs the followers' current taken from ib rather than from the
 reference, which is a change to the bias plan, so neither trial was kept.
 
+- **The line carried 17 to 26 mV sigma of offset** (Design review, RT9). The lvl_spread bench
+  read 23.5, 16.8 and 25.8 mV sigma at the line at tt, ss and ff over its 16 seeds (on
+  9005a13 with the bench added, schematic). To find the devices we ran a trial deck of one
+  rx_lvl at code 0 with no input, raised each device's delvtrand by 8 mV in turn and read the
+  line (ngspice outside signoff, schematic, ss). The shifts add to 25.2 mV in quadrature,
+  against the bench's 16.8 mV from 16 seeds. The pull-ups gave 55 % of the variance, 13.2 mV
+  each, because a single 27-fin instance carries 65 uA and its current error drops across R
+  straight onto the line. The followers gave 14 % (6.7 mV each, their Vt reaches the line
+  almost whole), the line-side cells of bit 5 19 % and of bit 4 5 % (single stacked pairs at
+  36 and 18 uA, in weak inversion), and the followers' sinks 4 %. The code-0 cells, the
+  switches and the shared bias hardly count, since the bias moves both sides alike.
+  Every mirror from bn now has a source resistor in place of the lower device of its stacked
+  pair, each pull-up is four instances of the reference's 7 fins with a source resistor,
+  and the followers, the sinks and the cells of bits 4 and 5 are split into instances of 6,
+  30 and 8 fins. The resistors are ideal on ASAP7, so they add no mismatch, and each
+  is sized per fin, so the mirror ratios and the drops hold with rfac. The block keeps 304
+  transistors (303 before) and gains 32 resistors.
+- **The degenerated pull-ups left saturation at ss.** With 75 mV on their source resistors
+  the pull-ups had 0.11 V of Vds behind the 10-fin cascodes, and the gain at ss fell from 0.831
+  to 0.809, which took the range to 251.8 mV (lvl bench at ss, schematic, before the cascode
+  change). The cascodes went to 16 fins, whose lower Vgs gives the pull-ups 40 mV more, and the
+  gain came back to 0.829. A slvt cascode went too far, leaving the cascode itself short of
+  Vds (0.806 in a trial deck).
+- **The line's level ratio at ss fell to 2.70** with 48 kohm a fin on the mirrors (about
+  50 mV) and 24.3 kohm a fin on the pull-ups (levels bench at ss on 1396a88, against 2.72
+  before). On the outer level the low line side sits about 95 mV below its common mode, and
+  the larger drop took the cells of that side out of saturation. At 30 and 16.8 kohm a fin the
+  ratio is 2.72 again (levels bench at ss on 04f2815), and the offset rises from 7.6 to 9.0 mV
+  sigma at ss. Trial decks of the ratio (outer over inner at 0.24 and 0.08 V of input, ss)
+  gave 2.879 for the old block, 2.859 at 48 kohm and 2.882 at 30 kohm.
+
+The offset figures come from `signoff sim signoff/lane.toml lvl_spread --corner C` (16 seeds,
+sigma of the code-0 threshold times the gain, at the line, schematic). The other figures of
+the kept block come from the lvl, lvl_step and levels benches on 04f2815 (schematic). The ss
+runs of the 48 kohm column ran on the tree that was then committed as 1396a88 with its comments
+only changed.
+
+| Figure | Corner | Before (9005a13) | 48 kohm a fin (1396a88) | Kept (04f2815) |
+|---|---|---|---|---|
+| Offset sigma at the line | tt | 23.5 mV | 8.3 mV | 10.1 mV |
+| Offset sigma at the line | ss | 16.8 mV | 7.6 mV | 9.0 mV |
+| Offset sigma at the line | ff | 25.8 mV | 8.6 mV | 10.5 mV |
+| Step sigma (lvl_spread) | tt, ss, ff | 21.3, 15.0, 22.8 % | 21.7, 15.2, 24.5 % | 23.9, 17.8, 25.9 % |
+| Gain, LSB and range at the line | tt | 0.871, 4.37 mV, 275 mV | 0.882, 4.39 mV, 276 mV | 0.873, 4.39 mV, 277 mV |
+| Gain, LSB and range at the line | ss | 0.831, 4.12 mV, 259 mV | 0.829, 4.11 mV, 259 mV | 0.829, 4.14 mV, 261 mV |
+| Gain, LSB and range at the line | ff | 0.868, 4.35 mV, 274 mV | 0.886, 4.36 mV, 275 mV | 0.873, 4.39 mV, 276 mV |
+| Response at 8 GHz, code 0 | tt, ss, ff | -0.25, -0.08, -0.32 dB | -0.37, -0.13, -0.50 dB | -0.31, -0.12, -0.43 dB |
+| lvl_step_excursion_mv | tt, ss, ff | 4.30, 3.37, 4.68 mV | 4.39, 3.69, 4.86 mV | 4.39, 3.75, 4.80 mV |
+| Line level ratio (levels) | ss | 2.72 | 2.70 | 2.72 |
+
+The line sits about 12 mV higher than before at code 0 (0.278 V at ss, 0.369 V at ff), since
+the degenerated pull-ups hold their ratio to the reference better. Four sigma of the kept block's
+offset at ss is 36 mV, or 8.7 codes of 4.14 mV. On the long channel E's top level at ss sits at
+51 codes, which leaves 8 codes for four sigma, so rx_lvl alone still misses the range rule by
+about one code there (the 48 kohm block met it, at the cost of the level ratio). The lane bench
+at tt on 04f2815 read 0 errors of 256, a smallest sub-eye of 69.8 mV and 0.52 UI, and 1680 CPU s
+(938 s in the whole slice), against 71.2 mV and 0.56 UI in the datasheet's CI run.
+
+The crossed corners still miss (lvl bench with `--at` on 04f2815, schematic): 229 mV at ff,
+105 C and 0.665 V (LSB 3.64 mV), and 233 mV with a gain of 0.739 at ss with R and C at 0.8,
+against 228 and 224 mV before. The first comes from the Vgs/R reference's low current and the
+second from the followers' headroom, which this change does not address.
+
 ## rx_sampler
 
 - **Trim step 9.3 mV at tt against 7.5 mV.** The lvt varactors read 9.3 mV a step about code 0
