@@ -87,12 +87,12 @@ Ctrp0 trp0 vss {0.15f*wire}
 Ctrn2 trn2 vss {0.15f*wire}
 Ctrn1 trn1 vss {0.15f*wire}
 Ctrn0 trn0 vss {0.15f*wire}
-Rtrp2 trp2 tail 1g
-Rtrp1 trp1 tail 1g
-Rtrp0 trp0 tail 1g
-Rtrn2 trn2 tail 1g
-Rtrn1 trn1 tail 1g
-Rtrn0 trn0 tail 1g
+Rtrp2 trp2 tail 1g  $ leak for the operating point only, under 1 nA
+Rtrp1 trp1 tail 1g  $ leak for the operating point only, under 1 nA
+Rtrp0 trp0 tail 1g  $ leak for the operating point only, under 1 nA
+Rtrn2 trn2 tail 1g  $ leak for the operating point only, under 1 nA
+Rtrn1 trn1 tail 1g  $ leak for the operating point only, under 1 nA
+Rtrn0 trn0 tail 1g  $ leak for the operating point only, under 1 nA
 
 .ends rx_sampler
 

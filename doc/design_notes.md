@@ -952,7 +952,7 @@ reference, which is a change to the bias plan, so neither trial was kept.
   before this change). rvt varactors alone gave 8.4 mV. With rvt varactors and a fixed
   always-on pair of 4 fins on xp and xn the block bench reads 7.58 mV at tt. The sampler
   slows by under 1 ps (clock to a valid output at 5 mV: 43.4 ps against 42.6 ps, tt).
-- **The step follows the input pair's overdrive**, so it cannot hold +-10 % over the
+- **The varactor step follows the input pair's overdrive**, so it cannot hold +-10 % over the
   corners. The block bench reads 7.19 mV at ss and 9.30 mV at ff (`signoff sim
   signoff/lane.toml sampler_block --corner ss`, and ff), so ff is 24 % high. The crossed
   corners spread it further: 5.63 mV at ss with temp = 0 and 8.91 mV at ff with temp = 105
@@ -961,6 +961,55 @@ reference, which is a change to the bias plan, so neither trial was kept.
   at the locked corners only, since cfac runs opposite at the crossed corners, so it was
   not used. Compression also remains: the average step out to code 7 is 6.5 mV at tt, so
   the range is +-45 mV, about 3.5 sigma of the 13 mV at a sampler input.
+- **The trim is now a switched tail current.** Each trim bit steers a unit current from the
+  tail into one integrating node while the latch evaluates (xp when t3 is set, which raises
+  the trip point as before). A unit is a 1-fin slvt device over a 1-fin rvt one, both gated
+  by the bit's NAND, and the weights 2 and 4 are 2 and 4 fins of the same stack. The offset
+  of a current against the pair's own gm moves far less with the corner than a load on
+  the integrating nodes, whose step followed the pair's overdrive. The varactors, their
+  drivers and the fixed pair are gone, so the sampler has 67 devices against 87.
+  We first tried other units in trial decks (the block bench's own trip search at codes
+  ±1 and ±7 with 8 bisection steps, so 0.6 mV resolution, schematic, not a signoff run):
+
+  | Unit | tt | ss | ff | Kept |
+  |---|---|---|---|---|
+  | 1 fin sram, one device | 24.7 mV | 24.1 mV | 26.6 mV | no, 3.3 times the step, range clipped at the search's ±80 mV |
+  | 2 fins sram, with half of each weight on both sides while a bit is clear | 42.8 mV | not run | not run | no |
+  | 3 fins of sram in series | −3.4 mV | −3.8 mV | −3.4 mV | no, the stack's own load outweighs its current, so the sense flips |
+  | 2 sram in series | 1.25 mV | 0.31 mV | 1.56 mV | no |
+  | 2 rvt in series | 3.1 mV | not run | not run | no |
+  | 2 lvt in series | 6.25 mV | 5.63 mV | 6.56 mV | no, ss 25 % low |
+  | 2 slvt in series | 9.69 mV | not run | not run | no |
+  | slvt over lvt, and lvt over slvt | 9.06 mV, 5.63 mV | not run | not run | no |
+  | 2 fins lvt over 1 fin lvt | 13.4 mV | not run | not run | no |
+  | rvt over slvt | 0.94 mV | not run | not run | no |
+  | slvt over rvt | 7.50 mV | 7.19 mV | 7.19 mV | yes |
+
+  The slvt-over-rvt unit in the same trial decks reads 8.13 mV at ss and 0 C and 7.19 mV at
+  ff, 105 C and 0.665 V, so it holds at the crossed corners too. Those two runs were made
+  before the leaks below were added, and they have not been repeated with the bench's `--at`.
+- **The operating point failed at ff** with the new trim (sampler_block, `signoff sim` on the
+  first version), because the node inside each stack floats while its bit is clear. Leaving
+  the slvt half on gave the node a path but raised the step to 12.03 mV at ff, since the node
+  then sits at the tail and dumps its charge into xp at each edge. Both halves stay switched,
+  and a 1 Gohm resistor from each inner node to the tail holds it for the operating point.
+  Its current is under 1 nA, three orders below the unit current.
+
+| Figure (sampler_block, `signoff sim` on 942aa65, schematic) | tt | ss | ff | Varactor trim, before |
+|---|---|---|---|---|
+| Trim step at ±1 | 7.42 mV | 7.11 mV | 7.42 mV | 7.58, 7.19, 9.30 mV |
+| Mean step out to ±7 | 6.34 mV | 6.52 mV | 6.16 mV | 6.46 mV at tt |
+| Clock to a valid output at 5 mV | 35.8 ps | 48.0 ps | 28.3 ps | 43.4, 57.9, 34.3 ps |
+| Hysteresis | 0.94 mV | 1.09 mV | 1.25 mV | 0.31 mV at tt |
+| Supply current | 20.6 uA | 19.2 uA | 23.8 uA | 27.4 uA at tt |
+
+The step at ±1 holds 7.5 mV ±10 % at all three corners. Two things moved with it. The range
+still compresses, to ±44 mV at tt and ±43 mV at ff, because the unit current falls as the
+selected node rises. The sampler is also 7.6 ps faster at tt, since xp and xn lost the
+varactors' load, and its hysteresis rose from 0.31 to 0.94 mV with the shorter integration.
+The lane's timing model takes the sampler's aperture from its own block runs, so the lane
+bench has to confirm the lane (below).
+
 - **Singular-matrix warnings at the operating point are not the varactors' alone.** With
   every varactor removed, the operating point from the zero guess still needs gmin stepping
   and names a NAND output and an inverter's internal drain. Tying the varactor bulk to vdd,
@@ -1218,7 +1267,7 @@ detail. What missed stands on `signoff/pending`.
 |---|---|---|---|---|
 | rx_cg, rx_ctle (rin, ctle, levels, front) | met | met | high boost 4.71 dB, misses 6 dB | low boost 2.25 dB, misses 1.5 dB; with three settings the front bench kept the middle one at 65.3 mV and 0.23 UI |
 | rx_lvl (lvl) | met, 302 mV range | range 228 mV, misses 252 mV (also with the gate latches) | range 224 mV and gain 0.72, misses (also with the gate latches) | met, 287 mV |
-| rx_sampler (sampler_block) | trim step 5.63 mV, outside 7.5 mV ±10 % | trim step 8.91 mV, outside | no R or C in the block | no R or C in the block |
+| rx_sampler (sampler_block) | varactor trim 5.63 mV, outside 7.5 mV ±10 %. Current trim 8.13 mV in a trial deck, not yet rerun with `--at` | varactor trim 8.91 mV, outside. Current trim 7.19 mV in a trial deck, not yet rerun with `--at` | no R or C in the block | no R or C in the block |
 | rx_div (div) | 0 dead states, 0.56 ps | 0 dead states, 0.60 ps | no R or C in the block | no R or C in the block |
 | rx_pi, rx_c2c, rx_div (pi) | monotonic, INL 2.19 deg, spread 1.12 ps | monotonic, INL 1.69 deg, spread 1.17 ps, swing 176 mV | monotonic, INL 2.65 deg, spread 1.12 ps, swing 163 mV | monotonic, INL 1.27 deg, spread 1.09 ps, swing 240 mV |
 | rx_pi, rx_c2c, rx_div (pi), bench clocks ramped in | step 31 to 32 passes by 0.98 ps against 0.977 ps, so not monotonic by the bench's rule, INL 2.19 deg, spread 1.04 ps | monotonic, INL 1.69 deg, spread 0.84 ps | monotonic, INL 2.63 deg, spread 0.94 ps | monotonic, INL 1.27 deg, spread 0.76 ps |
