@@ -42,38 +42,47 @@ Xholdp qp opb on qn vdd vss rx_sampler_hold
 Xholdn qn onb op qp vdd vss rx_sampler_hold
 
 * offset trim
-* Each trim bit switches a small current from the tail into one integrating node while the
-* latch evaluates, xp for t3 = 1, which speeds that side and raises the trip point. A current
-* against the pair's own gm holds the step over the corners far better than the varactors did,
-* whose step followed the pair's overdrive.
-* A unit is an slvt device over an rvt one, both 1 fin. One device alone gives about 25 mV a
-* step and two rvt or lvt ones too little, so the mixed stack is what sets 7.5 mV. Both halves
-* switch, since an slvt half left on gave 12 mV at ff. The node between them floats while
-* the bit is clear, so a 1 Gohm leak to the tail lets the operating point converge.
+* PMOS varactors on the integrating nodes, in inversion while their node is still low,
+* which is when the decision forms. A raised control turns one on and slows its side.
+* Every bit keeps the same total on xp and xn: its full weight goes to one side when the
+* bit is set (xn for t3 = 1, which raises the trip point), and half of it to each side
+* when it is clear. The load on the pair never changes, so code 0 stays centred and the
+* steps stay close to even.
+* The varactors are rvt, whose shorter on-window gives a smaller step than lvt, and a fixed
+* pair of 4 fins dilutes the rest, so one step is 7.5 mV at tt. The step follows the input
+* pair's overdrive, about 7.2 mV at ss and 9.3 mV at ff.
+* Varactor bulk goes to its control. Like every gate here, their internal nodes have no DC
+* path from the zero initial guess, so the operating point needs gmin stepping.
 Xsgn t3b t3 vdd vss rx_sampler_inv
+Xclr2 ctlh2 t2 vdd vss rx_sampler_inv
+Xclr1 ctlh1 t1 vdd vss rx_sampler_inv
+Xclr0 ctlh0 t0 vdd vss rx_sampler_inv
 Xselp2 selp2 t2 t3b vdd vss rx_sampler_nand2
 Xselp1 selp1 t1 t3b vdd vss rx_sampler_nand2
 Xselp0 selp0 t0 t3b vdd vss rx_sampler_nand2
 Xseln2 seln2 t2 t3 vdd vss rx_sampler_nand2
 Xseln1 seln1 t1 t3 vdd vss rx_sampler_nand2
 Xseln0 seln0 t0 t3 vdd vss rx_sampler_nand2
-
-* xp side, on while t3 is set
-Ntrp2a trp2 seln2 tail vdd pmos_slvt l=20n nfin=4  $ weight 4, four units side by side
-Ntrp2b xp seln2 trp2 vdd pmos_rvt l=20n nfin=4  $ weight 4, switched
-Ntrp1a trp1 seln1 tail vdd pmos_slvt l=20n nfin=2  $ weight 2
-Ntrp1b xp seln1 trp1 vdd pmos_rvt l=20n nfin=2  $ weight 2, switched
-Ntrp0a trp0 seln0 tail vdd pmos_slvt l=20n nfin=1  $ unit, slvt fin
-Ntrp0b xp seln0 trp0 vdd pmos_rvt l=20n nfin=1  $ unit, switched rvt fin, limits the current
-
-* xn side, on while t3 is clear
-Ntrn2a trn2 selp2 tail vdd pmos_slvt l=20n nfin=4  $ matches Ntrp2a
-Ntrn2b xn selp2 trn2 vdd pmos_rvt l=20n nfin=4  $ matches Ntrp2b
-Ntrn1a trn1 selp1 tail vdd pmos_slvt l=20n nfin=2  $ matches Ntrp1a
-Ntrn1b xn selp1 trn1 vdd pmos_rvt l=20n nfin=2  $ matches Ntrp1b
-Ntrn0a trn0 selp0 tail vdd pmos_slvt l=20n nfin=1  $ matches Ntrp0a
-Ntrn0b xn selp0 trn0 vdd pmos_rvt l=20n nfin=1  $ matches Ntrp0b
-
+Xdrvp2 ctlp2 selp2 vdd vss rx_sampler_inv
+Xdrvp1 ctlp1 selp1 vdd vss rx_sampler_inv
+Xdrvp0 ctlp0 selp0 vdd vss rx_sampler_inv
+Xdrvn2 ctln2 seln2 vdd vss rx_sampler_inv
+Xdrvn1 ctln1 seln1 vdd vss rx_sampler_inv
+Xdrvn0 ctln0 seln0 vdd vss rx_sampler_inv
+Nvarp2 ctlp2 xp ctlp2 ctlp2 pmos_rvt l=20n nfin=16  $ weight 4, xp side
+Nvarp1 ctlp1 xp ctlp1 ctlp1 pmos_rvt l=20n nfin=8  $ weight 2, xp side
+Nvarp0 ctlp0 xp ctlp0 ctlp0 pmos_rvt l=20n nfin=4  $ weight 1, xp side
+Nvarn2 ctln2 xn ctln2 ctln2 pmos_rvt l=20n nfin=16  $ weight 4, xn side
+Nvarn1 ctln1 xn ctln1 ctln1 pmos_rvt l=20n nfin=8  $ weight 2, xn side
+Nvarn0 ctln0 xn ctln0 ctln0 pmos_rvt l=20n nfin=4  $ weight 1, xn side
+Nvarhp2 ctlh2 xp ctlh2 ctlh2 pmos_rvt l=20n nfin=8  $ half of weight 4 while t2 is clear
+Nvarhp1 ctlh1 xp ctlh1 ctlh1 pmos_rvt l=20n nfin=4  $ half of weight 2 while t1 is clear
+Nvarhp0 ctlh0 xp ctlh0 ctlh0 pmos_rvt l=20n nfin=2  $ half of weight 1 while t0 is clear
+Nvarhn2 ctlh2 xn ctlh2 ctlh2 pmos_rvt l=20n nfin=8  $ half of weight 4 while t2 is clear
+Nvarhn1 ctlh1 xn ctlh1 ctlh1 pmos_rvt l=20n nfin=4  $ half of weight 2 while t1 is clear
+Nvarhn0 ctlh0 xn ctlh0 ctlh0 pmos_rvt l=20n nfin=2  $ half of weight 1 while t0 is clear
+Nfixp vdd xp vdd vdd pmos_rvt l=20n nfin=4  $ fixed share of the integrating load, sets the step with the weights
+Nfixn vdd xn vdd vdd pmos_rvt l=20n nfin=4  $ matches Nfixp
 Ct3b t3b vss {0.15f*wire}
 Cselp2 selp2 vss {0.15f*wire}
 Cselp1 selp1 vss {0.15f*wire}
@@ -81,18 +90,15 @@ Cselp0 selp0 vss {0.15f*wire}
 Cseln2 seln2 vss {0.15f*wire}
 Cseln1 seln1 vss {0.15f*wire}
 Cseln0 seln0 vss {0.15f*wire}
-Ctrp2 trp2 vss {0.15f*wire}
-Ctrp1 trp1 vss {0.15f*wire}
-Ctrp0 trp0 vss {0.15f*wire}
-Ctrn2 trn2 vss {0.15f*wire}
-Ctrn1 trn1 vss {0.15f*wire}
-Ctrn0 trn0 vss {0.15f*wire}
-Rtrp2 trp2 tail 1g  $ leak for the operating point only, under 1 nA
-Rtrp1 trp1 tail 1g  $ leak for the operating point only, under 1 nA
-Rtrp0 trp0 tail 1g  $ leak for the operating point only, under 1 nA
-Rtrn2 trn2 tail 1g  $ leak for the operating point only, under 1 nA
-Rtrn1 trn1 tail 1g  $ leak for the operating point only, under 1 nA
-Rtrn0 trn0 tail 1g  $ leak for the operating point only, under 1 nA
+Cctlp2 ctlp2 vss {0.15f*wire}
+Cctlp1 ctlp1 vss {0.15f*wire}
+Cctlp0 ctlp0 vss {0.15f*wire}
+Cctln2 ctln2 vss {0.15f*wire}
+Cctln1 ctln1 vss {0.15f*wire}
+Cctln0 ctln0 vss {0.15f*wire}
+Cctlh2 ctlh2 vss {0.15f*wire}
+Cctlh1 ctlh1 vss {0.15f*wire}
+Cctlh0 ctlh0 vss {0.15f*wire}
 
 .ends rx_sampler
 
@@ -108,8 +114,8 @@ Ckeepn keepn vss {0.15f*wire}
 .ends rx_sampler_hold
 
 .subckt rx_sampler_inv out a vdd vss
-Np out a vdd vdd pmos_lvt l=20n nfin=2  $ static sign of the trim, sized as the NANDs it drives are
-Nn out a vss vss nmos_lvt l=20n nfin=2  $ static sign of the trim
+Np out a vdd vdd pmos_lvt l=20n nfin=2  $ holds a varactor control against kickback from xp and xn
+Nn out a vss vss nmos_lvt l=20n nfin=2  $ holds a varactor control against kickback from xp and xn
 .ends rx_sampler_inv
 
 

@@ -219,15 +219,12 @@ was designed, and no row reads them in CI.
 ### rx_sampler
 
 PMOS-input StrongARM with a one-stage SR latch, deciding on the rising edge of its clock. The
-trim switches binary-weighted unit currents from the tail into one integrating node, xp when
-t3 is set, which raises the trip point.
+trim loads the integrating nodes with PMOS varactors.
 
-| Figure (sampler_block bench, `signoff sim` on 942aa65, schematic) | tt | ss | ff |
+| Figure (sampler_block bench, design run, schematic) | tt | ss | ff |
 |---|---|---|---|
-| Trim step at ±1 (mV) | 7.42 | 7.11 | 7.42 |
-| Mean trim step out to ±7 (mV) | 6.34 | 6.52 | 6.16 |
-| Clock to a valid output, 5 mV (ps) | 35.8 | 48.0 | 28.3 |
-| Hysteresis (mV) | 0.94 | 1.09 | 1.25 |
+| Trim step at ±1 (mV) | 7.58 | 7.19 | 9.30 |
+| Clock to a valid output, 5 mV (ps) | 43.4 | 57.9 | 34.3 |
 
 The sampler bench runs rx_offcal's searches with cal set on one line of rx_cg, rx_ctle, rx_lvl
 and four samplers, with delvtrand at 8 mV sigma on every transistor over 16 seeds. Its figures

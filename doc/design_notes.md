@@ -961,13 +961,14 @@ reference, which is a change to the bias plan, so neither trial was kept.
   at the locked corners only, since cfac runs opposite at the crossed corners, so it was
   not used. Compression also remains: the average step out to code 7 is 6.5 mV at tt, so
   the range is +-45 mV, about 3.5 sigma of the 13 mV at a sampler input.
-- **The trim is now a switched tail current.** Each trim bit steers a unit current from the
+- **A switched tail current holds the step but stops the lane's operating point.** We tried a
+  trim in which each bit steers a unit current from the
   tail into one integrating node while the latch evaluates (xp when t3 is set, which raises
   the trip point as before). A unit is a 1-fin slvt device over a 1-fin rvt one, both gated
   by the bit's NAND, and the weights 2 and 4 are 2 and 4 fins of the same stack. The offset
   of a current against the pair's own gm moves far less with the corner than a load on
-  the integrating nodes, whose step followed the pair's overdrive. The varactors, their
-  drivers and the fixed pair are gone, so the sampler has 67 devices against 87.
+  the integrating nodes, whose step followed the pair's overdrive. Without the varactors,
+  their drivers and the fixed pair the sampler has 67 devices against 87.
   We first tried other units in trial decks (the block bench's own trip search at codes
   ±1 and ±7 with 8 bisection steps, so 0.6 mV resolution, schematic, not a signoff run):
 
@@ -1007,8 +1008,14 @@ The step at ±1 holds 7.5 mV ±10 % at all three corners. Two things moved with 
 still compresses, to ±44 mV at tt and ±43 mV at ff, because the unit current falls as the
 selected node rises. The sampler is also 7.6 ps faster at tt, since xp and xn lost the
 varactors' load, and its hysteresis rose from 0.31 to 0.94 mV with the shorter integration.
-The lane's timing model takes the sampler's aperture from its own block runs, so the lane
-bench has to confirm the lane (below).
+The lane bench at tt on 942aa65 stopped in its clock-path probes. The whole-slice deck at PI
+code 32 found no operating point (source stepping failed, with singular-matrix warnings at
+nodes of rx_pi, rx_c2c and rx_div and then a time step too small at iref), while codes 0,
+16 and 48 went through. The same deck with the varactor sampler put back converges by source stepping
+(a trial of that deck's operating point alone). Moving the 1 Gohm leaks to xp, vss or vdd, or
+removing them, did not help. So rx_sampler keeps its varactor trim, and the current trim waits
+until the slice's operating point with it is understood. Its figures above are the best so far
+for the step.
 
 - **Singular-matrix warnings at the operating point are not the varactors' alone.** With
   every varactor removed, the operating point from the zero guess still needs gmin stepping
@@ -1267,7 +1274,7 @@ detail. What missed stands on `signoff/pending`.
 |---|---|---|---|---|
 | rx_cg, rx_ctle (rin, ctle, levels, front) | met | met | high boost 4.71 dB, misses 6 dB | low boost 2.25 dB, misses 1.5 dB; with three settings the front bench kept the middle one at 65.3 mV and 0.23 UI |
 | rx_lvl (lvl) | met, 302 mV range | range 228 mV, misses 252 mV (also with the gate latches) | range 224 mV and gain 0.72, misses (also with the gate latches) | met, 287 mV |
-| rx_sampler (sampler_block) | varactor trim 5.63 mV, outside 7.5 mV ±10 %. Current trim 8.13 mV in a trial deck, not yet rerun with `--at` | varactor trim 8.91 mV, outside. Current trim 7.19 mV in a trial deck, not yet rerun with `--at` | no R or C in the block | no R or C in the block |
+| rx_sampler (sampler_block) | trim step 5.63 mV, outside 7.5 mV ±10 % | trim step 8.91 mV, outside | no R or C in the block | no R or C in the block |
 | rx_div (div) | 0 dead states, 0.56 ps | 0 dead states, 0.60 ps | no R or C in the block | no R or C in the block |
 | rx_pi, rx_c2c, rx_div (pi) | monotonic, INL 2.19 deg, spread 1.12 ps | monotonic, INL 1.69 deg, spread 1.17 ps, swing 176 mV | monotonic, INL 2.65 deg, spread 1.12 ps, swing 163 mV | monotonic, INL 1.27 deg, spread 1.09 ps, swing 240 mV |
 | rx_pi, rx_c2c, rx_div (pi), bench clocks ramped in | step 31 to 32 passes by 0.98 ps against 0.977 ps, so not monotonic by the bench's rule, INL 2.19 deg, spread 1.04 ps | monotonic, INL 1.69 deg, spread 0.84 ps | monotonic, INL 2.63 deg, spread 0.94 ps | monotonic, INL 1.27 deg, spread 0.76 ps |
