@@ -1013,8 +1013,11 @@ code 32 found no operating point (source stepping failed, with singular-matrix w
 nodes of rx_pi, rx_c2c and rx_div and then a time step too small at iref), while codes 0,
 16 and 48 went through. The same deck with the varactor sampler put back converges by source stepping
 (a trial of that deck's operating point alone). Moving the 1 Gohm leaks to xp, vss or vdd, or
-removing them, did not help. So rx_sampler keeps its varactor trim, and the current trim waits
-until the slice's operating point with it is understood. Its figures above are the best so far
+removing them, did not help, and neither did the fixed rvt pair put back. A sampler with no
+trim devices at all fails the same way, so the new trim's stacks are not the cause. The slice's
+operating point at that code was only just reached by source stepping, and the varactor
+structures happened to tip it. So rx_sampler keeps its varactor trim, and the current trim
+waits until the slice's operating point is made robust. Its figures above are the best so far
 for the step.
 
 - **Singular-matrix warnings at the operating point are not the varactors' alone.** With
