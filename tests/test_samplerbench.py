@@ -38,134 +38,321 @@ def test_missing_cell_fails():
 def test_mismatch_goes_on_transistors_only_with_its_sigma():
     elements = [["N%d" % index, "d", "g", "s", "b", "nmos_lvt", "nfin=1"] for index in range(4000)]
     elements.append(["Rx", "a", "b", "1k"])
-    lines = samplerbench.with_mismatch(elements, 7)
+    lines = samplerbench.with_mismatch([("one", elements)], 7)
     values = np.array([float(line.split("delvtrand=")[1]) for line in lines[:-1]])
     assert lines[-1] == "Rx a b 1k"
     assert np.std(values) == pytest.approx(8e-3, rel=0.05)
     assert abs(np.mean(values)) < 0.5e-3
-    # fixed seeds: the same draw again, a different one for another seed
-    assert samplerbench.with_mismatch(elements, 7) == lines
-    assert samplerbench.with_mismatch(elements, 8) != lines
+    # fixed seeds: the same draw again, a different one for another seed, none without a seed
+    assert samplerbench.with_mismatch([("one", elements)], 7) == lines
+    assert samplerbench.with_mismatch([("one", elements)], 8) != lines
+    assert not any("delvtrand" in line for line in samplerbench.with_mismatch([("one", elements)], None))
 
 
-def result(raw, trimmed, width=0.002):
-    return {"raw_errors": raw, "trimmed_errors": trimmed,
-            "raw_widths": [width] * len(raw), "trimmed_widths": [width] * len(trimmed)}
+def test_each_instance_draws_on_its_own():
+    device = ["N0", "d", "g", "s", "b", "nmos_lvt", "nfin=1"]
+    first = samplerbench.with_mismatch([("a", [device]), ("b", [device, device])], 3)
+    grown = samplerbench.with_mismatch([("a", [device, device, device]), ("b", [device, device])], 3)
+    # a block that gains devices leaves the next block's draws as they were
+    assert first[1:] == grown[3:]
+    assert first[0] == grown[0]
+    # the two instances of one cell draw differently
+    assert first[1] != first[0]
 
 
-def test_summary_takes_the_largest_magnitude_over_seeds_in_either_order():
-    first = result([0.010, -0.031], [0.002, -0.004])
-    second = result([0.020, 0.005], [-0.0065, 0.001], width=0.004)
-    for results in ([first, second], [second, first]):
-        figures = samplerbench.summary(results)
-        assert figures["offset_raw_estimate_mv"] == pytest.approx(31.0)
-        assert figures["offset_trimmed_estimate_mv"] == pytest.approx(6.5)
-        # each error reaches half its bracket further
-        assert figures["offset_raw_mv"] == pytest.approx(32.0)
-        assert figures["offset_trimmed_mv"] == pytest.approx(8.5)
+def bit_values(vdd=0.7):
+    """Each code's seven bits from the B-sources' expressions, evaluated here."""
+    import math
+    sources = samplerbench.code_bits("codet", vdd)
+    found = {}
+    for code in samplerbench.CODES:
+        bits = {}
+        for source in sources:
+            name = source.split()[0]
+            expression = source.split("v = ", 1)[1].replace("v(codet)", f"({int(code)})")
+            value = eval(expression, {"floor": math.floor, "abs": abs, "u": lambda x: 1.0 if x > 0 else 0.0})
+            bits[int(name[-1])] = value / vdd
+        found[int(code)] = bits
+    return found
 
 
-def test_summary_of_no_seeds_fails():
-    with pytest.raises(samplerbench.BenchError):
-        samplerbench.summary([])
+def test_code_bits_are_sign_and_magnitude():
+    found = bit_values()
+    for code, bits in found.items():
+        magnitude = abs(code)
+        assert bits[6] == (1 if code > 0 else 0), code
+        for bit in range(6):
+            assert bits[bit] == (magnitude >> bit) & 1, (code, bit)
+    assert found[37] == {6: 1, 0: 1, 1: 0, 2: 1, 3: 0, 4: 0, 5: 1}
+    assert found[-37] == {6: 0, 0: 1, 1: 0, 2: 1, 3: 0, 4: 0, 5: 1}
 
 
-class FakeLine:
-    """A line whose voltage falls by lsb a code, settled whenever its code changes and kicked
-    by kick volts on the cycles after, and samplers whose thresholds move by step volts as
-    rx_offcal's port moves rx_sampler's trip."""
+def test_the_sweep_must_cover_every_code_on_a_falling_line():
+    codes = samplerbench.CODES
+    line = 0.02 - 4e-3 * codes
+    tables = samplerbench.tables_from_sweep(codes, [line, line + 0.01])
+    assert tables["t"][0] == pytest.approx(0.02 + 4e-3 * 63)
+    with pytest.raises(samplerbench.BenchError, match="points"):
+        samplerbench.tables_from_sweep(codes[:-1], [line[:-1], line[:-1]])
+    with pytest.raises(samplerbench.BenchError, match="does not fall"):
+        samplerbench.tables_from_sweep(codes, [line, -line])
+    with pytest.raises(samplerbench.BenchError, match="lines"):
+        samplerbench.tables_from_sweep(codes, [line])
 
-    def __init__(self, zeros, lsb=4e-3, step=7.5e-3, start=0.02, kick=0.0, wide=None):
-        self.zeros, self.lsb, self.step, self.start, self.kick = zeros, lsb, step, start, kick
-        # (code, extra volts): the step onto that code is wider by the extra
-        self.wide = wide
-        self.trims = [None] * len(zeros)
-        self.code = None
-        self.volts = start
-        self.trials = self.restarts = 0
 
-    def settled(self, code):
-        extra = self.wide[1] if self.wide and code >= self.wide[0] else 0.0
-        return self.start - self.lsb * code - extra
+# rx_offcal's searches answered from the probes
+
+def table(start, lsb, wide=None):
+    """A line falling by lsb a code, with the step onto code wide[0] wider by wide[1]."""
+    codes = samplerbench.CODES
+    values = start - lsb * codes
+    if wide:
+        values = values - np.where(codes >= wide[0], wide[1], 0.0)
+    return values
+
+
+class FakeBench:
+    """Two lines from their tables, moved by the nudge through a gain, and samplers whose thresholds move
+    by step volts as rx_offcal's port moves rx_sampler's trip."""
+
+    def __init__(self, zeros, tables=None, step=7.5e-3, gain=3.7e3):
+        self.zeros = list(zeros)
+        self.tables = tables or {"t": table(0.02, 4e-3), "e": table(-0.013, 4.4e-3)}
+        self.step, self.gain = step, gain
+        self.probes = 0
 
     def threshold(self, index, trim):
         return self.zeros[index] + self.step * offcal.trip_steps(offcal.port_bits(trim))
 
-    def read(self, code, trims, moving=False):
-        self.trials += 1
-        fresh = code != self.code and not moving
-        self.code, self.trims = code, list(trims)
-        if fresh:
-            self.volts = self.settled(code)
-        elif moving:
-            # half of what remains in each cycle
-            self.volts += (self.settled(code) - self.volts) / 2
-        volts = self.volts + (0.0 if fresh else self.kick * (-1) ** self.trials)
-        decisions = [volts > self.threshold(index, trim) for index, trim in enumerate(trims)]
-        return decisions, volts, 0.0, fresh
+    def line(self, line, code, nudge=0.0):
+        return self.tables[line][code + 63] - self.gain * nudge
+
+    def probe(self, codes, nudges, trims):
+        self.probes += 1
+        volts = {line: self.line(line, codes[line], nudges[line]) for line in samplerbench.LINES}
+        decisions = [volts[line] > self.threshold(index, trims[index])
+                     for index, line in enumerate(samplerbench.SAMPLER_LINES)]
+        return samplerbench.Reading(decisions, volts, {line: 0.0 for line in samplerbench.LINES})
 
 
-def direct(line, index):
+def direct(bench, index):
     """rx_offcal's answer for one sampler on the settled line."""
-    return lambda code, trim: offcal.DECISIONS if line.settled(code) > line.threshold(index, trim) else 0
+    line = samplerbench.SAMPLER_LINES[index]
+    return lambda code, trim: offcal.DECISIONS if bench.line(line, code) > bench.threshold(index, trim) else 0
 
 
-@pytest.mark.parametrize("kick", [0.0, 0.1e-3])
-@pytest.mark.parametrize("zeros", [[0.011, -0.003, 0.027, 0.0185], [0.0185, 0.027, -0.003, 0.011]])
-def test_calibration_gives_rx_offcals_answers_and_the_thresholds(zeros, kick):
-    line = FakeLine(zeros, kick=kick)
-    result = samplerbench.calibrate(line)
+ZEROS = [0.011, -0.003, 0.027, 0.0185, 0.009, -0.021]
 
-    # every search ends where rx_offcal ends on the settled line
-    expected = [offcal.run_alone(offcal.trip_search(), direct(line, index))[0] for index in range(4)]
+
+@pytest.mark.parametrize("zeros", [ZEROS, ZEROS[3::-1] + ZEROS[:3:-1]])
+def test_calibration_gives_rx_offcals_answers_and_fine_brackets(zeros):
+    bench = FakeBench(zeros)
+    result = samplerbench.calibrate(bench, bench.tables)
+    lines = samplerbench.SAMPLER_LINES
+
+    expected = [offcal.run_alone(offcal.trip_search(), direct(bench, index))[0] for index in range(6)]
     assert result["trips"] == expected
-    assert result["offset"] == offcal.line_offset(expected)
-    trims = [offcal.run_alone(offcal.trim_search(result["offset"]), direct(line, index))[0] for index in range(4)]
+    for line in samplerbench.LINES:
+        assert result["offsets"][line] == offcal.line_offset([trip for trip, on in zip(expected, lines) if on == line])
+    trims = [offcal.run_alone(offcal.trim_search(result["offsets"][lines[index]]), direct(bench, index))[0]
+             for index in range(6)]
     assert result["trims"] == trims
+    assert result["trimmed_trips"] == [offcal.run_alone(offcal.trip_search(trim), direct(bench, index))[0]
+                                       for index, trim in enumerate(trims)]
 
-    # errors against the line at code 0 and at the offset, within the bracket
-    start, centre = line.settled(0), line.settled(result["offset"])
+    # every threshold a figure reads lies inside its bracket, which is at most FINE_V wide
+    for index in range(6):
+        for (middle, width), trim in ((result["raw"][index], 0), (result["trimmed"][index], trims[index])):
+            assert width <= samplerbench.FINE_V + 1e-12
+            assert middle == pytest.approx(bench.threshold(index, trim), abs=width / 2 + 1e-9)
+    # far fewer probes than rx_offcal's 43 a sampler
+    assert result["probes"] == bench.probes
+    assert result["probes"] < 70
+
+
+def test_a_wide_code_step_gets_its_fine_bracket_from_the_nudge():
+    # codes 5 and 6 lie 12 mV apart on the threshold line, and its samplers trip inside that step
+    tables = {"t": table(0.02, 4e-3, wide=(6, 0.008)), "e": table(-0.013, 4.4e-3)}
+    bench = FakeBench([-0.003, -0.006, -0.009, -0.0045, 0.009, -0.021], tables=tables)
+    result = samplerbench.calibrate(bench, tables)
     for index in range(4):
-        raw = zeros[index] - start
-        after = line.threshold(index, trims[index]) - centre
-        assert result["raw_errors"][index] == pytest.approx(raw, abs=result["raw_widths"][index] / 2 + 1e-9)
-        assert result["trimmed_errors"][index] == pytest.approx(after, abs=result["trimmed_widths"][index] / 2 + 1e-9)
-        assert result["raw_widths"][index] <= line.lsb + 2 * kick + 1e-12
-    assert result["resolution"] <= line.lsb + 2 * kick + 1e-12
-    assert result["lsb"] == pytest.approx(line.lsb, rel=0.05)
+        middle, width = result["trimmed"][index]
+        assert width <= samplerbench.FINE_V + 1e-12
+        assert middle == pytest.approx(bench.threshold(index, result["trims"][index]), abs=width / 2 + 1e-9)
 
 
-def test_a_wide_code_step_is_crossed_for_a_finer_bracket():
-    # codes 5 and 6 lie 12 mV apart, and every sampler trips at 6
-    line = FakeLine([-0.003, -0.006, -0.009, -0.0045], wide=(6, 0.008))
-    result = samplerbench.calibrate(line)
-    assert result["trimmed"] == [6, 6, 6, 6]
-    assert max(result["trimmed_widths"]) <= 0.012 / 4 + 1e-12
-    for index, trim in enumerate(result["trims"]):
-        after = line.threshold(index, trim) - line.settled(result["offset"])
-        assert result["trimmed_errors"][index] == pytest.approx(after, abs=result["trimmed_widths"][index] / 2 + 1e-9)
-    # the same line with ordinary steps needs no crossing
-    plain = samplerbench.calibrate(FakeLine([-0.003, -0.006, -0.009, -0.0045]))
-    assert plain["trials"] < result["trials"]
-
-
-def test_far_probes_cost_no_cycles():
-    line = FakeLine([0.011, -0.003, 0.027, 0.0185])
-    result = samplerbench.calibrate(line)
-    # four samplers, each with 7 + 15 + 14 + 7 probes
-    assert result["probes"] == 4 * 43
-    assert result["trials"] < 4 * 43 / 2
-
-
-def test_a_sampler_beyond_the_dac_range_fails():
-    with pytest.raises(samplerbench.BenchError, match="end of the DAC range"):
-        samplerbench.calibrate(FakeLine([0.011, -0.003, 0.027, 0.4]))
-
-
-def test_a_line_that_rises_with_the_code_fails():
-    line = FakeLine([0.011, -0.003, 0.027, 0.0185], lsb=-4e-3)
+def test_a_sampler_beyond_reach_fails():
     with pytest.raises(samplerbench.BenchError):
-        samplerbench.calibrate(line)
+        samplerbench.calibrate(FakeBench([0.011, -0.003, 0.027, 0.9, 0.009, -0.021]), FakeBench([0] * 6).tables)
+
+
+def test_knowledge_refuses_a_garbled_table_and_conflicting_decisions():
+    with pytest.raises(samplerbench.BenchError, match="one a code"):
+        samplerbench.Knowledge({"t": np.zeros(10), "e": np.zeros(127)})
+    knowledge = samplerbench.Knowledge({"t": table(0.02, 4e-3), "e": table(0.0, 4e-3)})
+    knowledge.record(0, 0, 0.010, 0.0, True)
+    with pytest.raises(samplerbench.BenchError, match="read 0"):
+        knowledge.record(0, 0, 0.012, 0.0, False)
+
+
+def test_a_decision_at_one_trim_answers_the_trims_beyond_it():
+    knowledge = samplerbench.Knowledge({"t": table(0.0, 4e-3), "e": table(0.0, 4e-3)})
+    # read 1 at trim -2 with the line at 0: the threshold lies lower there and at every higher trim
+    knowledge.record(0, -2, 0.0, 0.0, True)
+    assert knowledge.answer(0, 3, -1) is True
+    assert knowledge.answer(0, -3, -1) is None
+    knowledge.record(0, 1, 0.004, 0.0, False)
+    assert knowledge.answer(0, -4, 0) is False
+    assert knowledge.answer(0, 2, 0) is None
+
+
+def test_contiguous_run():
+    assert samplerbench.contiguous([-7, -6, -5, 2, 3], -6) == [-7, -6, -5]
+    assert samplerbench.contiguous([-7, -6, -5, 2, 3], 3) == [2, 3]
+    with pytest.raises(samplerbench.BenchError):
+        samplerbench.contiguous([1, 2], 5)
+
+
+# where training places the lines
+
+LSB = 4e-3
+
+
+def placement(top=0.200, bottom=-0.200):
+    from annexq import frontfit
+    offsets = -LSB * samplerbench.CODES.astype(float)
+    codes = frontfit.place_codes(frontfit.code_for(top, offsets), frontfit.code_for(bottom, offsets))
+    volts = {name: frontfit.line_volts(code, offsets) for name, code in codes.items()}
+    return samplerbench.Placement("long", 3, codes, volts, offsets, top, bottom)
+
+
+def flat(value=0.0):
+    return np.full(samplerbench.CODES.shape, value)
+
+
+def test_an_unseeded_part_lands_on_the_models_lines():
+    place = placement()
+    placed = samplerbench.training(place, {"t": [0.0] * 4, "e": [0.0] * 2}, {"t": flat(), "e": flat()},
+                                   {"t": 0, "e": 0})
+    assert place.codes == {"t2": 33, "t1": 0, "t0": -33, "e": 50}
+    assert placed["t2"] == 33 and placed["e"] == 50 and placed["e_low"] == -50
+    assert placed["errors"] == pytest.approx([0.0] * 6, abs=1e-12)
+
+
+def test_trips_and_line_deviations_move_the_thresholds_with_their_signs():
+    place = placement()
+    trips = {"t": [0.003, -0.001, 0.0, 0.0005], "e": [0.0, 0.0]}
+    deviation = {"t": flat(0.002), "e": flat()}
+    placed = samplerbench.training(place, trips, deviation, {"t": 0, "e": 0})
+    # a trip 3 mV high and a line 2 mV high: the signal crosses 1 mV above the model's threshold
+    assert placed["errors"][:4] == pytest.approx([0.001, -0.003, -0.002, -0.0015])
+    assert placed["t2"] == 33
+
+
+def test_an_error_line_offset_moves_t2_unless_its_register_holds_it():
+    place = placement()
+    # E's samplers trip two codes high, so E meets each level two codes early
+    trips = {"t": [0.0] * 4, "e": [2 * LSB, 2 * LSB]}
+    deviation = {"t": flat(), "e": flat()}
+    alone = samplerbench.training(place, trips, deviation, {"t": 0, "e": 0})
+    assert (alone["e"], alone["e_low"], alone["t2"]) == (48, -52, 31)
+    assert alone["errors"][:4] == pytest.approx([-2 * LSB] * 4)
+    # E's own threshold still sits on the level
+    assert alone["errors"][4:] == pytest.approx([0.0, 0.0], abs=1e-12)
+    held = samplerbench.training(place, trips, deviation, {"t": 0, "e": -2})
+    assert held["t2"] == 33
+    assert held["errors"][:4] == pytest.approx([0.0] * 4, abs=1e-12)
+
+
+def test_the_threshold_lines_register_takes_out_its_offset():
+    place = placement()
+    # the threshold line sits three codes high, so rx_offcal finds its trips three codes late
+    deviation = {"t": flat(3 * LSB), "e": flat()}
+    trips = {"t": [0.0] * 4, "e": [0.0, 0.0]}
+    held = samplerbench.training(place, trips, deviation, {"t": 3, "e": 0})
+    assert held["t2"] == 36
+    assert held["errors"][:4] == pytest.approx([0.0] * 4, abs=1e-12)
+    alone = samplerbench.training(place, trips, deviation, {"t": 0, "e": 0})
+    assert alone["errors"][:4] == pytest.approx([-3 * LSB] * 4)
+
+
+def test_mid_and_third_round_as_the_logic_does():
+    from annexq import frontfit
+    assert samplerbench.targets(50, -51) == (0, 34)
+    assert samplerbench.targets(51, -50) == (1, 34)
+    assert samplerbench.targets(48, -49) == (0, 32)
+    for dlev in range(30, 63, 3):
+        for dlow in range(-63, -30, 4):
+            mid, third = samplerbench.targets(dlev, dlow)
+            placed = frontfit.place_codes(dlev, dlow)
+            assert (mid + third, mid, mid - third) == (placed["t2"], placed["t1"], placed["t0"])
+
+
+def test_the_error_line_past_full_scale_counts_the_codes_beyond():
+    place = placement(top=0.262)
+    trips = {"t": [0.0] * 4, "e": [0.006, 0.006]}
+    placed = samplerbench.training(place, trips, {"t": flat(), "e": flat()}, {"t": 0, "e": 0})
+    assert placed["e"] == 63
+    # 0.262 V on a line whose samplers trip 6 mV high needs code 64
+    assert placed["e_fraction"] == pytest.approx(64.0)
+    low = samplerbench.training(placement(top=0.250), trips, {"t": flat(), "e": flat()}, {"t": 0, "e": 0})
+    assert (low["e"], low["e_fraction"]) == (61, 61.0)
+
+
+def test_calibration_against_e_meets_the_parked_error_line():
+    def line(offsets):
+        return lambda code: [LSB * code + offset for offset in offsets]
+
+    samples = np.linspace(0.05, 0.25, 2001)
+    # the line's mean threshold meets E's 0.130 V at code 31 (0.124 + 0.0065 mean)
+    offsets = [0.004, 0.009, 0.005, 0.008]
+    for start in (20, 31, 40):
+        assert samplerbench.against_e(start, line(offsets), 0.130, samples) == 31
+    # a line 3 mV lower needs a code more
+    assert samplerbench.against_e(25, line([value - 0.003 for value in offsets]), 0.130, samples) == 32
+    with pytest.raises(samplerbench.BenchError):
+        samplerbench.against_e(25, line(offsets), 0.130, [])
+
+
+def test_the_calibration_against_e_takes_out_t2s_step_error():
+    place = placement()
+    # the threshold line's DAC runs 10 % long above code 0, so T2 placed in E's codes lands high
+    deviation = {"t": np.where(samplerbench.CODES > 0, -0.1 * LSB * samplerbench.CODES, 0.0), "e": flat()}
+    trips = {"t": [0.0] * 4, "e": [0.0, 0.0]}
+    placed = samplerbench.training(place, trips, deviation, {"t": 0, "e": 0})
+    assert placed["errors"][0] == pytest.approx(0.1 * LSB * 33)
+    after = samplerbench.calibrated(place, trips, deviation, {"t": 0, "e": 0})
+    assert after["t2"] == 30
+    assert abs(after["errors"][0]) < LSB / 2 + 0.1 * LSB * 30
+
+
+def figures(raw, trimmed, width=0.001):
+    return {"raw": {"errors": raw}, "trimmed": {"errors": trimmed, "e_fraction": 0.0},
+            "calibrated": {"errors": trimmed[:4]},
+            "raw_widths": [width] * len(raw), "trimmed_widths": [width] * len(trimmed),
+            "calibrated_widths": [width] * 4}
+
+
+def test_summary_takes_the_largest_reach_over_seeds_in_either_order():
+    first = figures([0.010, -0.031, 0, 0, 0, 0], [0.002, -0.004, 0, 0, 0, 0])
+    second = figures([0.020, 0.005, 0, 0, 0, 0], [-0.0065, 0.001, 0, 0, 0, 0], width=0.004)
+    for seeds in ([first, second], [second, first]):
+        found = samplerbench.summary(seeds)
+        assert found["offset_raw_estimate_mv"] == pytest.approx(31.0)
+        assert found["offset_trimmed_estimate_mv"] == pytest.approx(6.5)
+        assert found["offset_raw_mv"] == pytest.approx(31.5)
+        assert found["offset_trimmed_mv"] == pytest.approx(8.5)
+        assert found["offset_calibrated_mv"] == pytest.approx(8.5)
+    with pytest.raises(samplerbench.BenchError):
+        samplerbench.summary([])
+
+
+def test_e_margin_is_the_fewest_codes_left_over_seeds():
+    seeds = [{"trimmed": {"e_fraction": 57.0}}, {"trimmed": {"e_fraction": 60.5}}]
+    assert samplerbench.e_margin(seeds) == pytest.approx(2.5)
+    assert samplerbench.e_margin(seeds[::-1]) == pytest.approx(2.5)
+    with pytest.raises(samplerbench.BenchError):
+        samplerbench.e_margin([])
 
 
 def test_subcircuit_parameters_reach_the_devices():

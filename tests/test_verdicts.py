@@ -8,7 +8,7 @@ from annexq.clockpath import CODE_S, PERIOD
 from annexq.statmodel import Response
 
 from test_lane_steps import COUNT, TAU, slice_columns
-from test_samplerbench import FakeLine
+from test_samplerbench import flat, placement
 
 UI = lane.UI
 
@@ -233,41 +233,51 @@ def test_jitter_tolerance_bisects_on_the_amplitude_it_runs(monkeypatch):
 
 # sampler offsets from the brackets
 
-def test_trimmed_offsets_come_from_the_trimmed_brackets():
-    probes = samplerbench.Probes(line=None)
-    # (sampler, trim): (highest volts read 0, lowest read 1)
-    probes.brackets = {(0, 0): (0.010, 0.014), (0, -2): (0.0005, 0.0015),
-                       (1, 0): (-0.009, -0.001), (1, 1): (-0.002, 0.002),
-                       (2, 0): (-0.0015, -0.0005)}
-    trims = [-2, 1, 0]
-    errors = samplerbench.threshold_errors(probes, trims, start=0.020, centre=-0.001)
-    assert errors["raw_errors"] == pytest.approx([-0.008, -0.025, -0.021])
-    assert errors["raw_widths"] == pytest.approx([0.004, 0.008, 0.001])
-    assert errors["trimmed_errors"] == pytest.approx([0.002, 0.001, 0.0])
-    assert errors["trimmed_widths"] == pytest.approx([0.001, 0.004, 0.001])
+def sampler_result(raw, trimmed):
+    """A seed whose lines sit as the unseeded ones, with (middle, width) brackets at trim 0 and at the trims."""
+    lines = {"t": flat(), "e": flat(), "ctle": 0.0}
+    return {"raw": raw, "trimmed": trimmed, "tables": lines, "offsets": {"t": 0, "e": 0}}
 
-    # the trimmed figure reaches half the trimmed bracket past its error, 3 mV (5 mV with the raw brackets)
-    other = {"raw_errors": [0.001], "raw_widths": [0.0002], "trimmed_errors": [-0.0026], "trimmed_widths": [0.0002]}
-    for results in ([errors, other], [other, errors]):
-        figures = samplerbench.summary(results)
-        assert figures["offset_trimmed_mv"] == pytest.approx(3.0)
+
+def test_trimmed_offsets_come_from_the_trimmed_brackets():
+    place = placement()
+    raw = [(0.012, 0.004), (-0.005, 0.008), (0.0, 0.001), (0.0, 0.001), (0.0, 0.001), (0.0, 0.001)]
+    trimmed = [(0.001, 0.001), (-0.002, 0.004), (0.0, 0.001), (0.0, 0.001), (0.0, 0.001), (0.0, 0.001)]
+    nominal = {"t": flat(), "e": flat(), "ctle": 0.0}
+    found = samplerbench.seed_figures(place, sampler_result(raw, trimmed), nominal)
+    assert found["trimmed"]["errors"][:2] == pytest.approx([0.001, -0.002])
+    assert found["trimmed_widths"][:2] == pytest.approx([0.001, 0.004])
+    assert found["raw"]["errors"][:2] == pytest.approx([0.012, -0.005])
+    assert found["raw_widths"][:2] == pytest.approx([0.004, 0.008])
+
+    # the trimmed figure reaches half the trimmed bracket past its error, 4 mV (9 mV with the raw brackets)
+    other = samplerbench.seed_figures(place, sampler_result([(0.001, 0.0002)] * 4 + [(0.0, 0.0002)] * 2,
+                                                           [(-0.0026, 0.0002)] * 4 + [(0.0, 0.0002)] * 2), nominal)
+    for seeds in ([found, other], [other, found]):
+        figures = samplerbench.summary(seeds)
+        assert figures["offset_trimmed_mv"] == pytest.approx(4.0)
         assert figures["offset_trimmed_estimate_mv"] == pytest.approx(2.6)
-        assert figures["offset_raw_mv"] == pytest.approx(29.0)
+        assert figures["offset_raw_mv"] == pytest.approx(14.0)
 
 
 def test_widest_bracket_is_the_widest_trimmed_one():
-    # codes 5 and 6 lie 12 mV apart, so two raw brackets span the step while every trimmed one is refined
-    result = samplerbench.calibrate(FakeLine([-0.003, -0.006, -0.009, -0.0045], wide=(6, 0.008)))
-    assert max(result["raw_widths"]) == pytest.approx(0.012)
-    assert result["resolution"] == pytest.approx(max(result["trimmed_widths"]))
-    assert result["resolution"] <= 0.003 + 1e-12
+    place = placement()
+    nominal = {"t": flat(), "e": flat(), "ctle": 0.0}
+    first = samplerbench.seed_figures(place, sampler_result([(0.0, 0.012)] * 6, [(0.0, 0.0003)] * 6), nominal)
+    second = samplerbench.seed_figures(place, sampler_result([(0.0, 0.001)] * 6,
+                                                             [(0.0, 0.0003)] * 5 + [(0.0, 0.0005)]), nominal)
+    for seeds in ([first, second], [second, first]):
+        assert samplerbench.widest(seeds, "trimmed") == pytest.approx(0.0005)
+        assert samplerbench.widest(seeds, "raw") == pytest.approx(0.012)
 
 
 def test_trimmed_offsets_without_a_trimmed_bracket_fail():
-    probes = samplerbench.Probes(line=None)
-    probes.brackets = {(0, 0): (0.010, 0.014)}
+    knowledge = samplerbench.Knowledge({"t": flat(), "e": flat()})
+    knowledge.record(0, 0, 0.010, 0.0, True)
+    knowledge.record(0, 0, 0.006, 0.0, False)
+    assert knowledge.middle(0, 0) == pytest.approx((0.008, 0.004))
     with pytest.raises(samplerbench.BenchError, match="sampler 0 at trim 3"):
-        samplerbench.threshold_errors(probes, [3], start=0.0, centre=0.0)
+        knowledge.middle(0, 3)
 
 
 # interpolator monotonic

@@ -1,10 +1,4 @@
-"""Sampler bench: one whole line with seeded mismatch, trimmed by rx_offcal's searches.
-
-Each seed draws delvtrand for every transistor of rx_bias, rx_cg, rx_ctle, one rx_lvl
-and its four samplers, and runs one ngspice session with cal = 1 throughout. The line's
-code is the ruler: rx_offcal's probes find each sampler's trip, the offset register and the
-trims, and the trips are found again with the trims in. Errors are in mV at the line, from
-a bracket of each sampler's threshold between line voltages where it read 1 and 0."""
+"""Sampler bench: a threshold line and the error line under seeded mismatch, read where training places them."""
 
 import argparse
 import os
@@ -15,55 +9,66 @@ import select
 import subprocess
 import sys
 import time
+from collections import Counter
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from annexq import offcal, spice
+from annexq import offcal, spice, waves
 
 SEEDS = 16
 SIGMA_V = 8e-3
-SAMPLERS = 4
-# Every code gets a transient of its own from the operating point, which is the line settled
-# at that code as rx_offcal has it after its settling words. Simulating the settling instead
-# costs about 2 CPU s a cycle for 4 to 6 cycles, since the line's time constant after a code
-# step is about 120 ps (rx_lvl's R with Cf and the samplers' inputs). Trims change between
-# cycles of the same transient. The first edge comes 25 ps into the transient, and the
-# decisions are read 30 ps after each edge from the StrongARM's own outputs, whose sign is
-# set well before they reach the rails. The clock runs at the samplers' 4 GHz, half of each
-# period high. At 120 ps a period the trim sweep at ss found no flip on some samplers,
-# since the varactor controls and the line had no time to recover from each edge.
-PERIOD_S = 250e-12
+FULL_SCALE = offcal.CODE_LIMIT
+CODES = np.arange(-FULL_SCALE, FULL_SCALE + 1)
+TRIMS = range(-offcal.TRIM_LIMIT, offcal.TRIM_LIMIT + 1)
+# the threshold line carries T2's four samplers, the error line E's two (ck0 and ck180)
+LINES = ("t", "e")
+SAMPLER_LINES = ("t", "t", "t", "t", "e", "e")
+# The E line's two dummy samplers (ck90 and ck270) decide nothing that training reads, so only their
+# inputs are in the deck, as gate capacitance on the line.
+DUMMY_INPUT_F = 0.3e-15
+DUMMIES = 2
+
+# Every probe is a transient of its own from the operating point at its codes, trims and nudges, which
+# is the line settled as rx_offcal has it after its settling words. The clock's first edge comes
+# 25 ps in, the line is read 22 and 12 ps before it and carried on by its slope to 10 ps after it,
+# where the samplers take it, and the decisions are read 30 ps after the edge from the StrongARM's
+# own outputs.
 FIRST_EDGE_S = 25e-12
 EDGE_S = 20e-12
-HIGH_S = PERIOD_S / 2 - EDGE_S
 READ_AFTER_S = 30e-12
-# The line is read twice before the clock rises, and its slope carries the second reading
-# on to where the samplers take the line, about 10 ps after the edge's middle, with the
-# slope over SLOPE_REACH_S allowed on either side for the aperture.
 LINE_READS_S = (22e-12, 12e-12)
 SAMPLE_AFTER_S = 10e-12
 SLOPE_REACH_S = 12e-12
+HIGH_S = 105e-12
+PERIOD_S = 250e-12
 # Steps of 3 ps or more while the latches regenerate collapse the time step now and then.
 STEP_S = 2e-12
-RETRY_STEPS_S = (2e-12, 1.5e-12, 1e-12)
-CYCLES_PER_RUN = 40
-MAX_TRIALS = 400
-# A trimmed threshold whose bracket reaches further than REFINE_V from the settled line gets
-# CROSSING_CYCLES on the line's way across its code step, each way. That happens where a
-# code step of rx_lvl is wide, as at a major carry with mismatch.
-REFINE_V = 5e-3
-CROSSING_CYCLES = 3
-# a decision read at one line voltage stands for another at least KICK_V beyond it on the same side
+RETRY_STEPS_S = (1.5e-12, 1e-12)
+RESTARTS = 40
+
+# A decision read at one line voltage stands for another at least KICK_V beyond it on the same side.
 KICK_V = 0.2e-3
+# two decisions of one sampler that disagree by more than this stop the seed
+CONFLICT_V = 0.5e-3
+# every threshold that a figure reads is bracketed this finely, before and after trim
+FINE_V = 0.5e-3
+RAW_FINE_V = 0.5e-3
+# A one-sided bracket is widened by this much a probe, about two sigma of a sampler's offset before
+# trim and one trim step after it.
+GALLOP_V = 24e-3
+TRIM_GALLOP_V = 8e-3
+# The nudge is a bench current between a line's two nodes that moves the line by a fraction of a
+# code, so a bracket can be narrower than the DAC's step. The line's output resistance on both
+# sides (about 2.2 kohm each) sets its gain, which every nudged probe measures again.
+NUDGE_OHMS = 4.4e3
+NUDGE_LIMIT_A = 40e-6
+MAX_PROBES = 160
 
 FINAL = re.compile(r"^@@(\d+)@@\r?$", re.M)
-TROUBLE = re.compile(r"(?i)^(error|.*no such vector|.*unknown subckt|.*could not find)", re.M)
+TROUBLE = re.compile(r"(?i)^(error|.*no such vector|.*unknown subckt|.*could not find|.*dc sweep failed)", re.M)
 STEP_TROUBLE = re.compile(r"(?i)^.*timestep too small.*$", re.M)
-# Time steps collapse now and then about 40 ps after an edge, as the latches flip, and at ff
-# once before the read. The cycle is then read again from a fresh transient, which stops
-# before that point, and with finer steps if it collapses again.
-RESTARTS = 40
 
 
 class BenchError(RuntimeError):
@@ -161,60 +166,92 @@ def flatten(cells, cell, path, nodes, values=None):
     return out
 
 
-def line_elements(cells):
-    """The IP's part of the bench: rx_bias, rx_cg, rx_ctle, one rx_lvl and its four samplers."""
-    code = [f"d{bit}" for bit in range(6, -1, -1)]
+def line_instances(cells):
+    """The IP's part of the bench, instance by instance: rx_bias, rx_cg, rx_ctle, the two rx_lvl and
+    their samplers, each with its flattened element lines."""
     parts = [("rx_bias", "bias", ["iref", "ibcg", "ibctle", "iblvl", "ibpi", "vdd", "vss"]),
              ("rx_cg", "cg", ["inp", "inn", "cgp", "cgn", "ibcg", "vdd", "vss"]),
-             ("rx_ctle", "ctle", ["cgp", "cgn", "ctp", "ctn", "boost2", "boost1", "boost0", "cal", "ibctle", "vdd", "vss"]),
-             # ck parked low leaves the code latches transparent
-             ("rx_lvl", "lvl", ["ctp", "ctn", "lp", "ln", *code, "vss", "iblvl", "vdd", "vss"])]
-    for index in range(SAMPLERS):
+             ("rx_ctle", "ctle", ["cgp", "cgn", "ctp", "ctn", "boost2", "boost1", "boost0", "cal", "ibctle",
+                                  "vdd", "vss"])]
+    # ck parked low leaves the code latches transparent
+    for line in LINES:
+        bits = [f"{line}d{bit}" for bit in range(6, -1, -1)]
+        parts.append(("rx_lvl", f"lvl{line}", ["ctp", "ctn", f"{line}p", f"{line}n", *bits, "vss", "iblvl", "vdd",
+                                                "vss"]))
+    for index, line in enumerate(SAMPLER_LINES):
         trims = [f"s{index}t{bit}" for bit in range(3, -1, -1)]
         parts.append(("rx_sampler", f"s{index}",
-                      ["lp", "ln", f"ck{index}", f"q{index}p", f"q{index}n", *trims, "vdd", "vss"]))
-    elements = []
-    for cell, path, nodes in parts:
-        elements += flatten(cells, cell, path, nodes)
-    return elements
+                      [f"{line}p", f"{line}n", f"ck{index}", f"q{index}p", f"q{index}n", *trims, "vdd", "vss"]))
+    return [(path, flatten(cells, cell, path, nodes)) for cell, path, nodes in parts]
 
 
-def with_mismatch(elements, seed):
-    """Element lines with delvtrand drawn for every transistor, in netlist order."""
-    rng = np.random.default_rng(seed)
+def with_mismatch(instances, seed):
+    """Element lines with delvtrand drawn for every transistor, or none for seed None.
+
+    Each instance draws from a stream of its own (the seed and the instance's place), so a block
+    that gains devices leaves every other block's draws as they were.
+    """
     lines = []
-    for words in elements:
-        line = " ".join(words)
-        if words[0].startswith("N"):
-            line += f" delvtrand={rng.normal(0.0, SIGMA_V):.6e}"
-        lines.append(line)
+    for place, (_, elements) in enumerate(instances):
+        rng = None if seed is None else np.random.default_rng([seed, place])
+        for words in elements:
+            line = " ".join(words)
+            if rng is not None and words[0].startswith("N"):
+                line += f" delvtrand={rng.normal(0.0, SIGMA_V):.6e}"
+            lines.append(line)
     return lines
 
 
+def code_bits(node, vdd):
+    """B-sources that turn a code voltage into rx_lvl's sign and magnitude bits.
+
+    One voltage a line lets a DC sweep step the code through its whole range, each point starting
+    from the last. d6 is set for a positive code, which pulls outp down, so the line falls with it.
+    """
+    magnitude = f"floor(abs(v({node}))+0.5)"
+    sources = [f"B{node}6 {node}6s 0 v = {vdd}*u(v({node})-0.5)"]
+    for bit in range(6):
+        sources.append(f"B{node}{bit} {node}{bit}s 0 v = {vdd}*(floor({magnitude}/{2 ** bit})"
+                       f"-2*floor({magnitude}/{2 ** (bit + 1)}))")
+    return sources
+
+
 def bench_lines(vdd):
-    """Supplies, clocks, code sources and the loads of the blocks left out."""
+    """Supplies, clocks, code, trim and nudge sources, and the loads of the blocks left out."""
     # The driver is AC coupled and idle, so the pads are all that the line input sees. cal
     # stays high, which shorts rx_ctle's inputs behind its coupling capacitors.
     lines = [f"Vdd vdd 0 {vdd}", "Vss vss 0 0", "Iref vdd iref 50u",
              "Cpadp inp 0 {150f*cfac}", "Cpadn inn 0 {150f*cfac}",
-             "Vboost2 boost2 0 0", "Vboost1 boost1 0 0", "Vboost0 boost0 0 0"]
-    # codes change while the transient runs, so every one comes through an RC edge of about 10 ps
-    logic = [("cal", "cal", 500, "20f", vdd)] + [(f"d{bit}", f"d{bit}", 5000, "2f", 0) for bit in range(7)]
-    logic += [(f"s{index}t{bit}", f"s{index}t{bit}", 5000, "2f", 0)
-              for index in range(SAMPLERS) for bit in range(4)]
-    for source, node, ohms, farads, level in logic:
-        lines += [f"V{source} {node}s 0 {level}", f"R{source} {node}s {node} {ohms}",
-                  f"C{source} {node} vss {farads}"]
-    for index in range(SAMPLERS):
+             "Vboost2 boost2 0 0", "Vboost1 boost1 0 0", "Vboost0 boost0 0 0",
+             f"Vcals cals 0 {vdd}", "Rcal cals cal 500", "Ccal cal vss 20f"]
+
+    # codes: the E line follows the threshold line's code while vtie is 1, for the DC sweep
+    lines += ["Vcodet codet 0 0", "Vcodees codees 0 0", "Vtie tie 0 0",
+              "Bcodee codee 0 v = v(codees)+v(tie)*v(codet)"]
+    for line in LINES:
+        node = f"code{line}"
+        lines += code_bits(node, vdd)
+        for bit in range(7):
+            lines += [f"R{line}d{bit} {node}{bit}s {line}d{bit} 5000", f"C{line}d{bit} {line}d{bit} vss 2f"]
+        # the nudge: a positive current lowers the line
+        lines.append(f"Inudge{line} {line}p {line}n dc 0")
+
+    for index in range(len(SAMPLER_LINES)):
+        for bit in range(4):
+            lines += [f"Vs{index}t{bit} s{index}t{bit}s 0 0", f"Rs{index}t{bit} s{index}t{bit}s s{index}t{bit} 5000",
+                      f"Cs{index}t{bit} s{index}t{bit} vss 2f"]
         lines += [f"Vck{index} cks{index} 0 pulse(0 {vdd} {FIRST_EDGE_S - EDGE_S / 2:g} {EDGE_S:g} {EDGE_S:g} "
                   f"{HIGH_S:g} {PERIOD_S:g})",
                   f"Rck{index} cks{index} ck{index} 100",
                   # rx_gray's first inverter on qp, wire on both outputs
                   f"Nq{index}p q{index}pb q{index}p vdd vdd pmos_lvt l=20n nfin=2",
                   f"Nq{index}n q{index}pb q{index}p vss vss nmos_lvt l=20n nfin=2",
-                  f"Cq{index}p q{index}p vss {{1f*wire}}", f"Cq{index}n q{index}n vss {{1f*wire}}"]
-    # the other three rx_lvl: their stacked bias diodes on ib_lvl and follower gates on rx_ctle
-    for index in range(3):
+                  f"Cq{index}p q{index}p vss {{1f*wire}}", f"Cq{index}n q{index}n vss {{1f*wire}}",
+                  f"Cw_ck{index} ck{index} vss {{1f*wire}}"]
+    lines += [f"Cdummyp ep vss {DUMMIES * DUMMY_INPUT_F:g}", f"Cdummyn en vss {DUMMIES * DUMMY_INPUT_F:g}"]
+
+    # the other two rx_lvl (T1 and T0): their stacked bias diodes on ib_lvl and follower gates on rx_ctle
+    for index in range(2):
         lines += [f"Nlvlib{index} iblvl iblvl lvlib{index} vss nmos_lvt l=20n nfin=22",
                   f"Nlvlibb{index} lvlib{index} iblvl vss vss nmos_lvt l=20n nfin=22",
                   f"Nlvlsp{index} vdd ctp lvlsp{index} vss nmos_slvt l=20n nfin=24",
@@ -222,15 +259,15 @@ def bench_lines(vdd):
                   f"Ilvlsp{index} lvlsp{index} vss 190u", f"Ilvlsn{index} lvlsn{index} vss 190u"]
     # rx_pi's bias diode
     lines += ["Npib ibpi ibpi vss vss nmos_lvt l=20n nfin=5", "Cpib ibpi vss {50f*cfac}"]
-    for node in ("iref", "ibcg", "ibctle", "iblvl", "ibpi", "cgp", "cgn", "ctp", "ctn", "lp", "ln"):
+    for node in ("iref", "ibcg", "ibctle", "iblvl", "ibpi", "cgp", "cgn", "ctp", "ctn", "tp", "tn", "ep", "en"):
         lines.append(f"Cw_{node} {node} vss {{1f*wire}}")
-    lines += [f"Cw_ck{index} ck{index} vss {{1f*wire}}" for index in range(SAMPLERS)]
     return lines
 
 
-def deck_text(header, elements, seed, vdd):
+def deck_text(header, instances, seed, vdd):
     # KLU cuts the operating point from 17 s to under 2 s and each time point by half
-    lines = [f"* sampler bench, seed {seed}", f".include {header}", *with_mismatch(elements, seed),
+    title = "nominal, no mismatch" if seed is None else f"seed {seed}"
+    lines = [f"* sampler bench, {title}", f".include {header}", *with_mismatch(instances, seed),
              *bench_lines(vdd), ".options method=gear maxord=2 klu", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -290,6 +327,11 @@ class Session:
             found[name] = float(match.group(1))
         return found
 
+    def cpu(self):
+        """CPU seconds that this session's ngspice has used so far."""
+        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
     def close(self):
         try:
             self.process.stdin.write(b"quit\n")
@@ -301,308 +343,678 @@ class Session:
         self.log.close()
 
 
-class Line:
-    """The bench's line in one ngspice session, one clock cycle a read.
+@dataclass
+class Reading:
+    """One probe: each sampler's decision (True if its line lies above its threshold), and each line
+    where the samplers take it with how far it may lie from there."""
+    decisions: list
+    volts: dict
+    spread: dict
 
-    A new code starts a transient from the operating point at that code and stops where the
-    first cycle's decisions are read. Another read at the same code alters the trims and
-    resumes for one more cycle.
-    """
+
+class SeedBench:
+    """The bench's two lines in one ngspice session: a DC sweep of the codes, then one probe a transient."""
 
     def __init__(self, session, vdd):
         self.session, self.vdd = session, vdd
-        self.trials, self.runs, self.cycle, self.restarts = 0, 0, 0, 0
-        self.code, self.trims = None, [None] * SAMPLERS
-        self.session.command("save v(lp) v(ln) " + " ".join(f"v(s{index}_op) v(s{index}_on)"
-                                                           for index in range(SAMPLERS)))
+        self.values = {}
+        self.restarts = 0
+        self.probes = 0
+        self.session.command("set wr_singlescale")
+        self.session.command("set wr_vecnames")
+        saves = [f"v({line}{side})" for line in LINES for side in "pn"] + ["v(ctp)", "v(ctn)"]
+        saves += [f"v(s{index}_op) v(s{index}_on)" for index in range(len(SAMPLER_LINES))]
+        self.session.command("save " + " ".join(saves))
 
-    def set_code(self, code):
-        # d6 is set for a positive code, which pulls outp down, so the line falls with the code
-        self.code = code
-        sign = 1 if code > 0 else 0
-        magnitude = min(abs(int(code)), offcal.CODE_LIMIT)
-        bits = {6: sign, **{bit: (magnitude >> bit) & 1 for bit in range(6)}}
-        for bit, value in bits.items():
-            self.session.command(f"alter vd{bit} dc = {value * self.vdd}")
+    def set(self, source, value):
+        if self.values.get(source) != value:
+            self.session.command(f"alter {source} dc = {value:.9g}")
+            self.values[source] = value
 
-    def set_trims(self, trims):
+    def tables(self, folder):
+        """Each line's settled differential voltage at every code, with cal set and no nudge."""
+        self.set("vtie", 1)
+        self.set("vcodees", 0)
+        self.set("vcodet", 0)
+        for line in LINES:
+            self.set(f"inudge{line}", 0.0)
+        names = [f"v({line}p)-v({line}n)" for line in LINES] + ["v(ctp)-v(ctn)"]
+        self.session.command(f"dc vcodet {-FULL_SCALE} {FULL_SCALE} 1", timeout=1200)
+        self.session.command(f"wrdata table.txt {' '.join(names)}")
+        self.session.command("destroy all")
+        self.set("vtie", 0)
+        codes, columns = waves.read_wrdata(Path(folder) / "table.txt", names)
+        tables = tables_from_sweep(codes, [columns[name] for name in names[:len(LINES)]])
+        # rx_ctle's output offset, which the codes do not move
+        tables["ctle"] = float(np.median(columns[names[-1]]))
+        return tables
+
+    def probe(self, codes, nudges, trims):
+        for line in LINES:
+            code = int(codes[line])
+            if not -FULL_SCALE <= code <= FULL_SCALE:
+                raise BenchError(f"line {line} code {code} lies outside the DAC")
+            self.set(f"vcode{line}s" if line == "e" else f"vcode{line}", code)
+            self.set(f"inudge{line}", float(nudges[line]))
         for index, trim in enumerate(trims):
-            if trim == self.trims[index]:
-                continue
-            self.trims[index] = trim
             port = offcal.port_bits(trim)
             for bit in range(4):
-                self.session.command(f"alter vs{index}t{bit} dc = {((port >> bit) & 1) * self.vdd}")
-
-    def read(self, code, trims, moving=False):
-        """Each sampler's decision (True if the line is above its threshold), the line where the
-        samplers take it, how far it may lie from there, and
-        whether the cycle was the first from the operating point. moving changes the code
-        inside the running transient, so the line is read on its way to the new code."""
-        fresh = (code != self.code and not moving) or self.cycle == 0 or self.cycle >= CYCLES_PER_RUN
-        if code != self.code:
-            self.set_code(code)
-        self.set_trims(trims)
-        self.trials += 1
-        if self.trials > MAX_TRIALS:
-            raise BenchError(f"more than {MAX_TRIALS} cycles in one seed")
-        try:
-            return (*self._cycle(fresh, STEP_S), fresh)
-        except StepError as error:
-            failure = error
-        # the same cycle again from the operating point, with finer steps if it collapses again
-        for step in RETRY_STEPS_S:
-            self.restarts += 1
-            if self.restarts > RESTARTS:
-                raise BenchError(f"{failure} ({self.restarts} times in one seed)")
+                self.set(f"vs{index}t{bit}", ((port >> bit) & 1) * self.vdd)
+        self.probes += 1
+        failure = None
+        for step in (STEP_S, *RETRY_STEPS_S):
             try:
-                return (*self._cycle(True, step), True)
+                return self._transient(step)
             except StepError as error:
                 failure = error
-        raise BenchError(f"{failure} (at a step limit of {RETRY_STEPS_S[-1]:g} s too)")
+                self.restarts += 1
+                if self.restarts > RESTARTS:
+                    break
+        raise BenchError(f"{failure} (at a step limit of {RETRY_STEPS_S[-1]:g} s too, {self.restarts} restarts)")
 
-    def _cycle(self, fresh, step):
-        if fresh:
-            self.cycle = 0
-        edge = FIRST_EDGE_S + self.cycle * PERIOD_S
+    def _transient(self, step):
+        edge = FIRST_EDGE_S
         read = edge + READ_AFTER_S
-        # ngspice asks before a delete with no breakpoint set, so the first run has none
-        clear = "delete all\n" if self.runs else ""
-        if fresh:
-            restart = "destroy all\n" if self.runs else ""
-            run = (f"{restart}{clear}stop when time > {read:g}\n"
-                   f"tran {step:g} {FIRST_EDGE_S + CYCLES_PER_RUN * PERIOD_S:g} 0 {step:g}")
-        else:
-            run = f"{clear}stop when time > {read:g}\nresume"
-        self.runs += 1
-        self.cycle += 1
-        self.session.command(run)
-        names = ["vbefore", "vline"] + [f"dq{index}" for index in range(SAMPLERS)]
         early, late = LINE_READS_S
-        commands = ["let line = v(lp)-v(ln)",
-                    f"meas tran vbefore find line at={edge - early:g}",
-                    f"meas tran vline find line at={edge - late:g}"]
-        for index in range(SAMPLERS):
-            commands += [f"let latch{index} = v(s{index}_op)-v(s{index}_on)",
-                         f"meas tran dq{index} find latch{index} at={read - 1e-12:g}"]
-        found = self.session.values("\n".join(commands), names)
-        slope = (found["vline"] - found["vbefore"]) / (early - late)
-        sampled = found["vline"] + slope * (late + SAMPLE_AFTER_S)
-        return ([found[f"dq{index}"] > 0 for index in range(SAMPLERS)], sampled, abs(slope) * SLOPE_REACH_S)
+        try:
+            self.session.command(f"tran {step:g} {read + 1e-12:g} 0 {step:g}")
+            commands, names = [], []
+            for line in LINES:
+                commands += [f"let line{line} = v({line}p)-v({line}n)",
+                             f"meas tran before{line} find line{line} at={edge - early:g}",
+                             f"meas tran at{line} find line{line} at={edge - late:g}"]
+                names += [f"before{line}", f"at{line}"]
+            for index in range(len(SAMPLER_LINES)):
+                commands += [f"let latch{index} = v(s{index}_op)-v(s{index}_on)",
+                             f"meas tran dq{index} find latch{index} at={read - 1e-12:g}"]
+                names.append(f"dq{index}")
+            found = self.session.values("\n".join(commands), names)
+        finally:
+            self.session.command("destroy all")
+        volts, spread = {}, {}
+        for line in LINES:
+            slope = (found[f"at{line}"] - found[f"before{line}"]) / (early - late)
+            volts[line] = found[f"at{line}"] + slope * (late + SAMPLE_AFTER_S)
+            spread[line] = abs(slope) * SLOPE_REACH_S
+        return Reading([found[f"dq{index}"] > 0 for index in range(len(SAMPLER_LINES))], volts, spread)
 
 
-# rx_offcal's searches on the line
+def tables_from_sweep(codes, columns):
+    """{line: settled voltage at each code} from a DC sweep over every code."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.shape != CODES.shape or not np.allclose(codes, CODES):
+        raise BenchError(f"the code sweep ran over {codes.size} points, not the codes {CODES[0]} to {CODES[-1]}")
+    if len(columns) != len(LINES):
+        raise BenchError(f"the code sweep gave {len(columns)} lines, not {len(LINES)}")
+    tables = {line: np.asarray(column, dtype=float) for line, column in zip(LINES, columns)}
+    for line, values in tables.items():
+        lsb = -np.polyfit(CODES, values, 1)[0]
+        if not lsb > 0:
+            raise BenchError(f"line {line} does not fall with the code (slope {lsb})")
+    return tables
 
-class Probes:
-    """Answers the four samplers' searches from clock cycles of the line.
 
-    Each sampler's probes are rx_offcal's, in its order and number. One cycle serves every
-    sampler that waits on the same code. Every decision is kept with the line voltage read
-    before its edge, so each sampler and trim has a bracket: the highest voltage where it
-    read 0 and the lowest where it read 1. A probe is answered by an earlier decision at the
-    same code and trim, or once the settled line at its code lies beyond that bracket.
+# what the probes have shown
+
+class Knowledge:
+    """The settled lines at every code and each sampler's brackets, from which rx_offcal's probes are answered.
+
+    A bracket of a sampler at a trim runs from the highest line voltage where it read 0 to the
+    lowest where it read 1. A positive trim lowers the trip point, so a threshold never rises
+    with the trim, and a decision at one trim also answers the trims beyond it.
     """
 
-    def __init__(self, line):
-        self.line = line
+    def __init__(self, tables, lines=SAMPLER_LINES):
+        self.tables = {}
+        for line in set(lines):
+            values = np.asarray(tables[line], dtype=float)
+            if values.shape != CODES.shape or not np.isfinite(values).all():
+                raise BenchError(f"line {line}'s table holds {values.size} values, not one a code")
+            self.tables[line] = values
+        self.lines = tuple(lines)
         self.brackets = {}
-        self.decided = {}
-        self.settled = {}
-        self.cycles = 0
-        self.answered = 0
+        self.exact = {}
 
-    def run(self, searches):
-        searches = list(searches)
-        results = [None] * len(searches)
-        waiting = {}
-        for index in range(len(searches)):
-            self._advance(searches, waiting, results, index, None)
-        while waiting:
-            for index in sorted(waiting):
-                while index in waiting:
-                    ones = self.answer(index, *waiting[index])
-                    if ones is None:
-                        break
-                    self.answered += 1
-                    self._advance(searches, waiting, results, index, ones)
-            if not waiting:
-                break
-            # the code the line is at while anyone waits there, since a new code costs an
-            # operating point; otherwise the code that most samplers wait on
-            codes = [waiting[index][0] for index in sorted(waiting)]
-            if self.line.code in codes:
-                code = self.line.code
-            else:
-                code = max(codes, key=lambda value: (codes.count(value), -codes.index(value)))
-            trims = [0 if trim is None else trim for trim in self.line.trims]
-            for index, (wanted, trim) in waiting.items():
-                if wanted == code:
-                    trims[index] = trim
-            self.cycle(code, trims)
-        return results
+    def settled(self, line, code):
+        if not -FULL_SCALE <= code <= FULL_SCALE:
+            raise BenchError(f"code {code} lies outside the DAC")
+        return float(self.tables[line][int(code) + FULL_SCALE])
 
-    def cycle(self, code, trims, moving=False):
-        decisions, volts, spread, fresh = self.line.read(code, trims, moving)
-        self.cycles += 1
-        if fresh:
-            self.settled[code] = volts
-        for index, decision in enumerate(decisions):
-            self.decided[(index, code, trims[index])] = decision
-            low, high = self.brackets.get((index, trims[index]), (-np.inf, np.inf))
-            if decision:
-                high = min(high, volts + spread)
-            else:
-                low = max(low, volts - spread)
-            self.brackets[(index, trims[index])] = (low, high)
+    def bracket(self, index, trim):
+        return self.brackets.get((index, trim), (-np.inf, np.inf))
 
-    def answer(self, index, code, trim):
-        """Count of ones for a probe from the cycles so far, or None if it needs another."""
-        if (index, code, trim) in self.decided:
-            return offcal.DECISIONS if self.decided[(index, code, trim)] else 0
-        if code not in self.settled or (index, trim) not in self.brackets:
-            return None
-        low, high = self.brackets[(index, trim)]
-        if self.settled[code] >= high + KICK_V:
-            return offcal.DECISIONS
-        if self.settled[code] <= low - KICK_V:
-            return 0
+    def record(self, index, trim, volts, spread, decision, code=None):
+        """A decision at a line voltage; code is the code whose settled line it was read at, if any."""
+        low, high = self.bracket(index, trim)
+        if decision:
+            high = min(high, volts + spread)
+        else:
+            low = max(low, volts - spread)
+        if low > high + CONFLICT_V:
+            raise BenchError(f"sampler {index} at trim {trim} read 0 at {low * 1e3:.2f} mV and 1 at "
+                             f"{high * 1e3:.2f} mV")
+        self.brackets[(index, trim)] = (low, high)
+        if code is not None:
+            self.exact[(index, trim, code)] = decision
+
+    def answer(self, index, trim, code):
+        """The sampler's decision at the settled line of a code, or None if no probe has shown it yet."""
+        if (index, trim, code) in self.exact:
+            return self.exact[(index, trim, code)]
+        for (other, known, at), decision in self.exact.items():
+            if other == index and at == code and (known <= trim if decision else known >= trim):
+                return decision
+        volts = self.settled(self.lines[index], code)
+        for (other, known), (low, high) in self.brackets.items():
+            if other != index:
+                continue
+            if known <= trim and high + KICK_V <= volts:
+                return True
+            if known >= trim and low - KICK_V >= volts:
+                return False
         return None
 
-    def cross(self, start, end, trims):
-        """Decisions on the line's way from the settled start code to the end code and back.
-
-        The line takes about 120 ps to settle, so one cycle after the other it passes
-        through the voltages between the two codes, which the ruler alone never reaches.
-        """
-        if self.line.code != start:
-            self.cycle(start, trims)
-        for code in (end, start):
-            for _ in range(CROSSING_CYCLES):
-                self.cycle(code, trims, moving=True)
-
-    def settle(self, code):
-        """The settled line at code, with cal = 1."""
-        if code not in self.settled:
-            self.cycle(code, [0 if trim is None else trim for trim in self.line.trims])
-        return self.settled[code]
-
-    def threshold(self, index, trim):
-        """Middle and width of a sampler's bracket at a trim, in volts at the line."""
-        low, high = self.brackets.get((index, trim), (-np.inf, np.inf))
-        if not np.isfinite(low) or not np.isfinite(high):
+    def middle(self, index, trim):
+        low, high = self.bracket(index, trim)
+        if not (np.isfinite(low) and np.isfinite(high)):
             raise BenchError(f"sampler {index} at trim {trim} never read both ways")
-        return (low + high) / 2, high - low
-
-    @staticmethod
-    def _advance(searches, waiting, results, index, ones):
-        try:
-            if ones is None:
-                waiting[index] = next(searches[index])
-            else:
-                waiting[index] = searches[index].send(ones)
-        except StopIteration as stop:
-            waiting.pop(index, None)
-            results[index] = stop.value
+        return (low + high) / 2, max(high - low, 0.0)
 
 
-def calibrate(line):
-    probes = Probes(line)
-    start = probes.settle(0)
+class Calibration:
+    """rx_offcal's searches on both lines, each probe chosen to answer as many of them as it can."""
 
-    # trips on the code ruler, trims at zero
-    trips = probes.run(offcal.trip_search(0) for _ in range(SAMPLERS))
-    check_range(trips, "untrimmed")
-    offset = offcal.line_offset(trips)
+    def __init__(self, bench, knowledge):
+        self.bench, self.knowledge = bench, knowledge
+        self.lines = knowledge.lines
+        self.probes = 0
+        self.codes = {line: 0 for line in LINES}
+        self.rest = [0] * len(self.lines)
+        self.gain = {line: NUDGE_OHMS for line in LINES}
+        self.gallop = GALLOP_V
 
-    # trims with the line at its offset code, then each trip again with its trim
-    trims = probes.run(offcal.trim_search(offset) for _ in range(SAMPLERS))
-    trimmed = probes.run(offcal.trip_search(trim) for trim in trims)
-    check_range(trimmed, "trimmed")
-    centre = probes.settle(offset)
+    def probe(self, codes, nudges, trims):
+        self.probes += 1
+        if self.probes > MAX_PROBES:
+            raise BenchError(f"more than {MAX_PROBES} probes in one seed")
+        reading = self.bench.probe(codes, nudges, trims)
+        for index, decision in enumerate(reading.decisions):
+            line = self.lines[index]
+            exact = codes[line] if nudges[line] == 0 else None
+            self.knowledge.record(index, trims[index], reading.volts[line], reading.spread[line], decision, exact)
+        for line in LINES:
+            if abs(nudges[line]) > 1e-8:
+                gain = (self.knowledge.settled(line, codes[line]) - reading.volts[line]) / nudges[line]
+                if gain > 0:
+                    self.gain[line] = gain
+        self.codes = dict(codes)
+        return reading
 
-    # finer brackets where the ruler's leave a sampler's threshold too far from the line
-    wide = set()
-    for index, (trip, trim) in enumerate(zip(trimmed, trims)):
-        middle, width = probes.threshold(index, trim)
-        if abs(middle - centre) + width / 2 > REFINE_V:
-            wide.add(trip)
-    for trip in sorted(wide):
-        probes.cross(trip - 1, trip, trims)
+    def searches(self, searches, sweeping=()):
+        """Results of rx_offcal's searches, {sampler: generator}, answered probe by probe.
 
-    errors = threshold_errors(probes, trims, start, centre)
-    codes = sorted(probes.settled)
-    lsb = -np.polyfit(codes, [probes.settled[code] for code in codes], 1)[0]
-    if not lsb > 0:
-        raise BenchError(f"the line does not fall with the code (slope {lsb})")
-    return {"trips": trips, "offset": offset, "trims": trims, "trimmed": trimmed, "lsb": lsb, **errors,
-            "resolution": max(errors["trimmed_widths"]),
-            "trials": line.trials, "probes": probes.answered,
-            "restarts": line.restarts, "line_offset": start}
+        A sampler in sweeping is in trim_search, whose first 15 probes sweep the trims at one code.
+        """
+        searches = dict(searches)
+        waiting, results, counts = {}, {}, Counter()
+
+        def advance(index, ones):
+            try:
+                waiting[index] = next(searches[index]) if ones is None else searches[index].send(ones)
+                counts[index] += 1
+            except StopIteration as stop:
+                waiting.pop(index, None)
+                results[index] = stop.value
+
+        for index in searches:
+            advance(index, None)
+        while True:
+            moved = True
+            while moved:
+                moved = False
+                for index in sorted(waiting):
+                    code, trim = waiting[index]
+                    decision = self.knowledge.answer(index, trim, code)
+                    if decision is not None:
+                        advance(index, offcal.DECISIONS if decision else 0)
+                        moved = True
+            if not waiting:
+                return results
+            sweeps = {index for index in waiting if index in sweeping and counts[index] <= len(TRIMS)}
+            self.probe(*self.choose(waiting, sweeps))
+
+    def open_codes(self, index, trim):
+        return [int(known) for known in CODES if self.knowledge.answer(index, trim, int(known)) is None]
+
+    def wanted(self, index, code, trim, sweeping):
+        """The probe (code, trim) that tells most about a sampler's waiting probe."""
+        if sweeping:
+            # bisect the trims still open at the sweep's code
+            open_trims = [known for known in TRIMS if self.knowledge.answer(index, known, code) is None]
+            run = contiguous(open_trims, trim)
+            return code, run[len(run) // 2]
+        low, high = self.knowledge.bracket(index, trim)
+        if np.isfinite(low) and np.isfinite(high):
+            target = (low + high) / 2
+        elif np.isfinite(low):
+            target = low + self.gallop
+        elif np.isfinite(high):
+            target = high - self.gallop
+        else:
+            return code, trim
+        line = self.lines[index]
+        codes = self.open_codes(index, trim)
+        volts = np.array([self.knowledge.settled(line, known) for known in codes])
+        return codes[int(np.argmin(np.abs(volts - target)))], trim
+
+    def choose(self, waiting, sweeps):
+        """Codes and trims of the next probe: on each line the wanted code that most waiting samplers
+        can learn from, and each sampler at the trim that it learns about there."""
+        wanted = {index: self.wanted(index, *waiting[index], index in sweeps) for index in sorted(waiting)}
+        learns = {index: ({wanted[index][0]} if index in sweeps else set(self.open_codes(index, waiting[index][1])))
+                  for index in wanted}
+        codes = dict(self.codes)
+        for line in LINES:
+            mine = [index for index in sorted(wanted) if self.lines[index] == line]
+            if not mine:
+                continue
+            asked = [wanted[index][0] for index in mine]
+            counts = Counter(asked)
+            codes[line] = max(asked, key=lambda code: (sum(code in learns[index] for index in mine), counts[code],
+                                                       -asked.index(code)))
+        trims = list(self.rest)
+        for index in range(len(self.lines)):
+            if index in wanted and wanted[index][0] == codes[self.lines[index]]:
+                trims[index] = wanted[index][1]
+            elif index in waiting:
+                trims[index] = waiting[index][1]
+        return codes, {line: 0.0 for line in LINES}, trims
+
+    def refine(self, goals):
+        """Narrow the brackets of goals [(sampler, trim, width)] to their widths, with the lines nudged."""
+        while True:
+            unmet = [(index, trim) for index, trim, width in goals if self.width(index, trim) > width]
+            if not unmet:
+                return
+            codes, nudges, trims = dict(self.codes), {line: 0.0 for line in LINES}, list(self.rest)
+            for line in LINES:
+                mine = [(index, trim) for index, trim in unmet if self.lines[index] == line]
+                if not mine:
+                    continue
+                widest = max(mine, key=lambda goal: self.width(*goal))
+                target = self.target(*widest)
+                codes[line], nudges[line] = self.place(line, target)
+                for index in sorted({index for index, _ in mine}):
+                    inside = [trim for other, trim in mine if other == index and
+                              self.knowledge.bracket(index, trim)[0] < target < self.knowledge.bracket(index, trim)[1]]
+                    if inside:
+                        trims[index] = max(inside, key=lambda trim: self.width(index, trim))
+            self.probe(codes, nudges, trims)
+
+    def width(self, index, trim):
+        low, high = self.knowledge.bracket(index, trim)
+        return high - low
+
+    def target(self, index, trim):
+        low, high = self.knowledge.bracket(index, trim)
+        if np.isfinite(low) and np.isfinite(high):
+            return (low + high) / 2
+        if np.isfinite(low):
+            return low + self.gallop
+        if np.isfinite(high):
+            return high - self.gallop
+        return self.knowledge.settled(self.lines[index], 0)
+
+    def place(self, line, target):
+        """The code whose settled line lies nearest the target, and the nudge for the rest."""
+        volts = self.knowledge.tables[line]
+        code = int(CODES[int(np.argmin(np.abs(volts - target)))])
+        nudge = (self.knowledge.settled(line, code) - target) / self.gain[line]
+        if abs(nudge) > NUDGE_LIMIT_A:
+            raise BenchError(f"line {line} cannot reach {target * 1e3:.1f} mV with its codes and nudge")
+        return code, nudge
 
 
-def threshold_errors(probes, trims, start, centre):
-    """Each sampler's threshold from its brackets: at trim 0 against the line at code 0, at its trim
-    against the line at the offset code, with each bracket's width."""
-    raw = [probes.threshold(index, 0) for index in range(len(trims))]
-    after = [probes.threshold(index, trim) for index, trim in enumerate(trims)]
-    return {"raw_errors": [middle - start for middle, _ in raw],
-            "trimmed_errors": [middle - centre for middle, _ in after],
-            "raw_widths": [width for _, width in raw], "trimmed_widths": [width for _, width in after]}
+def contiguous(values, member):
+    """The run of consecutive integers in values that holds member."""
+    values = sorted(values)
+    if member not in values:
+        raise BenchError(f"{member} is not among the open values {values}")
+    at = values.index(member)
+    low = high = at
+    while low > 0 and values[low - 1] == values[low] - 1:
+        low -= 1
+    while high < len(values) - 1 and values[high + 1] == values[high] + 1:
+        high += 1
+    return values[low:high + 1]
 
 
-def check_range(trips, which):
-    ends = [trip for trip in trips if trip in (-offcal.CODE_LIMIT, offcal.CODE_LIMIT + 1)]
-    if ends:
-        raise BenchError(f"an {which} sampler's trip lies at the end of the DAC range: {trips}")
+def calibrate(bench, tables):
+    """rx_offcal on both lines, then every threshold that a figure reads bracketed to FINE_V."""
+    knowledge = Knowledge(tables)
+    run = Calibration(bench, knowledge)
+    count = len(SAMPLER_LINES)
+    indices = {line: [index for index in range(count) if SAMPLER_LINES[index] == line] for line in LINES}
+
+    trips = run.searches({index: offcal.trip_search(0) for index in range(count)})
+    offsets = {line: offcal.line_offset([trips[index] for index in indices[line]]) for line in LINES}
+
+    # trims with each line at its offset code, then each trip again with its trim
+    run.codes = dict(offsets)
+    run.gallop = TRIM_GALLOP_V
+    found = run.searches({index: offcal.trim_search(offsets[SAMPLER_LINES[index]]) for index in range(count)},
+                         sweeping=set(range(count)))
+    trims = [found[index] for index in range(count)]
+    run.rest = list(trims)
+    trimmed = run.searches({index: offcal.trip_search(trims[index]) for index in range(count)})
+
+    run.refine([(index, trims[index], FINE_V) for index in range(count)]
+               + [(index, 0, RAW_FINE_V) for index in range(count)])
+    return {"trips": [trips[index] for index in range(count)], "offsets": offsets, "trims": trims,
+            "trimmed_trips": [trimmed[index] for index in range(count)],
+            "raw": [knowledge.middle(index, 0) for index in range(count)],
+            "trimmed": [knowledge.middle(index, trims[index]) for index in range(count)],
+            "probes": run.probes}
 
 
-def run_seed(seed, header, elements, vdd, workdir):
-    folder = Path(workdir) / f"seed{seed:02d}"
+# where training puts the lines
+
+@dataclass
+class Placement:
+    """One channel's view of the lines in the model at this corner: the logic's codes without
+    mismatch, their thresholds in volts of the code-0 line, each code's move of its line, and the
+    top and bottom levels' medians at the lock."""
+    channel: str
+    boost: int
+    codes: dict
+    volts: dict
+    offsets: np.ndarray
+    top: float
+    bottom: float
+
+    def line(self, code):
+        if not -FULL_SCALE <= code <= FULL_SCALE:
+            raise BenchError(f"line code {code} lies outside the DAC")
+        return float(-self.offsets[int(code) + FULL_SCALE])
+
+
+def saturate(code):
+    return int(np.clip(code, -FULL_SCALE, FULL_SCALE))
+
+
+def thresholds(placement, code, trips, deviation):
+    """Each sampler's threshold, in volts of the code-0 line, on a seeded line at a code.
+
+    trips are the samplers' thresholds in volts at the line and deviation the seeded line's
+    settled voltage at each code less the unseeded one's, both with cal set. A line that lies
+    higher by some volts needs a signal as much lower to cross a sampler's threshold.
+    """
+    deviation = np.asarray(deviation, dtype=float)
+    if deviation.shape != CODES.shape:
+        raise BenchError(f"a line's deviation holds {deviation.size} values, not one a code")
+    return [placement.line(code) + trip - float(deviation[code + FULL_SCALE]) for trip in trips]
+
+
+def level_code(placement, level, trips, deviation):
+    """The code at which rx_dlev's sign-sign LMS holds the error line on a level, and that code with
+    the part of it beyond full scale as a fraction.
+
+    E's decisions are those of both its samplers, so the line settles where their mean threshold
+    meets the level, at the nearest code, the lower one on a tie.
+    """
+    placed = np.array([np.mean(thresholds(placement, int(code), trips, deviation)) for code in CODES])
+    above = np.flatnonzero(placed >= level)
+    if above.size == 0:
+        step = placement.line(FULL_SCALE) - placement.line(FULL_SCALE - 1)
+        return FULL_SCALE, FULL_SCALE + (level - placed[-1]) / step
+    upper = int(above[0])
+    if upper == 0:
+        step = placement.line(-FULL_SCALE + 1) - placement.line(-FULL_SCALE)
+        return -FULL_SCALE, -FULL_SCALE - (placed[0] - level) / step
+    code = int(CODES[upper]) if placed[upper] - level < level - placed[upper - 1] else int(CODES[upper - 1])
+    return code, float(code)
+
+
+def targets(dlev, dlow):
+    """rx_dlev's mid and third from the two levels, rounded as the logic rounds them."""
+    return int(np.floor((dlev + dlow) / 2 + 0.5)), int(np.floor((dlev - dlow) / 3 + 0.5))
+
+
+def training(placement, trips, deviation, offsets):
+    """The codes that training gives a seeded part, and its samplers' errors against the model's lines.
+
+    trips and deviation are {line: ...} for the threshold line (T2's samplers) and the error line,
+    offsets the offset registers (zero before trim). Errors are in volts of the code-0 line, T2's
+    samplers against the model's T2 threshold and E's against its E threshold.
+    """
+    top, top_fraction = level_code(placement, placement.top, trips["e"], deviation["e"])
+    bottom, _ = level_code(placement, placement.bottom, trips["e"], deviation["e"])
+    mid, third = targets(top - offsets["e"], bottom - offsets["e"])
+    t2 = saturate(offsets["t"] + mid + third)
+    errors = [value - placement.volts["t2"] for value in thresholds(placement, t2, trips["t"], deviation["t"])]
+    errors += [value - placement.volts["e"] for value in thresholds(placement, top, trips["e"], deviation["e"])]
+    return {"t2": t2, "e": top, "e_low": bottom, "e_fraction": top_fraction, "errors": errors,
+            "park": saturate(offsets["e"] + mid + third)}
+
+
+# calibration of a threshold line against E
+
+def against_e(start, line_thresholds, e_threshold, samples):
+    """A threshold line's code after stepping it from start until its samplers agree with E.
+
+    E is parked at the line's intended level. line_thresholds(code) gives the line's samplers'
+    thresholds at a code, and samples are the signal's values on the symbols that both read. The
+    line steps one code at a time toward fewer disagreements and stops where the excess of its
+    ones over E's changes sign, at the code of the smaller excess, or at the one before on a tie.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.size == 0 or not np.isfinite(samples).all():
+        raise BenchError("the calibration against E needs finite signal samples")
+    e_ones = np.mean(samples > e_threshold)
+
+    def excess(code):
+        found = line_thresholds(code)
+        if len(found) == 0:
+            raise BenchError("the threshold line has no samplers")
+        return float(np.mean([np.mean(samples > threshold) for threshold in found]) - e_ones)
+
+    code, current = saturate(start), excess(saturate(start))
+    if current == 0:
+        return code
+    # more ones than E means the line's thresholds lie low, and a threshold rises with the code
+    direction = 1 if current > 0 else -1
+    while -FULL_SCALE <= code + direction <= FULL_SCALE:
+        following = excess(code + direction)
+        if following == 0:
+            return code + direction
+        if np.sign(following) != np.sign(current):
+            return code + direction if abs(following) < abs(current) else code
+        code, current = code + direction, following
+    return code
+
+
+# The emulation's signal: levels spread evenly about E's parked threshold, which stands for the
+# symbols on both sides of the level that the two lines see alike.
+AGAINST_E_SPAN_V = 64e-3
+AGAINST_E_SAMPLES = 1025
+
+
+def calibrated(placement, trips, deviation, offsets):
+    """T2's samplers' errors after the calibration against E, from the trimmed placement."""
+    placed = training(placement, trips, deviation, offsets)
+    park = placed["park"]
+    e_threshold = float(np.mean(thresholds(placement, park, trips["e"], deviation["e"])))
+    samples = np.linspace(e_threshold - AGAINST_E_SPAN_V, e_threshold + AGAINST_E_SPAN_V, AGAINST_E_SAMPLES)
+    code = against_e(placed["t2"], lambda code: thresholds(placement, code, trips["t"], deviation["t"]),
+                     e_threshold, samples)
+    errors = [value - placement.volts["t2"] for value in thresholds(placement, code, trips["t"], deviation["t"])]
+    return {"t2": code, "park": park, "errors": errors}
+
+
+def seed_figures(placement, result, nominal):
+    """Before trim, after trim and after the calibration against E, for one seed on one channel."""
+    deviation = {line: np.asarray(result["tables"][line]) - np.asarray(nominal[line]) for line in LINES}
+
+    def split(pairs):
+        middles = [middle for middle, _ in pairs]
+        return {line: [middles[index] for index in range(len(middles)) if SAMPLER_LINES[index] == line]
+                for line in LINES}
+
+    raw = training(placement, split(result["raw"]), deviation, {line: 0 for line in LINES})
+    trimmed = training(placement, split(result["trimmed"]), deviation, result["offsets"])
+    against = calibrated(placement, split(result["trimmed"]), deviation, result["offsets"])
+    order = [index for line in LINES for index in range(len(SAMPLER_LINES)) if SAMPLER_LINES[index] == line]
+    t_count = SAMPLER_LINES.count("t")
+    code = trimmed["e"]
+    carried = {"samplers": float(np.mean(split(result["trimmed"])["e"])),
+               "line": float(deviation["e"][code + FULL_SCALE]),
+               "ctle": float(result["tables"]["ctle"] - nominal["ctle"])}
+    return {"raw": raw, "trimmed": trimmed, "calibrated": against, "carried": carried,
+            "raw_widths": [result["raw"][index][1] for index in order],
+            "trimmed_widths": [result["trimmed"][index][1] for index in order],
+            "calibrated_widths": [result["trimmed"][index][1] for index in order[:t_count]]}
+
+
+def worst(values, widths):
+    """Largest reach of any error, in volts: its size plus half its bracket."""
+    pairs = list(zip(values, widths))
+    if not pairs or len(values) != len(widths):
+        raise BenchError("no errors to take the largest of")
+    return max(abs(value) + width / 2 for value, width in pairs)
+
+
+def widest(figures, stage):
+    """The widest bracket of a stage ('raw' or 'trimmed') over every seed, in volts."""
+    if not figures:
+        raise BenchError("no seed ran")
+    return max(max(seed[f"{stage}_widths"]) for seed in figures)
+
+
+def summary(figures):
+    """The bench's figures over every seed, from seed_figures of each."""
+    if not figures:
+        raise BenchError("no seed ran")
+    found = {}
+    for stage, name in (("trimmed", "offset_trimmed"), ("raw", "offset_raw"), ("calibrated", "offset_calibrated")):
+        reach = [worst(seed[stage]["errors"], seed[f"{stage}_widths"]) for seed in figures]
+        middles = [max(abs(value) for value in seed[stage]["errors"]) for seed in figures]
+        found[f"{name}_mv"] = max(reach) * 1e3
+        found[f"{name}_estimate_mv"] = max(middles) * 1e3
+    return found
+
+
+def e_margin(figures):
+    """Codes left between full scale and E's code at the top level, fewest over the seeds."""
+    if not figures:
+        raise BenchError("no seed ran")
+    return min(FULL_SCALE - seed["trimmed"]["e_fraction"] for seed in figures)
+
+
+# the model's lines at this corner
+
+# E's samplers are taken at the lock itself: their phases sit within 1 ps of even spacing.
+E_PHASES_UI = (0.0, 0.0)
+# the error line's range row reads the short channel's top level at the slow corner
+SHORT_CORNERS = ("ss",)
+
+
+def model_placements(setup, channels):
+    """Each channel's Placement from front-end runs at every boost and rx_lvl's DC table, as the model
+    bench makes them."""
+    from annexq import lane, modelbench, statmodel
+    from annexq.frontfit import Front
+
+    benches = {}
+    for channel in channels:
+        folder = setup.workdir / "model" / channel
+        folder.mkdir(parents=True, exist_ok=True)
+        benches[channel] = lane.Lane(lane.Setup(setup.corner, setup.vdd, folder, setup.header, setup.netlist,
+                                                channel))
+    cases = [(channel, boost) for channel in channels for boost in lane.BOOSTS]
+    fronts = dict(zip(cases, spice.side_by_side(lambda case=case: Front(*benches[case[0]].front_end(case[1]))
+                                                for case in cases)))
+    common = float(np.mean([np.mean(front.common) for front in fronts.values()]))
+    ruler = benches[channels[0]]
+    ruler.line_table(common)
+
+    placements = {}
+    for channel in channels:
+        candidates = [modelbench.build_channel(fronts[channel, boost], boost, ruler.line_sweeps, E_PHASES_UI)
+                      for boost in lane.BOOSTS]
+        chosen, _ = modelbench.choose_boost(candidates)
+        index = int(np.argmin(np.abs(modelbench.OFFSETS_UI - chosen.lock_ui)))
+        placements[channel] = Placement(channel, chosen.boost, dict(chosen.codes), dict(chosen.volts),
+                                        np.asarray(chosen.offsets, dtype=float),
+                                        statmodel.level_median(chosen.response, index, 3),
+                                        statmodel.level_median(chosen.response, index, -3))
+    return placements
+
+
+# runs
+
+def start(folder, header, instances, seed, vdd):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spice.spiceinit_text())
     deck = folder / "sampler.sp"
-    deck.write_text(deck_text(header, elements, seed, vdd))
+    deck.write_text(deck_text(header, instances, seed, vdd))
+    return Session(deck, folder)
+
+
+def run_nominal(header, instances, vdd, workdir):
+    """The unseeded lines' tables, against which every seed's lines are read."""
+    folder = Path(workdir) / "nominal"
     with spice.core(spice.BULK):
-        session = Session(deck, folder)
+        session = start(folder, header, instances, None, vdd)
         try:
-            return calibrate(Line(session, vdd))
+            tables = SeedBench(session, vdd).tables(folder)
+            return {"tables": tables, "cpu": session.cpu()}
+        finally:
+            session.close()
+
+
+def run_seed(seed, header, instances, vdd, workdir):
+    folder = Path(workdir) / f"seed{seed:02d}"
+    with spice.core(spice.BULK):
+        session = start(folder, header, instances, seed, vdd)
+        try:
+            bench = SeedBench(session, vdd)
+            tables = bench.tables(folder)
+            swept = session.cpu()
+            result = calibrate(bench, tables)
+            result.update(tables=tables, sweep_cpu=swept, cpu=session.cpu(), restarts=bench.restarts)
+            return result
         finally:
             session.close()
 
 
 # figures
 
-def summary(results):
-    """Largest error of any sampler before and after trim, in mV at the line.
+def seed_row(seed, result, figures):
+    def mv(values):
+        return " ".join(f"{value * 1e3:+.1f}" for value in values)
 
-    Each error is known to within its bracket, so the figures are the largest reach of
-    any bracket from the settled line; the middles alone are printed as estimates."""
-    if not results:
-        raise BenchError("no seed ran")
-
-    def largest(errors, widths):
-        return max(abs(error) + width / 2 for result in results
-                   for error, width in zip(result[errors], result[widths])) * 1e3
-
-    def middle(errors):
-        return max(abs(error) for result in results for error in result[errors]) * 1e3
-
-    return {"offset_raw_mv": largest("raw_errors", "raw_widths"),
-            "offset_trimmed_mv": largest("trimmed_errors", "trimmed_widths"),
-            "offset_raw_estimate_mv": middle("raw_errors"),
-            "offset_trimmed_estimate_mv": middle("trimmed_errors")}
-
-
-def seed_row(seed, result):
-    trips = " ".join(f"{trip:+d}" for trip in result["trips"])
+    lsb = {line: -np.polyfit(CODES, result["tables"][line], 1)[0] for line in LINES}
     trims = " ".join(f"{trim:+d}" for trim in result["trims"])
-    trimmed = " ".join(f"{trip:+d}" for trip in result["trimmed"])
-    raw = " ".join(f"{error * 1e3:+6.1f}" for error in result["raw_errors"])
-    after = " ".join(f"{error * 1e3:+5.1f}" for error in result["trimmed_errors"])
-    return (f"seed {seed:2d}  lsb {result['lsb'] * 1e3:.2f} mV  line at code 0 {result['line_offset'] * 1e3:+6.1f} mV  "
-            f"trips {trips}  offset {result['offset']:+d}  trims {trims}  trimmed trips {trimmed}  "
-            f"raw {raw} mV  trimmed {after} mV  probes {result['probes']}  cycles {result['trials']}  "
-            f"restarts {result['restarts']}  widest bracket {result['resolution'] * 1e3:.2f} mV")
+    trips = " ".join(f"{trip:+d}" for trip in result["trips"])
+    trimmed = " ".join(f"{trip:+d}" for trip in result["trimmed_trips"])
+    raw, after, against = figures["raw"], figures["trimmed"], figures["calibrated"]
+    return (f"seed {seed:2d}  lsb T2 {lsb['t'] * 1e3:.2f} E {lsb['e'] * 1e3:.2f} mV  "
+            f"trips {trips}  offsets T2 {result['offsets']['t']:+d} E {result['offsets']['e']:+d}  trims {trims}  "
+            f"trimmed trips {trimmed}  raw trips {mv(middle for middle, _ in result['raw'])} mV  "
+            f"trimmed trips {mv(middle for middle, _ in result['trimmed'])} mV at the line  |  "
+            f"before trim T2 {raw['t2']:+d} E {raw['e']:+d}, errors {mv(raw['errors'])} mV  "
+            f"after trim T2 {after['t2']:+d} E {after['e']:+d} (low {after['e_low']:+d}), errors {mv(after['errors'])} mV  "
+            f"against E T2 {against['t2']:+d} (E parked {against['park']:+d}), errors {mv(against['errors'])} mV  "
+            f"probes {result['probes']}  restarts {result['restarts']}  "
+            f"cpu {result['cpu']:.0f} s (sweep {result['sweep_cpu']:.0f} s)")
+
+
+def carried_row(seed, channel, figures):
+    carried = figures["carried"]
+    return (f"seed {seed:2d}  {channel} channel: E at {figures['trimmed']['e_fraction']:.1f} of {FULL_SCALE} at the top "
+            f"level, carrying its samplers' mean trip {carried['samplers'] * 1e3:+.1f} mV and its line "
+            f"{carried['line'] * 1e3:+.1f} mV off the unseeded line there, of which rx_ctle's output offset "
+            f"{carried['ctle'] * 1e3:+.1f} mV before the line's gain")
 
 
 def setup():
@@ -611,35 +1023,81 @@ def setup():
     if not (header and netlist):
         raise BenchError("no $SIGNOFF_HEADER or $SIGNOFF_NETLIST: run this through "
                          "`signoff sim signoff/lane.toml sampler --corner C`")
-    return Path(header), Path(netlist), float(os.environ["SIGNOFF_VDD"]), Path(os.environ.get("SIGNOFF_DIR", "."))
+    from annexq import lane
+    return lane.Setup(os.environ.get("SIGNOFF_CORNER", "?"), float(os.environ["SIGNOFF_VDD"]),
+                      Path(os.environ.get("SIGNOFF_DIR", ".")), Path(header), Path(netlist), "long")
+
+
+def cpu_now():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + used.ru_utime + used.ru_stime
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Offset of one line's samplers before and after trim.")
+    parser = argparse.ArgumentParser(description="Sampler offsets before and after trim, read where training "
+                                                 "places the lines, and the error line's range.")
     parser.add_argument("--seeds", type=int, default=SEEDS, help="fewer seeds, for a short look")
     args = parser.parse_args(argv)
-    started = time.process_time()
-    results = []
+    started = cpu_now()
     try:
-        header, netlist, vdd, workdir = setup()
-        elements = line_elements(read_cells(netlist.read_text()))
-        seeds = range(1, args.seeds + 1)
-        results = spice.side_by_side(lambda seed=seed: run_seed(seed, header, elements, vdd, workdir) for seed in seeds)
-        for seed, result in zip(seeds, results):
-            print(seed_row(seed, result), flush=True)
-        figures = summary(results)
-    except (BenchError, OSError, subprocess.SubprocessError) as error:
+        from annexq.lane import LaneError
+        from annexq.statmodel import ModelError
+        failures = (BenchError, LaneError, ModelError, spice.SpiceError, OSError, ValueError,
+                    subprocess.SubprocessError)
+    except ImportError as error:
         print(f"sampler bench failed: {error}", file=sys.stderr)
         return 1
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = time.process_time() - started + used.ru_utime + used.ru_stime
+    try:
+        bench = setup()
+        instances = line_instances(read_cells(bench.netlist.read_text()))
+        channels = ["long"] + (["short"] if bench.corner in SHORT_CORNERS else [])
+        placements = model_placements(bench, channels)
+        model_cpu = cpu_now() - started
+        for channel, placement in placements.items():
+            codes = " ".join(f"{name.upper()} {code:+d}" for name, code in placement.codes.items())
+            print(f"model, {channel} channel: boost {placement.boost}, codes {codes}, top level "
+                  f"{placement.top * 1e3:.1f} mV, bottom {placement.bottom * 1e3:.1f} mV", flush=True)
+
+        seeds = list(range(1, args.seeds + 1))
+        runs = spice.side_by_side([lambda: run_nominal(bench.header, instances, bench.vdd, bench.workdir)]
+                                  + [lambda seed=seed: run_seed(seed, bench.header, instances, bench.vdd,
+                                                                bench.workdir) for seed in seeds])
+        nominal, results = runs[0], runs[1:]
+        figures = {channel: [seed_figures(placements[channel], result, nominal["tables"]) for result in results]
+                   for channel in channels}
+        for seed, result, found in zip(seeds, results, figures["long"]):
+            print(seed_row(seed, result, found), flush=True)
+        for channel in channels:
+            for seed, found in zip(seeds, figures[channel]):
+                print(carried_row(seed, channel, found), flush=True)
+        offsets = summary(figures["long"])
+    except failures as error:
+        print(f"sampler bench failed: {error}", file=sys.stderr)
+        return 1
+
+    seeds_cpu = sum(result["cpu"] for result in results)
+    sweeps_cpu = sum(result["sweep_cpu"] for result in results)
     print(f"seeds = {len(results)}")
-    print(f"lsb_mv = {np.median([result['lsb'] for result in results]) * 1e3:.3f}")
-    for name, value in figures.items():
+    for channel in channels:
+        print(f"code_{channel}_t2 = {placements[channel].codes['t2']}")
+        print(f"code_{channel}_e = {placements[channel].codes['e']}")
+        print(f"boost_{channel} = {placements[channel].boost}")
+        print(f"e_code_{channel}_worst = {max(seed['trimmed']['e_fraction'] for seed in figures[channel]):.2f}")
+        print(f"e_margin_{channel}_codes = {e_margin(figures[channel]):.2f}")
+        print(f"e_code_{channel}_sigma = {np.std([seed['trimmed']['e_fraction'] for seed in figures[channel]]):.2f}")
+    if "short" in figures:
+        print(f"e_margin_codes = {e_margin(figures['short']):.2f}")
+    for name, value in offsets.items():
         print(f"{name} = {value:.2f}")
-    print(f"bracket_mv = {max(result['resolution'] for result in results) * 1e3:.3f}")
+    print(f"bracket_mv = {widest(figures['long'], 'trimmed') * 1e3:.3f}")
+    print(f"raw_bracket_mv = {widest(figures['long'], 'raw') * 1e3:.3f}")
+    print(f"probes = {sum(result['probes'] for result in results)}")
     print(f"restarts = {sum(result['restarts'] for result in results)}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_model_s = {model_cpu:.1f}")
+    print(f"cpu_nominal_s = {nominal['cpu']:.1f}")
+    print(f"cpu_sweeps_s = {sweeps_cpu:.1f}")
+    print(f"cpu_probes_s = {seeds_cpu - sweeps_cpu:.1f}")
+    print(f"cpu_s = {cpu_now() - started:.1f}")
     return 0
 
 
