@@ -70,7 +70,7 @@ def bit_values(vdd=0.7):
         for source in sources:
             name = source.split()[0]
             expression = source.split("v = ", 1)[1].replace("v(codet)", f"({int(code)})")
-            value = eval(expression, {"floor": math.floor, "abs": abs, "u": lambda x: 1.0 if x > 0 else 0.0})
+            value = eval(expression, {"floor": math.floor, "abs": abs, "sgn": lambda x: float(np.sign(x))})
             bits[int(name[-1])] = value / vdd
         found[int(code)] = bits
     return found
@@ -98,6 +98,17 @@ def test_the_sweep_must_cover_every_code_on_a_falling_line():
         samplerbench.tables_from_sweep(codes, [line, -line])
     with pytest.raises(samplerbench.BenchError, match="lines"):
         samplerbench.tables_from_sweep(codes, [line])
+
+
+def test_the_line_is_carried_on_to_where_the_samplers_take_it():
+    # a line rising 0.1 mV a ps, read 22 and 12 ps before the edge, reaches the samplers 10 ps after it
+    volts, spread = samplerbench.sampled_line(0.0100, 0.0110)
+    assert volts == pytest.approx(0.0132)
+    assert spread == pytest.approx(1.2e-3)
+    volts, spread = samplerbench.sampled_line(0.0110, 0.0100)
+    assert volts == pytest.approx(0.0078)
+    assert spread == pytest.approx(1.2e-3)
+    assert samplerbench.sampled_line(0.005, 0.005) == (pytest.approx(0.005), 0.0)
 
 
 # rx_offcal's searches answered from the probes

@@ -209,7 +209,7 @@ def code_bits(node, vdd):
     from the last. d6 is set for a positive code, which pulls outp down, so the line falls with it.
     """
     magnitude = f"floor(abs(v({node}))+0.5)"
-    sources = [f"B{node}6 {node}6s 0 v = {vdd}*u(v({node})-0.5)"]
+    sources = [f"B{node}6 {node}6s 0 v = {vdd}*(sgn(v({node})-0.5)+1)/2"]
     for bit in range(6):
         sources.append(f"B{node}{bit} {node}{bit}s 0 v = {vdd}*(floor({magnitude}/{2 ** bit})"
                        f"-2*floor({magnitude}/{2 ** (bit + 1)}))")
@@ -421,9 +421,9 @@ class SeedBench:
             commands, names = [], []
             for line in LINES:
                 commands += [f"let line{line} = v({line}p)-v({line}n)",
-                             f"meas tran before{line} find line{line} at={edge - early:g}",
-                             f"meas tran at{line} find line{line} at={edge - late:g}"]
-                names += [f"before{line}", f"at{line}"]
+                             f"meas tran early{line} find line{line} at={edge - early:g}",
+                             f"meas tran late{line} find line{line} at={edge - late:g}"]
+                names += [f"early{line}", f"late{line}"]
             for index in range(len(SAMPLER_LINES)):
                 commands += [f"let latch{index} = v(s{index}_op)-v(s{index}_on)",
                              f"meas tran dq{index} find latch{index} at={read - 1e-12:g}"]
@@ -433,10 +433,16 @@ class SeedBench:
             self.session.command("destroy all")
         volts, spread = {}, {}
         for line in LINES:
-            slope = (found[f"at{line}"] - found[f"before{line}"]) / (early - late)
-            volts[line] = found[f"at{line}"] + slope * (late + SAMPLE_AFTER_S)
-            spread[line] = abs(slope) * SLOPE_REACH_S
+            volts[line], spread[line] = sampled_line(found[f"early{line}"], found[f"late{line}"])
         return Reading([found[f"dq{index}"] > 0 for index in range(len(SAMPLER_LINES))], volts, spread)
+
+
+def sampled_line(early_volts, late_volts):
+    """The line where the samplers take it, from its two readings before the edge, and how far it may lie
+    from there."""
+    early, late = LINE_READS_S
+    slope = (late_volts - early_volts) / (early - late)
+    return late_volts + slope * (late + SAMPLE_AFTER_S), abs(slope) * SLOPE_REACH_S
 
 
 def tables_from_sweep(codes, columns):

@@ -127,7 +127,7 @@ agree_width 0.88 %).
 | Sampling on falling edges | `lane.sampling_phases` (`lane.rising` itself was already caught) | `test_each_phase_samples_on_its_rising_edges`, `test_rising_takes_only_the_upward_crossings` |
 | The spread's sign | `statmodel.phase_spread`, `jittered`, `total_spread` | `test_phase_spread_is_the_phase_less_its_mean`, `test_jittered_rate_is_taken_at_the_offset_plus_the_phase_error`, `test_random_jitter_keeps_the_spread_where_it_was` |
 | Jitter amplitude halved | `modelbench.jitter_errors`, `tracking`, `jitter_tolerance` | `test_tracking_runs_the_rows_jitter`, `test_jitter_errors_carry_the_amplitude_asked`, `test_jitter_tolerance_bisects_on_the_amplitude_it_runs` |
-| Trimmed offset from the raw brackets | `samplerbench.summary`, `calibrate`'s widest bracket | `test_trimmed_offsets_come_from_the_trimmed_brackets`, `test_widest_bracket_is_the_widest_trimmed_one` |
+| Trimmed offset from the raw brackets | `samplerbench.summary` and `calibrate`'s widest bracket in the one-line bench, `samplerbench.seed_figures` and `widest` in the bench of two lines | `test_trimmed_offsets_come_from_the_trimmed_brackets`, `test_widest_bracket_is_the_widest_trimmed_one` |
 | Monotonic ignoring the worst step | `pibench.monotonic_verdict`, `pibench.run`'s worst over runs | `test_monotonic_needs_every_part`, `test_pi_bench_judges_its_worst_step_in_either_run` |
 | Phase offset's worst pick | `lane.worst_phase_offset` | `test_phase_offset_row_is_the_largest_either_side` |
 | Agree operands swapped | `lane.agreement` | `test_agree_rows_are_relative_to_the_transistor_lane` |
