@@ -250,6 +250,26 @@ def test_an_unseeded_part_lands_on_the_models_lines():
     assert placed["errors"] == pytest.approx([0.0] * 6, abs=1e-12)
 
 
+def test_an_unseeded_part_gets_the_model_benchs_codes():
+    from annexq import frontfit, lane, modelbench, prbs
+    from test_frontfit import sweeps
+    from test_lane_steps import COUNT, TAU, symbol_wave
+
+    # a channel with equal pre- and post-cursors, through the model bench's own channel build
+    count = lane.LEAD_SYMBOLS + COUNT + 12
+    sent = np.tile(prbs.lane_pattern(), 6)[:count]
+    received = 0.06 * sent + 0.008 * np.concatenate([[0], sent[:-1]]) + 0.008 * np.concatenate([sent[1:], [0]])
+    t = np.arange(0, (count + 6) * lane.UI, 0.5e-12)
+    line = symbol_wave(received, t, TAU)
+    channel, _ = modelbench.build_channel(frontfit.Front(t, line, line, np.zeros_like(t), sent), 3, sweeps(),
+                                          samplerbench.E_PHASES_UI)
+    place = samplerbench.placement_of("long", channel)
+    placed = samplerbench.training(place, {"t": [0.0] * 4, "e": [0.0] * 2}, {"t": flat(), "e": flat()},
+                                   {"t": 0, "e": 0})
+    assert (placed["t2"], placed["e"]) == (channel.codes["t2"], channel.codes["e"])
+    assert placed["errors"] == pytest.approx([0.0] * 6, abs=1e-12)
+
+
 def test_trips_and_line_deviations_move_the_thresholds_with_their_signs():
     place = placement()
     trips = {"t": [0.003, -0.001, 0.0, 0.0005], "e": [0.0, 0.0]}

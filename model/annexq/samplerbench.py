@@ -927,7 +927,7 @@ SHORT_CORNERS = ("ss",)
 def model_placements(setup, channels):
     """Each channel's Placement from front-end runs at every boost and rx_lvl's DC table, as the model
     bench makes them."""
-    from annexq import lane, modelbench, statmodel
+    from annexq import lane, modelbench
     from annexq.frontfit import Front
 
     benches = {}
@@ -948,12 +948,18 @@ def model_placements(setup, channels):
         candidates = [modelbench.build_channel(fronts[channel, boost], boost, ruler.line_sweeps, E_PHASES_UI)
                       for boost in lane.BOOSTS]
         chosen, _ = modelbench.choose_boost(candidates)
-        index = int(np.argmin(np.abs(modelbench.OFFSETS_UI - chosen.lock_ui)))
-        placements[channel] = Placement(channel, chosen.boost, dict(chosen.codes), dict(chosen.volts),
-                                        np.asarray(chosen.offsets, dtype=float),
-                                        statmodel.level_median(chosen.response, index, 3),
-                                        statmodel.level_median(chosen.response, index, -3))
+        placements[channel] = placement_of(channel, chosen)
     return placements
+
+
+def placement_of(name, channel):
+    """The Placement of a channel that modelbench.build_channel made, its levels taken at the lock."""
+    from annexq import modelbench, statmodel
+
+    index = int(np.argmin(np.abs(modelbench.OFFSETS_UI - channel.lock_ui)))
+    return Placement(name, channel.boost, dict(channel.codes), dict(channel.volts),
+                     np.asarray(channel.offsets, dtype=float), statmodel.level_median(channel.response, index, 3),
+                     statmodel.level_median(channel.response, index, -3))
 
 
 # runs
