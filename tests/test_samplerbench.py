@@ -101,12 +101,12 @@ def test_the_sweep_must_cover_every_code_on_a_falling_line():
 
 
 def test_the_line_is_carried_on_to_where_the_samplers_take_it():
-    # a line rising 0.1 mV a ps, read 22 and 12 ps before the edge, reaches the samplers 10 ps after it
-    volts, spread = samplerbench.sampled_line(0.0100, 0.0110)
-    assert volts == pytest.approx(0.0132)
+    # a line rising 0.1 mV a ps, read 11.5 and 10.5 ps before the edge, reaches the samplers 10 ps after it
+    volts, spread = samplerbench.sampled_line(0.0100, 0.0101)
+    assert volts == pytest.approx(0.0101 + 20.5 * 1e-4)
     assert spread == pytest.approx(1.2e-3)
-    volts, spread = samplerbench.sampled_line(0.0110, 0.0100)
-    assert volts == pytest.approx(0.0078)
+    volts, spread = samplerbench.sampled_line(0.0101, 0.0100)
+    assert volts == pytest.approx(0.0100 - 20.5 * 1e-4)
     assert spread == pytest.approx(1.2e-3)
     assert samplerbench.sampled_line(0.005, 0.005) == (pytest.approx(0.005), 0.0)
 
@@ -153,12 +153,14 @@ def direct(bench, index):
 
 
 ZEROS = [0.011, -0.003, 0.027, 0.0185, 0.009, -0.021]
+# the unseeded lines, against which the seeded ones are estimated where no probe has been
+NOMINAL = {"t": table(0.0, 4.2e-3), "e": table(0.0, 4.2e-3)}
 
 
 @pytest.mark.parametrize("zeros", [ZEROS, ZEROS[3::-1] + ZEROS[:3:-1]])
 def test_calibration_gives_rx_offcals_answers_and_fine_brackets(zeros):
     bench = FakeBench(zeros)
-    result = samplerbench.calibrate(bench, bench.tables)
+    result = samplerbench.calibrate(bench, NOMINAL)
     lines = samplerbench.SAMPLER_LINES
 
     expected = [offcal.run_alone(offcal.trip_search(), direct(bench, index))[0] for index in range(6)]
@@ -171,21 +173,28 @@ def test_calibration_gives_rx_offcals_answers_and_fine_brackets(zeros):
     assert result["trimmed_trips"] == [offcal.run_alone(offcal.trip_search(trim), direct(bench, index))[0]
                                        for index, trim in enumerate(trims)]
 
-    # every threshold a figure reads lies inside its bracket, which is at most FINE_V wide
+    # every threshold a figure reads lies inside its bracket, at most FINE_V wide after trim and one
+    # code's step before it
     for index in range(6):
-        for (middle, width), trim in ((result["raw"][index], 0), (result["trimmed"][index], trims[index])):
-            assert width <= samplerbench.FINE_V + 1e-12
+        for (middle, width), trim, most in ((result["raw"][index], 0, 0.0045),
+                                            (result["trimmed"][index], trims[index], samplerbench.FINE_V)):
+            assert width <= most + 1e-12
             assert middle == pytest.approx(bench.threshold(index, trim), abs=width / 2 + 1e-9)
+    # every settled line the bench learnt is the line's own
+    knowledge = result["knowledge"]
+    for line in samplerbench.LINES:
+        for code, volts in knowledge.known[line].items():
+            assert volts == pytest.approx(bench.line(line, code))
     # far fewer probes than rx_offcal's 43 a sampler
     assert result["probes"] == bench.probes
-    assert result["probes"] < 70
+    assert result["probes"] < 60
 
 
 def test_a_wide_code_step_gets_its_fine_bracket_from_the_nudge():
     # codes 5 and 6 lie 12 mV apart on the threshold line, and its samplers trip inside that step
     tables = {"t": table(0.02, 4e-3, wide=(6, 0.008)), "e": table(-0.013, 4.4e-3)}
     bench = FakeBench([-0.003, -0.006, -0.009, -0.0045, 0.009, -0.021], tables=tables)
-    result = samplerbench.calibrate(bench, tables)
+    result = samplerbench.calibrate(bench, NOMINAL)
     for index in range(4):
         middle, width = result["trimmed"][index]
         assert width <= samplerbench.FINE_V + 1e-12
@@ -194,7 +203,7 @@ def test_a_wide_code_step_gets_its_fine_bracket_from_the_nudge():
 
 def test_a_sampler_beyond_reach_fails():
     with pytest.raises(samplerbench.BenchError):
-        samplerbench.calibrate(FakeBench([0.011, -0.003, 0.027, 0.9, 0.009, -0.021]), FakeBench([0] * 6).tables)
+        samplerbench.calibrate(FakeBench([0.011, -0.003, 0.027, 0.9, 0.009, -0.021]), NOMINAL)
 
 
 def test_knowledge_refuses_a_garbled_table_and_conflicting_decisions():
@@ -208,6 +217,8 @@ def test_knowledge_refuses_a_garbled_table_and_conflicting_decisions():
 
 def test_a_decision_at_one_trim_answers_the_trims_beyond_it():
     knowledge = samplerbench.Knowledge({"t": table(0.0, 4e-3), "e": table(0.0, 4e-3)})
+    for code in (-1, 0):
+        knowledge.learn("t", code, -4e-3 * code)
     # read 1 at trim -2 with the line at 0: the threshold lies lower there and at every higher trim
     knowledge.record(0, -2, 0.0, 0.0, True)
     assert knowledge.answer(0, 3, -1) is True
@@ -215,6 +226,24 @@ def test_a_decision_at_one_trim_answers_the_trims_beyond_it():
     knowledge.record(0, 1, 0.004, 0.0, False)
     assert knowledge.answer(0, -4, 0) is False
     assert knowledge.answer(0, 2, 0) is None
+
+
+def test_a_code_not_probed_is_estimated_with_its_doubt():
+    knowledge = samplerbench.Knowledge({"t": table(0.0, 4e-3), "e": table(0.0, 4e-3)})
+    assert knowledge.settled("t", 3)[1] == np.inf
+    knowledge.learn("t", 0, 0.010)
+    knowledge.learn("t", 10, -0.035)
+    assert knowledge.settled("t", 10) == (-0.035, 0.0)
+    # code 2 from code 0 by two unseeded steps, code 9 from code 10 by one
+    volts, doubt = knowledge.settled("t", 2)
+    assert volts == pytest.approx(0.002)
+    assert doubt == pytest.approx(samplerbench.STEP_DOUBT * 0.008 + samplerbench.CARRY_DOUBT_V)
+    assert knowledge.settled("t", 9)[0] == pytest.approx(-0.031)
+    # a bracket is answered only where the estimate's doubt leaves no question
+    knowledge.record(0, 0, 0.004, 0.0, False)
+    assert knowledge.answer(0, 0, 1) is None
+    assert knowledge.answer(0, 0, 9) is False
+    assert knowledge.deviation("t")[10 + 63] == pytest.approx(-0.035 + 0.040)
 
 
 def test_contiguous_run():

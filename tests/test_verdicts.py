@@ -235,8 +235,8 @@ def test_jitter_tolerance_bisects_on_the_amplitude_it_runs(monkeypatch):
 
 def sampler_result(raw, trimmed):
     """A seed whose lines sit as the unseeded ones, with (middle, width) brackets at trim 0 and at the trims."""
-    lines = {"t": flat(), "e": flat(), "ctle": 0.0}
-    return {"raw": raw, "trimmed": trimmed, "tables": lines, "offsets": {"t": 0, "e": 0}}
+    return {"raw": raw, "trimmed": trimmed, "deviation": {"t": flat(), "e": flat()}, "ctle": 0.0,
+            "offsets": {"t": 0, "e": 0}}
 
 
 def test_trimmed_offsets_come_from_the_trimmed_brackets():

@@ -31,14 +31,14 @@ DUMMY_INPUT_F = 0.3e-15
 DUMMIES = 2
 
 # Every probe is a transient of its own from the operating point at its codes, trims and nudges, which
-# is the line settled as rx_offcal has it after its settling words. The clock's first edge comes
-# 25 ps in, the line is read 22 and 12 ps before it and carried on by its slope to 10 ps after it,
-# where the samplers take it, and the decisions are read 30 ps after the edge from the StrongARM's
-# own outputs.
-FIRST_EDGE_S = 25e-12
+# is the line settled as rx_offcal has it after its settling words. The clock's edge is 12 ps in, the
+# line is read twice before the clock starts to move and carried on by its slope (nil from an
+# operating point) to 10 ps after the edge, where the samplers take it, and the decisions are read
+# 30 ps after the edge from the StrongARM's own outputs.
+FIRST_EDGE_S = 12e-12
 EDGE_S = 20e-12
 READ_AFTER_S = 30e-12
-LINE_READS_S = (22e-12, 12e-12)
+LINE_READS_S = (11.5e-12, 10.5e-12)
 SAMPLE_AFTER_S = 10e-12
 SLOPE_REACH_S = 12e-12
 HIGH_S = 105e-12
@@ -50,11 +50,16 @@ RESTARTS = 40
 
 # A decision read at one line voltage stands for another at least KICK_V beyond it on the same side.
 KICK_V = 0.2e-3
+# A code not probed yet lies where the unseeded line's steps put it from a probed one, give or take
+# this share of those steps (the DAC's step spreads 16 % sigma between lines) and a carry's error.
+STEP_DOUBT = 0.5
+CARRY_DOUBT_V = 3e-3
 # two decisions of one sampler that disagree by more than this stop the seed
 CONFLICT_V = 0.5e-3
-# every threshold that a figure reads is bracketed this finely, before and after trim
+# Every threshold after trim is bracketed this finely. Before trim a bracket is left as rx_offcal's
+# searches leave it, within a code's step, because refining it costs about a quarter of a seed.
 FINE_V = 0.5e-3
-RAW_FINE_V = 0.5e-3
+RAW_FINE_V = None
 # A one-sided bracket is widened by this much a probe, about two sigma of a sampler's offset before
 # trim and one trim step after it.
 GALLOP_V = 24e-3
@@ -389,6 +394,21 @@ class SeedBench:
         tables["ctle"] = float(np.median(columns[names[-1]]))
         return tables
 
+    def settle(self, codes):
+        """Each line's settled voltage at the given codes and rx_ctle's output, from an operating point."""
+        for line in LINES:
+            self.set(f"vcode{line}s" if line == "e" else f"vcode{line}", int(codes[line]))
+            self.set(f"inudge{line}", 0.0)
+        try:
+            self.session.command("op")
+            names = [f"line{line}" for line in LINES] + ["ctle"]
+            commands = [f"let line{line} = v({line}p)-v({line}n)" for line in LINES] + ["let ctle = v(ctp)-v(ctn)"]
+            commands += [f"print {name}" for name in names]
+            found = self.session.values("\n".join(commands), names)
+        finally:
+            self.session.command("destroy all")
+        return {line: found[f"line{line}"] for line in LINES}, found["ctle"]
+
     def probe(self, codes, nudges, trims):
         for line in LINES:
             code = int(codes[line])
@@ -463,28 +483,49 @@ def tables_from_sweep(codes, columns):
 # what the probes have shown
 
 class Knowledge:
-    """The settled lines at every code and each sampler's brackets, from which rx_offcal's probes are answered.
+    """What the probes have shown: the seeded lines' settled voltages at the codes probed, and each
+    sampler's brackets, from which rx_offcal's probes are answered.
 
-    A bracket of a sampler at a trim runs from the highest line voltage where it read 0 to the
-    lowest where it read 1. A positive trim lowers the trip point, so a threshold never rises
-    with the trim, and a decision at one trim also answers the trims beyond it.
+    A code not probed yet is estimated from the nearest code that was, moved by the unseeded line's
+    step between the two, give or take STEP_DOUBT of that step. A bracket of a sampler at a trim runs
+    from the highest line voltage where it read 0 to the lowest where it read 1. A positive trim
+    lowers the trip point, so a threshold never rises with the trim, and a decision at one trim
+    also answers the trims beyond it.
     """
 
-    def __init__(self, tables, lines=SAMPLER_LINES):
-        self.tables = {}
+    def __init__(self, nominal, lines=SAMPLER_LINES):
+        self.nominal = {}
         for line in set(lines):
-            values = np.asarray(tables[line], dtype=float)
+            values = np.asarray(nominal[line], dtype=float)
             if values.shape != CODES.shape or not np.isfinite(values).all():
                 raise BenchError(f"line {line}'s table holds {values.size} values, not one a code")
-            self.tables[line] = values
+            self.nominal[line] = values
         self.lines = tuple(lines)
+        self.known = {line: {} for line in set(lines)}
         self.brackets = {}
         self.exact = {}
 
+    def learn(self, line, code, volts):
+        self.known[line][int(code)] = float(volts)
+
     def settled(self, line, code):
+        """The seeded line's settled voltage at a code and how far it may lie from there."""
         if not -FULL_SCALE <= code <= FULL_SCALE:
             raise BenchError(f"code {code} lies outside the DAC")
-        return float(self.tables[line][int(code) + FULL_SCALE])
+        code = int(code)
+        known = self.known[line]
+        if code in known:
+            return known[code], 0.0
+        nominal = self.nominal[line]
+        if not known:
+            return float(nominal[code + FULL_SCALE]), np.inf
+        nearest = min(known, key=lambda other: (abs(other - code), other))
+        step = float(nominal[code + FULL_SCALE] - nominal[nearest + FULL_SCALE])
+        return known[nearest] + step, STEP_DOUBT * abs(step) + CARRY_DOUBT_V
+
+    def deviation(self, line):
+        """The seeded line less the unseeded one at every code, estimated where no probe has been."""
+        return np.array([self.settled(line, int(code))[0] for code in CODES]) - self.nominal[line]
 
     def bracket(self, index, trim):
         return self.brackets.get((index, trim), (-np.inf, np.inf))
@@ -510,13 +551,13 @@ class Knowledge:
         for (other, known, at), decision in self.exact.items():
             if other == index and at == code and (known <= trim if decision else known >= trim):
                 return decision
-        volts = self.settled(self.lines[index], code)
+        volts, doubt = self.settled(self.lines[index], code)
         for (other, known), (low, high) in self.brackets.items():
             if other != index:
                 continue
-            if known <= trim and high + KICK_V <= volts:
+            if known <= trim and high + KICK_V <= volts - doubt:
                 return True
-            if known >= trim and low - KICK_V >= volts:
+            if known >= trim and low - KICK_V >= volts + doubt:
                 return False
         return None
 
@@ -544,13 +585,16 @@ class Calibration:
         if self.probes > MAX_PROBES:
             raise BenchError(f"more than {MAX_PROBES} probes in one seed")
         reading = self.bench.probe(codes, nudges, trims)
+        for line in LINES:
+            if nudges[line] == 0:
+                self.knowledge.learn(line, codes[line], reading.volts[line])
         for index, decision in enumerate(reading.decisions):
             line = self.lines[index]
             exact = codes[line] if nudges[line] == 0 else None
             self.knowledge.record(index, trims[index], reading.volts[line], reading.spread[line], decision, exact)
         for line in LINES:
-            if abs(nudges[line]) > 1e-8:
-                gain = (self.knowledge.settled(line, codes[line]) - reading.volts[line]) / nudges[line]
+            if abs(nudges[line]) > 1e-8 and codes[line] in self.knowledge.known[line]:
+                gain = (self.knowledge.known[line][codes[line]] - reading.volts[line]) / nudges[line]
                 if gain > 0:
                     self.gain[line] = gain
         self.codes = dict(codes)
@@ -610,7 +654,7 @@ class Calibration:
             return code, trim
         line = self.lines[index]
         codes = self.open_codes(index, trim)
-        volts = np.array([self.knowledge.settled(line, known) for known in codes])
+        volts = np.array([self.knowledge.settled(line, known)[0] for known in codes])
         return codes[int(np.argmin(np.abs(volts - target)))], trim
 
     def choose(self, waiting, sweeps):
@@ -669,13 +713,13 @@ class Calibration:
             return low + self.gallop
         if np.isfinite(high):
             return high - self.gallop
-        return self.knowledge.settled(self.lines[index], 0)
+        return self.knowledge.settled(self.lines[index], 0)[0]
 
     def place(self, line, target):
-        """The code whose settled line lies nearest the target, and the nudge for the rest."""
-        volts = self.knowledge.tables[line]
-        code = int(CODES[int(np.argmin(np.abs(volts - target)))])
-        nudge = (self.knowledge.settled(line, code) - target) / self.gain[line]
+        """The probed code whose settled line lies nearest the target, and the nudge for the rest."""
+        known = self.knowledge.known[line]
+        code = min(known, key=lambda other: (abs(known[other] - target), other))
+        nudge = (known[code] - target) / self.gain[line]
         if abs(nudge) > NUDGE_LIMIT_A:
             raise BenchError(f"line {line} cannot reach {target * 1e3:.1f} mV with its codes and nudge")
         return code, nudge
@@ -695,9 +739,9 @@ def contiguous(values, member):
     return values[low:high + 1]
 
 
-def calibrate(bench, tables):
+def calibrate(bench, nominal):
     """rx_offcal on both lines, then every threshold that a figure reads bracketed to FINE_V."""
-    knowledge = Knowledge(tables)
+    knowledge = Knowledge(nominal)
     run = Calibration(bench, knowledge)
     count = len(SAMPLER_LINES)
     indices = {line: [index for index in range(count) if SAMPLER_LINES[index] == line] for line in LINES}
@@ -714,9 +758,12 @@ def calibrate(bench, tables):
     run.rest = list(trims)
     trimmed = run.searches({index: offcal.trip_search(trims[index]) for index in range(count)})
 
-    run.refine([(index, trims[index], FINE_V) for index in range(count)]
-               + [(index, 0, RAW_FINE_V) for index in range(count)])
+    goals = [(index, trims[index], FINE_V) for index in range(count)]
+    if RAW_FINE_V is not None:
+        goals += [(index, 0, RAW_FINE_V) for index in range(count)]
+    run.refine(goals)
     return {"trips": [trips[index] for index in range(count)], "offsets": offsets, "trims": trims,
+            "knowledge": knowledge,
             "trimmed_trips": [trimmed[index] for index in range(count)],
             "raw": [knowledge.middle(index, 0) for index in range(count)],
             "trimmed": [knowledge.middle(index, trims[index]) for index in range(count)],
@@ -859,7 +906,7 @@ def calibrated(placement, trips, deviation, offsets):
 
 def seed_figures(placement, result, nominal):
     """Before trim, after trim and after the calibration against E, for one seed on one channel."""
-    deviation = {line: np.asarray(result["tables"][line]) - np.asarray(nominal[line]) for line in LINES}
+    deviation = {line: np.asarray(result["deviation"][line], dtype=float) for line in LINES}
 
     def split(pairs):
         middles = [middle for middle, _ in pairs]
@@ -874,7 +921,7 @@ def seed_figures(placement, result, nominal):
     code = trimmed["e"]
     carried = {"samplers": float(np.mean(split(result["trimmed"])["e"])),
                "line": float(deviation["e"][code + FULL_SCALE]),
-               "ctle": float(result["tables"]["ctle"] - nominal["ctle"])}
+               "ctle": float(result["ctle"] - nominal["ctle"])}
     return {"raw": raw, "trimmed": trimmed, "calibrated": against, "carried": carried,
             "raw_widths": [result["raw"][index][1] for index in order],
             "trimmed_widths": [result["trimmed"][index][1] for index in order],
@@ -973,7 +1020,7 @@ def start(folder, header, instances, seed, vdd):
 
 
 def run_nominal(header, instances, vdd, workdir):
-    """The unseeded lines' tables, against which every seed's lines are read."""
+    """The unseeded lines' settled voltages at every code, against which every seed's lines are read."""
     folder = Path(workdir) / "nominal"
     with spice.core(spice.BULK):
         session = start(folder, header, instances, None, vdd)
@@ -984,19 +1031,69 @@ def run_nominal(header, instances, vdd, workdir):
             session.close()
 
 
-def run_seed(seed, header, instances, vdd, workdir):
+def run_seed(seed, header, instances, vdd, workdir, nominal, placements):
     folder = Path(workdir) / f"seed{seed:02d}"
     with spice.core(spice.BULK):
         session = start(folder, header, instances, seed, vdd)
         try:
             bench = SeedBench(session, vdd)
-            tables = bench.tables(folder)
-            swept = session.cpu()
-            result = calibrate(bench, tables)
-            result.update(tables=tables, sweep_cpu=swept, cpu=session.cpu(), restarts=bench.restarts)
+            result = calibrate(bench, nominal)
+            probed = session.cpu()
+            knowledge = result.pop("knowledge")
+            result["ctle"] = settle_placements(bench, knowledge, placements, result)
+            result.update(deviation={line: knowledge.deviation(line) for line in LINES}, probe_cpu=probed,
+                          known={line: dict(sorted(values.items())) for line, values in knowledge.known.items()},
+                          cpu=session.cpu(), restarts=bench.restarts)
             return result
         finally:
             session.close()
+
+
+PLACEMENT_ROUNDS = 6
+
+
+def settle_placements(bench, knowledge, placements, result):
+    """Operating points at every code that training places a line on, until each is known; rx_ctle's
+    output offset."""
+    _, ctle = bench.settle({line: 0 for line in LINES})
+    for _ in range(PLACEMENT_ROUNDS):
+        missing = needed_codes(placements, result, knowledge)
+        if not any(missing.values()):
+            return ctle
+        for step in range(max(len(codes) for codes in missing.values())):
+            codes = {line: missing[line][min(step, len(missing[line]) - 1)] if missing[line] else 0
+                     for line in LINES}
+            volts, ctle = bench.settle(codes)
+            for line in LINES:
+                knowledge.learn(line, codes[line], volts[line])
+    raise BenchError(f"the codes that training places did not settle in {PLACEMENT_ROUNDS} rounds")
+
+
+def stage_inputs(result):
+    """(trips by line, offset registers) before and after trim."""
+    def split(pairs):
+        return {line: [pairs[index][0] for index in range(len(pairs)) if SAMPLER_LINES[index] == line]
+                for line in LINES}
+
+    return [(split(result["raw"]), {line: 0 for line in LINES}), (split(result["trimmed"]), result["offsets"])]
+
+
+def needed_codes(placements, result, knowledge):
+    """The codes, on each line, that training and the calibration against E read and no probe has settled."""
+    deviation = {line: knowledge.deviation(line) for line in LINES}
+    needed = {line: set() for line in LINES}
+    for placement in placements.values():
+        for trips, offsets in stage_inputs(result):
+            placed = training(placement, trips, deviation, offsets)
+            for code in (placed["e"], placed["e_low"]):
+                needed["e"].update((code - 1, code, code + 1))
+            needed["e"].add(placed["park"])
+            needed["t"].add(placed["t2"])
+        trips, offsets = stage_inputs(result)[1]
+        code = calibrated(placement, trips, deviation, offsets)["t2"]
+        needed["t"].update((code - 1, code, code + 1))
+    return {line: sorted(code for code in codes if abs(code) <= FULL_SCALE and code not in knowledge.known[line])
+            for line, codes in needed.items()}
 
 
 # figures
@@ -1005,7 +1102,8 @@ def seed_row(seed, result, figures):
     def mv(values):
         return " ".join(f"{value * 1e3:+.1f}" for value in values)
 
-    lsb = {line: -np.polyfit(CODES, result["tables"][line], 1)[0] for line in LINES}
+    lsb = {line: -np.polyfit(list(result["known"][line]), list(result["known"][line].values()), 1)[0]
+           for line in LINES}
     trims = " ".join(f"{trim:+d}" for trim in result["trims"])
     trips = " ".join(f"{trip:+d}" for trip in result["trips"])
     trimmed = " ".join(f"{trip:+d}" for trip in result["trimmed_trips"])
@@ -1018,7 +1116,7 @@ def seed_row(seed, result, figures):
             f"after trim T2 {after['t2']:+d} E {after['e']:+d} (low {after['e_low']:+d}), errors {mv(after['errors'])} mV  "
             f"against E T2 {against['t2']:+d} (E parked {against['park']:+d}), errors {mv(against['errors'])} mV  "
             f"probes {result['probes']}  restarts {result['restarts']}  "
-            f"cpu {result['cpu']:.0f} s (sweep {result['sweep_cpu']:.0f} s)")
+            f"cpu {result['cpu']:.0f} s (placements {result['cpu'] - result['probe_cpu']:.0f} s)")
 
 
 def carried_row(seed, channel, figures):
@@ -1038,6 +1136,22 @@ def setup():
     from annexq import lane
     return lane.Setup(os.environ.get("SIGNOFF_CORNER", "?"), float(os.environ["SIGNOFF_VDD"]),
                       Path(os.environ.get("SIGNOFF_DIR", ".")), Path(header), Path(netlist), "long")
+
+
+def keep(path, placements, nominal, results):
+    """The run's placements, unseeded lines and seeds, for a look after the run."""
+    import json
+
+    def plain(value):
+        if isinstance(value, dict):
+            return {str(key): plain(item) for key, item in value.items()}
+        if isinstance(value, (list, tuple)):
+            return [plain(item) for item in value]
+        if isinstance(value, Placement):
+            return plain(vars(value))
+        return value.tolist() if hasattr(value, "tolist") else value
+
+    Path(path).write_text(json.dumps(plain({"placements": placements, "nominal": nominal, "seeds": results})))
 
 
 def cpu_now():
@@ -1071,10 +1185,11 @@ def main(argv=None):
                   f"{placement.top * 1e3:.1f} mV, bottom {placement.bottom * 1e3:.1f} mV", flush=True)
 
         seeds = list(range(1, args.seeds + 1))
-        runs = spice.side_by_side([lambda: run_nominal(bench.header, instances, bench.vdd, bench.workdir)]
-                                  + [lambda seed=seed: run_seed(seed, bench.header, instances, bench.vdd,
-                                                                bench.workdir) for seed in seeds])
-        nominal, results = runs[0], runs[1:]
+        nominal = run_nominal(bench.header, instances, bench.vdd, bench.workdir)
+        results = spice.side_by_side([lambda seed=seed: run_seed(seed, bench.header, instances, bench.vdd,
+                                                                 bench.workdir, nominal["tables"], placements)
+                                      for seed in seeds])
+        keep(bench.workdir / "seeds.json", placements, nominal, results)
         figures = {channel: [seed_figures(placements[channel], result, nominal["tables"]) for result in results]
                    for channel in channels}
         for seed, result, found in zip(seeds, results, figures["long"]):
@@ -1088,7 +1203,7 @@ def main(argv=None):
         return 1
 
     seeds_cpu = sum(result["cpu"] for result in results)
-    sweeps_cpu = sum(result["sweep_cpu"] for result in results)
+    probes_cpu = sum(result["probe_cpu"] for result in results)
     print(f"seeds = {len(results)}")
     for channel in channels:
         print(f"code_{channel}_t2 = {placements[channel].codes['t2']}")
@@ -1107,8 +1222,8 @@ def main(argv=None):
     print(f"restarts = {sum(result['restarts'] for result in results)}")
     print(f"cpu_model_s = {model_cpu:.1f}")
     print(f"cpu_nominal_s = {nominal['cpu']:.1f}")
-    print(f"cpu_sweeps_s = {sweeps_cpu:.1f}")
-    print(f"cpu_probes_s = {seeds_cpu - sweeps_cpu:.1f}")
+    print(f"cpu_probes_s = {probes_cpu:.1f}")
+    print(f"cpu_placements_s = {seeds_cpu - probes_cpu:.1f}")
     print(f"cpu_s = {cpu_now() - started:.1f}")
     return 0
 
