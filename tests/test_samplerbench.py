@@ -138,6 +138,9 @@ class FakeBench:
     def line(self, line, code, nudge=0.0):
         return self.tables[line][code + 63] - self.gain * nudge
 
+    def settle(self, codes):
+        return {line: self.line(line, codes[line]) for line in samplerbench.LINES}, 0.004
+
     def probe(self, codes, nudges, trims):
         self.probes += 1
         volts = {line: self.line(line, codes[line], nudges[line]) for line in samplerbench.LINES}
@@ -188,6 +191,28 @@ def test_calibration_gives_rx_offcals_answers_and_fine_brackets(zeros):
     # far fewer probes than rx_offcal's 43 a sampler
     assert result["probes"] == bench.probes
     assert result["probes"] < 60
+
+
+def test_every_code_that_training_reads_is_settled_on_the_seeded_line():
+    # the threshold line's step runs 12 % long and the error line's 8 % short of the unseeded 4.2 mV
+    tables = {"t": table(0.015, 4.7e-3), "e": table(-0.02, 3.86e-3)}
+    bench = FakeBench(ZEROS, tables=tables)
+    place = placement()
+    result = samplerbench.calibrate(bench, NOMINAL)
+    knowledge = result.pop("knowledge")
+    assert samplerbench.settle_placements(bench, knowledge, {"long": place}, result) == 0.004
+    assert not any(samplerbench.needed_codes({"long": place}, result, knowledge).values())
+    result["deviation"] = {line: knowledge.deviation(line) for line in samplerbench.LINES}
+    result["ctle"] = 0.004
+    found = samplerbench.seed_figures(place, result, {**NOMINAL, "ctle": 0.0})
+
+    # the same training on the lines' true deviations from the unseeded ones
+    true = {line: tables[line] - NOMINAL[line] for line in samplerbench.LINES}
+    trips = {"t": [middle for middle, _ in result["trimmed"][:4]], "e": [middle for middle, _ in result["trimmed"][4:]]}
+    expected = samplerbench.training(place, trips, true, result["offsets"])
+    assert (found["trimmed"]["t2"], found["trimmed"]["e"]) == (expected["t2"], expected["e"])
+    assert found["trimmed"]["errors"] == pytest.approx(expected["errors"], abs=1e-9)
+    assert found["carried"]["ctle"] == pytest.approx(0.004)
 
 
 def test_a_wide_code_step_gets_its_fine_bracket_from_the_nudge():

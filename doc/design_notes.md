@@ -978,7 +978,87 @@ reference, which is a change to the bias plan, so neither trial was kept.
 
 ## Sampler bench
 
-The sampler bench (`model/annexq/samplerbench.py`, bench sampler) draws delvtrand at 8 mV
+The sampler bench (`model/annexq/samplerbench.py`, bench sampler) holds the part of the slice that
+sets a threshold: rx_bias, rx_cg, rx_ctle, and two rx_lvl fed from rx_ctle's output as in rx_slice.
+The first is the threshold line, with T2's four samplers, and the second the error line, with E's
+two samplers (ck0 and ck180). E's two dummy samplers are in the deck as their input capacitance
+only, and the other two rx_lvl as their bias diodes and follower gates. Every transistor draws
+delvtrand at 8 mV sigma, and each instance draws from a stream of its own (the seed and the
+instance's place in the deck), so a block that gains devices no longer reshuffles every other
+block's draws, as rx_ctle's fourth boost section did to seed 13. There are 16 fixed seeds at every
+corner, each in one ngspice session that holds a core, run side by side.
+
+cal stays set and the driver idle, as in the chip's trim. A probe is one short transient from the
+operating point at its codes, trims and nudges: the samplers decide once, 12 ps in, and both lines
+are read just before the clock moves. Every decision is kept as a bracket of that sampler's
+threshold at that trim, in volts at the line, and every probe at a code also gives that code's
+settled line. A code not probed yet is estimated from the nearest probed code, moved by the
+unseeded line's step between the two, and trusted only to half that step plus 3 mV. The unseeded
+line comes from one DC sweep of both lines' codes, once a corner, in a session without mismatch.
+
+rx_offcal's searches run probe by probe from `model/annexq/offcal.py`, but a probe is answered
+from what is already known wherever it can be: from a bracket that lies clear of the line at the
+probed code, or from a decision at another trim, since a positive trim lowers the trip. Only the
+probes left open are simulated, and the bench picks them to learn the most. It bisects the
+sampler's bracket (after a first step of 24 mV, or 8 mV once the trims are searched), bisects the
+open trims at the offset code, and on each line takes the code that most waiting samplers can
+learn from. The results are rx_offcal's own, which the tests check against the searches run
+directly on a line with a known answer. A seed takes about 30 probes, where rx_offcal makes 43 a
+sampler.
+
+Once the trims are set, each sampler's threshold at its trim is bracketed to 0.5 mV. A bench
+current source between the line's two nodes (the nudge, zero during the searches) moves the line
+by a fraction of a code for this, so a bracket is no longer as wide as the DAC's step, which
+reached 9.5 mV at a carry in the one-line bench. Before trim a bracket is left as the searches
+leave it, within one code's step, because refining it would cost about a quarter of a seed more.
+
+### Where training places the lines
+
+The bench runs the model's own steps at its corner: the lane's front end at every boost, rx_lvl's
+DC table, then `modelbench.build_channel` and `choose_boost`. The boost, the lock, the top and
+bottom levels at the lock and each code's threshold (`frontfit.line_offsets`) are therefore the
+model bench's, and so are the codes that training gives a part without mismatch. E's samplers are
+taken at the lock itself, because their phases sit within 1 ps of even spacing.
+
+A seeded sampler's threshold on its line at code c, in volts of the code-0 line, is the model's
+threshold of code c, plus the sampler's trip at the line, less the seeded line's settled voltage
+at c over the unseeded line's. Both lines are read with cal set, so that difference holds the
+line's own offset, its DAC's step error at c and rx_ctle's pair, which reaches both lines. Training
+is then emulated on these thresholds:
+
+1. E's code at each level is where the mean threshold of its two samplers meets the level, at the
+   nearest code, as sign-sign LMS holds it;
+2. dLev and dLow are those codes less off_E;
+3. T2's code is off_T2 + mid + third, rounded as rx_dlev rounds them.
+
+Every code that this reads (E's codes at both levels and their neighbours, T2's code, and the codes
+of the calibration below) gets an operating point of its own in the seed's session, until none is
+left to estimate. Each T2 sampler's error is its threshold at its code against the model's T2
+threshold, and each E sampler's is its threshold at E's code against the model's E threshold.
+Before trim the offset registers and trims are zero. The row's figures are the largest reach of
+any error over the seeds, its size plus half its bracket, and the middles are printed as
+estimates. The seeded line's gain is taken as the unseeded one's, because the deviation is read at
+cal while T2 crosses about 150 mV higher, so a gain 1 % off would move T2 by about 1.5 mV.
+
+The error line's range is a row of our own, sampler_e_margin. At ss the bench also runs the short
+channel, and e_margin_codes is the fewest codes that any seed leaves between E's code at the short
+channel's top level and full scale (63), with E's line, its samplers after trim and rx_ctle's pair
+all in it, counted past 63 as a fraction where E would need more. It must be at least 4. Each
+seed's line prints what E carries there.
+
+### Calibration of the threshold line against E
+
+The logic does not calibrate the threshold lines against E yet, so the row's figure reads T2 where
+rx_dlev places it today. The bench already emulates the calibration as a step of its own
+(`samplerbench.against_e`): E is parked at T2's level in its own codes (off_E + mid + third), and
+T2's code steps one code at a time from where rx_dlev put it, toward fewer disagreements, until the
+excess of its samplers' ones over E's changes sign. The signal is a set of levels spread evenly
+over ±64 mV about E's parked threshold. The errors after it are printed as offset_calibrated_mv,
+which no row reads until the logic does the same.
+
+### The one-line bench
+
+The bench before it drew delvtrand at 8 mV
 sigma for every transistor of rx_bias, rx_cg, rx_ctle, one rx_lvl and its four samplers, for
 16 fixed seeds, and runs rx_offcal's calibration on that line in one ngspice session a seed.
 cal stays at 1 throughout, so rx_ctle's inputs are shorted behind the coupling capacitors and
@@ -1104,8 +1184,15 @@ samplers, so the fixed seeds now draw other offsets. Fifteen seeds trim to withi
 4.7 mV at ff. Seed 13 puts 82 mV (tt) and 103 mV (ff) of raw offset on sampler 1 of its line,
 beyond the trim's ±52.5 mV, and its trim ends at −7. Its trimmed trip lies further off than the
 raw one (−40 and −55 codes against −32 and −40), so the trim there moved the trip away, which a
-saturated trim alone does not explain. The cause is not traced yet. It belongs with the trim's
-sense and the calibration against E, and the row stays on the pending list with these figures.
+saturated trim alone does not explain.
+
+- **rx_offcal keeps the wrong end of the trim range when no trim flips.** On a line without noise
+  every trim splits alike, so the rule for a sweep with no flip keeps −7, the trim that raises the
+  trip most, also where the sampler read 0 at every trim and needed the other end. Seed 13's
+  sampler read 0 throughout, so its trip moved up by the whole range instead of down, which is
+  what the one-line bench read. The rule should keep the end toward the line: −7 where every
+  trim read 1 and +7 where every trim read 0. That is a change to rx_offcal and to its copy in
+  `model/annexq/offcal.py`, which the sampler bench follows as it stands, and it is not made yet.
 
 ## rx_demux and rx_gray
 
