@@ -1056,6 +1056,30 @@ excess of its samplers' ones over E's changes sign. The signal is a set of level
 over ±64 mV about E's parked threshold. The errors after it are printed as offset_calibrated_mv,
 which no row reads until the logic does the same.
 
+### Cost and first runs
+
+A probe costs about 4.5 CPU s at tt, half of it the operating point. ngspice finds every operating
+point of this deck by dynamic gmin stepping (about 125 Newton iterations at 15 ms), because plain
+Newton from zero fails, and neither rshunt = 1e9, noopiter, gminsteps = 0 nor nodesets from an
+earlier operating point cut it (KLU refuses a nodeset on nodes that only a source drives, and with
+those left out the operating point took as long). For the same reason a DC sweep of the codes does
+not run from point to point: each of its 127 points took a gmin-stepping operating point, 286 CPU s
+in all, so a seed sweeps nothing and learns its lines from its probes, and only the unseeded
+session sweeps, once a corner.
+
+Seed 1 alone at tt on d29e19c, with a stand-in placement to time the steps (its errors mean
+nothing), took 29 probes (131 CPU s) and 38 CPU s of operating points at the codes that training
+reads, 169 s in all. The model's steps at ss took eight front-end runs of about 100 s and rx_lvl's
+table. From these runs a corner comes to about 3,500 CPU s at tt and 4,000 s at ss (estimate),
+against the 1,500 s budget, and the bench is on the pending list for it (sampler_bench_cost).
+
+The model's steps at ss (signoff sim of the sampler bench on d29e19c, schematic blocks) kept
+boost 2 on the long channel with codes T2/T1/T0/E of +32/0/−32/+48, the codes of the ss lane, and
+boost 1 on the short channel with +37/0/−37/+56. Without mismatch E therefore leaves 7 codes on the short
+channel, 3 for all that E carries before sampler_e_margin's 4. That run's seeds waited for cores
+behind other benches and had not finished when this was written, so the bench's figures are not
+recorded here yet.
+
 ### The one-line bench
 
 The bench before it drew delvtrand at 8 mV
@@ -1188,9 +1212,9 @@ saturated trim alone does not explain.
 
 - **rx_offcal keeps the wrong end of the trim range when no trim flips.** On a line without noise
   every trim splits alike, so the rule for a sweep with no flip keeps −7, the trim that raises the
-  trip most, also where the sampler read 0 at every trim and needed the other end. Seed 13's
-  sampler read 0 throughout, so its trip moved up by the whole range instead of down, which is
-  what the one-line bench read. The rule should keep the end toward the line: −7 where every
+  trip most, also where the sampler read 0 at every trim and needed the other end. Such a
+  sampler's trip moves up by the whole range instead of down, which fits what the one-line bench
+  read on seed 13 (its sweep was not logged). The rule should keep the end toward the line: −7 where every
   trim read 1 and +7 where every trim read 0. That is a change to rx_offcal and to its copy in
   `model/annexq/offcal.py`, which the sampler bench follows as it stands, and it is not made yet.
 
