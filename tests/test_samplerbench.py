@@ -450,3 +450,100 @@ def test_subcircuit_parameters_reach_the_devices():
     assert "Ntop_two_n b top_mid vss vss nmos_lvt l=20n nfin={(1)}" in lines
     with pytest.raises(samplerbench.BenchError, match="no parameter"):
         samplerbench.flatten(cells, "pair", "top", ["a", "b", "vdd", "vss"], {"width": "1"})
+
+
+# first guesses for the operating points
+
+def test_nodesets_leave_out_ground_and_the_nodes_that_sources_drive():
+    deck = "\n".join(["* title", ".include header.spice", "Vdd vdd 0 0.7", "Bcodet6 codet6s 0 v = 0.7*u(v(codet))",
+                      "Rtd6 codet6s td6 5000", "Nlvlt_a tp td6 vss vss nmos_lvt l=20n nfin=2",
+                      "+ delvtrand=1e-3", "Inudget tp tn dc 0", "Cw_tn tn vss {1f*wire}", ".end"])
+    assert samplerbench.deck_nodes(deck) == ["td6", "tn", "tp", "vss"]
+
+
+@pytest.mark.parametrize("node, found", [
+    ("lvlt_nandx0", (("line", "t"), "lvl@_nandx0")), ("lvle_nandx0", (("line", "e"), "lvl@_nandx0")),
+    ("tp", (("line", "t"), "@p")), ("en", (("line", "e"), "@n")), ("ed3", (("line", "e"), "@d3")),
+    ("s2_xp", (("sampler", 2), "s@_xp")), ("s1t1", (("sampler", 1), "s@t1")), ("q4pb", (("sampler", 4), "q@pb")),
+    ("ck5", (("sampler", 5), "ck@")), ("ck6", (("common", None), "ck6")), ("td7", (("common", None), "td7")),
+    ("bias_pb", (("common", None), "bias_pb")), ("ctp", (("common", None), "ctp"))])
+def test_each_node_has_its_owner(node, found):
+    assert samplerbench.owner(node) == found
+
+
+def full_guesses(common=None):
+    lines = {int(code): {"lvl@_a": float(code), "@p": 0.3} for code in samplerbench.CODES}
+    samplers = {trim: {"s@_b": float(trim)} for trim in samplerbench.TRIMS}
+    return samplerbench.Guesses(common or {"ctp": 0.4}, lines, samplers)
+
+
+def test_a_guess_puts_each_line_at_its_code_and_each_sampler_at_its_trim():
+    found = full_guesses().nodeset({"t": 5, "e": -3}, [1, 2, -3, 4, -7, 7])
+    assert found == {"ctp": 0.4, "lvlt_a": 5.0, "tp": 0.3, "lvle_a": -3.0, "ep": 0.3, "s0_b": 1.0, "s1_b": 2.0,
+                     "s2_b": -3.0, "s3_b": 4.0, "s4_b": -7.0, "s5_b": 7.0}
+    swapped = full_guesses().nodeset({"t": -3, "e": 5}, [7, -7, 4, -3, 2, 1])
+    assert swapped["lvlt_a"] == -3.0 and swapped["lvle_a"] == 5.0
+    assert swapped["s0_b"] == 7.0 and swapped["s5_b"] == 1.0
+
+
+def test_guesses_without_every_code_and_trim_fail():
+    lines = {int(code): {} for code in samplerbench.CODES if code != 17}
+    with pytest.raises(samplerbench.BenchError, match="17"):
+        samplerbench.Guesses({}, lines, {trim: {} for trim in samplerbench.TRIMS})
+    lines[17] = {}
+    with pytest.raises(samplerbench.BenchError, match="trim 7"):
+        samplerbench.Guesses({}, lines, {trim: {} for trim in samplerbench.TRIMS if trim != 7})
+
+
+def test_guesses_take_each_code_from_the_line_that_swept_it():
+    # the threshold line sweeps -63 to 0 and the error line 0 to 63 at the same points
+    points = {int(code): index for index, code in enumerate(range(-63, 1))}
+    sweep = {"lvlt_a": np.arange(-63, 1) * 1.0, "lvle_a": np.arange(0, 64) * 1.0 + 0.5,
+             "tp": np.full(64, 0.25), "ep": np.full(64, 0.75)}
+    operating_points = [{**{f"s{index}_b": 10.0 * (index + 1) + group for index in range(6)}, "ctp": 0.4}
+                        for group in range(3)]
+    nodes = ["ctp", "ep", "lvle_a", "lvlt_a", *(f"s{index}_b" for index in range(6)), "tp"]
+    guesses = samplerbench.guesses_from(nodes, sweep, points, operating_points)
+    assert guesses.lines[-40] == {"lvl@_a": -40.0, "@p": 0.25}
+    assert guesses.lines[40] == {"lvl@_a": 40.5, "@p": 0.75}
+    assert guesses.lines[0] == {"lvl@_a": 0.0, "@p": 0.25}
+    # sampler 0 held trims -7, -1 and 5, sampler 5 held -2, 4 and 0
+    assert guesses.samplers[-7] == {"s@_b": 10.0} and guesses.samplers[5] == {"s@_b": 12.0}
+    assert guesses.samplers[-2] == {"s@_b": 60.0} and guesses.samplers[4] == {"s@_b": 61.0}
+    assert guesses.common == {"ctp": 0.4}
+
+
+class FakeSession:
+    def __init__(self, workdir, output=""):
+        self.workdir, self.output, self.commands = Path(workdir), output, []
+
+    def command(self, text, timeout=120):
+        self.commands.append(text)
+        return self.output if text.startswith("op") else ""
+
+
+def test_every_probe_loads_the_deck_with_its_own_nodesets(tmp_path):
+    session = FakeSession(tmp_path)
+    deck = "* seed 1\nVdd vdd 0 0.7\n.end\n"
+    bench = samplerbench.SeedBench(session, 0.7, deck, full_guesses())
+    bench.apply({"t": 5, "e": -3}, {"t": 0.0, "e": 1e-6}, [0, 0, 0, 0, 0, -1])
+    written = (tmp_path / "probe.sp").read_text()
+    assert written.startswith("* seed 1\nVdd vdd 0 0.7\n.nodeset ") and written.endswith("\n.end\n")
+    cards = " ".join(line for line in written.splitlines() if line.startswith(".nodeset"))
+    assert "v(lvlt_a)=5 " in cards + " " and "v(lvle_a)=-3" in cards and "v(s5_b)=-1" in cards
+    assert session.commands[-8:-5] == ["remcirc", "source probe.sp", "save " + " ".join(bench.saves)]
+    # every source starts from zero in the loaded deck, so only the ones away from it are altered
+    altered = [text for text in session.commands if text.startswith("alter")]
+    assert altered == ["alter vcodet dc = 5", "alter vcodees dc = -3", "alter inudgee dc = 1e-06",
+                       "alter vs5t0 dc = 0.7", "alter vs5t3 dc = 0.7"]
+
+
+def test_an_operating_point_missing_a_node_fails(tmp_path):
+    session = FakeSession(tmp_path, "a = 1.0\nb = 2.5e-01\n")
+    bench = samplerbench.SeedBench(session, 0.7)
+    assert bench.operating_point(["a", "b"]) == {"a": 1.0, "b": 0.25}
+    with pytest.raises(samplerbench.BenchError, match="1 nodes, c first"):
+        bench.operating_point(["a", "b", "c"])
+    session.output = "a = 1.0\nb = garbled\n"
+    with pytest.raises(samplerbench.BenchError, match="b first"):
+        bench.operating_point(["a", "b"])

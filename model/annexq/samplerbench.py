@@ -358,47 +358,110 @@ class Reading:
 
 
 class SeedBench:
-    """The bench's two lines in one ngspice session: a DC sweep of the codes, then one probe a transient."""
+    """The bench's two lines in one ngspice session: one operating point or probe a circuit.
 
-    def __init__(self, session, vdd):
+    With guesses, every operating point and probe loads the deck again with nodesets from the unseeded
+    deck at the same codes and trims, so ngspice reaches it by a few Newton steps (8 against about 140
+    of gmin stepping from zero). A step of a code or trim bit defeats Newton from any other point, a
+    neighbouring code's included, so the guesses hold every code and every trim.
+    """
+
+    def __init__(self, session, vdd, deck=None, guesses=None):
         self.session, self.vdd = session, vdd
+        self.deck, self.guesses = deck, guesses
         self.values = {}
+        self.trims = [0] * len(SAMPLER_LINES)
         self.restarts = 0
         self.probes = 0
+        self.loads = 0
         self.session.command("set wr_singlescale")
         self.session.command("set wr_vecnames")
-        saves = [f"v({line}{side})" for line in LINES for side in "pn"] + ["v(ctp)", "v(ctn)"]
-        saves += [f"v(s{index}_op) v(s{index}_on)" for index in range(len(SAMPLER_LINES))]
-        self.session.command("save " + " ".join(saves))
+        if guesses is not None:
+            self.saves = [f"v({line}{side})" for line in LINES for side in "pn"] + ["v(ctp)", "v(ctn)"]
+            self.saves += [f"v(s{index}_op) v(s{index}_on)" for index in range(len(SAMPLER_LINES))]
+            self.session.command("save " + " ".join(self.saves))
 
     def set(self, source, value):
         if self.values.get(source) != value:
             self.session.command(f"alter {source} dc = {value:.9g}")
             self.values[source] = value
 
-    def tables(self, folder):
-        """Each line's settled differential voltage at every code, with cal set and no nudge."""
+    def load(self, codes, trims):
+        """The deck again, with nodesets for these codes and trims; every source back at zero."""
+        if self.guesses is None:
+            return
+        guess = self.guesses.nodeset(codes, trims)
+        names = sorted(guess)
+        cards = [".nodeset " + " ".join(f"v({name})={guess[name]:.6g}" for name in names[start:start + 8])
+                 for start in range(0, len(names), 8)]
+        folder = self.session.workdir
+        (folder / "probe.sp").write_text(self.deck.replace("\n.end\n", "\n" + "\n".join(cards) + "\n.end\n"))
+        self.session.command("remcirc")
+        self.session.command("source probe.sp")
+        self.session.command("save " + " ".join(self.saves))
+        self.values = {source: 0 for source in SOURCES}
+        self.loads += 1
+
+    def apply(self, codes, nudges, trims):
+        self.load(codes, trims)
+        for line in LINES:
+            code = int(codes[line])
+            if not -FULL_SCALE <= code <= FULL_SCALE:
+                raise BenchError(f"line {line} code {code} lies outside the DAC")
+            self.set(f"vcode{line}s" if line == "e" else f"vcode{line}", code)
+            self.set(f"inudge{line}", float(nudges[line]))
+        for index, trim in enumerate(trims):
+            port = offcal.port_bits(trim)
+            for bit in range(4):
+                self.set(f"vs{index}t{bit}", ((port >> bit) & 1) * self.vdd)
+        self.trims = list(trims)
+
+    def tables(self, folder, nodes):
+        """Each line's settled differential voltage at every code, with cal set and no nudge, and every
+        node's voltage at every code of either line.
+
+        The error line follows the threshold line 63 codes up, so one sweep of 64 points covers every
+        code, the threshold line's from -63 to 0 and the error line's from 0 to 63. The two lines are
+        alike without mismatch, and a sampler's input draws no current at DC.
+        """
         self.set("vtie", 1)
-        self.set("vcodees", 0)
+        self.set("vcodees", FULL_SCALE)
         self.set("vcodet", 0)
         for line in LINES:
             self.set(f"inudge{line}", 0.0)
         names = [f"v({line}p)-v({line}n)" for line in LINES] + ["v(ctp)-v(ctn)"]
-        self.session.command(f"dc vcodet {-FULL_SCALE} {FULL_SCALE} 1", timeout=1200)
+        self.session.command(f"dc vcodet {-FULL_SCALE} 0 1", timeout=1200)
         self.session.command(f"wrdata table.txt {' '.join(names)}")
+        codes, columns = waves.read_wrdata(Path(folder) / "table.txt", names)
+        voltages = {}
+        for start in range(0, len(nodes), NODES_A_FILE):
+            chunk = [f"v({node})" for node in nodes[start:start + NODES_A_FILE]]
+            self.session.command(f"wrdata nodes{start // NODES_A_FILE}.txt {' '.join(chunk)}")
+            _, found = waves.read_wrdata(Path(folder) / f"nodes{start // NODES_A_FILE}.txt", chunk)
+            voltages.update({node: found[f"v({node})"] for node in nodes[start:start + NODES_A_FILE]})
         self.session.command("destroy all")
         self.set("vtie", 0)
-        codes, columns = waves.read_wrdata(Path(folder) / "table.txt", names)
-        tables = tables_from_sweep(codes, [columns[name] for name in names[:len(LINES)]])
+        self.set("vcodees", 0)
+        threshold, error = (np.asarray(columns[name], dtype=float) for name in names[:len(LINES)])
+        line = np.concatenate([threshold, error[1:]])
+        tables = tables_from_sweep(np.concatenate([codes, codes[1:] + FULL_SCALE]), [line, line])
         # rx_ctle's output offset, which the codes do not move
         tables["ctle"] = float(np.median(columns[names[-1]]))
-        return tables
+        return tables, {int(code): index for index, code in enumerate(codes)}, voltages
+
+    def operating_point(self, nodes):
+        """Every node's voltage at an operating point of the present sources."""
+        output = self.session.command("op\nprint all", timeout=300)
+        found = dict(re.findall(r"^(\S+)\s*=\s*([-+0-9.eE]+)\s*$", output, re.M))
+        missing = [node for node in nodes if node not in found]
+        self.session.command("destroy all")
+        if missing:
+            raise BenchError(f"the operating point printed no voltage for {len(missing)} nodes, {missing[0]} first")
+        return {node: float(found[node]) for node in nodes}
 
     def settle(self, codes):
         """Each line's settled voltage at the given codes and rx_ctle's output, from an operating point."""
-        for line in LINES:
-            self.set(f"vcode{line}s" if line == "e" else f"vcode{line}", int(codes[line]))
-            self.set(f"inudge{line}", 0.0)
+        self.apply(codes, {line: 0.0 for line in LINES}, self.trims)
         try:
             self.session.command("op")
             names = [f"line{line}" for line in LINES] + ["ctle"]
@@ -410,16 +473,7 @@ class SeedBench:
         return {line: found[f"line{line}"] for line in LINES}, found["ctle"]
 
     def probe(self, codes, nudges, trims):
-        for line in LINES:
-            code = int(codes[line])
-            if not -FULL_SCALE <= code <= FULL_SCALE:
-                raise BenchError(f"line {line} code {code} lies outside the DAC")
-            self.set(f"vcode{line}s" if line == "e" else f"vcode{line}", code)
-            self.set(f"inudge{line}", float(nudges[line]))
-        for index, trim in enumerate(trims):
-            port = offcal.port_bits(trim)
-            for bit in range(4):
-                self.set(f"vs{index}t{bit}", ((port >> bit) & 1) * self.vdd)
+        self.apply(codes, nudges, trims)
         self.probes += 1
         failure = None
         for step in (STEP_S, *RETRY_STEPS_S):
@@ -455,6 +509,89 @@ class SeedBench:
         for line in LINES:
             volts[line], spread[line] = sampled_line(found[f"early{line}"], found[f"late{line}"])
         return Reading([found[f"dq{index}"] > 0 for index in range(len(SAMPLER_LINES))], volts, spread)
+
+
+# first guesses for the operating points
+
+NODES_A_FILE = 64
+# the bench's sources that a probe alters, all at zero in the deck
+SOURCES = ("vtie", "vcodet", "vcodees", *(f"inudge{line}" for line in LINES),
+           *(f"vs{index}t{bit}" for index in range(len(SAMPLER_LINES)) for bit in range(4)))
+# the three operating points that give every trim a sampler of its own
+TRIM_GROUPS = ((-7, -6, -5, -4, -3, -2), (-1, 0, 1, 2, 3, 4), (5, 6, 7, 0, 0, 0))
+SAMPLER_NODE = re.compile(r"s(\d)(_.+|t[0-3])|q(\d)(p|n|pb)|ck(\d)()")
+
+
+def deck_nodes(text):
+    """The deck's nodes that a nodeset may hold: those of every element line, less ground and the
+    nodes that a voltage source drives, which KLU refuses a nodeset on."""
+    nodes, driven = set(), set()
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0][0] in ".*+":
+            continue
+        kind = words[0][0].upper()
+        ends = [word.lower() for word in words[1:5 if kind == "N" else 3]]
+        if kind in "VB":
+            driven.add(ends[0])
+        nodes.update(ends)
+    return sorted(nodes - driven - {"0"})
+
+
+def owner(node):
+    """Whose node it is, ('line', 't'), ('sampler', 2) or ('common', None), and its name with the
+    owner's letter or number as @."""
+    for line in LINES:
+        if node.startswith(f"lvl{line}_") or re.fullmatch(rf"{line}(p|n|d[0-6])", node):
+            at = 3 if node.startswith("lvl") else 0
+            return ("line", line), node[:at] + "@" + node[at + 1:]
+    match = SAMPLER_NODE.fullmatch(node)
+    if match:
+        index = next(group for group in match.groups()[::2] if group is not None)
+        if int(index) < len(SAMPLER_LINES):
+            return ("sampler", int(index)), node.replace(index, "@", 1)
+    return ("common", None), node
+
+
+class Guesses:
+    """Node voltages of the unseeded deck: the common nodes, each line's at every code and each
+    sampler's at every trim, put together for any codes and trims."""
+
+    def __init__(self, common, lines, samplers):
+        missing = [code for code in CODES if int(code) not in lines]
+        missing += [f"trim {trim}" for trim in TRIMS if trim not in samplers]
+        if missing:
+            raise BenchError(f"the first guesses lack code or trim {missing[0]}")
+        self.common, self.lines, self.samplers = common, lines, samplers
+
+    def nodeset(self, codes, trims):
+        found = dict(self.common)
+        for line in LINES:
+            found.update((name.replace("@", line), volts) for name, volts in self.lines[int(codes[line])].items())
+        for index, trim in enumerate(trims):
+            found.update((name.replace("@", str(index)), volts) for name, volts in self.samplers[int(trim)].items())
+        return found
+
+
+def guesses_from(nodes, sweep, points, operating_points):
+    """Guesses from the nominal sweep (every node's voltage at each point, the threshold line's code
+    giving the point) and the operating points at TRIM_GROUPS."""
+    lines, samplers, common = {}, {}, {}
+    for node in nodes:
+        (kind, who), name = owner(node)
+        if kind == "line":
+            for code, point in points.items():
+                shifted = code if who == "t" else code + FULL_SCALE
+                # code 0 comes from the threshold line, whose sweep ends there
+                if who == "e" and shifted == 0:
+                    continue
+                lines.setdefault(shifted, {})[name] = float(sweep[node][point])
+        elif kind == "sampler":
+            for group, found in zip(TRIM_GROUPS, operating_points):
+                samplers.setdefault(group[who], {})[name] = found[node]
+        else:
+            common[node] = operating_points[0][node]
+    return Guesses(common, lines, samplers)
 
 
 def sampled_line(early_volts, late_volts):
@@ -1020,30 +1157,37 @@ def start(folder, header, instances, seed, vdd):
 
 
 def run_nominal(header, instances, vdd, workdir):
-    """The unseeded lines' settled voltages at every code, against which every seed's lines are read."""
+    """The unseeded lines' settled voltages at every code, against which every seed's lines are read,
+    and the first guesses for every seed's operating points."""
     folder = Path(workdir) / "nominal"
     with spice.core(spice.BULK):
         session = start(folder, header, instances, None, vdd)
         try:
-            tables = SeedBench(session, vdd).tables(folder)
-            return {"tables": tables, "cpu": session.cpu()}
+            bench = SeedBench(session, vdd)
+            nodes = deck_nodes((folder / "sampler.sp").read_text())
+            tables, points, sweep = bench.tables(folder, nodes)
+            found = []
+            for group in TRIM_GROUPS:
+                bench.apply({line: 0 for line in LINES}, {line: 0.0 for line in LINES}, group)
+                found.append(bench.operating_point(nodes))
+            return {"tables": tables, "guesses": guesses_from(nodes, sweep, points, found), "cpu": session.cpu()}
         finally:
             session.close()
 
 
-def run_seed(seed, header, instances, vdd, workdir, nominal, placements):
+def run_seed(seed, header, instances, vdd, workdir, nominal, guesses, placements):
     folder = Path(workdir) / f"seed{seed:02d}"
     with spice.core(spice.BULK):
         session = start(folder, header, instances, seed, vdd)
         try:
-            bench = SeedBench(session, vdd)
+            bench = SeedBench(session, vdd, (folder / "sampler.sp").read_text(), guesses)
             result = calibrate(bench, nominal)
             probed = session.cpu()
             knowledge = result.pop("knowledge")
             result["ctle"] = settle_placements(bench, knowledge, placements, result)
             result.update(deviation={line: knowledge.deviation(line) for line in LINES}, probe_cpu=probed,
                           known={line: dict(sorted(values.items())) for line, values in knowledge.known.items()},
-                          cpu=session.cpu(), restarts=bench.restarts)
+                          cpu=session.cpu(), restarts=bench.restarts, loads=bench.loads)
             return result
         finally:
             session.close()
@@ -1187,9 +1331,10 @@ def main(argv=None):
         seeds = list(range(1, args.seeds + 1))
         nominal = run_nominal(bench.header, instances, bench.vdd, bench.workdir)
         results = spice.side_by_side([lambda seed=seed: run_seed(seed, bench.header, instances, bench.vdd,
-                                                                 bench.workdir, nominal["tables"], placements)
+                                                                 bench.workdir, nominal["tables"], nominal["guesses"],
+                                                                 placements)
                                       for seed in seeds])
-        keep(bench.workdir / "seeds.json", placements, nominal, results)
+        keep(bench.workdir / "seeds.json", placements, nominal["tables"], results)
         figures = {channel: [seed_figures(placements[channel], result, nominal["tables"]) for result in results]
                    for channel in channels}
         for seed, result, found in zip(seeds, results, figures["long"]):
