@@ -1194,7 +1194,10 @@ def run_seed(seed, header, instances, vdd, workdir, nominal, guesses, placements
             session.close()
 
 
-PLACEMENT_ROUNDS = 6
+# Each round settles at least one code not known before, so the rounds end within one a code. A line
+# whose step runs far from the unseeded one moves E's estimated code a little less each round (seed 3
+# at tt walked from code 35 to 61 in five rounds).
+PLACEMENT_ROUNDS = len(CODES)
 
 
 def settle_placements(bench, knowledge, placements, result):
