@@ -547,3 +547,32 @@ def test_an_operating_point_missing_a_node_fails(tmp_path):
     session.output = "a = 1.0\nb = garbled\n"
     with pytest.raises(samplerbench.BenchError, match="b first"):
         bench.operating_point(["a", "b"])
+
+
+class SettleBench:
+    def __init__(self):
+        self.settled = []
+
+    def settle(self, codes):
+        self.settled.append(dict(codes))
+        return {line: -0.004 * codes[line] for line in samplerbench.LINES}, 0.002
+
+
+def test_training_codes_settle_over_as_many_rounds_as_they_take(monkeypatch):
+    # E's estimated code walks up one code a round, eleven rounds in all
+    knowledge = samplerbench.Knowledge(NOMINAL)
+
+    def walking(placements, result, known):
+        wanted = next((code for code in range(30, 41) if code not in known.known["e"]), None)
+        return {"t": [], "e": [] if wanted is None else [wanted]}
+
+    monkeypatch.setattr(samplerbench, "needed_codes", walking)
+    bench = SettleBench()
+    assert samplerbench.settle_placements(bench, knowledge, {}, {}) == 0.002
+    assert [codes["e"] for codes in bench.settled] == [0, *range(30, 41)]
+    assert knowledge.known["e"][40] == pytest.approx(-0.16)
+
+    # a code that never settles stops the seed
+    monkeypatch.setattr(samplerbench, "needed_codes", lambda *_: {"t": [5], "e": []})
+    with pytest.raises(samplerbench.BenchError, match="did not settle"):
+        samplerbench.settle_placements(SettleBench(), samplerbench.Knowledge(NOMINAL), {}, {})
