@@ -576,3 +576,54 @@ def test_training_codes_settle_over_as_many_rounds_as_they_take(monkeypatch):
     monkeypatch.setattr(samplerbench, "needed_codes", lambda *_: {"t": [5], "e": []})
     with pytest.raises(samplerbench.BenchError, match="did not settle"):
         samplerbench.settle_placements(SettleBench(), samplerbench.Knowledge(NOMINAL), {}, {})
+
+
+class SweepSession(FakeSession):
+    """Writes the nominal sweep's files as ngspice would: the threshold line at code c and the error
+    line at c + 63 fall by 4 mV a code from 1 mV and 2 mV, and a node holds its point's number plus 100."""
+
+    def __init__(self, workdir, points=64):
+        super().__init__(workdir)
+        self.points = points
+
+    def command(self, text, timeout=120):
+        super().command(text, timeout)
+        words = text.split()
+        if words[0] != "wrdata":
+            return ""
+        codes = np.arange(-63, -63 + self.points)
+        columns = []
+        for name in words[2:]:
+            if name == "v(tp)-v(tn)":
+                columns.append(0.001 - 0.004 * codes)
+            elif name == "v(ep)-v(en)":
+                columns.append(0.002 - 0.004 * (codes + 63))
+            elif name == "v(ctp)-v(ctn)":
+                columns.append(np.full(codes.size, 0.003))
+            else:
+                columns.append(codes + 163.0)
+        rows = ["v-sweep " + " ".join(words[2:])]
+        rows += [" ".join(f"{value:.9g}" for value in (code, *row)) for code, *row in zip(codes, *columns)]
+        (self.workdir / words[1]).write_text("\n".join(rows) + "\n")
+        return ""
+
+
+def test_the_nominal_sweep_takes_each_code_from_the_line_that_reached_it(tmp_path):
+    bench = samplerbench.SeedBench(SweepSession(tmp_path), 0.7)
+    nodes = [f"n{index}" for index in range(70)]
+    tables, points, voltages = bench.tables(tmp_path, nodes)
+    for line in samplerbench.LINES:
+        assert tables[line][63 - 10] == pytest.approx(0.041)
+        assert tables[line][63] == pytest.approx(0.001)
+        assert tables[line][63 + 10] == pytest.approx(-0.038)
+    assert tables["ctle"] == pytest.approx(0.003)
+    assert points[-63] == 0 and points[0] == 63
+    assert set(voltages) == set(nodes) and voltages["n69"][5] == pytest.approx(105.0)
+    assert "dc vcodet -63 0 1" in bench.session.commands
+    assert bench.values["vcodees"] == 0 and bench.values["vtie"] == 0
+
+
+def test_a_short_nominal_sweep_fails(tmp_path):
+    bench = samplerbench.SeedBench(SweepSession(tmp_path, points=60), 0.7)
+    with pytest.raises(samplerbench.BenchError, match="points"):
+        bench.tables(tmp_path, ["n0"])
