@@ -398,8 +398,9 @@ it was not tuned on.
      - Under mismatch the four line DACs' steps spread 16 % sigma, so T2 and T0, placed in E's
        codes, land tens of millivolts off.
      - Not built yet. Each threshold line will be calibrated against E in training.
-     - Listed as ``line_step_spread``. The sampler bench with separately seeded lines will
-       read each trip against the threshold that training places.
+     - Listed as ``line_step_spread``. The sampler bench seeds a threshold line and the error
+       line on their own and reads each trip against the threshold that training places
+       (sampler_offset).
    * - RT9
      - high
      - E cannot hold the line's offset, and top_high stops every vote.
@@ -407,8 +408,8 @@ it was not tuned on.
        From the lock step on E stays at dLow. Cutting the offset where it is made is not
        built yet.
      - The logic bench's top_high case (votes only at dLow) and top_out_of_reach case. The
-       offset is listed as ``e_range_margin``, and the sampler bench will print E's code plus
-       its offset against full scale.
+       sampler bench prints E's code with all that E carries against full scale, on the short
+       channel's top level at ss (sampler_e_margin, a row of the project's own).
    * - RT10
      - medium
      - No device carries junction areas, so every junction capacitance is zero.

@@ -994,7 +994,9 @@ are read just before the clock moves. Every decision is kept as a bracket of tha
 threshold at that trim, in volts at the line, and every probe at a code also gives that code's
 settled line. A code not probed yet is estimated from the nearest probed code, moved by the
 unseeded line's step between the two, and trusted only to half that step plus 3 mV. The unseeded
-line comes from one DC sweep of both lines' codes, once a corner, in a session without mismatch.
+line comes from one DC sweep a corner in a session without mismatch, in which the error line runs
+63 codes above the threshold line, so 64 points cover every code. Without mismatch the two lines
+are alike, and the samplers' inputs draw no current at DC.
 
 rx_offcal's searches run probe by probe from `model/annexq/offcal.py`, but a probe is answered
 from what is already known wherever it can be: from a bracket that lies clear of the line at the
@@ -1056,29 +1058,78 @@ excess of its samplers' ones over E's changes sign. The signal is a set of level
 over ±64 mV about E's parked threshold. The errors after it are printed as offset_calibrated_mv,
 which no row reads until the logic does the same.
 
-### Cost and first runs
+### Cost
 
-A probe costs about 4.5 CPU s at tt, half of it the operating point. ngspice finds every operating
-point of this deck by dynamic gmin stepping (about 125 Newton iterations at 15 ms), because plain
-Newton from zero fails, and neither rshunt = 1e9, noopiter, gminsteps = 0 nor nodesets from an
-earlier operating point cut it (KLU refuses a nodeset on nodes that only a source drives, and with
-those left out the operating point took as long). For the same reason a DC sweep of the codes does
-not run from point to point: each of its 127 points took a gmin-stepping operating point, 286 CPU s
-in all, so a seed sweeps nothing and learns its lines from its probes, and only the unseeded
-session sweeps, once a corner.
+Every probe and every code that training reads needs an operating point. From zero, ngspice reaches
+this deck's operating point only by dynamic gmin stepping, about 140 Newton steps or 2 CPU s at ss,
+because its first Newton step meets a singular matrix (the varactors' internal drain nodes and a
+sampler's tail float while their devices are off). Nodesets near the solution bring it to 8 Newton
+steps, but only where every code and trim bit inside rx_lvl and the samplers already sits on its
+final side. From code 0's solution an operating point at code 3 still ran the whole gmin stepping,
+and a DC sweep gmin-steps at every code, because one step of a bit is too far for Newton.
 
-Seed 1 alone at tt on d29e19c, with a stand-in placement to time the steps (its errors mean
-nothing), took 29 probes (131 CPU s) and 38 CPU s of operating points at the codes that training
-reads, 169 s in all. The model's steps at ss took eight front-end runs of about 100 s and rx_lvl's
-table. From these runs a corner comes to about 3,500 CPU s at tt and 4,000 s at ss (estimate),
-against the 1,500 s budget, and the bench is on the pending list for it (sampler_bench_cost).
+The unseeded session therefore keeps every node's voltage from its sweep (each line's nodes at every
+code) and from three operating points that give each of the 15 trims to one of the six samplers. For
+each probe a seed puts its guess together from the common nodes, each line's nodes at its code and
+each sampler's nodes at its trim, and loads the deck again with those nodesets, since ngspice takes
+nodesets only from a deck (0.03 CPU s a load). Shunts of 1 Tohm on every node save about a tenth of
+the Newton steps. A probe now costs about 2 CPU s, most of it the 43 ps transient.
 
-The model's steps at ss (signoff sim of the sampler bench on d29e19c, schematic blocks) kept
-boost 2 on the long channel with codes T2/T1/T0/E of +32/0/−32/+48, the codes of the ss lane, and
-boost 1 on the short channel with +37/0/−37/+56. Without mismatch E therefore leaves 7 codes on the short
-channel, 3 for all that E carries before sampler_e_margin's 4. That run's seeds waited for cores
-behind other benches and had not finished when this was written, so the bench's figures are not
-recorded here yet.
+We checked this against the slow way on seed 1 at ss. The 37 probes that the bench made on 4e18f03 were
+run again from operating points found by gmin stepping, by a script outside the bench on the same deck.
+The lines agreed to 0.2 uV, and 2 of the 222 decisions differed, both of a sampler within 0.14 mV of
+its threshold. That is below the 0.5 mV to which a bracket is narrowed, and within what Newton's
+tolerance leaves open at a node near 0.3 V (reltol 1e-3). The slow way failed on 2 of the 37 probes,
+where the transient after a gmin-stepped operating point collapsed in its first femtoseconds at every
+step limit, and the bench before this change, run on its own on seed 1 at ss, stopped on the same
+failure in its trim search. The shunts moved no line by more than 0.2 uV and changed no decision. The
+seed cost 340 CPU s the slow way, 85 s with the nodesets and 76 s with the shunts as well.
+
+The model's steps are run as the model bench runs them, four front-end runs a channel (about 55 CPU s
+each at ss, 53 s with KLU, whose waves agree to 10 nV) and rx_lvl's table. At ss the short channel
+doubles them.
+
+**Training's codes took more than six rounds.** The first run at tt (signoff sim on 5692466) stopped
+because one seed's codes did not settle in the six rounds that the bench allowed. The seed that walked
+furthest, seed 3, has an error line that steps 2.54 mV a code against the unseeded 4.3 mV, so every
+code learned near E's estimate moved the estimate up again, from code 35 to 61 in four rounds. Each
+round settles at least one new code, so the rounds are now bounded by the number of codes.
+
+### Results
+
+Results of `signoff sim signoff/lane.toml sampler --corner C` (schematic, 16 seeds). After trim and
+before trim are the rows' figures, the largest reach of any error over the seeds at the codes that
+training places. Against E is the emulated calibration of the threshold line (offset_calibrated_mv).
+
+| Corner | Commit | After trim | Before trim | Against E | E's worst code, long channel | e_margin_codes | Probes | CPU: model, nominal, probes, placements | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 28d7ef5 | 113.57 mV | 107.00 mV | 41.80 mV | 72.6 | (ss only) | 489 | 361, 101, 975, 129 s | 1580 s |
+| ss | 84de1d8 | 66.24 mV | 67.36 mV | 39.20 mV | 71.9 | -17.10 | 499 | 661, 134, 890, 189 s | 1890 s |
+| ff | 84de1d8 | 97.18 mV | 126.04 mV | 23.04 mV | 66.4 | (ss only) | 483 | 236, 134, 958, 117 s | 1458 s |
+
+The figures read far worse than the one-line bench's, because they now hold the step error between
+the two lines and the error line's own offset. At tt the worst after trim is seed 3. Its error line
+steps 2.54 mV a code against the threshold line's 4.48 mV, so E's codes (+60 at the top level, -63 at
+the bottom) put T2 at code +46 on its own line, where the model has +28, and T2's samplers sit 110 to
+113 mV high (Design review RT8). The calibration against E brings that seed to 16.5 mV. The worst
+against E is seed 2, whose error line lies 110 mV off at the top level, so E would need code 72.6 and
+stops at 63 (Design review RT9). The mid and third that training takes from E's codes are then
+wrong, and T2 lands 42 mV off after the calibration against E as well. Only seeds 6, 11, 13, 14 and 15
+trim within 8 mV at tt.
+
+At ss the model keeps boost 2 on the long channel with codes T2/T1/T0/E of +32/0/-32/+48 and boost 1
+on the short channel with +37/0/-37/+56, as in the ss lane. The same two seeds are the worst: seed 3's
+T2 samplers sit 66 mV high at code +41, and seed 2's error line, 74 mV off at the top level, would need
+E at 71.9 on the long channel and 80.1 on the short one. Seeds 2, 3, 9 and 15 leave fewer than four
+codes on the short channel, so sampler_e_margin reads -17.1 codes. Seeds 6, 10, 11 and 15 trim within
+8 mV. The bench's code at ss and ff is that of tt (84de1d8 adds tests only).
+
+At ff (boost 2, +24/+1/-22/+35) seed 3 is again the worst after trim, its T2 samplers 91 to 97 mV
+high at code +36 with an error line of 2.53 mV a code against 4.67. Seed 2's error line lies 121 mV
+off at the top level and would need E at 66.4, and after the calibration against E its T2 samplers
+stay 23 mV low. Only seeds 11 and 13 trim within 8 mV. The bench stays within 1,500 CPU s at ff
+(1458 s) but not at tt (1580 s) or ss (1890 s), where the short channel's four front-end runs come on
+top.
 
 ### The one-line bench
 
