@@ -1196,7 +1196,7 @@ def run_seed(seed, header, instances, vdd, workdir, nominal, guesses, placements
 
 # Each round settles at least one code not known before, so the rounds end within one a code. A line
 # whose step runs far from the unseeded one moves E's estimated code a little less each round (seed 3
-# at tt walked from code 35 to 61 in five rounds).
+# at tt went from code 35 in the second round to 61 in the fifth).
 PLACEMENT_ROUNDS = len(CODES)
 
 

@@ -1090,10 +1090,10 @@ each at ss, 53 s with KLU, whose waves agree to 10 nV) and rx_lvl's table. At ss
 doubles them.
 
 **Training's codes took more than six rounds.** The first run at tt (signoff sim on 5692466) stopped
-because one seed's codes did not settle in the six rounds that the bench allowed. The seed that walked
-furthest, seed 3, has an error line that steps 2.54 mV a code against the unseeded 4.3 mV, so every
-code learned near E's estimate moved the estimate up again, from code 35 to 61 in four rounds. Each
-round settles at least one new code, so the rounds are now bounded by the number of codes.
+because one seed's codes did not settle in the six rounds that the bench allowed. Seed 3, which settled
+the most codes, has an error line that steps 2.54 mV a code against the unseeded 4.3 mV, so every code
+learned near E's estimate moved the estimate up again, from code 35 in the second round to 61 in the
+fifth. Each round settles at least one new code, so the rounds are now bounded by the number of codes.
 
 ### Results
 
