@@ -1083,7 +1083,11 @@ tolerance leaves open at a node near 0.3 V (reltol 1e-3). The slow way failed on
 where the transient after a gmin-stepped operating point collapsed in its first femtoseconds at every
 step limit, and the bench before this change, run on its own on seed 1 at ss, stopped on the same
 failure in its trim search. The shunts moved no line by more than 0.2 uV and changed no decision. The
-seed cost 340 CPU s the slow way, 85 s with the nodesets and 76 s with the shunts as well.
+seed cost 340 CPU s the slow way, 85 s with the nodesets and 76 s with the shunts as well. Seed 1 at
+tt, run whole both ways (the bench before this change from a script, against the signoff sim on
+28d7ef5), gave the same 29 probes, trips, offset registers, trims and trimmed trips. Five of the six
+thresholds after trim came out identical and the sixth 0.07 mV apart, inside both brackets, and
+rx_offcal's searches cost 144 CPU s the slow way against about 53 s.
 
 The model's steps are run as the model bench runs them, four front-end runs a channel (about 55 CPU s
 each at ss, 53 s with KLU, whose waves agree to 10 nV) and rx_lvl's table. At ss the short channel
