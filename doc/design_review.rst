@@ -397,8 +397,13 @@ it was not tuned on.
      - high
      - Under mismatch the four line DACs' steps spread 16 % sigma, so T2 and T0, placed in E's
        codes, land tens of millivolts off.
-     - Not built yet. Each threshold line will be calibrated against E in training.
-     - Listed as ``line_step_spread``. The sampler bench seeds a threshold line and the error
+     - rx_linecal calibrates each threshold line against E in training, before the boost choice
+       and again at the kept setting: E is parked on the data levels either side of the line
+       and the line's code is stepped until their decisions agree on the same symbols.
+     - The logic bench's line_steps, line_steps_swapped, line_step_reach and
+       line_step_reach_low cases, with every line DAC's step and offset its own in both orders
+       against E, and lines that cannot reach the top or the bottom level. The lvl_spread bench prints
+       the step's spread over 16 seeds. The sampler bench seeds a threshold line and the error
        line on their own and reads each trip against the threshold that training places
        (sampler_offset).
    * - RT9
@@ -479,15 +484,19 @@ Review of the plan after the trained lane
      - The logic's part is built. With top_high, E stays at dLow from the lock step on, so
        after training the loop is no longer left open for 128 ns in every 256, and dLev stops
        where E reaches full scale instead of running to its limit and placing T1 and T2 high.
-       The range budget on everything E carries is not built yet.
+       rx_offcal trims the E samplers toward E's code 0, so their offset goes into their own
+       trims as far as the trims reach, and off_E carries only the rest. The range budget on
+       everything E carries is not built yet.
      - The logic bench's top_out_of_reach case locks, follows −200 ppm and passes PRBS with the
-       top level 2 to 4 codes past E's reach. The range budget is listed as
-       ``e_range_margin``.
+       top level 2 to 4 codes past E's reach. ``tests/test_offcal.py`` holds rx_offcal's E
+       trim to its copy. The range budget is listed as ``e_range_margin``.
    * - RB3
      - high
      - Unit instances alone leave T2 several millivolts off.
-     - Not built yet. Each threshold line will be calibrated against E.
-     - Listed as ``line_step_spread``.
+     - Each threshold line is calibrated against E (rx_linecal), as for RT8, which takes out
+       step and offset together.
+     - As for RT8. The sampler bench with separately seeded lines stays listed as
+       ``line_step_spread``.
    * - RB4
      - high
      - Turning rx_cg off for cal moves the CTLE's bias at both cal edges.

@@ -945,6 +945,26 @@ reference, so all of them rise by a quarter, the followers' Vgs grows and the li
 0.225 V. Holding 252 mV there needs the followers' current taken from ib rather than from the
 reference, which is a change to the bias plan, so neither trial was kept.
 
+**Step and offset over mismatch (RT8).** The lvl_spread bench (`model/annexq/lvlspread.py`,
+`signoff sim signoff/lane.toml lvl_spread --corner ss` on 25f4128, schematic, no row reads it)
+draws delvtrand for each of one rx_lvl's 303 transistors at 8 mV sigma, seeds 1 to 16, and
+sweeps the input at codes −48, 0 and +48. The step is the threshold's rise over those 96 codes
+times the gain at code 0's threshold, in mV at the line. Codes ±63 were tried first, and at ss
+seed 3's line no longer crossed zero within ±0.5 V at one end, so that run failed.
+
+| Figure, 16 seeds at ss | Value |
+|---|---|
+| Step, mean | 4.038 mV |
+| Step, sigma | 0.604 mV (14.97 %) |
+| Step, smallest and largest seed against the mean | −30.98 % and +28.71 % |
+| Offset at the line at code 0, mean and sigma | −9.01 mV and 16.85 mV |
+| CPU time | 368 s |
+
+The same figures came out on 3aaf947, before the branch took main's later changes. Two lines
+seeded apart therefore differ in step by about 21 % sigma, which is what the line calibration in
+training takes out (Logic). The logic bench's line cases give a line a step from 36 % below E's
+to 21 % above it.
+
 ## rx_sampler
 
 - **Trim step 9.3 mV at tt against 7.5 mV.** The lvt varactors read 9.3 mV a step about code 0
@@ -1232,6 +1252,19 @@ run is the last row of the results table. Every trim sweep there found its flip,
 largest offset after trim, 7.14 mV, is seed 14's sampler 0, whose trip stayed one code past the
 offset because the trim step at ss (7.2 mV) is near two codes (3.65 mV). tt and ff were run
 with the 120 ps clock only, so their figures are not yet to be trusted (listed).
+
+**A sampler without a flip kept trim -7 whichever end it needed.** rx_offcal and its copy kept the
+end of the sweep whose probe split more evenly, and -7 when both split alike, as they always do
+on a line without noise. A sampler whose trip lies below the line reads ones at every trim and
+needs -7, which raises its trip most, but one whose trip lies above the line reads zeros at every
+trim and needs +7, so its trim moved the trip away from the line by up to 52.5 mV. The likely case
+is the sampler bench's seed 13 (below), whose trimmed trips lay further off than its raw ones.
+Both copies now keep the end that the sweep's majority points to: -7 where every trim read ones
+and +7 where every trim read zeros, whichever end split more evenly. The tests take a sampler
+beyond the range on each side and, for both majorities, a sweep whose far end splits more evenly,
+in the copy (`tests/test_offcal.py`) and in the RTL against the copy. The old rule fails both
+orders there. The sampler bench has not been rerun with the new rule, so seed 13 is not yet
+confirmed.
 
 - **The earlier bench read the trips on a DC input current**, which the AC-coupled rx_ctle
   blocks. It also ran its own trim search (a 4-probe bisection of all four samplers together),
@@ -2058,3 +2091,214 @@ The planted fault (the integral register's old value added to the accumulator) s
 this tree, and the logic bench on a patched copy of c192724 reads loop_mismatches 61659, with
 loop_matches_copy failing in every case that compares the copy, top_out_of_reach included (8,617
 of 20,582 updates differ there).
+
+### Offset trim (rx_offcal)
+
+rx_offcal is checked against its Python copy (`offcal.calibrate`) on a testbench of fourteen
+samplers that read their line codes and trim bits from its ports (`tests/logic/offcal_line_tb.sv`,
+run from `tests/test_offcal.py`). Each sampler trips at a set code, moved by its trim in
+rx_sampler's sense, and a sampler can be given fixed counts of ones at one code for each trim.
+The test holds every probe (sampler, code, trim and count), the four offset registers, the 14 trims
+and range_error to the copy.
+
+**The median took the last sampler's old trip.** rx_offcal stored the last sampler's trip and the
+line's median on the same clock edge, so the median still read that sampler's register as the
+previous line (or reset) had left it. In the logic bench's first top_out_of_reach case both E
+trips read 17 codes and off_E came out 8 (votes-at-dLow branch, c192724). The median now takes
+that trip straight from the ruler. With a line whose last trip is the only one that moves the
+median (`test_each_line_offset_takes_its_last_samplers_own_trip`), the RTL before the fix reads
+T2's offset as -15 codes against the copy's 0.
+
+**E's offset went into off_E and used up E's codes (RB2).** off_E was the median of the two E
+samplers' trips, so it carried rx_ctle's pair, E's own rx_lvl and the mean of the two samplers'
+offsets (about 12 mV sigma with rx_lvl mended), and every code of it came off the range left for
+the top level. The trims act at each sampler and use none of E's codes, so rx_offcal now trims the
+E samplers toward E's code 0, the line's own zero, and off_E takes only what the trims cannot:
+
+1. each E sampler's trip is read on the ruler at trims of -6 and +6, its reach;
+2. the target is the code nearest 0 that both reach (the middle of the gap if their reaches do
+   not meet, where both trims end at the ends and range_error is raised);
+3. both samplers are swept at the target as before;
+4. each trimmed trip is read on the ruler at its chosen trim, and off_E is the mean of their
+   midpoints (half a code below each trip), a half rounded up.
+
+Reading the reach at ±6 keeps a trim chosen at the edge of the reach off the ends, where it would
+raise range_error. With the two samplers crossing 8 and 9.5 codes up, for example, the trims come
+out -4 and -5, which leave them crossing at 0.4 and 0 codes, and off_E is 0, where it was 9
+before. With crossings 20 and 23 codes up the target is 12, the nearest code that a trim of -6
+reaches on the second sampler, and off_E is 12. E's code then carries the top level, the rest
+below half a trim step and whatever lies beyond the trims' reach. The threshold lines are
+unchanged. E's calibration takes 28 more probes (four rulers at
+the reach and two at the end, against two before), about 280 words, well within the trim step's
+time-out of 16384 words.
+
+Nothing in rx_dlev, the training model or the logic bench's stand-in needed to change. rx_dlev
+and the bench's checks read E's code as off_E + dLev, and the stand-in and the model's front end
+take each trim through its port bits, so they follow wherever the offset is split. `offcal.calibrate`
+runs the same steps and the testbench above holds the RTL to it, for E trips within the reach,
+beyond it on the negative side and too far apart for both trims.
+
+The first version took off_E as the median of the two trimmed trips, a half rounded up, as for
+the untrimmed trips of a threshold line. A trip is the lowest code that reads zeros, so it lies
+half a code above the sampler's crossing, and the rounding added another quarter code on
+average. The sweep places each crossing, not each trip, at the target, so off_E came out about a
+code above E's crossings. On the logic bench's line_offsets case (stand-in seed 12) E's samplers
+crossed at 0.07 and -0.29 codes with trims 0 and +2, off_E read 1, dLev and dLow read a code low,
+rx_cg's trim followed mid by 3 steps, and T2 and T0 were placed 5.12 and 5.71 mV low against 4
+(`make -s -C tests/logic` on that first version, which was not committed). Taking the midpoints'
+mean instead gives off_E 0 there, and the case places T2, T1, T0 and E at -0.09, +1.43, -0.80 and
++0.11 mV (-0.25, +1.15, -1.19 and -0.05 mV with rx_offcal as it was on 9005a13, the same case run
+alone).
+
+The logic bench on 9adb1fd (`ANNEXQ_WORKERS=2 make -s -C tests/logic`, stand-in front end, 907
+CPU s) fails only the two known jitter checks, at 180.83 and 184.72 codes peak to peak (197.24 and
+170.06 in the run that the pending list quotes), and reads loop_mismatches 0, pi_step_max 1 and
+line_step_max 1. The jitter figures differ from that run because the calibration now takes
+other words, so the stand-in's draws fall differently. The loop and its gains are unchanged.
+
+| Case | Result on 9adb1fd |
+|---|---|
+| line_offsets | T2, T1, T0 and E placed -0.09, +1.43, -0.80 and +0.11 mV from their levels |
+| cg_offset | T2, T1 and T0 placed -2.04, -0.75 and -1.88 mV, rx_cg's trim at -28 codes |
+| top_out_of_reach | ready after 19,429 words, 2.20 codes peak to peak, off_E + dLev at most 63, 0 votes from 3,799 words at dLev |
+| lock_plus_200ppm, lock_minus_200ppm | 2.59 and 2.40 codes peak to peak, 0 PRBS errors |
+| lock_lost | READY fell 2,560 words after the step |
+
+The planted loop fault (the integral register's old value added to the accumulator) applied to a
+copy of 9adb1fd reads loop_mismatches 61118, with loop_matches_copy failing in all six cases that
+compare the copy. The pytest suite on 9adb1fd passes (549 tests).
+
+The lane bench at tt (`signoff sim signoff/lane.toml lane --corner tt` on 9adb1fd, schematic,
+1801 CPU s of which the whole slice took 996 s) carries the pattern with 0 errors in 256 bits.
+Training left every trim at 0 as before, with off_E 1 and line codes +28 / 0 / -28 / +42, boost
+setting 2 and PI code 2. The threshold codes sit one code above those of the run on e4b56a4
+(+27 / -1 / -29 / +42). Trained alone on the same model (the bench's model.json), rx_offcal as
+on 9005a13, with the median's fix and with the rule without a flip all give +27 / -1 / -29 / +42,
+and the E trim gives +28 / 0 / -28 / +42, with off_E 1, dLev 41 and every trim 0 in all four. So
+the E trim moved the threshold codes neither through off_E nor through a trim, most likely through
+the training's timing, since its calibration takes 280 more words and the model's samplers decide
+at random inside their dead band.
+The smallest sub-eye reads 72.7 mV and 0.565 UI on the transistors and 78.8 mV and 0.563
+UI on the model (agree_height 8.46 %, agree_width 0.31 %), and lane_phase_offset reads 0.62 ps
+against 1.95 (0.49 ps at tt in the CI run on 33e6e6f).
+
+### Threshold lines calibrated against E (RT8, RB3)
+
+Each rx_lvl has its own DAC step and offset under mismatch, and T2, T1 and T0 used to be placed
+at their offset register plus their level in E's codes (mid + third, mid, mid − third). A line
+whose step differs from E's by a fraction f then lands f times its level off. The lvl_spread
+bench gives the spread of one instance's step (rx_lvl section).
+
+rx_linecal calibrates each threshold line against E. For T2, T1 and T0 in turn, E is parked on
+the outer data level next to the line and then on the inner one (+3 then +1 for T2, +1 then −1
+for T1, −3 then −1 for T0, with ±1 at mid ± half a third). At each point the line's code moves
+one code a window of 8 words (4 to settle, 4 counted) toward the code where its decisions and
+E's agree on the even symbols. Once the steps turn (the first step back, or a window with no
+disagreement), the line's code less E's level is summed over 8 windows. The sum of both points
+is the line's relation to E in 1/16 code, and from then on the line's code is its relation plus
+its level in E's codes. The relation holds at the line's own level, midway between the points.
+
+| Signal | Width | Meaning |
+|---|---|---|
+| relation_t2, relation_t1, relation_t0 | 12 bits, 1/16 code | a line's code less E's level where the two agree; the offset register times 16 until calibrated |
+| park_level | 8 bits | E's level while a line is calibrated, passed to rx_dlev through scan_level |
+| probe, probe_code | 3 bits, 8 bits | the line under calibration and the code it is sent to |
+| balance (rx_dlev) | 7 bits | the count that rx_dlev learns its levels from, or while a line is probed, its disagreements with E signed by E's decision |
+
+E is not parked at the line's own level, as the plan has it, because in an open sub-eye no symbol
+falls between the two thresholds and their decisions agree over the whole opening. On a data
+level they part within a code. A line whose step cannot reach the outer level stays at the end
+of its range while E comes in toward it instead, by at most a twelfth of dLev − dLow (half the
+way to the sub-eye's middle), and a line that needs more raises beyond_reach. The inner point
+then moves in by as much, so that the two points stay either side of the line's level.
+
+rx_dlev now keeps each line's level in 1/16 code, mid from dLev and dLow with their fractional
+bits and a third of their spread divided in the same units, and rounds once with the relation.
+Rounding mid and third to whole codes first, as before, could leave T2 or T0 most of a code off
+its level. The three targets share one adder, one line a word in turn, so a target is up to
+three words old while its line moves a code a word toward it. rx_dlev's count of outer symbols
+also serves the calibration, since the levels do not learn while a line is probed.
+
+The calibration runs twice: before the boost choice after 1,024 words in which the loops pull in
+and the levels settle (wide gear for the first half, quiet for the second), so that rx_boost
+reads its eyes through calibrated lines, and at the kept setting after 256 words, since
+rx_boost's own settle precedes it there. Votes and level updates are held from the first line to
+the return of the last. The relation keeps E's slope, so when a level moves by ΔL codes after
+calibration, a line whose step is s against E's s_E lands ΔL (s_E − s) off. With 16 % between
+the steps and T2's level moving by READY's 4 codes, that is about 1.7 mV.
+
+The calibration sees only the line's samplers on the even phases, because E samples only the
+even symbols, so the odd samplers' trim remainders stay. They are up to half a trim step each,
+and in the cg_offset case they put T0's four-sampler mean 3.1 mV below its even pair's.
+
+Three designs failed on the way (logic bench, `make -s -C tests/logic`):
+
+- **One calibration after the boost choice, with a 256-word relock between lines** (on 4cb7392).
+  The boost_return case's PI code spanned 1 to 12 codes from the last change of boost to ready,
+  against 8. The short relocks on the quiet gear moved the integral register to −272 and then
+  +624 (it held −16 through the first line), and the holds after them drifted on those values.
+  The loop is not let run between lines.
+- **The same design on unequal steps** (on 4cb7392). The line_steps cases placed every line
+  within 2.8 mV of E's threshold at its level but counted 2,657 and 2,626 PRBS errors, because
+  rx_boost had read its eyes through the uncalibrated lines and kept setting 0, whose eye is
+  closed. The calibration now also runs before the boost choice.
+- **Two calibrations of 32 windows and 16 averaged at each point, after 1,024 words each** (on
+  cadea5b, 1,762 CPU s). Every case reached ready and the line cases counted no PRBS error, but
+  cg_offset placed T0 4.03 mV below its level and line_step_reach placed T2 6.53 mV below E's
+  threshold at its level. A trace of cg_offset showed T0's level at −24 codes where dLev and
+  dLow put it at −23.17, 3.3 mV from rounding mid and third apart, and T0's odd samplers 3.1 mV
+  below its even ones. In line_step_reach E came in one code at T2's outer point, which moved
+  the points' middle 1.5 codes below T2's level (2.4 mV at T2's step), the odd samplers took
+  2.0 mV and the level's move after calibration 1.6 mV. The lock cases reached ready about 7,200
+  words later than on main, and the logic grew from 9,089 to 10,771 cells.
+
+The logic bench's line_steps cases give every line DAC its own step and offset, with T2's step
+below E's and T1's and T0's above it, and line_steps_swapped the other way. line_step_reach gives
+T2 2.8 mV a code against E's 4.4 mV, with a top level near 185 mV, beyond the 176 mV that T2
+reaches at code 63, and line_step_reach_low does the same at the bottom with T0, so that E comes
+up toward a line at code −63. Each case checks that T2, T1 and T0 lie within one LSB (4 mV) of E's
+threshold at their level, with that level taken exactly from dLev and dLow, and that the PRBS
+checker counts no error. The same cases on main's RTL (bench of this branch on 4cb7392, rtl/
+from main) and on this RTL (logic bench on 645f109, 1,482 CPU s):
+
+| Case | main's RTL: T2, T1, T0 from E's threshold, PRBS errors | This RTL |
+|---|---|---|
+| line_steps (T2 3.2, T1 4.4, T0 4.6, E 3.8 mV a code) | −18.61, −1.70, −22.93 mV, 6,900 errors | −1.73, −0.57, +0.65 mV, 0 errors |
+| line_steps_swapped (T2 4.6, T1 3.6, T0 3.2, E 4.2 mV a code) | +11.34, +1.35, +23.84 mV, 4,614 errors | −1.07, +1.74, −1.26 mV, 0 errors |
+| line_step_reach (T2 2.8, T1 4.0, T0 4.0, E 4.4 mV a code) | −46.65, −2.83, +5.60 mV, 2,988 errors | −1.70, −0.68, +1.02 mV, 0 errors |
+| line_step_reach_low (T2 4.0, T1 4.0, T0 2.8, E 4.4 mV a code) | not run | −0.96, −0.23, +0.03 mV, 0 errors |
+
+On the same run cg_offset places T2, T1 and T0 −0.92, −0.75 and −3.23 mV from the stand-in's
+levels, and line_offsets +0.30, +0.39 and +0.12 mV. The bench fails only the two known jitter
+checks, at 262.92 and 201.81 codes peak to peak (197.24 and 170.06 on main), and reads
+loop_mismatches 0, pi_step_max 1 and line_step_max 1. The lock cases reach ready after 19,213
+and 19,394 words, against 16,605 and 16,541 on main, so the two calibrations cost about 2,700
+words (5.4 µs). The logic has 10,537 cells against main's 9,089 (generic synthesis, `make -s -C
+tests/logic synth` on 645f109, no latch), of which rx_linecal is 1,084.
+
+The jitter cases slip steadily on both RTLs, because the integral register walks off its
+−200 ppm value under the jitter (from −13,360 at ready to about −5,000), so their peak-to-peak
+figure counts slips. We ran the jitter_1mhz case with the jitter started 0, 50 and 150 words
+after ready, in a cocotb case kept outside the tree, on main's RTL (9005a13) and on this one
+(cb24f8e, and 1917c07 for the later starts, which differs only in a signal's name). Main's
+reads 197.24, 145.22 and 292.01 codes and this one 262.92, 200.00 and 199.67, so the figure
+depends on where the jitter starts far more than on the calibration.
+
+The planted fault that adds the integral register's old value to the accumulator is still
+caught: lock_plus_200ppm alone on a patched copy of 2fd0522 reaches ready and reads 11,888 of
+21,313 loop updates different from the copy.
+
+The range bench at tt (`signoff sim signoff/lane.toml range --corner tt` on 2fd0522, the
+model built from the schematic's block runs, 30 mm route, seeds 1 to 3) meets its four rows:
+every seed trains to ready, after 22,889, 18,887 and 23,574 words, with no PRBS error, a PI span
+of 2 codes and a lock 0.0072, 0.0095 and 0.0057 UI from the model's (1,053 CPU s, 336 s of it
+training). Seeds 1 and 3 keep boost 1 and seed 2 keeps boost 0, as on main (e4b56a4), where the
+run with the first calibration design (cadea5b) had kept boost 1 on all three after 27,155 to
+28,226 words. The model's lines are one rx_lvl table, so its steps are equal.
+
+The lane at tt (`signoff sim signoff/lane.toml lane --corner tt`, started on f248864, whose RTL
+differs from 645f109's only in names and comments) meets every row: training reaches ready after
+21,511 words at boost 2, and the whole slice reads eye_height 70.98 mV, eye_width 0.565 UI, no
+error in 256 bits, energy 0.282 pJ, agree_height 12.6 %, agree_width 0.31 % and
+lane_phase_offset 0.67 ps (1,774 CPU s, 1,023 s of it the slice). The README's tt column, from
+main, reads 71.2 mV, 0.56 UI, 9.4 %, 0.2 % and 0.57 ps. The lane at ss and ff was not run.
