@@ -38,21 +38,21 @@ def test_missing_cell_fails():
 def test_mismatch_goes_on_transistors_only_with_its_sigma():
     elements = [["N%d" % index, "d", "g", "s", "b", "nmos_lvt", "nfin=1"] for index in range(4000)]
     elements.append(["Rx", "a", "b", "1k"])
-    lines = samplerbench.with_mismatch([("one", elements)], 7)
+    lines = samplerbench.seeded_instances([("one", elements)], 7)
     values = np.array([float(line.split("delvtrand=")[1]) for line in lines[:-1]])
     assert lines[-1] == "Rx a b 1k"
     assert np.std(values) == pytest.approx(8e-3, rel=0.05)
     assert abs(np.mean(values)) < 0.5e-3
     # fixed seeds: the same draw again, a different one for another seed, none without a seed
-    assert samplerbench.with_mismatch([("one", elements)], 7) == lines
-    assert samplerbench.with_mismatch([("one", elements)], 8) != lines
-    assert not any("delvtrand" in line for line in samplerbench.with_mismatch([("one", elements)], None))
+    assert samplerbench.seeded_instances([("one", elements)], 7) == lines
+    assert samplerbench.seeded_instances([("one", elements)], 8) != lines
+    assert not any("delvtrand" in line for line in samplerbench.seeded_instances([("one", elements)], None))
 
 
 def test_each_instance_draws_on_its_own():
     device = ["N0", "d", "g", "s", "b", "nmos_lvt", "nfin=1"]
-    first = samplerbench.with_mismatch([("a", [device]), ("b", [device, device])], 3)
-    grown = samplerbench.with_mismatch([("a", [device, device, device]), ("b", [device, device])], 3)
+    first = samplerbench.seeded_instances([("a", [device]), ("b", [device, device])], 3)
+    grown = samplerbench.seeded_instances([("a", [device, device, device]), ("b", [device, device])], 3)
     # a block that gains devices leaves the next block's draws as they were
     assert first[1:] == grown[3:]
     assert first[0] == grown[0]

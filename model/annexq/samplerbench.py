@@ -190,7 +190,19 @@ def line_instances(cells):
     return [(path, flatten(cells, cell, path, nodes)) for cell, path, nodes in parts]
 
 
-def with_mismatch(instances, seed):
+def with_mismatch(elements, seed):
+    """Element lines with delvtrand drawn for every transistor, in netlist order (lvl_spread's draws)."""
+    rng = np.random.default_rng(seed)
+    lines = []
+    for words in elements:
+        line = " ".join(words)
+        if words[0].startswith("N"):
+            line += f" delvtrand={rng.normal(0.0, SIGMA_V):.6e}"
+        lines.append(line)
+    return lines
+
+
+def seeded_instances(instances, seed):
     """Element lines with delvtrand drawn for every transistor, or none for seed None.
 
     Each instance draws from a stream of its own (the seed and the instance's place), so a block
@@ -273,7 +285,7 @@ def deck_text(header, instances, seed, vdd):
     # KLU cuts the operating point from 17 s to under 2 s and each time point by half. The shunts of
     # 1 Tohm save a tenth of a seed's Newton steps and move no line by more than 0.3 uV.
     title = "nominal, no mismatch" if seed is None else f"seed {seed}"
-    lines = [f"* sampler bench, {title}", f".include {header}", *with_mismatch(instances, seed),
+    lines = [f"* sampler bench, {title}", f".include {header}", *seeded_instances(instances, seed),
              *bench_lines(vdd), ".options method=gear maxord=2 klu rshunt=1e12", ".end"]
     return "\n".join(lines) + "\n"
 
