@@ -168,13 +168,28 @@ def test_calibration_gives_rx_offcals_answers_and_fine_brackets(zeros):
 
     expected = [offcal.run_alone(offcal.trip_search(), direct(bench, index))[0] for index in range(6)]
     assert result["trips"] == expected
-    for line in samplerbench.LINES:
-        assert result["offsets"][line] == offcal.line_offset([trip for trip, on in zip(expected, lines) if on == line])
-    trims = [offcal.run_alone(offcal.trim_search(result["offsets"][lines[index]]), direct(bench, index))[0]
-             for index in range(6)]
-    assert result["trims"] == trims
+
+    # rx_offcal's whole calibration on the same samplers, T2's and E's in its port order, with T1's
+    # and T0's on a line of their own
+    port = {0: 0, 1: 1, 2: 2, 3: 3, 12: 4, 13: 5}
+    other = FakeBench([0.0] * 6)
+
+    def measure(sampler, code, trim):
+        if sampler in port:
+            return direct(bench, port[sampler])(code, trim)
+        return direct(other, 0)(code, trim)
+
+    whole = offcal.calibrate(measure)
+    assert result["offsets"] == {"t": whole.offsets[0], "e": whole.offsets[3]}
+    assert result["trims"] == [whole.trims[sampler] for sampler in port]
+    assert result["e_target"] == offcal.error_target(result["reaches"])
+    assert result["reaches"] == [[offcal.run_alone(offcal.trip_search(trim), direct(bench, index))[0]
+                                  for trim in (-6, 6)] for index in (4, 5)]
     assert result["trimmed_trips"] == [offcal.run_alone(offcal.trip_search(trim), direct(bench, index))[0]
-                                       for index, trim in enumerate(trims)]
+                                       for index, trim in enumerate(result["trims"])]
+    # E's samplers are trimmed toward E's code 0, not toward the median of their trips
+    assert result["offsets"]["e"] == offcal.error_offset(result["trimmed_trips"][4:])
+    trims = result["trims"]
 
     # every threshold a figure reads lies inside its bracket, at most FINE_V wide after trim and one
     # code's step before it
@@ -190,7 +205,7 @@ def test_calibration_gives_rx_offcals_answers_and_fine_brackets(zeros):
             assert volts == pytest.approx(bench.line(line, code))
     # far fewer probes than rx_offcal's 43 a sampler
     assert result["probes"] == bench.probes
-    assert result["probes"] < 60
+    assert result["probes"] < 80
 
 
 def test_every_code_that_training_reads_is_settled_on_the_seeded_line():
@@ -361,16 +376,17 @@ def test_the_threshold_lines_register_takes_out_its_offset():
     assert alone["errors"][:4] == pytest.approx([-3 * LSB] * 4)
 
 
-def test_mid_and_third_round_as_the_logic_does():
+def test_levels_round_once_as_the_logic_does():
     from annexq import frontfit
-    assert samplerbench.targets(50, -51) == (0, 34)
-    assert samplerbench.targets(51, -50) == (1, 34)
-    assert samplerbench.targets(48, -49) == (0, 32)
+    # dLev 50 and dLow -51 put T2 at 33.17 codes, which rounding mid and third first made 34
+    assert samplerbench.levels(50, -51) == (0, 34, 531)
+    assert samplerbench.place(0, 531) == 33
+    assert samplerbench.levels(51, -50) == (1, 34, 547)
+    assert samplerbench.place(16 * 3, 531) == 36
+    assert samplerbench.place(-16 * 100, 531) == -63
     for dlev in range(30, 63, 3):
         for dlow in range(-63, -30, 4):
-            mid, third = samplerbench.targets(dlev, dlow)
-            placed = frontfit.place_codes(dlev, dlow)
-            assert (mid + third, mid, mid - third) == (placed["t2"], placed["t1"], placed["t0"])
+            assert samplerbench.place(0, samplerbench.levels(dlev, dlow)[2]) == frontfit.place_codes(dlev, dlow)["t2"]
 
 
 def test_the_error_line_past_full_scale_counts_the_codes_beyond():
@@ -384,50 +400,107 @@ def test_the_error_line_past_full_scale_counts_the_codes_beyond():
     assert (low["e"], low["e_fraction"]) == (61, 61.0)
 
 
-def test_calibration_against_e_meets_the_parked_error_line():
-    def line(offsets):
-        return lambda code: [LSB * code + offset for offset in offsets]
+def test_a_line_half_a_code_high_dithers_to_a_relation_of_minus_half_a_code():
+    # the line's threshold at code c is 4 mV c + 2 mV and E's at level L is 4 mV L, read in 0.1 mV
+    def count(code, level):
+        return int(round((4.0 * level - (4.0 * code + 2.0)) * 10))
 
-    samples = np.linspace(0.05, 0.25, 2001)
-    # the line's mean threshold meets E's 0.130 V at code 31 (0.124 + 0.0065 mean)
-    offsets = [0.004, 0.009, 0.005, 0.008]
-    for start in (20, 31, 40):
-        assert samplerbench.against_e(start, line(offsets), 0.130, samples) == 31
-    # a line 3 mV lower needs a code more
-    assert samplerbench.against_e(25, line([value - 0.003 for value in offsets]), 0.130, samples) == 32
-    with pytest.raises(samplerbench.BenchError):
-        samplerbench.against_e(25, line(offsets), 0.130, [])
+    relation, range_error, visited = samplerbench.line_calibration(0, 50, 17, 17, count)
+    assert relation == -8
+    assert not range_error
+    # 2 windows at the outer point before the turn, 8 after it, and as many at the inner point
+    assert len(visited) == 20
+    assert {level for _, level in visited} == {50, 17}
+    assert {code for code, _ in visited} == {49, 50, 16, 17}
+    # a line half a code low the other way
+    relation, _, _ = samplerbench.line_calibration(0, 50, 17, 17,
+                                                   lambda code, level: int(round((4.0 * level - (4.0 * code - 2.0)) * 10)))
+    assert relation == 8
 
 
-def test_the_calibration_against_e_takes_out_t2s_step_error():
+def test_the_walk_starts_from_the_relation_and_tracks_a_far_line():
+    # a line 6 codes low starts at the offset register's relation and walks the rest
+    def count(code, level):
+        return int(round((4.0 * level - 4.0 * (code - 6)) * 10))
+
+    relation, _, visited = samplerbench.line_calibration(16 * 2, 50, 17, 17, count)
+    assert relation == 16 * 6
+    assert visited[0] == (52, 50)
+    assert visited[4] == (56, 50)
+
+
+def test_a_line_beyond_reach_brings_e_in_and_raises_range_error():
+    # the line's threshold tops out at 63 x 2.8 mV = 176 mV, under E's 4.4 mV x 50 = 220 mV
+    def count(code, level):
+        return int(round((4.4 * level - 2.8 * code) * 10))
+
+    relation, range_error, visited = samplerbench.line_calibration(0, 50, 17, 17, count)
+    assert range_error
+    # E comes in by at most a quarter of a third, 8 codes here
+    assert min(level for code, level in visited if code == 63) == 42
+    assert samplerbench.line_calibration(0, 50, 17, 40, count)[1] is False
+
+
+@pytest.mark.parametrize("step, before, after", [(3.6e-3, 33, 37), (4.4e-3, 33, 30)])
+def test_the_calibration_against_e_takes_out_t2s_step_error(step, before, after):
     place = placement()
-    # the threshold line's DAC runs 10 % long above code 0, so T2 placed in E's codes lands high
-    deviation = {"t": np.where(samplerbench.CODES > 0, -0.1 * LSB * samplerbench.CODES, 0.0), "e": flat()}
+    # the threshold line steps 3.6 or 4.4 mV a code against E's 4 mV, so T2 in E's codes lands off
+    deviation = {"t": (LSB - step) * samplerbench.CODES, "e": flat()}
     trips = {"t": [0.0] * 4, "e": [0.0, 0.0]}
     placed = samplerbench.training(place, trips, deviation, {"t": 0, "e": 0})
-    assert placed["errors"][0] == pytest.approx(0.1 * LSB * 33)
-    after = samplerbench.calibrated(place, trips, deviation, {"t": 0, "e": 0})
-    assert after["t2"] == 30
-    assert abs(after["errors"][0]) < LSB / 2 + 0.1 * LSB * 30
+    assert placed["t2"] == before
+    assert placed["errors"][0] == pytest.approx(step * before - LSB * 33)
+    found = samplerbench.calibrated(place, trips, deviation, {"t": 0, "e": 0})
+    assert found["t2"] == after
+    assert not found["range_error"]
+    # E's threshold at T2's level, 33.31 codes of 4 mV, within half a step
+    assert abs(step * after - LSB * 533 / 16) < step / 2
+    assert found["errors"][4:] == pytest.approx(placed["errors"][4:])
 
 
-def figures(raw, trimmed, width=0.001):
+def test_only_t2s_samplers_on_es_phases_take_part():
+    place = placement()
+    # T2's odd samplers 19 mV high leave it where it was, its even ones put it 4.75 codes lower
+    trips = {"t": [0.0, 0.019, 0.0, 0.019], "e": [0.0, 0.0]}
+    found = samplerbench.calibrated(place, trips, {"t": flat(), "e": flat()}, {"t": 0, "e": 0})
+    assert found["t2"] == 33
+    moved = samplerbench.calibrated(place, {"t": [0.019, 0.0, 0.019, 0.0], "e": [0.0, 0.0]},
+                                    {"t": flat(), "e": flat()}, {"t": 0, "e": 0})
+    assert moved["t2"] == 29
+    assert moved["relation"] == -72
+
+
+def test_disagreement_counts_the_lines_ones_less_es():
+    samples = np.linspace(-1.0, 1.0, 2001)
+    assert samplerbench.disagreement([0.0005, 0.1005], [0.0505, 0.0505], samples) == 0
+    assert samplerbench.disagreement([-0.0995, -0.0995], [0.0005, 0.1005], samples) == 300
+    assert samplerbench.disagreement([0.0005, 0.1005], [-0.0995, -0.0995], samples) == -300
+    with pytest.raises(samplerbench.BenchError):
+        samplerbench.disagreement([0.0], [0.0], [])
+    with pytest.raises(samplerbench.BenchError):
+        samplerbench.disagreement([0.0, 0.1], [0.0], samples)
+
+
+def figures(raw, trimmed, calibrated, width=0.001):
     return {"raw": {"errors": raw}, "trimmed": {"errors": trimmed, "e_fraction": 0.0},
-            "calibrated": {"errors": trimmed[:4]},
+            "calibrated": {"errors": calibrated},
             "raw_widths": [width] * len(raw), "trimmed_widths": [width] * len(trimmed),
-            "calibrated_widths": [width] * 4}
+            "calibrated_widths": [width] * len(calibrated)}
 
 
 def test_summary_takes_the_largest_reach_over_seeds_in_either_order():
-    first = figures([0.010, -0.031, 0, 0, 0, 0], [0.002, -0.004, 0, 0, 0, 0])
-    second = figures([0.020, 0.005, 0, 0, 0, 0], [-0.0065, 0.001, 0, 0, 0, 0], width=0.004)
+    first = figures([0.010, -0.031, 0, 0, 0, 0], [0.002, -0.004, 0, 0, 0, 0], [0.001, 0, 0, 0, -0.003, 0])
+    second = figures([0.020, 0.005, 0, 0, 0, 0], [-0.0065, 0.001, 0, 0, 0, 0], [0, 0.0025, 0, 0, 0, 0.001],
+                     width=0.004)
     for seeds in ([first, second], [second, first]):
         found = samplerbench.summary(seeds)
         assert found["offset_raw_estimate_mv"] == pytest.approx(31.0)
-        assert found["offset_trimmed_estimate_mv"] == pytest.approx(6.5)
         assert found["offset_raw_mv"] == pytest.approx(31.5)
-        assert found["offset_trimmed_mv"] == pytest.approx(8.5)
-        assert found["offset_calibrated_mv"] == pytest.approx(8.5)
+        # the row's figure is after trim with T2 calibrated against E
+        assert found["offset_trimmed_estimate_mv"] == pytest.approx(3.0)
+        assert found["offset_trimmed_mv"] == pytest.approx(4.5)
+        assert found["offset_uncalibrated_estimate_mv"] == pytest.approx(6.5)
+        assert found["offset_uncalibrated_mv"] == pytest.approx(8.5)
     with pytest.raises(samplerbench.BenchError):
         samplerbench.summary([])
 

@@ -253,10 +253,16 @@ def test_trimmed_offsets_come_from_the_trimmed_brackets():
     # the trimmed figure reaches half the trimmed bracket past its error, 4 mV (9 mV with the raw brackets)
     other = samplerbench.seed_figures(place, sampler_result([(0.001, 0.0002)] * 4 + [(0.0, 0.0002)] * 2,
                                                            [(-0.0026, 0.0002)] * 4 + [(0.0, 0.0002)] * 2), nominal)
+    # the calibration against E lifts the other seed's T2 a code, to 1.4 mV above its line
+    assert other["calibrated"]["t2"] == other["trimmed"]["t2"] + 1
+    assert other["calibrated"]["errors"][:4] == pytest.approx([0.0014] * 4)
+    assert found["calibrated"]["t2"] == found["trimmed"]["t2"]
     for seeds in ([found, other], [other, found]):
         figures = samplerbench.summary(seeds)
         assert figures["offset_trimmed_mv"] == pytest.approx(4.0)
-        assert figures["offset_trimmed_estimate_mv"] == pytest.approx(2.6)
+        assert figures["offset_trimmed_estimate_mv"] == pytest.approx(2.0)
+        assert figures["offset_uncalibrated_mv"] == pytest.approx(4.0)
+        assert figures["offset_uncalibrated_estimate_mv"] == pytest.approx(2.6)
         assert figures["offset_raw_mv"] == pytest.approx(14.0)
 
 

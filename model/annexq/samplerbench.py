@@ -60,6 +60,9 @@ CONFLICT_V = 0.5e-3
 # searches leave it, within a code's step, because refining it costs about a quarter of a seed.
 FINE_V = 0.5e-3
 RAW_FINE_V = None
+# E's trips at trim 0 may be answered from its brackets at other trims, so its bracket there is
+# narrowed to about a code's step as well.
+RAW_WIDTH_V = 4.5e-3
 # A one-sided bracket is widened by this much a probe, about two sigma of a sampler's offset before
 # trim and one trim step after it.
 GALLOP_V = 24e-3
@@ -890,16 +893,33 @@ def contiguous(values, member):
 
 
 def calibrate(bench, nominal):
-    """rx_offcal on both lines, then every threshold that a figure reads bracketed to FINE_V."""
+    """rx_offcal on both lines, then every threshold that a figure reads bracketed to FINE_V.
+
+    The threshold line's samplers are trimmed at the median of their trips. E's are trimmed at
+    offcal.error_target's code from their trips at trims -6 and +6, and E's offset register is
+    offcal.error_offset of their trimmed trips. The two lines' searches share probes, since each
+    line has a DAC of its own, and E's trips at trim 0 are the bench's own, for the figures
+    before trim.
+    """
     knowledge = Knowledge(nominal)
     run = Calibration(bench, knowledge)
     count = len(SAMPLER_LINES)
-    indices = {line: [index for index in range(count) if SAMPLER_LINES[index] == line] for line in LINES}
+    threshold = [index for index in range(count) if SAMPLER_LINES[index] == "t"]
+    error = [index for index in range(count) if SAMPLER_LINES[index] == "e"]
+    low, high = -offcal.REACH_TRIM, offcal.REACH_TRIM
 
-    trips = run.searches({index: offcal.trip_search(0) for index in range(count)})
-    offsets = {line: offcal.line_offset([trips[index] for index in indices[line]]) for line in LINES}
+    # trips: the threshold line's at trim 0, E's at both reach trims
+    trips = run.searches({index: offcal.trip_search(0) for index in threshold}
+                         | {index: offcal.trip_search(low) for index in error})
+    reaches = {index: [trips[index]] for index in error}
+    found = run.searches({index: offcal.trip_search(high) for index in error})
+    for index in error:
+        reaches[index].append(found[index])
+    offsets = {"t": offcal.line_offset([trips[index] for index in threshold]),
+               "e": offcal.error_target([reaches[index] for index in error])}
+    target = offsets["e"]
 
-    # trims with each line at its offset code, then each trip again with its trim
+    # trims with each line at its code, then each trip again with its trim
     run.codes = dict(offsets)
     run.gallop = TRIM_GALLOP_V
     found = run.searches({index: offcal.trim_search(offsets[SAMPLER_LINES[index]]) for index in range(count)},
@@ -907,12 +927,17 @@ def calibrate(bench, nominal):
     trims = [found[index] for index in range(count)]
     run.rest = list(trims)
     trimmed = run.searches({index: offcal.trip_search(trims[index]) for index in range(count)})
+    offsets["e"] = offcal.error_offset(trimmed[index] for index in error)
+
+    run.gallop = GALLOP_V
+    found = run.searches({index: offcal.trip_search(0) for index in error})
+    trips.update(found)
 
     goals = [(index, trims[index], FINE_V) for index in range(count)]
-    if RAW_FINE_V is not None:
-        goals += [(index, 0, RAW_FINE_V) for index in range(count)]
+    goals += [(index, 0, RAW_WIDTH_V if RAW_FINE_V is None else RAW_FINE_V) for index in range(count)]
     run.refine(goals)
     return {"trips": [trips[index] for index in range(count)], "offsets": offsets, "trims": trims,
+            "reaches": [reaches[index] for index in error], "e_target": target,
             "knowledge": knowledge,
             "trimmed_trips": [trimmed[index] for index in range(count)],
             "raw": [knowledge.middle(index, 0) for index in range(count)],
@@ -978,80 +1003,143 @@ def level_code(placement, level, trips, deviation):
     return code, float(code)
 
 
-def targets(dlev, dlow):
-    """rx_dlev's mid and third from the two levels, rounded as the logic rounds them."""
-    return int(np.floor((dlev + dlow) / 2 + 0.5)), int(np.floor((dlev - dlow) / 3 + 0.5))
+FRACTION = 16
 
 
-def training(placement, trips, deviation, offsets):
+def levels(dlev, dlow):
+    """rx_dlev's mid and third in whole codes and T2's level in sixteenths, from whole dLev and dLow."""
+    dlev_fine, dlow_fine = FRACTION * dlev, FRACTION * dlow
+    mid = (dlev_fine + dlow_fine + FRACTION) >> 5
+    third_fine = (dlev_fine - dlow_fine + 3073) // 3 - 1024
+    third = (third_fine + 8) >> 4
+    return mid, third, ((dlev_fine + dlow_fine + 1) >> 1) + third_fine
+
+
+def place(relation, level):
+    """rx_dlev's code for a line from its relation to E and its level, both in sixteenths of a code."""
+    return saturate((relation + level + 8) >> 4)
+
+
+def training(placement, trips, deviation, offsets, relation=None):
     """The codes that training gives a seeded part, and its samplers' errors against the model's lines.
 
     trips and deviation are {line: ...} for the threshold line (T2's samplers) and the error line,
-    offsets the offset registers (zero before trim). Errors are in volts of the code-0 line, T2's
-    samplers against the model's T2 threshold and E's against its E threshold.
+    offsets the offset registers (zero before trim). relation is T2's relation to E from the
+    calibration against E in sixteenths, or its offset register until then. Errors are in volts of
+    the code-0 line, T2's samplers against the model's T2 threshold and E's against its E threshold.
     """
     top, top_fraction = level_code(placement, placement.top, trips["e"], deviation["e"])
     bottom, _ = level_code(placement, placement.bottom, trips["e"], deviation["e"])
-    mid, third = targets(top - offsets["e"], bottom - offsets["e"])
-    t2 = saturate(offsets["t"] + mid + third)
+    dlev, dlow = top - offsets["e"], bottom - offsets["e"]
+    mid, third, level = levels(dlev, dlow)
+    if relation is None:
+        relation = FRACTION * offsets["t"]
+    t2 = place(relation, level)
     errors = [value - placement.volts["t2"] for value in thresholds(placement, t2, trips["t"], deviation["t"])]
     errors += [value - placement.volts["e"] for value in thresholds(placement, top, trips["e"], deviation["e"])]
     return {"t2": t2, "e": top, "e_low": bottom, "e_fraction": top_fraction, "errors": errors,
-            "park": saturate(offsets["e"] + mid + third)}
+            "dlev": dlev, "dlow": dlow, "mid": mid, "third": third, "level": level}
 
 
-# calibration of a threshold line against E
+# calibration of a threshold line against E, as rx_linecal steps it
 
-def against_e(start, line_thresholds, e_threshold, samples):
-    """A threshold line's code after stepping it from start until its samplers agree with E.
-
-    E is parked at the line's intended level. line_thresholds(code) gives the line's samplers'
-    thresholds at a code, and samples are the signal's values on the symbols that both read. The
-    line steps one code at a time toward fewer disagreements and stops where the excess of its
-    ones over E's changes sign, at the code of the smaller excess, or at the one before on a tie.
-    """
-    samples = np.asarray(samples, dtype=float)
-    if samples.size == 0 or not np.isfinite(samples).all():
-        raise BenchError("the calibration against E needs finite signal samples")
-    e_ones = np.mean(samples > e_threshold)
-
-    def excess(code):
-        found = line_thresholds(code)
-        if len(found) == 0:
-            raise BenchError("the threshold line has no samplers")
-        return float(np.mean([np.mean(samples > threshold) for threshold in found]) - e_ones)
-
-    code, current = saturate(start), excess(saturate(start))
-    if current == 0:
-        return code
-    # more ones than E means the line's thresholds lie low, and a threshold rises with the code
-    direction = 1 if current > 0 else -1
-    while -FULL_SCALE <= code + direction <= FULL_SCALE:
-        following = excess(code + direction)
-        if following == 0:
-            return code + direction
-        if np.sign(following) != np.sign(current):
-            return code + direction if abs(following) < abs(current) else code
-        code, current = code + direction, following
-    return code
-
-
-# The emulation's signal: levels spread evenly about E's parked threshold, which stands for the
-# symbols on both sides of the level that the two lines see alike.
+WINDOWS = 8
+TRACK_WINDOWS = 48
+# The emulation's signal: values spread evenly about E's threshold at each parked level, which
+# stand for the level's symbols on both sides of it as the two lines see them.
 AGAINST_E_SPAN_V = 64e-3
 AGAINST_E_SAMPLES = 1025
 
 
+def disagreement(line_thresholds, e_thresholds, samples):
+    """rx_dlev's count while a line is probed: on each even phase, the line's ones less E's, over samples."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.size == 0 or not np.isfinite(samples).all():
+        raise BenchError("the calibration against E needs finite signal samples")
+    if len(line_thresholds) != len(e_thresholds) or not len(e_thresholds):
+        raise BenchError(f"{len(line_thresholds)} line samplers against {len(e_thresholds)} of E's")
+    return int(sum(np.count_nonzero(samples > line) - np.count_nonzero(samples > error)
+                   for line, error in zip(line_thresholds, e_thresholds)))
+
+
+def line_calibration(relation, outer, inner, sixth, count):
+    """rx_linecal on one threshold line, window by window.
+
+    relation is the line's relation before (sixteenths), outer and inner E's parked levels and
+    sixth half a third, all in E's codes less its offset. count(code, level) is the window's
+    disagreement count with the line at code and E parked at level, positive where the line reads
+    more ones. Returns the relation (sixteenths), range_error and every (code, level) visited.
+    """
+    total_sum = relation >> 1
+    park, moved, range_error = outer, 0, False
+    visited = []
+    rising = False
+    for point in (0, 1):
+        code = saturate(((total_sum + 4) >> 3) + park)
+        if point == 0:
+            total_sum = 0
+        window, turned = 0, False
+        while True:
+            visited.append((code, park))
+            total = count(code, park)
+            reversal = total == 0 or (window != 0 and rising != (total > 0))
+            at_end = abs(code) == FULL_SCALE
+            come_in = at_end and (total > 0) == (code > 0) and total != 0
+            go_back = at_end and (total > 0) != (code > 0) and total != 0 and moved != 0
+            inner_park = inner + moved if code > 0 else inner - moved
+            finished = turned and window == WINDOWS - 1
+            if turned:
+                total_sum += code - park
+            if total != 0:
+                rising = total > 0
+            if not turned and (reversal or window == TRACK_WINDOWS - 1):
+                turned, window = True, 0
+            else:
+                window += 1
+
+            # E comes in toward a line at the end of its range, by at most a quarter of a third
+            if come_in and moved >= sixth >> 1:
+                range_error = True
+            elif come_in or go_back:
+                moved += 1 if come_in else -1
+                park += -1 if total > 0 else 1
+            elif total > 0:
+                code += 1
+            elif total < 0:
+                code -= 1
+            if finished:
+                break
+        park, moved = inner_park, 0
+    return total_sum, range_error, visited
+
+
 def calibrated(placement, trips, deviation, offsets):
-    """T2's samplers' errors after the calibration against E, from the trimmed placement."""
-    placed = training(placement, trips, deviation, offsets)
-    park = placed["park"]
-    e_threshold = float(np.mean(thresholds(placement, park, trips["e"], deviation["e"])))
-    samples = np.linspace(e_threshold - AGAINST_E_SPAN_V, e_threshold + AGAINST_E_SPAN_V, AGAINST_E_SAMPLES)
-    code = against_e(placed["t2"], lambda code: thresholds(placement, code, trips["t"], deviation["t"]),
-                     e_threshold, samples)
-    errors = [value - placement.volts["t2"] for value in thresholds(placement, code, trips["t"], deviation["t"])]
-    return {"t2": code, "park": park, "errors": errors}
+    """Training after trim with T2 calibrated against E: T2's relation from rx_linecal, its code from
+    rx_dlev, and every sampler's error there.
+
+    E samples only the even symbols, so only T2's samplers on E's phases (ck0 and ck180) take part.
+    """
+    from annexq.logicfront import E_PHASES
+
+    before = training(placement, trips, deviation, offsets)
+    sixth = (before["third"] + 1) >> 1
+
+    def e_code(level):
+        return saturate(offsets["e"] + level)
+
+    def count(code, level):
+        e_volts = thresholds(placement, e_code(level), trips["e"], deviation["e"])
+        line_volts = thresholds(placement, code, trips["t"], deviation["t"])
+        middle = float(np.mean(e_volts))
+        samples = np.linspace(middle - AGAINST_E_SPAN_V, middle + AGAINST_E_SPAN_V, AGAINST_E_SAMPLES)
+        return disagreement([line_volts[phase] for phase in E_PHASES], e_volts, samples)
+
+    relation, range_error, visited = line_calibration(FRACTION * offsets["t"], before["dlev"],
+                                                      before["mid"] + sixth, sixth, count)
+    after = training(placement, trips, deviation, offsets, relation)
+    after.update(relation=relation, range_error=range_error, line_codes=sorted({code for code, _ in visited}),
+                 e_codes=sorted({e_code(level) for _, level in visited}))
+    return after
 
 
 def seed_figures(placement, result, nominal):
@@ -1067,15 +1155,14 @@ def seed_figures(placement, result, nominal):
     trimmed = training(placement, split(result["trimmed"]), deviation, result["offsets"])
     against = calibrated(placement, split(result["trimmed"]), deviation, result["offsets"])
     order = [index for line in LINES for index in range(len(SAMPLER_LINES)) if SAMPLER_LINES[index] == line]
-    t_count = SAMPLER_LINES.count("t")
     code = trimmed["e"]
     carried = {"samplers": float(np.mean(split(result["trimmed"])["e"])),
                "line": float(deviation["e"][code + FULL_SCALE]),
                "ctle": float(result["ctle"] - nominal["ctle"])}
+    trimmed_widths = [result["trimmed"][index][1] for index in order]
     return {"raw": raw, "trimmed": trimmed, "calibrated": against, "carried": carried,
             "raw_widths": [result["raw"][index][1] for index in order],
-            "trimmed_widths": [result["trimmed"][index][1] for index in order],
-            "calibrated_widths": [result["trimmed"][index][1] for index in order[:t_count]]}
+            "trimmed_widths": trimmed_widths, "calibrated_widths": trimmed_widths}
 
 
 def worst(values, widths):
@@ -1098,7 +1185,8 @@ def summary(figures):
     if not figures:
         raise BenchError("no seed ran")
     found = {}
-    for stage, name in (("trimmed", "offset_trimmed"), ("raw", "offset_raw"), ("calibrated", "offset_calibrated")):
+    # the row reads the samplers after trim where training places them, T2 calibrated against E
+    for stage, name in (("calibrated", "offset_trimmed"), ("raw", "offset_raw"), ("trimmed", "offset_uncalibrated")):
         reach = [worst(seed[stage]["errors"], seed[f"{stage}_widths"]) for seed in figures]
         middles = [max(abs(value) for value in seed[stage]["errors"]) for seed in figures]
         found[f"{name}_mv"] = max(reach) * 1e3
@@ -1247,11 +1335,12 @@ def needed_codes(placements, result, knowledge):
             placed = training(placement, trips, deviation, offsets)
             for code in (placed["e"], placed["e_low"]):
                 needed["e"].update((code - 1, code, code + 1))
-            needed["e"].add(placed["park"])
             needed["t"].add(placed["t2"])
         trips, offsets = stage_inputs(result)[1]
-        code = calibrated(placement, trips, deviation, offsets)["t2"]
-        needed["t"].update((code - 1, code, code + 1))
+        found = calibrated(placement, trips, deviation, offsets)
+        needed["t"].update(found["line_codes"])
+        needed["t"].update((found["t2"] - 1, found["t2"], found["t2"] + 1))
+        needed["e"].update(found["e_codes"])
     return {line: sorted(code for code in codes if abs(code) <= FULL_SCALE and code not in knowledge.known[line])
             for line, codes in needed.items()}
 
@@ -1266,15 +1355,18 @@ def seed_row(seed, result, figures):
            for line in LINES}
     trims = " ".join(f"{trim:+d}" for trim in result["trims"])
     trips = " ".join(f"{trip:+d}" for trip in result["trips"])
+    reaches = " ".join(f"{low:+d}/{high:+d}" for low, high in result["reaches"])
     trimmed = " ".join(f"{trip:+d}" for trip in result["trimmed_trips"])
     raw, after, against = figures["raw"], figures["trimmed"], figures["calibrated"]
     return (f"seed {seed:2d}  lsb T2 {lsb['t'] * 1e3:.2f} E {lsb['e'] * 1e3:.2f} mV  "
-            f"trips {trips}  offsets T2 {result['offsets']['t']:+d} E {result['offsets']['e']:+d}  trims {trims}  "
+            f"trips {trips}  E at trims -6/+6 {reaches} (target {result['e_target']:+d})  offsets T2 {result['offsets']['t']:+d} E {result['offsets']['e']:+d}  trims {trims}  "
             f"trimmed trips {trimmed}  raw trips {mv(middle for middle, _ in result['raw'])} mV  "
             f"trimmed trips {mv(middle for middle, _ in result['trimmed'])} mV at the line  |  "
             f"before trim T2 {raw['t2']:+d} E {raw['e']:+d}, errors {mv(raw['errors'])} mV  "
             f"after trim T2 {after['t2']:+d} E {after['e']:+d} (low {after['e_low']:+d}), errors {mv(after['errors'])} mV  "
-            f"against E T2 {against['t2']:+d} (E parked {against['park']:+d}), errors {mv(against['errors'])} mV  "
+            f"against E T2 {against['t2']:+d} (relation {against['relation'] / FRACTION:+.2f}, E parked at "
+            f"{against['e_codes'][0]:+d} to {against['e_codes'][-1]:+d}"
+            f"{', range error' if against['range_error'] else ''}), errors {mv(against['errors'])} mV  "
             f"probes {result['probes']}  restarts {result['restarts']}  "
             f"cpu {result['cpu']:.0f} s (placements {result['cpu'] - result['probe_cpu']:.0f} s)")
 
