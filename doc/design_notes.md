@@ -1024,9 +1024,17 @@ probed code, or from a decision at another trim, since a positive trim lowers th
 probes left open are simulated, and the bench picks them to learn the most. It bisects the
 sampler's bracket (after a first step of 24 mV, or 8 mV once the trims are searched), bisects the
 open trims at the offset code, and on each line takes the code that most waiting samplers can
-learn from. The results are rx_offcal's own, which the tests check against the searches run
-directly on a line with a known answer. A seed takes about 30 probes, where rx_offcal makes 43 a
-sampler.
+learn from. The results are rx_offcal's own, which the tests check against `offcal.calibrate` run
+directly on lines with a known answer. A seed takes 39 to 62 probes at tt, where rx_offcal makes
+43 a sampler and 57 for each of E's.
+
+The two lines are calibrated as rx_offcal calibrates T2 and E. T2's offset register is the median
+of its four trips at trim 0, and its samplers are trimmed at that code. E's two samplers are read
+at trims −6 and +6 (`offcal.REACH_TRIM`), both are trimmed at the code nearest 0 that both reach
+(`offcal.error_target`), and off_E is the mean of their trimmed crossings (`offcal.error_offset`).
+The trim sweep keeps the end toward the line where no trim flips. E's trips at trim 0 are not
+rx_offcal's. The bench reads them for the figures before trim, often from what the other trims
+have shown, and narrows their brackets to 4.5 mV.
 
 Once the trims are set, each sampler's threshold at its trim is bracketed to 0.5 mV. A bench
 current source between the line's two nodes (the nudge, zero during the searches) moves the line
@@ -1051,11 +1059,14 @@ is then emulated on these thresholds:
 1. E's code at each level is where the mean threshold of its two samplers meets the level, at the
    nearest code, as sign-sign LMS holds it;
 2. dLev and dLow are those codes less off_E;
-3. T2's code is off_T2 + mid + third, rounded as rx_dlev rounds them.
+3. T2's level is mid + third in sixteenths of a code, and T2's code is that level plus T2's
+   relation to E, rounded once, as rx_dlev places it;
+4. T2's relation is its offset register (times 16) until rx_linecal has calibrated it against E,
+   and rx_linecal's measured relation after that (below).
 
-Every code that this reads (E's codes at both levels and their neighbours, T2's code, and the codes
-of the calibration below) gets an operating point of its own in the seed's session, until none is
-left to estimate. Each T2 sampler's error is its threshold at its code against the model's T2
+Every code that this reads (E's codes at both levels and their neighbours, T2's code, and every
+code and parked level of the calibration below) gets an operating point of its own in the seed's
+session, until none is left to estimate. Each T2 sampler's error is its threshold at its code against the model's T2
 threshold, and each E sampler's is its threshold at E's code against the model's E threshold.
 Before trim the offset registers and trims are zero. The row's figures are the largest reach of
 any error over the seeds, its size plus half its bracket, and the middles are printed as
@@ -1070,13 +1081,26 @@ seed's line prints what E carries there.
 
 ### Calibration of the threshold line against E
 
-The logic does not calibrate the threshold lines against E yet, so the row's figure reads T2 where
-rx_dlev places it today. The bench already emulates the calibration as a step of its own
-(`samplerbench.against_e`): E is parked at T2's level in its own codes (off_E + mid + third), and
-T2's code steps one code at a time from where rx_dlev put it, toward fewer disagreements, until the
-excess of its samplers' ones over E's changes sign. The signal is a set of levels spread evenly
-over ±64 mV about E's parked threshold. The errors after it are printed as offset_calibrated_mv,
-which no row reads until the logic does the same.
+Training calibrates T2 against E (`rtl/rx_linecal.sv`, design notes, Logic), and the bench steps
+it as rx_linecal does (`samplerbench.line_calibration`), window by window. E is parked at dLev and
+then at mid plus half a third, in its own codes less off_E. At each point T2's code starts from the
+relation so far and moves one code a window toward agreement with E. Once the steps turn, T2's code
+less E's level is summed over 8 windows at each point. The sum of the 16 windows is T2's relation
+in sixteenths, and rx_dlev places T2 from it. A line at the end of its range brings E in instead,
+by at most a quarter of a third, and sets range_error beyond that.
+
+A window's count is rx_dlev's: on each even phase the ones of T2's sampler less the ones of E's
+sampler on that phase. T2's samplers on ck90 and ck270 take no part, because E samples only the
+even symbols (`logicfront.E_PHASES`). The symbols on the parked level are stood in for by values
+spread evenly over ±64 mV about E's threshold there, so a count is positive where T2's two even
+samplers lie lower on average than E's two and zero only where the two sums agree to 0.125 mV.
+The walk therefore dithers a code either side of where the lines cross, as rx_linecal does on a
+quiet line, and the relation lands within half a code of the crossing.
+
+The row's figure (offset_trimmed_mv) is read at this calibrated T2, and E's samplers at E's code
+at the top level. T2 at its offset register plus its level, as training placed it before the
+calibration, is printed as offset_uncalibrated_mv. Before trim (offset_raw_mv) the offset
+registers and trims are zero and the threshold line is not calibrated.
 
 ### Cost
 
@@ -1121,9 +1145,54 @@ fifth. Each round settles at least one new code, so the rounds are now bounded b
 
 ### Results
 
-Results of `signoff sim signoff/lane.toml sampler --corner C` (schematic, 16 seeds). After trim and
-before trim are the rows' figures, the largest reach of any error over the seeds at the codes that
-training places. Against E is the emulated calibration of the threshold line (offset_calibrated_mv).
+Results of `signoff sim signoff/lane.toml sampler --corner C` on 02b7a29 (schematic, 16 seeds), with
+E trimmed toward code 0 and T2 calibrated against E as main's RTL does both, on main's rx_lvl. After
+trim is the row's figure (offset_trimmed_mv), the largest reach of any error over the seeds at the
+calibrated T2 and at E's top code. Uncalibrated is the same after trim with T2 at its offset register
+plus its level (offset_uncalibrated_mv), and before trim the row sampler_offset_raw.
+
+| Corner | After trim | Uncalibrated | Before trim | E's worst code, long channel | e_margin_codes | Probes | CPU: model, nominal, probes, placements | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 26.39 mV | 83.91 mV | 104.61 mV | 67.25 | (ss only) | 730 | 316, 103, 1284, 199 s | 1922 s |
+| ss | 24.82 mV | 58.80 mV | 70.65 mV | 65.33 | −10.54 | 742 | 589, 119, 1349, 274 s | 2354 s |
+
+At tt the calibration against E brings seed 3, the worst before it, from 83.9 mV uncalibrated to
+16.1 mV, and seven seeds (5, 6, 8, 10, 11, 13 and 14) trim within 8 mV against five on 28d7ef5. The worst is seed 1,
+whose T2 samplers sit 24 to 26 mV below the model's T2 threshold at code +21. Its lines agree with
+each other at both points of the calibration (relation +2.0 codes), so the error is in the level
+that T2 is sent to. E's line steps 5.1 mV a code above code 0 and 4.3 mV below it, so E meets the
+top level at +31 and the bottom level at −41. mid then comes out at −5 and T2's level at +19 in E's
+codes, where E's threshold lies about 19 mV below the model's T2 (estimated from the settled codes
+around it). The two points either side of T2 (E at +31 and +7) also straddle bits that step unevenly
+on both lines, so T2 lands another 6 mV below E's threshold at its level. rx_linecal interpolates in
+E's codes, so neither step follows a DAC whose halves or bits step unequally, and the next worst
+seeds are of the same kind (seed 16 at 16.5 mV, seed 7 at 14.0 mV). Seed 3 keeps 16 mV because its
+error line needs E at 67.25 to meet the top level and stops at 63 (Design review RT9), and seed 2
+needs 63.9. No seed's calibration reached the end of T2's range.
+
+At ss (long channel at boost 2, short channel at boost 1, as before) seed 1 is again the worst, its
+T2 samplers 18 to 25 mV low at code +28, because E meets the levels at +40 and −51 and mid comes out
+at −6. Seven seeds trim within 8 mV (5, 6, 9, 10, 12, 14 and 16). On seeds 11 and 15 the calibration
+moves T2 further off than its offset register left it (12.8 against 3.3 mV and 11.3 against 7.6 mV),
+since their lines agree with E at the two points but not midway between them. E at the short
+channel's top level now needs at most 73.5 codes (seed 3, its error line 43.5 mV off there), against
+80.1 before E's trim toward code 0, so sampler_e_margin reads −10.54 codes against −17.10. Seeds 2,
+3, 9 and 11 leave fewer than four codes.
+
+Every trim at tt and ss ended inside the range, with the sweep's new end rule in force. The one-line
+bench's seed 13 drew other offsets, so that case is still not rerun.
+
+The bench costs more than before, 1922 CPU s at tt and 2354 s at ss. E's two searches at trims −6
+and +6 and its trips at trim 0 for the figures before trim bring the probes from 489 to 730 at tt,
+and every code that the calibration's walk passes through gets an operating point.
+
+The figures are on main's rx_lvl. rx_lvl's circuit is being changed elsewhere to cut its offset, and
+the bench has to be rerun on it.
+
+Earlier results of the same bench, on main's rx_offcal and rx_dlev before E's trim toward code 0 and
+the line calibration. After trim and before trim are the rows' figures at the codes that training
+placed then. Against E was the bench's own emulation of a calibration (offset_calibrated_mv), which
+parked E at T2's level and stepped T2 to it.
 
 | Corner | Commit | After trim | Before trim | Against E | E's worst code, long channel | e_margin_codes | Probes | CPU: model, nominal, probes, placements | CPU |
 |---|---|---|---|---|---|---|---|---|---|
@@ -1263,8 +1332,8 @@ Both copies now keep the end that the sweep's majority points to: -7 where every
 and +7 where every trim read zeros, whichever end split more evenly. The tests take a sampler
 beyond the range on each side and, for both majorities, a sweep whose far end splits more evenly,
 in the copy (`tests/test_offcal.py`) and in the RTL against the copy. The old rule fails both
-orders there. The sampler bench has not been rerun with the new rule, so seed 13 is not yet
-confirmed.
+orders there. The seeded two-line bench runs with the new rule (results above), but its seeds draw
+other offsets than the one-line bench's, so seed 13 is not yet confirmed.
 
 - **The earlier bench read the trips on a DC input current**, which the AC-coupled rx_ctle
   blocks. It also ran its own trim search (a 4-probe bisection of all four samplers together),
