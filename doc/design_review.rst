@@ -407,8 +407,9 @@ it was not tuned on.
      - The logic bench's line_steps, line_steps_swapped, line_step_reach and
        line_step_reach_low cases, with every line DAC's step and offset its own in both orders
        against E, and lines that cannot reach the top or the bottom level. The lvl_spread bench prints
-       the step's spread over 16 seeds. The sampler bench with separately seeded lines is not
-       built yet and stays listed as ``line_step_spread``.
+       the step's spread over 16 seeds. The sampler bench seeds a threshold line and the error
+       line on their own and reads each trip against the threshold that training places
+       (sampler_offset).
    * - RT9
      - high
      - E cannot hold the line's offset, and top_high stops every vote.
@@ -416,8 +417,8 @@ it was not tuned on.
        From the lock step on E stays at dLow. Cutting the offset where it is made is not
        built yet.
      - The logic bench's top_high case (votes only at dLow) and top_out_of_reach case. The
-       offset is listed as ``e_range_margin``, and the sampler bench will print E's code plus
-       its offset against full scale.
+       sampler bench prints E's code with all that E carries against full scale, on the short
+       channel's top level at ss (sampler_e_margin, a row of the project's own).
    * - RT10
      - medium
      - No device carries junction areas, so every junction capacitance is zero.

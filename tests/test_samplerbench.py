@@ -38,134 +38,479 @@ def test_missing_cell_fails():
 def test_mismatch_goes_on_transistors_only_with_its_sigma():
     elements = [["N%d" % index, "d", "g", "s", "b", "nmos_lvt", "nfin=1"] for index in range(4000)]
     elements.append(["Rx", "a", "b", "1k"])
-    lines = samplerbench.with_mismatch(elements, 7)
+    lines = samplerbench.seeded_instances([("one", elements)], 7)
     values = np.array([float(line.split("delvtrand=")[1]) for line in lines[:-1]])
     assert lines[-1] == "Rx a b 1k"
     assert np.std(values) == pytest.approx(8e-3, rel=0.05)
     assert abs(np.mean(values)) < 0.5e-3
-    # fixed seeds: the same draw again, a different one for another seed
-    assert samplerbench.with_mismatch(elements, 7) == lines
-    assert samplerbench.with_mismatch(elements, 8) != lines
+    # fixed seeds: the same draw again, a different one for another seed, none without a seed
+    assert samplerbench.seeded_instances([("one", elements)], 7) == lines
+    assert samplerbench.seeded_instances([("one", elements)], 8) != lines
+    assert not any("delvtrand" in line for line in samplerbench.seeded_instances([("one", elements)], None))
 
 
-def result(raw, trimmed, width=0.002):
-    return {"raw_errors": raw, "trimmed_errors": trimmed,
-            "raw_widths": [width] * len(raw), "trimmed_widths": [width] * len(trimmed)}
+def test_each_instance_draws_on_its_own():
+    device = ["N0", "d", "g", "s", "b", "nmos_lvt", "nfin=1"]
+    first = samplerbench.seeded_instances([("a", [device]), ("b", [device, device])], 3)
+    grown = samplerbench.seeded_instances([("a", [device, device, device]), ("b", [device, device])], 3)
+    # a block that gains devices leaves the next block's draws as they were
+    assert first[1:] == grown[3:]
+    assert first[0] == grown[0]
+    # the two instances of one cell draw differently
+    assert first[1] != first[0]
 
 
-def test_summary_takes_the_largest_magnitude_over_seeds_in_either_order():
-    first = result([0.010, -0.031], [0.002, -0.004])
-    second = result([0.020, 0.005], [-0.0065, 0.001], width=0.004)
-    for results in ([first, second], [second, first]):
-        figures = samplerbench.summary(results)
-        assert figures["offset_raw_estimate_mv"] == pytest.approx(31.0)
-        assert figures["offset_trimmed_estimate_mv"] == pytest.approx(6.5)
-        # each error reaches half its bracket further
-        assert figures["offset_raw_mv"] == pytest.approx(32.0)
-        assert figures["offset_trimmed_mv"] == pytest.approx(8.5)
+def bit_values(vdd=0.7):
+    """Each code's seven bits from the B-sources' expressions, evaluated here."""
+    import math
+    sources = samplerbench.code_bits("codet", vdd)
+    found = {}
+    for code in samplerbench.CODES:
+        bits = {}
+        for source in sources:
+            name = source.split()[0]
+            expression = source.split("v = ", 1)[1].replace("v(codet)", f"({int(code)})")
+            value = eval(expression, {"floor": math.floor, "abs": abs, "sgn": lambda x: float(np.sign(x))})
+            bits[int(name[-1])] = value / vdd
+        found[int(code)] = bits
+    return found
 
 
-def test_summary_of_no_seeds_fails():
-    with pytest.raises(samplerbench.BenchError):
-        samplerbench.summary([])
+def test_code_bits_are_sign_and_magnitude():
+    found = bit_values()
+    for code, bits in found.items():
+        magnitude = abs(code)
+        assert bits[6] == (1 if code > 0 else 0), code
+        for bit in range(6):
+            assert bits[bit] == (magnitude >> bit) & 1, (code, bit)
+    assert found[37] == {6: 1, 0: 1, 1: 0, 2: 1, 3: 0, 4: 0, 5: 1}
+    assert found[-37] == {6: 0, 0: 1, 1: 0, 2: 1, 3: 0, 4: 0, 5: 1}
 
 
-class FakeLine:
-    """A line whose voltage falls by lsb a code, settled whenever its code changes and kicked
-    by kick volts on the cycles after, and samplers whose thresholds move by step volts as
-    rx_offcal's port moves rx_sampler's trip."""
+def test_the_sweep_must_cover_every_code_on_a_falling_line():
+    codes = samplerbench.CODES
+    line = 0.02 - 4e-3 * codes
+    tables = samplerbench.tables_from_sweep(codes, [line, line + 0.01])
+    assert tables["t"][0] == pytest.approx(0.02 + 4e-3 * 63)
+    with pytest.raises(samplerbench.BenchError, match="points"):
+        samplerbench.tables_from_sweep(codes[:-1], [line[:-1], line[:-1]])
+    with pytest.raises(samplerbench.BenchError, match="does not fall"):
+        samplerbench.tables_from_sweep(codes, [line, -line])
+    with pytest.raises(samplerbench.BenchError, match="lines"):
+        samplerbench.tables_from_sweep(codes, [line])
 
-    def __init__(self, zeros, lsb=4e-3, step=7.5e-3, start=0.02, kick=0.0, wide=None):
-        self.zeros, self.lsb, self.step, self.start, self.kick = zeros, lsb, step, start, kick
-        # (code, extra volts): the step onto that code is wider by the extra
-        self.wide = wide
-        self.trims = [None] * len(zeros)
-        self.code = None
-        self.volts = start
-        self.trials = self.restarts = 0
 
-    def settled(self, code):
-        extra = self.wide[1] if self.wide and code >= self.wide[0] else 0.0
-        return self.start - self.lsb * code - extra
+def test_the_line_is_carried_on_to_where_the_samplers_take_it():
+    # a line rising 0.1 mV a ps, read 11.5 and 10.5 ps before the edge, reaches the samplers 10 ps after it
+    volts, spread = samplerbench.sampled_line(0.0100, 0.0101)
+    assert volts == pytest.approx(0.0101 + 20.5 * 1e-4)
+    assert spread == pytest.approx(1.2e-3)
+    volts, spread = samplerbench.sampled_line(0.0101, 0.0100)
+    assert volts == pytest.approx(0.0100 - 20.5 * 1e-4)
+    assert spread == pytest.approx(1.2e-3)
+    assert samplerbench.sampled_line(0.005, 0.005) == (pytest.approx(0.005), 0.0)
+
+
+# rx_offcal's searches answered from the probes
+
+def table(start, lsb, wide=None):
+    """A line falling by lsb a code, with the step onto code wide[0] wider by wide[1]."""
+    codes = samplerbench.CODES
+    values = start - lsb * codes
+    if wide:
+        values = values - np.where(codes >= wide[0], wide[1], 0.0)
+    return values
+
+
+class FakeBench:
+    """Two lines from their tables, moved by the nudge through a gain, and samplers whose thresholds move
+    by step volts as rx_offcal's port moves rx_sampler's trip."""
+
+    def __init__(self, zeros, tables=None, step=7.5e-3, gain=3.7e3):
+        self.zeros = list(zeros)
+        self.tables = tables or {"t": table(0.02, 4e-3), "e": table(-0.013, 4.4e-3)}
+        self.step, self.gain = step, gain
+        self.probes = 0
 
     def threshold(self, index, trim):
         return self.zeros[index] + self.step * offcal.trip_steps(offcal.port_bits(trim))
 
-    def read(self, code, trims, moving=False):
-        self.trials += 1
-        fresh = code != self.code and not moving
-        self.code, self.trims = code, list(trims)
-        if fresh:
-            self.volts = self.settled(code)
-        elif moving:
-            # half of what remains in each cycle
-            self.volts += (self.settled(code) - self.volts) / 2
-        volts = self.volts + (0.0 if fresh else self.kick * (-1) ** self.trials)
-        decisions = [volts > self.threshold(index, trim) for index, trim in enumerate(trims)]
-        return decisions, volts, 0.0, fresh
+    def line(self, line, code, nudge=0.0):
+        return self.tables[line][code + 63] - self.gain * nudge
+
+    def settle(self, codes):
+        return {line: self.line(line, codes[line]) for line in samplerbench.LINES}, 0.004
+
+    def probe(self, codes, nudges, trims):
+        self.probes += 1
+        volts = {line: self.line(line, codes[line], nudges[line]) for line in samplerbench.LINES}
+        decisions = [volts[line] > self.threshold(index, trims[index])
+                     for index, line in enumerate(samplerbench.SAMPLER_LINES)]
+        return samplerbench.Reading(decisions, volts, {line: 0.0 for line in samplerbench.LINES})
 
 
-def direct(line, index):
+def direct(bench, index):
     """rx_offcal's answer for one sampler on the settled line."""
-    return lambda code, trim: offcal.DECISIONS if line.settled(code) > line.threshold(index, trim) else 0
+    line = samplerbench.SAMPLER_LINES[index]
+    return lambda code, trim: offcal.DECISIONS if bench.line(line, code) > bench.threshold(index, trim) else 0
 
 
-@pytest.mark.parametrize("kick", [0.0, 0.1e-3])
-@pytest.mark.parametrize("zeros", [[0.011, -0.003, 0.027, 0.0185], [0.0185, 0.027, -0.003, 0.011]])
-def test_calibration_gives_rx_offcals_answers_and_the_thresholds(zeros, kick):
-    line = FakeLine(zeros, kick=kick)
-    result = samplerbench.calibrate(line)
+ZEROS = [0.011, -0.003, 0.027, 0.0185, 0.009, -0.021]
+# the unseeded lines, against which the seeded ones are estimated where no probe has been
+NOMINAL = {"t": table(0.0, 4.2e-3), "e": table(0.0, 4.2e-3)}
 
-    # every search ends where rx_offcal ends on the settled line
-    expected = [offcal.run_alone(offcal.trip_search(), direct(line, index))[0] for index in range(4)]
+
+@pytest.mark.parametrize("zeros", [ZEROS, ZEROS[3::-1] + ZEROS[:3:-1]])
+def test_calibration_gives_rx_offcals_answers_and_fine_brackets(zeros):
+    bench = FakeBench(zeros)
+    result = samplerbench.calibrate(bench, NOMINAL)
+    lines = samplerbench.SAMPLER_LINES
+
+    expected = [offcal.run_alone(offcal.trip_search(), direct(bench, index))[0] for index in range(6)]
     assert result["trips"] == expected
-    assert result["offset"] == offcal.line_offset(expected)
-    trims = [offcal.run_alone(offcal.trim_search(result["offset"]), direct(line, index))[0] for index in range(4)]
-    assert result["trims"] == trims
 
-    # errors against the line at code 0 and at the offset, within the bracket
-    start, centre = line.settled(0), line.settled(result["offset"])
+    # rx_offcal's whole calibration on the same samplers, T2's and E's in its port order, with T1's
+    # and T0's on a line of their own
+    port = {0: 0, 1: 1, 2: 2, 3: 3, 12: 4, 13: 5}
+    other = FakeBench([0.0] * 6)
+
+    def measure(sampler, code, trim):
+        if sampler in port:
+            return direct(bench, port[sampler])(code, trim)
+        return direct(other, 0)(code, trim)
+
+    whole = offcal.calibrate(measure)
+    assert result["offsets"] == {"t": whole.offsets[0], "e": whole.offsets[3]}
+    assert result["trims"] == [whole.trims[sampler] for sampler in port]
+    assert result["e_target"] == offcal.error_target(result["reaches"])
+    assert result["reaches"] == [[offcal.run_alone(offcal.trip_search(trim), direct(bench, index))[0]
+                                  for trim in (-6, 6)] for index in (4, 5)]
+    assert result["trimmed_trips"] == [offcal.run_alone(offcal.trip_search(trim), direct(bench, index))[0]
+                                       for index, trim in enumerate(result["trims"])]
+    # E's samplers are trimmed toward E's code 0, not toward the median of their trips
+    assert result["offsets"]["e"] == offcal.error_offset(result["trimmed_trips"][4:])
+    trims = result["trims"]
+
+    # every threshold a figure reads lies inside its bracket, at most FINE_V wide after trim and one
+    # code's step before it
+    for index in range(6):
+        for (middle, width), trim, most in ((result["raw"][index], 0, 0.0045),
+                                            (result["trimmed"][index], trims[index], samplerbench.FINE_V)):
+            assert width <= most + 1e-12
+            assert middle == pytest.approx(bench.threshold(index, trim), abs=width / 2 + 1e-9)
+    # every settled line the bench learnt is the line's own
+    knowledge = result["knowledge"]
+    for line in samplerbench.LINES:
+        for code, volts in knowledge.known[line].items():
+            assert volts == pytest.approx(bench.line(line, code))
+    # far fewer probes than rx_offcal's 43 a sampler
+    assert result["probes"] == bench.probes
+    assert result["probes"] < 80
+
+
+def test_every_code_that_training_reads_is_settled_on_the_seeded_line():
+    # the threshold line's step runs 12 % long and the error line's 8 % short of the unseeded 4.2 mV
+    tables = {"t": table(0.015, 4.7e-3), "e": table(-0.02, 3.86e-3)}
+    bench = FakeBench(ZEROS, tables=tables)
+    place = placement()
+    result = samplerbench.calibrate(bench, NOMINAL)
+    knowledge = result.pop("knowledge")
+    assert samplerbench.settle_placements(bench, knowledge, {"long": place}, result) == 0.004
+    assert not any(samplerbench.needed_codes({"long": place}, result, knowledge).values())
+    result["deviation"] = {line: knowledge.deviation(line) for line in samplerbench.LINES}
+    result["ctle"] = 0.004
+    found = samplerbench.seed_figures(place, result, {**NOMINAL, "ctle": 0.0})
+
+    # the same training on the lines' true deviations from the unseeded ones
+    true = {line: tables[line] - NOMINAL[line] for line in samplerbench.LINES}
+    trips = {"t": [middle for middle, _ in result["trimmed"][:4]], "e": [middle for middle, _ in result["trimmed"][4:]]}
+    expected = samplerbench.training(place, trips, true, result["offsets"])
+    assert (found["trimmed"]["t2"], found["trimmed"]["e"]) == (expected["t2"], expected["e"])
+    assert found["trimmed"]["errors"] == pytest.approx(expected["errors"], abs=1e-9)
+    assert found["carried"]["ctle"] == pytest.approx(0.004)
+
+
+def test_a_wide_code_step_gets_its_fine_bracket_from_the_nudge():
+    # codes 5 and 6 lie 12 mV apart on the threshold line, and its samplers trip inside that step
+    tables = {"t": table(0.02, 4e-3, wide=(6, 0.008)), "e": table(-0.013, 4.4e-3)}
+    bench = FakeBench([-0.003, -0.006, -0.009, -0.0045, 0.009, -0.021], tables=tables)
+    result = samplerbench.calibrate(bench, NOMINAL)
     for index in range(4):
-        raw = zeros[index] - start
-        after = line.threshold(index, trims[index]) - centre
-        assert result["raw_errors"][index] == pytest.approx(raw, abs=result["raw_widths"][index] / 2 + 1e-9)
-        assert result["trimmed_errors"][index] == pytest.approx(after, abs=result["trimmed_widths"][index] / 2 + 1e-9)
-        assert result["raw_widths"][index] <= line.lsb + 2 * kick + 1e-12
-    assert result["resolution"] <= line.lsb + 2 * kick + 1e-12
-    assert result["lsb"] == pytest.approx(line.lsb, rel=0.05)
+        middle, width = result["trimmed"][index]
+        assert width <= samplerbench.FINE_V + 1e-12
+        assert middle == pytest.approx(bench.threshold(index, result["trims"][index]), abs=width / 2 + 1e-9)
 
 
-def test_a_wide_code_step_is_crossed_for_a_finer_bracket():
-    # codes 5 and 6 lie 12 mV apart, and every sampler trips at 6
-    line = FakeLine([-0.003, -0.006, -0.009, -0.0045], wide=(6, 0.008))
-    result = samplerbench.calibrate(line)
-    assert result["trimmed"] == [6, 6, 6, 6]
-    assert max(result["trimmed_widths"]) <= 0.012 / 4 + 1e-12
-    for index, trim in enumerate(result["trims"]):
-        after = line.threshold(index, trim) - line.settled(result["offset"])
-        assert result["trimmed_errors"][index] == pytest.approx(after, abs=result["trimmed_widths"][index] / 2 + 1e-9)
-    # the same line with ordinary steps needs no crossing
-    plain = samplerbench.calibrate(FakeLine([-0.003, -0.006, -0.009, -0.0045]))
-    assert plain["trials"] < result["trials"]
-
-
-def test_far_probes_cost_no_cycles():
-    line = FakeLine([0.011, -0.003, 0.027, 0.0185])
-    result = samplerbench.calibrate(line)
-    # four samplers, each with 7 + 15 + 14 + 7 probes
-    assert result["probes"] == 4 * 43
-    assert result["trials"] < 4 * 43 / 2
-
-
-def test_a_sampler_beyond_the_dac_range_fails():
-    with pytest.raises(samplerbench.BenchError, match="end of the DAC range"):
-        samplerbench.calibrate(FakeLine([0.011, -0.003, 0.027, 0.4]))
-
-
-def test_a_line_that_rises_with_the_code_fails():
-    line = FakeLine([0.011, -0.003, 0.027, 0.0185], lsb=-4e-3)
+def test_a_sampler_beyond_reach_fails():
     with pytest.raises(samplerbench.BenchError):
-        samplerbench.calibrate(line)
+        samplerbench.calibrate(FakeBench([0.011, -0.003, 0.027, 0.9, 0.009, -0.021]), NOMINAL)
+
+
+def test_knowledge_refuses_a_garbled_table_and_conflicting_decisions():
+    with pytest.raises(samplerbench.BenchError, match="one a code"):
+        samplerbench.Knowledge({"t": np.zeros(10), "e": np.zeros(127)})
+    knowledge = samplerbench.Knowledge({"t": table(0.02, 4e-3), "e": table(0.0, 4e-3)})
+    knowledge.record(0, 0, 0.010, 0.0, True)
+    with pytest.raises(samplerbench.BenchError, match="read 0"):
+        knowledge.record(0, 0, 0.012, 0.0, False)
+
+
+def test_a_decision_at_one_trim_answers_the_trims_beyond_it():
+    knowledge = samplerbench.Knowledge({"t": table(0.0, 4e-3), "e": table(0.0, 4e-3)})
+    for code in (-1, 0):
+        knowledge.learn("t", code, -4e-3 * code)
+    # read 1 at trim -2 with the line at 0: the threshold lies lower there and at every higher trim
+    knowledge.record(0, -2, 0.0, 0.0, True)
+    assert knowledge.answer(0, 3, -1) is True
+    assert knowledge.answer(0, -3, -1) is None
+    knowledge.record(0, 1, 0.004, 0.0, False)
+    assert knowledge.answer(0, -4, 0) is False
+    assert knowledge.answer(0, 2, 0) is None
+
+
+def test_a_code_not_probed_is_estimated_with_its_doubt():
+    knowledge = samplerbench.Knowledge({"t": table(0.0, 4e-3), "e": table(0.0, 4e-3)})
+    assert knowledge.settled("t", 3)[1] == np.inf
+    knowledge.learn("t", 0, 0.010)
+    knowledge.learn("t", 10, -0.035)
+    assert knowledge.settled("t", 10) == (-0.035, 0.0)
+    # code 2 from code 0 by two unseeded steps, code 9 from code 10 by one
+    volts, doubt = knowledge.settled("t", 2)
+    assert volts == pytest.approx(0.002)
+    assert doubt == pytest.approx(samplerbench.STEP_DOUBT * 0.008 + samplerbench.CARRY_DOUBT_V)
+    assert knowledge.settled("t", 9)[0] == pytest.approx(-0.031)
+    # a bracket is answered only where the estimate's doubt leaves no question
+    knowledge.record(0, 0, 0.004, 0.0, False)
+    assert knowledge.answer(0, 0, 1) is None
+    assert knowledge.answer(0, 0, 9) is False
+    assert knowledge.deviation("t")[10 + 63] == pytest.approx(-0.035 + 0.040)
+
+
+def test_contiguous_run():
+    assert samplerbench.contiguous([-7, -6, -5, 2, 3], -6) == [-7, -6, -5]
+    assert samplerbench.contiguous([-7, -6, -5, 2, 3], 3) == [2, 3]
+    with pytest.raises(samplerbench.BenchError):
+        samplerbench.contiguous([1, 2], 5)
+
+
+# where training places the lines
+
+LSB = 4e-3
+
+
+def placement(top=0.200, bottom=-0.200):
+    from annexq import frontfit
+    offsets = -LSB * samplerbench.CODES.astype(float)
+    codes = frontfit.place_codes(frontfit.code_for(top, offsets), frontfit.code_for(bottom, offsets))
+    volts = {name: frontfit.line_volts(code, offsets) for name, code in codes.items()}
+    return samplerbench.Placement("long", 3, codes, volts, offsets, top, bottom)
+
+
+def flat(value=0.0):
+    return np.full(samplerbench.CODES.shape, value)
+
+
+def test_an_unseeded_part_lands_on_the_models_lines():
+    place = placement()
+    placed = samplerbench.training(place, {"t": [0.0] * 4, "e": [0.0] * 2}, {"t": flat(), "e": flat()},
+                                   {"t": 0, "e": 0})
+    assert place.codes == {"t2": 33, "t1": 0, "t0": -33, "e": 50}
+    assert placed["t2"] == 33 and placed["e"] == 50 and placed["e_low"] == -50
+    assert placed["errors"] == pytest.approx([0.0] * 6, abs=1e-12)
+
+
+def test_an_unseeded_part_gets_the_model_benchs_codes():
+    from annexq import frontfit, lane, modelbench, prbs
+    from test_frontfit import sweeps
+    from test_lane_steps import COUNT, TAU, symbol_wave
+
+    # a channel with equal pre- and post-cursors, through the model bench's own channel build
+    count = lane.LEAD_SYMBOLS + COUNT + 12
+    sent = np.tile(prbs.lane_pattern(), 6)[:count]
+    received = 0.06 * sent + 0.008 * np.concatenate([[0], sent[:-1]]) + 0.008 * np.concatenate([sent[1:], [0]])
+    t = np.arange(0, (count + 6) * lane.UI, 0.5e-12)
+    line = symbol_wave(received, t, TAU)
+    channel, _ = modelbench.build_channel(frontfit.Front(t, line, line, np.zeros_like(t), sent), 3, sweeps(),
+                                          samplerbench.E_PHASES_UI)
+    place = samplerbench.placement_of("long", channel)
+    placed = samplerbench.training(place, {"t": [0.0] * 4, "e": [0.0] * 2}, {"t": flat(), "e": flat()},
+                                   {"t": 0, "e": 0})
+    assert (placed["t2"], placed["e"]) == (channel.codes["t2"], channel.codes["e"])
+    assert placed["errors"] == pytest.approx([0.0] * 6, abs=1e-12)
+
+
+def test_trips_and_line_deviations_move_the_thresholds_with_their_signs():
+    place = placement()
+    trips = {"t": [0.003, -0.001, 0.0, 0.0005], "e": [0.0, 0.0]}
+    deviation = {"t": flat(0.002), "e": flat()}
+    placed = samplerbench.training(place, trips, deviation, {"t": 0, "e": 0})
+    # a trip 3 mV high and a line 2 mV high: the signal crosses 1 mV above the model's threshold
+    assert placed["errors"][:4] == pytest.approx([0.001, -0.003, -0.002, -0.0015])
+    assert placed["t2"] == 33
+
+
+def test_an_error_line_offset_moves_t2_unless_its_register_holds_it():
+    place = placement()
+    # E's samplers trip two codes high, so E meets each level two codes early
+    trips = {"t": [0.0] * 4, "e": [2 * LSB, 2 * LSB]}
+    deviation = {"t": flat(), "e": flat()}
+    alone = samplerbench.training(place, trips, deviation, {"t": 0, "e": 0})
+    assert (alone["e"], alone["e_low"], alone["t2"]) == (48, -52, 31)
+    assert alone["errors"][:4] == pytest.approx([-2 * LSB] * 4)
+    # E's own threshold still sits on the level
+    assert alone["errors"][4:] == pytest.approx([0.0, 0.0], abs=1e-12)
+    held = samplerbench.training(place, trips, deviation, {"t": 0, "e": -2})
+    assert held["t2"] == 33
+    assert held["errors"][:4] == pytest.approx([0.0] * 4, abs=1e-12)
+
+
+def test_the_threshold_lines_register_takes_out_its_offset():
+    place = placement()
+    # the threshold line sits three codes high, so rx_offcal finds its trips three codes late
+    deviation = {"t": flat(3 * LSB), "e": flat()}
+    trips = {"t": [0.0] * 4, "e": [0.0, 0.0]}
+    held = samplerbench.training(place, trips, deviation, {"t": 3, "e": 0})
+    assert held["t2"] == 36
+    assert held["errors"][:4] == pytest.approx([0.0] * 4, abs=1e-12)
+    alone = samplerbench.training(place, trips, deviation, {"t": 0, "e": 0})
+    assert alone["errors"][:4] == pytest.approx([-3 * LSB] * 4)
+
+
+def test_levels_round_once_as_the_logic_does():
+    from annexq import frontfit
+    # dLev 50 and dLow -51 put T2 at 33.17 codes, which rounding mid and third first made 34
+    assert samplerbench.levels(50, -51) == (0, 34, 531)
+    assert samplerbench.place(0, 531) == 33
+    assert samplerbench.levels(51, -50) == (1, 34, 547)
+    assert samplerbench.place(16 * 3, 531) == 36
+    assert samplerbench.place(-16 * 100, 531) == -63
+    for dlev in range(30, 63, 3):
+        for dlow in range(-63, -30, 4):
+            assert samplerbench.place(0, samplerbench.levels(dlev, dlow)[2]) == frontfit.place_codes(dlev, dlow)["t2"]
+
+
+def test_the_error_line_past_full_scale_counts_the_codes_beyond():
+    place = placement(top=0.262)
+    trips = {"t": [0.0] * 4, "e": [0.006, 0.006]}
+    placed = samplerbench.training(place, trips, {"t": flat(), "e": flat()}, {"t": 0, "e": 0})
+    assert placed["e"] == 63
+    # 0.262 V on a line whose samplers trip 6 mV high needs code 64
+    assert placed["e_fraction"] == pytest.approx(64.0)
+    low = samplerbench.training(placement(top=0.250), trips, {"t": flat(), "e": flat()}, {"t": 0, "e": 0})
+    assert (low["e"], low["e_fraction"]) == (61, 61.0)
+
+
+def test_a_line_half_a_code_high_dithers_to_a_relation_of_minus_half_a_code():
+    # the line's threshold at code c is 4 mV c + 2 mV and E's at level L is 4 mV L, read in 0.1 mV
+    def count(code, level):
+        return int(round((4.0 * level - (4.0 * code + 2.0)) * 10))
+
+    relation, range_error, visited = samplerbench.line_calibration(0, 50, 17, 17, count)
+    assert relation == -8
+    assert not range_error
+    # 2 windows at the outer point before the turn, 8 after it, and as many at the inner point
+    assert len(visited) == 20
+    assert {level for _, level in visited} == {50, 17}
+    assert {code for code, _ in visited} == {49, 50, 16, 17}
+    # a line half a code low the other way
+    relation, _, _ = samplerbench.line_calibration(0, 50, 17, 17,
+                                                   lambda code, level: int(round((4.0 * level - (4.0 * code - 2.0)) * 10)))
+    assert relation == 8
+
+
+def test_the_walk_starts_from_the_relation_and_tracks_a_far_line():
+    # a line 6 codes low starts at the offset register's relation and walks the rest
+    def count(code, level):
+        return int(round((4.0 * level - 4.0 * (code - 6)) * 10))
+
+    relation, _, visited = samplerbench.line_calibration(16 * 2, 50, 17, 17, count)
+    assert relation == 16 * 6
+    assert visited[0] == (52, 50)
+    assert visited[4] == (56, 50)
+
+
+def test_a_line_beyond_reach_brings_e_in_and_raises_range_error():
+    # the line's threshold tops out at 63 x 2.8 mV = 176 mV, under E's 4.4 mV x 50 = 220 mV
+    def count(code, level):
+        return int(round((4.4 * level - 2.8 * code) * 10))
+
+    relation, range_error, visited = samplerbench.line_calibration(0, 50, 17, 17, count)
+    assert range_error
+    # E comes in by at most a quarter of a third, 8 codes here
+    assert min(level for code, level in visited if code == 63) == 42
+    assert samplerbench.line_calibration(0, 50, 17, 40, count)[1] is False
+
+
+@pytest.mark.parametrize("step, before, after", [(3.6e-3, 33, 37), (4.4e-3, 33, 30)])
+def test_the_calibration_against_e_takes_out_t2s_step_error(step, before, after):
+    place = placement()
+    # the threshold line steps 3.6 or 4.4 mV a code against E's 4 mV, so T2 in E's codes lands off
+    deviation = {"t": (LSB - step) * samplerbench.CODES, "e": flat()}
+    trips = {"t": [0.0] * 4, "e": [0.0, 0.0]}
+    placed = samplerbench.training(place, trips, deviation, {"t": 0, "e": 0})
+    assert placed["t2"] == before
+    assert placed["errors"][0] == pytest.approx(step * before - LSB * 33)
+    found = samplerbench.calibrated(place, trips, deviation, {"t": 0, "e": 0})
+    assert found["t2"] == after
+    assert not found["range_error"]
+    # E's threshold at T2's level, 33.31 codes of 4 mV, within half a step
+    assert abs(step * after - LSB * 533 / 16) < step / 2
+    assert found["errors"][4:] == pytest.approx(placed["errors"][4:])
+
+
+def test_only_t2s_samplers_on_es_phases_take_part():
+    place = placement()
+    # T2's odd samplers 19 mV high leave it where it was, its even ones put it 4.75 codes lower
+    trips = {"t": [0.0, 0.019, 0.0, 0.019], "e": [0.0, 0.0]}
+    found = samplerbench.calibrated(place, trips, {"t": flat(), "e": flat()}, {"t": 0, "e": 0})
+    assert found["t2"] == 33
+    moved = samplerbench.calibrated(place, {"t": [0.019, 0.0, 0.019, 0.0], "e": [0.0, 0.0]},
+                                    {"t": flat(), "e": flat()}, {"t": 0, "e": 0})
+    assert moved["t2"] == 29
+    assert moved["relation"] == -72
+
+
+def test_disagreement_counts_the_lines_ones_less_es():
+    samples = np.linspace(-1.0, 1.0, 2001)
+    assert samplerbench.disagreement([0.0005, 0.1005], [0.0505, 0.0505], samples) == 0
+    assert samplerbench.disagreement([-0.0995, -0.0995], [0.0005, 0.1005], samples) == 300
+    assert samplerbench.disagreement([0.0005, 0.1005], [-0.0995, -0.0995], samples) == -300
+    with pytest.raises(samplerbench.BenchError):
+        samplerbench.disagreement([0.0], [0.0], [])
+    with pytest.raises(samplerbench.BenchError):
+        samplerbench.disagreement([0.0, 0.1], [0.0], samples)
+
+
+def figures(raw, trimmed, calibrated, width=0.001):
+    return {"raw": {"errors": raw}, "trimmed": {"errors": trimmed, "e_fraction": 0.0},
+            "calibrated": {"errors": calibrated},
+            "raw_widths": [width] * len(raw), "trimmed_widths": [width] * len(trimmed),
+            "calibrated_widths": [width] * len(calibrated)}
+
+
+def test_summary_takes_the_largest_reach_over_seeds_in_either_order():
+    first = figures([0.010, -0.031, 0, 0, 0, 0], [0.002, -0.004, 0, 0, 0, 0], [0.001, 0, 0, 0, -0.003, 0])
+    second = figures([0.020, 0.005, 0, 0, 0, 0], [-0.0065, 0.001, 0, 0, 0, 0], [0, 0.0025, 0, 0, 0, 0.001],
+                     width=0.004)
+    for seeds in ([first, second], [second, first]):
+        found = samplerbench.summary(seeds)
+        assert found["offset_raw_estimate_mv"] == pytest.approx(31.0)
+        assert found["offset_raw_mv"] == pytest.approx(31.5)
+        # the row's figure is after trim with T2 calibrated against E
+        assert found["offset_trimmed_estimate_mv"] == pytest.approx(3.0)
+        assert found["offset_trimmed_mv"] == pytest.approx(4.5)
+        assert found["offset_uncalibrated_estimate_mv"] == pytest.approx(6.5)
+        assert found["offset_uncalibrated_mv"] == pytest.approx(8.5)
+    with pytest.raises(samplerbench.BenchError):
+        samplerbench.summary([])
+
+
+def test_e_margin_is_the_fewest_codes_left_over_seeds():
+    seeds = [{"trimmed": {"e_fraction": 57.0}}, {"trimmed": {"e_fraction": 60.5}}]
+    assert samplerbench.e_margin(seeds) == pytest.approx(2.5)
+    assert samplerbench.e_margin(seeds[::-1]) == pytest.approx(2.5)
+    with pytest.raises(samplerbench.BenchError):
+        samplerbench.e_margin([])
 
 
 def test_subcircuit_parameters_reach_the_devices():
@@ -178,3 +523,180 @@ def test_subcircuit_parameters_reach_the_devices():
     assert "Ntop_two_n b top_mid vss vss nmos_lvt l=20n nfin={(1)}" in lines
     with pytest.raises(samplerbench.BenchError, match="no parameter"):
         samplerbench.flatten(cells, "pair", "top", ["a", "b", "vdd", "vss"], {"width": "1"})
+
+
+# first guesses for the operating points
+
+def test_nodesets_leave_out_ground_and_the_nodes_that_sources_drive():
+    deck = "\n".join(["* title", ".include header.spice", "Vdd vdd 0 0.7", "Bcodet6 codet6s 0 v = 0.7*u(v(codet))",
+                      "Rtd6 codet6s td6 5000", "Nlvlt_a tp td6 vss vss nmos_lvt l=20n nfin=2",
+                      "+ delvtrand=1e-3", "Inudget tp tn dc 0", "Cw_tn tn vss {1f*wire}", ".end"])
+    assert samplerbench.deck_nodes(deck) == ["td6", "tn", "tp", "vss"]
+
+
+@pytest.mark.parametrize("node, found", [
+    ("lvlt_nandx0", (("line", "t"), "lvl@_nandx0")), ("lvle_nandx0", (("line", "e"), "lvl@_nandx0")),
+    ("tp", (("line", "t"), "@p")), ("en", (("line", "e"), "@n")), ("ed3", (("line", "e"), "@d3")),
+    ("s2_xp", (("sampler", 2), "s@_xp")), ("s1t1", (("sampler", 1), "s@t1")), ("q4pb", (("sampler", 4), "q@pb")),
+    ("ck5", (("sampler", 5), "ck@")), ("ck6", (("common", None), "ck6")), ("td7", (("common", None), "td7")),
+    ("bias_pb", (("common", None), "bias_pb")), ("ctp", (("common", None), "ctp"))])
+def test_each_node_has_its_owner(node, found):
+    assert samplerbench.owner(node) == found
+
+
+def full_guesses(common=None):
+    lines = {int(code): {"lvl@_a": float(code), "@p": 0.3} for code in samplerbench.CODES}
+    samplers = {trim: {"s@_b": float(trim)} for trim in samplerbench.TRIMS}
+    return samplerbench.Guesses(common or {"ctp": 0.4}, lines, samplers)
+
+
+def test_a_guess_puts_each_line_at_its_code_and_each_sampler_at_its_trim():
+    found = full_guesses().nodeset({"t": 5, "e": -3}, [1, 2, -3, 4, -7, 7])
+    assert found == {"ctp": 0.4, "lvlt_a": 5.0, "tp": 0.3, "lvle_a": -3.0, "ep": 0.3, "s0_b": 1.0, "s1_b": 2.0,
+                     "s2_b": -3.0, "s3_b": 4.0, "s4_b": -7.0, "s5_b": 7.0}
+    swapped = full_guesses().nodeset({"t": -3, "e": 5}, [7, -7, 4, -3, 2, 1])
+    assert swapped["lvlt_a"] == -3.0 and swapped["lvle_a"] == 5.0
+    assert swapped["s0_b"] == 7.0 and swapped["s5_b"] == 1.0
+
+
+def test_guesses_without_every_code_and_trim_fail():
+    lines = {int(code): {} for code in samplerbench.CODES if code != 17}
+    with pytest.raises(samplerbench.BenchError, match="17"):
+        samplerbench.Guesses({}, lines, {trim: {} for trim in samplerbench.TRIMS})
+    lines[17] = {}
+    with pytest.raises(samplerbench.BenchError, match="trim 7"):
+        samplerbench.Guesses({}, lines, {trim: {} for trim in samplerbench.TRIMS if trim != 7})
+
+
+def test_guesses_take_each_code_from_the_line_that_swept_it():
+    # the threshold line sweeps -63 to 0 and the error line 0 to 63 at the same points
+    points = {int(code): index for index, code in enumerate(range(-63, 1))}
+    sweep = {"lvlt_a": np.arange(-63, 1) * 1.0, "lvle_a": np.arange(0, 64) * 1.0 + 0.5,
+             "tp": np.full(64, 0.25), "ep": np.full(64, 0.75)}
+    operating_points = [{**{f"s{index}_b": 10.0 * (index + 1) + group for index in range(6)}, "ctp": 0.4}
+                        for group in range(3)]
+    nodes = ["ctp", "ep", "lvle_a", "lvlt_a", *(f"s{index}_b" for index in range(6)), "tp"]
+    guesses = samplerbench.guesses_from(nodes, sweep, points, operating_points)
+    assert guesses.lines[-40] == {"lvl@_a": -40.0, "@p": 0.25}
+    assert guesses.lines[40] == {"lvl@_a": 40.5, "@p": 0.75}
+    assert guesses.lines[0] == {"lvl@_a": 0.0, "@p": 0.25}
+    # sampler 0 held trims -7, -1 and 5, sampler 5 held -2, 4 and 0
+    assert guesses.samplers[-7] == {"s@_b": 10.0} and guesses.samplers[5] == {"s@_b": 12.0}
+    assert guesses.samplers[-2] == {"s@_b": 60.0} and guesses.samplers[4] == {"s@_b": 61.0}
+    assert guesses.common == {"ctp": 0.4}
+
+
+class FakeSession:
+    def __init__(self, workdir, output=""):
+        self.workdir, self.output, self.commands = Path(workdir), output, []
+
+    def command(self, text, timeout=120):
+        self.commands.append(text)
+        return self.output if text.startswith("op") else ""
+
+
+def test_every_probe_loads_the_deck_with_its_own_nodesets(tmp_path):
+    session = FakeSession(tmp_path)
+    deck = "* seed 1\nVdd vdd 0 0.7\n.end\n"
+    bench = samplerbench.SeedBench(session, 0.7, deck, full_guesses())
+    bench.apply({"t": 5, "e": -3}, {"t": 0.0, "e": 1e-6}, [0, 0, 0, 0, 0, -1])
+    written = (tmp_path / "probe.sp").read_text()
+    assert written.startswith("* seed 1\nVdd vdd 0 0.7\n.nodeset ") and written.endswith("\n.end\n")
+    cards = " ".join(line for line in written.splitlines() if line.startswith(".nodeset"))
+    assert "v(lvlt_a)=5 " in cards + " " and "v(lvle_a)=-3" in cards and "v(s5_b)=-1" in cards
+    assert session.commands[-8:-5] == ["remcirc", "source probe.sp", "save " + " ".join(bench.saves)]
+    # every source starts from zero in the loaded deck, so only the ones away from it are altered
+    altered = [text for text in session.commands if text.startswith("alter")]
+    assert altered == ["alter vcodet dc = 5", "alter vcodees dc = -3", "alter inudgee dc = 1e-06",
+                       "alter vs5t0 dc = 0.7", "alter vs5t3 dc = 0.7"]
+
+
+def test_an_operating_point_missing_a_node_fails(tmp_path):
+    session = FakeSession(tmp_path, "a = 1.0\nb = 2.5e-01\n")
+    bench = samplerbench.SeedBench(session, 0.7)
+    assert bench.operating_point(["a", "b"]) == {"a": 1.0, "b": 0.25}
+    with pytest.raises(samplerbench.BenchError, match="1 nodes, c first"):
+        bench.operating_point(["a", "b", "c"])
+    session.output = "a = 1.0\nb = garbled\n"
+    with pytest.raises(samplerbench.BenchError, match="b first"):
+        bench.operating_point(["a", "b"])
+
+
+class SettleBench:
+    def __init__(self):
+        self.settled = []
+
+    def settle(self, codes):
+        self.settled.append(dict(codes))
+        return {line: -0.004 * codes[line] for line in samplerbench.LINES}, 0.002
+
+
+def test_training_codes_settle_over_as_many_rounds_as_they_take(monkeypatch):
+    # E's estimated code walks up one code a round, eleven rounds in all
+    knowledge = samplerbench.Knowledge(NOMINAL)
+
+    def walking(placements, result, known):
+        wanted = next((code for code in range(30, 41) if code not in known.known["e"]), None)
+        return {"t": [], "e": [] if wanted is None else [wanted]}
+
+    monkeypatch.setattr(samplerbench, "needed_codes", walking)
+    bench = SettleBench()
+    assert samplerbench.settle_placements(bench, knowledge, {}, {}) == 0.002
+    assert [codes["e"] for codes in bench.settled] == [0, *range(30, 41)]
+    assert knowledge.known["e"][40] == pytest.approx(-0.16)
+
+    # a code that never settles stops the seed
+    monkeypatch.setattr(samplerbench, "needed_codes", lambda *_: {"t": [5], "e": []})
+    with pytest.raises(samplerbench.BenchError, match="did not settle"):
+        samplerbench.settle_placements(SettleBench(), samplerbench.Knowledge(NOMINAL), {}, {})
+
+
+class SweepSession(FakeSession):
+    """Writes the nominal sweep's files as ngspice would: the threshold line at code c and the error
+    line at c + 63 fall by 4 mV a code from 1 mV and 2 mV, and a node holds its point's number plus 100."""
+
+    def __init__(self, workdir, points=64):
+        super().__init__(workdir)
+        self.points = points
+
+    def command(self, text, timeout=120):
+        super().command(text, timeout)
+        words = text.split()
+        if words[0] != "wrdata":
+            return ""
+        codes = np.arange(-63, -63 + self.points)
+        columns = []
+        for name in words[2:]:
+            if name == "v(tp)-v(tn)":
+                columns.append(0.001 - 0.004 * codes)
+            elif name == "v(ep)-v(en)":
+                columns.append(0.002 - 0.004 * (codes + 63))
+            elif name == "v(ctp)-v(ctn)":
+                columns.append(np.full(codes.size, 0.003))
+            else:
+                columns.append(codes + 163.0)
+        rows = ["v-sweep " + " ".join(words[2:])]
+        rows += [" ".join(f"{value:.9g}" for value in (code, *row)) for code, *row in zip(codes, *columns)]
+        (self.workdir / words[1]).write_text("\n".join(rows) + "\n")
+        return ""
+
+
+def test_the_nominal_sweep_takes_each_code_from_the_line_that_reached_it(tmp_path):
+    bench = samplerbench.SeedBench(SweepSession(tmp_path), 0.7)
+    nodes = [f"n{index}" for index in range(70)]
+    tables, points, voltages = bench.tables(tmp_path, nodes)
+    for line in samplerbench.LINES:
+        assert tables[line][63 - 10] == pytest.approx(0.041)
+        assert tables[line][63] == pytest.approx(0.001)
+        assert tables[line][63 + 10] == pytest.approx(-0.038)
+    assert tables["ctle"] == pytest.approx(0.003)
+    assert points[-63] == 0 and points[0] == 63
+    assert set(voltages) == set(nodes) and voltages["n69"][5] == pytest.approx(105.0)
+    assert "dc vcodet -63 0 1" in bench.session.commands
+    assert bench.values["vcodees"] == 0 and bench.values["vtie"] == 0
+
+
+def test_a_short_nominal_sweep_fails(tmp_path):
+    bench = samplerbench.SeedBench(SweepSession(tmp_path, points=60), 0.7)
+    with pytest.raises(samplerbench.BenchError, match="points"):
+        bench.tables(tmp_path, ["n0"])

@@ -127,7 +127,7 @@ agree_width 0.88 %).
 | Sampling on falling edges | `lane.sampling_phases` (`lane.rising` itself was already caught) | `test_each_phase_samples_on_its_rising_edges`, `test_rising_takes_only_the_upward_crossings` |
 | The spread's sign | `statmodel.phase_spread`, `jittered`, `total_spread` | `test_phase_spread_is_the_phase_less_its_mean`, `test_jittered_rate_is_taken_at_the_offset_plus_the_phase_error`, `test_random_jitter_keeps_the_spread_where_it_was` |
 | Jitter amplitude halved | `modelbench.jitter_errors`, `tracking`, `jitter_tolerance` | `test_tracking_runs_the_rows_jitter`, `test_jitter_errors_carry_the_amplitude_asked`, `test_jitter_tolerance_bisects_on_the_amplitude_it_runs` |
-| Trimmed offset from the raw brackets | `samplerbench.summary`, `calibrate`'s widest bracket | `test_trimmed_offsets_come_from_the_trimmed_brackets`, `test_widest_bracket_is_the_widest_trimmed_one` |
+| Trimmed offset from the raw brackets | `samplerbench.summary` and `calibrate`'s widest bracket in the one-line bench, `samplerbench.seed_figures` and `widest` in the bench of two lines | `test_trimmed_offsets_come_from_the_trimmed_brackets`, `test_widest_bracket_is_the_widest_trimmed_one` |
 | Monotonic ignoring the worst step | `pibench.monotonic_verdict`, `pibench.run`'s worst over runs | `test_monotonic_needs_every_part`, `test_pi_bench_judges_its_worst_step_in_either_run` |
 | Phase offset's worst pick | `lane.worst_phase_offset` | `test_phase_offset_row_is_the_largest_either_side` |
 | Agree operands swapped | `lane.agreement` | `test_agree_rows_are_relative_to_the_transistor_lane` |
@@ -1273,7 +1273,235 @@ for the step.
 
 ## Sampler bench
 
-The sampler bench (`model/annexq/samplerbench.py`, bench sampler) draws delvtrand at 8 mV
+The sampler bench (`model/annexq/samplerbench.py`, bench sampler) holds the part of the slice that
+sets a threshold: rx_bias, rx_cg, rx_ctle, and two rx_lvl fed from rx_ctle's output as in rx_slice.
+The first is the threshold line, with T2's four samplers, and the second the error line, with E's
+two samplers (ck0 and ck180). E's two dummy samplers are in the deck as their input capacitance
+only, and the other two rx_lvl as their bias diodes and follower gates. Every transistor draws
+delvtrand at 8 mV sigma, and each instance draws from a stream of its own (the seed and the
+instance's place in the deck), so a block that gains devices no longer reshuffles every other
+block's draws, as rx_ctle's fourth boost section did to seed 13. There are 16 fixed seeds at every
+corner, each in one ngspice session that holds a core, run side by side.
+
+cal stays set and the driver idle, as in the chip's trim. A probe is one short transient from the
+operating point at its codes, trims and nudges: the samplers decide once, 12 ps in, and both lines
+are read just before the clock moves. Every decision is kept as a bracket of that sampler's
+threshold at that trim, in volts at the line, and every probe at a code also gives that code's
+settled line. A code not probed yet is estimated from the nearest probed code, moved by the
+unseeded line's step between the two, and trusted only to half that step plus 3 mV. The unseeded
+line comes from one DC sweep a corner in a session without mismatch, in which the error line runs
+63 codes above the threshold line, so 64 points cover every code. Without mismatch the two lines
+are alike, and the samplers' inputs draw no current at DC.
+
+rx_offcal's searches run probe by probe from `model/annexq/offcal.py`, but a probe is answered
+from what is already known wherever it can be: from a bracket that lies clear of the line at the
+probed code, or from a decision at another trim, since a positive trim lowers the trip. Only the
+probes left open are simulated, and the bench picks them to learn the most. It bisects the
+sampler's bracket (after a first step of 24 mV, or 8 mV once the trims are searched), bisects the
+open trims at the offset code, and on each line takes the code that most waiting samplers can
+learn from. The results are rx_offcal's own, which the tests check against `offcal.calibrate` run
+directly on lines with a known answer. A seed takes 39 to 62 probes at tt, where rx_offcal makes
+43 a sampler and 57 for each of E's.
+
+The two lines are calibrated as rx_offcal calibrates T2 and E. T2's offset register is the median
+of its four trips at trim 0, and its samplers are trimmed at that code. E's two samplers are read
+at trims −6 and +6 (`offcal.REACH_TRIM`), both are trimmed at the code nearest 0 that both reach
+(`offcal.error_target`), and off_E is the mean of their trimmed crossings (`offcal.error_offset`).
+The trim sweep keeps the end toward the line where no trim flips. E's trips at trim 0 are not
+rx_offcal's. The bench reads them for the figures before trim, often from what the other trims
+have shown, and narrows their brackets to 4.5 mV.
+
+Once the trims are set, each sampler's threshold at its trim is bracketed to 0.5 mV. A bench
+current source between the line's two nodes (the nudge, zero during the searches) moves the line
+by a fraction of a code for this, so a bracket is no longer as wide as the DAC's step, which
+reached 9.5 mV at a carry in the one-line bench. Before trim a bracket is left as the searches
+leave it, within one code's step, because refining it would cost about a quarter of a seed more.
+
+### Where training places the lines
+
+The bench runs the model's own steps at its corner: the lane's front end at every boost, rx_lvl's
+DC table, then `modelbench.build_channel` and `choose_boost`. The boost, the lock, the top and
+bottom levels at the lock and each code's threshold (`frontfit.line_offsets`) are therefore the
+model bench's, and so are the codes that training gives a part without mismatch. E's samplers are
+taken at the lock itself, because their phases sit within 1 ps of even spacing.
+
+A seeded sampler's threshold on its line at code c, in volts of the code-0 line, is the model's
+threshold of code c, plus the sampler's trip at the line, less the seeded line's settled voltage
+at c over the unseeded line's. Both lines are read with cal set, so that difference holds the
+line's own offset, its DAC's step error at c and rx_ctle's pair, which reaches both lines. Training
+is then emulated on these thresholds:
+
+1. E's code at each level is where the mean threshold of its two samplers meets the level, at the
+   nearest code, as sign-sign LMS holds it;
+2. dLev and dLow are those codes less off_E;
+3. T2's level is mid + third in sixteenths of a code, and T2's code is that level plus T2's
+   relation to E, rounded once, as rx_dlev places it;
+4. T2's relation is its offset register (times 16) until rx_linecal has calibrated it against E,
+   and rx_linecal's measured relation after that (below).
+
+Every code that this reads (E's codes at both levels and their neighbours, T2's code, and every
+code and parked level of the calibration below) gets an operating point of its own in the seed's
+session, until none is left to estimate. Each T2 sampler's error is its threshold at its code against the model's T2
+threshold, and each E sampler's is its threshold at E's code against the model's E threshold.
+Before trim the offset registers and trims are zero. The row's figures are the largest reach of
+any error over the seeds, its size plus half its bracket, and the middles are printed as
+estimates. The seeded line's gain is taken as the unseeded one's, because the deviation is read at
+cal while T2 crosses about 150 mV higher, so a gain 1 % off would move T2 by about 1.5 mV.
+
+The error line's range is a row of our own, sampler_e_margin. At ss the bench also runs the short
+channel, and e_margin_codes is the fewest codes that any seed leaves between E's code at the short
+channel's top level and full scale (63), with E's line, its samplers after trim and rx_ctle's pair
+all in it, counted past 63 as a fraction where E would need more. It must be at least 4. Each
+seed's line prints what E carries there.
+
+### Calibration of the threshold line against E
+
+Training calibrates T2 against E (`rtl/rx_linecal.sv`, design notes, Logic), and the bench steps
+it as rx_linecal does (`samplerbench.line_calibration`), window by window. E is parked at dLev and
+then at mid plus half a third, in its own codes less off_E. At each point T2's code starts from the
+relation so far and moves one code a window toward agreement with E. Once the steps turn, T2's code
+less E's level is summed over 8 windows at each point. The sum of the 16 windows is T2's relation
+in sixteenths, and rx_dlev places T2 from it. A line at the end of its range brings E in instead,
+by at most a quarter of a third, and sets range_error beyond that.
+
+A window's count is rx_dlev's: on each even phase the ones of T2's sampler less the ones of E's
+sampler on that phase. T2's samplers on ck90 and ck270 take no part, because E samples only the
+even symbols (`logicfront.E_PHASES`). The symbols on the parked level are stood in for by values
+spread evenly over ±64 mV about E's threshold there, so a count is positive where T2's two even
+samplers lie lower on average than E's two and zero only where the two sums agree to 0.125 mV.
+The walk therefore dithers a code either side of where the lines cross, as rx_linecal does on a
+quiet line, and the relation lands within half a code of the crossing.
+
+The row's figure (offset_trimmed_mv) is read at this calibrated T2, and E's samplers at E's code
+at the top level. T2 at its offset register plus its level, as training placed it before the
+calibration, is printed as offset_uncalibrated_mv. Before trim (offset_raw_mv) the offset
+registers and trims are zero and the threshold line is not calibrated.
+
+### Cost
+
+Every probe and every code that training reads needs an operating point. From zero, ngspice reaches
+this deck's operating point only by dynamic gmin stepping, about 140 Newton steps or 2 CPU s at ss,
+because its first Newton step meets a singular matrix (the varactors' internal drain nodes and a
+sampler's tail float while their devices are off). Nodesets near the solution bring it to 8 Newton
+steps, but only where every code and trim bit inside rx_lvl and the samplers already sits on its
+final side. From code 0's solution an operating point at code 3 still ran the whole gmin stepping,
+and a DC sweep gmin-steps at every code, because one step of a bit is too far for Newton.
+
+The unseeded session therefore keeps every node's voltage from its sweep (each line's nodes at every
+code) and from three operating points that give each of the 15 trims to one of the six samplers. For
+each probe a seed puts its guess together from the common nodes, each line's nodes at its code and
+each sampler's nodes at its trim, and loads the deck again with those nodesets, since ngspice takes
+nodesets only from a deck (0.03 CPU s a load). Shunts of 1 Tohm on every node save about a tenth of
+the Newton steps. A probe now costs about 2 CPU s, most of it the 43 ps transient.
+
+We checked this against the slow way on seed 1 at ss. The 37 probes that the bench made on 4e18f03 were
+run again from operating points found by gmin stepping, by a script outside the bench on the same deck.
+The lines agreed to 0.2 uV, and 2 of the 222 decisions differed, both of a sampler within 0.14 mV of
+its threshold. That is below the 0.5 mV to which a bracket is narrowed, and within what Newton's
+tolerance leaves open at a node near 0.3 V (reltol 1e-3). The slow way failed on 2 of the 37 probes,
+where the transient after a gmin-stepped operating point collapsed in its first femtoseconds at every
+step limit, and the bench before this change, run on its own on seed 1 at ss, stopped on the same
+failure in its trim search. The shunts moved no line by more than 0.2 uV and changed no decision. The
+seed cost 340 CPU s the slow way, 85 s with the nodesets and 76 s with the shunts as well. Seed 1 at
+tt, run whole both ways (the bench before this change from a script, against the signoff sim on
+28d7ef5), gave the same 29 probes, trips, offset registers, trims and trimmed trips. Five of the six
+thresholds after trim came out identical and the sixth 0.07 mV apart, inside both brackets, and
+rx_offcal's searches cost 144 CPU s the slow way against about 53 s.
+
+The model's steps are run as the model bench runs them, four front-end runs a channel (about 55 CPU s
+each at ss, 53 s with KLU, whose waves agree to 10 nV) and rx_lvl's table. At ss the short channel
+doubles them.
+
+**Training's codes took more than six rounds.** The first run at tt (signoff sim on 5692466) stopped
+because one seed's codes did not settle in the six rounds that the bench allowed. Seed 3, which settled
+the most codes, has an error line that steps 2.54 mV a code against the unseeded 4.3 mV, so every code
+learned near E's estimate moved the estimate up again, from code 35 in the second round to 61 in the
+fifth. Each round settles at least one new code, so the rounds are now bounded by the number of codes.
+
+### Results
+
+Results of `signoff sim signoff/lane.toml sampler --corner C` on 02b7a29 (schematic, 16 seeds), with
+E trimmed toward code 0 and T2 calibrated against E as main's RTL does both, on main's rx_lvl. After
+trim is the row's figure (offset_trimmed_mv), the largest reach of any error over the seeds at the
+calibrated T2 and at E's top code. Uncalibrated is the same after trim with T2 at its offset register
+plus its level (offset_uncalibrated_mv), and before trim the row sampler_offset_raw.
+
+| Corner | After trim | Uncalibrated | Before trim | E's worst code, long channel | e_margin_codes | Probes | CPU: model, nominal, probes, placements | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 26.39 mV | 83.91 mV | 104.61 mV | 67.25 | (ss only) | 730 | 316, 103, 1284, 199 s | 1922 s |
+| ss | 24.82 mV | 58.80 mV | 70.65 mV | 65.33 | −10.54 | 742 | 589, 119, 1349, 274 s | 2354 s |
+
+At tt the calibration against E brings seed 3, the worst before it, from 83.9 mV uncalibrated to
+16.1 mV, and seven seeds (5, 6, 8, 10, 11, 13 and 14) trim within 8 mV against five on 28d7ef5. The worst is seed 1,
+whose T2 samplers sit 24 to 26 mV below the model's T2 threshold at code +21. Its lines agree with
+each other at both points of the calibration (relation +2.0 codes), so the error is in the level
+that T2 is sent to. E's line steps 5.1 mV a code above code 0 and 4.3 mV below it, so E meets the
+top level at +31 and the bottom level at −41. mid then comes out at −5 and T2's level at +19 in E's
+codes, where E's threshold lies about 19 mV below the model's T2 (estimated from the settled codes
+around it). The two points either side of T2 (E at +31 and +7) also straddle bits that step unevenly
+on both lines, so T2 lands another 6 mV below E's threshold at its level. rx_linecal interpolates in
+E's codes, so neither step follows a DAC whose halves or bits step unequally, and the next worst
+seeds are of the same kind (seed 16 at 16.5 mV, seed 7 at 14.0 mV). Seed 3 keeps 16 mV because its
+error line needs E at 67.25 to meet the top level and stops at 63 (Design review RT9), and seed 2
+needs 63.9. No seed's calibration reached the end of T2's range.
+
+At ss (long channel at boost 2, short channel at boost 1, as before) seed 1 is again the worst, its
+T2 samplers 18 to 25 mV low at code +28, because E meets the levels at +40 and −51 and mid comes out
+at −6. Seven seeds trim within 8 mV (5, 6, 9, 10, 12, 14 and 16). On seeds 11 and 15 the calibration
+moves T2 further off than its offset register left it (12.8 against 3.3 mV and 11.3 against 7.6 mV),
+since their lines agree with E at the two points but not midway between them. E at the short
+channel's top level now needs at most 73.5 codes (seed 3, its error line 43.5 mV off there), against
+80.1 before E's trim toward code 0, so sampler_e_margin reads −10.54 codes against −17.10. Seeds 2,
+3, 9 and 11 leave fewer than four codes.
+
+Every trim at tt and ss ended inside the range, with the sweep's new end rule in force. The one-line
+bench's seed 13 drew other offsets, so that case is still not rerun.
+
+The bench costs more than before, 1922 CPU s at tt and 2354 s at ss. E's two searches at trims −6
+and +6 and its trips at trim 0 for the figures before trim bring the probes from 489 to 730 at tt,
+and every code that the calibration's walk passes through gets an operating point.
+
+The figures are on main's rx_lvl. rx_lvl's circuit is being changed elsewhere to cut its offset, and
+the bench has to be rerun on it.
+
+Earlier results of the same bench, on main's rx_offcal and rx_dlev before E's trim toward code 0 and
+the line calibration. After trim and before trim are the rows' figures at the codes that training
+placed then. Against E was the bench's own emulation of a calibration (offset_calibrated_mv), which
+parked E at T2's level and stepped T2 to it.
+
+| Corner | Commit | After trim | Before trim | Against E | E's worst code, long channel | e_margin_codes | Probes | CPU: model, nominal, probes, placements | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 28d7ef5 | 113.57 mV | 107.00 mV | 41.80 mV | 72.6 | (ss only) | 489 | 361, 101, 975, 129 s | 1580 s |
+| ss | 84de1d8 | 66.24 mV | 67.36 mV | 39.20 mV | 71.9 | -17.10 | 499 | 661, 134, 890, 189 s | 1890 s |
+| ff | 84de1d8 | 97.18 mV | 126.04 mV | 23.04 mV | 66.4 | (ss only) | 483 | 236, 134, 958, 117 s | 1458 s |
+
+The figures read far worse than the one-line bench's, because they now hold the step error between
+the two lines and the error line's own offset. At tt the worst after trim is seed 3. Its error line
+steps 2.54 mV a code against the threshold line's 4.48 mV, so E's codes (+60 at the top level, -63 at
+the bottom) put T2 at code +46 on its own line, where the model has +28, and T2's samplers sit 110 to
+113 mV high (Design review RT8). The calibration against E brings that seed to 16.5 mV. The worst
+against E is seed 2, whose error line lies 110 mV off at the top level, so E would need code 72.6 and
+stops at 63 (Design review RT9). The mid and third that training takes from E's codes are then
+wrong, and T2 lands 42 mV off after the calibration against E as well. Only seeds 6, 11, 13, 14 and 15
+trim within 8 mV at tt.
+
+At ss the model keeps boost 2 on the long channel with codes T2/T1/T0/E of +32/0/-32/+48 and boost 1
+on the short channel with +37/0/-37/+56, as in the ss lane. The same two seeds are the worst: seed 3's
+T2 samplers sit 66 mV high at code +41, and seed 2's error line, 74 mV off at the top level, would need
+E at 71.9 on the long channel and 80.1 on the short one. Seeds 2, 3, 9 and 15 leave fewer than four
+codes on the short channel, so sampler_e_margin reads -17.1 codes. Seeds 6, 10, 11 and 15 trim within
+8 mV. The bench's code at ss and ff is that of tt (84de1d8 adds tests only).
+
+At ff (boost 2, +24/+1/-22/+35) seed 3 is again the worst after trim, its T2 samplers 91 to 97 mV
+high at code +36 with an error line of 2.53 mV a code against 4.67. Seed 2's error line lies 121 mV
+off at the top level and would need E at 66.4, and after the calibration against E its T2 samplers
+stay 23 mV low. Only seeds 11 and 13 trim within 8 mV. The bench stays within 1,500 CPU s at ff
+(1458 s) but not at tt (1580 s) or ss (1890 s), where the short channel's four front-end runs come on
+top.
+
+### The one-line bench
+
+The bench before it drew delvtrand at 8 mV
 sigma for every transistor of rx_bias, rx_cg, rx_ctle, one rx_lvl and its four samplers, for
 16 fixed seeds, and runs rx_offcal's calibration on that line in one ngspice session a seed.
 cal stays at 1 throughout, so rx_ctle's inputs are shorted behind the coupling capacitors and
@@ -1379,8 +1607,8 @@ Both copies now keep the end that the sweep's majority points to: -7 where every
 and +7 where every trim read zeros, whichever end split more evenly. The tests take a sampler
 beyond the range on each side and, for both majorities, a sweep whose far end splits more evenly,
 in the copy (`tests/test_offcal.py`) and in the RTL against the copy. The old rule fails both
-orders there. The sampler bench has not been rerun with the new rule, so seed 13 is not yet
-confirmed.
+orders there. The seeded two-line bench runs with the new rule (results above), but its seeds draw
+other offsets than the one-line bench's, so seed 13 is not yet confirmed.
 
 - **The earlier bench read the trips on a DC input current**, which the AC-coupled rx_ctle
   blocks. It also ran its own trim search (a 4-probe bisection of all four samplers together),
@@ -1412,8 +1640,15 @@ samplers, so the fixed seeds now draw other offsets. Fifteen seeds trim to withi
 4.7 mV at ff. Seed 13 puts 82 mV (tt) and 103 mV (ff) of raw offset on sampler 1 of its line,
 beyond the trim's ±52.5 mV, and its trim ends at −7. Its trimmed trip lies further off than the
 raw one (−40 and −55 codes against −32 and −40), so the trim there moved the trip away, which a
-saturated trim alone does not explain. The cause is not traced yet. It belongs with the trim's
-sense and the calibration against E, and the row stays on the pending list with these figures.
+saturated trim alone does not explain.
+
+- **rx_offcal keeps the wrong end of the trim range when no trim flips.** On a line without noise
+  every trim splits alike, so the rule for a sweep with no flip keeps −7, the trim that raises the
+  trip most, also where the sampler read 0 at every trim and needed the other end. Such a
+  sampler's trip moves up by the whole range instead of down, which fits what the one-line bench
+  read on seed 13 (its sweep was not logged). The rule should keep the end toward the line: −7 where every
+  trim read 1 and +7 where every trim read 0. That is a change to rx_offcal and to its copy in
+  `model/annexq/offcal.py`, which the sampler bench follows as it stands, and it is not made yet.
 
 ## rx_demux and rx_gray
 
