@@ -414,11 +414,14 @@ it was not tuned on.
      - high
      - E cannot hold the line's offset, and top_high stops every vote.
      - With top_high only the words at dLev are silenced, and rx_mmpd keeps voting at dLow.
-       From the lock step on E stays at dLow. Cutting the offset where it is made is not
-       built yet.
+       From the lock step on E stays at dLow. rx_lvl's pull-ups and bias mirrors are
+       degenerated, and its pull-ups, followers, sinks and upper DAC cells are unit instances,
+       which takes the line's offset from 23.5, 16.8 and 25.8 mV sigma to 10.1, 9.0 and
+       10.5 mV at tt, ss and ff. rx_ctle's pair and the top level at the line are unchanged.
      - The logic bench's top_high case (votes only at dLow) and top_out_of_reach case. The
-       sampler bench prints E's code with all that E carries against full scale, on the short
-       channel's top level at ss (sampler_e_margin, a row of the project's own).
+       lvl_spread bench prints rx_lvl's offset over 16 seeds. The sampler bench prints E's code
+       with all that E carries against full scale, on the short channel's top level at ss
+       (sampler_e_margin, a row of the project's own), which is still missed and listed.
    * - RT10
      - medium
      - No device carries junction areas, so every junction capacitance is zero.
@@ -489,18 +492,20 @@ Review of the plan after the trained lane
        after training the loop is no longer left open for 128 ns in every 256, and dLev stops
        where E reaches full scale instead of running to its limit and placing T1 and T2 high.
        rx_offcal trims the E samplers toward E's code 0, so their offset goes into their own
-       trims as far as the trims reach, and off_E carries only the rest. The range budget on
-       everything E carries is not built yet.
+       trims as far as the trims reach, and off_E carries only the rest. rx_lvl's offset is
+       cut as for RT9. rx_ctle's pair in unit instances and a lower top level at the line are
+       not built yet.
      - The logic bench's top_out_of_reach case locks, follows −200 ppm and passes PRBS with the
        top level 2 to 4 codes past E's reach. ``tests/test_offcal.py`` holds rx_offcal's E
-       trim to its copy. The range budget is listed as ``e_range_margin``.
+       trim to its copy. The sampler bench's sampler_e_margin row reads the range budget over
+       16 seeds and is still missed and listed.
    * - RB3
      - high
      - Unit instances alone leave T2 several millivolts off.
      - Each threshold line is calibrated against E (rx_linecal), as for RT8, which takes out
        step and offset together.
-     - As for RT8. The sampler bench with separately seeded lines stays listed as
-       ``line_step_spread``.
+     - As for RT8. What the calibration leaves where E's own line steps unequally, and T1's
+       and T0's lines, which no seeded bench holds, stay listed as ``line_step_spread``.
    * - RB4
      - high
      - Turning rx_cg off for cal moves the CTLE's bias at both cal edges.

@@ -208,20 +208,26 @@ it.
 
 Two source followers, each behind a 2.1 kohm resistor (times rfac) bypassed by 50 fF to its
 line, with a 7-bit sign-magnitude current DAC whose unit comes from a Vgs/R reference inside
-the block. Every switch gate has its own latch, opened by the falling edge of ck2g, so all
+the block. Every mirror from the bias carries a source resistor, and the pull-ups, followers,
+sinks and upper DAC cells are split into unit instances, which keeps the line's offset down
+under mismatch. Every switch gate has its own latch, opened by the falling edge of ck2g, so all
 switches of a code step move together. The logic must change the code within 200 ps after a
 rising edge of ck2g.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| DC gain | 0.871 | 0.831 | 0.868 | lvl (design run) |
-| Step at the line (mV) | 4.37 | 4.12 | 4.35 | lvl (design run) |
-| Range at the line (mV) | ±275 | ±259 | ±274 | lvl (design run) |
-| Response at 8 GHz against 100 MHz (dB) | −0.25 | −0.08 | −0.32 | lvl (design run) |
-| Line excursion on a 31/32 code step with data running (mV) | 4.30 | 3.37 | 4.68 | lvl_step |
+| DC gain | 0.873 | 0.829 | 0.873 | lvl |
+| Step at the line (mV) | 4.39 | 4.14 | 4.39 | lvl |
+| Range at the line (mV) | ±277 | ±261 | ±276 | lvl |
+| Response at 8 GHz against 100 MHz (dB) | −0.31 | −0.12 | −0.43 | lvl |
+| Line excursion on a 31/32 code step with data running (mV) | 4.39 | 3.75 | 4.80 | lvl_step |
+| Offset at the line at code 0, sigma over 16 seeds (mV) | 10.1 | 9.0 | 10.5 | lvl_spread |
+| Step, sigma over 16 seeds | 23.9 % | 17.8 % | 25.9 % | lvl_spread |
 
-The lvl figures come from `signoff sim signoff/lane.toml lvl` at each corner while the block
-was designed, and no row reads them in CI.
+Every figure comes from `signoff sim signoff/lane.toml BENCH` at each corner on 04f2815
+(schematic), while the block was designed. No row reads the lvl or lvl_spread figures in CI.
+The step's spread is why each threshold line is calibrated against E in training (Training
+sequence).
 
 ### rx_sampler
 
@@ -386,5 +392,5 @@ sequence.
 ## Not measured yet
 
 The margins with every wire load doubled on the transistors, the schematics with junction
-areas, the sampler bench with separately seeded lines, and the logic's OpenROAD flow are not
-measured, because their benches or parts are not built yet. Each stands on `signoff/pending`.
+areas and the logic's OpenROAD flow are not measured, because their benches or parts are not
+built yet. Each stands on `signoff/pending`.
