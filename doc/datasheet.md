@@ -28,16 +28,16 @@ run that the README names.
 | Figure (lane bench, schematic) | tt | ss | ff |
 |---|---|---|---|
 | Bit errors | 0 of 256 | 0 of 256 | 0 of 256 |
-| Smallest sub-eye height and width at the sampler inputs | 71.2 mV, 0.56 UI | 82.8 mV, 0.49 UI | 67.7 mV, 0.59 UI |
-| Smallest sub-eye of the model at the same instants (model) | 77.9 mV, 0.56 UI | 86.8 mV, 0.47 UI | 65.8 mV, 0.60 UI |
-| Model against transistors, height and width (agree_height, agree_width) | 9.4 %, 0.2 % | 4.9 %, 3.4 % | 2.8 %, 1.7 % |
-| Sampling instants from the logic's lock on the model, largest (ps) | 0.57 | 0.63 | 1.45 |
-| Supply current of the slice (mA) | 12.90 | 11.99 | 14.24 |
+| Smallest sub-eye height and width at the sampler inputs | 69.4 mV, 0.52 UI | 77.6 mV, 0.47 UI | 67.8 mV, 0.59 UI |
+| Smallest sub-eye of the model at the same instants (model) | 72.1 mV, 0.53 UI | 80.8 mV, 0.46 UI | 69.1 mV, 0.60 UI |
+| Model against transistors, height and width (agree_height, agree_width) | 3.8 %, 1.5 % | 4.1 %, 1.0 % | 2.0 %, 2.6 % |
+| Sampling instants from the logic's lock on the model, largest (ps) | 1.29 | 0.87 | 1.07 |
+| Supply current of the slice (mA) | 12.89 | 11.99 | 14.26 |
 | Energy per bit (pJ) | 0.282 pJ | 0.249 pJ | 0.327 pJ |
-| Boost setting, and line codes T2 / T1 / T0 / E from the logic | 2, +30 / +2 / −26 / +44 | 2, +32 / 0 / −32 / +48 | 1, +23 / +2 / −20 / +34 |
-| Integral at ready, and PI span after ready in training | 32, 2 codes | 96, 2 codes | −64, 2 codes |
-| Interpolator code from the logic | 2 | 1 | 12 |
-| CPU time of the whole slice and of the corner (s) | 1065, 1990 | 995, 1903 | 1055, 1970 |
+| Boost setting, and line codes T2 / T1 / T0 / E from the logic | 1, +25 / 0 / −25 / +37 | 2, +31 / 0 / −32 / +47 | 2, +23 / 0 / −23 / +34 |
+| Integral at ready, and PI span after ready in training | −80, 2 codes | 0, 1 code | −16, 1 code |
+| Interpolator code from the logic | 44 | 1 | 5 |
+| CPU time of the whole slice and of the corner (s) | 941, 1881 | 965, 1858 | 995, 1872 |
 
 Every phase carries four samplers and rx_div evens out rx_demux's clock pins. The instants are read against
 the lock that the logic found on the model, through the clock-path probes' measured edges, so
@@ -239,18 +239,27 @@ trim loads the integrating nodes with PMOS varactors.
 | Trim step at ±1 (mV) | 7.58 | 7.19 | 9.30 |
 | Clock to a valid output, 5 mV (ps) | 43.4 | 57.9 | 34.3 |
 
-The sampler bench runs rx_offcal's searches with cal set on one line of rx_cg, rx_ctle, rx_lvl
-and four samplers, with delvtrand at 8 mV sigma on every transistor over 16 seeds. Its figures
-are the largest reach of any sampler's threshold bracket from the line's settled voltage.
+The sampler bench holds rx_bias, rx_cg, rx_ctle, a threshold line (rx_lvl with T2's four
+samplers) and the error line (rx_lvl with E's two samplers), with delvtrand at 8 mV sigma on
+every transistor over 16 seeds, each instance drawing on its own. It runs rx_offcal's searches
+with cal set and the driver idle, reads every trip to 0.5 mV, and then reads each sampler's
+error against the threshold that training places at that corner's codes, with T2 calibrated
+against E as rx_linecal does it. Before trim the offset registers and trims are zero.
 
-| Figure (sampler bench, signoff sim, schematic) | tt | ss | ff |
+| Figure (sampler bench in the CI run on 22eb43e, schematic) | tt | ss | ff |
 |---|---|---|---|
-| Largest offset after trim (mV) | not run | 5.66 | not run |
-| Largest offset before trim (mV) | not run | 74.7 | not run |
+| Largest error after trim, T2 and E (sampler_offset, mV) | 12.67 | 12.39 | no value |
+| Largest error after trim, T2's samplers, bracket middle (mV) | 12.5 | 12.2 | no value |
+| Largest error after trim, E's samplers, bracket middle (mV) | 11.7 | 4.4 | no value |
+| Largest error before trim, T2's samplers, bracket middle (mV) | 69.3 | 63.7 | no value |
+| Largest error before trim, E's samplers, bracket middle (mV) | 23.3 | 26.0 | no value |
+| T2 left at its offset register plus its level, uncalibrated (mV) | 90.56 | 71.51 | no value |
+| Seeds within 8 mV after trim | 10 of 16 | 12 of 16 | no value |
+| Fewest codes left above E at the short channel's top level (sampler_e_margin) | | −8.75 | |
+| CPU time (s) | 2088 | 2470 | not printed |
 
-The ss run clocks the samplers at their 4 GHz and carries the final front end (rx_lvl with its
-gate latches and the three-setting rx_ctle). It took 2126 CPU s. tt and ff have not been run
-with this bench yet (listed).
+At ff the bench stopped on seed 3, whose E sampler at trim +6 gave two decisions that no one
+trip can explain, and that run printed no figures. Both rows are missed and listed.
 
 ### rx_pi, rx_c2c and rx_div
 

@@ -494,6 +494,13 @@ cores that is 47 minutes at best, so what we could change was how the runs share
   bias from one run at the other corners. The model bench leaves out the jitter searches with
   the wire loads doubled, where no row reads them.
 
+- **The run on 22eb43e took 60 minutes and 30 seconds** (test time 3607 s, spec stage 3080 s,
+  faults 405 s), with 23,018 CPU s in the command benches. Against the run on 33e6e6f, the
+  sampler bench of two lines (2088 and 2470 s at tt and ss against about 1,600), the cal bench
+  (311 to 337 s a corner), the logic bench's longer training (1585 s against 943) and the lane
+  (about 1870 s a corner against 1472 to 1606) added about 4,000 CPU s. The sampler seeds wait
+  in the last rank, so they ran at the end, after every other bench had left the cores.
+
 ### Channels between the two, and the lane's stop on a failed training
 
 The trained lane was tuned on the short and the long channel, and on a channel between them the
@@ -1498,6 +1505,27 @@ off at the top level and would need E at 66.4, and after the calibration against
 stay 23 mV low. Only seeds 11 and 13 trim within 8 mV. The bench stays within 1,500 CPU s at ff
 (1458 s) but not at tt (1580 s) or ss (1890 s), where the short channel's four front-end runs come on
 top.
+
+### In CI with rx_lvl's offset cut
+
+The clean-clone CI run on 22eb43e ran the bench with rx_lvl's degenerated cells, E's samplers
+trimmed toward code 0 and T2 calibrated against E (16 seeds, schematic). After trim the worst
+error is 12.67 mV at tt and 12.39 mV at ss, against 26.39 and 24.82 mV with the rx_lvl before
+the cut, and 10 seeds at tt and 12 at ss now read within 8 mV. The worst are T2's samplers of
+seed 15 at tt (−12.5 mV) and of seed 6 at ss (+12.2 mV). All four of seed 15's T2 samplers
+sit 8.5 to 12.5 mV low, so the residual is the line's, what the calibration leaves where E's own
+line steps unequally, rather than the samplers' trims. On the short channel at ss E would still need codes 71.7, 65.9 and 64.5 in
+seeds 3, 2 and 4, whose error lines lie 50.0, 39.2 and 17.1 mV off at the top level, so
+sampler_e_margin reads −8.75 codes (−10.54 before the cut).
+
+- **The ff run stopped on contradictory decisions.** Seed 3's E sampler at trim +6 read 0 at a
+  line of −5.91 mV and 1 at −8.29 mV, which no single trip explains, and the bench raises on
+  that rather than pick one. The line voltages of both decisions were estimates from
+  neighbouring codes with a doubt of half the unseeded step plus 3 mV. Seed 3's error line is
+  the one that runs out of range, so an estimate near the end of E's range, where the line
+  compresses, may be off by more than its doubt. This is not traced yet. The fix will either
+  simulate the code's own operating point before a decision is kept, or widen the doubt where
+  the unseeded line bends. The bench costs 2088 CPU s at tt and 2470 s at ss in that run.
 
 ### The one-line bench
 
