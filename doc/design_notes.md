@@ -1523,9 +1523,13 @@ sampler_e_margin reads −8.75 codes (−10.54 before the cut).
   that rather than pick one. The line voltages of both decisions were estimates from
   neighbouring codes with a doubt of half the unseeded step plus 3 mV. Seed 3's error line is
   the one that runs out of range, so an estimate near the end of E's range, where the line
-  compresses, may be off by more than its doubt. This is not traced yet. The fix will either
-  simulate the code's own operating point before a decision is kept, or widen the doubt where
-  the unseeded line bends. The bench costs 2088 CPU s at tt and 2470 s at ss in that run.
+  compresses, may be off by more than its doubt. The two voltages are also about one of seed
+  3's error-line codes apart (about 2.5 mV a code), and the seed's log ends on E codes −6 and
+  −7 at trim +6, so a second candidate is a decision that depends on the state the probe starts
+  from, since every operating point starts from the unseeded deck's nodesets, the samplers'
+  latches included. This is not traced yet. The fix will either simulate the code's own
+  operating point before a decision is kept, or widen the doubt where the unseeded line bends,
+  or start each probe's latches from a state of their own. The bench costs 2088 CPU s at tt and 2470 s at ss in that run.
 
 ### The one-line bench
 
