@@ -142,14 +142,9 @@ def decay_fit(times, deviation, edge, floor=FLOOR_V):
     returns (0, first), and one that is under it within three samples returns the bound that
     its fall to the floor puts on the time constant.
     """
-    times = np.asarray(times, dtype=float)
-    deviation = np.asarray(deviation, dtype=float)
-    if times.ndim != 1 or times.shape != deviation.shape or times.size < 3:
-        raise CalError(f"need three or more matching samples, got {times.shape} and {deviation.shape}")
-    if np.any(np.diff(times) <= 0):
-        raise CalError("sample times do not increase")
-    if not np.isfinite(deviation).all():
-        raise CalError("non-finite deviation")
+    times, deviation = _checked(times, deviation)
+    if times.size < 3:
+        raise CalError(f"need three or more samples, got {times.size}")
     first = float(deviation[0])
     if abs(first) <= floor:
         return 0.0, first

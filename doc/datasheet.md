@@ -200,9 +200,11 @@ it.
 | Gain from the line with cal set, worst of 10 MHz to 8 GHz at low and high boost (dB) | −57.1 | −54.1 | −61.5 | ctle (`signoff sim` on 94886c3) |
 | Peak-to-peak at rx_lvl's input with cal set, PRBS7 on the long channel (mV) | 0.160 | 0.260 | 0.107 | cal (`signoff sim` on 23f48fa) |
 | Longest settling time constant at rx_lvl's input after a cal edge (ns) | 166 | 206 | 105 | cal (`signoff sim` on 23f48fa) |
-| Outer over inner level at the output | 2.912 | 2.873 | 2.943 | levels |
-| Outer over inner level on the line, through rx_lvl | 2.871 | 2.715 | 2.935 | levels |
+| Outer over inner level at the output | 2.911 | 2.874 | 2.942 | levels (CI run on 22eb43e) |
+| Outer over inner level on the line, through rx_lvl | 2.871 | 2.724 | 2.935 | levels (ss `signoff sim` on 04f2815; tt and ff from an earlier design run, before rx_lvl's offset cut) |
 | Smallest sub-eye about its threshold at the lock phase, long channel, through one rx_lvl, at the boost kept | 81.9 mV, 0.56 UI, middle | 82.8 mV, 0.50 UI, setting 2 | 67.5 mV, 0.64 UI, middle | front (`signoff sim`; ss on 23f48fa) |
+
+Every figure in this table comes from the schematic.
 
 ### rx_lvl
 
@@ -287,8 +289,8 @@ is decoded into a thermometer without XOR gates, and only cell 16 crosses betwee
 
 The logic is synthesisable SystemVerilog in `rtl/`, one module a file, under the top
 `rx_logic`. It runs on ck2g (2 GHz) and on clk500, the registered divide-by-four of ck2g in
-rx_deser. Yosys (`make -C tests/logic synth`, run by CI) maps it to 10,537 generic cells with no
-latch (on 645f109), 1,084 of them in rx_linecal. It has not been through the OpenROAD flow yet.
+rx_deser. Yosys (`make -C tests/logic synth`, run by CI) maps it to 10,756 generic cells with no
+latch (CI run on 22eb43e). rx_linecal took 1,084 of them on 645f109. It has not been through the OpenROAD flow yet.
 
 ### Ports of rx_logic
 
