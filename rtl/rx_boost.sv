@@ -9,7 +9,8 @@
 // the new levels, because E left at the old top level sees no +3 symbol above it and its votes
 // carry no timing. Ahead of the first setting the loop pulls in on its wide gains alone for
 // PULL_IN_WORDS, because it starts from its reset integral and, off frequency, slips by about half
-// a UI before the integral catches up.
+// a UI before the integral catches up. clear returns it to IDLE with the lowest setting, so that a
+// scan left half done never holds votes or switches the CTLE in the next training.
 module rx_boost #(
     parameter int SETTINGS     = 2,
     parameter int PULL_IN_WORDS = 1024,
@@ -23,6 +24,7 @@ module rx_boost #(
 ) (
     input  logic              clk,
     input  logic              rst_n,
+    input  logic              clear,
     input  logic              start,
     input  logic [31:0]       msb,
     input  logic [31:0]       lsb,
@@ -86,8 +88,9 @@ module rx_boost #(
         end
         top_now   = word_scan && !word_blank && top_seen;
         inner_now = word_scan && !word_blank && inner_seen;
+        // signed throughout: an unsigned step made mid = -2 read as 511 and ended every scan at once
         last_step = inner_crossed || inner_now || 32'(step) >= MAX_STEPS
-                 || 9'(base) - 9'(step) <= 9'(mid) + 9'sd1;
+                 || int'(base) - int'(step) <= int'(mid) + 1;
 
         // spread of each level over the check so far
         dlev_most_next  = larger(dlev_most, dlev);
@@ -122,6 +125,15 @@ module rx_boost #(
             dlev_least    <= '0;
             dlow_most     <= '0;
             dlow_least    <= '0;
+        end else if (clear) begin
+            stage      <= IDLE;
+            setting    <= '0;
+            boost      <= '0;
+            scan       <= 1'b0;
+            scan_level <= '0;
+            top_low    <= 1'b0;
+            opening    <= '0;
+            returning  <= 1'b0;
         end else begin
             timer <= timer + 16'd1;
             case (stage)

@@ -3,12 +3,13 @@
 // them in one step; the word of the jump is tagged blank, so it casts no vote and no update. Each
 // threshold line goes to its level (mid, mid + third or mid - third) through its own relation to
 // E's codes, one code a word; a line under calibration goes to its probe code instead. The codes
-// leave from registers, so every line changes on one edge of clk500. dLev never climbs past the
-// code where E reaches full scale, and from the lock step on top_high parks E at dLow.
+// leave from registers, so every line changes on one edge of clk500. Neither level moves past the
+// code where E reaches full scale. A level stopped there raises its flag (top_high, bottom_low), its
+// dwell casts no vote, and from the lock step on E parks at the other level.
 module rx_dlev #(
     parameter int DWELL_WORDS   = 64,
     parameter int INITIAL_LEVEL = 32,
-    parameter int TOP_MARGIN    = 4
+    parameter int HYSTERESIS    = 2
 ) (
     input  logic              clk,
     input  logic              rst_n,
@@ -49,7 +50,8 @@ module rx_dlev #(
     output logic [6:0]        dac_e,
     output logic [6:0]        dac_cg,
     output logic signed [7:0] cg_trim,
-    output logic              top_high
+    output logic              top_high,
+    output logic              bottom_low
 );
 
     localparam int FRACTION = 4;
@@ -86,8 +88,11 @@ module rx_dlev #(
     logic signed [7:0]  next_e;
     logic signed [7:0]  next_cg;
     logic signed [9:0]  top_code;
+    logic signed [9:0]  bottom_code;
     logic               top_held;
+    logic               bottom_held;
     logic               top_full;
+    logic               bottom_full;
     logic               parked;
     logic               probe_t2;
     logic               probe_t1;
@@ -190,19 +195,23 @@ module rx_dlev #(
                      : at_low ? saturate(10'(off_e) + 10'(dlow))
                      :          saturate(10'(off_e) + 10'(dlev));
 
-    // top_high is raised at the margin and cleared two codes below it, so that a dLev dithering
-    // at the margin does not turn the votes on and off.
-    assign top_code = 10'(off_e) + 10'(dlev);
-    assign top_high = top_code >= 10'sd63 - 10'(TOP_MARGIN)
-                   || (top_held && top_code >= 10'sd61 - 10'(TOP_MARGIN));
+    // E at full scale cannot follow a level any further out. A level beyond its reach would
+    // otherwise see every outer symbol past E and walk to its limit, which places the lines on
+    // that side too far out.
+    assign top_code    = 10'(off_e) + 10'(dlev);
+    assign bottom_code = 10'(off_e) + 10'(dlow);
+    assign top_full    = top_code >= 10'sd63;
+    assign bottom_full = bottom_code <= -10'sd63;
 
-    // E at full scale cannot follow dLev any higher. A top level beyond its reach would otherwise
-    // see every +3 symbol above E and walk dLev to its limit, which places T1 and T2 high.
-    assign top_full = top_code >= 10'sd63;
+    // A flag is raised at full scale and cleared HYSTERESIS codes inside it, so that a level
+    // dithering there does not turn the votes on and off. A flag raised inside full scale would
+    // silence parts whose levels are both within reach.
+    assign top_high   = top_full || (top_held && top_code >= 10'sd63 - 10'(HYSTERESIS));
+    assign bottom_low = bottom_full || (bottom_held && bottom_code <= 10'(HYSTERESIS) - 10'sd63);
 
-    // From the lock step on, a top_high keeps E at dLow, so that every word votes on -3 symbols
-    // and the loop is never left open for a dwell at dLev. dLev and rx_cg's trim hold meanwhile.
-    assign parked = top_high && boost_kept;
+    // From the lock step on, a flagged level keeps E at the other one, so that every word votes
+    // and the loop is never left open for a dwell at the flagged level, which holds meanwhile.
+    assign parked = (top_high || bottom_low) && boost_kept;
 
     // word tags
     // The E code changes on the edge that moves tag_low and tag_scan. The word taken on the next
@@ -233,11 +242,11 @@ module rx_dlev #(
         turn  = adapt && !cal && !scan && !parked && (32'(dwell) == DWELL_WORDS - 1);
 
         // rx_cg's trim steps once a round trip against the common offset
-        // With E at full scale dLev may lie below the top level and pull mid low, so the trim then
-        // only lowers the signal, which brings the top level back within reach.
+        // With E at full scale a stopped level lies inside its data level and pulls mid toward the
+        // other side, so the trim then only moves the signal the way that brings it back in reach.
         next_cg = cg_trim;
         if (turn && at_low && cg_trim_enable) begin
-            if (mid > 0 && cg_trim > -8'sd63)
+            if (mid > 0 && cg_trim > -8'sd63 && !bottom_full)
                 next_cg = cg_trim - 8'sd1;
             else if (mid < 0 && cg_trim < 8'sd63 && !top_full)
                 next_cg = cg_trim + 8'sd1;
@@ -258,17 +267,19 @@ module rx_dlev #(
             cg_trim       <= '0;
             dac_cg        <= '0;
             top_held      <= 1'b0;
+            bottom_held   <= 1'b0;
         end else begin
             top_held      <= top_high;
+            bottom_held   <= bottom_low;
             if (!adapt || cal) begin
                 at_low <= 1'b0;
                 dwell  <= '0;
             end else if (scan) begin
-                // with the top level near full scale, E relocks at dLow after a window, where it votes
+                // with the top level stopped, E relocks at dLow after a window, where it votes
                 at_low <= top_high;
                 dwell  <= '0;
             end else if (parked) begin
-                at_low <= 1'b1;
+                at_low <= top_high;
                 dwell  <= '0;
             end else if (turn) begin
                 at_low <= !at_low;
@@ -308,15 +319,17 @@ module rx_dlev #(
             end
         end else if (learn) begin
             starved <= '0;
+            // Outward a level stops where E reaches full scale, whatever off_E, so a level may pass
+            // 63 in its own units. Inward the limit keeps dLev - dLow within the spread's range.
             if (!word_low) begin
-                if (balance > 0 && dlev_fine < LEVEL_LIMIT && !top_full)
+                if (balance > 0 && !top_full)
                     dlev_fine <= dlev_fine + 12'sd1;
                 else if (balance < 0 && dlev_fine > -LEVEL_LIMIT)
                     dlev_fine <= dlev_fine - 12'sd1;
             end else begin
                 if (balance > 0 && dlow_fine < LEVEL_LIMIT)
                     dlow_fine <= dlow_fine + 12'sd1;
-                else if (balance < 0 && dlow_fine > -LEVEL_LIMIT)
+                else if (balance < 0 && !bottom_full)
                     dlow_fine <= dlow_fine - 12'sd1;
             end
         end else if (word_blank) begin

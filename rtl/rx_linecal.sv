@@ -216,7 +216,7 @@ module rx_linecal #(
                         // The line reads high where E reads low, so it lies below E. A line whose
                         // own step cannot reach the outer level brings E in toward it instead, by
                         // at most half the way to the sub-eye's middle, so E stays on the level.
-                        if (come_in && 8'(moved) >= sixth >>> 1) begin
+                        if (come_in && int'(moved) >= int'(sixth) >>> 1) begin
                             range_error <= 1'b1;
                         end else if (come_in || go_back) begin
                             moved      <= come_in ? moved + 5'd1 : moved - 5'd1;

@@ -30,6 +30,7 @@ module rx_logic #(
     output logic                      ready,
     output logic                      beyond_reach,
     output logic                      top_high,
+    output logic                      bottom_low,
     output logic [31:0]               pattern_msb,
     output logic [31:0]               pattern_lsb
 );
@@ -77,6 +78,7 @@ module rx_logic #(
     logic [6:0]        opening;
 
     logic              adapt, locked, run;
+    logic              restart;
     logic [2:0]        state;
 
     logic              prbs_check, prbs_clear, cg_trim_enable, wide_loop;
@@ -99,8 +101,11 @@ module rx_logic #(
         .ck2g, .rst_n(reset_n), .beat, .clk500, .msb, .lsb, .err
     );
 
+    // rx_offcal, rx_linecal and rx_boost start afresh with every training, and stop where run falls
+    assign restart = trim_start || !run;
+
     rx_offcal offcal (
-        .clk(clk500), .rst_n(reset_n), .start(trim_start), .msb, .lsb, .err,
+        .clk(clk500), .rst_n(reset_n), .clear(!run), .start(trim_start), .msb, .lsb, .err,
         .active(trim_active), .done(trim_done), .range_error(trim_range_error),
         .cal_t2, .cal_t1, .cal_t0, .cal_e, .off_t2, .off_t1, .off_t0, .off_e, .trim
     );
@@ -117,7 +122,7 @@ module rx_logic #(
         .code_t2, .code_t1, .code_t0, .code_e,
         .dac_t2(line_t2), .dac_t1(line_t1), .dac_t0(line_t0), .dac_e(line_e), .dac_cg(cg_trim),
         .dlev, .dlow, .mid, .third, .word_low, .word_scan, .word_blank, .balance(disagree),
-        .cg_trim(cg_code), .top_high
+        .cg_trim(cg_code), .top_high, .bottom_low
     );
 
     // the lines are calibrated a second time once the boost step has run since the trim
@@ -131,17 +136,17 @@ module rx_logic #(
     end
 
     rx_linecal lines (
-        .clk(clk500), .rst_n(reset_n), .clear(trim_start), .start(line_start), .again(lines_again),
+        .clk(clk500), .rst_n(reset_n), .clear(restart), .start(line_start), .again(lines_again),
         .disagree, .dlev, .dlow, .mid, .third, .off_t2, .off_t1, .off_t0, .code_t2, .code_t1, .code_t0,
         .hold(line_hold), .narrow(line_narrow), .park_level, .probe, .probe_code, .done(line_done),
         .range_error(line_range_error), .relation_t2, .relation_t1, .relation_t0
     );
 
     // no votes in calibration, in a scan window or a line's calibration (both through scan), across
-    // a jump of E, at dLev with E near full scale or while the levels move after a change of boost;
-    // the votes at dLow go on with top_high
+    // a jump of E, at a level stopped at E's full scale or while the levels move after a change of
+    // boost; the votes at the other level go on
     assign vote_enable = adapt && !cal && !scan && !word_scan && !word_blank && (!top_high || word_low)
-                      && !boost_hold;
+                      && (!bottom_low || !word_low) && !boost_hold;
 
     // Loop gears: wide to pull in, quiet through rx_boost's scan and the lock check, tracking once
     // ready. The tracking gains come only after the lock check, because their integral step is
@@ -163,7 +168,7 @@ module rx_logic #(
     );
 
     rx_boost #(.SETTINGS(BOOST_SETTINGS), .SETTLE_WORDS(BOOST_SETTLE_WORDS)) boost_choice (
-        .clk(clk500), .rst_n(reset_n), .start(boost_start), .msb, .lsb, .err, .word_scan,
+        .clk(clk500), .rst_n(reset_n), .clear(restart), .start(boost_start), .msb, .lsb, .err, .word_scan,
         .word_blank, .dlev, .dlow, .mid, .top_minimum, .boost(setting), .scan(boost_scan),
         .scan_level(boost_level),
         .done(boost_done), .hold(boost_hold), .narrow(boost_narrow),
@@ -175,7 +180,7 @@ module rx_logic #(
         .LOCK_TIMEOUT(LOCK_TIMEOUT)
     ) seq (
         .clk(clk500), .rst_n(reset_n), .run, .trim_done, .trim_range_error, .boost_done,
-        .boost_top_low, .line_done, .line_range_error, .vote, .dlev, .dlow, .integral, .cal,
+        .boost_top_low, .line_done, .line_range_error, .vote, .dlev, .dlow, .integral, .top_high, .bottom_low, .cal,
         .trim_start, .boost_start, .line_start, .adapt, .locked, .ready, .beyond_reach, .state
     );
 
@@ -189,7 +194,7 @@ module rx_logic #(
         for (int i = 0; i < BOOST_SETTINGS - 1; i++)
             boost[i] = 32'(setting) > i;
 
-    assign status = {5'd0, 3'(setting), state, trim_active, locked, top_high, beyond_reach, ready};
+    assign status = {4'd0, bottom_low, 3'(setting), state, trim_active, locked, top_high, beyond_reach, ready};
 
     rx_regs regs (
         .clk(clk500), .rst_n(reset_n), .address, .write_data, .write, .read_data, .run,

@@ -6,7 +6,8 @@
 // tie the one whose trip lies nearest the offset. A sampler that never flips keeps the end of the
 // range that moves its trip toward the line. The E samplers are trimmed toward code 0 instead,
 // or the nearest code both reach with trims of -6 and +6, so that their offset uses up their trims
-// rather than E's codes, and off_E is read from their trimmed trips.
+// rather than E's codes, and off_E is read from their trimmed trips. start begins a trim from any
+// stage, and clear abandons one, keeping the trims and offsets that it had.
 module rx_offcal #(
     parameter int SETTLE_WORDS = 6,
     parameter int COUNT_WORDS  = 4,
@@ -14,6 +15,7 @@ module rx_offcal #(
 ) (
     input  logic              clk,
     input  logic              rst_n,
+    input  logic              clear,
     input  logic              start,
     input  logic [31:0]       msb,
     input  logic [31:0]       lsb,
@@ -240,25 +242,26 @@ module rx_offcal #(
             end
             for (int i = 0; i < 14; i++)
                 trims[i] <= '0;
-        end else if (stage == IDLE || stage == FINISHED) begin
+        end else if (start || clear) begin
+            stage       <= IDLE;
+            line        <= '0;
+            sampler     <= '0;
+            side        <= 1'b0;
+            position    <= 3'd6;
+            ruler       <= '0;
+            timer       <= '0;
+            ones        <= '0;
+            range_error <= 1'b0;
             if (start) begin
-                stage       <= TRIP;
-                line        <= '0;
-                sampler     <= '0;
-                side        <= 1'b0;
-                position    <= 3'd6;
-                ruler       <= '0;
-                timer       <= '0;
-                ones        <= '0;
-                range_error <= 1'b0;
+                stage <= TRIP;
                 for (int i = 0; i < 14; i++)
                     trims[i] <= '0;
             end
-        end else if (!measured) begin
+        end else if (active && !measured) begin
             timer <= timer + 4'd1;
             if (32'(timer) >= SETTLE_WORDS)
                 ones <= total_ones;
-        end else begin
+        end else if (active) begin
             timer <= '0;
             ones  <= '0;
 

@@ -6,9 +6,10 @@
 // seen through E is watched: READY falls back to LOCK after two windows in which dLev or dLow lies
 // more than a few codes from its value at lock, or the integral sits at its limit. Every step
 // times out in words, and a time-out, a trim at the end of its range, a line calibrated to the end
-// of its range or a top level below the minimum at every boost raises beyond_reach. After each
-// edge of cal the front end is left CAL_SETTLE_WORDS to settle before the trim or the adaptation
-// starts.
+// of its range, a top level below the minimum at every boost or both levels stopped at E's full
+// scale raises beyond_reach. After each edge of cal the front end is left CAL_SETTLE_WORDS to
+// settle before the trim or the adaptation starts. run low returns every step to IDLE, and the next
+// training starts with beyond_reach cleared.
 module rx_seq #(
     // five of the front end's longest settling time constant after a cal edge, with margin
     parameter int CAL_SETTLE_WORDS = 1024,
@@ -37,6 +38,8 @@ module rx_seq #(
     input  logic signed [7:0]  dlev,
     input  logic signed [7:0]  dlow,
     input  logic signed [15:0] integral,
+    input  logic               top_high,
+    input  logic               bottom_low,
     output logic               cal,
     output logic               trim_start,
     output logic               boost_start,
@@ -85,6 +88,7 @@ module rx_seq #(
     logic               steady;
     logic               eye_failed;
     logic               lost;
+    logic               unreachable;
     logic [3:0]         magnitude;
 
     function automatic logic [16:0] distance(input logic signed [16:0] a, input logic signed [16:0] b);
@@ -117,6 +121,10 @@ module rx_seq #(
                   || 32'(distance(17'(dlow), 17'(dlow_lock))) > READY_MARGIN
                   || (pinned && pinned_last && have_last);
         lost       = step == READY && 32'(misses) >= READY_MISSES;
+
+        // with both levels stopped no word votes
+        unreachable = adapt && top_high && bottom_low
+                   && (step == LINES || step == BOOST || step == LOCK || step == READY);
 
         case (step)
             TRIM:    timed_out = 32'(timer) >= TRIM_TIMEOUT - 1;
@@ -210,20 +218,28 @@ module rx_seq #(
             trim_start  <= 1'b0;
             boost_start <= 1'b0;
             line_start  <= 1'b0;
-            if (timed_out) begin
+            if (!run && step != IDLE) begin
+                step     <= IDLE;
+                cal      <= 1'b0;
+                adapt    <= 1'b0;
+                ready    <= 1'b0;
+                settling <= 1'b0;
+            end else if (timed_out || unreachable) begin
                 beyond_reach <= 1'b1;
                 step         <= STOPPED;
                 cal          <= 1'b0;
+                ready        <= 1'b0;
                 settling     <= 1'b0;
             end else begin
                 case (step)
                     IDLE: if (run) begin
-                        lines_final <= 1'b0;
-                        step        <= TRIM;
-                        cal         <= 1'b1;
-                        timer       <= '0;
-                        settle      <= '0;
-                        settling    <= 1'b1;
+                        beyond_reach <= 1'b0;
+                        lines_final  <= 1'b0;
+                        step         <= TRIM;
+                        cal          <= 1'b1;
+                        timer        <= '0;
+                        settle       <= '0;
+                        settling     <= 1'b1;
                     end
                     TRIM: if (settling) begin
                         timer <= '0;
@@ -282,19 +298,12 @@ module rx_seq #(
                         ready <= 1'b1;
                         step  <= READY;
                     end
-                    READY: if (!run) begin
-                        ready <= 1'b0;
-                        adapt <= 1'b0;
-                        step  <= IDLE;
-                    end else if (lost) begin
+                    READY: if (lost) begin
                         ready <= 1'b0;
                         timer <= '0;
                         step  <= LOCK;
                     end
-                    default: if (!run) begin
-                        adapt <= 1'b0;
-                        step  <= IDLE;
-                    end
+                    default: ;
                 endcase
             end
         end

@@ -161,6 +161,13 @@ def test_top_high_silences_only_the_words_at_dlev():
     assert not copy.votes_at(top_high=True, at_low=False)
 
 
+def test_bottom_low_silences_only_the_words_at_dlow():
+    assert copy.votes_at(top_high=False, at_low=False, bottom_low=True)
+    assert not copy.votes_at(top_high=False, at_low=True, bottom_low=True)
+    assert not copy.votes_at(top_high=True, at_low=True, bottom_low=True)
+    assert not copy.votes_at(top_high=True, at_low=False, bottom_low=True)
+
+
 def test_word_vote_clips_at_two_units_either_way():
     # every error sample on a +3 whose neighbours differ by 6, with the sign of y - E to match: a sum of 96
     levels = [3 if n % 2 == 0 else (-3 if n % 4 == 1 else 3) for n in range(32)]

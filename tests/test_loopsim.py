@@ -418,12 +418,24 @@ def test_the_lock_check_runs_on_the_quiet_gear_after_a_wide_pull_in():
 def test_parked_levels_learn_the_bottom_level_on_every_word():
     levels = loopsim.Levels(60, -30)
     assert not levels.at_low
-    levels.parked = True
+    levels.parked = "bottom"
     assert levels.at_low
     for _ in range(100):
         levels.update(70, -40)
     # dLev holds, dLow steps a sixteenth a word with no blank word
     assert levels.fine == [16 * 60, -16 * 30 - 100]
+
+
+def test_levels_parked_at_the_top_learn_the_top_level_on_every_word():
+    levels = loopsim.Levels(30, -60)
+    for _ in range(loopsim.Levels.DWELL_WORDS):
+        levels.update(50, -70)
+    assert levels.at_low
+    levels.parked = "top"
+    assert not levels.at_low
+    for _ in range(100):
+        levels.update(50, -70)
+    assert levels.fine == [16 * 30 + loopsim.Levels.DWELL_WORDS - 1 + 100, -16 * 60]
 
 
 class VoteLog:
@@ -437,12 +449,12 @@ class VoteLog:
         return self.code
 
 
-@pytest.mark.parametrize("top_high", [False, True])
-def test_top_high_votes_only_at_dlow_and_parks_after_the_pull_in(top_high):
+@pytest.mark.parametrize("top_high, bottom_low", [(False, False), (True, False), (False, True)])
+def test_a_stopped_level_votes_only_at_the_other_and_parks_after_the_pull_in(top_high, bottom_low):
     table = two_sided(np.ones(OFFSETS.size), np.zeros(OFFSETS.size))
     table.top_codes = np.full(OFFSETS.size, 70.0)
     table.bottom_codes = np.full(OFFSETS.size, -40.0)
-    table.top_high = top_high
+    table.top_high, table.bottom_low = top_high, bottom_low
     loops, states = [], []
 
     def make_loop(code):
@@ -458,6 +470,19 @@ def test_top_high_votes_only_at_dlow_and_parks_after_the_pull_in(top_high):
         # in the pull-in E alternates and only its dwells at dLow vote; then it stays there
         assert (pull_in[0::2] == 0).all() and (pull_in[1::2] == 1).all()
         assert (after == 1).all()
+    elif bottom_low:
+        # the same the other way: its dwells at dLev vote, then E stays at dLev
+        assert (pull_in[0::2] == 1).all() and (pull_in[1::2] == 0).all()
+        assert (after == 1).all()
     else:
         assert (votes == 1).all()
     assert len(states) == words
+
+
+def test_both_levels_stopped_is_beyond_reach():
+    table = two_sided(np.ones(OFFSETS.size), np.zeros(OFFSETS.size))
+    table.top_codes = np.full(OFFSETS.size, 70.0)
+    table.bottom_codes = np.full(OFFSETS.size, -70.0)
+    table.top_high = table.bottom_low = True
+    with pytest.raises(loopsim.ModelError, match="beyond_reach"):
+        loopsim.run_loop(lambda code: VoteLog(code), table, np.zeros(10), make_sequence=Sequence)

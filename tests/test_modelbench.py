@@ -191,6 +191,11 @@ def test_a_sensitivity_at_the_search_floor_prints_as_a_bound():
     assert printed == {"sensitivity_at_most_mv": pytest.approx(0.05), "sensitivity_mv": pytest.approx(2.5)}
 
 
-@pytest.mark.parametrize("code, raised", [(58, False), (59, True), (63, True), (-58, False), (-59, True)])
-def test_top_high_is_raised_at_the_margin_as_rx_dlev_raises_it(code, raised):
+@pytest.mark.parametrize("code, raised", [(59, False), (62, False), (63, True), (-63, False), (-62, False)])
+def test_top_high_is_raised_at_full_scale_as_rx_dlev_raises_it(code, raised):
     assert modelbench.top_high({"e": code}) is raised
+
+
+@pytest.mark.parametrize("code, raised", [(-60, False), (-62, False), (-63, True), (63, False), (62, False)])
+def test_bottom_low_is_raised_at_full_scale_as_rx_dlev_raises_it(code, raised):
+    assert modelbench.bottom_low(code) is raised

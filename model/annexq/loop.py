@@ -24,8 +24,8 @@ LATENCY_WORDS = 3
 
 VOTE_RULE = ("clipped sum: the sum over the word's error samples on +3 symbols (on -3 symbols while E "
              "sits at dLow) of sign(y_k - E) x (d_{k-1} - d_{k+1}), halved and clipped to -8..8 quarter "
-             "units; 0 in calibration, in a boost window, on the word of a jump of E and, while dLev is "
-             "within 4 codes of full scale (top_high), on every word with E at dLev")
+             "units; 0 in calibration, in a boost window, on the word of a jump of E and on every word with "
+             "E at a level stopped at its full scale (dLev with top_high, dLow with bottom_low)")
 
 # rx_seq's lock check and the eye check once ready
 LOCK_WINDOW = 256
@@ -84,9 +84,9 @@ def word_vote(levels, above, previous, at_low=False):
     return vote_from_sum(total)
 
 
-def votes_at(top_high, at_low):
-    """Whether E's place lets a word vote: at dLow always, at dLev only without top_high."""
-    return bool(at_low) or not top_high
+def votes_at(top_high, at_low, bottom_low=False):
+    """Whether E's place lets a word vote: at dLev without top_high, at dLow without bottom_low."""
+    return not bottom_low if at_low else not top_high
 
 
 def check_vote(vote):

@@ -99,13 +99,15 @@ class VoteTable:
     top_codes and bottom_codes are the top and bottom level medians in line
     codes at each offset, which rx_dlev follows as dLev and dLow; they may be
     None where no lock check is run. top_high marks a table of the votes at
-    dLow for a top level near full scale (run_loop).
+    dLow for a top level stopped at E's full scale, and bottom_low one of the
+    votes at dLev for a bottom level stopped there (run_loop).
     """
     offsets_ui: np.ndarray
     probabilities: np.ndarray
     top_codes: np.ndarray = None
     bottom_codes: np.ndarray = None
     top_high: bool = False
+    bottom_low: bool = False
 
     def __post_init__(self):
         self.offsets_ui = np.asarray(self.offsets_ui, dtype=float)
@@ -165,8 +167,9 @@ class Levels:
 
     E dwells DWELL_WORDS at the top level and as long at the bottom one,
     and the word after each jump learns nothing, as in rx_dlev. Once parked
-    (top_high from the lock step on) E stays at the bottom level, which
-    learns on every word, and dLev holds. The levels' noise is left out:
+    (from the lock step on, at the bottom level with top_high and at the
+    top one with bottom_low) E stays at that level, which learns on every
+    word, and the other holds. The levels' noise is left out:
     each step goes toward the median at the word's phase error, so the
     copy's dLev is a little steadier than the logic's.
     """
@@ -177,12 +180,15 @@ class Levels:
     def __init__(self, top, bottom):
         self.fine = [int(round(top * self.FRACTION)), int(round(bottom * self.FRACTION))]
         self.word = 0
-        self.parked = False
+        # the level E is parked at: None, "top" or "bottom"
+        self.parked = None
 
     @property
     def at_low(self):
         """E sits at the bottom level in the coming word."""
-        return self.parked or (self.word // self.DWELL_WORDS) % 2 == 1
+        if self.parked is not None:
+            return self.parked == "bottom"
+        return (self.word // self.DWELL_WORDS) % 2 == 1
 
     @staticmethod
     def rounded(fine):
@@ -199,8 +205,8 @@ class Levels:
     def update(self, top, bottom):
         turn, place = divmod(self.word, self.DWELL_WORDS)
         self.word += 1
-        if self.parked:
-            side = 1
+        if self.parked is not None:
+            side = int(self.parked == "bottom")
         elif place == 0:
             return
         else:
@@ -248,7 +254,7 @@ def run_loop(make_loop, table, phases_ui, seed=1, start_code=0, narrow_from=None
     levels at the phase error (Levels). A table marked top_high holds the
     votes at dLow: in the pull-in the words with E at dLev cast none, and from
     the lock check on E stays at dLow, every word votes and dLev holds, as in
-    rx_dlev. Without make_sequence the loop runs on its wide gains until word
+    rx_dlev. bottom_low does the same the other way round. Without make_sequence the loop runs on its wide gains until word
     narrow_from and on its tracking ones after, or wide throughout if
     narrow_from is None. states, if a list, receives each word's (ready,
     dlev, dlow, integral).
@@ -266,6 +272,9 @@ def run_loop(make_loop, table, phases_ui, seed=1, start_code=0, narrow_from=None
     sequence = make_sequence() if make_sequence is not None else None
     if sequence is not None and (table.top_codes is None or table.bottom_codes is None):
         raise ModelError("the lock check needs the table's top and bottom levels at each offset")
+    if table.top_high and table.bottom_low:
+        raise ModelError("both levels are stopped at E's full scale, so no word votes and rx_seq raises beyond_reach")
+    parked = "bottom" if table.top_high else "top" if table.bottom_low else None
     rng = np.random.default_rng(seed)
     draws = rng.random(len(phases_ui))
     offsets = table.offsets_ui
@@ -287,14 +296,14 @@ def run_loop(make_loop, table, phases_ui, seed=1, start_code=0, narrow_from=None
         place = min(max(int(round((error - first) / step)), 0), last)
         vote = values[bisect.bisect_right(cumulative[place], draw)]
         if sequence is not None and word < PULL_IN_WORDS:
-            if not votes_at(table.top_high, levels.at_low):
+            if not votes_at(table.top_high, levels.at_low, table.bottom_low):
                 vote = 0
             code = loop.update(vote, WIDE)
             levels.update(tops[place], bottoms[place])
             if states is not None:
                 states.append((False, levels.dlev, levels.dlow, loop.integral))
         elif sequence is not None:
-            levels.parked = table.top_high
+            levels.parked = parked
             code = loop.update(vote, TRACK if sequence.ready else QUIET)
             sequence.word(vote, levels.dlev, levels.dlow, loop.integral)
             levels.update(tops[place], bottoms[place])

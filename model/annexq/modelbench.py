@@ -26,7 +26,6 @@ from annexq.statmodel import ModelError
 CHANNELS = ("long", "short")
 BOOSTS = lane.BOOSTS
 PPM = (200, -200)
-TOP_HIGH_CODES = 4
 OFFSETS_UI = np.arange(-77, 78) / 128
 LOCK_WORDS = 100_000
 # the loop copy pulls in on its wide gains and takes its tracking ones when rx_seq's copy declares lock;
@@ -208,12 +207,15 @@ def build_channel(front, boost, sweeps, e_offsets_ui):
     votes = loopsim.vote_table(response, e_offsets_ui)
     lock_ui = votes.lock_ui()
     index = int(np.argmin(np.abs(OFFSETS_UI - lock_ui)))
-    codes, volts, offsets = placed_lines(fit, sweeps, statmodel.level_median(response, index, 3),
-                                         statmodel.level_median(response, index, -3))
-    if top_high(codes):
-        # rx_mmpd votes only at dLow this close to full scale, where E stays from the lock check on
+    bottom_level = statmodel.level_median(response, index, -3)
+    codes, volts, offsets = placed_lines(fit, sweeps, statmodel.level_median(response, index, 3), bottom_level)
+    high, low = top_high(codes), bottom_low(code_for(bottom_level, offsets))
+    if high and low:
+        raise ModelError(f"both levels lie past E's full scale at boost {boost}, so training stops with beyond_reach")
+    if high:
+        # rx_mmpd votes only at dLow with the top level stopped, where E stays from the lock check on
         votes = loopsim.vote_table(response, e_offsets_ui, level=-3)
-        votes.top_high = True
+    votes.top_high, votes.bottom_low = high, low
     votes.top_codes = level_codes(response, offsets, 3)
     votes.bottom_codes = level_codes(response, offsets, -3)
     top = top_opening(response, index)
@@ -222,8 +224,13 @@ def build_channel(front, boost, sweeps, e_offsets_ui):
 
 
 def top_high(codes):
-    """rx_dlev's top_high: E's code within TOP_HIGH_CODES of full scale, the margin included."""
-    return abs(codes["e"]) >= FULL_SCALE - TOP_HIGH_CODES
+    """rx_dlev's top_high: E's code at the top level reaches full scale."""
+    return codes["e"] >= FULL_SCALE
+
+
+def bottom_low(code):
+    """rx_dlev's bottom_low: E's code at the bottom level reaches full scale."""
+    return code <= -FULL_SCALE
 
 
 def top_opening(response, index):
@@ -362,7 +369,8 @@ def run(setup, report, make_loop, make_sequence=None, wire=1.0):
         for line, code in channel.codes.items():
             report(f"code_{name}_{line}", code)
             report(f"full_scale_{name}_{line}_pct", 100 * abs(code) / FULL_SCALE)
-        report(f"top_high_{name}", int(top_high(channel.codes)))
+        report(f"top_high_{name}", int(votes.top_high))
+        report(f"bottom_low_{name}", int(votes.bottom_low))
 
         rates = statmodel.line_error_rate(channel.response, {line: channel.volts[line] for line in statmodel.SUBEYES},
                                           sensitivity)

@@ -16,7 +16,7 @@ reset:
 	grep '^unknown_outputs = ' $(OUT)/reset.log
 
 bench:
-	PYTHONPATH=$(ROOT)/model:$(CURDIR) $(PYTHON) run_bench.py $(OUT)
+	PYTHONPATH=$(ROOT)/model:$(CURDIR) $(PYTHON) run_bench.py $(OUT) $(CASES)
 
 # not part of the bench: lint and a generic synthesis that must leave no latch
 lint:

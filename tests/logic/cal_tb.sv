@@ -12,7 +12,7 @@ module cal_tb;
     rx_seq dut (
         .clk, .rst_n, .run(1'b1), .trim_done(1'b1), .trim_range_error(1'b0), .boost_done(1'b1),
         .boost_top_low(1'b0), .line_done(1'b1), .line_range_error(1'b0), .vote(5'sd0), .dlev(8'sd0),
-        .dlow(8'sd0), .integral(16'sd0), .cal,
+        .dlow(8'sd0), .integral(16'sd0), .top_high(1'b0), .bottom_low(1'b0), .cal,
         .trim_start, .boost_start, .line_start, .adapt, .locked, .ready, .beyond_reach, .state
     );
 

@@ -17,7 +17,7 @@ BOOST_STAGES = {"window": 2, "relock": 3, "stalled": 7}
 LEVELS = {(0, 0): -3, (0, 1): -1, (1, 1): 1, (1, 0): 3}
 LINE_SAMPLERS = {"T2": range(0, 4), "T1": range(4, 8), "T0": range(8, 12), "E": range(12, 14)}
 # rx_seq's steps
-STEPS = {"lock": 3, "ready": 4, "stopped": 5}
+STEPS = {"idle": 0, "trim": 1, "boost": 2, "lock": 3, "ready": 4, "stopped": 5, "lines": 6}
 LOCK_STEP = STEPS["lock"]
 
 
@@ -83,7 +83,8 @@ class Bench:
             "cal": cal,
             "cg_trim": signed(unsigned(dut.cg_trim), 7),
             "ready": unsigned(dut.ready), "beyond_reach": unsigned(dut.beyond_reach),
-            "top_high": unsigned(dut.top_high), "at_low": unsigned(dut.word_low),
+            "top_high": unsigned(dut.top_high), "bottom_low": unsigned(dut.bottom_low),
+            "at_low": unsigned(dut.word_low),
             "vote": signed_value(dut.vote), "dlev": signed_value(dut.dlev), "dlow": signed_value(dut.dlow),
             "integral": signed_value(dut.integral), "step": unsigned(dut.state),
             "off_e": signed_value(dut.off_e), "stage": unsigned(dut.boost_choice.stage),
@@ -366,12 +367,64 @@ async def boost_return(dut):
     check_copies("boost_return", bench.trace)
 
 
+# run on and rx_cg's trim off, so that a common offset stays on the levels
+NO_CG_TRIM = 0b0001
+
+
+async def mid_case(dut, case, mid, seed):
+    # rx_cg's offset with its trim off puts the levels' midpoint mid codes from E's code 0, as an
+    # error line that steps unequally above and below code 0 does; the stand-in opens widest at
+    # a boost that is not the lowest
+    frontend = FrontEnd(seed=seed, cg_offset_mv=LSB_MV * mid)
+    bench = Bench(dut, frontend)
+    bench.writes.append((0, NO_CG_TRIM))
+    await train(bench, case)
+    state = bench.trace[-1]
+    opening = await bench.read(11) & 0x7F
+    record(case, "mid_as_set", abs(state["mid"] - mid) <= 1, f"mid {state['mid']} at ready against {mid}",
+           state["mid"])
+    record(case, "boost_opens_eye", state["boost"] == frontend.best_boost != 0,
+           f"boost {state['boost']} chosen with {opening} clean windows; this stand-in's eye opens widest at "
+           f"boost {frontend.best_boost}", state["boost"])
+
+    bench.writes.append((0, NO_CG_TRIM | 0b0010))
+    await bench.words(300)
+    errors = await bench.read(10)
+    record(case, "prbs_errors_zero", errors == 0, f"{errors} PRBS errors in 300 words")
+    check_pi_steps(case, bench.trace)
+    check_line_steps(case, bench.trace)
+
+
+@cocotb.test()
+async def mid_minus_2(dut):
+    await mid_case(dut, "mid_minus_2", -2, 22)
+
+
+@cocotb.test()
+async def mid_minus_6(dut):
+    await mid_case(dut, "mid_minus_6", -6, 23)
+
+
+@cocotb.test()
+async def mid_plus_2(dut):
+    await mid_case(dut, "mid_plus_2", 2, 24)
+
+
+@cocotb.test()
+async def mid_plus_6(dut):
+    await mid_case(dut, "mid_plus_6", 6, 25)
+
+
 class StuckErrorFrontEnd(FrontEnd):
-    """Stand-in whose error line goes far above the signal once the boost first changes."""
+    """Stand-in whose error line goes far above the signal at every boost but the lowest while stuck is set."""
+
+    def __init__(self, **settings):
+        super().__init__(**settings)
+        self.stuck = True
+        self.free_offset = self.line_offsets["E"]
 
     def word(self, pi_code, codes, trims, boost, cal, cg_trim):
-        if boost:
-            self.line_offsets["E"] = 1000.0
+        self.line_offsets["E"] = 1000.0 if self.stuck and boost else self.free_offset
         return super().word(pi_code, codes, trims, boost, cal, cg_trim)
 
 
@@ -389,6 +442,123 @@ async def boost_unsettled(dut):
            f"beyond_reach {state['beyond_reach']}, ready {state['ready']} after {len(bench.trace)} words")
     record("boost_unsettled", "levels_never_steady", state["stage"] == BOOST_STAGES["stalled"],
            f"rx_boost in stage {state['stage']} at boost {state['boost']}")
+
+
+# register 0 with rx_cg's trim on: run high, and run low
+RUN = 0b0101
+STOP = 0b0100
+# rx_boost's and rx_linecal's first stage
+IDLE_STAGE = 0
+
+
+def cleared(dut):
+    """What must be idle once run has fallen: rx_seq's outputs, the calibrations and rx_boost."""
+    return {"cal": unsigned(dut.cal), "adapt": unsigned(dut.adapt), "ready": unsigned(dut.ready),
+            "trim_active": unsigned(dut.trim_active), "line_stage": unsigned(dut.lines.stage),
+            "boost_stage": unsigned(dut.boost_choice.stage), "boost": unsigned(dut.boost),
+            "boost_hold": unsigned(dut.boost_hold), "scan": unsigned(dut.scan)}
+
+
+async def drop_run(bench, case, step):
+    """run falls in a step; rx_seq must be back in IDLE within 4 words with everything idle."""
+    bench.writes.append((0, STOP))
+    start = len(bench.trace)
+    await bench.words(8)
+    after = [state["step"] for state in bench.trace[start:]]
+    words = next((n for n, value in enumerate(after) if value == STEPS["idle"]), None)
+    left = {name: value for name, value in cleared(bench.dut).items() if value != IDLE_STAGE}
+    record(case, f"idle_from_{step}", words is not None and words <= 4 and not left,
+           f"run dropped in {step}: IDLE after {words} words, still set {left or 'nothing'}", words)
+    bench.writes.append((0, RUN))
+
+
+async def retrain(bench, case):
+    """run rises again; beyond_reach must clear as the training starts, and READY must come."""
+    start = len(bench.trace)
+    done = await bench.words(40000, stop=lambda s: s["ready"] or s["beyond_reach"] and s["step"] != STEPS["idle"])
+    state = bench.trace[-1]
+    record(case, "ready_after_retrain", done and state["ready"] and not state["beyond_reach"],
+           f"ready {state['ready']}, beyond_reach {state['beyond_reach']} {len(bench.trace) - start} words "
+           f"after run rose again")
+    return start
+
+
+@cocotb.test()
+async def run_dropped(dut):
+    # run falls in TRIM, LINES, BOOST and LOCK in turn, each time from the middle of its work, and
+    # a last training must still reach READY
+    case = "run_dropped"
+    bench = Bench(dut, FrontEnd(seed=30))
+    await bench.start()
+    places = (("trim", lambda s: unsigned(dut.trim_active) and s["step"] == STEPS["trim"]),
+              ("lines", lambda s: s["step"] == STEPS["lines"] and unsigned(dut.probe) != 0),
+              ("boost", lambda s: s["step"] == STEPS["boost"] and s["stage"] == BOOST_STAGES["window"]),
+              ("lock", lambda s: s["step"] == STEPS["lock"]))
+    for step, reached in places:
+        found = await bench.words(40000, stop=reached)
+        if not found:
+            record(case, f"idle_from_{step}", False, f"the training never reached {step}")
+            continue
+        await bench.words(40)
+        await drop_run(bench, case, step)
+    await retrain(bench, case)
+
+    bench.writes.append((0, RUN | 0b0010))
+    await bench.words(300)
+    errors = await bench.read(10)
+    record(case, "prbs_errors_zero", errors == 0, f"{errors} PRBS errors in 300 words")
+    check_pi_steps(case, bench.trace)
+    check_line_steps(case, bench.trace)
+
+
+@cocotb.test()
+async def retrain_after_failure(dut):
+    # the beyond_reach case's sampler at 90 mV stops the first training; once mended, a retrain
+    # must reach READY with beyond_reach cleared
+    case = "retrain_after_failure"
+    frontend = FrontEnd(seed=14)
+    kept = frontend.sampler_offsets[5]
+    frontend.sampler_offsets[5] = 90.0
+    bench = Bench(dut, frontend)
+    await bench.start()
+    await bench.words(40000, stop=lambda s: s["beyond_reach"])
+    state = bench.trace[-1]
+    record(case, "first_training_failed", state["beyond_reach"] and not state["ready"],
+           f"beyond_reach {state['beyond_reach']}, ready {state['ready']} after {len(bench.trace)} words")
+
+    frontend.sampler_offsets[5] = kept
+    await drop_run(bench, case, "stopped")
+    start = await retrain(bench, case)
+    raised = [n for n, state in enumerate(bench.trace[start:]) if state["beyond_reach"]]
+    record(case, "beyond_reach_cleared", not raised or raised[-1] <= 4,
+           f"beyond_reach in the first {len(raised)} words of the retrain" if raised else
+           "beyond_reach never raised in the retrain")
+
+
+@cocotb.test()
+async def retrain_after_stall(dut):
+    # rx_boost stalls with its votes held, as in boost_unsettled; once E is mended, run falls and
+    # rises, and the retrain must find rx_boost idle at the lowest setting until its own step
+    case = "retrain_after_stall"
+    frontend = StuckErrorFrontEnd(seed=31)
+    bench = Bench(dut, frontend)
+    await bench.start()
+    stalled = await bench.words(40000, stop=lambda s: s["stage"] == BOOST_STAGES["stalled"] or s["beyond_reach"])
+    state = bench.trace[-1]
+    record(case, "boost_stalled", stalled and state["stage"] == BOOST_STAGES["stalled"],
+           f"rx_boost in stage {state['stage']} at boost {state['boost']} after {len(bench.trace)} words")
+
+    frontend.stuck = False
+    await drop_run(bench, case, "boost")
+    start = await retrain(bench, case)
+    before = []
+    for state in bench.trace[start:]:
+        if state["step"] == STEPS["boost"]:
+            break
+        before.append(state)
+    held = sum(state["stage"] != IDLE_STAGE or state["boost"] != 0 for state in before)
+    record(case, "boost_idle_until_its_step", bool(before) and held == 0,
+           f"rx_boost off IDLE or off the lowest setting in {held} of the {len(before)} words before its step")
 
 
 def residual_mv(frontend, state, line):
@@ -538,36 +708,118 @@ async def top_low(dut):
            f"beyond_reach {state['beyond_reach']}, ready {state['ready']} after {len(bench.trace)} words")
 
 
-def votes_by_place(trace):
-    """Votes cast by the words with top_high raised, (at dLev, at dLow), and how many words each."""
+def votes_by_place(trace, flag="top_high"):
+    """Votes cast by the words with a flag raised, (at dLev, at dLow), and how many words each."""
     cast = {False: 0, True: 0}
     words = {False: 0, True: 0}
     for word, after in zip(trace[:-1], trace[1:]):
-        if word["top_high"]:
+        if word[flag]:
             words[bool(word["at_low"])] += 1
             cast[bool(word["at_low"])] += after["vote"] != 0
     return cast, words
 
 
-def check_votes_at_dlow(case, trace):
-    """With top_high no word at dLev may vote, and the words at dLow must."""
-    cast, words = votes_by_place(trace)
-    record(case, "votes_only_at_dlow", cast[False] == 0 and cast[True] >= words[True] // 4 and words[True] > 0,
-           f"with top_high, {cast[False]} votes from {words[False]} words at dLev and {cast[True]} from "
-           f"{words[True]} words at dLow", cast[False])
+def check_votes_at_other_level(case, trace, flag="top_high"):
+    """With a level's flag raised no word at that level may vote, and the words at the other must."""
+    silent = flag == "bottom_low"
+    here, there = ("dLow", "dLev") if silent else ("dLev", "dLow")
+    cast, words = votes_by_place(trace, flag)
+    record(case, f"votes_only_at_{there.lower()}",
+           cast[silent] == 0 and cast[not silent] >= words[not silent] // 4 and words[not silent] > 0,
+           f"with {flag}, {cast[silent]} votes from {words[silent]} words at {here} and {cast[not silent]} "
+           f"from {words[not silent]} words at {there}", cast[silent])
+
+
+def check_no_votes_with_both(case, trace):
+    """With both flags raised no word may vote, wherever E sits."""
+    both = [(word, after) for word, after in zip(trace[:-1], trace[1:]) if word["top_high"] and word["bottom_low"]]
+    cast = sum(after["vote"] != 0 for _, after in both)
+    record(case, "no_votes_with_both_flags", cast == 0 and len(both) > 0,
+           f"{cast} votes from {len(both)} words with both flags raised", cast)
+
+
+async def both_flags_case(dut, case, frontend):
+    bench = Bench(dut, frontend)
+    await bench.start()
+    await bench.words(20000, stop=lambda s: s["beyond_reach"] or s["ready"])
+    state = bench.trace[-1]
+    record(case, "beyond_reach_raised", state["beyond_reach"] and not state["ready"]
+           and state["step"] == STEPS["stopped"],
+           f"beyond_reach {state['beyond_reach']}, ready {state['ready']}, step {state['step']} after "
+           f"{len(bench.trace)} words")
+    record(case, "both_flags_raised", state["top_high"] and state["bottom_low"],
+           f"top_high {state['top_high']}, bottom_low {state['bottom_low']} with off_E {state['off_e']}, "
+           f"dLev {state['dlev']} and dLow {state['dlow']}")
+    # the loops still adapt in STOPPED, so the flags keep silencing the votes there
+    await bench.words(256)
+    check_no_votes_with_both(case, bench.trace)
 
 
 @cocotb.test()
 async def top_high(dut):
     # top and bottom levels near 71 codes, so E reaches neither
-    bench = Bench(dut, FrontEnd(seed=15, amplitude_mv=100.0))
-    await bench.start()
-    await bench.words(12000, stop=lambda s: s["top_high"] and s["cal"] == 0)
-    await bench.words(500)
-    tail = bench.trace[-500:]
-    high = all(state["top_high"] for state in tail)
-    record("top_high", "top_high_raised", high, f"top_high in {sum(s['top_high'] for s in tail)} of 500 words")
-    check_votes_at_dlow("top_high", tail)
+    await both_flags_case(dut, "top_high", FrontEnd(seed=15, amplitude_mv=100.0))
+
+
+@cocotb.test()
+async def both_out_of_reach(dut):
+    # E's line 80 mV high puts off_E near -9, and levels near +-75 codes leave E short at both ends,
+    # by unequal amounts
+    await both_flags_case(dut, "both_out_of_reach",
+                          FrontEnd(seed=27, amplitude_mv=106.0, line_offsets_mv={"E": 80.0}))
+
+
+def reach(trace):
+    """Highest and lowest of E's codes at dLev and dLow outside calibration."""
+    adapting = [state for state in trace if not state["cal"] and state["step"] not in (0, 1)]
+    return (max(state["off_e"] + state["dlev"] for state in adapting),
+            min(state["off_e"] + state["dlow"] for state in adapting))
+
+
+async def within_reach_case(dut, case, frontend, wanted):
+    # both levels within E's reach, so neither flag may rise and every dwell votes
+    bench = Bench(dut, frontend)
+    bench.writes.append((0, NO_CG_TRIM))
+    await train(bench, case)
+    start = len(bench.trace)
+    await bench.words(1500)
+    top, bottom = reach(bench.trace)
+    state = bench.trace[-1]
+    flagged = sum(state["top_high"] or state["bottom_low"] for state in bench.trace if not state["cal"])
+    record(case, "levels_where_set", wanted(state),
+           f"off_E {state['off_e']}, dLev {state['dlev']} and dLow {state['dlow']} once locked, so E at "
+           f"{state['off_e'] + state['dlev']} and {state['off_e'] + state['dlow']}; E's code at dLev up to {top} "
+           f"and at dLow down to {bottom} over the training")
+    record(case, "no_flag_raised", flagged == 0, f"a flag raised in {flagged} words", flagged)
+    errors = threshold_errors(frontend, bench.trace[start + 1000:])
+    for line in ("T2", "T1", "T0"):
+        record(case, f"{line}_within_one_lsb", abs(errors[line]) <= LSB_MV,
+               f"{line} placed {errors[line]:+.2f} mV from its level")
+
+    bench.writes.append((0, NO_CG_TRIM | 0b0010))
+    await bench.words(300)
+    errors = await bench.read(10)
+    record(case, "prbs_errors_zero", errors == 0, f"{errors} PRBS errors in 300 words")
+    check_pi_steps(case, bench.trace)
+    check_line_steps(case, bench.trace)
+
+
+@cocotb.test()
+async def levels_near_full_scale(dut):
+    # E at about +59 at the top and -60 at the bottom, as in a seeded part at ss: within reach at
+    # both ends, where a flag raised 4 codes inside full scale would silence both dwells
+    await within_reach_case(dut, "levels_near_full_scale",
+                            FrontEnd(seed=28, amplitude_mv=84.5, cg_offset_mv=-2.0),
+                            lambda state: state["off_e"] + state["dlev"] >= 58 and state["off_e"] + state["dlow"] <= -59)
+
+
+@cocotb.test()
+async def top_past_63(dut):
+    # off_E near -9 and a top level near 66 codes of dLev, which E reaches at about 57; dLev must
+    # pass 63 in its own units
+    await within_reach_case(dut, "top_past_63",
+                            FrontEnd(seed=29, amplitude_mv=82.0, cg_offset_mv=32.0, line_offsets_mv={"E": 80.0}),
+                            lambda state: state["off_e"] <= -5 and state["dlev"] > 63)
 
 
 @cocotb.test()
@@ -597,7 +849,7 @@ async def top_out_of_reach(dut):
     reach = max(state["off_e"] + state["dlev"] for state in bench.trace if not state["cal"])
     record("top_out_of_reach", "dlev_stops_at_full_scale", reach == 63, f"off_E + dLev at most {reach} codes",
            reach)
-    check_votes_at_dlow("top_out_of_reach", bench.trace)
+    check_votes_at_other_level("top_out_of_reach", bench.trace)
 
     bench.writes.append((0, 0b0011))
     await bench.words(300)
@@ -606,3 +858,39 @@ async def top_out_of_reach(dut):
     check_pi_steps("top_out_of_reach", bench.trace)
     check_line_steps("top_out_of_reach", bench.trace)
     check_copies("top_out_of_reach", bench.trace)
+
+
+@cocotb.test()
+async def bottom_out_of_reach(dut):
+    # top_out_of_reach with the offset's sign flipped: the bottom level lies 2 to 4 codes past E's
+    # reach and the top one near 37
+    case = "bottom_out_of_reach"
+    frontend = FrontEnd(seed=26, ppm=200.0, amplitude_mv=70.0, cg_offset_mv=-60.0,
+                        post_widths=(0.8, 0.7, 0.6, 0.65))
+    bench = Bench(dut, frontend, detail=True)
+    bench.writes.append((0, NO_CG_TRIM))
+    await train(bench, case)
+
+    start = len(bench.trace)
+    await bench.words(2000)
+    tail = bench.trace[start:]
+    locked = phase_error(tail)
+    span = locked.max() - locked.min()
+    record(case, "locked_peak_to_peak_at_most_4", span <= 4, f"{span:.2f} codes over 2000 words")
+
+    low = sum(state["bottom_low"] for state in tail)
+    parked = sum(not state["at_low"] for state in tail)
+    levels = {state["dlow"] for state in tail}
+    record(case, "parked_at_dlev", low == len(tail) and parked == len(tail) and len(levels) == 1,
+           f"bottom_low in {low}, E at dLev in {parked} of {len(tail)} words after ready, dLow at {sorted(levels)}")
+    _, bottom = reach(bench.trace)
+    record(case, "dlow_stops_at_full_scale", bottom == -63, f"off_E + dLow at least {bottom} codes", bottom)
+    check_votes_at_other_level(case, bench.trace, "bottom_low")
+
+    bench.writes.append((0, NO_CG_TRIM | 0b0010))
+    await bench.words(300)
+    errors = await bench.read(10)
+    record(case, "prbs_errors_zero", errors == 0, f"{errors} PRBS errors in 300 words")
+    check_pi_steps(case, bench.trace)
+    check_line_steps(case, bench.trace)
+    check_copies(case, bench.trace)

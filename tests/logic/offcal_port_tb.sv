@@ -11,6 +11,7 @@ module offcal_port_tb;
 
     logic              clk = 1'b0;
     logic              rst_n = 1'b0;
+    logic              clear = 1'b0;
     logic              start = 1'b0;
     logic [31:0]       msb = '0;
     logic [31:0]       lsb = '1;

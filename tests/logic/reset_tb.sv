@@ -22,7 +22,7 @@ module reset_tb;
     logic [6:0]  line_t2, line_t1, line_t0, line_e, cg_trim;
     logic [55:0] trim;
     logic [2:0]  boost;
-    logic        cal, ready, beyond_reach, top_high;
+    logic        cal, ready, beyond_reach, top_high, bottom_low;
     logic [31:0] pattern_msb, pattern_lsb;
 
     rx_logic dut (.*);
@@ -30,11 +30,11 @@ module reset_tb;
     always #HALF_PERIOD ck2g = !ck2g;
 
     // outputs, one vector
-    logic [184:0] outputs;
+    logic [185:0] outputs;
     assign outputs = {clk500, read_data, pi_gray, line_t2, line_t1, line_t0, line_e, trim, boost,
-                      cal, cg_trim, ready, beyond_reach, top_high, pattern_msb, pattern_lsb};
+                      cal, cg_trim, ready, beyond_reach, top_high, bottom_low, pattern_msb, pattern_lsb};
 
-    function automatic int unknown(input logic [184:0] value);
+    function automatic int unknown(input logic [185:0] value);
         unknown = 0;
         for (int i = 0; i < $bits(value); i++)
             if (value[i] !== 1'b0 && value[i] !== 1'b1)

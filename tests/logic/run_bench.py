@@ -41,7 +41,7 @@ CHECKS = {
                   "line_step_at_most_1", "cg_trim_against_offset"],
     "beyond_reach": ["beyond_reach_raised"],
     "top_low": ["beyond_reach_raised"],
-    "top_high": ["top_high_raised", "votes_only_at_dlow"],
+    "top_high": ["beyond_reach_raised", "both_flags_raised", "no_votes_with_both_flags"],
     "top_out_of_reach": ["ready", "locked_peak_to_peak_at_most_4", "parked_at_dlow", "dlev_stops_at_full_scale",
                          "votes_only_at_dlow", "prbs_errors_zero", "pi_step_at_most_1", "line_step_at_most_1",
                          "mmpd_matches_copy", "loop_matches_copy", "seq_matches_copy"],
@@ -52,6 +52,24 @@ CHECKS = {
     "line_steps": ["ready", "T2_within_one_lsb", "T1_within_one_lsb", "T0_within_one_lsb", "prbs_errors_zero",
                    "line_step_at_most_1"],
 }
+CHECKS["mid_minus_2"] = ["ready", "mid_as_set", "boost_opens_eye", "prbs_errors_zero", "pi_step_at_most_1",
+                         "line_step_at_most_1"]
+CHECKS["mid_minus_6"] = CHECKS["mid_plus_2"] = CHECKS["mid_plus_6"] = CHECKS["mid_minus_2"]
+CHECKS["both_out_of_reach"] = CHECKS["top_high"]
+CHECKS["levels_near_full_scale"] = ["ready", "levels_where_set", "no_flag_raised", "T2_within_one_lsb",
+                                    "T1_within_one_lsb", "T0_within_one_lsb", "prbs_errors_zero",
+                                    "pi_step_at_most_1", "line_step_at_most_1"]
+CHECKS["top_past_63"] = CHECKS["levels_near_full_scale"]
+CHECKS["bottom_out_of_reach"] = ["ready", "locked_peak_to_peak_at_most_4", "parked_at_dlev",
+                                 "dlow_stops_at_full_scale", "votes_only_at_dlev", "prbs_errors_zero",
+                                 "pi_step_at_most_1", "line_step_at_most_1", "mmpd_matches_copy",
+                                 "loop_matches_copy", "seq_matches_copy"]
+CHECKS["run_dropped"] = ["idle_from_trim", "idle_from_lines", "idle_from_boost", "idle_from_lock",
+                         "ready_after_retrain", "prbs_errors_zero", "pi_step_at_most_1", "line_step_at_most_1"]
+CHECKS["retrain_after_failure"] = ["first_training_failed", "idle_from_stopped", "ready_after_retrain",
+                                   "beyond_reach_cleared"]
+CHECKS["retrain_after_stall"] = ["boost_stalled", "idle_from_boost", "ready_after_retrain",
+                                 "boost_idle_until_its_step"]
 CHECKS["line_steps_swapped"] = CHECKS["line_steps"]
 CHECKS["line_step_reach"] = CHECKS["line_steps"]
 CHECKS["line_step_reach_low"] = CHECKS["line_steps"]
@@ -184,6 +202,12 @@ def run_cases(cases, build, out, count):
 
 def main():
     out = (Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "logic").resolve()
+    # a few cases by name while designing; the bench's figures then cover those alone
+    chosen = sys.argv[2:] or list(CHECKS)
+    unknown_cases = [case for case in chosen if case not in CHECKS]
+    if unknown_cases:
+        sys.exit(f"logic bench: no case named {', '.join(unknown_cases)}")
+    expected = {case: CHECKS[case] for case in chosen}
     out.mkdir(parents=True, exist_ok=True)
     checks = out / "checks.jsonl"
     checks.unlink(missing_ok=True)
@@ -198,16 +222,16 @@ def main():
                      build_dir=out / "sim", always=True, log_file=out / "build.log",
                      timescale=("1ps", "1ps"))
         start = time.monotonic()
-        records, stopped = run_cases(list(CHECKS), out / "sim", out, count)
+        records, stopped = run_cases(list(expected), out / "sim", out, count)
     except BenchError as error:
         sys.exit(f"logic bench: {error}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_s = cpu.ru_utime + cpu.ru_stime + time.process_time()
-    print(f"time: {len(CHECKS)} cases, {count} at a time, {time.monotonic() - start:.0f} s wall", file=sys.stderr)
+    print(f"time: {len(expected)} cases, {count} at a time, {time.monotonic() - start:.0f} s wall", file=sys.stderr)
     print(f"cpu_s = {cpu_s:.1f}")
     checks.write_text("".join(json.dumps(record) + "\n" for record in records))
 
-    failed, unknown, missing = count_failures(records, CHECKS)
+    failed, unknown, missing = count_failures(records, expected)
     for record in failed:
         print(f"failed: {record['case']} {record['check']}: {record['detail']}", file=sys.stderr)
     for case, ended in stopped:
@@ -221,7 +245,7 @@ def main():
     print(f"failures = {len(failed) + len(stopped) + len(unlisted) + len(unknown) + len(missing)}")
 
     # a figure with a missing value is not printed, so its row fails
-    for name, value in figures(records, CHECKS).items():
+    for name, value in figures(records, expected).items():
         if value is None:
             print(f"no value: {name}", file=sys.stderr)
         else:

@@ -16,7 +16,7 @@ module seq_tb;
 
     rx_seq dut (
         .clk, .rst_n, .run(1'b1), .trim_done(1'b1), .trim_range_error(1'b0), .boost_done(1'b1),
-        .boost_top_low(1'b0), .line_done(1'b1), .line_range_error(1'b0), .vote, .dlev, .dlow, .integral,
+        .boost_top_low(1'b0), .line_done(1'b1), .line_range_error(1'b0), .vote, .dlev, .dlow, .integral, .top_high(1'b0), .bottom_low(1'b0),
         .cal, .trim_start, .boost_start, .line_start, .adapt, .locked, .ready, .beyond_reach, .state
     );
 

@@ -26,7 +26,8 @@ async def train(dut):
     await bench.words(READY_WORDS, stop=lambda state: state["ready"] or state["beyond_reach"])
     state = bench.trace[-1]
     result = {"ready_words": len(bench.trace), "ready": state["ready"], "beyond_reach": state["beyond_reach"],
-              "top_high": state["top_high"], "boost": state["boost"], "trims": state["trims"],
+              "top_high": state["top_high"], "bottom_low": state["bottom_low"], "boost": state["boost"],
+              "trims": state["trims"],
               "trim_port": state["trim_port"],
               "dlev": state["dlev"], "off_e": state["off_e"], "integral_at_ready": state["integral"]}
     cocotb.log.info("ready %d after %d words, integral %d at ready", state["ready"], len(bench.trace), state["integral"])
