@@ -6,7 +6,8 @@ specification and the architecture. They worked concrete cases through it and re
 faults they could show. A second review of the architecture later added four cases (CR1 to
 CR4), a review of the first lane added RV1 to RV14, and a review of the revised plan added RA1
 to RA4. A review of the trained lane then added RT1 to RT14, and a review of the plan that
-answers them added RB1 to RB5. Each table keeps the case, how bad it was, what changed, and the test or run that
+answers them added RB1 to RB5. A review of the matched front end added RC1 to RC9, and a review
+of the plan after it added RD1 to RD5. Each table keeps the case, how bad it was, what changed, and the test or run that
 covers it now. Where that test belongs to a part that is not built yet, the row says so, and the part
 stands on ``signoff/pending``.
 
@@ -524,3 +525,139 @@ Review of the plan after the trained lane
        the line isolated.
      - The cal bench (rows cal_swing and cal_settle), which prints its CPU time: 340, 334 and
        352 s at tt, ss and ff.
+
+Review of the matched front end
+-------------------------------
+
+The matching work was read on a clean clone after it landed: rx_ctle, rx_lvl, rx_sampler and
+rx_slice, all the RTL, the sampler, cal and range benches' code, and the lane's waveforms at tt.
+The review also trained the lane on two channels of its own, ran the logic in testbenches of its
+own, and ran one-line mutations of the new measurement code against the tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RC1
+     - high
+     - rx_boost's scan end compared unsigned, so mid = −2 read as 511, every scan ended after
+       one window and boost 0 was kept on every part whose mid is −2 or lower. Such a mid is
+       common under mismatch (−5 at tt and −6 at ss in the sampler bench's seed 1).
+     - The end test compares in int. Every mixed comparison in rtl/ was read, and rx_linecal's
+       reach bound is signed too.
+     - Logic-bench cases mid_minus_2, mid_minus_6, mid_plus_2 and mid_plus_6, whose best boost
+       is 2. On the RTL before the fix the two negative ones kept boost 0 and failed their PRBS
+       check. They all pass now.
+   * - RC2
+     - high
+     - E's reach was guarded at the top only. A bottom level past E's reach walked dLow to its
+       limit and placed T0 and T1 from a false level, and with off_E negative a top level past
+       63 was pinned short with E below full scale.
+     - Both levels stop where E's code reaches full scale. bottom_low mirrors top_high, in
+       status and on a port, and the loop copy follows.
+     - Logic-bench cases bottom_out_of_reach (top_out_of_reach with the offset's sign flipped)
+       and top_past_63 (off_E −5, dLev at 67 with E at 62).
+   * - RC3
+     - medium
+     - A failed training could not be retrained without a reset, and run was ignored in every
+       step but READY.
+     - run low returns every step to IDLE with cal, adapt and ready dropped, a new training
+       clears beyond_reach, and rx_offcal, rx_linecal and rx_boost are cleared.
+     - Logic-bench cases run_dropped (run falls in TRIM, LINES, BOOST and LOCK) and
+       retrain_after_failure.
+   * - RC4
+     - high
+     - sampler_offset reads each trimmed sampler against the threshold that training places, so
+       it holds the line DAC's unequal steps as well as the trim.
+     - Not built yet. The row is to read each sampler against its own line at the code where
+       rx_offcal trims it, and the placement becomes a stretch row of its own.
+     - The sampler bench's next part. sampler_offset stands on ``signoff/pending``.
+   * - RC5
+     - high
+     - The sampler bench stops at ff on two decisions taken on estimated line voltages, so
+       neither offset row has a value there.
+     - Not built yet. No decision is to rest on an estimated line voltage.
+     - The sampler bench's next part, at ff. Listed under sampler_offset.
+   * - RC6
+     - medium
+     - 19 of 42 one-line mutations of the new measurement code passed every test, four of them
+       moving a row.
+     - RC6_FIX
+     - RC6_COVER
+   * - RC7
+     - medium
+     - CI took 57 minutes on a clean clone before the flow exists.
+     - Not built yet. Cheaper benches and planted faults aimed at shorter benches are to bring
+       CI back to about 40 minutes before the flow lands.
+     - CI prints each bench's CPU time. ``ci_time`` stands on ``signoff/pending``.
+   * - RC8
+     - medium
+     - The short channel's detector gain is 2.6 times lower, so no one set of loop gains meets
+       both jitter rows on both channels.
+     - Tracking gains per boost setting, or scaled by a detector gain found in training, after
+       the specification stands.
+     - The model bench at ss on both channels. jtol_1mhz and jtol_10mhz stand on
+       ``signoff/pending``.
+   * - RC9
+     - low
+     - The agree rows are read on the long channel only. On the review's own channels the model
+       sat 10.0 to 12.2 % from the transistors at ss and ff.
+     - The short channel's lane runs are to print agree_height and agree_width, recorded in the
+       datasheet.
+     - ``make lane-short`` at tt, ss and ff, not run yet. ``agree_short_channel`` stands on
+       ``signoff/pending``.
+
+Review of the plan after the matched front end
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RD1
+     - high
+     - A bottom flag raised 4 codes inside full scale would raise both flags on parts whose
+       levels are both within reach (E at +59 and −60 in seed 9 at ss), and no word would vote.
+     - Each flag is raised at full scale and clears two codes inside it. Only then is the
+       level's dwell silenced, and both flags at once raise beyond_reach.
+     - Logic-bench cases levels_near_full_scale (E at +60 and −60, READY with no flag),
+       both_out_of_reach, and top_high rechecked against the rule (both levels near 71 codes,
+       now beyond_reach with no vote).
+   * - RD2
+     - medium
+     - A stalled or half-scanned rx_boost kept holding votes, parking E and switching the CTLE
+       into the next training.
+     - rx_boost is cleared at the trim's start and when run falls, as rx_linecal is.
+     - Logic-bench case retrain_after_stall: rx_boost stalls, and after the retrain it stays
+       idle at boost 0 until its own step and READY comes.
+   * - RD3
+     - medium
+     - The sampler bench cannot carry the offset rows and the placement within its 1,500 CPU s,
+       and the plan named nothing to leave CI.
+     - Not built yet. The sampler bench is budgeted at its cost, the placement is printed at ss
+       only in CI, and the two faults that rerun whole benches are to aim at shorter ones.
+     - The sampler bench's next part and CI's time, both listed (``sampler_bench_cost``,
+       ``ci_time``).
+   * - RD4
+     - medium
+     - A flow fault caught before routing would not test the flow's rows.
+     - The fourth fault is to be a layout slip caught by the routed flow's own rows, aimed where
+       the flow ends early.
+     - The flow, not built yet (``bench_flow``, ``fault_layout``).
+   * - RD5
+     - low
+     - Where rx_cg's level-centring trim is enabled it centres mid in dLev's units, which can
+       push one end past E's reach.
+     - Not changed. In the slice rx_cg has no trim input and training turns the trim off. With
+       a level stopped, the trim now moves only the way that brings it back.
+     - Read at the next review of the logic.

@@ -64,7 +64,7 @@ Both columns are from `signoff sim signoff/lane.toml lane_short --corner C` on 8
 
 Training chose low boost at tt and the middle setting at ss, so the short channel is not
 over-equalised. At ss the top level sits high on the error DAC: E settles at code 57, six codes
-below full scale and two codes outside the band where rx_dlev raises top_high. The model
+short of full scale (63, where rx_dlev raises top_high). The model
 matches the short channel less well than the long one (agree rows at 21 to 24 % against the
 20 % that the long channel is held to).
 
@@ -289,8 +289,8 @@ is decoded into a thermometer without XOR gates, and only cell 16 crosses betwee
 
 The logic is synthesisable SystemVerilog in `rtl/`, one module a file, under the top
 `rx_logic`. It runs on ck2g (2 GHz) and on clk500, the registered divide-by-four of ck2g in
-rx_deser. Yosys (`make -C tests/logic synth`, run by CI) maps it to 10,756 generic cells with no
-latch (CI run on 22eb43e). rx_linecal took 1,084 of them on 645f109. It has not been through the OpenROAD flow yet.
+rx_deser. Yosys (`make -C tests/logic synth`, run by CI) maps it to 10,862 generic cells with no
+latch (run on e9ec12e). rx_linecal took 1,084 of them on 645f109. It has not been through the OpenROAD flow yet.
 
 ### Ports of rx_logic
 
@@ -308,7 +308,7 @@ latch (CI run on 22eb43e). rx_linecal took 1,084 of them on 645f109. It has not 
 | boost | out | 3 | rx_ctle boost as a thermometer: bit i drives boost<i> (000 low, 001 and 011 between, 111 high) |
 | cal | out | 1 | rx_ctle input short during offset trim |
 | cg_trim | out | 7 | sign and magnitude of the rx_cg offset trim, from the midpoint of dLev and dLow |
-| ready, beyond_reach, top_high | out | 1 each | status |
+| ready, beyond_reach, top_high, bottom_low | out | 1 each | status |
 | pattern_msb, pattern_lsb | out | 32 each | PRBS7 pattern of the generator, for a transmitter under test |
 
 ### Registers of rx_regs
@@ -317,7 +317,7 @@ latch (CI run on 22eb43e). rx_linecal took 1,084 of them on 645f109. It has not 
 |---|---|---|
 | 0 | read and write | bit 0 run (1 after reset), bit 1 PRBS check, bit 2 rx_cg trim enable (1 after reset), bit 3 clear the PRBS error count (write only), bit 4 wide_loop, which keeps the wide loop gains after training (0 after reset) |
 | 1 | read and write | top_minimum, the least top level in codes that rx_boost accepts (8 after reset) |
-| 2 | read | status: bit 0 ready, 1 beyond_reach, 2 top_high, 3 locked, 4 trim active, 5 to 7 sequencer state, 8 to 10 boost setting (0 low to 3 high) |
+| 2 | read | status: bit 0 ready, 1 beyond_reach, 2 top_high, 3 locked, 4 trim active, 5 to 7 sequencer state, 8 to 10 boost setting (0 low to 3 high), 11 bottom_low |
 | 3 | read | phase accumulator, bits 21 to 6 |
 | 4 | read | integral register |
 | 5 | read | dLow (high byte) and dLev (low byte) |
@@ -356,8 +356,23 @@ dLev and dLow move by a code at most and the integral is steady and off its limi
 only the eye seen through E is watched: READY falls back to LOCK after two windows in which dLev
 or dLow moved more than 4 codes from their values at lock, or the integral sat at its limit.
 Each step has a time-out in words, and a step that times out, a trim at the end of its range, a
-line calibrated to the end of its range, or a top level below top_minimum at every setting
-asserts beyond_reach.
+line calibrated to the end of its range, a top level below top_minimum at every setting, or both
+levels stopped at E's full scale asserts beyond_reach.
+
+Neither level follows its data level past the point where E's code (off_E + dLev, or off_E +
+dLow) reaches ±63. A level stopped there raises its flag, top_high at the top and bottom_low at
+the bottom, which clears once E's code is two codes back inside. While a flag is raised the
+words with E at that level cast no vote, and from the lock step on E stays at the other level,
+which then learns on every word. With both flags raised no word votes, so training stops at once
+with beyond_reach. For example, a part with off_E at −5 and a top level of 67 codes trains
+normally with E at 62, while one with off_E at 0 and levels near ±71 codes stops.
+
+Clearing run (register 0 bit 0) stops training in any step. Within two words rx_seq is back in
+its idle state with cal, adaptation and ready dropped, and the offset trim, the line calibration
+and the boost choice are abandoned, with the CTLE at its lowest setting. The trims and offset
+registers keep their last values. Setting run again starts a new training from the offset trim,
+and beyond_reach is cleared as it starts, so a part that failed once can be trained again
+without a reset.
 
 | Step | Time-out (words of 2 ns) |
 |---|---|

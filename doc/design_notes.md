@@ -2713,3 +2713,74 @@ rebased tree. The runs named above on 2a1bc98, 94886c3, 23f48fa and 754ca1c were
 rebase. Their rebased commits are c98877a, 0978186, b65854c and 861fb8c, with the same circuits,
 decks and cal, ctle and front benches, but the lane's training runs other RTL there. Whether the pull-in is still needed once the line calibration's own 1024 settling
 words come first was not checked.
+
+### Training on parts of either sign (RC1 to RC3, RD1, RD2)
+
+Until now every logic-bench case kept mid and the offsets at zero or above, and the lane has no
+mismatch, so three faults of the logic went unseen. They are mended together, and each has cases
+of both signs.
+
+**Scan end compared unsigned.** rx_boost ended a setting's scan when
+`9'(base) - 9'(step) <= 9'(mid) + 9'sd1`. step is unsigned, so the whole comparison was unsigned
+and mid = −2 read as 511. Every scan then ended after one window, every setting scored the same,
+and the lowest one was kept. We first ran four new cases on the RTL of ef1d5ce, each with rx_cg's
+trim off and a common offset of mid × 4 mV ahead of it, on a stand-in whose eye opens widest at
+boost 2 (`make -C tests/logic bench CASES="mid_minus_2 mid_minus_6 mid_plus_2 mid_plus_6"`,
+121 CPU s). mid_plus_2 and mid_plus_6 passed. mid_minus_2 and mid_minus_6 kept boost 0 with 0
+clean windows and counted 2645 and 2661 PRBS errors in 300 words. The end test now compares in
+int. We read every comparison in rtl/ that mixes signed and unsigned operands. The only other one
+that can go wrong is rx_linecal's reach bound, `8'(moved) >= sixth >>> 1`. There the unsigned
+side turns the shift logical, which matters only if third goes negative, but it is signed now too.
+The rest mix signs only in sums that wrap alike either way, or between values that cannot be
+negative. With the fix all four cases keep boost 2 and pass their PRBS check.
+
+**E's reach at both ends.** dLev stopped where E reached full scale, but dLow ran on to −63 in
+its own units, and both were capped at ±63 in dLev's units rather than at E's reach. With off_E
+negative a top level past 63 was pinned short while E still had codes to spare, and a bottom level
+past E's reach walked dLow to its limit, with E parked two codes above every −3 symbol. Now both
+levels stop exactly where off_E + level reaches ±63, whatever off_E, and only the inward limit of
+±63 codes stays (it keeps dLev − dLow within the spread's 13 bits). A stopped level raises its flag
+(top_high or bottom_low), its dwell casts no vote, and from the lock step on E parks at the other
+level. The flag clears two codes inside full scale. top_high used to be raised 4 codes inside full
+scale. Mirrored at the bottom, that rule raises both flags on a part whose levels are both within
+reach (E at +59 and −60, seed 9 of the sampler bench at ss), and then no word votes. Both flags
+raised at once now stop the training with beyond_reach in LINES, BOOST, LOCK or READY. rx_cg's trim
+takes the mirror of its top rule, so with the bottom level stopped it only raises the signal.
+
+**Retraining.** beyond_reach was cleared only by reset, and only READY looked at run. rx_seq now
+returns to IDLE from any step within two words of run falling, with cal, adapt and ready dropped,
+and clears beyond_reach when run starts a training. rx_offcal, rx_linecal and rx_boost are cleared
+when run is low, and rx_linecal and rx_boost also at the trim's start. rx_offcal restarts on start
+from any stage. A cleared rx_boost sits in IDLE at the lowest setting with hold and scan low, so a
+stalled or half-scanned boost step can neither hold the votes nor switch the CTLE in the next
+training. rx_offcal keeps its trims and offsets when cleared, so the samplers stay trimmed while
+run is low.
+
+The model's loop copy follows. `loop.votes_at` takes bottom_low, the model bench raises each flag
+where E's code reaches full scale (it used the old 4-code margin) and prints bottom_low beside
+top_high, and a channel with both flags stops the bench. In the last CI run the model put E at 48
+and 56 codes on the long and short channels at ss, so neither the old rule nor the new one raised a
+flag, and no figure of the model can move.
+
+New logic-bench cases:
+
+| Case | Stand-in | Must |
+|---|---|---|
+| mid_minus_2, mid_minus_6, mid_plus_2, mid_plus_6 | common offset of mid × 4 mV, rx_cg's trim off | keep boost 2, mid within a code of its setting, pass PRBS |
+| bottom_out_of_reach | top_out_of_reach with −60 mV, at +200 ppm | lock within 4 codes, park E at dLev with dLow held at E's −63, vote only at dLev, pass PRBS, match the loop copy |
+| levels_near_full_scale | 84.5 mV, −2 mV of common offset | E at +60 and −60 once locked (+61 and −61 at most in training), no flag, lines within an LSB, PRBS |
+| top_past_63 | E's line 80 mV high (off_E −5), 32 mV of common offset | dLev at 67 and E at 62 once locked, no flag, lines within an LSB, PRBS |
+| both_out_of_reach | 106 mV with off_E −8 | both flags, beyond_reach in STOPPED, no vote over 256 words after |
+| top_high (rechecked) | 100 mV, both levels near 71 codes | as both_out_of_reach. It used to check votes at dLow with top_high alone |
+| run_dropped | seed 30 | IDLE within 4 words with everything idle after run falls in TRIM, LINES, BOOST and LOCK, then READY and PRBS |
+| retrain_after_failure | a sampler 90 mV off, mended after the first training | beyond_reach first, then READY with beyond_reach cleared within 2 words of the start |
+| retrain_after_stall | E 1000 mV high at boosts above 0, mended after the stall | rx_boost stalled first, then READY with rx_boost idle at boost 0 until its own step |
+
+The whole logic bench on e9ec12e (`ANNEXQ_WORKERS=6 make -C tests/logic bench`, 29 cases, 1081 CPU
+s, 199 s wall) fails only the two known jitter_1mhz checks (198.89 and 199.69 codes peak to peak
+against 4), with loop_mismatches 0 and PI and line steps of 1 code. In that run the mid cases
+kept boost 2 with 6 or 7 clean windows and read mid at −3, −6, 2 and 5. Yosys maps the logic
+to 10,862 cells, and the reset test reads no unknown output. The lane was not rerun on this RTL
+before CI. Its training can differ from before only where mid is −2 or lower, where E's code for
+a level reaches 59, or where a level passes 63 codes. The lane has no mismatch, and the model puts
+E's top code at 48 on the long channel at ss.
