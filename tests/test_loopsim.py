@@ -114,6 +114,20 @@ def test_mean_vote_counts_quarter_units():
     assert silent.mean == pytest.approx(np.zeros(OFFSETS.size))
 
 
+@pytest.mark.parametrize("rest", [4e-13, -4e-13, 0.0])
+def test_a_balance_that_settles_on_zero_locks_where_it_arrives(rest):
+    # the mean vote falls to zero at offset 0 and stays there, a hair either side of it
+    plus = np.where(OFFSETS < 0, 0.5, 0.25 + rest / 2)
+    table = two_sided(plus, np.full(OFFSETS.size, 0.25))
+    assert table.lock_ui() == pytest.approx(0.0, abs=OFFSETS[1] - OFFSETS[0])
+
+
+def test_a_balance_just_over_the_floor_still_needs_a_fall():
+    table = two_sided(np.full(OFFSETS.size, 0.25 + 1e-6), np.full(OFFSETS.size, 0.25))
+    with pytest.raises(ModelError, match="no lock"):
+        table.lock_ui()
+
+
 def test_no_lock_without_a_falling_balance():
     table = two_sided(np.full(OFFSETS.size, 0.3), np.full(OFFSETS.size, 0.1))
     with pytest.raises(ModelError, match="no lock"):

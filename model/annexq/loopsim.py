@@ -23,6 +23,8 @@ SLOPES = np.arange(-6, 7)
 # a word's vote in quarter units, as rx_mmpd casts it
 VOTE_LIMIT = 8
 VOTES = np.arange(-VOTE_LIMIT, VOTE_LIMIT + 1)
+# a mean vote smaller than this, in quarter units, is zero
+BALANCE_FLOOR = 1e-9
 
 
 def sample_votes(response, index, threshold, level=3):
@@ -125,7 +127,10 @@ class VoteTable:
 
     def lock_ui(self):
         """Offset where the word's mean vote falls through zero, nearest offset 0."""
-        balance = self.mean
+        # A balance that settles on zero, as where the pre- and post-cursor stay equal, ends a hair
+        # either side of it after the convolutions, and which side depends on the machine's
+        # floating point, so anything within BALANCE_FLOOR of zero counts as zero.
+        balance = np.where(np.abs(self.mean) < BALANCE_FLOOR, 0.0, self.mean)
         falls = np.flatnonzero((balance[:-1] > 0) & (balance[1:] <= 0))
         if falls.size == 0:
             raise ModelError("the detector's mean vote never falls through zero: no lock")
