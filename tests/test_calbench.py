@@ -172,3 +172,62 @@ def test_step_divides_the_symbol_and_every_window():
     for span in (lane.UI, calbench.PATTERN_S, calbench.MEAN_STEP_S, calbench.CLOSE_S, calbench.RISE_OFFSET_S):
         steps = span / calbench.STEP_S
         assert steps == pytest.approx(round(steps), abs=1e-6), span
+
+
+# the figures as reported
+
+FOUND = {"swing": 0.4e-3, "on_tau_diff": 3e-9, "on_step_diff": 60e-3, "on_settle_diff": 3.1e-9,
+         "off_step_diff": 1.9e-3, "drift_diff": 0.01e-3, "on_tau_cm": 0.63e-9, "on_step_cm": 0.08e-3,
+         "on_settle_cm": 0.5e-9, "off_step_cm": -0.9e-3, "drift_cm": 0.02e-3, "off_tau_diff": 200e-9}
+COLUMNS = {"v(rfac_run)": np.array([0.30, 0.50]), "v(cfac_run)": np.array([0.62, 0.62])}
+
+
+def reported(found, columns=COLUMNS):
+    rows = []
+    calbench.report_figures(found, columns, lambda name, value: rows.append((name, value)))
+    return rows
+
+
+def test_every_figure_is_reported_in_its_unit():
+    expected = [("rfac", 0.40), ("cfac", 0.62), ("swing_mv", 0.4),
+                ("on_tau_diff_ns", 3.0), ("on_step_diff_mv", 60.0), ("on_settle_diff_ns", 3.1),
+                ("off_step_diff_mv", 1.9), ("reference_drift_diff_mv", 0.01),
+                ("on_tau_cm_ns", 0.63), ("on_step_cm_mv", 0.08), ("on_settle_cm_ns", 0.5),
+                ("off_step_cm_mv", -0.9), ("reference_drift_cm_mv", 0.02),
+                ("off_tau_diff_ns", 200.0), ("on_tau_ns", 3.0), ("off_tau_ns", 200.0), ("tau_ns", 200.0)]
+    rows = reported(FOUND)
+    assert [name for name, _ in rows] == [name for name, _ in expected]
+    for (name, value), (_, wanted) in zip(rows, expected):
+        assert value == pytest.approx(wanted, rel=1e-9), name
+
+
+@pytest.mark.parametrize("on_diff, on_cm, off_diff", [(200e-9, 0.63e-9, 5e-9), (0.63e-9, 200e-9, 5e-9),
+                                                      (5e-9, 0.63e-9, 200e-9), (0.63e-9, 5e-9, 200e-9)])
+def test_the_settle_figure_is_the_slowest_time_constant(on_diff, on_cm, off_diff):
+    rows = dict(reported(FOUND | {"on_tau_diff": on_diff, "on_tau_cm": on_cm, "off_tau_diff": off_diff}))
+    assert rows["on_tau_ns"] == pytest.approx(max(on_diff, on_cm) * 1e9)
+    assert rows["off_tau_ns"] == pytest.approx(off_diff * 1e9)
+    assert rows["tau_ns"] == pytest.approx(200.0)
+
+
+def test_a_run_that_settles_slowly_after_cal_falls_reports_that_edge():
+    t, plus, minus, rise, fall = synthetic_run()
+    found = calbench.measure(t, plus, minus, rise, fall)
+    columns = {name: np.full(t.size, 0.5) for name in calbench.FACTORS}
+    rows = dict(reported(found, columns))
+    assert rows["on_tau_ns"] < 2.0
+    assert rows["tau_ns"] == pytest.approx(200.0, rel=0.03)
+
+
+@pytest.mark.parametrize("found, columns", [
+    ({name: value for name, value in FOUND.items() if name != "on_tau_cm"}, COLUMNS),
+    ({name: value for name, value in FOUND.items() if name != "swing"}, COLUMNS),
+    (FOUND, {"v(rfac_run)": COLUMNS["v(rfac_run)"]}),
+    (FOUND | {"off_tau_diff": math.nan}, COLUMNS),
+    (FOUND | {"on_tau_diff": math.inf}, COLUMNS),
+    (FOUND | {"on_tau_cm": -1e-9}, COLUMNS),
+    (FOUND | {"swing": -0.4e-3}, COLUMNS),
+])
+def test_missing_or_garbled_figures_fail(found, columns):
+    with pytest.raises(CalError):
+        reported(found, columns)

@@ -700,3 +700,99 @@ def test_a_short_nominal_sweep_fails(tmp_path):
     bench = samplerbench.SeedBench(SweepSession(tmp_path, points=60), 0.7)
     with pytest.raises(samplerbench.BenchError, match="points"):
         bench.tables(tmp_path, ["n0"])
+
+
+# the figures as printed
+
+def seed_result(offsets, raw_e=2 * LSB):
+    # T2's samplers trip on the line before trim and E's 8 mV high, each bracket as wide as its own place
+    return {"deviation": {"t": flat(), "e": flat()},
+            "raw": [(0.0, 0.001), (0.0, 0.002), (0.0, 0.003), (0.0, 0.004), (raw_e, 0.006), (raw_e, 0.005)],
+            "trimmed": [(0.0, 0.0001), (0.0, 0.0002), (0.0, 0.0003), (0.0, 0.0004), (0.0, 0.0006), (0.0, 0.0005)],
+            "offsets": offsets, "ctle": 0.0}
+
+
+@pytest.mark.parametrize("offsets", [{"t": 3, "e": -2}, {"t": -3, "e": 2}])
+def test_the_figures_before_trim_leave_out_the_offset_registers(offsets):
+    place = placement()
+    result = seed_result(offsets)
+    found = samplerbench.seed_figures(place, result, {"ctle": 0.0})
+    # E two codes high moves T2 two codes down, 8 mV on each of its samplers
+    assert (found["raw"]["t2"], found["raw"]["e"], found["raw"]["e_low"]) == (31, 48, -52)
+    assert found["raw"]["errors"] == pytest.approx([-2 * LSB] * 4 + [0.0, 0.0], abs=1e-12)
+    assert found["raw_widths"] == [0.001, 0.002, 0.003, 0.004, 0.006, 0.005]
+    assert found["trimmed_widths"] == [0.0001, 0.0002, 0.0003, 0.0004, 0.0006, 0.0005]
+
+    # the registers do move this part, so reading them before trim would show
+    trips = {"t": [0.0] * 4, "e": [2 * LSB] * 2}
+    registered = samplerbench.training(place, trips, result["deviation"], offsets)
+    assert registered["errors"] != pytest.approx(found["raw"]["errors"], abs=1e-4)
+    trimmed = samplerbench.training(place, {"t": [0.0] * 4, "e": [0.0] * 2}, result["deviation"], offsets)
+    assert (found["trimmed"]["t2"], found["trimmed"]["errors"]) == (trimmed["t2"], pytest.approx(trimmed["errors"]))
+
+    # 8 mV and half the widest of T2's brackets, 2 mV
+    assert samplerbench.summary([found])["offset_raw_mv"] == pytest.approx(10.0)
+
+
+def test_each_sampler_keeps_its_own_trip():
+    result = seed_result({"t": 0, "e": 0}, raw_e=0.0)
+    result["raw"][:4] = [(0.003, 0.001), (-0.001, 0.001), (0.0, 0.001), (0.0005, 0.001)]
+    result["raw"][5] = (0.002, 0.001)
+    result["trimmed"][4] = (-0.001, 0.0006)
+    found = samplerbench.seed_figures(placement(), result, {"ctle": 0.0})
+    assert found["raw"]["errors"] == pytest.approx([0.003, -0.001, 0.0, 0.0005, 0.0, 0.002])
+    assert found["trimmed"]["errors"] == pytest.approx([0.0, 0.0, 0.0, 0.0, -0.001, 0.0])
+    assert found["carried"]["samplers"] == pytest.approx(-0.0005)
+
+
+def channel_figures(fractions, raw):
+    seeds = []
+    for fraction, error in zip(fractions, raw):
+        seed = figures([error, 0, 0, 0, 0, 0], [0.002, 0, 0, 0, 0, 0], [0.001, 0, 0, 0, 0, 0])
+        seed["trimmed"]["e_fraction"] = fraction
+        seeds.append(seed)
+    return seeds
+
+
+def runs(count):
+    return [{"probes": 40 + seed, "restarts": seed} for seed in range(count)]
+
+
+def printed(lines):
+    return dict(line.split(" = ") for line in lines)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_error_lines_range_row_reads_the_short_channel(order):
+    placements = {"long": placement(), "short": placement(top=0.150, bottom=-0.150)}
+    found = {"long": channel_figures([50.0, 47.0][::order], [0.010, 0.020][::order]),
+             "short": channel_figures([57.0, 60.5][::order], [0.030, 0.040][::order])}
+    rows = printed(samplerbench.figure_lines(placements, found, runs(2)))
+    assert rows["e_margin_codes"] == "2.50"
+    assert rows["e_margin_long_codes"] == "13.00" and rows["e_margin_short_codes"] == "2.50"
+    assert rows["e_code_short_worst"] == "60.50" and rows["e_code_short_sigma"] == "1.75"
+    assert rows["e_code_long_worst"] == "50.00"
+    assert rows["code_long_t2"] == "33" and rows["code_short_t2"] == str(placements["short"].codes["t2"])
+    assert rows["code_long_e"] == "50" and rows["boost_long"] == "3"
+    # the offsets are read on the long channel
+    assert rows["offset_raw_mv"] == "20.50" and rows["offset_raw_estimate_mv"] == "20.00"
+    assert rows["offset_trimmed_mv"] == "1.50" and rows["offset_uncalibrated_mv"] == "2.50"
+    assert rows["bracket_mv"] == "1.000" and rows["raw_bracket_mv"] == "1.000"
+    assert (rows["seeds"], rows["probes"], rows["restarts"]) == ("2", "81", "1")
+
+
+def test_the_range_row_is_left_out_without_the_short_channel():
+    assert samplerbench.channels_at("ss") == ["long", "short"]
+    assert samplerbench.channels_at("tt") == samplerbench.channels_at("ff") == ["long"]
+    rows = printed(samplerbench.figure_lines({"long": placement()}, {"long": channel_figures([50.0], [0.01])},
+                                             runs(1)))
+    assert "e_margin_codes" not in rows
+    assert rows["e_margin_long_codes"] == "13.00"
+
+
+@pytest.mark.parametrize("channels, count", [(("short",), 1), (("long", "middle"), 1), (("long", "short"), 2)])
+def test_figures_missing_a_channel_or_a_seed_fail(channels, count):
+    placements = {"long": placement()}
+    found = {channel: channel_figures([50.0], [0.01]) for channel in channels}
+    with pytest.raises(samplerbench.BenchError):
+        samplerbench.figure_lines(placements | {"middle": placement()}, found, runs(count))

@@ -197,16 +197,30 @@ def measure(t, plus, minus, rise, fall, period=PATTERN_S):
     return found
 
 
-def run(setup, report):
-    started = time.process_time() + lane.children_cpu()
-    bench = lane.Lane(setup)
-    folder = setup.workdir / "cal"
-    folder.mkdir(parents=True, exist_ok=True)
-    deck, saves = cal_deck(bench, folder)
-    bench._run(folder.name, deck, rank=spice.CHAIN)
-    t, columns = waves.read_wrdata(folder / "cal.txt", saves)
-    rise, fall, _ = cal_times()
-    found = measure(t, columns["v(ctp)"], columns["v(ctn)"], rise, fall)
+# figures
+
+FOUND = ("swing", "on_tau_diff", "on_step_diff", "on_settle_diff", "off_step_diff", "drift_diff",
+         "on_tau_cm", "on_step_cm", "on_settle_cm", "off_step_cm", "drift_cm", "off_tau_diff")
+FACTORS = ("v(rfac_run)", "v(cfac_run)")
+
+
+def time_constants(found):
+    """(on, off, slowest) time constant in seconds: after cal rises the slower of the differential
+    and the common mode, after it falls the differential's."""
+    on_tau = max(found["on_tau_diff"], found["on_tau_cm"])
+    off_tau = found["off_tau_diff"]
+    return on_tau, off_tau, max(on_tau, off_tau)
+
+
+def report_figures(found, columns, report):
+    """Report the figures of measure and the run's mean rfac and cfac."""
+    missing = [name for name in FOUND if name not in found] + [name for name in FACTORS if name not in columns]
+    if missing:
+        raise CalError(f"the run gave no {', '.join(missing)}")
+    if not all(np.isfinite(found[name]) for name in FOUND):
+        raise CalError(f"a figure of the run is not finite: {found}")
+    if any(found[name] < 0 for name in ("swing", "on_tau_diff", "on_tau_cm", "off_tau_diff")):
+        raise CalError(f"a swing or time constant of the run is negative: {found}")
 
     report("rfac", float(np.mean(columns["v(rfac_run)"])))
     report("cfac", float(np.mean(columns["v(cfac_run)"])))
@@ -218,10 +232,23 @@ def run(setup, report):
         report(f"off_step_{name}_mv", found[f"off_step_{name}"] * 1e3)
         report(f"reference_drift_{name}_mv", found[f"drift_{name}"] * 1e3)
     report("off_tau_diff_ns", found["off_tau_diff"] * 1e9)
-    on_tau = max(found["on_tau_diff"], found["on_tau_cm"])
+    on_tau, off_tau, tau = time_constants(found)
     report("on_tau_ns", on_tau * 1e9)
-    report("off_tau_ns", found["off_tau_diff"] * 1e9)
-    report("tau_ns", max(on_tau, found["off_tau_diff"]) * 1e9)
+    report("off_tau_ns", off_tau * 1e9)
+    report("tau_ns", tau * 1e9)
+
+
+def run(setup, report):
+    started = time.process_time() + lane.children_cpu()
+    bench = lane.Lane(setup)
+    folder = setup.workdir / "cal"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck, saves = cal_deck(bench, folder)
+    bench._run(folder.name, deck, rank=spice.CHAIN)
+    t, columns = waves.read_wrdata(folder / "cal.txt", saves)
+    rise, fall, _ = cal_times()
+    found = measure(t, columns["v(ctp)"], columns["v(ctn)"], rise, fall)
+    report_figures(found, columns, report)
     report("cpu_s", time.process_time() + lane.children_cpu() - started)
 
 

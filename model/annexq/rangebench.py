@@ -29,25 +29,27 @@ def worst_figures(judged):
     return worst, missing
 
 
-def run(setup, report):
-    started = time.process_time() + lane.children_cpu()
-    report("channel_mm", LENGTHS[setup.channel])
-    blocks = lane.measure_blocks(setup, report)
-    with lane.step("model", report):
-        _, model = lane.slice_model(blocks)
+def train_seeds(train, seeds=SEEDS):
+    """Every seed's training side by side, as [(trained, [(name, value)])] in seed order.
 
-    # the seeds train side by side, and each one's figures are printed after all have ended, in seed order
-    def training(seed):
+    train(seed, report) trains one seed and reports its figures through report, which holds them
+    here until all have ended.
+    """
+    def one(seed):
         figures = []
-        trained = lane.train(blocks, model, setup.workdir / f"training{seed}",
-                             lambda name, value: figures.append((name, value)), seed)
+        trained = train(seed, lambda name, value: figures.append((name, value)))
         return trained, figures
 
-    with lane.step("training", report):
-        done = spice.side_by_side(lambda seed=seed: training(seed) for seed in SEEDS)
+    return spice.side_by_side(lambda seed=seed: one(seed) for seed in seeds)
 
+
+def report_seeds(done, report, seeds=SEEDS):
+    """Report each seed's figures and verdict in seed order; returns the seeds' figures and the seeds
+    that failed."""
+    if len(done) != len(seeds):
+        raise lane.LaneError(f"{len(done)} trainings for the seeds {seeds}")
     judged, failed = {}, []
-    for seed, (trained, figures) in zip(SEEDS, done):
+    for seed, (trained, figures) in zip(seeds, done):
         def seeded(name, value, seed=seed):
             report(f"seed{seed}_{name}", value)
 
@@ -61,13 +63,35 @@ def run(setup, report):
             print(f"seed {seed} misses: {miss}", flush=True)
         if trained.misses:
             failed.append(seed)
+    return judged, failed
 
+
+def report_worst(judged, failed, report):
+    """Report the worst of each figure over the seeds and the verdict, which passes only if every seed
+    did."""
     worst, missing = worst_figures(judged)
     for name, value in worst.items():
         report(name, value)
     for name in missing:
         print(f"no worst {name}: a seed never reached ready", flush=True)
     report("passed", int(not failed))
+
+
+def run(setup, report):
+    started = time.process_time() + lane.children_cpu()
+    report("channel_mm", LENGTHS[setup.channel])
+    blocks = lane.measure_blocks(setup, report)
+    with lane.step("model", report):
+        _, model = lane.slice_model(blocks)
+
+    # the seeds train side by side, and each one's figures are printed after all have ended, in seed order
+    def train(seed, seed_report):
+        return lane.train(blocks, model, setup.workdir / f"training{seed}", seed_report, seed)
+
+    with lane.step("training", report):
+        done = train_seeds(train)
+    judged, failed = report_seeds(done, report)
+    report_worst(judged, failed, report)
     report("cpu_s", time.process_time() + lane.children_cpu() - started)
 
 

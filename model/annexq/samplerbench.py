@@ -1379,6 +1379,44 @@ def carried_row(seed, channel, figures):
             f"{carried['ctle'] * 1e3:+.1f} mV before the line's gain")
 
 
+def channels_at(corner):
+    """The channels whose lines the bench reads at a corner, the long one first."""
+    return ["long"] + (["short"] if corner in SHORT_CORNERS else [])
+
+
+def figure_lines(placements, figures, results):
+    """The bench's figures as printed, from each channel's Placement, seed_figures of every seed on
+    each channel and the seeds' runs.
+
+    The offsets are read on the long channel and the error line's range row on the short one.
+    """
+    if "long" not in figures or set(figures) - {"long", "short"}:
+        raise BenchError(f"figures on the channels {sorted(figures)}, not the long one and at most the short one")
+    for channel, seeds in figures.items():
+        if channel not in placements:
+            raise BenchError(f"no placement on the {channel} channel")
+        if not seeds or len(seeds) != len(results):
+            raise BenchError(f"{len(seeds)} seeds' figures on the {channel} channel from {len(results)} runs")
+
+    lines = [f"seeds = {len(results)}"]
+    for channel in figures:
+        reached = [seed["trimmed"]["e_fraction"] for seed in figures[channel]]
+        lines += [f"code_{channel}_t2 = {placements[channel].codes['t2']}",
+                  f"code_{channel}_e = {placements[channel].codes['e']}",
+                  f"boost_{channel} = {placements[channel].boost}",
+                  f"e_code_{channel}_worst = {max(reached):.2f}",
+                  f"e_margin_{channel}_codes = {e_margin(figures[channel]):.2f}",
+                  f"e_code_{channel}_sigma = {np.std(reached):.2f}"]
+    if "short" in figures:
+        lines.append(f"e_margin_codes = {e_margin(figures['short']):.2f}")
+    lines += [f"{name} = {value:.2f}" for name, value in summary(figures["long"]).items()]
+    lines += [f"bracket_mv = {widest(figures['long'], 'trimmed') * 1e3:.3f}",
+              f"raw_bracket_mv = {widest(figures['long'], 'raw') * 1e3:.3f}",
+              f"probes = {sum(result['probes'] for result in results)}",
+              f"restarts = {sum(result['restarts'] for result in results)}"]
+    return lines
+
+
 def setup():
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -1428,7 +1466,7 @@ def main(argv=None):
     try:
         bench = setup()
         instances = line_instances(read_cells(bench.netlist.read_text()))
-        channels = ["long"] + (["short"] if bench.corner in SHORT_CORNERS else [])
+        channels = channels_at(bench.corner)
         placements = model_placements(bench, channels)
         model_cpu = cpu_now() - started
         for channel, placement in placements.items():
@@ -1450,29 +1488,15 @@ def main(argv=None):
         for channel in channels:
             for seed, found in zip(seeds, figures[channel]):
                 print(carried_row(seed, channel, found), flush=True)
-        offsets = summary(figures["long"])
+        rows = figure_lines(placements, figures, results)
     except failures as error:
         print(f"sampler bench failed: {error}", file=sys.stderr)
         return 1
 
     seeds_cpu = sum(result["cpu"] for result in results)
     probes_cpu = sum(result["probe_cpu"] for result in results)
-    print(f"seeds = {len(results)}")
-    for channel in channels:
-        print(f"code_{channel}_t2 = {placements[channel].codes['t2']}")
-        print(f"code_{channel}_e = {placements[channel].codes['e']}")
-        print(f"boost_{channel} = {placements[channel].boost}")
-        print(f"e_code_{channel}_worst = {max(seed['trimmed']['e_fraction'] for seed in figures[channel]):.2f}")
-        print(f"e_margin_{channel}_codes = {e_margin(figures[channel]):.2f}")
-        print(f"e_code_{channel}_sigma = {np.std([seed['trimmed']['e_fraction'] for seed in figures[channel]]):.2f}")
-    if "short" in figures:
-        print(f"e_margin_codes = {e_margin(figures['short']):.2f}")
-    for name, value in offsets.items():
-        print(f"{name} = {value:.2f}")
-    print(f"bracket_mv = {widest(figures['long'], 'trimmed') * 1e3:.3f}")
-    print(f"raw_bracket_mv = {widest(figures['long'], 'raw') * 1e3:.3f}")
-    print(f"probes = {sum(result['probes'] for result in results)}")
-    print(f"restarts = {sum(result['restarts'] for result in results)}")
+    for row in rows:
+        print(row)
     print(f"cpu_model_s = {model_cpu:.1f}")
     print(f"cpu_nominal_s = {nominal['cpu']:.1f}")
     print(f"cpu_probes_s = {probes_cpu:.1f}")

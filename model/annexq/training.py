@@ -37,5 +37,11 @@ def _simulate(folder, result, seed):
                  timescale=("1ps", "1ps"))
     runner.test(test_module="train_bench", hdl_toplevel="rx_logic", build_dir=folder / "sim",
                 test_dir=folder, results_xml=str(folder / "results.xml"), log_file=folder / "train.log",
-                extra_env={"TRAIN_MODEL": str(folder / "model.json"), "TRAIN_RESULT": str(result),
-                           "TRAIN_SEED": str(seed)})
+                extra_env=bench_env(folder, result, seed))
+
+
+def bench_env(folder, result, seed):
+    """The environment that train_bench reads: the model, where to write the result, and the seed."""
+    if isinstance(seed, bool) or not isinstance(seed, int):
+        raise ModelError(f"the training seed {seed!r} is not a whole number")
+    return {"TRAIN_MODEL": str(Path(folder) / "model.json"), "TRAIN_RESULT": str(result), "TRAIN_SEED": str(seed)}
