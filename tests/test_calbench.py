@@ -107,9 +107,9 @@ def test_decay_fit_under_the_floor_has_nothing_to_fit():
     assert calbench.decay_fit(times, np.full(times.size, 5e-6), 0.0) == (0.0, 5e-6)
 
 
-def synthetic_run(on_tau=3e-9, off_tau=200e-9, ripple=0.4e-3, baseline=2e-3):
+def synthetic_run(on_tau=3e-9, off_tau=200e-9, ripple=0.4e-3, baseline=2e-3, offset=0.3e-9):
     period = calbench.PATTERN_S
-    rise, fall, end = 2 * period + 0.3e-9, 2 * period + 0.3e-9 + 4 * period, 2 * period + 0.3e-9 + 9 * period
+    rise, fall, end = 2 * period + offset, 2 * period + offset + 4 * period, 2 * period + offset + 9 * period
     t = grid(end, step=4e-12)
     data = 0.08 * np.sin(2 * np.pi * t / period) + 0.05 * np.sin(2 * np.pi * 7 * t / period)
     diff = np.where(t < rise, data, 0.0)
@@ -231,3 +231,29 @@ def test_a_run_that_settles_slowly_after_cal_falls_reports_that_edge():
 def test_missing_or_garbled_figures_fail(found, columns):
     with pytest.raises(CalError):
         reported(found, columns)
+
+
+def test_cal_edges_sit_on_the_pattern():
+    # 127 symbols of 62.5 ps a period, cal set over four periods, then five to settle
+    rise, fall, end = calbench.cal_times()
+    assert (rise, fall, end) == pytest.approx((16.1875e-9, 47.9375e-9, 87.625e-9), abs=1e-15)
+    # the fit after cal falls spans 30 ns
+    assert end - (fall + calbench.PATTERN_S + calbench.CLOSE_S) == pytest.approx(30.75e-9)
+
+
+def test_run_reads_the_line_through_both_cal_edges(monkeypatch, tmp_path):
+    t, plus, minus, rise, fall = synthetic_run(offset=calbench.RISE_OFFSET_S)
+    assert (rise, fall) == pytest.approx(calbench.cal_times()[:2], abs=1e-15)
+    columns = {"v(ctp)": plus, "v(ctn)": minus, "v(rfac_run)": np.full(t.size, 0.31),
+               "v(cfac_run)": np.full(t.size, 0.52)}
+    monkeypatch.setattr(lane.Lane, "_run", lambda self, name, deck, rank=None: tmp_path / name)
+    monkeypatch.setattr(calbench.waves, "read_wrdata", lambda path, saves: (t, {name: columns[name] for name in saves}))
+    rows = []
+    setup = lane.Setup("tt", 0.7, tmp_path, Path("header"), Path("netlist"), "long")
+    calbench.run(setup, lambda name, value: rows.append((name, value)))
+    found = dict(rows)
+    assert (found["rfac"], found["cfac"]) == pytest.approx((0.31, 0.52))
+    assert found["swing_mv"] == pytest.approx(0.4, rel=0.02)
+    assert found["off_step_diff_mv"] > 0
+    assert found["tau_ns"] == pytest.approx(200.0, rel=0.03)
+    assert [name for name, _ in rows][-2:] == ["tau_ns", "cpu_s"]

@@ -796,3 +796,59 @@ def test_figures_missing_a_channel_or_a_seed_fail(channels, count):
     found = {channel: channel_figures([50.0], [0.01]) for channel in channels}
     with pytest.raises(samplerbench.BenchError):
         samplerbench.figure_lines(placements | {"middle": placement()}, found, runs(count))
+
+
+def test_each_channel_reads_its_seeds_where_training_places_its_own_lines():
+    placements = {"long": placement(), "short": placement(top=0.152, bottom=-0.152)}
+    results = [seed_result({"t": 0, "e": 0}), seed_result({"t": 0, "e": 0}, raw_e=-LSB)]
+    found = samplerbench.figures_by_channel(placements, results, {"ctle": 0.0})
+    assert list(found) == ["long", "short"]
+    assert [seed["raw"]["e"] for seed in found["long"]] == [48, 51]
+    assert [seed["raw"]["e"] for seed in found["short"]] == [36, 39]
+
+
+def test_a_placement_takes_the_levels_at_the_lock(monkeypatch):
+    from types import SimpleNamespace
+
+    from annexq import modelbench, statmodel
+
+    # the line's median on a level is 1 mV an offset index and 100 mV a level
+    monkeypatch.setattr(statmodel, "level_median", lambda response, index, level: response[index] + 0.1 * level)
+    channel = SimpleNamespace(lock_ui=modelbench.OFFSETS_UI[90] + 0.002, boost=2, codes={"t2": 30, "e": 45},
+                              volts={"t2": 0.12, "e": 0.18}, offsets=[0.0] * len(samplerbench.CODES),
+                              response=np.arange(modelbench.OFFSETS_UI.size) * 1e-3)
+    place = samplerbench.placement_of("short", channel)
+    assert (place.channel, place.boost, place.codes["e"], place.volts["t2"]) == ("short", 2, 45, 0.12)
+    assert (place.top, place.bottom) == (pytest.approx(0.390), pytest.approx(-0.210))
+
+
+def test_each_channel_is_placed_from_its_own_front_end_runs(monkeypatch, tmp_path):
+    from types import SimpleNamespace
+
+    from annexq import lane, modelbench
+
+    def front_end(self, boost):
+        level = {"long": 0.1, "short": 0.2}[self.setup.channel] + boost / 100
+        ones = np.ones(3)
+        return ones, ones, level * ones, level * ones, ones
+
+    commons = []
+
+    def line_table(self, common):
+        commons.append((self.setup.channel, common))
+        self.line_sweeps = "sweeps"
+
+    def build_channel(front, boost, sweeps, phases):
+        assert sweeps == "sweeps" and phases == samplerbench.E_PHASES_UI
+        return SimpleNamespace(level=float(front.line[0]), boost=boost)
+
+    monkeypatch.setattr(lane.Lane, "front_end", front_end)
+    monkeypatch.setattr(lane.Lane, "line_table", line_table)
+    monkeypatch.setattr(modelbench, "build_channel", build_channel)
+    monkeypatch.setattr(modelbench, "choose_boost", lambda candidates: (candidates[2], None))
+    monkeypatch.setattr(samplerbench, "placement_of", lambda name, channel: (name, channel.level, channel.boost))
+    setup = lane.Setup("ss", 0.7, tmp_path, Path("header"), Path("netlist"), "long")
+    placements = samplerbench.model_placements(setup, ["long", "short"])
+    assert placements == {"long": ("long", pytest.approx(0.12), 2), "short": ("short", pytest.approx(0.22), 2)}
+    # one line table for both channels, at the mean common mode of every run
+    assert commons == [("long", pytest.approx(0.165))]

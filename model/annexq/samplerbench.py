@@ -1379,6 +1379,12 @@ def carried_row(seed, channel, figures):
             f"{carried['ctle'] * 1e3:+.1f} mV before the line's gain")
 
 
+def figures_by_channel(placements, results, nominal):
+    """seed_figures of every seed on each channel, each read where training places that channel's lines."""
+    return {channel: [seed_figures(placement, result, nominal) for result in results]
+            for channel, placement in placements.items()}
+
+
 def channels_at(corner):
     """The channels whose lines the bench reads at a corner, the long one first."""
     return ["long"] + (["short"] if corner in SHORT_CORNERS else [])
@@ -1481,8 +1487,7 @@ def main(argv=None):
                                                                  placements)
                                       for seed in seeds])
         keep(bench.workdir / "seeds.json", placements, nominal["tables"], results)
-        figures = {channel: [seed_figures(placements[channel], result, nominal["tables"]) for result in results]
-                   for channel in channels}
+        figures = figures_by_channel(placements, results, nominal["tables"])
         for seed, result, found in zip(seeds, results, figures["long"]):
             print(seed_row(seed, result, found), flush=True)
         for channel in channels:
