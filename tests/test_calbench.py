@@ -257,3 +257,65 @@ def test_run_reads_the_line_through_both_cal_edges(monkeypatch, tmp_path):
     assert found["off_step_diff_mv"] > 0
     assert found["tau_ns"] == pytest.approx(200.0, rel=0.03)
     assert [name for name, _ in rows][-2:] == ["tau_ns", "cpu_s"]
+
+
+def with_diff(plus, minus, extra):
+    return plus + extra / 2, minus - extra / 2
+
+
+def test_the_swing_is_read_over_the_last_period_with_cal_set_only():
+    t, plus, minus, rise, fall = synthetic_run()
+    period = calbench.PATTERN_S
+    # the line feeds through 2 mV peak to peak for two periods after cal rises, then settles to 0.4 mV
+    early = (t >= rise + 0.5 * period) & (t < rise + 2.5 * period)
+    plus, minus = with_diff(plus, minus, np.where(early, 0.8e-3 * np.sin(2 * np.pi * t / 1e-9), 0.0))
+    found = calbench.measure(t, plus, minus, rise, fall)
+    assert found["on_settle_diff"] == pytest.approx(2.5 * period, rel=0.02)
+    assert found["swing"] == pytest.approx(0.4e-3, rel=0.02)
+
+
+def test_a_reference_that_drifts_before_cal_lifts_the_fits_floor():
+    # the line's own start-up, 4 mV falling with 4 ns, still moves the means before cal, and cal falls
+    # onto a 10 ns decay from 4 mV
+    t, plus, minus, rise, fall = synthetic_run(off_tau=10e-9, baseline=4e-3)
+    period, start, tau = calbench.PATTERN_S, 4e-3, 4e-9
+    plus, minus = with_diff(plus, minus, np.where(t < rise, start * np.exp(-t / tau), 0.0))
+    found = calbench.measure(t, plus, minus, rise, fall)
+
+    def window(amplitude, decay, end):
+        return amplitude * decay / period * (math.exp(-(end - period) / decay) - math.exp(-end / decay))
+
+    reference = [window(start, tau, end) for end in (rise - period / 2, rise)]
+    assert found["drift_diff"] == pytest.approx(reference[0] - reference[1], rel=0.01)
+    ends = np.arange(period + calbench.CLOSE_S, 5 * period, calbench.MEAN_STEP_S)
+    deviation = np.array([window(4e-3, 10e-9, end) for end in ends]) - reference[1]
+    assert found["off_step_diff"] == pytest.approx(deviation[0], rel=0.01)
+    # only the deviation above three times the drift is fitted: below it, the reference's own error
+    # bends the decay and finally turns its sign
+    above = deviation > 3 * found["drift_diff"]
+    assert 5 < above.sum() < 20 and deviation[-1] < -calbench.FLOOR_V
+    slope = np.polyfit(ends[above], np.log(deviation[above]), 1)[0]
+    assert found["off_tau_diff"] == pytest.approx(-1 / slope, rel=0.01)
+
+
+@pytest.mark.parametrize("step", [80e-6, 0.2e-3])
+def test_quiet_settling_of_a_step_just_over_the_floor_keeps_tau(step):
+    t = grid(60e-9)
+    v = 0.4 + step * np.exp(-np.clip(t - 10e-9, 0, None) / 3e-9)
+    found, largest, settle = calbench.quiet_settling(t, v, 10e-9, 60e-9)
+    assert largest == pytest.approx(step, rel=0.01)
+    assert found == pytest.approx(3e-9, rel=0.03)
+
+
+@pytest.mark.parametrize("deviation, bound", [
+    # one sample over the floor, then two
+    ([0.27e-3, 36e-6, 5e-6, 1e-6], 1e-9 / math.log(0.27e-3 / calbench.FLOOR_V)),
+    ([0.48e-3, 0.115e-3, 27e-6, 6e-6], 2e-9 / math.log(0.48e-3 / calbench.FLOOR_V)),
+    # under e times the floor, the fall is taken as a whole time constant
+    ([0.1e-3, 20e-6, 5e-6, 1e-6], 1e-9),
+])
+def test_decay_fit_bounds_a_deviation_that_falls_under_the_floor_at_once(deviation, bound):
+    times = np.arange(1, 5) * 1e-9
+    found, first = calbench.decay_fit(times, np.array(deviation), 0.0)
+    assert first == deviation[0]
+    assert found == pytest.approx(bound)

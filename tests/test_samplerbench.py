@@ -191,11 +191,11 @@ def test_calibration_gives_rx_offcals_answers_and_fine_brackets(zeros):
     assert result["offsets"]["e"] == offcal.error_offset(result["trimmed_trips"][4:])
     trims = result["trims"]
 
-    # every threshold a figure reads lies inside its bracket, at most FINE_V wide after trim and one
+    # every threshold a figure reads lies inside its bracket, at most 0.5 mV wide after trim and one
     # code's step before it
     for index in range(6):
         for (middle, width), trim, most in ((result["raw"][index], 0, 0.0045),
-                                            (result["trimmed"][index], trims[index], samplerbench.FINE_V)):
+                                            (result["trimmed"][index], trims[index], 0.0005)):
             assert width <= most + 1e-12
             assert middle == pytest.approx(bench.threshold(index, trim), abs=width / 2 + 1e-9)
     # every settled line the bench learnt is the line's own
@@ -236,9 +236,10 @@ def test_a_wide_code_step_gets_its_fine_bracket_from_the_nudge():
     bench = FakeBench([-0.003, -0.006, -0.009, -0.0045, 0.009, -0.021], tables=tables)
     result = samplerbench.calibrate(bench, NOMINAL)
     for index in range(4):
-        middle, width = result["trimmed"][index]
-        assert width <= samplerbench.FINE_V + 1e-12
-        assert middle == pytest.approx(bench.threshold(index, result["trims"][index]), abs=width / 2 + 1e-9)
+        for (middle, width), trim, most in ((result["raw"][index], 0, 0.0045),
+                                            (result["trimmed"][index], result["trims"][index], 0.0005)):
+            assert width <= most + 1e-12
+            assert middle == pytest.approx(bench.threshold(index, trim), abs=width / 2 + 1e-9)
 
 
 def test_a_sampler_beyond_reach_fails():
@@ -852,3 +853,88 @@ def test_each_channel_is_placed_from_its_own_front_end_runs(monkeypatch, tmp_pat
     assert placements == {"long": ("long", pytest.approx(0.12), 2), "short": ("short", pytest.approx(0.22), 2)}
     # one line table for both channels, at the mean common mode of every run
     assert commons == [("long", pytest.approx(0.165))]
+
+
+# training's codes, the cases that the tests above leave open
+
+def test_an_unseeded_part_lands_on_uneven_levels():
+    place = placement(top=0.200, bottom=-0.180)
+    placed = samplerbench.training(place, {"t": [0.0] * 4, "e": [0.0] * 2}, {"t": flat(), "e": flat()},
+                                   {"t": 0, "e": 0})
+    assert (placed["e"], placed["e_low"], placed["t2"]) == (50, -45, place.codes["t2"]) == (50, -45, 34)
+    assert placed["errors"] == pytest.approx([0.0] * 6, abs=1e-12)
+
+
+def test_the_error_lines_register_comes_off_both_levels():
+    trips = {"t": [0.0] * 4, "e": [2 * LSB, 2 * LSB]}
+    held = samplerbench.training(placement(), trips, {"t": flat(), "e": flat()}, {"t": 0, "e": -2})
+    assert {name: held[name] for name in ("e", "e_low", "dlev", "dlow", "mid", "third", "level")} == \
+        {"e": 48, "e_low": -52, "dlev": 50, "dlow": -50, "mid": 0, "third": 33, "level": 533}
+
+
+@pytest.mark.parametrize("trip, code", [(0.5, 49), (-0.5, 50)])
+def test_e_halfway_between_two_codes_takes_the_lower(trip, code):
+    # steps of 2^-8 V keep the tie exact
+    lsb = 2.0 ** -8
+    place = samplerbench.Placement("long", 3, {"t2": 33, "e": 50}, {"t2": 33 * lsb, "e": 50 * lsb},
+                                   -lsb * samplerbench.CODES.astype(float), 50 * lsb, -50 * lsb)
+    trips = [trip * lsb] * 2
+    assert samplerbench.level_code(place, 50 * lsb, trips, flat()) == (code, float(code))
+    assert samplerbench.level_code(place, -50 * lsb, trips, flat()) == (code - 100, float(code - 100))
+
+
+def test_t2_saturates_at_both_ends_of_the_dac():
+    assert samplerbench.place(16 * 100, 531) == 63
+    assert samplerbench.place(-16 * 100, 531) == -63
+
+
+def test_a_walk_tracks_a_line_thirty_codes_away():
+    def count(code, level):
+        return int(round((4.0 * level - 4.0 * (code + 30)) * 10))
+
+    relation, range_error, visited = samplerbench.line_calibration(0, 50, 17, 17, count)
+    assert relation == -16 * 30
+    assert not range_error
+    assert (visited[0], visited[30]) == ((50, 50), (20, 50))
+
+
+def test_e_comes_in_and_the_inner_level_follows_it():
+    def count(code, level):
+        return int(round((4.4 * level - 2.8 * code) * 10))
+
+    _, range_error, visited = samplerbench.line_calibration(0, 50, 17, 17, count)
+    assert range_error
+    # E came in by 8 codes at the outer level, so the inner one is parked 8 codes further out
+    assert sorted({level for _, level in visited}) == [25, *range(42, 51)]
+
+
+def test_the_walk_starts_where_the_threshold_lines_register_puts_it():
+    deviation = {"t": flat(6 * LSB), "e": flat()}
+    found = samplerbench.calibrated(placement(), {"t": [0.0] * 4, "e": [0.0] * 2}, deviation, {"t": 6, "e": 0})
+    assert (found["t2"], found["relation"], found["line_codes"]) == (39, 96, [23, 56])
+
+
+def test_a_decision_read_on_a_moving_line_widens_its_bracket_by_the_spread():
+    knowledge = samplerbench.Knowledge({"t": table(0.0, 4e-3), "e": table(0.0, 4e-3)})
+    knowledge.record(0, 0, 0.010, 0.001, False)
+    knowledge.record(0, 0, 0.020, 0.002, True)
+    assert knowledge.bracket(0, 0) == (pytest.approx(0.009), pytest.approx(0.022))
+    assert knowledge.middle(0, 0) == (pytest.approx(0.0155), pytest.approx(0.013))
+
+
+def test_the_codes_next_to_each_placed_one_are_settled():
+    knowledge = samplerbench.Knowledge(NOMINAL)
+    result = seed_result({"t": 0, "e": 0}, raw_e=0.0)
+    needed = samplerbench.needed_codes({"long": placement()}, result, knowledge)
+    assert {49, 50, 51, -51, -50, -49} <= set(needed["e"])
+    assert {32, 33, 34} <= set(needed["t"])
+
+
+def test_e_carries_its_line_at_its_own_code():
+    result = seed_result({"t": 0, "e": 0}, raw_e=0.0)
+    result["deviation"]["e"] = samplerbench.CODES * 1e-5
+    result["ctle"] = 0.001
+    found = samplerbench.seed_figures(placement(), result, {"ctle": 0.003})
+    assert found["trimmed"]["e"] == 50
+    assert found["carried"]["line"] == pytest.approx(0.5e-3)
+    assert found["carried"]["ctle"] == pytest.approx(-0.002)

@@ -174,7 +174,7 @@ def measure(t, plus, minus, rise, fall, period=PATTERN_S):
         found[f"on_tau_{name}"] = tau
         found[f"on_step_{name}"] = largest
         found[f"on_settle_{name}"] = settle
-    # the swing is read over the last two pattern periods with cal set, once the edge has settled
+    # the swing is read over the last pattern period with cal set, once the edge has settled
     start = fall - SWING_PERIODS * period
     if rise + found["on_settle_diff"] > start:
         raise CalError(f"cal's differential settles {found['on_settle_diff'] * 1e9:.2f} ns after it rises, "
