@@ -3,7 +3,7 @@ import re
 import sys
 from contextlib import nullcontext
 from pathlib import Path
-from types import ModuleType
+from types import ModuleType, SimpleNamespace
 
 import pytest
 
@@ -93,6 +93,19 @@ def test_the_lane_hands_its_seed_to_the_training(monkeypatch, tmp_path, seed):
     monkeypatch.setattr(training, "train", train)
     trained = lane.train(None, None, tmp_path, lambda name, value: None, seed)
     assert seeds == [seed] and trained.misses
+
+
+def test_the_lane_reports_the_logics_lock_from_the_models_with_its_sign(monkeypatch, tmp_path):
+    trained = result(boost=1, lines={"t2": 30, "t1": 0, "t0": -29, "e": 46}, trims=[0] * 14, trim_port=0,
+                     pi_mean=2.0, integral_at_ready=3)
+    monkeypatch.setattr(training, "train", lambda model, folder, seed=1: trained)
+    blocks = SimpleNamespace(locks={1: SimpleNamespace(tau=100e-12)}, phase_ui=[0.0] * 4)
+    # the logic's mean PI code 2 sits two 32nds of a UI after the pulse response's lock
+    model = SimpleNamespace(instant=lambda code: 100e-12 + float(code) * lane.UI / 32)
+    found = {}
+    outcome = lane.train(blocks, model, tmp_path, found.__setitem__)
+    assert found["training_lock_ui"] == pytest.approx(1 / 16)
+    assert outcome.figures["lock_ui"] == pytest.approx(1 / 16) and outcome.misses == []
 
 
 # the training bench without Icarus

@@ -938,3 +938,12 @@ def test_e_carries_its_line_at_its_own_code():
     assert found["trimmed"]["e"] == 50
     assert found["carried"]["line"] == pytest.approx(0.5e-3)
     assert found["carried"]["ctle"] == pytest.approx(-0.002)
+
+
+def test_the_inner_point_starts_from_the_outer_points_mean_rounded_half_up():
+    # the line half a code high: the outer point's eight windows sum to -4, which rounds to code 0
+    def count(code, level):
+        return int(round((4.0 * level - (4.0 * code + 2.0)) * 10))
+
+    _, _, visited = samplerbench.line_calibration(0, 50, 17, 17, count)
+    assert visited[9][1] == 50 and visited[10] == (17, 17)
