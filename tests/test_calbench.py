@@ -270,6 +270,7 @@ def test_the_swing_is_read_over_the_last_period_with_cal_set_only():
     early = (t >= rise + 0.5 * period) & (t < rise + 2.5 * period)
     plus, minus = with_diff(plus, minus, np.where(early, 0.8e-3 * np.sin(2 * np.pi * t / 1e-9), 0.0))
     found = calbench.measure(t, plus, minus, rise, fall)
+    assert found["on_step_diff"] == pytest.approx(0.06, rel=0.02)
     assert found["on_settle_diff"] == pytest.approx(2.5 * period, rel=0.02)
     assert found["swing"] == pytest.approx(0.4e-3, rel=0.02)
 

@@ -140,8 +140,8 @@ def test_training_hands_its_seed_to_the_bench(monkeypatch, tmp_path, seed):
 
 
 def test_the_bench_environment_holds_what_train_bench_reads(tmp_path):
-    env = training.bench_env(tmp_path, tmp_path / "result.json", 3)
-    assert env == {"TRAIN_MODEL": str(tmp_path / "model.json"), "TRAIN_RESULT": str(tmp_path / "result.json"),
+    env = training.bench_env(tmp_path, tmp_path / "elsewhere.json", 3)
+    assert env == {"TRAIN_MODEL": str(tmp_path / "model.json"), "TRAIN_RESULT": str(tmp_path / "elsewhere.json"),
                    "TRAIN_SEED": "3"}
     source = (ROOT / "tests" / "logic" / "train_bench.py").read_text()
     assert set(re.findall(r"os\.environ(?:\.get\(|\[)\"(\w+)\"", source)) == set(env)

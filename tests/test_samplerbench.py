@@ -751,6 +751,7 @@ def channel_figures(fractions, raw):
     for fraction, error in zip(fractions, raw):
         seed = figures([error, 0, 0, 0, 0, 0], [0.002, 0, 0, 0, 0, 0], [0.001, 0, 0, 0, 0, 0])
         seed["trimmed"]["e_fraction"] = fraction
+        seed["raw_widths"] = [0.004] * 6
         seeds.append(seed)
     return seeds
 
@@ -776,9 +777,9 @@ def test_the_error_lines_range_row_reads_the_short_channel(order):
     assert rows["code_long_t2"] == "33" and rows["code_short_t2"] == str(placements["short"].codes["t2"])
     assert rows["code_long_e"] == "50" and rows["boost_long"] == "3"
     # the offsets are read on the long channel
-    assert rows["offset_raw_mv"] == "20.50" and rows["offset_raw_estimate_mv"] == "20.00"
+    assert rows["offset_raw_mv"] == "22.00" and rows["offset_raw_estimate_mv"] == "20.00"
     assert rows["offset_trimmed_mv"] == "1.50" and rows["offset_uncalibrated_mv"] == "2.50"
-    assert rows["bracket_mv"] == "1.000" and rows["raw_bracket_mv"] == "1.000"
+    assert rows["bracket_mv"] == "1.000" and rows["raw_bracket_mv"] == "4.000"
     assert (rows["seeds"], rows["probes"], rows["restarts"]) == ("2", "81", "1")
 
 
@@ -791,12 +792,16 @@ def test_the_range_row_is_left_out_without_the_short_channel():
     assert rows["e_margin_long_codes"] == "13.00"
 
 
-@pytest.mark.parametrize("channels, count", [(("short",), 1), (("long", "middle"), 1), (("long", "short"), 2)])
-def test_figures_missing_a_channel_or_a_seed_fail(channels, count):
-    placements = {"long": placement()}
+@pytest.mark.parametrize("channels, placed, count", [
+    (("short",), ("long", "short"), 1),
+    (("long", "middle"), ("long", "middle"), 1),
+    (("long", "short"), ("long",), 1),
+    (("long", "short"), ("long", "short"), 2),
+])
+def test_figures_missing_a_channel_or_a_seed_fail(channels, placed, count):
     found = {channel: channel_figures([50.0], [0.01]) for channel in channels}
     with pytest.raises(samplerbench.BenchError):
-        samplerbench.figure_lines(placements | {"middle": placement()}, found, runs(count))
+        samplerbench.figure_lines({channel: placement() for channel in placed}, found, runs(count))
 
 
 def test_each_channel_reads_its_seeds_where_training_places_its_own_lines():
