@@ -107,9 +107,9 @@ def test_decay_fit_under_the_floor_has_nothing_to_fit():
     assert calbench.decay_fit(times, np.full(times.size, 5e-6), 0.0) == (0.0, 5e-6)
 
 
-def synthetic_run(on_tau=3e-9, off_tau=200e-9, ripple=0.4e-3, baseline=2e-3):
+def synthetic_run(on_tau=3e-9, off_tau=200e-9, ripple=0.4e-3, baseline=2e-3, offset=0.3e-9):
     period = calbench.PATTERN_S
-    rise, fall, end = 2 * period + 0.3e-9, 2 * period + 0.3e-9 + 4 * period, 2 * period + 0.3e-9 + 9 * period
+    rise, fall, end = 2 * period + offset, 2 * period + offset + 4 * period, 2 * period + offset + 9 * period
     t = grid(end, step=4e-12)
     data = 0.08 * np.sin(2 * np.pi * t / period) + 0.05 * np.sin(2 * np.pi * 7 * t / period)
     diff = np.where(t < rise, data, 0.0)
@@ -172,3 +172,151 @@ def test_step_divides_the_symbol_and_every_window():
     for span in (lane.UI, calbench.PATTERN_S, calbench.MEAN_STEP_S, calbench.CLOSE_S, calbench.RISE_OFFSET_S):
         steps = span / calbench.STEP_S
         assert steps == pytest.approx(round(steps), abs=1e-6), span
+
+
+# the figures as reported
+
+FOUND = {"swing": 0.4e-3, "on_tau_diff": 3e-9, "on_step_diff": 60e-3, "on_settle_diff": 3.1e-9,
+         "off_step_diff": 1.9e-3, "drift_diff": 0.01e-3, "on_tau_cm": 0.63e-9, "on_step_cm": 0.08e-3,
+         "on_settle_cm": 0.5e-9, "off_step_cm": -0.9e-3, "drift_cm": 0.02e-3, "off_tau_diff": 200e-9}
+COLUMNS = {"v(rfac_run)": np.array([0.30, 0.50]), "v(cfac_run)": np.array([0.62, 0.62])}
+
+
+def reported(found, columns=COLUMNS):
+    rows = []
+    calbench.report_figures(found, columns, lambda name, value: rows.append((name, value)))
+    return rows
+
+
+def test_every_figure_is_reported_in_its_unit():
+    expected = [("rfac", 0.40), ("cfac", 0.62), ("swing_mv", 0.4),
+                ("on_tau_diff_ns", 3.0), ("on_step_diff_mv", 60.0), ("on_settle_diff_ns", 3.1),
+                ("off_step_diff_mv", 1.9), ("reference_drift_diff_mv", 0.01),
+                ("on_tau_cm_ns", 0.63), ("on_step_cm_mv", 0.08), ("on_settle_cm_ns", 0.5),
+                ("off_step_cm_mv", -0.9), ("reference_drift_cm_mv", 0.02),
+                ("off_tau_diff_ns", 200.0), ("on_tau_ns", 3.0), ("off_tau_ns", 200.0), ("tau_ns", 200.0)]
+    rows = reported(FOUND)
+    assert [name for name, _ in rows] == [name for name, _ in expected]
+    for (name, value), (_, wanted) in zip(rows, expected):
+        assert value == pytest.approx(wanted, rel=1e-9), name
+
+
+@pytest.mark.parametrize("on_diff, on_cm, off_diff", [(200e-9, 0.63e-9, 5e-9), (0.63e-9, 200e-9, 5e-9),
+                                                      (5e-9, 0.63e-9, 200e-9), (0.63e-9, 5e-9, 200e-9)])
+def test_the_settle_figure_is_the_slowest_time_constant(on_diff, on_cm, off_diff):
+    rows = dict(reported(FOUND | {"on_tau_diff": on_diff, "on_tau_cm": on_cm, "off_tau_diff": off_diff}))
+    assert rows["on_tau_ns"] == pytest.approx(max(on_diff, on_cm) * 1e9)
+    assert rows["off_tau_ns"] == pytest.approx(off_diff * 1e9)
+    assert rows["tau_ns"] == pytest.approx(200.0)
+
+
+def test_a_run_that_settles_slowly_after_cal_falls_reports_that_edge():
+    t, plus, minus, rise, fall = synthetic_run()
+    found = calbench.measure(t, plus, minus, rise, fall)
+    columns = {name: np.full(t.size, 0.5) for name in calbench.FACTORS}
+    rows = dict(reported(found, columns))
+    assert rows["on_tau_ns"] < 2.0
+    assert rows["tau_ns"] == pytest.approx(200.0, rel=0.03)
+
+
+@pytest.mark.parametrize("found, columns", [
+    ({name: value for name, value in FOUND.items() if name != "on_tau_cm"}, COLUMNS),
+    ({name: value for name, value in FOUND.items() if name != "swing"}, COLUMNS),
+    (FOUND, {"v(rfac_run)": COLUMNS["v(rfac_run)"]}),
+    (FOUND | {"off_tau_diff": math.nan}, COLUMNS),
+    (FOUND | {"on_tau_diff": math.inf}, COLUMNS),
+    (FOUND | {"on_tau_cm": -1e-9}, COLUMNS),
+    (FOUND | {"swing": -0.4e-3}, COLUMNS),
+])
+def test_missing_or_garbled_figures_fail(found, columns):
+    with pytest.raises(CalError):
+        reported(found, columns)
+
+
+def test_cal_edges_sit_on_the_pattern():
+    # 127 symbols of 62.5 ps a period, cal set over four periods, then five to settle
+    rise, fall, end = calbench.cal_times()
+    assert (rise, fall, end) == pytest.approx((16.1875e-9, 47.9375e-9, 87.625e-9), abs=1e-15)
+    # the fit after cal falls spans 30 ns
+    assert end - (fall + calbench.PATTERN_S + calbench.CLOSE_S) == pytest.approx(30.75e-9)
+
+
+def test_run_reads_the_line_through_both_cal_edges(monkeypatch, tmp_path):
+    t, plus, minus, rise, fall = synthetic_run(offset=calbench.RISE_OFFSET_S)
+    assert (rise, fall) == pytest.approx(calbench.cal_times()[:2], abs=1e-15)
+    columns = {"v(ctp)": plus, "v(ctn)": minus, "v(rfac_run)": np.full(t.size, 0.31),
+               "v(cfac_run)": np.full(t.size, 0.52)}
+    monkeypatch.setattr(lane.Lane, "_run", lambda self, name, deck, rank=None: tmp_path / name)
+    monkeypatch.setattr(calbench.waves, "read_wrdata", lambda path, saves: (t, {name: columns[name] for name in saves}))
+    rows = []
+    setup = lane.Setup("tt", 0.7, tmp_path, Path("header"), Path("netlist"), "long")
+    calbench.run(setup, lambda name, value: rows.append((name, value)))
+    found = dict(rows)
+    assert (found["rfac"], found["cfac"]) == pytest.approx((0.31, 0.52))
+    assert found["swing_mv"] == pytest.approx(0.4, rel=0.02)
+    assert found["off_step_diff_mv"] > 0
+    assert found["tau_ns"] == pytest.approx(200.0, rel=0.03)
+    assert [name for name, _ in rows][-2:] == ["tau_ns", "cpu_s"]
+
+
+def with_diff(plus, minus, extra):
+    return plus + extra / 2, minus - extra / 2
+
+
+def test_the_swing_is_read_over_the_last_period_with_cal_set_only():
+    t, plus, minus, rise, fall = synthetic_run()
+    period = calbench.PATTERN_S
+    # the line feeds through 2 mV peak to peak for two periods after cal rises, then settles to 0.4 mV
+    early = (t >= rise + 0.5 * period) & (t < rise + 2.5 * period)
+    plus, minus = with_diff(plus, minus, np.where(early, 0.8e-3 * np.sin(2 * np.pi * t / 1e-9), 0.0))
+    found = calbench.measure(t, plus, minus, rise, fall)
+    assert found["on_step_diff"] == pytest.approx(0.06, rel=0.02)
+    assert found["on_settle_diff"] == pytest.approx(2.5 * period, rel=0.02)
+    assert found["swing"] == pytest.approx(0.4e-3, rel=0.02)
+
+
+def test_a_reference_that_drifts_before_cal_lifts_the_fits_floor():
+    # the line's own start-up, 4 mV falling with 4 ns, still moves the means before cal, and cal falls
+    # onto a 10 ns decay from 4 mV
+    t, plus, minus, rise, fall = synthetic_run(off_tau=10e-9, baseline=4e-3)
+    period, start, tau = calbench.PATTERN_S, 4e-3, 4e-9
+    plus, minus = with_diff(plus, minus, np.where(t < rise, start * np.exp(-t / tau), 0.0))
+    found = calbench.measure(t, plus, minus, rise, fall)
+
+    def window(amplitude, decay, end):
+        return amplitude * decay / period * (math.exp(-(end - period) / decay) - math.exp(-end / decay))
+
+    reference = [window(start, tau, end) for end in (rise - period / 2, rise)]
+    assert found["drift_diff"] == pytest.approx(reference[0] - reference[1], rel=0.01)
+    ends = np.arange(period + calbench.CLOSE_S, 5 * period, calbench.MEAN_STEP_S)
+    deviation = np.array([window(4e-3, 10e-9, end) for end in ends]) - reference[1]
+    assert found["off_step_diff"] == pytest.approx(deviation[0], rel=0.01)
+    # only the deviation above three times the drift is fitted: below it, the reference's own error
+    # bends the decay and finally turns its sign
+    above = deviation > 3 * found["drift_diff"]
+    assert 5 < above.sum() < 20 and deviation[-1] < -calbench.FLOOR_V
+    slope = np.polyfit(ends[above], np.log(deviation[above]), 1)[0]
+    assert found["off_tau_diff"] == pytest.approx(-1 / slope, rel=0.01)
+
+
+@pytest.mark.parametrize("step", [80e-6, 0.2e-3])
+def test_quiet_settling_of_a_step_just_over_the_floor_keeps_tau(step):
+    t = grid(60e-9)
+    v = 0.4 + step * np.exp(-np.clip(t - 10e-9, 0, None) / 3e-9)
+    found, largest, settle = calbench.quiet_settling(t, v, 10e-9, 60e-9)
+    assert largest == pytest.approx(step, rel=0.01)
+    assert found == pytest.approx(3e-9, rel=0.03)
+
+
+@pytest.mark.parametrize("deviation, bound", [
+    # one sample over the floor, then two
+    ([0.27e-3, 36e-6, 5e-6, 1e-6], 1e-9 / math.log(0.27e-3 / calbench.FLOOR_V)),
+    ([0.48e-3, 0.115e-3, 27e-6, 6e-6], 2e-9 / math.log(0.48e-3 / calbench.FLOOR_V)),
+    # under e times the floor, the fall is taken as a whole time constant
+    ([0.1e-3, 20e-6, 5e-6, 1e-6], 1e-9),
+])
+def test_decay_fit_bounds_a_deviation_that_falls_under_the_floor_at_once(deviation, bound):
+    times = np.arange(1, 5) * 1e-9
+    found, first = calbench.decay_fit(times, np.array(deviation), 0.0)
+    assert first == deviation[0]
+    assert found == pytest.approx(bound)

@@ -191,11 +191,11 @@ def test_calibration_gives_rx_offcals_answers_and_fine_brackets(zeros):
     assert result["offsets"]["e"] == offcal.error_offset(result["trimmed_trips"][4:])
     trims = result["trims"]
 
-    # every threshold a figure reads lies inside its bracket, at most FINE_V wide after trim and one
+    # every threshold a figure reads lies inside its bracket, at most 0.5 mV wide after trim and one
     # code's step before it
     for index in range(6):
         for (middle, width), trim, most in ((result["raw"][index], 0, 0.0045),
-                                            (result["trimmed"][index], trims[index], samplerbench.FINE_V)):
+                                            (result["trimmed"][index], trims[index], 0.0005)):
             assert width <= most + 1e-12
             assert middle == pytest.approx(bench.threshold(index, trim), abs=width / 2 + 1e-9)
     # every settled line the bench learnt is the line's own
@@ -236,9 +236,10 @@ def test_a_wide_code_step_gets_its_fine_bracket_from_the_nudge():
     bench = FakeBench([-0.003, -0.006, -0.009, -0.0045, 0.009, -0.021], tables=tables)
     result = samplerbench.calibrate(bench, NOMINAL)
     for index in range(4):
-        middle, width = result["trimmed"][index]
-        assert width <= samplerbench.FINE_V + 1e-12
-        assert middle == pytest.approx(bench.threshold(index, result["trims"][index]), abs=width / 2 + 1e-9)
+        for (middle, width), trim, most in ((result["raw"][index], 0, 0.0045),
+                                            (result["trimmed"][index], result["trims"][index], 0.0005)):
+            assert width <= most + 1e-12
+            assert middle == pytest.approx(bench.threshold(index, trim), abs=width / 2 + 1e-9)
 
 
 def test_a_sampler_beyond_reach_fails():
@@ -700,3 +701,254 @@ def test_a_short_nominal_sweep_fails(tmp_path):
     bench = samplerbench.SeedBench(SweepSession(tmp_path, points=60), 0.7)
     with pytest.raises(samplerbench.BenchError, match="points"):
         bench.tables(tmp_path, ["n0"])
+
+
+# the figures as printed
+
+def seed_result(offsets, raw_e=2 * LSB):
+    # T2's samplers trip on the line before trim and E's 8 mV high, each bracket as wide as its own place
+    return {"deviation": {"t": flat(), "e": flat()},
+            "raw": [(0.0, 0.001), (0.0, 0.002), (0.0, 0.003), (0.0, 0.004), (raw_e, 0.006), (raw_e, 0.005)],
+            "trimmed": [(0.0, 0.0001), (0.0, 0.0002), (0.0, 0.0003), (0.0, 0.0004), (0.0, 0.0006), (0.0, 0.0005)],
+            "offsets": offsets, "ctle": 0.0}
+
+
+@pytest.mark.parametrize("offsets", [{"t": 3, "e": -2}, {"t": -3, "e": 2}])
+def test_the_figures_before_trim_leave_out_the_offset_registers(offsets):
+    place = placement()
+    result = seed_result(offsets)
+    found = samplerbench.seed_figures(place, result, {"ctle": 0.0})
+    # E two codes high moves T2 two codes down, 8 mV on each of its samplers
+    assert (found["raw"]["t2"], found["raw"]["e"], found["raw"]["e_low"]) == (31, 48, -52)
+    assert found["raw"]["errors"] == pytest.approx([-2 * LSB] * 4 + [0.0, 0.0], abs=1e-12)
+    assert found["raw_widths"] == [0.001, 0.002, 0.003, 0.004, 0.006, 0.005]
+    assert found["trimmed_widths"] == [0.0001, 0.0002, 0.0003, 0.0004, 0.0006, 0.0005]
+
+    # the registers do move this part, so reading them before trim would show
+    trips = {"t": [0.0] * 4, "e": [2 * LSB] * 2}
+    registered = samplerbench.training(place, trips, result["deviation"], offsets)
+    assert registered["errors"] != pytest.approx(found["raw"]["errors"], abs=1e-4)
+    trimmed = samplerbench.training(place, {"t": [0.0] * 4, "e": [0.0] * 2}, result["deviation"], offsets)
+    assert (found["trimmed"]["t2"], found["trimmed"]["errors"]) == (trimmed["t2"], pytest.approx(trimmed["errors"]))
+
+    # 8 mV and half the widest of T2's brackets, 2 mV
+    assert samplerbench.summary([found])["offset_raw_mv"] == pytest.approx(10.0)
+
+
+def test_each_sampler_keeps_its_own_trip():
+    result = seed_result({"t": 0, "e": 0}, raw_e=0.0)
+    result["raw"][:4] = [(0.003, 0.001), (-0.001, 0.001), (0.0, 0.001), (0.0005, 0.001)]
+    result["raw"][5] = (0.002, 0.001)
+    result["trimmed"][4] = (-0.001, 0.0006)
+    found = samplerbench.seed_figures(placement(), result, {"ctle": 0.0})
+    assert found["raw"]["errors"] == pytest.approx([0.003, -0.001, 0.0, 0.0005, 0.0, 0.002])
+    assert found["trimmed"]["errors"] == pytest.approx([0.0, 0.0, 0.0, 0.0, -0.001, 0.0])
+    assert found["carried"]["samplers"] == pytest.approx(-0.0005)
+
+
+def channel_figures(fractions, raw):
+    seeds = []
+    for fraction, error in zip(fractions, raw):
+        seed = figures([error, 0, 0, 0, 0, 0], [0.002, 0, 0, 0, 0, 0], [0.001, 0, 0, 0, 0, 0])
+        seed["trimmed"]["e_fraction"] = fraction
+        seed["raw_widths"] = [0.004] * 6
+        seeds.append(seed)
+    return seeds
+
+
+def runs(count):
+    return [{"probes": 40 + seed, "restarts": seed} for seed in range(count)]
+
+
+def printed(lines):
+    return dict(line.split(" = ") for line in lines)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_error_lines_range_row_reads_the_short_channel(order):
+    placements = {"long": placement(), "short": placement(top=0.150, bottom=-0.150)}
+    found = {"long": channel_figures([50.0, 47.0][::order], [0.010, 0.020][::order]),
+             "short": channel_figures([57.0, 60.5][::order], [0.030, 0.040][::order])}
+    rows = printed(samplerbench.figure_lines(placements, found, runs(2)))
+    assert rows["e_margin_codes"] == "2.50"
+    assert rows["e_margin_long_codes"] == "13.00" and rows["e_margin_short_codes"] == "2.50"
+    assert rows["e_code_short_worst"] == "60.50" and rows["e_code_short_sigma"] == "1.75"
+    assert rows["e_code_long_worst"] == "50.00"
+    assert rows["code_long_t2"] == "33" and rows["code_short_t2"] == str(placements["short"].codes["t2"])
+    assert rows["code_long_e"] == "50" and rows["boost_long"] == "3"
+    # the offsets are read on the long channel
+    assert rows["offset_raw_mv"] == "22.00" and rows["offset_raw_estimate_mv"] == "20.00"
+    assert rows["offset_trimmed_mv"] == "1.50" and rows["offset_uncalibrated_mv"] == "2.50"
+    assert rows["bracket_mv"] == "1.000" and rows["raw_bracket_mv"] == "4.000"
+    assert (rows["seeds"], rows["probes"], rows["restarts"]) == ("2", "81", "1")
+
+
+def test_the_range_row_is_left_out_without_the_short_channel():
+    assert samplerbench.channels_at("ss") == ["long", "short"]
+    assert samplerbench.channels_at("tt") == samplerbench.channels_at("ff") == ["long"]
+    rows = printed(samplerbench.figure_lines({"long": placement()}, {"long": channel_figures([50.0], [0.01])},
+                                             runs(1)))
+    assert "e_margin_codes" not in rows
+    assert rows["e_margin_long_codes"] == "13.00"
+
+
+@pytest.mark.parametrize("channels, placed, count", [
+    (("short",), ("long", "short"), 1),
+    (("long", "middle"), ("long", "middle"), 1),
+    (("long", "short"), ("long",), 1),
+    (("long", "short"), ("long", "short"), 2),
+])
+def test_figures_missing_a_channel_or_a_seed_fail(channels, placed, count):
+    found = {channel: channel_figures([50.0], [0.01]) for channel in channels}
+    with pytest.raises(samplerbench.BenchError):
+        samplerbench.figure_lines({channel: placement() for channel in placed}, found, runs(count))
+
+
+def test_each_channel_reads_its_seeds_where_training_places_its_own_lines():
+    placements = {"long": placement(), "short": placement(top=0.152, bottom=-0.152)}
+    results = [seed_result({"t": 0, "e": 0}), seed_result({"t": 0, "e": 0}, raw_e=-LSB)]
+    found = samplerbench.figures_by_channel(placements, results, {"ctle": 0.0})
+    assert list(found) == ["long", "short"]
+    assert [seed["raw"]["e"] for seed in found["long"]] == [48, 51]
+    assert [seed["raw"]["e"] for seed in found["short"]] == [36, 39]
+
+
+def test_a_placement_takes_the_levels_at_the_lock(monkeypatch):
+    from types import SimpleNamespace
+
+    from annexq import modelbench, statmodel
+
+    # the line's median on a level is 1 mV an offset index and 100 mV a level
+    monkeypatch.setattr(statmodel, "level_median", lambda response, index, level: response[index] + 0.1 * level)
+    channel = SimpleNamespace(lock_ui=modelbench.OFFSETS_UI[90] + 0.002, boost=2, codes={"t2": 30, "e": 45},
+                              volts={"t2": 0.12, "e": 0.18}, offsets=[0.0] * len(samplerbench.CODES),
+                              response=np.arange(modelbench.OFFSETS_UI.size) * 1e-3)
+    place = samplerbench.placement_of("short", channel)
+    assert (place.channel, place.boost, place.codes["e"], place.volts["t2"]) == ("short", 2, 45, 0.12)
+    assert (place.top, place.bottom) == (pytest.approx(0.390), pytest.approx(-0.210))
+
+
+def test_each_channel_is_placed_from_its_own_front_end_runs(monkeypatch, tmp_path):
+    from types import SimpleNamespace
+
+    from annexq import lane, modelbench
+
+    def front_end(self, boost):
+        level = {"long": 0.1, "short": 0.2}[self.setup.channel] + boost / 100
+        ones = np.ones(3)
+        return ones, ones, level * ones, level * ones, ones
+
+    commons = []
+
+    def line_table(self, common):
+        commons.append((self.setup.channel, common))
+        self.line_sweeps = "sweeps"
+
+    def build_channel(front, boost, sweeps, phases):
+        assert sweeps == "sweeps" and phases == samplerbench.E_PHASES_UI
+        return SimpleNamespace(level=float(front.line[0]), boost=boost)
+
+    monkeypatch.setattr(lane.Lane, "front_end", front_end)
+    monkeypatch.setattr(lane.Lane, "line_table", line_table)
+    monkeypatch.setattr(modelbench, "build_channel", build_channel)
+    monkeypatch.setattr(modelbench, "choose_boost", lambda candidates: (candidates[2], None))
+    monkeypatch.setattr(samplerbench, "placement_of", lambda name, channel: (name, channel.level, channel.boost))
+    setup = lane.Setup("ss", 0.7, tmp_path, Path("header"), Path("netlist"), "long")
+    placements = samplerbench.model_placements(setup, ["long", "short"])
+    assert placements == {"long": ("long", pytest.approx(0.12), 2), "short": ("short", pytest.approx(0.22), 2)}
+    # one line table for both channels, at the mean common mode of every run
+    assert commons == [("long", pytest.approx(0.165))]
+
+
+# training's codes, the cases that the tests above leave open
+
+def test_an_unseeded_part_lands_on_uneven_levels():
+    place = placement(top=0.200, bottom=-0.180)
+    placed = samplerbench.training(place, {"t": [0.0] * 4, "e": [0.0] * 2}, {"t": flat(), "e": flat()},
+                                   {"t": 0, "e": 0})
+    assert (placed["e"], placed["e_low"], placed["t2"]) == (50, -45, place.codes["t2"]) == (50, -45, 34)
+    assert placed["errors"] == pytest.approx([0.0] * 6, abs=1e-12)
+
+
+def test_the_error_lines_register_comes_off_both_levels():
+    trips = {"t": [0.0] * 4, "e": [2 * LSB, 2 * LSB]}
+    held = samplerbench.training(placement(), trips, {"t": flat(), "e": flat()}, {"t": 0, "e": -2})
+    assert {name: held[name] for name in ("e", "e_low", "dlev", "dlow", "mid", "third", "level")} == \
+        {"e": 48, "e_low": -52, "dlev": 50, "dlow": -50, "mid": 0, "third": 33, "level": 533}
+
+
+@pytest.mark.parametrize("trip, code", [(0.5, 49), (-0.5, 50)])
+def test_e_halfway_between_two_codes_takes_the_lower(trip, code):
+    # steps of 2^-8 V keep the tie exact
+    lsb = 2.0 ** -8
+    place = samplerbench.Placement("long", 3, {"t2": 33, "e": 50}, {"t2": 33 * lsb, "e": 50 * lsb},
+                                   -lsb * samplerbench.CODES.astype(float), 50 * lsb, -50 * lsb)
+    trips = [trip * lsb] * 2
+    assert samplerbench.level_code(place, 50 * lsb, trips, flat()) == (code, float(code))
+    assert samplerbench.level_code(place, -50 * lsb, trips, flat()) == (code - 100, float(code - 100))
+
+
+def test_t2_saturates_at_both_ends_of_the_dac():
+    assert samplerbench.place(16 * 100, 531) == 63
+    assert samplerbench.place(-16 * 100, 531) == -63
+
+
+def test_a_walk_tracks_a_line_thirty_codes_away():
+    def count(code, level):
+        return int(round((4.0 * level - 4.0 * (code + 30)) * 10))
+
+    relation, range_error, visited = samplerbench.line_calibration(0, 50, 17, 17, count)
+    assert relation == -16 * 30
+    assert not range_error
+    assert (visited[0], visited[30]) == ((50, 50), (20, 50))
+
+
+def test_e_comes_in_and_the_inner_level_follows_it():
+    def count(code, level):
+        return int(round((4.4 * level - 2.8 * code) * 10))
+
+    _, range_error, visited = samplerbench.line_calibration(0, 50, 17, 17, count)
+    assert range_error
+    # E came in by 8 codes at the outer level, so the inner one is parked 8 codes further out
+    assert sorted({level for _, level in visited}) == [25, *range(42, 51)]
+
+
+def test_the_walk_starts_where_the_threshold_lines_register_puts_it():
+    deviation = {"t": flat(6 * LSB), "e": flat()}
+    found = samplerbench.calibrated(placement(), {"t": [0.0] * 4, "e": [0.0] * 2}, deviation, {"t": 6, "e": 0})
+    assert (found["t2"], found["relation"], found["line_codes"]) == (39, 96, [23, 56])
+
+
+def test_a_decision_read_on_a_moving_line_widens_its_bracket_by_the_spread():
+    knowledge = samplerbench.Knowledge({"t": table(0.0, 4e-3), "e": table(0.0, 4e-3)})
+    knowledge.record(0, 0, 0.010, 0.001, False)
+    knowledge.record(0, 0, 0.020, 0.002, True)
+    assert knowledge.bracket(0, 0) == (pytest.approx(0.009), pytest.approx(0.022))
+    assert knowledge.middle(0, 0) == (pytest.approx(0.0155), pytest.approx(0.013))
+
+
+def test_the_codes_next_to_each_placed_one_are_settled():
+    knowledge = samplerbench.Knowledge(NOMINAL)
+    result = seed_result({"t": 0, "e": 0}, raw_e=0.0)
+    needed = samplerbench.needed_codes({"long": placement()}, result, knowledge)
+    assert {49, 50, 51, -51, -50, -49} <= set(needed["e"])
+    assert {32, 33, 34} <= set(needed["t"])
+
+
+def test_e_carries_its_line_at_its_own_code():
+    result = seed_result({"t": 0, "e": 0}, raw_e=0.0)
+    result["deviation"]["e"] = samplerbench.CODES * 1e-5
+    result["ctle"] = 0.001
+    found = samplerbench.seed_figures(placement(), result, {"ctle": 0.003})
+    assert found["trimmed"]["e"] == 50
+    assert found["carried"]["line"] == pytest.approx(0.5e-3)
+    assert found["carried"]["ctle"] == pytest.approx(-0.002)
+
+
+def test_the_inner_point_starts_from_the_outer_points_mean_rounded_half_up():
+    # the line half a code high: the outer point's eight windows sum to -4, which rounds to code 0
+    def count(code, level):
+        return int(round((4.0 * level - (4.0 * code + 2.0)) * 10))
+
+    _, _, visited = samplerbench.line_calibration(0, 50, 17, 17, count)
+    assert visited[9][1] == 50 and visited[10] == (17, 17)
