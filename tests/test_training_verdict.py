@@ -35,11 +35,13 @@ def test_the_reviewed_slip_fails_on_every_count():
     assert "2027 errors" in misses[0] and "63 codes" in misses[1] and "+0.310 UI" in misses[2]
 
 
-def test_short_of_ready_fails_without_the_later_figures():
+@pytest.mark.parametrize("top_high, bottom_low", [(True, False), (False, True)])
+def test_short_of_ready_fails_without_the_later_figures(top_high, bottom_low):
     figures, misses = lane.training_verdict({"ready": False, "ready_words": 40000, "beyond_reach": False,
-                                             "top_high": True}, None)
+                                             "top_high": top_high, "bottom_low": bottom_low}, None)
     assert figures == {"ready": 0}
-    assert len(misses) == 1 and "40000 words" in misses[0] and "top_high 1" in misses[0]
+    assert len(misses) == 1 and "40000 words" in misses[0]
+    assert f"top_high {int(top_high)}, bottom_low {int(bottom_low)}" in misses[0]
 
 
 @pytest.mark.parametrize("errors, passes", [(0, True), (1, False)])

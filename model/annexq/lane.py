@@ -983,7 +983,8 @@ def training_verdict(result, lock_ui):
     figures = {"ready": int(result["ready"])}
     if not result["ready"]:
         return figures, [f"never reached ready in {result.get('ready_words', '?')} words (beyond_reach "
-                         f"{int(bool(result.get('beyond_reach')))}, top_high {int(bool(result.get('top_high')))})"]
+                         f"{int(bool(result.get('beyond_reach')))}, top_high {int(bool(result.get('top_high')))}, "
+                         f"bottom_low {int(bool(result.get('bottom_low')))})"]
 
     for key in ("prbs_errors", "pi_span"):
         value = result.get(key)
@@ -1026,6 +1027,7 @@ def train(blocks, model, folder, report, seed=1):
     if not trained.get("ready"):
         report("training_beyond_reach", int(bool(trained.get("beyond_reach"))))
         report("training_top_high", int(bool(trained.get("top_high"))))
+        report("training_bottom_low", int(bool(trained.get("bottom_low"))))
         figures, misses = training_verdict(trained, None)
         return Trained(trained, figures, misses)
 
