@@ -587,8 +587,13 @@ own, and ran one-line mutations of the new measurement code against the tests.
      - medium
      - 19 of 42 one-line mutations of the new measurement code passed every test, four of them
        moving a row.
-     - RC6_FIX
-     - RC6_COVER
+     - The lines that compute and print each row's figure in the cal, sampler and range benches
+       and in the training are small functions, each tested on inputs with a known answer and
+       unequal values in both orders.
+     - ``tests/test_calbench.py``, ``tests/test_samplerbench.py``, ``tests/test_rangebench.py``
+       and ``tests/test_training_verdict.py``. Each of the four row-moving mutations fails a
+       test, and so do 148 of 151 further one-line mutations of the same code. The other three
+       move no row, as the design notes record.
    * - RC7
      - medium
      - CI took 57 minutes on a clean clone before the flow exists.

@@ -2784,3 +2784,37 @@ to 10,862 cells, and the reset test reads no unknown output. The lane was not re
 before CI. Its training can differ from before only where mid is −2 or lower, where E's code for
 a level reaches 59, or where a level passes 63 codes. The lane has no mismatch, and the model puts
 E's top code at 48 on the long channel at ss.
+
+### Tests of the row code (RC6)
+
+The lines that turn each bench's results into the figures that sign-off reads now sit in small
+functions. In calbench these are `time_constants` and `report_figures`, in samplerbench
+`channels_at`, `figures_by_channel` and `figure_lines`, in rangebench `train_seeds`,
+`report_seeds` and `report_worst`, and in training `bench_env`. Every printed name and value is
+the same on valid inputs, and a missing or garbled figure now fails. Each function has tests with
+a known answer and unequal values in both orders. The four mutations of the review that moved a
+row each fail a test:
+
+| Mutation | Test that fails |
+|---|---|
+| tau_ns from the shorter time constant | `test_the_settle_figure_is_the_slowest_time_constant` |
+| sampler_e_margin from the long channel | `test_the_error_lines_range_row_reads_the_short_channel` |
+| seed 1 trained three times, or the seed lost on its way to train_bench | `test_each_seed_trains_on_its_own_and_a_bad_one_fails_the_bench`, `test_the_lane_hands_its_seed_to_the_training`, `test_training_hands_its_seed_to_the_bench`, `test_the_bench_environment_holds_what_train_bench_reads` |
+| sampler_offset_raw read with the offset registers | `test_the_figures_before_trim_leave_out_the_offset_registers` (registers of both signs) |
+
+We then ran 151 more one-line mutations of the same code against the tests. 148 now fail a test.
+Three still pass, and none of them moves a row. The cal bench's sampling of the decay at 1 ns
+instead of 0.5 ns gives the same fit on any clean decay. `>=` for `>` in `level_code` gives the
+same code, because ties already go to the lower code. Half the span of E's disagreement samples
+changes only the count's resolution, since the walk takes its sign alone.
+
+### A lock search that depended on the machine
+
+On this machine `test_an_unseeded_part_gets_the_model_benchs_codes` failed on ef1d5ce as well,
+with no lock found, though it passed in that commit's CI. Its channel has equal pre- and
+post-cursors, and from offset 0 on the fitted cursors stay equal, so the mean vote falls to zero
+and stays there. After the convolutions it ended at +4e-13 here, where the lock search needs a
+value at or below zero. `VoteTable.lock_ui` now counts a mean vote within 1e-9 quarter units of
+zero as zero. Tests of a balance that settles at +4e-13, −4e-13 and 0 find the lock at the
+offset where it arrives. A real table has no balance that small except at such a plateau, so the
+model's figures should not move.
