@@ -3,27 +3,11 @@ import pytest
 from icarus import run_testbench
 
 from annexq import loop as copy
+from annexq.loopbench import vote_rows, write_votes
 from annexq.loop import (INTEGRAL_LIMIT, LATENCY_WORDS, PROPORTIONAL, INTEGRAL_STEP, QUIET, TRACK, VOTE_LIMIT,
                          VOTE_RULE, WIDE, Loop, Sequence, filter_step, gray, vote_from_sum, word_vote)
 
 START_CODE = 17
-
-
-def vote_rows():
-    """Votes and gears that reach both integral limits on every gear and wrap the accumulator."""
-    rng = np.random.default_rng(7)
-    rows = []
-    for sign in (1, -1, 1):
-        rows += [(sign * VOTE_LIMIT, WIDE)] * 1500
-        rows += [(sign * VOTE_LIMIT, TRACK)] * 300
-        rows += [(sign * VOTE_LIMIT, QUIET)] * 300
-    rows += [(int(vote), n % 3) for n, vote in enumerate(rng.integers(-VOTE_LIMIT, VOTE_LIMIT + 1, 2000))]
-    return rows
-
-
-def write_votes(path, rows):
-    path.write_text("".join(f"{vote} {gear}\n" for vote, gear in rows))
-    return path
 
 
 def run_rtl_loop(tmp_path, votes):
