@@ -2782,8 +2782,22 @@ against 4), with loop_mismatches 0 and PI and line steps of 1 code. In that run 
 kept boost 2 with 6 or 7 clean windows and read mid at −3, −6, 2 and 5. Yosys maps the logic
 to 10,862 cells, and the reset test reads no unknown output. The lane was not rerun on this RTL
 before CI. Its training can differ from before only where mid is −2 or lower, where E's code for
-a level reaches 59, or where a level passes 63 codes. The lane has no mismatch, and the model puts
-E's top code at 48 on the long channel at ss.
+a level reaches 59, or where a level passes 63 codes.
+
+**The lane's own training was cut short by the unsigned scan end.** The lane at tt on 331f844
+(`signoff sim signoff/lane.toml lane --corner tt`, schematic, 968 CPU s) trained to boost 2
+with +28/0/−28/+41 and PI code 2, where the CI run on 22eb43e had boost 1 with +25/0/−25/+37
+and code 44. We replayed the training of that run's model of the slice on both RTLs with a
+traced copy of the training bench. mid moved between −3 and +1 during the boost step and read
+−1 at ready. On ef1d5ce's RTL the scans at boosts 2 and 3 ended after 4 and 1 windows, because
+mid was −2 or −3 when they ran, and boost 1 was kept with 17 clean windows. With the fix they run
+24 windows each and boost 2 is kept with 20, against 22 windows and 17 clean at boost 1. The lane
+search's own top sub-eye agrees (78.7 mV at boost 2 against 76.0 at boost 1). So RC1 reached the
+unseeded lane too, through an error line whose levels sit a code or two below the middle
+(dLev 41 and dLow −43). At boost 2 the lane at tt carries the pattern with 0 errors in 256 bits,
+its smallest sub-eye is 67.4 mV and 0.55 UI (69.4 mV and 0.52 UI at boost 1), and the model's
+sits 15.6 % higher in height (3.8 % at boost 1), against the agree row's 20 %. The model's
+smallest sub-eye at boost 2 is T2 on ck180 (77.9 mV), while the transistors' is T2 on ck270.
 
 ### Tests of the row code (RC6)
 
