@@ -501,6 +501,25 @@ cores that is 47 minutes at best, so what we could change was how the runs share
   (about 1870 s a corner against 1472 to 1606) added about 4,000 CPU s. The sampler seeds wait
   in the last rank, so they ran at the end, after every other bench had left the cores.
 
+- **The loop fault reruns a bench of a second.** The planted loop fault reran the whole logic
+  bench (1585 CPU s in the run on 22eb43e, and 29 cases of about 1,100 CPU s now) to read
+  logic_loop_copy. It now fails loop_copy_words, a row of the loop bench, which runs rx_loop
+  alone in Icarus on 8,300 words of a fixed vote file and compares every state and PI code with
+  the loop copy. Under the fault it reads 8,300 of 8,300 words in 0.5 CPU s (`python3 -m
+  annexq.loopbench` on a patched copy of 331f844). The logic bench keeps its own copy check on
+  every word of its cases. The regulation fault still reruns the model bench at ss, because one
+  circuit fault must move a row of the model and every row of the model comes from that bench.
+
+**The flow's share.** CI must come back to about 40 minutes, 19,200 CPU s on eight cores,
+before the flow of about 10,800 cells lands with 6,000 to 8,000 CPU s of its own. The loop
+fault's rerun and the sampler bench's placements at tt and ff are the first cuts. The rest has
+to come from the lane (about 1,870 CPU s a corner, half of it the whole slice, where 720
+transistors decode codes that do not change in a run) and from the block runs that the lane,
+the range bench and the model bench each repeat at their corner. The fourth fault is to be a
+slip in the layout that the routed flow's own rows catch where the flow ends early by itself,
+for example routing layers cut so that global routing reports overflow and stops, so that it
+does not cost a second routed flow.
+
 ### Channels between the two, and the lane's stop on a failed training
 
 The trained lane was tuned on the short and the long channel, and on a channel between them the
