@@ -191,6 +191,14 @@ def check_sequence(case, trace):
     record(case, "seq_matches_copy", misses == 0, f"{misses} of {words} words differ in step or ready", misses)
 
 
+async def check_prbs(bench, case, control):
+    """300 words with register 0 at control (its PRBS check set), then no error may be counted."""
+    bench.writes.append((0, control))
+    await bench.words(300)
+    errors = await bench.read(10)
+    record(case, "prbs_errors_zero", errors == 0, f"{errors} PRBS errors in 300 words")
+
+
 def phase_error(trace):
     """Sampling phase against the data, in PI codes, word by word."""
     return np.array([state["phase"] for state in trace])
@@ -231,10 +239,7 @@ async def lock_case(dut, case, ppm):
     span = locked.max() - locked.min()
     record(case, "locked_peak_to_peak_at_most_4", span <= 4, f"{span:.2f} codes over 2000 words")
 
-    bench.writes.append((0, 0b0111))
-    await bench.words(300)
-    errors = await bench.read(10)
-    record(case, "prbs_errors_zero", errors == 0, f"{errors} PRBS errors in 300 words")
+    await check_prbs(bench, case, 0b0111)
 
     chosen = bench.trace[-1]["boost"]
     record(case, "boost_opens_eye", chosen == BEST_BOOST,
@@ -358,10 +363,7 @@ async def boost_return(dut):
            f"{state['dlev']}, votes held in {held} words, integral at most {integral}",
            int(np.ptp(codes)))
 
-    bench.writes.append((0, 0b0111))
-    await bench.words(300)
-    errors = await bench.read(10)
-    record("boost_return", "prbs_errors_zero", errors == 0, f"{errors} PRBS errors in 300 words")
+    await check_prbs(bench, "boost_return", 0b0111)
     check_pi_steps("boost_return", bench.trace)
     check_line_steps("boost_return", bench.trace)
     check_copies("boost_return", bench.trace)
@@ -387,10 +389,7 @@ async def mid_case(dut, case, mid, seed):
            f"boost {state['boost']} chosen with {opening} clean windows; this stand-in's eye opens widest at "
            f"boost {frontend.best_boost}", state["boost"])
 
-    bench.writes.append((0, NO_CG_TRIM | 0b0010))
-    await bench.words(300)
-    errors = await bench.read(10)
-    record(case, "prbs_errors_zero", errors == 0, f"{errors} PRBS errors in 300 words")
+    await check_prbs(bench, case, NO_CG_TRIM | 0b0010)
     check_pi_steps(case, bench.trace)
     check_line_steps(case, bench.trace)
 
@@ -503,10 +502,7 @@ async def run_dropped(dut):
         await drop_run(bench, case, step)
     await retrain(bench, case)
 
-    bench.writes.append((0, RUN | 0b0010))
-    await bench.words(300)
-    errors = await bench.read(10)
-    record(case, "prbs_errors_zero", errors == 0, f"{errors} PRBS errors in 300 words")
+    await check_prbs(bench, case, RUN | 0b0010)
     check_pi_steps(case, bench.trace)
     check_line_steps(case, bench.trace)
 
@@ -650,10 +646,7 @@ async def line_step_case(dut, case, steps, offsets, amplitude_mv=55.0):
                f"{line} at {steps[line]:.1f} mV a code placed {intended[line]:+.2f} mV from E's threshold at "
                f"its level, {levels[line]:+.2f} mV from the stand-in's level")
 
-    bench.writes.append((0, 0b0111))
-    await bench.words(300)
-    errors = await bench.read(10)
-    record(case, "prbs_errors_zero", errors == 0, f"{errors} PRBS errors in 300 words")
+    await check_prbs(bench, case, 0b0111)
     check_line_steps(case, bench.trace)
 
 
@@ -796,10 +789,7 @@ async def within_reach_case(dut, case, frontend, wanted):
         record(case, f"{line}_within_one_lsb", abs(errors[line]) <= LSB_MV,
                f"{line} placed {errors[line]:+.2f} mV from its level")
 
-    bench.writes.append((0, NO_CG_TRIM | 0b0010))
-    await bench.words(300)
-    errors = await bench.read(10)
-    record(case, "prbs_errors_zero", errors == 0, f"{errors} PRBS errors in 300 words")
+    await check_prbs(bench, case, NO_CG_TRIM | 0b0010)
     check_pi_steps(case, bench.trace)
     check_line_steps(case, bench.trace)
 
@@ -851,10 +841,7 @@ async def top_out_of_reach(dut):
            reach)
     check_votes_at_other_level("top_out_of_reach", bench.trace)
 
-    bench.writes.append((0, 0b0011))
-    await bench.words(300)
-    errors = await bench.read(10)
-    record("top_out_of_reach", "prbs_errors_zero", errors == 0, f"{errors} PRBS errors in 300 words")
+    await check_prbs(bench, "top_out_of_reach", 0b0011)
     check_pi_steps("top_out_of_reach", bench.trace)
     check_line_steps("top_out_of_reach", bench.trace)
     check_copies("top_out_of_reach", bench.trace)
@@ -887,10 +874,7 @@ async def bottom_out_of_reach(dut):
     record(case, "dlow_stops_at_full_scale", bottom == -63, f"off_E + dLow at least {bottom} codes", bottom)
     check_votes_at_other_level(case, bench.trace, "bottom_low")
 
-    bench.writes.append((0, NO_CG_TRIM | 0b0010))
-    await bench.words(300)
-    errors = await bench.read(10)
-    record(case, "prbs_errors_zero", errors == 0, f"{errors} PRBS errors in 300 words")
+    await check_prbs(bench, case, NO_CG_TRIM | 0b0010)
     check_pi_steps(case, bench.trace)
     check_line_steps(case, bench.trace)
     check_copies(case, bench.trace)
