@@ -2818,6 +2818,19 @@ its smallest sub-eye is 67.4 mV and 0.55 UI (69.4 mV and 0.52 UI at boost 1), an
 sits 15.6 % higher in height (3.8 % at boost 1), against the agree row's 20 %. The model's
 smallest sub-eye at boost 2 is T2 on ck180 (77.9 mV), while the transistors' is T2 on ck270.
 
+The same replay at the other corners, with each lane run's own model of the slice (`signoff sim
+signoff/lane.toml lane --corner C` on 331f844, schematic):
+
+| Corner | Scans on ef1d5ce's RTL (windows at boosts 0 to 3) | Kept | Scans now | Kept now | Lane now |
+|---|---|---|---|---|---|
+| tt | 12, 22, 4, 1 | boost 1, 17 clean | 12, 22, 24, 24 | boost 2, 20 clean | 0 errors, 67.4 mV, 0.55 UI, agree 15.6 % and 0.1 %, instants 0.69 ps |
+| ss | not replayed | boost 2 | not replayed | boost 2, codes and PI code as on 22eb43e | whole slice not rerun, since its codes are those of the CI run on 22eb43e |
+| ff | 9, 13, 19, 4 | boost 2, 16 clean | 9, 19, 20, 19 | boost 1, 16 clean (a tie with boost 2, which keeps the lower) | 0 errors, 62.3 mV, 0.57 UI, agree 2.7 % and 2.2 %, instants 1.84 ps |
+
+At ff the instants now sit 1.84 ps from the logic's lock, against 1.07 ps at boost 2 and the
+row's 1.95 ps, and the logic's lock lies 0.041 UI from the model's. Energy is unchanged (0.282
+pJ at tt, 0.327 pJ at ff).
+
 ### Tests of the row code (RC6)
 
 The lines that turn each bench's results into the figures that sign-off reads now sit in small
