@@ -163,7 +163,7 @@ Other targets:
 | `make channels` | the channel loss deck and `doc/channel_loss.png` |
 | `make range` | the range bench (block runs and training over three seeds) on all six channels at tt, ss and ff, one run at a time, and its table in `doc/range.md`; `RANGE_CHANNELS` and `RANGE_CORNERS` pick fewer |
 | `make blocks` | every block bench in `benches/blocks/` at one corner |
-| `make -C tests/logic` | the logic's reset test and cocotb bench, each case in an Icarus run of its own and `ANNEXQ_WORKERS` of them at a time (every core by default); `lint` and `synth` are targets too |
+| `make -C tests/logic` | the logic's reset test and cocotb bench, each case in an Icarus run of its own and `ANNEXQ_WORKERS` of them at a time (every core by default); `make -C tests/logic bench CASES="mid_minus_2 run_dropped"` runs a few cases by name, and `lint` and `synth` are targets too |
 
 ## Layout of the tree
 
