@@ -11,7 +11,7 @@ SIM = sim() { rm -f build/signoff/lane.sim.$$1/spec/$$1/$(CORNER)/command.log; s
 	tail -F -n +1 --pid=$$pid build/signoff/lane.sim.$$1/spec/$$1/$(CORNER)/command.log 2>/dev/null; \
 	wait $$pid; }; sim
 
-.PHONY: lane lane-short lane-standin lane-trial range test pytest signoff sweeps channels blocks clean
+.PHONY: lane lane-short lane-standin lane-trial range sampler-placement test pytest signoff sweeps channels blocks clean
 
 # the transistor lane on the long channel
 lane:
@@ -46,6 +46,25 @@ range:
 		cp $(RANGE_LOG)/$$corner/command.log $$kept.log 2>/dev/null || echo "no log: see $$kept.sim"; \
 	done; done
 	$(RUN) -m annexq.rangetable build/range doc/range.md
+
+# The sampler bench with training's placement at tt and ff, which CI prints at ss only, one corner at
+# a time, and its table in doc/sampler_placement.md. A run that fails keeps its log, and the table
+# records it. ANNEXQ_WORKERS caps the seeds run side by side.
+SAMPLER_CORNERS ?= tt ff
+SAMPLER_KEPT = build/sampler_placement
+
+sampler-placement:
+	@mkdir -p $(SAMPLER_KEPT)
+	@for corner in $(SAMPLER_CORNERS); do \
+		kept=$(SAMPLER_KEPT)/$$corner; rm -rf $$kept.* $(SAMPLER_KEPT)/sim.$$corner; \
+		echo "sampler bench with the placement at $$corner"; \
+		git describe --always --dirty > $$kept.commit; \
+		SAMPLER_PLACEMENT=1 signoff sim signoff/lane.toml sampler --corner $$corner \
+			--out $(SAMPLER_KEPT)/sim.$$corner > $$kept.sim 2>&1; \
+		cp $(SAMPLER_KEPT)/sim.$$corner/spec/sampler/$$corner/command.log $$kept.log 2>/dev/null \
+			|| echo "no log: see $$kept.sim"; \
+	done
+	$(RUN) -m annexq.samplerbench --table $(SAMPLER_KEPT) doc/sampler_placement.md
 
 # what CI runs
 test: pytest signoff

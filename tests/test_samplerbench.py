@@ -203,6 +203,16 @@ def test_calibration_gives_rx_offcals_answers_and_fine_brackets(zeros):
     for line in samplerbench.LINES:
         for code, volts in knowledge.known[line].items():
             assert volts == pytest.approx(bench.line(line, code))
+    # each sampler's offset is its threshold less its own line at the code where it was trimmed
+    assert result["trim_codes"] == {"t": result["offsets"]["t"], "e": result["e_target"]}
+    result["known"] = knowledge.known
+    offsets = samplerbench.seed_offsets(result)
+    for index, line in enumerate(lines):
+        code = result["trim_codes"][line]
+        for stage, trim in (("raw", 0), ("trimmed", trims[index])):
+            width = offsets[f"{stage}_widths"][index]
+            assert offsets[stage]["errors"][index] == pytest.approx(
+                bench.threshold(index, trim) - bench.line(line, code), abs=width / 2 + 1e-9)
     # far fewer probes than rx_offcal's 43 a sampler
     assert result["probes"] == bench.probes
     assert result["probes"] < 80
@@ -225,8 +235,11 @@ def test_every_code_that_training_reads_is_settled_on_the_seeded_line():
     true = {line: tables[line] - NOMINAL[line] for line in samplerbench.LINES}
     trips = {"t": [middle for middle, _ in result["trimmed"][:4]], "e": [middle for middle, _ in result["trimmed"][4:]]}
     expected = samplerbench.training(place, trips, true, result["offsets"])
-    assert (found["trimmed"]["t2"], found["trimmed"]["e"]) == (expected["t2"], expected["e"])
-    assert found["trimmed"]["errors"] == pytest.approx(expected["errors"], abs=1e-9)
+    assert (found["placed"]["t2"], found["placed"]["e"]) == (expected["t2"], expected["e"])
+    assert found["placed"]["errors"] == pytest.approx(expected["errors"], abs=1e-9)
+    against = samplerbench.calibrated(place, trips, true, result["offsets"])
+    assert found["calibrated"]["t2"] == against["t2"]
+    assert found["calibrated"]["errors"] == pytest.approx(against["errors"], abs=1e-9)
     assert found["carried"]["ctle"] == pytest.approx(0.004)
 
 
@@ -280,11 +293,50 @@ def test_a_code_not_probed_is_estimated_with_its_doubt():
     assert volts == pytest.approx(0.002)
     assert doubt == pytest.approx(samplerbench.STEP_DOUBT * 0.008 + samplerbench.CARRY_DOUBT_V)
     assert knowledge.settled("t", 9)[0] == pytest.approx(-0.031)
-    # a bracket is answered only where the estimate's doubt leaves no question
-    knowledge.record(0, 0, 0.004, 0.0, False)
-    assert knowledge.answer(0, 0, 1) is None
-    assert knowledge.answer(0, 0, 9) is False
     assert knowledge.deviation("t")[10 + 63] == pytest.approx(-0.035 + 0.040)
+
+
+def test_a_bracket_answers_only_at_a_simulated_line():
+    knowledge = samplerbench.Knowledge({"t": table(0.0, 4e-3), "e": table(0.0, 4e-3)})
+    knowledge.learn("t", 10, -0.035)
+    knowledge.record(0, 0, 0.004, 0.0, False)
+    # code 9 is estimated at -31 mV, well below the bracket, but no answer rests on an estimate (RC5)
+    assert knowledge.answer(0, 0, 9) is None
+    assert knowledge.worth_settling(0, 0, 9)
+    assert not knowledge.worth_settling(0, 0, -1)
+    assert not knowledge.worth_settling(0, 0, 10)
+    # once simulated, the seeded line answers, and here it lies above the bracket
+    knowledge.learn("t", 9, 0.006)
+    assert knowledge.answer(0, 0, 9) is None
+    knowledge.learn("t", 8, 0.0037)
+    assert knowledge.answer(0, 0, 8) is False
+    assert knowledge.answer(0, 0, 10) is False
+
+
+class LyingBench(FakeBench):
+    """A seeded threshold line that runs 7 mV above the unseeded one from code 1 up, counting operating points."""
+
+    def __init__(self, zeros):
+        tables = {"t": table(0.02, 4e-3) + np.where(samplerbench.CODES >= 1, 0.007, 0.0), "e": table(-0.013, 4.4e-3)}
+        super().__init__(zeros, tables=tables)
+        self.settles = []
+
+    def settle(self, codes):
+        self.settles.append(dict(codes))
+        return super().settle(codes)
+
+
+def test_every_answer_rests_on_a_simulated_line():
+    bench = LyingBench(ZEROS)
+    result = samplerbench.calibrate(bench, NOMINAL)
+    knowledge = result["knowledge"]
+    # every code that a search was answered at without a probe was settled by an operating point first
+    assert result["settles"] == len(bench.settles) > 0
+    for line in samplerbench.LINES:
+        for code, volts in knowledge.known[line].items():
+            assert volts == pytest.approx(bench.line(line, code))
+    expected = [offcal.run_alone(offcal.trip_search(), direct(bench, index))[0] for index in range(4)]
+    assert result["trips"][:4] == expected
 
 
 def test_contiguous_run():
@@ -482,32 +534,44 @@ def test_disagreement_counts_the_lines_ones_less_es():
         samplerbench.disagreement([0.0, 0.1], [0.0], samples)
 
 
-def figures(raw, trimmed, calibrated, width=0.001):
-    return {"raw": {"errors": raw}, "trimmed": {"errors": trimmed, "e_fraction": 0.0},
-            "calibrated": {"errors": calibrated},
-            "raw_widths": [width] * len(raw), "trimmed_widths": [width] * len(trimmed),
-            "calibrated_widths": [width] * len(calibrated)}
+def offsets(raw, trimmed, width=0.001):
+    return {"raw": {"errors": raw}, "trimmed": {"errors": trimmed},
+            "raw_widths": [width] * len(raw), "trimmed_widths": [width] * len(trimmed)}
+
+
+def placed(uncalibrated, calibrated, width=0.001, fraction=0.0):
+    return {"placed": {"errors": uncalibrated, "e_fraction": fraction}, "calibrated": {"errors": calibrated},
+            "placed_widths": [width] * len(uncalibrated), "calibrated_widths": [width] * len(calibrated)}
 
 
 def test_summary_takes_the_largest_reach_over_seeds_in_either_order():
-    first = figures([0.010, -0.031, 0, 0, 0, 0], [0.002, -0.004, 0, 0, 0, 0], [0.001, 0, 0, 0, -0.003, 0])
-    second = figures([0.020, 0.005, 0, 0, 0, 0], [-0.0065, 0.001, 0, 0, 0, 0], [0, 0.0025, 0, 0, 0, 0.001],
-                     width=0.004)
+    first = (offsets([0.010, -0.031, 0, 0, 0, 0], [0.001, 0, 0, 0, -0.003, 0]),
+             placed([0.002, -0.004, 0, 0, 0, 0], [0.001, 0, 0, 0, -0.003, 0]))
+    second = (offsets([0.020, 0.005, 0, 0, 0, 0], [0, 0.0025, 0, 0, 0, 0.001], width=0.004),
+              placed([-0.0065, 0.001, 0, 0, 0, 0], [0, 0.0095, 0, 0, 0, 0.001], width=0.004))
     for seeds in ([first, second], [second, first]):
-        found = samplerbench.summary(seeds)
+        found = samplerbench.summary([seed[0] for seed in seeds], [seed[1] for seed in seeds])
         assert found["offset_raw_estimate_mv"] == pytest.approx(31.0)
         assert found["offset_raw_mv"] == pytest.approx(31.5)
-        # the row's figure is after trim with T2 calibrated against E
+        # the row's figure is after trim against each sampler's own line
         assert found["offset_trimmed_estimate_mv"] == pytest.approx(3.0)
         assert found["offset_trimmed_mv"] == pytest.approx(4.5)
-        assert found["offset_uncalibrated_estimate_mv"] == pytest.approx(6.5)
-        assert found["offset_uncalibrated_mv"] == pytest.approx(8.5)
+        # training's placement, T2 calibrated against E, and before the calibration
+        assert found["placement_estimate_mv"] == pytest.approx(9.5)
+        assert found["placement_mv"] == pytest.approx(11.5)
+        assert found["placement_uncalibrated_estimate_mv"] == pytest.approx(6.5)
+        assert found["placement_uncalibrated_mv"] == pytest.approx(8.5)
+        # without the placement, as at tt and ff in CI, only the offsets
+        assert set(samplerbench.summary([seed[0] for seed in seeds])) == {
+            "offset_raw_mv", "offset_raw_estimate_mv", "offset_trimmed_mv", "offset_trimmed_estimate_mv"}
     with pytest.raises(samplerbench.BenchError):
         samplerbench.summary([])
+    with pytest.raises(samplerbench.BenchError, match="placed"):
+        samplerbench.summary([first[0], second[0]], [first[1]])
 
 
 def test_e_margin_is_the_fewest_codes_left_over_seeds():
-    seeds = [{"trimmed": {"e_fraction": 57.0}}, {"trimmed": {"e_fraction": 60.5}}]
+    seeds = [{"placed": {"e_fraction": 57.0}}, {"placed": {"e_fraction": 60.5}}]
     assert samplerbench.e_margin(seeds) == pytest.approx(2.5)
     assert samplerbench.e_margin(seeds[::-1]) == pytest.approx(2.5)
     with pytest.raises(samplerbench.BenchError):
@@ -705,34 +769,124 @@ def test_a_short_nominal_sweep_fails(tmp_path):
 
 # the figures as printed
 
-def seed_result(offsets, raw_e=2 * LSB):
-    # T2's samplers trip on the line before trim and E's 8 mV high, each bracket as wide as its own place
-    return {"deviation": {"t": flat(), "e": flat()},
-            "raw": [(0.0, 0.001), (0.0, 0.002), (0.0, 0.003), (0.0, 0.004), (raw_e, 0.006), (raw_e, 0.005)],
-            "trimmed": [(0.0, 0.0001), (0.0, 0.0002), (0.0, 0.0003), (0.0, 0.0004), (0.0, 0.0006), (0.0, 0.0005)],
+def seeded(start, below, above=None):
+    """{code: volts} of a seeded line that falls from start by below a code under code 0 and by above over it."""
+    above = below if above is None else above
+    return {int(code): start - (below if code < 0 else above) * int(code) for code in samplerbench.CODES}
+
+
+def seed_result(offsets, raw_e=2 * LSB, trimmed_e=0.0):
+    """A seed on lines as the unseeded ones, trimmed at its offset registers: T2's samplers trip on their
+    line there before and after trim, E's raw_e and trimmed_e above theirs, each bracket as wide as its
+    own place."""
+    known = {line: seeded(0.0, LSB) for line in samplerbench.LINES}
+    at = {line: known[line][offsets[line]] for line in samplerbench.LINES}
+    return {"deviation": {"t": flat(), "e": flat()}, "known": known, "trim_codes": dict(offsets),
+            "raw": [(at["t"], 0.001), (at["t"], 0.002), (at["t"], 0.003), (at["t"], 0.004),
+                    (at["e"] + raw_e, 0.006), (at["e"] + raw_e, 0.005)],
+            "trimmed": [(at["t"], 0.0001), (at["t"], 0.0002), (at["t"], 0.0003), (at["t"], 0.0004),
+                        (at["e"] + trimmed_e, 0.0006), (at["e"] + trimmed_e, 0.0005)],
             "offsets": offsets, "ctle": 0.0}
 
 
-@pytest.mark.parametrize("offsets", [{"t": 3, "e": -2}, {"t": -3, "e": 2}])
-def test_the_figures_before_trim_leave_out_the_offset_registers(offsets):
+RAW = [0.012, -0.020, 0.005, 0.031, -0.009, 0.014]
+TRIMMED = [0.001, -0.002, 0.0005, 0.003, 0.0015, -0.0007]
+
+
+def own_line_result(known, trim_codes, registers):
+    """Brackets that lie RAW and TRIMMED off each sampler's line at its trim code."""
+    lines = samplerbench.SAMPLER_LINES
+    return {"known": known, "trim_codes": trim_codes, "offsets": registers,
+            "raw": [(known[line][trim_codes[line]] + error, width)
+                    for error, width, line in zip(RAW, (0.004, 0.0045, 0.003, 0.002, 0.0045, 0.001), lines)],
+            "trimmed": [(known[line][trim_codes[line]] + error, width)
+                        for error, width, line in zip(TRIMMED, (0.0005, 0.0004, 0.0005, 0.0003, 0.0005, 0.0002),
+                                                      lines)]}
+
+
+@pytest.mark.parametrize("trim_codes, registers", [({"t": 3, "e": -2}, {"t": 3, "e": -1}),
+                                                   ({"t": -3, "e": 2}, {"t": -3, "e": 3})])
+def test_the_offsets_read_each_sampler_against_its_own_line_at_its_trim_code(trim_codes, registers):
+    # seeded lines with halves that step unequally, neither of them the unseeded one
+    known = {"t": seeded(0.011, 3.9e-3, 4.6e-3), "e": seeded(-0.007, 4.4e-3, 3.8e-3)}
+    result = own_line_result(known, trim_codes, registers)
+    found = samplerbench.seed_offsets(result)
+    assert found["raw"]["errors"] == pytest.approx(RAW, abs=1e-12)
+    assert found["trimmed"]["errors"] == pytest.approx(TRIMMED, abs=1e-12)
+    assert found["raw_widths"] == [0.004, 0.0045, 0.003, 0.002, 0.0045, 0.001]
+    assert found["trimmed_widths"] == [0.0005, 0.0004, 0.0005, 0.0003, 0.0005, 0.0002]
+    # 31 mV and half its 2 mV bracket before trim, 3 mV and half its 0.3 mV bracket after
+    rows = samplerbench.summary([found])
+    assert rows["offset_raw_mv"] == pytest.approx(32.0)
+    assert rows["offset_trimmed_mv"] == pytest.approx(3.15)
+
+    # read at E's register after trim, at code 0, on the unseeded lines or on the other line, the raw
+    # figures would differ, so the checks above hold the code and the line
+    unseeded = {line: seeded(0.0, 4.2e-3) for line in samplerbench.LINES}
+    for wrong in ({"trim_codes": {**trim_codes, "e": registers["e"]}}, {"trim_codes": {"t": 0, "e": 0}},
+                  {"known": unseeded}, {"known": {"t": known["e"], "e": known["t"]}}):
+        moved = samplerbench.seed_offsets({**result, **wrong})
+        assert moved["raw"]["errors"] != pytest.approx(RAW, abs=1e-4)
+        assert moved["trimmed"]["errors"] != pytest.approx(TRIMMED, abs=1e-4)
+
+
+def test_an_offset_needs_its_line_simulated_at_the_trim_code():
+    known = {line: seeded(0.0, LSB) for line in samplerbench.LINES}
+    result = own_line_result(known, {"t": 3, "e": -2}, {"t": 3, "e": -2})
+    del known["e"][-2]
+    with pytest.raises(samplerbench.BenchError, match="never simulated at code -2"):
+        samplerbench.seed_offsets(result)
+
+
+@pytest.mark.parametrize("below, above", [(4.3e-3, 5.1e-3), (5.1e-3, 4.3e-3)])
+def test_an_error_line_stepping_unequally_moves_the_placement_and_not_the_offset(below, above):
+    codes = samplerbench.CODES
+    # T2's line straight at the unseeded 4 mV a code, E's stepping below and above code 0
+    known = {"t": seeded(0.006, LSB), "e": seeded(0.0, below, above)}
+    trim_codes, registers = {"t": 2, "e": -1}, {"t": 2, "e": 0}
+    result = own_line_result(known, trim_codes, registers)
+    result["ctle"] = 0.0
+    result["deviation"] = {line: np.array([known[line][int(code)] for code in codes]) + LSB * codes
+                           for line in samplerbench.LINES}
+
+    # the offset after trim holds the trims alone
+    assert samplerbench.seed_offsets(result)["trimmed"]["errors"] == pytest.approx(TRIMMED, abs=1e-12)
+
+    # E's mean threshold at a code, in volts of the code-0 line, is its mean trip less its line there
     place = placement()
-    result = seed_result(offsets)
+    e_trip = np.mean([middle for middle, _ in result["trimmed"][4:]])
+
+    def e_threshold(code):
+        return e_trip + (below if code < 0 else above) * code
+
+    def nearest(level):
+        return int(codes[np.argmin([abs(e_threshold(int(code)) - level) for code in codes])])
+
+    top, bottom = nearest(place.top), nearest(place.bottom)
+    dlev, dlow = top - registers["e"], bottom - registers["e"]
+    # T2 goes to mid plus a third in E's codes, and the calibration puts it at E's threshold there,
+    # within half of T2's own step
+    level = (dlev + dlow) / 2 + (dlev - dlow) / 3
+    landing = e_threshold(registers["e"] + level) - place.volts["t2"]
+    even = np.mean([TRIMMED[phase] for phase in (0, 2)])
     found = samplerbench.seed_figures(place, result, {"ctle": 0.0})
-    # E two codes high moves T2 two codes down, 8 mV on each of its samplers
-    assert (found["raw"]["t2"], found["raw"]["e"], found["raw"]["e_low"]) == (31, 48, -52)
-    assert found["raw"]["errors"] == pytest.approx([-2 * LSB] * 4 + [0.0, 0.0], abs=1e-12)
-    assert found["raw_widths"] == [0.001, 0.002, 0.003, 0.004, 0.006, 0.005]
-    assert found["trimmed_widths"] == [0.0001, 0.0002, 0.0003, 0.0004, 0.0006, 0.0005]
+    assert found["calibrated"]["e"] == top
+    for index in range(4):
+        assert abs(found["calibrated"]["errors"][index] - (landing + TRIMMED[index] - even)) <= LSB / 2
+    assert found["calibrated"]["errors"][4:] == pytest.approx(
+        [known["e"][trim_codes["e"]] + TRIMMED[index] + (below if top < 0 else above) * top - place.volts["e"]
+         for index in (4, 5)], abs=1e-12)
+    # the placement is E's unequal halves, about 6 mV, with the sign of the order
+    assert 5e-3 < abs(landing) < 8e-3
+    assert np.sign(landing) == np.sign(above - below) * -1
+    rows = samplerbench.summary([samplerbench.seed_offsets(result)], [found])
+    assert rows["offset_trimmed_mv"] == pytest.approx(3.15)
+    assert rows["placement_mv"] > 5.5
 
-    # the registers do move this part, so reading them before trim would show
-    trips = {"t": [0.0] * 4, "e": [2 * LSB] * 2}
-    registered = samplerbench.training(place, trips, result["deviation"], offsets)
-    assert registered["errors"] != pytest.approx(found["raw"]["errors"], abs=1e-4)
-    trimmed = samplerbench.training(place, {"t": [0.0] * 4, "e": [0.0] * 2}, result["deviation"], offsets)
-    assert (found["trimmed"]["t2"], found["trimmed"]["errors"]) == (trimmed["t2"], pytest.approx(trimmed["errors"]))
 
-    # 8 mV and half the widest of T2's brackets, 2 mV
-    assert samplerbench.summary([found])["offset_raw_mv"] == pytest.approx(10.0)
+def placed(uncalibrated, calibrated, width=0.001, fraction=0.0):
+    return {"placed": {"errors": uncalibrated, "e_fraction": fraction}, "calibrated": {"errors": calibrated},
+            "placed_widths": [width] * len(uncalibrated), "calibrated_widths": [width] * len(calibrated)}
 
 
 def test_each_sampler_keeps_its_own_trip():
@@ -740,24 +894,30 @@ def test_each_sampler_keeps_its_own_trip():
     result["raw"][:4] = [(0.003, 0.001), (-0.001, 0.001), (0.0, 0.001), (0.0005, 0.001)]
     result["raw"][5] = (0.002, 0.001)
     result["trimmed"][4] = (-0.001, 0.0006)
-    found = samplerbench.seed_figures(placement(), result, {"ctle": 0.0})
+    found = samplerbench.seed_offsets(result)
     assert found["raw"]["errors"] == pytest.approx([0.003, -0.001, 0.0, 0.0005, 0.0, 0.002])
     assert found["trimmed"]["errors"] == pytest.approx([0.0, 0.0, 0.0, 0.0, -0.001, 0.0])
-    assert found["carried"]["samplers"] == pytest.approx(-0.0005)
+    placement_found = samplerbench.seed_figures(placement(), result, {"ctle": 0.0})
+    assert placement_found["placed"]["errors"] == pytest.approx([0.0, 0.0, 0.0, 0.0, -0.001, 0.0], abs=1e-12)
+    assert placement_found["carried"]["samplers"] == pytest.approx(-0.0005)
 
 
-def channel_figures(fractions, raw):
+def channel_figures(fractions, calibrated):
+    return [placed([0.002, 0, 0, 0, 0, 0], [error, 0, 0, 0, 0, 0], fraction=fraction)
+            for fraction, error in zip(fractions, calibrated)]
+
+
+def seed_offset_figures(raw):
     seeds = []
-    for fraction, error in zip(fractions, raw):
-        seed = figures([error, 0, 0, 0, 0, 0], [0.002, 0, 0, 0, 0, 0], [0.001, 0, 0, 0, 0, 0])
-        seed["trimmed"]["e_fraction"] = fraction
+    for error in raw:
+        seed = offsets([error, 0, 0, 0, 0, 0], [0.001, 0, 0, 0, 0, 0])
         seed["raw_widths"] = [0.004] * 6
         seeds.append(seed)
     return seeds
 
 
 def runs(count):
-    return [{"probes": 40 + seed, "restarts": seed} for seed in range(count)]
+    return [{"probes": 40 + seed, "settles": 10, "restarts": seed} for seed in range(count)]
 
 
 def printed(lines):
@@ -767,50 +927,87 @@ def printed(lines):
 @pytest.mark.parametrize("order", [1, -1])
 def test_the_error_lines_range_row_reads_the_short_channel(order):
     placements = {"long": placement(), "short": placement(top=0.150, bottom=-0.150)}
-    found = {"long": channel_figures([50.0, 47.0][::order], [0.010, 0.020][::order]),
+    found = {"long": channel_figures([50.0, 47.0][::order], [0.001, 0.003][::order]),
              "short": channel_figures([57.0, 60.5][::order], [0.030, 0.040][::order])}
-    rows = printed(samplerbench.figure_lines(placements, found, runs(2)))
+    rows = printed(samplerbench.figure_lines(placements, seed_offset_figures([0.010, 0.020][::order]), found,
+                                             runs(2)))
     assert rows["e_margin_codes"] == "2.50"
     assert rows["e_margin_long_codes"] == "13.00" and rows["e_margin_short_codes"] == "2.50"
     assert rows["e_code_short_worst"] == "60.50" and rows["e_code_short_sigma"] == "1.75"
     assert rows["e_code_long_worst"] == "50.00"
     assert rows["code_long_t2"] == "33" and rows["code_short_t2"] == str(placements["short"].codes["t2"])
     assert rows["code_long_e"] == "50" and rows["boost_long"] == "3"
-    # the offsets are read on the long channel
     assert rows["offset_raw_mv"] == "22.00" and rows["offset_raw_estimate_mv"] == "20.00"
-    assert rows["offset_trimmed_mv"] == "1.50" and rows["offset_uncalibrated_mv"] == "2.50"
+    assert rows["offset_trimmed_mv"] == "1.50"
+    # the placement is read on the long channel
+    assert rows["placement_mv"] == "3.50" and rows["placement_uncalibrated_mv"] == "2.50"
     assert rows["bracket_mv"] == "1.000" and rows["raw_bracket_mv"] == "4.000"
-    assert (rows["seeds"], rows["probes"], rows["restarts"]) == ("2", "81", "1")
+    assert (rows["seeds"], rows["seeds_failed"], rows["probes"], rows["settles"], rows["restarts"]) == \
+        ("2", "0", "81", "20", "1")
 
 
 def test_the_range_row_is_left_out_without_the_short_channel():
     assert samplerbench.channels_at("ss") == ["long", "short"]
     assert samplerbench.channels_at("tt") == samplerbench.channels_at("ff") == ["long"]
-    rows = printed(samplerbench.figure_lines({"long": placement()}, {"long": channel_figures([50.0], [0.01])},
-                                             runs(1)))
+    rows = printed(samplerbench.figure_lines({"long": placement()}, seed_offset_figures([0.01]),
+                                             {"long": channel_figures([50.0], [0.001])}, runs(1)))
     assert "e_margin_codes" not in rows
     assert rows["e_margin_long_codes"] == "13.00"
 
 
-@pytest.mark.parametrize("channels, placed, count", [
+def test_without_the_placement_only_the_offsets_are_printed():
+    rows = printed(samplerbench.figure_lines({}, seed_offset_figures([0.01, 0.03]), {}, runs(2)))
+    assert rows["offset_raw_mv"] == "32.00" and rows["offset_trimmed_mv"] == "1.50"
+    assert not any(name.startswith(("placement", "e_margin", "e_code", "code_")) for name in rows)
+
+
+def test_the_placement_runs_at_ss_or_when_asked():
+    assert samplerbench.placement_wanted("ss", {})
+    assert not samplerbench.placement_wanted("tt", {}) and not samplerbench.placement_wanted("ff", {})
+    assert not samplerbench.placement_wanted("ff", {"SAMPLER_PLACEMENT": "0"})
+    assert samplerbench.placement_wanted("ff", {"SAMPLER_PLACEMENT": "1"})
+    with pytest.raises(samplerbench.BenchError, match="SAMPLER_PLACEMENT"):
+        samplerbench.placement_wanted("tt", {"SAMPLER_PLACEMENT": "yes"})
+
+
+def test_a_seed_that_stopped_leaves_no_rows_figure():
+    results = runs(2) + [{"failed": "sampler 4 at trim 6 read 0 at -5.91 mV and 1 at -8.29 mV", "cpu": 50.0,
+                          "restarts": 0}]
+    rows = printed(samplerbench.figure_lines({"long": placement()}, seed_offset_figures([0.01, 0.03]),
+                                             {"long": channel_figures([50.0, 40.0], [0.001, 0.002])}, results, 1))
+    assert rows["seeds"] == "3" and rows["seeds_failed"] == "1"
+    assert rows["partial_offset_trimmed_mv"] == "1.50" and rows["partial_placement_mv"] == "2.50"
+    assert not {"offset_trimmed_mv", "offset_raw_mv", "placement_mv"} & set(rows)
+    row = samplerbench.seed_row(3, results[2], None)
+    assert row.startswith("seed  3  failed: sampler 4 at trim 6")
+
+
+@pytest.mark.parametrize("channels, placed_on, count", [
     (("short",), ("long", "short"), 1),
     (("long", "middle"), ("long", "middle"), 1),
     (("long", "short"), ("long",), 1),
     (("long", "short"), ("long", "short"), 2),
+    ((), ("long",), 1),
 ])
-def test_figures_missing_a_channel_or_a_seed_fail(channels, placed, count):
+def test_figures_missing_a_channel_or_a_seed_fail(channels, placed_on, count):
     found = {channel: channel_figures([50.0], [0.01]) for channel in channels}
     with pytest.raises(samplerbench.BenchError):
-        samplerbench.figure_lines({channel: placement() for channel in placed}, found, runs(count))
+        samplerbench.figure_lines({channel: placement() for channel in placed_on}, seed_offset_figures([0.01]),
+                                  found, runs(count))
+
+
+def test_offsets_missing_a_seed_fail():
+    with pytest.raises(samplerbench.BenchError, match="offsets"):
+        samplerbench.figure_lines({}, seed_offset_figures([0.01]), {}, runs(2))
 
 
 def test_each_channel_reads_its_seeds_where_training_places_its_own_lines():
     placements = {"long": placement(), "short": placement(top=0.152, bottom=-0.152)}
-    results = [seed_result({"t": 0, "e": 0}), seed_result({"t": 0, "e": 0}, raw_e=-LSB)]
+    results = [seed_result({"t": 0, "e": 0}, trimmed_e=2 * LSB), seed_result({"t": 0, "e": 0}, trimmed_e=-LSB)]
     found = samplerbench.figures_by_channel(placements, results, {"ctle": 0.0})
     assert list(found) == ["long", "short"]
-    assert [seed["raw"]["e"] for seed in found["long"]] == [48, 51]
-    assert [seed["raw"]["e"] for seed in found["short"]] == [36, 39]
+    assert [seed["placed"]["e"] for seed in found["long"]] == [48, 51]
+    assert [seed["placed"]["e"] for seed in found["short"]] == [36, 39]
 
 
 def test_a_placement_takes_the_levels_at_the_lock(monkeypatch):
@@ -940,7 +1137,7 @@ def test_e_carries_its_line_at_its_own_code():
     result["deviation"]["e"] = samplerbench.CODES * 1e-5
     result["ctle"] = 0.001
     found = samplerbench.seed_figures(placement(), result, {"ctle": 0.003})
-    assert found["trimmed"]["e"] == 50
+    assert found["placed"]["e"] == 50
     assert found["carried"]["line"] == pytest.approx(0.5e-3)
     assert found["carried"]["ctle"] == pytest.approx(-0.002)
 
@@ -952,3 +1149,25 @@ def test_the_inner_point_starts_from_the_outer_points_mean_rounded_half_up():
 
     _, _, visited = samplerbench.line_calibration(0, 50, 17, 17, count)
     assert visited[9][1] == 50 and visited[10] == (17, 17)
+
+
+# the table of make sampler-placement
+
+def test_the_placement_table_records_runs_stops_and_failures(tmp_path):
+    (tmp_path / "tt.commit").write_text("abc1234\n")
+    (tmp_path / "tt.log").write_text("seed  1  lsb T2 4.10 E 4.20 mV\noffset_trimmed_mv = 6.81\noffset_raw_mv = 40.25\n"
+                                     "placement_mv = 14.02\nplacement_uncalibrated_mv = 60.5\n"
+                                     "e_code_long_worst = 61.20\ncpu_s = 2400.4\n")
+    (tmp_path / "ff.commit").write_text("abc1234-dirty\n")
+    (tmp_path / "ff.log").write_text("seed  3  failed: sampler 4 had not decided 60 ps after the edge  restarts 0  "
+                                     "cpu 90 s\npartial_offset_trimmed_mv = 5.00\ncpu_s = 2100.0\n")
+    (tmp_path / "ss.commit").write_text("abc1234\n")
+    (tmp_path / "ss.log").write_text("model, long channel: boost 2\n")
+    (tmp_path / "ss.sim").write_text("sampler bench failed: ngspice ended during 'op'\n")
+    rows = samplerbench.table(tmp_path).splitlines()[-3:]
+    assert rows[0] == "| tt | abc1234 | 6.81 | 40.25 | 14.02 | 60.50 | 61.20 | none | 2400 |"
+    # a stopped seed leaves the row's figures out and is named
+    assert rows[2].startswith("| ff | abc1234-dirty | – | – | – | – | – | 3: sampler 4 had not decided")
+    assert rows[1] == "| ss | abc1234 | – | – | – | – | – | run failed: sampler bench failed: ngspice ended during 'op' | – |"
+    with pytest.raises(FileNotFoundError):
+        samplerbench.table(tmp_path / "none")

@@ -234,9 +234,11 @@ def test_jitter_tolerance_bisects_on_the_amplitude_it_runs(monkeypatch):
 # sampler offsets from the brackets
 
 def sampler_result(raw, trimmed):
-    """A seed whose lines sit as the unseeded ones, with (middle, width) brackets at trim 0 and at the trims."""
+    """A seed whose lines sit as the unseeded ones and are trimmed at code 0, with (middle, width) brackets
+    at trim 0 and at the trims."""
+    known = {line: {int(code): -4e-3 * int(code) for code in samplerbench.CODES} for line in samplerbench.LINES}
     return {"raw": raw, "trimmed": trimmed, "deviation": {"t": flat(), "e": flat()}, "ctle": 0.0,
-            "offsets": {"t": 0, "e": 0}}
+            "offsets": {"t": 0, "e": 0}, "trim_codes": {"t": 0, "e": 0}, "known": known}
 
 
 def test_trimmed_offsets_come_from_the_trimmed_brackets():
@@ -244,34 +246,38 @@ def test_trimmed_offsets_come_from_the_trimmed_brackets():
     raw = [(0.012, 0.004), (-0.005, 0.008), (0.0, 0.001), (0.0, 0.001), (0.0, 0.001), (0.0, 0.001)]
     trimmed = [(0.001, 0.001), (-0.002, 0.004), (0.0, 0.001), (0.0, 0.001), (0.0, 0.001), (0.0, 0.001)]
     nominal = {"t": flat(), "e": flat(), "ctle": 0.0}
-    found = samplerbench.seed_figures(place, sampler_result(raw, trimmed), nominal)
+    first = sampler_result(raw, trimmed)
+    found = samplerbench.seed_offsets(first)
     assert found["trimmed"]["errors"][:2] == pytest.approx([0.001, -0.002])
     assert found["trimmed_widths"][:2] == pytest.approx([0.001, 0.004])
     assert found["raw"]["errors"][:2] == pytest.approx([0.012, -0.005])
     assert found["raw_widths"][:2] == pytest.approx([0.004, 0.008])
 
     # the trimmed figure reaches half the trimmed bracket past its error, 4 mV (9 mV with the raw brackets)
-    other = samplerbench.seed_figures(place, sampler_result([(0.001, 0.0002)] * 4 + [(0.0, 0.0002)] * 2,
-                                                           [(-0.0026, 0.0002)] * 4 + [(0.0, 0.0002)] * 2), nominal)
-    # the calibration against E lifts the other seed's T2 a code, to 1.4 mV above its line
-    assert other["calibrated"]["t2"] == other["trimmed"]["t2"] + 1
-    assert other["calibrated"]["errors"][:4] == pytest.approx([0.0014] * 4)
-    assert found["calibrated"]["t2"] == found["trimmed"]["t2"]
-    for seeds in ([found, other], [other, found]):
-        figures = samplerbench.summary(seeds)
+    second = sampler_result([(0.001, 0.0002)] * 4 + [(0.0, 0.0002)] * 2,
+                            [(-0.0026, 0.0002)] * 4 + [(0.0, 0.0002)] * 2)
+    other = samplerbench.seed_offsets(second)
+    # the calibration against E lifts the other seed's T2 a code, to 1.4 mV above its placed threshold,
+    # which the offsets against the samplers' own line do not see
+    placed = [samplerbench.seed_figures(place, result, nominal) for result in (first, second)]
+    assert placed[1]["calibrated"]["t2"] == placed[1]["placed"]["t2"] + 1
+    assert placed[1]["calibrated"]["errors"][:4] == pytest.approx([0.0014] * 4)
+    assert other["trimmed"]["errors"][:4] == pytest.approx([-0.0026] * 4)
+    assert placed[0]["calibrated"]["t2"] == placed[0]["placed"]["t2"]
+    for order in (1, -1):
+        figures = samplerbench.summary([found, other][::order], placed[::order])
         assert figures["offset_trimmed_mv"] == pytest.approx(4.0)
-        assert figures["offset_trimmed_estimate_mv"] == pytest.approx(2.0)
-        assert figures["offset_uncalibrated_mv"] == pytest.approx(4.0)
-        assert figures["offset_uncalibrated_estimate_mv"] == pytest.approx(2.6)
+        assert figures["offset_trimmed_estimate_mv"] == pytest.approx(2.6)
+        assert figures["placement_mv"] == pytest.approx(4.0)
+        assert figures["placement_estimate_mv"] == pytest.approx(2.0)
+        assert figures["placement_uncalibrated_mv"] == pytest.approx(4.0)
+        assert figures["placement_uncalibrated_estimate_mv"] == pytest.approx(2.6)
         assert figures["offset_raw_mv"] == pytest.approx(14.0)
 
 
 def test_widest_bracket_is_the_widest_trimmed_one():
-    place = placement()
-    nominal = {"t": flat(), "e": flat(), "ctle": 0.0}
-    first = samplerbench.seed_figures(place, sampler_result([(0.0, 0.012)] * 6, [(0.0, 0.0003)] * 6), nominal)
-    second = samplerbench.seed_figures(place, sampler_result([(0.0, 0.001)] * 6,
-                                                             [(0.0, 0.0003)] * 5 + [(0.0, 0.0005)]), nominal)
+    first = samplerbench.seed_offsets(sampler_result([(0.0, 0.012)] * 6, [(0.0, 0.0003)] * 6))
+    second = samplerbench.seed_offsets(sampler_result([(0.0, 0.001)] * 6, [(0.0, 0.0003)] * 5 + [(0.0, 0.0005)]))
     for seeds in ([first, second], [second, first]):
         assert samplerbench.widest(seeds, "trimmed") == pytest.approx(0.0005)
         assert samplerbench.widest(seeds, "raw") == pytest.approx(0.012)

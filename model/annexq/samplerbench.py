@@ -43,6 +43,12 @@ SAMPLE_AFTER_S = 10e-12
 SLOPE_REACH_S = 12e-12
 HIGH_S = 105e-12
 PERIOD_S = 250e-12
+# A sampler has decided once one of its StrongARM outputs has risen past RESOLVED_SHARE of vdd. In
+# seed 3 at ff rx_ctle's bias sits low, the lines ride 0.16 V higher and both outputs are still under
+# 10 mV 30 ps after the edge, so the sign read there is the integration's and flips from probe to
+# probe. Such a probe is read again 60 ps after the edge.
+RESOLVED_SHARE = 0.25
+READ_LATE_S = 60e-12
 # Steps of 3 ps or more while the latches regenerate collapse the time step now and then.
 STEP_S = 2e-12
 RETRY_STEPS_S = (1.5e-12, 1e-12)
@@ -371,6 +377,7 @@ class Reading:
     decisions: list
     volts: dict
     spread: dict
+    resolved: list = None
 
 
 class SeedBench:
@@ -389,6 +396,7 @@ class SeedBench:
         self.trims = [0] * len(SAMPLER_LINES)
         self.restarts = 0
         self.probes = 0
+        self.late = 0
         self.loads = 0
         self.session.command("set wr_singlescale")
         self.session.command("set wr_vecnames")
@@ -491,10 +499,22 @@ class SeedBench:
     def probe(self, codes, nudges, trims):
         self.apply(codes, nudges, trims)
         self.probes += 1
+        reading = self._read(READ_AFTER_S)
+        if all(reading.resolved):
+            return reading
+        self.late += 1
+        reading = self._read(READ_LATE_S)
+        if not all(reading.resolved):
+            slow = [index for index, done in enumerate(reading.resolved) if not done]
+            raise BenchError(f"sampler {slow[0]} had not decided {READ_LATE_S * 1e12:.0f} ps after the edge "
+                             f"(codes T2 {codes['t']:+d} E {codes['e']:+d}, trims {trims})")
+        return reading
+
+    def _read(self, after):
         failure = None
         for step in (STEP_S, *RETRY_STEPS_S):
             try:
-                return self._transient(step)
+                return self._transient(step, after)
             except StepError as error:
                 failure = error
                 self.restarts += 1
@@ -502,9 +522,9 @@ class SeedBench:
                     break
         raise BenchError(f"{failure} (at a step limit of {RETRY_STEPS_S[-1]:g} s too, {self.restarts} restarts)")
 
-    def _transient(self, step):
+    def _transient(self, step, after=READ_AFTER_S):
         edge = FIRST_EDGE_S
-        read = edge + READ_AFTER_S
+        read = edge + after
         early, late = LINE_READS_S
         try:
             self.session.command(f"tran {step:g} {read + 1e-12:g} 0 {step:g}")
@@ -516,15 +536,20 @@ class SeedBench:
                 names += [f"early{line}", f"late{line}"]
             for index in range(len(SAMPLER_LINES)):
                 commands += [f"let latch{index} = v(s{index}_op)-v(s{index}_on)",
-                             f"meas tran dq{index} find latch{index} at={read - 1e-12:g}"]
-                names.append(f"dq{index}")
+                             f"meas tran dq{index} find latch{index} at={read - 1e-12:g}",
+                             f"meas tran op{index} find v(s{index}_op) at={read - 1e-12:g}",
+                             f"meas tran on{index} find v(s{index}_on) at={read - 1e-12:g}"]
+                names += [f"dq{index}", f"op{index}", f"on{index}"]
             found = self.session.values("\n".join(commands), names)
         finally:
             self.session.command("destroy all")
         volts, spread = {}, {}
         for line in LINES:
             volts[line], spread[line] = sampled_line(found[f"early{line}"], found[f"late{line}"])
-        return Reading([found[f"dq{index}"] > 0 for index in range(len(SAMPLER_LINES))], volts, spread)
+        count = len(SAMPLER_LINES)
+        return Reading([found[f"dq{index}"] > 0 for index in range(count)], volts, spread,
+                       [max(found[f"op{index}"], found[f"on{index}"]) >= RESOLVED_SHARE * self.vdd
+                        for index in range(count)])
 
 
 # first guesses for the operating points
@@ -698,21 +723,36 @@ class Knowledge:
             self.exact[(index, trim, code)] = decision
 
     def answer(self, index, trim, code):
-        """The sampler's decision at the settled line of a code, or None if no probe has shown it yet."""
+        """The sampler's decision at the settled line of a code, or None if no probe has shown it yet.
+
+        Brackets answer only at a code whose line has been simulated, never at an estimate (RC5).
+        """
         if (index, trim, code) in self.exact:
             return self.exact[(index, trim, code)]
         for (other, known, at), decision in self.exact.items():
             if other == index and at == code and (known <= trim if decision else known >= trim):
                 return decision
-        volts, doubt = self.settled(self.lines[index], code)
+        settled = self.known[self.lines[index]]
+        if code not in settled:
+            return None
+        return self.decide(index, trim, settled[code])
+
+    def decide(self, index, trim, volts):
+        """The sampler's decision at a line voltage as its brackets show it, or None."""
         for (other, known), (low, high) in self.brackets.items():
             if other != index:
                 continue
-            if known <= trim and high + KICK_V <= volts - doubt:
+            if known <= trim and high + KICK_V <= volts:
                 return True
-            if known >= trim and low - KICK_V >= volts + doubt:
+            if known >= trim and low - KICK_V >= volts:
                 return False
         return None
+
+    def worth_settling(self, index, trim, code):
+        """Whether the brackets would answer at a code not simulated yet, going by its estimated line."""
+        if code in self.known[self.lines[index]]:
+            return False
+        return self.decide(index, trim, self.settled(self.lines[index], code)[0]) is not None
 
     def middle(self, index, trim):
         low, high = self.bracket(index, trim)
@@ -728,6 +768,7 @@ class Calibration:
         self.bench, self.knowledge = bench, knowledge
         self.lines = knowledge.lines
         self.probes = 0
+        self.settles = 0
         self.codes = {line: 0 for line in LINES}
         self.rest = [0] * len(self.lines)
         self.gain = {line: NUDGE_OHMS for line in LINES}
@@ -775,6 +816,7 @@ class Calibration:
             moved = True
             while moved:
                 moved = False
+                self.settle_waiting(waiting)
                 for index in sorted(waiting):
                     code, trim = waiting[index]
                     decision = self.knowledge.answer(index, trim, code)
@@ -785,6 +827,19 @@ class Calibration:
                 return results
             sweeps = {index for index in waiting if index in sweeping and counts[index] <= len(TRIMS)}
             self.probe(*self.choose(waiting, sweeps))
+
+    def settle_waiting(self, waiting):
+        """Operating points at the waiting codes that the brackets might answer, so that every answer
+        rests on a simulated line."""
+        missing = {line: sorted({code for index, (code, trim) in waiting.items() if self.lines[index] == line
+                                 and self.knowledge.worth_settling(index, trim, code)}) for line in LINES}
+        for step in range(max(len(codes) for codes in missing.values())):
+            codes = {line: missing[line][min(step, len(missing[line]) - 1)] if missing[line] else self.codes[line]
+                     for line in LINES}
+            volts, _ = self.bench.settle(codes)
+            self.settles += 1
+            for line in LINES:
+                self.knowledge.learn(line, codes[line], volts[line])
 
     def open_codes(self, index, trim):
         return [int(known) for known in CODES if self.knowledge.answer(index, trim, int(known)) is None]
@@ -918,6 +973,7 @@ def calibrate(bench, nominal):
     offsets = {"t": offcal.line_offset([trips[index] for index in threshold]),
                "e": offcal.error_target([reaches[index] for index in error])}
     target = offsets["e"]
+    trim_codes = dict(offsets)
 
     # trims with each line at its code, then each trip again with its trim
     run.codes = dict(offsets)
@@ -936,13 +992,21 @@ def calibrate(bench, nominal):
     goals = [(index, trims[index], FINE_V) for index in range(count)]
     goals += [(index, 0, RAW_WIDTH_V if RAW_FINE_V is None else RAW_FINE_V) for index in range(count)]
     run.refine(goals)
+
+    # the offsets are read against each line at the code where its samplers were trimmed
+    missing = {line: code for line, code in trim_codes.items() if code not in knowledge.known[line]}
+    if missing:
+        volts, _ = bench.settle({line: missing.get(line, code) for line, code in trim_codes.items()})
+        run.settles += 1
+        for line in missing:
+            knowledge.learn(line, trim_codes[line], volts[line])
     return {"trips": [trips[index] for index in range(count)], "offsets": offsets, "trims": trims,
-            "reaches": [reaches[index] for index in error], "e_target": target,
+            "reaches": [reaches[index] for index in error], "e_target": target, "trim_codes": trim_codes,
             "knowledge": knowledge,
             "trimmed_trips": [trimmed[index] for index in range(count)],
             "raw": [knowledge.middle(index, 0) for index in range(count)],
             "trimmed": [knowledge.middle(index, trims[index]) for index in range(count)],
-            "probes": run.probes}
+            "probes": run.probes, "settles": run.settles}
 
 
 # where training puts the lines
@@ -1142,8 +1206,38 @@ def calibrated(placement, trips, deviation, offsets):
     return after
 
 
+def own_line(result, stage):
+    """Each sampler's threshold at a stage ('raw' at trim 0, 'trimmed' at its trim) less its own seeded
+    line at the code where rx_offcal trims it, and the bracket's width.
+
+    The threshold line's samplers are trimmed at its offset register, E's at offcal.error_target's code.
+    The line there must have been simulated, since an estimate would hold the DAC's step error.
+    """
+    errors, widths = [], []
+    for index, line in enumerate(SAMPLER_LINES):
+        code = int(result["trim_codes"][line])
+        known = result["known"][line]
+        if code not in known:
+            raise BenchError(f"line {line} was never simulated at code {code}, where its samplers are trimmed")
+        middle, width = result[stage][index]
+        errors.append(middle - known[code])
+        widths.append(width)
+    return errors, widths
+
+
+def seed_offsets(result):
+    """The specification's sampler offsets of one seed, before and after trim."""
+    found = {}
+    for stage in ("raw", "trimmed"):
+        errors, widths = own_line(result, stage)
+        found[stage] = {"errors": errors}
+        found[f"{stage}_widths"] = widths
+    return found
+
+
 def seed_figures(placement, result, nominal):
-    """Before trim, after trim and after the calibration against E, for one seed on one channel."""
+    """Training's placement of one seed on one channel: after trim with T2 at its offset register plus
+    its level ('placed') and with T2 calibrated against E ('calibrated')."""
     deviation = {line: np.asarray(result["deviation"][line], dtype=float) for line in LINES}
 
     def split(pairs):
@@ -1151,18 +1245,15 @@ def seed_figures(placement, result, nominal):
         return {line: [middles[index] for index in range(len(middles)) if SAMPLER_LINES[index] == line]
                 for line in LINES}
 
-    raw = training(placement, split(result["raw"]), deviation, {line: 0 for line in LINES})
-    trimmed = training(placement, split(result["trimmed"]), deviation, result["offsets"])
+    placed = training(placement, split(result["trimmed"]), deviation, result["offsets"])
     against = calibrated(placement, split(result["trimmed"]), deviation, result["offsets"])
-    order = [index for line in LINES for index in range(len(SAMPLER_LINES)) if SAMPLER_LINES[index] == line]
-    code = trimmed["e"]
+    code = placed["e"]
     carried = {"samplers": float(np.mean(split(result["trimmed"])["e"])),
                "line": float(deviation["e"][code + FULL_SCALE]),
                "ctle": float(result["ctle"] - nominal["ctle"])}
-    trimmed_widths = [result["trimmed"][index][1] for index in order]
-    return {"raw": raw, "trimmed": trimmed, "calibrated": against, "carried": carried,
-            "raw_widths": [result["raw"][index][1] for index in order],
-            "trimmed_widths": trimmed_widths, "calibrated_widths": trimmed_widths}
+    widths = [width for _, width in result["trimmed"]]
+    return {"placed": placed, "calibrated": against, "carried": carried, "placed_widths": widths,
+            "calibrated_widths": widths}
 
 
 def worst(values, widths):
@@ -1180,13 +1271,13 @@ def widest(figures, stage):
     return max(max(seed[f"{stage}_widths"]) for seed in figures)
 
 
-def summary(figures):
-    """The bench's figures over every seed, from seed_figures of each."""
+def largest(figures, stages):
+    """{name_mv, name_estimate_mv} over every seed for each (stage, name): the largest reach of any
+    error and the largest middle."""
     if not figures:
         raise BenchError("no seed ran")
     found = {}
-    # the row reads the samplers after trim where training places them, T2 calibrated against E
-    for stage, name in (("calibrated", "offset_trimmed"), ("raw", "offset_raw"), ("trimmed", "offset_uncalibrated")):
+    for stage, name in stages:
         reach = [worst(seed[stage]["errors"], seed[f"{stage}_widths"]) for seed in figures]
         middles = [max(abs(value) for value in seed[stage]["errors"]) for seed in figures]
         found[f"{name}_mv"] = max(reach) * 1e3
@@ -1194,19 +1285,40 @@ def summary(figures):
     return found
 
 
+def summary(offsets, placements=None):
+    """The bench's figures over every seed: seed_offsets of each, and seed_figures of each on the long
+    channel where training's placement was run."""
+    found = largest(offsets, (("trimmed", "offset_trimmed"), ("raw", "offset_raw")))
+    if placements is not None:
+        if len(placements) != len(offsets):
+            raise BenchError(f"{len(placements)} seeds placed against {len(offsets)} with offsets")
+        found.update(largest(placements, (("calibrated", "placement"), ("placed", "placement_uncalibrated"))))
+    return found
+
+
 def e_margin(figures):
     """Codes left between full scale and E's code at the top level, fewest over the seeds."""
     if not figures:
         raise BenchError("no seed ran")
-    return min(FULL_SCALE - seed["trimmed"]["e_fraction"] for seed in figures)
+    return min(FULL_SCALE - seed["placed"]["e_fraction"] for seed in figures)
 
 
 # the model's lines at this corner
 
 # E's samplers are taken at the lock itself: their phases sit within 1 ps of even spacing.
 E_PHASES_UI = (0.0, 0.0)
-# the error line's range row reads the short channel's top level at the slow corner
+# The error line's range row reads the short channel's top level at the slow corner, and training's
+# placement is run there only, since no row needs the model's steps at tt or ff (RD3).
+# SAMPLER_PLACEMENT=1 runs it at any corner, as make sampler-placement does.
 SHORT_CORNERS = ("ss",)
+PLACEMENT_CORNERS = ("ss",)
+
+
+def placement_wanted(corner, environ=os.environ):
+    text = environ.get("SAMPLER_PLACEMENT", "")
+    if text not in ("", "0", "1"):
+        raise BenchError(f"SAMPLER_PLACEMENT is {text!r}, not 0 or 1")
+    return corner in PLACEMENT_CORNERS or text == "1"
 
 
 def model_placements(setup, channels):
@@ -1277,19 +1389,26 @@ def run_nominal(header, instances, vdd, workdir):
 
 
 def run_seed(seed, header, instances, vdd, workdir, nominal, guesses, placements):
+    """One seed's calibration, and the codes that training places where placements are given. A seed
+    that stops comes back as {"failed": reason}, so the others still report."""
     folder = Path(workdir) / f"seed{seed:02d}"
     with spice.core(spice.BULK):
         session = start(folder, header, instances, seed, vdd)
+        bench = None
         try:
             bench = SeedBench(session, vdd, (folder / "sampler.sp").read_text(), guesses)
             result = calibrate(bench, nominal)
             probed = session.cpu()
             knowledge = result.pop("knowledge")
-            result["ctle"] = settle_placements(bench, knowledge, placements, result)
-            result.update(deviation={line: knowledge.deviation(line) for line in LINES}, probe_cpu=probed,
-                          known={line: dict(sorted(values.items())) for line, values in knowledge.known.items()},
-                          cpu=session.cpu(), restarts=bench.restarts, loads=bench.loads)
+            if placements:
+                result["ctle"] = settle_placements(bench, knowledge, placements, result)
+                result["deviation"] = {line: knowledge.deviation(line) for line in LINES}
+            result.update(probe_cpu=probed, cpu=session.cpu(), restarts=bench.restarts, loads=bench.loads,
+                          late=bench.late,
+                          known={line: dict(sorted(values.items())) for line, values in knowledge.known.items()})
             return result
+        except BenchError as error:
+            return {"failed": str(error), "cpu": session.cpu(), "restarts": bench.restarts if bench else 0}
         finally:
             session.close()
 
@@ -1317,26 +1436,23 @@ def settle_placements(bench, knowledge, placements, result):
     raise BenchError(f"the codes that training places did not settle in {PLACEMENT_ROUNDS} rounds")
 
 
-def stage_inputs(result):
-    """(trips by line, offset registers) before and after trim."""
-    def split(pairs):
-        return {line: [pairs[index][0] for index in range(len(pairs)) if SAMPLER_LINES[index] == line]
-                for line in LINES}
-
-    return [(split(result["raw"]), {line: 0 for line in LINES}), (split(result["trimmed"]), result["offsets"])]
+def trimmed_inputs(result):
+    """(trips by line, offset registers) after trim."""
+    trips = {line: [result["trimmed"][index][0] for index in range(len(result["trimmed"]))
+                    if SAMPLER_LINES[index] == line] for line in LINES}
+    return trips, result["offsets"]
 
 
 def needed_codes(placements, result, knowledge):
     """The codes, on each line, that training and the calibration against E read and no probe has settled."""
     deviation = {line: knowledge.deviation(line) for line in LINES}
     needed = {line: set() for line in LINES}
+    trips, offsets = trimmed_inputs(result)
     for placement in placements.values():
-        for trips, offsets in stage_inputs(result):
-            placed = training(placement, trips, deviation, offsets)
-            for code in (placed["e"], placed["e_low"]):
-                needed["e"].update((code - 1, code, code + 1))
-            needed["t"].add(placed["t2"])
-        trips, offsets = stage_inputs(result)[1]
+        placed = training(placement, trips, deviation, offsets)
+        for code in (placed["e"], placed["e_low"]):
+            needed["e"].update((code - 1, code, code + 1))
+        needed["t"].add(placed["t2"])
         found = calibrated(placement, trips, deviation, offsets)
         needed["t"].update(found["line_codes"])
         needed["t"].update((found["t2"] - 1, found["t2"], found["t2"] + 1))
@@ -1347,33 +1463,40 @@ def needed_codes(placements, result, knowledge):
 
 # figures
 
-def seed_row(seed, result, figures):
+def seed_row(seed, result, offsets, placed=None):
+    """One seed's line as printed: rx_offcal's results, the offsets and, where run, training's placement."""
     def mv(values):
         return " ".join(f"{value * 1e3:+.1f}" for value in values)
 
+    if "failed" in result:
+        return f"seed {seed:2d}  failed: {result['failed']}  restarts {result['restarts']}  cpu {result['cpu']:.0f} s"
     lsb = {line: -np.polyfit(list(result["known"][line]), list(result["known"][line].values()), 1)[0]
            for line in LINES}
     trims = " ".join(f"{trim:+d}" for trim in result["trims"])
     trips = " ".join(f"{trip:+d}" for trip in result["trips"])
     reaches = " ".join(f"{low:+d}/{high:+d}" for low, high in result["reaches"])
     trimmed = " ".join(f"{trip:+d}" for trip in result["trimmed_trips"])
-    raw, after, against = figures["raw"], figures["trimmed"], figures["calibrated"]
-    return (f"seed {seed:2d}  lsb T2 {lsb['t'] * 1e3:.2f} E {lsb['e'] * 1e3:.2f} mV  "
-            f"trips {trips}  E at trims -6/+6 {reaches} (target {result['e_target']:+d})  offsets T2 {result['offsets']['t']:+d} E {result['offsets']['e']:+d}  trims {trims}  "
-            f"trimmed trips {trimmed}  raw trips {mv(middle for middle, _ in result['raw'])} mV  "
-            f"trimmed trips {mv(middle for middle, _ in result['trimmed'])} mV at the line  |  "
-            f"before trim T2 {raw['t2']:+d} E {raw['e']:+d}, errors {mv(raw['errors'])} mV  "
-            f"after trim T2 {after['t2']:+d} E {after['e']:+d} (low {after['e_low']:+d}), errors {mv(after['errors'])} mV  "
-            f"against E T2 {against['t2']:+d} (relation {against['relation'] / FRACTION:+.2f}, E parked at "
-            f"{against['e_codes'][0]:+d} to {against['e_codes'][-1]:+d}"
-            f"{', range error' if against['range_error'] else ''}), errors {mv(against['errors'])} mV  "
-            f"probes {result['probes']}  restarts {result['restarts']}  "
-            f"cpu {result['cpu']:.0f} s (placements {result['cpu'] - result['probe_cpu']:.0f} s)")
+    codes = result["trim_codes"]
+    row = (f"seed {seed:2d}  lsb T2 {lsb['t'] * 1e3:.2f} E {lsb['e'] * 1e3:.2f} mV  "
+           f"trips {trips}  E at trims -6/+6 {reaches}  offsets T2 {result['offsets']['t']:+d} "
+           f"E {result['offsets']['e']:+d}  trims {trims} at T2 {codes['t']:+d} E {codes['e']:+d}  "
+           f"trimmed trips {trimmed}  |  offset before trim {mv(offsets['raw']['errors'])} mV  "
+           f"after trim {mv(offsets['trimmed']['errors'])} mV")
+    if placed is not None:
+        after, against = placed["placed"], placed["calibrated"]
+        row += (f"  |  placed T2 {after['t2']:+d} E {after['e']:+d} (low {after['e_low']:+d}), "
+                f"errors {mv(after['errors'])} mV  against E T2 {against['t2']:+d} "
+                f"(relation {against['relation'] / FRACTION:+.2f}, E parked at "
+                f"{against['e_codes'][0]:+d} to {against['e_codes'][-1]:+d}"
+                f"{', range error' if against['range_error'] else ''}), errors {mv(against['errors'])} mV")
+    return row + (f"  probes {result['probes']} ({result['late']} read late)  settles {result['settles']}  "
+                  f"restarts {result['restarts']}  "
+                  f"cpu {result['cpu']:.0f} s (placements {result['cpu'] - result['probe_cpu']:.0f} s)")
 
 
 def carried_row(seed, channel, figures):
     carried = figures["carried"]
-    return (f"seed {seed:2d}  {channel} channel: E at {figures['trimmed']['e_fraction']:.1f} of {FULL_SCALE} at the top "
+    return (f"seed {seed:2d}  {channel} channel: E at {figures['placed']['e_fraction']:.1f} of {FULL_SCALE} at the top "
             f"level, carrying its samplers' mean trip {carried['samplers'] * 1e3:+.1f} mV and its line "
             f"{carried['line'] * 1e3:+.1f} mV off the unseeded line there, of which rx_ctle's output offset "
             f"{carried['ctle'] * 1e3:+.1f} mV before the line's gain")
@@ -1390,23 +1513,28 @@ def channels_at(corner):
     return ["long"] + (["short"] if corner in SHORT_CORNERS else [])
 
 
-def figure_lines(placements, figures, results):
-    """The bench's figures as printed, from each channel's Placement, seed_figures of every seed on
-    each channel and the seeds' runs.
+def figure_lines(placements, offsets, figures, results, failed=0):
+    """The bench's figures as printed, from each channel's Placement, seed_offsets and, per channel,
+    seed_figures of every seed that ran, and the seeds' runs.
 
-    The offsets are read on the long channel and the error line's range row on the short one.
+    The offsets and the placement are read on the long channel and the error line's range row on the
+    short one. With a seed failed, no row's figure is printed, since the worst may be the seed missing.
     """
-    if "long" not in figures or set(figures) - {"long", "short"}:
+    if placements and ("long" not in figures or set(figures) - {"long", "short"}):
         raise BenchError(f"figures on the channels {sorted(figures)}, not the long one and at most the short one")
+    if set(figures) != set(placements):
+        raise BenchError(f"figures on the channels {sorted(figures)} for placements on {sorted(placements)}")
+    ran = [result for result in results if "failed" not in result]
+    if not offsets or len(offsets) != len(ran):
+        raise BenchError(f"{len(offsets)} seeds' offsets from {len(ran)} runs")
     for channel, seeds in figures.items():
-        if channel not in placements:
-            raise BenchError(f"no placement on the {channel} channel")
-        if not seeds or len(seeds) != len(results):
-            raise BenchError(f"{len(seeds)} seeds' figures on the {channel} channel from {len(results)} runs")
+        if not seeds or len(seeds) != len(ran):
+            raise BenchError(f"{len(seeds)} seeds' figures on the {channel} channel from {len(ran)} runs")
 
-    lines = [f"seeds = {len(results)}"]
+    lines = [f"seeds = {len(results)}", f"seeds_failed = {failed}"]
+    rows = summary(offsets, figures.get("long"))
     for channel in figures:
-        reached = [seed["trimmed"]["e_fraction"] for seed in figures[channel]]
+        reached = [seed["placed"]["e_fraction"] for seed in figures[channel]]
         lines += [f"code_{channel}_t2 = {placements[channel].codes['t2']}",
                   f"code_{channel}_e = {placements[channel].codes['e']}",
                   f"boost_{channel} = {placements[channel].boost}",
@@ -1414,11 +1542,14 @@ def figure_lines(placements, figures, results):
                   f"e_margin_{channel}_codes = {e_margin(figures[channel]):.2f}",
                   f"e_code_{channel}_sigma = {np.std(reached):.2f}"]
     if "short" in figures:
-        lines.append(f"e_margin_codes = {e_margin(figures['short']):.2f}")
-    lines += [f"{name} = {value:.2f}" for name, value in summary(figures["long"]).items()]
-    lines += [f"bracket_mv = {widest(figures['long'], 'trimmed') * 1e3:.3f}",
-              f"raw_bracket_mv = {widest(figures['long'], 'raw') * 1e3:.3f}",
-              f"probes = {sum(result['probes'] for result in results)}",
+        rows["e_margin_codes"] = e_margin(figures["short"])
+    prefix = "partial_" if failed else ""
+    lines += [f"{prefix}{name} = {value:.2f}" for name, value in rows.items()]
+    lines += [f"bracket_mv = {widest(offsets, 'trimmed') * 1e3:.3f}",
+              f"raw_bracket_mv = {widest(offsets, 'raw') * 1e3:.3f}",
+              f"probes = {sum(result.get('probes', 0) for result in results)}",
+              f"settles = {sum(result.get('settles', 0) for result in results)}",
+              f"late_reads = {sum(result.get('late', 0) for result in results)}",
               f"restarts = {sum(result['restarts'] for result in results)}"]
     return lines
 
@@ -1455,11 +1586,84 @@ def cpu_now():
     return time.process_time() + used.ru_utime + used.ru_stime
 
 
+# the table of make sampler-placement
+
+TABLE_CORNERS = ("tt", "ss", "ff")
+TABLE_HEAD = """# Sampler bench with training's placement
+
+Generated by `make sampler-placement` (`python3 -m annexq.samplerbench --table`) from the sampler
+bench's logs, so edit the generator. Each row is one run of `signoff sim signoff/lane.toml sampler
+--corner C` with SAMPLER_PLACEMENT=1 at the commit given (`-dirty` when the tree had changes), on
+the schematic with 16 seeds. CI prints the placement at ss only. The offsets are each sampler's trip
+against its own line at the code where rx_offcal trims it, and the placement is the trimmed trip
+against the threshold that training places, with T2 calibrated against E (uncalibrated: T2 at its
+offset register plus its level), on the long channel. Each figure is the largest size plus half
+its bracket over the seeds and the six samplers. A run in which a seed stopped gives no figure
+and lists the seed.
+
+| Corner | Commit | Offset after trim (mV) | Offset before trim (mV) | Placement (mV) | Placement, uncalibrated (mV) | E's worst code, long channel | Seeds stopped | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+"""
+
+
+def table_row(corner, folder):
+    """One corner's row of the table, from the log, commit and signoff output that the make target keeps."""
+    folder = Path(folder)
+    log = folder / f"{corner}.log"
+    if not log.is_file():
+        return None
+    commit_file = folder / f"{corner}.commit"
+    commit = commit_file.read_text().strip() if commit_file.is_file() else "unknown"
+    text = log.read_text(errors="replace")
+    found = spice.figures(text)
+    stopped = [line.split("  failed: ", 1) for line in text.splitlines()
+               if line.startswith("seed ") and "  failed: " in line]
+    sim = folder / f"{corner}.sim"
+    reasons = []
+    if sim.is_file():
+        reasons = [line.strip() for line in sim.read_text(errors="replace").splitlines()
+                   if "sampler bench failed" in line][:1]
+
+    def cell(name, style="{:.2f}"):
+        value = found.get(name)
+        return "–" if value is None else style.format(value)
+
+    if stopped:
+        seeds = "; ".join(f"{seed.split()[1]}: {reason.split('  restarts')[0]}" for seed, reason in stopped)
+    elif "cpu_s" not in found:
+        seeds = "run failed: " + (reasons[0] if reasons else "the log ends before the figures")
+    else:
+        seeds = "none"
+    return (f"| {corner} | {commit} | {cell('offset_trimmed_mv')} | {cell('offset_raw_mv')} | "
+            f"{cell('placement_mv')} | {cell('placement_uncalibrated_mv')} | {cell('e_code_long_worst')} | "
+            f"{seeds} | {cell('cpu_s', '{:.0f}')} |")
+
+
+def table(folder):
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise FileNotFoundError(f"no folder of sampler logs at {folder}")
+    rows = [row for row in (table_row(corner, folder) for corner in TABLE_CORNERS) if row is not None]
+    if not rows:
+        raise FileNotFoundError(f"no sampler bench log in {folder}")
+    return TABLE_HEAD + "\n".join(rows) + "\n"
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Sampler offsets before and after trim, read where training "
-                                                 "places the lines, and the error line's range.")
+    parser = argparse.ArgumentParser(description="Sampler offsets before and after trim against each sampler's own "
+                                                 "line, training's placement where it is run, and the error "
+                                                 "line's range.")
     parser.add_argument("--seeds", type=int, default=SEEDS, help="fewer seeds, for a short look")
+    parser.add_argument("--table", nargs=2, metavar=("FOLDER", "DOC"),
+                        help="write the table of make sampler-placement's runs kept in FOLDER to DOC, and stop")
     args = parser.parse_args(argv)
+    if args.table:
+        try:
+            Path(args.table[1]).write_text(table(args.table[0]))
+        except OSError as error:
+            print(f"sampler table failed: {error}", file=sys.stderr)
+            return 1
+        return 0
     started = cpu_now()
     try:
         from annexq.lane import LaneError
@@ -1472,13 +1676,16 @@ def main(argv=None):
     try:
         bench = setup()
         instances = line_instances(read_cells(bench.netlist.read_text()))
-        channels = channels_at(bench.corner)
-        placements = model_placements(bench, channels)
+        placements = {}
+        if placement_wanted(bench.corner):
+            placements = model_placements(bench, channels_at(bench.corner))
         model_cpu = cpu_now() - started
         for channel, placement in placements.items():
             codes = " ".join(f"{name.upper()} {code:+d}" for name, code in placement.codes.items())
             print(f"model, {channel} channel: boost {placement.boost}, codes {codes}, top level "
                   f"{placement.top * 1e3:.1f} mV, bottom {placement.bottom * 1e3:.1f} mV", flush=True)
+        if not placements:
+            print(f"training's placement is not run at {bench.corner} (SAMPLER_PLACEMENT=1 runs it)", flush=True)
 
         seeds = list(range(1, args.seeds + 1))
         nominal = run_nominal(bench.header, instances, bench.vdd, bench.workdir)
@@ -1487,19 +1694,27 @@ def main(argv=None):
                                                                  placements)
                                       for seed in seeds])
         keep(bench.workdir / "seeds.json", placements, nominal["tables"], results)
-        figures = figures_by_channel(placements, results, nominal["tables"])
-        for seed, result, found in zip(seeds, results, figures["long"]):
-            print(seed_row(seed, result, found), flush=True)
-        for channel in channels:
-            for seed, found in zip(seeds, figures[channel]):
-                print(carried_row(seed, channel, found), flush=True)
-        rows = figure_lines(placements, figures, results)
+        ran = [result for result in results if "failed" not in result]
+        offsets = [seed_offsets(result) for result in ran]
+        figures = figures_by_channel(placements, ran, nominal["tables"])
+        found = iter(range(len(ran)))
+        for seed, result in zip(seeds, results):
+            if "failed" in result:
+                print(seed_row(seed, result, None), flush=True)
+                continue
+            at = next(found)
+            print(seed_row(seed, result, offsets[at], figures["long"][at] if figures else None), flush=True)
+        for channel in figures:
+            for seed, placed in zip([seed for seed, result in zip(seeds, results) if "failed" not in result],
+                                    figures[channel]):
+                print(carried_row(seed, channel, placed), flush=True)
+        rows = figure_lines(placements, offsets, figures, results, len(results) - len(ran))
     except failures as error:
         print(f"sampler bench failed: {error}", file=sys.stderr)
         return 1
 
     seeds_cpu = sum(result["cpu"] for result in results)
-    probes_cpu = sum(result["probe_cpu"] for result in results)
+    probes_cpu = sum(result.get("probe_cpu", result["cpu"]) for result in results)
     for row in rows:
         print(row)
     print(f"cpu_model_s = {model_cpu:.1f}")
@@ -1507,6 +1722,9 @@ def main(argv=None):
     print(f"cpu_probes_s = {probes_cpu:.1f}")
     print(f"cpu_placements_s = {seeds_cpu - probes_cpu:.1f}")
     print(f"cpu_s = {cpu_now() - started:.1f}")
+    if len(ran) < len(results):
+        print(f"sampler bench failed: {len(results) - len(ran)} of {len(results)} seeds stopped", file=sys.stderr)
+        return 1
     return 0
 
 
