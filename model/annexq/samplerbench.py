@@ -46,9 +46,10 @@ PERIOD_S = 250e-12
 # A sampler has decided once one of its StrongARM outputs has risen past RESOLVED_SHARE of vdd. In
 # seed 3 at ff rx_ctle's bias sits low, the lines ride 0.16 V higher and both outputs are still under
 # 10 mV 30 ps after the edge, so the sign read there is the integration's and flips from probe to
-# probe. Such a probe is read again 60 ps after the edge.
+# probe. Such a probe is read again 100 ps after the edge, the sampler's own resolution time, while
+# the clock is still high.
 RESOLVED_SHARE = 0.25
-READ_LATE_S = 60e-12
+READ_LATE_S = 100e-12
 # Steps of 3 ps or more while the latches regenerate collapse the time step now and then.
 STEP_S = 2e-12
 RETRY_STEPS_S = (1.5e-12, 1e-12)
