@@ -1171,3 +1171,15 @@ def test_the_placement_table_records_runs_stops_and_failures(tmp_path):
     assert rows[1] == "| ss | abc1234 | – | – | – | – | – | run failed: sampler bench failed: ngspice ended during 'op' | – |"
     with pytest.raises(FileNotFoundError):
         samplerbench.table(tmp_path / "none")
+
+
+def test_each_lines_worst_is_printed_beside_the_rows():
+    first = offsets([0.010, -0.031, 0, 0, 0.004, 0], [0.001, 0, 0, 0, -0.003, 0])
+    second = offsets([0.020, 0.005, 0, 0, 0, -0.012], [0, 0.0025, 0, 0, 0, 0.001], width=0.004)
+    placements = [placed([0] * 6, [0.001, 0, 0, 0, -0.003, 0]), placed([0] * 6, [0, 0.0095, 0, 0, 0, 0.001])]
+    rows = printed(samplerbench.figure_lines({"long": placement()}, [first, second],
+                                             {"long": [{**seed, "placed": {**seed["placed"], "e_fraction": 50.0}}
+                                                       for seed in placements]}, runs(2)))
+    assert (rows["offset_raw_t2_mv"], rows["offset_raw_e_mv"]) == ("31.50", "14.00")
+    assert (rows["offset_trimmed_t2_mv"], rows["offset_trimmed_e_mv"]) == ("4.50", "3.50")
+    assert (rows["placement_t2_mv"], rows["placement_e_mv"]) == ("10.00", "3.50")

@@ -1297,6 +1297,18 @@ def summary(offsets, placements=None):
     return found
 
 
+def by_line(figures, stages):
+    """largest's reach for each (stage, name) on each line's samplers alone, as name_t2_mv and name_e_mv."""
+    found = {}
+    for line, label in (("t", "t2"), ("e", "e")):
+        mine = [index for index, owner in enumerate(SAMPLER_LINES) if owner == line]
+        for stage, name in stages:
+            part = [{stage: {"errors": [seed[stage]["errors"][index] for index in mine]},
+                     f"{stage}_widths": [seed[f"{stage}_widths"][index] for index in mine]} for seed in figures]
+            found[f"{name}_{label}_mv"] = largest(part, [(stage, name)])[f"{name}_mv"]
+    return found
+
+
 def e_margin(figures):
     """Codes left between full scale and E's code at the top level, fewest over the seeds."""
     if not figures:
@@ -1534,6 +1546,9 @@ def figure_lines(placements, offsets, figures, results, failed=0):
 
     lines = [f"seeds = {len(results)}", f"seeds_failed = {failed}"]
     rows = summary(offsets, figures.get("long"))
+    rows.update(by_line(offsets, (("trimmed", "offset_trimmed"), ("raw", "offset_raw"))))
+    if "long" in figures:
+        rows.update(by_line(figures["long"], (("calibrated", "placement"),)))
     for channel in figures:
         reached = [seed["placed"]["e_fraction"] for seed in figures[channel]]
         lines += [f"code_{channel}_t2 = {placements[channel].codes['t2']}",
