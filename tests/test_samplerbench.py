@@ -141,7 +141,7 @@ class FakeBench:
     def settle(self, codes):
         return {line: self.line(line, codes[line]) for line in samplerbench.LINES}, 0.004
 
-    def probe(self, codes, nudges, trims):
+    def probe(self, codes, nudges, trims, aimed=None):
         self.probes += 1
         volts = {line: self.line(line, codes[line], nudges[line]) for line in samplerbench.LINES}
         decisions = [volts[line] > self.threshold(index, trims[index])
@@ -1183,3 +1183,45 @@ def test_each_lines_worst_is_printed_beside_the_rows():
     assert (rows["offset_raw_t2_mv"], rows["offset_raw_e_mv"]) == ("31.50", "14.00")
     assert (rows["offset_trimmed_t2_mv"], rows["offset_trimmed_e_mv"]) == ("4.50", "3.50")
     assert (rows["placement_t2_mv"], rows["placement_e_mv"]) == ("10.00", "3.50")
+
+
+def reading(resolved, decisions=(True,) * 6):
+    return samplerbench.Reading(list(decisions), {"t": 0.01, "e": -0.02}, {"t": 0.0, "e": 0.0}, list(resolved))
+
+
+def test_a_sampler_that_has_not_decided_is_read_again_late(tmp_path, monkeypatch):
+    bench = samplerbench.SeedBench(FakeSession(tmp_path), 0.7)
+    reads = []
+
+    def read(self, after):
+        reads.append(after)
+        return answers.pop(0)
+
+    monkeypatch.setattr(samplerbench.SeedBench, "_read", read)
+    codes, nudges, trims = {"t": 1, "e": 2}, {"t": 0.0, "e": 0.0}, [0] * 6
+    # sampler 5 undecided at 30 ps: a probe for samplers 0 and 4 alone keeps the early read
+    answers = [reading([True] * 5 + [False])]
+    assert bench.probe(codes, nudges, trims, {0, 4}).resolved[5] is False
+    assert reads == [samplerbench.READ_AFTER_S] and bench.late == 0
+    # a probe for sampler 5 reads it again 100 ps after the edge
+    answers = [reading([True] * 5 + [False]), reading([True] * 6, [False] * 6)]
+    assert bench.probe(codes, nudges, trims, {5}).decisions == [False] * 6
+    assert reads[1:] == [samplerbench.READ_AFTER_S, samplerbench.READ_LATE_S] and bench.late == 1
+    # still undecided there, the seed stops
+    answers = [reading([False] * 6), reading([True] * 5 + [False])]
+    with pytest.raises(samplerbench.BenchError, match="sampler 5 had not decided 100 ps"):
+        bench.probe(codes, nudges, trims)
+
+
+def test_an_undecided_sampler_narrows_no_bracket():
+    class Undecided(FakeBench):
+        def probe(self, codes, nudges, trims, aimed=None):
+            found = super().probe(codes, nudges, trims, aimed)
+            return samplerbench.Reading([not decision for decision in found.decisions], found.volts, found.spread,
+                                        [index != 2 for index in range(6)])
+
+    knowledge = samplerbench.Knowledge(NOMINAL)
+    run = samplerbench.Calibration(Undecided(ZEROS), knowledge)
+    run.probe({"t": 0, "e": 0}, {"t": 0.0, "e": 0.0}, [0] * 6, {0})
+    assert knowledge.bracket(2, 0) == (-np.inf, np.inf)
+    assert knowledge.bracket(0, 0) != (-np.inf, np.inf)

@@ -43,11 +43,12 @@ SAMPLE_AFTER_S = 10e-12
 SLOPE_REACH_S = 12e-12
 HIGH_S = 105e-12
 PERIOD_S = 250e-12
-# A sampler has decided once one of its StrongARM outputs has risen past RESOLVED_SHARE of vdd. In
-# seed 3 at ff rx_ctle's bias sits low, the lines ride 0.16 V higher and both outputs are still under
-# 10 mV 30 ps after the edge, so the sign read there is the integration's and flips from probe to
-# probe. Such a probe is read again 100 ps after the edge, the sampler's own resolution time, while
-# the clock is still high.
+# A sampler has decided once its StrongARM outputs lie RESOLVED_SHARE of vdd apart. Closer than that,
+# 30 ps after the edge, the sign can still turn: in seed 3 at ff rx_ctle's bias sits low, the lines
+# ride 0.16 V higher and both outputs are still under 10 mV, and at ss both outputs of a slow sampler
+# sit near 0.25 V and 1 to 20 mV apart, and three of ten such reads of one in seed 16 had turned by
+# 100 ps. A probe in which a sampler it is for has not decided is read again 100 ps after the edge,
+# the sampler's own resolution time, while the clock is still high.
 RESOLVED_SHARE = 0.25
 READ_LATE_S = 100e-12
 # Steps of 3 ps or more while the latches regenerate collapse the time step now and then.
@@ -497,16 +498,19 @@ class SeedBench:
             self.session.command("destroy all")
         return {line: found[f"line{line}"] for line in LINES}, found["ctle"]
 
-    def probe(self, codes, nudges, trims):
+    def probe(self, codes, nudges, trims, aimed=None):
+        """A probe read 30 ps after the edge, and again 100 ps after it where a sampler in aimed (all of
+        them for None) had not decided by then."""
         self.apply(codes, nudges, trims)
         self.probes += 1
+        aimed = range(len(SAMPLER_LINES)) if aimed is None else aimed
         reading = self._read(READ_AFTER_S)
-        if all(reading.resolved):
+        if all(reading.resolved[index] for index in aimed):
             return reading
         self.late += 1
         reading = self._read(READ_LATE_S)
-        if not all(reading.resolved):
-            slow = [index for index, done in enumerate(reading.resolved) if not done]
+        slow = [index for index in aimed if not reading.resolved[index]]
+        if slow:
             raise BenchError(f"sampler {slow[0]} had not decided {READ_LATE_S * 1e12:.0f} ps after the edge "
                              f"(codes T2 {codes['t']:+d} E {codes['e']:+d}, trims {trims})")
         return reading
@@ -549,8 +553,7 @@ class SeedBench:
             volts[line], spread[line] = sampled_line(found[f"early{line}"], found[f"late{line}"])
         count = len(SAMPLER_LINES)
         return Reading([found[f"dq{index}"] > 0 for index in range(count)], volts, spread,
-                       [max(found[f"op{index}"], found[f"on{index}"]) >= RESOLVED_SHARE * self.vdd
-                        for index in range(count)])
+                       [abs(found[f"dq{index}"]) >= RESOLVED_SHARE * self.vdd for index in range(count)])
 
 
 # first guesses for the operating points
@@ -775,15 +778,19 @@ class Calibration:
         self.gain = {line: NUDGE_OHMS for line in LINES}
         self.gallop = GALLOP_V
 
-    def probe(self, codes, nudges, trims):
+    def probe(self, codes, nudges, trims, aimed=None):
+        """One probe; aimed are the samplers that it is for, which must have decided when it is read.
+        Another sampler's decision is kept only where it had."""
         self.probes += 1
         if self.probes > MAX_PROBES:
             raise BenchError(f"more than {MAX_PROBES} probes in one seed")
-        reading = self.bench.probe(codes, nudges, trims)
+        reading = self.bench.probe(codes, nudges, trims, aimed)
         for line in LINES:
             if nudges[line] == 0:
                 self.knowledge.learn(line, codes[line], reading.volts[line])
         for index, decision in enumerate(reading.decisions):
+            if reading.resolved is not None and not reading.resolved[index]:
+                continue
             line = self.lines[index]
             exact = codes[line] if nudges[line] == 0 else None
             self.knowledge.record(index, trims[index], reading.volts[line], reading.spread[line], decision, exact)
@@ -882,12 +889,14 @@ class Calibration:
             codes[line] = max(asked, key=lambda code: (sum(code in learns[index] for index in mine), counts[code],
                                                        -asked.index(code)))
         trims = list(self.rest)
+        aimed = set()
         for index in range(len(self.lines)):
             if index in wanted and wanted[index][0] == codes[self.lines[index]]:
                 trims[index] = wanted[index][1]
+                aimed.add(index)
             elif index in waiting:
                 trims[index] = waiting[index][1]
-        return codes, {line: 0.0 for line in LINES}, trims
+        return codes, {line: 0.0 for line in LINES}, trims, aimed
 
     def refine(self, goals):
         """Narrow the brackets of goals [(sampler, trim, width)] to their widths, with the lines nudged."""
@@ -896,6 +905,7 @@ class Calibration:
             if not unmet:
                 return
             codes, nudges, trims = dict(self.codes), {line: 0.0 for line in LINES}, list(self.rest)
+            aimed = set()
             for line in LINES:
                 mine = [(index, trim) for index, trim in unmet if self.lines[index] == line]
                 if not mine:
@@ -903,12 +913,14 @@ class Calibration:
                 widest = max(mine, key=lambda goal: self.width(*goal))
                 target = self.target(*widest)
                 codes[line], nudges[line] = self.place(line, target)
+                aimed.add(widest[0])
                 for index in sorted({index for index, _ in mine}):
                     inside = [trim for other, trim in mine if other == index and
                               self.knowledge.bracket(index, trim)[0] < target < self.knowledge.bracket(index, trim)[1]]
                     if inside:
                         trims[index] = max(inside, key=lambda trim: self.width(index, trim))
-            self.probe(codes, nudges, trims)
+                        aimed.add(index)
+            self.probe(codes, nudges, trims, aimed)
 
     def width(self, index, trim):
         low, high = self.knowledge.bracket(index, trim)
