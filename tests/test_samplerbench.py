@@ -1185,8 +1185,9 @@ def test_each_lines_worst_is_printed_beside_the_rows():
     assert (rows["placement_t2_mv"], rows["placement_e_mv"]) == ("10.00", "3.50")
 
 
-def reading(resolved, decisions=(True,) * 6):
-    return samplerbench.Reading(list(decisions), {"t": 0.01, "e": -0.02}, {"t": 0.0, "e": 0.0}, list(resolved))
+def reading(resolved, decisions=(True,) * 6, risen=(False,) * 6):
+    return samplerbench.Reading(list(decisions), {"t": 0.01, "e": -0.02}, {"t": 0.0, "e": 0.0}, list(resolved),
+                                list(risen))
 
 
 def test_a_sampler_that_has_not_decided_is_read_again_late(tmp_path, monkeypatch):
@@ -1211,6 +1212,13 @@ def test_a_sampler_that_has_not_decided_is_read_again_late(tmp_path, monkeypatch
     answers = [reading([False] * 6), reading([True] * 5 + [False])]
     with pytest.raises(samplerbench.BenchError, match="sampler 5 had not decided 100 ps"):
         bench.probe(codes, nudges, trims)
+    # at 100 ps an output risen past a quarter of vdd is enough for a sampler the probe is for, and
+    # only for it
+    answers = [reading([False] * 6), reading([True] * 4 + [False] * 2, risen=[False] * 5 + [True])]
+    assert bench.probe(codes, nudges, trims, {5}).resolved == [True] * 4 + [False, True]
+    answers = [reading([False] * 6), reading([True] * 4 + [False] * 2, risen=[False] * 5 + [True])]
+    with pytest.raises(samplerbench.BenchError, match="sampler 4 had not decided"):
+        bench.probe(codes, nudges, trims, {4, 5})
 
 
 def test_an_undecided_sampler_narrows_no_bracket():

@@ -380,6 +380,7 @@ class Reading:
     volts: dict
     spread: dict
     resolved: list = None
+    risen: list = None
 
 
 class SeedBench:
@@ -509,6 +510,10 @@ class SeedBench:
             return reading
         self.late += 1
         reading = self._read(READ_LATE_S)
+        # By 100 ps a sampler whose outputs are still close but one of which has risen past a quarter of
+        # vdd regenerates on its own, and its input no longer turns it, so its sign is kept.
+        for index in aimed:
+            reading.resolved[index] = reading.resolved[index] or reading.risen[index]
         slow = [index for index in aimed if not reading.resolved[index]]
         if slow:
             raise BenchError(f"sampler {slow[0]} had not decided {READ_LATE_S * 1e12:.0f} ps after the edge "
@@ -553,7 +558,9 @@ class SeedBench:
             volts[line], spread[line] = sampled_line(found[f"early{line}"], found[f"late{line}"])
         count = len(SAMPLER_LINES)
         return Reading([found[f"dq{index}"] > 0 for index in range(count)], volts, spread,
-                       [abs(found[f"dq{index}"]) >= RESOLVED_SHARE * self.vdd for index in range(count)])
+                       [abs(found[f"dq{index}"]) >= RESOLVED_SHARE * self.vdd for index in range(count)],
+                       [max(found[f"op{index}"], found[f"on{index}"]) >= RESOLVED_SHARE * self.vdd
+                        for index in range(count)])
 
 
 # first guesses for the operating points
