@@ -1,4 +1,4 @@
-"""Sampler bench: a threshold line and the error line under seeded mismatch, read where training places them."""
+"""Sampler bench: a threshold line and the error line under seeded mismatch, each sampler read against its own line."""
 
 import argparse
 import os
@@ -676,7 +676,8 @@ class Knowledge:
     sampler's brackets, from which rx_offcal's probes are answered.
 
     A code not probed yet is estimated from the nearest code that was, moved by the unseeded line's
-    step between the two, give or take STEP_DOUBT of that step. A bracket of a sampler at a trim runs
+    step between the two, give or take STEP_DOUBT of that step. An estimate only chooses what to
+    simulate, and a probe is answered only at a simulated line. A bracket of a sampler at a trim runs
     from the highest line voltage where it read 0 to the lowest where it read 1. A positive trim
     lowers the trip point, so a threshold never rises with the trim, and a decision at one trim
     also answers the trims beyond it.

@@ -244,24 +244,41 @@ trim loads the integrating nodes with PMOS varactors.
 The sampler bench holds rx_bias, rx_cg, rx_ctle, a threshold line (rx_lvl with T2's four
 samplers) and the error line (rx_lvl with E's two samplers), with delvtrand at 8 mV sigma on
 every transistor over 16 seeds, each instance drawing on its own. It runs rx_offcal's searches
-with cal set and the driver idle, reads every trip to 0.5 mV, and then reads each sampler's
-error against the threshold that training places at that corner's codes, with T2 calibrated
-against E as rx_linecal does it. Before trim the offset registers and trims are zero.
+with cal set and the driver idle. A sampler's offset is its trip against its own line at the
+code where rx_offcal trims it: T2's offset register, and for E the code at which its samplers
+are trimmed. It is read to 0.5 mV after trim and to within 4.5 mV before trim. The placement is
+each trimmed trip against the threshold that training places from dLev and dLow, with T2
+calibrated against E as rx_linecal does it. It holds the line DACs' unequal steps as well as the
+trim, so it is set beside half the lane's smallest sub-eye height, the most that a threshold can
+move before its sub-eye closes on one side. Each figure is the largest size plus half its bracket
+over the 16 seeds and the line's samplers.
 
-| Figure (sampler bench in the CI run on 22eb43e, schematic) | tt | ss | ff |
+| Figure (sampler bench, schematic) | tt | ss | ff |
 |---|---|---|---|
-| Largest error after trim, T2 and E (sampler_offset, mV) | 12.67 | 12.39 | no value |
-| Largest error after trim, T2's samplers, bracket middle (mV) | 12.5 | 12.2 | no value |
-| Largest error after trim, E's samplers, bracket middle (mV) | 11.7 | 4.4 | no value |
-| Largest error before trim, T2's samplers, bracket middle (mV) | 69.3 | 63.7 | no value |
-| Largest error before trim, E's samplers, bracket middle (mV) | 23.3 | 26.0 | no value |
-| T2 left at its offset register plus its level, uncalibrated (mV) | 90.56 | 71.51 | no value |
-| Seeds within 8 mV after trim | 10 of 16 | 12 of 16 | no value |
-| Fewest codes left above E at the short channel's top level (sampler_e_margin) | | −8.75 | |
-| CPU time (s) | 2088 | 2470 | not printed |
+| Offset after trim, T2 (mV) | 5.77 | 4.39 | 6.49 |
+| Offset after trim, E (mV) | 5.51 | 4.22 | 5.94 |
+| Offset before trim, T2 (mV) | 35.56 | 35.38 | 34.31 |
+| Offset before trim, E (mV) | 33.83 | 35.97 | 37.33 |
+| Placement after trim, T2 (mV) | 14.60 | 12.78 | 12.01 |
+| Placement after trim, E (mV) | 12.58 | 5.91 | 6.43 |
+| Half the lane's smallest sub-eye height (mV) | 34.7 | 38.8 | 33.9 |
+| Fewest codes left above E at the short channel's top level (sampler_e_margin) | | −9.89 | |
+| CPU time (s) | 1834 | 2397 | 1912 |
 
-At ff the bench stopped on seed 3, whose E sampler at trim +6 gave two decisions that no one
-trip can explain, and that run printed no figures. Both rows are missed and listed.
+The offsets at tt and ss and the placement at ss are from `signoff sim signoff/lane.toml sampler
+--corner C` on f4c5000, as CI runs the bench. The figures at ff and the placement at tt are from
+`make sampler-placement` on 8d1ab31 (at tt with only documents changed in the tree), which runs
+the same bench with the placement added. Its table, Sampler bench with training's placement,
+lists both runs. Between the two commits only a probe that would have stopped its seed changed,
+and none did at tt or ss. The half sub-eye is from the lane bench in the clean-clone CI run on
+22eb43e (69.4, 77.6 and 67.8 mV). The CPU time at ff includes the model's steps and training's
+codes, which CI leaves out there.
+
+The offset after trim holds the row's 8 mV at every corner, with 1.5 mV to spare at ff, and stays
+within one trim step. The placement is 1.9 to 2.9 times as large, because E's line steps unequally
+and training takes the levels and the calibration's points in E's codes. At tt it takes up to 42 %
+of the half sub-eye (14.60 of 34.7 mV, on T2's samplers of one seed), which the lane must carry on
+top of its noise and jitter.
 
 ### rx_pi, rx_c2c and rx_div
 

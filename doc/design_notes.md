@@ -1682,6 +1682,120 @@ saturated trim alone does not explain.
   trim read 1 and +7 where every trim read 0. That is a change to rx_offcal and to its copy in
   `model/annexq/offcal.py`, which the sampler bench follows as it stands, and it is not made yet.
 
+### Offset against the sampler's own line (RC4, RC5)
+
+The rows sampler_offset and sampler_offset_raw now read the specification's sampler offset: each
+sampler's trip against its own seeded line at the code where rx_offcal trims it. For T2's four
+samplers that code is the threshold line's offset register, the median of their trips at trim 0.
+For E's two it is the code at which rx_offcal trims them (`offcal.error_target`), which can differ
+from off_E by a code, since off_E is read from the trimmed trips afterwards (seed 16 at tt trims E
+at code 0 and sets off_E to +1). After trim the trip is the threshold at the sampler's own trim,
+bracketed to 0.5 mV as before. Before trim it is the threshold at trim 0 against the same line at
+the same code, and its bracket is left at most 4.5 mV wide (`RAW_WIDTH_V`, printed as
+raw_bracket_mv). The line voltage at that code always comes from a simulation at that code, a
+probe or an operating point of its own. Each figure is the largest size plus half its bracket over
+the 16 seeds and all six samplers, and the bench prints it for each line as well
+(offset_trimmed_t2_mv, offset_trimmed_e_mv and the same before trim).
+
+For example, seed 4 at tt has T2 trips at codes +15, +9, +3 and −1, so its offset register is +6.
+Sampler 0 trips 29.0 mV below the line at code +6 before trim, and 0.2 mV above it after its trim
+of −5. The line's own offset and the DAC's step error between code 0 and code +6 are in neither
+figure, since both are read against the line at code +6 itself.
+
+What the row read before, each trimmed trip against the threshold that training places with T2
+calibrated against E, is now placement_mv, a stretch row of our own (sampler_placement). It holds
+E's unequal steps as well as the trims, and it is what the lane sees. The placement needs the
+model's steps and training's codes, which cost 400 and 191 CPU s at tt in the CI run on 22eb43e,
+so the bench runs them only at ss, where sampler_e_margin needs them anyway. With
+SAMPLER_PLACEMENT=1 the bench runs them at any corner, and `make sampler-placement` runs tt and ff
+that way and writes the table Sampler bench with training's placement. T2 left at its offset
+register plus its level, before the calibration against E, is printed as
+placement_uncalibrated_mv. The old figure before trim, training's codes with the registers and
+trims at zero, is no longer printed.
+
+**Every decision now rests on a simulated line and a decided sampler (RC5).** Two changes were
+made.
+
+1. A probe of rx_offcal's searches is answered from the brackets only at a code whose line has been
+   simulated. Where the estimate from a neighbouring code says that a bracket would answer, the code
+   gets an operating point of its own first (settles in the seed rows, about 14 a seed), which costs
+   far less than a probe. The estimate still picks which code to probe next.
+2. The stop at ff was not caused by the estimates. Both of seed 3's decisions came from probes of
+   their own, and a trial of four seeds at ff on a copy of the tree (fa80d19) stopped on them again.
+   The sampler's outputs differed by −7.6 uV at code −7 and +1.5 uV at code −6 when they were read.
+   In seed 3 rx_ctle's bias node sits at 0.20 V against 0.32 V in
+   seed 1, and its output common mode at 0.69 V against 0.57 V, so the lines ride at 0.45 to 0.50 V
+   instead of 0.31 to 0.33 V (an operating point of each seed at ff). The PMOS input pair then has
+   little overdrive, and 30 ps after the edge, where the bench read the decisions, both StrongARM
+   outputs were still under 10 mV. The sign read there was the integration's, and it flipped from
+   probe to probe. At ss the same happens in a milder form. Both outputs of a slow sampler sit near
+   0.25 V and a few millivolts apart 30 ps after the edge, and in seed 16 three of ten such reads of
+   sampler 4 had turned by 100 ps. A first version that tested only whether one output had risen
+   stopped seeds 5 and 16 at ss that way (on bd65ffe).
+
+   A sampler has now decided only once its outputs lie a quarter of vdd apart. A probe in which a
+   sampler that it is for has not decided is read again from the same operating point 100 ps after
+   the edge, the sampler's own resolution time and still inside the clock's high phase, and the
+   decisions of other undecided samplers are dropped. A sampler still undecided at 100 ps stops its
+   seed. A seed that stops no longer stops the bench. It is printed with its cause, the rows'
+   figures are left out (partial_offset_trimmed_mv and the like, over the seeds that ran, are
+   printed instead) and the bench exits with an error, so the rows fail.
+
+Seed 3's E samplers at ff use most of the 100 ps. At E code −22, sampler 5's outputs were 0.09 and
+0.12 V 60 ps after the edge and only 0.01 and 0.38 V at 100 ps, which is at the limit of the
+architecture's 5 mV in 100 ps. The cause is rx_ctle's bias under mismatch, so the lane may see it
+too, and that is not checked yet. At tt and ss most probes now need the second read (618 of 670 and
+674 of 678), so the read 30 ps after the edge mostly costs time. Going straight to the late read
+once a seed's previous probe needed it would save about a quarter of the probes' CPU time, and it
+is not built yet.
+
+Results of `signoff sim signoff/lane.toml sampler --corner C --out /tmp/sampler_C` with
+ANNEXQ_WORKERS=5 (16 seeds, schematic). tt and ss ran on f4c5000, as CI runs the bench. At ff
+that commit stopped on seed 3, whose E sampler 4 at E code −28 and trim −6 had its outputs at
+0.25 and 0.29 V 100 ps after the edge. A sampler that a probe is for now keeps its sign at the late
+read once one output has risen past a quarter of vdd, since the pair then regenerates on its own,
+and with that (8d1ab31) every seed at ff gives its figures. The ff column is that run, made by
+`make sampler-placement` on 8d1ab31, which is the same bench with the placement added. Between the
+two commits only a probe that would have stopped its seed changed, and none did at tt or ss. The
+placement at tt is from `make sampler-placement` on 8d1ab31 as well, with only documents changed in
+the tree (its table reads 8d1ab31-dirty), and it read the same offsets as the run on f4c5000, in
+1896 CPU s with the placement. Before is the CI run on
+22eb43e, which read the old definition, the error against training's placement.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Offset after trim, T2 and E (offset_trimmed_mv) | 5.77 mV | 4.39 mV | 6.49 mV |
+| Offset after trim, T2 / E | 5.77 / 5.51 mV | 4.39 / 4.22 mV | 6.49 / 5.94 mV |
+| Offset before trim, T2 / E | 35.56 / 33.83 mV | 35.38 / 35.97 mV | 34.31 / 37.33 mV |
+| Widest bracket after trim / before trim | 0.50 / 4.50 mV | 0.50 / 4.44 mV | 0.50 / 4.42 mV |
+| Placement, T2 / E (placement_mv) | 14.60 / 12.58 mV | 12.78 / 5.91 mV | 12.01 / 6.43 mV |
+| Placement, uncalibrated | 91.01 mV | 68.47 mV | 91.74 mV |
+| e_margin_codes | | −9.89 | |
+| Probes, of them read again at 100 ps | 670, 618 | 678, 674 | 654, 498 |
+| CPU: model, nominal, probes, placements | 0, 69, 1756, 0 s | 307, 58, 1883, 136 s | 166, 105, 1537, 93 s |
+| CPU | 1834 s | 2397 s | 1912 s (1653 s less the model and placements) |
+| Before: after trim, CI run on 22eb43e | 12.67 mV | 12.39 mV | no value |
+| Before: CPU | 2088 s | 2470 s | not printed |
+
+The worst offsets after trim are T2's sampler 1 of seed 5 at tt (+5.6 mV at the middle of its
+bracket), T2's sampler 3 of seed 3 at ss (+4.3 mV) and T2's sampler 0 of seed 5 at ff (+6.3 mV),
+each within one trim step of 7.5 mV as the closed-loop trim leaves it. On E the worst are sampler
+5 of seed 6 at tt and ff (+5.3 and +5.7 mV) and sampler 4 of seed 8 at ss (+4.1 mV). Before trim
+the worst are T2's sampler 3 of seed 6 (+34.3, +33.4 and +33.0 mV at tt, ss and ff) and E's
+sampler 5 of seed 5 at tt (+31.7 mV) and of seed 11 at ss and ff (−34.8 and −36.0 mV). The
+placement is worst on seed 15 at tt, whose T2 samplers sit 9.5 to 14.4 mV low at the calibrated
+T2, as in the CI run on 22eb43e, and on seed 3's E samplers (−12.4 mV), whose line would need E at
+66.02 codes at the long channel's top level and stops at 63. At ss it is worst on seed 6, whose T2
+samplers sit 5.8 to 12.6 mV high, and at ff on seeds 14 and 15 (+7.0 to +11.8 mV and −5.0 to
+−11.1 mV). 11 seeds of 16 place within 8 mV (bracket middles) at tt, 12 at ss and 13 at ff. E at the short channel's top level needs 72.9 codes on seed 3,
+67.0 on seed 9 and 66.0 on seed 2 at ss, so sampler_e_margin reads −9.89 codes.
+
+Earlier runs of this change, before the test of a decided sampler was tightened, read 5.77 mV at
+tt (bd65ffe, 985 CPU s) and 6.49 mV at ff (a67a92c, 1146 CPU s, every seed), and stopped on seeds 5
+and 16 at ss (bd65ffe). The run at ff on f4c5000 read 6.49 mV over the 15 seeds that ran, in
+1658 CPU s. The late reads cost the difference, since a read 100 ps after the edge runs a
+transient 2.6 times as long as one at 30 ps.
+
 ## rx_demux and rx_gray
 
 - **ck0 and ck2g raced.** ck2g lags ck0 by about one clock-to-output delay, so a ck0
