@@ -263,7 +263,7 @@ over the 16 seeds and the line's samplers.
 | Placement after trim, E (mV) | 12.58 | 5.91 | 6.43 |
 | Half the lane's smallest sub-eye height (mV) | 34.7 | 38.8 | 33.9 |
 | Fewest codes left above E at the short channel's top level (sampler_e_margin) | | −9.89 | |
-| CPU time (s) | 1834 | 2397 | 1912 |
+| CPU time (s) | 1834 | 2397 | 1602 |
 
 The offsets at tt and ss and the placement at ss are from `signoff sim signoff/lane.toml sampler
 --corner C` on f4c5000, as CI runs the bench. The figures at ff and the placement at tt are from
@@ -271,8 +271,8 @@ The offsets at tt and ss and the placement at ss are from `signoff sim signoff/l
 the same bench with the placement added. Its table, Sampler bench with training's placement,
 lists both runs. Between the two commits only a probe that would have stopped its seed changed,
 and none did at tt or ss. The half sub-eye is from the lane bench in the clean-clone CI run on
-22eb43e (69.4, 77.6 and 67.8 mV). The CPU time at ff includes the model's steps and training's
-codes, which CI leaves out there.
+22eb43e (69.4, 77.6 and 67.8 mV). The CPU time at ff is that of the bench as CI runs it, without
+the placement, which read the same offsets on 899567e.
 
 The offset after trim holds the row's 8 mV at every corner, with 1.5 mV to spare at ff, and stays
 within one trim step. The placement is 1.9 to 2.9 times as large, because E's line steps unequally

@@ -1759,7 +1759,9 @@ and with that (8d1ab31) every seed at ff gives its figures. The ff column is tha
 two commits only a probe that would have stopped its seed changed, and none did at tt or ss. The
 placement at tt is from `make sampler-placement` on 8d1ab31 as well, with only documents changed in
 the tree (its table reads 8d1ab31-dirty), and it read the same offsets as the run on f4c5000, in
-1896 CPU s with the placement. Before is the CI run on
+1896 CPU s with the placement. At ff the bench as CI runs it, without the placement, read the same
+offsets on 899567e, whose bench differs from 8d1ab31's in a docstring only, in 1602 CPU s. Before
+is the CI run on
 22eb43e, which read the old definition, the error against training's placement.
 
 | Figure | tt | ss | ff |
@@ -1773,7 +1775,7 @@ the tree (its table reads 8d1ab31-dirty), and it read the same offsets as the ru
 | e_margin_codes | | −9.89 | |
 | Probes, of them read again at 100 ps | 670, 618 | 678, 674 | 654, 498 |
 | CPU: model, nominal, probes, placements | 0, 69, 1756, 0 s | 307, 58, 1883, 136 s | 166, 105, 1537, 93 s |
-| CPU | 1834 s | 2397 s | 1912 s (1653 s less the model and placements) |
+| CPU | 1834 s | 2397 s | 1912 s with the placement, 1602 s without (899567e) |
 | Before: after trim, CI run on 22eb43e | 12.67 mV | 12.39 mV | no value |
 | Before: CPU | 2088 s | 2470 s | not printed |
 
