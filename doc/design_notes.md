@@ -1761,8 +1761,7 @@ placement at tt is from `make sampler-placement` on 8d1ab31 as well, with only d
 the tree (its table reads 8d1ab31-dirty), and it read the same offsets as the run on f4c5000, in
 1896 CPU s with the placement. At ff the bench as CI runs it, without the placement, read the same
 offsets on 899567e, whose bench differs from 8d1ab31's in a docstring only, in 1602 CPU s. Before
-is the CI run on
-22eb43e, which read the old definition, the error against training's placement.
+is the CI run on 22eb43e, which read the old definition, the error against training's placement.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
