@@ -574,15 +574,22 @@ own, and ran one-line mutations of the new measurement code against the tests.
      - high
      - sampler_offset reads each trimmed sampler against the threshold that training places, so
        it holds the line DAC's unequal steps as well as the trim.
-     - Not built yet. The row is to read each sampler against its own line at the code where
-       rx_offcal trims it, and the placement becomes a stretch row of its own.
-     - The sampler bench's next part. sampler_offset stands on ``signoff/pending``.
+     - sampler_offset and sampler_offset_raw read each sampler's trip against its own seeded
+       line, simulated at the code where rx_offcal trims it. The error against training's
+       placement is placement_mv, the stretch row sampler_placement, printed at ss in CI and at
+       tt and ff by ``make sampler-placement``.
+     - The sampler bench at every corner, and a unit test on an error line whose halves step
+       4.3 and 5.1 mV, in both orders. After trim it read 5.77, 4.39 and 6.49 mV at tt, ss and
+       ff (``signoff sim``, design notes, Sampler bench).
    * - RC5
      - high
      - The sampler bench stops at ff on two decisions taken on estimated line voltages, so
        neither offset row has a value there.
-     - Not built yet. No decision is to rest on an estimated line voltage.
-     - The sampler bench's next part, at ff. Listed under sampler_offset.
+     - Probes are answered only at simulated lines. The stop itself came from samplers read
+       30 ps after the edge before they had decided, so a sampler counts only once its outputs
+       are a quarter of vdd apart, and the probe is read again 100 ps after the edge otherwise.
+     - The sampler bench at ff gives all 16 seeds' figures. A seed that still stops is printed
+       with its cause and fails the rows.
    * - RC6
      - medium
      - 19 of 42 one-line mutations of the new measurement code passed every test, four of them
@@ -597,8 +604,9 @@ own, and ran one-line mutations of the new measurement code against the tests.
    * - RC7
      - medium
      - CI took 57 minutes on a clean clone before the flow exists.
-     - Not built yet. Cheaper benches and planted faults aimed at shorter benches are to bring
-       CI back to about 40 minutes before the flow lands.
+     - In part. The loop fault reruns the loop bench (rx_loop against its copy, under a CPU
+       second) instead of the whole logic bench, and the sampler bench runs the model's
+       placements at ss only. The rest of the cut to about 40 minutes is not built.
      - CI prints each bench's CPU time. ``ci_time`` stands on ``signoff/pending``.
    * - RC8
      - medium
@@ -649,10 +657,11 @@ Review of the plan after the matched front end
      - medium
      - The sampler bench cannot carry the offset rows and the placement within its 1,500 CPU s,
        and the plan named nothing to leave CI.
-     - Not built yet. The sampler bench is budgeted at its cost, the placement is printed at ss
-       only in CI, and the two faults that rerun whole benches are to aim at shorter ones.
-     - The sampler bench's next part and CI's time, both listed (``sampler_bench_cost``,
-       ``ci_time``).
+     - The placement is printed at ss only in CI, and the loop fault aims at the loop bench.
+       The regulation fault still reruns the model bench, since one circuit fault must move a
+       row of the model.
+     - The sampler bench's CPU time, printed by CI, and CI's time (``sampler_bench_cost``,
+       ``ci_time``, both listed).
    * - RD4
      - medium
      - A flow fault caught before routing would not test the flow's rows.

@@ -162,6 +162,7 @@ Other targets:
 | `make sweeps` | gm/ID, current density and capacitance tables of the kit's devices at every corner |
 | `make channels` | the channel loss deck and `doc/channel_loss.png` |
 | `make range` | the range bench (block runs and training over three seeds) on all six channels at tt, ss and ff, one run at a time, and its table in `doc/range.md`; `RANGE_CHANNELS` and `RANGE_CORNERS` pick fewer |
+| `make sampler-placement` | the sampler bench with training's placement at tt and ff (`SAMPLER_CORNERS` picks others), one run at a time, and its table in `doc/sampler_placement.md` |
 | `make blocks` | every block bench in `benches/blocks/` at one corner |
 | `make -C tests/logic` | the logic's reset test and cocotb bench, each case in an Icarus run of its own and `ANNEXQ_WORKERS` of them at a time (every core by default); `make -C tests/logic bench CASES="mid_minus_2 run_dropped"` runs a few cases by name, and `lint` and `synth` are targets too |
 
