@@ -28,16 +28,21 @@ run that the README names.
 | Figure (lane bench, schematic) | tt | ss | ff |
 |---|---|---|---|
 | Bit errors | 0 of 256 | 0 of 256 | 0 of 256 |
-| Smallest sub-eye height and width at the sampler inputs | 69.4 mV, 0.52 UI | 77.6 mV, 0.47 UI | 67.8 mV, 0.59 UI |
-| Smallest sub-eye of the model at the same instants (model) | 72.1 mV, 0.53 UI | 80.8 mV, 0.46 UI | 69.1 mV, 0.60 UI |
-| Model against transistors, height and width (agree_height, agree_width) | 3.8 %, 1.5 % | 4.1 %, 1.0 % | 2.0 %, 2.6 % |
-| Sampling instants from the logic's lock on the model, largest (ps) | 1.29 | 0.87 | 1.07 |
-| Supply current of the slice (mA) | 12.89 | 11.99 | 14.26 |
+| Smallest sub-eye height and width at the sampler inputs | 67.4 mV, 0.55 UI | 77.6 mV, 0.47 UI | 62.3 mV, 0.57 UI |
+| Smallest sub-eye of the model at the same instants (model) | 77.9 mV, 0.55 UI | 80.8 mV, 0.46 UI | 64.0 mV, 0.59 UI |
+| Model against transistors, height and width (agree_height, agree_width) | 15.6 %, 0.1 % | 4.1 %, 1.0 % | 2.7 %, 2.2 % |
+| Sampling instants from the logic's lock on the model, largest (ps) | 0.69 | 0.87 | 1.84 |
+| Supply current of the slice (mA) | 12.90 | 11.99 | 14.24 |
 | Energy per bit (pJ) | 0.282 pJ | 0.249 pJ | 0.327 pJ |
-| Boost setting, and line codes T2 / T1 / T0 / E from the logic | 1, +25 / 0 / −25 / +37 | 2, +31 / 0 / −32 / +47 | 2, +23 / 0 / −23 / +34 |
-| Integral at ready, and PI span after ready in training | −80, 2 codes | 0, 1 code | −16, 1 code |
-| Interpolator code from the logic | 44 | 1 | 5 |
-| CPU time of the whole slice and of the corner (s) | 941, 1881 | 965, 1858 | 995, 1872 |
+| Boost setting, and line codes T2 / T1 / T0 / E from the logic | 2, +28 / 0 / −28 / +41 | 2, +31 / 0 / −32 / +47 | 1, +21 / 0 / −22 / +32 |
+| Integral at ready, and PI span after ready in training | −32, 1 code | 0, 1 code | −272, 2 codes |
+| Interpolator code from the logic | 2 | 1 | 45 |
+| CPU time of the whole slice and of the corner (s) | 491, 888 | 456, 818 | 495, 869 |
+
+Training keeps boost 2 at tt and boost 1 at ff, where the run on 22eb43e kept 1 and 2. rx_boost's
+scan now compares signed, and the lane's error line sits a code or two below the middle during
+the boost step, so the old scan ended early at some settings. At ff boosts 1 and 2 tie on clean
+windows, and the lower one is kept.
 
 Every phase carries four samplers and rx_div evens out rx_demux's clock pins. The instants are read against
 the lock that the logic found on the model, through the clock-path probes' measured edges, so
@@ -200,7 +205,7 @@ it.
 | Gain from the line with cal set, worst of 10 MHz to 8 GHz at low and high boost (dB) | −57.1 | −54.1 | −61.5 | ctle (`signoff sim` on 94886c3) |
 | Peak-to-peak at rx_lvl's input with cal set, PRBS7 on the long channel (mV) | 0.160 | 0.260 | 0.107 | cal (`signoff sim` on 23f48fa) |
 | Longest settling time constant at rx_lvl's input after a cal edge (ns) | 166 | 206 | 105 | cal (`signoff sim` on 23f48fa) |
-| Outer over inner level at the output | 2.911 | 2.874 | 2.942 | levels (CI run on 22eb43e) |
+| Outer over inner level at the output | 2.911 | 2.874 | 2.942 | levels (CI run on a9a4bad) |
 | Outer over inner level on the line, through rx_lvl | 2.871 | 2.724 | 2.935 | levels (ss `signoff sim` on 04f2815; tt and ff from an earlier design run, before rx_lvl's offset cut) |
 | Smallest sub-eye about its threshold at the lock phase, long channel, through one rx_lvl, at the boost kept | 81.9 mV, 0.56 UI, middle | 82.8 mV, 0.50 UI, setting 2 | 67.5 mV, 0.64 UI, middle | front (`signoff sim`; ss on 23f48fa) |
 
@@ -261,23 +266,21 @@ over the 16 seeds and the line's samplers.
 | Offset before trim, E (mV) | 33.83 | 35.97 | 37.33 |
 | Placement after trim, T2 (mV) | 14.60 | 12.78 | 12.01 |
 | Placement after trim, E (mV) | 12.58 | 5.91 | 6.43 |
-| Half the lane's smallest sub-eye height (mV) | 34.7 | 38.8 | 33.9 |
+| Half the lane's smallest sub-eye height (mV) | 33.7 | 38.8 | 31.2 |
 | Fewest codes left above E at the short channel's top level (sampler_e_margin) | | −9.89 | |
-| CPU time (s) | 1834 | 2397 | 1602 |
+| CPU time in CI (s) | 1705 | 2144 | 1576 |
 
-The offsets at tt and ss and the placement at ss are from `signoff sim signoff/lane.toml sampler
---corner C` on f4c5000, as CI runs the bench. The figures at ff and the placement at tt are from
-`make sampler-placement` on 8d1ab31 (at tt with only documents changed in the tree), which runs
-the same bench with the placement added. Its table, Sampler bench with training's placement,
-lists both runs. Between the two commits only a probe that would have stopped its seed changed,
-and none did at tt or ss. The half sub-eye is from the lane bench in the clean-clone CI run on
-22eb43e (69.4, 77.6 and 67.8 mV). The CPU time at ff is that of the bench as CI runs it, without
-the placement, which read the same offsets on 899567e.
+The offsets at every corner, the placement at ss, e_margin and the CPU times are from the
+clean-clone CI run on a9a4bad, which read the same offsets as the design runs on f4c5000 and
+8d1ab31. The placement at tt and ff is from `make sampler-placement` on 8d1ab31 (at tt with only
+documents changed in the tree), which runs the same bench with the placement added. Its table,
+Sampler bench with training's placement, lists both runs. The half sub-eye is from the lane
+bench in the same CI run (67.4, 77.6 and 62.3 mV).
 
 The offset after trim holds the row's 8 mV at every corner, with 1.5 mV to spare at ff, and stays
 within one trim step. The placement is 1.9 to 2.9 times as large, because E's line steps unequally
-and training takes the levels and the calibration's points in E's codes. At tt it takes up to 42 %
-of the half sub-eye (14.60 of 34.7 mV, on T2's samplers of one seed), which the lane must carry on
+and training takes the levels and the calibration's points in E's codes. At tt it takes up to 43 %
+of the half sub-eye (14.60 of 33.7 mV, on T2's samplers of one seed), which the lane must carry on
 top of its noise and jitter.
 
 ### rx_pi, rx_c2c and rx_div

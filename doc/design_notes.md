@@ -510,9 +510,30 @@ cores that is 47 minutes at best, so what we could change was how the runs share
   every word of its cases. The regulation fault still reruns the model bench at ss, because one
   circuit fault must move a row of the model and every row of the model comes from that bench.
 
+- **The run on a9a4bad took 31 minutes and 20 seconds** (test time 1874 s, spec stage 1678 s,
+  faults 141 s), with 13,045 CPU s in the command benches. Most of the fall came with the
+  machine. The lane, model, range, pi and cal benches did not change, and each took about half
+  its CPU time of the run on 22eb43e:
+
+| Bench | 22eb43e (CPU s) | a9a4bad (CPU s) | Change between the two |
+|---|---|---|---|
+| lane, tt / ss / ff | 1881 / 1858 / 1872 | 888 / 818 / 869 | training at tt and ff now scans every setting in full |
+| sampler, tt / ss / ff | 2088 / 2470 / stopped | 1705 / 2144 / 1576 | offsets against each sampler's own line, placement at ss only, late reads |
+| model, ss / ss with wire = 2 | 1517 / 1452 | 615 / 599 | none |
+| logic | 1585 | 1009 | 12 more cases |
+| range, tt to ff | 1105 to 1125 | 454 to 462 | none |
+| pi, ss | 616 | 257 | none |
+| cal, tt to ff | 311 to 337 | 135 to 141 | none |
+| loop fault's rerun | the logic bench | under 1 (loop bench) | the fault aims at the loop bench |
+| regulation fault's rerun | the model bench at ss | 586 (model bench at ss) | none |
+
 **The flow's share.** CI must come back to about 40 minutes, 19,200 CPU s on eight cores,
-before the flow of about 10,800 cells lands with 6,000 to 8,000 CPU s of its own. The loop
-fault's rerun and the sampler bench's placements at tt and ff are the first cuts. The rest has
+before the flow of about 10,800 cells lands with 6,000 to 8,000 CPU s of its own, counted on the
+machine of the run on 22eb43e. On the machine of the run on a9a4bad CI takes 31 minutes, and the
+flow at about half those CPU seconds would bring it near 40. A slower machine would not leave that
+room. The loop fault's rerun and the sampler bench's placements at tt and ff are the first cuts,
+and the sampler bench's first read 30 ps after the edge, which most probes now repeat at 100 ps,
+is the next (about a quarter of its probes' CPU time). The rest has
 to come from the lane (about 1,870 CPU s a corner, half of it the whole slice, where 720
 transistors decode codes that do not change in a run) and from the block runs that the lane,
 the range bench and the model bench each repeat at their corner. The fourth fault is to be a
@@ -2939,12 +2960,12 @@ signoff/lane.toml lane --corner C` on 331f844, schematic):
 | Corner | Scans on ef1d5ce's RTL (windows at boosts 0 to 3) | Kept | Scans now | Kept now | Lane now |
 |---|---|---|---|---|---|
 | tt | 12, 22, 4, 1 | boost 1, 17 clean | 12, 22, 24, 24 | boost 2, 20 clean | 0 errors, 67.4 mV, 0.55 UI, agree 15.6 % and 0.1 %, instants 0.69 ps |
-| ss | not replayed | boost 2 | not replayed | boost 2, codes and PI code as on 22eb43e | whole slice not rerun, since its codes are those of the CI run on 22eb43e |
+| ss | not replayed | boost 2 | not replayed | boost 2, codes and PI code as on 22eb43e | 0 errors, 77.6 mV, 0.47 UI, agree 4.1 % and 1.0 %, instants 0.87 ps (clean-clone CI run on a9a4bad, as on 22eb43e) |
 | ff | 9, 13, 19, 4 | boost 2, 16 clean | 9, 19, 20, 19 | boost 1, 16 clean (a tie with boost 2, which keeps the lower) | 0 errors, 62.3 mV, 0.57 UI, agree 2.7 % and 2.2 %, instants 1.84 ps |
 
 At ff the instants now sit 1.84 ps from the logic's lock, against 1.07 ps at boost 2 and the
 row's 1.95 ps, and the logic's lock lies 0.041 UI from the model's. Energy is unchanged (0.282
-pJ at tt, 0.327 pJ at ff).
+pJ at tt, 0.327 pJ at ff). The clean-clone CI run on a9a4bad gave the same figures at tt and ff.
 
 ### Tests of the row code (RC6)
 
