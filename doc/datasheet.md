@@ -272,8 +272,8 @@ over the 16 seeds and the line's samplers.
 
 The offsets at every corner, the placement at ss, e_margin and the CPU times are from the
 clean-clone CI run on a9a4bad, which read the same offsets as the design runs on f4c5000 and
-8d1ab31. The placement at tt and ff is from `make sampler-placement` on 8d1ab31 (at tt with only
-documents changed in the tree), which runs the same bench with the placement added. Its table,
+8d1ab31. The placement at tt and ff is from `make sampler-placement` on fc840f8, which runs the same
+bench with the placement added. Its table,
 Sampler bench with training's placement, lists both runs. The half sub-eye is from the lane
 bench in the same CI run (67.4, 77.6 and 62.3 mV).
 

@@ -1799,7 +1799,8 @@ and with that (8d1ab31) every seed at ff gives its figures. The ff column is tha
 two commits only a probe that would have stopped its seed changed, and none did at tt or ss. The
 placement at tt is from `make sampler-placement` on 8d1ab31 as well, with only documents changed in
 the tree (its table reads 8d1ab31-dirty), and it read the same offsets as the run on f4c5000, in
-1896 CPU s with the placement. At ff the bench as CI runs it, without the placement, read the same
+1896 CPU s with the placement. `make sampler-placement` on fc840f8, with a clean tree and the
+bench as merged, read the same offsets and placements at tt and ff (1975 and 2086 CPU s). At ff the bench as CI runs it, without the placement, read the same
 offsets on 899567e, whose bench differs from 8d1ab31's in a docstring only, in 1602 CPU s. Before
 is the CI run on 22eb43e, which read the old definition, the error against training's placement.
 

@@ -12,5 +12,5 @@ and lists the seed.
 
 | Corner | Commit | Offset after trim (mV) | Offset before trim (mV) | Placement (mV) | Placement, uncalibrated (mV) | E's worst code, long channel | Seeds stopped | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 8d1ab31-dirty | 5.77 | 35.56 | 14.60 | 91.01 | 66.02 | none | 1896 |
-| ff | 8d1ab31 | 6.49 | 37.33 | 12.01 | 91.74 | 56.00 | none | 1912 |
+| tt | fc840f8 | 5.77 | 35.56 | 14.60 | 91.01 | 66.02 | none | 1975 |
+| ff | fc840f8 | 6.49 | 37.33 | 12.01 | 91.74 | 56.00 | none | 2086 |
