@@ -560,8 +560,9 @@ own, and ran one-line mutations of the new measurement code against the tests.
        63 was pinned short with E below full scale.
      - Both levels stop where E's code reaches full scale. bottom_low mirrors top_high, in
        status and on a port, and the loop copy follows.
-     - Logic-bench cases bottom_out_of_reach (top_out_of_reach with the offset's sign flipped)
-       and top_past_63 (off_E −5, dLev at 67 with E at 62).
+     - Logic-bench cases bottom_out_of_reach (top_out_of_reach with the offset's sign flipped),
+       top_past_63 (off_E −5, dLev at 67 with E at 62) and its mirror bottom_past_63 (off_E +9,
+       dLow at −67 with E at −58).
    * - RC3
      - medium
      - A failed training could not be retrained without a reset, and run was ignored in every
@@ -644,7 +645,8 @@ Review of the plan after the matched front end
      - Each flag is raised at full scale and clears two codes inside it. Only then is the
        level's dwell silenced, and both flags at once raise beyond_reach.
      - Logic-bench cases levels_near_full_scale (E at +60 and −60, READY with no flag),
-       both_out_of_reach, and top_high rechecked against the rule (both levels near 71 codes,
+       both_out_of_reach and both_out_of_reach_high (off_E −8 and +12), and top_high rechecked
+       against the rule (both levels near 71 codes,
        now beyond_reach with no vote).
    * - RD2
      - medium

@@ -762,6 +762,14 @@ async def both_out_of_reach(dut):
                           FrontEnd(seed=27, amplitude_mv=106.0, line_offsets_mv={"E": 80.0}))
 
 
+@cocotb.test()
+async def both_out_of_reach_high(dut):
+    # both_out_of_reach with E's line 80 mV low: off_E comes out at +12 with this seed, so the
+    # levels must lie near +-88 codes to leave E short at the bottom as well as at the top
+    await both_flags_case(dut, "both_out_of_reach_high",
+                          FrontEnd(seed=33, amplitude_mv=125.0, line_offsets_mv={"E": -80.0}))
+
+
 def reach(trace):
     """Highest and lowest of E's codes at dLev and dLow outside calibration."""
     adapting = [state for state in trace if not state["cal"] and state["step"] not in (0, 1)]
@@ -801,6 +809,15 @@ async def levels_near_full_scale(dut):
     await within_reach_case(dut, "levels_near_full_scale",
                             FrontEnd(seed=28, amplitude_mv=84.5, cg_offset_mv=-2.0),
                             lambda state: state["off_e"] + state["dlev"] >= 58 and state["off_e"] + state["dlow"] <= -59)
+
+
+@cocotb.test()
+async def bottom_past_63(dut):
+    # top_past_63 with every sign flipped: off_E near +5 and a bottom level near -66 codes of dLow,
+    # which E reaches at about -61; dLow must pass -63 in its own units
+    await within_reach_case(dut, "bottom_past_63",
+                            FrontEnd(seed=32, amplitude_mv=82.0, cg_offset_mv=-32.0, line_offsets_mv={"E": -80.0}),
+                            lambda state: state["off_e"] >= 5 and state["dlow"] < -63)
 
 
 @cocotb.test()

@@ -60,6 +60,8 @@ CHECKS["levels_near_full_scale"] = ["ready", "levels_where_set", "no_flag_raised
                                     "T1_within_one_lsb", "T0_within_one_lsb", "prbs_errors_zero",
                                     "pi_step_at_most_1", "line_step_at_most_1"]
 CHECKS["top_past_63"] = CHECKS["levels_near_full_scale"]
+CHECKS["bottom_past_63"] = CHECKS["levels_near_full_scale"]
+CHECKS["both_out_of_reach_high"] = CHECKS["top_high"]
 CHECKS["bottom_out_of_reach"] = ["ready", "locked_peak_to_peak_at_most_4", "parked_at_dlev",
                                  "dlow_stops_at_full_scale", "votes_only_at_dlev", "prbs_errors_zero",
                                  "pi_step_at_most_1", "line_step_at_most_1", "mmpd_matches_copy",

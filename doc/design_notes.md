@@ -2926,11 +2926,21 @@ New logic-bench cases:
 | bottom_out_of_reach | top_out_of_reach with −60 mV, at +200 ppm | lock within 4 codes, park E at dLev with dLow held at E's −63, vote only at dLev, pass PRBS, match the loop copy |
 | levels_near_full_scale | 84.5 mV, −2 mV of common offset | E at +60 and −60 once locked (+61 and −61 at most in training), no flag, lines within an LSB, PRBS |
 | top_past_63 | E's line 80 mV high (off_E −5), 32 mV of common offset | dLev at 67 and E at 62 once locked, no flag, lines within an LSB, PRBS |
+| bottom_past_63 | top_past_63 with every sign flipped (off_E +9) | dLow at −67 and E at −58 once locked, no flag, lines within an LSB, PRBS |
 | both_out_of_reach | 106 mV with off_E −8 | both flags, beyond_reach in STOPPED, no vote over 256 words after |
+| both_out_of_reach_high | 125 mV with E's line 80 mV low (off_E +12) | the same |
 | top_high (rechecked) | 100 mV, both levels near 71 codes | as both_out_of_reach. It used to check votes at dLow with top_high alone |
 | run_dropped | seed 30 | IDLE within 4 words with everything idle after run falls in TRIM, LINES, BOOST and LOCK, then READY and PRBS |
 | retrain_after_failure | a sampler 90 mV off, mended after the first training | beyond_reach first, then READY with beyond_reach cleared within 2 words of the start |
 | retrain_after_stall | E 1000 mV high at boosts above 0, mended after the stall | rx_boost stalled first, then READY with rx_boost idle at boost 0 until its own step |
+
+bottom_past_63 and both_out_of_reach_high came after the CI run on a9a4bad, so that E's offset
+is tried with both signs in the reach cases. both_out_of_reach_high first ran at 106 mV, the
+amplitude of its mirror, but its seed put off_E at +12 rather than about +8, so E still reached
+the bottom level (code −56), no bottom flag rose and the case's premise failed, not the logic.
+At 125 mV both ends lie past reach (dLev 51 and dLow −75 with E at +63 and −63). The whole bench
+with both (`make -C tests/logic bench`, 31 cases, 1173 CPU s, 172 s wall) again fails only the two
+jitter_1mhz checks.
 
 The whole logic bench on e9ec12e (`ANNEXQ_WORKERS=6 make -C tests/logic bench`, 29 cases, 1081 CPU
 s, 199 s wall) fails only the two known jitter_1mhz checks (198.89 and 199.69 codes peak to peak
