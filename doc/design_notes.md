@@ -2939,7 +2939,7 @@ is tried with both signs in the reach cases. both_out_of_reach_high first ran at
 amplitude of its mirror, but its seed put off_E at +12 rather than about +8, so E still reached
 the bottom level (code −56), no bottom flag rose and the case's premise failed, not the logic.
 At 125 mV both ends lie past reach (dLev 51 and dLow −75 with E at +63 and −63). The whole bench
-with both (`make -C tests/logic bench`, 31 cases, 1173 CPU s, 172 s wall) again fails only the two
+with both (`make -C tests/logic bench` on 4918955, 31 cases, 1173 CPU s, 172 s wall) again fails only the two
 jitter_1mhz checks.
 
 The whole logic bench on e9ec12e (`ANNEXQ_WORKERS=6 make -C tests/logic bench`, 29 cases, 1081 CPU
