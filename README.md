@@ -123,7 +123,9 @@ logic bench 1009 s, the range bench 454 to 462 s, the pi bench 257 s and the cal
 141 s. The loop fault reruns the loop bench, which takes under a second, and the regulation
 fault the model bench at ss (586 s). Benches that did not change took about half the CPU time
 that they took in the run on 22eb43e (60 minutes and 30 seconds), so most of the fall is the
-machine's. CI prints each bench's CPU time and the whole run's test time.
+machine's. A second clean-clone run on 8142710 took 40 minutes and 5 seconds (test time 2396 s,
+16,842 CPU s) with the same figures, every bench 25 to 30 % slower. CI prints each bench's CPU
+time and the whole run's test time.
 
 ## Running it
 

@@ -527,6 +527,12 @@ cores that is 47 minutes at best, so what we could change was how the runs share
 | loop fault's rerun | the logic bench | under 1 (loop bench) | the fault aims at the loop bench |
 | regulation fault's rerun | the model bench at ss | 586 (model bench at ss) | none |
 
+A second clean-clone run on 8142710, which adds only the two mirrored reach cases to the logic
+bench, took 40 minutes and 5 seconds (test time 2396 s, spec stage 2170 s, faults 168 s) with
+16,842 CPU s in the command benches. Every bench took 25 to 30 % more CPU time than on a9a4bad
+(the lane 999 to 1119 s a corner, the sampler bench 2092, 2754 and 1984 s, the model bench 863
+and 832 s), with the same figures, so CPU time moves that much between runs on one machine.
+
 **The flow's share.** CI must come back to about 40 minutes, 19,200 CPU s on eight cores,
 before the flow of about 10,800 cells lands with 6,000 to 8,000 CPU s of its own, counted on the
 machine of the run on 22eb43e. On the machine of the run on a9a4bad CI takes 31 minutes, and the
