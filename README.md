@@ -24,7 +24,7 @@ of the loop.
                                  ├── rx_lvl T1 ── 4 × rx_sampler ──┼── 4 × rx_gray ──┐
                                  ├── rx_lvl T0 ── 4 × rx_sampler ──┘                 ├── rx_demux ── q0..q19 @ 2 GHz ── rx_logic
                                  └── rx_lvl E ─── 4 × rx_sampler (2 dummies) ────────┘
- bench I/Q 8 GHz ── rx_pi (Gray code) ── rx_c2c ── rx_div ── ck0 ck90 ck180 ck270 @ 4 GHz, ck2g @ 2 GHz
+ bench I/Q 8 GHz, Q lagging I ── rx_pi (Gray code) ── rx_c2c ── rx_div ── ck0 ck90 ck180 ck270 @ 4 GHz, ck2g @ 2 GHz
  rx_bias: 50 uA reference into every block's bias
  rx_logic: PI code, line codes, trims, boost and cal back to the slice
 ```

@@ -241,10 +241,12 @@ sequence).
 PMOS-input StrongARM with a one-stage SR latch, deciding on the rising edge of its clock. The
 trim loads the integrating nodes with PMOS varactors.
 
-| Figure (sampler_block bench, design run, schematic) | tt | ss | ff |
+| Figure (sampler_block bench, design run, schematic, inputs at 0.25 V common mode) | tt | ss | ff |
 |---|---|---|---|
 | Trim step at ±1 (mV) | 7.58 | 7.19 | 9.30 |
 | Clock to a valid output, 5 mV (ps) | 43.4 | 57.9 | 34.3 |
+
+The threshold lines sit higher in the slice, where the trim step and its range are smaller.
 
 The sampler bench holds rx_bias, rx_cg, rx_ctle, a threshold line (rx_lvl with T2's four
 samplers) and the error line (rx_lvl with E's two samplers), with delvtrand at 8 mV sigma on
@@ -289,6 +291,11 @@ rx_pi has 16 unit cells, each with a degenerated pair for each of I, −I, Q and
 switched bias lines choose the polarity, so no switch sits in the clock's path. The Gray code
 is decoded into a thermometer without XOR gates, and only cell 16 crosses between I and Q.
 
+rx_pi takes quadrature sines of 0.15 V amplitude about 0.55 V through 50 ohm a side, with Q
+(ckqp, ckqn) lagging I (ckip, ckin) by a quarter period, so that a higher code samples later, as
+rx_loop assumes. Every figure of the pi bench below is taken with these clocks and holds for them.
+The div bench drives rx_div alone, from a square 8 GHz clock through 100 ohm.
+
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
 | Monotonic over 64 codes and every quadrant step both ways | 1 | 1 | 1 | pi (ss in CI, tt and ff design runs) |
@@ -327,7 +334,7 @@ latch (run on e9ec12e). rx_linecal took 1,084 of them on 645f109. It has not bee
 | trim | out | 56 | 4-bit sampler trims t3..t0, sign and magnitude with t3 set for a negative trim (a higher trip): samplers 0 to 3 are T2 by phase, 4 to 7 T1, 8 to 11 T0, 12 E on ck0, 13 E on ck180 |
 | boost | out | 3 | rx_ctle boost as a thermometer: bit i drives boost<i> (000 low, 001 and 011 between, 111 high) |
 | cal | out | 1 | rx_ctle input short during offset trim |
-| cg_trim | out | 7 | sign and magnitude of the rx_cg offset trim, from the midpoint of dLev and dLow |
+| cg_trim | out | 7 | not connected: rx_cg has no trim input in this slice, so the code has no effect |
 | ready, beyond_reach, top_high, bottom_low | out | 1 each | status |
 | pattern_msb, pattern_lsb | out | 32 each | PRBS7 pattern of the generator, for a transmitter under test |
 
@@ -335,7 +342,7 @@ latch (run on e9ec12e). rx_linecal took 1,084 of them on 645f109. It has not bee
 
 | Address | Access | Contents |
 |---|---|---|
-| 0 | read and write | bit 0 run (1 after reset), bit 1 PRBS check, bit 2 rx_cg trim enable (1 after reset), bit 3 clear the PRBS error count (write only), bit 4 wide_loop, which keeps the wide loop gains after training (0 after reset) |
+| 0 | read and write | bit 0 run (1 after reset), bit 1 PRBS check, bit 2 rx_cg trim enable (1 after reset), which has no effect, since rx_cg has no trim input, bit 3 clear the PRBS error count (write only), bit 4 wide_loop, which keeps the wide loop gains after training (0 after reset) |
 | 1 | read and write | top_minimum, the least top level in codes that rx_boost accepts (8 after reset) |
 | 2 | read | status: bit 0 ready, 1 beyond_reach, 2 top_high, 3 locked, 4 trim active, 5 to 7 sequencer state, 8 to 10 boost setting (0 low to 3 high), 11 bottom_low |
 | 3 | read | phase accumulator, bits 21 to 6 |
@@ -346,7 +353,7 @@ latch (run on e9ec12e). rx_linecal took 1,084 of them on 645f109. It has not bee
 | 8 | read | offset registers of T1 and T2 |
 | 9 | read | offset registers of E and T0 |
 | 10 | read | PRBS error count |
-| 11 | read | rx_cg trim (high byte) and the top sub-eye opening found by rx_boost (low 7 bits) |
+| 11 | read | the unconnected cg_trim code (high byte) and the top sub-eye opening found by rx_boost (low 7 bits) |
 | 12 to 15 | read | sampler trims, 16 bits a register, sampler 0 in the lowest bits |
 
 ### Training sequence
