@@ -294,7 +294,8 @@ is decoded into a thermometer without XOR gates, and only cell 16 crosses betwee
 rx_pi takes quadrature sines of 0.15 V amplitude about 0.55 V through 50 ohm a side, with Q
 (ckqp, ckqn) lagging I (ckip, ckin) by a quarter period, so that a higher code samples later, as
 rx_loop assumes. Every figure of the pi bench below is taken with these clocks and holds for them.
-The div bench drives rx_div alone, from a square 8 GHz clock through 100 ohm.
+The div bench drives rx_div alone, from a rail-to-rail 8 GHz pulse clock with 15 ps edges through
+100 ohm.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
